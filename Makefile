@@ -1,0 +1,49 @@
+PYTHON ?= python3
+CORNER ?= tt
+BUILD := build
+OSDI := $(BUILD)/model/vco_div32.osdi
+export PDK ?= ihp-sg13g2
+
+.PHONY: all build model rtl test loop tuning signoff decks tables plots clean
+
+all: build loop
+
+build: model rtl
+
+model: $(OSDI)
+
+$(OSDI): model/vco_div32.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+rtl:
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -Wall -o $(BUILD)/rtl/pll_loop.vvp -s pll_loop rtl/*.sv
+	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module pll_loop rtl/*.sv
+	yosys -q -l $(BUILD)/rtl/synth.log -p "read_slang rtl/*.sv; synth -top pll_loop; stat"
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+loop: build
+	$(PYTHON) bench/pll_bench.py loop --corner $(CORNER)
+
+tuning:
+	$(PYTHON) bench/pll_bench.py tuning --corner $(CORNER)
+
+signoff: build
+	signoff run signoff/pll.toml
+
+# Block testbenches at one corner, for design work and the range crossings
+DECKS := $(wildcard bench/*_tb.sp)
+decks:
+	@for deck in $(DECKS); do echo "== $$deck $(CORNER)"; tools/run_deck $$deck $(CORNER) || exit 1; done
+
+tables:
+	$(PYTHON) tools/gmid.py
+
+plots:
+	$(PYTHON) tools/plots.py
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,100 @@
+"""Build the loop logic for d_cosim and return the ngspice lines that place it."""
+
+import os
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL_FILES = ("clock_div2.sv", "coarse_decoder.sv", "pll_loop.sv")
+WRAPPER = ROOT / "bench" / "cosim" / "pll_loop_cosim.sv"
+
+INPUTS = ("ref", "up", "rst_n")
+
+# Same order as d_out in the wrapper, MSB first.
+OUTPUTS = (
+    ("clk_logic", "sel_acq", "sel_low", "tail2", "tail1", "tail0", "b1", "b0")
+    + tuple(f"th{k}" for k in range(15, 0, -1))
+    + tuple(f"f{k}" for k in range(7, -1, -1))
+)
+
+PRESET_LIMITS = {
+    "fine_preset": 255,
+    "frac_preset": 255,
+    "coarse_preset": 63,
+    "tail_preset": 7,
+    "gear": 2,
+    "hold": 1,
+    "close_after": 65535,
+}
+
+
+def compile_loop(folder, fine_preset=128, frac_preset=0, coarse_preset=32,
+                 tail_preset=4, gear=0, hold=0, close_after=0, name="pll_loop"):
+    """Compile the wrapper with the given presets into folder/name.vvp."""
+    settings = dict(fine_preset=fine_preset, frac_preset=frac_preset,
+                    coarse_preset=coarse_preset, tail_preset=tail_preset,
+                    gear=gear, hold=hold, close_after=close_after)
+    for key, value in settings.items():
+        if not 0 <= int(value) <= PRESET_LIMITS[key]:
+            raise ValueError(f"{key} = {value} is outside 0..{PRESET_LIMITS[key]}")
+
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = folder / f"{name}.vvp"
+    command = ["iverilog", "-g2012", "-s", "pll_loop_cosim", "-o", str(vvp)]
+    for key, value in settings.items():
+        command.append(f"-Ppll_loop_cosim.{key.upper()}={int(value)}")
+    command.append(str(WRAPPER))
+    command += [str(ROOT / "rtl" / file) for file in RTL_FILES]
+
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or result.stderr.strip():
+        raise RuntimeError("iverilog failed:\n" + result.stdout + result.stderr)
+    return vvp
+
+
+def deck_lines(vvp, nodes=None, vdd=1.2, edge=30e-12, name="pll_loop"):
+    """Return the bridge and d_cosim lines for one loop instance.
+
+    nodes maps a signal name (ref, up, rst_n, f0..f7, th1..th15, b0, b1,
+    tail0..tail2, sel_low, sel_acq, clk_logic) to the analog node the caller
+    uses. A signal left out keeps its own name as the node name.
+    """
+    nodes = dict(nodes or {})
+    unknown = set(nodes) - set(INPUTS) - set(OUTPUTS)
+    if unknown:
+        raise KeyError(f"unknown loop signals: {sorted(unknown)}")
+
+    def node(signal):
+        return nodes.get(signal, signal)
+
+    def digital(signal):
+        return f"{name}_{signal}_d"
+
+    analog_in = " ".join(node(s) for s in INPUTS)
+    digital_in = " ".join(digital(s) for s in INPUTS)
+    digital_out = " ".join(digital(s) for s in OUTPUTS)
+    analog_out = " ".join(node(s) for s in OUTPUTS)
+    threshold = vdd / 2
+
+    return [
+        f"* {name} loop logic in Icarus",
+        f"a{name}_in [{analog_in}] [{digital_in}] {name}_adc",
+        f".model {name}_adc adc_bridge in_low={threshold:.4g} in_high={threshold:.4g}"
+        " rise_delay=1e-12 fall_delay=1e-12",
+        f"a{name} [{digital_in}] [{digital_out}] {name}_logic",
+        f'.model {name}_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
+        f"a{name}_out [{digital_out}] [{analog_out}] {name}_dac",
+        f".model {name}_dac dac_bridge out_low=0 out_high={vdd:.4g}"
+        f" t_rise={edge:.3g} t_fall={edge:.3g}",
+    ]
+
+
+def loop_instance(folder, nodes=None, vdd=1.2, name="pll_loop", **presets):
+    """Compile with the presets and return the deck lines in one step."""
+    vvp = compile_loop(folder, name=name, **presets)
+    return deck_lines(vvp, nodes=nodes, vdd=vdd, name=name)
+
+
+if __name__ == "__main__":
+    print("\n".join(loop_instance(os.getcwd())))

@@ -1,0 +1,192 @@
+Divider chain and LO buffer from a 4.8 GHz differential source
+
+.include corner.inc
+.include spice/cml_div2.sp
+.include spice/cml_to_cmos.sp
+.include spice/tspc_div2.sp
+.include spice/cml_buf.sp
+.include spice/decap.sp
+
+.option method=trap
+.param fin=4.8e9 amp=0.5 trst=3.03n
+
+* SUPPLIES, ONE A BLOCK
+Vdiv vdd_div 0 {vdd}
+Vc2c vdd_c2c 0 {vdd}
+Vt1 vdd_t1 0 {vdd}
+Vt2 vdd_t2 0 {vdd}
+Vt3 vdd_t3 0 {vdd}
+Vt4 vdd_t4 0 {vdd}
+Vt5 vdd_t5 0 {vdd}
+Vbuf vdd_buf 0 {vdd}
+Vbias vdd_bias 0 {vdd}
+Vdec vdd_dec 0 pwl(0 0 1n {vdd})
+
+* TANK STAND-IN, 50 OHM SOURCE
+Vsp src_p 0 sin({vdd} {amp} {fin})
+Vsn src_n 0 sin({vdd} {-amp} {fin})
+Rsp src_p tank_p 50
+Rsn src_n tank_n 50
+
+* BIAS CURRENTS
+Idiv vdd_bias bias_div 25u
+Rdiv bias_div ib_div 2k
+Ic2c vdd_bias bias_c2c 25u
+Rc2c bias_c2c ib_c2c 2k
+Ibuf vdd_bias bias_buf 25u
+Rbuf bias_buf ib_buf 2k
+
+* RESET, RELEASED AT TRST WITH A 50 PS EDGE
+Vrst rst_src 0 pwl(0 {vdd} {trst-25p} {vdd} {trst+25p} 0)
+Rrst rst_src rst 200
+
+* DIVIDER CHAIN
+Xdiv tank_p tank_n ib_div d2p d2n vdd_div 0 cml_div2
+Xc2c d2p d2n ib_c2c clk2g4 vdd_c2c 0 cml_to_cmos
+Xt1 clk2g4 rst q1 vdd_t1 0 tspc_div2
+Xt2 q1 rst q2 vdd_t2 0 tspc_div2
+Xt3 q2 rst q3 vdd_t3 0 tspc_div2
+Xt4 q3 rst div32 vdd_t4 0 tspc_div2
+Xt5 div32 rst div64 vdd_t5 0 tspc_div2
+XCW1 q1 0 cparasitic c=5f
+XCW2 q2 0 cparasitic c=5f
+XCW3 q3 0 cparasitic c=5f
+XCW4 div32 0 cparasitic c=5f
+XCW5 div64 0 cparasitic c=5f
+
+* DETECTOR AND COUNTER INPUT STAND-INS
+Xload32 div32_load div32 vdd_bias 0 sg13g2_inv_1
+Xload64 div64_q div64_qn div64 div64_qn vdd_bias vdd_bias 0 sg13g2_dfrbp_1
+
+* LO BUFFER INTO THE MIXER LOAD
+Xbuf tank_p tank_n ib_buf lo_p lo_n vdd_buf 0 cml_buf
+Clo_p lo_p 0 100f
+Clo_n lo_n 0 100f
+
+* DECOUPLING
+Xdec vdd_dec 0 decap
+
+* Start the divider latches off balance so the first cycles do not sit at the metastable point.
+.ic v(xdiv.mp)=1.0 v(xdiv.mn)=0.9
+
+.control
+set num_threads=1
+let vdd_v = @vdiv[dc]
+let tper = 1/4.8e9
+let tmax = tper/50
+
+set fins = ( 4.8e9 4.8e9 4.4e9 5.2e9 4.4e9 5.2e9 4.4e9 5.2e9 )
+set amps = ( 0.5 0.5 0.5 0.5 0.35 0.35 0.62 0.62 )
+set trsts = ( 3.03e-9 3.13e-9 3.03e-9 3.03e-9 3.03e-9 3.03e-9 3.03e-9 3.03e-9 )
+set tags = ( nom late f4400 f5200 f4400_a350 f5200_a350 f4400_a620 f5200_a620 )
+let runs = 8
+let k = 1
+while k <= runs
+  set fin = $fins[$&k]
+  set amp = $amps[$&k]
+  set tag = $tags[$&k]
+  set trst = $trsts[$&k]
+  alterparam fin = $fin
+  alterparam amp = $amp
+  alterparam trst = $trst
+  reset
+  tran $&tmax 42n 0 $&tmax
+  let fin_v = $fin
+  let trst_v = $trst
+  let vh = vdd_v/2
+
+  * frequency over an even count of periods, away from the restart
+  meas tran t32a when v(div32)=$&vh rise=2 > /dev/null
+  meas tran t32b when v(div32)=$&vh rise=6 > /dev/null
+  meas tran t64a when v(div64)=$&vh rise=2 > /dev/null
+  meas tran t64b when v(div64)=$&vh rise=3 > /dev/null
+  let f32 = 4/(t32b - t32a)
+  let f64 = 1/(t64b - t64a)
+  let f32_mhz = f32/1e6
+  let f64_mhz = f64/1e6
+  echo "div32_mhz_$tag = $&f32_mhz"
+  echo "div64_mhz_$tag = $&f64_mhz"
+  let ratio32 = fin_v/f32
+  let ratio64 = fin_v/f64
+  echo "div32_ratio_$tag = $&ratio32"
+  echo "div64_ratio_$tag = $&ratio64"
+
+  * first div32 edge after reset, in input cycles
+  meas tran t32first when v(div32)=$&vh rise=1 td=$&trst_v > /dev/null
+  let first_cycles = (t32first - trst_v)*fin_v
+  echo "first_edge_cycles_$tag = $&first_cycles"
+
+  * converter duty cycle at 2.4 GHz
+  meas tran tc_r when v(clk2g4)=$&vh rise=20 > /dev/null
+  meas tran tc_f when v(clk2g4)=$&vh fall=1 td=$&tc_r > /dev/null
+  meas tran tc_r2 when v(clk2g4)=$&vh rise=21 > /dev/null
+  let duty = (tc_f - tc_r)/(tc_r2 - tc_r)
+  echo "c2c_duty_$tag = $&duty"
+
+  * swings over one div64 period
+  let d2_diff = v(d2p) - v(d2n)
+  let lo_diff = v(lo_p) - v(lo_n)
+  meas tran d2_max max d2_diff from=$&t64a to=$&t64b > /dev/null
+  meas tran d2_min min d2_diff from=$&t64a to=$&t64b > /dev/null
+  meas tran lo_max max lo_diff from=$&t64a to=$&t64b > /dev/null
+  meas tran lo_min min lo_diff from=$&t64a to=$&t64b > /dev/null
+  let d2_pp = d2_max - d2_min
+  let lo_pp = lo_max - lo_min
+  echo "div2_swing_diff_pp_$tag = $&d2_pp"
+  echo "lo_swing_diff_pp_$tag = $&lo_pp"
+
+  * largest gate voltage behind the coupling caps
+  meas tran v_ckmax max v(xdiv.ckp) from=$&t64a to=$&t64b > /dev/null
+  meas tran v_gmax max v(xbuf.gp) from=$&t64a to=$&t64b > /dev/null
+  echo "div2_clock_gate_max_v_$tag = $&v_ckmax"
+  echo "buf_gate_max_v_$tag = $&v_gmax"
+
+  * overshoot of the full-swing clocks
+  meas tran v_c2cmax max v(clk2g4) from=$&t64a to=$&t64b > /dev/null
+  meas tran v_d32max max v(div32) from=$&t64a to=$&t64b > /dev/null
+  echo "c2c_out_max_v_$tag = $&v_c2cmax"
+  echo "div32_max_v_$tag = $&v_d32max"
+
+  * div32 rise time, 10 to 90 percent
+  let v10 = 0.1*vdd_v
+  let v90 = 0.9*vdd_v
+  meas tran tr32 trig v(div32) val=$&v10 rise=3 targ v(div32) val=$&v90 rise=3 > /dev/null
+  let tr32_ps = tr32*1e12
+  echo "div32_rise_ps_$tag = $&tr32_ps"
+
+  * supply current of each block over one div64 period
+  meas tran i_div avg i(vdiv) from=$&t64a to=$&t64b > /dev/null
+  meas tran i_c2c avg i(vc2c) from=$&t64a to=$&t64b > /dev/null
+  meas tran i_t1 avg i(vt1) from=$&t64a to=$&t64b > /dev/null
+  meas tran i_t2 avg i(vt2) from=$&t64a to=$&t64b > /dev/null
+  meas tran i_t3 avg i(vt3) from=$&t64a to=$&t64b > /dev/null
+  meas tran i_t4 avg i(vt4) from=$&t64a to=$&t64b > /dev/null
+  meas tran i_t5 avg i(vt5) from=$&t64a to=$&t64b > /dev/null
+  meas tran i_buf avg i(vbuf) from=$&t64a to=$&t64b > /dev/null
+  let i_div_ma = -i_div*1e3
+  let i_c2c_ma = -i_c2c*1e3
+  let i_t1_ma = -i_t1*1e3
+  let i_t2_ma = -i_t2*1e3
+  let i_t3_ma = -i_t3*1e3
+  let i_t4_ma = -i_t4*1e3
+  let i_t5_ma = -i_t5*1e3
+  let i_buf_ma = -i_buf*1e3
+  echo "cml_div2_ma_$tag = $&i_div_ma"
+  echo "cml_to_cmos_ma_$tag = $&i_c2c_ma"
+  echo "tspc1_ma_$tag = $&i_t1_ma"
+  echo "tspc2_ma_$tag = $&i_t2_ma"
+  echo "tspc3_ma_$tag = $&i_t3_ma"
+  echo "tspc4_ma_$tag = $&i_t4_ma"
+  echo "tspc5_ma_$tag = $&i_t5_ma"
+  echo "cml_buf_ma_$tag = $&i_buf_ma"
+
+  * decoupling from the charge of the supply ramp
+  meas tran q_dec integ i(vdec) from=0 to=1.5n > /dev/null
+  let c_dec_pf = -q_dec/vdd_v*1e12
+  echo "decap_pf_$tag = $&c_dec_pf"
+
+  let k = k + 1
+end
+.endc
+
+.end

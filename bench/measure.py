@@ -1,0 +1,217 @@
+import math
+import numbers
+import os
+
+import numpy as np
+
+
+# INPUT CHECKS
+
+def _vector(values, name, minimum=0):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if array.size < minimum:
+        raise ValueError(f"{name} needs at least {minimum} values, got {array.size}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinity")
+    return array
+
+
+def _increasing(values, name, minimum=0):
+    array = _vector(values, name, minimum)
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name} is not strictly increasing")
+    return array
+
+
+def _number(text, path, line_number):
+    try:
+        return float(text)
+    except ValueError:
+        raise ValueError(f"{path}:{line_number}: cannot read {text!r} as a number") from None
+
+
+# WRDATA FILES
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file and return (time, signal 1, signal 2, ...).
+
+    columns is the number of signal vectors in the file, or their names
+    when the file was written with wr_vecnames. Both the paired layout
+    (time and value for every vector) and the wr_singlescale layout are read.
+    """
+    if isinstance(columns, str):
+        names = [columns]
+    elif isinstance(columns, numbers.Integral):
+        names = None
+    else:
+        names = list(columns)
+    count = len(names) if names is not None else int(columns)
+    if count < 1:
+        raise ValueError("at least one signal column is needed")
+    if not os.path.isfile(path):
+        raise ValueError(f"{path}: no such file")
+
+    with open(path) as handle:
+        lines = [(number, line.split()) for number, line in enumerate(handle, 1)]
+    lines = [(number, fields) for number, fields in lines if fields]
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+
+    header = None
+    first_fields = lines[0][1]
+    try:
+        float(first_fields[0])
+    except ValueError:
+        header = first_fields
+        lines = lines[1:]
+    if names is not None and header is None:
+        raise ValueError(f"{path}: names given but the file has no vector names")
+
+    paired = 2 * count
+    single = count + 1
+    width = len(header) if header is not None else len(lines[0][1]) if lines else 0
+    if width == paired:
+        layout = "paired"
+    elif width == single:
+        layout = "single"
+    else:
+        raise ValueError(f"{path}: {width} columns, expected {paired} or {single} for {count} signals")
+
+    if header is not None:
+        if layout == "paired":
+            scale_names = header[0::2]
+            found = header[1::2]
+            if any(scale.lower() != scale_names[0].lower() for scale in scale_names):
+                raise ValueError(f"{path}: scale columns differ in the header")
+        else:
+            found = header[1:]
+            if any(name.lower() == header[0].lower() for name in found):
+                raise ValueError(f"{path}: a scale column among the signals, wrong signal count")
+        if names is not None and [n.lower() for n in found] != [n.lower() for n in names]:
+            raise ValueError(f"{path}: vectors {found}, expected {names}")
+
+    rows = []
+    for number, fields in lines:
+        if len(fields) != width:
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {width}")
+        rows.append([_number(field, path, number) for field in fields])
+    if len(rows) < 2:
+        raise ValueError(f"{path}: fewer than two samples")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: NaN or infinity in the data")
+
+    if layout == "paired":
+        time = table[:, 0]
+        for scale in table[:, 2::2].T:
+            if not np.array_equal(scale, time):
+                raise ValueError(f"{path}: the time columns of the signals differ")
+        signals = [table[:, 2 * index + 1] for index in range(count)]
+    else:
+        time = table[:, 0]
+        signals = [table[:, index + 1] for index in range(count)]
+        # A paired file read with the wrong count shows its time column as a signal.
+        if count > 1 and any(np.array_equal(signal, time) for signal in signals):
+            raise ValueError(f"{path}: a signal equals the time column, wrong signal count")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError(f"{path}: time is not strictly increasing")
+    return (time, *signals)
+
+
+# EDGES AND FREQUENCY
+
+def crossings(t, v, level, edge):
+    """Times where v crosses level in the given direction ("rise" or "fall")."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    t = _increasing(t, "t", 2)
+    v = _vector(v, "v", 2)
+    if t.size != v.size:
+        raise ValueError("t and v differ in length")
+    if not math.isfinite(level):
+        raise ValueError("level must be finite")
+
+    # A sample exactly at the level counts as above it, so touching the
+    # level and turning back gives a matched rise and fall, not half a pair.
+    above = v >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = t[index], t[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(t, v, level=0.0, start=None):
+    """Mean frequency over the whole periods between rising crossings after start."""
+    edges = crossings(t, v, level, "rise")
+    if start is not None:
+        edges = edges[edges >= start]
+    if edges.size < 3:
+        raise ValueError(f"{edges.size} rising crossings, at least 3 needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# PHASE OFFSETS
+
+def edge_offsets(ref_edges, div_edges):
+    """Signed divider-minus-reference time for every reference edge (positive: divider late)."""
+    ref = _increasing(ref_edges, "ref_edges", 2)
+    div = _increasing(div_edges, "div_edges", 1)
+    half = 0.5 * float(np.median(np.diff(ref)))
+
+    offsets = np.empty(ref.size)
+    used = set()
+    for position, time in enumerate(ref):
+        nearest = int(np.argmin(np.abs(div - time)))
+        offset = div[nearest] - time
+        if abs(offset) >= half:
+            raise ValueError(f"reference edge {position} at {time:.6g} s has no divider edge within half a period")
+        if nearest in used:
+            raise ValueError(f"divider edge {nearest} pairs with two reference edges")
+        used.add(nearest)
+        offsets[position] = offset
+
+    # Every divider edge inside the reference span must pair with one reference edge.
+    inside = np.nonzero((div > ref[0] - half) & (div < ref[-1] + half))[0]
+    unpaired = [int(index) for index in inside if int(index) not in used]
+    if unpaired:
+        raise ValueError(f"divider edge {unpaired[0]} at {div[unpaired[0]]:.6g} s has no reference edge")
+    return offsets
+
+
+def first_zero_crossing(offsets):
+    """Index of the first offset whose sign is the opposite of the first one, or None."""
+    offsets = _vector(offsets, "offsets", 1)
+    sign = np.sign(offsets[0])
+    if sign == 0:
+        raise ValueError("the first offset is zero and has no sign")
+    opposite = np.nonzero(np.sign(offsets) == -sign)[0]
+    return int(opposite[0]) if opposite.size else None
+
+
+def wander(offsets):
+    """Peak-to-peak of the offsets."""
+    offsets = _vector(offsets, "offsets", 1)
+    return float(offsets.max() - offsets.min())
+
+
+def correction_rate(offsets):
+    """Least-squares slope of the offsets (in seconds) in ps per reference cycle."""
+    offsets = _vector(offsets, "offsets", 2)
+    cycles = np.arange(offsets.size, dtype=float)
+    slope = np.polyfit(cycles, offsets, 1)[0]
+    return float(slope * 1e12)
+
+
+# DIVIDERS
+
+def divider_count(in_edges, out_edges):
+    """Input rising edges in each interval [out[k], out[k+1]) between output rising edges."""
+    inputs = _increasing(in_edges, "in_edges", 1)
+    outputs = _increasing(out_edges, "out_edges", 2)
+    positions = np.searchsorted(inputs, outputs, side="left")
+    return [int(count) for count in np.diff(positions)]

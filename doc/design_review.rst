@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was broken against concrete cases worked by hand and with small phase-domain models: headroom, range,
+stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run. No circuit
+was simulated for the review itself. Each fault below came with a failing case, and the plan was fixed before
+design work. A second pass over the plan added cases C1 to C5. Where the test or run that covers a case is not
+built yet, the case stands in ``signoff/pending`` under the part that will carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Wake with no drift needs 2×64 decisions to leave acquisition and 4×64 to the lock flag, 2.6 µs at 147 MHz,
+       and 3 to 4.8 µs with 10 MHz of drift and a divider restart offset, against 2 µs.
+     - breaks relock
+     - Own wake path: bias gate nodes held, tail back in 0.1 µs, dividers released with their preset state so the
+       first div32 edge meets the reference, 32-decision windows, acquisition then middle then low gear, lock flag
+       after 2×32 decisions. Drift over 40 °C measured at each corner and budgeted at 10 MHz.
+     - pending: model relock runs and the logic bench count from wake to flag (``standby``, ``model_bench``)
+   * - R2
+     - Low-gear steps of ±0.25 MHz against 0.5 ps of detector jitter give 22 to 35 MHz of bandwidth, and a 0.3 MHz
+       fine LSB adds 5 to 9 dB of peaking near 5 MHz.
+     - breaks bandwidth
+     - Low-gear unit of 0.25 MHz between its states, 8-bit fine bank of about 0.15 MHz, integral fraction dithered
+       by a first-order ΣΔ at 75 MHz, gains in registers. Bandwidth taken with noise from the reference-to-output
+       transfer.
+     - ΣΔ and integral steps: ``tests/test_rtl.py``; bandwidth: pending (``model_bench``)
+   * - R3
+     - A 200k-step transistor run is 125 reference cycles, still 11 to 40 ps off after a 60 ps step, yet passes a
+       32-cycle wander test; trap shifts the tank by 0.13% at 50 steps a cycle, so codes from another deck are MHz
+       off; an honest settling run costs about 45 minutes a corner.
+     - false lock rows, CI time
+     - Two runs: a settling run with behavioural oscillator and dividers that ends 32 cycles after the first zero
+       crossing and fails if none comes, and a transistor run of ten closed cycles from ±10 ps, preset from a
+       free-running count on the same deck. Every deck that feeds another uses trap at T/50.
+     - bench ``loop`` (rows ``lock_typical``, ``lock_typical_transistors``, ``lock``, ``lock_transistors``), its
+       printed ``deck_agreement_mhz``, and the fault ``detector_inputs_swapped``
+   * - R4
+     - A harmonic state-variable oscillator under trap at 100 steps a cycle runs 330 ppm off and adds about
+       0.46 ps a cycle of false jitter.
+     - dishonest jitter and bandwidth
+     - Phase-domain model: the phase is the integral of a piecewise-constant frequency, which trap integrates
+       exactly, and the output is a function of that phase.
+     - ``tests/test_model.py`` (mean frequency within 10 ppm and period spread under 0.02 ps at T/50 and T/200)
+   * - R5
+     - At the fast corner an 8 mA tail gives 0.85 V of swing, and with picoamp leakage the off cell's follower
+       lets the node minimum ride to 0.3 V, so the peak reaches 1.7 V.
+     - breaks floating node high
+     - A 100 nA bleed sink per floating node from the pinning mirror, and a largest tail code that keeps the swing
+       at or below 0.62 V.
+     - pending: pinning bench on the extracted bank with mismatch (``pinning_bench``)
+   * - R6
+     - A coupling capacitor removes DC but not swing, so a varactor gate biased at 0.63 V with 0.9 V of swing sees
+       1.53 V, and a CML input device sees −1.37 V gate to drain.
+     - breaks oxide stress
+     - Coupling ratio of 0.7 or less at a mid-supply bias for varactors, sg13_hv or divided inputs for the divider
+       and buffer, and a row on the largest thin-oxide voltage.
+     - pending: stress bench (``stress_bench``)
+   * - R7
+     - The plan kept the bias on in standby at 0.3 mW, the whole limit.
+     - breaks standby power
+     - Always-on core of 40 µA at most, switched legs that keep their gate nodes, CML, buffer and detector bias
+       off, reference gated after its input buffer, budget counted branch by branch.
+     - pending: power bench (``power_bench``)
+   * - R8
+     - The bank reaches 139 to 162 MHz of reference at tt, so 145 MHz locks and reports lock, 161.8 MHz hangs in
+       acquisition, and 153 MHz at the slow corner with the fine code mid can be flagged falsely.
+     - breaks out-of-range rows
+     - A reference the bank cannot reach is always flagged; at an end code the fine code goes to its end and is
+       counted again; acquisition times out to search, a second failure to error; trimmed code-window registers.
+     - pending: logic bench cases (``band_search``)
+   * - R9
+     - Standby in the first search step, a reference change or a coarse step past an end code traps acquisition
+       for milliseconds with nothing timing out.
+     - breaks function
+     - A codes-valid bit; wake with invalid codes goes to start; standby aborts search; loss of lock by count goes
+       to search; coarse steps clamp and flag error at an end.
+     - pending: logic bench (``sequencer``)
+   * - R10
+     - A fixed coarse back-step is 5 or more LSB off at slow and fast, a 1 to 2 MHz jump and loss of lock at each
+       fine saturation.
+     - breaks function
+     - The coarse step in fine LSB is learned after search at codes c and c+1, and each coarse step passes through
+       the middle gear.
+     - pending: model temperature ramp and logic bench (``coarse_step_learning``)
+   * - C1
+     - A fine code left at 240 before sleep, with 10 MHz of drift, saturates on wake with 52 LSB still missing and
+       then needs 416 middle-gear decisions (2.8 µs) plus phase recovery.
+     - breaks relock
+     - On wake the fine code is recentred with the learned coarse step before the loop closes, a coarse step made
+       in acquisition stays in acquisition, and relock is run from fine codes near both ends.
+     - pending: model relock runs from both fine ends (``standby``)
+   * - C2
+     - A 25 °C code window with 10 MHz of drift per 40 °C puts a valid 153 MHz reference 2.2 coarse steps outside
+       the window at 125 °C, and 147 MHz 1.4 steps outside at −40 °C, so both go to error.
+     - breaks function
+     - Trim the window at two temperatures and load limits interpolated for the present temperature before each
+       search; cases at 147 and 153 MHz at −40 and 125 °C with the window set must lock.
+     - pending: logic bench cases (``band_search``)
+   * - C3
+     - After search the divider can be 3 ns from the reference, so acquisition saturates the fine code after 64
+       decisions, the coarse code steps away before any step is learned, and middle gear cannot pull in; another
+       search breaks 80 µs.
+     - breaks cold lock
+     - On leaving search the dividers are preset again and released on a reference edge, as in wake, and coarse
+       steps are blocked until the step is learned; cold lock is run from several divider phases.
+     - pending: sequencer and model cold-lock runs (``sequencer``, ``model_bench``)
+   * - C4
+     - A detector whose latch cannot flip back lets the settling run cross zero and run on at 0.28 ps a cycle,
+       about 9 ps over the 32 measured cycles, so the row reports lock while the loop runs away.
+     - false lock row
+     - The settling run fails unless the decision reverses within 4 cycles of the first crossing and the offset
+       recrosses zero at least 3 times in the 32 cycles that follow; the run is lengthened until the window fits.
+     - bench ``loop``, settling run (prints ``settle_cycles`` and ``recrossings``)
+   * - C5
+     - At the fast corner a coarse switch driven to the full 1.26 V supply, with its source and drain swinging
+       about 20 mV either side of ground, sees 1.28 V gate to source.
+     - breaks oxide stress
+     - The switch and pull-down gates are driven from a rail about 0.1 V below the supply, made inside the coarse
+       bank, and the switch is sized for that drive.
+     - coarse bank as built; the stress row itself is pending (``stress_bench``)

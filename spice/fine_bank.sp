@@ -1,0 +1,86 @@
+* Fine varactor bank, 8-bit binary, code bit 1 raises the frequency
+
+.subckt fine_bank outp outn f0 f1 f2 f3 f4 f5 f6 f7 vdd vss
+
+* MID-SUPPLY BIAS
+xrtop vdd vbias vss rhigh w=0.5u l=80u $ about 240 kohm, 2.5 uA through the divider
+xrbottom vbias vss vss rhigh w=0.5u l=80u $ equal to the top leg for vdd/2
+xcbias vbias vss cap_cmim w=10u l=10u $ 150 fF, shunts the second-harmonic current from the gate resistors
+
+* DRIVERS
+xdrv0 ctrl0 f0 vdd vss sg13g2_buf_1 $ static load only
+xdrv1 ctrl1 f1 vdd vss sg13g2_buf_1 $ static load only
+xdrv2 ctrl2 f2 vdd vss sg13g2_buf_1 $ static load only
+xdrv3 ctrl3 f3 vdd vss sg13g2_buf_1 $ static load only
+xdrv4 ctrl4 f4 vdd vss sg13g2_buf_1 $ static load only
+xdrv5 ctrl5 f5 vdd vss sg13g2_buf_1 $ static load only
+xdrv6 ctrl6 f6 vdd vss sg13g2_buf_1 $ static load only
+xdrv7 ctrl7 f7 vdd vss sg13g2_buf_1 $ static load only
+
+* BITS 0 TO 2
+* Three binary weights of the minimum cell, repeated to track its parasitics.
+xb0_0 outp outn ctrl0 vbias vss fine_bank_cell1
+xb1_0 outp outn ctrl1 vbias vss fine_bank_cell1
+xb1_1 outp outn ctrl1 vbias vss fine_bank_cell1
+xb2_0 outp outn ctrl2 vbias vss fine_bank_cell1
+xb2_1 outp outn ctrl2 vbias vss fine_bank_cell1
+xb2_2 outp outn ctrl2 vbias vss fine_bank_cell1
+xb2_3 outp outn ctrl2 vbias vss fine_bank_cell1
+
+* BITS 3 TO 7
+xb3_0 outp outn ctrl3 vbias vss fine_bank_cell8
+xb4_0 outp outn ctrl4 vbias vss fine_bank_cell8
+xb4_1 outp outn ctrl4 vbias vss fine_bank_cell8
+xb5_0 outp outn ctrl5 vbias vss fine_bank_cell8
+xb5_1 outp outn ctrl5 vbias vss fine_bank_cell8
+xb5_2 outp outn ctrl5 vbias vss fine_bank_cell8
+xb5_3 outp outn ctrl5 vbias vss fine_bank_cell8
+xb6_0 outp outn ctrl6 vbias vss fine_bank_cell8
+xb6_1 outp outn ctrl6 vbias vss fine_bank_cell8
+xb6_2 outp outn ctrl6 vbias vss fine_bank_cell8
+xb6_3 outp outn ctrl6 vbias vss fine_bank_cell8
+xb6_4 outp outn ctrl6 vbias vss fine_bank_cell8
+xb6_5 outp outn ctrl6 vbias vss fine_bank_cell8
+xb6_6 outp outn ctrl6 vbias vss fine_bank_cell8
+xb6_7 outp outn ctrl6 vbias vss fine_bank_cell8
+xb7_0 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_1 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_2 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_3 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_4 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_5 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_6 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_7 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_8 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_9 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_10 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_11 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_12 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_13 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_14 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_15 outp outn ctrl7 vbias vss fine_bank_cell8
+
+.ends fine_bank
+
+* LSB CELL
+* The bias resistor's own capacitance is part of the gate node, so its length
+* also sets the step. About 0.13 fF a side at 0.53 V tank amplitude.
+.subckt fine_bank_cell1 outp outn ctrl vbias vss
+xcp outp gp cap_cmim w=1.14u l=1.14u $ minimum MIM, 2.1 fF
+xcn outn gn cap_cmim w=1.14u l=1.14u $ minimum MIM, 2.1 fF
+xrp gp vbias vss rhigh w=0.5u l=20u $ about 60 kohm, 0.2 ns gate time constant
+xrn gn vbias vss rhigh w=0.5u l=20u $ about 60 kohm, 0.2 ns gate time constant
+xmp ctrl gp ctrl vss sg13_lv_nmos w=0.15u l=0.13u ng=1 rfmode=1 $ minimum device, 0.5 fF swing
+xmn ctrl gn ctrl vss sg13_lv_nmos w=0.15u l=0.13u ng=1 rfmode=1 $ minimum device, 0.5 fF swing
+.ends fine_bank_cell1
+
+* EIGHT-LSB CELL
+* Long channel for a better on/off ratio. Coupling ratio about 0.62 in the off state.
+.subckt fine_bank_cell8 outp outn ctrl vbias vss
+xcp outp gp cap_cmim w=1.8u l=1.8u $ 5.1 fF, sized with the varactor for 8 LSB
+xcn outn gn cap_cmim w=1.8u l=1.8u $ 5.1 fF, sized with the varactor for 8 LSB
+xrp gp vbias vss rhigh w=0.5u l=40u $ about 120 kohm, keeps the tank loss small
+xrn gn vbias vss rhigh w=0.5u l=40u $ about 120 kohm, keeps the tank loss small
+xmp ctrl gp ctrl vss sg13_lv_nmos w=0.42u l=0.5u ng=1 rfmode=1 $ 8 x the LSB step
+xmn ctrl gn ctrl vss sg13_lv_nmos w=0.42u l=0.5u ng=1 rfmode=1 $ 8 x the LSB step
+.ends fine_bank_cell8

@@ -1,0 +1,53 @@
+* texpintankpll analog top: wires the blocks, holds no devices but estimated wire loads
+.subckt pll_top ref iref en div_rst lo_p lo_n up sel_low sel_acq
++ f0 f1 f2 f3 f4 f5 f6 f7
++ th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 b0 b1
++ tail0 tail1 tail2 div32 div64 vdd vss
+
+* BIAS
+xbias iref en ib_vco ib_div ib_c2c ib_buf vpin vdd vss bias
+
+* TANK
+xcoil tankp tankn vdd coil_pi
+xcore tankp tankn ib_vco tail0 tail1 tail2 vdd vss vco_core
+xcoarse tankp tankn th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 b0 b1 vpin vdd vss coarse_bank
+xfine tankp tankn f0 f1 f2 f3 f4 f5 f6 f7 vdd vss fine_bank
+xprop tankp tankn pla plb paa pab vdd vss prop_bank
+
+* LO BUFFER
+xbuf tankp tankn ib_buf lo_p lo_n vdd vss cml_buf
+
+* DIVIDERS
+xdiv tankp tankn ib_div d2p d2n vdd vss cml_div2
+xconv d2p d2n ib_c2c d2 vdd vss cml_to_cmos
+xt1 d2 div_rst d4 vdd vss tspc_div2
+xt2 d4 div_rst d8 vdd vss tspc_div2
+xt3 d8 div_rst d16 vdd vss tspc_div2
+xt4 d16 div_rst div32 vdd vss tspc_div2
+xt5 div32 div_rst div64 vdd vss tspc_div2
+
+* DETECTOR
+xpd ref div32 sel_low sel_acq up pla plb paa pab vdd vss bbpd
+
+* SUPPLY
+xdecap vdd vss decap
+
+* WIRE LOADS
+* Tank routing spans the core, three banks, the divider and the buffer, about 150 um a side.
+xwtp tankp vss cparasitic c=15f
+xwtn tankn vss cparasitic c=15f
+xwd2p d2p vss cparasitic c=3f
+xwd2n d2n vss cparasitic c=3f
+xwd2 d2 vss cparasitic c=3f
+xwd4 d4 vss cparasitic c=2f
+xwd8 d8 vss cparasitic c=2f
+xwd16 d16 vss cparasitic c=2f
+xwd32 div32 vss cparasitic c=5f
+xwd64 div64 vss cparasitic c=5f
+xwpla pla vss cparasitic c=4f
+xwplb plb vss cparasitic c=4f
+xwpaa paa vss cparasitic c=4f
+xwpab pab vss cparasitic c=4f
+xwup up vss cparasitic c=3f
+xwpin vpin vss cparasitic c=5f
+.ends pll_top

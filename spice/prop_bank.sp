@@ -1,0 +1,55 @@
+* Proportional varactor units, low gear and acquisition, each in two equal halves
+
+.subckt prop_bank outp outn pla plb paa pab vdd vss
+
+* MID-SUPPLY BIAS
+xrtop vdd vbias vss rhigh w=0.5u l=80u $ about 240 kohm, 2.5 uA through the divider
+xrbottom vbias vss vss rhigh w=0.5u l=80u $ equal to the top leg for vdd/2
+xcbias vbias vss cap_cmim w=10u l=10u $ 150 fF, shunts the second-harmonic current from the gate resistors
+
+* DRIVERS
+xdrvla ctrla pla vdd vss sg13g2_buf_1 $ one driver a half, same load on each
+xdrvlb ctrlb plb vdd vss sg13g2_buf_1 $ one driver a half, same load on each
+xdrvaa ctrlaa paa vdd vss sg13g2_buf_1 $ one driver a half, same load on each
+xdrvab ctrlab pab vdd vss sg13g2_buf_1 $ one driver a half, same load on each
+
+* LOW GEAR
+* The two halves are the same cell so that a gear shift, which parks one on
+* and one off, leaves the average frequency where it was.
+xla outp outn ctrla vbias vss prop_bank_low
+xlb outp outn ctrlb vbias vss prop_bank_low
+
+* ACQUISITION
+xaa0 outp outn ctrlaa vbias vss prop_bank_acq
+xaa1 outp outn ctrlaa vbias vss prop_bank_acq
+xaa2 outp outn ctrlaa vbias vss prop_bank_acq
+xaa3 outp outn ctrlaa vbias vss prop_bank_acq
+xab0 outp outn ctrlab vbias vss prop_bank_acq
+xab1 outp outn ctrlab vbias vss prop_bank_acq
+xab2 outp outn ctrlab vbias vss prop_bank_acq
+xab3 outp outn ctrlab vbias vss prop_bank_acq
+
+.ends prop_bank
+
+* LOW-GEAR HALF
+* The fine LSB cell with a longer bias resistor, whose extra capacitance
+* pads the gate node and trims the step to 0.125 MHz.
+.subckt prop_bank_low outp outn ctrl vbias vss
+xcp outp gp cap_cmim w=1.14u l=1.14u $ minimum MIM, 2.1 fF
+xcn outn gn cap_cmim w=1.14u l=1.14u $ minimum MIM, 2.1 fF
+xrp gp vbias vss rhigh w=0.5u l=27u $ about 80 kohm, sets the half step
+xrn gn vbias vss rhigh w=0.5u l=27u $ about 80 kohm, sets the half step
+xmp ctrl gp ctrl vss sg13_lv_nmos w=0.15u l=0.13u ng=1 rfmode=1 $ minimum device
+xmn ctrl gn ctrl vss sg13_lv_nmos w=0.15u l=0.13u ng=1 rfmode=1 $ minimum device
+.ends prop_bank_low
+
+* ACQUISITION QUARTER
+* Four of these make one 4 MHz half. Coupling ratio about 0.59 in the off state.
+.subckt prop_bank_acq outp outn ctrl vbias vss
+xcp outp gp cap_cmim w=1.7u l=1.7u $ 4.6 fF, sized with the varactor for 1 MHz
+xcn outn gn cap_cmim w=1.7u l=1.7u $ 4.6 fF, sized with the varactor for 1 MHz
+xrp gp vbias vss rhigh w=0.5u l=40u $ about 120 kohm, keeps the tank loss small
+xrn gn vbias vss rhigh w=0.5u l=40u $ about 120 kohm, keeps the tank loss small
+xmp ctrl gp ctrl vss sg13_lv_nmos w=0.4u l=0.5u ng=1 rfmode=1 $ long channel for the on/off ratio
+xmn ctrl gn ctrl vss sg13_lv_nmos w=0.4u l=0.5u ng=1 rfmode=1 $ long channel for the on/off ratio
+.ends prop_bank_acq

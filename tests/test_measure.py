@@ -1,0 +1,288 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+
+import measure  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "wrdata"
+TIME = np.array([0.0, 0.25e-9, 0.5e-9, 0.75e-9, 1e-9])
+SIGNAL_A = np.array([0.0, 0.25, 0.5, 0.75, 1.0])
+SIGNAL_B = np.array([1.0, 0.5, 0.0, -0.5, -1.0])
+
+
+# READ_WRDATA
+
+@pytest.mark.parametrize("name", ["paired", "paired_names", "single", "single_names"])
+def test_read_wrdata_layouts(name):
+    time, a, b = measure.read_wrdata(CASES / f"{name}.txt", 2)
+    assert np.array_equal(time, TIME)
+    assert np.array_equal(a, SIGNAL_A)
+    assert np.array_equal(b, SIGNAL_B)
+
+
+@pytest.mark.parametrize("name", ["paired_names", "single_names"])
+def test_read_wrdata_names_in_order(name):
+    time, a, b = measure.read_wrdata(CASES / f"{name}.txt", ["v(a)", "v(b)"])
+    assert np.array_equal(a, SIGNAL_A)
+    assert np.array_equal(b, SIGNAL_B)
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / f"{name}.txt", ["v(b)", "v(a)"])
+
+
+def test_read_wrdata_one_signal(tmp_path):
+    path = tmp_path / "one.txt"
+    path.write_text(" 0.0  1.5 \n 1e-12  2.5 \n 2e-12  -0.5 \n")
+    time, value = measure.read_wrdata(path, 1)
+    assert np.array_equal(time, [0.0, 1e-12, 2e-12])
+    assert np.array_equal(value, [1.5, 2.5, -0.5])
+
+
+def test_read_wrdata_from_ngspice_layout(tmp_path):
+    # Paired layout of three signals, where the single-scale width would be four.
+    path = tmp_path / "three.txt"
+    lines = [f" {t:.8e}  {t * 1e9:.8e}  {t:.8e}  {-t * 1e9:.8e}  {t:.8e}  {2.0:.8e} " for t in TIME]
+    path.write_text("\n".join(lines) + "\n")
+    time, a, b, c = measure.read_wrdata(path, 3)
+    assert np.allclose(a, TIME * 1e9)
+    assert np.allclose(b, -TIME * 1e9)
+    assert np.array_equal(c, np.full(5, 2.0))
+
+
+@pytest.mark.parametrize("name", [
+    "empty", "header_only", "short_line", "garbled", "nan", "time_back", "time_mismatch", "missing",
+])
+def test_read_wrdata_bad_files(name):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / f"{name}.txt", 2)
+
+
+@pytest.mark.parametrize("name", ["paired", "paired_names"])
+@pytest.mark.parametrize("columns", [1, 3, 4, ["v(a)", "v(b)", "v(c)"]])
+def test_read_wrdata_wrong_columns(name, columns):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / f"{name}.txt", columns)
+
+
+def test_read_wrdata_names_without_header():
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / "paired.txt", ["v(a)", "v(b)"])
+
+
+def test_read_wrdata_repeated_time(tmp_path):
+    path = tmp_path / "repeat.txt"
+    path.write_text(" 0.0  1.0 \n 1e-12  2.0 \n 1e-12  3.0 \n")
+    with pytest.raises(ValueError):
+        measure.read_wrdata(path, 1)
+
+
+# CROSSINGS
+
+def test_crossings_triangle():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([-1.0, 1.0, -1.0, 1.0, -1.0])
+    assert np.allclose(measure.crossings(t, v, 0.5, "rise"), [0.75, 2.75])
+    assert np.allclose(measure.crossings(t, v, 0.5, "fall"), [1.25, 3.25])
+    assert np.allclose(measure.crossings(t, v, -0.5, "rise"), [0.25, 2.25])
+
+
+def test_crossings_uneven_steps():
+    t = np.array([0.0, 1.0, 4.0])
+    v = np.array([0.0, 1.0, -2.0])
+    assert np.allclose(measure.crossings(t, v, 0.5, "rise"), [0.5])
+    assert np.allclose(measure.crossings(t, v, 0.5, "fall"), [1.5])
+
+
+def test_crossings_sample_on_level():
+    t = np.arange(5.0)
+    v = np.array([-1.0, 0.0, -1.0, 0.0, 1.0])
+    assert np.allclose(measure.crossings(t, v, 0.0, "rise"), [1.0, 3.0])
+    assert np.allclose(measure.crossings(t, v, 0.0, "fall"), [1.0])
+
+
+def test_crossings_none():
+    assert measure.crossings([0.0, 1.0, 2.0], [0.1, 0.2, 0.3], 0.0, "rise").size == 0
+
+
+@pytest.mark.parametrize("t, v, edge", [
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], "up"),
+    ([0.0, 1.0, 2.0], [0.0, 1.0], "rise"),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 0.0], "rise"),
+    ([0.0, 2.0, 1.0], [-1.0, 1.0, -1.0], "rise"),
+    ([0.0], [1.0], "rise"),
+])
+def test_crossings_bad_input(t, v, edge):
+    with pytest.raises(ValueError):
+        measure.crossings(t, v, 0.0, edge)
+
+
+# FREQUENCY
+
+def test_frequency_sine():
+    f = 4.8e9
+    t = np.arange(0, 40 * 200) / (200 * f)
+    v = np.sin(2 * np.pi * f * t + 0.3)
+    assert measure.frequency(t, v) == pytest.approx(f, rel=1e-6)
+
+
+def test_frequency_level_and_offset():
+    f = 150e6
+    t = np.arange(0, 10 * 100) / (100 * f)
+    v = 0.6 + 0.6 * np.sin(2 * np.pi * f * t)
+    assert measure.frequency(t, v, level=0.6) == pytest.approx(f, rel=1e-6)
+
+
+def test_frequency_after_start():
+    # 4 GHz for 5 ns, then 5 GHz.
+    t = np.linspace(0, 15e-9, 150001)
+    phase = np.where(t < 5e-9, 4e9 * t, 4e9 * 5e-9 + 5e9 * (t - 5e-9))
+    v = np.sin(2 * np.pi * phase)
+    assert measure.frequency(t, v, start=5.1e-9) == pytest.approx(5e9, rel=1e-5)
+    assert measure.frequency(t, v) == pytest.approx(4.6e9, rel=0.02)
+
+
+def test_frequency_too_few_crossings():
+    t = np.linspace(0, 2.2, 221)
+    v = np.sin(2 * np.pi * t)
+    with pytest.raises(ValueError):
+        measure.frequency(t, v)
+    with pytest.raises(ValueError):
+        measure.frequency(np.linspace(0, 10, 1001), np.sin(2 * np.pi * np.linspace(0, 10, 1001)), start=8.5)
+
+
+# EDGE OFFSETS
+
+PERIOD = 1 / 75e6
+
+
+@pytest.mark.parametrize("expected", [
+    [2e-12, -1e-12, 3e-12, -0.5e-9],
+    [-0.5e-9, 3e-12, -1e-12, 2e-12],
+])
+def test_edge_offsets_signed(expected):
+    ref = np.arange(4) * PERIOD + 1e-9
+    div = ref + np.array(expected)
+    assert np.allclose(measure.edge_offsets(ref, div), expected, rtol=0, atol=1e-18)
+
+
+def test_edge_offsets_ignores_edges_outside_span():
+    ref = np.arange(3) * PERIOD
+    div = np.concatenate([[-0.8 * PERIOD], ref + 4e-12, [ref[-1] + 0.9 * PERIOD]])
+    assert np.allclose(measure.edge_offsets(ref, div), [4e-12] * 3, rtol=0, atol=1e-18)
+
+
+def test_edge_offsets_divider_late_is_positive():
+    offsets = measure.edge_offsets([0.0, 10.0, 20.0], [1.0, 11.0, 21.0])
+    assert np.allclose(offsets, [1.0, 1.0, 1.0])
+    offsets = measure.edge_offsets([1.0, 11.0, 21.0], [0.0, 10.0, 20.0])
+    assert np.allclose(offsets, [-1.0, -1.0, -1.0])
+
+
+@pytest.mark.parametrize("ref, div", [
+    ([0.0, 10.0, 20.0, 30.0], [1.0, 11.0, 31.0]),           # missing divider edge
+    ([0.0, 10.0, 20.0], [1.0, 6.0, 11.0, 21.0]),              # extra divider edge
+    ([0.0, 10.0, 14.0, 30.0], [1.0, 12.0, 31.0]),            # one divider edge for two
+    ([0.0, 10.0, 20.0], [1.0, 15.0, 21.0]),                   # exactly half a period
+    ([0.0, 10.0, 20.0], [1.0, 16.0, 21.0]),                   # beyond half a period
+    ([0.0], [0.5]),                                           # no period
+    ([0.0, 10.0, 20.0], []),
+    ([0.0, 10.0, np.nan], [1.0, 11.0, 21.0]),
+    ([0.0, 20.0, 10.0], [1.0, 11.0, 21.0]),
+])
+def test_edge_offsets_unpaired(ref, div):
+    with pytest.raises(ValueError):
+        measure.edge_offsets(ref, div)
+
+
+# FIRST ZERO CROSSING
+
+@pytest.mark.parametrize("offsets, index", [
+    ([3.0, 2.0, 1.0, -1.0, -2.0], 3),
+    ([-3.0, -2.0, 1.0, 2.0], 2),
+    ([2.0, 0.0, -1.0], 2),
+    ([1.0, -1.0], 1),
+    ([1.0, 2.0, 3.0], None),
+    ([-1e-12], None),
+])
+def test_first_zero_crossing(offsets, index):
+    assert measure.first_zero_crossing(offsets) == index
+
+
+@pytest.mark.parametrize("offsets", [[], [0.0, 1.0, -1.0], [1.0, np.nan, -1.0]])
+def test_first_zero_crossing_bad_input(offsets):
+    with pytest.raises(ValueError):
+        measure.first_zero_crossing(offsets)
+
+
+# WANDER
+
+@pytest.mark.parametrize("offsets, expected", [
+    ([1.0, -2.0, 5.0, 0.0], 7.0),
+    ([5.0, 0.0, -2.0, 1.0], 7.0),
+    ([-3.0, -1.0], 2.0),
+    ([-1.0, -3.0], 2.0),
+    ([4.0], 0.0),
+])
+def test_wander(offsets, expected):
+    assert measure.wander(offsets) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("offsets", [[], [1.0, np.nan]])
+def test_wander_bad_input(offsets):
+    with pytest.raises(ValueError):
+        measure.wander(offsets)
+
+
+# CORRECTION RATE
+
+def test_correction_rate_line():
+    offsets = 5e-12 - 0.4e-12 * np.arange(20)
+    assert measure.correction_rate(offsets) == pytest.approx(-0.4, rel=1e-9)
+    assert measure.correction_rate(offsets[::-1]) == pytest.approx(0.4, rel=1e-9)
+
+
+def test_correction_rate_least_squares():
+    # Equal end points, so a two-point slope would give zero.
+    offsets = np.array([0.0, 0.0, 0.0, 3.0, 0.0]) * 1e-12
+    assert measure.correction_rate(offsets) == pytest.approx(0.3, rel=1e-9)
+
+
+@pytest.mark.parametrize("offsets", [[], [1e-12], [1e-12, np.nan, 2e-12]])
+def test_correction_rate_bad_input(offsets):
+    with pytest.raises(ValueError):
+        measure.correction_rate(offsets)
+
+
+# DIVIDER COUNT
+
+def test_divider_count_steady():
+    inputs = np.arange(100) * 1.0
+    outputs = np.arange(3, 90, 4) + 0.3
+    assert measure.divider_count(inputs, outputs) == [4] * (outputs.size - 1)
+
+
+@pytest.mark.parametrize("outputs, counts", [
+    ([0.5, 3.5, 8.5, 10.5], [3, 5, 2]),
+    ([0.5, 5.5, 8.5, 10.5], [5, 3, 2]),
+])
+def test_divider_count_uneven(outputs, counts):
+    assert measure.divider_count(np.arange(12) * 1.0, outputs) == counts
+
+
+def test_divider_count_edge_on_output_time():
+    assert measure.divider_count([0.0, 1.0, 2.0, 3.0], [1.0, 2.5]) == [2]
+
+
+@pytest.mark.parametrize("inputs, outputs", [
+    ([0.0, 1.0, 2.0], [0.5]),
+    ([0.0, 2.0, 1.0], [0.5, 2.5]),
+    ([0.0, 1.0, 2.0], [2.5, 0.5]),
+    ([], [0.5, 2.5]),
+])
+def test_divider_count_bad_input(inputs, outputs):
+    with pytest.raises(ValueError):
+        measure.divider_count(inputs, outputs)

@@ -1,0 +1,111 @@
+"""Loop logic: Icarus testbenches, the co-simulation wrapper, lint and synthesis."""
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+CASES = ROOT / "tests" / "cases"
+BENCHES = ["reset", "low_gear", "steps", "hold", "saturation", "decoder"]
+
+sys.path.insert(0, str(ROOT / "bench"))
+import cosim  # noqa: E402
+
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not installed"
+    return path
+
+
+def run(command, **kwargs):
+    return subprocess.run(command, capture_output=True, text=True, timeout=300, **kwargs)
+
+
+def test_rtl_files_present():
+    names = {path.name for path in RTL}
+    assert {"pll_loop.sv", "coarse_decoder.sv", "clock_div2.sv"} <= names
+    for path in RTL:
+        text = path.read_text()
+        assert text.startswith("// "), f"{path.name} must open with a one-line comment"
+        assert "initial" not in text, f"{path.name} has an initial block"
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_bench(bench, tmp_path):
+    vvp = tmp_path / f"{bench}.vvp"
+    build = run([tool("iverilog"), "-g2012", "-I", str(CASES), "-s", f"tb_{bench}",
+                 "-o", str(vvp), str(CASES / f"tb_{bench}.sv")] + [str(p) for p in RTL])
+    assert build.returncode == 0 and not build.stderr.strip(), build.stdout + build.stderr
+    result = run([tool("vvp"), "-n", str(vvp)])
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "FAIL" not in output, output
+    assert re.search(r"^PASS$", output, re.M), output
+
+
+def test_cosim_packing(tmp_path):
+    vvp = cosim.compile_loop(tmp_path, fine_preset=177, frac_preset=3, coarse_preset=22,
+                             tail_preset=5, gear=1, hold=1)
+    assert vvp.exists()
+
+    # the bench holds reset, so every output shows its preset
+    bench = tmp_path / "packing.vvp"
+    build = run([tool("iverilog"), "-g2012", "-s", "tb_cosim_packing", "-o", str(bench),
+                 str(CASES / "tb_cosim_packing.sv"), str(cosim.WRAPPER)]
+                + [str(p) for p in RTL])
+    assert build.returncode == 0 and not build.stderr.strip(), build.stdout + build.stderr
+    result = run([tool("vvp"), "-n", str(bench)])
+    match = re.search(r"d_out ([01]{31})", result.stdout)
+    assert match, result.stdout + result.stderr
+    assert len(cosim.OUTPUTS) == 31
+    bits = {name: int(bit) for name, bit in zip(cosim.OUTPUTS, match.group(1))}
+
+    assert sum(bits[f"f{k}"] << k for k in range(8)) == 177
+    assert [bits[f"th{k}"] for k in range(1, 16)] == [1] * 5 + [0] * 10
+    assert (bits["b1"], bits["b0"]) == (1, 0)
+    assert (bits["tail2"], bits["tail1"], bits["tail0"]) == (1, 0, 1)
+    assert (bits["sel_acq"], bits["sel_low"]) == (0, 1)
+    assert bits["clk_logic"] == 0
+
+
+def test_cosim_deck_lines(tmp_path):
+    lines = cosim.loop_instance(tmp_path, nodes={"ref": "ref_in", "f0": "fine0"},
+                                vdd=1.14, gear=2, frac_preset=64)
+    text = "\n".join(lines)
+    assert "[ref_in up rst_n]" in text
+    assert text.count("d_cosim simulation=\"ivlng\"") == 1
+    assert "out_high=1.14" in text and "t_rise=3e-11" in text
+    assert "rise_delay=1e-12" in text and "delay=1e-12" in text
+    assert re.search(r"\] \[clk_logic sel_acq sel_low tail2 .* f1 fine0\] ", text)
+    with pytest.raises(ValueError):
+        cosim.compile_loop(tmp_path, gear=3)
+    with pytest.raises(KeyError):
+        cosim.deck_lines("x.vvp", nodes={"fine": "oops"})
+
+
+def test_verilator_lint():
+    result = run([tool("verilator"), "--lint-only", "-Wall", "--top-module", "pll_loop"]
+                 + [str(p) for p in RTL])
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "%Warning" not in output and "%Error" not in output, output
+
+
+def test_yosys_synthesis():
+    script = ("read_slang rtl/*.sv; synth -top pll_loop; "
+              "select -assert-none t:$dlatch t:$_DLATCH_*; check -assert; stat")
+    result = run([tool("yosys"), "-p", script], cwd=ROOT)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "0 errors, 0 warnings" in output, output
+    # ABC prints this note for every mapped design, so it is the one warning allowed.
+    warnings = [line for line in output.splitlines() if "warning" in line.lower()
+                and "0 warnings" not in line
+                and "ABC: Warning: The network is combinational" not in line]
+    assert not warnings, "\n".join(warnings)

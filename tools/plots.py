@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+"""Draws doc/tuning.png and doc/settling.png from the records that the tuning and loop benches leave in build/."""
+
+import argparse
+import json
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def tuning(record, path):
+    figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=110)
+    codes = range(len(record["fine0_hz"]))
+    axes.plot(codes, [value / 1e9 for value in record["fine255_hz"]], label="fine code 255")
+    axes.plot(codes, [value / 1e9 for value in record["fine0_hz"]], label="fine code 0")
+    axes.axhspan(4.68, 4.92, color="0.9", label="required 4.68 to 4.92 GHz")
+    axes.set_xlabel("coarse code")
+    axes.set_ylabel("oscillator frequency (GHz)")
+    axes.set_title(f"Tuning, transistors, {record['corner']} corner ({record['source']})", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def settling(record, path):
+    figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=110)
+    error = record["settling"]["error_ps"]
+    crossing = record["settling"]["crossing"]
+    axes.plot(range(len(error)), error, lw=0.9)
+    axes.axvspan(crossing, crossing + 32, color="0.9", label="32 cycles judged")
+    axes.axhline(0, color="0.4", lw=0.6)
+    axes.set_xlabel("reference cycle")
+    axes.set_ylabel("divider minus reference (ps)")
+    axes.set_title(f"Settling run in low gear, {record['corner']} corner ({record['source']})", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--source", default="python3 bench/pll_bench.py")
+    arguments = parser.parse_args()
+    folder = ROOT / "build" / "bench" / arguments.corner
+    for name, draw in (("tuning", tuning), ("loop", settling)):
+        record = json.loads((folder / f"{name}.json").read_text())
+        record["source"] = f"{arguments.source} {name}"
+        draw(record, ROOT / "doc" / ("tuning.png" if name == "tuning" else "settling.png"))

@@ -34,13 +34,18 @@ def _number(text, path, line_number):
 
 # WRDATA FILES
 
-def read_wrdata(path, columns):
+def read_wrdata(path, columns, repeated="error"):
     """Read an ngspice wrdata file and return (time, signal 1, signal 2, ...).
 
     columns is the number of signal vectors in the file, or their names
     when the file was written with wr_vecnames. Both the paired layout
     (time and value for every vector) and the wr_singlescale layout are read.
+    With repeated="last", a time written twice (ngspice does so at the
+    breakpoints of event-driven XSPICE models) keeps its later row; time
+    that goes backwards is still an error.
     """
+    if repeated not in ("error", "last"):
+        raise ValueError(f"repeated must be 'error' or 'last', not {repeated!r}")
     if isinstance(columns, str):
         names = [columns]
     elif isinstance(columns, numbers.Integral):
@@ -115,9 +120,11 @@ def read_wrdata(path, columns):
         # A paired file read with the wrong count shows its time column as a signal.
         if count > 1 and any(np.array_equal(signal, time) for signal in signals):
             raise ValueError(f"{path}: a signal equals the time column, wrong signal count")
-    if np.any(np.diff(time) <= 0):
+    steps = np.diff(time)
+    if np.any(steps < 0) or repeated == "error" and np.any(steps == 0):
         raise ValueError(f"{path}: time is not strictly increasing")
-    return (time, *signals)
+    keep = np.r_[steps > 0, True]
+    return (time[keep], *(signal[keep] for signal in signals))
 
 
 # EDGES AND FREQUENCY

@@ -25,6 +25,8 @@ DIVIDE = 32
 F_LO = F_REF * DIVIDE
 TMAX = 1.0 / (F_LO * 50)          # every deck that feeds another steps at T/50 with trap
 EDGE = 30e-12                     # control edges of the testbench sources
+LEAD = 30e-9                      # start-up from the kick: the bank's gate rail and pinned nodes settle in about 6 ns
+LEAD_TUNING = 20e-9
 SETTLE = 1.5e-9                   # after a code step, before a window opens
 WINDOW_COARSE = 2e-9
 WINDOW_FINE = 4e-9
@@ -134,7 +136,7 @@ def fine_lines(code):
 
 # TANK DECKS
 
-def tank_deck(corner, steps, window):
+def tank_deck(corner, steps, window, lead):
     """The tank with its real loads, its controls stepping through steps (one dict of line levels each)."""
     span = SETTLE + window
     lines = deck_head(corner, "* tank frequency at stepped codes")
@@ -160,10 +162,11 @@ def tank_deck(corner, steps, window):
     tail = {f"tail{bit}": (TAIL_CODE >> bit) & 1 for bit in range(3)}
     names = THERM + ["b0", "b1"] + FINE_BITS + PROP + list(tail)
     for name in names:
-        lines.append(pwl(name, name, [(index * span, (step | tail)[name]) for index, step in enumerate(steps)], corner.vdd))
-    stop = len(steps) * span
+        lines.append(pwl(name, name, [(lead * bool(index) + index * span, (step | tail)[name])
+                                      for index, step in enumerate(steps)], corner.vdd))
+    stop = lead + len(steps) * span
     lines += [
-        ".ic v(tankp)={vdd+0.1} v(tankn)={vdd-0.1}",
+        ".ic v(tankp)={vdd+0.3} v(tankn)={vdd-0.3}",
         ".control",
         "set wr_singlescale",
         f"tran {TMAX:.6e} {stop:.6e} 0 {TMAX:.6e}",
@@ -174,15 +177,15 @@ def tank_deck(corner, steps, window):
     return "\n".join(lines) + "\n"
 
 
-def tank_frequencies(corner, name, steps, window):
+def tank_frequencies(corner, name, steps, window, lead=LEAD):
     folder = corner.folder / name
-    ngspice(corner, folder, tank_deck(corner, steps, window))
+    ngspice(corner, folder, tank_deck(corner, steps, window, lead))
     time, difference = measure.read_wrdata(folder / "tank.txt", 1)
     edges = measure.crossings(time, difference, 0.0, "rise")
     span = SETTLE + window
     found = []
     for index in range(len(steps)):
-        inside = edges[(edges >= index * span + SETTLE) & (edges < (index + 1) * span)]
+        inside = edges[(edges >= lead + index * span + SETTLE) & (edges < lead + (index + 1) * span)]
         if inside.size < 6:
             raise BenchFailure(f"{name}: step {index} has {inside.size} oscillator cycles in its window; the tank does not run")
         found.append((inside.size - 1) / (inside[-1] - inside[0]))
@@ -203,12 +206,12 @@ def step(coarse, fine, prop=None):
 # TUNING BENCH
 
 def tuning(corner):
-    parts = [range(start, start + 16) for start in range(0, 64, 16)]
-    jobs = [(tank_frequencies, (corner, f"tuning_f{fine}_c{part[0]}", [step(code, fine) for code in part], WINDOW_COARSE))
-            for fine in (0, 255) for part in parts]
+    parts = [range(start, start + 32) for start in range(0, 64, 32)]
+    jobs = [(tank_frequencies, (corner, f"tuning_f{fine}_c{part[0]}", [step(code, fine) for code in part], WINDOW_COARSE,
+                                LEAD_TUNING)) for fine in (0, 255) for part in parts]
     results = parallel(jobs)
-    low_fine = np.array(sum(results[:4], []))
-    high_fine = np.array(sum(results[4:], []))
+    low_fine = np.array(sum(results[:2], []))
+    high_fine = np.array(sum(results[2:], []))
     steps = 0.5 * ((low_fine[:-1] - low_fine[1:]) + (high_fine[:-1] - high_fine[1:]))
     local = np.maximum(np.r_[steps[:1], steps], np.r_[steps, steps[-1:]])
     span = (high_fine - low_fine) / local
@@ -231,8 +234,7 @@ def find_code(corner):
     coarse = int(round(np.interp(F_LO, found[::-1], scan[::-1])))
     coarse = min(max(coarse, 0), 63)
     fine_steps = [step(coarse, code) for code in (0, 1, 2, 4, 8, 16, 32, 64, 128, 255)]
-    prop_steps = [step(coarse, 128, PARKED | change) for change in
-                  ({}, {"pla": 0}, {"plb": 1}, {"paa": 0}, {"pab": 1}, {"pla": 0, "plb": 0}, {"pla": 1, "plb": 1})]
+    prop_steps = [step(coarse, 128, PARKED | change) for change in ({}, {"pla": 0}, {"plb": 1}, {"paa": 0}, {"pab": 1})]
     neighbours = [step(max(coarse - 1, 0), 128), step(min(coarse + 1, 63), 128)]
     fine, prop, near = parallel([
         (tank_frequencies, (corner, "fine", fine_steps, WINDOW_FINE)),
@@ -244,7 +246,7 @@ def find_code(corner):
         "scan": dict(zip(scan, found)),
         "fine_codes": [0, 1, 2, 4, 8, 16, 32, 64, 128, 255],
         "fine_hz": fine,
-        "prop_hz": dict(zip(["parked", "pla0", "plb1", "paa0", "pab1", "low_down", "low_up"], prop)),
+        "prop_hz": dict(zip(["parked", "pla0", "plb1", "paa0", "pab1"], prop)),
         "neighbours_hz": near,
     }
     return table
@@ -322,14 +324,15 @@ def pin_offsets(time, ref, div, up, vdd, closed_from=0):
     return ref_edges, offsets, decisions
 
 
-def threshold_from(edges):
-    """Offset where the decision changes: between the latest divider edge decided early and the earliest decided late."""
+def threshold_from(edges, overlap=2e-12):
+    """Offset where the decision changes: midway between the latest divider edge decided early and the earliest
+    decided late. The detector's hysteresis lets the two overlap a little; more than overlap means it does not resolve."""
     _, offsets, decisions = edges
     if decisions.all() or not decisions.any():
         raise BenchFailure("the detector gave one decision for every offset; it never resolves the divider edge")
     late = offsets[decisions]
     early = offsets[~decisions]
-    if early.max() > late.min() + 1e-12:
+    if early.max() > late.min() + overlap:
         raise BenchFailure(f"the detector's decisions overlap between {late.min() * 1e12:.2f} and {early.max() * 1e12:.2f} ps")
     return 0.5 * (early.max() + late.min())
 
@@ -376,7 +379,7 @@ def model_deck(corner, folder, parameters, preset, start_offset, cycles, close_a
         ".end",
     ]
     ngspice(corner, folder, "\n".join(lines) + "\n")
-    time, ref, div, up = measure.read_wrdata(folder / "loop.txt", 3)
+    time, ref, div, up = measure.read_wrdata(folder / "loop.txt", 3, repeated="last")
     return pin_offsets(time, ref, div, up, corner.vdd)
 
 
@@ -385,8 +388,15 @@ def settling(corner, parameters, preset, threshold, edge):
     cycles = 320
     for attempt in range(3):
         folder = corner.folder / f"settling{attempt}"
-        _, offsets, decisions = model_deck(corner, folder, parameters, preset, 30e-12, cycles, 0, 2, threshold, edge)
-        error = offsets - threshold
+        edges = model_deck(corner, folder, parameters, preset, 30e-12, cycles, 0, 2, threshold, edge)
+        _, offsets, decisions = edges
+        # The divider edge of the model is not the sweep's, so the run's own decisions place its threshold.
+        flips = np.nonzero(decisions != decisions[0])[0]
+        if not flips.size:
+            cycles *= 2
+            continue
+        own = threshold_from((None, offsets[flips[0] - 1:], decisions[flips[0] - 1:]))
+        error = offsets - own
         crossing = measure.first_zero_crossing(error)
         if crossing is not None and crossing + 32 <= len(error):
             break
@@ -398,6 +408,7 @@ def settling(corner, parameters, preset, threshold, edge):
     reverse = np.nonzero(decisions[crossing:] != decisions[crossing - 1])[0]
     flips = int(np.count_nonzero(np.diff(np.sign(window)) != 0))
     return {"error_ps": (error * 1e12).tolist(), "decisions": decisions.astype(int).tolist(), "crossing": crossing,
+            "threshold_ps": own * 1e12, "start_ps": error[0] * 1e12,
             "wander_ps": measure.wander(window) * 1e12, "recrossings": flips,
             "reversal_cycles": int(reverse[0]) if reverse.size else None}
 
@@ -407,7 +418,7 @@ def settling(corner, parameters, preset, threshold, edge):
 def transistor_deck(corner, folder, coarse, preset, ref_delay, cycles, close_after):
     import cosim
     period = 1 / F_REF
-    release = 6e-9
+    release = LEAD
     fine, frac = preset
     nodes = {"ref": "ref", "up": "up", "rst_n": "rst_n"}
     logic = cosim.loop_instance(folder, nodes=nodes, vdd=corner.vdd, fine_preset=fine, frac_preset=frac,
@@ -429,7 +440,7 @@ def transistor_deck(corner, folder, coarse, preset, ref_delay, cycles, close_aft
         "xlon lo_n 0 cap_cmim w=8.16u l=8.16u",
         f'.include "{ROOT / "spice" / "pll_top.sp"}"',
         *logic,
-        ".ic v(xdut.tankp)={vdd+0.1} v(xdut.tankn)={vdd-0.1}",
+        ".ic v(xdut.tankp)={vdd+0.3} v(xdut.tankn)={vdd-0.3}",
         ".control",
         "set wr_singlescale",
         f"tran {TMAX:.6e} {stop:.6e} 0 {TMAX:.6e}",
@@ -438,7 +449,7 @@ def transistor_deck(corner, folder, coarse, preset, ref_delay, cycles, close_aft
         ".end",
     ]
     ngspice(corner, folder, "\n".join(lines) + "\n")
-    time, ref, div, up, pla, plb, tank = measure.read_wrdata(folder / "run.txt", 6)
+    time, ref, div, up, pla, plb, tank = measure.read_wrdata(folder / "run.txt", 6, repeated="last")
     return time, ref, div, up, pla, plb, tank
 
 
@@ -461,24 +472,25 @@ def transistor_run(corner, name, coarse, preset, ref_delay, cycles, close_after,
             "rise_time": float(np.mean(highs[before >= 0] - lows[before[before >= 0]]))}
 
 
-def judge_cycles(run, close_after, cycles):
+def judge_cycles(run, first, cycles):
     """Closed cycles with a wrong divider count, a decision of the wrong sign, or prop halves not following it."""
     bad = 0
     error = run["offsets"] - run["threshold"]
     counts = run["counts"]
-    for index in range(close_after, min(close_after + cycles, len(error))):
+    for index in range(first, min(first + cycles, len(error))):
         wrong_count = index < len(counts) and counts[index] != DIVIDE
         wrong_sign = bool(run["decisions"][index]) != (error[index] > 0)
-        wrong_prop = index > close_after and not (run["pla"][index] == run["plb"][index] == run["decisions"][index])
+        wrong_prop = not (run["pla"][index] == run["plb"][index] == run["decisions"][index])
         bad += bool(wrong_count or wrong_sign or wrong_prop)
-    if len(error) < close_after + cycles:
-        bad += close_after + cycles - len(error)
+    if len(error) < first + cycles:
+        bad += first + cycles - len(error)
     return bad
 
 
 # LOOP BENCH
 
-CLOSE_AFTER = 4
+OPEN_CYCLES = 2                   # reference edges of a step run before the loop acts
+CLOSE_AFTER = OPEN_CYCLES + 1     # the wrapper's count: its gear selects rise just after edge OPEN_CYCLES
 CLOSED_CYCLES = 10
 REVERSAL_LIMIT = 4
 RECROSSINGS = 3
@@ -486,9 +498,9 @@ RECROSSINGS = 3
 
 def model_step(corner, name, parameters, preset, offset, threshold, edge):
     folder = corner.folder / name
-    _, offsets, _ = model_deck(corner, folder, parameters, preset, offset, CLOSE_AFTER + CLOSED_CYCLES + 1,
+    _, offsets, _ = model_deck(corner, folder, parameters, preset, offset, OPEN_CYCLES + CLOSED_CYCLES + 1,
                                CLOSE_AFTER, 2, threshold, edge)
-    return measure.correction_rate(offsets[CLOSE_AFTER:CLOSE_AFTER + CLOSED_CYCLES])
+    return measure.correction_rate(offsets[OPEN_CYCLES:OPEN_CYCLES + CLOSED_CYCLES])
 
 
 def loop(corner):
@@ -501,28 +513,30 @@ def loop(corner):
     print(f"lsb_mhz = {lsb / 1e6:.5f}")
     print(f"detector_threshold_ps = {threshold * 1e12:.3f}")
 
-    # Free-running count on transistors at the fitted preset
-    count = transistor_run(corner, "count", coarse, (fine, frac), 7e-9, CLOSE_AFTER + 2, 1000, threshold)
+    # Free-running count on transistors at the fitted code, fraction zero so the code stays still
+    count = transistor_run(corner, "count", coarse, (fine, 0), LEAD + 1e-9, 6, 1000, threshold)
     edges = count["div_edges"]
     if len(edges) < 4:
         raise BenchFailure("the free-running count saw fewer than four divider edges")
     measured = DIVIDE / float(np.mean(np.diff(edges[1:])))
-    # Hold freezes the accumulator but the sigma-delta still dithers the preset fraction.
-    predicted = ends["fine0"] + (fine + frac / 256) * lsb
+    predicted = ends["fine0"] + fine * lsb
     print(f"deck_agreement_mhz = {abs(measured - predicted) / 1e6:.4f}")
-    code = fine + frac / 256 + (F_LO - measured) / lsb
+    code = fine + (F_LO - measured) / lsb
     if not 2 <= code <= 253:
         raise BenchFailure(f"the count asks for fine code {code:.2f}, outside the bank")
-    preset = (int(math.floor(code)), int(round((code - math.floor(code)) * 256)) % 256)
+    # The step runs keep the fraction at zero: the residual drift, under half an LSB, is the same in the +10 and
+    # -10 ps runs and drops out of their difference.
+    preset = (int(round(code)), 0)
     edge = count["rise_time"]
-    print(f"fine_preset = {preset[0] + preset[1] / 256:.4f}")
+    print(f"fine_preset = {preset[0]}")
+    print(f"fine_code_counted = {code:.3f}")
     print(f"divider_rise_ps = {edge * 1e12:.2f}")
 
     # Settling run, and the runs started in lock at +10 ps and -10 ps: four cycles open, ten closed in low gear
     first = edges[0]
-    steps = CLOSE_AFTER + CLOSED_CYCLES + 1
+    steps = OPEN_CYCLES + CLOSED_CYCLES + 1
     settle, plus, minus, model_plus, model_minus = parallel([
-        (settling, (corner, parameters, preset, threshold, edge)),
+        (settling, (corner, parameters, (fine, frac), threshold, edge)),
         (transistor_run, (corner, "plus", coarse, preset, first - threshold - 10e-12, steps, CLOSE_AFTER, threshold)),
         (transistor_run, (corner, "minus", coarse, preset, first - threshold + 10e-12, steps, CLOSE_AFTER, threshold)),
         (model_step, (corner, "model_plus", parameters, preset, 10e-12, threshold, edge)),
@@ -533,16 +547,18 @@ def loop(corner):
         raise BenchFailure(f"the detector did not reverse within {REVERSAL_LIMIT} cycles of the zero crossing")
     if settle["recrossings"] < RECROSSINGS:
         raise BenchFailure(f"the offset recrossed zero {settle['recrossings']} times in the 32 cycles after the crossing")
+    print(f"settle_start_ps = {settle['start_ps']:.3f}")
+    print(f"settle_threshold_ps = {settle['threshold_ps']:.3f}")
     print(f"settle_cycles = {settle['crossing']}")
     print(f"recrossings = {settle['recrossings']}")
     print(f"wander_ps = {settle['wander_ps']:.3f}")
 
-    bad = judge_cycles(plus, CLOSE_AFTER, CLOSED_CYCLES) + judge_cycles(minus, CLOSE_AFTER, CLOSED_CYCLES)
-    slopes = [measure.correction_rate(run["offsets"][CLOSE_AFTER:CLOSE_AFTER + CLOSED_CYCLES]) for run in (plus, minus)]
+    bad = judge_cycles(plus, OPEN_CYCLES, CLOSED_CYCLES) + judge_cycles(minus, OPEN_CYCLES, CLOSED_CYCLES)
+    slopes = [measure.correction_rate(run["offsets"][OPEN_CYCLES:OPEN_CYCLES + CLOSED_CYCLES]) for run in (plus, minus)]
     rate = 0.5 * (slopes[1] - slopes[0])
     model_rate = 0.5 * (model_minus - model_plus)
-    print(f"start_plus_ps = {(plus['offsets'][CLOSE_AFTER] - threshold) * 1e12:.3f}")
-    print(f"start_minus_ps = {(minus['offsets'][CLOSE_AFTER] - threshold) * 1e12:.3f}")
+    print(f"start_plus_ps = {(plus['offsets'][OPEN_CYCLES] - threshold) * 1e12:.3f}")
+    print(f"start_minus_ps = {(minus['offsets'][OPEN_CYCLES] - threshold) * 1e12:.3f}")
     print(f"bad_cycles = {bad}")
     print(f"correction_ps_per_cycle = {rate:.4f}")
     print(f"model_correction_ps_per_cycle = {model_rate:.4f}")

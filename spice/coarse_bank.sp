@@ -58,8 +58,8 @@ xcellb0 outp outn enb0 vpin rail vss coarse_bank_cell units=1 $ binary
 .subckt coarse_bank_cell outp outn en vpin rail vss units=1
 
 * CAPACITORS
-xca outp a cap_cmim w={3.2u*units} l=3.0u $ about 15 fF a unit, sets the 5.2 fF step
-xcb b outn cap_cmim w={3.2u*units} l=3.0u $ as xca
+xca outp a cap_cmim w={3.45u*units} l=3.0u $ about 16 fF a unit, sets the 5.6 fF step
+xcb b outn cap_cmim w={3.45u*units} l=3.0u $ as xca
 xcwa a vss cparasitic c={0.6f*units} $ bottom plate and wiring
 xcwb b vss cparasitic c={0.6f*units} $ as xcwa
 

@@ -75,9 +75,21 @@ def test_read_wrdata_names_without_header():
 
 def test_read_wrdata_repeated_time(tmp_path):
     path = tmp_path / "repeat.txt"
-    path.write_text(" 0.0  1.0 \n 1e-12  2.0 \n 1e-12  3.0 \n")
+    path.write_text(" 0.0  1.0 \n 1e-12  2.0 \n 1e-12  3.0 \n 2e-12  4.0 \n")
     with pytest.raises(ValueError):
         measure.read_wrdata(path, 1)
+    time, value = measure.read_wrdata(path, 1, repeated="last")
+    assert np.allclose(time, [0.0, 1e-12, 2e-12])
+    assert np.allclose(value, [1.0, 3.0, 4.0])
+
+
+def test_read_wrdata_repeated_time_backwards(tmp_path):
+    path = tmp_path / "back.txt"
+    path.write_text(" 0.0  1.0 \n 2e-12  2.0 \n 2e-12  3.0 \n 1e-12  4.0 \n")
+    with pytest.raises(ValueError):
+        measure.read_wrdata(path, 1, repeated="last")
+    with pytest.raises(ValueError):
+        measure.read_wrdata(path, 1, repeated="sometimes")
 
 
 # CROSSINGS

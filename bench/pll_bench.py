@@ -29,7 +29,7 @@ LEAD = 30e-9                      # start-up from the kick: the bank's gate rail
 LEAD_TUNING = 20e-9
 SETTLE = 1.5e-9                   # after a code step, before a window opens
 WINDOW_COARSE = 2e-9
-WINDOW_FINE = 4e-9
+WINDOW_FINE = 3e-9
 WINDOW_PROP = 8e-9
 TAIL_CODE = 4
 WORKERS = int(os.environ.get("PLL_BENCH_WORKERS", "8"))
@@ -227,45 +227,54 @@ def tuning(corner):
 
 # LOOP BENCH: OSCILLATOR AT THE CORNER
 
+def interleaved(corner, name, reference, changes, window):
+    """Each changed state between two runs of the reference state, so that a slow drift of the tank drops out."""
+    steps = [reference]
+    for change in changes:
+        steps += [change, reference]
+    found = tank_frequencies(corner, name, steps, window)
+    return [found[2 * index + 1] - 0.5 * (found[2 * index] + found[2 * index + 2]) for index in range(len(changes))], found[0]
+
+
 def find_code(corner):
     """Coarse code that puts the LO target near the middle of the fine range, and the fine and prop steps there."""
     scan = [0, 8, 16, 24, 32, 40, 48, 56, 63]
     found = tank_frequencies(corner, "scan", [step(code, 128) for code in scan], WINDOW_COARSE)
     coarse = int(round(np.interp(F_LO, found[::-1], scan[::-1])))
     coarse = min(max(coarse, 0), 63)
-    fine_steps = [step(coarse, code) for code in (0, 1, 2, 4, 8, 16, 32, 64, 128, 255)]
-    prop_steps = [step(coarse, 128, PARKED | change) for change in ({}, {"pla": 0}, {"plb": 1}, {"paa": 0}, {"pab": 1})]
+    codes = [1, 2, 4, 8, 16, 32, 64, 128, 255]
+    halves = [{"pla": 0}, {"plb": 1}, {"paa": 0}, {"pab": 1}]
     neighbours = [step(max(coarse - 1, 0), 128), step(min(coarse + 1, 63), 128)]
-    fine, prop, near = parallel([
-        (tank_frequencies, (corner, "fine", fine_steps, WINDOW_FINE)),
-        (tank_frequencies, (corner, "prop", prop_steps, WINDOW_PROP)),
+    (fine, fine0), (prop, parked), near = parallel([
+        (interleaved, (corner, "fine", step(coarse, 0), [step(coarse, code) for code in codes], WINDOW_FINE)),
+        (interleaved, (corner, "prop", step(coarse, 128), [step(coarse, 128, PARKED | half) for half in halves],
+                       WINDOW_PROP)),
         (tank_frequencies, (corner, "neighbours", neighbours, WINDOW_COARSE)),
     ])
-    table = {
+    return {
         "coarse": coarse,
         "scan": dict(zip(scan, found)),
-        "fine_codes": [0, 1, 2, 4, 8, 16, 32, 64, 128, 255],
-        "fine_hz": fine,
-        "prop_hz": dict(zip(["parked", "pla0", "plb1", "paa0", "pab1"], prop)),
+        "fine0_hz": fine0,
+        "fine_rise_hz": dict(zip(codes, fine)),
+        "prop_rise_hz": dict(zip(["pla0", "plb1", "paa0", "pab1"], prop)),
+        "parked128_hz": parked,
         "neighbours_hz": near,
     }
-    return table
 
 
 def fit(table, temperature):
-    """Model parameters at the chosen code, with the mean fine LSB and the end frequencies beside them."""
-    fine = dict(zip(table["fine_codes"], table["fine_hz"]))
-    prop = table["prop_hz"]
-    parked = prop["parked"]
+    """Model parameters at the chosen code, with the frequencies at both fine ends beside them."""
+    fine0 = table["fine0_hz"]
+    rise = table["fine_rise_hz"]
+    prop = table["prop_rise_hz"]
     measured = {
-        "f_fine0": fine[0],
+        "f_fine0": fine0,
         "prop_state": PARKED,
-        "fine_codes": {code: value for code, value in fine.items() if code},
-        "prop_steps": {"pla": parked - prop["pla0"], "plb": prop["plb1"] - parked,
-                       "paa": parked - prop["paa0"], "pab": prop["pab1"] - parked},
+        "fine_codes": {code: fine0 + value for code, value in rise.items()},
+        "prop_steps": {"pla": -prop["pla0"], "plb": prop["plb1"], "paa": -prop["paa0"], "pab": prop["pab1"]},
     }
     parameters = model_fit.fit_parameters(measured, t_fit=temperature)
-    return parameters, {"fine0": fine[0], "fine255": fine[255]}
+    return parameters, {"fine0": fine0, "fine255": fine0 + rise[255]}
 
 
 def preset_for(ends, target):

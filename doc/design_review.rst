@@ -126,3 +126,14 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - The switch and pull-down gates are driven from a rail about 0.1 V below the supply, made inside the coarse
        bank, and the switch is sized for that drive.
      - coarse bank as built; the stress row itself is pending (``stress_bench``)
+
+Changes since the review
+------------------------
+
+The first transistor runs showed that the sg13_hv pair cannot start the tank at the slow corner from a 5 mA
+mirror tail: each device needs about 1 V gate to source, the tail node is left at 0.13 V and the pair's
+negative conductance falls short of the tank loss at code 63. The oscillator tail is now replica-biased, and its
+current comes from a self-biased thick-oxide core over an rhigh resistor, which rises at the slow corner
+(about 70 µA against 54 µA at tt), instead of from the iref mirror. This departs from the plan's PTAT-free
+bias taken from iref and has not been through the review yet; it stands in ``signoff/pending`` as
+``bias_review``.

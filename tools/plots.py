@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Draws doc/tuning.png and doc/settling.png from the records that the tuning and loop benches leave in build/."""
-
 import argparse
 import json
 from pathlib import Path
@@ -21,7 +19,7 @@ def tuning(record, path):
     axes.axhspan(4.68, 4.92, color="0.9", label="required 4.68 to 4.92 GHz")
     axes.set_xlabel("coarse code")
     axes.set_ylabel("oscillator frequency (GHz)")
-    axes.set_title(f"Tuning, transistors, {record['corner']} corner ({record['source']})", fontsize=9)
+    axes.set_title(f"Bench tuning at {record['corner']}, schematic (transistors)", fontsize=9)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -37,7 +35,7 @@ def settling(record, path):
     axes.axhline(0, color="0.4", lw=0.6)
     axes.set_xlabel("reference cycle")
     axes.set_ylabel("divider minus reference (ps)")
-    axes.set_title(f"Settling run in low gear, {record['corner']} corner ({record['source']})", fontsize=9)
+    axes.set_title(f"Bench loop at {record['corner']}, settling run (model oscillator, transistor detector)", fontsize=8)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -47,10 +45,8 @@ def settling(record, path):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--source", default="python3 bench/pll_bench.py")
     arguments = parser.parse_args()
     folder = ROOT / "build" / "bench" / arguments.corner
     for name, draw in (("tuning", tuning), ("loop", settling)):
         record = json.loads((folder / f"{name}.json").read_text())
-        record["source"] = f"{arguments.source} {name}"
         draw(record, ROOT / "doc" / ("tuning.png" if name == "tuning" else "settling.png"))

@@ -40,8 +40,9 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - Two runs: a settling run with behavioural oscillator and dividers that ends 32 cycles after the first zero
        crossing and fails if none comes, and a transistor run of ten closed cycles from ±10 ps, preset from a
        free-running count on the same deck. Every deck that feeds another uses trap at T/50.
-     - bench ``loop`` (rows ``lock_typical``, ``lock_typical_transistors``, ``lock``, ``lock_transistors``), its
-       printed ``deck_agreement_mhz``, and the fault ``detector_inputs_swapped``
+     - bench ``loop`` (rows ``lock_typical``, ``lock_typical_transistors``, ``lock``, ``lock_transistors``) and its
+       printed ``deck_agreement_mhz``; the planted fault ``detector_inputs_swapped`` is written but not yet run in
+       CI (pending)
    * - R4
      - A harmonic state-variable oscillator under trap at 100 steps a cycle runs 330 ppm off and adds about
        0.46 ps a cycle of false jitter.

@@ -11,19 +11,24 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 
 
+def finish(figure, axes, x_label, y_label, title, path):
+    axes.set_xlabel(x_label)
+    axes.set_ylabel(y_label)
+    axes.set_title(title, fontsize=8)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def tuning(record, path):
     figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=110)
     codes = range(len(record["fine0_hz"]))
     axes.plot(codes, [value / 1e9 for value in record["fine255_hz"]], label="fine code 255")
     axes.plot(codes, [value / 1e9 for value in record["fine0_hz"]], label="fine code 0")
     axes.axhspan(4.68, 4.92, color="0.9", label="required 4.68 to 4.92 GHz")
-    axes.set_xlabel("coarse code")
-    axes.set_ylabel("oscillator frequency (GHz)")
-    axes.set_title(f"Bench tuning at {record['corner']}, schematic (transistors)", fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
+    finish(figure, axes, "coarse code", "oscillator frequency (GHz)",
+           f"Bench tuning at {record['corner']}, schematic (transistors)", path)
 
 
 def settling(record, path):
@@ -33,13 +38,8 @@ def settling(record, path):
     axes.plot(range(len(error)), error, lw=0.9)
     axes.axvspan(crossing, crossing + 32, color="0.9", label="32 cycles judged")
     axes.axhline(0, color="0.4", lw=0.6)
-    axes.set_xlabel("reference cycle")
-    axes.set_ylabel("divider minus reference (ps)")
-    axes.set_title(f"Bench loop at {record['corner']}, settling run (model oscillator, transistor detector)", fontsize=8)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
+    finish(figure, axes, "reference cycle", "divider minus reference (ps)",
+           f"Bench loop at {record['corner']}, settling run (model oscillator, transistor detector)", path)
 
 
 if __name__ == "__main__":
@@ -47,6 +47,8 @@ if __name__ == "__main__":
     parser.add_argument("--corner", default="tt")
     arguments = parser.parse_args()
     folder = ROOT / "build" / "bench" / arguments.corner
-    for name, draw in (("tuning", tuning), ("loop", settling)):
-        record = json.loads((folder / f"{name}.json").read_text())
-        draw(record, ROOT / "doc" / ("tuning.png" if name == "tuning" else "settling.png"))
+    for name, draw, picture in (("tuning", tuning, "tuning.png"), ("loop", settling, "settling.png")):
+        source = folder / f"{name}.json"
+        if not source.is_file():
+            raise SystemExit(f"{source} is missing: run bench {name} at {arguments.corner} first")
+        draw(json.loads(source.read_text()), ROOT / "doc" / picture)

@@ -18,7 +18,35 @@ The first closed loop is built: every analog block as a first-cut transistor cir
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the first `signoff run signoff/pll.toml` of this design, whose benches `tuning` and `loop` are `bench/pll_bench.py`. Schematic means the blocks' SPICE netlists with kit devices and estimated wire loads; no block is drawn yet, so no figure comes from an extracted layout. The settling run has the behavioural oscillator and dividers (model) with the transistor detector and the RTL; the transistor run has every analog block on transistors with the RTL.
+
+| row | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| bank_low, lowest frequency of coarse and fine banks (GHz) | at most 4.68 | 4.366 | 4.195 | 4.557 | bench tuning, schematic |
+| bank_high, highest frequency (GHz) | at least 4.92 | 5.170 | 5.010 | 5.319 | bench tuning, schematic |
+| fine_span, smallest fine range in local coarse steps | at least 2 | 1.53 | 1.40 | 1.88 | bench tuning, schematic; unmet |
+| coarse step, smallest and largest (MHz) | | 3.8 to 24.7 | 4.3 to 25.5 | 4.8 to 20.6 | bench tuning, schematic |
+| fine range, smallest over the codes (MHz) | | 29.2 | 26.3 | 30.5 | bench tuning, schematic |
+| lock_typical and lock_typical_transistors | 20 ps, 0 bad cycles | not reached | | | bench loop: stops at the free-running count |
+| lock, lock_transistors, model_agreement | | not reached | not reached | not reached | bench loop |
+
+The loop bench does not lock yet. At tt the free-running count on transistors ran 13.6 MHz below the tank bench at the same codes and asked for a fine code outside the bank (`doc/notes/loop-deck-agreement.md`). At slow the fitted low-gear half came out with the wrong sign, and at fast a tank run stopped on a time step too small. The bench tuning took about 25 minutes a corner and the loop bench about 55 minutes at tt before it stopped, with the three corners running side by side on 8 cores. The spec check of that CI run took 54 minutes.
+
+![tuning](doc/tuning.png)
+
+Block figures from the block testbenches (`tools/run_deck bench/NAME_tb.sp CORNER`, schematic) at tt:
+
+| block | figure | value | testbench |
+|---|---|---|---|
+| dividers | div32 and div64 from 4.4, 4.8 and 5.2 GHz with 0.35 to 0.62 V a side | exactly 32 and 64 input cycles | `divider_tb.sp`, tt, slow, fast |
+| cml_div2 and cml_to_cmos | supply current | 1.56 and 0.53 mA | `divider_tb.sp`, tt |
+| cml_buf | LO swing into 100 fF a side, differential peak to peak | 0.94 V (0.83 V at 0.35 V input) | `divider_tb.sp`, tt |
+| tspc_div2 | five stages together | 0.14 mW | `divider_tb.sp`, tt |
+| fine_bank | LSB, range | 0.137 MHz, 37.6 MHz (on a stand-in core) | `varactor_tb.sp`, tt |
+| prop_bank | low-gear unit, acquisition unit | 0.231 MHz, 8.41 MHz (on a stand-in core) | `varactor_tb.sp`, tt |
+| bbpd | power at 150 MHz | 0.075 mW | `bbpd_tb.sp`, tt |
+
+The block testbenches were run once each while the blocks were designed; the tank, varactor and detector benches were not rerun after the oscillator core changed, and the crossings of the specification's ranges have not been run yet.
 
 ## Tools
 

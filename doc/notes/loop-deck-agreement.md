@@ -1,0 +1,7 @@
+# Transistor loop deck runs 13.6 MHz below the tank deck
+
+The first `signoff run` at tt chose coarse code 26 and, from the tank deck, fine code 211 for 4.8 GHz. The free-running count in the transistor loop deck, at the same codes, the same trap method and the same 4.17 ps step, measured 4.786 GHz from the div32 edges, 13.6 MHz (about one coarse step) low, and asked for fine code 302. The loop bench stopped there, before the settling and step runs.
+
+The two decks start differently. In the tank deck every control line is a source already at its code in the operating point. In the loop deck the lines come from the logic through dac bridges, which sit at 0 V in the operating point (see rtl-cosim-operating-point.md), so the operating point has every coarse cell off and the tail trim at zero, and the cells switch on only at the start of the transient. The coarse bank's gate rail and the floating nodes of its off cells, which the 100 nA bleed discharges, then settle over more than 100 ns: the loop deck's frequency was still falling by about 0.3 MHz every 5 ns at 75 ns, while the tank deck had settled to within 0.1 MHz by 35 ns from its own start.
+
+This is the offset between decks that the design review feared (R3), from start-up history rather than the time step. The fix is not done: the loop deck must start from an operating point with the codes applied (for example by holding each control line's analog node at its code until the logic has loaded it), the count must come after the bank has settled, and the bank's settling itself needs a shorter time constant. Until then the rows lock_typical and lock_typical_transistors stay on the pending list.

@@ -5,3 +5,5 @@ The first `signoff run` at tt chose coarse code 26 and, from the tank deck, fine
 The two decks start differently. In the tank deck every control line is a source already at its code in the operating point. In the loop deck the lines come from the logic through dac bridges, which sit at 0 V in the operating point (see rtl-cosim-operating-point.md), so the operating point has every coarse cell off and the tail trim at zero, and the cells switch on only at the start of the transient. The coarse bank's gate rail and the floating nodes of its off cells, which the 100 nA bleed discharges, then settle over more than 100 ns: the loop deck's frequency was still falling by about 0.3 MHz every 5 ns at 75 ns, while the tank deck had settled to within 0.1 MHz by 35 ns from its own start.
 
 This is the offset between decks that the design review feared (R3), from start-up history rather than the time step. The fix is not done: the loop deck must start from an operating point with the codes applied (for example by holding each control line's analog node at its code until the logic has loaded it), the count must come after the bank has settled, and the bank's settling itself needs a shorter time constant. Until then the rows lock_typical and lock_typical_transistors stay on the pending list.
+
+A second run at tt, with the coarse and tail lines driven from sources at their codes in the transistor deck (the fine code and the gear selects still from the logic), brought the count to within 4.77 MHz of the tank deck and to fine code 179, so the bench went on to its settling and step runs. That change is not in the bench yet. The settling run of that attempt then drifted from 27 to 53 ps over 320 cycles with every decision up: its preset came from the mean LSB between fine codes 0 and 255, while the model oscillator adds its fitted per-bit weights, which at code 211 give about 0.2 MHz less, and the low-gear integral step of 1/256 LSB needs several hundred decisions to take that out. The preset of the settling run must come from the model's own frequency formula.

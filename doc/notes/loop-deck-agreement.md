@@ -7,3 +7,5 @@ The two decks start differently. In the tank deck every control line is a source
 This is the offset between decks that the design review feared (R3), from start-up history rather than the time step. The fix is not done: the loop deck must start from an operating point with the codes applied (for example by holding each control line's analog node at its code until the logic has loaded it), the count must come after the bank has settled, and the bank's settling itself needs a shorter time constant. Until then the rows lock_typical and lock_typical_transistors stay on the pending list.
 
 A second run at tt, with the coarse and tail lines driven from sources at their codes in the transistor deck (the fine code and the gear selects still from the logic), brought the count to within 4.77 MHz of the tank deck and to fine code 179, so the bench went on to its settling and step runs. That change is not in the bench yet. The settling run of that attempt then drifted from 27 to 53 ps over 320 cycles with every decision up: its preset came from the mean LSB between fine codes 0 and 255, while the model oscillator adds its fitted per-bit weights, which at code 211 give about 0.2 MHz less, and the low-gear integral step of 1/256 LSB needs several hundred decisions to take that out. The preset of the settling run must come from the model's own frequency formula.
+
+In the same attempt the +10 ps and −10 ps step runs started at +75 and +55 ps instead: the first div32 period after the dividers are released holds 33 oscillator cycles, not 32, and the step runs placed the reference on that first edge. Both runs then saw every decision up and fell at 0.46 ps a cycle, so neither the sign check nor the correction rate meant anything. The reference must be placed on the edges after the first full period. Every later period held exactly 32 cycles.

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Command benches of texpintankpll: tuning and loop (see the datasheet for what each prints)."""
-
 import argparse
 import concurrent.futures
 import json
@@ -25,7 +23,7 @@ DIVIDE = 32
 F_LO = F_REF * DIVIDE
 TMAX = 1.0 / (F_LO * 50)          # every deck that feeds another steps at T/50 with trap
 EDGE = 30e-12                     # control edges of the testbench sources
-LEAD = 30e-9                      # start-up from the kick: the bank's gate rail and pinned nodes settle in about 6 ns
+LEAD = 30e-9                      # start-up from the kick: the bank's gate rail and pinned nodes settle with about 6 ns
 LEAD_TUNING = 20e-9
 SETTLE = 1.5e-9                   # after a code step, before a window opens
 WINDOW_COARSE = 2e-9
@@ -320,7 +318,7 @@ def detector_threshold(corner):
     return threshold_from(edges)
 
 
-def pin_offsets(time, ref, div, up, vdd, closed_from=0):
+def pin_offsets(time, ref, div, up, vdd):
     """For each reference edge: the divider-minus-reference offset at the detector pins and the decision taken."""
     half = vdd / 2
     ref_edges = measure.crossings(time, ref, half, "rise")

@@ -25,15 +25,16 @@ PRESET_LIMITS = {
     "gear": 2,
     "hold": 1,
     "close_after": 65535,
+    "held": (1 << len(OUTPUTS)) - 1,
 }
 
 
 def compile_loop(folder, fine_preset=128, frac_preset=0, coarse_preset=32,
-                 tail_preset=4, gear=0, hold=0, close_after=0, name="pll_loop"):
+                 tail_preset=4, gear=0, hold=0, close_after=0, held=0, name="pll_loop"):
     """Compile the wrapper with the given presets into folder/name.vvp."""
     settings = dict(fine_preset=fine_preset, frac_preset=frac_preset,
                     coarse_preset=coarse_preset, tail_preset=tail_preset,
-                    gear=gear, hold=hold, close_after=close_after)
+                    gear=gear, hold=hold, close_after=close_after, held=held)
     for key, value in settings.items():
         if not 0 <= int(value) <= PRESET_LIMITS[key]:
             raise ValueError(f"{key} = {value} is outside 0..{PRESET_LIMITS[key]}")
@@ -53,12 +54,31 @@ def compile_loop(folder, fine_preset=128, frac_preset=0, coarse_preset=32,
     return vvp
 
 
-def deck_lines(vvp, nodes=None, vdd=1.2, edge=30e-12, name="pll_loop"):
+def held_mask(held):
+    """The wrapper's HELD parameter for a set of output names."""
+    unknown = set(held) - set(OUTPUTS)
+    if unknown:
+        raise KeyError(f"unknown loop outputs: {sorted(unknown)}")
+    return sum(1 << (len(OUTPUTS) - 1 - index) for index, signal in enumerate(OUTPUTS) if signal in held)
+
+
+def held_values(log, held):
+    """The levels of the held lines that the wrapper printed at its start, by name."""
+    import re
+    found = re.findall(r"^held lines ([01]+)\s*$", log, re.M)
+    if len(found) != 1 or len(found[0]) != len(OUTPUTS):
+        raise ValueError("the loop logic did not print its held lines once")
+    return {signal: int(bit) for signal, bit in zip(OUTPUTS, found[0]) if signal in held}
+
+
+def deck_lines(vvp, nodes=None, vdd=1.2, edge=30e-12, name="pll_loop", bridged=None):
     """Return the bridge and d_cosim lines for one loop instance.
 
     nodes maps a signal name (ref, up, rst_n, f0..f7, th1..th15, b0, b1,
     tail0..tail2, sel_low, sel_acq, clk_logic) to the analog node the caller
-    uses. A signal left out keeps its own name as the node name.
+    uses. A signal left out keeps its own name as the node name. Only the
+    outputs in bridged (every output when None) get a dac bridge; the others
+    end on digital nodes of their own.
     """
     nodes = dict(nodes or {})
     unknown = set(nodes) - set(INPUTS) - set(OUTPUTS)
@@ -71,10 +91,12 @@ def deck_lines(vvp, nodes=None, vdd=1.2, edge=30e-12, name="pll_loop"):
     def digital(signal):
         return f"{name}_{signal}_d"
 
+    bridged = OUTPUTS if bridged is None else [s for s in OUTPUTS if s in set(bridged)]
     analog_in = " ".join(node(s) for s in INPUTS)
     digital_in = " ".join(digital(s) for s in INPUTS)
     digital_out = " ".join(digital(s) for s in OUTPUTS)
-    analog_out = " ".join(node(s) for s in OUTPUTS)
+    bridged_digital = " ".join(digital(s) for s in bridged)
+    analog_out = " ".join(node(s) for s in bridged)
     threshold = vdd / 2
 
     return [
@@ -84,16 +106,17 @@ def deck_lines(vvp, nodes=None, vdd=1.2, edge=30e-12, name="pll_loop"):
         " rise_delay=1e-12 fall_delay=1e-12",
         f"a{name} [{digital_in}] [{digital_out}] {name}_logic",
         f'.model {name}_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
-        f"a{name}_out [{digital_out}] [{analog_out}] {name}_dac",
+    ] + ([
+        f"a{name}_out [{bridged_digital}] [{analog_out}] {name}_dac",
         f".model {name}_dac dac_bridge out_low=0 out_high={vdd:.4g}"
         f" t_rise={edge:.3g} t_fall={edge:.3g}",
-    ]
+    ] if bridged else [])
 
 
-def loop_instance(folder, nodes=None, vdd=1.2, name="pll_loop", **presets):
+def loop_instance(folder, nodes=None, vdd=1.2, name="pll_loop", bridged=None, **presets):
     """Compile with the presets and return the deck lines in one step."""
     vvp = compile_loop(folder, name=name, **presets)
-    return deck_lines(vvp, nodes=nodes, vdd=vdd, name=name)
+    return deck_lines(vvp, nodes=nodes, vdd=vdd, name=name, bridged=bridged)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,8 @@ module pll_loop_cosim #(
     parameter int TAIL_PRESET   = 4,
     parameter int GEAR          = 0,
     parameter int HOLD          = 0,
-    parameter int CLOSE_AFTER   = 0     // reference edges after reset with the loop open
+    parameter int CLOSE_AFTER   = 0,    // reference edges after reset with the loop open
+    parameter int HELD          = 0     // d_out bits that the deck drives from sources at their codes
 ) (
     input  logic [2:0]  d_in,   // ref_clk, up, rst_n
     output logic [30:0] d_out   // see the packing below
@@ -57,5 +58,18 @@ module pll_loop_cosim #(
     // A d_cosim port list takes the bus MSB first, so the deck lists
     // clk_logic sel_acq sel_low tail2..0 b1 b0 th15..th1 f7..f0.
     assign d_out = {clk_logic, sel_acq && closed, sel_low && closed, tail, bin, therm, fine};
+
+    // HELD LINES
+    // A deck may hold lines that never move at their codes with sources, to avoid the time steps that a
+    // static dac bridge adds. Their values are printed for the bench to compare, and any change is an error.
+    logic [30:0] held_value;
+    initial begin
+        #1;
+        held_value = d_out;
+        $display("held lines %b", held_value & 31'(HELD));
+    end
+    always @(d_out)
+        if ($time > 1 && ((d_out ^ held_value) & 31'(HELD)) != 0)
+            $display("ERROR: a held line moved, d_out %b", d_out);
 
 endmodule

@@ -1,0 +1,420 @@
+import json
+import math
+import time
+
+import numpy as np
+
+import cosim
+import measure
+import model_fit
+from decks import (DIVIDE, EDGE, F_LO, F_REF, FINE_BITS, PARKED, PROP, ROOT, TAIL_CODE, THERM, TMAX, BenchFailure,
+                   coarse_lines, deck_head, fine_lines, ngspice, parallel, step, tail_lines)
+from detector import detector_threshold, pin_offsets, threshold_from
+from tank import LEAD, interleaved, tank_frequencies
+
+WINDOW_SCAN = 2e-9
+WINDOW_FIT = 2.5e-9
+LSB_GUESS = 0.14e6                # fine LSB used only to aim the fine code at the target before the fit
+HALVES = {"pla": 0, "plb": 1, "paa": 0, "pab": 1}   # each half's level away from its parked state
+RESIDUAL_SHARE = 0.1              # a fit whose drift residual passes this share of its smallest step fails
+REVERSAL_LIMIT = 4                # cycles after the settling run's crossing within which the decision must reverse
+RECROSSINGS = 3                   # zero crossings the settling run must show in its 32 judged cycles
+
+
+# OSCILLATOR AT THE CORNER
+
+def find_code(corner):
+    """Coarse code that puts the target near the middle of the fine range, and the fine code aimed at it."""
+    scan = [0, 8, 16, 24, 32, 40, 48, 56, 63]
+    found = tank_frequencies(corner, "scan", [step(code, 128) for code in scan], WINDOW_SCAN)
+    coarse = min(max(int(round(np.interp(F_LO, found[::-1], scan[::-1]))), 0), 63)
+    near = float(np.interp(coarse, scan, found))
+    fine = min(max(128 + int(round((F_LO - near) / LSB_GUESS)), 16), 239)
+    return coarse, fine, dict(zip(scan, found))
+
+
+def interleaved_rises(reads):
+    """Rises of the changed states over the mean of their neighbouring reference reads, from reads taken as
+    reference, change, reference, ... reference. A linear drift drops out. The residual is the largest difference,
+    at any change, between that mean and a cubic through the four nearest reference reads, so it shows the curved
+    drift that the interleaving leaves in."""
+    reads = np.asarray(reads, dtype=float)
+    if reads.ndim != 1 or reads.size < 7 or reads.size % 2 == 0 or not np.all(np.isfinite(reads)):
+        raise ValueError("interleaved reads need an odd count of at least seven finite values")
+    references = reads[0::2]
+    middle = 0.5 * (references[:-1] + references[1:])
+    rises = reads[1::2] - middle
+    residual = 0.0
+    for index in range(middle.size):
+        first = min(max(index - 1, 0), references.size - 4)
+        points = np.arange(first, first + 4)
+        curve = np.polyval(np.polyfit(points - index, references[points], 3), 0.5)
+        residual = max(residual, abs(curve - middle[index]))
+    return rises, references, float(residual)
+
+
+def fit_at(corner, coarse, fine):
+    """One settled deck at the chosen codes: each fine bit and each proportional half toggled in turn between
+    reads of the operating state. Returns the model parameters, the operating state's frequency and the fit."""
+    reference = step(coarse, fine)
+    changes = [step(coarse, fine ^ (1 << bit)) for bit in range(8)]
+    changes += [step(coarse, fine, PARKED | {half: level}) for half, level in HALVES.items()]
+    reads = tank_frequencies(corner, "fit", [reference] + sum(([change, reference] for change in changes), []),
+                             WINDOW_FIT)
+    rises, references, residual = interleaved_rises(reads)
+    bits = [abs(rise) for rise in rises[:8]]
+    signs = [1 if (fine >> bit) & 1 == 0 else -1 for bit in range(8)]
+    if any(sign * rise <= 0 for sign, rise in zip(signs, rises[:8])):
+        raise BenchFailure(f"a fine bit moved the frequency the wrong way: {[round(r / 1e6, 4) for r in rises[:8]]} MHz")
+    halves = {half: rise * (1 if level else -1) for (half, level), rise in zip(HALVES.items(), rises[8:])}
+    if any(value <= 0 for value in halves.values()):
+        raise BenchFailure(f"a proportional half moved the frequency the wrong way: {halves}")
+    smallest = min(bits + list(halves.values()))
+    if residual > RESIDUAL_SHARE * smallest:
+        raise BenchFailure(f"the fit deck drifts: residual {residual / 1e3:.1f} kHz against {smallest / 1e3:.1f} kHz "
+                           "for its smallest step")
+    operating = float(np.mean(references))
+    measured = {
+        "f_fine0": operating - sum(bits[bit] for bit in range(8) if (fine >> bit) & 1),
+        "prop_state": PARKED,
+        "fine_bits": bits,
+        "prop_steps": halves,
+    }
+    parameters = model_fit.fit_parameters(measured, t_fit=corner.temp)
+    return parameters, operating, {"reads_hz": reads, "residual_hz": residual, "smallest_step_hz": smallest}
+
+
+def model_preset(parameters, target):
+    """Fine code and fraction (1/256 LSB) whose dithered average puts the model's parked oscillator on target."""
+    levels = [model_fit.frequency(parameters, fine_lines(code) | PARKED) for code in range(256)]
+    for code in range(255):
+        low, high = levels[code], levels[code + 1]
+        if low <= target < high:
+            return code, int(round((target - low) / (high - low) * 256)) % 256
+    raise BenchFailure(f"the model's fine range {levels[0] / 1e9:.5f} to {levels[-1] / 1e9:.5f} GHz misses the target")
+
+
+# BEHAVIOURAL OSCILLATOR WITH THE TRANSISTOR DETECTOR
+
+def osdi_path():
+    path = ROOT / "build" / "model" / "vco_div32.osdi"
+    if not path.is_file():
+        raise BenchFailure(f"{path} is missing; run make build")
+    return path
+
+
+def model_deck(corner, folder, parameters, preset, start_offset, cycles, close_after, threshold, edge, period):
+    """Behavioural oscillator and dividers, the transistor detector and the RTL in low gear, from a preset
+    and a set offset, with the reference at the given period."""
+    release = 2e-9
+    delay = release + 2 * period
+    # Divider edges fall at integer phase, so ph0 places the first one start_offset after the reference edge.
+    first = delay + 25e-12 + threshold + start_offset
+    phase0 = (-first / period) % 1.0
+    fine, frac = preset
+    logic = cosim.loop_instance(folder, nodes={}, vdd=corner.vdd, fine_preset=fine, frac_preset=frac,
+                                coarse_preset=0, tail_preset=TAIL_CODE, gear=2, hold=0, close_after=close_after,
+                                bridged=FINE_BITS + ["sel_low", "sel_acq"])
+    stop = delay + (cycles + 1) * period
+    lines = deck_head(corner, "* behavioural loop with the transistor detector")
+    lines += [
+        "vvdd vdd 0 {vdd}",
+        f"vrefsrc refsrc 0 pulse(0 {{vdd}} {delay:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.9e})",
+        "rref refsrc ref 100",
+        f"vrst rst_n 0 pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {{vdd}})",
+        "xpd ref div sel_low sel_acq up pla plb paa pab vdd 0 bbpd",
+        *[f"xl{name} {name}_load {name} vdd 0 sg13g2_inv_1" for name in PROP],
+        *model_fit.model_lines("nvco", {port: "0" if port == "vss" else port for port in model_fit.PORTS}, parameters,
+                               ph0=phase0, t_edge=edge),
+        *logic,
+        ".control",
+        f"pre_osdi {osdi_path()}",
+        "set wr_singlescale",
+        "save ref div up",
+        f"tran 2p {stop:.6e} 0 10p",
+        "wrdata loop.txt v(ref) v(div) v(up)",
+        ".endc",
+        ".end",
+    ]
+    ngspice(corner, folder, "\n".join(lines) + "\n")
+    time_, ref, div, up = measure.read_wrdata(folder / "loop.txt", 3, repeated="last")
+    return pin_offsets(time_, ref, div, up, corner.vdd)
+
+
+def settling(corner, parameters, preset, threshold, edge):
+    """Low gear from a 30 ps offset; the run must cross, reverse and recross, and holds 32 cycles after the crossing."""
+    start = 30e-12
+    rate = min(parameters["k_pla"], parameters["k_plb"]) / F_LO / F_REF    # seconds a cycle at one half-step
+    cycles = int(math.ceil(1.5 * start / rate)) + 40
+    for attempt in range(3):
+        folder = corner.folder / f"settling{attempt}"
+        edges = model_deck(corner, folder, parameters, preset, start, cycles, 0, threshold, edge, 1 / F_REF)
+        _, offsets, decisions = edges
+        # The divider edge of the model is not the sweep's, so the run's own decisions place its threshold.
+        flips = np.nonzero(decisions != decisions[0])[0]
+        if flips.size:
+            own = threshold_from((None, offsets[flips[0] - 1:], decisions[flips[0] - 1:]))
+            error = offsets - own
+            crossing = measure.first_zero_crossing(error)
+            if crossing is not None and crossing + 32 <= len(error):
+                break
+        cycles *= 2
+    else:
+        raise BenchFailure("the settling run never crossed zero and held 32 cycles after it")
+    window = error[crossing:crossing + 32]
+    # A detector stuck after the crossing lets the offset run on slowly, so demand reversals.
+    reverse = np.nonzero(decisions[crossing:] != decisions[crossing - 1])[0]
+    flips = int(np.count_nonzero(np.diff(np.sign(window)) != 0))
+    return {"error_ps": (error * 1e12).tolist(), "decisions": decisions.astype(int).tolist(), "crossing": crossing,
+            "threshold_ps": own * 1e12, "start_ps": error[0] * 1e12, "cycles_run": cycles,
+            "wander_ps": measure.wander(window) * 1e12, "recrossings": flips,
+            "reversal_cycles": int(reverse[0]) if reverse.size else None}
+
+
+# EVERY ANALOG BLOCK ON TRANSISTORS
+
+CLOSED_CYCLES = 10
+STEP = 10e-12
+RELEASE_LOGIC = 1e-9
+COUNTED = 4                       # free-running divider periods counted, after the first one from release
+MARGIN = 0.2e-9
+
+
+def moving_bits(code):
+    """Fine bits that can change while a low-gear run of a few tens of cycles dithers within one code either side."""
+    return [bit for bit in range(8) if len({((code + shift) >> bit) & 1 for shift in (-1, 0, 1)}) > 1]
+
+
+def transistor_deck(corner, folder, coarse, fine, threshold, period_guess):
+    """The count and both steps in one deck. The reference first runs at F_REF so that the logic leaves reset;
+    after the count the deck stops, measures its own divider edges and places the reference, at the counted
+    period, 10 ps before the next divider edge (divider late); after ten closed cycles it stops again and
+    places it 10 ps after (divider early)."""
+    period = 1 / F_REF
+    start = 2e-9
+    release = LEAD
+    count_from = release + 1.5 * period_guess           # the first period after release holds 33 cycles
+    first_stop = start + (math.floor((release + (COUNTED + 2.5) * period_guess - start) / period) + 0.75) * period
+    seen = math.floor((first_stop - start - 25e-12) / period) + 1
+    moving = [FINE_BITS[bit] for bit in moving_bits(fine)]
+    held = {name: level for name, level in (coarse_lines(coarse) | fine_lines(fine) | tail_lines()).items()
+            if name not in moving} | {"sel_acq": 0}
+    logic = cosim.loop_instance(folder, nodes={}, vdd=corner.vdd, fine_preset=fine, frac_preset=0,
+                                coarse_preset=coarse, tail_preset=TAIL_CODE, gear=2, hold=0, close_after=seen + 1,
+                                held=cosim.held_mask(held), bridged=moving + ["sel_low"])
+    half = corner.vdd / 2
+    lines = deck_head(corner, "* every analog block on transistors with the RTL")
+    lines += [
+        "vvdd vdd 0 {vdd}",
+        "iiref vdd iref 20u",
+        "ven en 0 {vdd}",
+        f"vrefsrc refsrc 0 pulse(0 {{vdd}} {start:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.9e})",
+        "rref refsrc ref 100",
+        f"vrst rst_n 0 pwl(0 0 {RELEASE_LOGIC:.6e} 0 {RELEASE_LOGIC + EDGE:.6e} {{vdd}})",
+        f"vdivrst div_rst_src 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + EDGE:.6e} 0)",
+        "xdivrst div_rst div_rst_src vdd 0 sg13g2_buf_2",
+        *[f"v{name} {name} 0 {level * corner.vdd:.4f}" for name, level in held.items()],
+        "xdut ref iref en div_rst lo_p lo_n up sel_low sel_acq " + " ".join(FINE_BITS) + " " + " ".join(THERM)
+        + " b0 b1 tail0 tail1 tail2 div32 div64 vdd 0 pll_top",
+        "xlop lo_p 0 cap_cmim w=8.16u l=8.16u",
+        "xlon lo_n 0 cap_cmim w=8.16u l=8.16u",
+        f'.include "{ROOT / "spice" / "pll_top.sp"}"',
+        *logic,
+        ".ic v(xdut.tankp)={vdd+0.3} v(xdut.tankn)={vdd-0.3}",
+        ".control",
+        "set wr_singlescale",
+        "save ref div32 up xdut.pla xdut.plb xdut.tankp xdut.tankn",
+        f"stop when time = {first_stop:.6e}",
+        f"tran {TMAX:.6e} {first_stop + 40 * period:.6e} 0 {TMAX:.6e}",
+        # COUNT AND FIRST PLACEMENT
+        f"let tnext = {count_from:.6e}",
+        "let edges = vector(5)",
+        "let k = 0",
+        "while k < 5",
+        f"  meas tran edge when v(div32)={half:.4f} rise=1 td=$&tnext",
+        "  let edges[k] = edge",
+        "  let tnext = edge + 1n",
+        "  let k = k + 1",
+        "end",
+        "let per = (edges[4] - edges[0]) / 4",
+        f"let target = edges[4] - {threshold + STEP:.6e}",
+        f"while target < {first_stop + MARGIN:.6e}",
+        "  let target = target + per",
+        "end",
+        "let delay = target - 25p",
+        "let width = per / 2 - 50p",
+        f"alter @vrefsrc[pulse] = [ 0 {corner.vdd} $&delay 50p 50p $&width $&per ]",
+        f"let second = target + {CLOSED_CYCLES - 1 + 0.9} * per",
+        "stop when time = $&second",
+        "echo placed_plus $&target $&per",
+        "resume",
+        # SECOND PLACEMENT
+        "let tnext = second - 5 * per",
+        "let k = 0",
+        "while k < 5",
+        f"  meas tran edge when v(div32)={half:.4f} rise=1 td=$&tnext",
+        "  let edges[k] = edge",
+        "  let tnext = edge + 1n",
+        "  let k = k + 1",
+        "end",
+        f"let target = edges[4] - {threshold - STEP:.6e}",
+        f"while target < second + {MARGIN:.6e}",
+        "  let target = target + per",
+        "end",
+        "let delay = target - 25p",
+        f"alter @vrefsrc[pulse] = [ 0 {corner.vdd} $&delay 50p 50p $&width $&per ]",
+        f"let last = target + {CLOSED_CYCLES - 1 + 0.9} * per",
+        "stop when time = $&last",
+        "echo placed_minus $&target $&per",
+        "resume",
+        "wrdata run.txt v(ref) v(div32) v(up) v(xdut.pla) v(xdut.plb) v(xdut.tankp)-v(xdut.tankn)",
+        ".endc",
+        ".end",
+    ]
+    log = ngspice(corner, folder, "\n".join(lines) + "\n")
+    printed = cosim.held_values(log, held)
+    if printed != held:
+        raise BenchFailure(f"the logic's held lines {printed} differ from the deck's sources {held}")
+    placed = {}
+    for name in ("placed_plus", "placed_minus"):
+        found = [line.split()[1:] for line in log.splitlines() if line.startswith(name + " ")]
+        if len(found) != 1:
+            raise BenchFailure(f"the deck did not place its reference once for {name}")
+        placed[name] = [float(value) for value in found[0]]
+    data = measure.read_wrdata(folder / "run.txt", 6, repeated="last")
+    return data, placed, {"release": release, "count_from": count_from, "first_stop": first_stop}
+
+
+def transistor_run(corner, coarse, fine, threshold, period_guess, operating):
+    folder = corner.folder / "transistors"
+    (time_, ref, div, up, pla, plb, tank), placed, schedule = transistor_deck(corner, folder, coarse, fine, threshold,
+                                                                             period_guess)
+    half = corner.vdd / 2
+    tank_edges = measure.crossings(time_, tank, 0.0, "rise")
+    div_edges = measure.crossings(time_, div, half, "rise")
+
+    # Free-running count, its drift and its agreement with the tank deck
+    counted = div_edges[div_edges >= schedule["count_from"]][:COUNTED + 1]
+    if counted.size < COUNTED + 1:
+        raise BenchFailure(f"the count saw {counted.size} divider edges after release, {COUNTED + 1} needed")
+    periods = []
+    for begin, end in zip(counted[:-1], counted[1:]):
+        inside = tank_edges[(tank_edges >= begin) & (tank_edges < end)]
+        periods.append((inside.size - 1) / (inside[-1] - inside[0]))
+    count_hz = (np.count_nonzero((tank_edges >= counted[0]) & (tank_edges < counted[-1]))) / (counted[-1] - counted[0])
+    drift = abs(periods[-1] - periods[0])
+
+    # Closed cycles after each placement
+    segments = {}
+    for name, (target, period) in placed.items():
+        ref_edges, offsets, decisions = pin_offsets(time_, ref, div, up, corner.vdd, start=target - 0.2e-9)
+        keep = ref_edges < target + (CLOSED_CYCLES - 0.5) * period
+        ref_edges, offsets, decisions = ref_edges[keep], offsets[keep], decisions[keep]
+        after = ref_edges + 0.8 * period
+        segments[name] = {
+            "offsets": offsets, "decisions": decisions, "error": offsets - threshold,
+            "pla": np.interp(after, time_, pla) > half, "plb": np.interp(after, time_, plb) > half,
+            "counts": [count_between(tank_edges, div_edges, edge) for edge in ref_edges],
+        }
+    return {"count_hz": count_hz, "count_periods_hz": periods, "count_drift_hz": drift,
+            "agreement_hz": abs(count_hz - operating), "segments": segments,
+            "reference_hz": 1 / placed["placed_plus"][1]}
+
+
+def count_between(tank_edges, div_edges, reference_edge):
+    """Oscillator cycles in the divider period that ends at the divider edge nearest the reference edge."""
+    nearest = int(np.argmin(np.abs(div_edges - reference_edge)))
+    if nearest == 0:
+        return 0
+    return measure.divider_count(tank_edges, div_edges[nearest - 1:nearest + 1])[0]
+
+
+def judge(segment, expected_sign):
+    """Cycles with a wrong divider count, a decision of the wrong sign, or proportional halves not following it."""
+    bad = 0
+    for index in range(CLOSED_CYCLES):
+        if index >= len(segment["error"]):
+            bad += 1
+            continue
+        error = segment["error"][index]
+        wrong_count = segment["counts"][index] != DIVIDE
+        wrong_sign = bool(segment["decisions"][index]) != (error > 0) or np.sign(error) != expected_sign
+        wrong_prop = not (segment["pla"][index] == segment["plb"][index] == segment["decisions"][index])
+        bad += bool(wrong_count or wrong_sign or wrong_prop)
+    return bad
+
+
+# BENCH
+
+def model_step(corner, name, parameters, preset, offset, threshold, edge, period):
+    folder = corner.folder / name
+    _, offsets, _ = model_deck(corner, folder, parameters, preset, offset, CLOSED_CYCLES + 1, 1, threshold, edge,
+                               period)
+    return measure.correction_rate(offsets[:CLOSED_CYCLES])
+
+
+def loop(corner):
+    started = time.time()
+    (coarse, fine, scan), threshold = parallel([(find_code, (corner,)), (detector_threshold, (corner,))])
+    parameters, operating, fitted = fit_at(corner, coarse, fine)
+    print(f"coarse_code = {coarse}")
+    print(f"fine_code = {fine}")
+    print(f"operating_ghz = {operating / 1e9:.6f}")
+    print(f"lsb_mhz = {parameters['kf0'] / 1e6:.5f}")
+    print(f"fit_residual_khz = {fitted['residual_hz'] / 1e3:.2f}")
+    print(f"detector_threshold_ps = {threshold * 1e12:.3f}")
+
+    edge = 40e-12
+    preset = model_preset(parameters, F_LO)
+    held_period = DIVIDE / model_fit.frequency(parameters, fine_lines(fine) | PARKED)
+    run, settle, model_plus, model_minus = parallel([
+        (transistor_run, (corner, coarse, fine, threshold, DIVIDE / operating, operating)),
+        (settling, (corner, parameters, preset, threshold, edge)),
+        (model_step, (corner, "model_plus", parameters, (fine, 0), STEP, threshold, edge, held_period)),
+        (model_step, (corner, "model_minus", parameters, (fine, 0), -STEP, threshold, edge, held_period)),
+    ])
+
+    # Free-running count
+    print(f"count_ghz = {run['count_hz'] / 1e9:.6f}")
+    print(f"count_drift_mhz = {run['count_drift_hz'] / 1e6:.4f}")
+    print(f"deck_agreement_mhz = {run['agreement_hz'] / 1e6:.4f}")
+    print(f"reference_mhz = {run['reference_hz'] / 1e6:.4f}")
+    if run["count_drift_hz"] > 0.1e6:
+        raise BenchFailure(f"the count's first and last periods differ by {run['count_drift_hz'] / 1e6:.3f} MHz")
+    if not 147e6 <= run["reference_hz"] <= 153e6:
+        raise BenchFailure(f"the counted reference {run['reference_hz'] / 1e6:.3f} MHz is outside 147 to 153 MHz")
+
+    # Settling run
+    if settle["reversal_cycles"] is None or settle["reversal_cycles"] > REVERSAL_LIMIT:
+        raise BenchFailure(f"the detector did not reverse within {REVERSAL_LIMIT} cycles of the zero crossing")
+    if settle["recrossings"] < RECROSSINGS:
+        raise BenchFailure(f"the offset recrossed zero {settle['recrossings']} times in the 32 cycles after the crossing")
+    print(f"settle_start_ps = {settle['start_ps']:.3f}")
+    print(f"settle_threshold_ps = {settle['threshold_ps']:.3f}")
+    print(f"settle_cycles = {settle['crossing']}")
+    print(f"recrossings = {settle['recrossings']}")
+    print(f"wander_ps = {settle['wander_ps']:.3f}")
+
+    # Steps on transistors against the model
+    plus, minus = run["segments"]["placed_plus"], run["segments"]["placed_minus"]
+    bad = judge(plus, 1) + judge(minus, -1)
+    slopes = [measure.correction_rate(segment["offsets"][:CLOSED_CYCLES]) for segment in (plus, minus)]
+    rate = 0.5 * (slopes[1] - slopes[0])
+    model_rate = 0.5 * (model_minus - model_plus)
+    print(f"start_plus_ps = {plus['error'][0] * 1e12:.3f}")
+    print(f"start_minus_ps = {minus['error'][0] * 1e12:.3f}")
+    print(f"bad_cycles = {bad}")
+    print(f"correction_ps_per_cycle = {rate:.4f}")
+    print(f"model_correction_ps_per_cycle = {model_rate:.4f}")
+    print(f"step_mismatch_pct = {abs(rate - model_rate) / abs(model_rate) * 100:.2f}")
+
+    record = {"corner": corner.name, "coarse": coarse, "fine": fine, "scan_hz": scan, "fit": fitted,
+              "parameters": parameters, "threshold_s": threshold, "settling": settle, "preset": preset,
+              "count_periods_hz": run["count_periods_hz"],
+              "plus_ps": (plus["error"] * 1e12).tolist(), "minus_ps": (minus["error"] * 1e12).tolist(),
+              "plus_decisions": plus["decisions"].astype(int).tolist(),
+              "minus_decisions": minus["decisions"].astype(int).tolist(),
+              "counts": [plus["counts"], minus["counts"]]}
+    (corner.folder / "loop.json").write_text(json.dumps(record, indent=1))
+    print(f"run_minutes = {(time.time() - started) / 60:.2f}")
+

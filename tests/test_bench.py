@@ -1,0 +1,107 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+
+import cosim  # noqa: E402
+import loop  # noqa: E402
+import model_fit  # noqa: E402
+from decks import BenchFailure, PARKED, fine_lines  # noqa: E402
+
+
+# INTERLEAVED FITS
+
+def interleave(changes, drift):
+    """Reads taken as reference, change, reference, ... with the drift added at each read's time."""
+    states = [0.0]
+    for change in changes:
+        states += [change, 0.0]
+    return [4.8e9 + state + drift(index) for index, state in enumerate(states)]
+
+
+def test_interleaved_linear_drift_drops_out():
+    changes = [0.137e6, 0.29e6, -1.1e6, 0.125e6]
+    rises, references, residual = loop.interleaved_rises(interleave(changes, lambda n: 0.4e6 * n))
+    assert np.allclose(rises, changes, atol=1e-3)
+    assert residual == pytest.approx(0.0, abs=1e-3)
+    assert references.size == len(changes) + 1
+
+
+def test_interleaved_curved_drift_bounded_by_residual():
+    # Start-up drift of 29 MHz with a 6 ns time constant, reads every 4 ns, from 12 ns on
+    changes = [0.137e6] * 6
+    drift = lambda n: -29e6 * math.exp(-(12e-9 + 4e-9 * n) / 6e-9)  # noqa: E731
+    rises, _, residual = loop.interleaved_rises(interleave(changes, drift))
+    errors = np.abs(np.array(rises) - changes)
+    assert residual == pytest.approx(errors.max(), rel=0.3)
+    assert residual > 0.1 * 0.137e6
+
+
+def test_interleaved_settled_passes_share():
+    changes = [0.137e6] * 6
+    drift = lambda n: -29e6 * math.exp(-(60e-9 + 4e-9 * n) / 6e-9)  # noqa: E731
+    _, _, residual = loop.interleaved_rises(interleave(changes, drift))
+    assert residual < 0.1 * 0.137e6
+
+
+@pytest.mark.parametrize("reads", [[], [1.0, 2.0, 1.0], [1.0, 2.0, 1.0, 2.0, 1.0], [1.0] * 8,
+                                   [1.0, 2.0, 1.0, float("nan"), 1.0, 2.0, 1.0]])
+def test_interleaved_bad_input(reads):
+    with pytest.raises(ValueError):
+        loop.interleaved_rises(reads)
+
+
+# HELD AND MOVING LINES
+
+@pytest.mark.parametrize("code, bits", [(181, [0, 1]), (180, [0, 1, 2]), (128, list(range(8))), (129, [0, 1])])
+def test_moving_bits(code, bits):
+    assert loop.moving_bits(code) == bits
+
+
+def test_held_mask_order():
+    # OUTPUTS lists the wrapper's d_out MSB first, so f0 is bit 0 and clk_logic bit 30
+    assert cosim.held_mask(["f0"]) == 1
+    assert cosim.held_mask(["clk_logic"]) == 1 << 30
+    assert cosim.held_mask(["f1", "th1"]) == (1 << 1) | (1 << 8)
+    with pytest.raises(KeyError):
+        cosim.held_mask(["fine"])
+
+
+def test_held_values_read():
+    bits = ["0"] * 31
+    bits[-1] = "1"
+    values = cosim.held_values("x\nheld lines " + "".join(bits) + "\n", ["f0", "f1"])
+    assert values == {"f0": 1, "f1": 0}
+    with pytest.raises(ValueError):
+        cosim.held_values("no such line", ["f0"])
+    with pytest.raises(ValueError):
+        cosim.held_values("held lines 0101\n", ["f0"])
+
+
+# MODEL PRESET
+
+def table():
+    parameters = {"f_base": 4.78e9, "tc": 0.0, "t_fit": 25.0, "k_pla": 0.12e6, "k_plb": 0.13e6,
+                  "k_paa": 4e6, "k_pab": 4.1e6}
+    parameters |= {f"kf{bit}": 0.14e6 * (1 << bit) * (1 + 0.02 * bit) for bit in range(8)}
+    return parameters
+
+
+def test_model_preset_lands_on_target():
+    parameters = table()
+    target = 4.8e9
+    code, frac = loop.model_preset(parameters, target)
+    low = model_fit.frequency(parameters, fine_lines(code) | PARKED)
+    high = model_fit.frequency(parameters, fine_lines(code + 1) | PARKED)
+    assert low <= target < high
+    assert low + frac / 256 * (high - low) == pytest.approx(target, abs=(high - low) / 256)
+
+
+def test_model_preset_outside_range_fails():
+    with pytest.raises(BenchFailure):
+        loop.model_preset(table(), 5.2e9)

@@ -71,7 +71,17 @@ class Corner:
 
 ERRORS = re.compile(
     r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|no such vector|"
-    r"Unable to open|doAnalyses: .*(aborted|failed)|singular matrix|has already run and can not be reused")
+    r"Unable to open|doAnalyses: .*(aborted|failed)|singular matrix|has already run and can not be reused|"
+    r"stepping failed")
+# KLU finds the first operating-point matrix of these decks singular, and dynamic gmin stepping then
+# converges. That sequence alone is accepted; a singular matrix anywhere else fails the run.
+RECOVERED = re.compile(r"^Warning: singular matrix:[^\n]*\n\s*\nNote: Starting dynamic gmin stepping\n"
+                       r"Note: Dynamic gmin stepping completed\n", re.M)
+
+
+def log_errors(text):
+    """The lines of an ngspice log that void its run."""
+    return [line for line in RECOVERED.sub("", text, count=1).split("\n") if ERRORS.search(line)]
 
 
 def ngspice(corner, folder, deck):
@@ -84,7 +94,7 @@ def ngspice(corner, folder, deck):
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=corner.environment(), stdout=stream,
                               stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    bad = [line for line in text.split("\n") if ERRORS.search(line)]
+    bad = log_errors(text)
     if done.returncode != 0 or bad:
         raise BenchFailure(f"ngspice failed in {folder}: {(bad or ['exit code %d' % done.returncode])[0].strip()[:160]}")
     return text
@@ -96,9 +106,9 @@ def deck_head(corner, title, klu=True):
     return lines + [".option klu"] * klu
 
 
-def parallel(jobs):
+def parallel(jobs, workers=WORKERS):
     """Run (function, arguments) pairs side by side, one ngspice each; raise the first failure."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, WORKERS)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         futures = [pool.submit(function, *arguments) for function, arguments in jobs]
         return [future.result() for future in futures]
 

@@ -10,7 +10,7 @@ import model_fit
 from decks import (DIVIDE, EDGE, F_LO, F_REF, FINE_BITS, PARKED, PROP, ROOT, TAIL_CODE, THERM, TMAX, BenchFailure,
                    coarse_lines, deck_head, fine_lines, ngspice, parallel, step, tail_lines)
 from detector import detector_threshold, pin_offsets, threshold_from
-from tank import LEAD, interleaved, tank_frequencies
+from tank import LEAD, tank_frequencies
 
 WINDOW_SCAN = 2e-9
 WINDOW_FIT = 2.5e-9
@@ -29,8 +29,10 @@ def find_code(corner):
     found = tank_frequencies(corner, "scan", [step(code, 128) for code in scan], WINDOW_SCAN)
     coarse = min(max(int(round(np.interp(F_LO, found[::-1], scan[::-1]))), 0), 63)
     near = float(np.interp(coarse, scan, found))
-    fine = min(max(128 + int(round((F_LO - near) / LSB_GUESS)), 16), 239)
-    return coarse, fine, dict(zip(scan, found))
+    # A code of the form 4k+1 dithers into its neighbours by bits 0 and 1 alone, so the transistor deck bridges
+    # only those two fine lines.
+    fine = min(max(4 * int(round((128 + (F_LO - near) / LSB_GUESS - 1) / 4)) + 1, 17), 237)
+    return coarse, fine, dict(zip(scan, found)), near + (fine - 128) * LSB_GUESS
 
 
 def interleaved_rises(reads):
@@ -176,7 +178,7 @@ def settling(corner, parameters, preset, threshold, edge):
 CLOSED_CYCLES = 10
 STEP = 10e-12
 RELEASE_LOGIC = 1e-9
-COUNTED = 4                       # free-running divider periods counted, after the first one from release
+COUNTED = 3                       # free-running divider periods counted, after the first one from release
 MARGIN = 0.2e-9
 
 
@@ -185,30 +187,27 @@ def moving_bits(code):
     return [bit for bit in range(8) if len({((code + shift) >> bit) & 1 for shift in (-1, 0, 1)}) > 1]
 
 
-def transistor_deck(corner, folder, coarse, fine, threshold, period_guess):
-    """The count and both steps in one deck. The reference first runs at F_REF so that the logic leaves reset;
-    after the count the deck stops, measures its own divider edges and places the reference, at the counted
-    period, 10 ps before the next divider edge (divider late); after ten closed cycles it stops again and
-    places it 10 ps after (divider early)."""
-    period = 1 / F_REF
-    start = 2e-9
+def transistor_deck(corner, folder, coarse, fine, threshold, period_guess, offset):
+    """The count and one step in one deck. The reference is held low while the oscillator settles and the count
+    runs; then the deck stops, measures its own divider edges and starts the reference, at the counted period,
+    so that the detector sees the divider offset by the given time (positive: divider late)."""
     release = LEAD
     count_from = release + 1.5 * period_guess           # the first period after release holds 33 cycles
-    first_stop = start + (math.floor((release + (COUNTED + 2.5) * period_guess - start) / period) + 0.75) * period
-    seen = math.floor((first_stop - start - 25e-12) / period) + 1
+    first_stop = release + (COUNTED + 2.5) * period_guess
     moving = [FINE_BITS[bit] for bit in moving_bits(fine)]
+    # Lines that do not move are held by sources at their codes, since every dac bridge adds time steps.
     held = {name: level for name, level in (coarse_lines(coarse) | fine_lines(fine) | tail_lines()).items()
-            if name not in moving} | {"sel_acq": 0}
+            if name not in moving} | {"sel_acq": 0, "sel_low": 1}
     logic = cosim.loop_instance(folder, nodes={}, vdd=corner.vdd, fine_preset=fine, frac_preset=0,
-                                coarse_preset=coarse, tail_preset=TAIL_CODE, gear=2, hold=0, close_after=seen + 1,
-                                held=cosim.held_mask(held), bridged=moving + ["sel_low"])
+                                coarse_preset=coarse, tail_preset=TAIL_CODE, gear=2, hold=0, close_after=0,
+                                held=cosim.held_mask(held), bridged=moving)
     half = corner.vdd / 2
     lines = deck_head(corner, "* every analog block on transistors with the RTL")
     lines += [
         "vvdd vdd 0 {vdd}",
         "iiref vdd iref 20u",
         "ven en 0 {vdd}",
-        f"vrefsrc refsrc 0 pulse(0 {{vdd}} {start:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.9e})",
+        "vrefsrc refsrc 0 pulse(0 {vdd} 1 50p 50p 1n 2n)",
         "rref refsrc ref 100",
         f"vrst rst_n 0 pwl(0 0 {RELEASE_LOGIC:.6e} 0 {RELEASE_LOGIC + EDGE:.6e} {{vdd}})",
         f"vdivrst div_rst_src 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + EDGE:.6e} 0)",
@@ -225,47 +224,28 @@ def transistor_deck(corner, folder, coarse, fine, threshold, period_guess):
         "set wr_singlescale",
         "save ref div32 up xdut.pla xdut.plb xdut.tankp xdut.tankn",
         f"stop when time = {first_stop:.6e}",
-        f"tran {TMAX:.6e} {first_stop + 40 * period:.6e} 0 {TMAX:.6e}",
-        # COUNT AND FIRST PLACEMENT
+        f"tran {TMAX:.6e} {first_stop + (CLOSED_CYCLES + 3) * period_guess:.6e} 0 {TMAX:.6e}",
+        # COUNT AND PLACEMENT
         f"let tnext = {count_from:.6e}",
-        "let edges = vector(5)",
+        f"let edges = vector({COUNTED + 1})",
         "let k = 0",
-        "while k < 5",
+        f"while k < {COUNTED + 1}",
         f"  meas tran edge when v(div32)={half:.4f} rise=1 td=$&tnext",
         "  let edges[k] = edge",
         "  let tnext = edge + 1n",
         "  let k = k + 1",
         "end",
-        "let per = (edges[4] - edges[0]) / 4",
-        f"let target = edges[4] - {threshold + STEP:.6e}",
+        f"let per = (edges[{COUNTED}] - edges[0]) / {COUNTED}",
+        f"let target = edges[{COUNTED}] - {threshold + offset:.6e}",
         f"while target < {first_stop + MARGIN:.6e}",
         "  let target = target + per",
         "end",
         "let delay = target - 25p",
         "let width = per / 2 - 50p",
         f"alter @vrefsrc[pulse] = [ 0 {corner.vdd} $&delay 50p 50p $&width $&per ]",
-        f"let second = target + {CLOSED_CYCLES - 1 + 0.9} * per",
-        "stop when time = $&second",
-        "echo placed_plus $&target $&per",
-        "resume",
-        # SECOND PLACEMENT
-        "let tnext = second - 5 * per",
-        "let k = 0",
-        "while k < 5",
-        f"  meas tran edge when v(div32)={half:.4f} rise=1 td=$&tnext",
-        "  let edges[k] = edge",
-        "  let tnext = edge + 1n",
-        "  let k = k + 1",
-        "end",
-        f"let target = edges[4] - {threshold - STEP:.6e}",
-        f"while target < second + {MARGIN:.6e}",
-        "  let target = target + per",
-        "end",
-        "let delay = target - 25p",
-        f"alter @vrefsrc[pulse] = [ 0 {corner.vdd} $&delay 50p 50p $&width $&per ]",
         f"let last = target + {CLOSED_CYCLES - 1 + 0.9} * per",
         "stop when time = $&last",
-        "echo placed_minus $&target $&per",
+        "echo placed $&target $&per",
         "resume",
         "wrdata run.txt v(ref) v(div32) v(up) v(xdut.pla) v(xdut.plb) v(xdut.tankp)-v(xdut.tankn)",
         ".endc",
@@ -275,50 +255,44 @@ def transistor_deck(corner, folder, coarse, fine, threshold, period_guess):
     printed = cosim.held_values(log, held)
     if printed != held:
         raise BenchFailure(f"the logic's held lines {printed} differ from the deck's sources {held}")
-    placed = {}
-    for name in ("placed_plus", "placed_minus"):
-        found = [line.split()[1:] for line in log.splitlines() if line.startswith(name + " ")]
-        if len(found) != 1:
-            raise BenchFailure(f"the deck did not place its reference once for {name}")
-        placed[name] = [float(value) for value in found[0]]
+    found = [line.split()[1:] for line in log.splitlines() if line.startswith("placed ")]
+    if len(found) != 1:
+        raise BenchFailure(f"the deck in {folder} did not place its reference once")
+    target, period = (float(value) for value in found[0])
     data = measure.read_wrdata(folder / "run.txt", 6, repeated="last")
-    return data, placed, {"release": release, "count_from": count_from, "first_stop": first_stop}
+    return data, target, period, count_from
 
 
-def transistor_run(corner, coarse, fine, threshold, period_guess, operating):
-    folder = corner.folder / "transistors"
-    (time_, ref, div, up, pla, plb, tank), placed, schedule = transistor_deck(corner, folder, coarse, fine, threshold,
-                                                                             period_guess)
+def transistor_run(corner, name, coarse, fine, threshold, period_guess, offset):
+    folder = corner.folder / name
+    (time_, ref, div, up, pla, plb, tank), target, period, count_from = transistor_deck(
+        corner, folder, coarse, fine, threshold, period_guess, offset)
     half = corner.vdd / 2
     tank_edges = measure.crossings(time_, tank, 0.0, "rise")
     div_edges = measure.crossings(time_, div, half, "rise")
 
-    # Free-running count, its drift and its agreement with the tank deck
-    counted = div_edges[div_edges >= schedule["count_from"]][:COUNTED + 1]
+    # Free-running count and its drift
+    counted = div_edges[div_edges >= count_from][:COUNTED + 1]
     if counted.size < COUNTED + 1:
-        raise BenchFailure(f"the count saw {counted.size} divider edges after release, {COUNTED + 1} needed")
+        raise BenchFailure(f"{name}: the count saw {counted.size} divider edges after release, {COUNTED + 1} needed")
     periods = []
     for begin, end in zip(counted[:-1], counted[1:]):
         inside = tank_edges[(tank_edges >= begin) & (tank_edges < end)]
         periods.append((inside.size - 1) / (inside[-1] - inside[0]))
-    count_hz = (np.count_nonzero((tank_edges >= counted[0]) & (tank_edges < counted[-1]))) / (counted[-1] - counted[0])
-    drift = abs(periods[-1] - periods[0])
+    count_hz = np.count_nonzero((tank_edges >= counted[0]) & (tank_edges < counted[-1])) / (counted[-1] - counted[0])
+    middle = 0.5 * (counted[0] + counted[-1])
+    halves = {"pla": int(np.interp(middle, time_, pla) > half), "plb": int(np.interp(middle, time_, plb) > half)}
 
-    # Closed cycles after each placement
-    segments = {}
-    for name, (target, period) in placed.items():
-        ref_edges, offsets, decisions = pin_offsets(time_, ref, div, up, corner.vdd, start=target - 0.2e-9)
-        keep = ref_edges < target + (CLOSED_CYCLES - 0.5) * period
-        ref_edges, offsets, decisions = ref_edges[keep], offsets[keep], decisions[keep]
-        after = ref_edges + 0.8 * period
-        segments[name] = {
+    # Closed cycles after the placement
+    ref_edges, offsets, decisions = pin_offsets(time_, ref, div, up, corner.vdd, start=target - 0.2e-9)
+    keep = ref_edges < target + (CLOSED_CYCLES - 0.5) * period
+    ref_edges, offsets, decisions = ref_edges[keep], offsets[keep], decisions[keep]
+    after = ref_edges + 0.8 * period
+    return {"count_hz": count_hz, "count_periods_hz": periods, "count_drift_hz": abs(periods[-1] - periods[0]),
+            "count_halves": halves, "reference_hz": 1 / period,
             "offsets": offsets, "decisions": decisions, "error": offsets - threshold,
             "pla": np.interp(after, time_, pla) > half, "plb": np.interp(after, time_, plb) > half,
-            "counts": [count_between(tank_edges, div_edges, edge) for edge in ref_edges],
-        }
-    return {"count_hz": count_hz, "count_periods_hz": periods, "count_drift_hz": drift,
-            "agreement_hz": abs(count_hz - operating), "segments": segments,
-            "reference_hz": 1 / placed["placed_plus"][1]}
+            "counts": [count_between(tank_edges, div_edges, edge) for edge in ref_edges]}
 
 
 def count_between(tank_edges, div_edges, reference_edge):
@@ -353,36 +327,53 @@ def model_step(corner, name, parameters, preset, offset, threshold, edge, period
     return measure.correction_rate(offsets[:CLOSED_CYCLES])
 
 
+def model_runs(corner, coarse, fine, threshold):
+    """The fit at the chosen codes, then the settling run and the model's own steps at those codes."""
+    parameters, operating, fitted = fit_at(corner, coarse, fine)
+    edge = 40e-12
+    preset = model_preset(parameters, F_LO)
+    held_period = DIVIDE / model_fit.frequency(parameters, fine_lines(fine) | PARKED)
+    settle, plus, minus = parallel([
+        (settling, (corner, parameters, preset, threshold, edge)),
+        (model_step, (corner, "model_plus", parameters, (fine, 0), STEP, threshold, edge, held_period)),
+        (model_step, (corner, "model_minus", parameters, (fine, 0), -STEP, threshold, edge, held_period)),
+    ], workers=3)
+    return {"parameters": parameters, "operating": operating, "fit": fitted, "preset": preset, "settling": settle,
+            "model_rate": 0.5 * (minus - plus)}
+
+
 def loop(corner):
     started = time.time()
-    (coarse, fine, scan), threshold = parallel([(find_code, (corner,)), (detector_threshold, (corner,))])
-    parameters, operating, fitted = fit_at(corner, coarse, fine)
+    (coarse, fine, scan, guess), threshold = parallel([(find_code, (corner,)), (detector_threshold, (corner,))],
+                                                      workers=2)
+    model, plus, minus = parallel([
+        (model_runs, (corner, coarse, fine, threshold)),
+        (transistor_run, (corner, "transistors_plus", coarse, fine, threshold, DIVIDE / guess, STEP)),
+        (transistor_run, (corner, "transistors_minus", coarse, fine, threshold, DIVIDE / guess, -STEP)),
+    ], workers=3)
+    parameters, operating, settle = model["parameters"], model["operating"], model["settling"]
     print(f"coarse_code = {coarse}")
     print(f"fine_code = {fine}")
     print(f"operating_ghz = {operating / 1e9:.6f}")
     print(f"lsb_mhz = {parameters['kf0'] / 1e6:.5f}")
-    print(f"fit_residual_khz = {fitted['residual_hz'] / 1e3:.2f}")
+    print(f"low_gear_half_mhz = {min(parameters['k_pla'], parameters['k_plb']) / 1e6:.5f}")
+    print(f"fit_residual_khz = {model['fit']['residual_hz'] / 1e3:.2f}")
     print(f"detector_threshold_ps = {threshold * 1e12:.3f}")
 
-    edge = 40e-12
-    preset = model_preset(parameters, F_LO)
-    held_period = DIVIDE / model_fit.frequency(parameters, fine_lines(fine) | PARKED)
-    run, settle, model_plus, model_minus = parallel([
-        (transistor_run, (corner, coarse, fine, threshold, DIVIDE / operating, operating)),
-        (settling, (corner, parameters, preset, threshold, edge)),
-        (model_step, (corner, "model_plus", parameters, (fine, 0), STEP, threshold, edge, held_period)),
-        (model_step, (corner, "model_minus", parameters, (fine, 0), -STEP, threshold, edge, held_period)),
-    ])
-
-    # Free-running count
-    print(f"count_ghz = {run['count_hz'] / 1e9:.6f}")
-    print(f"count_drift_mhz = {run['count_drift_hz'] / 1e6:.4f}")
-    print(f"deck_agreement_mhz = {run['agreement_hz'] / 1e6:.4f}")
-    print(f"reference_mhz = {run['reference_hz'] / 1e6:.4f}")
-    if run["count_drift_hz"] > 0.1e6:
-        raise BenchFailure(f"the count's first and last periods differ by {run['count_drift_hz'] / 1e6:.3f} MHz")
-    if not 147e6 <= run["reference_hz"] <= 153e6:
-        raise BenchFailure(f"the counted reference {run['reference_hz'] / 1e6:.3f} MHz is outside 147 to 153 MHz")
+    # Free-running counts
+    for name, run in (("plus", plus), ("minus", minus)):
+        # The detector's flop holds one decision while the reference is off, so the count runs with both
+        # low-gear halves at that level; the tank deck's figure at the same codes takes the same halves.
+        expected = operating + sum(parameters[f"k_{half}"] * (level - PARKED[half])
+                                   for half, level in run["count_halves"].items())
+        print(f"count_{name}_ghz = {run['count_hz'] / 1e9:.6f}")
+        print(f"count_{name}_drift_mhz = {run['count_drift_hz'] / 1e6:.4f}")
+        print(f"deck_agreement_{name}_mhz = {abs(run['count_hz'] - expected) / 1e6:.4f}")
+        if run["count_drift_hz"] > 0.1e6:
+            raise BenchFailure(f"the count's first and last periods differ by {run['count_drift_hz'] / 1e6:.3f} MHz")
+        if not 147e6 <= run["reference_hz"] <= 153e6:
+            raise BenchFailure(f"the counted reference {run['reference_hz'] / 1e6:.3f} MHz is outside 147 to 153 MHz")
+    print(f"reference_mhz = {plus['reference_hz'] / 1e6:.4f}")
 
     # Settling run
     if settle["reversal_cycles"] is None or settle["reversal_cycles"] > REVERSAL_LIMIT:
@@ -396,25 +387,22 @@ def loop(corner):
     print(f"wander_ps = {settle['wander_ps']:.3f}")
 
     # Steps on transistors against the model
-    plus, minus = run["segments"]["placed_plus"], run["segments"]["placed_minus"]
     bad = judge(plus, 1) + judge(minus, -1)
-    slopes = [measure.correction_rate(segment["offsets"][:CLOSED_CYCLES]) for segment in (plus, minus)]
+    slopes = [measure.correction_rate(run["offsets"][:CLOSED_CYCLES]) for run in (plus, minus)]
     rate = 0.5 * (slopes[1] - slopes[0])
-    model_rate = 0.5 * (model_minus - model_plus)
     print(f"start_plus_ps = {plus['error'][0] * 1e12:.3f}")
     print(f"start_minus_ps = {minus['error'][0] * 1e12:.3f}")
     print(f"bad_cycles = {bad}")
     print(f"correction_ps_per_cycle = {rate:.4f}")
-    print(f"model_correction_ps_per_cycle = {model_rate:.4f}")
-    print(f"step_mismatch_pct = {abs(rate - model_rate) / abs(model_rate) * 100:.2f}")
+    print(f"model_correction_ps_per_cycle = {model['model_rate']:.4f}")
+    print(f"step_mismatch_pct = {abs(rate - model['model_rate']) / abs(model['model_rate']) * 100:.2f}")
 
-    record = {"corner": corner.name, "coarse": coarse, "fine": fine, "scan_hz": scan, "fit": fitted,
-              "parameters": parameters, "threshold_s": threshold, "settling": settle, "preset": preset,
-              "count_periods_hz": run["count_periods_hz"],
+    record = {"corner": corner.name, "coarse": coarse, "fine": fine, "scan_hz": scan, "fit": model["fit"],
+              "parameters": parameters, "threshold_s": threshold, "settling": settle, "preset": model["preset"],
+              "count_periods_hz": [plus["count_periods_hz"], minus["count_periods_hz"]],
               "plus_ps": (plus["error"] * 1e12).tolist(), "minus_ps": (minus["error"] * 1e12).tolist(),
               "plus_decisions": plus["decisions"].astype(int).tolist(),
               "minus_decisions": minus["decisions"].astype(int).tolist(),
               "counts": [plus["counts"], minus["counts"]]}
     (corner.folder / "loop.json").write_text(json.dumps(record, indent=1))
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")
-

@@ -1,7 +1,5 @@
-import numpy as np
-
 import measure
-from decks import (FINE_BITS, PROP, THERM, TMAX, BenchFailure, deck_head, ngspice, pwl, tail_lines)
+from decks import FINE_BITS, PROP, THERM, TMAX, BenchFailure, deck_head, ngspice, pwl, tail_lines
 
 SETTLE = 1.5e-9                   # after a code step, before a window opens
 LEAD = 30e-9                      # from the kick until the amplitude and the pinned nodes hold
@@ -16,9 +14,9 @@ def tank_instances():
         "xbias iref en ib_vco ib_div ib_c2c ib_buf vpin vdd 0 bias",
         "xcoil tankp tankn vdd coil_pi",
         "xcore tankp tankn ib_vco tail0 tail1 tail2 vdd 0 vco_core",
-        "xcoarse tankp tankn " + " ".join(THERM) + " b0 b1 vpin vdd 0 coarse_bank",
-        "xfine tankp tankn " + " ".join(FINE_BITS) + " vdd 0 fine_bank",
-        "xprop tankp tankn pla plb paa pab vdd 0 prop_bank",
+        "xcoarse tankp tankn " + " ".join(THERM) + " b0 b1 vpin en vdd 0 coarse_bank",
+        "xfine tankp tankn " + " ".join(FINE_BITS) + " en vdd 0 fine_bank",
+        "xprop tankp tankn pla plb paa pab en vdd 0 prop_bank",
         "xbuf tankp tankn ib_buf lo_p lo_n vdd 0 cml_buf",
         "xlop lo_p 0 cap_cmim w=8.16u l=8.16u",
         "xlon lo_n 0 cap_cmim w=8.16u l=8.16u",
@@ -30,19 +28,38 @@ def tank_instances():
     ]
 
 
-def tank_deck(corner, steps, window, lead, settle=SETTLE):
-    """The tank with its real loads, its controls stepping through steps (one dict of line levels each).
-    Every source holds its first level in the operating point, so the deck starts with the codes applied."""
+def tank_frequencies(corner, name, steps, window, lead=LEAD, settle=SETTLE):
+    """Mean frequency in each step's window. The first step is held for the lead, every later one for settle and
+    window."""
     span = settle + window
-    lines = deck_head(corner, "* tank frequency at stepped codes") + tank_instances()
+    schedule = [(lead * bool(index) + index * span, step) for index, step in enumerate(steps)]
+    time, difference = scheduled_run(corner, name, schedule, lead + len(steps) * span)
+    edges = measure.crossings(time, difference, 0.0, "rise")
+    found = []
+    for index in range(len(steps)):
+        inside = edges[(edges >= lead + index * span + settle) & (edges < lead + (index + 1) * span)]
+        if inside.size < 6:
+            raise BenchFailure(f"{name}: step {index} has {inside.size} oscillator cycles in its window; the tank does not run")
+        found.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return found
+
+
+def control_sources(corner, schedule):
+    """One source a control line, holding each scheduled level from its time (the first from t = 0, and so in
+    the operating point)."""
     tail = tail_lines()
     names = THERM + ["b0", "b1"] + FINE_BITS + PROP + list(tail)
-    for name in names:
-        lines.append(pwl(name, name, [(lead * bool(index) + index * span, (step | tail)[name])
-                                      for index, step in enumerate(steps)], corner.vdd))
-    stop = lead + len(steps) * span
+    return [pwl(name, name, [(start, (levels | tail)[name]) for start, levels in schedule], corner.vdd)
+            for name in names]
+
+
+def scheduled_deck(corner, schedule, stop):
+    """The tank with its real loads, its controls changing at the times of schedule ((time, line levels) pairs,
+    the first at 0). A current kick starts it, since an initial condition on a node held by the coil leaves KLU a
+    singular matrix."""
+    lines = deck_head(corner, "* tank frequency through a schedule of codes") + tank_instances()
+    lines += control_sources(corner, schedule)
     lines += [
-        # A current kick, since an initial condition on a node held by the coil leaves KLU a singular matrix
         "ikick tankp tankn pulse(0 1m 0.1n 20p 20p 100p 1)",
         ".control",
         "set wr_singlescale",
@@ -55,31 +72,37 @@ def tank_deck(corner, steps, window, lead, settle=SETTLE):
     return "\n".join(lines) + "\n"
 
 
-def tank_frequencies(corner, name, steps, window, lead=LEAD, settle=SETTLE):
-    """Mean frequency in each step's window."""
+def scheduled_run(corner, name, schedule, stop):
+    """Time and differential tank voltage of a scheduled deck."""
     folder = corner.folder / name
-    ngspice(corner, folder, tank_deck(corner, steps, window, lead, settle))
-    time, difference = measure.read_wrdata(folder / "tank.txt", 1)
-    edges = measure.crossings(time, difference, 0.0, "rise")
-    span = settle + window
-    found = []
-    for index in range(len(steps)):
-        inside = edges[(edges >= lead + index * span + settle) & (edges < lead + (index + 1) * span)]
-        if inside.size < 6:
-            raise BenchFailure(f"{name}: step {index} has {inside.size} oscillator cycles in its window; the tank does not run")
-        found.append((inside.size - 1) / (inside[-1] - inside[0]))
-    return found
+    ngspice(corner, folder, scheduled_deck(corner, schedule, stop))
+    return measure.read_wrdata(folder / "tank.txt", 1)
 
 
-def interleaved(corner, name, reference, changes, window, lead=LEAD):
-    """Each changed state between two runs of the reference state. Returns each change's rise over the mean of
-    its two neighbours, the reference reads, and the drift residual: the largest difference between neighbouring
-    reference reads, which bounds what the interleaving cannot take out."""
-    steps = [reference]
-    for change in changes:
-        steps += [change, reference]
-    found = tank_frequencies(corner, name, steps, window, lead)
-    references = np.array(found[0::2])
-    rises = [found[2 * index + 1] - 0.5 * (found[2 * index] + found[2 * index + 2]) for index in range(len(changes))]
-    residual = float(np.max(np.abs(np.diff(references))))
-    return rises, references.tolist(), residual
+def ac_deck(corner, codes, start, stop, points):
+    """Small-signal differential impedance of the tank at its operating point, one sweep a code. The control
+    sources are altered between sweeps, so the kit is loaded once for every code."""
+    lines = deck_head(corner, "* tank impedance at its operating point", klu=False) + tank_instances()
+    tail = tail_lines()
+    lines += [f"v{name} {name} 0 {corner.vdd * level:.4f}" for name, level in (codes[0] | tail).items()]
+    lines += ["iac tankn tankp dc 0 ac 1", ".control", "save tankp tankn"]
+    for index, levels in enumerate(codes):
+        lines += [f"alter v{name} dc = {corner.vdd * level:.4f}" for name, level in (levels | tail).items()]
+        lines += [f"ac lin {points} {start:.6e} {stop:.6e}", f"wrdata ac{index}.txt v(tankp)-v(tankn)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ac_impedances(corner, name, codes, start, stop, points):
+    """Frequency and complex differential impedance of every code's sweep."""
+    folder = corner.folder / name
+    for old in folder.glob("ac*.txt"):
+        old.unlink()
+    ngspice(corner, folder, ac_deck(corner, codes, start, stop, points))
+    sweeps = []
+    for index in range(len(codes)):
+        frequency, real, imaginary = measure.read_wrdata(folder / f"ac{index}.txt", 2)
+        if frequency.size != points:
+            raise BenchFailure(f"{name}: sweep {index} has {frequency.size} points, expected {points}")
+        sweeps.append((frequency, real + 1j * imaginary))
+    return sweeps

@@ -28,11 +28,11 @@ xbias iref en ib_vco ib_div ib_c2c ib_buf vpin vdd 0 bias
 * TANK
 xcoil outp outn ct coil_pi
 xcore outp outn ib_vco tail0 tail1 tail2 vdd 0 vco_core
-xbank outp outn th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 b0 b1 vpin vdd 0 coarse_bank
+xbank outp outn th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 b0 b1 vpin en vdd 0 coarse_bank
 
 * TANK LOADS
-xfine outp outn f0 f1 f2 f3 f4 f5 f6 f7 vdd 0 fine_bank
-xprop outp outn pla plb paa pab vdd 0 prop_bank
+xfine outp outn f0 f1 f2 f3 f4 f5 f6 f7 en vdd 0 fine_bank
+xprop outp outn pla plb paa pab en vdd 0 prop_bank
 xdiv outp outn ib_div d2p d2n vdd 0 cml_div2
 xconv d2p d2n ib_c2c d2 vdd 0 cml_to_cmos
 xbuf outp outn ib_buf lo_p lo_n vdd 0 cml_buf
@@ -158,13 +158,13 @@ foreach code $stress
   let fmax = max(vecmax(offa_max), vecmax(offb_max))
   echo "float_min_v_tail7_code_$code = $&fmin"
   echo "float_max_v_tail7_code_$code = $&fmax"
-  let vpinds = v(xbank.xcellb0.pin) - v(xbank.xcellb0.a)
+  let vpinds = v(xbank.fol) - v(xbank.xcellb0.a)
   meas tran pinds max vpinds from=$tfrom to=$tstop
   echo "pin_vds_max_v_tail7_code_$code = $&pinds"
   if $code > 3
     * On switch: gate to the lower of its two channel terminals
-    let vgs_a = v(xbank.en1) - v(xbank.xcell1.a)
-    let vgs_b = v(xbank.en1) - v(xbank.xcell1.b)
+    let vgs_a = v(xbank.xcell1.gate) - v(xbank.xcell1.a)
+    let vgs_b = v(xbank.xcell1.gate) - v(xbank.xcell1.b)
     meas tran gsa max vgs_a from=$tfrom to=$tstop
     meas tran gsb max vgs_b from=$tfrom to=$tstop
     let gsmax = max(gsa, gsb)

@@ -127,6 +127,79 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - The switch and pull-down gates are driven from a rail about 0.1 V below the supply, made inside the coarse
        bank, and the switch is sized for that drive.
      - coarse bank as built; the stress row itself is pending (``stress_bench``)
+   * - R11
+     - A coarse cell that turns off needs about 100 ns to pump its floating nodes back up through followers on a
+       5 kΩ gate rail, so a step read 1.5 ns after the code change misreads the coarse step (6, 14, 10, 24 MHz
+       against uniform AC weights) and a coarse step in lock costs about 20 ps of phase.
+     - breaks fine span, costs phase
+     - More bleed and follower current a unit, follower drains and bleeds on a supply of their own gated by
+       ``en``, switch gates still on the rail below vdd.
+     - ``bench/bank_restore_tb.sp`` (restore time and node trough after the code 27 to 28 step, every corner);
+       bench ``tuning`` prints ``restore_ns`` and reads codes after it
+   * - R12
+     - Interleaved fits take out only a linear drift, and the start-up drift of the first decks left 23% of a
+       low-gear half in its fit and the wrong sign at the slow corner.
+     - model fit wrong
+     - The fit deck starts from an operating point with its codes applied, and the fit fails when a cubic through
+       the reference reads departs from their linear mean by more than 10% of the smallest step.
+     - bench ``loop`` prints ``fit_residual_khz``; ``tests/test_bench.py`` fits a known exponential drift
+   * - R13
+     - Every code line of the transistor deck rose at t = 0 from bridges at 0 V, the banks' bias nodes settled
+       over 40 to 80 ns, and the step runs took their reference from another run's edge at another fine code.
+     - lock rows not honest
+     - Lines that do not move are held by sources at their codes (the logic prints them and the bench compares),
+       the fine code is of the form 4k+1 so only f0 and f1 are bridged, the reference is held off during the
+       count, and each step deck places its reference from its own divider edges by stopping, altering the
+       source and resuming. The varactor bias dividers are about 100 times stiffer and gated by ``en``.
+     - bench ``loop`` prints the count's drift (fails above 0.1 MHz) and ``deck_agreement_*_mhz``;
+       ``bench/varactor_tb.sp`` settling figures
+   * - R14
+     - The oscillator current comes from a β-multiplier, not the PTAT-free mirror from iref.
+     - breaks the bias plan
+     - Replica tail fed from the iref mirror with a wider trim.
+     - pending (``bias_review``)
+   * - R15
+     - The tail gate is 5 to 6 pF fed by tens of microamps, so wake takes 0.1 µs at tt and 0.5 µs at slow.
+     - breaks relock
+     - Tail-gate buffer from the replica node, replica biased in standby, base units through leg inverters.
+     - pending (``tail_gate``)
+   * - R16
+     - CI took 51 minutes and 221 CPU-minutes with the loop bench stopping early, and a tuning deck holding
+       1.6 GB was killed for memory.
+     - CI time and memory
+     - KLU, ``save`` of only the written vectors, held code lines, fine and prop steps in one fit deck, the count
+       inside each step deck, a ±12 ps detector sweep, stop and resume instead of reruns, tuning from an AC sweep
+       with transient reads at the ends and the worst steps.
+     - ``.ci/run`` prints CPU minutes and peak memory by bench and corner
+   * - R17
+     - At a fixed tail code the swing runs from 0.25 V at −40 °C to 0.745 V at 125 °C and the frequency moves
+       about 30 MHz for 40 °C.
+     - breaks relock, stress and margins
+     - PTAT-free bias and a tail code chosen by an amplitude check.
+     - pending (``bias_review``, ``amp_det``)
+   * - R18
+     - With 30 MHz of drift the acquisition unit's swing captures too little, so relock takes 3.7 to 4.8 µs.
+     - breaks relock
+     - Drift cut first, acquisition unit sized from the measured drift, gear shifts on a decision reversal with
+       the integral loaded with its window mean.
+     - pending (``model_bench``, ``sequencer``)
+   * - R19
+     - No fixed tail code holds the swing between 0.4 and 0.62 V over temperature and band.
+     - breaks floating node high and oxide stress
+     - Amplitude detector with two comparators read in START and WAKE, a tail trim of at least 2.7 times.
+     - pending (``amp_det``)
+   * - R20
+     - The benches as planned need about 220 CPU-minutes before any settling or model run.
+     - CI time
+     - Each bench budgeted in nanoseconds of deck, tuning from an AC sweep, lead-ins shared within a deck.
+     - ``.ci/run``'s CPU table
+   * - R21
+     - A code window trimmed at 25 °C flags a valid reference at the temperature ends, and the IP has no
+       temperature input.
+     - breaks lock at the temperature ends
+     - Present temperature as a register written by the radio's controller, window limits interpolated from
+       trims at two temperatures.
+     - pending (``band_search``)
 
 Changes since the review
 ------------------------

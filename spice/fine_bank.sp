@@ -1,10 +1,18 @@
 * Fine varactor bank, 8-bit binary, code bit 1 raises the frequency
 
-.subckt fine_bank outp outn f0 f1 f2 f3 f4 f5 f6 f7 vdd vss
+.subckt fine_bank outp outn f0 f1 f2 f3 f4 f5 f6 f7 en vdd vss
 
 * MID-SUPPLY BIAS
-xrtop vdd vbias vss rhigh w=0.5u l=80u $ about 240 kohm, 2.5 uA through the divider
-xrbottom vbias vss vss rhigh w=0.5u l=80u $ equal to the top leg for vdd/2
+* A code change kicks charge into vbias through the varactors and gate resistors.
+* The divider is stiff enough to bring vbias back within 1 mV in about 10 ns, and
+* en switches it off in standby, where the keeper holds vdd/2.
+xinven enb en vdd vss sg13g2_inv_1
+xswtop top enb vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 $ about 2% of the leg, on-resistance matched to the bottom switch
+xrtop top vbias vss rppd w=1u l=10u $ about 2.6 kohm, 0.22 mA through the divider
+xrbottom vbias bottom vss rppd w=1u l=10u $ equal to the top leg for vdd/2
+xswbottom bottom en vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ about 2% of the leg
+xrkeeptop vdd vbias vss rhigh w=0.5u l=400u $ about 1.3 Mohm, 0.46 uA in standby
+xrkeepbottom vbias vss vss rhigh w=0.5u l=400u $ equal to the top keeper
 xcbias vbias vss cap_cmim w=10u l=10u $ 150 fF, shunts the second-harmonic current from the gate resistors
 
 * DRIVERS

@@ -10,9 +10,9 @@ xbias iref en ib_vco ib_div ib_c2c ib_buf vpin vdd vss bias
 * TANK
 xcoil tankp tankn vdd coil_pi
 xcore tankp tankn ib_vco tail0 tail1 tail2 vdd vss vco_core
-xcoarse tankp tankn th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 b0 b1 vpin vdd vss coarse_bank
-xfine tankp tankn f0 f1 f2 f3 f4 f5 f6 f7 vdd vss fine_bank
-xprop tankp tankn pla plb paa pab vdd vss prop_bank
+xcoarse tankp tankn th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 b0 b1 vpin en vdd vss coarse_bank
+xfine tankp tankn f0 f1 f2 f3 f4 f5 f6 f7 en vdd vss fine_bank
+xprop tankp tankn pla plb paa pab en vdd vss prop_bank
 
 * LO BUFFER
 xbuf tankp tankn ib_buf lo_p lo_n vdd vss cml_buf

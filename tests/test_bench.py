@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 import cosim  # noqa: E402
 import loop  # noqa: E402
 import model_fit  # noqa: E402
-from decks import BenchFailure, PARKED, fine_lines  # noqa: E402
+from decks import BenchFailure, PARKED, fine_lines, log_errors  # noqa: E402
 
 
 # INTERLEAVED FITS
@@ -105,3 +105,28 @@ def test_model_preset_lands_on_target():
 def test_model_preset_outside_range_fails():
     with pytest.raises(BenchFailure):
         loop.model_preset(table(), 5.2e9)
+
+
+# NGSPICE LOGS
+
+RECOVERED_OP = ("Warning: singular matrix:  check node n.xdut.xprop.xaa0.xmn.nsg13_lv_nmos#GP\n\n"
+                "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n\n")
+
+
+def test_log_recovered_operating_point_passes():
+    assert log_errors(RECOVERED_OP + "Circuit: * deck\nNo. of Data Rows : 1478\n") == []
+
+
+@pytest.mark.parametrize("tail", [
+    "Warning: singular matrix:  check node tankp\n",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n",
+    "Error: no such vector v(out)\n",
+    "Warning: Dynamic gmin stepping failed\n",
+    "This VVP simulation has already run and can not be reused\n",
+])
+def test_log_errors_after_the_operating_point_fail(tail):
+    assert log_errors(RECOVERED_OP + "Circuit: * deck\n" + tail)
+
+
+def test_log_second_singular_operating_point_fails():
+    assert log_errors(RECOVERED_OP + RECOVERED_OP)

@@ -3,26 +3,27 @@ import numpy as np
 import measure
 from decks import F_REF, PROP, BenchFailure, deck_head, ngspice
 
-SWEEP = 12e-12                    # the divider edge walks from +SWEEP to -SWEEP around the reference edge
-CLOCK_TO_OUTPUT = 103e-12         # from the clock source to the stage output at the detector pin
+SWEEP = (12e-12, -40e-12)         # the divider edge walks through this span around the reference edge, 1 ps a cycle
+CLOCK_TO_OUTPUT = 114e-12         # from the clock source to the stage output at the detector pin
 
 
 def detector_threshold(corner):
     """Sweep the divider edge through the reference edge at 1 ps a cycle and find where the decision flips. The
     divider edge comes from a TSPC stage with the loads it has in the loop (the div64 stage and the wire), and the
     reference through the loop's 100 ohm source, so that the edges have their own shapes."""
-    period, delay = 1 / F_REF, 2e-9
-    cycles = int(round(2 * SWEEP / 1e-12))
+    period = 1 / F_REF
+    delay = 2e-9 + period
+    cycles = int(round((SWEEP[0] - SWEEP[1]) / 1e-12)) + 1
     clock = (period - 1e-12) / 2
-    first_clock = delay + SWEEP - CLOCK_TO_OUTPUT
+    first_clock = delay - 2 * clock + SWEEP[0] - CLOCK_TO_OUTPUT
     lines = deck_head(corner, "* detector threshold sweep")
     lines += [
         "vvdd vdd 0 {vdd}",
         f"vrefsrc refsrc 0 pulse(0 {{vdd}} {delay:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.9e})",
         "rref refsrc ref 100",
-        # The stage leaves reset just before the clock's first rising edge, which raises its output about SWEEP
-        # after the reference edge. It toggles on every rising clock edge, so each rising output edge comes 1 ps
-        # earlier in its reference cycle than the one before.
+        # The stage leaves reset just before the clock's first rising edge and then toggles on every rising
+        # clock edge, so each rising output edge comes 1 ps earlier in its reference cycle than the one before.
+        # The first edge after reset is early, so the sweep starts one reference cycle later.
         f"vclksrc clksrc 0 pulse({{vdd}} 0 {first_clock:.6e} 30p 30p {clock / 2 - 30e-12:.6e} {clock:.9e})",
         "xclk clk clksrc vdd 0 sg13g2_inv_2",
         f"vrst rst 0 pwl(0 {{vdd}} {first_clock - 0.3 * clock:.6e} {{vdd}} {first_clock - 0.3 * clock + 30e-12:.6e} 0)",
@@ -36,7 +37,7 @@ def detector_threshold(corner):
         ".control",
         "set wr_singlescale",
         "save ref div up",
-        f"tran 1p {delay + (cycles + 0.5) * period:.6e} 0 1p",
+        f"tran 2p {delay + (cycles + 0.5) * period:.6e} 0 5p",
         "wrdata sweep.txt v(ref) v(div) v(up)",
         ".endc",
         ".end",
@@ -44,7 +45,7 @@ def detector_threshold(corner):
     folder = corner.folder / "threshold"
     ngspice(corner, folder, "\n".join(lines) + "\n")
     time, ref, div, up = measure.read_wrdata(folder / "sweep.txt", 3, repeated="last")
-    return threshold_from(pin_offsets(time, ref, div, up, corner.vdd))
+    return threshold_from(pin_offsets(time, ref, div, up, corner.vdd, start=delay - period / 2))
 
 
 def pin_offsets(time, ref, div, up, vdd, start=None):

@@ -10,12 +10,18 @@ import model_fit
 from decks import (DIVIDE, EDGE, F_LO, F_REF, FINE_BITS, PARKED, PROP, ROOT, TAIL_CODE, THERM, TMAX, BenchFailure,
                    coarse_lines, deck_head, fine_lines, ngspice, parallel, step, tail_lines)
 from detector import detector_threshold, pin_offsets, threshold_from
-from tank import LEAD, tank_frequencies
+from tank import SETTLE, tank_frequencies
 
 WINDOW_SCAN = 2e-9
-WINDOW_FIT = 2.5e-9
+LEAD_SCAN = 20e-9
+WINDOW_FIT = 2e-9
+LEAD_FIT = 20e-9
+SETTLE_LARGE = 5e-9               # after a change of the three largest fine bits or an acquisition half
 LSB_GUESS = 0.14e6                # fine LSB used only to aim the fine code at the target before the fit
 HALVES = {"pla": 0, "plb": 1, "paa": 0, "pab": 1}   # each half's level away from its parked state
+# ngspice lowers trtol to 1 in any deck with an XSPICE device unless xtrtol is set. The tank decks run at the
+# default of 7, and the decks that feed each other must keep one truncation rule.
+XTRTOL = "set xtrtol=7"
 RESIDUAL_SHARE = 0.1              # a fit whose drift residual passes this share of its smallest step fails
 REVERSAL_LIMIT = 4                # cycles after the settling run's crossing within which the decision must reverse
 RECROSSINGS = 3                   # zero crossings the settling run must show in its 32 judged cycles
@@ -25,8 +31,8 @@ RECROSSINGS = 3                   # zero crossings the settling run must show in
 
 def find_code(corner):
     """Coarse code that puts the target near the middle of the fine range, and the fine code aimed at it."""
-    scan = [0, 8, 16, 24, 32, 40, 48, 56, 63]
-    found = tank_frequencies(corner, "scan", [step(code, 128) for code in scan], WINDOW_SCAN)
+    scan = [0, 16, 32, 48, 63]
+    found = tank_frequencies(corner, "scan", [step(code, 128) for code in scan], WINDOW_SCAN, lead=LEAD_SCAN)
     coarse = min(max(int(round(np.interp(F_LO, found[::-1], scan[::-1]))), 0), 63)
     near = float(np.interp(coarse, scan, found))
     # A code of the form 4k+1 dithers into its neighbours by bits 0 and 1 alone, so the transistor deck bridges
@@ -61,8 +67,10 @@ def fit_at(corner, coarse, fine):
     reference = step(coarse, fine)
     changes = [step(coarse, fine ^ (1 << bit)) for bit in range(8)]
     changes += [step(coarse, fine, PARKED | {half: level}) for half, level in HALVES.items()]
+    # The large changes kick the banks' bias nodes, so they and the read after them wait longer.
+    waits = [SETTLE_LARGE if bit >= 5 else SETTLE for bit in range(8)] + [SETTLE, SETTLE, SETTLE_LARGE, SETTLE_LARGE]
     reads = tank_frequencies(corner, "fit", [reference] + sum(([change, reference] for change in changes), []),
-                             WINDOW_FIT)
+                             WINDOW_FIT, lead=LEAD_FIT, settle=[0.0] + sum(([wait, wait] for wait in waits), []))
     rises, references, residual = interleaved_rises(reads)
     bits = [abs(rise) for rise in rises[:8]]
     signs = [1 if (fine >> bit) & 1 == 0 else -1 for bit in range(8)]
@@ -105,33 +113,43 @@ def osdi_path():
     return path
 
 
-def model_deck(corner, folder, parameters, preset, start_offset, cycles, close_after, threshold, edge, period):
+def model_deck(corner, folder, parameters, preset, start_offset, cycles, close_after, threshold, edge, period,
+               logic=True):
     """Behavioural oscillator and dividers, the transistor detector and the RTL in low gear, from a preset
-    and a set offset, with the reference at the given period."""
+    and a set offset, with the reference at the given period. Without the logic the oscillator holds the
+    preset code with its halves parked, for a threshold sweep."""
     release = 2e-9
     delay = release + 2 * period
     # Divider edges fall at integer phase, so ph0 places the first one start_offset after the reference edge.
-    first = delay + 25e-12 + threshold + start_offset
-    phase0 = (-first / period) % 1.0
     fine, frac = preset
-    logic = cosim.loop_instance(folder, nodes={}, vdd=corner.vdd, fine_preset=fine, frac_preset=frac,
-                                coarse_preset=0, tail_preset=TAIL_CODE, gear=2, hold=0, close_after=close_after,
-                                bridged=FINE_BITS + ["sel_low", "sel_acq"])
+    divided = model_fit.frequency(parameters, fine_lines(fine) | PARKED) / DIVIDE
+    first = delay + 25e-12 + threshold + start_offset
+    phase0 = (-first * divided) % 1.0
+    nodes = {port: "0" if port == "vss" else port for port in model_fit.PORTS}
+    if logic:
+        controls = cosim.loop_instance(folder, nodes={}, vdd=corner.vdd, fine_preset=fine, frac_preset=frac,
+                                       coarse_preset=0, tail_preset=TAIL_CODE, gear=2, hold=0,
+                                       close_after=close_after, bridged=FINE_BITS + ["sel_low", "sel_acq"])
+        controls.append(f"vrst rst_n 0 pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {{vdd}})")
+    else:
+        nodes |= {half: f"{half}_held" for half in PROP}
+        controls = [f"v{name} {name} 0 {level * corner.vdd:.4f}" for name, level in fine_lines(fine).items()]
+        controls += [f"v{half} {half}_held 0 {level * corner.vdd:.4f}" for half, level in PARKED.items()]
+        controls += ["vsel_low sel_low 0 {vdd}", "vsel_acq sel_acq 0 0"]
     stop = delay + (cycles + 1) * period
     lines = deck_head(corner, "* behavioural loop with the transistor detector")
     lines += [
         "vvdd vdd 0 {vdd}",
         f"vrefsrc refsrc 0 pulse(0 {{vdd}} {delay:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.9e})",
         "rref refsrc ref 100",
-        f"vrst rst_n 0 pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {{vdd}})",
         "xpd ref div sel_low sel_acq up pla plb paa pab vdd 0 bbpd",
         *[f"xl{name} {name}_load {name} vdd 0 sg13g2_inv_1" for name in PROP],
-        *model_fit.model_lines("nvco", {port: "0" if port == "vss" else port for port in model_fit.PORTS}, parameters,
-                               ph0=phase0, t_edge=edge),
-        *logic,
+        *model_fit.model_lines("nvco", nodes, parameters, ph0=phase0, t_edge=edge),
+        *controls,
         ".control",
         f"pre_osdi {osdi_path()}",
         "set wr_singlescale",
+        XTRTOL,
         "save ref div up",
         f"tran 2p {stop:.6e} 0 10p",
         "wrdata loop.txt v(ref) v(div) v(up)",
@@ -141,6 +159,16 @@ def model_deck(corner, folder, parameters, preset, start_offset, cycles, close_a
     ngspice(corner, folder, "\n".join(lines) + "\n")
     time_, ref, div, up = measure.read_wrdata(folder / "loop.txt", 3, repeated="last")
     return pin_offsets(time_, ref, div, up, corner.vdd)
+
+
+def model_threshold(corner, parameters, fine, edge):
+    """The detector's flip point against the model's divider edge, whose shape is not the TSPC stage's: the
+    model holds its code while the reference runs 1 ps a cycle slower, so the divider edge walks from +20 ps
+    to -20 ps."""
+    period = DIVIDE / model_fit.frequency(parameters, fine_lines(fine) | PARKED) + 1e-12
+    edges = model_deck(corner, corner.folder / "model_threshold", parameters, (fine, 0), 20e-12, 41, 0, 0.0, edge,
+                       period, logic=False)
+    return threshold_from(edges)
 
 
 def settling(corner, parameters, preset, threshold, edge):
@@ -176,9 +204,10 @@ def settling(corner, parameters, preset, threshold, edge):
 # EVERY ANALOG BLOCK ON TRANSISTORS
 
 CLOSED_CYCLES = 10
+LEAD_TRANSISTORS = 20e-9          # from the kick to the dividers' release; the pinning node settles within it
 STEP = 10e-12
 RELEASE_LOGIC = 1e-9
-COUNTED = 3                       # free-running divider periods counted, after the first one from release
+COUNTED = 2                       # free-running divider periods counted, after the first one from release
 MARGIN = 0.2e-9
 
 
@@ -191,9 +220,9 @@ def transistor_deck(corner, folder, coarse, fine, threshold, period_guess, offse
     """The count and one step in one deck. The reference is held low while the oscillator settles and the count
     runs; then the deck stops, measures its own divider edges and starts the reference, at the counted period,
     so that the detector sees the divider offset by the given time (positive: divider late)."""
-    release = LEAD
+    release = LEAD_TRANSISTORS
     count_from = release + 1.5 * period_guess           # the first period after release holds 33 cycles
-    first_stop = release + (COUNTED + 2.5) * period_guess
+    first_stop = release + (COUNTED + 2.1) * period_guess
     moving = [FINE_BITS[bit] for bit in moving_bits(fine)]
     # Lines that do not move are held by sources at their codes, since every dac bridge adds time steps.
     held = {name: level for name, level in (coarse_lines(coarse) | fine_lines(fine) | tail_lines()).items()
@@ -222,6 +251,7 @@ def transistor_deck(corner, folder, coarse, fine, threshold, period_guess, offse
         ".ic v(xdut.tankp)={vdd+0.3} v(xdut.tankn)={vdd-0.3}",
         ".control",
         "set wr_singlescale",
+        XTRTOL,
         "save ref div32 up xdut.pla xdut.plb xdut.tankp xdut.tankn",
         f"stop when time = {first_stop:.6e}",
         f"tran {TMAX:.6e} {first_stop + (CLOSED_CYCLES + 3) * period_guess:.6e} 0 {TMAX:.6e}",
@@ -243,7 +273,8 @@ def transistor_deck(corner, folder, coarse, fine, threshold, period_guess, offse
         "let delay = target - 25p",
         "let width = per / 2 - 50p",
         f"alter @vrefsrc[pulse] = [ 0 {corner.vdd} $&delay 50p 50p $&width $&per ]",
-        f"let last = target + {CLOSED_CYCLES - 1 + 0.9} * per",
+        # The last cycle's decision is read 0.8 of a period after its edge.
+        f"let last = target + {CLOSED_CYCLES - 1 + 0.95} * per",
         "stop when time = $&last",
         "echo placed $&target $&per",
         "resume",
@@ -327,10 +358,12 @@ def model_step(corner, name, parameters, preset, offset, threshold, edge, period
     return measure.correction_rate(offsets[:CLOSED_CYCLES])
 
 
-def model_runs(corner, coarse, fine, threshold):
-    """The fit at the chosen codes, then the settling run and the model's own steps at those codes."""
+def model_runs(corner, coarse, fine):
+    """The fit at the chosen codes, the detector's threshold against the model's divider edge, then the settling
+    run and the model's own steps at those codes."""
     parameters, operating, fitted = fit_at(corner, coarse, fine)
     edge = 40e-12
+    threshold = model_threshold(corner, parameters, fine, edge)
     preset = model_preset(parameters, F_LO)
     held_period = DIVIDE / model_fit.frequency(parameters, fine_lines(fine) | PARKED)
     settle, plus, minus = parallel([
@@ -339,7 +372,7 @@ def model_runs(corner, coarse, fine, threshold):
         (model_step, (corner, "model_minus", parameters, (fine, 0), -STEP, threshold, edge, held_period)),
     ], workers=3)
     return {"parameters": parameters, "operating": operating, "fit": fitted, "preset": preset, "settling": settle,
-            "model_rate": 0.5 * (minus - plus)}
+            "threshold": threshold, "model_rate": 0.5 * (minus - plus)}
 
 
 def loop(corner):
@@ -347,7 +380,7 @@ def loop(corner):
     (coarse, fine, scan, guess), threshold = parallel([(find_code, (corner,)), (detector_threshold, (corner,))],
                                                       workers=2)
     model, plus, minus = parallel([
-        (model_runs, (corner, coarse, fine, threshold)),
+        (model_runs, (corner, coarse, fine)),
         (transistor_run, (corner, "transistors_plus", coarse, fine, threshold, DIVIDE / guess, STEP)),
         (transistor_run, (corner, "transistors_minus", coarse, fine, threshold, DIVIDE / guess, -STEP)),
     ], workers=3)
@@ -359,6 +392,7 @@ def loop(corner):
     print(f"low_gear_half_mhz = {min(parameters['k_pla'], parameters['k_plb']) / 1e6:.5f}")
     print(f"fit_residual_khz = {model['fit']['residual_hz'] / 1e3:.2f}")
     print(f"detector_threshold_ps = {threshold * 1e12:.3f}")
+    print(f"model_detector_threshold_ps = {model['threshold'] * 1e12:.3f}")
 
     # Free-running counts
     for name, run in (("plus", plus), ("minus", minus)):

@@ -3,6 +3,7 @@ from decks import FINE_BITS, PROP, THERM, TMAX, BenchFailure, deck_head, ngspice
 
 SETTLE = 1.5e-9                   # after a code step, before a window opens
 LEAD = 30e-9                      # from the kick until the amplitude and the pinned nodes hold
+KICK = 1e-3
 
 
 def tank_instances():
@@ -29,15 +30,22 @@ def tank_instances():
 
 
 def tank_frequencies(corner, name, steps, window, lead=LEAD, settle=SETTLE):
-    """Mean frequency in each step's window. The first step is held for the lead, every later one for settle and
-    window."""
-    span = settle + window
-    schedule = [(lead * bool(index) + index * span, step) for index, step in enumerate(steps)]
-    time, difference = scheduled_run(corner, name, schedule, lead + len(steps) * span)
+    """Mean frequency in each step's window. The first step is held for the lead, every later one for its settle
+    (one figure for all, or one a step) and the window."""
+    settles = list(settle) if isinstance(settle, (list, tuple)) else [settle] * len(steps)
+    if len(settles) != len(steps):
+        raise ValueError(f"{len(settles)} settle times for {len(steps)} steps")
+    starts, opens, closes, time_ = [], [], [], 0.0
+    for index, wait in enumerate(settles):
+        starts.append(time_)
+        opens.append(lead if index == 0 else time_ + wait)
+        closes.append(opens[-1] + window)
+        time_ = closes[-1]
+    time, difference = scheduled_run(corner, name, list(zip(starts, steps)), time_)
     edges = measure.crossings(time, difference, 0.0, "rise")
     found = []
-    for index in range(len(steps)):
-        inside = edges[(edges >= lead + index * span + settle) & (edges < lead + (index + 1) * span)]
+    for index, (begin, end) in enumerate(zip(opens, closes)):
+        inside = edges[(edges >= begin) & (edges < end)]
         if inside.size < 6:
             raise BenchFailure(f"{name}: step {index} has {inside.size} oscillator cycles in its window; the tank does not run")
         found.append((inside.size - 1) / (inside[-1] - inside[0]))
@@ -53,14 +61,14 @@ def control_sources(corner, schedule):
             for name in names]
 
 
-def scheduled_deck(corner, schedule, stop):
+def scheduled_deck(corner, schedule, stop, kick=KICK):
     """The tank with its real loads, its controls changing at the times of schedule ((time, line levels) pairs,
-    the first at 0). A current kick starts it, since an initial condition on a node held by the coil leaves KLU a
-    singular matrix."""
+    the first at 0). A current kick (amperes for 100 ps) starts it, since an initial condition on a node held by the
+    coil leaves KLU a singular matrix."""
     lines = deck_head(corner, "* tank frequency through a schedule of codes") + tank_instances()
     lines += control_sources(corner, schedule)
     lines += [
-        "ikick tankp tankn pulse(0 1m 0.1n 20p 20p 100p 1)",
+        f"ikick tankp tankn pulse(0 {kick:.4g} 0.1n 20p 20p 100p 1)",
         ".control",
         "set wr_singlescale",
         "save tankp tankn",
@@ -72,17 +80,19 @@ def scheduled_deck(corner, schedule, stop):
     return "\n".join(lines) + "\n"
 
 
-def scheduled_run(corner, name, schedule, stop):
+def scheduled_run(corner, name, schedule, stop, kick=KICK):
     """Time and differential tank voltage of a scheduled deck."""
     folder = corner.folder / name
-    ngspice(corner, folder, scheduled_deck(corner, schedule, stop))
+    ngspice(corner, folder, scheduled_deck(corner, schedule, stop, kick))
     return measure.read_wrdata(folder / "tank.txt", 1)
 
 
 def ac_deck(corner, codes, start, stop, points):
     """Small-signal differential impedance of the tank at its operating point, one sweep a code. The control
     sources are altered between sweeps, so the kit is loaded once for every code."""
-    lines = deck_head(corner, "* tank impedance at its operating point", klu=False) + tank_instances()
+    # Every code's operating point needs gmin stepping, so the direct Newton attempt is skipped to save its time.
+    lines = deck_head(corner, "* tank impedance at its operating point", klu=False) + [".option noopiter"]
+    lines += tank_instances()
     tail = tail_lines()
     lines += [f"v{name} {name} 0 {corner.vdd * level:.4f}" for name, level in (codes[0] | tail).items()]
     lines += ["iac tankn tankp dc 0 ac 1", ".control", "save tankp tankn"]

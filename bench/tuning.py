@@ -17,13 +17,16 @@ TOLERANCE = 0.1e6                 # settled when the frequency stays this close 
 HOLD = 3e-9                       # within the tolerance for this long before the window opens
 WINDOW = 3e-9
 MINIMUM_RUNS = 6                  # in a read window
+KICK = 4e-3                       # starts the tank near half its amplitude, 8 ns sooner at slow than 1 mA
 AGREEMENT = 0.1                   # largest AC and transient disagreement, as a share of the local coarse step
 
 # Each deck holds its first code from the operating point. A segment is (coarse, fine, length), and every segment
 # is read over its last WINDOW after its own restore. The step 4k+3 to 4k+4 turns both binary cells off.
+# As the tank starts at coarse 0, the followers of the 63 off units pump the pinning bias, which falls back over
+# about 100 ns. The frequency follows it, and at fast it drifts too fast for a settled read until about 75 ns.
 DECKS = {
-    "tuning_high": [(0, 0, 60e-9), (0, 255, 15e-9), (3, 255, 15e-9), (4, 255, 40e-9)],
-    "tuning_low": [(59, 0, 20e-9), (60, 0, 40e-9), (63, 0, 20e-9), (63, 255, 20e-9)],
+    "tuning_high": [(0, 0, 96e-9), (0, 255, 16e-9), (3, 255, 20e-9), (4, 255, 30e-9)],
+    "tuning_low": [(59, 0, 38e-9), (60, 0, 26e-9), (63, 0, 24e-9), (63, 255, 14e-9)],
 }
 WORST_STEPS = [((3, 255), (4, 255)), ((59, 0), (60, 0))]
 
@@ -184,7 +187,7 @@ def transient_reads(corner, name, segments):
     for coarse, fine, length in segments:
         schedule.append((begin, step(coarse, fine)))
         begin += length
-    time, difference = scheduled_run(corner, name, schedule, begin)
+    time, difference = scheduled_run(corner, name, schedule, begin, KICK)
     try:
         runs = cycle_frequency(time, difference)
     except ValueError as error:

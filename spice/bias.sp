@@ -7,8 +7,8 @@ xen enb en vdd vss sg13g2_inv_1 $ drives only the leg switches
 xmref iref iref vss vss sg13_lv_nmos w=4u l=1u ng=2 $ 20 uA at about 0.25 V overdrive
 xmfold pgate iref vss vss sg13_lv_nmos w=2u l=1u ng=1 $ half of the reference, 10 uA
 xmpd pgate pgate vdd vdd sg13_lv_pmos w=4u l=1u ng=2 $ PMOS diode, 2.5 uA/um
-xmppin vpin pgate vdd vdd sg13_lv_pmos w=0.8u l=1u ng=1 $ 2 uA into the pinning diode
-xmpin vpin vpin vss vss sg13_lv_nmos w=2u l=2u ng=1 $ long, so the bank's copies at other drain voltages track it
+xmppin vpin pgate vdd vdd sg13_lv_pmos w=6.4u l=1u ng=8 $ 16 uA into the pinning diode
+xmpin vpin vpin vss vss sg13_lv_nmos w=16u l=2u ng=8 $ long, so the bank's copies at other drain voltages track it; 8 fingers keep vpin's impedance low
 
 * OSCILLATOR BIAS CORE
 * Self-biased thick-oxide pair over an rhigh resistor. Its current rises with

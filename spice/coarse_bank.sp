@@ -4,7 +4,7 @@
 * The switch and pull-down gates run about 0.1 V below vdd. At 1.26 V a full-vdd
 * gate over a source that swings below ground would exceed 1.26 V gate to source.
 xrrail vdd rail vss rppd w=0.5u l=15u $ about 8 kohm, 0.1 V at the sink current
-xmrail rail vpin vss vss sg13_lv_nmos w=10u l=2u ng=5 $ 5 x the pinning diode, about 12 uA with the drain high
+xmrail rail vpin vss vss sg13_lv_nmos w=10u l=2u ng=5 $ five pinning-diode fingers, about 12 uA with the drain high
 xcrail rail vss cap_cmim w=40u l=40u $ about 2.4 pF, holds the rail within about 20 mV while a gate ramp draws from it
 
 * FOLLOWER SUPPLY

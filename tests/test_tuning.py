@@ -292,3 +292,23 @@ def test_disagreement_missing_read():
     calibrated = {(3, 255): 5.130e9, (4, 255): 5.115e9}
     with pytest.raises(ValueError):
         tuning.disagreement(calibrated, {(3, 255): 5.13e9}, [((3, 255), (4, 255))], {4: 15e6})
+
+
+# DECKS
+
+def test_decks_read_every_calibration_code_once():
+    codes = [(coarse, fine) for segments in tuning.DECKS.values() for coarse, fine, _ in segments]
+    assert sorted(codes) == sorted(READ_CODES)
+
+
+def test_decks_leave_room_for_the_hold_and_window():
+    for segments in tuning.DECKS.values():
+        for _, _, length in segments:
+            assert length > tuning.WINDOW + tuning.HOLD
+
+
+def test_worst_steps_are_adjacent_segments():
+    sequences = [[(coarse, fine) for coarse, fine, _ in segments] for segments in tuning.DECKS.values()]
+    for first, second in tuning.WORST_STEPS:
+        assert any(list(zip(codes, codes[1:])).count((first, second)) == 1 for codes in sequences)
+

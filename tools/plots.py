@@ -45,10 +45,13 @@ def settling(record, path):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--signoff", action="store_true", help="read the records of the last signoff run")
     arguments = parser.parse_args()
-    folder = ROOT / "build" / "bench" / arguments.corner
     for name, draw, picture in (("tuning", tuning, "tuning.png"), ("loop", settling, "settling.png")):
-        source = folder / f"{name}.json"
+        if arguments.signoff:
+            source = ROOT / "build" / "signoff" / "pll" / "spec" / name / arguments.corner / f"{name}.json"
+        else:
+            source = ROOT / "build" / "bench" / arguments.corner / f"{name}.json"
         if not source.is_file():
             raise SystemExit(f"{source} is missing: run bench {name} at {arguments.corner} first")
         draw(json.loads(source.read_text()), ROOT / "doc" / picture)

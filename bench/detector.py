@@ -3,19 +3,26 @@ import numpy as np
 import measure
 from decks import F_REF, PROP, BenchFailure, deck_head, ngspice
 
-SWEEP = (12e-12, -40e-12)         # the divider edge walks through this span around the reference edge, 1 ps a cycle
+SWEEP = (10e-12, -60e-12)         # the divider edge walks through this span around the reference edge, 1 ps a cycle
 CLOCK_TO_OUTPUT = 114e-12         # from the clock source to the stage output at the detector pin
 
 
 def detector_threshold(corner):
     """Sweep the divider edge through the reference edge at 1 ps a cycle and find where the decision flips. The
     divider edge comes from a TSPC stage with the loads it has in the loop (the div64 stage and the wire), and the
-    reference through the loop's 100 ohm source, so that the edges have their own shapes."""
+    reference through the loop's 100 ohm source, so that the edges have their own shapes. The stage's delay moves
+    by tens of picoseconds across the corners, so a short first run measures it and the sweep is aligned to it."""
+    _, offsets, _ = sweep_edges(corner, "threshold_align", 3, 0.0)
+    shift = offsets[-1] - (SWEEP[0] - (offsets.size - 1) * 1e-12)
+    return threshold_from(sweep_edges(corner, "threshold", int(round((SWEEP[0] - SWEEP[1]) / 1e-12)) + 1, shift))
+
+
+def sweep_edges(corner, name, cycles, shift):
+    """Reference edges, divider offsets and decisions of a sweep whose divider runs shift later than planned."""
     period = 1 / F_REF
     delay = 2e-9 + period
-    cycles = int(round((SWEEP[0] - SWEEP[1]) / 1e-12)) + 1
     clock = (period - 1e-12) / 2
-    first_clock = delay - 2 * clock + SWEEP[0] - CLOCK_TO_OUTPUT
+    first_clock = delay - 2 * clock + SWEEP[0] - CLOCK_TO_OUTPUT - shift
     lines = deck_head(corner, "* detector threshold sweep")
     lines += [
         "vvdd vdd 0 {vdd}",
@@ -33,7 +40,7 @@ def detector_threshold(corner):
         "xpd ref div sel_low sel_acq up pla plb paa pab vdd 0 bbpd",
         "vsl sel_low 0 {vdd}",
         "vsa sel_acq 0 0",
-        *[f"xl{name} {name}_load {name} vdd 0 sg13g2_inv_1" for name in PROP],
+        *[f"xl{half} {half}_load {half} vdd 0 sg13g2_inv_1" for half in PROP],
         ".control",
         "set wr_singlescale",
         "save ref div up",
@@ -42,10 +49,10 @@ def detector_threshold(corner):
         ".endc",
         ".end",
     ]
-    folder = corner.folder / "threshold"
+    folder = corner.folder / name
     ngspice(corner, folder, "\n".join(lines) + "\n")
     time, ref, div, up = measure.read_wrdata(folder / "sweep.txt", 3, repeated="last")
-    return threshold_from(pin_offsets(time, ref, div, up, corner.vdd, start=delay - period / 2))
+    return pin_offsets(time, ref, div, up, corner.vdd, start=delay - period / 2)
 
 
 def pin_offsets(time, ref, div, up, vdd, start=None):

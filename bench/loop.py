@@ -14,9 +14,11 @@ from tank import SETTLE, tank_frequencies
 
 WINDOW_SCAN = 2e-9
 LEAD_SCAN = 20e-9
+SETTLE_SCAN = 4e-9                # four thermometer cells turn on at each scan step and ring for about 3 ns
 WINDOW_FIT = 2e-9
 LEAD_FIT = 20e-9
-SETTLE_LARGE = 5e-9               # after a change of the three largest fine bits or an acquisition half
+SETTLE_LARGE = 5e-9               # after a change of fine bit 5 or 6 or an acquisition half
+SETTLE_TOP = 12e-9                # after a change of fine bit 7, whose 128 cells leave the next read 50 kHz off at 5 ns
 LSB_GUESS = 0.14e6                # fine LSB used only to aim the fine code at the target before the fit
 HALVES = {"pla": 0, "plb": 1, "paa": 0, "pab": 1}   # each half's level away from its parked state
 # ngspice lowers trtol to 1 in any deck with an XSPICE device unless xtrtol is set. The tank decks run at the
@@ -32,9 +34,12 @@ RECROSSINGS = 3                   # zero crossings the settling run must show in
 def find_code(corner):
     """Coarse code that puts the target near the middle of the fine range, and the fine code aimed at it."""
     scan = [0, 16, 32, 48, 63]
-    found = tank_frequencies(corner, "scan", [step(code, 128) for code in scan], WINDOW_SCAN, lead=LEAD_SCAN)
-    coarse = min(max(int(round(np.interp(F_LO, found[::-1], scan[::-1]))), 0), 63)
-    near = float(np.interp(coarse, scan, found))
+    found = tank_frequencies(corner, "scan", [step(code, 128) for code in scan], WINDOW_SCAN, lead=LEAD_SCAN,
+                             settle=[0.0] + [SETTLE_SCAN] * (len(scan) - 1))
+    # The tank's capacitance, and so 1/f squared, is close to linear in the coarse code.
+    inverse = 1 / np.array(found) ** 2
+    coarse = min(max(int(round(np.interp(1 / F_LO ** 2, inverse, scan))), 0), 63)
+    near = float(np.interp(coarse, scan, inverse)) ** -0.5
     # A code of the form 4k+1 dithers into its neighbours by bits 0 and 1 alone, so the transistor deck bridges
     # only those two fine lines.
     fine = min(max(4 * int(round((128 + (F_LO - near) / LSB_GUESS - 1) / 4)) + 1, 17), 237)
@@ -68,7 +73,8 @@ def fit_at(corner, coarse, fine):
     changes = [step(coarse, fine ^ (1 << bit)) for bit in range(8)]
     changes += [step(coarse, fine, PARKED | {half: level}) for half, level in HALVES.items()]
     # The large changes kick the banks' bias nodes, so they and the read after them wait longer.
-    waits = [SETTLE_LARGE if bit >= 5 else SETTLE for bit in range(8)] + [SETTLE, SETTLE, SETTLE_LARGE, SETTLE_LARGE]
+    waits = [SETTLE, SETTLE, SETTLE, SETTLE, SETTLE, SETTLE_LARGE, SETTLE_LARGE, SETTLE_TOP]
+    waits += [SETTLE, SETTLE, SETTLE_LARGE, SETTLE_LARGE]
     reads = tank_frequencies(corner, "fit", [reference] + sum(([change, reference] for change in changes), []),
                              WINDOW_FIT, lead=LEAD_FIT, settle=[0.0] + sum(([wait, wait] for wait in waits), []))
     rises, references, residual = interleaved_rises(reads)
@@ -171,14 +177,14 @@ def model_threshold(corner, parameters, fine, edge):
     return threshold_from(edges)
 
 
-def settling(corner, parameters, preset, threshold, edge):
+def settling(corner, parameters, preset, threshold, edge, period):
     """Low gear from a 30 ps offset; the run must cross, reverse and recross, and holds 32 cycles after the crossing."""
     start = 30e-12
-    rate = min(parameters["k_pla"], parameters["k_plb"]) / F_LO / F_REF    # seconds a cycle at one half-step
-    cycles = int(math.ceil(1.5 * start / rate)) + 40
+    rate = 0.5 * (parameters["k_pla"] + parameters["k_plb"]) / F_LO / F_REF    # seconds a cycle, mean half-step
+    cycles = int(math.ceil(1.25 * start / rate)) + 40
     for attempt in range(3):
         folder = corner.folder / f"settling{attempt}"
-        edges = model_deck(corner, folder, parameters, preset, start, cycles, 0, threshold, edge, 1 / F_REF)
+        edges = model_deck(corner, folder, parameters, preset, start, cycles, 0, threshold, edge, period)
         _, offsets, decisions = edges
         # The divider edge of the model is not the sweep's, so the run's own decisions place its threshold.
         flips = np.nonzero(decisions != decisions[0])[0]
@@ -222,7 +228,7 @@ def transistor_deck(corner, folder, coarse, fine, threshold, period_guess, offse
     so that the detector sees the divider offset by the given time (positive: divider late)."""
     release = LEAD_TRANSISTORS
     count_from = release + 1.5 * period_guess           # the first period after release holds 33 cycles
-    first_stop = release + (COUNTED + 2.1) * period_guess
+    first_stop = release + (COUNTED + 2.6) * period_guess
     moving = [FINE_BITS[bit] for bit in moving_bits(fine)]
     # Lines that do not move are held by sources at their codes, since every dac bridge adds time steps.
     held = {name: level for name, level in (coarse_lines(coarse) | fine_lines(fine) | tail_lines()).items()
@@ -314,6 +320,12 @@ def transistor_run(corner, name, coarse, fine, threshold, period_guess, offset):
     middle = 0.5 * (counted[0] + counted[-1])
     halves = {"pla": int(np.interp(middle, time_, pla) > half), "plb": int(np.interp(middle, time_, plb) > half)}
 
+    # A measure that finds nothing keeps its old value in ngspice, so the deck's own period is checked here.
+    counted_period = (counted[-1] - counted[0]) / COUNTED
+    if abs(period - counted_period) > 1e-3 * counted_period:
+        raise BenchFailure(f"{name}: the deck placed its reference at a period of {period * 1e9:.4f} ns, but its "
+                           f"divider edges give {counted_period * 1e9:.4f} ns")
+
     # Closed cycles after the placement
     ref_edges, offsets, decisions = pin_offsets(time_, ref, div, up, corner.vdd, start=target - 0.2e-9)
     keep = ref_edges < target + (CLOSED_CYCLES - 0.5) * period
@@ -364,15 +376,20 @@ def model_runs(corner, coarse, fine):
     parameters, operating, fitted = fit_at(corner, coarse, fine)
     edge = 40e-12
     threshold = model_threshold(corner, parameters, fine, edge)
-    preset = model_preset(parameters, F_LO)
+    # The scan's aim is a few codes off at worst, so the settling run takes its reference from the model
+    # at the chosen fine code, half a code up, which the dithered integral can reach.
+    target = 0.5 * sum(model_fit.frequency(parameters, fine_lines(code) | PARKED) for code in (fine, fine + 1))
+    if not 147e6 <= target / DIVIDE <= 153e6:
+        raise BenchFailure(f"the model at fine code {fine} asks for a {target / DIVIDE / 1e6:.3f} MHz reference")
+    preset = model_preset(parameters, target)
     held_period = DIVIDE / model_fit.frequency(parameters, fine_lines(fine) | PARKED)
     settle, plus, minus = parallel([
-        (settling, (corner, parameters, preset, threshold, edge)),
+        (settling, (corner, parameters, preset, threshold, edge, DIVIDE / target)),
         (model_step, (corner, "model_plus", parameters, (fine, 0), STEP, threshold, edge, held_period)),
         (model_step, (corner, "model_minus", parameters, (fine, 0), -STEP, threshold, edge, held_period)),
     ], workers=3)
     return {"parameters": parameters, "operating": operating, "fit": fitted, "preset": preset, "settling": settle,
-            "threshold": threshold, "model_rate": 0.5 * (minus - plus)}
+            "threshold": threshold, "model_rate": 0.5 * (minus - plus), "settling_reference": target / DIVIDE}
 
 
 def loop(corner):
@@ -414,6 +431,7 @@ def loop(corner):
         raise BenchFailure(f"the detector did not reverse within {REVERSAL_LIMIT} cycles of the zero crossing")
     if settle["recrossings"] < RECROSSINGS:
         raise BenchFailure(f"the offset recrossed zero {settle['recrossings']} times in the 32 cycles after the crossing")
+    print(f"settle_reference_mhz = {model['settling_reference'] / 1e6:.4f}")
     print(f"settle_start_ps = {settle['start_ps']:.3f}")
     print(f"settle_threshold_ps = {settle['threshold_ps']:.3f}")
     print(f"settle_cycles = {settle['crossing']}")

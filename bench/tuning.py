@@ -22,11 +22,13 @@ AGREEMENT = 0.1                   # largest AC and transient disagreement, as a 
 
 # Each deck holds its first code from the operating point. A segment is (coarse, fine, length), and every segment
 # is read over its last WINDOW after its own restore. The step 4k+3 to 4k+4 turns both binary cells off.
-# As the tank starts at coarse 0, the followers of the 63 off units pump the pinning bias, which falls back over
-# about 100 ns. The frequency follows it, and at fast it drifts too fast for a settled read until about 75 ns.
+# The frequency at coarse 0 settles over about 55 ns after the kick at slow, as the off units' floating nodes and
+# the amplitude come to rest, and each later step leaves a tail of about 0.3 MHz that decays over 15 ns.
+# The high deck starts at fine 255 and reads fine 0 last, because at fast a step from fine 0 to 255 at coarse 0
+# once stopped the transient on a time step too small at the fine bank's control node.
 DECKS = {
-    "tuning_high": [(0, 0, 96e-9), (0, 255, 16e-9), (3, 255, 20e-9), (4, 255, 30e-9)],
-    "tuning_low": [(59, 0, 38e-9), (60, 0, 26e-9), (63, 0, 24e-9), (63, 255, 14e-9)],
+    "tuning_high": [(0, 255, 70e-9), (3, 255, 32e-9), (4, 255, 30e-9), (0, 0, 30e-9)],
+    "tuning_low": [(59, 0, 44e-9), (60, 0, 26e-9), (63, 0, 28e-9), (63, 255, 16e-9)],
 }
 WORST_STEPS = [((3, 255), (4, 255)), ((59, 0), (60, 0))]
 
@@ -141,7 +143,10 @@ def calibrate(ac, reads):
     floating nodes sit near ground at the operating point but are pumped up in oscillation, so an off unit holds
     less capacitance there, and the binary cells' fixed parasitics do not scale with their units.
     ac maps (coarse, fine) to the AC frequency of every code, reads the transient codes to their frequency.
-    Returns the calibrated table and the three terms (1/GHz^2, then 1/GHz^2 an off unit)."""
+    The fine bank's varactors swing less capacitance in oscillation than at the operating point, so a fourth term
+    scales with the fine code.
+    Returns the calibrated table and the four terms (1/GHz^2, then 1/GHz^2 an off unit, then 1/GHz^2 over the
+    whole fine range)."""
     codes = list(reads)
     missing = [code for code in codes if code not in ac]
     if missing:
@@ -149,14 +154,16 @@ def calibrate(ac, reads):
     values = np.array([[ac[code], reads[code]] for code in codes], dtype=float).reshape(-1, 2) / 1e9
     if not np.all(np.isfinite(values)) or np.any(values <= 0):
         raise ValueError("AC and transient frequencies must be finite and positive")
-    design = np.c_[np.ones(len(codes)), *off_units([code[0] for code in codes])]
-    if len(codes) <= 3 or np.linalg.matrix_rank(design) < 3:
-        raise ValueError("the transient reads must be more than three and vary the thermometer and binary units apart")
+    design = np.c_[np.ones(len(codes)), *off_units([code[0] for code in codes]), [code[1] / 255 for code in codes]]
+    if len(codes) <= 4 or np.linalg.matrix_rank(design) < 4:
+        raise ValueError("the transient reads must be more than four and vary the thermometer units, the binary "
+                         "units and the fine code apart")
     terms = np.linalg.lstsq(design, values[:, 1] ** -2 - values[:, 0] ** -2, rcond=None)[0]
     table = {}
     for code, frequency in ac.items():
         thermometer, binary = off_units(code[0])
         inverse = (frequency / 1e9) ** -2 + terms[0] + terms[1] * thermometer + terms[2] * binary
+        inverse += terms[3] * code[1] / 255
         if not inverse > 0:
             raise ValueError(f"the calibration leaves no frequency at code {code}")
         table[code] = float(inverse ** -0.5 * 1e9)
@@ -243,7 +250,8 @@ def tuning(corner):
         "ac_hz": {f"{coarse},{fine}": value for (coarse, fine), value in ac.items()},
         "transient_hz": {f"{coarse},{fine}": value for (coarse, fine), value in reads.items()},
         "restore_ns": {f"{coarse},{fine}": value[1] * 1e9 for (coarse, fine), value in found.items()},
-        "calibration_per_ghz2": {"offset": terms[0], "thermometer_unit": terms[1], "binary_unit": terms[2]},
+        "calibration_per_ghz2": {"offset": terms[0], "thermometer_unit": terms[1], "binary_unit": terms[2],
+                                 "fine_range": terms[3]},
         "fine0_hz": low.tolist(),
         "fine255_hz": high.tolist(),
         "fine_span_steps": span.tolist(),

@@ -4,7 +4,8 @@ Design review
 The plan was broken against concrete cases worked by hand and with small phase-domain models: headroom, range,
 stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run. No circuit
 was simulated for the review itself. Each fault below came with a failing case, and the plan was fixed before
-design work. A second pass over the plan added cases C1 to C5. Where the test or run that covers a case is not
+design work. A second pass over the plan added cases C1 to C5. A second round on the first transistor blocks, with
+measured cases, added R11 to R21. Where the test or run that covers a case is not
 built yet, the case stands in ``signoff/pending`` under the part that will carry it.
 
 .. list-table::
@@ -148,11 +149,14 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
        over 40 to 80 ns, and the step runs took their reference from another run's edge at another fine code.
      - lock rows not honest
      - Lines that do not move are held by sources at their codes (the logic prints them and the bench compares),
-       the fine code is of the form 4k+1 so only f0 and f1 are bridged, the reference is held off during the
-       count, and each step deck places its reference from its own divider edges by stopping, altering the
-       source and resuming. The varactor bias dividers are about 100 times stiffer and gated by ``en``.
+       the fine code is of the form 4k+1 so only f0 and f1 are bridged, and the reference is held off during the
+       count. Each step deck counts the free-running oscillator and then places its reference from its own
+       divider edges by stopping, altering the source and resuming. The +10 ps and −10 ps steps are two such
+       decks run side by side rather than one deck, so that the loop bench fits the CI's 30 minutes. The
+       varactor bias dividers are about 100 times stiffer and gated by ``en``, and the pinning diode runs at
+       16 µA so that vpin settles within about 50 ns.
      - bench ``loop`` prints the count's drift (fails above 0.1 MHz) and ``deck_agreement_*_mhz``;
-       ``bench/varactor_tb.sp`` settling figures
+       ``bench/varactor_tb.sp`` settling figures; ``doc/notes/bias-pinning-impedance.md``
    * - R14
      - The oscillator current comes from a β-multiplier, not the PTAT-free mirror from iref.
      - breaks the bias plan
@@ -167,9 +171,11 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - CI took 51 minutes and 221 CPU-minutes with the loop bench stopping early, and a tuning deck holding
        1.6 GB was killed for memory.
      - CI time and memory
-     - KLU, ``save`` of only the written vectors, held code lines, fine and prop steps in one fit deck, the count
-       inside each step deck, a ±12 ps detector sweep, stop and resume instead of reruns, tuning from an AC sweep
-       with transient reads at the ends and the worst steps.
+     - KLU, ``save`` of only the written vectors, held code lines, ``xtrtol`` set to the default truncation rule
+       in decks with XSPICE devices (ngspice otherwise lowers it to 1, which cost 60% more CPU), fine and prop
+       steps in one fit deck, the count inside each step deck, stop and resume instead of reruns, tuning from an
+       AC sweep with transient reads at the ends and the worst steps. A larger step in the settling run was
+       tried once at tt and rejected (``doc/notes/bench-settling-step.md``).
      - ``.ci/run`` prints CPU minutes and peak memory by bench and corner
    * - R17
      - At a fixed tail code the swing runs from 0.25 V at −40 °C to 0.745 V at 125 °C and the frequency moves
@@ -209,5 +215,8 @@ mirror tail: each device needs about 1 V gate to source, the tail node is left a
 negative conductance falls short of the tank loss at code 63. The oscillator tail is now replica-biased, and its
 current comes from a self-biased thick-oxide core over an rhigh resistor, which rises at the slow corner
 (about 70 µA against 54 µA at tt), instead of from the iref mirror. This departs from the plan's PTAT-free
-bias taken from iref and has not been through the review yet; it stands in ``signoff/pending`` as
-``bias_review``.
+bias taken from iref (R14) and stands in ``signoff/pending`` as ``bias_review``.
+
+The pinning diode now runs at 16 µA instead of about 2 µA, because the mended coarse bank hangs several
+picofarads of follower and bleed gates on vpin. The always-on bias core grows to about 46 µA, above the 40 µA of
+R7, which is also listed under ``bias_review``.

@@ -6,7 +6,7 @@ xm1 outp outn tail vss sg13_hv_nmos w=192u l=0.45u ng=48 $ about 5 mS of negativ
 xm2 outn outp tail vss sg13_hv_nmos w=192u l=0.45u ng=48 $ as xm1
 
 * FIXED TANK CAPACITANCE
-xcfix outp outn cap_cmim w=15.5u l=15.5u $ centres the band with the real loads
+xcfix outp outn cap_cmim w=14.7u l=14.7u $ centres the band with the real loads and the mended coarse bank
 
 * TAIL FILTER
 xctail tail vss cap_cmim w=26u l=26u $ about 1 pF, shorts the 2f ripple at the tail node

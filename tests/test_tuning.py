@@ -215,15 +215,15 @@ def test_fine_span_bad_input():
 
 # CALIBRATION AND AGREEMENT
 
-def synthetic_tables(offset=-0.002, thermometer=-4e-5, binary=-3e-5):
-    """AC frequencies of a uniform bank and the transient that the three calibration terms give."""
+def synthetic_tables(offset=-0.002, thermometer=-4e-5, binary=-3e-5, fine_range=2e-4):
+    """AC frequencies of a uniform bank and the transient that the four calibration terms give."""
     ac, truth = {}, {}
     for coarse in range(64):
         for fine in (0, 255):
             capacitance = 0.040 + 0.0005 * coarse - 0.0004 * fine / 255
             ac[(coarse, fine)] = capacitance ** -0.5 * 1e9
             off = thermometer * 4 * (15 - coarse // 4) + binary * (3 - coarse % 4)
-            truth[(coarse, fine)] = ((ac[(coarse, fine)] / 1e9) ** -2 + offset + off) ** -0.5 * 1e9
+            truth[(coarse, fine)] = ((ac[(coarse, fine)] / 1e9) ** -2 + offset + off + fine_range * fine / 255) ** -0.5 * 1e9
     return ac, truth
 
 
@@ -239,7 +239,7 @@ def test_off_units():
 def test_calibration_recovers_known_terms():
     ac, truth = synthetic_tables()
     calibrated, terms = tuning.calibrate(ac, {code: truth[code] for code in READ_CODES})
-    assert terms == pytest.approx([-0.002, -4e-5, -3e-5], rel=1e-6)
+    assert terms == pytest.approx([-0.002, -4e-5, -3e-5, 2e-4], rel=1e-6)
     assert all(calibrated[code] == pytest.approx(truth[code], rel=1e-9) for code in ac)
 
 
@@ -312,3 +312,9 @@ def test_worst_steps_are_adjacent_segments():
     for first, second in tuning.WORST_STEPS:
         assert any(list(zip(codes, codes[1:])).count((first, second)) == 1 for codes in sequences)
 
+
+
+def test_no_deck_steps_fine_up_at_coarse_zero():
+    for segments in tuning.DECKS.values():
+        codes = [(coarse, fine) for coarse, fine, _ in segments]
+        assert ((0, 0), (0, 255)) not in list(zip(codes, codes[1:]))

@@ -10,4 +10,4 @@ Note that the trim is an absolute delay sized at tt. At the other corners the ap
 
 The loop bench first found the flip point with the divider input driven by a kit inverter from a pulse source, which gave −3.95 ps at tt. In the first transistor step runs the decisions then changed sign about 20 ps away from that figure: every cycle between −4 and −18 ps read "late". The divider edge in the loop comes from the last TSPC stage, loaded by the div64 stage and its wire, and its shape, not only its mid-level crossing, sets when the sample net passes the comparison level.
 
-The threshold sweep now drives the detector from a tspc_div2 stage with the div64 stage and 5 fF of wire on its output, as in `pll_top`, and the reference through the loop's 100 Ω source. At tt it gives −21.9 ps (sweep deck of the loop bench, schematic), which agrees with the step runs. The sweep spans +12 to −40 ps at 1 ps a cycle. Consecutive divider edges alternate by about 1 ps, because the div64 stage loads the divider differently in its two states, and the first edge after the stage leaves reset comes about 11 ps early, so the sweep starts one reference cycle later.
+The threshold sweep now drives the detector from a tspc_div2 stage with the div64 stage and 5 fF of wire on its output, as in `pll_top`, and the reference through the loop's 100 Ω source. At tt it gives −21.9 ps (sweep deck of the loop bench, schematic), which agrees with the step runs. The sweep spans +10 to −60 ps at 1 ps a cycle, after a three-cycle run that measures the TSPC stage's delay, which moves by about 50 ps across the corners. It gives −40.3 ps at slow and −15.0 ps at fast. Consecutive divider edges alternate by about 1 ps, because the div64 stage loads the divider differently in its two states, and the first edge after the stage leaves reset comes about 11 ps early, so the sweep starts one reference cycle later.

@@ -20,4 +20,46 @@ The low deck starts at coarse 59, where the tank starts slowly at slow. With the
 
 ## Fine step at fast stops the transient
 
-With the 96 ns lead the high deck stopped at fast on "Timestep too small" at `xfine.ctrl0`, 95 ps after the step from fine 0 to 255 at 96 ns (tuning bench, fast, schematic). The same step at 20 ns and at 84 ns ran through at fast. Stepping the eight bits one at a time, 100 ps apart and lowest first, did not help: the run stopped at 96.10 ns on the same node, with bit 0 switching alone. The failure is therefore tied to the moment of the edge on the f0 driver, not to the eight drivers switching together. It is not mended yet, and the bench still steps all eight bits on one edge.
+With the 96 ns lead the high deck stopped at fast on "Timestep too small" at `xfine.ctrl0`, 95 ps after the step from fine 0 to 255 at 96 ns (tuning bench, fast, schematic). The same step at 20 ns and at 84 ns ran through at fast. Stepping the eight bits one at a time, 100 ps apart and lowest first, did not help: the run stopped at 96.10 ns on the same node, with bit 0 switching alone. The failure is therefore tied to the moment of the edge on the f0 driver, not to the eight drivers switching together. The high deck now starts at coarse 0 fine 255 from its own operating point and reads fine 0 last, after a step from coarse 4 fine 255 (see below), so no deck steps the fine code up at coarse 0. The one remaining fine step up is at coarse 63 in the low deck, which ran through at every corner.
+
+## Leads on the stiff pinning node
+
+With the pinning diode at 16 µA, the lead at coarse 0 is no longer set by vpin alone. We held coarse 0 fine 255 from the operating point for 60 ns, then coarse 3 fine 255 for 20 ns, coarse 4 fine 255 for 30 ns and coarse 0 fine 0 for 24 ns (schedule deck, 4 mA kick, schematic):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| restore at coarse 0 fine 255, 54 ns allowed | 51.9 ns | 52.0 ns | 49.0 ns |
+| frequency 20 ns after the kick, from the read | -0.11 MHz | -2.03 MHz | -0.23 MHz |
+| restore at coarse 3 fine 255, 14 ns allowed | not settled | 9.5 ns | not settled |
+| restore at coarse 4 fine 255 | 17.2 ns | 13.5 ns | 15.2 ns |
+| restore at coarse 0 fine 0, after the step from coarse 4 fine 255 | 16.6 ns | 16.3 ns | 17.8 ns |
+| CPU minutes for 134 ns | 6.83 | 7.21 | 6.16 |
+
+At slow the frequency still rises monotonically towards its read over 55 ns, and at tt and fast it overshoots by 0.2 to 0.3 MHz at 30 to 40 ns and falls back by 58 ns. After the step to coarse 3, tt and fast show a tail of 0.3 to 0.4 MHz, 6 to 10 ns after the step, that comes within 0.1 MHz of the read only 15.3 ns after it, too late for a 20 ns segment. The same tail follows the other steps, so their segments now allow about 20 ns for the restore.
+
+A first schedule held coarse 0 fine 255 for 66 ns and gave the later segments 26, 30 and 26 ns, with the low deck at 40, 26, 26 and 16 ns. It passed at tt, but with little room (tuning bench, tt, schematic):
+
+| segment | restore | allowed |
+|---|---|---|
+| coarse 0 fine 255, 66 ns | 57.5 ns | 60 ns |
+| coarse 3 fine 255, 26 ns | 19.7 ns | 20 ns |
+| coarse 0 fine 0, 26 ns | 19.0 ns | 20 ns |
+| coarse 59 fine 0, 40 ns | 32.6 ns | 34 ns |
+| coarse 63 fine 0, 26 ns | 18.0 ns | 20 ns |
+
+These restores grow with the segment, because the frequency is still drifting by about 0.02 MHz/ns at the window, close to what a 0.1 MHz tolerance over the hold and window can pass. The high deck now holds coarse 0 fine 255 for 70 ns, then coarse 3 fine 255 for 32 ns, coarse 4 fine 255 for 30 ns and coarse 0 fine 0 for 30 ns (162 ns, as before). The low deck holds 44, 26, 28 and 16 ns (114 ns). The stiff vpin has therefore not shortened the bench, since the drift left after the kick and after each step is now set by the amplitude and the off cells' floating nodes, not by vpin.
+
+With these lengths every read settled at every corner (tuning bench, schematic):
+
+| segment | allowed | tt | slow | fast |
+|---|---|---|---|---|
+| coarse 0 fine 255, 70 ns | 64 ns | 61.3 ns | 59.2 ns | 58.9 ns |
+| coarse 3 fine 255, 32 ns | 26 ns | 24.0 ns | 8.3 ns | 23.3 ns |
+| coarse 4 fine 255, 30 ns | 24 ns | 7.9 ns | 13.8 ns | 15.0 ns |
+| coarse 0 fine 0, 30 ns | 24 ns | 20.4 ns | 21.1 ns | 21.6 ns |
+| coarse 59 fine 0, 44 ns | 38 ns | 35.5 ns | 22.5 ns | 35.1 ns |
+| coarse 60 fine 0, 26 ns | 20 ns | 15.9 ns | 16.2 ns | 7.1 ns |
+| coarse 63 fine 0, 28 ns | 22 ns | 19.7 ns | 16.6 ns | 12.6 ns |
+| coarse 63 fine 255, 16 ns | 10 ns | 2.2 ns | 6.7 ns | 2.8 ns |
+
+The fast corner ran the high deck through without a time step failure.

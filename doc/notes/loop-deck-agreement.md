@@ -9,3 +9,9 @@ This is the offset between decks that the design review feared (R3), from start-
 A second run at tt, with the coarse and tail lines driven from sources at their codes in the transistor deck (the fine code and the gear selects still from the logic), brought the count to within 4.77 MHz of the tank deck and to fine code 179, so the bench went on to its settling and step runs. That change is not in the bench yet. The settling run of that attempt then drifted from 27 to 53 ps over 320 cycles with every decision up: its preset came from the mean LSB between fine codes 0 and 255, while the model oscillator adds its fitted per-bit weights, which at code 211 give about 0.2 MHz less, and the low-gear integral step of 1/256 LSB needs several hundred decisions to take that out. The preset of the settling run must come from the model's own frequency formula.
 
 In the same attempt the +10 ps and −10 ps step runs started at +75 and +55 ps instead: the first div32 period after the dividers are released holds 33 oscillator cycles, not 32, and the step runs placed the reference on that first edge. Both runs then saw every decision up and fell at 0.46 ps a cycle, so neither the sign check nor the correction rate meant anything. The reference must be placed on the edges after the first full period. Every later period held exactly 32 cycles.
+
+## Resolution
+
+The transistor decks now start from an operating point with their codes applied. Every line that does not move during the run is a source at its code, and the logic prints the levels of those lines at its start so that the bench can compare them with the sources. Only f0 and f1 are bridged, since the fine code is chosen of the form 4k+1 and a short low-gear run dithers it by one code at most. The reference is held low during the free-running count, so the logic and the detector stay idle, and each step deck then places its reference from its own divider edges, at the counted period, by stopping the transient, altering the source and resuming. The first divider period after release is left out of the count. The settling run takes its preset from the model's own per-bit frequency formula.
+
+The count and the tank deck still disagree by about 1 MHz at tt (0.90 MHz at coarse 17, fine 117, and 1.03 MHz at coarse 25, fine 125, in two loop bench runs by hand, schematic). Both decks are still settling when they are compared: the fit deck starts from a current kick and its reference reads fall by about 0.8 MHz over its 140 ns, while the transistor deck starts from an initial condition on the tank and its frequency rises by about 0.5 MHz between 20 and 100 ns (the tank amplitude settling over about 100 ns, see bias-pinning-impedance.md). The 0.1 MHz that the plan expects is therefore not met yet, and the figure is printed by the loop bench as `deck_agreement_plus_mhz` and `deck_agreement_minus_mhz`. The step runs do not depend on it, because each takes its reference period from its own count.

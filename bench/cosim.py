@@ -1,6 +1,7 @@
 """Build the loop logic for d_cosim and return the ngspice lines that place it."""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -64,7 +65,6 @@ def held_mask(held):
 
 def held_values(log, held):
     """The levels of the held lines that the wrapper printed at its start, by name."""
-    import re
     found = re.findall(r"^held lines ([01]+)\s*$", log, re.M)
     if len(found) != 1 or len(found[0]) != len(OUTPUTS):
         raise ValueError("the loop logic did not print its held lines once")

@@ -74,9 +74,10 @@ ERRORS = re.compile(
     r"Unable to open|doAnalyses: .*(aborted|failed)|singular matrix|has already run and can not be reused|"
     r"stepping failed")
 # KLU finds the first operating-point matrix of these decks singular, and dynamic gmin stepping then
-# converges. That sequence alone is accepted; a singular matrix anywhere else fails the run.
-RECOVERED = re.compile(r"^Warning: singular matrix:[^\n]*\n\s*\nNote: Starting dynamic gmin stepping\n"
-                       r"Note: Dynamic gmin stepping completed\n", re.M)
+# converges. That sequence alone is accepted; a singular matrix anywhere else fails the run. An OSDI model's
+# own warning can stand on the same line before it, since the models print without a line end.
+RECOVERED = re.compile(r"Warning: singular matrix:[^\n]*\n\s*\nNote: Starting dynamic gmin stepping\n"
+                       r"Note: Dynamic gmin stepping completed\n")
 
 
 def log_errors(text):

@@ -130,3 +130,9 @@ def test_log_errors_after_the_operating_point_fail(tail):
 
 def test_log_second_singular_operating_point_fails():
     assert log_errors(RECOVERED_OP + RECOVERED_OP)
+
+
+def test_log_recovered_after_an_osdi_warning_passes():
+    text = ("OSDI(debug) n.xdut.xprop.xla.xrp.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax\n"
+            "OSDI(debug) n.xdut.xprop.xla.xrp.nr1: WARNING: " + RECOVERED_OP + "Circuit: * deck\n")
+    assert log_errors(text) == []

@@ -33,6 +33,8 @@ The benches `tuning` and `loop` are `bench/pll_bench.py`, which signoff runs at 
 
 At tt the loop bench chose coarse code 25 and fine code 125 (4.8060 GHz in the fit deck), found the detector's flip point at −22.1 ps with the divider edge from the TSPC stage (−0.24 ps against the model's divider edge), and counted 4.8048 GHz free-running on transistors, so the transistor runs took a 150.150 MHz reference. The settling run crossed zero after 154 cycles and recrossed it 11 times in the 32 judged cycles. The transistor runs started at +10.28 and −9.73 ps and corrected at 0.165 ps a cycle, against 0.164 ps a cycle for the model at the same codes. The count and the tank deck still differ by 1.03 MHz (`doc/notes/loop-deck-agreement.md`).
 
+The planted fault `tests/faults/detector_inputs_swapped.patch` (reference and divider swapped at the detector) must fail row lock_typical_transistors. In that CI run the loop bench stopped on a log line that it did not yet accept, an OSDI model's warning printed on the same line as the recovered singular-matrix warning of the operating point, so signoff saw no catch and the run ended SIGNOFF FAIL. The bench now accepts that line. Read from the same run's data, the two step decks under the fault took the wrong decision in all 20 cycles.
+
 The loop bench gives no value at slow and fast yet. At slow its fit deck drifts beyond the 10% of its smallest step that the fit allows (39.2 against 10.2 kHz), and at fast the fit deck stops on a time step too small at the prop bank's driver node. Both stand in `signoff/pending`.
 
 Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In that CI run the tuning bench took 19 CPU-minutes a corner, the loop bench 41, 36 and 32 CPU-minutes at tt, slow and fast, and the spec check 26 minutes of wall time with all six runs side by side, before the faults check reran the loop bench at tt. The whole run is over the 30 minutes and near the 200 CPU-minutes that CI aims at (`signoff/pending`, `ci_budget`).

@@ -222,3 +222,76 @@ def divider_count(in_edges, out_edges):
     outputs = _increasing(out_edges, "out_edges", 2)
     positions = np.searchsorted(inputs, outputs, side="left")
     return [int(count) for count in np.diff(positions)]
+
+
+# JITTER
+
+def jitter_from_phase_noise(offsets, dbc_per_hz, carrier, low, high):
+    """RMS jitter in seconds from a single-sided phase-noise profile L(f) in dBc/Hz, integrated from low to high
+    offset. Between points the profile is taken as a power law (a straight line in dB against log offset), so a
+    flat stretch and a 1/f squared slope are integrated exactly."""
+    offsets = _increasing(offsets, "offsets", 2)
+    levels = _vector(dbc_per_hz, "dbc_per_hz", 2)
+    if levels.size != offsets.size:
+        raise ValueError("offsets and dbc_per_hz differ in length")
+    if offsets[0] <= 0:
+        raise ValueError("offsets must be positive")
+    for name, value in (("carrier", carrier), ("low", low), ("high", high)):
+        if not (isinstance(value, numbers.Real) and math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} must be a positive finite number")
+    if not low < high:
+        raise ValueError("low must be below high")
+    if low < offsets[0] * (1 - 1e-12) or high > offsets[-1] * (1 + 1e-12):
+        raise ValueError(f"the profile spans {offsets[0]:.4g} to {offsets[-1]:.4g} Hz, not {low:.4g} to {high:.4g} Hz")
+
+    # The phase spectrum S(f) = 2 L(f) rad^2/Hz is a power law f^slope on each segment.
+    log_f = np.log(offsets)
+    log_s = np.log(2.0) + levels / 10 * np.log(10)
+    edges = np.unique(np.clip(np.r_[low, offsets[(offsets > low) & (offsets < high)], high], low, high))
+    log_edges = np.log(edges)
+    log_values = np.interp(log_edges, log_f, log_s)
+    variance = 0.0
+    for index in range(edges.size - 1):
+        f0, f1 = edges[index], edges[index + 1]
+        s0 = math.exp(log_values[index])
+        slope = (log_values[index + 1] - log_values[index]) / (log_edges[index + 1] - log_edges[index])
+        if abs(slope + 1) < 1e-9:
+            variance += s0 * f0 * math.log(f1 / f0)
+        else:
+            variance += s0 * f0 / (slope + 1) * ((f1 / f0) ** (slope + 1) - 1)
+    return math.sqrt(variance) / (2 * math.pi * carrier)
+
+
+def time_error_spectrum(errors, rate):
+    """One-sided spectrum (s^2/Hz) of a time-error sequence sampled once a reference cycle at rate (Hz), after
+    removing its mean and linear trend, with a Hann window. Returns (frequency, density) without the DC bin."""
+    errors = _vector(errors, "errors", 16)
+    if not (isinstance(rate, numbers.Real) and math.isfinite(rate) and rate > 0):
+        raise ValueError("rate must be a positive finite number")
+    index = np.arange(errors.size, dtype=float)
+    detrended = errors - np.polyval(np.polyfit(index, errors, 1), index)
+    window = np.hanning(errors.size)
+    spectrum = np.fft.rfft(detrended * window)
+    density = np.abs(spectrum) ** 2 / (rate * np.sum(window ** 2))
+    density[1:] *= 2
+    if errors.size % 2 == 0:
+        density[-1] /= 2
+    frequency = np.fft.rfftfreq(errors.size, 1 / rate)
+    return frequency[1:], density[1:]
+
+
+def jitter_from_time_error(errors, rate, low=10e3, high=40e6):
+    """RMS jitter in seconds between low and high from a time-error sequence (divider edge minus reference edge,
+    one a reference cycle, at rate). The record must be long enough to resolve low and fast enough to reach high."""
+    errors = _vector(errors, "errors", 16)
+    if not (isinstance(rate, numbers.Real) and math.isfinite(rate) and rate > 0):
+        raise ValueError("rate must be a positive finite number")
+    if not 0 < low < high:
+        raise ValueError("the band needs 0 < low < high")
+    if high > rate / 2:
+        raise ValueError(f"the band's top {high:.4g} Hz is above the Nyquist frequency {rate / 2:.4g} Hz")
+    if errors.size / rate < 1 / low:
+        raise ValueError(f"a record of {errors.size / rate:.4g} s cannot resolve {low:.4g} Hz")
+    frequency, density = time_error_spectrum(errors, rate)
+    inside = (frequency >= low) & (frequency <= high)
+    return math.sqrt(float(np.sum(density[inside])) * rate / errors.size)

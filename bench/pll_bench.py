@@ -6,9 +6,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from decks import BenchFailure, Corner, usage  # noqa: E402
 from loop import loop  # noqa: E402
+from noise import noise  # noqa: E402
 from tuning import tuning  # noqa: E402
 
-BENCHES = {"tuning": tuning, "loop": loop}
+BENCHES = {"tuning": tuning, "loop": loop, "noise": noise}
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -298,3 +299,95 @@ def test_divider_count_edge_on_output_time():
 def test_divider_count_bad_input(inputs, outputs):
     with pytest.raises(ValueError):
         measure.divider_count(inputs, outputs)
+
+
+# JITTER INTEGRATION
+
+CARRIER = 4.8e9
+
+
+def test_jitter_flat_profile():
+    # Flat -100 dBc/Hz over 10 kHz to 40 MHz: 2 * 1e-10 * (40e6 - 10e3) rad^2.
+    expected = math.sqrt(2e-10 * (40e6 - 10e3)) / (2 * math.pi * CARRIER)
+    found = measure.jitter_from_phase_noise([1e3, 1e8], [-100, -100], CARRIER, 10e3, 40e6)
+    assert found == pytest.approx(expected, rel=1e-9)
+    assert found == pytest.approx(2.965e-12, rel=1e-3)
+
+
+def test_jitter_slope_and_band_order():
+    # -125 dBc/Hz at 10 kHz falling as 1/f^2: integral of 2 L0 f0^2 / f^2 from f0 to f1.
+    level = 10 ** -12.5
+    expected = math.sqrt(2 * level * 1e4 ** 2 * (1 / 1e4 - 1 / 1e6)) / (2 * math.pi * CARRIER)
+    found = measure.jitter_from_phase_noise([1e4, 1e6], [-125, -165], CARRIER, 1e4, 1e6)
+    assert found == pytest.approx(expected, rel=1e-9)
+    with pytest.raises(ValueError):
+        measure.jitter_from_phase_noise([1e4, 1e6], [-125, -165], CARRIER, 1e6, 1e4)
+
+
+def test_jitter_grows_with_noise():
+    quiet = measure.jitter_from_phase_noise([1e3, 1e8], [-110, -110], CARRIER, 1e4, 1e7)
+    loud = measure.jitter_from_phase_noise([1e3, 1e8], [-104, -104], CARRIER, 1e4, 1e7)
+    assert loud / quiet == pytest.approx(10 ** 0.3, rel=1e-9)
+
+
+@pytest.mark.parametrize("offsets, levels, low, high", [
+    ([1e3, 1e8], [-100], 1e4, 1e7),
+    ([1e8, 1e3], [-100, -100], 1e4, 1e7),
+    ([1e3, 1e8], [-100, float("nan")], 1e4, 1e7),
+    ([1e5, 1e8], [-100, -100], 1e4, 1e7),
+    ([1e3, 1e6], [-100, -100], 1e4, 1e7),
+    ([0.0, 1e8], [-100, -100], 1e4, 1e7),
+    ([1e3, 1e8], ["x", -100], 1e4, 1e7),
+])
+def test_jitter_profile_bad_input(offsets, levels, low, high):
+    with pytest.raises(ValueError):
+        measure.jitter_from_phase_noise(offsets, levels, CARRIER, low, high)
+
+
+RATE = 150e6
+
+
+def sine_errors(amplitude, offset, cycles=1 << 16):
+    times = np.arange(cycles) / RATE
+    return amplitude * np.sin(2 * np.pi * offset * times + 0.3)
+
+
+@pytest.mark.parametrize("offset", [1.003e6, 20.01e6])
+def test_jitter_from_sine_time_error(offset):
+    found = measure.jitter_from_time_error(sine_errors(1e-12, offset), RATE)
+    assert found == pytest.approx(1e-12 / math.sqrt(2), rel=0.01)
+
+
+def test_jitter_from_time_error_ignores_tone_outside_band():
+    errors = sine_errors(1e-12, 1.003e6) + sine_errors(3e-12, 60.02e6)
+    assert measure.jitter_from_time_error(errors, RATE) == pytest.approx(1e-12 / math.sqrt(2), rel=0.01)
+
+
+def test_jitter_from_time_error_sign_and_offset_free():
+    errors = sine_errors(2e-12, 5.001e6)
+    plain = measure.jitter_from_time_error(errors, RATE)
+    assert measure.jitter_from_time_error(-errors + 7e-12, RATE) == pytest.approx(plain, rel=1e-9)
+    assert plain == pytest.approx(2e-12 / math.sqrt(2), rel=0.01)
+
+
+def test_jitter_from_white_time_error():
+    generator = np.random.default_rng(5)
+    sigma = 1e-12
+    errors = generator.normal(0, sigma, 1 << 16)
+    # White samples spread sigma^2 evenly over 0 to RATE/2.
+    expected = sigma * math.sqrt((40e6 - 10e3) / (RATE / 2))
+    assert measure.jitter_from_time_error(errors, RATE) == pytest.approx(expected, rel=0.03)
+
+
+@pytest.mark.parametrize("errors, rate, low, high", [
+    (np.zeros(8), RATE, 10e3, 40e6),
+    (np.full(1 << 16, np.nan), RATE, 10e3, 40e6),
+    (np.zeros(1000), RATE, 10e3, 40e6),
+    (np.zeros(1 << 16), RATE, 10e3, 90e6),
+    (np.zeros(1 << 16), -RATE, 10e3, 40e6),
+    (np.zeros(1 << 16), RATE, 40e6, 10e3),
+    (np.zeros((2, 1 << 15)), RATE, 10e3, 40e6),
+])
+def test_jitter_from_time_error_bad_input(errors, rate, low, high):
+    with pytest.raises(ValueError):
+        measure.jitter_from_time_error(errors, rate, low, high)

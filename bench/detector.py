@@ -3,25 +3,26 @@ import numpy as np
 import measure
 from decks import F_REF, PROP, BenchFailure, deck_head, ngspice
 
-SWEEP = (10e-12, -60e-12)         # the divider edge walks through this span around the reference edge, 1 ps a cycle
+SWEEP = (10e-12, -60e-12)         # the divider edge walks through this span around the reference edge
+WALK = 2e-12                      # per reference cycle, so the flip point is known to 1 ps
 CLOCK_TO_OUTPUT = 114e-12         # from the clock source to the stage output at the detector pin
 
 
 def detector_threshold(corner):
-    """Sweep the divider edge through the reference edge at 1 ps a cycle and find where the decision flips. The
+    """Sweep the divider edge through the reference edge at 2 ps a cycle and find where the decision flips. The
     divider edge comes from a TSPC stage with the loads it has in the loop (the div64 stage and the wire), and the
     reference through the loop's 100 ohm source, so that the edges have their own shapes. The stage's delay moves
     by tens of picoseconds across the corners, so a short first run measures it and the sweep is aligned to it."""
     _, offsets, _ = sweep_edges(corner, "threshold_align", 3, 0.0)
-    shift = offsets[-1] - (SWEEP[0] - (offsets.size - 1) * 1e-12)
-    return threshold_from(sweep_edges(corner, "threshold", int(round((SWEEP[0] - SWEEP[1]) / 1e-12)) + 1, shift))
+    shift = offsets[-1] - (SWEEP[0] - (offsets.size - 1) * WALK)
+    return threshold_from(sweep_edges(corner, "threshold", int(round((SWEEP[0] - SWEEP[1]) / WALK)) + 1, shift))
 
 
 def sweep_edges(corner, name, cycles, shift):
     """Reference edges, divider offsets and decisions of a sweep whose divider runs shift later than planned."""
     period = 1 / F_REF
     delay = 2e-9 + period
-    clock = (period - 1e-12) / 2
+    clock = (period - WALK) / 2
     first_clock = delay - 2 * clock + SWEEP[0] - CLOCK_TO_OUTPUT - shift
     lines = deck_head(corner, "* detector threshold sweep")
     lines += [
@@ -29,7 +30,7 @@ def sweep_edges(corner, name, cycles, shift):
         f"vrefsrc refsrc 0 pulse(0 {{vdd}} {delay:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.9e})",
         "rref refsrc ref 100",
         # The stage leaves reset just before the clock's first rising edge and then toggles on every rising
-        # clock edge, so each rising output edge comes 1 ps earlier in its reference cycle than the one before.
+        # clock edge, so each rising output edge comes WALK earlier in its reference cycle than the one before.
         # The first edge after reset is early, so the sweep starts one reference cycle later.
         f"vclksrc clksrc 0 pulse({{vdd}} 0 {first_clock:.6e} 30p 30p {clock / 2 - 30e-12:.6e} {clock:.9e})",
         "xclk clk clksrc vdd 0 sg13g2_inv_2",

@@ -33,7 +33,7 @@ RECROSSINGS = 3                   # zero crossings the settling run must show in
 
 def find_code(corner):
     """Coarse code that puts the target near the middle of the fine range, and the fine code aimed at it."""
-    scan = [0, 16, 32, 48, 63]
+    scan = [0, 21, 42, 63]
     found = tank_frequencies(corner, "scan", [step(code, 128) for code in scan], WINDOW_SCAN, lead=LEAD_SCAN,
                              settle=[0.0] + [SETTLE_SCAN] * (len(scan) - 1))
     # The tank's capacitance, and so 1/f squared, is close to linear in the coarse code.

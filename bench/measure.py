@@ -41,8 +41,9 @@ def read_wrdata(path, columns, repeated="error"):
     when the file was written with wr_vecnames. Both the paired layout
     (time and value for every vector) and the wr_singlescale layout are read.
     With repeated="last", a time written twice (ngspice does so at the
-    breakpoints of event-driven XSPICE models) keeps its later row; time
-    that goes backwards is still an error.
+    breakpoints of event-driven XSPICE models, and where a step is cut below
+    the printed precision) keeps its later row; time that goes backwards is
+    still an error.
     """
     if repeated not in ("error", "last"):
         raise ValueError(f"repeated must be 'error' or 'last', not {repeated!r}")

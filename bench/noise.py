@@ -4,17 +4,11 @@ import math
 import numpy as np
 
 import measure
-from decks import DIVIDE, F_LO, F_REF, TMAX, BenchFailure, deck_head, ngspice, step, tail_lines
-from tank import KICK, control_sources, tank_instances
+from decks import DIVIDE, F_LO, F_REF, BenchFailure, deck_head, ngspice, step, tail_lines
+from loop import LSB_GUESS, find_code
+from tank import scheduled_run, tank_instances
 
 BOLTZMANN = 1.380649e-23
-
-# CODE SCAN
-SCAN_CODES = (8, 40)
-SCAN_LEAD = 14e-9
-SCAN_HOLD = 6e-9
-SCAN_WINDOW = 1.5e-9
-LSB_GUESS = 0.14e6                # fine LSB used only to aim the fine code
 
 # IMPULSE SENSITIVITY
 ISF_LEAD = 18e-9                  # the frequency still drifts by a few MHz at 12 ns at slow
@@ -46,30 +40,7 @@ SIGMA_DELTA_RATE = F_REF / 2
 BAND = (10e3, 40e6)
 
 
-# CODES AT THE CORNER
-
-def oscillator_codes(corner, folder):
-    """Coarse and fine codes that put the tank near F_LO, from two settled reads. 1/f squared is close to linear
-    in the coarse code, so two codes bracket the band."""
-    schedule = [(0.0, step(SCAN_CODES[0], 128)), (SCAN_LEAD, step(SCAN_CODES[1], 128))]
-    stop = SCAN_LEAD + SCAN_HOLD
-    time, difference = tank_run(corner, folder / "scan", schedule, stop, [])
-    edges = measure.crossings(time, difference, 0.0, "rise")
-    reads = []
-    for end in (SCAN_LEAD, stop):
-        inside = edges[(edges >= end - SCAN_WINDOW) & (edges < end)]
-        if inside.size < 6:
-            raise BenchFailure(f"the scan read {inside.size} cycles before {end * 1e9:.1f} ns; the tank does not run")
-        reads.append((inside.size - 1) / (inside[-1] - inside[0]))
-    inverse = 1 / np.array(reads) ** 2
-    slope = (inverse[1] - inverse[0]) / (SCAN_CODES[1] - SCAN_CODES[0])
-    coarse = min(max(int(round(SCAN_CODES[0] + (1 / F_LO ** 2 - inverse[0]) / slope)), 0), 63)
-    near = (inverse[0] + slope * (coarse - SCAN_CODES[0])) ** -0.5
-    fine = min(max(int(round(128 + (F_LO - near) / LSB_GUESS)), 17), 237)
-    return coarse, fine, reads
-
-
-# TANK DECKS
+# TANK WITH CHARGE KICKS
 
 def kick_source(times):
     points = ["0 0"]
@@ -77,29 +48,6 @@ def kick_source(times):
         points += [f"{time - 5e-12:.6e} 0", f"{time - 3e-12:.6e} {ISF_CURRENT:.4g}", f"{time + 3e-12:.6e} {ISF_CURRENT:.4g}",
                    f"{time + 5e-12:.6e} 0"]
     return f"iisf tankn tankp pwl({' '.join(points)})"
-
-
-def tank_run(corner, folder, schedule, stop, kicks):
-    """The tank with its real loads through a schedule of codes, started by a kick, with small charge kicks
-    (current from tankn into tankp) centred at the given times. Returns time, tankp and tankn."""
-    lines = deck_head(corner, "* tank with charge kicks") + tank_instances() + control_sources(corner, schedule)
-    lines.append(f"ikick tankp tankn pulse(0 {KICK:.4g} 0.1n 20p 20p 100p 1)")
-    if kicks:
-        lines.append(kick_source(kicks))
-    lines += [
-        ".control",
-        "set wr_singlescale",
-        "save tankp tankn",
-        f"tran {TMAX:.6e} {stop:.6e} 0 {TMAX:.6e}",
-        "wrdata tank.txt v(tankp) v(tankn)",
-        ".endc",
-        ".end",
-    ]
-    ngspice(corner, folder, "\n".join(lines) + "\n")
-    time, positive, negative = measure.read_wrdata(folder / "tank.txt", 2)
-    if kicks:
-        return time, positive, negative
-    return time, positive - negative
 
 
 # IMPULSE SENSITIVITY FUNCTION
@@ -290,7 +238,8 @@ def noise_sources(corner, folder, codes=None, lsb_hz=None):
     """
     folder.mkdir(parents=True, exist_ok=True)
     if codes is None:
-        coarse, fine, reads = oscillator_codes(corner, folder)
+        coarse, fine, scan, _ = find_code(corner)
+        reads = list(scan.values())
     else:
         (coarse, fine), reads = codes, []
 
@@ -298,7 +247,8 @@ def noise_sources(corner, folder, codes=None, lsb_hz=None):
     guess = 1 / F_LO
     kicks = kick_times(guess)
     stop = kicks[-1] + (ISF_SPACING + 2) * guess
-    time, positive, negative = tank_run(corner, folder / "isf", [(0.0, step(coarse, fine))], stop, kicks)
+    time, positive, negative = scheduled_run(corner, folder / "isf", [(0.0, step(coarse, fine))], stop,
+                                             extra=[kick_source(kicks)], written=("v(tankp)", "v(tankn)"))
     phases, steps, period, residual = phase_steps(time, positive - negative, kicks)
     sensitivity = steps / ISF_CHARGE
     coefficients = fourier_fit(phases, sensitivity)
@@ -340,7 +290,7 @@ def noise_sources(corner, folder, codes=None, lsb_hz=None):
         "reference_step_s": 1 / F_REF,
         "fine_lsb_hz": LSB_GUESS if lsb_hz is None else float(lsb_hz),
         "sigma_delta_rate_hz": SIGMA_DELTA_RATE,
-        "decks": {"scan": str(folder / "scan") if codes is None else None, "isf": str(folder / "isf"),
+        "decks": {"scan": str(corner.folder / "scan") if codes is None else None, "isf": str(folder / "isf"),
                   "tank_noise": str(folder / "tank_noise")},
     }
 

@@ -61,30 +61,30 @@ def control_sources(corner, schedule):
             for name in names]
 
 
-def scheduled_deck(corner, schedule, stop, kick=KICK):
+def scheduled_deck(corner, schedule, stop, kick=KICK, extra=(), written=("v(tankp)-v(tankn)",)):
     """The tank with its real loads, its controls changing at the times of schedule ((time, line levels) pairs,
-    the first at 0). A current kick (amperes for 100 ps) starts it, since an initial condition on a node held by the
-    coil leaves KLU a singular matrix."""
+    the first at 0), and any extra source lines. A current kick (amperes for 100 ps) starts it, since an initial
+    condition on a node held by the coil leaves KLU a singular matrix."""
     lines = deck_head(corner, "* tank frequency through a schedule of codes") + tank_instances()
     lines += control_sources(corner, schedule)
+    lines += [f"ikick tankp tankn pulse(0 {kick:.4g} 0.1n 20p 20p 100p 1)", *extra]
     lines += [
-        f"ikick tankp tankn pulse(0 {kick:.4g} 0.1n 20p 20p 100p 1)",
         ".control",
         "set wr_singlescale",
         "save tankp tankn",
         f"tran {TMAX:.6e} {stop:.6e} 0 {TMAX:.6e}",
-        "wrdata tank.txt v(tankp)-v(tankn)",
+        "wrdata tank.txt " + " ".join(written),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def scheduled_run(corner, name, schedule, stop, kick=KICK):
-    """Time and differential tank voltage of a scheduled deck."""
+def scheduled_run(corner, name, schedule, stop, kick=KICK, extra=(), written=("v(tankp)-v(tankn)",)):
+    """Time and the written tank voltages of a scheduled deck."""
     folder = corner.folder / name
-    ngspice(corner, folder, scheduled_deck(corner, schedule, stop, kick))
-    return measure.read_wrdata(folder / "tank.txt", 1)
+    ngspice(corner, folder, scheduled_deck(corner, schedule, stop, kick, extra, written))
+    return measure.read_wrdata(folder / "tank.txt", len(written), repeated="last")
 
 
 def ac_deck(corner, codes, start, stop, points):

@@ -174,8 +174,10 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - KLU, ``save`` of only the written vectors, held code lines, ``xtrtol`` set to the default truncation rule
        in decks with XSPICE devices (ngspice otherwise lowers it to 1, which cost 60% more CPU), fine and prop
        steps in one fit deck, the count inside each step deck, stop and resume instead of reruns, tuning from an
-       AC sweep with transient reads at the ends and the worst steps. A larger step in the settling run was
-       tried once at tt and rejected (``doc/notes/bench-settling-step.md``).
+       AC sweep with transient reads at the ends and the worst steps, the detector's threshold sweep at 2 ps a
+       cycle, a coarse scan of four codes. A larger step in the settling run (40 ps, then 20 ps) and a fit deck
+       split in two decks side by side were tried at tt and rejected (``doc/notes/bench-settling-step.md``,
+       ``doc/notes/loop-fit-split.md``).
      - ``.ci/run`` prints CPU minutes and peak memory by bench and corner
    * - R17
      - At a fixed tail code the swing runs from 0.25 V at −40 °C to 0.745 V at 125 °C and the frequency moves

@@ -16,14 +16,33 @@ xrkeepbottom vbias vss vss rhigh w=0.5u l=400u $ equal to the top keeper
 xcbias vbias vss cap_cmim w=10u l=10u $ 150 fF, shunts the second-harmonic current from the gate resistors
 
 * DRIVERS
-xdrv0 ctrl0 f0 vdd vss sg13g2_buf_1 $ static load only
-xdrv1 ctrl1 f1 vdd vss sg13g2_buf_1 $ static load only
-xdrv2 ctrl2 f2 vdd vss sg13g2_buf_1 $ static load only
-xdrv3 ctrl3 f3 vdd vss sg13g2_buf_1 $ static load only
-xdrv4 ctrl4 f4 vdd vss sg13g2_buf_1 $ static load only
-xdrv5 ctrl5 f5 vdd vss sg13g2_buf_1 $ static load only
-xdrv6 ctrl6 f6 vdd vss sg13g2_buf_1 $ static load only
-xdrv7 ctrl7 f7 vdd vss sg13g2_buf_1 $ static load only
+* Each line is slowed to an RC of about 0.2 ns. The rfmode=1 varactors carry the
+* kit's NQS channel, and a bare 30 ps driver edge stopped the transient on a time
+* step too small at the fast corner; the slower edge also kicks the tank less.
+xdrv0 drv0 f0 vdd vss sg13g2_buf_1
+xrs0 drv0 ctrl0 vss rppd w=0.5u l=3.8u $ about 2 kohm with the line's own load
+xcs0 ctrl0 vss cap_cmim w=8.16u l=8.16u $ 100 fF, dominates the varactor load
+xdrv1 drv1 f1 vdd vss sg13g2_buf_1
+xrs1 drv1 ctrl1 vss rppd w=0.5u l=3.8u $ about 2 kohm with the line's own load
+xcs1 ctrl1 vss cap_cmim w=8.16u l=8.16u $ 100 fF, dominates the varactor load
+xdrv2 drv2 f2 vdd vss sg13g2_buf_1
+xrs2 drv2 ctrl2 vss rppd w=0.5u l=3.8u $ about 2 kohm with the line's own load
+xcs2 ctrl2 vss cap_cmim w=8.16u l=8.16u $ 100 fF, dominates the varactor load
+xdrv3 drv3 f3 vdd vss sg13g2_buf_1
+xrs3 drv3 ctrl3 vss rppd w=0.5u l=3.6u $ about 1.9 kohm with the line's own load
+xcs3 ctrl3 vss cap_cmim w=8.16u l=8.16u $ 100 fF, dominates the varactor load
+xdrv4 drv4 f4 vdd vss sg13g2_buf_1
+xrs4 drv4 ctrl4 vss rppd w=0.5u l=3.4u $ about 1.8 kohm with the line's own load
+xcs4 ctrl4 vss cap_cmim w=8.16u l=8.16u $ 100 fF, dominates the varactor load
+xdrv5 drv5 f5 vdd vss sg13g2_buf_1
+xrs5 drv5 ctrl5 vss rppd w=0.5u l=3.0u $ about 1.6 kohm with the line's own load
+xcs5 ctrl5 vss cap_cmim w=8.16u l=8.16u $ 100 fF, dominates the varactor load
+xdrv6 drv6 f6 vdd vss sg13g2_buf_1
+xrs6 drv6 ctrl6 vss rppd w=0.5u l=2.5u $ about 1.35 kohm with the line's own load
+xcs6 ctrl6 vss cap_cmim w=8.16u l=8.16u $ 100 fF, dominates the varactor load
+xdrv7 drv7 f7 vdd vss sg13g2_buf_1
+xrs7 drv7 ctrl7 vss rppd w=1u l=3.8u $ about 1 kohm with the line's own load
+xcs7 ctrl7 vss cap_cmim w=8.16u l=8.16u $ 100 fF, dominates the varactor load
 
 * BITS 0 TO 2
 * Three binary weights of the minimum cell, repeated to track its parasitics.

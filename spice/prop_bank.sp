@@ -16,10 +16,20 @@ xrkeepbottom vbias vss vss rhigh w=0.5u l=400u $ equal to the top keeper
 xcbias vbias vss cap_cmim w=10u l=10u $ 150 fF, shunts the second-harmonic current from the gate resistors
 
 * DRIVERS
-xdrvla ctrla pla vdd vss sg13g2_buf_1 $ one driver a half, same load on each
-xdrvlb ctrlb plb vdd vss sg13g2_buf_1 $ one driver a half, same load on each
-xdrvaa ctrlaa paa vdd vss sg13g2_buf_1 $ one driver a half, same load on each
-xdrvab ctrlab pab vdd vss sg13g2_buf_1 $ one driver a half, same load on each
+* One driver a half, same load on each, slowed to an RC of about 0.2 ns as the
+* fine bank's lines are.
+xdrvla drvla pla vdd vss sg13g2_buf_1
+xrsla drvla ctrla vss rppd w=0.5u l=3.8u $ about 2 kohm with the half's own load
+xcsla ctrla vss cap_cmim w=8.16u l=8.16u $ 100 fF
+xdrvlb drvlb plb vdd vss sg13g2_buf_1
+xrslb drvlb ctrlb vss rppd w=0.5u l=3.8u $ about 2 kohm with the half's own load
+xcslb ctrlb vss cap_cmim w=8.16u l=8.16u $ 100 fF
+xdrvaa drvaa paa vdd vss sg13g2_buf_1
+xrsaa drvaa ctrlaa vss rppd w=0.5u l=3.0u $ about 1.6 kohm with the half's own load
+xcsaa ctrlaa vss cap_cmim w=8.16u l=8.16u $ 100 fF
+xdrvab drvab pab vdd vss sg13g2_buf_1
+xrsab drvab ctrlab vss rppd w=0.5u l=3.0u $ about 1.6 kohm with the half's own load
+xcsab ctrlab vss cap_cmim w=8.16u l=8.16u $ 100 fF
 
 * LOW GEAR
 * The two halves are the same cell so that a gear shift, which parks one on

@@ -35,7 +35,7 @@ At tt the loop bench chose coarse code 25 and fine code 125 (4.8060 GHz in the f
 
 The planted fault `tests/faults/detector_inputs_swapped.patch` (reference and divider swapped at the detector) must fail row lock_typical_transistors. In that CI run the loop bench stopped on a log line that it did not yet accept, an OSDI model's warning printed on the same line as the recovered singular-matrix warning of the operating point, so signoff saw no catch and the run ended SIGNOFF FAIL. The bench now accepts that line. Read from the same run's data, the two step decks under the fault took the wrong decision in all 20 cycles.
 
-The loop bench gives no value at slow and fast yet. At slow its fit deck drifts beyond the 10% of its smallest step that the fit allows (39.2 against 10.2 kHz), and at fast the fit deck stops on a time step too small at the prop bank's driver node. Both stand in `signoff/pending`.
+The loop bench gives no value at slow and fast yet. In runs by hand of the bench at each corner (schematic), its fit deck drifts beyond the 10% of its smallest step that the fit allows, 47.6 against 10.3 kHz at slow and 13.9 against 11.3 kHz at fast, because its first changes still sit in the tank's start-up drift (`doc/notes/loop-fit-split.md`). The fast corner's earlier stop on a time step too small at the prop bank's driver node is mended by an RC on every varactor line (`doc/notes/fine_bank-switching-timestep.md`). Both corners stand in `signoff/pending`.
 
 Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In that CI run the tuning bench took 19 CPU-minutes a corner, the loop bench 41, 36 and 32 CPU-minutes at tt, slow and fast, and the spec check 26 minutes of wall time with all six runs side by side, before the faults check reran the loop bench at tt. The whole run is over the 30 minutes and near the 200 CPU-minutes that CI aims at (`signoff/pending`, `ci_budget`).
 
@@ -58,6 +58,7 @@ Block figures from the block testbenches (`tools/run_deck bench/NAME_tb.sp CORNE
 | tspc_div2 | five stages together | 0.14 mW | `divider_tb.sp`, tt |
 | fine_bank | LSB, range | 0.137 MHz, 37.6 MHz (on a stand-in core) | `varactor_tb.sp`, tt |
 | prop_bank | low-gear unit, acquisition unit | 0.254 MHz, 8.38 MHz (on a stand-in core) | `varactor_tb.sp`, tt |
+| fine_bank and prop_bank | largest gate to control and gate voltage while codes toggle, lines through their RC | 0.97 V and 1.19 V at fast | `varactor_tb.sp`, fast |
 | bbpd | power at 150 MHz | 0.075 mW | `bbpd_tb.sp`, tt |
 
 The divider, detector and tank testbenches were not rerun after the banks and the bias changed, and the crossings of the specification's ranges have not been run yet. The coarse bank restore figures come from its testbench before the pinning diode was made stiffer.

@@ -1,0 +1,304 @@
+// Phase-domain oscillator, dividers, detector and amplitude detector around pll_control.
+`timescale 1ps / 1fs
+
+module pll_model (
+    input  logic        ref_clk,
+    input  logic [7:0]  fine,
+    input  logic [14:0] therm,
+    input  logic [1:0]  bin,
+    input  logic [3:0]  tail,
+    input  logic        sel_low,
+    input  logic        sel_acq,
+    input  logic        div_preset,
+    input  logic        bias_en,
+    input  logic        tail_en,
+    input  logic        bank_en,
+    input  logic        amp_en,
+    output logic        up,
+    output logic        div32,
+    output logic        div64,
+    output logic        amp_low,
+    output logic        amp_high
+);
+
+    localparam real StartDelay = 30e3;     // ps from tail_en to a steady tank
+    localparam real RetimeDelay = 150.0;   // ps from the reference edge to a new decision
+    localparam real AmplitudeDelay = 50e3; // ps for the amplitude detector to follow a change
+    localparam real WindowLow = 0.45;
+    localparam real WindowHigh = 0.58;
+
+    // TABLES
+    real   coarse_hz [0:63];
+    real   fine_scale [0:63];
+    real   fine_lsb_hz;
+    real   prop_acq_hz;
+    real   prop_low_hz;
+    real   drift_hz_per_c;
+    real   swing_v [0:15];
+    real   swing_per_c;
+    string corner;
+
+    real temperature = 25.0;
+
+    // Counters the testbench reads to judge a case
+    int unknown_codes = 0;     // oscillator retuned from an unknown code line
+    int bank_off_edges = 0;    // div32 edges while the bank supply is gated off
+    int detector_decisions = 0;
+
+    task automatic read_tables(input string path);
+        int    handle;
+        int    count;
+        int    code;
+        real   value;
+        string line;
+        string key;
+        bit    coarse_seen [0:63];
+        bit    scale_seen [0:63];
+        bit    swing_seen [0:15];
+        int    keys;
+
+        handle = $fopen(path, "r");
+        if (handle == 0) $fatal(1, "model tables %s cannot be opened", path);
+        keys = 0;
+        foreach (coarse_seen[k]) begin
+            coarse_seen[k] = 0;
+            scale_seen[k] = 0;
+        end
+        foreach (swing_seen[k]) swing_seen[k] = 0;
+
+        while (!$feof(handle)) begin
+            line = "";
+            count = $fgets(line, handle);
+            if (count == 0) break;
+            key = "";
+            count = $sscanf(line, "%s", key);
+            if (count != 1 || key.substr(0, 0) == "#") continue;
+            // Icarus compares a string case item by width, so the keys go through if and else
+            if (key == "corner") begin
+                count = $sscanf(line, "%s %s", key, corner);
+                if (count != 2) $fatal(1, "model tables: bad line %s", line);
+            end else if (key == "coarse" || key == "fine_scale" || key == "swing") begin
+                count = $sscanf(line, "%s %d %f", key, code, value);
+                if (count != 3 || code < 0 || code > (key == "swing" ? 15 : 63))
+                    $fatal(1, "model tables: bad line %s", line);
+                if (key == "coarse") begin
+                    coarse_hz[code] = value;
+                    coarse_seen[code] = 1;
+                end else if (key == "fine_scale") begin
+                    fine_scale[code] = value;
+                    scale_seen[code] = 1;
+                end else begin
+                    swing_v[code] = value;
+                    swing_seen[code] = 1;
+                end
+            end else begin
+                count = $sscanf(line, "%s %f", key, value);
+                if (count != 2) $fatal(1, "model tables: bad line %s", line);
+                if (key == "fine_lsb_hz") fine_lsb_hz = value;
+                else if (key == "prop_acq_hz") prop_acq_hz = value;
+                else if (key == "prop_low_hz") prop_low_hz = value;
+                else if (key == "drift_hz_per_c") drift_hz_per_c = value;
+                else if (key == "swing_per_c") swing_per_c = value;
+                else $fatal(1, "model tables: unknown key in %s", line);
+                keys++;
+            end
+        end
+        $fclose(handle);
+
+        // Every key is needed, and fine_scale may be left out only as a whole
+        if (keys != 5) $fatal(1, "model tables: %0d of the 5 single-value keys found", keys);
+        foreach (coarse_seen[k]) begin
+            if (!coarse_seen[k]) $fatal(1, "model tables: coarse code %0d missing", k);
+            if (!scale_seen[k]) fine_scale[k] = 1.0;
+        end
+        foreach (swing_seen[k])
+            if (!swing_seen[k]) $fatal(1, "model tables: swing of tail code %0d missing", k);
+    endtask
+
+    initial begin
+        string path;
+        if (!$value$plusargs("tables=%s", path)) path = "model_tables_tt.txt";
+        read_tables(path);
+    end
+
+    // FREQUENCY
+    function automatic real frequency_of(input int code, input real fine_code, input real celsius);
+        return coarse_hz[code] + fine_lsb_hz * fine_scale[code] * (fine_code - 128.0)
+               + drift_hz_per_c * (celsius - 25.0);
+    endfunction
+
+    function automatic real lsb_at(input int code);
+        return fine_lsb_hz * fine_scale[code];
+    endfunction
+
+    function automatic int coarse_code();
+        int count = 0;
+        for (int k = 0; k < 15; k++) count += therm[k];
+        return 4 * count + 2 * bin[1] + bin[0];
+    endfunction
+
+    function automatic real present_frequency();
+        int  code;
+        real frequency;
+        code = coarse_code();
+        frequency = frequency_of(code, real'(fine), temperature);
+
+        // A selected unit follows up with both halves, an unselected one holds one half on
+        if (sel_acq) frequency += (up ? 0.5 : -0.5) * prop_acq_hz * fine_scale[code];
+        if (sel_low) frequency += (up ? 0.5 : -0.5) * prop_low_hz * fine_scale[code];
+        return frequency;
+    endfunction
+
+    // PHASE
+    // The divided phase counts div32 cycles since the dividers left their preset state. Its rising edges fall on
+    // whole cycles and its falling edges on half cycles, and every edge is scheduled from the phase and retimed
+    // whenever the frequency changes.
+    logic running = 1'b0;       // tank oscillating
+    logic held = 1'b1;          // dividers in their preset state
+    real  frequency = 0.0;      // Hz while running
+    real  phase = 0.0;          // div32 cycles
+    real  target = 0.5;         // next edge of div32
+    real  last_time = 0.0;      // ps
+    int   generation = 0;
+    int   edge_token = 0;
+    int   start_generation = 0;
+    int   start_token = 0;
+
+    function automatic real phase_now();
+        if (!running || held) return phase;
+        return phase + frequency / 32.0 * ($realtime - last_time) * 1e-12;
+    endfunction
+
+    function automatic real phase_error();
+        real present;
+        present = phase_now();
+        return present - $floor(present + 0.5);
+    endfunction
+
+    task automatic schedule_edge();
+        real wait_ps;
+        generation++;
+        if (!running || held || frequency <= 0.0) return;
+        wait_ps = (target - phase) * 32.0 / frequency * 1e12;
+        if (wait_ps < 0.0) wait_ps = 0.0;
+        edge_token <= #(wait_ps) generation;
+    endtask
+
+    task automatic retune();
+        phase = phase_now();
+        last_time = $realtime;
+        // A reduction stands in for $isunknown, which gave 1 on known lines in this task under Icarus 13
+        if ((^{fine, therm, bin, sel_acq, sel_low, up}) === 1'bx && running) unknown_codes++;
+        else if (running) frequency = present_frequency();
+        schedule_edge();
+    endtask
+
+    always @(fine or therm or bin or sel_acq or sel_low or up) retune();
+
+    always @(edge_token) begin
+        if (edge_token == generation) begin
+            phase = target;
+            last_time = $realtime;
+            if (target == $floor(target)) begin
+                div32 = 1'b1;
+                div64 = ~div64;
+                if (bank_en !== 1'b1) bank_off_edges++;
+            end else begin
+                div32 = 1'b0;
+            end
+            target += 0.5;
+            schedule_edge();
+        end
+    end
+
+    // Dividers held in their preset state, so the first rising edge of div32 comes a whole divided cycle after
+    // the release
+    always @(div_preset) begin
+        held = div_preset !== 1'b0;
+        phase = 0.0;
+        target = 0.5;
+        div32 = 1'b0;
+        div64 = 1'b0;
+        last_time = $realtime;
+        schedule_edge();
+    end
+
+    // The tank needs the bias and the tail, and takes StartDelay to build up its swing
+    always @(bias_en or tail_en) begin
+        phase = phase_now();
+        last_time = $realtime;
+        start_generation++;
+        if (bias_en === 1'b1 && tail_en === 1'b1) begin
+            if (!running) start_token <= #(StartDelay) start_generation;
+        end else begin
+            running = 1'b0;
+            frequency = 0.0;
+            schedule_edge();
+        end
+    end
+
+    always @(start_token) begin
+        if (start_token == start_generation && !running) begin
+            running = 1'b1;
+            last_time = $realtime;
+            retune();
+        end
+    end
+
+    task automatic set_temperature(input real celsius);
+        phase = phase_now();
+        last_time = $realtime;
+        temperature = celsius;
+        if (running) frequency = present_frequency();
+        schedule_edge();
+        amplitude_changed();
+    endtask
+
+    initial begin
+        div32 = 1'b0;
+        div64 = 1'b0;
+        up = 1'b0;
+    end
+
+    // DETECTOR
+    // The decision at each reference edge compares the divided phase with the nearest whole cycle: a divider
+    // edge still to come means the oscillator is late, so up is asserted.
+    always @(posedge ref_clk) begin
+        real error;
+        if (running && !held) begin
+            error = phase_now();
+            error = error - $floor(error + 0.5);
+            up <= #(RetimeDelay) (error < 0.0);
+            detector_decisions++;
+        end
+    end
+
+    // AMPLITUDE DETECTOR
+    int amplitude_generation = 0;
+    int amplitude_token = 0;
+
+    function automatic real swing_now();
+        if (!running || (^tail) === 1'bx) return 0.0;
+        return swing_v[tail] * (1.0 + swing_per_c * (temperature - 25.0));
+    endfunction
+
+    task automatic amplitude_changed();
+        amplitude_generation++;
+        amplitude_token <= #(AmplitudeDelay) amplitude_generation;
+    endtask
+
+    always @(tail or running or amp_en) amplitude_changed();
+
+    always @(amplitude_token) begin
+        if (amplitude_token == amplitude_generation) begin
+            amp_low  = amp_en === 1'b1 && swing_now() < WindowLow;
+            amp_high = amp_en === 1'b1 && swing_now() > WindowHigh;
+        end
+    end
+
+    initial begin
+        amp_low = 1'b0;
+        amp_high = 1'b0;
+    end
+
+endmodule

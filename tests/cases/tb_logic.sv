@@ -1,0 +1,738 @@
+// Closes pll_control's loops around the phase-domain model and checks every case's outcome.
+`timescale 1ps / 1fs
+
+module tb_logic;
+
+    // PINS
+    logic        ref_clk = 1'b0;
+    logic        enable = 1'b0;
+    logic        stby = 1'b0;
+    logic        spi_sclk = 1'b0;
+    logic        spi_csn = 1'b1;
+    logic        spi_mosi = 1'b0;
+    logic        spi_miso;
+    logic        up;
+    logic        div32;
+    logic        div64;
+    logic        amp_low;
+    logic        amp_high;
+    logic        clk_logic;
+    logic [7:0]  fine;
+    logic [14:0] therm;
+    logic [1:0]  bin;
+    logic [3:0]  tail;
+    logic        sel_low;
+    logic        sel_acq;
+    logic        div_preset;
+    logic        bias_en;
+    logic        tail_en;
+    logic        bank_en;
+    logic        amp_en;
+    logic        lock;
+    logic        error;
+
+    pll_control dut (
+        .ref_clk, .enable, .stby, .up, .div64, .amp_low, .amp_high,
+        .spi_sclk, .spi_csn, .spi_mosi, .spi_miso, .clk_logic,
+        .fine, .therm, .bin, .tail, .sel_low, .sel_acq, .div_preset,
+        .bias_en, .tail_en, .bank_en, .amp_en, .lock, .error
+    );
+
+    pll_model model (.*);
+
+    // STATES OF THE SEQUENCER (STATUS register encoding)
+    localparam logic [3:0] Reset = 4'd0;
+    localparam logic [3:0] Bias = 4'd1;
+    localparam logic [3:0] Start = 4'd2;
+    localparam logic [3:0] Search = 4'd3;
+    localparam logic [3:0] Acquire = 4'd4;
+    localparam logic [3:0] Middle = 4'd5;
+    localparam logic [3:0] Locked = 4'd6;
+    localparam logic [3:0] Standby = 4'd7;
+    localparam logic [3:0] Wake = 4'd8;
+    localparam logic [3:0] Error = 4'd9;
+
+    logic [3:0] state;
+    assign state = dut.state;
+
+    function automatic string state_name(input logic [3:0] code);
+        case (code)
+            Reset:   return "RESET";
+            Bias:    return "BIAS";
+            Start:   return "START";
+            Search:  return "SEARCH";
+            Acquire: return "ACQUIRE";
+            Middle:  return "MIDDLE";
+            Locked:  return "LOCKED";
+            Standby: return "STANDBY";
+            Wake:    return "WAKE";
+            Error:   return "ERROR";
+            default: return $sformatf("state%0d", code);
+        endcase
+    endfunction
+
+    // RUN LENGTHS (reference cycles)
+    localparam int ColdLimit = 12500;       // 83 us at 150 MHz, beyond the 80 us cold-lock limit
+    localparam int RangeLimit = 25000;      // two searches and an acquisition
+    localparam int RelockLimit = 15000;
+    localparam int WakeLimit = 3000;
+    localparam int HoldCycles = 512;        // lock judged over this run
+    localparam int ErrorHold = 1000;
+    localparam real ColdLockLimitUs = 80.0;
+    localparam real WanderLimitPs = 50.0;
+    localparam real SpiHalf = 80e3;         // ps, six logic cycles
+
+    int unsigned seed = 32'd20261222;
+
+    // REFERENCE
+    real ref_hz = 150e6;
+    real next_edge = 0.0;
+
+    initial forever begin
+        next_edge += 0.5e12 / ref_hz;
+        #(next_edge - $realtime) ref_clk = ~ref_clk;
+    end
+
+    // MONITORS
+    int lock_rises = 0;
+    int error_rises = 0;
+    int lock_with_error = 0;
+    int unknown_outputs = 0;
+    int coarse_jumps = 0;
+    int search_cycles = 0;
+    int div32_rises = 0;
+    int previous_coarse = -1;
+
+    always @(posedge lock) lock_rises++;
+    always @(posedge error) error_rises++;
+    always @(posedge div32) div32_rises++;
+
+    always @(posedge ref_clk) begin
+        if ($realtime > 1e3 && (^{clk_logic, fine, therm, bin, tail, sel_low, sel_acq, div_preset, bias_en, tail_en,
+                                  bank_en, amp_en, lock, error, spi_miso}) === 1'bx)
+            unknown_outputs++;
+        if (lock === 1'b1 && error === 1'b1) lock_with_error++;
+    end
+
+    // A coarse step in lock moves by one code, never across the band
+    always @(posedge clk_logic) begin
+        if (lock === 1'b1 && previous_coarse >= 0 && model.coarse_code() != previous_coarse
+            && (model.coarse_code() > previous_coarse + 1 || model.coarse_code() < previous_coarse - 1))
+            coarse_jumps++;
+        previous_coarse = model.coarse_code();
+        if (state == Search) search_cycles++;
+    end
+
+    // CASE RECORDS
+    int    failures = 0;
+    int    out_of_range_misses = 0;
+    int    out_of_range_cases = 0;
+    real   cold_lock_worst_us = 0.0;
+    int    relock_decisions_worst = 0;
+    string only = "";
+
+    int mark_lock_rises, mark_error_rises, mark_lock_with_error, mark_unknown, mark_jumps, mark_search;
+    int mark_codes, mark_bank_off;
+
+    task automatic case_begin();
+        mark_lock_rises = lock_rises;
+        mark_error_rises = error_rises;
+        mark_lock_with_error = lock_with_error;
+        mark_unknown = unknown_outputs;
+        mark_jumps = coarse_jumps;
+        mark_search = search_cycles;
+        mark_codes = model.unknown_codes;
+        mark_bank_off = model.bank_off_edges;
+    endtask
+
+    // Every case also fails on an unknown output, lock with error, a coarse jump in lock, an unknown code at the
+    // oscillator or a running tank with the bank supply gated off
+    task automatic case_end(input string name, input bit pass, input string detail);
+        string extra = "";
+        if (unknown_outputs != mark_unknown)
+            extra = {extra, $sformatf(" unknown_outputs=%0d", unknown_outputs - mark_unknown)};
+        if (lock_with_error != mark_lock_with_error)
+            extra = {extra, $sformatf(" lock_with_error=%0d", lock_with_error - mark_lock_with_error)};
+        if (coarse_jumps != mark_jumps)
+            extra = {extra, $sformatf(" coarse_jumps=%0d", coarse_jumps - mark_jumps)};
+        if (model.unknown_codes != mark_codes)
+            extra = {extra, $sformatf(" unknown_codes=%0d", model.unknown_codes - mark_codes)};
+        if (model.bank_off_edges != mark_bank_off)
+            extra = {extra, $sformatf(" bank_off_edges=%0d", model.bank_off_edges - mark_bank_off)};
+        if (extra != "") pass = 0;
+        if (!pass) failures++;
+        $display("case %s %s %s%s", name, pass ? "pass" : "fail", detail, extra);
+    endtask
+
+    function automatic bit selected(input string group);
+        return only == "" || only == group;
+    endfunction
+
+    // SPI
+    task automatic spi_frame(input bit write, input logic [6:0] address, input logic [15:0] data,
+                             output logic [15:0] reply);
+        logic [23:0] frame;
+        frame = {write, address, data};
+        reply = '0;
+        spi_csn = 1'b0;
+        #(SpiHalf);
+        for (int k = 23; k >= 0; k--) begin
+            spi_mosi = frame[k];
+            #(SpiHalf) spi_sclk = 1'b1;
+            if (k < 16) reply[k] = spi_miso;
+            #(SpiHalf) spi_sclk = 1'b0;
+        end
+        #(SpiHalf) spi_csn = 1'b1;
+        spi_mosi = 1'b0;
+        #(SpiHalf);
+    endtask
+
+    task automatic spi_write(input logic [6:0] address, input logic [15:0] data);
+        logic [15:0] reply;
+        spi_frame(1'b1, address, data, reply);
+    endtask
+
+    task automatic spi_read(input logic [6:0] address, output logic [15:0] data);
+        spi_frame(1'b0, address, 16'd0, data);
+    endtask
+
+    // CODES AND FREQUENCIES
+    // The coarse code whose fine code for the target lies nearest mid-range, as the search would choose
+    function automatic int code_for(input real target_hz, input real celsius);
+        int  best = -1;
+        real best_fine = 128.0;
+        real needed;
+        for (int c = 0; c < 64; c++) begin
+            needed = fine_for(target_hz, celsius, c);
+            if (needed >= 0.0 && needed <= 255.0 && (best < 0 || (needed - 128.0) ** 2 < (best_fine - 128.0) ** 2)) begin
+                best = c;
+                best_fine = needed;
+            end
+        end
+        if (best < 0) best = target_hz > model.frequency_of(0, 255.0, celsius) ? 0 : 63;
+        return best;
+    endfunction
+
+    function automatic real fine_for(input real target_hz, input real celsius, input int coarse);
+        return 128.0 + (target_hz - model.frequency_of(coarse, 128.0, celsius)) / model.lsb_at(coarse);
+    endfunction
+
+    function automatic logic [15:0] window_code(input real reference, input real celsius);
+        int  coarse;
+        real fine_code;
+        coarse = code_for(32.0 * reference, celsius);
+        fine_code = fine_for(32.0 * reference, celsius, coarse);
+        fine_code = fine_code < 0.0 ? 0.0 : fine_code > 255.0 ? 255.0 : fine_code;
+        return {2'b00, 6'(coarse), 8'($rtoi(fine_code + 0.5))};
+    endfunction
+
+    // STEPS
+    task automatic cycles(input int count);
+        repeat (count) @(posedge ref_clk);
+    endtask
+
+    // Waits for lock (1) or error (2) for at most limit reference cycles
+    task automatic wait_outcome(input int limit, output int outcome, output int spent);
+        outcome = 0;
+        for (spent = 0; spent < limit; spent++) begin
+            @(posedge ref_clk);
+            if (error === 1'b1) begin
+                outcome = 2;
+                break;
+            end
+            if (lock === 1'b1) begin
+                outcome = 1;
+                break;
+            end
+        end
+    endtask
+
+    task automatic wait_error(input int limit, output bit seen, output int spent);
+        seen = 0;
+        for (spent = 0; spent < limit && !seen; spent++) begin
+            @(posedge ref_clk);
+            seen = error === 1'b1;
+        end
+    endtask
+
+    task automatic wait_state(input logic [3:0] wanted, input int limit, output bit reached);
+        reached = 0;
+        for (int k = 0; k < limit && !reached; k++) begin
+            @(posedge clk_logic);
+            reached = state == wanted;
+        end
+    endtask
+
+    // Lock held with no error, one divided cycle per reference cycle and the phase within WanderLimitPs
+    task automatic judge_lock(output bit held, output string detail);
+        int  start_edges;
+        int  count_error;
+        real wander = 0.0;
+        real error_ps;
+        held = 1;
+        start_edges = div32_rises;
+        repeat (HoldCycles) begin
+            @(posedge ref_clk);
+            if (lock !== 1'b1 || error !== 1'b0) held = 0;
+            error_ps = model.frequency > 0.0 ? model.phase_error() * 32.0 / model.frequency * 1e12 : 1e6;
+            if (error_ps < 0) error_ps = -error_ps;
+            if (error_ps > wander) wander = error_ps;
+        end
+        count_error = div32_rises - start_edges - HoldCycles;
+        if (count_error > 1 || count_error < -1 || wander > WanderLimitPs) held = 0;
+        detail = $sformatf("coarse=%0d fine=%0d wander_ps=%.1f count_error=%0d", model.coarse_code(), fine,
+                           wander, count_error);
+    endtask
+
+    real power_up_time;
+
+    task automatic power_up(input real reference, input real celsius, input bit window);
+        logic [15:0] control;
+        enable = 1'b0;
+        stby = 1'b0;
+        ref_hz = reference;
+        model.set_temperature(celsius);
+        cycles(16);
+        #1234.5 enable = 1'b1;          // asynchronous to the reference
+        power_up_time = $realtime;
+        cycles(8);
+        spi_write(7'h09, 16'($rtoi(celsius)));
+        if (window) begin
+            spi_write(7'h0C, window_code(147e6, -40.0));
+            spi_write(7'h0D, window_code(153e6, -40.0));
+            spi_write(7'h0E, window_code(147e6, 125.0));
+            spi_write(7'h0F, window_code(153e6, 125.0));
+            spi_read(7'h03, control);
+            spi_write(7'h03, control | 16'd1);
+        end
+    endtask
+
+    task automatic ramp_temperature(input real celsius, input int cycles_per_degree);
+        real from = model.temperature;
+        int  degrees = $rtoi(celsius > from ? celsius - from : from - celsius);
+        for (int k = 1; k <= degrees; k++) begin
+            cycles(cycles_per_degree);
+            model.set_temperature(from + (celsius > from ? k : -k));
+        end
+    endtask
+
+    // COLD LOCK
+    task automatic cold_lock(input real reference, input real celsius, output bit locked);
+        int    outcome;
+        int    spent;
+        bit    held;
+        real   lock_us;
+        string detail;
+        string name;
+        name = $sformatf("cold_lock_%0d_%s", $rtoi(reference / 1e6 + 0.5),
+                         celsius < 0 ? $sformatf("m%0d", $rtoi(-celsius)) : $sformatf("%0d", $rtoi(celsius)));
+        case_begin();
+        power_up(reference, celsius, 1'b1);
+        wait_outcome(ColdLimit, outcome, spent);
+        lock_us = ($realtime - power_up_time) * 1e-6;
+        if (outcome != 1) begin
+            case_end(name, 0, $sformatf("no lock: %s after %.1f us, state %s", outcome == 2 ? "error" : "time-out",
+                                        lock_us, state_name(state)));
+            locked = 0;
+            return;
+        end
+        if (lock_us > cold_lock_worst_us) cold_lock_worst_us = lock_us;
+        judge_lock(held, detail);
+        locked = held && lock_us <= ColdLockLimitUs && error_rises == mark_error_rises;
+        case_end(name, locked, $sformatf("lock_us=%.2f %s%s", lock_us, detail,
+                                         held ? "" : " lock not held"));
+    endtask
+
+    // WAKE
+    // Standby for a while, the temperature moved while asleep, then wake; the decisions from wake to the lock flag
+    // are counted.
+    task automatic wake(input string name, input real celsius);
+        int    decisions;
+        int    outcome;
+        int    spent;
+        bit    held;
+        bit    reached;
+        real   relock_us;
+        real   wake_time;
+        string detail;
+        case_begin();
+        stby = 1'b1;
+        wait_state(Standby, 200, reached);
+        cycles(150);
+        model.set_temperature(celsius);
+        cycles(150);
+        #777 stby = 1'b0;
+        wake_time = $realtime;
+        decisions = model.detector_decisions;
+        wait_outcome(WakeLimit, outcome, spent);
+        decisions = model.detector_decisions - decisions;
+        relock_us = ($realtime - wake_time) * 1e-6;
+        if (outcome != 1) begin
+            case_end(name, 0, $sformatf("no relock: %s after %.2f us, state %s%s",
+                                        outcome == 2 ? "error" : "time-out", relock_us, state_name(state),
+                                        reached ? "" : ", standby never entered"));
+            return;
+        end
+        if (decisions > relock_decisions_worst) relock_decisions_worst = decisions;
+        judge_lock(held, detail);
+        case_end(name, held && reached && search_cycles == mark_search,
+                 $sformatf("decisions=%0d relock_us=%.2f %s%s%s", decisions, relock_us, detail,
+                           search_cycles == mark_search ? "" : " searched again", reached ? "" : " no standby"));
+    endtask
+
+    // REFERENCE STEPS
+    task automatic step_in_lock(input real reference);
+        int    outcome;
+        int    spent;
+        int    dropped;
+        bit    held;
+        string detail;
+        case_begin();
+        ref_hz = reference;
+        dropped = 0;
+        for (int k = 0; k < RelockLimit && lock === 1'b1; k++) begin
+            @(posedge ref_clk);
+            dropped = k;
+        end
+        wait_outcome(RelockLimit, outcome, spent);
+        if (outcome != 1) begin
+            case_end("ref_step_in_lock", 0, $sformatf("no relock at %.0f MHz: %s, state %s", reference / 1e6,
+                                                     outcome == 2 ? "error" : "time-out", state_name(state)));
+            return;
+        end
+        judge_lock(held, detail);
+        case_end("ref_step_in_lock", held && error_rises == mark_error_rises,
+                 $sformatf("lock_dropped_after=%0d relock_us=%.2f %s", dropped,
+                           spent / reference * 1e6, detail));
+    endtask
+
+    task automatic step_in_standby(input real reference);
+        int    outcome;
+        int    spent;
+        bit    held;
+        string detail;
+        case_begin();
+        stby = 1'b1;
+        cycles(300);
+        ref_hz = reference;
+        cycles(300);
+        #777 stby = 1'b0;
+        wait_outcome(RelockLimit, outcome, spent);
+        if (outcome != 1) begin
+            case_end("ref_step_in_standby", 0, $sformatf("no relock at %.0f MHz: %s, state %s", reference / 1e6,
+                                                        outcome == 2 ? "error" : "time-out", state_name(state)));
+            return;
+        end
+        judge_lock(held, detail);
+        case_end("ref_step_in_standby", held && error_rises == mark_error_rises,
+                 $sformatf("relock_us=%.2f %s", spent / reference * 1e6, detail));
+    endtask
+
+    // OUT OF RANGE
+    // The error flag must rise and lock must never be reported, and both must hold
+    task automatic out_of_range(input string name, input real reference, input bit window);
+        int  outcome;
+        int  spent;
+        bit  pass;
+        bit  stayed = 1;
+        case_begin();
+        out_of_range_cases++;
+        power_up(reference, 25.0, window);
+        wait_outcome(RangeLimit, outcome, spent);
+        if (outcome == 2) begin
+            repeat (ErrorHold) begin
+                @(posedge ref_clk);
+                if (error !== 1'b1 || lock !== 1'b0) stayed = 0;
+            end
+        end
+        pass = outcome == 2 && stayed && lock_rises == mark_lock_rises;
+        if (!pass) out_of_range_misses++;
+        case_end(name, pass, $sformatf("reference_mhz=%.2f window=%0d outcome=%s after %0d cycles lock_rises=%0d",
+                                       reference / 1e6, window,
+                                       outcome == 2 ? "error" : outcome == 1 ? "lock" : "time-out", spent,
+                                       lock_rises - mark_lock_rises));
+    endtask
+
+    task automatic stby_in_error();
+        bit stayed = 1;
+        case_begin();
+        if (error !== 1'b1) begin
+            case_end("stby_in_ERROR", 0, "no error state to start from");
+            return;
+        end
+        cycles($urandom(seed) % 200);
+        stby = 1'b1;
+        cycles(50 + $urandom(seed) % 300);
+        stby = 1'b0;
+        repeat (ErrorHold) begin
+            @(posedge ref_clk);
+            if (error !== 1'b1 || lock !== 1'b0) stayed = 0;
+        end
+        case_end("stby_in_ERROR", stayed && lock_rises == mark_lock_rises,
+                 $sformatf("error held=%0d lock_rises=%0d", stayed, lock_rises - mark_lock_rises));
+    endtask
+
+    // STANDBY PULSES IN EVERY STATE
+    // Each pulse lands at a seeded offset into its state. The case passes when the sequencer then reaches the
+    // next state that the chain waits for, and the last when it locks.
+    task automatic pulse_in(input logic [3:0] wanted, input int offset_bound, input int length_bound,
+                            input logic [3:0] next, input int limit);
+        bit          reached;
+        int          offset;
+        int          length;
+        logic [3:0]  seen;
+        int          outcome;
+        int          spent;
+        bit          held;
+        string       detail;
+        string       name;
+        name = {"stby_in_", state_name(wanted)};
+        case_begin();
+        wait_state(wanted, limit, reached);
+        if (!reached) begin
+            case_end(name, 0, $sformatf("state never reached, in %s", state_name(state)));
+            return;
+        end
+        offset = $urandom(seed) % offset_bound;
+        length = 1 + $urandom(seed) % length_bound;
+        repeat (offset) @(posedge clk_logic);
+        seen = state;
+        #333 stby = 1'b1;
+        repeat (length) @(posedge clk_logic);
+        #333 stby = 1'b0;
+        if (next == Locked) begin
+            wait_outcome(limit, outcome, spent);
+            if (outcome != 1) begin
+                case_end(name, 0, $sformatf("offset=%0d length=%0d at %s, then %s, state %s", offset, length,
+                                            state_name(seen), outcome == 2 ? "error" : "time-out",
+                                            state_name(state)));
+                return;
+            end
+            judge_lock(held, detail);
+            case_end(name, held && error_rises == mark_error_rises,
+                     $sformatf("offset=%0d length=%0d at %s, locked %s", offset, length, state_name(seen), detail));
+        end else begin
+            wait_state(next, limit, reached);
+            case_end(name, reached && error_rises == mark_error_rises,
+                     $sformatf("offset=%0d length=%0d at %s, %s %s", offset, length, state_name(seen),
+                               reached ? "then" : "never reached", state_name(next)));
+        end
+    endtask
+
+    // A pulse in STANDBY is a short low on stby while asleep
+    task automatic dip_in_standby(input int limit);
+        bit          reached;
+        int          offset;
+        int          length;
+        int          outcome;
+        int          spent;
+        bit          held;
+        string       detail;
+        case_begin();
+        stby = 1'b1;
+        wait_state(Standby, 200, reached);
+        offset = $urandom(seed) % 200;
+        length = 1 + $urandom(seed) % 20;
+        repeat (offset) @(posedge clk_logic);
+        #333 stby = 1'b0;
+        repeat (length) @(posedge clk_logic);
+        #333 stby = 1'b1;
+        cycles(200);
+        stby = 1'b0;
+        wait_outcome(limit, outcome, spent);
+        if (!reached || outcome != 1) begin
+            case_end("stby_in_STANDBY", 0, $sformatf("offset=%0d length=%0d, %s, state %s", offset, length,
+                                                     reached ? (outcome == 2 ? "error" : "time-out") :
+                                                     "standby never entered", state_name(state)));
+            return;
+        end
+        judge_lock(held, detail);
+        case_end("stby_in_STANDBY", held && error_rises == mark_error_rises,
+                 $sformatf("offset=%0d length=%0d, locked %s", offset, length, detail));
+    endtask
+
+    task automatic stby_in_reset();
+        bit quiet = 1;
+        case_begin();
+        enable = 1'b0;
+        cycles(20);
+        stby = 1'b1;
+        repeat (100) begin
+            @(posedge ref_clk);
+            if ({bias_en, tail_en, bank_en, amp_en, lock, error} !== 6'b0) quiet = 0;
+        end
+        stby = 1'b0;
+        cycles(20);
+        case_end("stby_in_RESET", quiet && state == Reset, $sformatf("outputs quiet=%0d state %s", quiet,
+                                                                    state_name(state)));
+    endtask
+
+    task automatic stby_every_state();
+        stby_in_reset();
+        power_up(150e6, 25.0, 1'b1);
+        pulse_in(Bias, 300, 200, Start, 2000);
+        pulse_in(Start, 20, 100, Search, 4000);
+        pulse_in(Search, 3000, 200, Acquire, ColdLimit);
+        pulse_in(Acquire, 100, 200, Middle, RelockLimit);
+        pulse_in(Middle, 30, 200, Locked, RelockLimit);
+        pulse_in(Locked, 300, 200, Locked, RelockLimit);
+        dip_in_standby(RelockLimit);
+        stby = 1'b1;
+        cycles(300);
+        stby = 1'b0;
+        pulse_in(Wake, 8, 200, Locked, RelockLimit);
+    endtask
+
+    // END CODES
+    // Locked at an end code, then warmed or cooled until the fine code saturates: the coarse step past the end
+    // must raise the error flag without a wrap of the coarse code.
+    task automatic saturation(input string name, input int end_code, input real fine_code);
+        int    outcome;
+        int    spent;
+        real   reference;
+        real   push;
+        int    locked_code;
+        bit    pass;
+        case_begin();
+        reference = model.frequency_of(end_code, fine_code, 25.0) / 32.0;
+        power_up(reference, 25.0, 1'b0);
+        wait_outcome(ColdLimit, outcome, spent);
+        locked_code = model.coarse_code();
+        if (outcome != 1 || locked_code != end_code) begin
+            case_end(name, 0, $sformatf("reference_mhz=%.3f: %s at coarse %0d, state %s", reference / 1e6,
+                                        outcome == 2 ? "error" : outcome == 1 ? "lock" : "time-out", locked_code,
+                                        state_name(state)));
+            return;
+        end
+
+        // Drift that needs 200 LSB beyond the end of the fine range
+        push = (end_code == 0 ? -1.0 : 1.0) * 200.0 * model.lsb_at(end_code) / model.drift_hz_per_c;
+        fork
+            ramp_temperature(25.0 + push, 100);
+            wait_error(RangeLimit, pass, spent);
+        join
+        if (pass) begin
+            repeat (ErrorHold) begin
+                @(posedge ref_clk);
+                if (error !== 1'b1 || lock !== 1'b0) pass = 0;
+            end
+        end
+        case_end(name, pass, $sformatf("reference_mhz=%.3f locked at coarse %0d, pushed %.1f C: %s, coarse %0d",
+                                       reference / 1e6, locked_code, push, error === 1'b1 ? "error" : "no error",
+                                       model.coarse_code()));
+    endtask
+
+    // LEARNED COARSE STEP
+    // The nominal step register is set 5 LSB off the true step at the lock code. The learned step must come
+    // within 2 LSB of the truth, and a coarse step forced by warming must keep the loop out of SEARCH.
+    task automatic learned_step();
+        int          code;
+        real         reference;
+        real         true_below;
+        real         true_above;
+        real         learned;
+        int          nominal;
+        int          outcome;
+        int          spent;
+        int          first_code;
+        int          searched;
+        bit          held;
+        bit          pass;
+        logic [15:0] reply;
+        string       detail;
+        case_begin();
+
+        // A code 4k+1 has binary steps on both sides, which differ little
+        code = 29;
+        reference = model.frequency_of(code, 128.0, 25.0) / 32.0;
+        true_below = (model.frequency_of(code - 1, 128.0, 25.0) - model.frequency_of(code, 128.0, 25.0))
+                     / model.lsb_at(code);
+        true_above = (model.frequency_of(code, 128.0, 25.0) - model.frequency_of(code + 1, 128.0, 25.0))
+                     / model.lsb_at(code);
+        nominal = $rtoi(0.5 * (true_below + true_above) + 0.5) + 5;
+        power_up(reference, 25.0, 1'b0);
+        spi_write(7'h07, 16'(nominal));
+        wait_outcome(ColdLimit, outcome, spent);
+        if (outcome != 1) begin
+            case_end("learned_step", 0, $sformatf("no lock at %.3f MHz: %s, state %s", reference / 1e6,
+                                                  outcome == 2 ? "error" : "time-out", state_name(state)));
+            return;
+        end
+        spi_read(7'h02, reply);
+        learned = reply[7:0];
+        pass = (learned - true_below) ** 2 <= 4.0 || (learned - true_above) ** 2 <= 4.0;
+
+        // Warm until the fine code saturates and the coarse code steps
+        searched = search_cycles;
+        first_code = model.coarse_code();
+        ramp_temperature(25.0 + 170.0 * model.lsb_at(code) / -model.drift_hz_per_c, 60);
+        wait_outcome(RelockLimit, outcome, spent);
+        if (outcome == 1) judge_lock(held, detail);
+        else detail = $sformatf("%s, state %s", outcome == 2 ? "error" : "time-out", state_name(state));
+        pass = pass && outcome == 1 && held && model.coarse_code() == first_code - 1 && search_cycles == searched
+               && error_rises == mark_error_rises;
+        case_end("learned_step", pass,
+                 $sformatf("register=%0d learned=%0.0f true=%.1f/%.1f coarse %0d to %0d%s %s", nominal, learned,
+                           true_below, true_above, first_code, model.coarse_code(),
+                           search_cycles == searched ? "" : " searched again", detail));
+    endtask
+
+    // SEQUENCE
+    real top_reach_hz;
+    real bottom_reach_hz;
+
+    initial begin
+        bit locked;
+        void'($value$plusargs("only=%s", only));
+        #1;
+
+        if (selected("stby")) stby_every_state();
+
+        if (selected("cold")) begin
+            cold_lock(147e6, 25.0, locked);
+            if (locked) step_in_lock(153e6);
+            else case_end("ref_step_in_lock", 0, "no lock to start from");
+            cold_lock(150e6, 25.0, locked);
+            if (locked) wake("wake_no_drift", 25.0);
+            else case_end("wake_no_drift", 0, "no lock to start from");
+            cold_lock(153e6, 25.0, locked);
+            cold_lock(147e6, -40.0, locked);
+            cold_lock(150e6, -40.0, locked);
+            if (locked) wake("wake_warmed_40", 0.0);
+            else case_end("wake_warmed_40", 0, "no lock to start from");
+            cold_lock(153e6, -40.0, locked);
+            cold_lock(147e6, 125.0, locked);
+            if (locked) step_in_standby(153e6);
+            else case_end("ref_step_in_standby", 0, "no lock to start from");
+            cold_lock(150e6, 125.0, locked);
+            if (locked) wake("wake_cooled_40", 85.0);
+            else case_end("wake_cooled_40", 0, "no lock to start from");
+            cold_lock(153e6, 125.0, locked);
+        end
+
+        if (selected("range")) begin
+            top_reach_hz = model.frequency_of(0, 255.0, 25.0) + 0.5 * model.prop_acq_hz * model.fine_scale[0];
+            bottom_reach_hz = model.frequency_of(63, 0.0, 25.0) - 0.5 * model.prop_acq_hz * model.fine_scale[63];
+            out_of_range("below_reach", 0.97 * bottom_reach_hz / 32.0, 1'b0);
+            stby_in_error();
+            out_of_range("above_reach", 1.03 * top_reach_hz / 32.0, 1'b0);
+            out_of_range("window_140", 140e6, 1'b1);
+            out_of_range("window_160", 160e6, 1'b1);
+        end
+
+        if (selected("ends")) begin
+            saturation("saturation_coarse_0", 0, 220.0);
+            saturation("saturation_coarse_63", 63, 35.0);
+        end
+
+        if (selected("learn")) learned_step();
+
+        $display("failures = %0d", failures);
+        $display("out_of_range_misses = %0d", out_of_range_misses);
+        $display("out_of_range_cases = %0d", out_of_range_cases);
+        $display("cold_lock_worst_us = %.2f", cold_lock_worst_us);
+        $display("relock_decisions_worst = %0d", relock_decisions_worst);
+        $finish;
+    end
+
+endmodule

@@ -4,7 +4,7 @@ BUILD := build
 OSDI := $(BUILD)/model/vco_div32.osdi
 export PDK ?= ihp-sg13g2
 
-.PHONY: all build model rtl test loop tuning signoff decks tables plots clean
+.PHONY: all build model rtl test loop tuning logic model-tables signoff decks tables plots clean
 
 all: build loop
 
@@ -30,6 +30,14 @@ loop: build
 
 tuning:
 	$(PYTHON) bench/pll_bench.py tuning --corner $(CORNER)
+
+logic:
+	$(PYTHON) bench/logic.py
+
+# The logic bench's model tables, from a tuning run at tt
+model-tables:
+	$(PYTHON) bench/pll_bench.py tuning --corner tt
+	$(PYTHON) tools/model_tables.py build/bench/tt/tuning.json
 
 signoff: build
 	signoff run signoff/pll.toml

@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+TABLES = CASES / "model_tables_tt.txt"
+
+CASE = re.compile(r"^case (\S+) (pass|fail)(?: (.*))?$")
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+# A line that starts like a figure or a case must parse as one
+FIGURE_LIKE = re.compile(r"^\s*\w+\s*=|^\s*case\b")
+FATAL = re.compile(r"FATAL|VVP ERROR|^ERROR|error:|Error:|watchdog", re.M)
+
+LOGIC_FIGURES = {"failures": int, "out_of_range_misses": int, "out_of_range_cases": int,
+                 "cold_lock_worst_us": float, "relock_decisions_worst": int}
+RESET_FIGURES = {"reset_unknowns": int}
+
+
+class BenchFailure(Exception):
+    pass
+
+
+# PARSING
+
+def figures(text, wanted):
+    """Figures and case lines of a testbench's output. Every wanted figure must appear exactly once with a value
+    of its type, and a line that looks like a figure or a case line but does not parse fails."""
+    if FATAL.search(text):
+        raise BenchFailure(f"the simulation reported an error: {FATAL.search(text).group(0)}")
+    found, cases = {}, []
+    for line in text.splitlines():
+        stripped = line.rstrip()
+        case = CASE.match(stripped)
+        if case:
+            cases.append((case[1], case[2] == "pass", case[3] or ""))
+            continue
+        figure = FIGURE.match(stripped)
+        if figure and figure[1] in wanted:
+            if figure[1] in found:
+                raise BenchFailure(f"figure {figure[1]} printed twice")
+            try:
+                value = wanted[figure[1]](figure[2])
+            except ValueError:
+                raise BenchFailure(f"unparsed figure line: {stripped!r}") from None
+            if isinstance(value, float) and value != value:
+                raise BenchFailure(f"figure {figure[1]} is not a number")
+            found[figure[1]] = value
+        elif FIGURE_LIKE.match(stripped):
+            raise BenchFailure(f"unparsed line: {stripped!r}")
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise BenchFailure(f"missing figure line: {', '.join(missing)}")
+    return found, cases
+
+
+def logic_figures(text):
+    """Figures of the logic testbench, checked against its own case lines."""
+    found, cases = figures(text, LOGIC_FIGURES)
+    if not cases:
+        raise BenchFailure("the logic testbench reported no case")
+    names = [name for name, _, _ in cases]
+    if len(set(names)) != len(names):
+        raise BenchFailure("a case is reported twice")
+    failed = sum(not passed for _, passed, _ in cases)
+    if found["failures"] != failed:
+        raise BenchFailure(f"failures = {found['failures']}, but {failed} case lines say fail")
+    if found["out_of_range_misses"] > found["out_of_range_cases"] or found["out_of_range_misses"] < 0:
+        raise BenchFailure("more out-of-range misses than out-of-range cases")
+    return found, cases
+
+
+def reset_figures(text):
+    found, _ = figures(text, RESET_FIGURES)
+    if found["reset_unknowns"] < 0:
+        raise BenchFailure("a negative count of unknown outputs")
+    return found
+
+
+# SIMULATION
+
+def simulate(folder, top, sources, arguments=()):
+    """Compile and run one testbench with Icarus and return its output. Any compiler message, a non-zero exit or
+    an error line fails."""
+    image = folder / f"{top}.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(CASES), "-s", top, "-o", str(image)]
+                           + [str(source) for source in sources], capture_output=True, text=True)
+    if build.returncode != 0 or build.stdout.strip() or build.stderr.strip():
+        raise BenchFailure(f"iverilog failed on {top}: {(build.stdout + build.stderr).strip()[:400]}")
+    run = subprocess.run(["vvp", "-n", str(image), *arguments], cwd=folder, capture_output=True, text=True)
+    text = run.stdout + run.stderr
+    (folder / f"{top}.log").write_text(text)
+    if run.returncode != 0:
+        raise BenchFailure(f"vvp exited with {run.returncode} on {top}: {text.strip()[-400:]}")
+    return text
+
+
+def usage():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (children.ru_utime + children.ru_stime) / 60, children.ru_maxrss / 1024
+
+
+def logic():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    if not any(path.name == "pll_control.sv" for path in rtl):
+        raise BenchFailure("rtl/pll_control.sv is missing")
+    if not TABLES.exists():
+        raise BenchFailure(f"the model tables {TABLES.name} are missing")
+
+    reset = reset_figures(simulate(folder, "tb_control_reset", [CASES / "tb_control_reset.sv", *rtl]))
+    text = simulate(folder, "tb_logic", [CASES / "tb_logic.sv", CASES / "pll_model.sv", *rtl],
+                    [f"+tables={TABLES}"])
+    found, cases = logic_figures(text)
+
+    for name, passed, detail in cases:
+        print(f"case {name} {'pass' if passed else 'fail'} {detail}", file=sys.stderr)
+    print(f"failures = {found['failures']}")
+    print(f"reset_unknowns = {reset['reset_unknowns']}")
+    print(f"out_of_range_misses = {found['out_of_range_misses']}")
+    print(f"out_of_range_cases = {found['out_of_range_cases']}")
+    print(f"cold_lock_worst_us = {found['cold_lock_worst_us']:.2f}")
+    print(f"relock_decisions_worst = {found['relock_decisions_worst']}")
+
+
+if __name__ == "__main__":
+    status = 0
+    try:
+        logic()
+    except (BenchFailure, OSError) as failure:
+        print(f"bench failed: {failure}", file=sys.stderr)
+        status = 1
+    minutes, megabytes = usage()
+    print(f"cpu_minutes = {minutes:.2f}")
+    print(f"peak_memory_mb = {megabytes:.0f}")
+    sys.exit(status)

@@ -21,6 +21,9 @@ rtl:
 	iverilog -g2012 -Wall -o $(BUILD)/rtl/pll_loop.vvp -s pll_loop rtl/*.sv
 	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module pll_loop rtl/*.sv
 	yosys -q -l $(BUILD)/rtl/synth.log -p "read_slang rtl/*.sv; synth -top pll_loop; stat"
+	iverilog -g2012 -Wall -o $(BUILD)/rtl/pll_control.vvp -s pll_control rtl/*.sv
+	verilator --lint-only -Wall --top-module pll_control rtl/*.sv
+	yosys -q -l $(BUILD)/rtl/synth_control.log -p "read_slang rtl/*.sv; synth -top pll_control; check -assert; stat"
 
 test: build
 	$(PYTHON) -m pytest -q tests

@@ -18,17 +18,15 @@ module pll_loop (
     output logic        sel_acq
 );
 
-    localparam int unsigned AccWidth = 16;  // 8 integer, 8 fraction bits
-
     // RESET SYNCHRONISERS
-    logic [1:0] ref_reset_sync;
-    logic       ref_rst_n;
+    logic ref_rst_n;
+    logic logic_rst_n;
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) ref_reset_sync <= 2'b00;
-        else        ref_reset_sync <= {ref_reset_sync[0], 1'b1};
-    end
-    assign ref_rst_n = ref_reset_sync[1];
+    reset_sync ref_reset (
+        .clk      (ref_clk),
+        .rst_n    (rst_n),
+        .synced_n (ref_rst_n)
+    );
 
     clock_div2 divider (
         .clk   (ref_clk),
@@ -36,28 +34,23 @@ module pll_loop (
         .out   (clk_logic)
     );
 
-    logic [1:0] logic_reset_sync;
-    logic       logic_rst_n;
-
-    always_ff @(posedge clk_logic or negedge rst_n) begin
-        if (!rst_n) logic_reset_sync <= 2'b00;
-        else        logic_reset_sync <= {logic_reset_sync[0], 1'b1};
-    end
-    assign logic_rst_n = logic_reset_sync[1];
+    reset_sync logic_reset (
+        .clk      (clk_logic),
+        .rst_n    (rst_n),
+        .synced_n (logic_rst_n)
+    );
 
     // DECISION DESERIALISER
-    logic decision_late;   // most recent decision
-    logic decision_early;  // the one before
+    logic decision_early;
+    logic decision_late;
 
-    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-        if (!ref_rst_n) begin
-            decision_late  <= 1'b0;
-            decision_early <= 1'b0;
-        end else begin
-            decision_late  <= up;
-            decision_early <= decision_late;
-        end
-    end
+    decision_deserialiser deserialiser (
+        .ref_clk        (ref_clk),
+        .rst_n          (ref_rst_n),
+        .up             (up),
+        .decision_early (decision_early),
+        .decision_late  (decision_late)
+    );
 
     // GEAR AND STEP REGISTERS
     logic [9:0] step_acq;
@@ -89,74 +82,35 @@ module pll_loop (
     assign sel_acq = (gear == 2'd0);
     assign sel_low = ~sel_acq;
 
-    // INTEGRATOR
-    logic                       loaded;
-    logic [1:0]                 pair;
-    logic [AccWidth-1:0]        accumulator;
-    logic signed [AccWidth+2:0] delta;
-    logic signed [AccWidth+2:0] sum;
-    logic [AccWidth-1:0]        sum_low;
-    logic [AccWidth-1:0]        accumulator_next;
-
-    always_comb begin
-        case (pair)
-            2'b11:   delta = (AccWidth+3)'(step) << 1;
-            2'b00:   delta = -((AccWidth+3)'(step) << 1);
-            default: delta = '0;
-        endcase
-    end
-
-    assign sum     = $signed({3'b000, accumulator}) + delta;
-    assign sum_low = sum[AccWidth-1:0];
-
-    always_comb begin
-        if (sum < 0)
-            accumulator_next = '0;
-        else if (sum > $signed((AccWidth+3)'({AccWidth{1'b1}})))
-            accumulator_next = '1;
-        else
-            accumulator_next = sum_low;
-    end
-
+    // INTEGRAL PATH
     // The presets are loaded on the first clk_logic edge after reset, so the
-    // register itself needs only a constant asynchronous reset.
-    always_ff @(posedge clk_logic or negedge logic_rst_n) begin
-        if (!logic_rst_n) begin
-            loaded      <= 1'b0;
-            pair        <= 2'b01;
-            accumulator <= '0;
-        end else begin
-            loaded <= 1'b1;
-            pair   <= {decision_early, decision_late};
-            if (!loaded)
-                accumulator <= {fine_preset, frac_preset};
-            else if (!hold)
-                accumulator <= accumulator_next;
-        end
-    end
-
-    // SIGMA-DELTA MODULATOR
-    logic [7:0] modulator_state;
-    logic [8:0] modulator_sum;
-    logic [8:0] fine_sum;
-    logic [7:0] fine_dithered;
-    logic [7:0] fine_register;
-
-    assign modulator_sum = {1'b0, accumulator[7:0]} + {1'b0, modulator_state};
-    assign fine_sum      = {1'b0, accumulator[15:8]} + {8'd0, modulator_sum[8]};
-    assign fine_dithered = fine_sum[8] ? 8'd255 : fine_sum[7:0];
+    // registers themselves need only a constant asynchronous reset.
+    logic        loaded;
+    logic [1:0]  pair;
+    logic [15:0] accumulator;
+    logic [7:0]  fine_register;
+    logic        unused_integral;
 
     always_ff @(posedge clk_logic or negedge logic_rst_n) begin
-        if (!logic_rst_n) begin
-            modulator_state <= '0;
-            fine_register   <= '0;
-        end else if (!loaded) begin
-            fine_register   <= fine_preset;
-        end else begin
-            modulator_state <= modulator_sum[7:0];
-            fine_register   <= fine_dithered;
-        end
+        if (!logic_rst_n) loaded <= 1'b0;
+        else              loaded <= 1'b1;
     end
+
+    integral_path integral (
+        .clk            (clk_logic),
+        .rst_n          (logic_rst_n),
+        .decision_early (decision_early),
+        .decision_late  (decision_late),
+        .step           (step),
+        .hold           (hold),
+        .load           (!loaded),
+        .load_value     ({fine_preset, frac_preset}),
+        .pair           (pair),
+        .accumulator    (accumulator),
+        .fine           (fine_register)
+    );
+
+    assign unused_integral = ^{pair, accumulator};
 
     // OUTPUTS
     assign fine = loaded ? fine_register : fine_preset;

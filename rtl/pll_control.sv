@@ -1,0 +1,376 @@
+// Logic of the PLL, clocked from the reference divided by two.
+module pll_control (
+    input  logic        ref_clk,
+    input  logic        enable,
+    input  logic        stby,
+    input  logic        up,
+    input  logic        div64,
+    input  logic        amp_low,
+    input  logic        amp_high,
+    input  logic        spi_sclk,
+    input  logic        spi_csn,
+    input  logic        spi_mosi,
+    output logic        spi_miso,
+    output logic        clk_logic,
+    output logic [7:0]  fine,
+    output logic [14:0] therm,
+    output logic [1:0]  bin,
+    output logic [3:0]  tail,
+    output logic        sel_low,
+    output logic        sel_acq,
+    output logic        div_preset,
+    output logic        bias_en,
+    output logic        tail_en,
+    output logic        bank_en,
+    output logic        amp_en,
+    output logic        lock,
+    output logic        error
+);
+
+    // CLOCKS AND RESETS
+    logic ref_rst_n;
+    logic logic_rst_n;
+    logic clk_core;
+    logic stby_synced;
+    logic sleeping;
+
+    reset_sync ref_reset (
+        .clk      (ref_clk),
+        .rst_n    (enable),
+        .synced_n (ref_rst_n)
+    );
+
+    clock_div2 divider (
+        .clk   (ref_clk),
+        .rst_n (ref_rst_n),
+        .out   (clk_logic)
+    );
+
+    reset_sync logic_reset (
+        .clk      (clk_logic),
+        .rst_n    (enable),
+        .synced_n (logic_rst_n)
+    );
+
+    // wake path, on the free-running logic clock
+    synchroniser stby_sync (
+        .clk   (clk_logic),
+        .rst_n (logic_rst_n),
+        .in    (stby),
+        .out   (stby_synced)
+    );
+
+    clock_gate gate (
+        .clk   (clk_logic),
+        .rst_n (logic_rst_n),
+        .run   (!(sleeping && stby_synced)),
+        .gated (clk_core)
+    );
+
+    // REFERENCE DOMAIN
+    logic decision_early;
+    logic decision_late;
+    logic preset_request;
+
+    decision_deserialiser deserialiser (
+        .ref_clk        (ref_clk),
+        .rst_n          (ref_rst_n),
+        .up             (up),
+        .decision_early (decision_early),
+        .decision_late  (decision_late)
+    );
+
+    // The dividers leave their preset state on a reference rising edge.
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) div_preset <= 1'b1;
+        else            div_preset <= preset_request;
+    end
+
+    // INPUT SYNCHRONISERS
+    logic amp_low_synced;
+    logic amp_high_synced;
+
+    synchroniser #(.Width(2)) amp_sync (
+        .clk   (clk_core),
+        .rst_n (logic_rst_n),
+        .in    ({amp_low, amp_high}),
+        .out   ({amp_low_synced, amp_high_synced})
+    );
+
+    // REGISTERS
+    logic [6:0]         address;
+    logic               write;
+    logic [15:0]        write_data;
+    logic [15:0]        read_data;
+    logic               window_enable;
+    logic [1:0]         window_select;
+    logic [9:0]         step_acq;
+    logic [9:0]         step_middle;
+    logic [9:0]         step_low;
+    logic [7:0]         nominal_step;
+    logic [3:0]         tail_start_code;
+    logic signed [7:0]  temperature;
+    logic signed [7:0]  trim_low;
+    logic signed [7:0]  trim_high;
+    logic [13:0]        slow_low;
+    logic [13:0]        fast_low;
+    logic [13:0]        slow_high;
+    logic [13:0]        fast_high;
+    logic [7:0]         margin;
+    logic [3:0]         state_code;
+    logic               codes_valid;
+    logic [5:0]         coarse;
+    logic [7:0]         learned_step;
+    logic [15:0]        accumulator;
+
+    spi_port spi (
+        .clk        (clk_core),
+        .rst_n      (logic_rst_n),
+        .sclk       (spi_sclk),
+        .csn        (spi_csn),
+        .mosi       (spi_mosi),
+        .miso       (spi_miso),
+        .address    (address),
+        .read_data  (read_data),
+        .write      (write),
+        .write_data (write_data)
+    );
+
+    register_file registers (
+        .clk           (clk_core),
+        .rst_n         (logic_rst_n),
+        .address       (address),
+        .write         (write),
+        .write_data    (write_data),
+        .read_data     (read_data),
+        .state         (state_code),
+        .lock          (lock),
+        .error         (error),
+        .codes_valid   (codes_valid),
+        .coarse        (coarse),
+        .fine          (accumulator[15:8]),
+        .learned_step  (learned_step),
+        .window_enable (window_enable),
+        .window_select (window_select),
+        .step_acq      (step_acq),
+        .step_middle   (step_middle),
+        .step_low      (step_low),
+        .nominal_step  (nominal_step),
+        .tail_start    (tail_start_code),
+        .temperature   (temperature),
+        .trim_low      (trim_low),
+        .trim_high     (trim_high),
+        .slow_low      (slow_low),
+        .fast_low      (fast_low),
+        .slow_high     (slow_high),
+        .fast_high     (fast_high),
+        .margin        (margin)
+    );
+
+    // DIV64 COUNT
+    logic [10:0] window_length;
+    logic        count_start;
+    logic        count_ready;
+    logic        count_done;
+    logic [11:0] count;
+    logic        count_request;
+    logic        count_acknowledge;
+    logic [11:0] count_async;
+    logic        search_count_start;
+    logic        monitor_start;
+
+    assign window_length = 11'd128 << window_select;
+    assign count_start   = search_count_start || monitor_start;
+
+    count_window window (
+        .clk         (clk_core),
+        .rst_n       (logic_rst_n),
+        .start       (count_start),
+        .length      (window_length),
+        .ready       (count_ready),
+        .done        (count_done),
+        .count       (count),
+        .request     (count_request),
+        .acknowledge (count_acknowledge),
+        .count_async (count_async)
+    );
+
+    div64_counter counter (
+        .div64       (div64),
+        .rst_n       (enable),
+        .request     (count_request),
+        .acknowledge (count_acknowledge),
+        .count       (count_async)
+    );
+
+    // TAIL TRIM
+    logic tail_start;
+    logic tail_nudge;
+    logic tail_done;
+    logic tail_fail;
+
+    tail_trim trim (
+        .clk        (clk_core),
+        .rst_n      (logic_rst_n),
+        .start      (tail_start),
+        .nudge      (tail_nudge),
+        .start_code (tail_start_code),
+        .amp_low    (amp_low_synced),
+        .amp_high   (amp_high_synced),
+        .tail       (tail),
+        .done       (tail_done),
+        .fail       (tail_fail)
+    );
+
+    // BAND SEARCH
+    logic       search_start;
+    logic       search_run;
+    logic       search_done;
+    logic       search_fail;
+    logic [5:0] search_coarse;
+    logic [7:0] search_fine;
+
+    band_search search (
+        .clk         (clk_core),
+        .rst_n       (logic_rst_n),
+        .start       (search_start),
+        .run         (search_run),
+        .target      (window_length),
+        .count_ready (count_ready),
+        .count_done  (count_done),
+        .count       (count),
+        .count_start (search_count_start),
+        .coarse      (search_coarse),
+        .fine        (search_fine),
+        .done        (search_done),
+        .fail        (search_fail)
+    );
+
+    // INTEGRAL PATH
+    logic [1:0]  gear;
+    logic [9:0]  step;
+    logic        integral_hold;
+    logic        integral_load;
+    logic [15:0] integral_value;
+    logic [1:0]  pair;
+
+    always_comb begin
+        case (gear)
+            2'd0:    step = step_acq;
+            2'd1:    step = step_middle;
+            default: step = step_low;
+        endcase
+    end
+
+    integral_path integral (
+        .clk            (clk_core),
+        .rst_n          (logic_rst_n),
+        .decision_early (decision_early),
+        .decision_late  (decision_late),
+        .step           (step),
+        .hold           (integral_hold),
+        .load           (integral_load),
+        .load_value     (integral_value),
+        .pair           (pair),
+        .accumulator    (accumulator),
+        .fine           (fine)
+    );
+
+    // DECISION WINDOWS
+    logic        windows_restart;
+    logic        short_done;
+    logic [5:0]  short_imbalance;
+    logic [15:0] short_mean;
+    logic        long_done;
+    logic [7:0]  long_imbalance;
+
+    decision_windows windows (
+        .clk             (clk_core),
+        .rst_n           (logic_rst_n),
+        .restart         (windows_restart),
+        .pair            (pair),
+        .accumulator     (accumulator),
+        .short_done      (short_done),
+        .short_imbalance (short_imbalance),
+        .short_mean      (short_mean),
+        .long_done       (long_done),
+        .long_imbalance  (long_imbalance)
+    );
+
+    // CODE WINDOW
+    logic in_window;
+
+    code_window code_check (
+        .coarse      (coarse),
+        .fine        (short_mean[15:8]),
+        .step        (learned_step),
+        .temperature (temperature),
+        .trim_low    (trim_low),
+        .trim_high   (trim_high),
+        .slow_low    (slow_low),
+        .fast_low    (fast_low),
+        .slow_high   (slow_high),
+        .fast_high   (fast_high),
+        .margin      (margin),
+        .in_window   (in_window)
+    );
+
+    // SEQUENCER
+    sequencer control (
+        .clk             (clk_core),
+        .rst_n           (logic_rst_n),
+        .stby            (stby_synced),
+        .tail_start      (tail_start),
+        .tail_nudge      (tail_nudge),
+        .tail_done       (tail_done),
+        .tail_fail       (tail_fail),
+        .search_start    (search_start),
+        .search_run      (search_run),
+        .search_done     (search_done),
+        .search_fail     (search_fail),
+        .search_coarse   (search_coarse),
+        .search_fine     (search_fine),
+        .monitor_start   (monitor_start),
+        .count_ready     (count_ready),
+        .count_done      (count_done),
+        .count           (count),
+        .target          (window_length),
+        .pair            (pair),
+        .accumulator     (accumulator),
+        .gear            (gear),
+        .integral_hold   (integral_hold),
+        .integral_load   (integral_load),
+        .integral_value  (integral_value),
+        .windows_restart (windows_restart),
+        .short_done      (short_done),
+        .short_imbalance (short_imbalance),
+        .short_mean      (short_mean),
+        .long_done       (long_done),
+        .long_imbalance  (long_imbalance),
+        .nominal_step    (nominal_step),
+        .window_enable   (window_enable),
+        .in_window       (in_window),
+        .state_code      (state_code),
+        .coarse          (coarse),
+        .learned_step    (learned_step),
+        .codes_valid     (codes_valid),
+        .lock            (lock),
+        .error           (error),
+        .preset_request  (preset_request),
+        .sleeping        (sleeping),
+        .bias_en         (bias_en),
+        .tail_en         (tail_en),
+        .amp_en          (amp_en),
+        .bank_en         (bank_en),
+        .sel_acq         (sel_acq),
+        .sel_low         (sel_low)
+    );
+
+    // COARSE BANK LINES
+    coarse_decoder decoder (
+        .code  (coarse),
+        .therm (therm),
+        .bin   (bin)
+    );
+
+endmodule

@@ -1,0 +1,447 @@
+// Start-up, search, gear and standby sequencer of the PLL logic.
+module sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        stby,              // synchronised
+
+    // TAIL TRIM
+    output logic        tail_start,
+    output logic        tail_nudge,
+    input  logic        tail_done,
+    input  logic        tail_fail,
+
+    // BAND SEARCH
+    output logic        search_start,
+    output logic        search_run,
+    input  logic        search_done,
+    input  logic        search_fail,
+    input  logic [5:0]  search_coarse,
+    input  logic [7:0]  search_fine,
+
+    // COUNT IN LOCK
+    output logic        monitor_start,
+    input  logic        count_ready,
+    input  logic        count_done,
+    input  logic [11:0] count,
+    input  logic [10:0] target,
+
+    // INTEGRAL PATH
+    input  logic [1:0]  pair,
+    input  logic [15:0] accumulator,
+    output logic [1:0]  gear,              // 0 acquisition, 1 middle, 2 low
+    output logic        integral_hold,
+    output logic        integral_load,
+    output logic [15:0] integral_value,
+
+    // DECISION WINDOWS
+    output logic        windows_restart,
+    input  logic        short_done,
+    input  logic [5:0]  short_imbalance,
+    input  logic [15:0] short_mean,
+    input  logic        long_done,
+    input  logic [7:0]  long_imbalance,
+
+    // REGISTERS
+    input  logic [7:0]  nominal_step,
+    input  logic        window_enable,
+    input  logic        in_window,
+
+    // OUTPUTS
+    output logic [3:0]  state_code,
+    output logic [5:0]  coarse,
+    output logic [7:0]  learned_step,
+    output logic        codes_valid,
+    output logic        lock,
+    output logic        error,
+    output logic        preset_request,
+    output logic        sleeping,          // stops the clock while stby stays high
+    output logic        bias_en,
+    output logic        tail_en,
+    output logic        amp_en,
+    output logic        bank_en,
+    output logic        sel_acq,
+    output logic        sel_low
+);
+
+    localparam int unsigned BiasCycles    = 383;    // 5 us at 76.5 MHz
+    localparam int unsigned PresetCycles  = 4;
+    localparam int unsigned ReleaseCycles = 8;
+    localparam int unsigned WakeCycles    = 8;      // 0.1 us for bias legs and tail
+    localparam int unsigned AcquireLimit  = 2047;   // 4096 decisions
+
+    typedef enum logic [3:0] {
+        RESET   = 4'd0,
+        BIAS    = 4'd1,
+        START   = 4'd2,
+        SEARCH  = 4'd3,
+        ACQUIRE = 4'd4,
+        MIDDLE  = 4'd5,
+        LOCKED  = 4'd6,
+        STANDBY = 4'd7,
+        WAKE    = 4'd8,
+        ERROR   = 4'd9
+    } state_t;
+
+    state_t      state;
+    state_t      state_previous;
+    logic        entered;
+    logic [1:0]  phase;
+    logic [10:0] timer;
+    logic        learned_valid;
+    logic [1:0]  learn_phase;       // 0 learned, 1 first code, 2 second code
+    logic [5:0]  learn_coarse;
+    logic [15:0] learn_mean;
+    logic        good_window;       // one window already met the criterion
+    logic        shift_pending;
+    logic        retried;
+    logic        monitor_clean;
+    logic        last_decision;
+
+    assign entered    = (state != state_previous);
+    assign state_code = state;
+
+    // DECISION AND CODE CONDITIONS
+    logic        reversal;
+    logic        at_top;
+    logic        at_bottom;
+    logic        closed;
+    logic        count_off;
+    logic [11:0] count_error;
+    logic [15:0] step_shift;
+    logic [15:0] nominal_shift;
+
+    assign reversal  = (pair[1] != pair[0]) || (pair[1] != last_decision);
+    assign at_top    = (accumulator[15:8] == 8'hFF);
+    assign at_bottom = (accumulator[15:8] == 8'h00);
+    assign closed    = (state == ACQUIRE || state == MIDDLE || state == LOCKED);
+
+    assign count_error = (count > {1'b0, target}) ? count - {1'b0, target} : {1'b0, target} - count;
+    assign count_off   = count_done && monitor_clean && (count_error >= 12'd2);
+
+    assign step_shift    = {learned_step, 8'd0};
+    assign nominal_shift = {nominal_step, 8'd0};
+
+    // LEARNED STEP
+    // The step is taken from the settled means at two neighbouring codes and
+    // kept within a factor of two of the nominal step, so one bad settle
+    // cannot send the saturation steps astray.
+    logic [15:0] mean_difference;
+    logic [8:0]  step_rounded;
+    logic [8:0]  step_floor;
+    logic [8:0]  step_ceiling;
+    logic [7:0]  step_measured;
+
+    assign mean_difference = (short_mean > learn_mean) ? short_mean - learn_mean : learn_mean - short_mean;
+    assign step_rounded    = 9'((17'(mean_difference) + 17'd128) >> 8);
+    assign step_floor      = {2'b00, nominal_step[7:1]};
+    assign step_ceiling    = (nominal_step[7] ? 9'd255 : {nominal_step, 1'b0});
+
+    assign step_measured = 8'((step_rounded < step_floor) ? step_floor
+                             : (step_rounded > step_ceiling) ? step_ceiling : step_rounded);
+
+    // Neighbour for learning, chosen on the side where the fine code has room
+    logic        learn_up;
+    logic [15:0] learn_start;
+
+    assign learn_up    = (coarse == 6'd0) || (coarse != 6'd63 && !short_mean[15]);
+    assign learn_start = learn_up
+        ? ((short_mean > 16'hFFFF - nominal_shift) ? 16'hFFFF : short_mean + nominal_shift)
+        : ((short_mean < nominal_shift) ? 16'h0000 : short_mean - nominal_shift);
+
+    // SEQUENCE
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state          <= RESET;
+            state_previous <= RESET;
+            phase          <= '0;
+            timer          <= '0;
+            coarse         <= 6'd32;
+            learned_step   <= 8'd77;
+            learned_valid  <= 1'b0;
+            learn_phase    <= '0;
+            learn_coarse   <= '0;
+            learn_mean     <= '0;
+            good_window    <= 1'b0;
+            shift_pending  <= 1'b0;
+            retried        <= 1'b0;
+            monitor_clean  <= 1'b0;
+            last_decision  <= 1'b0;
+            codes_valid    <= 1'b0;
+            lock           <= 1'b0;
+            error          <= 1'b0;
+            preset_request <= 1'b1;
+            integral_load  <= 1'b0;
+            integral_value <= 16'h8000;
+        end else begin
+            state_previous <= state;
+            last_decision  <= pair[0];
+            integral_load  <= 1'b0;
+            if (monitor_start)
+                monitor_clean <= 1'b1;
+            else if (!(state == MIDDLE || state == LOCKED))
+                monitor_clean <= 1'b0;
+
+            case (state)
+                RESET: state <= BIAS;
+
+                BIAS: begin
+                    if (entered)          timer <= 11'(BiasCycles);
+                    else if (timer == '0) state <= START;
+                    else                  timer <= timer - 11'd1;
+                end
+
+                // TAIL CODE AND DIVIDER RELEASE
+                START: begin
+                    if (entered) begin
+                        phase          <= 2'd0;
+                        preset_request <= 1'b1;
+                        integral_load  <= 1'b1;
+                        integral_value <= 16'h8000;
+                    end else if (phase == 2'd0) begin
+                        if (tail_fail) begin
+                            state <= ERROR;
+                        end else if (tail_done) begin
+                            preset_request <= 1'b0;
+                            timer          <= 11'(ReleaseCycles);
+                            phase          <= 2'd1;
+                        end
+                    end else if (timer == '0) begin
+                        state <= SEARCH;
+                    end else begin
+                        timer <= timer - 11'd1;
+                    end
+                end
+
+                // BAND SEARCH, THEN PRESET AND RELEASE ON A REFERENCE EDGE
+                SEARCH: begin
+                    coarse         <= search_coarse;
+                    integral_load  <= 1'b1;
+                    integral_value <= {search_fine, 8'd0};
+                    if (entered) begin
+                        phase         <= 2'd0;
+                        codes_valid   <= 1'b0;
+                        learned_valid <= 1'b0;
+                        lock          <= 1'b0;
+                    end else if (stby) begin
+                        state <= STANDBY;
+                    end else if (phase == 2'd0) begin
+                        if (search_fail) begin
+                            state <= ERROR;
+                        end else if (search_done) begin
+                            preset_request <= 1'b1;
+                            timer          <= 11'(PresetCycles);
+                            phase          <= 2'd1;
+                        end
+                    end else if (timer != '0) begin
+                        timer <= timer - 11'd1;
+                    end else if (phase == 2'd1) begin
+                        preset_request <= 1'b0;
+                        timer          <= 11'(ReleaseCycles);
+                        phase          <= 2'd2;
+                    end else begin
+                        state <= ACQUIRE;
+                    end
+                end
+
+                // ACQUISITION GEAR AND STEP LEARNING
+                ACQUIRE: begin
+                    timer <= timer + 11'd1;
+                    if (entered) begin
+                        timer         <= '0;
+                        good_window   <= 1'b0;
+                        shift_pending <= 1'b0;
+                        learn_phase   <= learned_valid ? 2'd0 : 2'd1;
+                    end else if (stby) begin
+                        state <= STANDBY;
+                    end else if (timer == 11'(AcquireLimit)) begin
+                        retried <= 1'b1;
+                        if (retried) state <= ERROR;
+                        else         state <= SEARCH;
+                    end else if (shift_pending && window_enable && !in_window) begin
+                        state <= ERROR;
+                    end else if ((at_top || at_bottom) && !integral_load && learn_phase == 2'd2) begin
+                        // the second code is out of the fine range, so fall back
+                        coarse         <= learn_coarse;
+                        integral_load  <= 1'b1;
+                        integral_value <= learn_mean;
+                        learned_step   <= nominal_step;
+                        learned_valid  <= 1'b1;
+                        learn_phase    <= 2'd0;
+                        good_window    <= 1'b0;
+                    end else if ((at_top || at_bottom) && !integral_load && learn_phase == 2'd0) begin
+                        if ((at_top && coarse == 6'd0) || (at_bottom && coarse == 6'd63)) begin
+                            state <= ERROR;
+                        end else begin
+                            coarse         <= at_top ? coarse - 6'd1 : coarse + 6'd1;
+                            integral_load  <= 1'b1;
+                            integral_value <= at_top ? accumulator - step_shift : accumulator + step_shift;
+                            good_window    <= 1'b0;
+                            shift_pending  <= 1'b0;
+                        end
+                    end else if (shift_pending && reversal) begin
+                        state          <= MIDDLE;
+                        integral_load  <= 1'b1;
+                        integral_value <= short_mean;
+                    end else if (short_done) begin
+                        good_window <= (short_imbalance <= 6'd8);
+                        if (short_imbalance <= 6'd8 && good_window) begin
+                            if (learn_phase == 2'd1) begin
+                                learn_mean     <= short_mean;
+                                learn_coarse   <= coarse;
+                                coarse         <= learn_up ? coarse + 6'd1 : coarse - 6'd1;
+                                integral_load  <= 1'b1;
+                                integral_value <= learn_start;
+                                learn_phase    <= 2'd2;
+                                good_window    <= 1'b0;
+                                timer          <= '0;
+                            end else begin
+                                if (learn_phase == 2'd2) begin
+                                    learned_step  <= step_measured;
+                                    learned_valid <= 1'b1;
+                                    learn_phase   <= 2'd0;
+                                end
+                                shift_pending <= 1'b1;
+                            end
+                        end
+                    end
+                end
+
+                // MIDDLE AND LOW GEAR
+                MIDDLE, LOCKED: begin
+                    if (entered) begin
+                        good_window   <= 1'b0;
+                        shift_pending <= 1'b0;
+                        codes_valid   <= 1'b1;
+                    end else if (stby) begin
+                        state <= STANDBY;
+                        lock  <= 1'b0;
+                    end else if (count_off) begin
+                        state <= SEARCH;
+                        lock  <= 1'b0;
+                    end else if (long_done && long_imbalance > 8'd96) begin
+                        state <= ACQUIRE;
+                        lock  <= 1'b0;
+                    end else if ((at_top || at_bottom) && !integral_load) begin
+                        if ((at_top && coarse == 6'd0) || (at_bottom && coarse == 6'd63)) begin
+                            state <= ERROR;
+                        end else begin
+                            coarse         <= at_top ? coarse - 6'd1 : coarse + 6'd1;
+                            integral_load  <= 1'b1;
+                            integral_value <= at_top ? accumulator - step_shift : accumulator + step_shift;
+                            monitor_clean  <= 1'b0;
+                            good_window    <= 1'b0;
+                            shift_pending  <= 1'b0;
+                            lock           <= 1'b0;
+                            state          <= MIDDLE;
+                        end
+                    end else if (state == MIDDLE) begin
+                        if (shift_pending && reversal) begin
+                            state          <= LOCKED;
+                            integral_load  <= 1'b1;
+                            integral_value <= short_mean;
+                        end else if (short_done && short_imbalance <= 6'd8) begin
+                            shift_pending <= 1'b1;
+                        end
+                    end else if (short_done && !lock) begin
+                        good_window <= (short_imbalance <= 6'd12);
+                        if (short_imbalance <= 6'd12 && good_window) begin
+                            lock    <= 1'b1;
+                            retried <= 1'b0;
+                        end
+                    end
+                end
+
+                // STANDBY AND WAKE
+                STANDBY: begin
+                    preset_request <= 1'b1;
+                    if (!entered && !stby) state <= WAKE;
+                end
+
+                WAKE: begin
+                    if (entered) begin
+                        phase <= 2'd0;
+                        timer <= 11'(WakeCycles);
+                        if (codes_valid && accumulator[15:8] > 8'd255 - learned_step && coarse != 6'd0) begin
+                            coarse         <= coarse - 6'd1;
+                            integral_load  <= 1'b1;
+                            integral_value <= accumulator - step_shift;
+                        end else if (codes_valid && accumulator[15:8] < learned_step && coarse != 6'd63) begin
+                            coarse         <= coarse + 6'd1;
+                            integral_load  <= 1'b1;
+                            integral_value <= accumulator + step_shift;
+                        end
+                    end else if (phase == 2'd0) begin
+                        if (timer == '0) phase <= 2'd1;
+                        else             timer <= timer - 11'd1;
+                    end else if (phase == 2'd1) begin
+                        if (tail_done) begin
+                            preset_request <= 1'b0;
+                            timer          <= 11'(ReleaseCycles);
+                            phase          <= 2'd2;
+                        end
+                    end else if (timer != '0) begin
+                        timer <= timer - 11'd1;
+                    end else begin
+                        if (codes_valid) state <= ACQUIRE;
+                        else             state <= START;
+                    end
+                end
+
+                default: begin
+                    error          <= 1'b1;
+                    lock           <= 1'b0;
+                    codes_valid    <= 1'b0;
+                    preset_request <= 1'b1;
+                end
+            endcase
+        end
+    end
+
+    // PULSES TO THE HELPERS
+    assign tail_start      = entered && state == START;
+    assign tail_nudge      = !entered && state == WAKE && phase == 2'd0 && timer == '0;
+    assign search_start    = entered && state == SEARCH;
+    assign search_run      = (state == SEARCH);
+    assign monitor_start   = count_ready && !entered && (state == MIDDLE || state == LOCKED);
+    assign windows_restart = entered || integral_load;
+
+    // GEAR
+    always_comb begin
+        case (state)
+            MIDDLE:  gear = 2'd1;
+            LOCKED:  gear = 2'd2;
+            default: gear = 2'd0;
+        endcase
+    end
+
+    assign integral_hold = !closed;
+
+    // The clock stops only after the first STANDBY cycle has turned the
+    // blocks off and preset the dividers.
+    assign sleeping = (state == STANDBY) && !entered;
+
+    // BLOCK ENABLES
+    // Registered, so a state change that flips several bits cannot glitch them.
+    logic running;
+
+    assign running = closed || state == START || state == SEARCH || state == WAKE;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            bias_en <= 1'b0;
+            tail_en <= 1'b0;
+            amp_en  <= 1'b0;
+            bank_en <= 1'b0;
+            sel_acq <= 1'b0;
+            sel_low <= 1'b0;
+        end else begin
+            bias_en <= running || state == BIAS;
+            tail_en <= running;
+            amp_en  <= running;
+            bank_en <= running;
+            sel_acq <= (state == ACQUIRE);
+            sel_low <= (state == MIDDLE || state == LOCKED);
+        end
+    end
+
+endmodule

@@ -6,7 +6,8 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL_FILES = ("clock_div2.sv", "coarse_decoder.sv", "pll_loop.sv")
+RTL_FILES = ("clock_div2.sv", "coarse_decoder.sv", "decision_deserialiser.sv",
+             "integral_path.sv", "pll_loop.sv", "reset_sync.sv")
 WRAPPER = ROOT / "bench" / "cosim" / "pll_loop_cosim.sv"
 
 INPUTS = ("ref", "up", "rst_n")

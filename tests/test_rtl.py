@@ -109,3 +109,37 @@ def test_yosys_synthesis():
                 and "0 warnings" not in line
                 and "ABC: Warning: The network is combinational" not in line]
     assert not warnings, "\n".join(warnings)
+
+
+def run_control_reset(folder, rtl_files):
+    vvp = folder / "control_reset.vvp"
+    build = run([tool("iverilog"), "-g2012", "-s", "tb_control_reset", "-o", str(vvp),
+                 str(CASES / "tb_control_reset.sv")] + [str(p) for p in rtl_files])
+    assert build.returncode == 0 and not build.stderr.strip(), build.stdout + build.stderr
+    result = run([tool("vvp"), "-n", str(vvp)])
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    checks = re.search(r"^checks = (\d+)$", output, re.M)
+    match = re.search(r"^reset_unknowns = (\d+)$", output, re.M)
+    assert checks and match, output
+    assert int(checks.group(1)) > 2000, output
+    return int(match.group(1))
+
+
+def test_control_reset(tmp_path):
+    assert run_control_reset(tmp_path, RTL) == 0
+
+
+def test_control_reset_catches_open_output(tmp_path):
+    # copy of the RTL with amp_en left undriven
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    for path in RTL:
+        text = path.read_text()
+        if path.name == "pll_control.sv":
+            before = text
+            text = text.replace(".amp_en          (amp_en),", ".amp_en          (),")
+            assert text != before
+        (rtl / path.name).write_text(text)
+    unknowns = run_control_reset(tmp_path, sorted(rtl.glob("*.sv")))
+    assert unknowns > 0

@@ -65,7 +65,7 @@ module sequencer (
 
     localparam int unsigned BiasCycles    = 383;    // 5 us at 76.5 MHz
     localparam int unsigned PresetCycles  = 4;
-    localparam int unsigned ReleaseCycles = 8;
+    localparam int unsigned ReleaseCycles = 2;
     localparam int unsigned WakeCycles    = 8;      // 0.1 us for bias legs and tail
     localparam int unsigned AcquireLimit  = 2047;   // 4096 decisions
 

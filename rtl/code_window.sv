@@ -1,5 +1,8 @@
 // Checks a settled code against the 147 to 153 MHz code window interpolated for the present temperature.
 module code_window (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic              start,
     input  logic [5:0]        coarse,
     input  logic [7:0]        fine,
     input  logic [7:0]        step,          // fine LSB per coarse step
@@ -11,46 +14,21 @@ module code_window (
     input  logic [13:0]       slow_high,     // 147 MHz at T2
     input  logic [13:0]       fast_high,     // 153 MHz at T2
     input  logic [7:0]        margin,        // fine LSB
+    output logic              checked,       // in_window holds the answer
     output logic              in_window
 );
 
     // Codes are placed on one line in fine LSB that rises with frequency, so
-    // coarse 0 (the top of the band) sits highest.
-    function automatic logic signed [17:0] position(input logic [5:0] code_coarse,
-                                                    input logic [7:0] code_fine,
-                                                    input logic [7:0] code_step);
-        logic [17:0] product;
-        product = {12'd0, 6'd63 - code_coarse} * {10'd0, code_step};
-        return $signed(product + {10'd0, code_fine});
-    endfunction
+    // coarse 0 (the top of the band) sits highest, and
+    //   limit = at_low + (at_high - at_low) * offset / span.
+    // Both sides of each bound are multiplied by span, made positive first,
+    // so no divider is needed. Equal trim temperatures use the T1 limits.
+    // One multiplier serves all eight products, a cycle each.
 
-    logic signed [17:0] here;
-    logic signed [17:0] slow_at_low;
-    logic signed [17:0] slow_at_high;
-    logic signed [17:0] fast_at_low;
-    logic signed [17:0] fast_at_high;
-    logic signed [9:0]  span;
-    logic signed [9:0]  offset;
-    logic signed [17:0] margin_signed;
-    logic signed [17:0] slow_gap;
-    logic signed [17:0] fast_gap;
-    logic signed [17:0] slow_drift;
-    logic signed [17:0] fast_drift;
-    logic signed [27:0] slow_left;
-    logic signed [27:0] slow_right;
-    logic signed [27:0] fast_left;
-    logic signed [27:0] fast_right;
+    // TEMPERATURE TERMS
+    logic signed [9:0] span;
+    logic signed [9:0] offset;
 
-    assign here         = position(coarse, fine, step);
-    assign slow_at_low  = position(slow_low[13:8], slow_low[7:0], step);
-    assign fast_at_low  = position(fast_low[13:8], fast_low[7:0], step);
-    assign slow_at_high = position(slow_high[13:8], slow_high[7:0], step);
-    assign fast_at_high = position(fast_high[13:8], fast_high[7:0], step);
-
-    // INTERPOLATION WITHOUT DIVISION
-    // limit = at_low + (at_high - at_low) * offset / span, so both sides are
-    // multiplied by span, which is made positive first. Equal trim
-    // temperatures use the T1 limits.
     always_comb begin
         span   = 10'(trim_high) - 10'(trim_low);
         offset = 10'(temperature) - 10'(trim_low);
@@ -63,17 +41,127 @@ module code_window (
         end
     end
 
-    assign margin_signed = $signed({10'd0, margin});
-    assign slow_gap      = here + margin_signed - slow_at_low;
-    assign fast_gap      = here - margin_signed - fast_at_low;
-    assign slow_drift    = slow_at_high - slow_at_low;
-    assign fast_drift    = fast_at_high - fast_at_low;
+    // SHARED MULTIPLIER
+    logic [3:0]         product_index;
+    logic [5:0]         held_coarse;
+    logic [7:0]         held_fine;
+    logic signed [17:0] slow_gap;      // here + margin - slow limit at T1
+    logic signed [17:0] fast_gap;      // here - margin - fast limit at T1
+    logic signed [17:0] slow_drift;    // slow limit at T2 - at T1
+    logic signed [17:0] fast_drift;
+    logic signed [27:0] left;
+    logic               slow_ok;
+    logic signed [17:0] factor;
+    logic signed [9:0]  scale;
+    logic signed [17:0] addend;
+    logic signed [27:0] product;
 
-    assign slow_left  = 28'(slow_gap) * 28'(span);
-    assign slow_right = 28'(slow_drift) * 28'(offset);
-    assign fast_left  = 28'(fast_gap) * 28'(span);
-    assign fast_right = 28'(fast_drift) * 28'(offset);
+    function automatic logic signed [17:0] coarse_difference(input logic [5:0] minuend,
+                                                             input logic [5:0] subtrahend);
+        return 18'($signed({1'b0, minuend}) - $signed({1'b0, subtrahend}));
+    endfunction
 
-    assign in_window = (slow_left >= slow_right) && (fast_left <= fast_right);
+    function automatic logic signed [17:0] fine_sum(input logic [7:0] plus, input logic [7:0] minus,
+                                                    input logic signed [17:0] extra);
+        return $signed({10'd0, plus}) - $signed({10'd0, minus}) + extra;
+    endfunction
+
+    logic [5:0] slow_low_coarse;
+    logic [5:0] fast_low_coarse;
+    logic [5:0] slow_high_coarse;
+    logic [5:0] fast_high_coarse;
+    logic [7:0] slow_low_fine;
+    logic [7:0] fast_low_fine;
+    logic [7:0] slow_high_fine;
+    logic [7:0] fast_high_fine;
+
+    assign {slow_low_coarse, slow_low_fine}   = slow_low;
+    assign {fast_low_coarse, fast_low_fine}   = fast_low;
+    assign {slow_high_coarse, slow_high_fine} = slow_high;
+    assign {fast_high_coarse, fast_high_fine} = fast_high;
+
+    always_comb begin
+        factor = '0;
+        scale  = '0;
+        addend = '0;
+        case (product_index)
+            4'd1: begin
+                factor = coarse_difference(slow_low_coarse, held_coarse);
+                scale  = $signed({2'b00, step});
+                addend = fine_sum(held_fine, slow_low_fine, $signed({10'd0, margin}));
+            end
+            4'd2: begin
+                factor = coarse_difference(fast_low_coarse, held_coarse);
+                scale  = $signed({2'b00, step});
+                addend = fine_sum(held_fine, fast_low_fine, -$signed({10'd0, margin}));
+            end
+            4'd3: begin
+                factor = coarse_difference(slow_low_coarse, slow_high_coarse);
+                scale  = $signed({2'b00, step});
+                addend = fine_sum(slow_high_fine, slow_low_fine, 18'sd0);
+            end
+            4'd4: begin
+                factor = coarse_difference(fast_low_coarse, fast_high_coarse);
+                scale  = $signed({2'b00, step});
+                addend = fine_sum(fast_high_fine, fast_low_fine, 18'sd0);
+            end
+            4'd5: begin
+                factor = slow_gap;
+                scale  = span;
+            end
+            4'd6: begin
+                factor = slow_drift;
+                scale  = offset;
+            end
+            4'd7: begin
+                factor = fast_gap;
+                scale  = span;
+            end
+            4'd8: begin
+                factor = fast_drift;
+                scale  = offset;
+            end
+            default: ;
+        endcase
+    end
+
+    assign product = 28'(factor) * 28'(scale) + 28'(addend);
+
+    // SEQUENCE
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            product_index <= '0;
+            held_coarse   <= '0;
+            held_fine     <= '0;
+            slow_gap      <= '0;
+            fast_gap      <= '0;
+            slow_drift    <= '0;
+            fast_drift    <= '0;
+            left          <= '0;
+            slow_ok       <= 1'b0;
+            checked       <= 1'b0;
+            in_window     <= 1'b0;
+        end else if (start) begin
+            product_index <= 4'd1;
+            held_coarse   <= coarse;
+            held_fine     <= fine;
+            checked       <= 1'b0;
+        end else if (product_index != '0) begin
+            product_index <= (product_index == 4'd8) ? 4'd0 : product_index + 4'd1;
+            case (product_index)
+                4'd1:    slow_gap   <= product[17:0];
+                4'd2:    fast_gap   <= product[17:0];
+                4'd3:    slow_drift <= product[17:0];
+                4'd4:    fast_drift <= product[17:0];
+                4'd5:    left       <= product;
+                4'd6:    slow_ok    <= (left >= product);
+                4'd7:    left       <= product;
+                default: begin
+                    in_window <= slow_ok && (left <= product);
+                    checked   <= 1'b1;
+                end
+            endcase
+        end
+    end
 
 endmodule

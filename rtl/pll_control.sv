@@ -298,9 +298,14 @@ module pll_control (
     );
 
     // CODE WINDOW
+    logic window_start;
+    logic window_checked;
     logic in_window;
 
     code_window code_check (
+        .clk         (clk_core),
+        .rst_n       (logic_rst_n),
+        .start       (window_start),
         .coarse      (coarse),
         .fine        (short_mean[15:8]),
         .step        (learned_step),
@@ -312,6 +317,7 @@ module pll_control (
         .slow_high   (slow_high),
         .fast_high   (fast_high),
         .margin      (margin),
+        .checked     (window_checked),
         .in_window   (in_window)
     );
 
@@ -349,6 +355,8 @@ module pll_control (
         .long_imbalance  (long_imbalance),
         .nominal_step    (nominal_step),
         .window_enable   (window_enable),
+        .window_start    (window_start),
+        .window_checked  (window_checked),
         .in_window       (in_window),
         .state_code      (state_code),
         .coarse          (coarse),

@@ -44,6 +44,8 @@ module sequencer (
     // REGISTERS
     input  logic [7:0]  nominal_step,
     input  logic        window_enable,
+    output logic        window_start,
+    input  logic        window_checked,
     input  logic        in_window,
 
     // OUTPUTS
@@ -172,10 +174,12 @@ module sequencer (
             preset_request <= 1'b1;
             integral_load  <= 1'b0;
             integral_value <= 16'h8000;
+            window_start   <= 1'b0;
         end else begin
             state_previous <= state;
             last_decision  <= pair[0];
             integral_load  <= 1'b0;
+            window_start   <= 1'b0;
             if (monitor_start)
                 monitor_clean <= 1'b1;
             else if (!(state == MIDDLE || state == LOCKED))
@@ -257,7 +261,7 @@ module sequencer (
                         retried <= 1'b1;
                         if (retried) state <= ERROR;
                         else         state <= SEARCH;
-                    end else if (shift_pending && window_enable && !in_window) begin
+                    end else if (shift_pending && window_enable && window_checked && !in_window) begin
                         state <= ERROR;
                     end else if ((at_top || at_bottom) && !integral_load && learn_phase == 2'd2) begin
                         // the second code is out of the fine range, so fall back
@@ -278,7 +282,7 @@ module sequencer (
                             good_window    <= 1'b0;
                             shift_pending  <= 1'b0;
                         end
-                    end else if (shift_pending && reversal) begin
+                    end else if (shift_pending && reversal && (window_checked || !window_enable)) begin
                         state          <= MIDDLE;
                         integral_load  <= 1'b1;
                         integral_value <= short_mean;
@@ -301,6 +305,7 @@ module sequencer (
                                     learn_phase   <= 2'd0;
                                 end
                                 shift_pending <= 1'b1;
+                                window_start  <= 1'b1;
                             end
                         end
                     end

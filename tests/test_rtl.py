@@ -29,11 +29,14 @@ def run(command, **kwargs):
 
 def test_rtl_files_present():
     names = {path.name for path in RTL}
-    assert {"pll_loop.sv", "coarse_decoder.sv", "clock_div2.sv"} <= names
+    assert {"pll_loop.sv", "pll_control.sv", "integral_path.sv", "coarse_decoder.sv",
+            "clock_div2.sv"} <= names
     for path in RTL:
         text = path.read_text()
         assert text.startswith("// "), f"{path.name} must open with a one-line comment"
         assert "initial" not in text, f"{path.name} has an initial block"
+        modules = re.findall(r"^module (\w+)", text, re.M)
+        assert modules == [path.stem], f"{path.name} must hold module {path.stem} alone"
 
 
 @pytest.mark.parametrize("bench", BENCHES)
@@ -89,16 +92,18 @@ def test_cosim_deck_lines(tmp_path):
         cosim.deck_lines("x.vvp", nodes={"fine": "oops"})
 
 
-def test_verilator_lint():
-    result = run([tool("verilator"), "--lint-only", "-Wall", "--top-module", "pll_loop"]
+@pytest.mark.parametrize("top", ["pll_loop", "pll_control"])
+def test_verilator_lint(top):
+    result = run([tool("verilator"), "--lint-only", "-Wall", "--top-module", top]
                  + [str(p) for p in RTL])
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     assert "%Warning" not in output and "%Error" not in output, output
 
 
-def test_yosys_synthesis():
-    script = ("read_slang rtl/*.sv; synth -top pll_loop; "
+@pytest.mark.parametrize("top", ["pll_loop", "pll_control"])
+def test_yosys_synthesis(top):
+    script = (f"read_slang rtl/*.sv; synth -top {top}; "
               "select -assert-none t:$dlatch t:$_DLATCH_*; check -assert; stat")
     result = run([tool("yosys"), "-p", script], cwd=ROOT)
     output = result.stdout + result.stderr

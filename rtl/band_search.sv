@@ -4,7 +4,7 @@ module band_search (
     input  logic        rst_n,
     input  logic        start,
     input  logic        run,            // low aborts
-    input  logic [10:0] target,         // window length, the count at lock
+    input  logic [10:0] target,         // length of the counted window, the count at lock
     input  logic        count_ready,
     input  logic        count_done,
     input  logic [11:0] count,

@@ -7,6 +7,7 @@ module count_window (
     output logic        ready,
     output logic        done,          // one cycle, with count
     output logic [11:0] count,
+    output logic [10:0] count_length,  // window of that count
     output logic        request,       // to the div64 domain
     input  logic        acknowledge,   // from the div64 domain
     input  logic [11:0] count_async
@@ -40,14 +41,16 @@ module count_window (
             acknowledge_seen <= 1'b0;
             done             <= 1'b0;
             count            <= '0;
+            count_length     <= '0;
         end else begin
             acknowledge_seen <= acknowledge_synced;
             done             <= 1'b0;
             case (phase)
                 IDLE: begin
                     if (start) begin
-                        request <= 1'b1;
-                        timer   <= length - 11'd1;
+                        request      <= 1'b1;
+                        timer        <= length - 11'd1;
+                        count_length <= length;
                         phase   <= GATE;
                     end
                 end

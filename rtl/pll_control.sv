@@ -173,6 +173,7 @@ module pll_control (
     logic        count_ready;
     logic        count_done;
     logic [11:0] count;
+    logic [10:0] count_length;
     logic        count_request;
     logic        count_acknowledge;
     logic [11:0] count_async;
@@ -183,16 +184,17 @@ module pll_control (
     assign count_start   = search_count_start || monitor_start;
 
     count_window window (
-        .clk         (clk_core),
-        .rst_n       (logic_rst_n),
-        .start       (count_start),
-        .length      (window_length),
-        .ready       (count_ready),
-        .done        (count_done),
-        .count       (count),
-        .request     (count_request),
-        .acknowledge (count_acknowledge),
-        .count_async (count_async)
+        .clk          (clk_core),
+        .rst_n        (logic_rst_n),
+        .start        (count_start),
+        .length       (window_length),
+        .ready        (count_ready),
+        .done         (count_done),
+        .count        (count),
+        .count_length (count_length),
+        .request      (count_request),
+        .acknowledge  (count_acknowledge),
+        .count_async  (count_async)
     );
 
     div64_counter counter (
@@ -235,7 +237,7 @@ module pll_control (
         .rst_n       (logic_rst_n),
         .start       (search_start),
         .run         (search_run),
-        .target      (window_length),
+        .target      (count_length),
         .count_ready (count_ready),
         .count_done  (count_done),
         .count       (count),
@@ -340,7 +342,7 @@ module pll_control (
         .count_ready     (count_ready),
         .count_done      (count_done),
         .count           (count),
-        .target          (window_length),
+        .target          (count_length),
         .pair            (pair),
         .accumulator     (accumulator),
         .gear            (gear),

@@ -120,6 +120,11 @@ module sequencer (
     assign count_error = (count > {1'b0, target}) ? count - {1'b0, target} : {1'b0, target} - count;
     assign count_off   = count_done && monitor_clean && (count_error >= 12'd2);
 
+    // A check started in this cycle still shows the previous answer.
+    logic window_answer;
+
+    assign window_answer = window_checked && !window_start;
+
     assign step_shift    = {learned_step, 8'd0};
     assign nominal_shift = {nominal_step, 8'd0};
 
@@ -261,8 +266,18 @@ module sequencer (
                         retried <= 1'b1;
                         if (retried) state <= ERROR;
                         else         state <= SEARCH;
-                    end else if (shift_pending && window_enable && window_checked && !in_window) begin
+                    end else if (shift_pending && window_enable && window_answer && !in_window) begin
                         state <= ERROR;
+                    end else if ((at_top || at_bottom) && !integral_load && learn_phase == 2'd1) begin
+                        // the search ended more than a fine range away, so step on the nominal step
+                        if ((at_top && coarse == 6'd0) || (at_bottom && coarse == 6'd63)) begin
+                            state <= ERROR;
+                        end else begin
+                            coarse         <= at_top ? coarse - 6'd1 : coarse + 6'd1;
+                            integral_load  <= 1'b1;
+                            integral_value <= at_top ? accumulator - nominal_shift : accumulator + nominal_shift;
+                            good_window    <= 1'b0;
+                        end
                     end else if ((at_top || at_bottom) && !integral_load && learn_phase == 2'd2) begin
                         // the second code is out of the fine range, so fall back
                         coarse         <= learn_coarse;
@@ -282,7 +297,7 @@ module sequencer (
                             good_window    <= 1'b0;
                             shift_pending  <= 1'b0;
                         end
-                    end else if (shift_pending && reversal && (window_checked || !window_enable)) begin
+                    end else if (shift_pending && reversal && (window_answer || !window_enable)) begin
                         state          <= MIDDLE;
                         integral_load  <= 1'b1;
                         integral_value <= short_mean;

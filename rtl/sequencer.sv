@@ -117,6 +117,12 @@ module sequencer (
     assign at_bottom = (accumulator[15:8] == 8'h00);
     assign closed    = (state == ACQUIRE || state == MIDDLE || state == LOCKED);
 
+    logic mean_top;
+    logic mean_bottom;
+
+    assign mean_top    = (short_mean[15:8] == 8'hFF);
+    assign mean_bottom = (short_mean[15:8] == 8'h00);
+
     assign count_error = (count > {1'b0, target}) ? count - {1'b0, target} : {1'b0, target} - count;
     assign count_off   = count_done && monitor_clean && (count_error >= 12'd2);
 
@@ -268,14 +274,16 @@ module sequencer (
                         else         state <= SEARCH;
                     end else if (shift_pending && window_enable && window_answer && !in_window) begin
                         state <= ERROR;
-                    end else if ((at_top || at_bottom) && !integral_load && learn_phase == 2'd1) begin
-                        // the search ended more than a fine range away, so step on the nominal step
-                        if ((at_top && coarse == 6'd0) || (at_bottom && coarse == 6'd63)) begin
+                    end else if (short_done && (mean_top || mean_bottom) && learn_phase == 2'd1) begin
+                        // The search ended more than a fine range away, so the code
+                        // steps on the nominal step. A whole window at the end is
+                        // asked for, because the first swing of the loop can touch it.
+                        if ((mean_top && coarse == 6'd0) || (mean_bottom && coarse == 6'd63)) begin
                             state <= ERROR;
                         end else begin
-                            coarse         <= at_top ? coarse - 6'd1 : coarse + 6'd1;
+                            coarse         <= mean_top ? coarse - 6'd1 : coarse + 6'd1;
                             integral_load  <= 1'b1;
-                            integral_value <= at_top ? accumulator - nominal_shift : accumulator + nominal_shift;
+                            integral_value <= mean_top ? accumulator - nominal_shift : accumulator + nominal_shift;
                             good_window    <= 1'b0;
                         end
                     end else if ((at_top || at_bottom) && !integral_load && learn_phase == 2'd2) begin

@@ -399,17 +399,13 @@ module sequencer (
                             integral_value <= accumulator + step_shift;
                         end
                     end else if (phase == 2'd0) begin
-                        if (timer == '0) phase <= 2'd1;
-                        else             timer <= timer - 11'd1;
-                    end else if (phase == 2'd1) begin
-                        if (tail_done) begin
+                        if (timer == '0) begin
                             preset_request <= 1'b0;
-                            timer          <= 11'(ReleaseCycles);
-                            phase          <= 2'd2;
+                            phase          <= 2'd1;
+                        end else begin
+                            timer <= timer - 11'd1;
                         end
-                    end else if (timer != '0) begin
-                        timer <= timer - 11'd1;
-                    end else begin
+                    end else if (tail_done) begin
                         if (codes_valid) state <= ACQUIRE;
                         else             state <= START;
                     end

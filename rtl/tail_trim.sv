@@ -13,7 +13,6 @@ module tail_trim (
 );
 
     localparam int unsigned SettleCycles = 64;   // amplitude detector after a step
-    localparam int unsigned NudgeCycles  = 2;
 
     logic       busy;
     logic       single;
@@ -50,7 +49,7 @@ module tail_trim (
             end else if (nudge) begin
                 busy   <= 1'b1;
                 single <= 1'b1;
-                timer  <= 7'(NudgeCycles);
+                timer  <= '0;
             end else if (busy && timer != '0) begin
                 timer <= timer - 7'd1;
             end else if (busy) begin

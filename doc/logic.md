@@ -41,9 +41,9 @@ The integral steps come from the step registers in 1/256 fine LSB per decision. 
 
 After every SEARCH the coarse step is learned in ACQUIRE. The loop settles at the search result, the coarse code moves by one with the fine code moved by the nominal step (register 0x07), and the loop settles again. The step is the difference of the two settled means, rounded and limited to half and twice the nominal step. We move the coarse code towards the side where the fine code has room (up when the settled fine code is below 128), so that the second code does not saturate. If it saturates all the same, the first code is restored and the nominal step is used. A search result more than a fine range away shows as a whole window at a fine end during the first settle, and the coarse code then steps by one on the nominal step.
 
-Once the step is known, a fine code at either end steps the coarse code by one and moves the fine code back by the learned step. A coarse step past code 0 or 63 goes to ERROR. In MIDDLE and LOCKED the div64 count runs continuously, and a window off its length by 2 or more goes to SEARCH. A window that spans a coarse step or a state change is discarded.
+Once the step is known, a fine code at either end steps the coarse code by one and moves the fine code back by the learned step. A coarse step past code 0 or 63 goes to ERROR. In MIDDLE and LOCKED the div64 count runs continuously, and a window off its length by 2 or more goes to SEARCH. A window that spans a coarse step, or that began before the loop last left MIDDLE and LOCKED, is discarded.
 
-With window_enable set, every exit from ACQUIRE is held until the settled code has been checked against the code window. The codes are placed on one line in fine LSB, (63 − coarse) × step + fine, with the learned step. The limits for 147 and 153 MHz are interpolated linearly in the present temperature between T1 and T2, and each is widened by the margin. A code outside goes to ERROR, so the lock flag never rises. The check takes nine cycles on one multiplier.
+With window_enable set, every shift from ACQUIRE to MIDDLE waits until the settled code has been checked against the code window. The codes are placed on one line in fine LSB, (63 − coarse) × step + fine, with the learned step. The limits for 147 and 153 MHz are interpolated linearly in the present temperature between T1 and T2, and each is widened by the margin. A code outside goes to ERROR, so the lock flag never rises. The check takes nine cycles on one multiplier.
 
 ## Standby and wake
 

@@ -1,4 +1,4 @@
-// Integral path of the bang-bang loop with its fine-code sigma-delta modulator.
+// Integral path with preset codes and a fixed gear, for the co-simulation benches.
 module pll_loop (
     input  logic        ref_clk,
     input  logic        rst_n,

@@ -126,6 +126,17 @@ module sequencer (
     assign count_error = (count > {1'b0, target}) ? count - {1'b0, target} : {1'b0, target} - count;
     assign count_off   = count_done && monitor_clean && (count_error >= 12'd2);
 
+    // SATURATION STEP
+    logic        saturated;
+    logic        step_blocked;     // coarse code already at that end
+    logic [5:0]  coarse_stepped;
+    logic [15:0] fine_stepped;     // moved back by the learned step
+
+    assign saturated      = (at_top || at_bottom) && !integral_load;
+    assign step_blocked   = (at_top && coarse == 6'd0) || (at_bottom && coarse == 6'd63);
+    assign coarse_stepped = at_top ? coarse - 6'd1 : coarse + 6'd1;
+    assign fine_stepped   = at_top ? accumulator - step_shift : accumulator + step_shift;
+
     // A check started in this cycle still shows the previous answer.
     logic window_answer;
 
@@ -286,7 +297,7 @@ module sequencer (
                             integral_value <= mean_top ? accumulator - nominal_shift : accumulator + nominal_shift;
                             good_window    <= 1'b0;
                         end
-                    end else if ((at_top || at_bottom) && !integral_load && learn_phase == 2'd2) begin
+                    end else if (saturated && learn_phase == 2'd2) begin
                         // the second code is out of the fine range, so fall back
                         coarse         <= learn_coarse;
                         integral_load  <= 1'b1;
@@ -295,13 +306,13 @@ module sequencer (
                         learned_valid  <= 1'b1;
                         learn_phase    <= 2'd0;
                         good_window    <= 1'b0;
-                    end else if ((at_top || at_bottom) && !integral_load && learn_phase == 2'd0) begin
-                        if ((at_top && coarse == 6'd0) || (at_bottom && coarse == 6'd63)) begin
+                    end else if (saturated && learn_phase == 2'd0) begin
+                        if (step_blocked) begin
                             state <= ERROR;
                         end else begin
-                            coarse         <= at_top ? coarse - 6'd1 : coarse + 6'd1;
+                            coarse         <= coarse_stepped;
                             integral_load  <= 1'b1;
-                            integral_value <= at_top ? accumulator - step_shift : accumulator + step_shift;
+                            integral_value <= fine_stepped;
                             good_window    <= 1'b0;
                             shift_pending  <= 1'b0;
                         end
@@ -349,13 +360,13 @@ module sequencer (
                     end else if (long_done && long_imbalance > 8'd96) begin
                         state <= ACQUIRE;
                         lock  <= 1'b0;
-                    end else if ((at_top || at_bottom) && !integral_load) begin
-                        if ((at_top && coarse == 6'd0) || (at_bottom && coarse == 6'd63)) begin
+                    end else if (saturated) begin
+                        if (step_blocked) begin
                             state <= ERROR;
                         end else begin
-                            coarse         <= at_top ? coarse - 6'd1 : coarse + 6'd1;
+                            coarse         <= coarse_stepped;
                             integral_load  <= 1'b1;
-                            integral_value <= at_top ? accumulator - step_shift : accumulator + step_shift;
+                            integral_value <= fine_stepped;
                             monitor_clean  <= 1'b0;
                             good_window    <= 1'b0;
                             shift_pending  <= 1'b0;

@@ -37,7 +37,7 @@ Both proportional units are parked during SEARCH (sel_acq and sel_low low), so e
 
 ## Loop
 
-The integral steps come from the step registers in 1/256 fine LSB per decision. The gear criteria, the lock flag and loss of lock follow the architecture's Loop section. A window that meets its criterion sets a pending shift, which is taken on the next decision reversal, with the integral loaded with the mean of the last 32-decision window. The lock flag falls on loss of lock, on standby and on a coarse step from LOCKED, which passes through MIDDLE.
+The integral steps come from the step registers in 1/256 fine LSB per decision. The gear criteria, the lock flag and loss of lock follow the architecture's Loop section. A window that meets its criterion sets a pending shift, which is taken on the next decision reversal, with the integral loaded with the mean of the last 32-decision window. The lock flag falls on loss of lock, on standby and on a coarse step from LOCKED, which passes through MIDDLE. The 4096-decision limit of ACQUIRE starts again when the second learning code is applied.
 
 After every SEARCH the coarse step is learned in ACQUIRE. The loop settles at the search result, the coarse code moves by one with the fine code moved by the nominal step (register 0x07), and the loop settles again. The step is the difference of the two settled means, rounded and limited to half and twice the nominal step. We move the coarse code towards the side where the fine code has room (up when the settled fine code is below 128), so that the second code does not saturate. If it saturates all the same, the first code is restored and the nominal step is used. A search result more than a fine range away shows as a whole window at a fine end during the first settle, and the coarse code then steps by one on the nominal step.
 
@@ -49,7 +49,7 @@ With window_enable set, every shift from ACQUIRE to MIDDLE waits until the settl
 
 STANDBY turns off bias_en, tail_en, amp_en and bank_en and presets the dividers. One cycle later the gated clock stops, and only the stby synchroniser and the gate's enable flop keep running on `clk_logic`. The gate is a flop on the falling edge of `clk_logic` followed by an AND gate, so it needs no latch and cannot clip a clock pulse. The SPI port is on the gated clock and does not answer in standby.
 
-When stby falls, the clock restarts and WAKE turns the blocks on. If the fine code sits nearer an end than the learned step, the coarse code moves by one and the fine code by the step. After 8 cycles (0.1 µs) the dividers are released on a reference edge and the amplitude detector is read once, moving the tail code by at most one step. A stby during SEARCH aborts the search, and the wake then goes through START, since the codes are invalid. In BIAS and START the stby pin is not looked at.
+When stby falls, the clock restarts and WAKE turns the blocks on. If the fine code sits nearer an end than the learned step, the coarse code moves by one and the fine code by the step, unless the coarse code is already at that end. After 8 cycles (0.1 µs) the dividers are released on a reference edge and the amplitude detector is read once, moving the tail code by at most one step. A stby during SEARCH aborts the search, and the wake then goes through START, since the codes are invalid. In BIAS and START the stby pin is not looked at.
 
 ## Registers
 

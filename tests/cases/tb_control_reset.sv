@@ -86,6 +86,12 @@ module tb_control_reset;
                 spi_frame({1'b1, 7'h09, 16'd40});
                 spi_frame({1'b0, 7'h00, 16'd0});
             end
+            begin
+                repeat (1400) @(posedge ref_clk);
+                stby = 1'b1;
+                repeat (200) @(posedge ref_clk);
+                stby = 1'b0;
+            end
         join
 
         $display("checks = %0d", checks);

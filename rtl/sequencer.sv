@@ -339,7 +339,7 @@ module sequencer (
                                     learn_phase   <= 2'd0;
                                 end
                                 shift_pending <= 1'b1;
-                                window_start  <= 1'b1;
+                                window_start  <= !shift_pending;
                             end
                         end
                     end

@@ -94,6 +94,14 @@ module tb_control_reset;
             end
         join
 
+        // ASYNCHRONOUS ASSERTION
+        #1234 enable = 1'b0;
+        #1 check_outputs();
+        repeat (20) begin
+            @(negedge ref_clk);
+            check_outputs();
+        end
+
         $display("checks = %0d", checks);
         $display("reset_unknowns = %0d", unknowns);
         $finish;

@@ -432,7 +432,7 @@ module sequencer (
         end
     end
 
-    // PULSES TO THE HELPERS
+    // START PULSES
     assign tail_start      = entered && state == START;
     assign tail_nudge      = !entered && state == WAKE && phase == 2'd0 && timer == '0;
     assign search_start    = entered && state == SEARCH;

@@ -17,8 +17,8 @@ FIGURE_LIKE = re.compile(r"^\s*\w+\s*=|^\s*case\b")
 FATAL = re.compile(r"FATAL|VVP ERROR|^ERROR|error:|Error:|watchdog", re.M)
 
 LOGIC_FIGURES = {"failures": int, "out_of_range_misses": int, "out_of_range_cases": int,
-                 "cold_lock_worst_us": float, "relock_decisions_worst": int}
-RESET_FIGURES = {"reset_unknowns": int}
+                 "cold_lock_worst_us": float, "relock_decisions_worst": int, "relock_worst_us": float}
+RESET_FIGURES = {"reset_unknowns": int, "checks": int}
 
 
 class BenchFailure(Exception):
@@ -50,7 +50,8 @@ def figures(text, wanted):
             if isinstance(value, float) and value != value:
                 raise BenchFailure(f"figure {figure[1]} is not a number")
             found[figure[1]] = value
-        elif FIGURE_LIKE.match(stripped):
+        elif FIGURE_LIKE.match(stripped) or re.match(r"\s*(\w+)\b", stripped) and \
+                re.match(r"\s*(\w+)\b", stripped)[1] in wanted:
             raise BenchFailure(f"unparsed line: {stripped!r}")
     missing = [name for name in wanted if name not in found]
     if missing:
@@ -78,6 +79,8 @@ def reset_figures(text):
     found, _ = figures(text, RESET_FIGURES)
     if found["reset_unknowns"] < 0:
         raise BenchFailure("a negative count of unknown outputs")
+    if found["checks"] < 1:
+        raise BenchFailure("the reset test made no check")
     return found
 
 
@@ -126,6 +129,7 @@ def logic():
     print(f"out_of_range_cases = {found['out_of_range_cases']}")
     print(f"cold_lock_worst_us = {found['cold_lock_worst_us']:.2f}")
     print(f"relock_decisions_worst = {found['relock_decisions_worst']}")
+    print(f"relock_worst_us = {found['relock_worst_us']:.2f}")
 
 
 if __name__ == "__main__":

@@ -17,6 +17,7 @@ out_of_range_misses = 1
 out_of_range_cases = 2
 cold_lock_worst_us = 47.10
 relock_decisions_worst = 312
+relock_worst_us = 2.08
 tests/cases/tb_logic.sv:700: $finish called at 900000000000 (1fs)
 """
 
@@ -24,7 +25,8 @@ tests/cases/tb_logic.sv:700: $finish called at 900000000000 (1fs)
 def test_known_output():
     found, cases = logic.logic_figures(OUTPUT)
     assert found == {"failures": 1, "out_of_range_misses": 1, "out_of_range_cases": 2,
-                     "cold_lock_worst_us": 47.1, "relock_decisions_worst": 312}
+                     "cold_lock_worst_us": 47.1, "relock_decisions_worst": 312,
+                     "relock_worst_us": 2.08}
     assert [(name, passed) for name, passed, _ in cases] == [
         ("cold_lock_150_25", True), ("below_reach", True), ("window_160", False)]
     assert cases[2][2].startswith("reference_mhz=160.00")
@@ -72,11 +74,18 @@ def test_more_misses_than_cases_fails():
 
 
 def test_reset_figures():
-    assert logic.reset_figures("PASS\nreset_unknowns = 0\n") == {"reset_unknowns": 0}
-    assert logic.reset_figures("reset_unknowns = 4\n") == {"reset_unknowns": 4}
-    with pytest.raises(logic.BenchFailure, match="missing"):
-        logic.reset_figures("PASS\n")
+    assert logic.reset_figures("checks = 2041\nreset_unknowns = 0\n") == {"reset_unknowns": 0, "checks": 2041}
+    assert logic.reset_figures("reset_unknowns = 4\nchecks = 10\n")["reset_unknowns"] == 4
+
+
+@pytest.mark.parametrize("text", [
+    "checks = 2041\n",                                  # missing
+    "reset_unknowns = 0\n",                             # no count of checks
+    "checks = 0\nreset_unknowns = 0\n",                 # nothing checked
+    "checks = 9\nreset_unknowns = x\n",                 # garbled
+    "checks = 9\nreset_unknowns = 0\nreset_unknowns = 0\n",
+    "checks = 9\nreset_unknowns = 0\nreset_unknowns: 0 after enable\n",
+])
+def test_reset_figures_fail(text):
     with pytest.raises(logic.BenchFailure):
-        logic.reset_figures("reset_unknowns = x\n")
-    with pytest.raises(logic.BenchFailure):
-        logic.reset_figures("reset_unknowns = 0\nreset_unknowns = 0\n")
+        logic.reset_figures(text)

@@ -5,7 +5,7 @@ module tb_logic;
 
     // PINS
     logic        ref_clk = 1'b0;
-    logic        enable = 1'b0;
+    logic        enable;             // driven low at time 0, so the asynchronous resets see an edge
     logic        stby = 1'b0;
     logic        spi_sclk = 1'b0;
     logic        spi_csn = 1'b1;
@@ -53,7 +53,7 @@ module tb_logic;
     localparam logic [3:0] Error = 4'd9;
 
     logic [3:0] state;
-    assign state = dut.state;
+    assign state = dut.state_code;
 
     function automatic string state_name(input logic [3:0] code);
         case (code)
@@ -93,6 +93,15 @@ module tb_logic;
         #(next_edge - $realtime) ref_clk = ~ref_clk;
     end
 
+    // WATCHDOG
+    localparam int WatchdogCycles = 400000;
+    int reference_cycles = 0;
+
+    always @(posedge ref_clk) begin
+        reference_cycles++;
+        if (reference_cycles > WatchdogCycles) $fatal(1, "watchdog: %0d reference cycles", WatchdogCycles);
+    end
+
     // MONITORS
     int lock_rises = 0;
     int error_rises = 0;
@@ -129,6 +138,7 @@ module tb_logic;
     int    out_of_range_cases = 0;
     real   cold_lock_worst_us = 0.0;
     int    relock_decisions_worst = 0;
+    real   relock_worst_us = 0.0;
     string only = "";
 
     int mark_lock_rises, mark_error_rises, mark_lock_with_error, mark_unknown, mark_jumps, mark_search;
@@ -161,8 +171,22 @@ module tb_logic;
             extra = {extra, $sformatf(" bank_off_edges=%0d", model.bank_off_edges - mark_bank_off)};
         if (extra != "") pass = 0;
         if (!pass) failures++;
-        $display("case %s %s %s%s", name, pass ? "pass" : "fail", detail, extra);
+        $display("case %s %s %s%s", name, pick(pass, "pass", "fail"), detail, extra);
     endtask
+
+    // Icarus pads string literals chosen by a conditional operator to one width, so strings are chosen here
+    function automatic string pick(input bit condition, input string chosen, input string other);
+        if (condition) return chosen;
+        return other;
+    endfunction
+
+    function automatic string outcome_name(input int outcome);
+        case (outcome)
+            1:       return "lock";
+            2:       return "error";
+            default: return "time-out";
+        endcase
+    endfunction
 
     function automatic bit selected(input string group);
         return only == "" || only == group;
@@ -286,7 +310,8 @@ module tb_logic;
 
     real power_up_time;
 
-    task automatic power_up(input real reference, input real celsius, input bit window);
+    // Without registers the reset values stand (25 C, no code window), so no SPI frame runs during BIAS
+    task automatic power_up(input real reference, input real celsius, input bit window, input bit registers = 1);
         logic [15:0] control;
         enable = 1'b0;
         stby = 1'b0;
@@ -296,6 +321,7 @@ module tb_logic;
         #1234.5 enable = 1'b1;          // asynchronous to the reference
         power_up_time = $realtime;
         cycles(8);
+        if (!registers) return;
         spi_write(7'h09, 16'($rtoi(celsius)));
         if (window) begin
             spi_write(7'h0C, window_code(147e6, -40.0));
@@ -324,14 +350,15 @@ module tb_logic;
         real   lock_us;
         string detail;
         string name;
-        name = $sformatf("cold_lock_%0d_%s", $rtoi(reference / 1e6 + 0.5),
-                         celsius < 0 ? $sformatf("m%0d", $rtoi(-celsius)) : $sformatf("%0d", $rtoi(celsius)));
+        // Icarus loses a string chosen by a conditional operator, so the sign goes in apart
+        if (celsius < 0) name = $sformatf("cold_lock_%0d_m%0d", $rtoi(reference / 1e6 + 0.5), $rtoi(-celsius));
+        else             name = $sformatf("cold_lock_%0d_%0d", $rtoi(reference / 1e6 + 0.5), $rtoi(celsius));
         case_begin();
         power_up(reference, celsius, 1'b1);
         wait_outcome(ColdLimit, outcome, spent);
         lock_us = ($realtime - power_up_time) * 1e-6;
         if (outcome != 1) begin
-            case_end(name, 0, $sformatf("no lock: %s after %.1f us, state %s", outcome == 2 ? "error" : "time-out",
+            case_end(name, 0, $sformatf("no lock: %s after %.1f us, state %s", outcome_name(outcome),
                                         lock_us, state_name(state)));
             locked = 0;
             return;
@@ -340,7 +367,7 @@ module tb_logic;
         judge_lock(held, detail);
         locked = held && lock_us <= ColdLockLimitUs && error_rises == mark_error_rises;
         case_end(name, locked, $sformatf("lock_us=%.2f %s%s", lock_us, detail,
-                                         held ? "" : " lock not held"));
+                                         pick(held, "", " lock not held")));
     endtask
 
     // WAKE
@@ -369,15 +396,16 @@ module tb_logic;
         relock_us = ($realtime - wake_time) * 1e-6;
         if (outcome != 1) begin
             case_end(name, 0, $sformatf("no relock: %s after %.2f us, state %s%s",
-                                        outcome == 2 ? "error" : "time-out", relock_us, state_name(state),
-                                        reached ? "" : ", standby never entered"));
+                                        outcome_name(outcome), relock_us, state_name(state),
+                                        pick(reached, "", ", standby never entered")));
             return;
         end
         if (decisions > relock_decisions_worst) relock_decisions_worst = decisions;
+        if (relock_us > relock_worst_us) relock_worst_us = relock_us;
         judge_lock(held, detail);
         case_end(name, held && reached && search_cycles == mark_search,
                  $sformatf("decisions=%0d relock_us=%.2f %s%s%s", decisions, relock_us, detail,
-                           search_cycles == mark_search ? "" : " searched again", reached ? "" : " no standby"));
+                           pick(search_cycles == mark_search, "", " searched again"), pick(reached, "", " no standby")));
     endtask
 
     // REFERENCE STEPS
@@ -397,7 +425,7 @@ module tb_logic;
         wait_outcome(RelockLimit, outcome, spent);
         if (outcome != 1) begin
             case_end("ref_step_in_lock", 0, $sformatf("no relock at %.0f MHz: %s, state %s", reference / 1e6,
-                                                     outcome == 2 ? "error" : "time-out", state_name(state)));
+                                                     outcome_name(outcome), state_name(state)));
             return;
         end
         judge_lock(held, detail);
@@ -410,22 +438,36 @@ module tb_logic;
         int    outcome;
         int    spent;
         bit    held;
+        bit    later;
+        real   wake_time;
         string detail;
+        string after;
         case_begin();
         stby = 1'b1;
         cycles(300);
         ref_hz = reference;
         cycles(300);
         #777 stby = 1'b0;
+        wake_time = $realtime;
         wait_outcome(RelockLimit, outcome, spent);
         if (outcome != 1) begin
             case_end("ref_step_in_standby", 0, $sformatf("no relock at %.0f MHz: %s, state %s", reference / 1e6,
-                                                        outcome == 2 ? "error" : "time-out", state_name(state)));
+                                                        outcome_name(outcome), state_name(state)));
             return;
         end
         judge_lock(held, detail);
-        case_end("ref_step_in_standby", held && error_rises == mark_error_rises,
-                 $sformatf("relock_us=%.2f %s", spent / reference * 1e6, detail));
+        detail = $sformatf("relock_us=%.2f %s", spent / reference * 1e6, detail);
+
+        // A lock flag at the wrong frequency is followed to the next lock, to show how the loop recovers
+        if (!held) begin
+            for (int k = 0; k < RelockLimit && lock === 1'b1; k++) @(posedge ref_clk);
+            wait_outcome(RelockLimit, outcome, spent);
+            if (outcome == 1) judge_lock(later, after);
+            detail = $sformatf("%s, lock flag at the wrong frequency; next %s after %.2f us from wake%s%s", detail,
+                               outcome_name(outcome), ($realtime - wake_time) * 1e-6, pick(outcome == 1, " ", ""),
+                               pick(outcome == 1, after, ""));
+        end
+        case_end("ref_step_in_standby", held && error_rises == mark_error_rises, detail);
     endtask
 
     // OUT OF RANGE
@@ -449,7 +491,7 @@ module tb_logic;
         if (!pass) out_of_range_misses++;
         case_end(name, pass, $sformatf("reference_mhz=%.2f window=%0d outcome=%s after %0d cycles lock_rises=%0d",
                                        reference / 1e6, window,
-                                       outcome == 2 ? "error" : outcome == 1 ? "lock" : "time-out", spent,
+                                       outcome_name(outcome), spent,
                                        lock_rises - mark_lock_rises));
     endtask
 
@@ -504,7 +546,7 @@ module tb_logic;
             wait_outcome(limit, outcome, spent);
             if (outcome != 1) begin
                 case_end(name, 0, $sformatf("offset=%0d length=%0d at %s, then %s, state %s", offset, length,
-                                            state_name(seen), outcome == 2 ? "error" : "time-out",
+                                            state_name(seen), outcome_name(outcome),
                                             state_name(state)));
                 return;
             end
@@ -515,7 +557,7 @@ module tb_logic;
             wait_state(next, limit, reached);
             case_end(name, reached && error_rises == mark_error_rises,
                      $sformatf("offset=%0d length=%0d at %s, %s %s", offset, length, state_name(seen),
-                               reached ? "then" : "never reached", state_name(next)));
+                               pick(reached, "then", "never reached"), state_name(next)));
         end
     endtask
 
@@ -542,8 +584,7 @@ module tb_logic;
         wait_outcome(limit, outcome, spent);
         if (!reached || outcome != 1) begin
             case_end("stby_in_STANDBY", 0, $sformatf("offset=%0d length=%0d, %s, state %s", offset, length,
-                                                     reached ? (outcome == 2 ? "error" : "time-out") :
-                                                     "standby never entered", state_name(state)));
+                                                     pick(reached, outcome_name(outcome), "standby never entered"), state_name(state)));
             return;
         end
         judge_lock(held, detail);
@@ -569,7 +610,7 @@ module tb_logic;
 
     task automatic stby_every_state();
         stby_in_reset();
-        power_up(150e6, 25.0, 1'b1);
+        power_up(150e6, 25.0, 1'b0, 1'b0);
         pulse_in(Bias, 300, 200, Start, 2000);
         pulse_in(Start, 20, 100, Search, 4000);
         pulse_in(Search, 3000, 200, Acquire, ColdLimit);
@@ -600,7 +641,7 @@ module tb_logic;
         locked_code = model.coarse_code();
         if (outcome != 1 || locked_code != end_code) begin
             case_end(name, 0, $sformatf("reference_mhz=%.3f: %s at coarse %0d, state %s", reference / 1e6,
-                                        outcome == 2 ? "error" : outcome == 1 ? "lock" : "time-out", locked_code,
+                                        outcome_name(outcome), locked_code,
                                         state_name(state)));
             return;
         end
@@ -618,7 +659,7 @@ module tb_logic;
             end
         end
         case_end(name, pass, $sformatf("reference_mhz=%.3f locked at coarse %0d, pushed %.1f C: %s, coarse %0d",
-                                       reference / 1e6, locked_code, push, error === 1'b1 ? "error" : "no error",
+                                       reference / 1e6, locked_code, push, pick(error === 1'b1, "error", "no error"),
                                        model.coarse_code()));
     endtask
 
@@ -642,39 +683,38 @@ module tb_logic;
         string       detail;
         case_begin();
 
-        // A code 4k+1 has binary steps on both sides, which differ little
+        // The step is learned towards either neighbour, whose steps differ by about 5 LSB here, so the register is
+        // set 5 LSB above the larger
         code = 29;
-        reference = model.frequency_of(code, 128.0, 25.0) / 32.0;
-        true_below = (model.frequency_of(code - 1, 128.0, 25.0) - model.frequency_of(code, 128.0, 25.0))
-                     / model.lsb_at(code);
-        true_above = (model.frequency_of(code, 128.0, 25.0) - model.frequency_of(code + 1, 128.0, 25.0))
-                     / model.lsb_at(code);
-        nominal = $rtoi(0.5 * (true_below + true_above) + 0.5) + 5;
+        reference = model.frequency_of(code, 100.0, 25.0) / 32.0;
+        true_below = fine_for(32.0 * reference, 25.0, code) - fine_for(32.0 * reference, 25.0, code - 1);
+        true_above = fine_for(32.0 * reference, 25.0, code + 1) - fine_for(32.0 * reference, 25.0, code);
+        nominal = $rtoi((true_above > true_below ? true_above : true_below) + 0.5) + 5;
         power_up(reference, 25.0, 1'b0);
         spi_write(7'h07, 16'(nominal));
         wait_outcome(ColdLimit, outcome, spent);
         if (outcome != 1) begin
             case_end("learned_step", 0, $sformatf("no lock at %.3f MHz: %s, state %s", reference / 1e6,
-                                                  outcome == 2 ? "error" : "time-out", state_name(state)));
+                                                  outcome_name(outcome), state_name(state)));
             return;
         end
         spi_read(7'h02, reply);
         learned = reply[7:0];
-        pass = (learned - true_below) ** 2 <= 4.0 || (learned - true_above) ** 2 <= 4.0;
+        pass = (learned - true_above) ** 2 <= 4.0 || (learned - true_below) ** 2 <= 4.0;
 
-        // Warm until the fine code saturates and the coarse code steps
+        // Warm until the fine code saturates and the coarse code steps towards the top of the band
         searched = search_cycles;
         first_code = model.coarse_code();
         ramp_temperature(25.0 + 170.0 * model.lsb_at(code) / -model.drift_hz_per_c, 60);
         wait_outcome(RelockLimit, outcome, spent);
         if (outcome == 1) judge_lock(held, detail);
-        else detail = $sformatf("%s, state %s", outcome == 2 ? "error" : "time-out", state_name(state));
+        else detail = $sformatf("%s, state %s", outcome_name(outcome), state_name(state));
         pass = pass && outcome == 1 && held && model.coarse_code() == first_code - 1 && search_cycles == searched
                && error_rises == mark_error_rises;
         case_end("learned_step", pass,
                  $sformatf("register=%0d learned=%0.0f true=%.1f/%.1f coarse %0d to %0d%s %s", nominal, learned,
                            true_below, true_above, first_code, model.coarse_code(),
-                           search_cycles == searched ? "" : " searched again", detail));
+                           pick(search_cycles == searched, "", " searched again"), detail));
     endtask
 
     // SEQUENCE
@@ -683,6 +723,7 @@ module tb_logic;
 
     initial begin
         bit locked;
+        enable = 1'b0;
         void'($value$plusargs("only=%s", only));
         #1;
 
@@ -732,6 +773,7 @@ module tb_logic;
         $display("out_of_range_cases = %0d", out_of_range_cases);
         $display("cold_lock_worst_us = %.2f", cold_lock_worst_us);
         $display("relock_decisions_worst = %0d", relock_decisions_worst);
+        $display("relock_worst_us = %.2f", relock_worst_us);
         $finish;
     end
 

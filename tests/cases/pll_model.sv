@@ -196,8 +196,10 @@ module pll_model (
     always @(fine or therm or bin or sel_acq or sel_low or up) retune();
 
     always @(edge_token) begin
+        // The phase is integrated, never snapped to the edge, so the femtosecond rounding of each edge time
+        // does not add up
         if (edge_token == generation) begin
-            phase = target;
+            phase = phase_now();
             last_time = $realtime;
             if (target == $floor(target)) begin
                 div32 = 1'b1;

@@ -1,0 +1,141 @@
+// Known answers of the phase-domain model that closes the logic bench.
+`timescale 1ps / 1fs
+
+module tb_model;
+
+    logic        ref_clk = 1'b0;
+    logic [7:0]  fine = 8'd128;
+    logic [14:0] therm = 15'h007F;       // coarse 29 with bin 01
+    logic [1:0]  bin = 2'b01;
+    logic [3:0]  tail = 4'd8;
+    logic        sel_low = 1'b0;
+    logic        sel_acq = 1'b0;
+    logic        div_preset = 1'b1;
+    logic        bias_en = 1'b0;
+    logic        tail_en = 1'b0;
+    logic        bank_en = 1'b1;
+    logic        amp_en = 1'b1;
+    logic        up;
+    logic        div32;
+    logic        div64;
+    logic        amp_low;
+    logic        amp_high;
+
+    pll_model model (.*);
+
+    real ref_hz = 150e6;
+    real next_edge = 0.0;
+    int  errors = 0;
+    int  div32_rises = 0;
+    int  div64_rises = 0;
+    int  ups = 0;
+
+    initial forever begin
+        next_edge += 0.5e12 / ref_hz;
+        #(next_edge - $realtime) ref_clk = ~ref_clk;
+    end
+
+    always @(posedge div32) div32_rises++;
+    always @(posedge div64) div64_rises++;
+    always @(posedge ref_clk) ups += up;
+
+    task automatic fail(input string message);
+        errors++;
+        $display("FAIL at %0t: %s", $realtime, message);
+    endtask
+
+    task automatic near(input string what, input real value, input real expected, input real tolerance);
+        if (value - expected > tolerance || expected - value > tolerance)
+            fail($sformatf("%s is %g, expected %g", what, value, expected));
+    endtask
+
+    real base;
+    real released;
+
+    initial begin
+        #1;
+        base = model.frequency_of(29, 128.0, 25.0);
+        ref_hz = base / 32.0;
+        if (model.coarse_code() != 29) fail($sformatf("coarse code %0d read from the lines", model.coarse_code()));
+
+        // TANK START AND AMPLITUDE
+        #200e3;
+        if (div32_rises != 0) fail("div32 moved with the tank off");
+        if (amp_low !== 1'b0 || amp_high !== 1'b0) fail("amplitude detector on with the tank off and no swing");
+        bias_en = 1'b1;
+        tail_en = 1'b1;
+        #200e3;
+        near("frequency", model.frequency, base, 1.0);
+        if (amp_low !== 1'b0 || amp_high !== 1'b0) fail("tail code 8 at 25 C is outside the window");
+        tail = 4'd2;
+        #100e3 if (amp_low !== 1'b1 || amp_high !== 1'b0) fail("tail code 2 does not read low");
+        tail = 4'd14;
+        #100e3 if (amp_low !== 1'b0 || amp_high !== 1'b1) fail("tail code 14 does not read high");
+        tail = 4'd8;
+        if (div32_rises != 0) fail("div32 moved while the dividers were preset");
+
+        // RELEASE ON A REFERENCE EDGE: the first rising edge a whole divided cycle later
+        @(posedge ref_clk);
+        div_preset = 1'b0;
+        released = $realtime;
+        @(posedge div32);
+        near("first div32 edge after the release (ps)", $realtime - released, 1e12 / ref_hz, 0.01);
+
+        // COUNTS AT THE TABLE FREQUENCY
+        div32_rises = 0;
+        div64_rises = 0;
+        repeat (1000) @(posedge ref_clk);
+        // Edges meet the reference edges, so either end of the count can fall on either side
+        if (div32_rises < 999 || div32_rises > 1001)
+            fail($sformatf("%0d div32 edges in 1000 reference cycles", div32_rises));
+        if (div64_rises < 499 || div64_rises > 501)
+            fail($sformatf("%0d div64 edges in 1000 reference cycles", div64_rises));
+        near("phase error", model.phase_error(), 0.0, 1e-6);
+
+        // FINE CODE AND DETECTOR SIGN: one LSB low makes the oscillator late, so every decision is up
+        fine = 8'd127;
+        #1 near("one fine LSB", base - model.frequency, model.lsb_at(29), 1.0);
+        ups = 0;
+        repeat (200) @(posedge ref_clk);
+        if (ups != 200) fail($sformatf("%0d up decisions of 200 with a slow oscillator", ups));
+        fine = 8'd131;
+        repeat (200) @(posedge ref_clk);
+        ups = 0;
+        repeat (1000) @(posedge ref_clk);
+        if (ups != 0) fail($sformatf("%0d up decisions of 1000 with a fast oscillator", ups));
+        near("three fine LSB", model.frequency - base, 3.0 * model.lsb_at(29), 1.0);
+
+        // PROPORTIONAL UNITS: a selected unit moves half its step either way with up
+        fine = 8'd128;
+        sel_acq = 1'b1;
+        #1 near("acquisition unit", model.frequency - base,
+                (up ? 0.5 : -0.5) * model.prop_acq_hz * model.fine_scale[29], 1.0);
+        sel_acq = 1'b0;
+        sel_low = 1'b1;
+        #1 near("low-gear unit", model.frequency - base,
+                (up ? 0.5 : -0.5) * model.prop_low_hz * model.fine_scale[29], 1.0);
+        sel_low = 1'b0;
+
+        // COARSE STEP: code 30 is lower
+        therm = 15'h007F;
+        bin = 2'b10;
+        #1 near("coarse 30", model.frequency, model.coarse_hz[30], 1.0);
+        if (model.coarse_hz[30] >= model.coarse_hz[29]) fail("coarse code up does not lower the frequency");
+        bin = 2'b01;
+
+        // DRIFT
+        model.set_temperature(65.0);
+        #1 near("drift over 40 C", model.frequency - base, 40.0 * model.drift_hz_per_c, 1.0);
+        model.set_temperature(25.0);
+
+        // STANDBY: the tank stops and the dividers hold
+        tail_en = 1'b0;
+        #10e3 div32_rises = 0;
+        #1e6 if (div32_rises != 0) fail("div32 moved with tail_en low");
+        if (amp_low !== 1'b1) fail("no low amplitude with the tank stopped");
+
+        if (errors == 0) $display("PASS");
+        $finish;
+    end
+
+endmodule

@@ -116,6 +116,11 @@ def logic():
     if not TABLES.exists():
         raise BenchFailure(f"the model tables {TABLES.name} are missing")
 
+    # The model's own known answers come first, since every case leans on them
+    answers = simulate(folder, "tb_model", [CASES / "tb_model.sv", CASES / "pll_model.sv"], [f"+tables={TABLES}"])
+    if "FAIL" in answers or not re.search(r"^PASS$", answers, re.M):
+        raise BenchFailure(f"the model misses its known answers: {answers.strip()[:400]}")
+
     reset = reset_figures(simulate(folder, "tb_control_reset", [CASES / "tb_control_reset.sv", *rtl]))
     text = simulate(folder, "tb_logic", [CASES / "tb_logic.sv", CASES / "pll_model.sv", *rtl],
                     [f"+tables={TABLES}"])

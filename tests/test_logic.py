@@ -180,3 +180,23 @@ def test_model_refuses_a_garbled_line(tmp_path):
     tables.write_text((CASES / "model_tables_tt.txt").read_text().replace("coarse 5 ", "coarse five ", 1))
     result = run_model(tmp_path, tables)
     assert result.returncode != 0
+
+
+# SIMULATION
+
+@pytest.mark.parametrize("body, says", [
+    ('$display("failures = 0"); $fatal(1, "stop");', "exited"),
+    ('undeclared = 1; $display("failures = 0");', "iverilog"),
+    ('$display("failures = 0") $finish;', "iverilog"),
+])
+def test_simulation_failures_are_caught(tmp_path, body, says):
+    source = tmp_path / "tb_stub.sv"
+    source.write_text(f"module tb_stub; initial begin {body} end endmodule\n")
+    with pytest.raises(logic.BenchFailure, match=says):
+        logic.simulate(tmp_path, "tb_stub", [source])
+
+
+def test_simulation_output_is_returned(tmp_path):
+    source = tmp_path / "tb_stub.sv"
+    source.write_text('module tb_stub; initial begin $display("reset_unknowns = 0"); $finish; end endmodule\n')
+    assert "reset_unknowns = 0" in logic.simulate(tmp_path, "tb_stub", [source])

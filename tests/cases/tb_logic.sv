@@ -125,8 +125,7 @@ module tb_logic;
 
     // A coarse step in lock moves by one code, never across the band
     always @(posedge clk_logic) begin
-        if (lock === 1'b1 && previous_coarse >= 0 && model.coarse_code() != previous_coarse
-            && (model.coarse_code() > previous_coarse + 1 || model.coarse_code() < previous_coarse - 1))
+        if (lock === 1'b1 && previous_coarse >= 0 && (model.coarse_code() - previous_coarse) ** 2 > 1)
             coarse_jumps++;
         previous_coarse = model.coarse_code();
         if (state == Search) search_cycles++;

@@ -135,6 +135,18 @@ def test_control_reset(tmp_path):
     assert run_control_reset(tmp_path, RTL) == 0
 
 
+def test_control_reset_netlist(tmp_path):
+    # the synthesised netlist on Yosys's own cell models, where unknowns spread further
+    netlist = tmp_path / "pll_control_netlist.v"
+    script = f"read_slang rtl/*.sv; synth -top pll_control -flatten; write_verilog -noattr {netlist}"
+    result = run([tool("yosys"), "-q", "-p", script], cwd=ROOT)
+    assert result.returncode == 0, result.stdout + result.stderr
+    datdir = run([tool("yosys-config"), "--datdir"]).stdout.strip()
+    cells = Path(datdir) / "simcells.v"
+    assert cells.exists(), cells
+    assert run_control_reset(tmp_path, [netlist, cells]) == 0
+
+
 def test_control_reset_catches_open_output(tmp_path):
     # copy of the RTL with amp_en left undriven
     rtl = tmp_path / "rtl"

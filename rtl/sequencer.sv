@@ -97,6 +97,7 @@ module sequencer (
     logic        shift_pending;
     logic        retried;
     logic        monitor_clean;
+    logic        count_pending;     // settle after a search still to be confirmed by a count
     logic        last_decision;
 
     assign entered    = (state != state_previous);
@@ -108,6 +109,7 @@ module sequencer (
     logic        at_bottom;
     logic        closed;
     logic        count_off;
+    logic        count_good;
     logic [11:0] count_error;
     logic [15:0] step_shift;
     logic [15:0] nominal_shift;
@@ -125,6 +127,7 @@ module sequencer (
 
     assign count_error = (count > {1'b0, target}) ? count - {1'b0, target} : {1'b0, target} - count;
     assign count_off   = count_done && monitor_clean && (count_error >= 12'd2);
+    assign count_good  = count_done && monitor_clean && (count_error <= 12'd1);
 
     // SATURATION STEP
     logic        saturated;
@@ -189,6 +192,7 @@ module sequencer (
             shift_pending  <= 1'b0;
             retried        <= 1'b0;
             monitor_clean  <= 1'b0;
+            count_pending  <= 1'b0;
             last_decision  <= 1'b0;
             codes_valid    <= 1'b0;
             lock           <= 1'b0;
@@ -204,7 +208,7 @@ module sequencer (
             window_start   <= 1'b0;
             if (monitor_start)
                 monitor_clean <= 1'b1;
-            else if (!(state == MIDDLE || state == LOCKED))
+            else if (!(state == ACQUIRE || state == MIDDLE || state == LOCKED))
                 monitor_clean <= 1'b0;
 
             case (state)
@@ -277,6 +281,8 @@ module sequencer (
                         good_window   <= 1'b0;
                         shift_pending <= 1'b0;
                         learn_phase   <= learned_valid ? 2'd0 : 2'd1;
+                        count_pending <= !learned_valid;
+                        monitor_clean <= 1'b0;
                     end else if (stby) begin
                         state <= STANDBY;
                     end else if (timer == 11'(AcquireLimit)) begin
@@ -315,8 +321,16 @@ module sequencer (
                             integral_value <= fine_stepped;
                             good_window    <= 1'b0;
                             shift_pending  <= 1'b0;
+                            monitor_clean  <= 1'b0;
                         end
-                    end else if (shift_pending && reversal && (window_answer || !window_enable)) begin
+                    end else if (count_good) begin
+                        count_pending <= 1'b0;
+                    end else if (count_off) begin
+                        // a settle that slips cycles, so settle again
+                        good_window   <= 1'b0;
+                        shift_pending <= 1'b0;
+                    end else if (shift_pending && reversal && !count_pending
+                                 && (window_answer || !window_enable)) begin
                         state          <= MIDDLE;
                         integral_load  <= 1'b1;
                         integral_value <= short_mean;
@@ -437,7 +451,9 @@ module sequencer (
     assign tail_nudge      = !entered && state == WAKE && phase == 2'd0 && timer == '0;
     assign search_start    = entered && state == SEARCH;
     assign search_run      = (state == SEARCH);
-    assign monitor_start   = count_ready && !entered && (state == MIDDLE || state == LOCKED);
+    assign monitor_start   = count_ready && !entered
+                             && (state == MIDDLE || state == LOCKED
+                                 || (state == ACQUIRE && count_pending && shift_pending));
     assign windows_restart = entered || integral_load;
 
     // GEAR

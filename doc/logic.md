@@ -24,7 +24,7 @@ The enable pin is the reset. It clears every flop at once and is released throug
 | BIAS | 1 | bias_en | 383 cycles (at least 5 µs) |
 | START | 2 | bias, tail, amplitude detector and bank on, fine at 128 | tail code found, dividers released, then SEARCH; ERROR if no code fits |
 | SEARCH | 3 | fine and proportional units parked | 6 steps and the reach check, then preset, release and ACQUIRE; ERROR if out of reach; STANDBY on stby |
-| ACQUIRE | 4 | sel_acq, acquisition step | gear criterion, then MIDDLE on a reversal; SEARCH after 4096 decisions, ERROR the second time |
+| ACQUIRE | 4 | sel_acq, acquisition step | gear criterion (after a search also a count within 1 of its window), then MIDDLE on a reversal; SEARCH after 4096 decisions, ERROR the second time |
 | MIDDLE | 5 | sel_low, middle step, codes valid | gear criterion, then LOCKED on a reversal |
 | LOCKED | 6 | sel_low, low step, lock flag after its criterion | loss of lock, fine saturation (to MIDDLE), stby |
 | STANDBY | 7 | all off, dividers preset, codes held, clock stopped | stby low |
@@ -40,6 +40,8 @@ Both proportional units are parked during SEARCH (sel_acq and sel_low low), so e
 The integral steps come from the step registers in 1/256 fine LSB per decision. The gear criteria, the lock flag and loss of lock follow the architecture's Loop section. A window that meets its criterion sets a pending shift, which is taken on the next decision reversal, with the integral loaded with the mean of the last 32-decision window. The lock flag falls on loss of lock, on standby and on a coarse step from LOCKED, which passes through MIDDLE. The 4096-decision limit of ACQUIRE starts again when the second learning code is applied.
 
 After every SEARCH the coarse step is learned in ACQUIRE. The loop settles at the search result, the coarse code moves by one with the fine code moved by the nominal step (register 0x07), and the loop settles again. The step is the difference of the two settled means, rounded and limited to half and twice the nominal step. We move the coarse code towards the side where the fine code has room (up when the settled fine code is below 128), so that the second code does not saturate. If it saturates all the same, the first code is restored and the nominal step is used. A search result more than a fine range away shows as a whole window at a fine end during the first settle, and the coarse code then steps by one on the nominal step.
+
+After a search, the settle that ends ACQUIRE is also confirmed by one div64 count, which must be within 1 of its window length. A bang-bang detector that slips cycles fast enough gives balanced windows, so without this count a wrong code could pass the gear criterion and raise the lock flag until the first count in MIDDLE or LOCKED. A count off by more sends the loop back to settle again. The count costs one window (about 7 µs) on a cold start and nothing on a wake, where the relock budget leaves no room for it.
 
 Once the step is known, a fine code at either end steps the coarse code by one and moves the fine code back by the learned step. A coarse step past code 0 or 63 goes to ERROR. In MIDDLE and LOCKED the div64 count runs continuously, and a window off its length by 2 or more goes to SEARCH. A window that spans a coarse step, or that began before the loop last left MIDDLE and LOCKED, is discarded.
 
@@ -74,7 +76,7 @@ The SPI frame has 24 bits, MSB first: the write flag, a 7-bit address and 16 dat
 | 0x0F | code reaching 153 MHz at T2 | | 0, 255 |
 | 0x10 | window margin | [7:0] fine LSB | 16 |
 
-The default count window of 512 cycles makes a search step about 7.1 µs with its settling, so the search takes about 43 µs, and a coarse step moves the count by about 1.2. The count and its target use the length of the window that was measured, so a CONTROL write during a search cannot mismatch them.
+The default count window of 512 cycles makes a search step about 7.1 µs with its settling, so the search takes about 43 µs, and a coarse step moves the count by about 1.2. With 1024 cycles the search and the confirming count alone take about 100 µs, more than the cold-lock budget. The count and its target use the length of the window that was measured, so a CONTROL write during a search cannot mismatch them.
 
 ## Clocks for timing
 

@@ -407,6 +407,61 @@ module tb_logic;
                            pick(search_cycles == mark_search, "", " searched again"), pick(reached, "", " no standby")));
     endtask
 
+    // WAKE NEAR AN END OF THE FINE RANGE
+    // The reference is ramped in lock until the fine code sits near one end, with the low-gear step raised to the
+    // middle gear's for the ramp so the loop can follow it. The drift while asleep then needs a code beyond that
+    // end, so the wake must recentre the fine code on the learned step without a search.
+    task automatic wake_near_end(input string name, input real fine_code, input real degrees);
+        int    outcome;
+        int    spent;
+        int    code;
+        int    decisions;
+        int    fine_before;
+        bit    held;
+        real   wake_time;
+        real   relock_us;
+        real   start_hz;
+        real   end_hz;
+        string detail;
+        case_begin();
+        code = model.coarse_code();
+        start_hz = ref_hz;
+        end_hz = model.frequency_of(code, fine_code, model.temperature) / 32.0;
+        spi_write(7'h06, 16'd32);
+        for (int k = 1; k <= 100; k++) begin
+            ref_hz = start_hz + (end_hz - start_hz) * k / 100.0;
+            cycles(40);
+        end
+        spi_write(7'h06, 16'd1);
+        cycles(1000);
+        fine_before = fine;
+        if (lock !== 1'b1 || model.coarse_code() != code || lock_rises != mark_lock_rises) begin
+            case_end(name, 0, $sformatf("lock not held at coarse %0d on the ramp to fine %.0f: coarse %0d, state %s",
+                                        code, fine_code, model.coarse_code(), state_name(state)));
+            return;
+        end
+        stby = 1'b1;
+        cycles(300);
+        model.set_temperature(model.temperature + degrees);
+        cycles(300);
+        #777 stby = 1'b0;
+        wake_time = $realtime;
+        decisions = model.detector_decisions;
+        wait_outcome(WakeLimit, outcome, spent);
+        decisions = model.detector_decisions - decisions;
+        relock_us = ($realtime - wake_time) * 1e-6;
+        if (outcome != 1) begin
+            case_end(name, 0, $sformatf("fine %0d at coarse %0d before sleep, no relock: %s after %.2f us, state %s",
+                                        fine_before, code, outcome_name(outcome), relock_us, state_name(state)));
+            return;
+        end
+        judge_lock(held, detail);
+        case_end(name, held && search_cycles == mark_search && error_rises == mark_error_rises,
+                 $sformatf("fine %0d at coarse %0d before sleep, %.0f C asleep, decisions=%0d relock_us=%.2f %s%s",
+                           fine_before, code, degrees, decisions, relock_us, detail,
+                           pick(search_cycles == mark_search, "", " searched again")));
+    endtask
+
     // REFERENCE STEPS
     task automatic step_in_lock(input real reference);
         int    outcome;
@@ -733,9 +788,16 @@ module tb_logic;
             if (locked) step_in_lock(153e6);
             else case_end("ref_step_in_lock", 0, "no lock to start from");
             cold_lock(150e6, 25.0, locked);
-            if (locked) wake("wake_no_drift", 25.0);
-            else case_end("wake_no_drift", 0, "no lock to start from");
+            if (locked) begin
+                wake("wake_no_drift", 25.0);
+                wake_near_end("wake_near_fine_top", 215.0, 10.0);
+            end else begin
+                case_end("wake_no_drift", 0, "no lock to start from");
+                case_end("wake_near_fine_top", 0, "no lock to start from");
+            end
             cold_lock(153e6, 25.0, locked);
+            if (locked) wake_near_end("wake_near_fine_bottom", 40.0, -10.0);
+            else case_end("wake_near_fine_bottom", 0, "no lock to start from");
             cold_lock(147e6, -40.0, locked);
             cold_lock(150e6, -40.0, locked);
             if (locked) wake("wake_warmed_40", 0.0);

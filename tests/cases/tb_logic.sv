@@ -455,6 +455,8 @@ module tb_logic;
                                         fine_before, code, outcome_name(outcome), relock_us, state_name(state)));
             return;
         end
+        if (decisions > relock_decisions_worst) relock_decisions_worst = decisions;
+        if (relock_us > relock_worst_us) relock_worst_us = relock_us;
         judge_lock(held, detail);
         case_end(name, held && search_cycles == mark_search && error_rises == mark_error_rises,
                  $sformatf("fine %0d at coarse %0d before sleep, %.0f C asleep, decisions=%0d relock_us=%.2f %s%s",
@@ -526,14 +528,14 @@ module tb_logic;
 
     // OUT OF RANGE
     // The error flag must rise and lock must never be reported, and both must hold
-    task automatic out_of_range(input string name, input real reference, input bit window);
+    task automatic out_of_range(input string name, input real reference, input bit window, input real celsius = 25.0);
         int  outcome;
         int  spent;
         bit  pass;
         bit  stayed = 1;
         case_begin();
         out_of_range_cases++;
-        power_up(reference, 25.0, window);
+        power_up(reference, celsius, window);
         wait_outcome(RangeLimit, outcome, spent);
         if (outcome == 2) begin
             repeat (ErrorHold) begin
@@ -820,6 +822,8 @@ module tb_logic;
             out_of_range("above_reach", 1.03 * top_reach_hz / 32.0, 1'b0);
             out_of_range("window_140", 140e6, 1'b1);
             out_of_range("window_160", 160e6, 1'b1);
+            out_of_range("window_146_m40", 146e6, 1'b1, -40.0);
+            out_of_range("window_154_125", 154e6, 1'b1, 125.0);
         end
 
         if (selected("ends")) begin

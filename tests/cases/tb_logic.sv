@@ -349,7 +349,6 @@ module tb_logic;
         real   lock_us;
         string detail;
         string name;
-        // Icarus loses a string chosen by a conditional operator, so the sign goes in apart
         if (celsius < 0) name = $sformatf("cold_lock_%0d_m%0d", $rtoi(reference / 1e6 + 0.5), $rtoi(-celsius));
         else             name = $sformatf("cold_lock_%0d_%0d", $rtoi(reference / 1e6 + 0.5), $rtoi(celsius));
         case_begin();

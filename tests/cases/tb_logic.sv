@@ -385,6 +385,7 @@ module tb_logic;
         wait_state(Standby, 200, reached);
         cycles(150);
         model.set_temperature(celsius);
+        spi_write(7'h09, 16'($rtoi(celsius)));
         cycles(150);
         #777 stby = 1'b0;
         wake_time = $realtime;
@@ -401,9 +402,30 @@ module tb_logic;
         if (decisions > relock_decisions_worst) relock_decisions_worst = decisions;
         if (relock_us > relock_worst_us) relock_worst_us = relock_us;
         judge_lock(held, detail);
-        case_end(name, held && reached && search_cycles == mark_search,
+        case_end(name, held && reached && search_cycles == mark_search && error_rises == mark_error_rises,
                  $sformatf("decisions=%0d relock_us=%.2f %s%s%s", decisions, relock_us, detail,
                            pick(search_cycles == mark_search, "", " searched again"), pick(reached, "", " no standby")));
+    endtask
+
+    // The radio's controller writes the present temperature while the loop sleeps
+    task automatic register_write_in_standby();
+        int          outcome;
+        int          spent;
+        logic [15:0] present;
+        logic [15:0] read_back;
+        case_begin();
+        spi_read(7'h09, present);
+        stby = 1'b1;
+        cycles(300);
+        spi_write(7'h09, present + 16'd5);
+        cycles(100);
+        #777 stby = 1'b0;
+        wait_outcome(WakeLimit, outcome, spent);
+        spi_read(7'h09, read_back);
+        case_end("register_write_in_standby", read_back == present + 16'd5 && outcome == 1,
+                 $sformatf("temperature register %0d, %0d written while asleep, %0d read after wake, then %s",
+                           $signed(present), $signed(present + 16'd5), $signed(read_back), outcome_name(outcome)));
+        spi_write(7'h09, present);
     endtask
 
     // WAKE NEAR AN END OF THE FINE RANGE
@@ -797,16 +819,25 @@ module tb_logic;
                 case_end("wake_near_fine_top", 0, "no lock to start from");
             end
             cold_lock(153e6, 25.0, locked);
-            if (locked) wake_near_end("wake_near_fine_bottom", 40.0, -10.0);
-            else case_end("wake_near_fine_bottom", 0, "no lock to start from");
+            if (locked) begin
+                wake_near_end("wake_near_fine_bottom", 40.0, -10.0);
+                register_write_in_standby();
+            end else begin
+                case_end("wake_near_fine_bottom", 0, "no lock to start from");
+                case_end("register_write_in_standby", 0, "no lock to start from");
+            end
             cold_lock(147e6, -40.0, locked);
+            if (locked) step_in_standby(153e6);
+            else case_end("ref_step_in_standby", 0, "no lock to start from");
             cold_lock(150e6, -40.0, locked);
             if (locked) wake("wake_warmed_40", 0.0);
             else case_end("wake_warmed_40", 0, "no lock to start from");
             cold_lock(153e6, -40.0, locked);
+            if (locked) wake("wake_warmed_40_153", 0.0);
+            else case_end("wake_warmed_40_153", 0, "no lock to start from");
             cold_lock(147e6, 125.0, locked);
-            if (locked) step_in_standby(153e6);
-            else case_end("ref_step_in_standby", 0, "no lock to start from");
+            if (locked) wake("wake_cooled_40_147", 85.0);
+            else case_end("wake_cooled_40_147", 0, "no lock to start from");
             cold_lock(150e6, 125.0, locked);
             if (locked) wake("wake_cooled_40", 85.0);
             else case_end("wake_cooled_40", 0, "no lock to start from");

@@ -9,4 +9,4 @@ On wake, the shift from ACQUIRE to MIDDLE waits for the code-window check, which
 | `wake_warmed_40_153` | 153 MHz, −40 to 0 °C | ERROR 3.99 µs after wake |
 | `wake_cooled_40_147` | 147 MHz, 125 to 85 °C | ERROR 3.51 µs after wake |
 
-With the register set to the new temperature before wake (written into the register model directly, outside the bench), both cases relocked without an error, in 4.69 and 4.65 µs. The radio's controller cannot write the temperature after wake in time either, because one SPI frame takes longer than the relock budget. Either the SPI port and the temperature register must stay clocked in standby, or the code-window check must not run on a wake. The three cases stay in the bench as listed misses until then.
+With the register set to the new temperature before wake (written into the register model directly, outside the bench), both cases relocked without an error, in 4.69 and 4.65 µs. Otherwise the radio's controller must write the temperature after wake and before the check, which came 3.5 to 4 µs after wake in these cases, with the logic sampling the SPI clock at 75 MHz. Either the SPI port and the temperature register must stay clocked in standby, or the code-window check must not run on a wake. The three cases stay in the bench as listed misses until then.

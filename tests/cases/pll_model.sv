@@ -39,6 +39,7 @@ module pll_model (
     string corner;
 
     real temperature = 25.0;
+    real swing_scale = 1.0;    // set by a testbench to leave no tail code inside the detector's window
 
     // Counters the testbench reads to judge a case
     int unknown_codes = 0;     // oscillator retuned from an unknown code line
@@ -281,8 +282,13 @@ module pll_model (
 
     function automatic real swing_now();
         if (!running || (^tail) === 1'bx) return 0.0;
-        return swing_v[tail] * (1.0 + swing_per_c * (temperature - 25.0));
+        return swing_scale * swing_v[tail] * (1.0 + swing_per_c * (temperature - 25.0));
     endfunction
+
+    task automatic set_swing_scale(input real scale);
+        swing_scale = scale;
+        amplitude_changed();
+    endtask
 
     task automatic amplitude_changed();
         amplitude_generation++;

@@ -372,6 +372,8 @@ module tb_logic;
     // Standby for a while, the temperature moved while asleep, then wake; the decisions from wake to the lock flag
     // are counted.
     task automatic wake(input string name, input real celsius);
+        int    tail_before;
+        int    tail_moved;
         int    decisions;
         int    outcome;
         int    spent;
@@ -381,6 +383,7 @@ module tb_logic;
         real   wake_time;
         string detail;
         case_begin();
+        tail_before = tail;
         stby = 1'b1;
         wait_state(Standby, 200, reached);
         cycles(150);
@@ -402,9 +405,12 @@ module tb_logic;
         if (decisions > relock_decisions_worst) relock_decisions_worst = decisions;
         if (relock_us > relock_worst_us) relock_worst_us = relock_us;
         judge_lock(held, detail);
-        case_end(name, held && reached && search_cycles == mark_search && error_rises == mark_error_rises,
-                 $sformatf("decisions=%0d relock_us=%.2f %s%s%s", decisions, relock_us, detail,
-                           pick(search_cycles == mark_search, "", " searched again"), pick(reached, "", " no standby")));
+        tail_moved = tail - tail_before;
+        case_end(name, held && reached && search_cycles == mark_search && error_rises == mark_error_rises
+                 && tail_moved * tail_moved <= 1,
+                 $sformatf("decisions=%0d relock_us=%.2f tail %0d to %0d %s%s%s", decisions, relock_us, tail_before,
+                           tail, detail, pick(search_cycles == mark_search, "", " searched again"),
+                           pick(reached, "", " no standby")));
     endtask
 
     // The radio's controller writes the present temperature while the loop sleeps
@@ -589,6 +595,28 @@ module tb_logic;
         end
         case_end("stby_in_ERROR", stayed && lock_rises == mark_lock_rises,
                  $sformatf("error held=%0d lock_rises=%0d", stayed, lock_rises - mark_lock_rises));
+    endtask
+
+    // START WITHOUT A TAIL CODE
+    // Every tail code reads below the amplitude window, so START must end in ERROR without lock
+    task automatic start_no_tail_code();
+        bit  seen;
+        int  spent;
+        bit  stayed = 1;
+        case_begin();
+        model.set_swing_scale(0.5);
+        power_up(150e6, 25.0, 1'b0, 1'b0);
+        wait_error(ColdLimit, seen, spent);
+        if (seen) begin
+            repeat (ErrorHold) begin
+                @(posedge ref_clk);
+                if (error !== 1'b1 || lock !== 1'b0) stayed = 0;
+            end
+        end
+        model.set_swing_scale(1.0);
+        case_end("start_no_tail_code", seen && stayed && lock_rises == mark_lock_rises,
+                 $sformatf("%s after %0d cycles, tail %0d, lock_rises=%0d", pick(seen, "error", "no error"), spent,
+                           tail, lock_rises - mark_lock_rises));
     endtask
 
     // STANDBY PULSES IN EVERY STATE
@@ -854,6 +882,7 @@ module tb_logic;
             out_of_range("window_160", 160e6, 1'b1);
             out_of_range("window_146_m40", 146e6, 1'b1, -40.0);
             out_of_range("window_154_125", 154e6, 1'b1, 125.0);
+            start_no_tail_code();
         end
 
         if (selected("ends")) begin

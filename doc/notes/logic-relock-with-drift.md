@@ -1,11 +1,13 @@
-# Relock after 40 °C of drift takes 4.7 to 6.5 µs in the logic bench
+# Relock takes 1.9 to 6.5 µs in the logic bench
 
-The logic bench counts the decisions and the time from the falling edge of stby to the lock flag. With the model's drift of 30 MHz per 40 °C, taken from the first schematic (design review, R17) because no drift has been measured on the present bias, the logic bench gave these figures at tt:
+The logic bench counts the decisions and the time from the falling edge of stby to the lock flag. The model drifts 30 MHz for 40 °C, the figure of the first schematic (design review, R17), because no drift has been measured on the present bias. With the RTL of commit a530adf the bench gave these figures at tt:
 
 | case | decisions | relock (µs) |
 |---|---|---|
-| no drift, 150 MHz at 25 °C | 197 | 1.49 |
-| warmed from −40 to 0 °C while asleep | 953 | 6.53 |
-| cooled from 125 to 85 °C while asleep | 681 | 4.71 |
+| 150 MHz at 25 °C, no drift | 325 | 2.35 |
+| fine code 215 before sleep, 10 °C warmer on wake | 263 | 1.92 |
+| fine code 40 before sleep, 10 °C cooler on wake | 261 | 1.89 |
+| 150 MHz, warmed from −40 to 0 °C while asleep | 953 | 6.53 |
+| 150 MHz, cooled from 125 to 85 °C while asleep | 681 | 4.72 |
 
-The specification's relock limit of 2 µs is judged by the model bench, not by the logic bench, which only checks that the loop relocks without a new search. These figures agree with the 3.7 to 4.8 µs that the plan gives for 30 MHz of drift (R18), so the relock row depends on the drift that the present bias will show.
+The specification's relock limit of 2 µs is judged by the model bench. The logic bench only checks that the loop relocks without a new search, with the tail code moved by at most one step. Its figures show that the gear and lock criteria alone take about 1.9 to 2.4 µs at 150 MHz, so even a wake without drift can miss the limit, depending on where the detector's limit cycle stands when the windows start. After 40 °C of drift the 4.7 to 6.5 µs agree with the 3.7 to 4.8 µs that the plan gives for 30 MHz of drift (R18), so the relock row depends on the drift that the present bias will show.

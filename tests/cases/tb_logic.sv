@@ -123,11 +123,19 @@ module tb_logic;
         if (lock === 1'b1 && error === 1'b1) lock_with_error++;
     end
 
-    // A coarse step in lock moves by one code, never across the band
+    // With the loop closed a coarse step moves by one code, never across the band
+    logic previous_closed = 1'b0;
+
+    function automatic bit closed(input logic [3:0] code);
+        return code == Acquire || code == Middle || code == Locked;
+    endfunction
+
     always @(posedge clk_logic) begin
-        if (lock === 1'b1 && previous_coarse >= 0 && (model.coarse_code() - previous_coarse) ** 2 > 1)
+        if (previous_closed && closed(state) && previous_coarse >= 0
+            && (model.coarse_code() - previous_coarse) ** 2 > 1)
             coarse_jumps++;
         previous_coarse = model.coarse_code();
+        previous_closed = closed(state);
         if (state == Search) search_cycles++;
     end
 
@@ -154,8 +162,8 @@ module tb_logic;
         mark_bank_off = model.bank_off_edges;
     endtask
 
-    // Every case also fails on an unknown output, lock with error, a coarse jump in lock, an unknown code at the
-    // oscillator or a running tank with the bank supply gated off
+    // Every case also fails on an unknown output, lock with error, a coarse jump in closed loop, an unknown code
+    // at the oscillator or a running tank with the bank supply gated off
     task automatic case_end(input string name, input bit pass, input string detail);
         string extra = "";
         if (unknown_outputs != mark_unknown)

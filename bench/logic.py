@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import re
 import resource
@@ -47,12 +48,13 @@ def figures(text, wanted):
                 value = wanted[figure[1]](figure[2])
             except ValueError:
                 raise BenchFailure(f"unparsed figure line: {stripped!r}") from None
-            if isinstance(value, float) and value != value:
-                raise BenchFailure(f"figure {figure[1]} is not a number")
+            if not math.isfinite(value):
+                raise BenchFailure(f"figure {figure[1]} is not a finite number")
             found[figure[1]] = value
-        elif FIGURE_LIKE.match(stripped) or re.match(r"\s*(\w+)\b", stripped) and \
-                re.match(r"\s*(\w+)\b", stripped)[1] in wanted:
-            raise BenchFailure(f"unparsed line: {stripped!r}")
+        else:
+            first = re.match(r"\s*(\w+)", stripped)
+            if FIGURE_LIKE.match(stripped) or (first and first[1] in wanted):
+                raise BenchFailure(f"unparsed line: {stripped!r}")
     missing = [name for name in wanted if name not in found]
     if missing:
         raise BenchFailure(f"missing figure line: {', '.join(missing)}")

@@ -41,20 +41,31 @@ def test_missing_line_fails(name):
         logic.logic_figures(text)
 
 
-@pytest.mark.parametrize("garbled", [
-    "failures = 1\nfailures = 1",                 # twice
-    "failures = one",                            # not a number
-    "failures == 1",                             # figure-like but unparsed
-    "failures = 1 cases",                        # trailing text
-    "case cold_lock_147_25 maybe",               # neither pass nor fail
-    "case  pass",                                # no name
-    "FATAL: tests/cases/pll_model.sv:90: model tables cannot be opened",
-    "VVP ERROR: %cmp/u operand width mismatch",
+@pytest.mark.parametrize("line, garbled, says", [
+    ("failures = 1", "failures = one", "unparsed figure"),
+    ("failures = 1", "failures == 1", "unparsed line"),
+    ("failures = 1", "failures = 1 cases", "unparsed line"),
+    ("failures = 1", "failures: 1", "unparsed line"),
+    ("cold_lock_worst_us = 47.10", "cold_lock_worst_us = nan", "finite"),
+    ("relock_worst_us = 2.08", "relock_worst_us = 2.08 2.10", "unparsed line"),
 ])
-def test_garbled_text_fails(garbled):
-    text = OUTPUT.replace("failures = 1\n", garbled + "\n", 1)
-    with pytest.raises(logic.BenchFailure):
-        logic.logic_figures(text)
+def test_garbled_figure_fails(line, garbled, says):
+    assert line in OUTPUT
+    with pytest.raises(logic.BenchFailure, match=says):
+        logic.logic_figures(OUTPUT.replace(line, garbled, 1))
+
+
+@pytest.mark.parametrize("extra, says", [
+    ("failures = 1", "twice"),
+    ("case cold_lock_147_25 maybe", "unparsed line"),
+    ("case  pass", "unparsed line"),
+    ("FATAL: tests/cases/pll_model.sv:90: model tables cannot be opened", "error"),
+    ("VVP ERROR: %cmp/u operand width mismatch", "error"),
+    ("FATAL: tests/cases/tb_logic.sv:100: watchdog: 400000 reference cycles", "error"),
+])
+def test_extra_garbled_line_fails(extra, says):
+    with pytest.raises(logic.BenchFailure, match=says):
+        logic.logic_figures(OUTPUT + extra + "\n")
 
 
 def test_failures_must_match_the_case_lines():

@@ -112,7 +112,20 @@ module tb_logic;
     int div32_rises = 0;
     int previous_coarse = -1;
 
-    always @(posedge lock) lock_rises++;
+    // The lock flag needs two windows of 32 decisions in low gear
+    int early_locks = 0;
+    int locked_since = 0;
+    logic [3:0] previous_state = 4'd0;
+
+    always @(posedge ref_clk) begin
+        if (state == Locked && previous_state != Locked) locked_since = reference_cycles;
+        previous_state = state;
+    end
+
+    always @(posedge lock) begin
+        lock_rises++;
+        if (state != Locked || reference_cycles - locked_since < 64) early_locks++;
+    end
     always @(posedge error) error_rises++;
     always @(posedge div32) div32_rises++;
 
@@ -149,7 +162,7 @@ module tb_logic;
     string only = "";
 
     int mark_lock_rises, mark_error_rises, mark_lock_with_error, mark_unknown, mark_jumps, mark_search;
-    int mark_codes, mark_bank_off;
+    int mark_codes, mark_bank_off, mark_early;
 
     task automatic case_begin();
         mark_lock_rises = lock_rises;
@@ -160,10 +173,11 @@ module tb_logic;
         mark_search = search_cycles;
         mark_codes = model.unknown_codes;
         mark_bank_off = model.bank_off_edges;
+        mark_early = early_locks;
     endtask
 
-    // Every case also fails on an unknown output, lock with error, a coarse jump in closed loop, an unknown code
-    // at the oscillator or a running tank with the bank supply gated off
+    // Every case also fails on an unknown output, lock with error, a coarse jump in closed loop, an early lock
+    // flag, an unknown code at the oscillator or a running tank with the bank supply gated off
     task automatic case_end(input string name, input bit pass, input string detail);
         string extra = "";
         if (unknown_outputs != mark_unknown)
@@ -174,6 +188,8 @@ module tb_logic;
             extra = {extra, $sformatf(" coarse_jumps=%0d", coarse_jumps - mark_jumps)};
         if (model.unknown_codes != mark_codes)
             extra = {extra, $sformatf(" unknown_codes=%0d", model.unknown_codes - mark_codes)};
+        if (early_locks != mark_early)
+            extra = {extra, $sformatf(" early_locks=%0d", early_locks - mark_early)};
         if (model.bank_off_edges != mark_bank_off)
             extra = {extra, $sformatf(" bank_off_edges=%0d", model.bank_off_edges - mark_bank_off)};
         if (extra != "") pass = 0;

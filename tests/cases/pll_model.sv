@@ -40,6 +40,7 @@ module pll_model (
 
     real temperature = 25.0;
     real swing_scale = 1.0;    // set by a testbench to leave no tail code inside the detector's window
+    real release_phase = 0.0;  // div32 cycles the preset state stands ahead of the ideal one
 
     // Counters the testbench reads to judge a case
     int unknown_codes = 0;     // oscillator retuned from an unknown code line
@@ -215,10 +216,10 @@ module pll_model (
     end
 
     // Dividers held in their preset state, so the first rising edge of div32 comes a whole divided cycle after
-    // the release
+    // the release, less release_phase
     always @(div_preset) begin
         held = div_preset !== 1'b0;
-        phase = 0.0;
+        phase = release_phase;
         target = 0.5;
         div32 = 1'b0;
         div64 = 1'b0;

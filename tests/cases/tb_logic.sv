@@ -395,7 +395,7 @@ module tb_logic;
     // WAKE
     // Standby for a while, the temperature moved while asleep, then wake; the decisions from wake to the lock flag
     // are counted.
-    task automatic wake(input string name, input real celsius);
+    task automatic wake(input string name, input real celsius, input real release_offset = 0.0);
         int    tail_before;
         int    tail_moved;
         int    decisions;
@@ -413,6 +413,7 @@ module tb_logic;
         cycles(150);
         model.set_temperature(celsius);
         spi_write(7'h09, 16'($rtoi(celsius)));
+        model.release_phase = release_offset;
         cycles(150);
         #777 stby = 1'b0;
         wake_time = $realtime;
@@ -420,6 +421,7 @@ module tb_logic;
         wait_outcome(WakeLimit, outcome, spent);
         decisions = model.detector_decisions - decisions;
         relock_us = ($realtime - wake_time) * 1e-6;
+        model.release_phase = 0.0;
         if (outcome != 1) begin
             case_end(name, 0, $sformatf("no relock: %s after %.2f us, state %s%s",
                                         outcome_name(outcome), relock_us, state_name(state),
@@ -894,6 +896,15 @@ module tb_logic;
             if (locked) wake("wake_cooled_40", 85.0);
             else case_end("wake_cooled_40", 0, "no lock to start from");
             cold_lock(153e6, 125.0, locked);
+
+            // Dividers that restart 0.1 of a divided cycle (about 0.65 ns) off the reference edge
+            if (locked) begin
+                wake("wake_release_early", 125.0, 0.1);
+                wake("wake_release_late", 125.0, -0.1);
+            end else begin
+                case_end("wake_release_early", 0, "no lock to start from");
+                case_end("wake_release_late", 0, "no lock to start from");
+            end
         end
 
         if (selected("range")) begin

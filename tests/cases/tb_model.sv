@@ -128,6 +128,17 @@ module tb_model;
         #1 near("drift over 40 C", model.frequency - base, 40.0 * model.drift_hz_per_c, 1.0);
         model.set_temperature(25.0);
 
+        // PRESET STATE AHEAD BY 0.1 OF A DIVIDED CYCLE
+        model.release_phase = 0.1;
+        div_preset = 1'b1;
+        repeat (4) @(posedge ref_clk);
+        div_preset = 1'b0;
+        released = $realtime;
+        @(posedge div32);
+        near("first div32 edge after an early release (ps)", $realtime - released, 0.9 * 32.0 / model.frequency * 1e12,
+             0.01);
+        model.release_phase = 0.0;
+
         // STANDBY: the tank stops and the dividers hold
         tail_en = 1'b0;
         #10e3 div32_rises = 0;

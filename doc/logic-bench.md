@@ -8,7 +8,7 @@ The model (`tests/cases/pll_model.sv`) reads the table file `tests/cases/model_t
 
 - The oscillator frequency is the table's frequency at the coarse code, plus the fine code times the LSB at that code, plus the proportional units, plus the drift times the temperature's distance from 25 °C. The LSB and the units scale with the fine range measured at each code, as f cubed.
 - A selected proportional unit moves half its step up or down with the decision. An unselected unit holds one half on and one off and adds nothing.
-- The divided phase is integrated exactly between changes of the codes, and the div32 and div64 edges are scheduled from it. While div_preset is high the dividers hold their preset state, so the first div32 edge comes one divided cycle after the release.
+- The divided phase is integrated exactly between changes of the codes, and the div32 and div64 edges are scheduled from it. While div_preset is high the dividers hold their preset state, so the first div32 edge comes one divided cycle after the release (less an offset that a case can set).
 - The decision at each reference rising edge is up when the divided phase has not reached its next whole cycle, and it changes 150 ps after the edge.
 - The tank runs 30 ns after bias_en and tail_en are both high, and stops at once without them.
 - The amplitude detector reads a swing table over the tail code with a slope in temperature, 50 ns after a change.
@@ -23,7 +23,7 @@ Every case checks its outcome and prints one line, `case NAME pass|fail detail`.
 |---|---|---|
 | cold lock | 147, 150 and 153 MHz at −40, 25 and 125 °C, code window set | lock within 80 µs, no error |
 | standby pulses | a pulse at a seeded offset in each state, RESET to WAKE, and in ERROR | the next state reached, lock at the end, ERROR kept |
-| wake | no drift, 40 °C warmer and cooler, fine code near either end, the range edges after 40 °C | relock without a search, tail moved by at most one code |
+| wake | no drift, 40 °C warmer and cooler, fine code near either end, the range edges after 40 °C, dividers restarting 0.1 of a divided cycle early or late | relock without a search, tail moved by at most one code |
 | reference steps | 147 to 153 MHz in lock and in standby | lock at the new frequency, no error |
 | out of range | below and above the bank's reach, 140 and 160 MHz, 146 MHz at −40 °C and 154 MHz at 125 °C with the window set | error flag, lock never reported |
 | end codes | lock at coarse 0 and 63, then drift beyond the fine range | error flag without a coarse wrap |

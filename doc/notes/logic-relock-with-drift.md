@@ -9,5 +9,7 @@ The logic bench counts the decisions and the time from the falling edge of stby 
 | fine code 40 before sleep, 10 °C cooler on wake | 261 | 1.89 |
 | 150 MHz, warmed from −40 to 0 °C while asleep | 953 | 6.53 |
 | 150 MHz, cooled from 125 to 85 °C while asleep | 681 | 4.72 |
+| 153 MHz at 125 °C, dividers restarting 0.1 of a divided cycle early | 357 | 2.50 |
+| 153 MHz at 125 °C, dividers restarting 0.1 of a divided cycle late | 357 | 2.50 |
 
-The specification's relock limit of 2 µs is judged by the model bench. The logic bench only checks that the loop relocks without a new search, with the tail code moved by at most one step. Its figures show that the gear and lock criteria alone take about 1.9 to 2.4 µs at 150 MHz, so even a wake without drift can miss the limit, depending on where the detector's limit cycle stands when the windows start. After 40 °C of drift the 4.7 to 6.5 µs agree with the 3.7 to 4.8 µs that the plan gives for 30 MHz of drift (R18), so the relock row depends on the drift that the present bias will show.
+The specification's relock limit of 2 µs is judged by the model bench. The logic bench only checks that the loop relocks without a new search, with the tail code moved by at most one step. Its figures show that the gear and lock criteria alone take about 1.9 to 2.5 µs at 150 and 153 MHz, so even a wake without drift can miss the limit, depending on where the detector's limit cycle stands when the windows start. After 40 °C of drift the 4.7 to 6.5 µs agree with the 3.7 to 4.8 µs that the plan gives for 30 MHz of drift (R18), so the relock row depends on the drift that the present bias will show.

@@ -4,7 +4,7 @@ BUILD := build
 OSDI := $(BUILD)/model/vco_div32.osdi
 export PDK ?= ihp-sg13g2
 
-.PHONY: all build model rtl test loop tuning signoff decks tables plots clean
+.PHONY: all build model rtl test loop tuning logic model-tables signoff decks tables plots clean
 
 all: build loop
 
@@ -21,6 +21,9 @@ rtl:
 	iverilog -g2012 -Wall -o $(BUILD)/rtl/pll_loop.vvp -s pll_loop rtl/*.sv
 	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module pll_loop rtl/*.sv
 	yosys -q -l $(BUILD)/rtl/synth.log -p "read_slang rtl/*.sv; synth -top pll_loop; stat"
+	iverilog -g2012 -Wall -o $(BUILD)/rtl/pll_control.vvp -s pll_control rtl/*.sv
+	verilator --lint-only -Wall --top-module pll_control rtl/*.sv
+	yosys -q -l $(BUILD)/rtl/synth_control.log -p "read_slang rtl/*.sv; synth -top pll_control; check -assert; stat"
 
 test: build
 	$(PYTHON) -m pytest -q tests
@@ -30,6 +33,14 @@ loop: build
 
 tuning:
 	$(PYTHON) bench/pll_bench.py tuning --corner $(CORNER)
+
+logic:
+	$(PYTHON) bench/logic.py
+
+# The logic bench's model tables, from a tuning run at tt
+model-tables:
+	$(PYTHON) bench/pll_bench.py tuning --corner tt
+	$(PYTHON) tools/model_tables.py build/bench/tt/tuning.json
 
 signoff: build
 	signoff run signoff/pll.toml

@@ -11,7 +11,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 CASES = ROOT / "tests" / "cases"
-BENCHES = ["reset", "low_gear", "steps", "hold", "saturation", "decoder"]
+BENCHES = ["reset", "low_gear", "steps", "hold", "saturation", "decoder", "control_spi",
+           "code_window", "count_window", "band_search"]
 
 sys.path.insert(0, str(ROOT / "bench"))
 import cosim  # noqa: E402
@@ -29,11 +30,14 @@ def run(command, **kwargs):
 
 def test_rtl_files_present():
     names = {path.name for path in RTL}
-    assert {"pll_loop.sv", "coarse_decoder.sv", "clock_div2.sv"} <= names
+    assert {"pll_loop.sv", "pll_control.sv", "integral_path.sv", "coarse_decoder.sv",
+            "clock_div2.sv"} <= names
     for path in RTL:
         text = path.read_text()
         assert text.startswith("// "), f"{path.name} must open with a one-line comment"
         assert "initial" not in text, f"{path.name} has an initial block"
+        modules = re.findall(r"^module (\w+)", text, re.M)
+        assert modules == [path.stem], f"{path.name} must hold module {path.stem} alone"
 
 
 @pytest.mark.parametrize("bench", BENCHES)
@@ -89,16 +93,18 @@ def test_cosim_deck_lines(tmp_path):
         cosim.deck_lines("x.vvp", nodes={"fine": "oops"})
 
 
-def test_verilator_lint():
-    result = run([tool("verilator"), "--lint-only", "-Wall", "--top-module", "pll_loop"]
+@pytest.mark.parametrize("top", ["pll_loop", "pll_control"])
+def test_verilator_lint(top):
+    result = run([tool("verilator"), "--lint-only", "-Wall", "--top-module", top]
                  + [str(p) for p in RTL])
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     assert "%Warning" not in output and "%Error" not in output, output
 
 
-def test_yosys_synthesis():
-    script = ("read_slang rtl/*.sv; synth -top pll_loop; "
+@pytest.mark.parametrize("top", ["pll_loop", "pll_control"])
+def test_yosys_synthesis(top):
+    script = (f"read_slang rtl/*.sv; synth -top {top}; "
               "select -assert-none t:$dlatch t:$_DLATCH_*; check -assert; stat")
     result = run([tool("yosys"), "-p", script], cwd=ROOT)
     output = result.stdout + result.stderr
@@ -109,3 +115,49 @@ def test_yosys_synthesis():
                 and "0 warnings" not in line
                 and "ABC: Warning: The network is combinational" not in line]
     assert not warnings, "\n".join(warnings)
+
+
+def run_control_reset(folder, rtl_files):
+    vvp = folder / "control_reset.vvp"
+    build = run([tool("iverilog"), "-g2012", "-s", "tb_control_reset", "-o", str(vvp),
+                 str(CASES / "tb_control_reset.sv")] + [str(p) for p in rtl_files])
+    assert build.returncode == 0 and not build.stderr.strip(), build.stdout + build.stderr
+    result = run([tool("vvp"), "-n", str(vvp)])
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    checks = re.search(r"^checks = (\d+)$", output, re.M)
+    match = re.search(r"^reset_unknowns = (\d+)$", output, re.M)
+    assert checks and match, output
+    assert int(checks.group(1)) > 2000, output
+    return int(match.group(1))
+
+
+def test_control_reset(tmp_path):
+    assert run_control_reset(tmp_path, RTL) == 0
+
+
+def test_control_reset_netlist(tmp_path):
+    # the synthesised netlist on Yosys's own cell models, where unknowns spread further
+    netlist = tmp_path / "pll_control_netlist.v"
+    script = f"read_slang rtl/*.sv; synth -top pll_control -flatten; write_verilog -noattr {netlist}"
+    result = run([tool("yosys"), "-q", "-p", script], cwd=ROOT)
+    assert result.returncode == 0, result.stdout + result.stderr
+    datdir = run([tool("yosys-config"), "--datdir"]).stdout.strip()
+    cells = Path(datdir) / "simcells.v"
+    assert cells.exists(), cells
+    assert run_control_reset(tmp_path, [netlist, cells]) == 0
+
+
+def test_control_reset_catches_open_output(tmp_path):
+    # copy of the RTL with amp_en left undriven
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    for path in RTL:
+        text = path.read_text()
+        if path.name == "pll_control.sv":
+            before = text
+            text = text.replace(".amp_en          (amp_en),", ".amp_en          (),")
+            assert text != before
+        (rtl / path.name).write_text(text)
+    unknowns = run_control_reset(tmp_path, sorted(rtl.glob("*.sv")))
+    assert unknowns > 0

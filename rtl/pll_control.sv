@@ -123,8 +123,11 @@ module pll_control (
     logic [7:0]         learned_step;
     logic [15:0]        accumulator;
 
+    // The port and the registers stay on the free-running clock, so the radio
+    // can write them in standby. What they read from the gated logic is held
+    // while it sleeps.
     spi_port spi (
-        .clk        (clk_core),
+        .clk        (clk_logic),
         .rst_n      (logic_rst_n),
         .sclk       (spi_sclk),
         .csn        (spi_csn),
@@ -137,7 +140,7 @@ module pll_control (
     );
 
     register_file registers (
-        .clk           (clk_core),
+        .clk           (clk_logic),
         .rst_n         (logic_rst_n),
         .address       (address),
         .write         (write),

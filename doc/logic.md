@@ -1,6 +1,6 @@
 # Loop logic
 
-The logic top is `pll_control` in `rtl/`. It runs from the reference divided by two (`clk_logic`, 73.5 to 76.5 MHz). Almost every flop sits on a gated copy of that clock, which stops in standby. Two flops in the reference domain deserialise the decisions and release the dividers on a reference rising edge. The div64 count has its own clock domain. `pll_loop` is the open-loop wrapper used by the co-simulation benches, and it shares the integral path and the sigma-delta modulator (`integral_path`) with `pll_control`.
+The logic top is `pll_control` in `rtl/`. It runs from the reference divided by two (`clk_logic`, 73.5 to 76.5 MHz). The SPI port and the registers run on `clk_logic` itself, and the rest of the logic on a gated copy that stops in standby. Two flops in the reference domain deserialise the decisions and release the dividers on a reference rising edge. The div64 count has its own clock domain. `pll_loop` is the open-loop wrapper used by the co-simulation benches, and it shares the integral path and the sigma-delta modulator (`integral_path`) with `pll_control`.
 
 | module | role |
 |---|---|
@@ -49,7 +49,9 @@ With window_enable set, every shift from ACQUIRE to MIDDLE waits until the settl
 
 ## Standby and wake
 
-STANDBY turns off bias_en, tail_en, amp_en and bank_en and presets the dividers. One cycle later the gated clock stops, and only the stby synchroniser and the gate's enable flop keep running on `clk_logic`. The gate is a flop on the falling edge of `clk_logic` followed by an AND gate, so it needs no latch and cannot clip a clock pulse. The SPI port is on the gated clock and does not answer in standby.
+STANDBY turns off bias_en, tail_en, amp_en and bank_en and presets the dividers. One cycle later the gated clock stops. The stby synchroniser, the gate's enable flop, the SPI port and the registers keep running on `clk_logic`. The gate is a flop on the falling edge of `clk_logic` followed by an AND gate, so it needs no latch and cannot clip a clock pulse.
+
+The registers can be read and written in standby, so the radio can write the present temperature while the loop sleeps and the code-window check on wake uses it. The gated logic reads the registers as static values. STATUS and CODES come from the gated logic and are held while it sleeps, so a read in standby returns STANDBY and the held codes.
 
 When stby falls, the clock restarts and WAKE turns the blocks on. If the fine code sits nearer an end than the learned step, the coarse code moves by one and the fine code by the step, unless the coarse code is already at that end. After 8 cycles (0.1 µs) the dividers are released on a reference edge and the amplitude detector is read once, moving the tail code by at most one step. A stby during SEARCH aborts the search, and the wake then goes through START, since the codes are invalid. In BIAS and START the stby pin is not looked at.
 
@@ -80,7 +82,7 @@ The default count window of 512 cycles makes a search step about 7.1 µs with it
 
 ## Clocks for timing
 
-`clk_logic` is a divide-by-two of `ref_clk` from a flop on its falling edge, and `clk_core` is `clk_logic` through the gate. Paths from the reference domain into the logic are half a reference period, as are `preset_request` to `div_preset`. The div64 domain crosses only through synchronisers, and the count bus is stable for several cycles before the logic reads it, so those paths are false paths. The code-window multiplier is a single-cycle path.
+`clk_logic` is a divide-by-two of `ref_clk` from a flop on its falling edge, and `clk_core` is `clk_logic` through the gate. Both have the same edges, so the paths between the registers on `clk_logic` and the gated logic are ordinary single-cycle paths, with the gate's delay as clock skew. Paths from the reference domain into the logic are half a reference period, as are `preset_request` to `div_preset`. The div64 domain crosses only through synchronisers, and the count bus is stable for several cycles before the logic reads it, so those paths are false paths. The code-window multiplier is a single-cycle path.
 
 ## Simulation
 

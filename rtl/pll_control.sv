@@ -286,6 +286,7 @@ module pll_control (
     logic        short_done;
     logic [5:0]  short_imbalance;
     logic [15:0] short_mean;
+    logic        short_long_run;
     logic        long_done;
     logic [7:0]  long_imbalance;
 
@@ -298,6 +299,7 @@ module pll_control (
         .short_done      (short_done),
         .short_imbalance (short_imbalance),
         .short_mean      (short_mean),
+        .short_long_run  (short_long_run),
         .long_done       (long_done),
         .long_imbalance  (long_imbalance)
     );
@@ -356,6 +358,7 @@ module pll_control (
         .short_done      (short_done),
         .short_imbalance (short_imbalance),
         .short_mean      (short_mean),
+        .short_long_run  (short_long_run),
         .long_done       (long_done),
         .long_imbalance  (long_imbalance),
         .nominal_step    (nominal_step),

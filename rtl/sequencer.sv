@@ -38,6 +38,7 @@ module sequencer (
     input  logic        short_done,
     input  logic [5:0]  short_imbalance,
     input  logic [15:0] short_mean,
+    input  logic        short_long_run,
     input  logic        long_done,
     input  logic [7:0]  long_imbalance,
 
@@ -124,6 +125,16 @@ module sequencer (
 
     assign mean_top    = (short_mean[15:8] == 8'hFF);
     assign mean_bottom = (short_mean[15:8] == 8'h00);
+
+    // WINDOW CRITERIA
+    // A loop that slips cycles can give balanced windows, but in long runs of
+    // equal decisions. MIDDLE is left out, because its small integral step
+    // pulls in the residue of ACQUIRE in runs as long as a slip's.
+    logic settle_window;
+    logic lock_window;
+
+    assign settle_window = (short_imbalance <= 6'd8) && !short_long_run;
+    assign lock_window = (short_imbalance <= 6'd12) && !short_long_run;
 
     assign count_error = (count > {1'b0, target}) ? count - {1'b0, target} : {1'b0, target} - count;
     assign count_off   = count_done && monitor_clean && (count_error >= 12'd2);
@@ -335,8 +346,8 @@ module sequencer (
                         integral_load  <= 1'b1;
                         integral_value <= short_mean;
                     end else if (short_done) begin
-                        good_window <= (short_imbalance <= 6'd8);
-                        if (short_imbalance <= 6'd8 && good_window) begin
+                        good_window <= settle_window;
+                        if (settle_window && good_window) begin
                             if (learn_phase == 2'd1) begin
                                 learn_mean     <= short_mean;
                                 learn_coarse   <= coarse;
@@ -396,8 +407,8 @@ module sequencer (
                             shift_pending <= 1'b1;
                         end
                     end else if (short_done && !lock) begin
-                        good_window <= (short_imbalance <= 6'd12);
-                        if (short_imbalance <= 6'd12 && good_window) begin
+                        good_window <= lock_window;
+                        if (lock_window && good_window) begin
                             lock    <= 1'b1;
                             retried <= 1'b0;
                         end

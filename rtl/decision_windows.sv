@@ -1,4 +1,4 @@
-// Imbalance of the decisions over windows of 32 and 128, the longest run, and the mean integral of each short window.
+// Imbalance of the decisions over windows of 32 and 128, long runs of equal decisions, and the mean integral of each short window.
 module decision_windows #(
     parameter int unsigned RunBound = 8    // longest run of equal decisions in a locked window
 ) (
@@ -79,12 +79,12 @@ module decision_windows #(
             run          <= '0;
             run_seen     <= 1'b0;
         end else begin
+            short_cycles  <= short_cycles + 4'd1;
+            long_cycles   <= long_cycles + 6'd1;
+            short_done    <= (short_cycles == '1);
+            long_done     <= (long_cycles == '1);
             last_decision <= pair[0];
             run           <= run_late;
-            short_cycles <= short_cycles + 4'd1;
-            long_cycles  <= long_cycles + 6'd1;
-            short_done   <= (short_cycles == '1);
-            long_done    <= (long_cycles == '1);
 
             if (short_cycles == '1) begin
                 short_imbalance <= 6'(short_next < 0 ? -short_next : short_next);

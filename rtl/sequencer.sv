@@ -134,7 +134,7 @@ module sequencer (
     logic lock_window;
 
     assign settle_window = (short_imbalance <= 6'd8) && !short_long_run;
-    assign lock_window = (short_imbalance <= 6'd12) && !short_long_run;
+    assign lock_window   = (short_imbalance <= 6'd12) && !short_long_run;
 
     assign count_error = (count > {1'b0, target}) ? count - {1'b0, target} : {1'b0, target} - count;
     assign count_off   = count_done && monitor_clean && (count_error >= 12'd2);

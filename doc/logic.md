@@ -39,9 +39,17 @@ Both proportional units are parked during SEARCH (sel_acq and sel_low low), so e
 
 The integral steps come from the step registers in 1/256 fine LSB per decision. The gear criteria, the lock flag and loss of lock follow the architecture's Loop section. A window that meets its criterion sets a pending shift, which is taken on the next decision reversal, with the integral loaded with the mean of the last 32-decision window. The lock flag falls on loss of lock, on standby and on a coarse step from LOCKED, which passes through MIDDLE. The 4096-decision limit of ACQUIRE starts again when the second learning code is applied.
 
+The settle windows of ACQUIRE and the lock windows of LOCKED must also hold no run of more than 8 equal decisions, and a run that began in the window before counts in full. The imbalance alone cannot tell a locked loop from one that slips cycles:
+
+- A loop that is off by Δ at the oscillator slips one reference cycle every 32·f_ref/Δ decisions, in runs of about 16·f_ref/Δ up and as many down, so a 32-decision window can be balanced. The runs are longer than 8 for every Δ below about 290 MHz (16 × 147 MHz / 8). That covers a reference step across the whole 147 to 153 MHz range (192 MHz at the oscillator) with 40 °C of drift asleep (30 MHz at tt) on top.
+- In ACQUIRE the proportional unit (8 MHz) is far larger than the integral step (2 LSB, 0.29 MHz), and in LOCKED the integral step (1/256 LSB) is negligible beside the proportional unit (0.25 MHz). A settled loop in either gear therefore reverses within the detector's latency of a few decisions. In the logic bench the bound rejected no lock window, and in ACQUIRE only windows in which a pull-in was still ending, whose mean is not yet settled. The loop slipping at 190 MHz off gave runs of 13 and 14.
+- MIDDLE has no run bound. Its integral step (1/8 LSB, 18 kHz) takes over the residue of ACQUIRE, up to about one acquisition step, which its proportional unit cannot hold, and pulls it in with runs of up to about 24 decisions in windows that meet the imbalance criterion. A slipping loop does not reach MIDDLE, because ACQUIRE does not shift.
+
+A loop that slips after a wake therefore stays in ACQUIRE until its 4096-decision limit and then searches again.
+
 After every SEARCH the coarse step is learned in ACQUIRE. The loop settles at the search result, the coarse code moves by one with the fine code moved by the nominal step (register 0x07), and the loop settles again. The step is the difference of the two settled means, rounded and limited to half and twice the nominal step. We move the coarse code towards the side where the fine code has room (up when the settled fine code is below 128), so that the second code does not saturate. If it saturates all the same, the first code is restored and the nominal step is used. A search result more than a fine range away shows as a whole window at a fine end during the first settle, and the coarse code then steps by one on the nominal step.
 
-After a search, the settle that ends ACQUIRE is also confirmed by one div64 count, which must be within 1 of its window length. A bang-bang detector that slips cycles fast enough gives balanced windows, so without this count a wrong code could pass the gear criterion and raise the lock flag until the first count in MIDDLE or LOCKED. A count off by more sends the loop back to settle again. The count costs one window (about 7 µs) on a cold start and nothing on a wake, where the relock budget leaves no room for it.
+After a search, the settle that ends ACQUIRE is also confirmed by one div64 count, which must be within 1 of its window length. A bang-bang detector that slips cycles fast enough gives balanced windows, so without this count a wrong code could pass the gear criterion and raise the lock flag until the first count in MIDDLE or LOCKED. A count off by more sends the loop back to settle again. The count costs one window (about 7 µs) on a cold start and nothing on a wake, where the relock budget leaves no room for it and the run bound above keeps a slipping loop in ACQUIRE.
 
 Once the step is known, a fine code at either end steps the coarse code by one and moves the fine code back by the learned step. A coarse step past code 0 or 63 goes to ERROR. In MIDDLE and LOCKED the div64 count runs continuously, and a window off its length by 2 or more goes to SEARCH. A window that spans a coarse step, or that began before the loop last left MIDDLE and LOCKED, is discarded.
 

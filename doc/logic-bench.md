@@ -1,6 +1,6 @@
 # Logic bench
 
-The logic bench closes the loops of `pll_control` around a phase-domain model of the oscillator, the dividers, the detector and the amplitude detector, in Icarus. It is the command bench `logic` (`python3 bench/logic.py`, or `make logic`) and runs at no corner. It runs the model's known answers (`tests/cases/tb_model.sv`), the reset test (`tests/cases/tb_control_reset.sv`) and the closed-loop testbench (`tests/cases/tb_logic.sv`), in about 0.15 CPU-minutes.
+The logic bench closes the loops of `pll_control` around a phase-domain model of the oscillator, the dividers, the detector and the amplitude detector, in Icarus. It is the command bench `logic` (`python3 bench/logic.py`, or `make logic`) and runs at no corner. It runs the model's known answers (`tests/cases/tb_model.sv`), the reset test (`tests/cases/tb_control_reset.sv`) and the closed-loop testbench (`tests/cases/tb_logic.sv`), in about 0.3 CPU-minutes with the compiles.
 
 ## Model
 

@@ -6,9 +6,7 @@ On wake, the shift from ACQUIRE to MIDDLE waits for the code-window check, which
 
 | case | drift while asleep | outcome before | outcome after |
 |---|---|---|---|
-| `wake_warmed_40_153` | 153 MHz, −40 to 0 °C | ERROR 3.99 µs after wake | lock 4.69 µs after wake, 691 decisions |
-| `wake_cooled_40_147` | 147 MHz, 125 to 85 °C | ERROR 3.51 µs after wake | lock 4.65 µs after wake, 657 decisions |
+| `wake_warmed_40_153` | 153 MHz, −40 to 0 °C | ERROR 3.99 µs after wake | lock 4.67 µs after wake, 689 decisions |
+| `wake_cooled_40_147` | 147 MHz, 125 to 85 °C | ERROR 3.51 µs after wake | lock 4.43 µs after wake, 625 decisions |
 
-We moved the SPI port and the register file onto the free-running `clk_logic`, so the registers can be written and read in standby. The gated clock is `clk_logic` through an AND gate, so the two share their edges and no synchroniser is needed between them. The gated logic reads the registers as static values, and STATUS and CODES, which come from the gated logic, are held while it sleeps. With the temperature written in standby, the three cases pass.
-
-Fix: the SPI port and the register file now run on the free-running logic clock (commit ce8f4eb), so a write in standby lands. The three cases pass, and the two wakes at the range edges relocked in 4.67 and 4.43 µs.
+We moved the SPI port and the register file onto the free-running `clk_logic`, so the registers can be written and read in standby. The gated clock is `clk_logic` through an AND gate, so the two share their edges and no synchroniser is needed between them. The gated logic reads the registers as static values, and STATUS and CODES, which come from the gated logic, are held while it sleeps. With the temperature written in standby, the three cases pass (commit ce8f4eb, figures above with the run bound of commit 0991957 as well).

@@ -1,6 +1,6 @@
 # Loop logic
 
-The logic top is `pll_control` in `rtl/`. It runs from the reference divided by two (`clk_logic`, 73.5 to 76.5 MHz). Almost every flop sits on a gated copy of that clock, which stops in standby. Two flops in the reference domain deserialise the decisions and release the dividers on a reference rising edge. The div64 count has its own clock domain. `pll_loop` is the open-loop wrapper used by the co-simulation benches, and it shares the integral path and the sigma-delta modulator (`integral_path`) with `pll_control`.
+The logic top is `pll_control` in `rtl/`. It runs from the reference divided by two (`clk_logic`, 73.5 to 76.5 MHz). The SPI port and the registers run on `clk_logic` itself, and the rest of the logic on a gated copy that stops in standby. Two flops in the reference domain deserialise the decisions and release the dividers on a reference rising edge. The div64 count has its own clock domain. `pll_loop` is the open-loop wrapper used by the co-simulation benches, and it shares the integral path and the sigma-delta modulator (`integral_path`) with `pll_control`.
 
 | module | role |
 |---|---|
@@ -39,9 +39,17 @@ Both proportional units are parked during SEARCH (sel_acq and sel_low low), so e
 
 The integral steps come from the step registers in 1/256 fine LSB per decision. The gear criteria, the lock flag and loss of lock follow the architecture's Loop section. A window that meets its criterion sets a pending shift, which is taken on the next decision reversal, with the integral loaded with the mean of the last 32-decision window. The lock flag falls on loss of lock, on standby and on a coarse step from LOCKED, which passes through MIDDLE. The 4096-decision limit of ACQUIRE starts again when the second learning code is applied.
 
+The settle windows of ACQUIRE and the lock windows of LOCKED must also hold no run of more than 8 equal decisions, and a run that began in the window before counts in full. The imbalance alone cannot tell a locked loop from one that slips cycles:
+
+- A loop that is off by Δ at the oscillator slips one reference cycle every 32·f_ref/Δ decisions, in runs of about 16·f_ref/Δ up and as many down, so a 32-decision window can be balanced. The runs are longer than 8 for every Δ below about 290 MHz (16 × 147 MHz / 8). That covers a reference step across the whole 147 to 153 MHz range (192 MHz at the oscillator) with 40 °C of drift asleep (30 MHz at tt) on top.
+- In ACQUIRE the proportional unit (8 MHz) is far larger than the integral step (2 LSB, 0.29 MHz), and in LOCKED the integral step (1/256 LSB) is negligible beside the proportional unit (0.25 MHz). A settled loop in either gear therefore reverses within the detector's latency of a few decisions. In the logic bench the bound rejected no lock window, and in ACQUIRE only windows in which a pull-in was still ending, whose mean is not yet settled. The loop slipping at 190 MHz off gave runs of 13 and 14.
+- MIDDLE has no run bound. Its integral step (1/8 LSB, 18 kHz) takes over the residue of ACQUIRE, up to about one acquisition step, which its proportional unit cannot hold, and pulls it in with runs of up to about 24 decisions in windows that meet the imbalance criterion. A slipping loop does not reach MIDDLE, because ACQUIRE does not shift.
+
+A loop that slips after a wake therefore stays in ACQUIRE until its 4096-decision limit and then searches again.
+
 After every SEARCH the coarse step is learned in ACQUIRE. The loop settles at the search result, the coarse code moves by one with the fine code moved by the nominal step (register 0x07), and the loop settles again. The step is the difference of the two settled means, rounded and limited to half and twice the nominal step. We move the coarse code towards the side where the fine code has room (up when the settled fine code is below 128), so that the second code does not saturate. If it saturates all the same, the first code is restored and the nominal step is used. A search result more than a fine range away shows as a whole window at a fine end during the first settle, and the coarse code then steps by one on the nominal step.
 
-After a search, the settle that ends ACQUIRE is also confirmed by one div64 count, which must be within 1 of its window length. A bang-bang detector that slips cycles fast enough gives balanced windows, so without this count a wrong code could pass the gear criterion and raise the lock flag until the first count in MIDDLE or LOCKED. A count off by more sends the loop back to settle again. The count costs one window (about 7 µs) on a cold start and nothing on a wake, where the relock budget leaves no room for it.
+After a search, the settle that ends ACQUIRE is also confirmed by one div64 count, which must be within 1 of its window length. A bang-bang detector that slips cycles fast enough gives balanced windows, so without this count a wrong code could pass the gear criterion and raise the lock flag until the first count in MIDDLE or LOCKED. A count off by more sends the loop back to settle again. The count costs one window (about 7 µs) on a cold start and nothing on a wake, where the relock budget leaves no room for it and the run bound above keeps a slipping loop in ACQUIRE.
 
 Once the step is known, a fine code at either end steps the coarse code by one and moves the fine code back by the learned step. A coarse step past code 0 or 63 goes to ERROR. In MIDDLE and LOCKED the div64 count runs continuously, and a window off its length by 2 or more goes to SEARCH. A window that spans a coarse step, or that began before the loop last left MIDDLE and LOCKED, is discarded.
 
@@ -49,7 +57,9 @@ With window_enable set, every shift from ACQUIRE to MIDDLE waits until the settl
 
 ## Standby and wake
 
-STANDBY turns off bias_en, tail_en, amp_en and bank_en and presets the dividers. One cycle later the gated clock stops, and only the stby synchroniser and the gate's enable flop keep running on `clk_logic`. The gate is a flop on the falling edge of `clk_logic` followed by an AND gate, so it needs no latch and cannot clip a clock pulse. The SPI port is on the gated clock and does not answer in standby.
+STANDBY turns off bias_en, tail_en, amp_en and bank_en and presets the dividers. One cycle later the gated clock stops. The stby synchroniser, the gate's enable flop, the SPI port and the registers keep running on `clk_logic`. The gate is a flop on the falling edge of `clk_logic` followed by an AND gate, so it needs no latch and cannot clip a clock pulse.
+
+The registers can be read and written in standby, so the radio can write the present temperature while the loop sleeps and the code-window check on wake uses it. The gated logic reads the registers as static values. STATUS and CODES come from the gated logic and are held while it sleeps, so a read in standby returns STANDBY and the held codes.
 
 When stby falls, the clock restarts and WAKE turns the blocks on. If the fine code sits nearer an end than the learned step, the coarse code moves by one and the fine code by the step, unless the coarse code is already at that end. After 8 cycles (0.1 µs) the dividers are released on a reference edge and the amplitude detector is read once, moving the tail code by at most one step. A stby during SEARCH aborts the search, and the wake then goes through START, since the codes are invalid. In BIAS and START the stby pin is not looked at.
 
@@ -80,10 +90,10 @@ The default count window of 512 cycles makes a search step about 7.1 µs with it
 
 ## Clocks for timing
 
-`clk_logic` is a divide-by-two of `ref_clk` from a flop on its falling edge, and `clk_core` is `clk_logic` through the gate. Paths from the reference domain into the logic are half a reference period, as are `preset_request` to `div_preset`. The div64 domain crosses only through synchronisers, and the count bus is stable for several cycles before the logic reads it, so those paths are false paths. The code-window multiplier is a single-cycle path.
+`clk_logic` is a divide-by-two of `ref_clk` from a flop on its falling edge, and `clk_core` is `clk_logic` through the gate. Both have the same edges, so the paths between the registers on `clk_logic` and the gated logic are ordinary single-cycle paths, with the gate's delay as clock skew. Paths from the reference domain into the logic are half a reference period, as are `preset_request` to `div_preset`. The div64 domain crosses only through synchronisers, and the count bus is stable for several cycles before the logic reads it, so those paths are false paths. The code-window multiplier is a single-cycle path.
 
 ## Simulation
 
 The asynchronous resets are edge-sensitive in simulation. A testbench must drive enable from unknown to 0 after time zero (for example `#1 enable = 0`), otherwise the flops of the gated domain never see their reset, because `clk_logic` is held low by the reference-domain reset.
 
-The tests (`tests/test_rtl.py`) build `pll_control` in Icarus, lint it with `verilator --lint-only -Wall` and synthesise it with Yosys (`read_slang`, `synth`, `check -assert`, no latches). The reset test `tests/cases/tb_control_reset.sv` holds enable low, then runs 2000 reference cycles after enable with the decisions, div64, two SPI frames and a standby request driven, drops enable again, and counts the output bits that are unknown. The same test runs on the netlist that Yosys synthesises, simulated on its own cell models. A copy of the RTL with `amp_en` left undriven must make that count nonzero. Short benches check the registers through the SPI port, the code-window limits at hand-computed points (margin, swapped trims, extrapolation, equal trims) the div64 count at lock, 1% fast, 5% slow and with div64 stopped, and the band search against a div64 whose rate follows the codes (inside the band, at both end codes, out of reach and with div64 stopped). The closed-loop behaviour is checked by the logic bench around the model.
+The tests (`tests/test_rtl.py`) build `pll_control` in Icarus, lint it with `verilator --lint-only -Wall` and synthesise it with Yosys (`read_slang`, `synth`, `check -assert`, no latches). The reset test `tests/cases/tb_control_reset.sv` holds enable low, then runs 2000 reference cycles after enable with the decisions, div64, two SPI frames and a standby request driven, drops enable again, and counts the output bits that are unknown. The same test runs on the netlist that Yosys synthesises, simulated on its own cell models. A copy of the RTL with `amp_en` left undriven must make that count nonzero. Short benches check the registers through the SPI port, the code-window limits at hand-computed points (margin, swapped trims, extrapolation, equal trims) the div64 count at lock, 1% fast, 5% slow and with div64 stopped, and the band search against a div64 whose rate follows the codes (inside the band, at both end codes, out of reach and with div64 stopped). The run bound is checked on the decision windows alone, with runs of 8 passing and runs of 9 and more flagged, a run that crosses a window edge counted in full, and a restart ending a run. The closed-loop behaviour is checked by the logic bench around the model.

@@ -77,21 +77,23 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - breaks out-of-range rows
      - A reference the bank cannot reach is always flagged; at an end code the fine code goes to its end and is
        counted again; acquisition times out to search, a second failure to error; trimmed code-window registers.
-     - pending: logic bench cases (``band_search``)
+     - logic bench cases ``below_reach``, ``above_reach``, ``window_140``, ``window_160``, ``window_146_m40``,
+       ``window_154_125`` (row out_of_range)
    * - R9
      - Standby in the first search step, a reference change or a coarse step past an end code traps acquisition
        for milliseconds with nothing timing out.
      - breaks function
      - A codes-valid bit; wake with invalid codes goes to start; standby aborts search; loss of lock by count goes
        to search; coarse steps clamp and flag error at an end.
-     - pending: logic bench (``sequencer``)
+     - logic bench: standby pulses in every state, ``ref_step_in_lock``, ``ref_step_in_standby``,
+       ``saturation_coarse_0`` and ``saturation_coarse_63``
    * - R10
      - A fixed coarse back-step is 5 or more LSB off at slow and fast, a 1 to 2 MHz jump and loss of lock at each
        fine saturation.
      - breaks function
      - The coarse step in fine LSB is learned after search at codes c and c+1, and each coarse step passes through
        the middle gear.
-     - pending: model temperature ramp and logic bench (``coarse_step_learning``)
+     - logic bench case ``learned_step``; the model temperature ramp at slow and fast is pending (``model_bench``)
    * - C1
      - A fine code left at 240 before sleep, with 10 MHz of drift, saturates on wake with 52 LSB still missing and
        then needs 416 middle-gear decisions (2.8 µs) plus phase recovery.
@@ -105,7 +107,7 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - breaks function
      - Trim the window at two temperatures and load limits interpolated for the present temperature before each
        search; cases at 147 and 153 MHz at −40 and 125 °C with the window set must lock.
-     - pending: logic bench cases (``band_search``)
+     - logic bench cold-lock cases at 147, 150 and 153 MHz at −40, 25 and 125 °C with the window set
    * - C3
      - After search the divider can be 3 ns from the reference, so acquisition saturates the fine code after 64
        decisions, the coarse code steps away before any step is learned, and middle gear cannot pull in; another
@@ -113,7 +115,8 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - breaks cold lock
      - On leaving search the dividers are preset again and released on a reference edge, as in wake, and coarse
        steps are blocked until the step is learned; cold lock is run from several divider phases.
-     - pending: sequencer and model cold-lock runs (``sequencer``, ``model_bench``)
+     - sequencer (preset and release after search, coarse steps after learning, ``doc/logic.md``) and the
+       logic bench's cold-lock cases; cold lock from several divider phases on the model is pending (``model_bench``)
    * - C4
      - A detector whose latch cannot flip back lets the settling run cross zero and run on at 0.28 ps a cycle,
        about 9 ps over the 32 measured cycles, so the row reports lock while the loop runs away.
@@ -190,7 +193,8 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - breaks relock
      - Drift cut first, acquisition unit sized from the measured drift, gear shifts on a decision reversal with
        the integral loaded with its window mean.
-     - pending (``model_bench``, ``sequencer``)
+     - gear shifts in the sequencer; the logic bench relocks in 4.4 to 6.5 µs after 40 °C on the first
+       schematic's drift (``doc/notes/logic-relock-with-drift.md``); the relock row is pending (``model_bench``)
    * - R19
      - No fixed tail code holds the swing between 0.4 and 0.62 V over temperature and band.
      - breaks floating node high and oxide stress
@@ -207,7 +211,7 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - breaks lock at the temperature ends
      - Present temperature as a register written by the radio's controller, window limits interpolated from
        trims at two temperatures.
-     - pending (``band_search``)
+     - logic bench cases ``window_146_m40``, ``window_154_125``, ``wake_warmed_40_153``, ``wake_cooled_40_147``
 
 Changes since the review
 ------------------------

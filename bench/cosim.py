@@ -79,7 +79,9 @@ def deck_lines(vvp, nodes=None, vdd=1.2, edge=30e-12, name="pll_loop", bridged=N
     tail0..tail2, sel_low, sel_acq, clk_logic) to the analog node the caller
     uses. A signal left out keeps its own name as the node name. Only the
     outputs in bridged (every output when None) get a dac bridge; the others
-    end on digital nodes of their own.
+    end on digital nodes of their own. ngspice lowercases the model card, so
+    the compiled file is named without its folder, and the deck must run in
+    the folder that holds it.
     """
     nodes = dict(nodes or {})
     unknown = set(nodes) - set(INPUTS) - set(OUTPUTS)
@@ -106,7 +108,7 @@ def deck_lines(vvp, nodes=None, vdd=1.2, edge=30e-12, name="pll_loop", bridged=N
         f".model {name}_adc adc_bridge in_low={threshold:.4g} in_high={threshold:.4g}"
         " rise_delay=1e-12 fall_delay=1e-12",
         f"a{name} [{digital_in}] [{digital_out}] {name}_logic",
-        f'.model {name}_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
+        f'.model {name}_logic d_cosim simulation="ivlng" sim_args=["{Path(vvp).name}"] delay=1e-12',
     ] + ([
         f"a{name}_out [{bridged_digital}] [{analog_out}] {name}_dac",
         f".model {name}_dac dac_bridge out_low=0 out_high={vdd:.4g}"

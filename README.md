@@ -18,32 +18,38 @@ The first closed loop locks at the typical corner. The settling run (model oscil
 
 ## Results
 
-The benches `tuning` and `loop` are `bench/pll_bench.py`, which signoff runs at every corner. The figures below come from the `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit 721c54c. Runs of the same benches by hand at each corner (`python3 bench/pll_bench.py BENCH --corner CORNER`) gave the same tuning figures and, at tt, the same lock. Schematic means the blocks' SPICE netlists with kit devices and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The settling run has the behavioural oscillator and dividers (model) with the transistor detector and the RTL. The transistor runs have every analog block on transistors with the RTL.
+The benches `tuning` and `loop` are `bench/pll_bench.py`, which signoff runs at every corner, and `logic` is `bench/logic.py`, which runs at no corner. The figures below come from the `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit d593009, which ended SIGNOFF OPEN. Schematic means the blocks' SPICE netlists with kit devices and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The settling run has the behavioural oscillator and dividers (model) with the transistor detector and the RTL. The transistor runs have every analog block on transistors with the RTL. The logic bench runs `pll_control` in Icarus against a phase-domain model whose tables come from a tuning run at tt (`doc/logic-bench.md`).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| bank_low, lowest frequency of coarse and fine banks (GHz) | at most 4.68 | 4.424 | 4.254 | 4.619 | bench tuning, schematic |
-| bank_high, highest frequency (GHz) | at least 4.92 | 5.129 | 4.972 | 5.281 | bench tuning, schematic |
-| fine_span, smallest fine range in local coarse steps | at least 2 | 2.91 | 2.59 | 3.17 | bench tuning, schematic |
-| coarse step, smallest and largest (MHz) | | 7.8 to 15.4 | 7.9 to 16.0 | 7.4 to 14.1 | bench tuning, schematic |
-| restore after the worst coarse step (ns) | | 16.2 | 16.5 | 14.3 | bench tuning, schematic |
-| lock_typical, lock: wander over 32 cycles after the crossing (ps) | at most 20 | 0.43 | no value | no value | bench loop, settling run, model and schematic detector |
+| bank_low, lowest frequency of coarse and fine banks (GHz) | at most 4.68 | 4.424 | 4.254 | 4.618 | bench tuning, schematic |
+| bank_high, highest frequency (GHz) | at least 4.92 | 5.128 | 4.972 | 5.281 | bench tuning, schematic |
+| fine_span, smallest fine range in local coarse steps | at least 2 | 2.92 | 2.58 | 3.21 | bench tuning, schematic |
+| coarse step, smallest and largest (MHz) | | 7.8 to 15.3 | 7.9 to 16.0 | 7.4 to 14.1 | bench tuning, schematic |
+| restore after the worst coarse step (ns) | | 16.9 | 16.2 | 14.7 | bench tuning, schematic |
+| lock_typical, lock: wander over 32 cycles after the crossing (ps) | at most 20 | 0.56 | no value | no value | bench loop, settling run, model and schematic detector |
 | lock_typical_transistors, lock_transistors: bad cycles | 0 | 0 | no value | no value | bench loop, transistor runs, schematic |
-| model_agreement: correction rate, transistors against model (%) | at most 20 | 0.72 | no value | no value | bench loop, schematic and model |
+| model_agreement: correction rate, transistors against model (%) | at most 20 | 3.82 | no value | no value | bench loop, schematic and model |
+| logic_bench: failed cases of 41 | 0 | 0 | | | bench logic, RTL and model |
+| logic_reset: unknown outputs after reset | 0 | 0 | | | bench logic, RTL in Icarus |
+| out_of_range: cases without the error flag or with lock | 0 | 0 | | | bench logic, RTL and model |
+| out_of_range_cases | at least 4 | 6 | | | bench logic |
 
-At tt the loop bench chose coarse code 25 and fine code 125 (4.8060 GHz in the fit deck), found the detector's flip point at −22.1 ps with the divider edge from the TSPC stage (−0.24 ps against the model's divider edge), and counted 4.8048 GHz free-running on transistors, so the transistor runs took a 150.150 MHz reference. The settling run crossed zero after 154 cycles and recrossed it 11 times in the 32 judged cycles. The transistor runs started at +10.28 and −9.73 ps and corrected at 0.165 ps a cycle, against 0.164 ps a cycle for the model at the same codes. The count and the tank deck still differ by 1.03 MHz (`doc/notes/loop-deck-agreement.md`).
+At tt the loop bench chose coarse code 25 and fine code 133 (4.8069 GHz in the fit deck), found the detector's flip point at −21.6 ps with the divider edge from the TSPC stage (−0.24 ps against the model's divider edge), and counted 4.8058 GHz free-running on transistors, so the transistor runs took a 150.181 MHz reference. The settling run crossed zero after 146 cycles and recrossed it 10 times in the 32 judged cycles. The transistor runs started at +10.26 and −9.74 ps and corrected at 0.162 ps a cycle, against 0.168 ps a cycle for the model at the same codes. The count and the tank deck still differ by 1.01 MHz (`doc/notes/loop-deck-agreement.md`).
 
-The planted fault `tests/faults/detector_inputs_swapped.patch` (reference and divider swapped at the detector) must fail row lock_typical_transistors. In that CI run the loop bench stopped on a log line that it did not yet accept, an OSDI model's warning printed on the same line as the recovered singular-matrix warning of the operating point, so signoff saw no catch and the run ended SIGNOFF FAIL. The bench now accepts that line. Read from the same run's data, the two step decks under the fault took the wrong decision in all 20 cycles.
+In the logic bench the worst cold lock took 65.5 µs (147 MHz at −40 °C) and the worst wake to the lock flag 6.53 µs after 40 °C of warming, on the first schematic's drift of 30 MHz for 40 °C, which the model tables assume (`doc/notes/logic-relock-with-drift.md`). The relock row itself waits for the model bench.
 
-The loop bench gives no value at slow and fast yet. In runs by hand of the bench at each corner (schematic), its fit deck drifts beyond the 10% of its smallest step that the fit allows, 47.6 against 10.3 kHz at slow and 13.9 against 11.3 kHz at fast, because its first changes still sit in the tank's start-up drift (`doc/notes/loop-fit-split.md`). The fast corner's earlier stop on a time step too small at the prop bank's driver node is mended by an RC on every varactor line (`doc/notes/fine_bank-switching-timestep.md`). Both corners stand in `signoff/pending`.
+Both planted faults were caught in that run. With the reference and divider swapped at the detector (`tests/faults/detector_inputs_swapped.patch`) the transistor runs took the wrong decision in all 20 cycles, and with the code window's fast bound compared like its slow bound (`tests/faults/window_fast_bound_inverted.patch`) 23 of the logic bench's cases failed.
 
-Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In that CI run the tuning bench took 19 CPU-minutes a corner, the loop bench 41, 36 and 32 CPU-minutes at tt, slow and fast, and the spec check 26 minutes of wall time with all six runs side by side, before the faults check reran the loop bench at tt. The whole run is over the 30 minutes and near the 200 CPU-minutes that CI aims at (`signoff/pending`, `ci_budget`).
+The loop bench gives no value at slow and fast yet. Its fit deck drifts beyond the 10% of its smallest step that the fit allows, 13.9 against 11.4 kHz at fast in that run and 47.6 against 10.3 kHz at slow in a run by hand (schematic), because its first changes still sit in the tank's start-up drift (`doc/notes/loop-fit-split.md`, `doc/notes/loop-fit-lead.md`). The fast corner's earlier stop on a time step too small at the prop bank's driver node is mended by an RC on every varactor line (`doc/notes/fine_bank-switching-timestep.md`). Both corners stand in `signoff/pending`.
+
+Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In that run the tuning bench took 13.7, 12.7 and 14.2 CPU-minutes at tt, slow and fast, the loop bench 27.2, 22.8 and 23.4, the logic bench 0.2, and the detector fault's rerun of the loop bench at tt 26.1, 140.4 CPU-minutes in all, with at most 81 MB a bench. The spec check took 1069 s of wall time and the faults check 717 s after it, and the whole run 1844 s, 44 s over the 30 minutes that CI aims at (`signoff/pending`, `ci_budget`).
 
 ![tuning](doc/tuning.png)
 
 ![settling run at tt](doc/settling.png)
 
-Both plots are drawn by `tools/plots.py` from the benches' records (`make plots`, or `tools/plots.py --signoff` after a signoff run).
+Both plots are drawn by `tools/plots.py` from the benches' records (`make plots`, or `tools/plots.py --signoff` after a signoff run), here from the CI run of d593009.
 
 Block figures from the block testbenches (`tools/run_deck bench/NAME_tb.sp CORNER`, schematic):
 

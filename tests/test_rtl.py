@@ -119,7 +119,7 @@ def test_yosys_synthesis(top):
 
 def run_control_reset(folder, rtl_files):
     vvp = folder / "control_reset.vvp"
-    build = run([tool("iverilog"), "-g2012", "-s", "tb_control_reset", "-o", str(vvp),
+    build = run([tool("iverilog"), "-g2012", "-I", str(CASES), "-s", "tb_control_reset", "-o", str(vvp),
                  str(CASES / "tb_control_reset.sv")] + [str(p) for p in rtl_files])
     assert build.returncode == 0 and not build.stderr.strip(), build.stdout + build.stderr
     result = run([tool("vvp"), "-n", str(vvp)])

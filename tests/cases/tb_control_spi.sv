@@ -18,20 +18,7 @@ module tb_control_spi;
     logic        spi_mosi = 1'b0;
 
     logic        spi_miso;
-    logic        clk_logic;
-    logic [7:0]  fine;
-    logic [14:0] therm;
-    logic [1:0]  bin;
-    logic [3:0]  tail;
-    logic        sel_low;
-    logic        sel_acq;
-    logic        div_preset;
-    logic        bias_en;
-    logic        tail_en;
-    logic        bank_en;
-    logic        amp_en;
-    logic        lock;
-    logic        error;
+    `include "control_outputs.svh"
 
     int errors = 0;
 

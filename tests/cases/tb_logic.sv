@@ -16,20 +16,7 @@ module tb_logic;
     logic        div64;
     logic        amp_low;
     logic        amp_high;
-    logic        clk_logic;
-    logic [7:0]  fine;
-    logic [14:0] therm;
-    logic [1:0]  bin;
-    logic [3:0]  tail;
-    logic        sel_low;
-    logic        sel_acq;
-    logic        div_preset;
-    logic        bias_en;
-    logic        tail_en;
-    logic        bank_en;
-    logic        amp_en;
-    logic        lock;
-    logic        error;
+    `include "control_outputs.svh"
 
     pll_control dut (
         .ref_clk, .enable, .stby, .up, .div64, .amp_low, .amp_high,

@@ -4,7 +4,7 @@ BUILD := build
 OSDI := $(BUILD)/model/vco_div32.osdi
 export PDK ?= ihp-sg13g2
 
-.PHONY: all build model rtl test loop tuning logic model-tables signoff decks tables plots clean
+.PHONY: all build model rtl test loop model-bench logic model-tables signoff decks tables plots clean
 
 all: build loop
 
@@ -31,15 +31,15 @@ test: build
 loop: build
 	$(PYTHON) bench/pll_bench.py loop --corner $(CORNER)
 
-tuning:
-	$(PYTHON) bench/pll_bench.py tuning --corner $(CORNER)
+model-bench:
+	$(PYTHON) bench/pll_bench.py model --corner $(CORNER)
 
 logic:
 	$(PYTHON) bench/logic.py
 
-# The logic bench's model tables, from a tuning run at tt
+# The logic bench's model tables, from the model bench's tuning record at tt
 model-tables:
-	$(PYTHON) bench/pll_bench.py tuning --corner tt
+	$(PYTHON) bench/pll_bench.py model --corner tt
 	$(PYTHON) tools/model_tables.py build/bench/tt/tuning.json
 
 signoff: build

@@ -9,7 +9,7 @@ from loop import loop  # noqa: E402
 from noise import noise  # noqa: E402
 from tuning import tuning  # noqa: E402
 
-BENCHES = {"tuning": tuning, "loop": loop, "noise": noise}
+BENCHES = {"model": tuning, "loop": loop, "noise": noise}
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()

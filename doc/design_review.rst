@@ -139,7 +139,7 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - More bleed and follower current a unit, follower drains and bleeds on a supply of their own gated by
        ``en``, switch gates still on the rail below vdd.
      - ``bench/bank_restore_tb.sp`` (restore time and node trough after the code 27 to 28 step, every corner);
-       bench ``tuning`` prints ``restore_ns`` and reads codes after it
+       bench ``model`` prints ``restore_ns`` from its tuning part and reads codes after it
    * - R12
      - Interleaved fits take out only a linear drift, and the start-up drift of the first decks left 23% of a
        low-gear half in its fit and the wrong sign at the slow corner.

@@ -28,7 +28,7 @@ def tuning(record, path):
     axes.plot(codes, [value / 1e9 for value in record["fine0_hz"]], label="fine code 0")
     axes.axhspan(4.68, 4.92, color="0.9", label="required 4.68 to 4.92 GHz")
     finish(figure, axes, "coarse code", "oscillator frequency (GHz)",
-           f"Bench tuning at {record['corner']}, schematic (transistors)", path)
+           f"Bench model (tuning) at {record['corner']}, schematic (transistors)", path)
 
 
 def settling(record, path):
@@ -47,11 +47,12 @@ if __name__ == "__main__":
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--signoff", action="store_true", help="read the records of the last signoff run")
     arguments = parser.parse_args()
-    for name, draw, picture in (("tuning", tuning, "tuning.png"), ("loop", settling, "settling.png")):
+    for bench, name, draw, picture in (("model", "tuning", tuning, "tuning.png"),
+                                       ("loop", "loop", settling, "settling.png")):
         if arguments.signoff:
-            source = ROOT / "build" / "signoff" / "pll" / "spec" / name / arguments.corner / f"{name}.json"
+            source = ROOT / "build" / "signoff" / "pll" / "spec" / bench / arguments.corner / f"{name}.json"
         else:
             source = ROOT / "build" / "bench" / arguments.corner / f"{name}.json"
         if not source.is_file():
-            raise SystemExit(f"{source} is missing: run bench {name} at {arguments.corner} first")
+            raise SystemExit(f"{source} is missing: run bench {bench} at {arguments.corner} first")
         draw(json.loads(source.read_text()), ROOT / "doc" / picture)

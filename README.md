@@ -18,15 +18,15 @@ The first closed loop locks at the typical corner. The settling run (model oscil
 
 ## Results
 
-The benches `tuning` and `loop` are `bench/pll_bench.py`, which signoff runs at every corner, and `logic` is `bench/logic.py`, which runs at no corner. The figures below come from the `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit d593009, which ended SIGNOFF OPEN. Schematic means the blocks' SPICE netlists with kit devices and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The settling run has the behavioural oscillator and dividers (model) with the transistor detector and the RTL. The transistor runs have every analog block on transistors with the RTL. The logic bench runs `pll_control` in Icarus against a phase-domain model whose tables come from a tuning run at tt (`doc/logic-bench.md`).
+The benches `model` and `loop` are `bench/pll_bench.py`, which signoff runs at every corner, and `logic` is `bench/logic.py`, which runs at no corner. The figures below come from the `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit d593009, which ended SIGNOFF OPEN. Schematic means the blocks' SPICE netlists with kit devices and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The settling run has the behavioural oscillator and dividers (model) with the transistor detector and the RTL. The transistor runs have every analog block on transistors with the RTL. The logic bench runs `pll_control` in Icarus against a phase-domain model whose tables come from a tuning run at tt (`doc/logic-bench.md`).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| bank_low, lowest frequency of coarse and fine banks (GHz) | at most 4.68 | 4.424 | 4.254 | 4.618 | bench tuning, schematic |
-| bank_high, highest frequency (GHz) | at least 4.92 | 5.128 | 4.972 | 5.281 | bench tuning, schematic |
-| fine_span, smallest fine range in local coarse steps | at least 2 | 2.92 | 2.58 | 3.21 | bench tuning, schematic |
-| coarse step, smallest and largest (MHz) | | 7.8 to 15.3 | 7.9 to 16.0 | 7.4 to 14.1 | bench tuning, schematic |
-| restore after the worst coarse step (ns) | | 16.9 | 16.2 | 14.7 | bench tuning, schematic |
+| bank_low, lowest frequency of coarse and fine banks (GHz) | at most 4.68 | 4.424 | 4.254 | 4.618 | bench model (tuning part), schematic |
+| bank_high, highest frequency (GHz) | at least 4.92 | 5.128 | 4.972 | 5.281 | bench model (tuning part), schematic |
+| fine_span, smallest fine range in local coarse steps | at least 2 | 2.92 | 2.58 | 3.21 | bench model (tuning part), schematic |
+| coarse step, smallest and largest (MHz) | | 7.8 to 15.3 | 7.9 to 16.0 | 7.4 to 14.1 | bench model (tuning part), schematic |
+| restore after the worst coarse step (ns) | | 16.9 | 16.2 | 14.7 | bench model (tuning part), schematic |
 | lock_typical, lock: wander over 32 cycles after the crossing (ps) | at most 20 | 0.56 | no value | no value | bench loop, settling run, model and schematic detector |
 | lock_typical_transistors, lock_transistors: bad cycles | 0 | 0 | no value | no value | bench loop, transistor runs, schematic |
 | model_agreement: correction rate, transistors against model (%) | at most 20 | 3.82 | no value | no value | bench loop, schematic and model |
@@ -43,7 +43,7 @@ Both planted faults were caught in that run. With the reference and divider swap
 
 The loop bench gives no value at slow and fast yet. Its fit deck drifts beyond the 10% of its smallest step that the fit allows, 13.9 against 11.4 kHz at fast in that run and 47.6 against 10.3 kHz at slow in a run by hand (schematic), because its first changes still sit in the tank's start-up drift (`doc/notes/loop-fit-split.md`, `doc/notes/loop-fit-lead.md`). The fast corner's earlier stop on a time step too small at the prop bank's driver node is mended by an RC on every varactor line (`doc/notes/fine_bank-switching-timestep.md`). Both corners stand in `signoff/pending`.
 
-Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In that run the tuning bench took 13.7, 12.7 and 14.2 CPU-minutes at tt, slow and fast, the loop bench 27.2, 22.8 and 23.4, the logic bench 0.2, and the detector fault's rerun of the loop bench at tt 26.1, 140.4 CPU-minutes in all, with at most 81 MB a bench. The spec check took 1069 s of wall time and the faults check 717 s after it, and the whole run 1844 s, 44 s over the 30 minutes that CI aims at (`signoff/pending`, `ci_budget`).
+Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In that run the tuning bench (now the tuning part of bench `model`) took 13.7, 12.7 and 14.2 CPU-minutes at tt, slow and fast, the loop bench 27.2, 22.8 and 23.4, the logic bench 0.2, and the detector fault's rerun of the loop bench at tt 26.1, 140.4 CPU-minutes in all, with at most 81 MB a bench. The spec check took 1069 s of wall time and the faults check 717 s after it, and the whole run 1844 s, 44 s over the 30 minutes that CI aims at (`signoff/pending`, `ci_budget`).
 
 ![tuning](doc/tuning.png)
 

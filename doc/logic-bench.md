@@ -4,7 +4,7 @@ The logic bench closes the loops of `pll_control` around a phase-domain model of
 
 ## Model
 
-The model (`tests/cases/pll_model.sv`) reads the table file `tests/cases/model_tables_tt.txt`, which `tools/model_tables.py` writes from the tuning bench's record at tt (`make model-tables`).
+The model (`tests/cases/pll_model.sv`) reads the table file `tests/cases/model_tables_tt.txt`, which `tools/model_tables.py` writes from the record of the model bench's tuning part at tt (`make model-tables`).
 
 - The oscillator frequency is the table's frequency at the coarse code, plus the fine code times the LSB at that code, plus the proportional units, plus the drift times the temperature's distance from 25 °C. The LSB and the units scale with the fine range measured at each code, as f cubed.
 - A selected proportional unit moves half its step up or down with the decision. An unselected unit holds one half on and one off and adds nothing.

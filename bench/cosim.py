@@ -14,7 +14,7 @@ INPUTS = ("ref", "up", "rst_n")
 
 # Same order as d_out in the wrapper, MSB first.
 OUTPUTS = (
-    ("clk_logic", "sel_acq", "sel_low", "tail2", "tail1", "tail0", "b1", "b0")
+    ("clk_logic", "sel_acq", "sel_low", "tail3", "tail2", "tail1", "tail0", "b1", "b0")
     + tuple(f"th{k}" for k in range(15, 0, -1))
     + tuple(f"f{k}" for k in range(7, -1, -1))
 )
@@ -23,7 +23,7 @@ PRESET_LIMITS = {
     "fine_preset": 255,
     "frac_preset": 255,
     "coarse_preset": 63,
-    "tail_preset": 7,
+    "tail_preset": 15,
     "gear": 2,
     "hold": 1,
     "close_after": 65535,
@@ -76,7 +76,7 @@ def deck_lines(vvp, nodes=None, vdd=1.2, edge=30e-12, name="pll_loop", bridged=N
     """Return the bridge and d_cosim lines for one loop instance.
 
     nodes maps a signal name (ref, up, rst_n, f0..f7, th1..th15, b0, b1,
-    tail0..tail2, sel_low, sel_acq, clk_logic) to the analog node the caller
+    tail0..tail3, sel_low, sel_acq, clk_logic) to the analog node the caller
     uses. A signal left out keeps its own name as the node name. Only the
     outputs in bridged (every output when None) get a dac bridge; the others
     end on digital nodes of their own. ngspice lowercases the model card, so

@@ -12,11 +12,10 @@ DIVIDE = 32
 F_LO = F_REF * DIVIDE
 TMAX = 1.0 / (F_LO * 50)          # every deck that feeds another steps at T/50 with trap
 EDGE = 30e-12                     # control edges of the testbench sources
-TAIL_CODE = 4
 # Signoff runs every bench and corner side by side, so each bench keeps to a share of the cores.
 WORKERS = int(os.environ.get("PLL_BENCH_WORKERS", max(1, (os.cpu_count() or 2) // 4)))
 
-CELLS = ["bias", "vco_core", "coarse_bank", "fine_bank", "prop_bank", "bbpd", "cml_div2", "cml_to_cmos",
+CELLS = ["bias", "vco_core", "amp_det", "coarse_bank", "fine_bank", "prop_bank", "bbpd", "cml_div2", "cml_to_cmos",
          "tspc_div2", "cml_buf", "decap"]
 FINE_BITS = [f"f{bit}" for bit in range(8)]
 THERM = [f"th{index}" for index in range(1, 16)]
@@ -148,8 +147,11 @@ def fine_lines(code):
     return {name: (code >> bit) & 1 for bit, name in enumerate(FINE_BITS)}
 
 
-def tail_lines(code=TAIL_CODE):
-    return {f"tail{bit}": (code >> bit) & 1 for bit in range(3)}
+def tail_lines(code):
+    """Tail trim lines of a code from 0 to 15, with the tail enabled."""
+    if not 0 <= int(code) <= 15 or int(code) != code:
+        raise ValueError(f"tail code {code!r} is not a whole number from 0 to 15")
+    return {f"tail{bit}": (int(code) >> bit) & 1 for bit in range(4)} | {"tail_en": 1}
 
 
 def step(coarse, fine, prop=None):

@@ -7,10 +7,11 @@ import numpy as np
 import cosim
 import measure
 import model_fit
-from decks import (DIVIDE, EDGE, F_LO, F_REF, FINE_BITS, PARKED, PROP, ROOT, TAIL_CODE, THERM, TMAX, BenchFailure,
+from decks import (DIVIDE, EDGE, F_LO, F_REF, FINE_BITS, PARKED, PROP, ROOT, THERM, TMAX, BenchFailure,
                    coarse_lines, deck_head, fine_lines, ngspice, parallel, step, tail_lines)
 from detector import detector_threshold, pin_offsets, threshold_from
-from tank import SETTLE, tank_frequencies
+from oscillator import START_COARSE, START_FINE
+from tank import SETTLE, TAIL_START, tail_search, tank_frequencies
 
 WINDOW_SCAN = 2e-9
 LEAD_SCAN = 20e-9
@@ -32,9 +33,11 @@ RECROSSINGS = 3                   # zero crossings the settling run must show in
 # OSCILLATOR AT THE CORNER
 
 def find_code(corner):
-    """Coarse code that puts the target near the middle of the fine range, and the fine code aimed at it."""
+    """Coarse code that puts the target near the middle of the fine range, and the fine code aimed at it. The
+    scan runs at the tail search's start code, beside the search."""
     scan = [0, 21, 42, 63]
-    found = tank_frequencies(corner, "scan", [step(code, 128) for code in scan], WINDOW_SCAN, lead=LEAD_SCAN,
+    found = tank_frequencies(corner, "scan", [step(code, 128) for code in scan], WINDOW_SCAN, TAIL_START,
+                             lead=LEAD_SCAN,
                              settle=[0.0] + [SETTLE_SCAN] * (len(scan) - 1))
     # The tank's capacitance, and so 1/f squared, is close to linear in the coarse code.
     inverse = 1 / np.array(found) ** 2
@@ -66,7 +69,7 @@ def interleaved_rises(reads):
     return rises, references, float(residual)
 
 
-def fit_at(corner, coarse, fine):
+def fit_at(corner, coarse, fine, tail):
     """One settled deck at the chosen codes: each fine bit and each proportional half toggled in turn between
     reads of the operating state. Returns the model parameters, the operating state's frequency and the fit."""
     reference = step(coarse, fine)
@@ -76,7 +79,7 @@ def fit_at(corner, coarse, fine):
     waits = [SETTLE, SETTLE, SETTLE, SETTLE, SETTLE, SETTLE_LARGE, SETTLE_LARGE, SETTLE_TOP]
     waits += [SETTLE, SETTLE, SETTLE_LARGE, SETTLE_LARGE]
     reads = tank_frequencies(corner, "fit", [reference] + sum(([change, reference] for change in changes), []),
-                             WINDOW_FIT, lead=LEAD_FIT, settle=[0.0] + sum(([wait, wait] for wait in waits), []))
+                             WINDOW_FIT, tail, lead=LEAD_FIT, settle=[0.0] + sum(([wait, wait] for wait in waits), []))
     rises, references, residual = interleaved_rises(reads)
     bits = [abs(rise) for rise in rises[:8]]
     signs = [1 if (fine >> bit) & 1 == 0 else -1 for bit in range(8)]
@@ -134,7 +137,7 @@ def model_deck(corner, folder, parameters, preset, start_offset, cycles, close_a
     nodes = {port: "0" if port == "vss" else port for port in model_fit.PORTS}
     if logic:
         controls = cosim.loop_instance(folder, nodes={}, vdd=corner.vdd, fine_preset=fine, frac_preset=frac,
-                                       coarse_preset=0, tail_preset=TAIL_CODE, gear=2, hold=0,
+                                       coarse_preset=0, tail_preset=TAIL_START, gear=2, hold=0,
                                        close_after=close_after, bridged=FINE_BITS + ["sel_low", "sel_acq"])
         controls.append(f"vrst rst_n 0 pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {{vdd}})")
     else:
@@ -222,7 +225,7 @@ def moving_bits(code):
     return [bit for bit in range(8) if len({((code + shift) >> bit) & 1 for shift in (-1, 0, 1)}) > 1]
 
 
-def transistor_deck(corner, folder, coarse, fine, threshold, period_guess, offset):
+def transistor_deck(corner, folder, coarse, fine, tail, threshold, period_guess, offset):
     """The count and one step in one deck. The reference is held low while the oscillator settles and the count
     runs; then the deck stops, measures its own divider edges and starts the reference, at the counted period,
     so that the detector sees the divider offset by the given time (positive: divider late)."""
@@ -231,10 +234,12 @@ def transistor_deck(corner, folder, coarse, fine, threshold, period_guess, offse
     first_stop = release + (COUNTED + 2.6) * period_guess
     moving = [FINE_BITS[bit] for bit in moving_bits(fine)]
     # Lines that do not move are held by sources at their codes, since every dac bridge adds time steps.
-    held = {name: level for name, level in (coarse_lines(coarse) | fine_lines(fine) | tail_lines()).items()
+    tail_lines_on = tail_lines(tail)
+    tail_lines_on.pop("tail_en")
+    held = {name: level for name, level in (coarse_lines(coarse) | fine_lines(fine) | tail_lines_on).items()
             if name not in moving} | {"sel_acq": 0, "sel_low": 1}
     logic = cosim.loop_instance(folder, nodes={}, vdd=corner.vdd, fine_preset=fine, frac_preset=0,
-                                coarse_preset=coarse, tail_preset=TAIL_CODE, gear=2, hold=0, close_after=0,
+                                coarse_preset=coarse, tail_preset=tail, gear=2, hold=0, close_after=0,
                                 held=cosim.held_mask(held), bridged=moving)
     half = corner.vdd / 2
     lines = deck_head(corner, "* every analog block on transistors with the RTL")
@@ -242,6 +247,7 @@ def transistor_deck(corner, folder, coarse, fine, threshold, period_guess, offse
         "vvdd vdd 0 {vdd}",
         "iiref vdd iref 20u",
         "ven en 0 {vdd}",
+        "vtail_en tail_en 0 {vdd}",
         "vrefsrc refsrc 0 pulse(0 {vdd} 1 50p 50p 1n 2n)",
         "rref refsrc ref 100",
         f"vrst rst_n 0 pwl(0 0 {RELEASE_LOGIC:.6e} 0 {RELEASE_LOGIC + EDGE:.6e} {{vdd}})",
@@ -249,7 +255,7 @@ def transistor_deck(corner, folder, coarse, fine, threshold, period_guess, offse
         "xdivrst div_rst div_rst_src vdd 0 sg13g2_buf_2",
         *[f"v{name} {name} 0 {level * corner.vdd:.4f}" for name, level in held.items()],
         "xdut ref iref en div_rst lo_p lo_n up sel_low sel_acq " + " ".join(FINE_BITS) + " " + " ".join(THERM)
-        + " b0 b1 tail0 tail1 tail2 div32 div64 vdd 0 pll_top",
+        + " b0 b1 tail0 tail1 tail2 tail3 tail_en en amp_low amp_high div32 div64 vdd 0 pll_top",
         "xlop lo_p 0 cap_cmim w=8.16u l=8.16u",
         "xlon lo_n 0 cap_cmim w=8.16u l=8.16u",
         f'.include "{ROOT / "spice" / "pll_top.sp"}"',
@@ -300,10 +306,10 @@ def transistor_deck(corner, folder, coarse, fine, threshold, period_guess, offse
     return data, target, period, count_from
 
 
-def transistor_run(corner, name, coarse, fine, threshold, period_guess, offset):
+def transistor_run(corner, name, coarse, fine, tail, threshold, period_guess, offset):
     folder = corner.folder / name
     (time_, ref, div, up, pla, plb, tank), target, period, count_from = transistor_deck(
-        corner, folder, coarse, fine, threshold, period_guess, offset)
+        corner, folder, coarse, fine, tail, threshold, period_guess, offset)
     half = corner.vdd / 2
     tank_edges = measure.crossings(time_, tank, 0.0, "rise")
     div_edges = measure.crossings(time_, div, half, "rise")
@@ -370,10 +376,10 @@ def model_step(corner, name, parameters, preset, offset, threshold, edge, period
     return measure.correction_rate(offsets[:CLOSED_CYCLES])
 
 
-def model_runs(corner, coarse, fine):
+def model_runs(corner, coarse, fine, tail):
     """The fit at the chosen codes, the detector's threshold against the model's divider edge, then the settling
     run and the model's own steps at those codes."""
-    parameters, operating, fitted = fit_at(corner, coarse, fine)
+    parameters, operating, fitted = fit_at(corner, coarse, fine, tail)
     edge = 40e-12
     threshold = model_threshold(corner, parameters, fine, edge)
     # The scan's aim is a few codes off at worst, so the settling run takes its reference from the model
@@ -394,14 +400,18 @@ def model_runs(corner, coarse, fine):
 
 def loop(corner):
     started = time.time()
-    (coarse, fine, scan, guess), threshold = parallel([(find_code, (corner,)), (detector_threshold, (corner,))],
-                                                      workers=2)
+    (coarse, fine, scan, guess), threshold, search = parallel([
+        (find_code, (corner,)), (detector_threshold, (corner,)),
+        (tail_search, (corner, "tail_search", START_COARSE, START_FINE)),
+    ], workers=3)
+    tail = search["code"]
     model, plus, minus = parallel([
-        (model_runs, (corner, coarse, fine)),
-        (transistor_run, (corner, "transistors_plus", coarse, fine, threshold, DIVIDE / guess, STEP)),
-        (transistor_run, (corner, "transistors_minus", coarse, fine, threshold, DIVIDE / guess, -STEP)),
+        (model_runs, (corner, coarse, fine, tail)),
+        (transistor_run, (corner, "transistors_plus", coarse, fine, tail, threshold, DIVIDE / guess, STEP)),
+        (transistor_run, (corner, "transistors_minus", coarse, fine, tail, threshold, DIVIDE / guess, -STEP)),
     ], workers=3)
     parameters, operating, settle = model["parameters"], model["operating"], model["settling"]
+    print(f"tail_code = {tail}")
     print(f"coarse_code = {coarse}")
     print(f"fine_code = {fine}")
     print(f"operating_ghz = {operating / 1e9:.6f}")
@@ -449,7 +459,7 @@ def loop(corner):
     print(f"model_correction_ps_per_cycle = {model['model_rate']:.4f}")
     print(f"step_mismatch_pct = {abs(rate - model['model_rate']) / abs(model['model_rate']) * 100:.2f}")
 
-    record = {"corner": corner.name, "coarse": coarse, "fine": fine, "scan_hz": scan, "fit": model["fit"],
+    record = {"corner": corner.name, "tail": tail, "coarse": coarse, "fine": fine, "scan_hz": scan, "fit": model["fit"],
               "parameters": parameters, "threshold_s": threshold, "settling": settle, "preset": model["preset"],
               "count_periods_hz": [plus["count_periods_hz"], minus["count_periods_hz"]],
               "plus_ps": (plus["error"] * 1e12).tolist(), "minus_ps": (minus["error"] * 1e12).tolist(),

@@ -163,6 +163,67 @@ def frequency(t, v, level=0.0, start=None):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+# AMPLITUDE AND SETTLING
+
+def cycle_amplitudes(t, v):
+    """Half the peak-to-peak of v in each period between rising zero crossings, with each period's middle.
+    Each extreme is refined by a parabola through its sample and the two beside it."""
+    t = _increasing(t, "t", 3)
+    v = _vector(v, "v", 3)
+    if t.size != v.size:
+        raise ValueError("t and v differ in length")
+    edges = crossings(t, v, 0.0, "rise")
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} rising crossings, at least 2 needed")
+
+    def extreme(index):
+        if index == 0 or index == t.size - 1:
+            return v[index]
+        (t0, t1, t2), (v0, v1, v2) = t[index - 1:index + 2], v[index - 1:index + 2]
+        first = (v1 - v0) / (t1 - t0)
+        curvature = ((v2 - v1) / (t2 - t1) - first) / (t2 - t0)
+        if curvature == 0:
+            return v1
+        vertex = 0.5 * (t0 + t1) - first / (2 * curvature)
+        if not t0 <= vertex <= t2:
+            return v1
+        return v0 + first * (vertex - t0) + curvature * (vertex - t0) * (vertex - t1)
+
+    middles, amplitudes = [], []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        inside = np.nonzero((t >= begin) & (t < end))[0]
+        if inside.size < 3:
+            raise ValueError(f"a period at {begin:.6g} s holds {inside.size} samples, at least 3 needed")
+        high = extreme(inside[np.argmax(v[inside])])
+        low = extreme(inside[np.argmin(v[inside])])
+        middles.append(0.5 * (begin + end))
+        amplitudes.append(0.5 * (high - low))
+    return np.array(middles), np.array(amplitudes)
+
+
+def settling_time(times, values, start, tolerance, final=None):
+    """Time from start until values stay within tolerance (a share) of their final value, the mean of the
+    last fifth of the values after start unless final is given. The last value must already be inside."""
+    times = _increasing(times, "times", 2)
+    values = _vector(values, "values", 2)
+    if times.size != values.size:
+        raise ValueError("times and values differ in length")
+    if not 0 < tolerance < 1:
+        raise ValueError("tolerance must be a share between 0 and 1")
+    after = times >= start
+    if np.count_nonzero(after) < 5:
+        raise ValueError("fewer than five values after the start")
+    times, values = times[after], values[after]
+    if final is None:
+        final = float(np.mean(values[-max(1, values.size // 5):]))
+    outside = np.nonzero(np.abs(values - final) > tolerance * abs(final))[0]
+    if outside.size and outside[-1] == values.size - 1:
+        raise ValueError("the last value is still outside the tolerance")
+    if not outside.size:
+        return 0.0
+    return float(times[outside[-1] + 1] - start)
+
+
 # PHASE OFFSETS
 
 def edge_offsets(ref_edges, div_edges):

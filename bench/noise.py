@@ -6,7 +6,8 @@ import numpy as np
 import measure
 from decks import DIVIDE, F_LO, F_REF, BenchFailure, deck_head, ngspice, step, tail_lines
 from loop import LSB_GUESS, find_code
-from tank import scheduled_run, tank_instances
+from oscillator import START_COARSE, START_FINE
+from tank import scheduled_run, tail_search, tank_instances
 
 BOLTZMANN = 1.380649e-23
 
@@ -118,13 +119,13 @@ def bias_points(time, positive, negative, end, period):
 
 # DEVICE NOISE AT THE CYCLE'S BIAS POINTS
 
-def tank_noise(corner, folder, codes, positive, negative, frequency):
+def tank_noise(corner, folder, codes, tail, positive, negative, frequency):
     """Differential short-circuit noise current (A^2/Hz) into the tank at each bias point, at the carrier. The
     tank nodes are held by test sources at the cycle's voltages and every other node finds its own operating
     point. The deck runs without KLU, which breaks .noise."""
     lines = deck_head(corner, "* tank noise current at the cycle's bias points", klu=False) + [".option noopiter"]
     lines += tank_instances()
-    lines += [f"v{name} {name} 0 {corner.vdd * level:.4f}" for name, level in (step(*codes) | tail_lines()).items()]
+    lines += [f"v{name} {name} 0 {corner.vdd * level:.4f}" for name, level in (step(*codes) | tail_lines(tail)).items()]
     lines += [
         f"vhp tankp 0 dc {positive[0]:.5f}",
         f"vhn tankn 0 dc {negative[0]:.5f}",
@@ -216,7 +217,7 @@ def budget(sources, offsets=None):
     return offsets, levels, jitter
 
 
-def noise_sources(corner, folder, codes=None, lsb_hz=None):
+def noise_sources(corner, folder, tail, codes=None, lsb_hz=None):
     """Noise sources of the loop at the corner, for the model's noisy run. Plain dict, SI units:
 
     vco_white_fm_hz2_per_hz  single-sided frequency-noise density of the free oscillator (Hz^2/Hz), white FM,
@@ -247,7 +248,7 @@ def noise_sources(corner, folder, codes=None, lsb_hz=None):
     guess = 1 / F_LO
     kicks = kick_times(guess)
     stop = kicks[-1] + (ISF_SPACING + 2) * guess
-    time, positive, negative = scheduled_run(corner, folder / "isf", [(0.0, step(coarse, fine))], stop,
+    time, positive, negative = scheduled_run(corner, folder / "isf", [(0.0, step(coarse, fine))], stop, tail,
                                              extra=[kick_source(kicks)], written=("v(tankp)", "v(tankn)"))
     phases, steps, period, residual = phase_steps(time, positive - negative, kicks)
     sensitivity = steps / ISF_CHARGE
@@ -256,7 +257,7 @@ def noise_sources(corner, folder, codes=None, lsb_hz=None):
 
     # Bias points from the last settled cycle before the first kick
     bias_phases, high, low = bias_points(time, positive, negative, kicks[0], period)
-    currents = tank_noise(corner, folder / "tank_noise", (coarse, fine), high, low, 1 / period)
+    currents = tank_noise(corner, folder / "tank_noise", (coarse, fine), tail, high, low, 1 / period)
     weights = fourier_value(coefficients, bias_phases) ** 2
     phase_diffusion = float(np.mean(weights * currents))
     white_fm = phase_diffusion / (2 * math.pi) ** 2
@@ -299,7 +300,8 @@ def noise_sources(corner, folder, codes=None, lsb_hz=None):
 
 def noise(corner):
     folder = corner.folder / "noise"
-    sources = noise_sources(corner, folder)
+    tail = tail_search(corner, "tail_search", START_COARSE, START_FINE)["code"]
+    sources = noise_sources(corner, folder, tail)
     offsets, levels, jitter = budget(sources)
     print("# estimates from device noise and simulated sensitivities, schematic tank, linearised low-gear loop")
     print(f"coarse_code = {sources['codes'][0]}")

@@ -7,9 +7,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from decks import BenchFailure, Corner, usage  # noqa: E402
 from loop import loop  # noqa: E402
 from noise import noise  # noqa: E402
-from tuning import tuning  # noqa: E402
+from oscillator import model  # noqa: E402
 
-BENCHES = {"model": tuning, "loop": loop, "noise": noise}
+BENCHES = {"model": model, "loop": loop, "noise": noise}
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()

@@ -1,7 +1,13 @@
+import re
+
 import measure
-from decks import FINE_BITS, PROP, THERM, TMAX, BenchFailure, deck_head, ngspice, pwl, tail_lines
+from decks import FINE_BITS, PROP, THERM, TMAX, BenchFailure, deck_head, ngspice, pwl, step, tail_lines
 
 SETTLE = 1.5e-9                   # after a code step, before a window opens
+TAIL_START = 4                    # the tail_start register's reset value
+TAIL_DWELL = 25e-9                # each tail code, before the amplitude detector is read
+TAIL_HOLD = 30e-9                 # the chosen code, for its swing and frequency
+TAIL_EDGE_OHMS = 10e3             # with a kit inverter's input, about a 30 ps edge
 LEAD = 30e-9                      # from the kick until the amplitude and the pinned nodes hold
 KICK = 1e-3
 
@@ -12,9 +18,10 @@ def tank_instances():
         "vvdd vdd 0 {vdd}",
         "iiref vdd iref 20u",
         "ven en 0 {vdd}",
-        "xbias iref en ib_vco ib_div ib_c2c ib_buf vpin vdd 0 bias",
+        "xbias iref en ib_vco ib_div ib_c2c ib_buf ib_amp vpin vdd 0 bias",
         "xcoil tankp tankn vdd coil_pi",
-        "xcore tankp tankn ib_vco tail0 tail1 tail2 vdd 0 vco_core",
+        "xcore tankp tankn ib_vco tail0 tail1 tail2 tail3 tail_en vdd 0 vco_core",
+        "xamp tankp tankn ib_amp en amp_low amp_high vdd 0 amp_det",
         "xcoarse tankp tankn " + " ".join(THERM) + " b0 b1 vpin en vdd 0 coarse_bank",
         "xfine tankp tankn " + " ".join(FINE_BITS) + " en vdd 0 fine_bank",
         "xprop tankp tankn pla plb paa pab en vdd 0 prop_bank",
@@ -29,9 +36,9 @@ def tank_instances():
     ]
 
 
-def tank_frequencies(corner, name, steps, window, lead=LEAD, settle=SETTLE):
-    """Mean frequency in each step's window. The first step is held for the lead, every later one for its settle
-    (one figure for all, or one a step) and the window."""
+def tank_frequencies(corner, name, steps, window, tail, lead=LEAD, settle=SETTLE):
+    """Mean frequency in each step's window, at the given tail code. The first step is held for the lead, every
+    later one for its settle (one figure for all, or one a step) and the window."""
     settles = list(settle) if isinstance(settle, (list, tuple)) else [settle] * len(steps)
     if len(settles) != len(steps):
         raise ValueError(f"{len(settles)} settle times for {len(steps)} steps")
@@ -41,7 +48,7 @@ def tank_frequencies(corner, name, steps, window, lead=LEAD, settle=SETTLE):
         opens.append(lead if index == 0 else time_ + wait)
         closes.append(opens[-1] + window)
         time_ = closes[-1]
-    time, difference = scheduled_run(corner, name, list(zip(starts, steps)), time_)
+    time, difference = scheduled_run(corner, name, list(zip(starts, steps)), time_, tail)
     edges = measure.crossings(time, difference, 0.0, "rise")
     found = []
     for index, (begin, end) in enumerate(zip(opens, closes)):
@@ -52,21 +59,21 @@ def tank_frequencies(corner, name, steps, window, lead=LEAD, settle=SETTLE):
     return found
 
 
-def control_sources(corner, schedule):
+def control_sources(corner, schedule, tail):
     """One source a control line, holding each scheduled level from its time (the first from t = 0, and so in
-    the operating point)."""
-    tail = tail_lines()
+    the operating point), with the tail at the given code."""
+    tail = tail_lines(tail)
     names = THERM + ["b0", "b1"] + FINE_BITS + PROP + list(tail)
     return [pwl(name, name, [(start, (levels | tail)[name]) for start, levels in schedule], corner.vdd)
             for name in names]
 
 
-def scheduled_deck(corner, schedule, stop, kick=KICK, extra=(), written=("v(tankp)-v(tankn)",)):
+def scheduled_deck(corner, schedule, stop, tail, kick=KICK, extra=(), written=("v(tankp)-v(tankn)",)):
     """The tank with its real loads, its controls changing at the times of schedule ((time, line levels) pairs,
     the first at 0), and any extra source lines. A current kick (amperes for 100 ps) starts it, since an initial
     condition on a node held by the coil leaves KLU a singular matrix."""
     lines = deck_head(corner, "* tank frequency through a schedule of codes") + tank_instances()
-    lines += control_sources(corner, schedule)
+    lines += control_sources(corner, schedule, tail)
     lines += [f"ikick tankp tankn pulse(0 {kick:.4g} 0.1n 20p 20p 100p 1)", *extra]
     lines += [
         ".control",
@@ -80,20 +87,20 @@ def scheduled_deck(corner, schedule, stop, kick=KICK, extra=(), written=("v(tank
     return "\n".join(lines) + "\n"
 
 
-def scheduled_run(corner, name, schedule, stop, kick=KICK, extra=(), written=("v(tankp)-v(tankn)",)):
+def scheduled_run(corner, name, schedule, stop, tail, kick=KICK, extra=(), written=("v(tankp)-v(tankn)",)):
     """Time and the written tank voltages of a scheduled deck."""
     folder = corner.folder / name
-    ngspice(corner, folder, scheduled_deck(corner, schedule, stop, kick, extra, written))
+    ngspice(corner, folder, scheduled_deck(corner, schedule, stop, tail, kick, extra, written))
     return measure.read_wrdata(folder / "tank.txt", len(written), repeated="last")
 
 
-def ac_deck(corner, codes, start, stop, points):
+def ac_deck(corner, codes, tail, start, stop, points):
     """Small-signal differential impedance of the tank at its operating point, one sweep a code. The control
     sources are altered between sweeps, so the kit is loaded once for every code."""
     # Every code's operating point needs gmin stepping, so the direct Newton attempt is skipped to save its time.
     lines = deck_head(corner, "* tank impedance at its operating point", klu=False) + [".option noopiter"]
     lines += tank_instances()
-    tail = tail_lines()
+    tail = tail_lines(tail)
     lines += [f"v{name} {name} 0 {corner.vdd * level:.4f}" for name, level in (codes[0] | tail).items()]
     lines += ["iac tankn tankp dc 0 ac 1", ".control", "save tankp tankn"]
     for index, levels in enumerate(codes):
@@ -103,12 +110,12 @@ def ac_deck(corner, codes, start, stop, points):
     return "\n".join(lines) + "\n"
 
 
-def ac_impedances(corner, name, codes, start, stop, points):
+def ac_impedances(corner, name, codes, tail, start, stop, points):
     """Frequency and complex differential impedance of every code's sweep."""
     folder = corner.folder / name
     for old in folder.glob("ac*.txt"):
         old.unlink()
-    ngspice(corner, folder, ac_deck(corner, codes, start, stop, points))
+    ngspice(corner, folder, ac_deck(corner, codes, tail, start, stop, points))
     sweeps = []
     for index in range(len(codes)):
         frequency, real, imaginary = measure.read_wrdata(folder / f"ac{index}.txt", 2)
@@ -116,3 +123,91 @@ def ac_impedances(corner, name, codes, start, stop, points):
             raise BenchFailure(f"{name}: sweep {index} has {frequency.size} points, expected {points}")
         sweeps.append((frequency, real + 1j * imaginary))
     return sweeps
+
+
+# TAIL SEARCH
+
+def tail_search_deck(corner, coarse, fine, start, temp=None, dwell=TAIL_DWELL, hold=TAIL_HOLD):
+    """The tank at fixed codes, with its tail code stepped as the logic's tail search steps it: one code a
+    dwell, up while the amplitude detector reads low, down while it reads high, until it reads inside its
+    window; a reversal or an end code ends the search as a failure. The deck then holds the code."""
+    lines = deck_head(corner, "* tail search against the amplitude detector")
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    lines += tank_instances()
+    lines += [f"v{name} {name} 0 {corner.vdd * level:.4f}" for name, level in step(coarse, fine).items()]
+    lines += [f"v{name} {name}_src 0 dc {corner.vdd * level:.4f}" for name, level in tail_lines(start).items()
+              if name != "tail_en"]
+    lines += [f"r{name} {name}_src {name} {TAIL_EDGE_OHMS:g}" for name in tail_lines(start) if name != "tail_en"]
+    lines += ["vtail_en tail_en 0 {vdd}", f"ikick tankp tankn pulse(0 {KICK:.4g} 0.1n 20p 20p 100p 1)"]
+    half = corner.vdd / 2
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "save tankp tankn amp_low amp_high",
+        f"let code = {start}",
+        "let moved = 0",
+        "let wentup = 0",
+        "let status = 0",
+        "let tchange = 0",
+        f"let tnext = {dwell:.6e}",
+        "stop when time = $&tnext",
+        f"tran {TMAX:.6e} {dwell * 18 + hold:.6e} 0 {TMAX:.6e}",
+        "while status eq 0",
+        "  let count = length(time)",
+        "  let lowline = v(amp_low)",
+        "  let highline = v(amp_high)",
+        f"  let low = lowline[count - 1] gt {half:.4f}",
+        f"  let high = highline[count - 1] gt {half:.4f}",
+        "  echo tailread $&tnext $&code $&low $&high",
+        "  let wantup = low * (1 - high)",
+        "  if (high + wantup) eq 0",
+        "    let status = 1",
+        "  else",
+        "    let reversed = moved * (wentup ne wantup)",
+        "    let atend = wantup * (code eq 15) + high * (code eq 0)",
+        "    if (reversed + atend) gt 0",
+        "      let status = 2",
+        "    else",
+        "      let code = code + 2 * wantup - 1",
+        "      let moved = 1",
+        "      let wentup = wantup",
+        "      let tchange = tnext",
+    ]
+    for bit in range(4):
+        lines += [f"      let level = {corner.vdd:.4f} * (floor(code / {1 << bit}) - 2 * floor(code / {2 << bit}))",
+                  f"      alter vtail{bit} dc = $&level"]
+    lines += [
+        f"      let tnext = tnext + {dwell:.6e}",
+        "      stop when time = $&tnext",
+        "      resume",
+        "    end",
+        "  end",
+        "end",
+        "echo tailchosen $&code $&status $&tchange",
+        f"let tnext = tnext + {hold:.6e}",
+        "stop when time = $&tnext",
+        "resume",
+        "wrdata tank.txt v(tankp)-v(tankn)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def tail_search(corner, name, coarse, fine, start=TAIL_START, temp=None, dwell=TAIL_DWELL, hold=TAIL_HOLD):
+    """The tail code the logic's search would choose, the detector's reads on the way, and the tank's time
+    and differential voltage, with the time of the last code change (0 when the start code was kept)."""
+    folder = corner.folder / name
+    log = ngspice(corner, folder, tail_search_deck(corner, coarse, fine, start, temp, dwell, hold))
+    reads = [(float(t), int(float(code)), int(float(low)), int(float(high)))
+             for t, code, low, high in re.findall(r"^tailread (\S+) (\S+) (\S+) (\S+)\s*$", log, re.M)]
+    chosen = re.findall(r"^tailchosen (\S+) (\S+) (\S+)\s*$", log, re.M)
+    if len(chosen) != 1 or not reads:
+        raise BenchFailure(f"{name}: the tail search printed {len(reads)} reads and {len(chosen)} results")
+    code, status, change = int(float(chosen[0][0])), int(float(chosen[0][1])), float(chosen[0][2])
+    if status != 1:
+        raise BenchFailure(f"{name}: the tail search found no code inside the amplitude window: {reads}")
+    time, difference = measure.read_wrdata(folder / "tank.txt", 1, repeated="last")
+    return {"code": code, "reads": reads, "change_s": change, "end_s": float(time[-1]),
+            "time": time, "difference": difference}

@@ -188,13 +188,13 @@ def disagreement(calibrated, reads, pairs, local):
 
 # BENCH
 
-def transient_reads(corner, name, segments):
+def transient_reads(corner, name, segments, tail):
     """Settled frequency and restore time of every segment of one scheduled deck."""
     schedule, begin = [], 0.0
     for coarse, fine, length in segments:
         schedule.append((begin, step(coarse, fine)))
         begin += length
-    time, difference = scheduled_run(corner, name, schedule, begin, KICK)
+    time, difference = scheduled_run(corner, name, schedule, begin, tail, KICK)
     try:
         runs = cycle_frequency(time, difference)
     except ValueError as error:
@@ -209,8 +209,8 @@ def transient_reads(corner, name, segments):
     return found
 
 
-def ac_table(corner, name, codes):
-    sweeps = ac_impedances(corner, name, [step(*code) for code in codes], AC_START, AC_STOP, AC_POINTS)
+def ac_table(corner, name, codes, tail):
+    sweeps = ac_impedances(corner, name, [step(*code) for code in codes], tail, AC_START, AC_STOP, AC_POINTS)
     table = {}
     for code, sweep in zip(codes, sweeps):
         try:
@@ -220,10 +220,10 @@ def ac_table(corner, name, codes):
     return table
 
 
-def tuning(corner):
+def tuning(corner, tail):
     codes = [(coarse, fine) for fine in (0, 255) for coarse in range(64)]
-    jobs = [(transient_reads, (corner, name, segments)) for name, segments in DECKS.items()]
-    jobs.insert(1, (ac_table, (corner, "tuning_ac", codes)))
+    jobs = [(transient_reads, (corner, name, segments, tail)) for name, segments in DECKS.items()]
+    jobs.insert(1, (ac_table, (corner, "tuning_ac", codes, tail)))
     results = parallel(jobs)
     ac = results[1]
     found = results[0] | results[2]
@@ -247,6 +247,7 @@ def tuning(corner):
 
     record = {
         "corner": corner.name,
+        "tail_code": tail,
         "ac_hz": {f"{coarse},{fine}": value for (coarse, fine), value in ac.items()},
         "transient_hz": {f"{coarse},{fine}": value for (coarse, fine), value in reads.items()},
         "restore_ns": {f"{coarse},{fine}": value[1] * 1e9 for (coarse, fine), value in found.items()},

@@ -8,12 +8,12 @@ module pll_loop (
     input  logic [7:0]  fine_preset,
     input  logic [7:0]  frac_preset,
     input  logic [5:0]  coarse_preset,
-    input  logic [2:0]  tail_preset,
+    input  logic [3:0]  tail_preset,
     output logic        clk_logic,
     output logic [7:0]  fine,
     output logic [14:0] therm,
     output logic [1:0]  bin,
-    output logic [2:0]  tail,
+    output logic [3:0]  tail,
     output logic        sel_low,
     output logic        sel_acq
 );

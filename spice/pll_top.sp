@@ -2,14 +2,15 @@
 .subckt pll_top ref iref en div_rst lo_p lo_n up sel_low sel_acq
 + f0 f1 f2 f3 f4 f5 f6 f7
 + th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 b0 b1
-+ tail0 tail1 tail2 div32 div64 vdd vss
++ tail0 tail1 tail2 tail3 tail_en amp_en amp_low amp_high div32 div64 vdd vss
 
 * BIAS
-xbias iref en ib_vco ib_div ib_c2c ib_buf vpin vdd vss bias
+xbias iref en ib_vco ib_div ib_c2c ib_buf ib_amp vpin vdd vss bias
 
 * TANK
 xcoil tankp tankn vdd coil_pi
-xcore tankp tankn ib_vco tail0 tail1 tail2 vdd vss vco_core
+xcore tankp tankn ib_vco tail0 tail1 tail2 tail3 tail_en vdd vss vco_core
+xamp tankp tankn ib_amp amp_en amp_low amp_high vdd vss amp_det
 xcoarse tankp tankn th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 b0 b1 vpin en vdd vss coarse_bank
 xfine tankp tankn f0 f1 f2 f3 f4 f5 f6 f7 en vdd vss fine_bank
 xprop tankp tankn pla plb paa pab en vdd vss prop_bank
@@ -50,4 +51,6 @@ xwpaa paa vss cparasitic c=4f
 xwpab pab vss cparasitic c=4f
 xwup up vss cparasitic c=3f
 xwpin vpin vss cparasitic c=5f
+xwal amp_low vss cparasitic c=5f
+xwah amp_high vss cparasitic c=5f
 .ends pll_top

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -11,6 +12,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 import cosim  # noqa: E402
 import loop  # noqa: E402
 import model_fit  # noqa: E402
+import tank  # noqa: E402
 from decks import BenchFailure, PARKED, fine_lines, log_errors  # noqa: E402
 
 
@@ -64,16 +66,16 @@ def test_moving_bits(code, bits):
 
 
 def test_held_mask_order():
-    # OUTPUTS lists the wrapper's d_out MSB first, so f0 is bit 0 and clk_logic bit 30
+    # OUTPUTS lists the wrapper's d_out MSB first, so f0 is bit 0 and clk_logic bit 31
     assert cosim.held_mask(["f0"]) == 1
-    assert cosim.held_mask(["clk_logic"]) == 1 << 30
+    assert cosim.held_mask(["clk_logic"]) == 1 << 31
     assert cosim.held_mask(["f1", "th1"]) == (1 << 1) | (1 << 8)
     with pytest.raises(KeyError):
         cosim.held_mask(["fine"])
 
 
 def test_held_values_read():
-    bits = ["0"] * 31
+    bits = ["0"] * 32
     bits[-1] = "1"
     values = cosim.held_values("x\nheld lines " + "".join(bits) + "\n", ["f0", "f1"])
     assert values == {"f0": 1, "f1": 0}
@@ -136,3 +138,27 @@ def test_log_recovered_after_an_osdi_warning_passes():
     text = ("OSDI(debug) n.xdut.xprop.xla.xrp.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax\n"
             "OSDI(debug) n.xdut.xprop.xla.xrp.nr1: WARNING: " + RECOVERED_OP + "Circuit: * deck\n")
     assert log_errors(text) == []
+
+
+# TAIL SEARCH
+
+def test_tail_search_starts_at_the_registers_reset_code():
+    text = (ROOT / "rtl" / "register_file.sv").read_text()
+    reset = re.search(r"tail_start\s*<=\s*4'd(\d+);", text)
+    assert reset and int(reset[1]) == tank.TAIL_START
+
+
+def test_tail_search_deck_alters_every_tail_line():
+    class Corner:
+        vdd, header, netlist, name = 1.14, "header.spice", "cells.spice", "slow"
+
+    deck = tank.tail_search_deck(Corner(), 32, 128, 9, temp=85)
+    assert ".temp 85" in deck
+    assert "let code = 9" in deck
+    for bit in range(4):
+        assert f"alter vtail{bit} dc = $&level" in deck
+    levels = {name: float(value) for name, value in re.findall(r"^v(tail\d) tail\d_src 0 dc (\S+)$", deck, re.M)}
+    assert levels == {"tail0": 1.14, "tail1": 0.0, "tail2": 0.0, "tail3": 1.14}
+    assert "amp_low" in deck and "gt 0.5700" in deck
+    with pytest.raises(ValueError):
+        tank.tail_search_deck(Corner(), 32, 128, 16)

@@ -391,3 +391,54 @@ def test_jitter_from_white_time_error():
 def test_jitter_from_time_error_bad_input(errors, rate, low, high):
     with pytest.raises(ValueError):
         measure.jitter_from_time_error(errors, rate, low, high)
+
+
+# AMPLITUDE AND SETTLING
+
+def test_cycle_amplitudes_of_a_growing_sine():
+    time = np.arange(0, 5e-9, 1 / (4.8e9 * 50))
+    envelope = 0.6 * (1 - 0.5 * np.exp(-time / 1e-9))
+    middles, amplitudes = measure.cycle_amplitudes(time, envelope * np.sin(2 * np.pi * 4.8e9 * time))
+    expected = 0.6 * (1 - 0.5 * np.exp(-middles / 1e-9))
+    assert middles.size == 22
+    assert np.allclose(amplitudes, expected, rtol=0.02)
+    # a factor of two in the amplitude shows
+    _, doubled = measure.cycle_amplitudes(time, 2 * envelope * np.sin(2 * np.pi * 4.8e9 * time))
+    assert np.allclose(doubled, 2 * amplitudes)
+
+
+def test_cycle_amplitudes_refine_the_peak_between_samples():
+    time = np.arange(0, 2e-9, 1 / (4.8e9 * 50)) + 1.3e-12
+    _, amplitudes = measure.cycle_amplitudes(time, 0.5 * np.sin(2 * np.pi * 4.8e9 * time))
+    assert np.allclose(amplitudes, 0.5, rtol=2e-4)
+
+
+def test_cycle_amplitudes_need_two_periods():
+    time = np.linspace(0, 0.15e-9, 40)
+    with pytest.raises(ValueError):
+        measure.cycle_amplitudes(time, np.sin(2 * np.pi * 4.8e9 * time))
+    with pytest.raises(ValueError):
+        measure.cycle_amplitudes(time, np.full(40, np.nan))
+
+
+def test_settling_time_of_an_exponential():
+    times = np.linspace(0, 100e-9, 2001)
+    values = 0.5 * (1 + 0.2 * np.exp(-times / 5e-9))
+    # within 1 % once 0.2 exp(-t / 5 ns) < 0.01, at 5 ns * ln 20
+    found = measure.settling_time(times, values, 0.0, 0.01, final=0.5)
+    assert found == pytest.approx(5e-9 * np.log(20), abs=0.1e-9)
+    # from a later start, and an undershoot settles the same
+    assert measure.settling_time(times, 1 - values, 10e-9, 0.01, final=0.5) == pytest.approx(
+        5e-9 * np.log(20) - 10e-9, abs=0.1e-9)
+    # the final value taken from the last fifth
+    assert measure.settling_time(times, values, 0.0, 0.01) == pytest.approx(5e-9 * np.log(20), abs=0.2e-9)
+
+
+def test_settling_time_fails_while_still_moving():
+    times = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError):
+        measure.settling_time(times, 0.5 + 0.05 * np.sin(times / 1e-9), 0.0, 0.01, final=0.5)
+    with pytest.raises(ValueError):
+        measure.settling_time(times[:3], times[:3], 0.0, 0.01)
+    with pytest.raises(ValueError):
+        measure.settling_time(times, times, 0.0, 2.0)

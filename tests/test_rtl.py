@@ -65,15 +65,15 @@ def test_cosim_packing(tmp_path):
                 + [str(p) for p in RTL])
     assert build.returncode == 0 and not build.stderr.strip(), build.stdout + build.stderr
     result = run([tool("vvp"), "-n", str(bench)])
-    match = re.search(r"d_out ([01]{31})", result.stdout)
+    match = re.search(r"d_out ([01]{32})", result.stdout)
     assert match, result.stdout + result.stderr
-    assert len(cosim.OUTPUTS) == 31
+    assert len(cosim.OUTPUTS) == 32
     bits = {name: int(bit) for name, bit in zip(cosim.OUTPUTS, match.group(1))}
 
     assert sum(bits[f"f{k}"] << k for k in range(8)) == 177
     assert [bits[f"th{k}"] for k in range(1, 16)] == [1] * 5 + [0] * 10
     assert (bits["b1"], bits["b0"]) == (1, 0)
-    assert (bits["tail2"], bits["tail1"], bits["tail0"]) == (1, 0, 1)
+    assert (bits["tail3"], bits["tail2"], bits["tail1"], bits["tail0"]) == (0, 1, 0, 1)
     assert (bits["sel_acq"], bits["sel_low"]) == (0, 1)
     assert bits["clk_logic"] == 0
 
@@ -86,7 +86,7 @@ def test_cosim_deck_lines(tmp_path):
     assert text.count("d_cosim simulation=\"ivlng\"") == 1
     assert "out_high=1.14" in text and "t_rise=3e-11" in text
     assert "rise_delay=1e-12" in text and "delay=1e-12" in text
-    assert re.search(r"\] \[clk_logic sel_acq sel_low tail2 .* f1 fine0\] ", text)
+    assert re.search(r"\] \[clk_logic sel_acq sel_low tail3 tail2 .* f1 fine0\] ", text)
     with pytest.raises(ValueError):
         cosim.compile_loop(tmp_path, gear=3)
     with pytest.raises(KeyError):

@@ -12,14 +12,14 @@ module pll_loop_cosim #(
     parameter int HELD          = 0     // d_out bits that the deck drives from sources at their codes
 ) (
     input  logic [2:0]  d_in,   // ref_clk, up, rst_n
-    output logic [30:0] d_out   // see the packing below
+    output logic [31:0] d_out   // see the packing below
 );
 
     logic        clk_logic;
     logic [7:0]  fine;
     logic [14:0] therm;
     logic [1:0]  bin;
-    logic [2:0]  tail;
+    logic [3:0]  tail;
     logic        sel_low;
     logic        sel_acq;
 
@@ -44,7 +44,7 @@ module pll_loop_cosim #(
         .fine_preset   (8'(FINE_PRESET)),
         .frac_preset   (8'(FRAC_PRESET)),
         .coarse_preset (6'(COARSE_PRESET)),
-        .tail_preset   (3'(TAIL_PRESET)),
+        .tail_preset   (4'(TAIL_PRESET)),
         .clk_logic     (clk_logic),
         .fine          (fine),
         .therm         (therm),
@@ -56,20 +56,20 @@ module pll_loop_cosim #(
 
     // OUTPUT PACKING
     // A d_cosim port list takes the bus MSB first, so the deck lists
-    // clk_logic sel_acq sel_low tail2..0 b1 b0 th15..th1 f7..f0.
+    // clk_logic sel_acq sel_low tail3..0 b1 b0 th15..th1 f7..f0.
     assign d_out = {clk_logic, sel_acq && closed, sel_low && closed, tail, bin, therm, fine};
 
     // HELD LINES
     // A deck may hold lines that never move at their codes with sources, to avoid the time steps that a
     // static dac bridge adds. Their values are printed for the bench to compare, and any change is an error.
-    logic [30:0] held_value;
+    logic [31:0] held_value;
     initial begin
         #1;
         held_value = d_out;
-        $display("held lines %b", held_value & 31'(HELD));
+        $display("held lines %b", held_value & 32'(HELD));
     end
     always @(d_out)
-        if ($time > 1 && ((d_out ^ held_value) & 31'(HELD)) != 0)
+        if ($time > 1 && ((d_out ^ held_value) & 32'(HELD)) != 0)
             $display("ERROR: a held line moved, d_out %b", d_out);
 
 endmodule

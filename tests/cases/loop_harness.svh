@@ -10,13 +10,13 @@ logic [1:0]  gear = 2'd0;
 logic [7:0]  fine_preset = 8'd128;
 logic [7:0]  frac_preset = 8'd0;
 logic [5:0]  coarse_preset = 6'd32;
-logic [2:0]  tail_preset = 3'd4;
+logic [3:0]  tail_preset = 4'd4;
 
 logic        clk_logic;
 logic [7:0]  fine;
 logic [14:0] therm;
 logic [1:0]  bin;
-logic [2:0]  tail;
+logic [3:0]  tail;
 logic        sel_low;
 logic        sel_acq;
 

@@ -6,7 +6,7 @@ module tb_cosim_packing;
     logic        ref_clk = 1'b0;
     logic        up = 1'b0;
     logic        rst_n;
-    logic [30:0] d_out;
+    logic [31:0] d_out;
 
     always #3333 ref_clk = ~ref_clk;
 

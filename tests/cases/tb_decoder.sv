@@ -31,10 +31,10 @@ module tb_decoder;
 
         for (int code = 0; code < 64; code++) check_code(code);
 
-        for (int code = 0; code < 8; code++) begin
-            tail_preset = 3'(code);
+        for (int code = 0; code < 16; code++) begin
+            tail_preset = 4'(code);
             #10;
-            if (tail !== 3'(code)) fail($sformatf("tail %0d", code));
+            if (tail !== 4'(code)) fail($sformatf("tail %0d", code));
         end
 
         finish_test();

@@ -1,0 +1,79 @@
+import json
+
+import numpy as np
+
+import measure
+from decks import BenchFailure, parallel
+from tank import TAIL_DWELL, TAIL_START, tail_search
+from tuning import tuning
+
+START_COARSE = 32                 # the codes that START holds while it trims the tail
+START_FINE = 128
+AWAY = 40.0                       # the second temperature, inward from the corner's own
+SETTLE_TOLERANCE = 0.01
+SWING_WINDOW = 5e-9               # the swing and the frequency are read over the hold's last 5 ns
+KICK_TIME = 0.2e-9
+
+
+def other_temperature(temperature):
+    return temperature + AWAY if temperature + AWAY <= 125 else temperature - AWAY
+
+
+def swing_figures(search):
+    """Swing a side and frequency at the chosen code, and the swing's settling to 1 % after the start-up kick
+    and after the last code change."""
+    time, difference = search["time"], search["difference"]
+    middles, amplitudes = measure.cycle_amplitudes(time, difference)
+    swing = amplitudes / 2
+    end = search["end_s"]
+    late = middles >= end - SWING_WINDOW
+    if np.count_nonzero(late) < 10:
+        raise BenchFailure("fewer than ten oscillator cycles in the swing window")
+    final = float(np.mean(swing[late]))
+    frequency = measure.frequency(time, difference, start=end - SWING_WINDOW)
+    settles = {}
+    change = search["change_s"]
+    try:
+        if change > 0:
+            # the start code's own segment, read up to the first change
+            first = middles < search["reads"][0][0]
+            settles["startup"] = measure.settling_time(middles[first], swing[first], KICK_TIME, SETTLE_TOLERANCE)
+            settles["code_step"] = measure.settling_time(middles, swing, change, SETTLE_TOLERANCE, final=final)
+        else:
+            settles["startup"] = measure.settling_time(middles, swing, KICK_TIME, SETTLE_TOLERANCE, final=final)
+    except ValueError:
+        # still moving at the end of a segment: not settled within it
+        settles = {"unsettled": TAIL_DWELL}
+    return {"code": search["code"], "reads": search["reads"], "swing_v": final, "frequency_hz": frequency,
+            "settle_s": settles, "swing_min_v": float(swing[late].min()), "swing_max_v": float(swing[late].max())}
+
+
+def oscillator(corner):
+    """The tail code that the logic's search chooses at the corner's temperature and 40 C inward, with the
+    swing, its settling and the frequency at each, and the drift between them at the START codes."""
+    away = other_temperature(corner.temp)
+    searches = parallel([
+        (tail_search, (corner, "tail_search", START_COARSE, START_FINE, TAIL_START)),
+        (tail_search, (corner, "tail_search_away", START_COARSE, START_FINE, TAIL_START, away)),
+    ], workers=2)
+    return {corner.temp: swing_figures(searches[0]), away: swing_figures(searches[1])}
+
+
+def model(corner):
+    """The model bench: the oscillator's tail, swing and drift, then the banks' tuning at the chosen tail code."""
+    found = oscillator(corner)
+    here, away = found[corner.temp], found[other_temperature(corner.temp)]
+    record = {"corner": corner.name, "temperatures": {str(key): {k: v for k, v in value.items()}
+                                                      for key, value in found.items()}}
+    (corner.folder / "oscillator.json").write_text(json.dumps(record, indent=1))
+    settle = max(max(value["settle_s"].values()) for value in found.values())
+    print(f"tail_code = {here['code']}")
+    print(f"tail_code_away = {away['code']}")
+    print(f"swing_v = {here['swing_v']:.4f}")
+    print(f"swing_away_v = {away['swing_v']:.4f}")
+    print(f"swing_settle_ns = {settle * 1e9:.2f}")
+    print(f"start_ghz = {here['frequency_hz'] / 1e9:.6f}")
+    print(f"start_away_ghz = {away['frequency_hz'] / 1e9:.6f}")
+    drift = (away["frequency_hz"] - here["frequency_hz"]) * AWAY / (other_temperature(corner.temp) - corner.temp)
+    print(f"drift_mhz_per_40c = {drift / 1e6:.3f}")
+    tuning(corner, here["code"])

@@ -11,9 +11,9 @@ Tank testbench: coil, oscillator core, banks, divider and buffer loads, bias
 .include spice/cml_to_cmos.sp
 .include spice/cml_buf.sp
 
-.param coarse=0 tail=4 fine=128
+.param coarse=0 tail=0 fine=128
 .param nth={floor(coarse/4)} bit1={floor(coarse/2)-2*floor(coarse/4)} bit0={coarse-2*floor(coarse/2)}
-.param t0={tail-2*floor(tail/2)} t1={floor(tail/2)-2*floor(tail/4)} t2={floor(tail/4)}
+.param t0={tail-2*floor(tail/2)} t1={floor(tail/2)-2*floor(tail/4)} t2={floor(tail/4)-2*floor(tail/8)} t3={floor(tail/8)}
 .param fb0={fine-2*floor(fine/2)} fb1={floor(fine/2)-2*floor(fine/4)} fb2={floor(fine/4)-2*floor(fine/8)}
 .param fb3={floor(fine/8)-2*floor(fine/16)} fb4={floor(fine/16)-2*floor(fine/32)} fb5={floor(fine/32)-2*floor(fine/64)}
 .param fb6={floor(fine/64)-2*floor(fine/128)} fb7={floor(fine/128)}
@@ -23,11 +23,12 @@ vsupply vdd 0 {vdd}
 vtap vdd ct 0
 iref vdd iref 20u
 ven en 0 {vdd}
-xbias iref en ib_vco ib_div ib_c2c ib_buf vpin vdd 0 bias
+xbias iref en ib_vco ib_div ib_c2c ib_buf ib_amp vpin vdd 0 bias
+xmamp ib_amp ib_amp 0 0 sg13_lv_nmos w=2u l=1u ng=1 $ amplitude detector input
 
 * TANK
 xcoil outp outn ct coil_pi
-xcore outp outn ib_vco tail0 tail1 tail2 vdd 0 vco_core
+xcore outp outn ib_vco tail0 tail1 tail2 tail3 tail_en vdd 0 vco_core
 xbank outp outn th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 b0 b1 vpin en vdd 0 coarse_bank
 
 * TANK LOADS
@@ -40,6 +41,7 @@ xclop lo_p 0 cap_cmim w=8.16u l=8.16u
 xclon lo_n 0 cap_cmim w=8.16u l=8.16u
 xwtp outp 0 cparasitic c=15f
 xwtn outn 0 cparasitic c=15f
+xwpin vpin 0 cparasitic c=5f
 
 * KICK
 ikick outp outn pulse(0 1m 0.3n 20p 20p 100p 1)
@@ -47,9 +49,11 @@ ikick outp outn pulse(0 1m 0.3n 20p 20p 100p 1)
 * CODES
 * Static, so the operating point holds the bias and the codes and only the kick
 * starts the oscillator.
+vtailen tail_en 0 {vdd}
 vtail0 tail0 0 {t0*vdd}
 vtail1 tail1 0 {t1*vdd}
 vtail2 tail2 0 {t2*vdd}
+vtail3 tail3 0 {t3*vdd}
 vpla pla 0 {vdd}
 vplb plb 0 0
 vpaa paa 0 {vdd}
@@ -82,94 +86,71 @@ vth15 th15 0 {(nth >= 15)*vdd}
 
 .option method=trap
 .option reltol=1e-4
+.option klu
 
 .control
-set runs = ( 255 63000 0 1000 62000 63255 )
-set stress = ( 0 62 )
-set tstop = 20n
+* Each run is coarse * 100 + tail code, at fine code 128.
+set runs = ( 2500 2502 2504 0 3200 6300 )
+set stress = ( 15 6215 )
+set tstop = 50n
 
-* TUNING AT THE NOMINAL TAIL CODE
-* Each run is coarse * 1000 + fine. The band edges come first, then the
-* coarse steps at both ends and the fine range at both ends.
+save v(outp) v(outn) i(vtap)
+
+* SWING, CURRENT, FREQUENCY AND SETTLING
 foreach run $runs
-  let coarse_code = floor($run / 1000)
-  let fine_code = $run - 1000 * coarse_code
+  let coarse_code = floor($run / 100)
+  let tail_code = $run - 100 * coarse_code
   alterparam coarse = $&coarse_code
-  alterparam fine = $&fine_code
-  alterparam tail = 4
+  alterparam tail = $&tail_code
+  alterparam fine = 128
   reset
   tran 4.2p $tstop 0 4.2p
-  let vd = v(outp) - v(outn)
   let ta = 0
   let tb = 0
-  meas tran ta when vd=0 td=12n rise=1
-  meas tran tb when vd=0 td=12n rise=31
-  meas tran hi_early max v(outp) from=9n to=10n
-  meas tran lo_early min v(outp) from=9n to=10n
-  meas tran hi max v(outp) from=18n to=20n
-  meas tran lo min v(outp) from=18n to=20n
-  meas tran itap avg i(vtap) from=12n to=20n
+  let hi = 0
+  let lo = 0
+  let itap = 0
+  let vd = v(outp) - v(outn)
+  meas tran ta when vd=0 td=35n rise=1
+  meas tran tb when vd=0 td=35n rise=41
+  meas tran hi max v(outp) from=45n to=$tstop
+  meas tran lo min v(outp) from=45n to=$tstop
+  meas tran itap avg i(vtap) from=40n to=$tstop
   let amp = (hi - lo) / 2
-  let amp_early = (hi_early - lo_early) / 2
   let itail = itap * 1e3
+  if amp < 0.05
+    echo "Error: no oscillation at run $run"
+  end
   if tb <= ta
-    echo "Error: no frequency at run $run, tail code 4"
+    echo "Error: no frequency at run $run"
   end
-  let f = 30 / (tb - ta) / 1e9
-  if amp < 0.05
-    echo "Error: no oscillation at run $run, tail code 4"
-  end
-  if amp_early < 0.9 * amp
-    echo "Error: amplitude not settled by 10 ns at run $run, tail code 4"
-  end
-  echo "freq_ghz_run_$run = $&f"
-  echo "amp_v_run_$run = $&amp"
-  echo "amp10ns_v_run_$run = $&amp_early"
-  echo "itail_ma_run_$run = $&itail"
-end
+  let f = 40 / (tb - ta) / 1e6
+  let period = (tb - ta) / 40
 
-* LARGEST TAIL CODE
-* Code 0 leaves every cell off at the largest swing. Code 62 leaves only b0 off
-* and loads the tank with every on switch. The floating nodes settle more slowly
-* than the frequency, so these runs are longer.
-set tstop = 40n
-set tfrom = 30n
-foreach code $stress
-  alterparam coarse = $code
-  alterparam fine = 128
-  alterparam tail = 7
-  reset
-  tran 4.2p $tstop 0 4.2p
-  meas tran hi max v(outp) from=$tfrom to=$tstop
-  meas tran lo min v(outp) from=$tfrom to=$tstop
-  meas tran itap avg i(vtap) from=$tfrom to=$tstop
-  let amp = (hi - lo) / 2
-  let itail = itap * 1e3
-  if amp < 0.05
-    echo "Error: no oscillation at coarse code $code, tail code 7"
+  * Swing of each cycle against the mean of the last 5 ns; the settling time is
+  * the end of the last cycle more than 1% away, counted from the kick.
+  let t = 0.5n
+  let tlast = 0
+  while t < $tstop - period
+    let cmax = 0
+    let cmin = 0
+    let tend = t + period
+    meas tran cmax max v(outp) from=$&t to=$&tend
+    meas tran cmin min v(outp) from=$&t to=$&tend
+    let camp = (cmax - cmin) / 2
+    if abs(camp - amp) > 0.01 * amp
+      let tlast = t + period
+    end
+    let t = t + period
   end
-  echo "amp_v_tail7_code_$code = $&amp"
-  echo "itail_ma_tail7_code_$code = $&itail"
-  meas tran offa_min min v(xbank.xcellb0.a) from=$tfrom to=$tstop
-  meas tran offa_max max v(xbank.xcellb0.a) from=$tfrom to=$tstop
-  meas tran offb_min min v(xbank.xcellb0.b) from=$tfrom to=$tstop
-  meas tran offb_max max v(xbank.xcellb0.b) from=$tfrom to=$tstop
-  let fmin = min(vecmin(offa_min), vecmin(offb_min))
-  let fmax = max(vecmax(offa_max), vecmax(offb_max))
-  echo "float_min_v_tail7_code_$code = $&fmin"
-  echo "float_max_v_tail7_code_$code = $&fmax"
-  let vpinds = v(xbank.fol) - v(xbank.xcellb0.a)
-  meas tran pinds max vpinds from=$tfrom to=$tstop
-  echo "pin_vds_max_v_tail7_code_$code = $&pinds"
-  if $code > 3
-    * On switch: gate to the lower of its two channel terminals
-    let vgs_a = v(xbank.xcell1.gate) - v(xbank.xcell1.a)
-    let vgs_b = v(xbank.xcell1.gate) - v(xbank.xcell1.b)
-    meas tran gsa max vgs_a from=$tfrom to=$tstop
-    meas tran gsb max vgs_b from=$tfrom to=$tstop
-    let gsmax = max(gsa, gsb)
-    echo "on_switch_vgs_max_v_code_$code = $&gsmax"
+  let settle = (tlast - 0.3n) * 1e9
+  if tlast > $tstop - 5n
+    echo "Error: swing not settled at run $run"
   end
+  echo "amp_v_run_$run = $&amp"
+  echo "itail_ma_run_$run = $&itail"
+  echo "freq_mhz_run_$run = $&f"
+  echo "settle_ns_run_$run = $&settle"
 end
 .endc
 .end

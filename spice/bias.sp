@@ -1,41 +1,52 @@
-.subckt bias iref en ib_vco ib_div ib_c2c ib_buf vpin vdd vss
+.subckt bias iref en ib_vco ib_div ib_c2c ib_buf ib_amp vpin vdd vss
 
 * ENABLE
 xen enb en vdd vss sg13g2_inv_1 $ drives only the leg switches
 
 * ALWAYS-ON CORE
+* Standby draw at tt: iref 20, fold 10, pinning keep-alive 4, replica keep-alive 4 (uA).
 xmref iref iref vss vss sg13_lv_nmos w=4u l=1u ng=2 $ 20 uA at about 0.25 V overdrive
 xmfold pgate iref vss vss sg13_lv_nmos w=2u l=1u ng=1 $ half of the reference, 10 uA
 xmpd pgate pgate vdd vdd sg13_lv_pmos w=4u l=1u ng=2 $ PMOS diode, 2.5 uA/um
-xmppin vpin pgate vdd vdd sg13_lv_pmos w=6.4u l=1u ng=8 $ 16 uA into the pinning diode
-xmpin vpin vpin vss vss sg13_lv_nmos w=16u l=2u ng=8 $ long, so the bank's copies at other drain voltages track it; 8 fingers keep vpin's impedance low
+xmpkeep vpin pgate vdd vdd sg13_lv_pmos w=1.6u l=1u ng=1 $ 4 uA keep-alive into two pinning fingers
+xmvkeep ib_vco pgate vdd vdd sg13_lv_pmos w=1.6u l=1u ng=1 $ 4 uA keeps the oscillator replica biased in standby
 
-* OSCILLATOR BIAS CORE
-* Self-biased thick-oxide pair over an rhigh resistor. Its current rises with
-* temperature and with slow devices, as the start-up current of the hv pair must.
-xmgdiode ngm ngm vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ same device and length as the oscillator pair
-xmgwide pgm ngm sgm vss sg13_hv_nmos w=2u l=0.45u ng=4 $ 4 x the diode
-xrgm sgm vss vss rhigh w=0.5u l=8u $ about 25 kohm, 3 uA at tt; its negative temperature coefficient adds current hot
-xmgpout ngm pgm vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ forces equal branch currents
-xmgpdiode pgm pgm vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ as xmgpout
+* PGATE BOOST
+* The legs' drains fall from vdd when en rises and pull pgate down through their
+* gates. While en is high a switched fold and a matching diode half carry five
+* times the standby current, so pgate recovers within a few nanoseconds.
+xmfoldon dfold iref vss vss sg13_lv_nmos w=8u l=1u ng=4 $ 40 uA
+xsfoldon pgate en dfold vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drain switch
+xmpdon dpdon pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=8 $ diode half at the same 2.5 uA/um
+xspdon pgate enb dpdon vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ drain switch
 
-* START-UP
-* The core has a second operating point with no current. While ngm is low,
-* xmkick pulls pgm down, and once the core runs xmsense holds start at ground.
-xrstart vdd start vss rhigh w=0.5u l=160u $ about 0.5 Mohm, 2 uA while the core runs
-xmsense start ngm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ pulls start to ground above about 0.4 V on ngm
-xmkick pgm start vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 $ small, off in normal operation
+* PINNING MIRROR
+* vpin is an oscillator control line of about 130 MHz/V. While en is high the
+* diode runs at 148 uA with 74 fingers at the density of the bank's copies, about
+* 1.8 mS against the bank's 3 pF of gates, so a start-up kick relaxes with about
+* 2 ns. Its white noise is near 4 nV/rtHz from the diode and the PMOS leg, about
+* -129 dBc/Hz at 1 MHz through that gain, and the flicker of the L = 1 to 2 um
+* mirror devices falls below the oscillator's own noise above about 100 kHz. Supply
+* ripple reaches vpin divided by the leg's output resistance over 1/gm, about 250.
+xmpin vpin vpin vss vss sg13_lv_nmos w=4u l=2u ng=2 $ keep-alive half, 1 uA/um like the bank's copies
+xmpinon pinon vpin vss vss sg13_lv_nmos w=144u l=2u ng=72 $ switched half, same density at 144 uA
+xspinon vpin en pinon vss sg13_lv_nmos w=20u l=0.13u ng=10 $ drain switch, under 10 mV at 144 uA
+xmppin dpin pgate vdd vdd sg13_lv_pmos w=57.6u l=1u ng=24 $ 144 uA
+xsppin vpin enb dpin vdd sg13_lv_pmos w=20u l=0.13u ng=10 $ switch, under 10 mV at 144 uA
+xcpin vpin vss cap_cmim w=20u l=20u $ about 0.6 pF, shunts the tank's 2f coupling through the follower gates
 
 * SWITCHED LEGS
 * Only the drains are switched, so pgate stays biased and the legs come back
 * within one mirror settling time.
-xmpvco dvco pgm vdd vdd sg13_lv_pmos w=18u l=1u ng=9 $ 18 x the core, 54 uA at tt, 70 uA at the slow corner
-xsvco ib_vco enb dvco vdd sg13_lv_pmos w=6u l=0.13u ng=3 $ switch, under 10 mV at 70 uA
+xmpvco dvco pgate vdd vdd sg13_lv_pmos w=32u l=1u ng=16 $ 80 uA, with the keep-alive 84 uA into the replica
+xsvco ib_vco enb dvco vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ switch, under 10 mV at 80 uA
 xmpdiv ddiv pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=5 $ 25 uA
 xsdiv ib_div enb ddiv vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ switch, under 10 mV at 25 uA
 xmpc2c dc2c pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=5 $ 25 uA
 xsc2c ib_c2c enb dc2c vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as xsdiv
 xmpbuf dbuf pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=5 $ 25 uA
 xsbuf ib_buf enb dbuf vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as xsdiv
+xmpamp damp pgate vdd vdd sg13_lv_pmos w=4u l=1u ng=2 $ 10 uA into the amplitude detector
+xsamp ib_amp enb damp vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as xsdiv
 
 .ends bias

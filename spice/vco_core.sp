@@ -1,4 +1,4 @@
-.subckt vco_core outp outn ib tail0 tail1 tail2 vdd vss
+.subckt vco_core outp outn ib tail0 tail1 tail2 tail3 tail_en vdd vss
 
 * CROSS-COUPLED PAIR
 * Thick oxide, because the gates swing up to vdd + A (about 1.8 V).
@@ -13,26 +13,65 @@ xctail tail vss cap_cmim w=26u l=26u $ about 1 pF, shorts the 2f ripple at the t
 
 * REPLICA BIAS
 * At the slow corner the pair leaves about 0.05 V for the tail, so the tail units
-* run in triode there. The ib current flows through a copy of one pair finger
-* stacked on one tail unit, and the copy's drain sets the gate of every tail unit.
-* Each unit then carries ib at the tail node's own voltage, so ib here is the
-* replica current and the tail is 100 x ib at code 4.
-xmrep ib vdd rtail vss sg13_hv_nmos w=3.84u l=0.45u ng=1 $ 1/50 of one pair device, same current density
-xmrunit rtail ib vss vss sg13_lv_nmos w=8u l=0.5u ng=2 $ one tail unit
-xcg ib vss cap_cmim w=10u l=10u $ holds the tail gate while a leg switches
+* run in triode there. The ib current flows through a scaled copy of the pair
+* stacked on one tail unit, and the copy's drain sets the tail gate, so every unit
+* carries ib at the tail node's own voltage. The copy's gates take the tank like
+* the pair's, because the tail node rises with the swing. With its gates at vdd
+* the tail grew with the swing (see the design note on the triode tail).
+xmrepa ib outn rtail vss sg13_hv_nmos w=1.35u l=0.45u ng=1 $ 1/142 of xm1, pair density at 142 units
+xmrepb ib outp rtail vss sg13_hv_nmos w=1.35u l=0.45u ng=1 $ as xmrepa
+xmrunit rtail ib vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ one tail unit, 84 uA
+xcrtail rtail vss cap_cmim w=2.2u l=2.2u $ xctail scaled by the same 1/142
+xcg ib vss cap_cmim w=12u l=12u $ about 0.22 pF, averages the copy's 2f current
+
+* TAIL-GATE BUFFER
+* A single-stage follower, so the gate line's load is its only slow pole and the
+* line cannot ring. Its sink takes the replica gate, not the line, so the buffer
+* also starts from a grounded line.
+xmbp dmir ib sbuf vss sg13_lv_nmos w=40u l=0.13u ng=10 $ wide, near weak inversion, so sbuf keeps headroom at the fast corner
+xmbn line line sbuf vss sg13_lv_nmos w=40u l=0.13u ng=10 $ as xmbp
+xmbsink sbuf ib vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ two tail units, about 160 uA
+xmbld dmir dmir vdd vdd sg13_lv_pmos w=32u l=0.25u ng=16 $ wide, so dmir sits near the line and the input pair sees equal drains
+xmblo line dmir vdd vdd sg13_lv_pmos w=32u l=0.25u ng=16 $ as xmbld
+xcline line vss cap_cmim w=15u l=15u $ about 0.35 pF, holds the line against the 2f ripple
+
+* LEG SWITCHES
+* Transmission gates pass the line and pull-downs ground an off leg, so a leg gate
+* is driven low-impedance both ways. The cells run from vdd and see no node below ground.
+xonb gonb tail_en vdd vss sg13g2_buf_1
+xoffb goffb tail_en vdd vss sg13g2_inv_1
+xon0 gon0 tail0 tail_en vdd vss sg13g2_and2_1
+xoff0 goff0 gon0 vdd vss sg13g2_inv_1
+xon1 gon1 tail1 tail_en vdd vss sg13g2_and2_1
+xoff1 goff1 gon1 vdd vss sg13g2_inv_1
+xon2 gon2 tail2 tail_en vdd vss sg13g2_and2_1
+xoff2 goff2 gon2 vdd vss sg13g2_inv_1
+xon3 gon3 tail3 tail_en vdd vss sg13g2_and2_1
+xoff3 goff3 gon3 vdd vss sg13g2_inv_1
+
+xtnb line gonb gateb vss sg13_lv_nmos w=4u l=0.13u ng=2 $ about 0.5 pF of gate behind it
+xtpb line goffb gateb vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ as xtnb
+xpdb gateb goffb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xtn0 line gon0 gate0 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ scaled with the leg
+xtp0 line goff0 gate0 vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as xtn0
+xpd0 gate0 goff0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xtn1 line gon1 gate1 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ scaled with the leg
+xtp1 line goff1 gate1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as xtn1
+xpd1 gate1 goff1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xtn2 line gon2 gate2 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ scaled with the leg
+xtp2 line goff2 gate2 vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ as xtn2
+xpd2 gate2 goff2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xtn3 line gon3 gate3 vss sg13_lv_nmos w=4u l=0.13u ng=2 $ scaled with the leg
+xtp3 line goff3 gate3 vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ as xtn3
+xpd3 gate3 goff3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * TAIL UNITS
-* The legs are switched at the gate, not in series, to keep the tail headroom.
-* Each leg gate inverter is supplied from the tail gate and passes it or ground.
-xmbase tail ib vss vss sg13_lv_nmos w=608u l=0.5u ng=152 $ 76 units
-xinv0 gn0 tail0 vdd vss sg13g2_inv_1 $ static line
-xinv1 gn1 tail1 vdd vss sg13g2_inv_1 $ static line
-xinv2 gn2 tail2 vdd vss sg13g2_inv_1 $ static line
-xgate0 gate0 gn0 ib vss sg13g2_inv_1 $ no DC load, so it runs from the 0.5 to 1 V gate node
-xgate1 gate1 gn1 ib vss sg13g2_inv_1 $ as xgate0
-xgate2 gate2 gn2 ib vss sg13g2_inv_1 $ as xgate0
-xmleg0 tail gate0 vss vss sg13_lv_nmos w=48u l=0.5u ng=12 $ 6 units
-xmleg1 tail gate1 vss vss sg13_lv_nmos w=96u l=0.5u ng=24 $ 12 units
-xmleg2 tail gate2 vss vss sg13_lv_nmos w=192u l=0.5u ng=48 $ 24 units
+* Short units keep the line near 1.5 pF at code 15. Code 0 is 100 units, about
+* 8 mA, and each code adds 12 units, so code 15 is 2.8 times code 0.
+xmbase tail gateb vss vss sg13_lv_nmos w=200u l=0.13u ng=100 $ 100 units, starts the slow corner at code 0
+xmleg0 tail gate0 vss vss sg13_lv_nmos w=24u l=0.13u ng=12 $ 12 units
+xmleg1 tail gate1 vss vss sg13_lv_nmos w=48u l=0.13u ng=24 $ 24 units
+xmleg2 tail gate2 vss vss sg13_lv_nmos w=96u l=0.13u ng=48 $ 48 units
+xmleg3 tail gate3 vss vss sg13_lv_nmos w=192u l=0.13u ng=96 $ 96 units
 
 .ends vco_core

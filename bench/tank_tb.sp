@@ -11,9 +11,9 @@ Tank testbench: coil, oscillator core, banks, divider and buffer loads, bias
 .include spice/cml_to_cmos.sp
 .include spice/cml_buf.sp
 
-.param coarse=0 tail=0 fine=128
+.param coarse=0 fine=128 code1=0 code2=0 code3=0 tstep1=30n tstep2=40n
+.func bitof(c,w) {floor(c/w) - 2*floor(c/(2*w))}
 .param nth={floor(coarse/4)} bit1={floor(coarse/2)-2*floor(coarse/4)} bit0={coarse-2*floor(coarse/2)}
-.param t0={tail-2*floor(tail/2)} t1={floor(tail/2)-2*floor(tail/4)} t2={floor(tail/4)-2*floor(tail/8)} t3={floor(tail/8)}
 .param fb0={fine-2*floor(fine/2)} fb1={floor(fine/2)-2*floor(fine/4)} fb2={floor(fine/4)-2*floor(fine/8)}
 .param fb3={floor(fine/8)-2*floor(fine/16)} fb4={floor(fine/16)-2*floor(fine/32)} fb5={floor(fine/32)-2*floor(fine/64)}
 .param fb6={floor(fine/64)-2*floor(fine/128)} fb7={floor(fine/128)}
@@ -50,10 +50,19 @@ ikick outp outn pulse(0 1m 0.3n 20p 20p 100p 1)
 * Static, so the operating point holds the bias and the codes and only the kick
 * starts the oscillator.
 vtailen tail_en 0 {vdd}
-vtail0 tail0 0 {t0*vdd}
-vtail1 tail1 0 {t1*vdd}
-vtail2 tail2 0 {t2*vdd}
-vtail3 tail3 0 {t3*vdd}
+
+* TAIL CODE
+* Three codes in turn, each through a kit buffer, so the settling of a tail step
+* is read in the same run as the start-up.
+vtsrc0 tsrc0 0 pwl(0 {vdd*bitof(code1,1)} {tstep1} {vdd*bitof(code1,1)} {tstep1+100p} {vdd*bitof(code2,1)} {tstep2} {vdd*bitof(code2,1)} {tstep2+100p} {vdd*bitof(code3,1)})
+vtsrc1 tsrc1 0 pwl(0 {vdd*bitof(code1,2)} {tstep1} {vdd*bitof(code1,2)} {tstep1+100p} {vdd*bitof(code2,2)} {tstep2} {vdd*bitof(code2,2)} {tstep2+100p} {vdd*bitof(code3,2)})
+vtsrc2 tsrc2 0 pwl(0 {vdd*bitof(code1,4)} {tstep1} {vdd*bitof(code1,4)} {tstep1+100p} {vdd*bitof(code2,4)} {tstep2} {vdd*bitof(code2,4)} {tstep2+100p} {vdd*bitof(code3,4)})
+vtsrc3 tsrc3 0 pwl(0 {vdd*bitof(code1,8)} {tstep1} {vdd*bitof(code1,8)} {tstep1+100p} {vdd*bitof(code2,8)} {tstep2} {vdd*bitof(code2,8)} {tstep2+100p} {vdd*bitof(code3,8)})
+xdrvt0 tail0 tsrc0 vdd 0 sg13g2_buf_1
+xdrvt1 tail1 tsrc1 vdd 0 sg13g2_buf_1
+xdrvt2 tail2 tsrc2 vdd 0 sg13g2_buf_1
+xdrvt3 tail3 tsrc3 vdd 0 sg13g2_buf_1
+
 vpla pla 0 {vdd}
 vplb plb 0 0
 vpaa paa 0 {vdd}
@@ -86,71 +95,113 @@ vth15 th15 0 {(nth >= 15)*vdd}
 
 .option method=trap
 .option reltol=1e-4
-.option klu
+
 
 .control
-* Each run is coarse * 100 + tail code, at fine code 128.
-set runs = ( 2500 2502 2504 0 3200 6300 )
-set stress = ( 15 6215 )
+* Each run is coarse * 1000000 + code1 * 10000 + code2 * 100 + code3, at fine code 128.
+set runs = ( 25020406 0000715 32020406 63040812 )
 set tstop = 50n
 
-save v(outp) v(outn) i(vtap)
+save v(outp) v(outn) i(vtap) v(xcore.tail) v(xbank.xcellb0.a) v(xbank.xcellb0.b)
 
-* SWING, CURRENT, FREQUENCY AND SETTLING
 foreach run $runs
-  let coarse_code = floor($run / 100)
-  let tail_code = $run - 100 * coarse_code
+  let coarse_code = floor($run / 1000000)
+  let first = floor(($run - 1000000 * coarse_code) / 10000)
+  let second = floor(($run - 1000000 * coarse_code - 10000 * first) / 100)
+  let third = $run - 1000000 * coarse_code - 10000 * first - 100 * second
   alterparam coarse = $&coarse_code
-  alterparam tail = $&tail_code
+  alterparam code1 = $&first
+  alterparam code2 = $&second
+  alterparam code3 = $&third
   alterparam fine = 128
   reset
   tran 4.2p $tstop 0 4.2p
-  let ta = 0
-  let tb = 0
+  let vd = v(outp) - v(outn)
+
+  * SWING, CURRENT AND FREQUENCY AT THE END OF EACH CODE
+  let ends = vector(3)
+  let ends[0] = 30n
+  let ends[1] = 40n
+  let ends[2] = $tstop
+  let codes = vector(3)
+  let codes[0] = first
+  let codes[1] = second
+  let codes[2] = third
+  let k = 0
+  while k < 3
+    let tend = ends[k]
+    let tswing = tend - 2n
+    let tcurrent = tend - 4n
+    let tfreq = tend - 8n
+    let ta = 0
+    let tb = 0
+    let hi = 0
+    let lo = 0
+    let itap = 0
+    meas tran ta when vd=0 td=$&tfreq rise=1
+    meas tran tb when vd=0 td=$&tfreq rise=26
+    meas tran hi max v(outp) from=$&tswing to=$&tend
+    meas tran lo min v(outp) from=$&tswing to=$&tend
+    meas tran itap avg i(vtap) from=$&tcurrent to=$&tend
+    let amp = (hi - lo) / 2
+    let itail = itap * 1e3
+    let code = codes[k]
+    set cs = "$&coarse_code"
+    set cd = "$&code"
+    if amp < 0.05
+      echo "Error: no oscillation at run $run, tail code $&code"
+    end
+    if tb <= ta
+      echo "Error: no frequency at run $run, tail code $&code"
+    end
+    let f = 25 / (tb - ta) / 1e6
+    echo "amp_v_coarse_{$cs}_tail_{$cd} = $&amp"
+    echo "itail_ma_coarse_{$cs}_tail_{$cd} = $&itail"
+    echo "freq_mhz_coarse_{$cs}_tail_{$cd} = $&f"
+    let k = k + 1
+  end
+
+  * SETTLING OF THE FIRST CODE
+  * Swing of each cycle against its mean over the last 2 ns of the first code.
+  * The settling time is the end of the last cycle more than 1% away, from the kick.
   let hi = 0
   let lo = 0
-  let itap = 0
-  let vd = v(outp) - v(outn)
-  meas tran ta when vd=0 td=35n rise=1
-  meas tran tb when vd=0 td=35n rise=41
-  meas tran hi max v(outp) from=45n to=$tstop
-  meas tran lo min v(outp) from=45n to=$tstop
-  meas tran itap avg i(vtap) from=40n to=$tstop
+  meas tran hi max v(outp) from=28n to=30n
+  meas tran lo min v(outp) from=28n to=30n
   let amp = (hi - lo) / 2
-  let itail = itap * 1e3
-  if amp < 0.05
-    echo "Error: no oscillation at run $run"
-  end
-  if tb <= ta
-    echo "Error: no frequency at run $run"
-  end
-  let f = 40 / (tb - ta) / 1e6
-  let period = (tb - ta) / 40
-
-  * Swing of each cycle against the mean of the last 5 ns; the settling time is
-  * the end of the last cycle more than 1% away, counted from the kick.
+  let period = 1 / (f * 1e6)
   let t = 0.5n
   let tlast = 0
-  while t < $tstop - period
+  while t < 30n - period
+    let tend = t + period
     let cmax = 0
     let cmin = 0
-    let tend = t + period
     meas tran cmax max v(outp) from=$&t to=$&tend
     meas tran cmin min v(outp) from=$&t to=$&tend
     let camp = (cmax - cmin) / 2
     if abs(camp - amp) > 0.01 * amp
-      let tlast = t + period
+      let tlast = tend
     end
-    let t = t + period
+    let t = tend
   end
   let settle = (tlast - 0.3n) * 1e9
-  if tlast > $tstop - 5n
+  set cd = "$&first"
+  if tlast > 27n
     echo "Error: swing not settled at run $run"
   end
-  echo "amp_v_run_$run = $&amp"
-  echo "itail_ma_run_$run = $&itail"
-  echo "freq_mhz_run_$run = $&f"
-  echo "settle_ns_run_$run = $&settle"
+  echo "settle_ns_coarse_{$cs}_tail_{$cd} = $&settle"
+
+  * STRESS AT THE LAST CODE
+  set cd = "$&third"
+  let tailmax = 0
+  let fmin = 0
+  let fmax = 0
+  meas tran tailmax max v(xcore.tail) from=45n to=$tstop
+  meas tran fmax max v(xbank.xcellb0.a) from=45n to=$tstop
+  meas tran fmin min v(xbank.xcellb0.a) from=45n to=$tstop
+  echo "tail_node_max_v_coarse_{$cs}_tail_{$cd} = $&tailmax"
+  echo "float_max_v_coarse_{$cs}_tail_{$cd} = $&fmax"
+  echo "float_min_v_coarse_{$cs}_tail_{$cd} = $&fmin"
 end
 .endc
 .end

@@ -6,7 +6,7 @@ Wake testbench: bias, oscillator core, coil and coarse bank from standby to on
 .include spice/vco_core.sp
 .include spice/coarse_bank.sp
 
-.param coarse=25 tail=4 twake=5n
+.param coarse=25 tail=2 twake=5n
 .param nth={floor(coarse/4)} bit1={floor(coarse/2)-2*floor(coarse/4)} bit0={coarse-2*floor(coarse/2)}
 .param t0={tail-2*floor(tail/2)} t1={floor(tail/2)-2*floor(tail/4)} t2={floor(tail/4)-2*floor(tail/8)} t3={floor(tail/8)}
 
@@ -77,7 +77,7 @@ vth15 th15 0 {(nth >= 15)*vdd}
 
 .control
 set tstop = 150n
-save i(vtap) v(vpin) i(vbiassup) i(vcoresup) i(vbanksup) i(vsupply) v(outp)
+save i(vtap) v(vpin) i(vbiassup) i(vcoresup) i(vbanksup) i(vsupply) v(outp) v(outn)
 
 * STANDBY DRAW
 op
@@ -102,14 +102,20 @@ meas tran lo min v(outp) from=140n to=$tstop
 meas tran pinend avg v(vpin) from=130n to=$tstop
 let amp = (hi - lo) / 2
 
-* The tail current is averaged over 0.5 ns windows, about two and a half cycles,
-* so the tank's own current does not count. Times are from the wake edge.
+* The tail current is averaged over windows of five oscillator cycles, so the
+* tank's own current does not count. Times are from the wake edge.
+let ta = 0
+let tb = 0
+let vd = v(outp) - v(outn)
+meas tran ta when vd=0 td=130n rise=1
+meas tran tb when vd=0 td=130n rise=51
+let window = (tb - ta) / 10
 let t = 5n
 let tlast = 0
 let pinlast = 0
 let pinpeak = 0
-while t < $tstop - 0.5n
-  let tend = t + 0.5n
+while t < $tstop - window
+  let tend = t + window
   let iwin = 0
   let pinwin = 0
   meas tran iwin avg i(vtap) from=$&t to=$&tend

@@ -22,12 +22,12 @@ xspdon pgate enb dpdon vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ drain switch
 
 * PINNING MIRROR
 * vpin is an oscillator control line of about 130 MHz/V. While en is high the
-* diode runs at 148 uA with 74 fingers at the density of the bank's copies, about
-* 1.8 mS against the bank's 3 pF of gates, so a start-up kick relaxes with about
-* 2 ns. Its white noise is near 4 nV/rtHz from the diode and the PMOS leg, about
-* -129 dBc/Hz at 1 MHz through that gain, and the flicker of the L = 1 to 2 um
-* mirror devices falls below the oscillator's own noise above about 100 kHz. Supply
-* ripple reaches vpin divided by the leg's output resistance over 1/gm, about 250.
+* diode runs at 148 uA with 74 fingers at the density of the bank's copies, so a
+* start-up kick relaxes within a few nanoseconds against the bank's 3 pF of gates.
+* At tt it carries about 70 nV/rtHz at 10 kHz, 10 nV/rtHz at 1 MHz and 3 nV/rtHz at
+* 100 MHz, mostly the mirror's flicker, which is about -120 dBc/Hz at 1 MHz through
+* that gain. Supply ripple reaches it 39 dB down, so 1 mV of ripple moves the
+* oscillator by about 1.5 kHz.
 xmpin vpin vpin vss vss sg13_lv_nmos w=4u l=2u ng=2 $ keep-alive half, 1 uA/um like the bank's copies
 xmpinon pinon vpin vss vss sg13_lv_nmos w=144u l=2u ng=72 $ switched half, same density at 144 uA
 xspinon vpin en pinon vss sg13_lv_nmos w=20u l=0.13u ng=10 $ drain switch, under 10 mV at 144 uA

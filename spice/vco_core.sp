@@ -16,11 +16,11 @@ xctail tail vss cap_cmim w=26u l=26u $ about 1 pF, shorts the 2f ripple at the t
 * run in triode there. The ib current flows through a scaled copy of the pair
 * stacked on one tail unit, and the copy's drain sets the tail gate, so every unit
 * carries ib at the tail node's own voltage. The copy's gates take the tank like
-* the pair's, because the tail node rises with the swing. With its gates at vdd
-* the tail grew with the swing (see the design note on the triode tail).
-xmrepa ib outn rtail vss sg13_hv_nmos w=1.35u l=0.45u ng=1 $ 1/142 of xm1, pair density at 142 units
+* the pair's, because the tail node rises with the swing and a copy with its gates
+* at vdd let the tail current grow with the swing.
+xmrepa ib outn rtail vss sg13_hv_nmos w=1.35u l=0.45u ng=1 $ 1/142 of xm1, pair density near tail code 6
 xmrepb ib outp rtail vss sg13_hv_nmos w=1.35u l=0.45u ng=1 $ as xmrepa
-xmrunit rtail ib vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ one tail unit, 84 uA
+xmrunit rtail ib vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ one tail unit at the 84 uA of ib_vco
 xcrtail rtail vss cap_cmim w=2.2u l=2.2u $ xctail scaled by the same 1/142
 xcg ib vss cap_cmim w=12u l=12u $ about 0.22 pF, averages the copy's 2f current
 
@@ -58,20 +58,22 @@ xpd0 gate0 goff0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xtn1 line gon1 gate1 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ scaled with the leg
 xtp1 line goff1 gate1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as xtn1
 xpd1 gate1 goff1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xtn2 line gon2 gate2 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ scaled with the leg
-xtp2 line goff2 gate2 vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ as xtn2
+xtn2 line gon2 gate2 vss sg13_lv_nmos w=3u l=0.13u ng=2 $ scaled with the leg
+xtp2 line goff2 gate2 vdd sg13_lv_pmos w=6u l=0.13u ng=3 $ as xtn2
 xpd2 gate2 goff2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xtn3 line gon3 gate3 vss sg13_lv_nmos w=4u l=0.13u ng=2 $ scaled with the leg
-xtp3 line goff3 gate3 vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ as xtn3
+xtn3 line gon3 gate3 vss sg13_lv_nmos w=6u l=0.13u ng=3 $ scaled with the leg
+xtp3 line goff3 gate3 vdd sg13_lv_pmos w=12u l=0.13u ng=6 $ as xtn3
 xpd3 gate3 goff3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * TAIL UNITS
-* Short units keep the line near 1.5 pF at code 15. Code 0 is 100 units, about
-* 8 mA, and each code adds 12 units, so code 15 is 2.8 times code 0.
-xmbase tail gateb vss vss sg13_lv_nmos w=200u l=0.13u ng=100 $ 100 units, starts the slow corner at code 0
-xmleg0 tail gate0 vss vss sg13_lv_nmos w=24u l=0.13u ng=12 $ 12 units
-xmleg1 tail gate1 vss vss sg13_lv_nmos w=48u l=0.13u ng=24 $ 24 units
-xmleg2 tail gate2 vss vss sg13_lv_nmos w=96u l=0.13u ng=48 $ 48 units
-xmleg3 tail gate3 vss vss sg13_lv_nmos w=192u l=0.13u ng=96 $ 96 units
+* Code 0 is 84 units, about 8 mA, and each code adds 14 units, 3.5 times code 0
+* at code 15. The tail current spans less, because the pair's own gate-source
+* voltage takes the tail node down as the current grows. Code 0 is bounded by the
+* fast corner's swing at -40 C and still starts the slow corner at 125 C.
+xmbase tail gateb vss vss sg13_lv_nmos w=168u l=0.13u ng=84 $ 84 units
+xmleg0 tail gate0 vss vss sg13_lv_nmos w=28u l=0.13u ng=14 $ 14 units
+xmleg1 tail gate1 vss vss sg13_lv_nmos w=56u l=0.13u ng=28 $ 28 units
+xmleg2 tail gate2 vss vss sg13_lv_nmos w=112u l=0.13u ng=56 $ 56 units
+xmleg3 tail gate3 vss vss sg13_lv_nmos w=224u l=0.13u ng=112 $ 112 units
 
 .ends vco_core

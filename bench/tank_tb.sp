@@ -99,7 +99,7 @@ vth15 th15 0 {(nth >= 15)*vdd}
 
 .control
 * Each run is coarse * 1000000 + code1 * 10000 + code2 * 100 + code3, at fine code 128.
-set runs = ( 25020406 0000715 32020406 63040812 )
+set runs = ( 25000204 0000215 32000204 63000408 )
 set tstop = 50n
 
 save v(outp) v(outn) i(vtap) v(xcore.tail) v(xbank.xcellb0.a) v(xbank.xcellb0.b)

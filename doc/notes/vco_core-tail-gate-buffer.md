@@ -18,6 +18,6 @@ We drew a bias block with the oscillator fed from the iref mirror and a new tail
 
 With the present core at coarse 32, fine 128, tail code 4 and the oscillator bias forced to 50 µA (schematic), the tail drew 5.38 mA at tt, and the swing was 0.30 V single-ended at 4.713 GHz, below the 0.4 V window. At slow the tank did not start (0.017 V after 36 ns). The swing window of 0.4 to 0.62 V at tt therefore needs roughly 7 to 11 mA, above the 5 to 7 mA budget of vco_core, and the smallest tail code must give at least about 7.5 mA for the slow corner to start.
 
-## Next
+## Outcome
 
-Damp the follower (a larger Miller capacitor or a nulling resistor, and a stronger sink), find the excess tail current, then wire the new ports through the top and the benches and rerun tuning at every corner and the loop at tt.
+The present core drives the gate line from a single-stage follower (an NMOS pair with a PMOS mirror, its output loaded by the leg gates), so the line has one slow pole and cannot ring. The buffer's sink takes the replica gate, so it also starts from a grounded line. The excess tail current came from the replica, whose copy of the pair had its gates at vdd while the tail node rose with the swing (see the note on the tail current growing with the swing).

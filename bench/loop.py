@@ -14,7 +14,6 @@ from oscillator import START_COARSE, START_FINE
 from tank import SETTLE, TAIL_START, tail_search, tank_frequencies
 
 WINDOW_SCAN = 2e-9
-LEAD_SCAN = 20e-9
 SETTLE_SCAN = 4e-9                # four thermometer cells turn on at each scan step and ring for about 3 ns
 WINDOW_FIT = 2e-9
 LEAD_FIT = 20e-9
@@ -33,20 +32,27 @@ RECROSSINGS = 3                   # zero crossings the settling run must show in
 # OSCILLATOR AT THE CORNER
 
 def find_code(corner):
-    """Coarse code that puts the target near the middle of the fine range, and the fine code aimed at it. The
-    scan runs at the tail search's start code, beside the search."""
-    scan = [0, 21, 42, 63]
-    found = tank_frequencies(corner, "scan", [step(code, 128) for code in scan], WINDOW_SCAN, TAIL_START,
-                             lead=LEAD_SCAN,
-                             settle=[0.0] + [SETTLE_SCAN] * (len(scan) - 1))
+    """The tail code of the logic's search at the START codes, then a scan of coarse codes at that tail code,
+    in one deck. Returns the coarse code that puts the target near the middle of the fine range, the fine code
+    aimed at it, the scan, the frequency aimed at, and the search."""
+    # Only cells turning on settle within a few ns, so the scan climbs from the search's own code.
+    scan = [START_COARSE, 42, 52, 63]
+    search = tail_search(corner, "tail_search", START_COARSE, START_FINE, hold=WINDOW_SCAN,
+                         then=[(step(code, START_FINE), SETTLE_SCAN + WINDOW_SCAN) for code in scan[1:]])
+    windows = [(search["end_s"] - WINDOW_SCAN, search["end_s"])]
+    windows += [(end - WINDOW_SCAN, end) for _, end in search["segments"]]
+    try:
+        found = [measure.window_frequency(search["time"], search["difference"], *window) for window in windows]
+    except ValueError as error:
+        raise BenchFailure(f"scan: {error}") from None
     # The tank's capacitance, and so 1/f squared, is close to linear in the coarse code.
-    inverse = 1 / np.array(found) ** 2
-    coarse = min(max(int(round(np.interp(1 / F_LO ** 2, inverse, scan))), 0), 63)
-    near = float(np.interp(coarse, scan, inverse)) ** -0.5
+    slope, offset = np.polyfit(scan, 1 / np.array(found) ** 2, 1)
+    coarse = min(max(int(round((1 / F_LO ** 2 - offset) / slope)), 0), 63)
+    near = float(slope * coarse + offset) ** -0.5
     # A code of the form 4k+1 dithers into its neighbours by bits 0 and 1 alone, so the transistor deck bridges
     # only those two fine lines.
     fine = min(max(4 * int(round((128 + (F_LO - near) / LSB_GUESS - 1) / 4)) + 1, 17), 237)
-    return coarse, fine, dict(zip(scan, found)), near + (fine - 128) * LSB_GUESS
+    return coarse, fine, dict(zip(scan, found)), near + (fine - 128) * LSB_GUESS, search
 
 
 def interleaved_rises(reads):
@@ -213,7 +219,7 @@ def settling(corner, parameters, preset, threshold, edge, period):
 # EVERY ANALOG BLOCK ON TRANSISTORS
 
 CLOSED_CYCLES = 10
-LEAD_TRANSISTORS = 20e-9          # from the kick to the dividers' release; the pinning node settles within it
+LEAD_TRANSISTORS = 12e-9          # from the kick to the dividers' release; swing and pinning node settle within it
 STEP = 10e-12
 RELEASE_LOGIC = 1e-9
 COUNTED = 2                       # free-running divider periods counted, after the first one from release
@@ -400,10 +406,8 @@ def model_runs(corner, coarse, fine, tail):
 
 def loop(corner):
     started = time.time()
-    (coarse, fine, scan, guess), threshold, search = parallel([
-        (find_code, (corner,)), (detector_threshold, (corner,)),
-        (tail_search, (corner, "tail_search", START_COARSE, START_FINE)),
-    ], workers=3)
+    (coarse, fine, scan, guess, search), threshold = parallel([(find_code, (corner,)),
+                                                              (detector_threshold, (corner,))], workers=2)
     tail = search["code"]
     model, plus, minus = parallel([
         (model_runs, (corner, coarse, fine, tail)),

@@ -224,6 +224,15 @@ def settling_time(times, values, start, tolerance, final=None):
     return float(times[outside[-1] + 1] - start)
 
 
+def window_frequency(t, v, begin, end):
+    """Mean frequency over the whole periods between rising zero crossings inside [begin, end]."""
+    edges = crossings(t, v, 0.0, "rise")
+    edges = edges[(edges >= begin) & (edges <= end)]
+    if edges.size < 6:
+        raise ValueError(f"{edges.size} rising crossings from {begin:.6g} to {end:.6g} s, at least 6 needed")
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
 # PHASE OFFSETS
 
 def edge_offsets(ref_edges, div_edges):

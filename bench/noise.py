@@ -6,8 +6,7 @@ import numpy as np
 import measure
 from decks import DIVIDE, F_LO, F_REF, BenchFailure, deck_head, ngspice, step, tail_lines
 from loop import LSB_GUESS, find_code
-from oscillator import START_COARSE, START_FINE
-from tank import scheduled_run, tail_search, tank_instances
+from tank import scheduled_run, tank_instances
 
 BOLTZMANN = 1.380649e-23
 
@@ -217,7 +216,7 @@ def budget(sources, offsets=None):
     return offsets, levels, jitter
 
 
-def noise_sources(corner, folder, tail, codes=None, lsb_hz=None):
+def noise_sources(corner, folder, tail=None, codes=None, lsb_hz=None):
     """Noise sources of the loop at the corner, for the model's noisy run. Plain dict, SI units:
 
     vco_white_fm_hz2_per_hz  single-sided frequency-noise density of the free oscillator (Hz^2/Hz), white FM,
@@ -239,8 +238,11 @@ def noise_sources(corner, folder, tail, codes=None, lsb_hz=None):
     """
     folder.mkdir(parents=True, exist_ok=True)
     if codes is None:
-        coarse, fine, scan, _ = find_code(corner)
+        coarse, fine, scan, _, search = find_code(corner)
         reads = list(scan.values())
+        tail = search["code"]
+    elif tail is None:
+        raise ValueError("given codes need their tail code")
     else:
         (coarse, fine), reads = codes, []
 
@@ -300,8 +302,7 @@ def noise_sources(corner, folder, tail, codes=None, lsb_hz=None):
 
 def noise(corner):
     folder = corner.folder / "noise"
-    tail = tail_search(corner, "tail_search", START_COARSE, START_FINE)["code"]
-    sources = noise_sources(corner, folder, tail)
+    sources = noise_sources(corner, folder)
     offsets, levels, jitter = budget(sources)
     print("# estimates from device noise and simulated sensitivities, schematic tank, linearised low-gear loop")
     print(f"coarse_code = {sources['codes'][0]}")

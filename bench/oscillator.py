@@ -26,11 +26,11 @@ def swing_figures(search):
     middles, amplitudes = measure.cycle_amplitudes(time, difference)
     swing = amplitudes / 2
     end = search["end_s"]
-    late = middles >= end - SWING_WINDOW
+    late = (middles >= end - SWING_WINDOW) & (middles <= end)
     if np.count_nonzero(late) < 10:
         raise BenchFailure("fewer than ten oscillator cycles in the swing window")
     final = float(np.mean(swing[late]))
-    frequency = measure.frequency(time, difference, start=end - SWING_WINDOW)
+    frequency = measure.window_frequency(time, difference, end - SWING_WINDOW, end)
     settles = {}
     change = search["change_s"]
     try:
@@ -38,9 +38,13 @@ def swing_figures(search):
             # the start code's own segment, read up to the first change
             first = middles < search["reads"][0][0]
             settles["startup"] = measure.settling_time(middles[first], swing[first], KICK_TIME, SETTLE_TOLERANCE)
-            settles["code_step"] = measure.settling_time(middles, swing, change, SETTLE_TOLERANCE, final=final)
+            held = middles <= end
+            settles["code_step"] = measure.settling_time(middles[held], swing[held], change, SETTLE_TOLERANCE,
+                                                         final=final)
         else:
-            settles["startup"] = measure.settling_time(middles, swing, KICK_TIME, SETTLE_TOLERANCE, final=final)
+            held = middles <= end
+            settles["startup"] = measure.settling_time(middles[held], swing[held], KICK_TIME, SETTLE_TOLERANCE,
+                                                       final=final)
     except ValueError:
         # still moving at the end of a segment: not settled within it
         settles = {"unsettled": TAIL_DWELL}

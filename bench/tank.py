@@ -5,8 +5,8 @@ from decks import FINE_BITS, PROP, THERM, TMAX, BenchFailure, deck_head, ngspice
 
 SETTLE = 1.5e-9                   # after a code step, before a window opens
 TAIL_START = 4                    # the tail_start register's reset value
-TAIL_DWELL = 25e-9                # each tail code, before the amplitude detector is read
-TAIL_HOLD = 30e-9                 # the chosen code, for its swing and frequency
+TAIL_DWELL = 20e-9                # each tail code: the swing settles within about 5 ns, the detector within 12
+TAIL_HOLD = 25e-9                 # the chosen code, for its swing, its settling and its frequency
 TAIL_EDGE_OHMS = 10e3             # with a kit inverter's input, about a 30 ps edge
 LEAD = 30e-9                      # from the kick until the amplitude and the pinned nodes hold
 KICK = 1e-3
@@ -127,18 +127,19 @@ def ac_impedances(corner, name, codes, tail, start, stop, points):
 
 # TAIL SEARCH
 
-def tail_search_deck(corner, coarse, fine, start, temp=None, dwell=TAIL_DWELL, hold=TAIL_HOLD):
+def tail_search_deck(corner, coarse, fine, start, temp=None, dwell=TAIL_DWELL, hold=TAIL_HOLD, then=()):
     """The tank at fixed codes, with its tail code stepped as the logic's tail search steps it: one code a
     dwell, up while the amplitude detector reads low, down while it reads high, until it reads inside its
-    window; a reversal or an end code ends the search as a failure. The deck then holds the code."""
+    window; a reversal or an end code ends the search as a failure. The deck then holds the code, and goes
+    on through the (line levels, duration) segments of then at the chosen tail code."""
     lines = deck_head(corner, "* tail search against the amplitude detector")
     if temp is not None:
         lines.append(f".temp {temp:g}")
     lines += tank_instances()
-    lines += [f"v{name} {name} 0 {corner.vdd * level:.4f}" for name, level in step(coarse, fine).items()]
-    lines += [f"v{name} {name}_src 0 dc {corner.vdd * level:.4f}" for name, level in tail_lines(start).items()
-              if name != "tail_en"]
-    lines += [f"r{name} {name}_src {name} {TAIL_EDGE_OHMS:g}" for name in tail_lines(start) if name != "tail_en"]
+    levels = step(coarse, fine) | tail_lines(start)
+    levels.pop("tail_en")
+    lines += [f"v{name} {name}_src 0 dc {corner.vdd * level:.4f}" for name, level in levels.items()]
+    lines += [f"r{name} {name}_src {name} {TAIL_EDGE_OHMS:g}" for name in levels]
     lines += ["vtail_en tail_en 0 {vdd}", f"ikick tankp tankn pulse(0 {KICK:.4g} 0.1n 20p 20p 100p 1)"]
     half = corner.vdd / 2
     lines += [
@@ -152,7 +153,7 @@ def tail_search_deck(corner, coarse, fine, start, temp=None, dwell=TAIL_DWELL, h
         "let tchange = 0",
         f"let tnext = {dwell:.6e}",
         "stop when time = $&tnext",
-        f"tran {TMAX:.6e} {dwell * 18 + hold:.6e} 0 {TMAX:.6e}",
+        f"tran {TMAX:.6e} {dwell * 18 + hold + sum(duration for _, duration in then):.6e} 0 {TMAX:.6e}",
         "while status eq 0",
         "  let count = length(time)",
         "  let lowline = v(amp_low)",
@@ -188,6 +189,18 @@ def tail_search_deck(corner, coarse, fine, start, temp=None, dwell=TAIL_DWELL, h
         f"let tnext = tnext + {hold:.6e}",
         "stop when time = $&tnext",
         "resume",
+    ]
+    previous = dict(levels)
+    for index, (segment, duration) in enumerate(then):
+        changed = {name: level for name, level in segment.items() if previous.get(name) != level}
+        unknown = set(segment) - set(levels)
+        if unknown:
+            raise ValueError(f"segment {index} sets lines the deck does not drive: {sorted(unknown)}")
+        previous |= segment
+        lines += [f"alter v{name} dc = {corner.vdd * level:.4f}" for name, level in changed.items()]
+        lines += [f"echo segment {index} $&tnext", f"let tnext = tnext + {duration:.6e}",
+                  "stop when time = $&tnext", "resume"]
+    lines += [
         "wrdata tank.txt v(tankp)-v(tankn)",
         ".endc",
         ".end",
@@ -195,11 +208,13 @@ def tail_search_deck(corner, coarse, fine, start, temp=None, dwell=TAIL_DWELL, h
     return "\n".join(lines) + "\n"
 
 
-def tail_search(corner, name, coarse, fine, start=TAIL_START, temp=None, dwell=TAIL_DWELL, hold=TAIL_HOLD):
-    """The tail code the logic's search would choose, the detector's reads on the way, and the tank's time
-    and differential voltage, with the time of the last code change (0 when the start code was kept)."""
+def tail_search(corner, name, coarse, fine, start=TAIL_START, temp=None, dwell=TAIL_DWELL, hold=TAIL_HOLD,
+                then=()):
+    """The tail code the logic's search would choose, the detector's reads on the way, the tank's time and
+    differential voltage, the time of the last code change (0 when the start code was kept), the end of the
+    hold, and each later segment's start and end."""
     folder = corner.folder / name
-    log = ngspice(corner, folder, tail_search_deck(corner, coarse, fine, start, temp, dwell, hold))
+    log = ngspice(corner, folder, tail_search_deck(corner, coarse, fine, start, temp, dwell, hold, then))
     reads = [(float(t), int(float(code)), int(float(low)), int(float(high)))
              for t, code, low, high in re.findall(r"^tailread (\S+) (\S+) (\S+) (\S+)\s*$", log, re.M)]
     chosen = re.findall(r"^tailchosen (\S+) (\S+) (\S+)\s*$", log, re.M)
@@ -208,6 +223,13 @@ def tail_search(corner, name, coarse, fine, start=TAIL_START, temp=None, dwell=T
     code, status, change = int(float(chosen[0][0])), int(float(chosen[0][1])), float(chosen[0][2])
     if status != 1:
         raise BenchFailure(f"{name}: the tail search found no code inside the amplitude window: {reads}")
+    starts = [float(value) for value in re.findall(r"^segment \d+ (\S+)\s*$", log, re.M)]
+    if len(starts) != len(then):
+        raise BenchFailure(f"{name}: the deck ran {len(starts)} of its {len(then)} later segments")
+    segments = [(begin, begin + duration) for begin, (_, duration) in zip(starts, then)]
     time, difference = measure.read_wrdata(folder / "tank.txt", 1, repeated="last")
-    return {"code": code, "reads": reads, "change_s": change, "end_s": float(time[-1]),
+    hold_end = starts[0] if starts else float(time[-1])
+    if time[-1] < (segments[-1][1] if segments else hold_end) - TMAX:
+        raise BenchFailure(f"{name}: the deck stopped at {time[-1] * 1e9:.2f} ns, before its last segment ended")
+    return {"code": code, "reads": reads, "change_s": change, "end_s": hold_end, "segments": segments,
             "time": time, "difference": difference}

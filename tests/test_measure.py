@@ -442,3 +442,13 @@ def test_settling_time_fails_while_still_moving():
         measure.settling_time(times[:3], times[:3], 0.0, 0.01)
     with pytest.raises(ValueError):
         measure.settling_time(times, times, 0.0, 2.0)
+
+
+def test_window_frequency_reads_only_inside_its_window():
+    time = np.arange(0, 20e-9, 1 / (4.8e9 * 50))
+    frequency = np.where(time < 10e-9, 4.8e9, 4.9e9)
+    signal = np.sin(2 * np.pi * np.cumsum(frequency) * (time[1] - time[0]))
+    assert measure.window_frequency(time, signal, 2e-9, 9e-9) == pytest.approx(4.8e9, rel=1e-4)
+    assert measure.window_frequency(time, signal, 11e-9, 19e-9) == pytest.approx(4.9e9, rel=1e-4)
+    with pytest.raises(ValueError):
+        measure.window_frequency(time, signal, 5e-9, 5.5e-9)

@@ -37,10 +37,10 @@ model-bench:
 logic:
 	$(PYTHON) bench/logic.py
 
-# The logic bench's model tables, from the model bench's tuning record at tt
+# The logic bench's model tables, from the model bench's records at tt
 model-tables:
 	$(PYTHON) bench/pll_bench.py model --corner tt
-	$(PYTHON) tools/model_tables.py build/bench/tt/tuning.json
+	$(PYTHON) tools/model_tables.py build/bench/tt/tuning.json build/bench/tt/oscillator.json
 
 signoff: build
 	signoff run signoff/pll.toml

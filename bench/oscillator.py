@@ -48,7 +48,7 @@ def swing_figures(search):
     except ValueError:
         # still moving at the end of a segment: not settled within it
         settles = {"unsettled": TAIL_DWELL}
-    return {"code": search["code"], "reads": search["reads"], "swing_v": final, "frequency_hz": frequency,
+    return {"code": search["code"], "reads": search["reads"], "swing_v": final, "frequency_hz": float(frequency),
             "settle_s": settles, "swing_min_v": float(swing[late].min()), "swing_max_v": float(swing[late].max())}
 
 
@@ -66,9 +66,11 @@ def oscillator(corner):
 def model(corner):
     """The model bench: the oscillator's tail, swing and drift, then the banks' tuning at the chosen tail code."""
     found = oscillator(corner)
-    here, away = found[corner.temp], found[other_temperature(corner.temp)]
-    record = {"corner": corner.name, "temperatures": {str(key): {k: v for k, v in value.items()}
-                                                      for key, value in found.items()}}
+    away_temperature = other_temperature(corner.temp)
+    here, away = found[corner.temp], found[away_temperature]
+    drift = (away["frequency_hz"] - here["frequency_hz"]) / (away_temperature - corner.temp)
+    record = {"corner": corner.name, "start_codes": [START_COARSE, START_FINE], "drift_hz_per_c": drift,
+              "temperatures": {str(key): value for key, value in found.items()}}
     (corner.folder / "oscillator.json").write_text(json.dumps(record, indent=1))
     settle = max(max(value["settle_s"].values()) for value in found.values())
     print(f"tail_code = {here['code']}")
@@ -78,6 +80,5 @@ def model(corner):
     print(f"swing_settle_ns = {settle * 1e9:.2f}")
     print(f"start_ghz = {here['frequency_hz'] / 1e9:.6f}")
     print(f"start_away_ghz = {away['frequency_hz'] / 1e9:.6f}")
-    drift = (away["frequency_hz"] - here["frequency_hz"]) * AWAY / (other_temperature(corner.temp) - corner.temp)
-    print(f"drift_mhz_per_40c = {drift / 1e6:.3f}")
+    print(f"drift_mhz_per_40c = {drift * AWAY / 1e6:.3f}")
     tuning(corner, here["code"])

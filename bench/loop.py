@@ -26,7 +26,7 @@ HALVES = {"pla": 0, "plb": 1, "paa": 0, "pab": 1}   # each half's level away fro
 XTRTOL = "set xtrtol=7"
 RESIDUAL_SHARE = 0.1              # a fit whose drift residual passes this share of its smallest step fails
 REVERSAL_LIMIT = 4                # cycles after the settling run's crossing within which the decision must reverse
-RECROSSINGS = 3                   # zero crossings the settling run must show in its 32 judged cycles
+RECROSSINGS = 3                   # detector reversals the settling run must show in its 32 judged cycles
 
 
 # OSCILLATOR AT THE CORNER
@@ -208,11 +208,14 @@ def settling(corner, parameters, preset, threshold, edge, period):
         raise BenchFailure("the settling run never crossed zero and held 32 cycles after it")
     window = error[crossing:crossing + 32]
     # A detector stuck after the crossing lets the offset run on slowly, so demand reversals.
+    # The recrossings are the detector's own reversals: the error's sign against the estimated threshold
+    # flickers within the estimate's tenth of a picosecond once the limit cycle is that small.
     reverse = np.nonzero(decisions[crossing:] != decisions[crossing - 1])[0]
-    flips = int(np.count_nonzero(np.diff(np.sign(window)) != 0))
+    flips = int(np.count_nonzero(np.diff(decisions[crossing:crossing + 32].astype(int)) != 0))
     return {"error_ps": (error * 1e12).tolist(), "decisions": decisions.astype(int).tolist(), "crossing": crossing,
             "threshold_ps": own * 1e12, "start_ps": error[0] * 1e12, "cycles_run": cycles,
             "wander_ps": measure.wander(window) * 1e12, "recrossings": flips,
+            "error_sign_changes": int(np.count_nonzero(np.diff(np.sign(window)) != 0)),
             "reversal_cycles": int(reverse[0]) if reverse.size else None}
 
 
@@ -444,12 +447,13 @@ def loop(corner):
     if settle["reversal_cycles"] is None or settle["reversal_cycles"] > REVERSAL_LIMIT:
         raise BenchFailure(f"the detector did not reverse within {REVERSAL_LIMIT} cycles of the zero crossing")
     if settle["recrossings"] < RECROSSINGS:
-        raise BenchFailure(f"the offset recrossed zero {settle['recrossings']} times in the 32 cycles after the crossing")
+        raise BenchFailure(f"the detector reversed {settle['recrossings']} times in the 32 cycles after the crossing")
     print(f"settle_reference_mhz = {model['settling_reference'] / 1e6:.4f}")
     print(f"settle_start_ps = {settle['start_ps']:.3f}")
     print(f"settle_threshold_ps = {settle['threshold_ps']:.3f}")
     print(f"settle_cycles = {settle['crossing']}")
     print(f"recrossings = {settle['recrossings']}")
+    print(f"error_sign_changes = {settle['error_sign_changes']}")
     print(f"wander_ps = {settle['wander_ps']:.3f}")
 
     # Steps on transistors against the model

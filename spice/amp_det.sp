@@ -19,7 +19,8 @@ xcslow ensl vss cap_cmim w=8u l=8u $ about 0.1 pF
 xmpoff pb ensl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ holds every PMOS mirror off in standby
 
 * CELL RAIL
-* The kit cells run from about 0.1 V below vdd, so their edges never cross 1.26 V at the fast corner.
+* The kit cells run from about 0.1 V below vdd, as the bank's drivers do, to keep
+* their edges under 1.26 V at the fast corner.
 xrrail vdd rail vss rppd w=0.5u l=100u $ about 52 kohm, 0.1 V at 2 uA
 xmrail rail nb vss vss sg13_lv_nmos w=2u l=2u ng=1 $ 2 uA
 xcrail rail vss cap_cmim w=20u l=20u $ about 0.6 pF, holds the rail while an output or enb switches
@@ -29,9 +30,12 @@ xmpfeed pb nb vss vss sg13_lv_nmos w=5u l=2u ng=1 $ 5 uA
 xmpdiode pb pb vdd vdd sg13_lv_pmos w=5u l=2u ng=1 $ 1 uA/um, Vsd near the string source's own
 
 * THRESHOLD STRING
-* The comparison levels are I*R drops of ib through rppd below gbias, so they hold
-* against vdd and temperature (rppd moves 170 ppm/K) and follow only the sheet
-* resistance, which the corners move by 10%.
+* The thresholds are drops of a copy of ib across rppd below gbias, compared
+* through followers of the same kind as the detector's, so vdd and the followers'
+* own drop cancel. They track rppd's sheet resistance, which its corners move by
+* 10%. At the combined slow and fast corners the followers' process shift takes
+* back most of that, but nominal devices with a corner resistor move both
+* thresholds by 10%.
 xmstring gbias pb vdd vdd sg13_lv_pmos w=10u l=2u ng=2 $ 10 uA, twice the diode
 xrlow gbias glow vss rppd w=0.5u l=75.2u $ about 40 kohm, 0.44 V: low threshold at the gates
 xrhigh glow ghigh vss rppd w=0.5u l=15.7u $ about 8 kohm, 0.09 V: high over low
@@ -39,9 +43,11 @@ xrfoot ghigh vss vss rppd w=0.5u l=6u $ about 3 kohm, lifts ghigh off ground
 xcgbias gbias vss cap_cmim w=10u l=10u $ quiet bias for the coupled gates
 
 * INPUT COUPLING
-* The gates idle at gbias and swing by k*A with k near 0.9, so the detector's
-* thick-oxide gates see the tank but nothing thin-oxide does.
-xccp outp gp cap_cmim w=6.3u l=6.3u $ 60 fF against about 6 fF of gate and resistor
+* The gates idle at gbias and swing by k*A with k near 0.88, so the detector's
+* thick-oxide gates see the tank but nothing thin-oxide does. Each tank node sees
+* 7.7 fF in parallel with 122 kohm at 4.8 GHz (7.4 to 8.4 fF, 113 to 125 kohm
+* over the corners).
+xccp outp gp cap_cmim w=6.3u l=6.3u $ 60 fF against about 8 fF of gate and resistor
 xccn outn gn cap_cmim w=6.3u l=6.3u $ as xccp
 xrbp gbias gp vss rhigh w=0.5u l=60u $ about 160 kohm, corner near 15 MHz, under 5 uS of loss at the tank
 xrbn gbias gn vss rhigh w=0.5u l=60u $ as xrbp

@@ -102,7 +102,7 @@ vth15 th15 0 {(nth >= 15)*vdd}
 set runs = ( 25000204 0000215 32000204 63000408 )
 set tstop = 50n
 
-save v(outp) v(outn) i(vtap) v(xcore.tail) v(xbank.xcellb0.a) v(xbank.xcellb0.b)
+save v(outp) v(outn) i(vtap) v(vpin) v(xcore.tail) v(xbank.xcellb0.a) v(xbank.xcellb0.b)
 
 foreach run $runs
   let coarse_code = floor($run / 1000000)
@@ -190,6 +190,27 @@ foreach run $runs
     echo "Error: swing not settled at run $run"
   end
   echo "settle_ns_coarse_{$cs}_tail_{$cd} = $&settle"
+
+  * PINNING NODE AFTER THE KICK
+  * Time from the kick until vpin stays within 0.5 mV (65 kHz) of its value at 30 ns.
+  let pinend = 0
+  meas tran pinend avg v(vpin) from=28n to=30n
+  let pindev = abs(v(vpin) - pinend)
+  let pinpeak = 0
+  meas tran pinpeak max pindev from=0.3n to=30n
+  let tpin = 0
+  meas tran tpin when pindev=0.5m fall=last from=0.3n to=30n
+  let pinsettle = (tpin - 0.3n) * 1e9
+  if pinpeak < 0.5m
+    let pinsettle = 0
+  else
+    if tpin < 0.3n
+      echo "Error: vpin never within 0.5 mV at run $run"
+    end
+  end
+  let pinpeak = pinpeak * 1e3
+  echo "vpin_kick_mv_coarse_{$cs}_tail_{$cd} = $&pinpeak"
+  echo "vpin_settle_ns_coarse_{$cs}_tail_{$cd} = $&pinsettle"
 
   * STRESS AT THE LAST CODE
   set cd = "$&third"

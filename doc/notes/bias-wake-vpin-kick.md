@@ -4,4 +4,4 @@ The wake testbench (coarse 25, tail code 2, schematic) shows vpin rising by 88 m
 
 Two charges arrive together. The drain of the 144 µA leg sits at vdd in standby and dumps its charge into vpin when its switch closes, and pgate is pulled down by all the legs at once (see the note on pgate on wake), so the leg carries more than its share until pgate recovers. The tail current is within 1% in 13 to 22 ns, so the wake time is set by vpin and not by the tail.
 
-We did not mend this. Holding the leg's drain near its on voltage in standby (a keeper from the keep-alive half) and turning the pinning leg on a few nanoseconds before the others would take both charges away. A wake deck of the bias alone would show the effect of each.
+We did not mend this. Holding the leg's drain near its on voltage in standby (a keeper from the keep-alive half) and turning the pinning leg on a few nanoseconds before the others are the changes we would try first.

@@ -10,4 +10,4 @@ The first trim had 100 base units, about 8.4 mA at 84 µA a unit. With the tank 
 
 At the fast corner and −40 °C no code puts the swing under 0.58 V, and the higher coarse codes raise it further. The tail runs 11 to 21% above its unit count because the units run at the tail node of the oscillating pair and the buffer carries a small offset.
 
-The base group was cut to 84 units, so code 0 is about 8 mA at tt. At the slow corner code 0 then gives about 7.9 mA, against the roughly 7 mA the pair needs there to start. The two ends cannot be moved apart with this trim alone, since the swing per milliampere is nearly the same at both corners (0.054 V/mA slow, 0.061 V/mA fast) while the slow corner needs its start-up current.
+The base group was cut to 84 units. The same deck then gave 0.566 V a side at code 0 at the fast corner, −40 °C and coarse 0, the highest swing of code 0 we saw. At the slow corner and 125 °C code 0 gave 8.82 mA and 0.473 V at coarse 0, and 7.99 mA and 0.284 V at coarse 63, where the swing took 22.5 ns to settle within 1%. The two ends cannot be moved apart with this trim alone, since the swing per milliampere is nearly the same at both corners (0.054 V/mA slow, 0.061 V/mA fast) while the slow corner needs its start-up current.

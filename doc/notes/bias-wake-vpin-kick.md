@@ -5,3 +5,5 @@ The wake testbench (coarse 25, tail code 2, schematic) shows vpin rising by 88 m
 Two charges arrive together. The drain of the 144 µA leg sits at vdd in standby and dumps its charge into vpin when its switch closes, and pgate is pulled down by all the legs at once (see the note on pgate on wake), so the leg carries more than its share until pgate recovers. The tail current is within 1% in 13 to 22 ns, so the wake time is set by vpin and not by the tail.
 
 We did not mend this. Holding the leg's drain near its on voltage in standby (a keeper from the keep-alive half) and turning the pinning leg on a few nanoseconds before the others are the changes we would try first.
+
+The start-up kick is smaller but not fast either. In the tank testbench (coarse 25, schematic) vpin moved by at most 12.6 mV after the kick at tt (tail code 0) and 8.9 mV at slow and 125 °C (tail code 2), against 19 mV at slow with the 16 µA diode, but at both corners it came within 0.5 mV of its mean over 28 to 30 ns only at 29.7 ns, so it was still drifting at the end of the read. The diode's own time constant is near 2 ns, so the drift follows the floating nodes of the off cells, which settle through their 1 µA bleeds.

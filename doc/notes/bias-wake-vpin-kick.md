@@ -6,4 +6,4 @@ Two charges arrive together. The drain of the 144 µA leg sits at vdd in standby
 
 We did not mend this. Holding the leg's drain near its on voltage in standby (a keeper from the keep-alive half) and turning the pinning leg on a few nanoseconds before the others are the changes we would try first.
 
-The start-up kick is smaller but not fast either. In the tank testbench (coarse 25, schematic) vpin moved by at most 12.6 mV after the kick at tt (tail code 0) and 8.9 mV at slow and 125 °C (tail code 2), against 19 mV at slow with the 16 µA diode, but at both corners it came within 0.5 mV of its mean over 28 to 30 ns only at 29.7 ns, so it was still drifting at the end of the read. The diode's own time constant is near 2 ns, so the drift follows the floating nodes of the off cells, which settle through their 1 µA bleeds.
+The start-up kick is smaller. In the tank testbench (coarse 25, schematic) vpin moved by at most 12.6 mV after the kick at tt (tail code 0) and 8.9 mV at slow and 125 °C (tail code 2), against 19 mV at slow with the 16 µA diode, and 12.2 mV at fast, −40 °C and coarse 32. The bench's settling read, the last time vpin is more than 0.5 mV from its mean over 28 to 30 ns, gave 29.7 ns in all three runs. The read takes vpin sample by sample, so a ripple at twice the oscillator frequency above 0.5 mV would give the same answer as a slow drift, and we did not separate the two. The read should average vpin over each cycle before it is judged.

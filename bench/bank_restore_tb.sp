@@ -18,11 +18,12 @@ vsupply vdd 0 {vdd}
 vtap vdd ct 0
 iref vdd iref 20u
 ven en 0 {vdd}
-xbias iref en ib_vco ib_div ib_c2c ib_buf vpin vdd 0 bias
+xbias iref en ib_vco ib_div ib_c2c ib_buf ib_amp vpin vdd 0 bias
+xampload ib_amp ib_amp 0 0 sg13_lv_nmos w=2u l=1u ng=1 $ stands for the amplitude detector's input diode
 
 * TANK
 xcoil outp outn ct coil_pi
-xcore outp outn ib_vco tail0 tail1 tail2 vdd 0 vco_core
+xcore outp outn ib_vco tail0 tail1 tail2 tail3 en vdd 0 vco_core
 xbank outp outn th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 b0 b1 vpin en vdd 0 coarse_bank
 
 * TANK LOADS
@@ -40,11 +41,12 @@ xwtn outn 0 cparasitic c=15f
 ikick outp outn pulse(0 1m 0.3n 20p 20p 100p 1)
 
 * STATIC CODES
-* Tail code 4 and fine code 128. Coarse code 27 is six thermometer cells with
+* Tail code 1 and fine code 128. Coarse code 27 is six thermometer cells with
 * b1 and b0, and the operating point already holds every line.
-vtail0 tail0 0 0
+vtail0 tail0 0 {vdd}
 vtail1 tail1 0 0
-vtail2 tail2 0 {vdd}
+vtail2 tail2 0 0
+vtail3 tail3 0 0
 vpla pla 0 {vdd}
 vplb plb 0 0
 vpaa paa 0 {vdd}

@@ -37,7 +37,7 @@ def find_code(corner):
     aimed at it, the scan, the frequency aimed at, and the search."""
     # Only cells turning on settle within a few ns, so the scan climbs from the search's own code.
     scan = [START_COARSE, 42, 52, 63]
-    search = tail_search(corner, "tail_search", START_COARSE, START_FINE, hold=WINDOW_SCAN,
+    search = tail_search(corner, "tail_search", START_COARSE, START_FINE, hold=SETTLE_SCAN + WINDOW_SCAN,
                          then=[(step(code, START_FINE), SETTLE_SCAN + WINDOW_SCAN) for code in scan[1:]])
     windows = [(search["end_s"] - WINDOW_SCAN, search["end_s"])]
     windows += [(end - WINDOW_SCAN, end) for _, end in search["segments"]]
@@ -264,7 +264,7 @@ def transistor_deck(corner, folder, coarse, fine, tail, threshold, period_guess,
         "xdivrst div_rst div_rst_src vdd 0 sg13g2_buf_2",
         *[f"v{name} {name} 0 {level * corner.vdd:.4f}" for name, level in held.items()],
         "xdut ref iref en div_rst lo_p lo_n up sel_low sel_acq " + " ".join(FINE_BITS) + " " + " ".join(THERM)
-        + " b0 b1 tail0 tail1 tail2 tail3 tail_en en amp_low amp_high div32 div64 vdd 0 pll_top",
+        + " b0 b1 tail0 tail1 tail2 tail3 tail_en 0 amp_low amp_high div32 div64 vdd 0 pll_top",
         "xlop lo_p 0 cap_cmim w=8.16u l=8.16u",
         "xlon lo_n 0 cap_cmim w=8.16u l=8.16u",
         f'.include "{ROOT / "spice" / "pll_top.sp"}"',

@@ -124,7 +124,7 @@ def tank_noise(corner, folder, codes, tail, positive, negative, frequency):
     point. The deck runs without KLU, which breaks .noise."""
     lines = deck_head(corner, "* tank noise current at the cycle's bias points", klu=False) + [".option noopiter"]
     lines += tank_instances()
-    lines += [f"v{name} {name} 0 {corner.vdd * level:.4f}" for name, level in (step(*codes) | tail_lines(tail)).items()]
+    lines += [f"v{name} {name} 0 {corner.vdd * level:.4f}" for name, level in (step(*codes) | tail_lines(tail) | {"amp_en": 0}).items()]
     lines += [
         f"vhp tankp 0 dc {positive[0]:.5f}",
         f"vhn tankn 0 dc {negative[0]:.5f}",

@@ -21,7 +21,7 @@ def tank_instances():
         "xbias iref en ib_vco ib_div ib_c2c ib_buf ib_amp vpin vdd 0 bias",
         "xcoil tankp tankn vdd coil_pi",
         "xcore tankp tankn ib_vco tail0 tail1 tail2 tail3 tail_en vdd 0 vco_core",
-        "xamp tankp tankn ib_amp en amp_low amp_high vdd 0 amp_det",
+        "xamp tankp tankn ib_amp amp_en amp_low amp_high vdd 0 amp_det",
         "xcoarse tankp tankn " + " ".join(THERM) + " b0 b1 vpin en vdd 0 coarse_bank",
         "xfine tankp tankn " + " ".join(FINE_BITS) + " en vdd 0 fine_bank",
         "xprop tankp tankn pla plb paa pab en vdd 0 prop_bank",
@@ -61,8 +61,8 @@ def tank_frequencies(corner, name, steps, window, tail, lead=LEAD, settle=SETTLE
 
 def control_sources(corner, schedule, tail):
     """One source a control line, holding each scheduled level from its time (the first from t = 0, and so in
-    the operating point), with the tail at the given code."""
-    tail = tail_lines(tail)
+    the operating point), with the tail at the given code and the amplitude detector off, as in lock."""
+    tail = tail_lines(tail) | {"amp_en": 0}
     names = THERM + ["b0", "b1"] + FINE_BITS + PROP + list(tail)
     return [pwl(name, name, [(start, (levels | tail)[name]) for start, levels in schedule], corner.vdd)
             for name in names]
@@ -100,7 +100,7 @@ def ac_deck(corner, codes, tail, start, stop, points):
     # Every code's operating point needs gmin stepping, so the direct Newton attempt is skipped to save its time.
     lines = deck_head(corner, "* tank impedance at its operating point", klu=False) + [".option noopiter"]
     lines += tank_instances()
-    tail = tail_lines(tail)
+    tail = tail_lines(tail) | {"amp_en": 0}
     lines += [f"v{name} {name} 0 {corner.vdd * level:.4f}" for name, level in (codes[0] | tail).items()]
     lines += ["iac tankn tankp dc 0 ac 1", ".control", "save tankp tankn"]
     for index, levels in enumerate(codes):
@@ -130,13 +130,14 @@ def ac_impedances(corner, name, codes, tail, start, stop, points):
 def tail_search_deck(corner, coarse, fine, start, temp=None, dwell=TAIL_DWELL, hold=TAIL_HOLD, then=()):
     """The tank at fixed codes, with its tail code stepped as the logic's tail search steps it: one code a
     dwell, up while the amplitude detector reads low, down while it reads high, until it reads inside its
-    window; a reversal or an end code ends the search as a failure. The deck then holds the code, and goes
-    on through the (line levels, duration) segments of then at the chosen tail code."""
+    window; a reversal or an end code ends the search as a failure. The deck then turns the detector off, as
+    the logic does after START, holds the code, and goes on through the (line levels, duration) segments of
+    then at the chosen tail code."""
     lines = deck_head(corner, "* tail search against the amplitude detector")
     if temp is not None:
         lines.append(f".temp {temp:g}")
     lines += tank_instances()
-    levels = step(coarse, fine) | tail_lines(start)
+    levels = step(coarse, fine) | tail_lines(start) | {"amp_en": 1}
     levels.pop("tail_en")
     lines += [f"v{name} {name}_src 0 dc {corner.vdd * level:.4f}" for name, level in levels.items()]
     lines += [f"r{name} {name}_src {name} {TAIL_EDGE_OHMS:g}" for name in levels]
@@ -186,11 +187,12 @@ def tail_search_deck(corner, coarse, fine, start, temp=None, dwell=TAIL_DWELL, h
         "  end",
         "end",
         "echo tailchosen $&code $&status $&tchange",
+        "alter vamp_en dc = 0",
         f"let tnext = tnext + {hold:.6e}",
         "stop when time = $&tnext",
         "resume",
     ]
-    previous = dict(levels)
+    previous = dict(levels) | {"amp_en": 0}
     for index, (segment, duration) in enumerate(then):
         changed = {name: level for name, level in segment.items() if previous.get(name) != level}
         unknown = set(segment) - set(levels)

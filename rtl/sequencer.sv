@@ -499,7 +499,7 @@ module sequencer (
         end else begin
             bias_en <= running || state == BIAS;
             tail_en <= running;
-            amp_en  <= running;
+            amp_en  <= state == START || state == WAKE;   // only while the tail is trimmed
             bank_en <= running;
             sel_acq <= (state == ACQUIRE);
             sel_low <= (state == MIDDLE || state == LOCKED);

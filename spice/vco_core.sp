@@ -66,11 +66,12 @@ xtp3 line goff3 gate3 vdd sg13_lv_pmos w=12u l=0.13u ng=6 $ as xtn3
 xpd3 gate3 goff3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * TAIL UNITS
-* Code 0 is 84 units, about 8 mA, and each code adds 14 units, 3.5 times code 0
+* Code 0 is 72 units, about 7 mA, and each code adds 14 units, 3.9 times code 0
 * at code 15. The tail current spans less, because the pair's own gate-source
 * voltage takes the tail node down as the current grows. Code 0 is bounded by the
-* fast corner's swing at -40 C and still starts the slow corner at 125 C.
-xmbase tail gateb vss vss sg13_lv_nmos w=168u l=0.13u ng=84 $ 84 units
+* fast corner's swing at -40 C, which must sit clearly inside the detector's window
+* there. START turns the tail on at its start code, which starts the slow corner.
+xmbase tail gateb vss vss sg13_lv_nmos w=144u l=0.13u ng=72 $ 72 units
 xmleg0 tail gate0 vss vss sg13_lv_nmos w=28u l=0.13u ng=14 $ 14 units
 xmleg1 tail gate1 vss vss sg13_lv_nmos w=56u l=0.13u ng=28 $ 28 units
 xmleg2 tail gate2 vss vss sg13_lv_nmos w=112u l=0.13u ng=56 $ 56 units

@@ -1,4 +1,5 @@
 import json
+from functools import partial
 
 import numpy as np
 
@@ -52,27 +53,23 @@ def swing_figures(search):
             "settle_s": settles, "swing_min_v": float(swing[late].min()), "swing_max_v": float(swing[late].max())}
 
 
-def oscillator(corner):
-    """The tail code that the logic's search chooses at the corner's temperature and 40 C inward, with the
-    swing, its settling and the frequency at each, and the drift between them at the START codes."""
-    away = other_temperature(corner.temp)
-    searches = parallel([
-        (tail_search, (corner, "tail_search", START_COARSE, START_FINE, TAIL_START)),
-        (tail_search, (corner, "tail_search_away", START_COARSE, START_FINE, TAIL_START, away)),
-    ], workers=2)
-    return {corner.temp: swing_figures(searches[0]), away: swing_figures(searches[1])}
-
-
 def model(corner):
-    """The model bench: the oscillator's tail, swing and drift, then the banks' tuning at the chosen tail code."""
-    found = oscillator(corner)
+    """The model bench: the tail code that the logic's search chooses at the START codes, its swing, settling and
+    frequency; WAKE's one-step nudge from that code 40 C inward, and the drift between the two; the banks'
+    tuning at the chosen code."""
     away_temperature = other_temperature(corner.temp)
-    here, away = found[corner.temp], found[away_temperature]
+    here = swing_figures(tail_search(corner, "tail_search", START_COARSE, START_FINE, TAIL_START))
+    search_away, _ = parallel([
+        (partial(tail_search, single=True),
+         (corner, "tail_search_away", START_COARSE, START_FINE, here["code"], away_temperature)),
+        (tuning, (corner, here["code"])),
+    ], workers=2)
+    away = swing_figures(search_away)
     drift = (away["frequency_hz"] - here["frequency_hz"]) / (away_temperature - corner.temp)
     record = {"corner": corner.name, "start_codes": [START_COARSE, START_FINE], "drift_hz_per_c": drift,
-              "temperatures": {str(key): value for key, value in found.items()}}
+              "temperatures": {str(corner.temp): here, str(away_temperature): away}}
     (corner.folder / "oscillator.json").write_text(json.dumps(record, indent=1))
-    settle = max(max(value["settle_s"].values()) for value in found.values())
+    settle = max(max(value["settle_s"].values()) for value in (here, away))
     print(f"tail_code = {here['code']}")
     print(f"tail_code_away = {away['code']}")
     print(f"swing_v = {here['swing_v']:.4f}")
@@ -81,4 +78,3 @@ def model(corner):
     print(f"start_ghz = {here['frequency_hz'] / 1e9:.6f}")
     print(f"start_away_ghz = {away['frequency_hz'] / 1e9:.6f}")
     print(f"drift_mhz_per_40c = {drift * AWAY / 1e6:.3f}")
-    tuning(corner, here["code"])

@@ -5,7 +5,9 @@ from decks import FINE_BITS, PROP, THERM, TMAX, BenchFailure, deck_head, ngspice
 
 SETTLE = 1.5e-9                   # after a code step, before a window opens
 TAIL_START = 4                    # the tail_start register's reset value
-TAIL_DWELL = 20e-9                # each tail code: the swing settles within about 5 ns, the detector within 12
+TAIL_FIRST = 40e-9                # the kick to the first read: swing within about 12 ns, the detector's trough node
+                                  # and comparators within about 25 ns more at slow
+TAIL_DWELL = 25e-9                # each later code: the detector follows a 0.1 V step within 14 to 24 ns
 TAIL_HOLD = 25e-9                 # the chosen code, for its swing, its settling and its frequency
 TAIL_EDGE_OHMS = 10e3             # with a kit inverter's input, about a 30 ps edge
 LEAD = 30e-9                      # from the kick until the amplitude and the pinned nodes hold
@@ -127,10 +129,12 @@ def ac_impedances(corner, name, codes, tail, start, stop, points):
 
 # TAIL SEARCH
 
-def tail_search_deck(corner, coarse, fine, start, temp=None, dwell=TAIL_DWELL, hold=TAIL_HOLD, then=()):
+def tail_search_deck(corner, coarse, fine, start, temp=None, dwell=TAIL_DWELL, hold=TAIL_HOLD, then=(),
+                     single=False):
     """The tank at fixed codes, with its tail code stepped as the logic's tail search steps it: one code a
     dwell, up while the amplitude detector reads low, down while it reads high, until it reads inside its
-    window; a reversal or an end code ends the search as a failure. The deck then turns the detector off, as
+    window; a reversal or an end code ends the search as a failure. A single search is WAKE's nudge: one
+    read and at most one step, which an end code skips. The deck then turns the detector off, as
     the logic does after START, holds the code, and goes on through the (line levels, duration) segments of
     then at the chosen tail code."""
     lines = deck_head(corner, "* tail search against the amplitude detector")
@@ -152,9 +156,10 @@ def tail_search_deck(corner, coarse, fine, start, temp=None, dwell=TAIL_DWELL, h
         "let wentup = 0",
         "let status = 0",
         "let tchange = 0",
-        f"let tnext = {dwell:.6e}",
+        f"let single = {int(single)}",
+        f"let tnext = {TAIL_FIRST:.6e}",
         "stop when time = $&tnext",
-        f"tran {TMAX:.6e} {dwell * 18 + hold + sum(duration for _, duration in then):.6e} 0 {TMAX:.6e}",
+        f"tran {TMAX:.6e} {TAIL_FIRST + dwell * 17 + hold + sum(duration for _, duration in then):.6e} 0 {TMAX:.6e}",
         "while status eq 0",
         "  let count = length(time)",
         "  let lowline = v(amp_low)",
@@ -169,7 +174,7 @@ def tail_search_deck(corner, coarse, fine, start, temp=None, dwell=TAIL_DWELL, h
         "    let reversed = moved * (wentup ne wantup)",
         "    let atend = wantup * (code eq 15) + high * (code eq 0)",
         "    if (reversed + atend) gt 0",
-        "      let status = 2",
+        "      let status = 2 - single",
         "    else",
         "      let code = code + 2 * wantup - 1",
         "      let moved = 1",
@@ -180,9 +185,13 @@ def tail_search_deck(corner, coarse, fine, start, temp=None, dwell=TAIL_DWELL, h
         lines += [f"      let level = {corner.vdd:.4f} * (floor(code / {1 << bit}) - 2 * floor(code / {2 << bit}))",
                   f"      alter vtail{bit} dc = $&level"]
     lines += [
-        f"      let tnext = tnext + {dwell:.6e}",
-        "      stop when time = $&tnext",
-        "      resume",
+        "      if single eq 1",
+        "        let status = 1",
+        "      else",
+        f"        let tnext = tnext + {dwell:.6e}",
+        "        stop when time = $&tnext",
+        "        resume",
+        "      end",
         "    end",
         "  end",
         "end",
@@ -211,12 +220,12 @@ def tail_search_deck(corner, coarse, fine, start, temp=None, dwell=TAIL_DWELL, h
 
 
 def tail_search(corner, name, coarse, fine, start=TAIL_START, temp=None, dwell=TAIL_DWELL, hold=TAIL_HOLD,
-                then=()):
+                then=(), single=False):
     """The tail code the logic's search would choose, the detector's reads on the way, the tank's time and
     differential voltage, the time of the last code change (0 when the start code was kept), the end of the
     hold, and each later segment's start and end."""
     folder = corner.folder / name
-    log = ngspice(corner, folder, tail_search_deck(corner, coarse, fine, start, temp, dwell, hold, then))
+    log = ngspice(corner, folder, tail_search_deck(corner, coarse, fine, start, temp, dwell, hold, then, single))
     reads = [(float(t), int(float(code)), int(float(low)), int(float(high)))
              for t, code, low, high in re.findall(r"^tailread (\S+) (\S+) (\S+) (\S+)\s*$", log, re.M)]
     chosen = re.findall(r"^tailchosen (\S+) (\S+) (\S+)\s*$", log, re.M)

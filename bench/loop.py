@@ -11,14 +11,16 @@ from decks import (DIVIDE, EDGE, F_LO, F_REF, FINE_BITS, PARKED, PROP, ROOT, THE
                    coarse_lines, deck_head, fine_lines, ngspice, parallel, step, tail_lines)
 from detector import detector_threshold, pin_offsets, threshold_from
 from oscillator import START_COARSE, START_FINE
-from tank import SETTLE, TAIL_START, tail_search, tank_frequencies
+from tank import TAIL_START, tail_search, tank_frequencies
 
 WINDOW_SCAN = 2e-9
 SETTLE_SCAN = 4e-9                # four thermometer cells turn on at each scan step and ring for about 3 ns
 WINDOW_FIT = 2e-9
-LEAD_FIT = 20e-9
-SETTLE_LARGE = 5e-9               # after a change of fine bit 5 or 6 or an acquisition half
-SETTLE_TOP = 12e-9                # after a change of fine bit 7, whose 128 cells leave the next read 50 kHz off at 5 ns
+LEAD_FIT = 40e-9                  # the slow corner's frequency still creeps by 0.3 MHz from 20 to 27 ns and 80 kHz from 30 to 42 ns after the kick
+# A fine or proportional change leaves a tail through its varactors' gate resistors that decays with about 2.6 ns
+# at slow, 4% of the step 4 ns after it, so each wait grows with the logarithm of its step, to leave about 5 kHz.
+SETTLE_BITS = [4e-9, 6e-9, 8e-9, 10e-9, 12e-9, 14e-9, 15e-9, 17e-9]
+SETTLE_HALVES = {"pla": 4e-9, "plb": 4e-9, "paa": 13e-9, "pab": 13e-9}
 LSB_GUESS = 0.14e6                # fine LSB used only to aim the fine code at the target before the fit
 HALVES = {"pla": 0, "plb": 1, "paa": 0, "pab": 1}   # each half's level away from its parked state
 # ngspice lowers trtol to 1 in any deck with an XSPICE device unless xtrtol is set. The tank decks run at the
@@ -81,9 +83,7 @@ def fit_at(corner, coarse, fine, tail):
     reference = step(coarse, fine)
     changes = [step(coarse, fine ^ (1 << bit)) for bit in range(8)]
     changes += [step(coarse, fine, PARKED | {half: level}) for half, level in HALVES.items()]
-    # The large changes kick the banks' bias nodes, so they and the read after them wait longer.
-    waits = [SETTLE, SETTLE, SETTLE, SETTLE, SETTLE, SETTLE_LARGE, SETTLE_LARGE, SETTLE_TOP]
-    waits += [SETTLE, SETTLE, SETTLE_LARGE, SETTLE_LARGE]
+    waits = SETTLE_BITS + [SETTLE_HALVES[half] for half in HALVES]
     reads = tank_frequencies(corner, "fit", [reference] + sum(([change, reference] for change in changes), []),
                              WINDOW_FIT, tail, lead=LEAD_FIT, settle=[0.0] + sum(([wait, wait] for wait in waits), []))
     rises, references, residual = interleaved_rises(reads)

@@ -5,7 +5,8 @@ The plan was broken against concrete cases worked by hand and with small phase-d
 stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run. No circuit
 was simulated for the review itself. Each fault below came with a failing case, and the plan was fixed before
 design work. A second pass over the plan added cases C1 to C5. A second round on the first transistor blocks, with
-measured cases, added R11 to R21. Where the test or run that covers a case is not
+measured cases, added R11 to R21, and a third round on the loop locked at typical added R22 to R34. Where the
+test or run that covers a case is not
 built yet, the case stands in ``signoff/pending`` under the part that will carry it.
 
 .. list-table::
@@ -164,12 +165,13 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - The oscillator current comes from a β-multiplier, not the PTAT-free mirror from iref.
      - breaks the bias plan
      - Replica tail fed from the iref mirror with a wider trim.
-     - pending (``bias_review``)
+     - ``spice/bias.sp`` (iref mirror, 84 µA into the replica); ``bench/tank_tb.sp`` swing against tail code at
+       every corner; the trim's current span is pending (``tail_trim_span``)
    * - R15
      - The tail gate is 5 to 6 pF fed by tens of microamps, so wake takes 0.1 µs at tt and 0.5 µs at slow.
      - breaks relock
      - Tail-gate buffer from the replica node, replica biased in standby, base units through leg inverters.
-     - pending (``tail_gate``)
+     - ``bench/wake_tb.sp``: tail current within 1% 15.0, 21.7 and 12.7 ns after wake at tt, slow and fast
    * - R16
      - CI took 51 minutes and 221 CPU-minutes with the loop bench stopping early, and a tuning deck holding
        1.6 GB was killed for memory.
@@ -187,7 +189,8 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
        about 30 MHz for 40 °C.
      - breaks relock, stress and margins
      - PTAT-free bias and a tail code chosen by an amplitude check.
-     - pending (``bias_review``, ``amp_det``)
+     - bench ``model`` prints the tail code, swing and frequency at the corner's temperature and 40 °C inward,
+       and ``drift_mhz_per_40c``
    * - R18
      - With 30 MHz of drift the acquisition unit's swing captures too little, so relock takes 3.7 to 4.8 µs.
      - breaks relock
@@ -199,7 +202,9 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - No fixed tail code holds the swing between 0.4 and 0.62 V over temperature and band.
      - breaks floating node high and oxide stress
      - Amplitude detector with two comparators read in START and WAKE, a tail trim of at least 2.7 times.
-     - pending (``amp_det``)
+     - ``bench/amp_det_tb.sp`` thresholds at every corner and 40 °C away; bench ``model`` and bench ``loop`` run
+       the logic's tail search against the transistor detector; the trim's current span is pending
+       (``tail_trim_span``)
    * - R20
      - The benches as planned need about 220 CPU-minutes before any settling or model run.
      - CI time
@@ -212,17 +217,93 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - Present temperature as a register written by the radio's controller, window limits interpolated from
        trims at two temperatures.
      - logic bench cases ``window_146_m40``, ``window_154_125``, ``wake_warmed_40_153``, ``wake_cooled_40_147``
+   * - R22
+     - The swing settles over 44 ns at 25 °C and about 200 ns at −40 °C, because a leg gate pumped at start-up
+       drains only through a PMOS below threshold, and vpin, kicked 19 mV at slow and moving the frequency by
+       0.13 MHz a millivolt, relaxes with 16 ns; the fit then fails at slow and fast.
+     - lock rows at slow and fast
+     - Every leg gate driven from a single-stage buffer of the replica node through transmission gates and
+       pull-downs; vpin from a 148 µA diode while enabled; the detector off while the loop runs; fit decks with a
+       30 ns lead and waits that grow with each change's step.
+     - bench ``model`` prints ``swing_settle_ns``; bench ``loop`` prints ``fit_residual_khz`` and
+       ``deck_agreement_*_mhz`` at every corner
+   * - R23
+     - The self-biased core's current rises 4.2 times from −40 to 125 °C, the swing from 0.17 to 0.66 V.
+     - relock, margins, stress
+     - Bias from the iref mirror and the tail code chosen by the amplitude detector.
+     - as R17 and R19
+   * - R24
+     - A coarse step moves the coarse code one logic cycle before the fine code, about 28 ps of phase.
+     - lock through a coarse step
+     - Both codes on one logic edge.
+     - pending (``relock_logic``)
+   * - R25
+     - Relock takes 2.35 to 6.53 µs in the logic bench, and WAKE ignores temperature.
+     - breaks relock
+     - Temperature stored at STANDBY, predicted shift on wake, settled exits in every gear, divider preset
+       register.
+     - pending (``relock_logic``, row ``relock``)
+   * - R26
+     - Dividers and detector put up to 1.55 V across thin-oxide devices at the fast corner.
+     - breaks oxide stress
+     - Dynamic nodes inside the rails, overshoot mended in the circuit.
+     - pending (``stress_bench``, row ``oxide_stress``)
+   * - R27
+     - Standby exceeds 0.3 mW with the registers on a free-running clock, and cml_to_cmos has no enable.
+     - breaks standby power
+     - No clock in standby, SPI and registers on spi_sclk, cml_to_cmos off in standby.
+     - registers on the SPI clock: logic bench; the rest pending (``power_bench``, ``standby``)
+   * - R28
+     - CI grows past its budget as the benches land.
+     - CI time
+     - Tuning folded into the model bench, budgets a bench and corner.
+     - ``.ci/run``'s CPU table; pending (``ci_budget``)
+   * - R29
+     - The restart phase and a two-window lock flag leave relock at 2.07 to 2.12 µs.
+     - breaks relock
+     - Lock flag after one window with a run bound; the restart phase swept in the wake cases.
+     - pending (``relock_logic``)
+   * - R30
+     - A straight-line drift prediction misses by up to 36 MHz at the temperature ends.
+     - breaks relock at the ends
+     - A drift table every 20 °C refreshed by each lock.
+     - drift per 40 °C printed by bench ``model`` at each corner and written into the model tables; the table
+       itself is pending (``relock_logic``)
+   * - R31
+     - CI's budget is about 233 CPU-minutes.
+     - CI time
+     - Loop fit from an AC run, pinning, stress and spurs at 7 CPU-minutes a corner.
+     - pending (``ci_budget``)
+   * - R32
+     - One learned coarse step for every code leaves 33 to 47 ps in lock.
+     - lock through a coarse step
+     - One learned step for each kind of transition.
+     - pending (``relock_logic``)
+   * - R33
+     - The stress limit equals the fast corner's supply, and a lone kit inverter peaks at 1.305 V there.
+     - oxide stress at fast
+     - Analog blocks' kit cells on a rail about 0.1 V below vdd; the amplitude detector's cells already are.
+     - pending (``stress_bench``)
+   * - R34
+     - A stby pulse shorter than the entry into STANDBY leaves the clock stopped.
+     - hangs the IP
+     - Level-sensitive wake.
+     - pending (``relock_logic``)
 
 Changes since the review
 ------------------------
 
 The first transistor runs showed that the sg13_hv pair cannot start the tank at the slow corner from a 5 mA
 mirror tail: each device needs about 1 V gate to source, the tail node is left at 0.13 V and the pair's
-negative conductance falls short of the tank loss at code 63. The oscillator tail is now replica-biased, and its
-current comes from a self-biased thick-oxide core over an rhigh resistor, which rises at the slow corner
-(about 70 µA against 54 µA at tt), instead of from the iref mirror. This departs from the plan's PTAT-free
-bias taken from iref (R14) and stands in ``signoff/pending`` as ``bias_review``.
+negative conductance falls short of the tank loss at code 63. The oscillator tail is replica-biased, so each
+unit carries the replica current at the tail node's own voltage. The replica copy of the pair has its gates on
+the tank, because a copy with its gate at vdd set the units for a tank at rest and the tail then grew with the
+swing. The replica current comes from the iref mirror, as the plan has it.
 
-The pinning diode now runs at 16 µA instead of about 2 µA, because the mended coarse bank hangs several
-picofarads of follower and bleed gates on vpin. The always-on bias core grows to about 46 µA, above the 40 µA of
-R7, which is also listed under ``bias_review``.
+The trim's current span falls short of the 2.7 times that R19 asks for: code 15 over code 0 is 2.71 at fast,
+2.26 at tt and about 1.4 at slow, where the pair's headroom limits the tail to about 12 mA. At every corner and
+temperature run a code still puts the swing inside the detector's window, so this stands in
+``signoff/pending`` as ``tail_trim_span`` rather than as a broken function.
+
+The amplitude detector is read only while the tail is trimmed, and the sequencer enables it only in START and
+WAKE, because its trough hold node moved the locked oscillator's frequency by about 0.4 MHz as it settled.

@@ -95,14 +95,17 @@ module tb_model;
         // FINE CODE AND DETECTOR SIGN: one LSB low makes the oscillator late, so every decision is up
         fine = 8'd127;
         #1 near("one fine LSB", base - model.frequency, model.lsb_at(29), 1.0);
-        ups = 0;
+        // The first up seen is the retimed decision of the edge before the change, and each count is read
+        // a picosecond after its edge, once the counter has taken that edge.
+        @(posedge ref_clk);
+        #1 ups = 0;
         repeat (200) @(posedge ref_clk);
-        if (ups != 200) fail($sformatf("%0d up decisions of 200 with a slow oscillator", ups));
+        #1 if (ups != 200) fail($sformatf("%0d up decisions of 200 with a slow oscillator", ups));
         fine = 8'd131;
         repeat (200) @(posedge ref_clk);
-        ups = 0;
+        #1 ups = 0;
         repeat (1000) @(posedge ref_clk);
-        if (ups != 0) fail($sformatf("%0d up decisions of 1000 with a fast oscillator", ups));
+        #1 if (ups != 0) fail($sformatf("%0d up decisions of 1000 with a fast oscillator", ups));
         near("three fine LSB", model.frequency - base, 3.0 * model.lsb_at(29), 1.0);
 
         // PROPORTIONAL UNITS: a selected unit moves half its step either way with up

@@ -17,7 +17,7 @@ from tank import TAIL_START, tail_search, tank_frequencies
 WINDOW_SCAN = 2e-9
 SETTLE_SCAN = 4e-9                # four thermometer cells turn on at each scan step and ring for about 3 ns
 WINDOW_FIT = 2e-9
-LEAD_FIT = 40e-9                  # the slow corner's frequency still creeps by 0.3 MHz from 20 to 27 ns and 80 kHz from 30 to 42 ns after the kick
+LEAD_FIT = 50e-9                  # at slow the frequency creeps 0.3 MHz from 20 to 27 ns after the kick, and 20 kHz more after 40 ns
 # A fine or proportional change leaves a tail through its varactors' gate resistors that decays with about 2.6 ns
 # at slow, 4% of the step 4 ns after it, so each wait grows with the logarithm of its step, to leave about 5 kHz.
 SETTLE_BITS = [4e-9, 6e-9, 8e-9, 10e-9, 12e-9, 14e-9, 15e-9, 17e-9]

@@ -1,7 +1,6 @@
 import json
 import math
 import time
-from functools import partial
 
 import numpy as np
 
@@ -79,25 +78,15 @@ def interleaved_rises(reads):
 
 
 def fit_at(corner, coarse, fine, tail):
-    """Two settled decks side by side at the chosen codes, each toggling its share of the fine bits and
-    proportional halves in turn between reads of the operating state. Returns the model parameters, the operating
-    state's frequency and the fit."""
+    """One settled deck at the chosen codes: each fine bit and each proportional half toggled in turn between
+    reads of the operating state. Returns the model parameters, the operating state's frequency and the fit."""
     reference = step(coarse, fine)
     changes = [step(coarse, fine ^ (1 << bit)) for bit in range(8)]
     changes += [step(coarse, fine, PARKED | {half: level}) for half, level in HALVES.items()]
     waits = SETTLE_BITS + [SETTLE_HALVES[half] for half in HALVES]
-    # The long waits of the top bits and the acquisition halves go in the second deck, so the two take about as long.
-    shares = [range(0, 6), range(6, 12)]
-    decks = parallel([(partial(tank_frequencies, lead=LEAD_FIT,
-                               settle=[0.0] + sum(([waits[k], waits[k]] for k in share), [])),
-                       (corner, f"fit{index}", [reference] + sum(([changes[k], reference] for k in share), []),
-                        WINDOW_FIT, tail))
-                      for index, share in enumerate(shares)], workers=2)
-    fitted = [interleaved_rises(reads) for reads in decks]
-    rises = np.concatenate([found[0] for found in fitted])
-    references = np.concatenate([found[1] for found in fitted])
-    residual = max(found[2] for found in fitted)
-    reads = [value for deck in decks for value in deck]
+    reads = tank_frequencies(corner, "fit", [reference] + sum(([change, reference] for change in changes), []),
+                             WINDOW_FIT, tail, lead=LEAD_FIT, settle=[0.0] + sum(([wait, wait] for wait in waits), []))
+    rises, references, residual = interleaved_rises(reads)
     bits = [abs(rise) for rise in rises[:8]]
     signs = [1 if (fine >> bit) & 1 == 0 else -1 for bit in range(8)]
     if any(sign * rise <= 0 for sign, rise in zip(signs, rises[:8])):

@@ -8,7 +8,7 @@ TAIL_START = 4                    # the tail_start register's reset value
 TAIL_FIRST = 40e-9                # the kick to the first read: swing within about 12 ns, the detector's trough node
                                   # and comparators within about 25 ns more at slow
 TAIL_DWELL = 25e-9                # each later code: the detector follows a 0.1 V step within 14 to 24 ns
-TAIL_HOLD = 25e-9                 # the chosen code, for its swing, its settling and its frequency
+TAIL_HOLD = 15e-9                 # the chosen code, for its swing, its settling and its frequency
 TAIL_EDGE_OHMS = 10e3             # with a kit inverter's input, about a 30 ps edge
 LEAD = 30e-9                      # from the kick until the amplitude and the pinned nodes hold
 KICK = 1e-3

@@ -14,7 +14,7 @@ texpintankpll is a 4.8 GHz integer-N bang-bang digital PLL, the transmit LO of a
 
 ## Status
 
-The first closed loop locks at the typical corner. The settling run (model oscillator and dividers with the transistor detector and the RTL) settles from a 30 ps offset, and the transistor runs (every analog block on transistors with the RTL) correct a +10 ps and a −10 ps offset with the right count and sign in every cycle. Every analog block exists as a first-cut transistor circuit, with the repairs of the design review's second round to the coarse bank's restore, the varactor bias dividers, the pinning node and the loop decks. The logic (`pll_control`: sequencer, band search by div64 count, gears with the learned coarse step, lock and loss of lock, code window, SPI registers, the logic side of standby and wake) is built and closes its loops around a model of the oscillator in the logic bench (`doc/logic.md`, `doc/logic-bench.md`). The loop benches still run the open-loop wrapper `pll_loop`, which shares the integral path with `pll_control`. The amplitude detector, the tail-gate buffer, the model bench, the layout of the coarse bank and the flow for the logic are not built yet. `signoff/pending` lists every row and part that is open, each with its reason.
+The loop locks at the typical, slow and fast corners. The oscillator is fed from a PTAT-free mirror of iref, its 4-bit tail trim is driven from a buffered copy of the replica node, and the sequencer's tail search against the amplitude detector (`amp_det`) chooses the tail code in START, so the swing settles within about 12 ns and stays in the detector's window at each corner's temperature and 40 °C away. In every corner's loop bench the settling run (model oscillator and dividers with the transistor detector and the RTL) settles from a 30 ps offset, and the transistor runs (every analog block on transistors with the RTL) correct a +10 ps and a −10 ps offset with the right count and sign in every cycle. The logic (`pll_control`) closes its loops around a model of the oscillator in the logic bench (`doc/logic.md`, `doc/logic-bench.md`). The loop benches run the open-loop wrapper `pll_loop`, which shares the integral path with `pll_control`. The model runs of the model bench (cold lock, relock, the noisy low-gear run), the pinning, stress, spur and power benches, the layout of the coarse bank and the flow for the logic are not built yet. `signoff/pending` lists every row and part that is open, each with its reason.
 
 ## Results
 
@@ -89,7 +89,7 @@ pip install -r requirements.txt && python3 -m pytest -q tests
 | `spice/` | one hand-written subcircuit a block, `pll_top.sp` wiring them, the coil model in `spice/models/` |
 | `rtl/` | synthesisable SystemVerilog of the logic, `pll_control` and the co-simulation wrapper `pll_loop` |
 | `model/` | the OpenVAF phase-domain oscillator with its divide-by-32 |
-| `bench/` | the command benches (`pll_bench.py` with `tuning.py`, `loop.py`, `detector.py`, `tank.py` and `decks.py`, and `logic.py`), block testbenches (`*_tb.sp`), measurement and co-simulation code |
+| `bench/` | the command benches (`pll_bench.py` with `oscillator.py` and `tuning.py` for bench `model`, `loop.py`, `detector.py`, `tank.py` and `decks.py`, and `logic.py`), block testbenches (`*_tb.sp`), measurement and co-simulation code |
 | `tests/` | pytest, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes, plots |

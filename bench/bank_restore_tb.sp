@@ -85,7 +85,8 @@ xrth7 th7s th7 0 rppd w=0.5u l=1.8u $ as xrb0
 
 .option method=trap
 .option reltol=1e-4
-.option klu
+* KLU stops this deck at its first time step on node iref, as it does the tank
+* testbench, so it runs with the default solver.
 
 .save v(outp) v(outn)
 + v(xbank.xcellb0.a) v(xbank.xcellb0.b) v(xbank.xcellb1.a) v(xbank.xcellb1.b)

@@ -51,23 +51,26 @@ Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them
 
 Both plots are drawn by `tools/plots.py` from the benches' records (`make plots`, or `tools/plots.py --signoff` after a signoff run), here from the CI run of d593009.
 
-Block figures from the block testbenches (`tools/run_deck bench/NAME_tb.sp CORNER`, schematic):
+Block figures from the block testbenches (`tools/run_deck bench/NAME_tb.sp CORNER`, schematic), rerun on the present design at tt and, for the wake, at every corner:
 
 | block | figure | value | testbench |
 |---|---|---|---|
-| coarse_bank | settled step 27 to 28, restore to 0.1 MHz, lowest floating node | 12.3 MHz, 9.6 ns, −20.5 mV at tt; 14.8 ns and −24.4 mV at slow; 8.2 ns and −30.0 mV at fast | `bank_restore_tb.sp` |
-| fine_bank | bias back within 1 mV after the worst code change (128 to 0) | 10.6 ns at tt, 11.4 ns at slow, 9.8 ns at fast | `varactor_tb.sp` |
-| prop_bank | bias back within 1 mV after the worst change | 6.3 ns at tt, 6.6 ns at slow, 5.9 ns at fast | `varactor_tb.sp` |
-| dividers | div32 and div64 from 4.4, 4.8 and 5.2 GHz with 0.35 to 0.62 V a side | exactly 32 and 64 input cycles | `divider_tb.sp`, tt, slow, fast |
-| cml_div2 and cml_to_cmos | supply current | 1.56 and 0.53 mA | `divider_tb.sp`, tt |
-| cml_buf | LO swing into 100 fF a side, differential peak to peak | 0.94 V (0.83 V at 0.35 V input) | `divider_tb.sp`, tt |
-| tspc_div2 | five stages together | 0.14 mW | `divider_tb.sp`, tt |
-| fine_bank | LSB, range | 0.137 MHz, 37.6 MHz (on a stand-in core) | `varactor_tb.sp`, tt |
-| prop_bank | low-gear unit, acquisition unit | 0.254 MHz, 8.38 MHz (on a stand-in core) | `varactor_tb.sp`, tt |
-| fine_bank and prop_bank | largest gate to control and gate voltage while codes toggle, lines through their RC | 0.97 V and 1.19 V at fast | `varactor_tb.sp`, fast |
-| bbpd | power at 150 MHz | 0.075 mW | `bbpd_tb.sp`, tt |
+| vco_core | swing a side at coarse 32, tail codes 0, 2, 4 | 0.438, 0.555, 0.640 V (7.2, 9.3, 11.2 mA) at tt | `tank_tb.sp` |
+| vco_core | swing a side at coarse 0 and 63 | 0.460 V (code 0) to 0.865 V (code 15) at coarse 0; 0.416 V (code 0) to 0.735 V (code 8) at coarse 63, tt | `tank_tb.sp` |
+| vco_core | swing settled to 1% after the kick | 4.8 to 5.9 ns at tt | `tank_tb.sp` |
+| bias and vco_core | tail current within 1% after wake, coarse 25, tail code 2 | 15.9 ns at tt, 22.7 ns at slow, 13.6 ns at fast | `wake_tb.sp` |
+| bias, vco_core, coarse_bank | standby current | 59.0 µA at tt (bias 39.4, of which iref 20), 57.8 at slow, 61.9 at fast | `wake_tb.sp` |
+| amp_det | low and high thresholds, swing a side, A rising | 0.465 and 0.578 V at tt; 0.475 and 0.595 V at slow; 0.458 and 0.567 V at fast | `amp_det_tb.sp` |
+| amp_det | response to a 0.1 V step of the swing, power | 10 to 26 ns; 0.053 to 0.059 mW | `amp_det_tb.sp`, every corner |
+| coarse_bank | settled step 27 to 28, restore to 0.1 MHz, lowest floating node | 12.5 MHz, 11.6 ns, −58.5 mV at tt | `bank_restore_tb.sp` |
+| fine_bank | bias back within 1 mV after the worst code change (128 to 0) | 10.6 ns at tt, 11.4 ns at slow, 9.8 ns at fast | `varactor_tb.sp` (not rerun) |
+| prop_bank | bias back within 1 mV after the worst change | 6.3 ns at tt, 6.6 ns at slow, 5.9 ns at fast | `varactor_tb.sp` (not rerun) |
+| dividers | div32 and div64 with 0.35 to 0.62 V a side | exactly 32 and 64 input cycles at tt (slow and fast from an earlier run) | `divider_tb.sp` |
+| cml_div2, cml_to_cmos, cml_buf | supply current | 1.56, 0.53 and 4.24 mA at tt | `divider_tb.sp` |
+| cml_buf | LO swing into 100 fF a side, differential peak to peak | 0.94 V (0.83 V at 0.35 V input) at tt | `divider_tb.sp` |
+| bbpd | offset, hysteresis, power at 150 MHz | −0.23 ps, −0.86 ps, 0.075 mW at tt | `bbpd_tb.sp` |
 
-The divider, detector and tank testbenches were not rerun after the banks and the bias changed, and the crossings of the specification's ranges have not been run yet. The coarse bank restore figures come from its testbench before the pinning diode was made stiffer.
+The bank restore testbench now shows its floating node dipping to −58.5 mV at tt, below the −50 mV of the floating-node rows, which the pinning bench (not built yet) will judge at every corner. The crossings of the specification's ranges have not been run yet.
 
 ## Tools
 

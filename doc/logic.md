@@ -22,7 +22,7 @@ The enable pin is the reset. It clears every flop at once and is released throug
 |---|---|---|---|
 | RESET | 0 | all off, dividers preset, codes invalid | next cycle |
 | BIAS | 1 | bias_en | 383 cycles (at least 5 µs) |
-| START | 2 | bias, tail, amplitude detector and bank on, fine at 128 | tail code found, dividers released, then SEARCH; ERROR if no code fits |
+| START | 2 | bias, tail, amplitude detector and bank on, fine at 128; the detector goes off on leaving START | tail code found, dividers released, then SEARCH; ERROR if no code fits |
 | SEARCH | 3 | fine and proportional units parked | 6 steps and the reach check, then preset, release and ACQUIRE; ERROR if out of reach; STANDBY on stby |
 | ACQUIRE | 4 | sel_acq, acquisition step | gear criterion (after a search also a count within 1 of its window), then MIDDLE on a reversal; SEARCH after 4096 decisions, ERROR the second time |
 | MIDDLE | 5 | sel_low, middle step, codes valid | gear criterion, then LOCKED on a reversal |
@@ -61,7 +61,7 @@ STANDBY turns off bias_en, tail_en, amp_en and bank_en and presets the dividers.
 
 The registers can be read and written in standby, so the radio can write the present temperature while the loop sleeps and the code-window check on wake uses it. The gated logic reads the registers as static values. STATUS and CODES come from the gated logic and are held while it sleeps, so a read in standby returns STANDBY and the held codes.
 
-When stby falls, the clock restarts and WAKE turns the blocks on. If the fine code sits nearer an end than the learned step, the coarse code moves by one and the fine code by the step, unless the coarse code is already at that end. After 8 cycles (0.1 µs) the dividers are released on a reference edge and the amplitude detector is read once, moving the tail code by at most one step. A stby during SEARCH aborts the search, and the wake then goes through START, since the codes are invalid. In BIAS and START the stby pin is not looked at.
+When stby falls, the clock restarts and WAKE turns the blocks on, the amplitude detector only for the length of WAKE. If the fine code sits nearer an end than the learned step, the coarse code moves by one and the fine code by the step, unless the coarse code is already at that end. After 8 cycles (0.1 µs) the dividers are released on a reference edge and the amplitude detector is read once, moving the tail code by at most one step. A stby during SEARCH aborts the search, and the wake then goes through START, since the codes are invalid. In BIAS and START the stby pin is not looked at.
 
 ## Registers
 

@@ -18,38 +18,40 @@ The loop locks at the typical, slow and fast corners. The oscillator is fed from
 
 ## Results
 
-The benches `model` and `loop` are `bench/pll_bench.py`, which signoff runs at every corner, and `logic` is `bench/logic.py`, which runs at no corner. The figures below come from the `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit d593009, which ended SIGNOFF OPEN. Schematic means the blocks' SPICE netlists with kit devices and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The settling run has the behavioural oscillator and dividers (model) with the transistor detector and the RTL. The transistor runs have every analog block on transistors with the RTL. The logic bench runs `pll_control` in Icarus against a phase-domain model whose tables come from a tuning run at tt (`doc/logic-bench.md`).
+The benches `model` and `loop` are `bench/pll_bench.py`, which signoff runs at every corner, and `logic` is `bench/logic.py`, which runs at no corner. The figures below come from the `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit 9e92597, whose spec check ended OPEN with every failure on the pending list. Schematic means the blocks' SPICE netlists with kit devices and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The settling run has the behavioural oscillator and dividers (model) with the transistor detector and the RTL. The transistor runs have every analog block on transistors with the RTL. The logic bench runs `pll_control` in Icarus against a phase-domain model whose tables come from an earlier tuning run at tt (`doc/logic-bench.md`).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| bank_low, lowest frequency of coarse and fine banks (GHz) | at most 4.68 | 4.424 | 4.254 | 4.618 | bench model (tuning part), schematic |
-| bank_high, highest frequency (GHz) | at least 4.92 | 5.128 | 4.972 | 5.281 | bench model (tuning part), schematic |
-| fine_span, smallest fine range in local coarse steps | at least 2 | 2.92 | 2.58 | 3.21 | bench model (tuning part), schematic |
-| coarse step, smallest and largest (MHz) | | 7.8 to 15.3 | 7.9 to 16.0 | 7.4 to 14.1 | bench model (tuning part), schematic |
-| restore after the worst coarse step (ns) | | 16.9 | 16.2 | 14.7 | bench model (tuning part), schematic |
-| lock_typical, lock: wander over 32 cycles after the crossing (ps) | at most 20 | 0.56 | no value | no value | bench loop, settling run, model and schematic detector |
-| lock_typical_transistors, lock_transistors: bad cycles | 0 | 0 | no value | no value | bench loop, transistor runs, schematic |
-| model_agreement: correction rate, transistors against model (%) | at most 20 | 3.82 | no value | no value | bench loop, schematic and model |
+| bank_low, lowest frequency of coarse and fine banks (GHz) | at most 4.68 | 4.419 | 4.242 | 4.585 | bench model (tuning part), schematic |
+| bank_high, highest frequency (GHz) | at least 4.92 | 5.109 | 4.956 | 5.234 | bench model (tuning part), schematic |
+| fine_span, smallest fine range in local coarse steps | at least 2 | 2.90 | 2.56 | 3.31 | bench model (tuning part), schematic |
+| coarse step, smallest and largest (MHz) | | 7.7 to 14.9 | 7.9 to 15.8 | 7.3 to 13.7 | bench model (tuning part), schematic |
+| restore after the worst coarse step (ns) | | 13.0 | 14.2 | 6.1 | bench model (tuning part), schematic |
+| tail code chosen at coarse 32, fine 128 (corner's temperature, 40 °C inward) | | 2, 2 | 5, 5 | 1, 1 | bench model, tail search against the transistor amp_det, schematic |
+| swing a side at that code (V) | 0.4 to 0.62 | 0.551, 0.542 | 0.482, 0.556 | 0.561, 0.552 | bench model, schematic |
+| swing settled to 1% (ns) | under 20 | 5.8 | 12.1 | 3.5 | bench model, schematic |
+| drift at the START codes for 40 °C (MHz) | | −23.4 | −14.0 | −19.1 | bench model, schematic |
+| lock_typical, lock: wander over 32 cycles after the crossing (ps) | at most 20 | 0.451 | 0.634 | 0.407 | bench loop, settling run, model and schematic detector |
+| lock_typical_transistors, lock_transistors: bad cycles | 0 | 0 | 0 | 0 | bench loop, transistor runs, schematic |
+| model_agreement: correction rate, transistors against model (%) | at most 20 | 0.41 | 4.16 | 1.69 | bench loop, schematic and model |
+| fit residual against 10% of the smallest step (kHz) | | 4.12 | 2.55 | 3.55 | bench loop, schematic |
+| count against the tank deck at the same codes (MHz) | 0.1 | 0.0011 | 0.0218 | 0.0058 | bench loop, schematic |
 | logic_bench: failed cases of 41 | 0 | 0 | | | bench logic, RTL and model |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | bench logic, RTL in Icarus |
 | out_of_range: cases without the error flag or with lock | 0 | 0 | | | bench logic, RTL and model |
 | out_of_range_cases | at least 4 | 6 | | | bench logic |
 
-At tt the loop bench chose coarse code 25 and fine code 133 (4.8069 GHz in the fit deck), found the detector's flip point at −21.6 ps with the divider edge from the TSPC stage (−0.24 ps against the model's divider edge), and counted 4.8058 GHz free-running on transistors, so the transistor runs took a 150.181 MHz reference. The settling run crossed zero after 146 cycles and recrossed it 10 times in the 32 judged cycles. The transistor runs started at +10.26 and −9.74 ps and corrected at 0.162 ps a cycle, against 0.168 ps a cycle for the model at the same codes. The count and the tank deck still differ by 1.01 MHz (`doc/notes/loop-deck-agreement.md`).
+In the loop bench the tail search chose codes 2, 5 and 1 at tt, slow and fast, the scan chose coarse 24, 10 and 40 with fine codes 97, 125 and 153, and the transistor runs took references of 149.982, 150.123 and 149.994 MHz from their own counts. The settling runs crossed zero after 146, 157 and 122 cycles and the detector reversed 9, 8 and 9 times in the 32 judged cycles. The transistor runs corrected at 0.165, 0.147 and 0.188 ps a cycle, against 0.164, 0.153 and 0.185 ps a cycle for the model at the same codes.
 
-In the logic bench the worst cold lock took 65.5 µs (147 MHz at −40 °C) and the worst wake to the lock flag 6.53 µs after 40 °C of warming, on the first schematic's drift of 30 MHz for 40 °C, which the model tables assume (`doc/notes/logic-relock-with-drift.md`). The relock row itself waits for the model bench.
+In the logic bench the worst cold lock took 65.5 µs (147 MHz at −40 °C) and the worst wake to the lock flag 6.53 µs after 40 °C of warming, on the first schematic's drift of 30 MHz for 40 °C, which its tables still assume (`doc/notes/logic-tables-measured-drift.md`). The relock row itself waits for the model bench's model runs.
 
-Both planted faults were caught in that run. With the reference and divider swapped at the detector (`tests/faults/detector_inputs_swapped.patch`) the transistor runs took the wrong decision in all 20 cycles, and with the code window's fast bound compared like its slow bound (`tests/faults/window_fast_bound_inverted.patch`) 23 of the logic bench's cases failed.
-
-The loop bench gives no value at slow and fast yet. Its fit deck drifts beyond the 10% of its smallest step that the fit allows, 13.9 against 11.4 kHz at fast in that run and 47.6 against 10.3 kHz at slow in a run by hand (schematic), because its first changes still sit in the tank's start-up drift (`doc/notes/loop-fit-split.md`, `doc/notes/loop-fit-lead.md`). The fast corner's earlier stop on a time step too small at the prop bank's driver node is mended by an RC on every varactor line (`doc/notes/fine_bank-switching-timestep.md`). Both corners stand in `signoff/pending`.
-
-Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In that run the tuning bench (now the tuning part of bench `model`) took 13.7, 12.7 and 14.2 CPU-minutes at tt, slow and fast, the loop bench 27.2, 22.8 and 23.4, the logic bench 0.2, and the detector fault's rerun of the loop bench at tt 26.1, 140.4 CPU-minutes in all, with at most 81 MB a bench. The spec check took 1069 s of wall time and the faults check 717 s after it, and the whole run 1844 s, 44 s over the 30 minutes that CI aims at (`signoff/pending`, `ci_budget`).
+Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In that run the model bench took 23.9, 19.6 and 24.9 CPU-minutes at tt, slow and fast and the loop bench 49.4, 45.0 and 49.0, and the spec check took 2204 s of wall time. That is over the 200 CPU-minutes and the 30 minutes that CI aims at (`signoff/pending`, `ci_budget`).
 
 ![tuning](doc/tuning.png)
 
 ![settling run at tt](doc/settling.png)
 
-Both plots are drawn by `tools/plots.py` from the benches' records (`make plots`, or `tools/plots.py --signoff` after a signoff run), here from the CI run of d593009.
+Both plots are drawn by `tools/plots.py` from the benches' records (`make plots`, or `tools/plots.py --signoff` after a signoff run), here from the CI run of 9e92597.
 
 Block figures from the block testbenches (`tools/run_deck bench/NAME_tb.sp CORNER`, schematic), rerun on the present design at tt and, for the wake, at every corner:
 

@@ -45,7 +45,7 @@ In the loop bench the tail search chose codes 2, 5 and 1 at tt, slow and fast, t
 
 In the logic bench the worst cold lock took 65.5 µs (147 MHz at −40 °C) and the worst wake to the lock flag 6.53 µs after 40 °C of warming, on the first schematic's drift of 30 MHz for 40 °C, which its tables still assume (`doc/notes/logic-tables-measured-drift.md`). The relock row itself waits for the model bench's model runs.
 
-Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In that run the model bench took 23.9, 19.6 and 24.9 CPU-minutes at tt, slow and fast and the loop bench 49.4, 45.0 and 49.0, and the spec check took 2204 s of wall time. That is over the 200 CPU-minutes and the 30 minutes that CI aims at (`signoff/pending`, `ci_budget`).
+Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In that run the model bench took 23.9, 19.6 and 24.9 CPU-minutes at tt, slow and fast and the loop bench 49.4, 45.0 and 49.0, and the spec check took 2204 s of wall time. The faults check took 1679 s after it, with the detector fault's rerun of the loop bench at 45.2 CPU-minutes, so the whole run took 3944 s and 257.4 CPU-minutes, with at most 88 MB a bench. That is over the 200 CPU-minutes and the 30 minutes that CI aims at (`signoff/pending`, `ci_budget`). Both planted faults were caught in that run (detector inputs swapped at the detector, `tests/faults/detector_inputs_swapped.patch`; the code window's fast bound inverted, `tests/faults/window_fast_bound_inverted.patch`).
 
 ![tuning](doc/tuning.png)
 

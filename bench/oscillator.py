@@ -34,16 +34,15 @@ def swing_figures(search):
     frequency = measure.window_frequency(time, difference, end - SWING_WINDOW, end)
     settles = {}
     change = search["change_s"]
+    held = middles <= end
     try:
         if change > 0:
             # the start code's own segment, read up to the first change
             first = middles < search["reads"][0][0]
             settles["startup"] = measure.settling_time(middles[first], swing[first], KICK_TIME, SETTLE_TOLERANCE)
-            held = middles <= end
             settles["code_step"] = measure.settling_time(middles[held], swing[held], change, SETTLE_TOLERANCE,
                                                          final=final)
         else:
-            held = middles <= end
             settles["startup"] = measure.settling_time(middles[held], swing[held], KICK_TIME, SETTLE_TOLERANCE,
                                                        final=final)
     except ValueError:

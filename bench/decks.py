@@ -91,12 +91,16 @@ def ngspice(corner, folder, deck):
     path.write_text(deck)
     log = folder / "ngspice.log"
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=corner.environment(), stdout=stream,
-                              stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, env=corner.environment(), stdout=stream,
+                                   stderr=subprocess.STDOUT)
+        _, status, used = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    (folder / "cpu.txt").write_text(f"cpu_seconds = {used.ru_utime + used.ru_stime:.1f}\n"
+                                    f"peak_memory_mb = {used.ru_maxrss / 1024:.0f}\n")
     text = log.read_text(errors="replace")
     bad = log_errors(text)
-    if done.returncode != 0 or bad:
-        raise BenchFailure(f"ngspice failed in {folder}: {(bad or ['exit code %d' % done.returncode])[0].strip()[:160]}")
+    if process.returncode != 0 or bad:
+        raise BenchFailure(f"ngspice failed in {folder}: {(bad or ['exit code %d' % process.returncode])[0].strip()[:160]}")
     return text
 
 

@@ -16,13 +16,14 @@ from tank import TAIL_START, tail_search, tank_frequencies
 WINDOW_SCAN = 2e-9
 SETTLE_SCAN = 4e-9                # four thermometer cells turn on at each scan step and ring for about 3 ns
 WINDOW_FIT = 2e-9
-LEAD_FIT = 50e-9                  # at slow the frequency creeps 0.3 MHz from 20 to 27 ns after the kick, and 20 kHz more after 40 ns
+LEAD_FIT = 40e-9                  # at slow the frequency creeps 0.3 MHz from 20 to 27 ns after the kick, and 20 kHz more after 40 ns
 # A fine or proportional change leaves a tail through its varactors' gate resistors that decays with about 2.6 ns
 # at slow, 4% of the step 4 ns after it, so each wait grows with the logarithm of its step, to leave about 5 kHz.
 SETTLE_BITS = [4e-9, 6e-9, 8e-9, 10e-9, 12e-9, 14e-9, 15e-9, 17e-9]
-SETTLE_HALVES = {"pla": 4e-9, "plb": 4e-9, "paa": 13e-9, "pab": 13e-9}
+SETTLE_HALVES = {"pla": 4e-9, "plb": 4e-9}
 LSB_GUESS = 0.14e6                # fine LSB used only to aim the fine code at the target before the fit
 HALVES = {"pla": 0, "plb": 1, "paa": 0, "pab": 1}   # each half's level away from its parked state
+LOW_HALVES = ("pla", "plb")
 # ngspice lowers trtol to 1 in any deck with an XSPICE device unless xtrtol is set. The tank decks run at the
 # default of 7, and the decks that feed each other must keep one truncation rule.
 XTRTOL = "set xtrtol=7"
@@ -78,35 +79,44 @@ def interleaved_rises(reads):
 
 
 def fit_at(corner, coarse, fine, tail):
-    """One settled deck at the chosen codes: each fine bit and each proportional half toggled in turn between
-    reads of the operating state. Returns the model parameters, the operating state's frequency and the fit."""
+    """One settled deck at the chosen codes: each fine bit that the low-gear runs move and each low-gear half
+    toggled in turn between reads of the operating state. Returns the model parameters, the operating state's
+    frequency and the fit."""
+    bits = moving_bits(fine)
     reference = step(coarse, fine)
-    changes = [step(coarse, fine ^ (1 << bit)) for bit in range(8)]
-    changes += [step(coarse, fine, PARKED | {half: level}) for half, level in HALVES.items()]
-    waits = SETTLE_BITS + [SETTLE_HALVES[half] for half in HALVES]
+    changes = [step(coarse, fine ^ (1 << bit)) for bit in bits]
+    changes += [step(coarse, fine, PARKED | {half: HALVES[half]}) for half in LOW_HALVES]
+    waits = [SETTLE_BITS[bit] for bit in bits] + [SETTLE_HALVES[half] for half in LOW_HALVES]
     reads = tank_frequencies(corner, "fit", [reference] + sum(([change, reference] for change in changes), []),
                              WINDOW_FIT, tail, lead=LEAD_FIT, settle=[0.0] + sum(([wait, wait] for wait in waits), []))
     rises, references, residual = interleaved_rises(reads)
-    bits = [abs(rise) for rise in rises[:8]]
-    signs = [1 if (fine >> bit) & 1 == 0 else -1 for bit in range(8)]
-    if any(sign * rise <= 0 for sign, rise in zip(signs, rises[:8])):
-        raise BenchFailure(f"a fine bit moved the frequency the wrong way: {[round(r / 1e6, 4) for r in rises[:8]]} MHz")
-    halves = {half: rise * (1 if level else -1) for (half, level), rise in zip(HALVES.items(), rises[8:])}
+    measured_bits = {bit: abs(rise) for bit, rise in zip(bits, rises)}
+    if any(((fine >> bit) & 1 == 0) != (rise > 0) for bit, rise in zip(bits, rises)):
+        raise BenchFailure(f"a fine bit moved the frequency the wrong way: {[round(r / 1e6, 4) for r in rises]} MHz")
+    halves = {half: rise * (1 if HALVES[half] else -1) for half, rise in zip(LOW_HALVES, rises[len(bits):])}
     if any(value <= 0 for value in halves.values()):
         raise BenchFailure(f"a proportional half moved the frequency the wrong way: {halves}")
-    smallest = min(bits + list(halves.values()))
+    smallest = min(list(measured_bits.values()) + list(halves.values()))
     if residual > RESIDUAL_SHARE * smallest:
         raise BenchFailure(f"the fit deck drifts: residual {residual / 1e3:.1f} kHz against {smallest / 1e3:.1f} kHz "
                            "for its smallest step")
+
+    # Bits and halves that no low-gear run moves are held, so only the operating frequency depends on them.
+    # They take binary weights of the measured LSB and the acquisition halves the low halves' weight, which
+    # keeps the model's frequency at the operating codes exact.
+    lsb = measured_bits[bits[0]] / (1 << bits[0])
+    weights = [measured_bits.get(bit, lsb * (1 << bit)) for bit in range(8)]
+    low = 0.5 * (halves["pla"] + halves["plb"])
     operating = float(np.mean(references))
     measured = {
-        "f_fine0": operating - sum(bits[bit] for bit in range(8) if (fine >> bit) & 1),
+        "f_fine0": operating - sum(weights[bit] for bit in range(8) if (fine >> bit) & 1),
         "prop_state": PARKED,
-        "fine_bits": bits,
-        "prop_steps": halves,
+        "fine_bits": weights,
+        "prop_steps": halves | {"paa": low, "pab": low},
     }
     parameters = model_fit.fit_parameters(measured, t_fit=corner.temp)
-    return parameters, operating, {"reads_hz": reads, "residual_hz": residual, "smallest_step_hz": smallest}
+    return parameters, operating, {"reads_hz": reads, "residual_hz": residual, "smallest_step_hz": smallest,
+                                   "bits": bits}
 
 
 def model_preset(parameters, target):

@@ -22,13 +22,14 @@ AGREEMENT = 0.1                   # largest AC and transient disagreement, as a 
 
 # Each deck holds its first code from the operating point. A segment is (coarse, fine, length), and every segment
 # is read over its last WINDOW after its own restore. The step 4k+3 to 4k+4 turns both binary cells off.
-# The swing settles within about 10 ns of the kick, and the off units' floating nodes at coarse 0 within about
-# 30 ns at slow; each later step leaves a tail of about 0.3 MHz that decays over 15 ns.
+# The swing settles within about 12 ns of the kick, and the off units' floating nodes at coarse 0 within about
+# 30 ns at slow. Each later segment is its slowest restore over the three corners (CI run of 9e92597) with the
+# read's hold and window and 5 ns to spare.
 # The high deck starts at fine 255 and reads fine 0 last, because at fast a step from fine 0 to 255 at coarse 0
 # once stopped the transient on a time step too small at the fine bank's control node.
 DECKS = {
-    "tuning_high": [(0, 255, 40e-9), (3, 255, 32e-9), (4, 255, 30e-9), (0, 0, 30e-9)],
-    "tuning_low": [(59, 0, 34e-9), (60, 0, 26e-9), (63, 0, 28e-9), (63, 255, 16e-9)],
+    "tuning_high": [(0, 255, 40e-9), (3, 255, 21e-9), (4, 255, 26e-9), (0, 0, 22e-9)],
+    "tuning_low": [(59, 0, 34e-9), (60, 0, 25e-9), (63, 0, 27e-9), (63, 255, 16e-9)],
 }
 WORST_STEPS = [((3, 255), (4, 255)), ((59, 0), (60, 0))]
 

@@ -197,8 +197,8 @@ def model_threshold(corner, parameters, fine, edge):
 
 
 def settling(corner, parameters, preset, threshold, edge, period):
-    """Low gear from a 30 ps offset; the run must cross, reverse and recross, and holds 32 cycles after the crossing."""
-    start = 30e-12
+    """Low gear from a 20 ps offset; the run must cross, reverse and recross, and holds 32 cycles after the crossing."""
+    start = 20e-12
     rate = 0.5 * (parameters["k_pla"] + parameters["k_plb"]) / F_LO / F_REF    # seconds a cycle, mean half-step
     cycles = int(math.ceil(1.25 * start / rate)) + 40
     for attempt in range(3):
@@ -244,10 +244,12 @@ def moving_bits(code):
     return [bit for bit in range(8) if len({((code + shift) >> bit) & 1 for shift in (-1, 0, 1)}) > 1]
 
 
-def transistor_deck(corner, folder, coarse, fine, tail, threshold, period_guess, offset):
-    """The count and one step in one deck. The reference is held low while the oscillator settles and the count
+def transistor_deck(corner, folder, coarse, fine, tail, threshold, period_guess, offsets):
+    """The count and both steps in one deck. The reference is held low while the oscillator settles and the count
     runs; then the deck stops, measures its own divider edges and starts the reference, at the counted period,
-    so that the detector sees the divider offset by the given time (positive: divider late)."""
+    so that the detector sees the divider offset by the first step (positive: divider late). After the closed
+    cycles it stops again while the reference is low and moves the reference's phase so that the next divider
+    edge meets it offset by the second step."""
     release = LEAD_TRANSISTORS
     count_from = release + 1.5 * period_guess           # the first period after release holds 33 cycles
     first_stop = release + (COUNTED + 2.6) * period_guess
@@ -285,7 +287,7 @@ def transistor_deck(corner, folder, coarse, fine, tail, threshold, period_guess,
         XTRTOL,
         "save ref div32 up xdut.pla xdut.plb xdut.tankp xdut.tankn",
         f"stop when time = {first_stop:.6e}",
-        f"tran {TMAX:.6e} {first_stop + (CLOSED_CYCLES + 3) * period_guess:.6e} 0 {TMAX:.6e}",
+        f"tran {TMAX:.6e} {first_stop + 2 * (CLOSED_CYCLES + 3) * period_guess:.6e} 0 {TMAX:.6e}",
         # COUNT AND PLACEMENT
         f"let tnext = {count_from:.6e}",
         f"let edges = vector({COUNTED + 1})",
@@ -297,7 +299,7 @@ def transistor_deck(corner, folder, coarse, fine, tail, threshold, period_guess,
         "  let k = k + 1",
         "end",
         f"let per = (edges[{COUNTED}] - edges[0]) / {COUNTED}",
-        f"let target = edges[{COUNTED}] - {threshold + offset:.6e}",
+        f"let target = edges[{COUNTED}] - {threshold + offsets[0]:.6e}",
         f"while target < {first_stop + MARGIN:.6e}",
         "  let target = target + per",
         "end",
@@ -305,6 +307,20 @@ def transistor_deck(corner, folder, coarse, fine, tail, threshold, period_guess,
         "let width = per / 2 - 50p",
         f"alter @vrefsrc[pulse] = [ 0 {corner.vdd} $&delay 50p 50p $&width $&per ]",
         # The last cycle's decision is read 0.8 of a period after its edge.
+        f"let last = target + {CLOSED_CYCLES - 1 + 0.95} * per",
+        "stop when time = $&last",
+        "echo placed $&target $&per",
+        "resume",
+        # SECOND STEP
+        # The next divider edges are taken a counted period apart; the halves move them by a few tenths of a
+        # picosecond a cycle, and the run reads its own start from the saved edges.
+        f"meas tran latest when v(div32)={half:.4f} rise=last",
+        f"let target = latest - {threshold + offsets[1]:.6e}",
+        f"while target < last + {MARGIN:.6e}",
+        "  let target = target + per",
+        "end",
+        "let delay = target - 25p",
+        f"alter @vrefsrc[pulse] = [ 0 {corner.vdd} $&delay 50p 50p $&width $&per ]",
         f"let last = target + {CLOSED_CYCLES - 1 + 0.95} * per",
         "stop when time = $&last",
         "echo placed $&target $&per",
@@ -317,18 +333,18 @@ def transistor_deck(corner, folder, coarse, fine, tail, threshold, period_guess,
     printed = cosim.held_values(log, held)
     if printed != held:
         raise BenchFailure(f"the logic's held lines {printed} differ from the deck's sources {held}")
-    found = [line.split()[1:] for line in log.splitlines() if line.startswith("placed ")]
-    if len(found) != 1:
-        raise BenchFailure(f"the deck in {folder} did not place its reference once")
-    target, period = (float(value) for value in found[0])
+    found = [[float(value) for value in line.split()[1:]] for line in log.splitlines() if line.startswith("placed ")]
+    if len(found) != 2 or found[0][1] != found[1][1]:
+        raise BenchFailure(f"the deck in {folder} did not place its reference twice at one period")
     data = measure.read_wrdata(folder / "run.txt", 6, repeated="last")
-    return data, target, period, count_from
+    return data, [target for target, _ in found], found[0][1], count_from
 
 
-def transistor_run(corner, name, coarse, fine, tail, threshold, period_guess, offset):
+def transistor_run(corner, name, coarse, fine, tail, threshold, period_guess):
+    """The free-running count, then the closed cycles after the +STEP and the -STEP placements."""
     folder = corner.folder / name
-    (time_, ref, div, up, pla, plb, tank), target, period, count_from = transistor_deck(
-        corner, folder, coarse, fine, tail, threshold, period_guess, offset)
+    (time_, ref, div, up, pla, plb, tank), targets, period, count_from = transistor_deck(
+        corner, folder, coarse, fine, tail, threshold, period_guess, (STEP, -STEP))
     half = corner.vdd / 2
     tank_edges = measure.crossings(time_, tank, 0.0, "rise")
     div_edges = measure.crossings(time_, div, half, "rise")
@@ -351,16 +367,19 @@ def transistor_run(corner, name, coarse, fine, tail, threshold, period_guess, of
         raise BenchFailure(f"{name}: the deck placed its reference at a period of {period * 1e9:.4f} ns, but its "
                            f"divider edges give {counted_period * 1e9:.4f} ns")
 
-    # Closed cycles after the placement
-    ref_edges, offsets, decisions = pin_offsets(time_, ref, div, up, corner.vdd, start=target - 0.2e-9)
-    keep = ref_edges < target + (CLOSED_CYCLES - 0.5) * period
-    ref_edges, offsets, decisions = ref_edges[keep], offsets[keep], decisions[keep]
-    after = ref_edges + 0.8 * period
-    return {"count_hz": count_hz, "count_periods_hz": periods, "count_drift_hz": abs(periods[-1] - periods[0]),
-            "count_halves": halves, "reference_hz": 1 / period,
-            "offsets": offsets, "decisions": decisions, "error": offsets - threshold,
-            "pla": np.interp(after, time_, pla) > half, "plb": np.interp(after, time_, plb) > half,
-            "counts": [count_between(tank_edges, div_edges, edge) for edge in ref_edges]}
+    # Closed cycles after each placement
+    steps = []
+    for target in targets:
+        ref_edges, offsets, decisions = pin_offsets(time_, ref, div, up, corner.vdd, start=target - 0.2e-9)
+        keep = ref_edges < target + (CLOSED_CYCLES - 0.5) * period
+        ref_edges, offsets, decisions = ref_edges[keep], offsets[keep], decisions[keep]
+        after = ref_edges + 0.8 * period
+        steps.append({"offsets": offsets, "decisions": decisions, "error": offsets - threshold,
+                      "pla": np.interp(after, time_, pla) > half, "plb": np.interp(after, time_, plb) > half,
+                      "counts": [count_between(tank_edges, div_edges, edge) for edge in ref_edges]})
+    count = {"count_hz": count_hz, "count_periods_hz": periods, "count_drift_hz": abs(periods[-1] - periods[0]),
+             "count_halves": halves, "reference_hz": 1 / period}
+    return count, steps[0], steps[1]
 
 
 def count_between(tank_edges, div_edges, reference_edge):
@@ -422,11 +441,10 @@ def loop(corner):
     (coarse, fine, scan, guess, search), threshold = parallel([(find_code, (corner,)),
                                                               (detector_threshold, (corner,))], workers=2)
     tail = search["code"]
-    model, plus, minus = parallel([
+    model, (count, plus, minus) = parallel([
         (model_runs, (corner, coarse, fine, tail)),
-        (transistor_run, (corner, "transistors_plus", coarse, fine, tail, threshold, DIVIDE / guess, STEP)),
-        (transistor_run, (corner, "transistors_minus", coarse, fine, tail, threshold, DIVIDE / guess, -STEP)),
-    ], workers=3)
+        (transistor_run, (corner, "transistors", coarse, fine, tail, threshold, DIVIDE / guess)),
+    ], workers=2)
     parameters, operating, settle = model["parameters"], model["operating"], model["settling"]
     print(f"tail_code = {tail}")
     print(f"coarse_code = {coarse}")
@@ -438,20 +456,19 @@ def loop(corner):
     print(f"detector_threshold_ps = {threshold * 1e12:.3f}")
     print(f"model_detector_threshold_ps = {model['threshold'] * 1e12:.3f}")
 
-    # Free-running counts
-    for name, run in (("plus", plus), ("minus", minus)):
-        # The detector's flop holds one decision while the reference is off, so the count runs with both
-        # low-gear halves at that level; the tank deck's figure at the same codes takes the same halves.
-        expected = operating + sum(parameters[f"k_{half}"] * (level - PARKED[half])
-                                   for half, level in run["count_halves"].items())
-        print(f"count_{name}_ghz = {run['count_hz'] / 1e9:.6f}")
-        print(f"count_{name}_drift_mhz = {run['count_drift_hz'] / 1e6:.4f}")
-        print(f"deck_agreement_{name}_mhz = {abs(run['count_hz'] - expected) / 1e6:.4f}")
-        if run["count_drift_hz"] > 0.1e6:
-            raise BenchFailure(f"the count's first and last periods differ by {run['count_drift_hz'] / 1e6:.3f} MHz")
-        if not 147e6 <= run["reference_hz"] <= 153e6:
-            raise BenchFailure(f"the counted reference {run['reference_hz'] / 1e6:.3f} MHz is outside 147 to 153 MHz")
-    print(f"reference_mhz = {plus['reference_hz'] / 1e6:.4f}")
+    # Free-running count
+    # The detector's flop holds one decision while the reference is off, so the count runs with both low-gear
+    # halves at that level; the tank deck's figure at the same codes takes the same halves.
+    expected = operating + sum(parameters[f"k_{half}"] * (level - PARKED[half])
+                               for half, level in count["count_halves"].items())
+    print(f"count_ghz = {count['count_hz'] / 1e9:.6f}")
+    print(f"count_drift_mhz = {count['count_drift_hz'] / 1e6:.4f}")
+    print(f"deck_agreement_mhz = {abs(count['count_hz'] - expected) / 1e6:.4f}")
+    if count["count_drift_hz"] > 0.1e6:
+        raise BenchFailure(f"the count's first and last periods differ by {count['count_drift_hz'] / 1e6:.3f} MHz")
+    if not 147e6 <= count["reference_hz"] <= 153e6:
+        raise BenchFailure(f"the counted reference {count['reference_hz'] / 1e6:.3f} MHz is outside 147 to 153 MHz")
+    print(f"reference_mhz = {count['reference_hz'] / 1e6:.4f}")
 
     # Settling run
     if settle["reversal_cycles"] is None or settle["reversal_cycles"] > REVERSAL_LIMIT:
@@ -479,7 +496,7 @@ def loop(corner):
 
     record = {"corner": corner.name, "tail": tail, "coarse": coarse, "fine": fine, "scan_hz": scan, "fit": model["fit"],
               "parameters": parameters, "threshold_s": threshold, "settling": settle, "preset": model["preset"],
-              "count_periods_hz": [plus["count_periods_hz"], minus["count_periods_hz"]],
+              "count_periods_hz": count["count_periods_hz"],
               "plus_ps": (plus["error"] * 1e12).tolist(), "minus_ps": (minus["error"] * 1e12).tolist(),
               "plus_decisions": plus["decisions"].astype(int).tolist(),
               "minus_decisions": minus["decisions"].astype(int).tolist(),

@@ -1,0 +1,20 @@
+# Loop and model benches cut towards the CI budget
+
+The whole CI run of 9e92597 spent 257 CPU-minutes, of which the loop bench took 45 to 49 a corner and 45 more in the detector fault's rerun, and the model bench 20 to 25 a corner. Each deck now writes its own CPU seconds and peak memory to `cpu.txt` in its folder, from `wait4` on the ngspice process, so that the cost of every deck can be read after a run. The figures below are CPU seconds from those files, from benches run by hand on a machine shared with other runs (schematic), so they carry some of the load's slowdown.
+
+## What was cut
+
+- **Fit deck.** The deck toggled all eight fine bits and all four proportional halves between reference reads, 25 reads in about 340 ns, about 1100 CPU-seconds a corner. The low-gear runs move only the fine bits that change within one code of the operating code (bits 0 and 1 at a code of the form 4k+1) and the two low-gear halves, so the deck now toggles only those, 9 reads. The other bits take binary weights of the measured LSB and the acquisition halves the low halves' mean weight. Both are held in every low-gear run, so the model's frequency at the operating codes stays exact. The deck is 94 ns with a 40 ns lead and took 289 to 330 CPU-seconds.
+- **Transistor decks.** The +10 ps and the −10 ps steps ran in two decks, each with its own 12 ns lead and count. They now share one deck: after the first ten closed cycles the deck stops while the reference is low, reads its latest divider edge and moves the reference's phase so that the next divider edge meets it 10 ps early. One deck took 779 CPU-seconds at fast, against 430 to 530 for each of the two decks before.
+- **Settling run.** It starts 20 ps off instead of 30 ps, so it needs about a third fewer cycles to its crossing (94 cycles at fast, 155.6 CPU-seconds).
+- **Tuning decks.** Each segment after the first is its slowest restore over the three corners (CI run of 9e92597) plus the read's hold and window and 5 ns. The high deck went from 132 to 109 ns and the low deck from 104 to 102 ns. The model bench by hand took 17.5 CPU-minutes at slow (restore 13.5 ns, every read settled).
+
+## What was tried and not kept
+
+- **A 30 ns fit lead.** At slow (coarse 10, fine 137, tail code 5) the residual was 11.8 kHz against the 10.5 kHz limit at T/50, all of it at the first reference reads. A 40 ns lead passes there (7.9 kHz in an earlier run by hand).
+- **A time step of T/40.** The tank deck took 10% fewer time points (223 against 248 a nanosecond at slow), not the 20% the step suggests, since the truncation rule still shortens steps around code changes. With a 30 ns lead the residual at slow rose to 24.6 kHz (11.8 kHz at T/50), and a 50 ns lead gave 3.5 kHz. The trapezoidal frequency error also grows from 5.5 to 8.6 MHz low (tt, 20 ns of tank, schematic). The decks stay at T/50.
+- **Fit steps from an AC run.** An AC sweep of the tank at tt (coarse 24, fine 97, tail code 2) put the resonance at 4.579 GHz against 4.7996 GHz in the transient, and read 0.143 MHz for fine bit 0 and 0.125 MHz for a low-gear half, against 0.128 and 0.120 MHz from the transient fit. Scaled by the cube of the frequency ratio, the AC steps are 0.78 (fine bit) and 0.84 (half) of the transient ones, so a single calibration factor does not serve both kinds, and each would need its own transient read at the corner. The deck agreement that the count is compared with also needs a transient read at the operating codes. Not kept.
+
+## Where the cost is now
+
+At fast the loop bench took 30.2 CPU-minutes and 20.2 minutes of wall time by hand: the tail search with the coarse scan 428 s (three tail steps), the detector sweep 99 s, the fit 289 s, the transistor deck 779 s, the settling run 156 s and the model's own runs 61 s. The tail search and the transistor deck are most of it. The search follows the logic's steps and reads, and the transistor deck holds the count and twenty closed cycles on every analog block, so neither has been shortened further.

@@ -19,6 +19,7 @@ module pll_control (
     output logic        sel_low,
     output logic        sel_acq,
     output logic        div_preset,
+    output logic [4:0]  div_preset_state,   // oscillator cycles
     output logic        bias_en,
     output logic        tail_en,
     output logic        bank_en,
@@ -122,6 +123,10 @@ module pll_control (
     logic [5:0]         coarse;
     logic [7:0]         learned_step;
     logic [15:0]        accumulator;
+    logic [7:0]         step_b0;
+    logic [7:0]         step_b1;
+    logic [7:0]         step_cell;
+    logic               temperature_written;
 
     // The port and the registers stay on the free-running clock, so the radio
     // can write them in standby. What they read from the gated logic is held
@@ -152,7 +157,9 @@ module pll_control (
         .codes_valid   (codes_valid),
         .coarse        (coarse),
         .fine          (accumulator[15:8]),
-        .learned_step  (learned_step),
+        .learned_step  (step_b0),
+        .step_b1       (step_b1),
+        .step_cell     (step_cell),
         .window_enable (window_enable),
         .window_select (window_select),
         .step_acq      (step_acq),
@@ -167,7 +174,9 @@ module pll_control (
         .fast_low      (fast_low),
         .slow_high     (slow_high),
         .fast_high     (fast_high),
-        .margin        (margin)
+        .margin        (margin),
+        .temperature_written (temperature_written),
+        .divider_preset      (div_preset_state)
     );
 
     // DIV64 COUNT
@@ -328,6 +337,38 @@ module pll_control (
         .in_window   (in_window)
     );
 
+    // DRIFT TABLE
+    logic              shift_valid;
+    logic signed [9:0] predicted_shift;
+    logic              sleep_entered;
+    logic              lock_learn;
+    logic [8:0]        mean_rounded;
+    logic [5:0]        coarse_line;
+
+    assign mean_rounded = {1'b0, short_mean[15:8]} + {8'd0, short_mean[7]};
+
+    drift_table drift (
+        .clk                 (clk_core),
+        .rst_n               (logic_rst_n),
+        .temperature         (temperature),
+        .temperature_written (temperature_written),
+        .trim_low            (trim_low),
+        .trim_high           (trim_high),
+        .slow_low            (slow_low),
+        .fast_low            (fast_low),
+        .slow_high           (slow_high),
+        .fast_high           (fast_high),
+        .step_b0             (step_b0),
+        .step_b1             (step_b1),
+        .step_cell           (step_cell),
+        .sleep               (sleep_entered),
+        .learn               (lock_learn),
+        .coarse              (coarse),
+        .fine                (mean_rounded[8] ? 8'd255 : mean_rounded[7:0]),
+        .shift_valid         (shift_valid),
+        .predicted_shift     (predicted_shift)
+    );
+
     // SEQUENCER
     sequencer control (
         .clk             (clk_core),
@@ -368,7 +409,15 @@ module pll_control (
         .in_window       (in_window),
         .state_code      (state_code),
         .coarse          (coarse),
+        .coarse_line     (coarse_line),
+        .step_b0         (step_b0),
+        .step_b1         (step_b1),
+        .step_cell       (step_cell),
         .learned_step    (learned_step),
+        .shift_valid     (shift_valid),
+        .predicted_shift (predicted_shift),
+        .sleep_entered   (sleep_entered),
+        .lock_learn      (lock_learn),
         .codes_valid     (codes_valid),
         .lock            (lock),
         .error           (error),
@@ -384,7 +433,7 @@ module pll_control (
 
     // COARSE BANK LINES
     coarse_decoder decoder (
-        .code  (coarse),
+        .code  (coarse_line),
         .therm (therm),
         .bin   (bin)
     );

@@ -15,6 +15,8 @@ module register_file (
     input  logic [5:0]         coarse,
     input  logic [7:0]         fine,
     input  logic [7:0]         learned_step,
+    input  logic [7:0]         step_b1,
+    input  logic [7:0]         step_cell,
 
     // CONTROL AND TRIMS
     output logic               window_enable,
@@ -31,7 +33,11 @@ module register_file (
     output logic [13:0]        fast_low,
     output logic [13:0]        slow_high,
     output logic [13:0]        fast_high,
-    output logic [7:0]         margin
+    output logic [7:0]         margin,
+
+    // WAKE
+    output logic               temperature_written,
+    output logic [4:0]         divider_preset   // oscillator cycles
 );
 
     localparam logic [13:0] BandBottom = {6'd63, 8'd0};
@@ -80,6 +86,18 @@ module register_file (
         end
     end
 
+    // WAKE REGISTERS
+    // Until the radio writes a temperature there is nothing to predict from.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            temperature_written <= 1'b0;
+            divider_preset      <= 5'd2;
+        end else if (write) begin
+            if (address == 7'h09) temperature_written <= 1'b1;
+            if (address == 7'h11) divider_preset      <= write_data[4:0];
+        end
+    end
+
     // READS
     always_comb begin
         case (address)
@@ -100,6 +118,8 @@ module register_file (
             7'h0E:   read_data = {2'd0, slow_high};
             7'h0F:   read_data = {2'd0, fast_high};
             7'h10:   read_data = {8'd0, margin};
+            7'h11:   read_data = {11'd0, divider_preset};
+            7'h12:   read_data = {step_cell, step_b1};
             default: read_data = '0;
         endcase
     end

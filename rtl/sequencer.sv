@@ -52,7 +52,17 @@ module sequencer (
     // OUTPUTS
     output logic [3:0]  state_code,
     output logic [5:0]  coarse,
-    output logic [7:0]  learned_step,
+    output logic [5:0]  coarse_line,       // to the bank, on the edge that loads the integral
+    output logic [7:0]  step_b0,           // learned steps, one for each kind of transition
+    output logic [7:0]  step_b1,
+    output logic [7:0]  step_cell,
+    output logic [7:0]  learned_step,      // mean over a group of four codes
+
+    // DRIFT PREDICTION
+    input  logic        shift_valid,
+    input  logic signed [9:0] predicted_shift,   // fine LSB, within one fine range
+    output logic        sleep_entered,
+    output logic        lock_learn,
     output logic        codes_valid,
     output logic        lock,
     output logic        error,
@@ -100,6 +110,10 @@ module sequencer (
     logic        monitor_clean;
     logic        count_pending;     // settle after a search still to be confirmed by a count
     logic        last_decision;
+    logic        refresh_pending;   // a step in lock waits for its settled window
+    logic [1:0]  refresh_kind;
+    logic        carrying;          // predicted shift still moving the coarse code
+    logic signed [17:0] wake_integral;
 
     assign entered    = (state != state_previous);
     assign state_code = state;
@@ -128,8 +142,7 @@ module sequencer (
 
     // WINDOW CRITERIA
     // A loop that slips cycles can give balanced windows, but in long runs of
-    // equal decisions. MIDDLE is left out, because its small integral step
-    // pulls in the residue of ACQUIRE in runs as long as a slip's.
+    // equal decisions, so every gear also asks for no run above the bound.
     logic settle_window;
     logic lock_window;
 
@@ -140,29 +153,84 @@ module sequencer (
     assign count_off   = count_done && monitor_clean && (count_error >= 12'd2);
     assign count_good  = count_done && monitor_clean && (count_error <= 12'd1);
 
+    // STEP FOR EACH KIND OF TRANSITION
+    // The lower code of a pair names its kind: b0 turning on (4n and 4n+2),
+    // b1 replacing b0 (4n+1), a thermometer cell replacing both (4n+3).
+    function automatic logic [1:0] kind_of(input logic [1:0] lower);
+        case (lower)
+            2'b01:   return 2'd1;
+            2'b11:   return 2'd2;
+            default: return 2'd0;
+        endcase
+    endfunction
+
+    function automatic logic [7:0] step_for(input logic [1:0] kind, input logic [7:0] b0,
+                                            input logic [7:0] b1, input logic [7:0] thermometer);
+        case (kind)
+            2'd1:    return b1;
+            2'd2:    return thermometer;
+            default: return b0;
+        endcase
+    endfunction
+
+    logic [1:0] top_kind;          // coarse - 1, taken when the fine code tops out
+    logic [1:0] bottom_kind;       // coarse + 1
+    logic [7:0] top_step;
+    logic [7:0] bottom_step;
+    logic [9:0] step_sum;
+
+    logic [1:0] coarse_below;
+
+    assign coarse_below = coarse[1:0] - 2'd1;
+    assign top_kind     = kind_of(coarse_below);
+    assign bottom_kind  = kind_of(coarse[1:0]);
+    assign top_step    = step_for(top_kind, step_b0, step_b1, step_cell);
+    assign bottom_step = step_for(bottom_kind, step_b0, step_b1, step_cell);
+
+    // two b0 steps in every group of four codes
+    assign step_sum     = {1'b0, step_b0, 1'b0} + {2'b00, step_b1} + {2'b00, step_cell} + 10'd2;
+    assign learned_step = 8'(step_sum >> 2);
+
     // SATURATION STEP
     logic        saturated;
     logic        step_blocked;     // coarse code already at that end
     logic [5:0]  coarse_stepped;
     logic [15:0] fine_stepped;     // moved back by the learned step
+    logic [1:0]  saturation_kind;
 
-    assign saturated      = (at_top || at_bottom) && !integral_load;
-    assign step_blocked   = (at_top && coarse == 6'd0) || (at_bottom && coarse == 6'd63);
-    assign coarse_stepped = at_top ? coarse - 6'd1 : coarse + 6'd1;
-    assign fine_stepped   = at_top ? accumulator - step_shift : accumulator + step_shift;
+    assign saturated       = (at_top || at_bottom) && !integral_load;
+    assign step_blocked    = (at_top && coarse == 6'd0) || (at_bottom && coarse == 6'd63);
+    assign coarse_stepped  = at_top ? coarse - 6'd1 : coarse + 6'd1;
+    assign fine_stepped    = at_top ? accumulator - step_shift : accumulator + step_shift;
+    assign saturation_kind = at_top ? top_kind : bottom_kind;
+
+    // PREDICTED SHIFT ON WAKE
+    logic signed [17:0] carry_next;
+    logic               carry_top;
+    logic               carry_bottom;
+    logic [15:0]        carry_clamped;
+
+    assign carry_top    = (wake_integral > 18'sh0FFFF) && coarse != 6'd0;
+    assign carry_bottom = (wake_integral < 18'sd0) && coarse != 6'd63;
+    assign carry_next   = carry_top    ? wake_integral - $signed({2'b00, top_step, 8'd0})
+                        : carry_bottom ? wake_integral + $signed({2'b00, bottom_step, 8'd0})
+                        : wake_integral;
+    assign carry_clamped = (carry_next < 18'sd0) ? 16'h0000
+                         : (carry_next > 18'sh0FFFF) ? 16'hFFFF : carry_next[15:0];
 
     // A check started in this cycle still shows the previous answer.
     logic window_answer;
 
     assign window_answer = window_checked && !window_start;
 
-    assign step_shift    = {learned_step, 8'd0};
+    assign step_shift    = {at_top ? top_step : bottom_step, 8'd0};
     assign nominal_shift = {nominal_step, 8'd0};
 
     // LEARNED STEP
-    // The step is taken from the settled means at two neighbouring codes and
+    // A step is taken from the settled means at two neighbouring codes and
     // kept within a factor of two of the nominal step, so one bad settle
-    // cannot send the saturation steps astray.
+    // cannot send the saturation steps astray. After a step in lock the
+    // integral just before the step stands in for the first mean.
     logic [15:0] mean_difference;
     logic [8:0]  step_rounded;
     logic [8:0]  step_floor;
@@ -194,7 +262,15 @@ module sequencer (
             phase          <= '0;
             timer          <= '0;
             coarse         <= 6'd32;
-            learned_step   <= 8'd77;
+            step_b0        <= 8'd77;
+            step_b1        <= 8'd77;
+            step_cell      <= 8'd77;
+            coarse_line    <= 6'd32;
+            refresh_pending <= 1'b0;
+            refresh_kind   <= '0;
+            carrying       <= 1'b0;
+            wake_integral  <= '0;
+            lock_learn     <= 1'b0;
             learned_valid  <= 1'b0;
             learn_phase    <= '0;
             learn_coarse   <= '0;
@@ -214,8 +290,10 @@ module sequencer (
             window_start   <= 1'b0;
         end else begin
             state_previous <= state;
+            coarse_line    <= coarse;
             last_decision  <= pair[0];
             integral_load  <= 1'b0;
+            lock_learn     <= 1'b0;
             window_start   <= 1'b0;
             if (monitor_start)
                 monitor_clean <= 1'b1;
@@ -259,10 +337,11 @@ module sequencer (
                     integral_load  <= 1'b1;
                     integral_value <= {search_fine, 8'd0};
                     if (entered) begin
-                        phase         <= 2'd0;
-                        codes_valid   <= 1'b0;
-                        learned_valid <= 1'b0;
-                        lock          <= 1'b0;
+                        phase           <= 2'd0;
+                        codes_valid     <= 1'b0;
+                        learned_valid   <= 1'b0;
+                        lock            <= 1'b0;
+                        refresh_pending <= 1'b0;
                     end else if (stby) begin
                         state <= STANDBY;
                     end else if (phase == 2'd0) begin
@@ -294,6 +373,7 @@ module sequencer (
                         learn_phase   <= learned_valid ? 2'd0 : 2'd1;
                         count_pending <= !learned_valid;
                         monitor_clean <= 1'b0;
+                        refresh_pending <= 1'b0;
                     end else if (stby) begin
                         state <= STANDBY;
                     end else if (timer == 11'(AcquireLimit)) begin
@@ -319,7 +399,9 @@ module sequencer (
                         coarse         <= learn_coarse;
                         integral_load  <= 1'b1;
                         integral_value <= learn_mean;
-                        learned_step   <= nominal_step;
+                        step_b0        <= nominal_step;
+                        step_b1        <= nominal_step;
+                        step_cell      <= nominal_step;
                         learned_valid  <= 1'b1;
                         learn_phase    <= 2'd0;
                         good_window    <= 1'b0;
@@ -358,8 +440,11 @@ module sequencer (
                                 good_window    <= 1'b0;
                                 timer          <= '0;
                             end else begin
+                                // the kinds not yet served start from the one learned
                                 if (learn_phase == 2'd2) begin
-                                    learned_step  <= step_measured;
+                                    step_b0       <= step_measured;
+                                    step_b1       <= step_measured;
+                                    step_cell     <= step_measured;
                                     learned_valid <= 1'b1;
                                     learn_phase   <= 2'd0;
                                 end
@@ -389,29 +474,38 @@ module sequencer (
                         if (step_blocked) begin
                             state <= ERROR;
                         end else begin
-                            coarse         <= coarse_stepped;
-                            integral_load  <= 1'b1;
-                            integral_value <= fine_stepped;
-                            monitor_clean  <= 1'b0;
-                            good_window    <= 1'b0;
-                            shift_pending  <= 1'b0;
-                            lock           <= 1'b0;
-                            state          <= MIDDLE;
+                            coarse          <= coarse_stepped;
+                            integral_load   <= 1'b1;
+                            integral_value  <= fine_stepped;
+                            monitor_clean   <= 1'b0;
+                            good_window     <= 1'b0;
+                            shift_pending   <= 1'b0;
+                            lock            <= 1'b0;
+                            state           <= MIDDLE;
+                            learn_mean      <= accumulator;
+                            refresh_kind    <= saturation_kind;
+                            refresh_pending <= 1'b1;
                         end
                     end else if (state == MIDDLE) begin
                         if (shift_pending && reversal) begin
-                            state          <= LOCKED;
-                            integral_load  <= 1'b1;
-                            integral_value <= short_mean;
-                        end else if (short_done && short_imbalance <= 6'd8) begin
+                            state           <= LOCKED;
+                            integral_load   <= 1'b1;
+                            integral_value  <= short_mean;
+                            refresh_pending <= 1'b0;
+                            if (refresh_pending) begin
+                                case (refresh_kind)
+                                    2'd1:    step_b1   <= step_measured;
+                                    2'd2:    step_cell <= step_measured;
+                                    default: step_b0   <= step_measured;
+                                endcase
+                            end
+                        end else if (short_done && settle_window) begin
                             shift_pending <= 1'b1;
                         end
-                    end else if (short_done && !lock) begin
-                        good_window <= lock_window;
-                        if (lock_window && good_window) begin
-                            lock    <= 1'b1;
-                            retried <= 1'b0;
-                        end
+                    end else if (short_done && !lock && lock_window) begin
+                        lock       <= 1'b1;
+                        lock_learn <= 1'b1;
+                        retried    <= 1'b0;
                     end
                 end
 
@@ -421,27 +515,33 @@ module sequencer (
                     if (!entered && !stby) state <= WAKE;
                 end
 
+                // The predicted shift lands on the integral, and whatever leaves
+                // the fine range is carried into the coarse code, one step a cycle.
                 WAKE: begin
                     if (entered) begin
-                        phase <= 2'd0;
-                        timer <= 11'(WakeCycles);
-                        if (codes_valid && accumulator[15:8] > 8'd255 - learned_step && coarse != 6'd0) begin
-                            coarse         <= coarse - 6'd1;
+                        phase           <= 2'd0;
+                        timer           <= 11'(WakeCycles);
+                        refresh_pending <= 1'b0;
+                        carrying        <= codes_valid && shift_valid;
+                        wake_integral   <= $signed({2'b00, accumulator}) + 18'(predicted_shift <<< 8);
+                    end else begin
+                        if (carrying) begin
                             integral_load  <= 1'b1;
-                            integral_value <= accumulator - step_shift;
-                        end else if (codes_valid && accumulator[15:8] < learned_step && coarse != 6'd63) begin
-                            coarse         <= coarse + 6'd1;
-                            integral_load  <= 1'b1;
-                            integral_value <= accumulator + step_shift;
+                            integral_value <= carry_clamped;
+                            wake_integral  <= carry_next;
+                            if (carry_top)         coarse   <= coarse - 6'd1;
+                            else if (carry_bottom) coarse   <= coarse + 6'd1;
+                            else                   carrying <= 1'b0;
                         end
-                    end else if (phase == 2'd0) begin
-                        if (timer == '0) begin
-                            preset_request <= 1'b0;
-                            phase          <= 2'd1;
-                        end else begin
-                            timer <= timer - 11'd1;
+                        if (phase == 2'd0) begin
+                            if (timer != '0)    timer <= timer - 11'd1;
+                            else if (!carrying) begin
+                                preset_request <= 1'b0;
+                                phase          <= 2'd1;
+                            end
                         end
-                    end else if (tail_done) begin
+                    end
+                    if (!entered && phase != 2'd0 && tail_done) begin
                         if (codes_valid) state <= ACQUIRE;
                         else             state <= START;
                     end
@@ -459,7 +559,8 @@ module sequencer (
 
     // START PULSES
     assign tail_start      = entered && state == START;
-    assign tail_nudge      = !entered && state == WAKE && phase == 2'd0 && timer == '0;
+    assign tail_nudge      = !entered && state == WAKE && phase == 2'd0 && timer == '0 && !carrying;
+    assign sleep_entered   = entered && state == STANDBY;
     assign search_start    = entered && state == SEARCH;
     assign search_run      = (state == SEARCH);
     assign monitor_start   = count_ready && !entered

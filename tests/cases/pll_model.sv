@@ -10,6 +10,7 @@ module pll_model (
     input  logic        sel_low,
     input  logic        sel_acq,
     input  logic        div_preset,
+    input  logic [4:0]  div_preset_state,   // oscillator cycles counted at the release
     input  logic        bias_en,
     input  logic        tail_en,
     input  logic        bank_en,
@@ -34,6 +35,7 @@ module pll_model (
     real   prop_acq_hz;
     real   prop_low_hz;
     real   drift_hz_per_c;
+    real   divider_restart_s;
     real   swing_v [0:15];
     real   swing_per_c;
     string corner;
@@ -41,6 +43,13 @@ module pll_model (
     real temperature = 25.0;
     real swing_scale = 1.0;    // set by a testbench to leave no tail code inside the detector's window
     real release_phase = 0.0;  // div32 cycles the preset state stands ahead of the ideal one
+    real restart_phase = 0.0;  // oscillator cycles, where the tank restarting from rest puts its first edge
+
+    // Drift curve as points of frequency offset against temperature, used instead of the straight slope when
+    // a testbench loads one
+    real drift_curve_c [0:63];
+    real drift_curve_hz [0:63];
+    int  drift_points = 0;
 
     // Counters the testbench reads to judge a case
     int unknown_codes = 0;     // oscillator retuned from an unknown code line
@@ -100,6 +109,7 @@ module pll_model (
                 else if (key == "prop_acq_hz") prop_acq_hz = value;
                 else if (key == "prop_low_hz") prop_low_hz = value;
                 else if (key == "drift_hz_per_c") drift_hz_per_c = value;
+                else if (key == "divider_restart_s") divider_restart_s = value;
                 else if (key == "swing_per_c") swing_per_c = value;
                 else $fatal(1, "model tables: unknown key in %s", line);
                 keys++;
@@ -108,7 +118,7 @@ module pll_model (
         $fclose(handle);
 
         // Every key is needed, and fine_scale may be left out only as a whole
-        if (keys != 5) $fatal(1, "model tables: %0d of the 5 single-value keys found", keys);
+        if (keys != 6) $fatal(1, "model tables: %0d of the 6 single-value keys found", keys);
         foreach (coarse_seen[k]) begin
             if (!coarse_seen[k]) $fatal(1, "model tables: coarse code %0d missing", k);
             if (!scale_seen[k]) fine_scale[k] = 1.0;
@@ -123,10 +133,53 @@ module pll_model (
         read_tables(path);
     end
 
+    // DRIFT CURVE
+    task automatic read_drift_curve(input string path);
+        int    handle;
+        int    count;
+        real   celsius;
+        real   value;
+        string line;
+        string key;
+        handle = $fopen(path, "r");
+        if (handle == 0) $fatal(1, "drift curve %s cannot be opened", path);
+        drift_points = 0;
+        while (!$feof(handle)) begin
+            line = "";
+            count = $fgets(line, handle);
+            if (count == 0) break;
+            key = "";
+            count = $sscanf(line, "%s", key);
+            if (count != 1 || key.substr(0, 0) == "#") continue;
+            count = $sscanf(line, "%s %f %f", key, celsius, value);
+            if (count != 3 || key != "drift_point" || drift_points > 63
+                || (drift_points > 0 && celsius <= drift_curve_c[drift_points - 1]))
+                $fatal(1, "drift curve: bad line %s", line);
+            drift_curve_c[drift_points] = celsius;
+            drift_curve_hz[drift_points] = value;
+            drift_points++;
+        end
+        $fclose(handle);
+        if (drift_points < 2) $fatal(1, "drift curve: %0d points", drift_points);
+    endtask
+
+    function automatic real curve_at(input real celsius);
+        int k;
+        if (celsius <= drift_curve_c[0]) return drift_curve_hz[0];
+        for (k = 1; k < drift_points - 1 && celsius > drift_curve_c[k]; k++) ;
+        if (celsius > drift_curve_c[k]) return drift_curve_hz[k];
+        return drift_curve_hz[k - 1] + (drift_curve_hz[k] - drift_curve_hz[k - 1])
+               * (celsius - drift_curve_c[k - 1]) / (drift_curve_c[k] - drift_curve_c[k - 1]);
+    endfunction
+
+    function automatic real drift_at(input real celsius);
+        if (drift_points == 0) return drift_hz_per_c * (celsius - 25.0);
+        return curve_at(celsius) - curve_at(25.0);
+    endfunction
+
     // FREQUENCY
     function automatic real frequency_of(input int code, input real fine_code, input real celsius);
-        return coarse_hz[code] + fine_lsb_hz * fine_scale[code] * (fine_code - 128.0)
-               + drift_hz_per_c * (celsius - 25.0);
+        return coarse_hz[code] + fine_lsb_hz * fine_scale[code] * (fine_code - 128.0) + drift_at(celsius);
     endfunction
 
     function automatic real lsb_at(input int code);
@@ -215,11 +268,12 @@ module pll_model (
         end
     end
 
-    // Dividers held in their preset state, so the first rising edge of div32 comes a whole divided cycle after
-    // the release, less release_phase
+    // Dividers held in their preset state. The first rising edge of div32 comes a whole divided cycle after
+    // the release, less the preset state and release_phase, plus the restart delay and the restart phase.
     always @(div_preset) begin
         held = div_preset !== 1'b0;
-        phase = release_phase;
+        phase = release_phase + (real'(div_preset_state) - restart_phase) / 32.0
+                - divider_restart_s * frequency / 32.0;
         target = 0.5;
         div32 = 1'b0;
         div64 = 1'b0;

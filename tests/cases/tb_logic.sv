@@ -21,7 +21,7 @@ module tb_logic;
     pll_control dut (
         .ref_clk, .enable, .stby, .up, .div64, .amp_low, .amp_high,
         .spi_sclk, .spi_csn, .spi_mosi, .spi_miso, .clk_logic,
-        .fine, .therm, .bin, .tail, .sel_low, .sel_acq, .div_preset,
+        .fine, .therm, .bin, .tail, .sel_low, .sel_acq, .div_preset, .div_preset_state,
         .bias_en, .tail_en, .bank_en, .amp_en, .lock, .error
     );
 
@@ -99,7 +99,7 @@ module tb_logic;
     int div32_rises = 0;
     int previous_coarse = -1;
 
-    // The lock flag needs two windows of 32 decisions in low gear
+    // The lock flag needs one window of 32 decisions in low gear
     int early_locks = 0;
     int locked_since = 0;
     logic [3:0] previous_state = 4'd0;
@@ -111,7 +111,7 @@ module tb_logic;
 
     always @(posedge lock) begin
         lock_rises++;
-        if (state != Locked || reference_cycles - locked_since < 64) early_locks++;
+        if (state != Locked || reference_cycles - locked_since < 32) early_locks++;
     end
     always @(posedge error) error_rises++;
     always @(posedge div32) div32_rises++;
@@ -320,6 +320,12 @@ module tb_logic;
 
     real power_up_time;
 
+    // Divider preset state in oscillator cycles that cancels the restart delay at the lock frequency, as the
+    // trim at test would set it
+    function automatic int preset_cycles(input real reference);
+        return $rtoi(model.divider_restart_s * 32.0 * reference + 0.5);
+    endfunction
+
     // Without registers the reset values stand (25 C, no code window), so no SPI frame runs during BIAS
     task automatic power_up(input real reference, input real celsius, input bit window, input bit registers = 1);
         logic [15:0] control;
@@ -333,6 +339,7 @@ module tb_logic;
         cycles(8);
         if (!registers) return;
         spi_write(7'h09, 16'($rtoi(celsius)));
+        spi_write(7'h11, 16'(preset_cycles(reference)));
         if (window) begin
             spi_write(7'h0C, window_code(147e6, -40.0));
             spi_write(7'h0D, window_code(153e6, -40.0));

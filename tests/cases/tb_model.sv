@@ -11,6 +11,7 @@ module tb_model;
     logic        sel_low = 1'b0;
     logic        sel_acq = 1'b0;
     logic        div_preset = 1'b1;
+    logic [4:0]  div_preset_state = 5'd0;
     logic        bias_en = 1'b0;
     logic        tail_en = 1'b0;
     logic        bank_en = 1'b1;
@@ -51,6 +52,7 @@ module tb_model;
 
     real base;
     real released;
+    real restart_s;
 
     initial begin
         #1;
@@ -74,7 +76,10 @@ module tb_model;
         tail = 4'd8;
         if (div32_rises != 0) fail("div32 moved while the dividers were preset");
 
-        // RELEASE ON A REFERENCE EDGE: the first rising edge a whole divided cycle later
+        // RELEASE ON A REFERENCE EDGE: the first rising edge a whole divided cycle later. The restart delay is
+        // left out until its own check, so the edges meet the reference.
+        restart_s = model.divider_restart_s;
+        model.divider_restart_s = 0.0;
         @(posedge ref_clk);
         div_preset = 1'b0;
         released = $realtime;
@@ -141,6 +146,32 @@ module tb_model;
         near("first div32 edge after an early release (ps)", $realtime - released, 0.9 * 32.0 / model.frequency * 1e12,
              0.01);
         model.release_phase = 0.0;
+
+        // PRESET STATE OF TWO OSCILLATOR CYCLES, THE RESTART DELAY AND A RESTART PHASE A QUARTER CYCLE LATE
+        model.divider_restart_s = restart_s;
+        if (restart_s <= 0.0 || restart_s > 2e-9) fail($sformatf("divider restart delay of %g s", restart_s));
+        div_preset_state = 5'd2;
+        model.restart_phase = 0.25;
+        div_preset = 1'b1;
+        repeat (4) @(posedge ref_clk);
+        div_preset = 1'b0;
+        released = $realtime;
+        @(posedge div32);
+        near("first div32 edge with a preset state (ps)", $realtime - released,
+             (30.25 / model.frequency + model.divider_restart_s) * 1e12, 0.01);
+        div_preset_state = 5'd0;
+        model.restart_phase = 0.0;
+
+        // DRIFT CURVE: two points, read between them and held beyond them
+        model.drift_curve_c[0] = -40.0;
+        model.drift_curve_hz[0] = 10e6;
+        model.drift_curve_c[1] = 60.0;
+        model.drift_curve_hz[1] = -30e6;
+        model.drift_points = 2;
+        near("curve at 25 C", model.drift_at(25.0), 0.0, 1.0);
+        near("curve at -40 C", model.drift_at(-40.0), 26e6, 1.0);
+        near("curve beyond its last point", model.drift_at(100.0), -14e6, 1.0);
+        model.drift_points = 0;
 
         // STANDBY: the tank stops and the dividers hold
         tail_en = 1'b0;

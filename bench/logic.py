@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 TABLES = CASES / "model_tables_tt.txt"
+CURVE = CASES / "drift_curve_assumed_tt.txt"
 
 CASE = re.compile(r"^case (\S+) (pass|fail)(?: (.*))?$")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -18,7 +19,8 @@ FIGURE_LIKE = re.compile(r"^\s*\w+\s*=|^\s*case\b")
 FATAL = re.compile(r"FATAL|VVP ERROR|^ERROR|error:|Error:|watchdog", re.M)
 
 LOGIC_FIGURES = {"failures": int, "out_of_range_misses": int, "out_of_range_cases": int,
-                 "cold_lock_worst_us": float, "relock_decisions_worst": int, "relock_worst_us": float}
+                 "cold_lock_worst_us": float, "relock_decisions_worst": int, "relock_worst_us": float,
+                 "relock_any_worst_us": float, "coarse_step_excursion_worst_ps": float}
 RESET_FIGURES = {"reset_unknowns": int, "checks": int}
 
 
@@ -115,8 +117,9 @@ def logic():
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
     if not any(path.name == "pll_control.sv" for path in rtl):
         raise BenchFailure("rtl/pll_control.sv is missing")
-    if not TABLES.exists():
-        raise BenchFailure(f"the model tables {TABLES.name} are missing")
+    for needed in (TABLES, CURVE):
+        if not needed.exists():
+            raise BenchFailure(f"the model input {needed.name} is missing")
 
     # The model's own known answers come first, since every case leans on them
     answers = simulate(folder, "tb_model", [CASES / "tb_model.sv", CASES / "pll_model.sv"], [f"+tables={TABLES}"])
@@ -125,7 +128,7 @@ def logic():
 
     reset = reset_figures(simulate(folder, "tb_control_reset", [CASES / "tb_control_reset.sv", *rtl]))
     text = simulate(folder, "tb_logic", [CASES / "tb_logic.sv", CASES / "pll_model.sv", *rtl],
-                    [f"+tables={TABLES}"])
+                    [f"+tables={TABLES}", f"+curve={CURVE}"])
     found, cases = logic_figures(text)
 
     for name, passed, detail in cases:
@@ -137,6 +140,8 @@ def logic():
     print(f"cold_lock_worst_us = {found['cold_lock_worst_us']:.2f}")
     print(f"relock_decisions_worst = {found['relock_decisions_worst']}")
     print(f"relock_worst_us = {found['relock_worst_us']:.2f}")
+    print(f"relock_any_worst_us = {found['relock_any_worst_us']:.2f}")
+    print(f"coarse_step_excursion_worst_ps = {found['coarse_step_excursion_worst_ps']:.1f}")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,9 @@ module code_window (
     input  logic              start,
     input  logic [5:0]        coarse,
     input  logic [7:0]        fine,
-    input  logic [7:0]        step,          // fine LSB per coarse step
+    input  logic [7:0]        step_b0,       // fine LSB per coarse step of each kind
+    input  logic [7:0]        step_b1,
+    input  logic [7:0]        step_cell,
     input  logic signed [7:0] temperature,   // degrees C
     input  logic signed [7:0] trim_low,      // T1
     input  logic signed [7:0] trim_high,     // T2
@@ -19,7 +21,8 @@ module code_window (
 );
 
     // Codes are placed on one line in fine LSB that rises with frequency, so
-    // coarse 0 (the top of the band) sits highest, and
+    // coarse 0 (the top of the band) sits highest, each coarse transition
+    // counted with the learned step of its kind, and
     //   limit = at_low + (at_high - at_low) * offset / span.
     // Both sides of each bound are multiplied by span, made positive first,
     // so no divider is needed. Equal trim temperatures use the T1 limits.
@@ -56,15 +59,26 @@ module code_window (
     logic signed [17:0] addend;
     logic signed [27:0] product;
 
-    function automatic logic signed [17:0] coarse_difference(input logic [5:0] minuend,
-                                                             input logic [5:0] subtrahend);
-        return 18'($signed({1'b0, minuend}) - $signed({1'b0, subtrahend}));
+    // Transitions of each kind between a code and coarse 63, fine 0
+    function automatic logic signed [17:0] position(input logic [5:0] code, input logic [7:0] fine_code,
+                                                    input logic [7:0] b0, input logic [7:0] b1,
+                                                    input logic [7:0] thermometer);
+        logic [6:0] code_wide;
+        logic [5:0] count_b0;
+        logic [4:0] count_b1;
+        logic [3:0] count_cell;
+        code_wide  = {1'b0, code};
+        count_b0   = 6'(7'd32 - ((code_wide + 7'd1) >> 1));
+        count_b1   = 5'(7'd16 - ((code_wide + 7'd2) >> 2));
+        count_cell = 4'(7'd15 - (code_wide >> 2));
+        return 18'(count_b0 * b0) + 18'(count_b1 * b1) + 18'(count_cell * thermometer) + 18'(fine_code);
     endfunction
 
-    function automatic logic signed [17:0] fine_sum(input logic [7:0] plus, input logic [7:0] minus,
-                                                    input logic signed [17:0] extra);
-        return $signed({10'd0, plus}) - $signed({10'd0, minus}) + extra;
-    endfunction
+    logic signed [17:0] held_position;
+    logic signed [17:0] slow_low_position;
+    logic signed [17:0] fast_low_position;
+    logic signed [17:0] slow_high_position;
+    logic signed [17:0] fast_high_position;
 
     logic [5:0] slow_low_coarse;
     logic [5:0] fast_low_coarse;
@@ -80,30 +94,34 @@ module code_window (
     assign {slow_high_coarse, slow_high_fine} = slow_high;
     assign {fast_high_coarse, fast_high_fine} = fast_high;
 
+    assign held_position      = position(held_coarse, held_fine, step_b0, step_b1, step_cell);
+    assign slow_low_position  = position(slow_low_coarse, slow_low_fine, step_b0, step_b1, step_cell);
+    assign fast_low_position  = position(fast_low_coarse, fast_low_fine, step_b0, step_b1, step_cell);
+    assign slow_high_position = position(slow_high_coarse, slow_high_fine, step_b0, step_b1, step_cell);
+    assign fast_high_position = position(fast_high_coarse, fast_high_fine, step_b0, step_b1, step_cell);
+
     always_comb begin
         factor = '0;
         scale  = '0;
         addend = '0;
         case (product_index)
             4'd1: begin
-                factor = coarse_difference(slow_low_coarse, held_coarse);
-                scale  = $signed({2'b00, step});
-                addend = fine_sum(held_fine, slow_low_fine, $signed({10'd0, margin}));
+                factor = held_position - slow_low_position;
+                scale  = 10'sd1;
+                addend = $signed({10'd0, margin});
             end
             4'd2: begin
-                factor = coarse_difference(fast_low_coarse, held_coarse);
-                scale  = $signed({2'b00, step});
-                addend = fine_sum(held_fine, fast_low_fine, -$signed({10'd0, margin}));
+                factor = held_position - fast_low_position;
+                scale  = 10'sd1;
+                addend = -$signed({10'd0, margin});
             end
             4'd3: begin
-                factor = coarse_difference(slow_low_coarse, slow_high_coarse);
-                scale  = $signed({2'b00, step});
-                addend = fine_sum(slow_high_fine, slow_low_fine, 18'sd0);
+                factor = slow_high_position - slow_low_position;
+                scale  = 10'sd1;
             end
             4'd4: begin
-                factor = coarse_difference(fast_low_coarse, fast_high_coarse);
-                scale  = $signed({2'b00, step});
-                addend = fine_sum(fast_high_fine, fast_low_fine, 18'sd0);
+                factor = fast_high_position - fast_low_position;
+                scale  = 10'sd1;
             end
             4'd5: begin
                 factor = slow_gap;

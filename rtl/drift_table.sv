@@ -15,6 +15,7 @@ module drift_table (
     input  logic [7:0]        step_cell,
     input  logic              sleep,                // entering standby
     input  logic              learn,                // lock flag rising
+    input  logic              relevel,              // a search, so the next lock moves the whole table
     input  logic [5:0]        coarse,
     input  logic [7:0]        fine,                 // settled mean
     output logic              shift_valid,
@@ -23,6 +24,7 @@ module drift_table (
 
     localparam int Entries = 10;                    // -40 to 140 C
     localparam logic signed [17:0] FineRange = 18'sd255;
+    localparam logic signed [17:0] LearnLimit = 18'sd510;
     localparam logic signed [17:0] EntryLimit = 18'sd65535;
 
     // CODE LINE
@@ -137,9 +139,11 @@ module drift_table (
     assign fill_value   = 38'(sum_low >>> 1) + (fill_rise >>> 8);
 
     // LEARNING
-    // A lock within one fine range of the table refreshes the entries around
-    // its temperature. One further away means the reference or the codes
-    // moved, so the whole table moves with it.
+    // A lock refreshes the entries around its temperature. The first lock
+    // after a search, or one more than two fine ranges off the table, means
+    // the reference or the codes moved, so the whole table moves with it and
+    // keeps its shape.
+    logic               level_pending;
     logic               learn_pending;
     logic signed [17:0] learn_position;
     logic signed [7:0]  learn_temperature;
@@ -148,7 +152,7 @@ module drift_table (
 
     assign point_temperature = learn_pending ? learn_temperature : temperature;
     assign learn_error       = learn_position - point_value;
-    assign learn_whole       = (learn_error > FineRange) || (learn_error < -FineRange);
+    assign learn_whole       = level_pending || (learn_error > LearnLimit) || (learn_error < -LearnLimit);
 
     typedef enum logic [1:0] {IDLE, DIVIDE, FILL, REFRESH} phase_t;
     phase_t phase;
@@ -162,6 +166,7 @@ module drift_table (
             sleep_temperature <= '0;
             sleep_known       <= 1'b0;
             learn_pending     <= 1'b0;
+            level_pending     <= 1'b1;
             learn_position    <= '0;
             learn_temperature <= '0;
             phase             <= IDLE;
@@ -175,6 +180,7 @@ module drift_table (
                 sleep_temperature <= temperature;
                 sleep_known       <= temperature_written;
             end
+            if (relevel) level_pending <= 1'b1;
 
             case (phase)
                 IDLE: begin
@@ -228,6 +234,7 @@ module drift_table (
                             entries[k] <= entries[k] + learn_error;
                     end
                     learn_pending <= 1'b0;
+                    level_pending <= relevel;
                     phase         <= IDLE;
                 end
             endcase

@@ -121,7 +121,6 @@ module pll_control (
     logic [3:0]         state_code;
     logic               codes_valid;
     logic [5:0]         coarse;
-    logic [7:0]         learned_step;
     logic [15:0]        accumulator;
     logic [7:0]         step_b0;
     logic [7:0]         step_b1;
@@ -324,7 +323,9 @@ module pll_control (
         .start       (window_start),
         .coarse      (coarse),
         .fine        (short_mean[15:8]),
-        .step        (learned_step),
+        .step_b0     (step_b0),
+        .step_b1     (step_b1),
+        .step_cell   (step_cell),
         .temperature (temperature),
         .trim_low    (trim_low),
         .trim_high   (trim_high),
@@ -363,6 +364,7 @@ module pll_control (
         .step_cell           (step_cell),
         .sleep               (sleep_entered),
         .learn               (lock_learn),
+        .relevel             (search_start),
         .coarse              (coarse),
         .fine                (mean_rounded[8] ? 8'd255 : mean_rounded[7:0]),
         .shift_valid         (shift_valid),
@@ -413,7 +415,6 @@ module pll_control (
         .step_b0         (step_b0),
         .step_b1         (step_b1),
         .step_cell       (step_cell),
-        .learned_step    (learned_step),
         .shift_valid     (shift_valid),
         .predicted_shift (predicted_shift),
         .sleep_entered   (sleep_entered),

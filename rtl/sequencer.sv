@@ -56,7 +56,6 @@ module sequencer (
     output logic [7:0]  step_b0,           // learned steps, one for each kind of transition
     output logic [7:0]  step_b1,
     output logic [7:0]  step_cell,
-    output logic [7:0]  learned_step,      // mean over a group of four codes
 
     // DRIFT PREDICTION
     input  logic        shift_valid,
@@ -177,7 +176,6 @@ module sequencer (
     logic [1:0] bottom_kind;       // coarse + 1
     logic [7:0] top_step;
     logic [7:0] bottom_step;
-    logic [9:0] step_sum;
 
     logic [1:0] coarse_below;
 
@@ -186,10 +184,6 @@ module sequencer (
     assign bottom_kind  = kind_of(coarse[1:0]);
     assign top_step    = step_for(top_kind, step_b0, step_b1, step_cell);
     assign bottom_step = step_for(bottom_kind, step_b0, step_b1, step_cell);
-
-    // two b0 steps in every group of four codes
-    assign step_sum     = {1'b0, step_b0, 1'b0} + {2'b00, step_b1} + {2'b00, step_cell} + 10'd2;
-    assign learned_step = 8'(step_sum >> 2);
 
     // SATURATION STEP
     logic        saturated;
@@ -245,6 +239,37 @@ module sequencer (
     assign step_measured = 8'((step_rounded < step_floor) ? step_floor
                              : (step_rounded > step_ceiling) ? step_ceiling : step_rounded);
 
+    // Kinds not yet served start from the one learned, scaled by the ratios
+    // of the bank's steps (b1 1.070 and a cell 1.258 times b0, the same at
+    // tt, slow and fast within 0.5%), in 1/256.
+    localparam logic [8:0] B1OverB0   = 9'd274;
+    localparam logic [8:0] CellOverB0 = 9'd322;
+    localparam logic [8:0] B0OverB1   = 9'd239;
+    localparam logic [8:0] CellOverB1 = 9'd301;
+    localparam logic [8:0] B0OverCell = 9'd204;
+    localparam logic [8:0] B1OverCell = 9'd218;
+
+    function automatic logic [7:0] scaled(input logic [7:0] step, input logic [8:0] ratio);
+        logic [9:0] product;
+        product = 10'((18'(step) * 18'(ratio) + 18'd128) >> 8);
+        return (product > 10'd255) ? 8'd255 : product[7:0];
+    endfunction
+
+    logic [1:0] learn_kind;
+    logic [1:0] learn_lower;
+    logic [7:0] estimate_b0;
+    logic [7:0] estimate_b1;
+    logic [7:0] estimate_cell;
+
+    assign learn_lower   = (coarse < learn_coarse) ? coarse[1:0] : learn_coarse[1:0];
+    assign learn_kind    = kind_of(learn_lower);
+    assign estimate_b0   = (learn_kind == 2'd1) ? scaled(step_measured, B0OverB1)
+                         : (learn_kind == 2'd2) ? scaled(step_measured, B0OverCell) : step_measured;
+    assign estimate_b1   = (learn_kind == 2'd0) ? scaled(step_measured, B1OverB0)
+                         : (learn_kind == 2'd2) ? scaled(step_measured, B1OverCell) : step_measured;
+    assign estimate_cell = (learn_kind == 2'd0) ? scaled(step_measured, CellOverB0)
+                         : (learn_kind == 2'd1) ? scaled(step_measured, CellOverB1) : step_measured;
+
     // Neighbour for learning, chosen on the side where the fine code has room
     logic        learn_up;
     logic [15:0] learn_start;
@@ -253,6 +278,15 @@ module sequencer (
     assign learn_start = learn_up
         ? ((short_mean > 16'hFFFF - nominal_shift) ? 16'hFFFF : short_mean + nominal_shift)
         : ((short_mean < nominal_shift) ? 16'h0000 : short_mean - nominal_shift);
+
+    // The settled window after a step in lock gives its kind a new step.
+    task automatic refresh_step();
+        case (refresh_kind)
+            2'd1:    step_b1   <= step_measured;
+            2'd2:    step_cell <= step_measured;
+            default: step_b0   <= step_measured;
+        endcase
+    endtask
 
     // SEQUENCE
     always_ff @(posedge clk or negedge rst_n) begin
@@ -373,7 +407,6 @@ module sequencer (
                         learn_phase   <= learned_valid ? 2'd0 : 2'd1;
                         count_pending <= !learned_valid;
                         monitor_clean <= 1'b0;
-                        refresh_pending <= 1'b0;
                     end else if (stby) begin
                         state <= STANDBY;
                     end else if (timer == 11'(AcquireLimit)) begin
@@ -389,10 +422,11 @@ module sequencer (
                         if ((mean_top && coarse == 6'd0) || (mean_bottom && coarse == 6'd63)) begin
                             state <= ERROR;
                         end else begin
-                            coarse         <= mean_top ? coarse - 6'd1 : coarse + 6'd1;
-                            integral_load  <= 1'b1;
-                            integral_value <= mean_top ? accumulator - nominal_shift : accumulator + nominal_shift;
-                            good_window    <= 1'b0;
+                            coarse          <= mean_top ? coarse - 6'd1 : coarse + 6'd1;
+                            integral_load   <= 1'b1;
+                            integral_value  <= mean_top ? accumulator - nominal_shift : accumulator + nominal_shift;
+                            good_window     <= 1'b0;
+                            refresh_pending <= 1'b0;
                         end
                     end else if (saturated && learn_phase == 2'd2) begin
                         // the second code is out of the fine range, so fall back
@@ -409,12 +443,13 @@ module sequencer (
                         if (step_blocked) begin
                             state <= ERROR;
                         end else begin
-                            coarse         <= coarse_stepped;
-                            integral_load  <= 1'b1;
-                            integral_value <= fine_stepped;
-                            good_window    <= 1'b0;
-                            shift_pending  <= 1'b0;
-                            monitor_clean  <= 1'b0;
+                            coarse          <= coarse_stepped;
+                            integral_load   <= 1'b1;
+                            integral_value  <= fine_stepped;
+                            good_window     <= 1'b0;
+                            shift_pending   <= 1'b0;
+                            monitor_clean   <= 1'b0;
+                            refresh_pending <= 1'b0;
                         end
                     end else if (count_good) begin
                         count_pending <= 1'b0;
@@ -424,9 +459,11 @@ module sequencer (
                         shift_pending <= 1'b0;
                     end else if (shift_pending && reversal && !count_pending
                                  && (window_answer || !window_enable)) begin
-                        state          <= MIDDLE;
-                        integral_load  <= 1'b1;
-                        integral_value <= short_mean;
+                        state           <= MIDDLE;
+                        integral_load   <= 1'b1;
+                        integral_value  <= short_mean;
+                        refresh_pending <= 1'b0;
+                        if (refresh_pending) refresh_step();
                     end else if (short_done) begin
                         good_window <= settle_window;
                         if (settle_window && good_window) begin
@@ -440,11 +477,10 @@ module sequencer (
                                 good_window    <= 1'b0;
                                 timer          <= '0;
                             end else begin
-                                // the kinds not yet served start from the one learned
                                 if (learn_phase == 2'd2) begin
-                                    step_b0       <= step_measured;
-                                    step_b1       <= step_measured;
-                                    step_cell     <= step_measured;
+                                    step_b0       <= estimate_b0;
+                                    step_b1       <= estimate_b1;
+                                    step_cell     <= estimate_cell;
                                     learned_valid <= 1'b1;
                                     learn_phase   <= 2'd0;
                                 end
@@ -492,13 +528,7 @@ module sequencer (
                             integral_load   <= 1'b1;
                             integral_value  <= short_mean;
                             refresh_pending <= 1'b0;
-                            if (refresh_pending) begin
-                                case (refresh_kind)
-                                    2'd1:    step_b1   <= step_measured;
-                                    2'd2:    step_cell <= step_measured;
-                                    default: step_b0   <= step_measured;
-                                endcase
-                            end
+                            if (refresh_pending) refresh_step();
                         end else if (short_done && settle_window) begin
                             shift_pending <= 1'b1;
                         end

@@ -66,10 +66,13 @@ module tb_logic;
     localparam int HoldCycles = 512;        // lock judged over this run
     localparam int ErrorHold = 1000;
     localparam real ColdLockLimitUs = 80.0;
+    localparam real RelockLimitUs = 2.0;
     localparam real WanderLimitPs = 50.0;
     localparam real SpiHalf = 80e3;         // ps, six logic cycles
 
     int unsigned seed = 32'd20261222;
+    string suffix = "";          // names the cases of the curved drift run
+    bit    window_on = 1'b1;     // code window check in the cold locks
 
     // REFERENCE
     real ref_hz = 150e6;
@@ -81,7 +84,7 @@ module tb_logic;
     end
 
     // WATCHDOG
-    localparam int WatchdogCycles = 400000;
+    localparam int WatchdogCycles = 1200000;
     int reference_cycles = 0;
 
     always @(posedge ref_clk) begin
@@ -146,6 +149,7 @@ module tb_logic;
     real   cold_lock_worst_us = 0.0;
     int    relock_decisions_worst = 0;
     real   relock_worst_us = 0.0;
+    real   relock_any_worst_us = 0.0;     // also the wakes outside the relock conditions
     string only = "";
 
     int mark_lock_rises, mark_error_rises, mark_lock_with_error, mark_unknown, mark_jumps, mark_search;
@@ -340,11 +344,11 @@ module tb_logic;
         if (!registers) return;
         spi_write(7'h09, 16'($rtoi(celsius)));
         spi_write(7'h11, 16'(preset_cycles(reference)));
+        spi_write(7'h0C, window_code(147e6, -40.0));
+        spi_write(7'h0D, window_code(153e6, -40.0));
+        spi_write(7'h0E, window_code(147e6, 125.0));
+        spi_write(7'h0F, window_code(153e6, 125.0));
         if (window) begin
-            spi_write(7'h0C, window_code(147e6, -40.0));
-            spi_write(7'h0D, window_code(153e6, -40.0));
-            spi_write(7'h0E, window_code(147e6, 125.0));
-            spi_write(7'h0F, window_code(153e6, 125.0));
             spi_read(7'h03, control);
             spi_write(7'h03, control | 16'd1);
         end
@@ -369,8 +373,9 @@ module tb_logic;
         string name;
         if (celsius < 0) name = $sformatf("cold_lock_%0d_m%0d", $rtoi(reference / 1e6 + 0.5), $rtoi(-celsius));
         else             name = $sformatf("cold_lock_%0d_%0d", $rtoi(reference / 1e6 + 0.5), $rtoi(celsius));
+        name = {name, suffix};
         case_begin();
-        power_up(reference, celsius, 1'b1);
+        power_up(reference, celsius, window_on);
         wait_outcome(ColdLimit, outcome, spent);
         lock_us = ($realtime - power_up_time) * 1e-6;
         if (outcome != 1) begin
@@ -387,50 +392,175 @@ module tb_logic;
     endtask
 
     // WAKE
-    // Standby for a while, the temperature moved while asleep, then wake; the decisions from wake to the lock flag
-    // are counted.
-    task automatic wake(input string name, input real celsius, input real release_offset = 0.0);
-        int    tail_before;
-        int    tail_moved;
+    // Standby for a while, the temperature moved while asleep and written by the radio, then wake. The decisions
+    // and the time from wake to the lock flag are counted. The oscillator's restart phase steps through a whole
+    // cycle from one wake to the next.
+    localparam int RestartPhases = 8;
+    int  restart_index = 0;
+    int  shift_coarse = 0;       // coarse code moved by the last wake's shift
+    int  shift_fine = 0;         // fine code moved by the last wake's shift
+    bit  expect_no_shift = 0;
+
+    function automatic real next_restart_phase();
+        real value;
+        value = real'((restart_index * 3) % RestartPhases) / RestartPhases - 0.5;
+        restart_index++;
+        return value;
+    endfunction
+
+    // Codes before sleep and once WAKE has applied its shift
+    task automatic watch_shift(input int coarse_before, input int fine_before);
+        bit reached;
+        wait_state(Acquire, 400, reached);
+        shift_coarse = model.coarse_code() - coarse_before;
+        shift_fine = fine - fine_before;
+    endtask
+
+    // Relock from the falling edge of stby; counted wakes make relock_worst_us
+    task automatic relock_from_wake(input string name, input bit counted, input real restart, input int tail_before,
+                                    input int coarse_before, input int fine_before, input string prefix);
         int    decisions;
         int    outcome;
         int    spent;
+        int    tail_moved;
         bit    held;
-        bit    reached;
         real   relock_us;
         real   wake_time;
         string detail;
+        model.restart_phase = restart;
+        #777 stby = 1'b0;
+        wake_time = $realtime;
+        decisions = model.detector_decisions;
+        fork
+            watch_shift(coarse_before, fine_before);
+            wait_outcome(WakeLimit, outcome, spent);
+        join
+        decisions = model.detector_decisions - decisions;
+        relock_us = ($realtime - wake_time) * 1e-6;
+        model.restart_phase = 0.0;
+        if (outcome != 1) begin
+            case_end(name, 0, $sformatf("%sno relock: %s after %.2f us, state %s", prefix, outcome_name(outcome),
+                                        relock_us, state_name(state)));
+            return;
+        end
+        if (counted && decisions > relock_decisions_worst) relock_decisions_worst = decisions;
+        if (counted && relock_us > relock_worst_us) relock_worst_us = relock_us;
+        if (relock_us > relock_any_worst_us) relock_any_worst_us = relock_us;
+        judge_lock(held, detail);
+        tail_moved = tail - tail_before;
+        case_end(name, held && search_cycles == mark_search && error_rises == mark_error_rises
+                 && tail_moved * tail_moved <= 1 && (!counted || relock_us <= RelockLimitUs)
+                 && (!expect_no_shift || (shift_coarse == 0 && shift_fine * shift_fine <= 1)),
+                 $sformatf("%sdecisions=%0d relock_us=%.2f restart=%.3f shift=%0d/%0d tail %0d to %0d %s%s", prefix,
+                           decisions, relock_us, restart, shift_coarse, shift_fine, tail_before, tail, detail,
+                           pick(search_cycles == mark_search, "", " searched again")));
+    endtask
+
+    task automatic wake(input string name, input real celsius, input real release_offset = 0.0,
+                        input bit counted = 1, input bit write = 1);
+        int    tail_before;
+        int    coarse_before;
+        int    fine_before;
+        bit    reached;
+        real   restart;
         case_begin();
         tail_before = tail;
+        coarse_before = model.coarse_code();
+        fine_before = fine;
+        restart = next_restart_phase();
+        stby = 1'b1;
+        wait_state(Standby, 200, reached);
+        cycles(150);
+        model.set_temperature(celsius);
+        if (write) spi_write(7'h09, 16'($rtoi(celsius)));
+        model.release_phase = release_offset;
+        cycles(150);
+        if (!reached) begin
+            case_end(name, 0, "standby never entered");
+            stby = 1'b0;
+            return;
+        end
+        relock_from_wake(name, counted, restart, tail_before, coarse_before, fine_before, "");
+        model.release_phase = 0.0;
+    endtask
+
+    // A second stby while WAKE applies its shift: the loop goes back to sleep with the shifted codes and the
+    // wake temperature stored, and the next wake predicts from there
+    task automatic wake_interrupted(input string name, input real celsius, input real again, input int delay);
+        int    tail_before;
+        int    coarse_before;
+        int    fine_before;
+        int    coarse_woken;
+        bit    reached;
+        bit    slept;
+        real   restart;
+        string prefix;
+        case_begin();
+        tail_before = tail;
+        coarse_before = model.coarse_code();
+        fine_before = fine;
+        restart = next_restart_phase();
         stby = 1'b1;
         wait_state(Standby, 200, reached);
         cycles(150);
         model.set_temperature(celsius);
         spi_write(7'h09, 16'($rtoi(celsius)));
-        model.release_phase = release_offset;
         cycles(150);
         #777 stby = 1'b0;
-        wake_time = $realtime;
-        decisions = model.detector_decisions;
-        wait_outcome(WakeLimit, outcome, spent);
-        decisions = model.detector_decisions - decisions;
-        relock_us = ($realtime - wake_time) * 1e-6;
-        model.release_phase = 0.0;
-        if (outcome != 1) begin
-            case_end(name, 0, $sformatf("no relock: %s after %.2f us, state %s%s",
-                                        outcome_name(outcome), relock_us, state_name(state),
-                                        pick(reached, "", ", standby never entered")));
+        wait_state(Wake, 50, slept);
+        repeat (delay) @(posedge clk_logic);
+        #333 stby = 1'b1;
+        coarse_woken = model.coarse_code();
+        wait_state(Standby, 400, slept);
+        cycles(150);
+        model.set_temperature(again);
+        spi_write(7'h09, 16'($rtoi(again)));
+        cycles(150);
+        if (!reached || !slept) begin
+            case_end(name, 0, $sformatf("standby %s", pick(reached, "not entered again", "never entered")));
+            stby = 1'b0;
             return;
         end
-        if (decisions > relock_decisions_worst) relock_decisions_worst = decisions;
-        if (relock_us > relock_worst_us) relock_worst_us = relock_us;
-        judge_lock(held, detail);
-        tail_moved = tail - tail_before;
-        case_end(name, held && reached && search_cycles == mark_search && error_rises == mark_error_rises
-                 && tail_moved * tail_moved <= 1,
-                 $sformatf("decisions=%0d relock_us=%.2f tail %0d to %0d %s%s%s", decisions, relock_us, tail_before,
-                           tail, detail, pick(search_cycles == mark_search, "", " searched again"),
-                           pick(reached, "", " no standby")));
+        prefix = $sformatf("fine %0d at coarse %0d, stby again %0d cycles into WAKE at coarse %0d, ", fine_before,
+                           coarse_before, delay, coarse_woken);
+        relock_from_wake(name, 1'b1, restart, tail_before, model.coarse_code(), fine, prefix);
+    endtask
+
+    // Restart phase over a whole oscillator cycle, on wakes without drift
+    task automatic restart_sweep(input string name);
+        bit    reached;
+        int    outcome;
+        int    spent;
+        real   phase;
+        real   relock_us;
+        real   worst_us = 0.0;
+        real   worst_phase = 0.0;
+        real   wake_time;
+        bit    pass = 1;
+        case_begin();
+        for (int k = 0; k < RestartPhases; k++) begin
+            phase = real'(k) / RestartPhases - 0.5;
+            stby = 1'b1;
+            wait_state(Standby, 200, reached);
+            cycles(200);
+            model.restart_phase = phase;
+            #777 stby = 1'b0;
+            wake_time = $realtime;
+            wait_outcome(WakeLimit, outcome, spent);
+            relock_us = ($realtime - wake_time) * 1e-6;
+            model.restart_phase = 0.0;
+            if (!reached || outcome != 1) pass = 0;
+            if (relock_us > worst_us) begin
+                worst_us = relock_us;
+                worst_phase = phase;
+            end
+            cycles(200);
+        end
+        if (worst_us > relock_worst_us) relock_worst_us = worst_us;
+        if (worst_us > relock_any_worst_us) relock_any_worst_us = worst_us;
+        case_end(name, pass && worst_us <= RelockLimitUs && search_cycles == mark_search
+                 && error_rises == mark_error_rises,
+                 $sformatf("%0d phases, worst relock_us=%.2f at restart=%.3f", RestartPhases, worst_us, worst_phase));
     endtask
 
     // The radio's controller writes the present temperature while the loop sleeps
@@ -458,18 +588,12 @@ module tb_logic;
     // The reference is ramped in lock until the fine code sits near one end, with the low-gear step raised to the
     // middle gear's for the ramp so the loop can follow it. The drift while asleep then needs a code beyond that
     // end, so the wake must recentre the fine code on the learned step without a search.
-    task automatic wake_near_end(input string name, input real fine_code, input real degrees);
-        int    outcome;
-        int    spent;
+    task automatic wake_near_end(input string name, input real fine_code, input real degrees,
+                                 input bit interrupt = 0);
         int    code;
-        int    decisions;
         int    fine_before;
-        bit    held;
-        real   wake_time;
-        real   relock_us;
         real   start_hz;
         real   end_hz;
-        string detail;
         case_begin();
         code = model.coarse_code();
         start_hz = ref_hz;
@@ -487,28 +611,13 @@ module tb_logic;
                                         code, fine_code, model.coarse_code(), state_name(state)));
             return;
         end
-        stby = 1'b1;
-        cycles(300);
-        model.set_temperature(model.temperature + degrees);
-        cycles(300);
-        #777 stby = 1'b0;
-        wake_time = $realtime;
-        decisions = model.detector_decisions;
-        wait_outcome(WakeLimit, outcome, spent);
-        decisions = model.detector_decisions - decisions;
-        relock_us = ($realtime - wake_time) * 1e-6;
-        if (outcome != 1) begin
-            case_end(name, 0, $sformatf("fine %0d at coarse %0d before sleep, no relock: %s after %.2f us, state %s",
-                                        fine_before, code, outcome_name(outcome), relock_us, state_name(state)));
-            return;
+        if (interrupt) begin
+            // The carry moves the coarse code in the first cycles of WAKE
+            wake_interrupted(name, model.temperature + degrees, model.temperature + degrees + 5.0, 2);
+        end else begin
+            mark_lock_rises = lock_rises;
+            wake(name, model.temperature + degrees);
         end
-        if (decisions > relock_decisions_worst) relock_decisions_worst = decisions;
-        if (relock_us > relock_worst_us) relock_worst_us = relock_us;
-        judge_lock(held, detail);
-        case_end(name, held && search_cycles == mark_search && error_rises == mark_error_rises,
-                 $sformatf("fine %0d at coarse %0d before sleep, %.0f C asleep, decisions=%0d relock_us=%.2f %s%s",
-                           fine_before, code, degrees, decisions, relock_us, detail,
-                           pick(search_cycles == mark_search, "", " searched again")));
     endtask
 
     // REFERENCE STEPS
@@ -790,7 +899,9 @@ module tb_logic;
 
     // LEARNED COARSE STEP
     // The nominal step register is set 5 LSB off the true step at the lock code. The learned step must come
-    // within 2 LSB of the truth, and a coarse step forced by warming must keep the loop out of SEARCH.
+    // within 2 LSB of the truth, and warming must step the coarse code exactly as often as the fine range needs,
+    // without a search. Learning leaves the loop at either code, so the steps needed are counted from where it
+    // locked.
     task automatic learned_step();
         int          code;
         real         reference;
@@ -804,6 +915,8 @@ module tb_logic;
         int          searched;
         bit          held;
         bit          pass;
+        int          expected_code;
+        real         warmed;
         logic [15:0] reply;
         string       detail;
         case_begin();
@@ -830,24 +943,181 @@ module tb_logic;
         // Warm until the fine code saturates and the coarse code steps towards the top of the band
         searched = search_cycles;
         first_code = model.coarse_code();
-        ramp_temperature(25.0 + 170.0 * model.lsb_at(code) / -model.drift_hz_per_c, 60);
+        warmed = 25.0 + 170.0 * model.lsb_at(code) / -model.drift_hz_per_c;
+        ramp_temperature(warmed, 60);
+        expected_code = first_code;
+        while (expected_code > 0 && fine_for(32.0 * reference, $rtoi(warmed), expected_code) > 255.0)
+            expected_code--;
         wait_outcome(RelockLimit, outcome, spent);
         if (outcome == 1) judge_lock(held, detail);
         else detail = $sformatf("%s, state %s", outcome_name(outcome), state_name(state));
-        pass = pass && outcome == 1 && held && model.coarse_code() == first_code - 1 && search_cycles == searched
+        pass = pass && outcome == 1 && held && model.coarse_code() == expected_code && search_cycles == searched
                && error_rises == mark_error_rises;
         case_end("learned_step", pass,
-                 $sformatf("register=%0d learned=%0.0f true=%.1f/%.1f coarse %0d to %0d%s %s", nominal, learned,
-                           true_below, true_above, first_code, model.coarse_code(),
+                 $sformatf("register=%0d learned=%0.0f true=%.1f/%.1f coarse %0d to %0d (expected %0d)%s %s", nominal,
+                           learned, true_below, true_above, first_code, model.coarse_code(), expected_code,
                            pick(search_cycles == searched, "", " searched again"), detail));
+    endtask
+
+    // COARSE STEPS IN LOCK
+    // The reference is raised until the fine code tops out and the coarse code steps down, eight times, which
+    // serves every kind of transition twice. Each approach runs in middle-gear steps to fine 252 and the last
+    // LSB at 0.0005 LSB a cycle in low gear. The excursion is the largest phase error within StepWatch cycles of
+    // the step. The first step of a kind is served by the step learned after the search, every later one by a
+    // step refreshed in lock.
+    localparam int  StepWatch = 1500;
+    localparam real StepLimitPs = 20.0;
+    localparam real CreepLsb = 0.0005;
+    real step_excursion_worst_ps = 0.0;
+
+    function automatic int kind_of(input int lower);
+        case (lower % 4)
+            1:       return 1;
+            3:       return 2;
+            default: return 0;
+        endcase
+    endfunction
+
+    function automatic string kind_name(input int kind);
+        case (kind)
+            1:       return "b1";
+            2:       return "cell";
+            default: return "b0";
+        endcase
+    endfunction
+
+    task automatic coarse_steps();
+        int    code;
+        int    kind;
+        int    spent;
+        int    served [0:2];
+        real   start_hz;
+        real   end_hz;
+        real   creep_hz;
+        real   error_ps;
+        real   excursion;
+        real   first_worst = 0.0;
+        real   later_worst = 0.0;
+        bit    moved;
+        bit    ok = 1;
+        string first_detail = "";
+        string later_detail = "";
+        string failure = "";
+        case_begin();
+        foreach (served[k]) served[k] = 0;
+        for (int step = 0; step < 8 && ok; step++) begin
+            code = model.coarse_code();
+            start_hz = ref_hz;
+            end_hz = model.frequency_of(code, 252.0, model.temperature) / 32.0;
+            spi_write(7'h06, 16'd32);
+            for (int k = 1; k <= 50; k++) begin
+                ref_hz = start_hz + (end_hz - start_hz) * k / 50.0;
+                cycles(40);
+            end
+            spi_write(7'h06, 16'd1);
+            cycles(600);
+            if (lock !== 1'b1 || model.coarse_code() != code) begin
+                ok = 0;
+                failure = $sformatf(" lock lost approaching the step from coarse %0d, state %s", code,
+                                    state_name(state));
+                break;
+            end
+            creep_hz = CreepLsb * model.lsb_at(code) / 32.0;
+            moved = 0;
+            for (spent = 0; spent < 20000 && !moved; spent++) begin
+                ref_hz += creep_hz;
+                @(posedge ref_clk);
+                moved = model.coarse_code() != code;
+            end
+            if (!moved || model.coarse_code() != code - 1) begin
+                ok = 0;
+                failure = $sformatf(" no single step from coarse %0d, now %0d", code, model.coarse_code());
+                break;
+            end
+            excursion = 0.0;
+            repeat (StepWatch) begin
+                ref_hz += creep_hz;
+                @(posedge ref_clk);
+                error_ps = model.phase_error() * 32.0 / model.frequency * 1e12;
+                if (error_ps < 0) error_ps = -error_ps;
+                if (error_ps > excursion) excursion = error_ps;
+            end
+            kind = kind_of(code - 1);
+            if (served[kind] == 0) begin
+                first_detail = {first_detail, $sformatf(" %0d>%0d:%s:%.1f", code, code - 1, kind_name(kind), excursion)};
+                if (excursion > first_worst) first_worst = excursion;
+            end else begin
+                later_detail = {later_detail, $sformatf(" %0d>%0d:%s:%.1f", code, code - 1, kind_name(kind), excursion)};
+                if (excursion > later_worst) later_worst = excursion;
+            end
+            served[kind]++;
+            cycles(1500);
+            if (lock !== 1'b1) begin
+                ok = 0;
+                failure = $sformatf(" no lock after the step to coarse %0d, state %s", code - 1, state_name(state));
+            end
+        end
+        if (later_worst > step_excursion_worst_ps) step_excursion_worst_ps = later_worst;
+        if (first_worst > step_excursion_worst_ps) step_excursion_worst_ps = first_worst;
+        case_end("coarse_step_first_of_kind", ok && first_worst <= StepLimitPs && search_cycles == mark_search
+                 && error_rises == mark_error_rises,
+                 $sformatf("worst_ps=%.1f steps%s%s", first_worst, first_detail, failure));
+        case_end("coarse_step_refreshed", ok && later_worst <= StepLimitPs && served[1] > 1 && served[2] > 1
+                 && search_cycles == mark_search && error_rises == mark_error_rises,
+                 $sformatf("worst_ps=%.1f learned b0/b1/cell=%0d/%0d/%0d steps%s%s", later_worst, dut.step_b0,
+                           dut.step_b1, dut.step_cell, later_detail, failure));
+    endtask
+
+    // WAKES AT THE ENDS OF THE TEMPERATURE RANGE
+    // 40 C of warming from -40 C and of cooling from 125 C at 147, 150 and 153 MHz, the first wake at a new
+    // temperature on the trims' straight line. At 150 MHz the loop then returns and goes again, so the table has
+    // learned both temperatures.
+    string wake_names_150 [0:5] = '{"wake_no_drift", "wake_restart_sweep", "wake_fine_mid", "wake_near_fine_top",
+                                    "wake_stby_in_carry", "wake_stby_in_shift"};
+
+    task automatic end_wakes(input real reference, input real from, input real to, input string name,
+                             input bit learn);
+        bit locked;
+        cold_lock(reference, from, locked);
+        if (!locked) begin
+            case_end({name, suffix}, 0, "no lock to start from");
+            if (learn) begin
+                case_end({name, "_return", suffix}, 0, "no lock to start from");
+                case_end({name, "_learned", suffix}, 0, "no lock to start from");
+            end
+            return;
+        end
+        wake({name, suffix}, to);
+        if (learn) begin
+            wake({name, "_return", suffix}, from);
+            wake({name, "_learned", suffix}, to);
+        end
+    endtask
+
+    task automatic ends_of_range();
+        end_wakes(147e6, -40.0, 0.0, "wake_warmed_40_147", 1'b0);
+        end_wakes(150e6, -40.0, 0.0, "wake_warmed_40", 1'b1);
+        end_wakes(153e6, -40.0, 0.0, "wake_warmed_40_153", 1'b0);
+        end_wakes(147e6, 125.0, 85.0, "wake_cooled_40_147", 1'b0);
+        end_wakes(150e6, 125.0, 85.0, "wake_cooled_40", 1'b1);
+        end_wakes(153e6, 125.0, 85.0, "wake_cooled_40_153", 1'b0);
+
+        // Dividers that restart 0.1 of a divided cycle (about 0.65 ns) off the reference edge, as a preset state
+        // three oscillator cycles off would
+        wake({"wake_release_early", suffix}, 85.0, 0.1, 1'b0);
+        wake({"wake_release_late", suffix}, 85.0, -0.1, 1'b0);
     endtask
 
     // SEQUENCE
     real top_reach_hz;
     real bottom_reach_hz;
 
+    string curve_path;
+
     initial begin
         bit locked;
+        int outcome;
+        int spent;
         enable = 1'b0;
         void'($value$plusargs("only=%s", only));
         #1;
@@ -861,44 +1131,65 @@ module tb_logic;
             cold_lock(150e6, 25.0, locked);
             if (locked) begin
                 wake("wake_no_drift", 25.0);
-                wake_near_end("wake_near_fine_top", 215.0, 10.0);
+                restart_sweep("wake_restart_sweep");
+                wake_near_end("wake_fine_mid", 128.0, 40.0);
+                wake_near_end("wake_near_fine_top", 215.0, 40.0);
+                wake_near_end("wake_stby_in_carry", 20.0, -30.0, 1'b1);
+                wake_interrupted("wake_stby_in_shift", model.temperature - 20.0, model.temperature - 25.0, 0);
             end else begin
-                case_end("wake_no_drift", 0, "no lock to start from");
-                case_end("wake_near_fine_top", 0, "no lock to start from");
+                foreach (wake_names_150[k]) case_end(wake_names_150[k], 0, "no lock to start from");
             end
             cold_lock(153e6, 25.0, locked);
             if (locked) begin
-                wake_near_end("wake_near_fine_bottom", 40.0, -10.0);
+                wake_near_end("wake_near_fine_bottom", 40.0, -40.0);
                 register_write_in_standby();
             end else begin
                 case_end("wake_near_fine_bottom", 0, "no lock to start from");
                 case_end("register_write_in_standby", 0, "no lock to start from");
             end
+            ends_of_range();
+            suffix = "_before_ref_step";
             cold_lock(147e6, -40.0, locked);
+            suffix = "";
             if (locked) step_in_standby(153e6);
             else case_end("ref_step_in_standby", 0, "no lock to start from");
-            cold_lock(150e6, -40.0, locked);
-            if (locked) wake("wake_warmed_40", 0.0);
-            else case_end("wake_warmed_40", 0, "no lock to start from");
-            cold_lock(153e6, -40.0, locked);
-            if (locked) wake("wake_warmed_40_153", 0.0);
-            else case_end("wake_warmed_40_153", 0, "no lock to start from");
-            cold_lock(147e6, 125.0, locked);
-            if (locked) wake("wake_cooled_40_147", 85.0);
-            else case_end("wake_cooled_40_147", 0, "no lock to start from");
-            cold_lock(150e6, 125.0, locked);
-            if (locked) wake("wake_cooled_40", 85.0);
-            else case_end("wake_cooled_40", 0, "no lock to start from");
-            cold_lock(153e6, 125.0, locked);
 
-            // Dividers that restart 0.1 of a divided cycle (about 0.65 ns) off the reference edge
-            if (locked) begin
-                wake("wake_release_early", 125.0, 0.1);
-                wake("wake_release_late", 125.0, -0.1);
+            // A temperature register never written leaves the codes where they slept
+            case_begin();
+            power_up(150e6, 25.0, 1'b0, 1'b0);
+            wait_outcome(ColdLimit, outcome, spent);
+            if (outcome == 1) begin
+                expect_no_shift = 1;
+                wake("wake_temperature_unwritten", 35.0, 0.0, 1'b0, 1'b0);
+                expect_no_shift = 0;
             end else begin
-                case_end("wake_release_early", 0, "no lock to start from");
-                case_end("wake_release_late", 0, "no lock to start from");
+                case_end("wake_temperature_unwritten", 0, "no lock to start from");
             end
+        end
+
+        if (selected("steps")) begin
+            power_up(147.5e6, 25.0, 1'b0);
+            wait_outcome(ColdLimit, outcome, spent);
+            if (outcome == 1) begin
+                cycles(1000);
+                coarse_steps();
+            end else begin
+                case_end("coarse_step_first_of_kind", 0, "no lock to start from");
+                case_end("coarse_step_refreshed", 0, "no lock to start from");
+            end
+        end
+
+        // The same wakes on an assumed curved drift, without the code window, whose straight interpolation the
+        // curve would leave
+        if (selected("curve")) begin
+            if (!$value$plusargs("curve=%s", curve_path)) curve_path = "drift_curve_assumed_tt.txt";
+            model.read_drift_curve(curve_path);
+            suffix = "_curve";
+            window_on = 1'b0;
+            ends_of_range();
+            model.drift_points = 0;
+            suffix = "";
+            window_on = 1'b1;
         end
 
         if (selected("range")) begin
@@ -927,6 +1218,8 @@ module tb_logic;
         $display("cold_lock_worst_us = %.2f", cold_lock_worst_us);
         $display("relock_decisions_worst = %0d", relock_decisions_worst);
         $display("relock_worst_us = %.2f", relock_worst_us);
+        $display("relock_any_worst_us = %.2f", relock_any_worst_us);
+        $display("coarse_step_excursion_worst_ps = %.1f", step_excursion_worst_ps);
         $finish;
     end
 

@@ -112,6 +112,8 @@ module sequencer (
     logic        refresh_pending;   // a step in lock waits for its settled window
     logic [1:0]  refresh_kind;
     logic        carrying;          // predicted shift still moving the coarse code
+    logic        phase_hold;        // after a wake, integral held while the restart phase is pulled in
+    logic        hold_end;
     logic signed [17:0] wake_integral;
 
     assign entered    = (state != state_previous);
@@ -305,6 +307,7 @@ module sequencer (
             carrying       <= 1'b0;
             wake_integral  <= '0;
             lock_learn     <= 1'b0;
+            phase_hold     <= 1'b0;
             learned_valid  <= 1'b0;
             learn_phase    <= '0;
             learn_coarse   <= '0;
@@ -400,6 +403,8 @@ module sequencer (
                 // ACQUISITION GEAR AND STEP LEARNING
                 ACQUIRE: begin
                     timer <= timer + 11'd1;
+                    if (entered)       phase_hold <= (state_previous == WAKE);
+                    else if (hold_end) phase_hold <= 1'b0;
                     if (entered) begin
                         timer         <= '0;
                         good_window   <= 1'b0;
@@ -457,8 +462,7 @@ module sequencer (
                         // a settle that slips cycles, so settle again
                         good_window   <= 1'b0;
                         shift_pending <= 1'b0;
-                    end else if (shift_pending && reversal && !count_pending
-                                 && (window_answer || !window_enable)) begin
+                    end else if (shift_pending && reversal && !count_pending) begin
                         state           <= MIDDLE;
                         integral_load   <= 1'b1;
                         integral_value  <= short_mean;
@@ -522,8 +526,10 @@ module sequencer (
                             refresh_kind    <= saturation_kind;
                             refresh_pending <= 1'b1;
                         end
+                    end else if (state == MIDDLE && window_enable && window_answer && !in_window) begin
+                        state <= ERROR;
                     end else if (state == MIDDLE) begin
-                        if (shift_pending && reversal) begin
+                        if (shift_pending && reversal && (window_answer || !window_enable)) begin
                             state           <= LOCKED;
                             integral_load   <= 1'b1;
                             integral_value  <= short_mean;
@@ -596,7 +602,7 @@ module sequencer (
     assign monitor_start   = count_ready && !entered
                              && (state == MIDDLE || state == LOCKED
                                  || (state == ACQUIRE && count_pending && shift_pending));
-    assign windows_restart = entered || integral_load;
+    assign windows_restart = entered || integral_load || hold_end;
 
     // GEAR
     always_comb begin
@@ -607,7 +613,14 @@ module sequencer (
         endcase
     end
 
-    assign integral_hold = !closed;
+    // The oscillator restarts from rest with up to half a cycle of phase.
+    // The proportional unit alone pulls that in, until the first reversal
+    // or 8 cycles, so the integral does not wind up on it.
+    localparam int unsigned HoldCycles = 8;
+
+    assign hold_end      = phase_hold && state == ACQUIRE && !entered
+                           && (reversal || timer >= 11'(HoldCycles));
+    assign integral_hold = !closed || (phase_hold && state == ACQUIRE);
 
     // The clock stops only after the first STANDBY cycle has turned the
     // blocks off and preset the dividers.

@@ -491,6 +491,7 @@ module tb_logic;
         int    coarse_before;
         int    fine_before;
         int    coarse_woken;
+        int    tail_asleep;         // each wake may move the tail code by one
         bit    reached;
         bit    slept;
         real   restart;
@@ -512,6 +513,7 @@ module tb_logic;
         #333 stby = 1'b1;
         coarse_woken = model.coarse_code();
         wait_state(Standby, 400, slept);
+        tail_asleep = tail;
         cycles(150);
         model.set_temperature(again);
         spi_write(7'h09, 16'($rtoi(again)));
@@ -523,7 +525,7 @@ module tb_logic;
         end
         prefix = $sformatf("fine %0d at coarse %0d, stby again %0d cycles into WAKE at coarse %0d, ", fine_before,
                            coarse_before, delay, coarse_woken);
-        relock_from_wake(name, 1'b1, restart, tail_before, model.coarse_code(), fine, prefix);
+        relock_from_wake(name, 1'b1, restart, tail_asleep, model.coarse_code(), fine, prefix);
     endtask
 
     // Restart phase over a whole oscillator cycle, on wakes without drift
@@ -592,30 +594,30 @@ module tb_logic;
                                  input bit interrupt = 0);
         int    code;
         int    fine_before;
-        real   start_hz;
-        real   end_hz;
+        real   start_c;
+        real   end_c;
         case_begin();
         code = model.coarse_code();
-        start_hz = ref_hz;
-        end_hz = model.frequency_of(code, fine_code, model.temperature) / 32.0;
+        start_c = model.temperature;
+        end_c = start_c + (fine_code - real'(fine)) * model.lsb_at(code) / -model.drift_hz_per_c;
         spi_write(7'h06, 16'd32);
         for (int k = 1; k <= 100; k++) begin
-            ref_hz = start_hz + (end_hz - start_hz) * k / 100.0;
+            model.set_temperature(start_c + (end_c - start_c) * k / 100.0);
             cycles(40);
         end
+        spi_write(7'h09, 16'($rtoi(model.temperature)));
         spi_write(7'h06, 16'd1);
         cycles(1000);
         fine_before = fine;
         if (lock !== 1'b1 || model.coarse_code() != code || lock_rises != mark_lock_rises) begin
-            case_end(name, 0, $sformatf("lock not held at coarse %0d on the ramp to fine %.0f: coarse %0d, state %s",
+            case_end(name, 0, $sformatf("lock not held at coarse %0d on the drift to fine %.0f: coarse %0d, state %s",
                                         code, fine_code, model.coarse_code(), state_name(state)));
             return;
         end
         if (interrupt) begin
             // The carry moves the coarse code in the first cycles of WAKE
-            wake_interrupted(name, model.temperature + degrees, model.temperature + degrees + 5.0, 2);
+            wake_interrupted(name, model.temperature + degrees, model.temperature + degrees - 5.0, 2);
         end else begin
-            mark_lock_rises = lock_rises;
             wake(name, model.temperature + degrees);
         end
     endtask
@@ -1072,7 +1074,7 @@ module tb_logic;
     // 40 C of warming from -40 C and of cooling from 125 C at 147, 150 and 153 MHz, the first wake at a new
     // temperature on the trims' straight line. At 150 MHz the loop then returns and goes again, so the table has
     // learned both temperatures.
-    string wake_names_150 [0:5] = '{"wake_no_drift", "wake_restart_sweep", "wake_fine_mid", "wake_near_fine_top",
+    string wake_names_150 [0:5] = '{"wake_no_drift", "wake_restart_sweep", "wake_near_fine_top", "wake_fine_mid",
                                     "wake_stby_in_carry", "wake_stby_in_shift"};
 
     task automatic end_wakes(input real reference, input real from, input real to, input string name,
@@ -1132,16 +1134,16 @@ module tb_logic;
             if (locked) begin
                 wake("wake_no_drift", 25.0);
                 restart_sweep("wake_restart_sweep");
-                wake_near_end("wake_fine_mid", 128.0, 40.0);
-                wake_near_end("wake_near_fine_top", 215.0, 40.0);
+                wake_near_end("wake_near_fine_top", 215.0, 30.0);
+                wake_near_end("wake_fine_mid", 128.0, -40.0);
                 wake_near_end("wake_stby_in_carry", 20.0, -30.0, 1'b1);
-                wake_interrupted("wake_stby_in_shift", model.temperature - 20.0, model.temperature - 25.0, 0);
+                wake_interrupted("wake_stby_in_shift", model.temperature + 20.0, model.temperature + 25.0, 0);
             end else begin
                 foreach (wake_names_150[k]) case_end(wake_names_150[k], 0, "no lock to start from");
             end
             cold_lock(153e6, 25.0, locked);
             if (locked) begin
-                wake_near_end("wake_near_fine_bottom", 40.0, -40.0);
+                wake_near_end("wake_near_fine_bottom", 40.0, -30.0);
                 register_write_in_standby();
             end else begin
                 case_end("wake_near_fine_bottom", 0, "no lock to start from");

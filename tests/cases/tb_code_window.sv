@@ -8,7 +8,9 @@ module tb_code_window;
     logic              start = 1'b0;
     logic [5:0]        coarse;
     logic [7:0]        fine;
-    logic [7:0]        step = 8'd80;
+    logic [7:0]        step_b0 = 8'd80;
+    logic [7:0]        step_b1 = 8'd80;
+    logic [7:0]        step_cell = 8'd80;
     logic signed [7:0] temperature;
     logic signed [7:0] trim_low;
     logic signed [7:0] trim_high;
@@ -102,6 +104,18 @@ module tb_code_window;
         check(6'd41, 8'd79, 1'b0, "below the T1 slow limit");
         check(6'd20, 8'd0, 1'b1, "T1 fast limit");
         check(6'd20, 8'd1, 1'b0, "above the T1 fast limit");
+
+        // STEPS OF EACH KIND
+        // With b0 70, b1 75 and a cell 90, coarse 40 sits at 12 * 70 + 6 * 75 + 5 * 90 = 1740 and coarse 20 at
+        // 3265. Coarse 41 is one b0 step below 40, and coarse 21 one b0 step below 20.
+        step_b0   = 8'd70;
+        step_b1   = 8'd75;
+        step_cell = 8'd90;
+        check(6'd41, 8'd70, 1'b1, "kinds, slow limit");
+        check(6'd41, 8'd69, 1'b0, "kinds, below the slow limit");
+        check(6'd39, 8'd0, 1'b1, "kinds, a cell step above the slow limit");
+        check(6'd21, 8'd70, 1'b1, "kinds, fast limit");
+        check(6'd21, 8'd71, 1'b0, "kinds, above the fast limit");
 
         if (errors == 0) $display("PASS");
         else             $display("FAIL: %0d errors", errors);

@@ -82,20 +82,26 @@ module tb_control_spi;
         expect_register(7'h0E, {2'b00, 6'd63, 8'd0});
         expect_register(7'h0F, {2'b00, 6'd0, 8'd255});
         expect_register(7'h10, 16'd16);
+        expect_register(7'h11, 16'd2);
+        expect_register(7'h12, {8'd77, 8'd77});
 
         // WRITE AND READ BACK
         write_register(7'h04, 16'd700);
         write_register(7'h09, -16'sd17);
         write_register(7'h0D, {2'b00, 6'd21, 8'd170});
         write_register(7'h10, 16'd85);
+        write_register(7'h11, 16'd7);
         expect_register(7'h04, 16'd700);
         expect_register(7'h09, -16'sd17);
         expect_register(7'h0D, {2'b00, 6'd21, 8'd170});
         expect_register(7'h10, 16'd85);
+        expect_register(7'h11, 16'd7);
 
         // READ-ONLY AND UNUSED ADDRESSES
         write_register(7'h02, 16'd5);
         expect_register(7'h02, 16'd77);
+        write_register(7'h12, 16'd5);
+        expect_register(7'h12, {8'd77, 8'd77});
         write_register(7'h40, 16'hFFFF);
         expect_register(7'h40, 16'h0000);
         expect_register(7'h04, 16'd700);

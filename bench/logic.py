@@ -20,7 +20,8 @@ FATAL = re.compile(r"FATAL|VVP ERROR|^ERROR|error:|Error:|watchdog", re.M)
 
 LOGIC_FIGURES = {"failures": int, "out_of_range_misses": int, "out_of_range_cases": int,
                  "cold_lock_worst_us": float, "relock_decisions_worst": int, "relock_worst_us": float,
-                 "relock_any_worst_us": float, "coarse_step_excursion_worst_ps": float}
+                 "relock_curve_worst_us": float, "relock_any_worst_us": float,
+                 "coarse_step_excursion_worst_ps": float}
 RESET_FIGURES = {"reset_unknowns": int, "checks": int}
 
 
@@ -140,6 +141,7 @@ def logic():
     print(f"cold_lock_worst_us = {found['cold_lock_worst_us']:.2f}")
     print(f"relock_decisions_worst = {found['relock_decisions_worst']}")
     print(f"relock_worst_us = {found['relock_worst_us']:.2f}")
+    print(f"relock_curve_worst_us = {found['relock_curve_worst_us']:.2f}")
     print(f"relock_any_worst_us = {found['relock_any_worst_us']:.2f}")
     print(f"coarse_step_excursion_worst_ps = {found['coarse_step_excursion_worst_ps']:.1f}")
 

@@ -20,7 +20,8 @@ out_of_range_cases = 2
 cold_lock_worst_us = 47.10
 relock_decisions_worst = 312
 relock_worst_us = 2.08
-relock_any_worst_us = 2.61
+relock_curve_worst_us = 4.40
+relock_any_worst_us = 4.40
 coarse_step_excursion_worst_ps = 0.6
 tests/cases/tb_logic.sv:700: $finish called at 900000000000 (1fs)
 """
@@ -30,7 +31,7 @@ def test_known_output():
     found, cases = logic.logic_figures(OUTPUT)
     assert found == {"failures": 1, "out_of_range_misses": 1, "out_of_range_cases": 2,
                      "cold_lock_worst_us": 47.1, "relock_decisions_worst": 312,
-                     "relock_worst_us": 2.08, "relock_any_worst_us": 2.61,
+                     "relock_worst_us": 2.08, "relock_curve_worst_us": 4.4, "relock_any_worst_us": 4.4,
                      "coarse_step_excursion_worst_ps": 0.6}
     assert [(name, passed) for name, passed, _ in cases] == [
         ("cold_lock_150_25", True), ("below_reach", True), ("window_160", False)]

@@ -149,6 +149,7 @@ module tb_logic;
     real   cold_lock_worst_us = 0.0;
     int    relock_decisions_worst = 0;
     real   relock_worst_us = 0.0;
+    real   relock_curve_worst_us = 0.0;   // on the assumed curved drift
     real   relock_any_worst_us = 0.0;     // also the wakes outside the relock conditions
     string only = "";
 
@@ -443,8 +444,12 @@ module tb_logic;
                                         relock_us, state_name(state)));
             return;
         end
-        if (counted && decisions > relock_decisions_worst) relock_decisions_worst = decisions;
-        if (counted && relock_us > relock_worst_us) relock_worst_us = relock_us;
+        if (model.drift_points > 0) begin
+            if (counted && relock_us > relock_curve_worst_us) relock_curve_worst_us = relock_us;
+        end else begin
+            if (counted && decisions > relock_decisions_worst) relock_decisions_worst = decisions;
+            if (counted && relock_us > relock_worst_us) relock_worst_us = relock_us;
+        end
         if (relock_us > relock_any_worst_us) relock_any_worst_us = relock_us;
         judge_lock(held, detail);
         tail_moved = tail - tail_before;
@@ -1220,6 +1225,7 @@ module tb_logic;
         $display("cold_lock_worst_us = %.2f", cold_lock_worst_us);
         $display("relock_decisions_worst = %0d", relock_decisions_worst);
         $display("relock_worst_us = %.2f", relock_worst_us);
+        $display("relock_curve_worst_us = %.2f", relock_curve_worst_us);
         $display("relock_any_worst_us = %.2f", relock_any_worst_us);
         $display("coarse_step_excursion_worst_ps = %.1f", step_excursion_worst_ps);
         $finish;

@@ -1,35 +1,42 @@
 # Logic bench
 
-The logic bench closes the loops of `pll_control` around a phase-domain model of the oscillator, the dividers, the detector and the amplitude detector, in Icarus. It is the command bench `logic` (`python3 bench/logic.py`, or `make logic`) and runs at no corner. It runs the model's known answers (`tests/cases/tb_model.sv`), the reset test (`tests/cases/tb_control_reset.sv`) and the closed-loop testbench (`tests/cases/tb_logic.sv`), in about 0.3 CPU-minutes with the compiles.
+The logic bench closes the loops of `pll_control` around a phase-domain model of the oscillator, the dividers, the detector and the amplitude detector, in Icarus. It is the command bench `logic` (`python3 bench/logic.py`, or `make logic`) and runs at no corner. It runs the model's known answers (`tests/cases/tb_model.sv`), the reset test (`tests/cases/tb_control_reset.sv`) and the closed-loop testbench (`tests/cases/tb_logic.sv`), in about 0.4 CPU-minutes with the compiles (0.40 in the last run, 24 s on one core).
 
 ## Model
 
-The model (`tests/cases/pll_model.sv`) reads the table file `tests/cases/model_tables_tt.txt`, which `tools/model_tables.py` writes from the record of the model bench's tuning part at tt (`make model-tables`).
+The model (`tests/cases/pll_model.sv`) reads the table file `tests/cases/model_tables_tt.txt`, which `tools/model_tables.py` writes from the model bench's tuning and oscillator records at tt (`make model-tables`). The committed file was made from the records of the CI run of commit 9e92597 (schematic). The same run of the tool writes the assumed drift curve `tests/cases/drift_curve_assumed_tt.txt`.
 
-- The oscillator frequency is the table's frequency at the coarse code, plus the fine code times the LSB at that code, plus the proportional units, plus the drift times the temperature's distance from 25 °C. The LSB and the units scale with the fine range measured at each code, as f cubed.
+- The oscillator frequency is the table's frequency at the coarse code, plus the fine code times the LSB at that code, plus the proportional units, plus the drift at the present temperature less the drift at 25 °C. The LSB and the units scale with the fine range measured at each code, as f cubed. The table's frequencies at the 64 codes carry the bank's own steps, about 68, 73 and 86 fine LSB for the three kinds of transition.
+- The drift is a straight slope from the table, or a curve of points with straight lines between them when a testbench loads one.
 - A selected proportional unit moves half its step up or down with the decision. An unselected unit holds one half on and one off and adds nothing.
-- The divided phase is integrated exactly between changes of the codes, and the div32 and div64 edges are scheduled from it. While div_preset is high the dividers hold their preset state, so the first div32 edge comes one divided cycle after the release (less an offset that a case can set).
+- The divided phase is integrated exactly between changes of the codes, and the div32 and div64 edges are scheduled from it. While div_preset is high the dividers hold their preset state. The first div32 edge then comes one divided cycle after the release, less the preset state (`div_preset_state`, in oscillator cycles), plus the dividers' restart delay from the table and the oscillator's restart phase, less an offset of the preset that a case can set.
 - The decision at each reference rising edge is up when the divided phase has not reached its next whole cycle, and it changes 150 ps after the edge.
 - The tank runs 30 ns after bias_en and tail_en are both high, and stops at once without them.
 - The amplitude detector reads a swing table over the tail code with a slope in temperature, 50 ns after a change.
 
-The proportional units (0.254 and 8.38 MHz) come from the varactor testbench at tt. The drift of −0.75 MHz/°C is the first schematic's (design review, R17), with the frequency taken to fall as the die warms, and the swing table is assumed, because no drift or amplitude detector has been measured on the present design.
+The proportional units (0.254 and 8.38 MHz) come from the varactor testbench at tt. The straight drift of −0.586 MHz/°C is measured: the model bench at tt (schematic) moved −23.4 MHz from 25 to 65 °C at the START codes with the tail code the logic chose. The curvature of the mended oscillator's drift over the whole range is not measured, so the curve is assumed. It has the shape the first schematic showed (design review, R23: +0.5 MHz/°C near −40 °C and −1.3 MHz/°C near 125 °C), a parabola whose mean slope from 25 to 65 °C is the measured one. On it, 40 °C of warming from −40 °C moves +4.9 MHz and 40 °C of cooling from 125 °C moves +49.6 MHz, against −23.4 and +23.4 MHz on the straight slope. The divider restart delay of 0.5 ns is the release path's estimate from its gates until it is measured on transistors. The swing table is assumed.
 
 ## Cases
 
-Every case checks its outcome and prints one line, `case NAME pass|fail detail`. A case also fails on an unknown output, lock and error together, a coarse jump of more than one code with the loop closed, a lock flag less than 64 decisions after entering LOCKED, or a running tank with the bank supply off. Lock is judged over 512 reference cycles: the flag held, one div32 edge for each reference edge within one, and the phase within 50 ps.
+Every case checks its outcome and prints one line, `case NAME pass|fail detail`. A case also fails on an unknown output, lock and error together, a coarse jump of more than one code with the loop closed, a lock flag less than 32 decisions after entering LOCKED, or a running tank with the bank supply off. Lock is judged over 512 reference cycles: the flag held, one div32 edge for each reference edge within one, and the phase within 50 ps. Every power-up with registers writes the temperature, the divider preset state for the table's restart delay at the lock frequency (2 across the reference range), and the code-window trims at −40 and 125 °C, and the cold locks set window_enable.
 
 | group | cases | pass when |
 |---|---|---|
 | cold lock | 147, 150 and 153 MHz at −40, 25 and 125 °C, code window set | lock within 80 µs, no error |
 | standby pulses | a pulse at a seeded offset in each state, RESET to WAKE, and in ERROR | the next state reached, lock at the end, ERROR kept |
-| wake | no drift, 40 °C warmer and cooler, fine code near either end, the range edges after 40 °C, dividers restarting 0.1 of a divided cycle early or late | relock without a search, tail moved by at most one code |
+| wake | no drift; 40 °C of warming from −40 °C and of cooling from 125 °C at 147, 150 and 153 MHz; at 150 MHz the return and a second wake with the table learned; fine code near either end and mid at sleep (30 to 40 °C asleep, carried into the coarse code); stby again in the first cycle of WAKE and during a coarse carry | relock within 2 µs without a search, tail moved by at most one code |
+| restart phase | eight wakes without drift, the restart phase from −0.5 to +0.375 of an oscillator cycle | every relock within 2 µs |
+| wake outside the relock conditions | dividers restarting 0.1 of a divided cycle early or late, as a preset state three cycles off would; a temperature register never written, 10 °C asleep | relock without a search; for the unwritten register no shift on wake |
+| curved drift | the 40 °C wakes at both ends again on the assumed curve, without the code window | as for wake |
+| coarse steps | from lock at 147.5 MHz and 25 °C, eight coarse steps forced by the reference, which serve every kind twice | phase excursion within 1500 cycles of each step at most 20 ps, the first step of each kind and the later ones reported apart |
 | reference steps | 147 to 153 MHz in lock and in standby | lock at the new frequency, no error |
 | out of range | below and above the bank's reach, 140 and 160 MHz, 146 MHz at −40 °C and 154 MHz at 125 °C with the window set | error flag, lock never reported |
 | end codes | lock at coarse 0 and 63, then drift beyond the fine range | error flag without a coarse wrap |
-| learned step | nominal step register 5 LSB above the larger neighbouring step | learned within 2 LSB, a coarse step in lock without a search |
+| learned step | nominal step register 5 LSB above the larger neighbouring step | learned within 2 LSB, then as many coarse steps in lock as the warming needs, without a search |
 | start | no tail code inside the amplitude window | error flag, no lock |
 | registers | temperature written in standby | value kept after wake |
+
+Every wake case steps the oscillator's restart phase on by three eighths of a cycle from the one before, so the wakes together cover the whole cycle. The fine code is brought near an end by warming or cooling in lock with the low-gear step raised to the middle gear's, and the temperature register follows, as the radio would write it. A wake prints the coarse and fine codes its shift moved (`shift=coarse/fine`) and the restart phase.
 
 ## Figures
 
@@ -40,6 +47,25 @@ Every case checks its outcome and prints one line, `case NAME pass|fail detail`.
 | out_of_range_misses | out-of-range cases without the error flag, or with lock |
 | out_of_range_cases | out-of-range cases run |
 | cold_lock_worst_us | longest cold lock |
-| relock_decisions_worst, relock_worst_us | longest wake to lock flag |
+| relock_decisions_worst, relock_worst_us | longest wake to lock flag on the measured straight drift, over the wake and restart-phase cases |
+| relock_curve_worst_us | the same on the assumed curved drift |
+| relock_any_worst_us | longest over every wake, the cases outside the relock conditions included |
+| coarse_step_excursion_worst_ps | largest phase excursion of a coarse step from lock |
 
-The bench fails, with none of these figures, when a simulation does not compile, exits with an error, runs past its watchdog of 400,000 reference cycles, or prints a line that does not parse.
+The bench fails, with none of these figures, when a simulation does not compile, exits with an error, runs past its watchdog of 1,200,000 reference cycles, or prints a line that does not parse.
+
+## Results
+
+The logic bench at tt (model, tables from the schematic records of commit 9e92597) gave these figures on the RTL of this branch:
+
+| figure | value |
+|---|---|
+| relock_worst_us | 1.71 (limit 2) |
+| relock_decisions_worst | 229 |
+| relock_curve_worst_us | 5.90 |
+| relock_any_worst_us | 5.90 |
+| coarse_step_excursion_worst_ps | 0.6 (limit 20) |
+| cold_lock_worst_us | 64.81 (limit 80) |
+| failures | 8 |
+
+The eight failures are all on the assumed curve. The six first wakes at a new temperature take 3.80 to 5.90 µs, because the straight line through the trims predicts the wrong way or short by about 28 MHz there. At the hot end the two learned wakes take 2.24 and 2.39 µs, because 40 °C moves the curve by about 350 fine LSB, and the shift is clamped to one fine range. At the cold end the learned wakes relock in 1.45 and 1.49 µs. On the measured slope every wake relocks in 1.23 to 1.71 µs, with the code-window check beside the middle gear. The stretch of 1 µs is not met.

@@ -20,3 +20,5 @@ The settle criterion of ACQUIRE and the lock criterion of LOCKED now reject a wi
 | `wake_release_early`, `wake_release_late` | 357 | 389 |
 
 The relock after a true wake is not slowed beyond one window, because a settled loop rarely has a run long enough to reject its window. The cases run in sequence from the state the case before left, so a differing earlier case moves the phase of the windows by a few decisions.
+
+The design review later asked for a settled exit from every gear (R25), so MIDDLE now also rejects a window with a run of more than 8. Its first window after ACQUIRE usually fails the bound while the small proportional unit takes over the phase, which costs about one window on every relock. The lock flag now rises after one window in LOCKED (R29).

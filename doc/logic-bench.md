@@ -24,9 +24,9 @@ Every case checks its outcome and prints one line, `case NAME pass|fail detail`.
 |---|---|---|
 | cold lock | 147, 150 and 153 MHz at −40, 25 and 125 °C, code window set | lock within 80 µs, no error |
 | standby pulses | a pulse at a seeded offset in each state, RESET to WAKE, and in ERROR | the next state reached, lock at the end, ERROR kept |
-| wake | no drift; 40 °C of warming from −40 °C and of cooling from 125 °C at 147, 150 and 153 MHz; at 150 MHz the return and a second wake with the table learned; fine code near either end and mid at sleep (30 to 40 °C asleep, carried into the coarse code); stby again in the first cycle of WAKE and during a coarse carry | relock within 2 µs without a search, tail moved by at most one code |
+| wake | no drift, 40 °C of warming from −40 °C and of cooling from 125 °C at 147, 150 and 153 MHz, at 150 MHz the return and a second wake with the table learned, the fine code near either end and mid at sleep (30 to 40 °C asleep, carried into the coarse code), stby again in the first cycle of WAKE and during a coarse carry | relock within 2 µs without a search, tail moved by at most one code |
 | restart phase | eight wakes without drift, the restart phase from −0.5 to +0.375 of an oscillator cycle | every relock within 2 µs |
-| wake outside the relock conditions | dividers restarting 0.1 of a divided cycle early or late, as a preset state three cycles off would; a temperature register never written, 10 °C asleep | relock without a search; for the unwritten register no shift on wake |
+| wake outside the relock conditions | dividers restarting 0.1 of a divided cycle early or late (as a preset state three cycles off would), a temperature register never written with 10 °C asleep | relock without a search, and no shift on wake for the unwritten register |
 | curved drift | the 40 °C wakes at both ends again on the assumed curve, without the code window | as for wake |
 | coarse steps | from lock at 147.5 MHz and 25 °C, eight coarse steps forced by the reference, which serve every kind twice | phase excursion within 1500 cycles of each step at most 20 ps, the first step of each kind and the later ones reported apart |
 | reference steps | 147 to 153 MHz in lock and in standby | lock at the new frequency, no error |

@@ -26,7 +26,7 @@ The enable pin is the reset. It clears every flop at once and is released throug
 | START | 2 | bias, tail, amplitude detector and bank on, fine at 128; the detector goes off on leaving START | tail code found, dividers released, then SEARCH; ERROR if no code fits |
 | SEARCH | 3 | fine and proportional units parked | 6 steps and the reach check, then preset, release and ACQUIRE; ERROR if out of reach; STANDBY on stby |
 | ACQUIRE | 4 | sel_acq, acquisition step | gear criterion (after a search also a count within 1 of its window), then MIDDLE on a reversal; SEARCH after 4096 decisions, ERROR the second time |
-| MIDDLE | 5 | sel_low, middle step, codes valid | gear criterion and, with window_enable, a code inside the window, then LOCKED on a reversal; ERROR on a code outside |
+| MIDDLE | 5 | sel_low, middle step, codes valid | gear criterion and, with window_enable, a code inside the window, then LOCKED on a reversal (ERROR on a code outside) |
 | LOCKED | 6 | sel_low, low step, lock flag after its criterion | loss of lock, fine saturation (to MIDDLE), stby |
 | STANDBY | 7 | all off, dividers preset, codes held, temperature stored, clock stopped | stby low |
 | WAKE | 8 | bias, tail, detector and bank on, predicted shift applied | amplitude read, dividers released, then ACQUIRE (START if the codes are invalid) |

@@ -968,10 +968,10 @@ module tb_logic;
 
     // COARSE STEPS IN LOCK
     // The reference is raised until the fine code tops out and the coarse code steps down, eight times, which
-    // serves every kind of transition twice. Each approach runs in middle-gear steps to fine 252 and the last
-    // LSB at 0.0005 LSB a cycle in low gear. The excursion is the largest phase error within StepWatch cycles of
-    // the step. The first step of a kind is served by the step learned after the search, every later one by a
-    // step refreshed in lock.
+    // serves every kind of transition twice, and then lowered for eight steps back up. Each approach runs in
+    // middle-gear steps to fine 252 (or 3) and the rest at 0.0005 LSB a cycle in low gear. The excursion is the
+    // largest phase error within StepWatch cycles of the step. The first step of a kind is served by the step
+    // learned after the search, every later one by a step refreshed in lock.
     localparam int  StepWatch = 1500;
     localparam real StepLimitPs = 20.0;
     localparam real CreepLsb = 0.0005;
@@ -998,6 +998,8 @@ module tb_logic;
         int    kind;
         int    spent;
         int    served [0:2];
+        int    direction;          // coarse code change, -1 while the reference rises
+        int    ramp_steps;
         real   start_hz;
         real   end_hz;
         real   creep_hz;
@@ -1012,31 +1014,35 @@ module tb_logic;
         string failure = "";
         case_begin();
         foreach (served[k]) served[k] = 0;
-        for (int step = 0; step < 8 && ok; step++) begin
+        for (int step = 0; step < 16 && ok; step++) begin
+            direction = step < 8 ? -1 : 1;
             code = model.coarse_code();
             start_hz = ref_hz;
-            end_hz = model.frequency_of(code, 252.0, model.temperature) / 32.0;
+            end_hz = model.frequency_of(code, direction < 0 ? 252.0 : 3.0, model.temperature) / 32.0;
+            // about one LSB every 40 cycles, well inside what the raised step follows
+            ramp_steps = 1 + $rtoi((end_hz > start_hz ? end_hz - start_hz : start_hz - end_hz) * 32.0
+                                   / model.lsb_at(code));
             spi_write(7'h06, 16'd32);
-            for (int k = 1; k <= 50; k++) begin
-                ref_hz = start_hz + (end_hz - start_hz) * k / 50.0;
+            for (int k = 1; k <= ramp_steps; k++) begin
+                ref_hz = start_hz + (end_hz - start_hz) * k / ramp_steps;
                 cycles(40);
             end
             spi_write(7'h06, 16'd1);
             cycles(600);
             if (lock !== 1'b1 || model.coarse_code() != code) begin
                 ok = 0;
-                failure = $sformatf(" lock lost approaching the step from coarse %0d, state %s", code,
-                                    state_name(state));
+                failure = $sformatf(" lock lost approaching the step from coarse %0d: coarse %0d fine %0d, state %s",
+                                    code, model.coarse_code(), fine, state_name(state));
                 break;
             end
-            creep_hz = CreepLsb * model.lsb_at(code) / 32.0;
+            creep_hz = -direction * CreepLsb * model.lsb_at(code) / 32.0;
             moved = 0;
             for (spent = 0; spent < 20000 && !moved; spent++) begin
                 ref_hz += creep_hz;
                 @(posedge ref_clk);
                 moved = model.coarse_code() != code;
             end
-            if (!moved || model.coarse_code() != code - 1) begin
+            if (!moved || model.coarse_code() != code + direction) begin
                 ok = 0;
                 failure = $sformatf(" no single step from coarse %0d, now %0d", code, model.coarse_code());
                 break;
@@ -1049,19 +1055,22 @@ module tb_logic;
                 if (error_ps < 0) error_ps = -error_ps;
                 if (error_ps > excursion) excursion = error_ps;
             end
-            kind = kind_of(code - 1);
+            kind = kind_of(direction < 0 ? code - 1 : code);
             if (served[kind] == 0) begin
-                first_detail = {first_detail, $sformatf(" %0d>%0d:%s:%.1f", code, code - 1, kind_name(kind), excursion)};
+                first_detail = {first_detail, $sformatf(" %0d>%0d:%s:%.1f", code, code + direction, kind_name(kind),
+                                                        excursion)};
                 if (excursion > first_worst) first_worst = excursion;
             end else begin
-                later_detail = {later_detail, $sformatf(" %0d>%0d:%s:%.1f", code, code - 1, kind_name(kind), excursion)};
+                later_detail = {later_detail, $sformatf(" %0d>%0d:%s:%.1f", code, code + direction, kind_name(kind),
+                                                        excursion)};
                 if (excursion > later_worst) later_worst = excursion;
             end
             served[kind]++;
             cycles(1500);
             if (lock !== 1'b1) begin
                 ok = 0;
-                failure = $sformatf(" no lock after the step to coarse %0d, state %s", code - 1, state_name(state));
+                failure = $sformatf(" no lock after the step to coarse %0d, state %s", code + direction,
+                                    state_name(state));
             end
         end
         if (later_worst > step_excursion_worst_ps) step_excursion_worst_ps = later_worst;

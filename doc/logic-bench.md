@@ -1,6 +1,6 @@
 # Logic bench
 
-The logic bench closes the loops of `pll_control` around a phase-domain model of the oscillator, the dividers, the detector and the amplitude detector, in Icarus. It is the command bench `logic` (`python3 bench/logic.py`, or `make logic`) and runs at no corner. It runs the model's known answers (`tests/cases/tb_model.sv`), the reset test (`tests/cases/tb_control_reset.sv`) and the closed-loop testbench (`tests/cases/tb_logic.sv`), in about 0.4 CPU-minutes with the compiles (0.40 in the last run, 24 s on one core).
+The logic bench closes the loops of `pll_control` around a phase-domain model of the oscillator, the dividers, the detector and the amplitude detector, in Icarus. It is the command bench `logic` (`python3 bench/logic.py`, or `make logic`) and runs at no corner. It runs the model's known answers (`tests/cases/tb_model.sv`), the reset test (`tests/cases/tb_control_reset.sv`) and the closed-loop testbench (`tests/cases/tb_logic.sv`), in about 0.6 CPU-minutes with the compiles (0.62 in the last run, 37 s on one core).
 
 ## Model
 
@@ -28,7 +28,7 @@ Every case checks its outcome and prints one line, `case NAME pass|fail detail`.
 | restart phase | eight wakes without drift, the restart phase from −0.5 to +0.375 of an oscillator cycle | every relock within 2 µs |
 | wake outside the relock conditions | dividers restarting 0.1 of a divided cycle early or late (as a preset state three cycles off would), a temperature register never written with 10 °C asleep | relock without a search, and no shift on wake for the unwritten register |
 | curved drift | the 40 °C wakes at both ends again on the assumed curve, without the code window | as for wake |
-| coarse steps | from lock at 147.5 MHz and 25 °C, eight coarse steps forced by the reference, which serve every kind twice | phase excursion within 1500 cycles of each step at most 20 ps, the first step of each kind and the later ones reported apart |
+| coarse steps | from lock at 147.5 MHz and 25 °C, eight coarse steps down forced by the reference, which serve every kind twice, and eight back up | phase excursion within 1500 cycles of each step at most 20 ps, the first step of each kind and the later ones reported apart |
 | reference steps | 147 to 153 MHz in lock and in standby | lock at the new frequency, no error |
 | out of range | below and above the bank's reach, 140 and 160 MHz, 146 MHz at −40 °C and 154 MHz at 125 °C with the window set | error flag, lock never reported |
 | end codes | lock at coarse 0 and 63, then drift beyond the fine range | error flag without a coarse wrap |
@@ -68,4 +68,4 @@ The logic bench at tt (model, tables from the schematic records of commit 9e9259
 | cold_lock_worst_us | 64.81 (limit 80) |
 | failures | 8 |
 
-The eight failures are all on the assumed curve. The six first wakes at a new temperature take 3.80 to 5.90 µs, because the straight line through the trims predicts the wrong way or short by about 28 MHz there. At the hot end the two learned wakes take 2.24 and 2.39 µs, because 40 °C moves the curve by about 350 fine LSB, and the shift is clamped to one fine range. At the cold end the learned wakes relock in 1.45 and 1.49 µs. On the measured slope every wake relocks in 1.23 to 1.71 µs, with the code-window check beside the middle gear. The stretch of 1 µs is not met.
+The eight failures are all on the assumed curve. The six first wakes at a new temperature take 3.80 to 5.90 µs, because the straight line through the trims predicts the wrong way or short by about 28 MHz there. At the hot end the two learned wakes take 2.24 and 2.39 µs, because 40 °C moves the curve by about 350 fine LSB, and the shift is clamped to one fine range. At the cold end the learned wakes relock in 1.51 and 1.45 µs. On the measured slope every wake relocks in 1.23 to 1.71 µs, with the code-window check beside the middle gear. The stretch of 1 µs is not met.

@@ -4,9 +4,9 @@ The mended oscillator's drift is measured only over 40 °C at each corner. The l
 
 | case | relock (µs) |
 |---|---|
-| first wake at a new temperature, −40 to 0 °C, 147/150/153 MHz | 5.55 / 4.28 / 3.80 |
+| first wake at a new temperature, −40 to 0 °C, 147/150/153 MHz | 5.55 / 4.71 / 3.80 |
 | first wake at a new temperature, 125 to 85 °C, 147/150/153 MHz | 5.90 / 5.40 / 3.99 |
-| table learned, 0 to −40 °C and −40 to 0 °C, 150 MHz | 1.49 / 1.45 |
+| table learned, 0 to −40 °C and −40 to 0 °C, 150 MHz | 1.51 / 1.45 |
 | table learned, 85 to 125 °C and 125 to 85 °C, 150 MHz | 2.39 / 2.24 |
 
 The first wakes miss because the prediction is about 28 MHz off, which acquisition pulls in through several swings, as R30 expects. Once both temperatures have locked, the cold end relocks within the limit. At the hot end the learned prediction is exact, but the curve moves about 350 fine LSB over 40 °C and the shift is clamped to one fine range (255), so about 13 MHz is left to acquisition. These cases stay in the bench as misses. The curve is an assumption, and a steadier oscillator, or a clamp of more than one fine range, would be needed to meet them.

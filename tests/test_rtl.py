@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 CASES = ROOT / "tests" / "cases"
 BENCHES = ["reset", "low_gear", "steps", "hold", "saturation", "decoder", "control_spi",
-           "code_window", "count_window", "band_search", "windows"]
+           "code_window", "count_window", "band_search", "windows", "drift_table"]
 
 sys.path.insert(0, str(ROOT / "bench"))
 import cosim  # noqa: E402

@@ -68,4 +68,4 @@ The logic bench at tt (model, tables from the schematic records of commit 9e9259
 | cold_lock_worst_us | 64.81 (limit 80) |
 | failures | 8 |
 
-The eight failures are all on the assumed curve. The six first wakes at a new temperature take 3.80 to 5.90 µs, because the straight line through the trims predicts the wrong way or short by about 28 MHz there. At the hot end the two learned wakes take 2.24 and 2.39 µs, because 40 °C moves the curve by about 350 fine LSB, and the shift is clamped to one fine range. At the cold end the learned wakes relock in 1.51 and 1.45 µs. On the measured slope every wake relocks in 1.23 to 1.71 µs, with the code-window check beside the middle gear. The stretch of 1 µs is not met.
+The eight failures are all on the assumed curve. The six first wakes at a new temperature take 3.80 to 5.90 µs, because the straight line through the trims predicts the wrong way or short by about 28 MHz there. At the hot end the two learned wakes take 2.24 and 2.39 µs, because 40 °C moves the curve by about 350 fine LSB, and the shift is clamped to one fine range. At the cold end the learned wakes relock in 1.51 and 1.45 µs. On the measured slope every wake relocks in 1.23 to 1.71 µs with the code-window check beside the middle gear, and in 1.33 to 1.99 µs with the check before the ACQUIRE exit (a copy of the same RTL). The stretch of 1 µs is not met.

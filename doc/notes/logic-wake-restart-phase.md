@@ -6,4 +6,4 @@ We tried letting ACQUIRE leave after one settled window on a wake. The worst rel
 
 What was kept is a hold of the integral in the first cycles of ACQUIRE after a wake. The proportional unit alone pulls the restart phase in, about 6 ps a decision, until the first decision reversal or 8 cycles, and the windows start when the hold ends. The prediction's error is small beside the half unit (4.2 MHz), so the phase still crosses. With the hold the relocks on the measured drift took 1.23 to 1.71 µs, and the eight restart phases of `wake_restart_sweep` 1.70 µs at worst.
 
-Running the code-window check beside the middle gear, instead of before the ACQUIRE exit, saves up to nine cycles. It is kept, and it did not bring the worst case near the stretch of 1 µs.
+Running the code-window check beside the middle gear, instead of before the ACQUIRE exit, saves up to nine cycles. With the hold, the worst relock on the measured drift was 1.99 µs with the check before the exit and 1.71 µs with it beside the middle gear. It is kept, and the stretch of 1 µs is not met.

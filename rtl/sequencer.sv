@@ -559,7 +559,7 @@ module sequencer (
                         timer           <= 11'(WakeCycles);
                         refresh_pending <= 1'b0;
                         carrying        <= codes_valid && shift_valid;
-                        wake_integral   <= $signed({2'b00, accumulator}) + 18'(predicted_shift <<< 8);
+                        wake_integral   <= $signed({2'b00, accumulator}) + (18'(predicted_shift) <<< 8);
                     end else begin
                         if (carrying) begin
                             integral_load  <= 1'b1;

@@ -1,4 +1,4 @@
-// Stops the logic clock low while run is deasserted.
+// Stops a clock low while run is deasserted.
 module clock_gate (
     input  logic clk,
     input  logic rst_n,

@@ -28,43 +28,48 @@ module pll_control (
 );
 
     // CLOCKS AND RESETS
+    logic ref_core;       // reference, stopped while asleep
     logic ref_rst_n;
     logic logic_rst_n;
     logic clk_core;
     logic stby_synced;
     logic sleeping;
 
+    // The gate takes the stby pin itself, so the reference runs whenever stby is low and
+    // a wake cannot be lost however short the pulse. Its flop is the only one left on the
+    // free-running reference, and it has half a reference period to settle.
+    clock_gate reference_gate (
+        .clk   (ref_clk),
+        .rst_n (enable),
+        .run   (!(sleeping && stby)),
+        .gated (ref_core)
+    );
+
     reset_sync ref_reset (
-        .clk      (ref_clk),
+        .clk      (ref_core),
         .rst_n    (enable),
         .synced_n (ref_rst_n)
     );
 
     clock_div2 divider (
-        .clk   (ref_clk),
+        .clk   (ref_core),
         .rst_n (ref_rst_n),
         .out   (clk_logic)
     );
 
+    assign clk_core = clk_logic;
+
     reset_sync logic_reset (
-        .clk      (clk_logic),
+        .clk      (clk_core),
         .rst_n    (enable),
         .synced_n (logic_rst_n)
     );
 
-    // wake path, on the free-running logic clock
     synchroniser stby_sync (
-        .clk   (clk_logic),
+        .clk   (clk_core),
         .rst_n (logic_rst_n),
         .in    (stby),
         .out   (stby_synced)
-    );
-
-    clock_gate gate (
-        .clk   (clk_logic),
-        .rst_n (logic_rst_n),
-        .run   (!(sleeping && stby_synced)),
-        .gated (clk_core)
     );
 
     // REFERENCE DOMAIN
@@ -73,7 +78,7 @@ module pll_control (
     logic preset_request;
 
     decision_deserialiser deserialiser (
-        .ref_clk        (ref_clk),
+        .ref_clk        (ref_core),
         .rst_n          (ref_rst_n),
         .up             (up),
         .decision_early (decision_early),
@@ -81,7 +86,7 @@ module pll_control (
     );
 
     // The dividers leave their preset state on a reference rising edge.
-    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    always_ff @(posedge ref_core or negedge ref_rst_n) begin
         if (!ref_rst_n) div_preset <= 1'b1;
         else            div_preset <= preset_request;
     end
@@ -123,12 +128,8 @@ module pll_control (
     logic [7:0]         learned_step;
     logic [15:0]        accumulator;
 
-    // The port and the registers stay on the free-running clock, so the radio
-    // can write them in standby. What they read from the gated logic is held
-    // while it sleeps.
     spi_port spi (
-        .clk        (clk_logic),
-        .rst_n      (logic_rst_n),
+        .rst_n      (enable),
         .sclk       (spi_sclk),
         .csn        (spi_csn),
         .mosi       (spi_mosi),
@@ -140,12 +141,15 @@ module pll_control (
     );
 
     register_file registers (
-        .clk           (clk_logic),
-        .rst_n         (logic_rst_n),
+        .sclk          (spi_sclk),
+        .spi_rst_n     (enable),
+        .csn           (spi_csn),
         .address       (address),
         .write         (write),
         .write_data    (write_data),
         .read_data     (read_data),
+        .clk           (clk_core),
+        .rst_n         (logic_rst_n),
         .state         (state_code),
         .lock          (lock),
         .error         (error),

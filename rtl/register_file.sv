@@ -1,11 +1,17 @@
-// Control and trim registers behind the SPI port, with the read-only status words.
+// Control and trim registers on spi_sclk, their copy in the logic, and the status words.
 module register_file (
-    input  logic               clk,
-    input  logic               rst_n,
+    // SPI SIDE
+    input  logic               sclk,
+    input  logic               spi_rst_n,
+    input  logic               csn,
     input  logic [6:0]         address,
     input  logic               write,
     input  logic [15:0]        write_data,
     output logic [15:0]        read_data,
+
+    // LOGIC SIDE
+    input  logic               clk,
+    input  logic               rst_n,
 
     // STATUS
     input  logic [3:0]         state,
@@ -34,72 +40,151 @@ module register_file (
     output logic [7:0]         margin
 );
 
+    localparam int SettingBits = 133;
+    localparam int StatusBits  = 29;
+
     localparam logic [13:0] BandBottom = {6'd63, 8'd0};
     localparam logic [13:0] BandTop    = {6'd0, 8'd255};
 
-    logic unused_bits;
+    localparam logic [SettingBits-1:0] Defaults = {
+        2'd2, 1'b0, 10'd512, 10'd32, 10'd1, 8'd77, 4'd4, 8'sd25, -8'sd40, 8'sd125,
+        BandBottom, BandTop, BandBottom, BandTop, 8'd16
+    };
+
+    // REGISTERS ON SCLK
+    logic               window_enable_spi;
+    logic [1:0]         window_select_spi;
+    logic [9:0]         step_acq_spi;
+    logic [9:0]         step_middle_spi;
+    logic [9:0]         step_low_spi;
+    logic [7:0]         nominal_step_spi;
+    logic [3:0]         tail_start_spi;
+    logic signed [7:0]  temperature_spi;
+    logic signed [7:0]  trim_low_spi;
+    logic signed [7:0]  trim_high_spi;
+    logic [13:0]        slow_low_spi;
+    logic [13:0]        fast_low_spi;
+    logic [13:0]        slow_high_spi;
+    logic [13:0]        fast_high_spi;
+    logic [7:0]         margin_spi;
+    logic               written;          // toggles on every write frame
+    logic               unused_bits;
 
     assign unused_bits = ^write_data[15:14];
 
-    // WRITES
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            window_enable <= 1'b0;
-            window_select <= 2'd2;
-            step_acq      <= 10'd512;
-            step_middle   <= 10'd32;
-            step_low      <= 10'd1;
-            nominal_step  <= 8'd77;
-            tail_start    <= 4'd4;
-            temperature   <= 8'sd25;
-            trim_low      <= -8'sd40;
-            trim_high     <= 8'sd125;
-            slow_low      <= BandBottom;
-            fast_low      <= BandTop;
-            slow_high     <= BandBottom;
-            fast_high     <= BandTop;
-            margin        <= 8'd16;
+    always_ff @(posedge sclk or negedge spi_rst_n) begin
+        if (!spi_rst_n) begin
+            {window_select_spi, window_enable_spi, step_acq_spi, step_middle_spi, step_low_spi,
+             nominal_step_spi, tail_start_spi, temperature_spi, trim_low_spi, trim_high_spi,
+             slow_low_spi, fast_low_spi, slow_high_spi, fast_high_spi, margin_spi} <= Defaults;
+            written <= 1'b0;
         end else if (write) begin
+            written <= !written;
             case (address)
-                7'h03: {window_select, window_enable} <= write_data[2:0];
-                7'h04: step_acq     <= write_data[9:0];
-                7'h05: step_middle  <= write_data[9:0];
-                7'h06: step_low     <= write_data[9:0];
-                7'h07: nominal_step <= write_data[7:0];
-                7'h08: tail_start   <= write_data[3:0];
-                7'h09: temperature  <= write_data[7:0];
-                7'h0A: trim_low     <= write_data[7:0];
-                7'h0B: trim_high    <= write_data[7:0];
-                7'h0C: slow_low     <= write_data[13:0];
-                7'h0D: fast_low     <= write_data[13:0];
-                7'h0E: slow_high    <= write_data[13:0];
-                7'h0F: fast_high    <= write_data[13:0];
-                7'h10: margin       <= write_data[7:0];
+                7'h03: {window_select_spi, window_enable_spi} <= write_data[2:0];
+                7'h04: step_acq_spi     <= write_data[9:0];
+                7'h05: step_middle_spi  <= write_data[9:0];
+                7'h06: step_low_spi     <= write_data[9:0];
+                7'h07: nominal_step_spi <= write_data[7:0];
+                7'h08: tail_start_spi   <= write_data[3:0];
+                7'h09: temperature_spi  <= write_data[7:0];
+                7'h0A: trim_low_spi     <= write_data[7:0];
+                7'h0B: trim_high_spi    <= write_data[7:0];
+                7'h0C: slow_low_spi     <= write_data[13:0];
+                7'h0D: fast_low_spi     <= write_data[13:0];
+                7'h0E: slow_high_spi    <= write_data[13:0];
+                7'h0F: fast_high_spi    <= write_data[13:0];
+                7'h10: margin_spi       <= write_data[7:0];
                 default: ;
             endcase
         end
     end
 
+    // COPY IN THE LOGIC
+    // A write flips the toggle on the same sclk edge as its register. The whole set is
+    // copied once the toggle has passed the synchroniser, two logic cycles after the
+    // edge, and it does not change again before the next frame ends.
+    logic written_synced;
+    logic written_seen;
+    logic load;
+
+    synchroniser written_sync (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .in    (written),
+        .out   (written_synced)
+    );
+
+    assign load = (written_synced != written_seen);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            written_seen <= 1'b0;
+            {window_select, window_enable, step_acq, step_middle, step_low, nominal_step,
+             tail_start, temperature, trim_low, trim_high, slow_low, fast_low, slow_high,
+             fast_high, margin} <= Defaults;
+        end else if (load) begin
+            written_seen <= written_synced;
+            {window_select, window_enable, step_acq, step_middle, step_low, nominal_step,
+             tail_start, temperature, trim_low, trim_high, slow_low, fast_low, slow_high,
+             fast_high, margin}
+                <= {window_select_spi, window_enable_spi, step_acq_spi, step_middle_spi,
+                    step_low_spi, nominal_step_spi, tail_start_spi, temperature_spi,
+                    trim_low_spi, trim_high_spi, slow_low_spi, fast_low_spi, slow_high_spi,
+                    fast_high_spi, margin_spi};
+        end
+    end
+
+    // STATUS SNAPSHOT
+    // The snapshot follows the logic while csn is high and holds from two cycles after
+    // csn falls, so the reply loaded at the end of the address is one consistent sample.
+    // A stopped clock holds it too, so a read in standby returns the state at sleep.
+    logic                  csn_synced;
+    logic [StatusBits-1:0] status;
+
+    synchroniser csn_sync (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .in    (csn),
+        .out   (csn_synced)
+    );
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)          status <= '0;
+        else if (csn_synced) status <= {codes_valid, error, lock, state, coarse, fine, learned_step};
+    end
+
     // READS
+    logic        codes_valid_held;
+    logic        error_held;
+    logic        lock_held;
+    logic [3:0]  state_held;
+    logic [5:0]  coarse_held;
+    logic [7:0]  fine_held;
+    logic [7:0]  learned_step_held;
+
+    assign {codes_valid_held, error_held, lock_held, state_held, coarse_held, fine_held,
+            learned_step_held} = status;
+
     always_comb begin
         case (address)
-            7'h00:   read_data = {9'd0, codes_valid, error, lock, state};
-            7'h01:   read_data = {2'd0, coarse, fine};
-            7'h02:   read_data = {8'd0, learned_step};
-            7'h03:   read_data = {13'd0, window_select, window_enable};
-            7'h04:   read_data = {6'd0, step_acq};
-            7'h05:   read_data = {6'd0, step_middle};
-            7'h06:   read_data = {6'd0, step_low};
-            7'h07:   read_data = {8'd0, nominal_step};
-            7'h08:   read_data = {12'd0, tail_start};
-            7'h09:   read_data = 16'(temperature);
-            7'h0A:   read_data = 16'(trim_low);
-            7'h0B:   read_data = 16'(trim_high);
-            7'h0C:   read_data = {2'd0, slow_low};
-            7'h0D:   read_data = {2'd0, fast_low};
-            7'h0E:   read_data = {2'd0, slow_high};
-            7'h0F:   read_data = {2'd0, fast_high};
-            7'h10:   read_data = {8'd0, margin};
+            7'h00:   read_data = {9'd0, codes_valid_held, error_held, lock_held, state_held};
+            7'h01:   read_data = {2'd0, coarse_held, fine_held};
+            7'h02:   read_data = {8'd0, learned_step_held};
+            7'h03:   read_data = {13'd0, window_select_spi, window_enable_spi};
+            7'h04:   read_data = {6'd0, step_acq_spi};
+            7'h05:   read_data = {6'd0, step_middle_spi};
+            7'h06:   read_data = {6'd0, step_low_spi};
+            7'h07:   read_data = {8'd0, nominal_step_spi};
+            7'h08:   read_data = {12'd0, tail_start_spi};
+            7'h09:   read_data = 16'(temperature_spi);
+            7'h0A:   read_data = 16'(trim_low_spi);
+            7'h0B:   read_data = 16'(trim_high_spi);
+            7'h0C:   read_data = {2'd0, slow_low_spi};
+            7'h0D:   read_data = {2'd0, fast_low_spi};
+            7'h0E:   read_data = {2'd0, slow_high_spi};
+            7'h0F:   read_data = {2'd0, fast_high_spi};
+            7'h10:   read_data = {8'd0, margin_spi};
             default: read_data = '0;
         endcase
     end

@@ -20,6 +20,8 @@ FATAL = re.compile(r"FATAL|VVP ERROR|^ERROR|error:|Error:|watchdog", re.M)
 LOGIC_FIGURES = {"failures": int, "out_of_range_misses": int, "out_of_range_cases": int,
                  "cold_lock_worst_us": float, "relock_decisions_worst": int, "relock_worst_us": float}
 RESET_FIGURES = {"reset_unknowns": int, "checks": int}
+STANDBY_FIGURES = {"failures": int, "stby_pulses": int, "standby_entry_ns": float, "standby_clock_edges": int,
+                   "hangs": int}
 
 
 class BenchFailure(Exception):
@@ -77,6 +79,19 @@ def logic_figures(text):
     return found, cases
 
 
+def standby_figures(text):
+    """Figures of the standby testbench, checked against its own case lines."""
+    found, cases = figures(text, STANDBY_FIGURES)
+    if not cases:
+        raise BenchFailure("the standby testbench reported no case")
+    failed = sum(not passed for _, passed, _ in cases)
+    if found["failures"] != failed:
+        raise BenchFailure(f"standby failures = {found['failures']}, but {failed} case lines say fail")
+    if found["stby_pulses"] < 1:
+        raise BenchFailure("the standby testbench sent no stby pulse")
+    return found, cases
+
+
 def reset_figures(text):
     found, _ = figures(text, RESET_FIGURES)
     if found["reset_unknowns"] < 0:
@@ -127,16 +142,26 @@ def logic():
     text = simulate(folder, "tb_logic", [CASES / "tb_logic.sv", CASES / "pll_model.sv", *rtl],
                     [f"+tables={TABLES}"])
     found, cases = logic_figures(text)
+    standby, standby_cases = standby_figures(simulate(folder, "tb_standby", [CASES / "tb_standby.sv",
+                                                      CASES / "pll_model.sv", *rtl], [f"+tables={TABLES}"]))
+    names = [name for name, _, _ in cases + standby_cases]
+    if len(set(names)) != len(names):
+        raise BenchFailure("a case is reported twice")
+    cases += standby_cases
 
     for name, passed, detail in cases:
         print(f"case {name} {'pass' if passed else 'fail'} {detail}", file=sys.stderr)
-    print(f"failures = {found['failures']}")
+    print(f"failures = {found['failures'] + standby['failures']}")
     print(f"reset_unknowns = {reset['reset_unknowns']}")
     print(f"out_of_range_misses = {found['out_of_range_misses']}")
     print(f"out_of_range_cases = {found['out_of_range_cases']}")
     print(f"cold_lock_worst_us = {found['cold_lock_worst_us']:.2f}")
     print(f"relock_decisions_worst = {found['relock_decisions_worst']}")
     print(f"relock_worst_us = {found['relock_worst_us']:.2f}")
+    print(f"stby_pulses = {standby['stby_pulses']}")
+    print(f"standby_entry_ns = {standby['standby_entry_ns']:.1f}")
+    print(f"standby_clock_edges = {standby['standby_clock_edges']}")
+    print(f"standby_hangs = {standby['hangs']}")
 
 
 if __name__ == "__main__":

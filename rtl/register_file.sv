@@ -67,7 +67,8 @@ module register_file (
     logic [13:0]        slow_high_spi;
     logic [13:0]        fast_high_spi;
     logic [7:0]         margin_spi;
-    logic               written;          // toggles on every write frame
+    logic               written;          // differs from written_seen until the logic has copied
+    logic               written_seen;
     logic               unused_bits;
 
     assign unused_bits = ^write_data[15:14];
@@ -79,7 +80,7 @@ module register_file (
              slow_low_spi, fast_low_spi, slow_high_spi, fast_high_spi, margin_spi} <= Defaults;
             written <= 1'b0;
         end else if (write) begin
-            written <= !written;
+            written <= !written_seen;
             case (address)
                 7'h03: {window_select_spi, window_enable_spi} <= write_data[2:0];
                 7'h04: step_acq_spi     <= write_data[9:0];
@@ -101,12 +102,14 @@ module register_file (
     end
 
     // COPY IN THE LOGIC
-    // A write flips the toggle on the same sclk edge as its register. The whole set is
-    // copied once the toggle has passed the synchroniser, two logic cycles after the
-    // edge, and it does not change again before the next frame ends.
+    // A write sets written apart from written_seen on the same sclk edge as its register,
+    // and the logic copies the whole set once that has passed the synchroniser, at least
+    // two logic cycles after the edge. Several writes while the clock is stopped give one
+    // copy on wake, where a toggle would cancel in pairs. written_seen is read on sclk
+    // only at the end of a write frame, long after its last change.
     logic written_synced;
-    logic written_seen;
     logic load;
+    logic copy_clk;
 
     synchroniser written_sync (
         .clk   (clk),
@@ -115,16 +118,26 @@ module register_file (
         .out   (written_synced)
     );
 
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) written_seen <= 1'b0;
+        else        written_seen <= written_synced;
+    end
+
     assign load = (written_synced != written_seen);
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    clock_gate copy_gate (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .run   (load),
+        .gated (copy_clk)
+    );
+
+    always_ff @(posedge copy_clk or negedge rst_n) begin
         if (!rst_n) begin
-            written_seen <= 1'b0;
             {window_select, window_enable, step_acq, step_middle, step_low, nominal_step,
              tail_start, temperature, trim_low, trim_high, slow_low, fast_low, slow_high,
              fast_high, margin} <= Defaults;
-        end else if (load) begin
-            written_seen <= written_synced;
+        end else begin
             {window_select, window_enable, step_acq, step_middle, step_low, nominal_step,
              tail_start, temperature, trim_low, trim_high, slow_low, fast_low, slow_high,
              fast_high, margin}

@@ -161,3 +161,54 @@ def test_control_reset_catches_open_output(tmp_path):
         (rtl / path.name).write_text(text)
     unknowns = run_control_reset(tmp_path, sorted(rtl.glob("*.sv")))
     assert unknowns > 0
+
+
+def run_standby(folder, rtl_files):
+    vvp = folder / "standby.vvp"
+    build = run([tool("iverilog"), "-g2012", "-I", str(CASES), "-s", "tb_standby", "-o", str(vvp),
+                 str(CASES / "tb_standby.sv"), str(CASES / "pll_model.sv")] + [str(p) for p in rtl_files])
+    assert build.returncode == 0 and not build.stderr.strip(), build.stdout + build.stderr
+    result = run([tool("vvp"), "-n", str(vvp), f"+tables={CASES / 'model_tables_tt.txt'}"])
+    return result.returncode, result.stdout + result.stderr
+
+
+def test_standby(tmp_path):
+    status, output = run_standby(tmp_path, RTL)
+    assert status == 0, output
+    cases = re.findall(r"^case (\S+) (pass|fail)", output, re.M)
+    assert len(cases) >= 16, output
+    assert all(verdict == "pass" for _, verdict in cases), output
+    for name in ["stby_pulse_at_RESET", "stby_pulse_in_BIAS", "stby_pulse_in_START", "stby_pulse_in_SEARCH",
+                 "stby_pulse_in_ACQUIRE", "stby_pulse_in_MIDDLE", "stby_pulse_in_LOCKED", "stby_dip_in_STANDBY",
+                 "stby_pulse_in_WAKE", "stby_pulse_in_ERROR", "spi_in_standby", "spi_while_running"]:
+        assert name in dict(cases), f"{name} did not run"
+    assert re.search(r"^standby_clock_edges = 0$", output, re.M), output
+    assert re.search(r"^hangs = 0$", output, re.M), output
+    assert re.search(r"^PASS$", output, re.M), output
+
+
+def mutated_rtl(folder, name, before, after):
+    rtl = folder / "rtl"
+    rtl.mkdir()
+    for path in RTL:
+        text = path.read_text()
+        if path.name == name:
+            assert before in text
+            text = text.replace(before, after)
+        (rtl / path.name).write_text(text)
+    return sorted(rtl.glob("*.sv"))
+
+
+def test_standby_catches_gate_on_stopped_clock(tmp_path):
+    # the reference gate fed from the stby synchroniser, which stops with it
+    rtl = mutated_rtl(tmp_path, "pll_control.sv", ".run   (!(sleeping && stby)),",
+                      ".run   (!(sleeping && stby_synced)),")
+    _, output = run_standby(tmp_path, rtl)
+    assert re.search(r"^case sleep_and_wake fail .*hangs=", output, re.M), output
+
+
+def test_standby_catches_write_toggle(tmp_path):
+    # a plain toggle, which two writes in standby cancel
+    rtl = mutated_rtl(tmp_path, "register_file.sv", "written <= !written_seen;", "written <= !written;")
+    _, output = run_standby(tmp_path, rtl)
+    assert re.search(r"^case spi_in_standby fail ", output, re.M), output

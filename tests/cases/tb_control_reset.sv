@@ -65,18 +65,19 @@ module tb_control_reset;
         // AFTER ENABLE
         #(RefPeriod / 3) enable = 1'b1;
         fork
-            repeat (2000) begin
+            repeat (2600) begin
                 @(negedge ref_clk);
                 check_outputs();
             end
             begin
                 spi_frame({1'b1, 7'h09, 16'd40});
                 spi_frame({1'b0, 7'h00, 16'd0});
+                spi_frame({1'b1, 7'h10, 16'd20});
             end
             begin
                 repeat (1400) @(posedge ref_clk);
                 stby = 1'b1;
-                repeat (200) @(posedge ref_clk);
+                repeat (800) @(posedge ref_clk);
                 stby = 1'b0;
             end
         join

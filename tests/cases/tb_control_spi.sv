@@ -4,7 +4,8 @@
 module tb_control_spi;
 
     localparam int RefPeriod = 6666;    // 150 MHz
-    localparam int SpiHalf   = 100000;  // 5 MHz sclk
+    localparam int SpiSlow   = 100000;  // ps, 5 MHz sclk
+    localparam int SpiFast   = 25000;   // ps, 20 MHz sclk
 
     logic        ref_clk = 1'b0;
     logic        div64 = 1'b0;
@@ -21,6 +22,7 @@ module tb_control_spi;
     `include "control_outputs.svh"
 
     int errors = 0;
+    int spi_half = SpiSlow;
 
     always #(RefPeriod / 2) ref_clk = ~ref_clk;
 
@@ -31,21 +33,32 @@ module tb_control_spi;
         $display("FAIL at %0t ps: %s", $time, message);
     endtask
 
-    task automatic frame(input logic write, input logic [6:0] address, input logic [15:0] data,
-                         output logic [15:0] reply);
+    // A frame of length bits, MSB first, with its first 24 bits as write, address and data
+    task automatic frame_of(input int length, input logic write, input logic [6:0] address,
+                            input logic [15:0] data, output logic [15:0] reply);
         logic [23:0] bits;
         bits = {write, address, data};
         reply = '0;
         spi_csn = 1'b0;
-        #SpiHalf;
-        for (int k = 23; k >= 0; k--) begin
-            spi_mosi = bits[k];
-            #SpiHalf spi_sclk = 1'b1;
-            if (k < 16) reply[k] = spi_miso;
-            #SpiHalf spi_sclk = 1'b0;
+        #(spi_half);
+        for (int k = 23; k > 23 - length; k--) begin
+            spi_mosi = (k >= 0) ? bits[k] : 1'b1;
+            #(spi_half) spi_sclk = 1'b1;
+            if (k < 16 && k >= 0) reply[k] = spi_miso;
+            #(spi_half) spi_sclk = 1'b0;
         end
-        #SpiHalf spi_csn = 1'b1;
-        #SpiHalf;
+        #(spi_half) spi_csn = 1'b1;
+        #(spi_half);
+    endtask
+
+    task automatic frame(input logic write, input logic [6:0] address, input logic [15:0] data,
+                         output logic [15:0] reply);
+        frame_of(24, write, address, data, reply);
+    endtask
+
+    // The copy in the logic follows a write within four logic cycles of its last sclk edge
+    task automatic expect_copy(input string name, input logic [15:0] value, input logic [15:0] copy);
+        if (copy !== value) fail($sformatf("logic copy of %s is 0x%04h, expected 0x%04h", name, copy, value));
     endtask
 
     task automatic expect_register(input logic [6:0] address, input logic [15:0] value);
@@ -61,6 +74,7 @@ module tb_control_spi;
     endtask
 
     initial begin
+        logic [15:0] reply;
         #1 enable = 1'b0;
         #(20 * RefPeriod) enable = 1'b1;
         #(10 * RefPeriod);
@@ -100,18 +114,39 @@ module tb_control_spi;
         expect_register(7'h40, 16'h0000);
         expect_register(7'h04, 16'd700);
 
+        // COPIES IN THE LOGIC
+        expect_copy("acquisition step", 16'd700, 16'(dut.step_acq));
+        expect_copy("temperature", -16'sd17, 16'(dut.temperature));
+        expect_copy("fast bound at T1", {2'b00, 6'd21, 8'd170}, 16'(dut.fast_low));
+        expect_copy("margin", 16'd85, 16'(dut.margin));
+
         // A SHORT FRAME WRITES NOTHING
-        spi_csn = 1'b0;
-        #SpiHalf;
-        for (int k = 0; k < 12; k++) begin
-            spi_mosi = 1'b1;
-            #SpiHalf spi_sclk = 1'b1;
-            #SpiHalf spi_sclk = 1'b0;
-        end
-        #SpiHalf spi_csn = 1'b1;
-        #SpiHalf;
+        frame_of(23, 1'b1, 7'h04, 16'd300, reply);
+        frame_of(12, 1'b1, 7'h04, 16'd300, reply);
         expect_register(7'h7F, 16'h0000);
         expect_register(7'h04, 16'd700);
+
+        // A LONG FRAME WRITES ITS FIRST 24 BITS ONCE
+        frame_of(30, 1'b1, 7'h10, 16'd44, reply);
+        expect_register(7'h10, 16'd44);
+
+        // SCLK EDGES FOR ANOTHER DEVICE ON THE BUS
+        for (int k = 0; k < 40; k++) begin
+            spi_mosi = k[0];
+            #(spi_half) spi_sclk = 1'b1;
+            #(spi_half) spi_sclk = 1'b0;
+        end
+        expect_register(7'h10, 16'd44);
+        expect_register(7'h04, 16'd700);
+
+        // 20 MHZ SCLK
+        spi_half = SpiFast;
+        write_register(7'h05, 16'd991);
+        expect_register(7'h05, 16'd991);
+        expect_register(7'h00, {9'd0, dut.codes_valid, error, lock, dut.state_code});
+        #(8 * RefPeriod);
+        expect_copy("middle step", 16'd991, 16'(dut.step_middle));
+        spi_half = SpiSlow;
 
         // RESET RESTORES
         enable = 1'b0;

@@ -1,6 +1,6 @@
 # Loop logic
 
-The logic top is `pll_control` in `rtl/`. It runs from the reference divided by two (`clk_logic`, 73.5 to 76.5 MHz). The SPI port and the registers run on `clk_logic` itself, and the rest of the logic on a gated copy that stops in standby. Two flops in the reference domain deserialise the decisions and release the dividers on a reference rising edge. The div64 count has its own clock domain. `pll_loop` is the open-loop wrapper used by the co-simulation benches, and it shares the integral path and the sigma-delta modulator (`integral_path`) with `pll_control`.
+The logic top is `pll_control` in `rtl/`. It runs from the reference divided by two (`clk_logic`, 73.5 to 76.5 MHz), taken from a gated copy of the reference that stops in standby. The SPI port and the registers run on `spi_sclk`, and the logic reads a copy of the registers on its own clock. Two flops in the reference domain deserialise the decisions and release the dividers on a reference rising edge. The div64 count has its own clock domain. `pll_loop` is the open-loop wrapper used by the co-simulation benches, and it shares the integral path and the sigma-delta modulator (`integral_path`) with `pll_control`.
 
 | module | role |
 |---|---|
@@ -11,7 +11,7 @@ The logic top is `pll_control` in `rtl/`. It runs from the reference divided by 
 | `decision_windows` | imbalance over 32 and 128 decisions and the mean integral of each 32-decision window |
 | `tail_trim` | tail code search against the amplitude detector, and the single step on wake |
 | `code_window` | code-window check, interpolated between the trims at T1 and T2 |
-| `spi_port`, `register_file` | mode-0 SPI port and registers |
+| `spi_port`, `register_file` | mode-0 SPI port on spi_sclk, the registers, their copy in the logic and the status snapshot |
 | `clock_gate`, `reset_sync`, `synchroniser`, `decision_deserialiser`, `clock_div2`, `coarse_decoder` | clocking and glue |
 
 ## Sequence
@@ -57,15 +57,26 @@ With window_enable set, every shift from ACQUIRE to MIDDLE waits until the settl
 
 ## Standby and wake
 
-STANDBY turns off bias_en, tail_en, amp_en and bank_en and presets the dividers. One cycle later the gated clock stops. The stby synchroniser, the gate's enable flop, the SPI port and the registers keep running on `clk_logic`. The gate is a flop on the falling edge of `clk_logic` followed by an AND gate, so it needs no latch and cannot clip a clock pulse.
+STANDBY turns off bias_en, tail_en, amp_en and bank_en and presets the dividers. In the next cycle `sleeping` rises, and if stby is still high the reference gate closes on the following falling edge of the reference. The gate is a flop on the falling edge of `ref_clk` followed by an AND gate, so it needs no latch and cannot clip a pulse. It stops `ref_core`, the divide-by-two, `clk_logic` and with them every flop of the logic, the reference-domain flops and the stby synchroniser included. Only the gate's own flop stays on the free-running reference. From stby rising to the gate closing takes up to 57 ns in the standby testbench, about four logic cycles.
 
-The registers can be read and written in standby, so the radio can write the present temperature while the loop sleeps and the code-window check on wake uses it. The gated logic reads the registers as static values. STATUS and CODES come from the gated logic and are held while it sleeps, so a read in standby returns STANDBY and the held codes.
+The wake is level-sensitive. The gate's enable is `!(sleeping && stby)` with the stby pin itself, so the reference runs whenever stby is low, whatever the sequencer has seen. A stby pulse that ends before the gate closes leaves it open, and the synchroniser then takes STANDBY to WAKE. A pulse that ends just after it reopens the gate on the next falling reference edge. The gate's flop samples an asynchronous pin, so it is the one flop with a metastability hazard on the wake path. It has half a reference period (3.3 ns) to settle before the reference rises and the AND gate passes a pulse, and a late decision costs one reference period of wake time. The restart adds up to two reference periods (13 ns) before the first `clk_logic` edge.
+
+In standby no clock net of the logic toggles. The SPI flops see spi_sclk only while the radio clocks it. After Yosys's generic synthesis `pll_control` has 449 flops on `clk_core`, 133 on the copy clock (one edge per write), 6 on `ref_core`, 18 on div64, 186 on spi_sclk, one on the rise of spi_csn and the gate's flop on `ref_clk`. The port and the registers had been 212 flops on a free-running `clk_logic` (about 0.4 to 0.56 mW by the kit Liberty's clock energy). While the loop runs, 455 flops are now clocked every cycle against 628 before.
+
+The registers can be read and written in standby, so the radio can write the present temperature while the loop sleeps. Writes made while asleep reach the logic's copy on the third logic edge after the restart. The stby synchroniser has the same depth on the same clock and the sequencer acts on it one edge later, so the copy is loaded one cycle before the first WAKE cycle and the wake and the code-window check use the new temperature. STATUS and CODES come from a snapshot that stops with the clock, so a read in standby returns STANDBY and the held codes.
 
 When stby falls, the clock restarts and WAKE turns the blocks on, the amplitude detector only for the length of WAKE. If the fine code sits nearer an end than the learned step, the coarse code moves by one and the fine code by the step, unless the coarse code is already at that end. After 8 cycles (0.1 µs) the dividers are released on a reference edge and the amplitude detector is read once, moving the tail code by at most one step. A stby during SEARCH aborts the search, and the wake then goes through START, since the codes are invalid. In BIAS and START the stby pin is not looked at.
 
 ## Registers
 
-The SPI frame has 24 bits, MSB first: the write flag, a 7-bit address and 16 data bits. A read returns the register on spi_miso during the data phase. The pins are synchronised to the logic clock and miso changes up to four logic cycles after a falling sclk edge, so sclk must stay at or below 5 MHz. The registers return to their reset values while enable is low.
+The SPI frame has 24 bits, MSB first: the write flag, a 7-bit address and 16 data bits. A read returns the register on spi_miso during the data phase. The port is clocked by spi_sclk itself. It shifts on rising edges, loads the reply on the falling edge that ends the address and shifts it out on the following falling edges, and a write takes effect on the 24th rising edge. The rise of csn closes a frame. A shorter frame writes nothing, a longer one writes once, and sclk edges while csn is high (for another device on the bus) are ignored. The registers return to their reset values while enable is low, and a frame that is in progress when enable rises writes nothing. The testbenches run sclk at 5, 6.25 and 20 MHz.
+
+Two timing rules come from the crossings:
+
+- csn must fall at least three logic cycles (41 ns) before the eighth falling edge of sclk, so that the status snapshot has stopped before the reply is loaded.
+- Write frames must end at least four logic cycles (55 ns) apart, so that a copy is finished before the next write.
+
+A 24-bit frame meets both at any sclk up to 100 MHz. The port's own paths are left to the timing of the flow.
 
 | address | register | bits | reset |
 |---|---|---|---|
@@ -88,12 +99,48 @@ The SPI frame has 24 bits, MSB first: the write flag, a 7-bit address and 16 dat
 
 The default count window of 512 cycles makes a search step about 7.1 µs with its settling, so the search takes about 43 µs, and a coarse step moves the count by about 1.2. With 1024 cycles the search and the confirming count alone take about 100 µs, more than the cold-lock budget. The count and its target use the length of the window that was measured, so a CONTROL write during a search cannot mismatch them.
 
+## Crossings
+
+The registers live on spi_sclk, and the logic never reads them there. A write sets the flag `written` apart from the logic's `written_seen` on the same sclk edge as the register. Once the flag has passed a two-flop synchroniser, a clock gate passes one edge of `copy_clk`, which copies the whole register set into the logic, at least two logic cycles after the sclk edge. The set does not change again until the next write frame ends. The flag is set from `written_seen` rather than toggled, because two writes while the clock is stopped would cancel a toggle and leave the copy stale on wake.
+
+The status words go the other way through a snapshot on the logic clock. It follows the logic while csn is high and holds from the second logic edge after csn falls, so the reply loaded at the end of the address is one consistent sample. It also holds while the clock is stopped. A frame that begins asleep and ends after a wake reads the state at sleep, because the sequencer cannot leave STANDBY before the csn synchroniser has caught up.
+
+| signal | from | to | scheme |
+|---|---|---|---|
+| stby | pin | reference gate flop (`ref_clk` falling edge) | sampled directly, half a reference period to settle |
+| stby | pin | `clk_core` | two-flop synchroniser |
+| sleeping | `clk_core` | reference gate flop | same source, one reference period |
+| enable | pin | spi_sclk and spi_csn flops | asynchronous reset, released without a synchroniser while no frame can write |
+| written | spi_sclk | `clk_core` | two-flop synchroniser |
+| control and trim registers | spi_sclk | `clk_core` (`copy_clk`) | held, copied on one gated edge after the flag is synchronised |
+| written_seen | `clk_core` | spi_sclk | read only at the end of a write frame, and it changes only within four logic cycles of the previous one |
+| spi_csn | pin | `clk_core` | two-flop synchroniser, stops the status snapshot |
+| STATUS, CODES, learned step | `clk_core` | spi_sclk falling edge | snapshot held while csn is low and while the clock is stopped |
+| end of frame (`ended`) | rise of spi_csn | spi_sclk | set by the SPI timing, csn high before the next first edge |
+| first edge seen (`started`) | spi_sclk | rise of spi_csn | set by the SPI timing, csn rises after the last falling edge |
+
+The reference-domain decisions, `preset_request`, the div64 handshake and the amplitude detector inputs cross as they did before standby stopped the clocks.
+
 ## Clocks for timing
 
-`clk_logic` is a divide-by-two of `ref_clk` from a flop on its falling edge, and `clk_core` is `clk_logic` through the gate. Both have the same edges, so the paths between the registers on `clk_logic` and the gated logic are ordinary single-cycle paths, with the gate's delay as clock skew. Paths from the reference domain into the logic are half a reference period, as are `preset_request` to `div_preset`. The div64 domain crosses only through synchronisers, and the count bus is stable for several cycles before the logic reads it, so those paths are false paths. The code-window multiplier is a single-cycle path.
+`ref_core` is `ref_clk` through the reference gate, `clk_logic` is its divide-by-two from a flop on the falling edge, and `clk_core` is `clk_logic` itself. `copy_clk` is `clk_core` through a second gate of the same kind. The paths among these clocks are ordinary synchronous paths with the gates' delay as clock skew. Paths from the reference domain into the logic are half a reference period, as are `preset_request` to `div_preset`, and `sleeping` to the reference gate's flop is one reference period. The div64 domain crosses only through synchronisers, and the count bus is stable for several cycles before the logic reads it, so those paths are false paths. The code-window multiplier is a single-cycle path.
+
+spi_sclk is a clock on both edges, and the rise of spi_csn clocks one flop. The paths between them are bounded by the SPI timing and are false paths. The paths from the spi_sclk registers to the copy need a maximum delay of one logic cycle (13 ns), and the snapshot to the reply flops is held by the csn rule above. Every other path between spi_sclk and the logic goes through a synchroniser.
 
 ## Simulation
 
 The asynchronous resets are edge-sensitive in simulation. A testbench must drive enable from unknown to 0 after time zero (for example `#1 enable = 0`), otherwise the flops of the gated domain never see their reset, because `clk_logic` is held low by the reference-domain reset.
 
-The tests (`tests/test_rtl.py`) build `pll_control` in Icarus, lint it with `verilator --lint-only -Wall` and synthesise it with Yosys (`read_slang`, `synth`, `check -assert`, no latches). The reset test `tests/cases/tb_control_reset.sv` holds enable low, then runs 2000 reference cycles after enable with the decisions, div64, two SPI frames and a standby request driven, drops enable again, and counts the output bits that are unknown. The same test runs on the netlist that Yosys synthesises, simulated on its own cell models. A copy of the RTL with `amp_en` left undriven must make that count nonzero. Short benches check the registers through the SPI port, the code-window limits at hand-computed points (margin, swapped trims, extrapolation, equal trims) the div64 count at lock, 1% fast, 5% slow and with div64 stopped, and the band search against a div64 whose rate follows the codes (inside the band, at both end codes, out of reach and with div64 stopped). The run bound is checked on the decision windows alone, with runs of 8 passing and runs of 9 and more flagged, a run that crosses a window edge counted in full, and a restart ending a run. The closed-loop behaviour is checked by the logic bench around the model.
+The tests (`tests/test_rtl.py`) build `pll_control` in Icarus, lint it with `verilator --lint-only -Wall` and synthesise it with Yosys (`read_slang`, `synth`, `check -assert`, no latches). The reset test `tests/cases/tb_control_reset.sv` holds enable low, then runs 2600 reference cycles after enable with the decisions, div64, three SPI frames and a standby request driven (the second frame spans the entry into standby and the third the wake), drops enable again, and counts the output bits that are unknown. The same test runs on the netlist that Yosys synthesises, simulated on its own cell models. A copy of the RTL with `amp_en` left undriven must make that count nonzero. Short benches check the registers through the SPI port, the code-window limits at hand-computed points (margin, swapped trims, extrapolation, equal trims) the div64 count at lock, 1% fast, 5% slow and with div64 stopped, and the band search against a div64 whose rate follows the codes (inside the band, at both end codes, out of reach and with div64 stopped). The run bound is checked on the decision windows alone, with runs of 8 passing and runs of 9 and more flagged, a run that crosses a window edge counted in full, and a restart ending a run. The closed-loop behaviour is checked by the logic bench around the model.
+
+The standby testbench `tests/cases/tb_standby.sv` runs `pll_control` around the same model and is part of both the tests and the logic bench. Its cases are below. Every case also fails on a hang (stby low with enable high and no `clk_logic` edge for 8 reference cycles) or an unknown output. A copy of the RTL whose reference gate takes the synchronised stby must hang in it, and so must a copy whose write flag toggles.
+
+| case | what is run | pass when |
+|---|---|---|
+| sleep_and_wake | 8 sleeps from lock at random phases | no edge on `ref_core`, `clk_logic`, `clk_core` or `copy_clk` over 200 reference cycles asleep, lock after each wake |
+| stby_fall_at_gate_close | stby falls from 4 ns before to 4 ns after the gate's sampling edge, in 0.5 ns steps | every case wakes and locks |
+| spi_while_running | STATUS, CODES and learned step read in lock, the middle step written with every bit flipped and written back | words match the logic, copy within 2 to 4 logic cycles and never mixed, lock kept |
+| spi_in_standby | STATUS and CODES read asleep, temperature and margin written and read back asleep, then wake | no core clock edge, STANDBY and the held codes read, the first WAKE cycle sees the new temperature, lock |
+| read_across_wake | a STATUS read that starts asleep with stby falling during the address | STANDBY read, lock |
+| stby_pulse_at_RESET, stby_pulse_in_STATE | pulses from 1 ns to just under the longest entry into STANDBY, at random offsets and reference phases, around the release of enable and in BIAS, START, SEARCH, ACQUIRE, MIDDLE, LOCKED, WAKE and ERROR | each pulse ends awake with the logic clock running (BIAS after a pulse at RESET), and the loop locks after the pulses in SEARCH, ACQUIRE, MIDDLE, LOCKED and WAKE |
+| stby_dip_in_STANDBY | low dips of the same widths while asleep, stby high again after | asleep again with no core clock edge, then a wake |

@@ -155,6 +155,17 @@ module tb_control_spi;
         expect_register(7'h04, 16'd512);
         if (spi_miso !== 1'b0) fail("miso not low between frames");
 
+        // A FRAME UNDER WAY AS ENABLE RISES WRITES NOTHING
+        enable = 1'b0;
+        fork
+            frame(1'b1, 7'h04, 16'd300, reply);
+            #(9 * spi_half) enable = 1'b1;
+        join
+        #(10 * RefPeriod);
+        expect_register(7'h04, 16'd512);
+        write_register(7'h04, 16'd300);
+        expect_register(7'h04, 16'd300);
+
         if (errors == 0) $display("PASS");
         else             $display("FAIL: %0d errors", errors);
         $finish;

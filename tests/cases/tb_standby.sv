@@ -231,7 +231,12 @@ module tb_standby;
     // Entry into STANDBY, from stby rising to the reference gate closing
     real gate_closed_at = 0.0;
 
-    always @(negedge dut.reference_gate.run_low) gate_closed_at = $realtime;
+    int  gate_closes = 0;
+
+    always @(negedge dut.reference_gate.run_low) begin
+        gate_closed_at = $realtime;
+        gate_closes++;
+    end
 
     task automatic measure_entry(output bit asleep);
         real risen;
@@ -372,35 +377,35 @@ module tb_standby;
     endtask
 
     // STBY FALLING AS THE GATE CLOSES
-    // The gate samples stby on the first falling reference edge after sleeping rises. stby falls from 4 ns before
-    // that edge to 4 ns after it, and every case must wake.
+    // sleeping rises on a falling reference edge, and the gate samples stby on the next one. stby falls from 4 ns
+    // before that edge to 4 ns after it, and every case must wake.
     task automatic fall_at_gate_close();
         bit    awake;
         bit    locked;
         int    good = 0;
         int    count = 0;
-        real   closing;
+        int    closed = 0;
+        int    closes;
         string first_bad = "";
         case_begin();
         for (int offset = -4000; offset <= 4000; offset += 500) begin
             wait_lock(RelockLimit, locked);
+            closes = gate_closes;
             stby = 1'b1;
             @(posedge dut.sleeping);
-            @(negedge ref_clk);
-            closing = $realtime;
-            if (offset < 0) #(2 * RefHalf + offset) stby = 1'b0;
-            else            #(offset) stby = 1'b0;
+            #(2 * RefHalf + offset) stby = 1'b0;
             stby_pulses++;
             count++;
             check_awake(awake);
+            if (gate_closes != closes) closed++;
             if (awake) good++;
             else if (first_bad == "")
                 first_bad = $sformatf(", %0d ps from the edge ended in %s", offset, state_name(state));
         end
         wait_lock(RelockLimit, locked);
-        case_end("stby_fall_at_gate_close", good == count && locked,
-                 $sformatf("%0d falls from -4 to 4 ns about the gate's edge, %0d woke, then %s%s", count, good,
-                           pick(locked, "lock", "no lock"), first_bad));
+        case_end("stby_fall_at_gate_close", good == count && closed > 0 && closed < count && locked,
+                 $sformatf("%0d falls from -4 to 4 ns about the gate's edge, %0d closed it first, %0d woke, then %s%s",
+                           count, closed, good, pick(locked, "lock", "no lock"), first_bad));
     endtask
 
     // SHORT PULSES

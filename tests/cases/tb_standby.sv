@@ -572,20 +572,33 @@ module tb_standby;
         report_pulses("stby_dip_in_STANDBY", count, good, missed, woken, "woke", 1'b1, first_bad);
     endtask
 
-    // RESET lasts a cycle, so the pulses straddle the release of enable
+    // RESET lasts a cycle after the logic's reset is released, so the pulses start from 20 ns before that release
+    // to 10 ns after it
     task automatic pulses_at_reset(input int count);
         bit    awake;
         bit    reached;
         int    good = 0;
+        int    in_reset = 0;
+        int    in_state = 0;
+        real   risen;
+        real   release_ps;
         string first_bad = "";
         case_begin();
+        enable = 1'b0;
+        cycles(16);
+        #1234.5 enable = 1'b1;
+        risen = $realtime;
+        @(posedge dut.logic_rst_n);
+        release_ps = $realtime - risen;
         for (int k = 0; k < count; k++) begin
             enable = 1'b0;
             cycles(16);
             fork
                 #1234.5 enable = 1'b1;
                 begin
-                    #($urandom(seed) % (12 * RefHalf));
+                    #(1234.5 + release_ps - 20e3 + $urandom(seed) % 30000);
+                    if (dut.logic_rst_n !== 1'b1) in_reset++;
+                    else if (state == Reset) in_state++;
                     stby = 1'b1;
                     #(pulse_width(k, count)) stby = 1'b0;
                     stby_pulses++;
@@ -597,7 +610,8 @@ module tb_standby;
             else if (first_bad == "")
                 first_bad = $sformatf(", pulse %0d ended in %s", k, state_name(state));
         end
-        report_pulses("stby_pulse_at_RESET", count, good, 0, 0, "entered STANDBY", 1'b1, first_bad);
+        report_pulses("stby_pulse_at_RESET", count, good, 0, 0, "entered STANDBY", 1'b1,
+                      $sformatf(", %0d began in reset and %0d in RESET%s", in_reset, in_state, first_bad));
     endtask
 
     // SEQUENCE

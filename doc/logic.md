@@ -61,7 +61,7 @@ STANDBY turns off bias_en, tail_en, amp_en and bank_en and presets the dividers.
 
 The wake is level-sensitive. The gate's enable is `!(sleeping && stby)` with the stby pin itself, so the reference runs whenever stby is low, whatever the sequencer has seen. A stby pulse that ends before the gate closes leaves it open, and the synchroniser then takes STANDBY to WAKE. A pulse that ends just after it reopens the gate on the next falling reference edge. The gate's flop samples an asynchronous pin, so it is the one flop with a metastability hazard on the wake path. It has half a reference period (3.3 ns) to settle before the reference rises and the AND gate passes a pulse, and a late decision costs one reference period of wake time. The restart adds up to two reference periods (13 ns) before the first `clk_logic` edge.
 
-In standby no clock net of the logic toggles. The SPI flops see spi_sclk only while the radio clocks it. After Yosys's generic synthesis `pll_control` has 449 flops on `clk_core`, 133 on the copy clock (one edge per write), 6 on `ref_core`, 18 on div64, 186 on spi_sclk, one on the rise of spi_csn and the gate's flop on `ref_clk`. The port and the registers had been 212 flops on a free-running `clk_logic` (about 0.4 to 0.56 mW by the kit Liberty's clock energy). While the loop runs, 455 flops are now clocked every cycle against 628 before.
+In standby no clock net of the logic toggles. The SPI flops see spi_sclk only while the radio clocks it. After Yosys's generic synthesis `pll_control` has 449 flops on `clk_core`, 133 on the copy clock (one edge per write), 6 on `ref_core`, 18 on div64, 186 on spi_sclk, one on the rise of spi_csn and the gate's flop on `ref_clk`. On a free-running `clk_logic` the port and the registers would be 212 flops, about 0.4 to 0.56 mW by the kit Liberty's clock energy. While the loop runs, 455 flops are clocked every cycle, against 628 with the registers on `clk_logic`.
 
 The registers can be read and written in standby, so the radio can write the present temperature while the loop sleeps. Writes made while asleep reach the logic's copy on the third logic edge after the restart. The stby synchroniser has the same depth on the same clock and the sequencer acts on it one edge later, so the copy is loaded one cycle before the first WAKE cycle and the wake and the code-window check use the new temperature. STATUS and CODES come from a snapshot that stops with the clock, so a read in standby returns STANDBY and the held codes.
 
@@ -119,7 +119,7 @@ The status words go the other way through a snapshot on the logic clock. It foll
 | end of frame (`ended`) | rise of spi_csn | spi_sclk | set by the SPI timing, csn high before the next first edge |
 | first edge seen (`started`) | spi_sclk | rise of spi_csn | set by the SPI timing, csn rises after the last falling edge |
 
-The reference-domain decisions, `preset_request`, the div64 handshake and the amplitude detector inputs cross as they did before standby stopped the clocks.
+The decisions, `preset_request` and the div64 count cross as described under Clocks for timing, and the amplitude detector's outputs through a two-flop synchroniser.
 
 ## Clocks for timing
 
@@ -131,9 +131,9 @@ spi_sclk is a clock on both edges, and the rise of spi_csn clocks one flop. The 
 
 The asynchronous resets are edge-sensitive in simulation. A testbench must drive enable from unknown to 0 after time zero (for example `#1 enable = 0`), otherwise the flops of the gated domain never see their reset, because `clk_logic` is held low by the reference-domain reset.
 
-The tests (`tests/test_rtl.py`) build `pll_control` in Icarus, lint it with `verilator --lint-only -Wall` and synthesise it with Yosys (`read_slang`, `synth`, `check -assert`, no latches). The reset test `tests/cases/tb_control_reset.sv` holds enable low, then runs 2600 reference cycles after enable with the decisions, div64, three SPI frames and a standby request driven (the second frame spans the entry into standby and the third the wake), drops enable again, and counts the output bits that are unknown. The same test runs on the netlist that Yosys synthesises, simulated on its own cell models. A copy of the RTL with `amp_en` left undriven must make that count nonzero. Short benches check the registers through the SPI port, the code-window limits at hand-computed points (margin, swapped trims, extrapolation, equal trims) the div64 count at lock, 1% fast, 5% slow and with div64 stopped, and the band search against a div64 whose rate follows the codes (inside the band, at both end codes, out of reach and with div64 stopped). The run bound is checked on the decision windows alone, with runs of 8 passing and runs of 9 and more flagged, a run that crosses a window edge counted in full, and a restart ending a run. The closed-loop behaviour is checked by the logic bench around the model.
+The tests (`tests/test_rtl.py`) build `pll_control` in Icarus, lint it with `verilator --lint-only -Wall` and synthesise it with Yosys (`read_slang`, `synth`, `check -assert`, no latches). The reset test `tests/cases/tb_control_reset.sv` holds enable low, then runs 2600 reference cycles after enable with the decisions, div64, three SPI frames and a standby request driven (the second frame spans the entry into standby and the third the wake), drops enable again, and counts the output bits that are unknown. The same test runs on the netlist that Yosys synthesises, simulated on its own cell models. A copy of the RTL with `amp_en` left undriven must make that count nonzero. Short benches check the registers through the SPI port (reset values, write and read back, the copies in the logic, short and long frames, sclk edges for another device, 20 MHz frames, a frame under way as enable rises), the code-window limits at hand-computed points (margin, swapped trims, extrapolation, equal trims) the div64 count at lock, 1% fast, 5% slow and with div64 stopped, and the band search against a div64 whose rate follows the codes (inside the band, at both end codes, out of reach and with div64 stopped). The run bound is checked on the decision windows alone, with runs of 8 passing and runs of 9 and more flagged, a run that crosses a window edge counted in full, and a restart ending a run. The closed-loop behaviour is checked by the logic bench around the model.
 
-The standby testbench `tests/cases/tb_standby.sv` runs `pll_control` around the same model and is part of both the tests and the logic bench. Its cases are below. Every case also fails on a hang (stby low with enable high and no `clk_logic` edge for 8 reference cycles) or an unknown output. A copy of the RTL whose reference gate takes the synchronised stby must hang in it, and so must a copy whose write flag toggles.
+The standby testbench `tests/cases/tb_standby.sv` runs `pll_control` around the same model and is part of both the tests and the logic bench. Its cases are below. Every case also fails on a hang (stby low with enable high and no `clk_logic` edge for 8 reference cycles) or an unknown output. A copy of the RTL whose reference gate takes the synchronised stby must hang in it, and a copy whose write flag toggles must fail `spi_in_standby`.
 
 | case | what is run | pass when |
 |---|---|---|

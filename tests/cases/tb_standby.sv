@@ -84,14 +84,16 @@ module tb_standby;
     int clk_logic_edges = 0;
     int clk_core_edges = 0;
     int copy_clk_edges = 0;
+    int div64_edges = 0;
 
     always @(dut.ref_core) ref_core_edges++;
     always @(dut.clk_logic) clk_logic_edges++;
     always @(dut.clk_core) clk_core_edges++;
     always @(dut.registers.copy_clk) copy_clk_edges++;
+    always @(div64) div64_edges++;
 
     function automatic int core_edges();
-        return ref_core_edges + clk_logic_edges + clk_core_edges + copy_clk_edges;
+        return ref_core_edges + clk_logic_edges + clk_core_edges + copy_clk_edges + div64_edges;
     endfunction
 
     // HANG AND OUTPUT MONITORS

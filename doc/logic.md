@@ -137,7 +137,7 @@ The standby testbench `tests/cases/tb_standby.sv` runs `pll_control` around the 
 
 | case | what is run | pass when |
 |---|---|---|
-| sleep_and_wake | 8 sleeps from lock at random phases | no edge on `ref_core`, `clk_logic`, `clk_core` or `copy_clk` over 200 reference cycles asleep, lock after each wake |
+| sleep_and_wake | 8 sleeps from lock at random phases | no edge on `ref_core`, `clk_logic`, `clk_core`, `copy_clk` or div64 over 200 reference cycles asleep, lock after each wake |
 | stby_fall_at_gate_close | stby falls from 4 ns before to 4 ns after the gate's sampling edge, in 0.5 ns steps | the gate closes first in some cases and not in others, every case wakes, then lock |
 | spi_while_running | STATUS, CODES and learned step read in lock, the middle step written with every bit flipped and written back | words match the logic, copy within 2 to 4 logic cycles and never mixed, lock kept |
 | spi_in_standby | STATUS and CODES read asleep, temperature and margin written and read back asleep, then wake | no core clock edge, STANDBY and the held codes read, the first WAKE cycle sees the new temperature, lock |

@@ -90,6 +90,18 @@ def test_more_misses_than_cases_fails():
         logic.logic_figures(OUTPUT.replace("out_of_range_misses = 1", "out_of_range_misses = 3"))
 
 
+def test_listed_misses():
+    cases = [("a", True, ""), ("b", False, ""), ("c", False, ""), ("d", True, "")]
+    misses, stale, failures = logic.listed_misses("# list\nb fails on purpose\nd fixed since\n", cases)
+    assert misses == ["b"] and stale == ["d"] and failures == 2
+
+
+@pytest.mark.parametrize("text, says", [("b\n", "no reason"), ("x gone\n", "does not run")])
+def test_listed_misses_refuse(text, says):
+    with pytest.raises(logic.BenchFailure, match=says):
+        logic.listed_misses(text, [("b", False, "")])
+
+
 def test_reset_figures():
     assert logic.reset_figures("checks = 2041\nreset_unknowns = 0\n") == {"reset_unknowns": 0, "checks": 2041}
     assert logic.reset_figures("reset_unknowns = 4\nchecks = 10\n")["reset_unknowns"] == 4

@@ -296,8 +296,9 @@ module tb_logic;
 
     task automatic wait_state(input logic [3:0] wanted, input int limit, output bit reached);
         reached = 0;
+        // reference edges, since the logic clock stops in standby
         for (int k = 0; k < limit && !reached; k++) begin
-            @(posedge clk_logic);
+            repeat (2) @(posedge ref_clk);
             reached = state == wanted;
         end
     endtask
@@ -778,10 +779,10 @@ module tb_logic;
         end
         offset = $urandom(seed) % offset_bound;
         length = 1 + $urandom(seed) % length_bound;
-        repeat (offset) @(posedge clk_logic);
+        repeat (2 * offset) @(posedge ref_clk);
         seen = state;
         #333 stby = 1'b1;
-        repeat (length) @(posedge clk_logic);
+        repeat (2 * length) @(posedge ref_clk);
         #333 stby = 1'b0;
         if (next == Locked) begin
             wait_outcome(limit, outcome, spent);
@@ -816,9 +817,9 @@ module tb_logic;
         wait_state(Standby, 200, reached);
         offset = $urandom(seed) % 200;
         length = 1 + $urandom(seed) % 20;
-        repeat (offset) @(posedge clk_logic);
+        repeat (2 * offset) @(posedge ref_clk);
         #333 stby = 1'b0;
-        repeat (length) @(posedge clk_logic);
+        repeat (2 * length) @(posedge ref_clk);
         #333 stby = 1'b1;
         cycles(200);
         stby = 1'b0;

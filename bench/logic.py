@@ -10,6 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 TABLES = CASES / "model_tables_tt.txt"
+MISSES = CASES / "logic_misses.txt"
+CURVE = CASES / "drift_curve_assumed_tt.txt"
 
 CASE = re.compile(r"^case (\S+) (pass|fail)(?: (.*))?$")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -18,8 +20,12 @@ FIGURE_LIKE = re.compile(r"^\s*\w+\s*=|^\s*case\b")
 FATAL = re.compile(r"FATAL|VVP ERROR|^ERROR|error:|Error:|watchdog", re.M)
 
 LOGIC_FIGURES = {"failures": int, "out_of_range_misses": int, "out_of_range_cases": int,
-                 "cold_lock_worst_us": float, "relock_decisions_worst": int, "relock_worst_us": float}
+                 "cold_lock_worst_us": float, "relock_decisions_worst": int, "relock_worst_us": float,
+                 "relock_curve_worst_us": float, "relock_any_worst_us": float,
+                 "coarse_step_excursion_worst_ps": float}
 RESET_FIGURES = {"reset_unknowns": int, "checks": int}
+STANDBY_FIGURES = {"failures": int, "stby_pulses": int, "standby_entry_ns": float, "standby_clock_edges": int,
+                   "hangs": int}
 
 
 class BenchFailure(Exception):
@@ -77,6 +83,40 @@ def logic_figures(text):
     return found, cases
 
 
+def standby_figures(text):
+    """Figures of the standby testbench, checked against its own case lines."""
+    found, cases = figures(text, STANDBY_FIGURES)
+    if not cases:
+        raise BenchFailure("the standby testbench reported no case")
+    failed = sum(not passed for _, passed, _ in cases)
+    if found["failures"] != failed:
+        raise BenchFailure(f"standby failures = {found['failures']}, but {failed} case lines say fail")
+    if found["stby_pulses"] < 1:
+        raise BenchFailure("the standby testbench sent no stby pulse")
+    return found, cases
+
+
+def listed_misses(text, cases):
+    """Failing cases that the miss list names, and the count left to fail the bench: every failing case not on the
+    list, and every listed case that now passes, so that the list follows the bench."""
+    listed = {}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        name, _, reason = line.strip().partition(" ")
+        if not reason.strip():
+            raise BenchFailure(f"the miss list gives no reason for {name}")
+        listed[name] = reason.strip()
+    outcome = {name: passed for name, passed, _ in cases}
+    unknown = [name for name in listed if name not in outcome]
+    if unknown:
+        raise BenchFailure(f"the miss list names cases the bench does not run: {', '.join(unknown)}")
+    misses = [name for name in listed if not outcome[name]]
+    stale = [name for name in listed if outcome[name]]
+    unlisted = [name for name, passed in outcome.items() if not passed and name not in listed]
+    return misses, stale, len(unlisted) + len(stale)
+
+
 def reset_figures(text):
     found, _ = figures(text, RESET_FIGURES)
     if found["reset_unknowns"] < 0:
@@ -115,8 +155,9 @@ def logic():
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
     if not any(path.name == "pll_control.sv" for path in rtl):
         raise BenchFailure("rtl/pll_control.sv is missing")
-    if not TABLES.exists():
-        raise BenchFailure(f"the model tables {TABLES.name} are missing")
+    for needed in (TABLES, CURVE):
+        if not needed.exists():
+            raise BenchFailure(f"the model input {needed.name} is missing")
 
     # The model's own known answers come first, since every case leans on them
     answers = simulate(folder, "tb_model", [CASES / "tb_model.sv", CASES / "pll_model.sv"], [f"+tables={TABLES}"])
@@ -125,18 +166,36 @@ def logic():
 
     reset = reset_figures(simulate(folder, "tb_control_reset", [CASES / "tb_control_reset.sv", *rtl]))
     text = simulate(folder, "tb_logic", [CASES / "tb_logic.sv", CASES / "pll_model.sv", *rtl],
-                    [f"+tables={TABLES}"])
+                    [f"+tables={TABLES}", f"+curve={CURVE}"])
     found, cases = logic_figures(text)
+    standby, standby_cases = standby_figures(simulate(folder, "tb_standby", [CASES / "tb_standby.sv",
+                                                      CASES / "pll_model.sv", *rtl], [f"+tables={TABLES}"]))
+    names = [name for name, _, _ in cases + standby_cases]
+    if len(set(names)) != len(names):
+        raise BenchFailure("a case is reported twice")
+    cases += standby_cases
 
+    if not MISSES.exists():
+        raise BenchFailure(f"the miss list {MISSES.name} is missing")
+    misses, stale, failures = listed_misses(MISSES.read_text(), cases)
     for name, passed, detail in cases:
-        print(f"case {name} {'pass' if passed else 'fail'} {detail}", file=sys.stderr)
-    print(f"failures = {found['failures']}")
+        mark = " (listed miss)" if name in misses else " (listed miss that now passes)" if name in stale else ""
+        print(f"case {name} {'pass' if passed else 'fail'}{mark} {detail}", file=sys.stderr)
+    print(f"failures = {failures}")
+    print(f"listed_misses = {len(misses)}")
     print(f"reset_unknowns = {reset['reset_unknowns']}")
     print(f"out_of_range_misses = {found['out_of_range_misses']}")
     print(f"out_of_range_cases = {found['out_of_range_cases']}")
     print(f"cold_lock_worst_us = {found['cold_lock_worst_us']:.2f}")
     print(f"relock_decisions_worst = {found['relock_decisions_worst']}")
     print(f"relock_worst_us = {found['relock_worst_us']:.2f}")
+    print(f"relock_curve_worst_us = {found['relock_curve_worst_us']:.2f}")
+    print(f"relock_any_worst_us = {found['relock_any_worst_us']:.2f}")
+    print(f"coarse_step_excursion_worst_ps = {found['coarse_step_excursion_worst_ps']:.1f}")
+    print(f"stby_pulses = {standby['stby_pulses']}")
+    print(f"standby_entry_ns = {standby['standby_entry_ns']:.1f}")
+    print(f"standby_clock_edges = {standby['standby_clock_edges']}")
+    print(f"standby_hangs = {standby['hangs']}")
 
 
 if __name__ == "__main__":

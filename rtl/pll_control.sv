@@ -19,6 +19,7 @@ module pll_control (
     output logic        sel_low,
     output logic        sel_acq,
     output logic        div_preset,
+    output logic [4:0]  div_preset_state,   // oscillator cycles
     output logic        bias_en,
     output logic        tail_en,
     output logic        bank_en,
@@ -28,43 +29,48 @@ module pll_control (
 );
 
     // CLOCKS AND RESETS
+    logic ref_core;       // reference, stopped while asleep
     logic ref_rst_n;
     logic logic_rst_n;
     logic clk_core;
     logic stby_synced;
     logic sleeping;
 
+    // The gate takes the stby pin itself, so the reference runs whenever stby is low and
+    // a wake cannot be lost however short the pulse. Its flop is the only one left on the
+    // free-running reference, and it has half a reference period to settle.
+    clock_gate reference_gate (
+        .clk   (ref_clk),
+        .rst_n (enable),
+        .run   (!(sleeping && stby)),
+        .gated (ref_core)
+    );
+
     reset_sync ref_reset (
-        .clk      (ref_clk),
+        .clk      (ref_core),
         .rst_n    (enable),
         .synced_n (ref_rst_n)
     );
 
     clock_div2 divider (
-        .clk   (ref_clk),
+        .clk   (ref_core),
         .rst_n (ref_rst_n),
         .out   (clk_logic)
     );
 
+    assign clk_core = clk_logic;
+
     reset_sync logic_reset (
-        .clk      (clk_logic),
+        .clk      (clk_core),
         .rst_n    (enable),
         .synced_n (logic_rst_n)
     );
 
-    // wake path, on the free-running logic clock
     synchroniser stby_sync (
-        .clk   (clk_logic),
+        .clk   (clk_core),
         .rst_n (logic_rst_n),
         .in    (stby),
         .out   (stby_synced)
-    );
-
-    clock_gate gate (
-        .clk   (clk_logic),
-        .rst_n (logic_rst_n),
-        .run   (!(sleeping && stby_synced)),
-        .gated (clk_core)
     );
 
     // REFERENCE DOMAIN
@@ -73,7 +79,7 @@ module pll_control (
     logic preset_request;
 
     decision_deserialiser deserialiser (
-        .ref_clk        (ref_clk),
+        .ref_clk        (ref_core),
         .rst_n          (ref_rst_n),
         .up             (up),
         .decision_early (decision_early),
@@ -81,7 +87,7 @@ module pll_control (
     );
 
     // The dividers leave their preset state on a reference rising edge.
-    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    always_ff @(posedge ref_core or negedge ref_rst_n) begin
         if (!ref_rst_n) div_preset <= 1'b1;
         else            div_preset <= preset_request;
     end
@@ -120,15 +126,14 @@ module pll_control (
     logic [3:0]         state_code;
     logic               codes_valid;
     logic [5:0]         coarse;
-    logic [7:0]         learned_step;
     logic [15:0]        accumulator;
+    logic [7:0]         step_b0;
+    logic [7:0]         step_b1;
+    logic [7:0]         step_cell;
+    logic               temperature_written;
 
-    // The port and the registers stay on the free-running clock, so the radio
-    // can write them in standby. What they read from the gated logic is held
-    // while it sleeps.
     spi_port spi (
-        .clk        (clk_logic),
-        .rst_n      (logic_rst_n),
+        .rst_n      (enable),
         .sclk       (spi_sclk),
         .csn        (spi_csn),
         .mosi       (spi_mosi),
@@ -140,19 +145,24 @@ module pll_control (
     );
 
     register_file registers (
-        .clk           (clk_logic),
-        .rst_n         (logic_rst_n),
+        .sclk          (spi_sclk),
+        .spi_rst_n     (enable),
+        .csn           (spi_csn),
         .address       (address),
         .write         (write),
         .write_data    (write_data),
         .read_data     (read_data),
+        .clk           (clk_core),
+        .rst_n         (logic_rst_n),
         .state         (state_code),
         .lock          (lock),
         .error         (error),
         .codes_valid   (codes_valid),
         .coarse        (coarse),
         .fine          (accumulator[15:8]),
-        .learned_step  (learned_step),
+        .learned_step  (step_b0),
+        .step_b1       (step_b1),
+        .step_cell     (step_cell),
         .window_enable (window_enable),
         .window_select (window_select),
         .step_acq      (step_acq),
@@ -167,7 +177,9 @@ module pll_control (
         .fast_low      (fast_low),
         .slow_high     (slow_high),
         .fast_high     (fast_high),
-        .margin        (margin)
+        .margin        (margin),
+        .temperature_written (temperature_written),
+        .divider_preset      (div_preset_state)
     );
 
     // DIV64 COUNT
@@ -315,7 +327,9 @@ module pll_control (
         .start       (window_start),
         .coarse      (coarse),
         .fine        (short_mean[15:8]),
-        .step        (learned_step),
+        .step_b0     (step_b0),
+        .step_b1     (step_b1),
+        .step_cell   (step_cell),
         .temperature (temperature),
         .trim_low    (trim_low),
         .trim_high   (trim_high),
@@ -326,6 +340,39 @@ module pll_control (
         .margin      (margin),
         .checked     (window_checked),
         .in_window   (in_window)
+    );
+
+    // DRIFT TABLE
+    logic              shift_valid;
+    logic signed [9:0] predicted_shift;
+    logic              sleep_entered;
+    logic              lock_learn;
+    logic [8:0]        mean_rounded;
+    logic [5:0]        coarse_line;
+
+    assign mean_rounded = {1'b0, short_mean[15:8]} + {8'd0, short_mean[7]};
+
+    drift_table drift (
+        .clk                 (clk_core),
+        .rst_n               (logic_rst_n),
+        .temperature         (temperature),
+        .temperature_written (temperature_written),
+        .trim_low            (trim_low),
+        .trim_high           (trim_high),
+        .slow_low            (slow_low),
+        .fast_low            (fast_low),
+        .slow_high           (slow_high),
+        .fast_high           (fast_high),
+        .step_b0             (step_b0),
+        .step_b1             (step_b1),
+        .step_cell           (step_cell),
+        .sleep               (sleep_entered),
+        .learn               (lock_learn),
+        .relevel             (search_start),
+        .coarse              (coarse),
+        .fine                (mean_rounded[8] ? 8'd255 : mean_rounded[7:0]),
+        .shift_valid         (shift_valid),
+        .predicted_shift     (predicted_shift)
     );
 
     // SEQUENCER
@@ -368,7 +415,14 @@ module pll_control (
         .in_window       (in_window),
         .state_code      (state_code),
         .coarse          (coarse),
-        .learned_step    (learned_step),
+        .coarse_line     (coarse_line),
+        .step_b0         (step_b0),
+        .step_b1         (step_b1),
+        .step_cell       (step_cell),
+        .shift_valid     (shift_valid),
+        .predicted_shift (predicted_shift),
+        .sleep_entered   (sleep_entered),
+        .lock_learn      (lock_learn),
         .codes_valid     (codes_valid),
         .lock            (lock),
         .error           (error),
@@ -384,7 +438,7 @@ module pll_control (
 
     // COARSE BANK LINES
     coarse_decoder decoder (
-        .code  (coarse),
+        .code  (coarse_line),
         .therm (therm),
         .bin   (bin)
     );

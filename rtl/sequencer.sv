@@ -52,7 +52,16 @@ module sequencer (
     // OUTPUTS
     output logic [3:0]  state_code,
     output logic [5:0]  coarse,
-    output logic [7:0]  learned_step,
+    output logic [5:0]  coarse_line,       // to the bank, on the edge that loads the integral
+    output logic [7:0]  step_b0,           // learned steps, one for each kind of transition
+    output logic [7:0]  step_b1,
+    output logic [7:0]  step_cell,
+
+    // DRIFT PREDICTION
+    input  logic        shift_valid,
+    input  logic signed [9:0] predicted_shift,   // fine LSB, within one fine range
+    output logic        sleep_entered,
+    output logic        lock_learn,
     output logic        codes_valid,
     output logic        lock,
     output logic        error,
@@ -100,6 +109,12 @@ module sequencer (
     logic        monitor_clean;
     logic        count_pending;     // settle after a search still to be confirmed by a count
     logic        last_decision;
+    logic        refresh_pending;   // a step in lock waits for its settled window
+    logic [1:0]  refresh_kind;
+    logic        carrying;          // predicted shift still moving the coarse code
+    logic        phase_hold;        // after a wake, integral held while the restart phase is pulled in
+    logic        hold_end;
+    logic signed [17:0] wake_integral;
 
     assign entered    = (state != state_previous);
     assign state_code = state;
@@ -128,8 +143,7 @@ module sequencer (
 
     // WINDOW CRITERIA
     // A loop that slips cycles can give balanced windows, but in long runs of
-    // equal decisions. MIDDLE is left out, because its small integral step
-    // pulls in the residue of ACQUIRE in runs as long as a slip's.
+    // equal decisions, so every gear also asks for no run above the bound.
     logic settle_window;
     logic lock_window;
 
@@ -140,29 +154,79 @@ module sequencer (
     assign count_off   = count_done && monitor_clean && (count_error >= 12'd2);
     assign count_good  = count_done && monitor_clean && (count_error <= 12'd1);
 
+    // STEP FOR EACH KIND OF TRANSITION
+    // The lower code of a pair names its kind: b0 turning on (4n and 4n+2),
+    // b1 replacing b0 (4n+1), a thermometer cell replacing both (4n+3).
+    function automatic logic [1:0] kind_of(input logic [1:0] lower);
+        case (lower)
+            2'b01:   return 2'd1;
+            2'b11:   return 2'd2;
+            default: return 2'd0;
+        endcase
+    endfunction
+
+    function automatic logic [7:0] step_for(input logic [1:0] kind, input logic [7:0] b0,
+                                            input logic [7:0] b1, input logic [7:0] thermometer);
+        case (kind)
+            2'd1:    return b1;
+            2'd2:    return thermometer;
+            default: return b0;
+        endcase
+    endfunction
+
+    logic [1:0] top_kind;          // coarse - 1, taken when the fine code tops out
+    logic [1:0] bottom_kind;       // coarse + 1
+    logic [7:0] top_step;
+    logic [7:0] bottom_step;
+
+    logic [1:0] coarse_below;
+
+    assign coarse_below = coarse[1:0] - 2'd1;
+    assign top_kind     = kind_of(coarse_below);
+    assign bottom_kind  = kind_of(coarse[1:0]);
+    assign top_step    = step_for(top_kind, step_b0, step_b1, step_cell);
+    assign bottom_step = step_for(bottom_kind, step_b0, step_b1, step_cell);
+
     // SATURATION STEP
     logic        saturated;
     logic        step_blocked;     // coarse code already at that end
     logic [5:0]  coarse_stepped;
     logic [15:0] fine_stepped;     // moved back by the learned step
+    logic [1:0]  saturation_kind;
 
-    assign saturated      = (at_top || at_bottom) && !integral_load;
-    assign step_blocked   = (at_top && coarse == 6'd0) || (at_bottom && coarse == 6'd63);
-    assign coarse_stepped = at_top ? coarse - 6'd1 : coarse + 6'd1;
-    assign fine_stepped   = at_top ? accumulator - step_shift : accumulator + step_shift;
+    assign saturated       = (at_top || at_bottom) && !integral_load;
+    assign step_blocked    = (at_top && coarse == 6'd0) || (at_bottom && coarse == 6'd63);
+    assign coarse_stepped  = at_top ? coarse - 6'd1 : coarse + 6'd1;
+    assign fine_stepped    = at_top ? accumulator - step_shift : accumulator + step_shift;
+    assign saturation_kind = at_top ? top_kind : bottom_kind;
+
+    // PREDICTED SHIFT ON WAKE
+    logic signed [17:0] carry_next;
+    logic               carry_top;
+    logic               carry_bottom;
+    logic [15:0]        carry_clamped;
+
+    assign carry_top    = (wake_integral > 18'sh0FFFF) && coarse != 6'd0;
+    assign carry_bottom = (wake_integral < 18'sd0) && coarse != 6'd63;
+    assign carry_next   = carry_top    ? wake_integral - $signed({2'b00, top_step, 8'd0})
+                        : carry_bottom ? wake_integral + $signed({2'b00, bottom_step, 8'd0})
+                        : wake_integral;
+    assign carry_clamped = (carry_next < 18'sd0) ? 16'h0000
+                         : (carry_next > 18'sh0FFFF) ? 16'hFFFF : carry_next[15:0];
 
     // A check started in this cycle still shows the previous answer.
     logic window_answer;
 
     assign window_answer = window_checked && !window_start;
 
-    assign step_shift    = {learned_step, 8'd0};
+    assign step_shift    = {at_top ? top_step : bottom_step, 8'd0};
     assign nominal_shift = {nominal_step, 8'd0};
 
     // LEARNED STEP
-    // The step is taken from the settled means at two neighbouring codes and
+    // A step is taken from the settled means at two neighbouring codes and
     // kept within a factor of two of the nominal step, so one bad settle
-    // cannot send the saturation steps astray.
+    // cannot send the saturation steps astray. After a step in lock the
+    // integral just before the step stands in for the first mean.
     logic [15:0] mean_difference;
     logic [8:0]  step_rounded;
     logic [8:0]  step_floor;
@@ -177,6 +241,37 @@ module sequencer (
     assign step_measured = 8'((step_rounded < step_floor) ? step_floor
                              : (step_rounded > step_ceiling) ? step_ceiling : step_rounded);
 
+    // Kinds not yet served start from the one learned, scaled by the ratios
+    // of the bank's steps (b1 1.070 and a cell 1.258 times b0, the same at
+    // tt, slow and fast within 0.5%), in 1/256.
+    localparam logic [8:0] B1OverB0   = 9'd274;
+    localparam logic [8:0] CellOverB0 = 9'd322;
+    localparam logic [8:0] B0OverB1   = 9'd239;
+    localparam logic [8:0] CellOverB1 = 9'd301;
+    localparam logic [8:0] B0OverCell = 9'd204;
+    localparam logic [8:0] B1OverCell = 9'd218;
+
+    function automatic logic [7:0] scaled(input logic [7:0] step, input logic [8:0] ratio);
+        logic [9:0] product;
+        product = 10'((18'(step) * 18'(ratio) + 18'd128) >> 8);
+        return (product > 10'd255) ? 8'd255 : product[7:0];
+    endfunction
+
+    logic [1:0] learn_kind;
+    logic [1:0] learn_lower;
+    logic [7:0] estimate_b0;
+    logic [7:0] estimate_b1;
+    logic [7:0] estimate_cell;
+
+    assign learn_lower   = (coarse < learn_coarse) ? coarse[1:0] : learn_coarse[1:0];
+    assign learn_kind    = kind_of(learn_lower);
+    assign estimate_b0   = (learn_kind == 2'd1) ? scaled(step_measured, B0OverB1)
+                         : (learn_kind == 2'd2) ? scaled(step_measured, B0OverCell) : step_measured;
+    assign estimate_b1   = (learn_kind == 2'd0) ? scaled(step_measured, B1OverB0)
+                         : (learn_kind == 2'd2) ? scaled(step_measured, B1OverCell) : step_measured;
+    assign estimate_cell = (learn_kind == 2'd0) ? scaled(step_measured, CellOverB0)
+                         : (learn_kind == 2'd1) ? scaled(step_measured, CellOverB1) : step_measured;
+
     // Neighbour for learning, chosen on the side where the fine code has room
     logic        learn_up;
     logic [15:0] learn_start;
@@ -186,6 +281,15 @@ module sequencer (
         ? ((short_mean > 16'hFFFF - nominal_shift) ? 16'hFFFF : short_mean + nominal_shift)
         : ((short_mean < nominal_shift) ? 16'h0000 : short_mean - nominal_shift);
 
+    // The settled window after a step in lock gives its kind a new step.
+    task automatic refresh_step();
+        case (refresh_kind)
+            2'd1:    step_b1   <= step_measured;
+            2'd2:    step_cell <= step_measured;
+            default: step_b0   <= step_measured;
+        endcase
+    endtask
+
     // SEQUENCE
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -194,7 +298,16 @@ module sequencer (
             phase          <= '0;
             timer          <= '0;
             coarse         <= 6'd32;
-            learned_step   <= 8'd77;
+            step_b0        <= 8'd77;
+            step_b1        <= 8'd77;
+            step_cell      <= 8'd77;
+            coarse_line    <= 6'd32;
+            refresh_pending <= 1'b0;
+            refresh_kind   <= '0;
+            carrying       <= 1'b0;
+            wake_integral  <= '0;
+            lock_learn     <= 1'b0;
+            phase_hold     <= 1'b0;
             learned_valid  <= 1'b0;
             learn_phase    <= '0;
             learn_coarse   <= '0;
@@ -214,8 +327,10 @@ module sequencer (
             window_start   <= 1'b0;
         end else begin
             state_previous <= state;
+            coarse_line    <= coarse;
             last_decision  <= pair[0];
             integral_load  <= 1'b0;
+            lock_learn     <= 1'b0;
             window_start   <= 1'b0;
             if (monitor_start)
                 monitor_clean <= 1'b1;
@@ -259,10 +374,11 @@ module sequencer (
                     integral_load  <= 1'b1;
                     integral_value <= {search_fine, 8'd0};
                     if (entered) begin
-                        phase         <= 2'd0;
-                        codes_valid   <= 1'b0;
-                        learned_valid <= 1'b0;
-                        lock          <= 1'b0;
+                        phase           <= 2'd0;
+                        codes_valid     <= 1'b0;
+                        learned_valid   <= 1'b0;
+                        lock            <= 1'b0;
+                        refresh_pending <= 1'b0;
                     end else if (stby) begin
                         state <= STANDBY;
                     end else if (phase == 2'd0) begin
@@ -287,6 +403,8 @@ module sequencer (
                 // ACQUISITION GEAR AND STEP LEARNING
                 ACQUIRE: begin
                     timer <= timer + 11'd1;
+                    if (entered)       phase_hold <= (state_previous == WAKE);
+                    else if (hold_end) phase_hold <= 1'b0;
                     if (entered) begin
                         timer         <= '0;
                         good_window   <= 1'b0;
@@ -309,17 +427,20 @@ module sequencer (
                         if ((mean_top && coarse == 6'd0) || (mean_bottom && coarse == 6'd63)) begin
                             state <= ERROR;
                         end else begin
-                            coarse         <= mean_top ? coarse - 6'd1 : coarse + 6'd1;
-                            integral_load  <= 1'b1;
-                            integral_value <= mean_top ? accumulator - nominal_shift : accumulator + nominal_shift;
-                            good_window    <= 1'b0;
+                            coarse          <= mean_top ? coarse - 6'd1 : coarse + 6'd1;
+                            integral_load   <= 1'b1;
+                            integral_value  <= mean_top ? accumulator - nominal_shift : accumulator + nominal_shift;
+                            good_window     <= 1'b0;
+                            refresh_pending <= 1'b0;
                         end
                     end else if (saturated && learn_phase == 2'd2) begin
                         // the second code is out of the fine range, so fall back
                         coarse         <= learn_coarse;
                         integral_load  <= 1'b1;
                         integral_value <= learn_mean;
-                        learned_step   <= nominal_step;
+                        step_b0        <= nominal_step;
+                        step_b1        <= nominal_step;
+                        step_cell      <= nominal_step;
                         learned_valid  <= 1'b1;
                         learn_phase    <= 2'd0;
                         good_window    <= 1'b0;
@@ -327,12 +448,13 @@ module sequencer (
                         if (step_blocked) begin
                             state <= ERROR;
                         end else begin
-                            coarse         <= coarse_stepped;
-                            integral_load  <= 1'b1;
-                            integral_value <= fine_stepped;
-                            good_window    <= 1'b0;
-                            shift_pending  <= 1'b0;
-                            monitor_clean  <= 1'b0;
+                            coarse          <= coarse_stepped;
+                            integral_load   <= 1'b1;
+                            integral_value  <= fine_stepped;
+                            good_window     <= 1'b0;
+                            shift_pending   <= 1'b0;
+                            monitor_clean   <= 1'b0;
+                            refresh_pending <= 1'b0;
                         end
                     end else if (count_good) begin
                         count_pending <= 1'b0;
@@ -340,11 +462,12 @@ module sequencer (
                         // a settle that slips cycles, so settle again
                         good_window   <= 1'b0;
                         shift_pending <= 1'b0;
-                    end else if (shift_pending && reversal && !count_pending
-                                 && (window_answer || !window_enable)) begin
-                        state          <= MIDDLE;
-                        integral_load  <= 1'b1;
-                        integral_value <= short_mean;
+                    end else if (shift_pending && reversal && !count_pending) begin
+                        state           <= MIDDLE;
+                        integral_load   <= 1'b1;
+                        integral_value  <= short_mean;
+                        refresh_pending <= 1'b0;
+                        if (refresh_pending) refresh_step();
                     end else if (short_done) begin
                         good_window <= settle_window;
                         if (settle_window && good_window) begin
@@ -359,7 +482,9 @@ module sequencer (
                                 timer          <= '0;
                             end else begin
                                 if (learn_phase == 2'd2) begin
-                                    learned_step  <= step_measured;
+                                    step_b0       <= estimate_b0;
+                                    step_b1       <= estimate_b1;
+                                    step_cell     <= estimate_cell;
                                     learned_valid <= 1'b1;
                                     learn_phase   <= 2'd0;
                                 end
@@ -389,29 +514,34 @@ module sequencer (
                         if (step_blocked) begin
                             state <= ERROR;
                         end else begin
-                            coarse         <= coarse_stepped;
-                            integral_load  <= 1'b1;
-                            integral_value <= fine_stepped;
-                            monitor_clean  <= 1'b0;
-                            good_window    <= 1'b0;
-                            shift_pending  <= 1'b0;
-                            lock           <= 1'b0;
-                            state          <= MIDDLE;
+                            coarse          <= coarse_stepped;
+                            integral_load   <= 1'b1;
+                            integral_value  <= fine_stepped;
+                            monitor_clean   <= 1'b0;
+                            good_window     <= 1'b0;
+                            shift_pending   <= 1'b0;
+                            lock            <= 1'b0;
+                            state           <= MIDDLE;
+                            learn_mean      <= accumulator;
+                            refresh_kind    <= saturation_kind;
+                            refresh_pending <= 1'b1;
                         end
+                    end else if (state == MIDDLE && window_enable && window_answer && !in_window) begin
+                        state <= ERROR;
                     end else if (state == MIDDLE) begin
-                        if (shift_pending && reversal) begin
-                            state          <= LOCKED;
-                            integral_load  <= 1'b1;
-                            integral_value <= short_mean;
-                        end else if (short_done && short_imbalance <= 6'd8) begin
+                        if (shift_pending && reversal && (window_answer || !window_enable)) begin
+                            state           <= LOCKED;
+                            integral_load   <= 1'b1;
+                            integral_value  <= short_mean;
+                            refresh_pending <= 1'b0;
+                            if (refresh_pending) refresh_step();
+                        end else if (short_done && settle_window) begin
                             shift_pending <= 1'b1;
                         end
-                    end else if (short_done && !lock) begin
-                        good_window <= lock_window;
-                        if (lock_window && good_window) begin
-                            lock    <= 1'b1;
-                            retried <= 1'b0;
-                        end
+                    end else if (short_done && !lock && lock_window) begin
+                        lock       <= 1'b1;
+                        lock_learn <= 1'b1;
+                        retried    <= 1'b0;
                     end
                 end
 
@@ -421,27 +551,33 @@ module sequencer (
                     if (!entered && !stby) state <= WAKE;
                 end
 
+                // The predicted shift lands on the integral, and whatever leaves
+                // the fine range is carried into the coarse code, one step a cycle.
                 WAKE: begin
                     if (entered) begin
-                        phase <= 2'd0;
-                        timer <= 11'(WakeCycles);
-                        if (codes_valid && accumulator[15:8] > 8'd255 - learned_step && coarse != 6'd0) begin
-                            coarse         <= coarse - 6'd1;
+                        phase           <= 2'd0;
+                        timer           <= 11'(WakeCycles);
+                        refresh_pending <= 1'b0;
+                        carrying        <= codes_valid && shift_valid;
+                        wake_integral   <= $signed({2'b00, accumulator}) + (18'(predicted_shift) <<< 8);
+                    end else begin
+                        if (carrying) begin
                             integral_load  <= 1'b1;
-                            integral_value <= accumulator - step_shift;
-                        end else if (codes_valid && accumulator[15:8] < learned_step && coarse != 6'd63) begin
-                            coarse         <= coarse + 6'd1;
-                            integral_load  <= 1'b1;
-                            integral_value <= accumulator + step_shift;
+                            integral_value <= carry_clamped;
+                            wake_integral  <= carry_next;
+                            if (carry_top)         coarse   <= coarse - 6'd1;
+                            else if (carry_bottom) coarse   <= coarse + 6'd1;
+                            else                   carrying <= 1'b0;
                         end
-                    end else if (phase == 2'd0) begin
-                        if (timer == '0) begin
-                            preset_request <= 1'b0;
-                            phase          <= 2'd1;
-                        end else begin
-                            timer <= timer - 11'd1;
+                        if (phase == 2'd0) begin
+                            if (timer != '0)    timer <= timer - 11'd1;
+                            else if (!carrying) begin
+                                preset_request <= 1'b0;
+                                phase          <= 2'd1;
+                            end
                         end
-                    end else if (tail_done) begin
+                    end
+                    if (!entered && phase != 2'd0 && tail_done) begin
                         if (codes_valid) state <= ACQUIRE;
                         else             state <= START;
                     end
@@ -459,13 +595,14 @@ module sequencer (
 
     // START PULSES
     assign tail_start      = entered && state == START;
-    assign tail_nudge      = !entered && state == WAKE && phase == 2'd0 && timer == '0;
+    assign tail_nudge      = !entered && state == WAKE && phase == 2'd0 && timer == '0 && !carrying;
+    assign sleep_entered   = entered && state == STANDBY;
     assign search_start    = entered && state == SEARCH;
     assign search_run      = (state == SEARCH);
     assign monitor_start   = count_ready && !entered
                              && (state == MIDDLE || state == LOCKED
                                  || (state == ACQUIRE && count_pending && shift_pending));
-    assign windows_restart = entered || integral_load;
+    assign windows_restart = entered || integral_load || hold_end;
 
     // GEAR
     always_comb begin
@@ -476,7 +613,14 @@ module sequencer (
         endcase
     end
 
-    assign integral_hold = !closed;
+    // The oscillator restarts from rest with up to half a cycle of phase.
+    // The proportional unit alone pulls that in, until the first reversal
+    // or 8 cycles, so the integral does not wind up on it.
+    localparam int unsigned HoldCycles = 8;
+
+    assign hold_end      = phase_hold && state == ACQUIRE && !entered
+                           && (reversal || timer >= 11'(HoldCycles));
+    assign integral_hold = !closed || (phase_hold && state == ACQUIRE);
 
     // The clock stops only after the first STANDBY cycle has turned the
     // blocks off and preset the dividers.

@@ -143,8 +143,15 @@ def test_log_recovered_after_an_osdi_warning_passes():
 # TAIL SEARCH
 
 def test_tail_search_starts_at_the_registers_reset_code():
+    # The registers reset from one packed constant, so its fields are paired with the reset assignment's by place
     text = (ROOT / "rtl" / "register_file.sv").read_text()
-    reset = re.search(r"tail_start\s*<=\s*4'd(\d+);", text)
+    fields = re.search(r"\{([^{}]*)\}\s*<=\s*Defaults;", text)
+    values = re.search(r"Defaults\s*=\s*\{([^;]*)\};", text)
+    assert fields and values
+    names = [name.strip() for name in fields[1].split(",")]
+    literals = [value.strip() for value in values[1].split(",")]
+    assert len(names) == len(literals)
+    reset = re.fullmatch(r"4'd(\d+)", literals[names.index("tail_start_spi")])
     assert reset and int(reset[1]) == tank.TAIL_START
 
 

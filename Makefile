@@ -4,7 +4,7 @@ BUILD := build
 OSDI := $(BUILD)/model/vco_div32.osdi
 export PDK ?= ihp-sg13g2
 
-.PHONY: all build model rtl test loop model-bench logic model-tables signoff decks tables plots clean
+.PHONY: all build model rtl test loop model-bench logic coarse-step model-tables signoff decks tables plots clean
 
 all: build loop
 
@@ -36,6 +36,10 @@ model-bench:
 
 logic:
 	$(PYTHON) bench/logic.py
+
+# Coarse steps of each kind with the fine code moved on the same edge, on the schematic tank
+coarse-step:
+	$(PYTHON) bench/coarse_step.py --corner $(CORNER)
 
 # The logic bench's model tables, from the model bench's records at tt
 model-tables:

@@ -223,10 +223,11 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
        0.13 MHz a millivolt, relaxes with 16 ns; the fit then fails at slow and fast.
      - lock rows at slow and fast
      - Every leg gate driven from a single-stage buffer of the replica node through transmission gates and
-       pull-downs; vpin from a 148 µA diode while enabled; the detector off while the loop runs; fit decks with a
-       30 ns lead and waits that grow with each change's step.
+       pull-downs; vpin from a 148 µA diode while enabled; the detector off while the loop runs; a fit deck with
+       a 40 ns lead that toggles the fine bits and halves the low gear moves, with waits that grow with each
+       change's step.
      - bench ``model`` prints ``swing_settle_ns``; bench ``loop`` prints ``fit_residual_khz`` and
-       ``deck_agreement_*_mhz`` at every corner
+       ``deck_agreement_mhz`` at every corner
    * - R23
      - The self-biased core's current rises 4.2 times from −40 to 125 °C, the swing from 0.17 to 0.66 V.
      - relock, margins, stress
@@ -236,13 +237,14 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - A coarse step moves the coarse code one logic cycle before the fine code, about 28 ps of phase.
      - lock through a coarse step
      - Both codes on one logic edge.
-     - pending (``relock_logic``)
+     - logic bench coarse-step cases (``coarse_step_excursion_worst_ps``); ``make coarse-step``, a tank deck of
+       the combined change of each kind on transistors
    * - R25
      - Relock takes 2.35 to 6.53 µs in the logic bench, and WAKE ignores temperature.
      - breaks relock
      - Temperature stored at STANDBY, predicted shift on wake, settled exits in every gear, divider preset
        register.
-     - pending (``relock_logic``, row ``relock``)
+     - logic bench wake cases (``relock_worst_us``); row ``relock`` of the model bench pending (``model_bench``)
    * - R26
      - Dividers and detector put up to 1.55 V across thin-oxide devices at the fast corner.
      - breaks oxide stress
@@ -252,7 +254,8 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - Standby exceeds 0.3 mW with the registers on a free-running clock, and cml_to_cmos has no enable.
      - breaks standby power
      - No clock in standby, SPI and registers on spi_sclk, cml_to_cmos off in standby.
-     - registers on the SPI clock: logic bench; the rest pending (``power_bench``, ``standby``)
+     - standby testbench in the logic bench (``standby_clock_edges``); the rest pending (``power_bench``,
+       ``standby``)
    * - R28
      - CI grows past its budget as the benches land.
      - CI time
@@ -262,23 +265,25 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - The restart phase and a two-window lock flag leave relock at 2.07 to 2.12 µs.
      - breaks relock
      - Lock flag after one window with a run bound; the restart phase swept in the wake cases.
-     - pending (``relock_logic``)
+     - logic bench restart-phase cases and its 32-decision early-lock check
    * - R30
      - A straight-line drift prediction misses by up to 36 MHz at the temperature ends.
      - breaks relock at the ends
      - A drift table every 20 °C refreshed by each lock.
-     - drift per 40 °C printed by bench ``model`` at each corner and written into the model tables; the table
-       itself is pending (``relock_logic``)
+     - drift per 40 °C printed by bench ``model`` at each corner and written into the model tables; drift table
+       tests in ``tests/cases/tb_drift_table.sv``; logic bench wakes with the table straight and learned, on the
+       measured slope and on an assumed curve (listed misses, pending ``relock_curve``)
    * - R31
      - CI's budget is about 233 CPU-minutes.
      - CI time
      - Loop fit from an AC run, pinning, stress and spurs at 7 CPU-minutes a corner.
-     - pending (``ci_budget``)
+     - the AC fit was tried and not kept (design note "Loop and model benches cut towards the CI budget");
+       ``.ci/run``'s CPU table; pending (``ci_budget``)
    * - R32
      - One learned coarse step for every code leaves 33 to 47 ps in lock.
      - lock through a coarse step
      - One learned step for each kind of transition.
-     - pending (``relock_logic``)
+     - logic bench coarse-step cases with the per-code weights spread as measured, and ``learned_step``
    * - R33
      - The stress limit equals the fast corner's supply, and a lone kit inverter peaks at 1.305 V there.
      - oxide stress at fast
@@ -288,7 +293,7 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - A stby pulse shorter than the entry into STANDBY leaves the clock stopped.
      - hangs the IP
      - Level-sensitive wake.
-     - pending (``relock_logic``)
+     - standby testbench stby pulses in every state (``standby_hangs``)
 
 Changes since the review
 ------------------------

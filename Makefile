@@ -4,7 +4,7 @@ BUILD := build
 OSDI := $(BUILD)/model/vco_div32.osdi
 export PDK ?= ihp-sg13g2
 
-.PHONY: all build model rtl test loop model-bench logic model-tables signoff decks tables plots clean
+.PHONY: all build model rtl synth test loop model-bench logic model-tables signoff decks tables plots clean
 
 all: build loop
 
@@ -24,6 +24,24 @@ rtl:
 	iverilog -g2012 -Wall -o $(BUILD)/rtl/pll_control.vvp -s pll_control rtl/*.sv
 	verilator --lint-only -Wall --top-module pll_control rtl/*.sv
 	yosys -q -l $(BUILD)/rtl/synth_control.log -p "read_slang rtl/*.sv; synth -top pll_control; check -assert; stat"
+
+# Logic on the kit's cells, for the power bench until the flow's netlist replaces it
+LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+RTL_DIR ?= rtl
+SYNTH_DIR ?= $(BUILD)/synth
+synth:
+	mkdir -p $(SYNTH_DIR)
+	yosys -q -l $(SYNTH_DIR)/synth.log -p "read_liberty -lib $(LIBERTY); read_slang $(RTL_DIR)/*.sv --top pll_control; \
+		synth -top pll_control -flatten; \
+		dfflibmap -liberty $(LIBERTY); \
+		abc -liberty $(LIBERTY); \
+		hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+		opt_clean -purge; \
+		rename -enumerate -pattern cell_% t:sg13g2_*; \
+		check -assert; \
+		tee -o $(SYNTH_DIR)/cells.txt stat -liberty $(LIBERTY); \
+		write_verilog -noattr $(SYNTH_DIR)/pll_control.v; \
+		write_json $(SYNTH_DIR)/pll_control.json"
 
 test: build
 	$(PYTHON) -m pytest -q tests

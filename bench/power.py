@@ -9,8 +9,10 @@ from pathlib import Path
 import numpy as np
 
 import measure
-from decks import (DIVIDE, EDGE, F_REF, FINE_BITS, ROOT, THERM, TMAX, BenchFailure, coarse_lines, deck_head,
-                   fine_lines, ngspice, parallel, tail_lines)
+from decks import (DIVIDE, EDGE, F_REF, ROOT, TMAX, BenchFailure, coarse_lines, deck_head, fine_lines, ngspice,
+                   parallel, tail_lines, usage)
+from oscillator import START_COARSE, START_FINE
+from tank import TAIL_DWELL, TAIL_START, tail_search
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
 LIBERTY = KIT_CELLS / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -18,7 +20,7 @@ MODEL = ROOT / "tests" / "cases" / "pll_model.sv"
 TABLES = ROOT / "tests" / "cases" / "model_tables_tt.txt"
 
 LOCK_LIMIT = 12500                # reference cycles from enable to the lock flag
-WINDOW_CYCLES = 16                # reference cycles of each logic window, eight logic cycles
+WINDOW_CYCLES = 256               # reference cycles of each logic window
 STANDBY_WAIT = 64                 # reference cycles after the blocks turn off, before the standby window
 MAX_FANOUT = 8                    # the Liberty's default_max_fanout, kept by buffer trees as the flow's repair would
 TREE_BUFFER = "sg13g2_buf_2"
@@ -637,7 +639,7 @@ def metered_top(text=None):
                       + " ".join(supplies + legs), *body, ".ends pll_top_metered"]) + "\n"
 
 
-def meter_lines(top_ports):
+def meter_lines():
     """Sources that feed each contributor and carry each bias leg, in the deck around pll_top_metered."""
     lines = [f"vm_{group} vdd vdd_{group} 0" for group in GROUPS]
     lines += [f"vm_{leg} {leg} {leg}_in 0" for leg in LEGS]
@@ -647,3 +649,267 @@ def meter_lines(top_ports):
 def metered_instance(name="xdut"):
     ports = re.search(r"^\.subckt\s+pll_top_metered\s+(.*)$", metered_top(), re.M)[1].split()
     return f"{name} {' '.join(ports)} pll_top_metered"
+
+
+# ANALOG DECKS
+
+LEAD = 12e-9                      # from the kick to the dividers' release, as in the loop bench's transistor runs
+COUNTED_PERIODS = 1
+MEASURED_PERIODS = 4
+MARGIN = 0.2e-9
+STANDBY_LEAD = 2 * REF_PERIOD
+STANDBY_STEP = 20e-12             # no oscillator runs in standby, so the step follows the reference's edges
+
+
+def held_sources(levels, vdd):
+    return [f"v{name} {name} 0 {level * vdd:.4f}" for name, level in levels.items()]
+
+
+def analog_common(corner, title):
+    lines = deck_head(corner, title)
+    lines += ["vvdd vdd 0 {vdd}", *meter_lines(), "iiref vdd_bias iref 20u",
+              "vrefsrc refsrc 0 pulse(0 {vdd} 1 50p 50p 1n 2n)", "rref refsrc ref 100",
+              metered_instance(), "xlop lo_p 0 cap_cmim w=8.16u l=8.16u", "xlon lo_n 0 cap_cmim w=8.16u l=8.16u",
+              "vvss vss 0 0"]
+    return lines
+
+
+def code_levels(codes, enables):
+    """Source levels of the codes and enables, with the tail lines and tail_en as the logic drives them."""
+    coarse, fine, tail = codes
+    tail = tail_lines(tail)
+    tail["tail_en"] = enables["tail_en"]
+    return coarse_lines(coarse) | fine_lines(fine) | tail | {
+        "en": enables["bias_en"], "amp_en": enables["amp_en"], "sel_low": enables["sel_low"],
+        "sel_acq": enables["sel_acq"]}
+
+
+def currents(log, names, prefix):
+    found = {}
+    for name in names:
+        values = re.findall(rf"^{prefix}_{name} = (\S+)\s*$", log, re.M)
+        if len(values) != 1:
+            raise BenchFailure(f"the deck printed {prefix}_{name} {len(values)} times")
+        found[name] = float(values[0])
+        if not math.isfinite(found[name]):
+            raise BenchFailure(f"{prefix}_{name} is not a finite number")
+    return found
+
+
+def measure_lines(start, stop):
+    lines = []
+    for name in list(GROUPS) + LEGS:
+        lines += [f"let i_{name} = 0", f"meas tran i_{name} avg i(vm_{name}) from={start} to={stop}",
+                  f"echo current_{name} = $&i_{name}"]
+    return lines
+
+
+def low_gear_step(path=TABLES):
+    """The low-gear proportional step at the oscillator (Hz), from the logic bench's model tables."""
+    found = re.findall(r"^prop_low_hz\s+(\S+)\s*$", Path(path).read_text(), re.M)
+    if len(found) != 1:
+        raise BenchFailure(f"{Path(path).name} gives prop_low_hz {len(found)} times")
+    return float(found[0])
+
+
+def analog_locked(corner, folder, codes, enables, step=TMAX):
+    """Every analog block on transistors at the locked codes, the reference started at the divider's own counted
+    period and aligned with its edge, so the detector decides around zero phase and the proportional halves
+    follow it. Each contributor's and each bias leg's mean current over MEASURED_PERIODS reference cycles."""
+    # The count runs with the detector holding one decision, so the reference is moved by half a low-gear step
+    # to the middle of the two frequencies that the decisions give, where the loop's limit cycle sits.
+    shift = low_gear_step() / 2 / (F_REF * DIVIDE)
+    period_guess = DIVIDE / (F_REF * DIVIDE)
+    release = LEAD
+    count_from = release + 1.5 * period_guess
+    first_stop = release + (COUNTED_PERIODS + 2.6) * period_guess
+    half = corner.vdd / 2
+    lines = analog_common(corner, "* analog top on transistors in lock, a supply a contributor")
+    lines += held_sources(code_levels(codes, enables), corner.vdd)
+    lines += [f"vdivrst div_rst_src 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + EDGE:.6e} 0)",
+              "xdivrst div_rst div_rst_src vdd 0 sg13g2_buf_2", ".ic v(xdut.tankp)={vdd+0.3} v(xdut.tankn)={vdd-0.3}"]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "pll_top_metered.sp").write_text(metered_top())
+    lines += [f'.include "{folder / "pll_top_metered.sp"}"']
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "save ref div32 up " + " ".join(f"i(vm_{name})" for name in list(GROUPS) + LEGS),
+        f"stop when time = {first_stop:.6e}",
+        f"tran {step:.6e} {first_stop + (MEASURED_PERIODS + 3) * period_guess:.6e} 0 {step:.6e}",
+        # COUNT AND PLACEMENT
+        f"let tnext = {count_from:.6e}",
+        f"let edges = vector({COUNTED_PERIODS + 1})",
+        "let k = 0",
+        f"while k < {COUNTED_PERIODS + 1}",
+        f"  meas tran edge when v(div32)={half:.4f} rise=1 td=$&tnext",
+        "  let edges[k] = edge",
+        "  let tnext = edge + 1n",
+        "  let k = k + 1",
+        "end",
+        f"let counted = (edges[{COUNTED_PERIODS}] - edges[0]) / {COUNTED_PERIODS}",
+        "let uplevel = v(up)",
+        f"let held = uplevel[length(time) - 1] gt {half:.4f}",
+        f"let per = counted * (1 + (2 * held - 1) * {shift:.6e})",
+        f"let target = edges[{COUNTED_PERIODS}]",
+        f"while target < {first_stop + MARGIN:.6e}",
+        "  let target = target + per",
+        "end",
+        "let delay = target - 25p",
+        "let width = per / 2 - 50p",
+        f"alter @vrefsrc[pulse] = [ 0 {corner.vdd} $&delay 50p 50p $&width $&per ]",
+        f"let last = target + {MEASURED_PERIODS + 0.5} * per",
+        "stop when time = $&last",
+        "resume",
+        "echo placed $&target $&per $&counted",
+        "let from = target",
+        f"let to = target + {MEASURED_PERIODS} * per",
+        *measure_lines("$&from", "$&to"),
+        "wrdata run.txt v(ref) v(div32) v(up)",
+        ".endc",
+        ".end",
+    ]
+    log = ngspice(corner, folder, "\n".join(lines) + "\n")
+    found = [line.split()[1:] for line in log.splitlines() if line.startswith("placed ")]
+    if len(found) != 1:
+        raise BenchFailure(f"the locked deck in {folder} did not place its reference once")
+    target, period, counted_period = (float(value) for value in found[0])
+    time_, ref, div, up = measure.read_wrdata(folder / "run.txt", 3, repeated="last")
+    div_edges = measure.crossings(time_, div, half, "rise")
+    counted = div_edges[div_edges >= count_from][:COUNTED_PERIODS + 1]
+    if (counted.size < COUNTED_PERIODS + 1
+            or abs((counted[-1] - counted[0]) / COUNTED_PERIODS - counted_period) > 1e-4 * counted_period):
+        raise BenchFailure(f"the locked deck counted {counted_period * 1e9:.4f} ns, which its divider edges do not give")
+    ref_edges = measure.crossings(time_, ref, half, "rise")
+    ref_edges = ref_edges[(ref_edges > target - 0.1e-9) & (ref_edges < target + (MEASURED_PERIODS + 0.4) * period)]
+    decisions = np.interp(ref_edges + 0.8 * period, time_, up) > half
+    return {"currents": currents(log, list(GROUPS) + LEGS, "current"), "reference_hz": 1 / period,
+            "decisions": decisions.astype(int).tolist(), "span_s": MEASURED_PERIODS * period}
+
+
+def analog_standby(corner, folder, codes, enables):
+    """The analog top with the enables of the logic's standby, the codes held and the reference still running
+    into the detector. Each contributor's and each bias leg's mean current over MEASURED_PERIODS cycles."""
+    start = STANDBY_LEAD
+    stop = start + MEASURED_PERIODS * REF_PERIOD
+    lines = analog_common(corner, "* analog top on transistors in standby, a supply a contributor")
+    lines = [line for line in lines if not line.startswith("vrefsrc")]
+    lines.append(f"vrefsrc refsrc 0 pulse(0 {{vdd}} {REF_PERIOD / 4:.6e} 50p 50p {REF_PERIOD / 2 - 50e-12:.6e} "
+                 f"{REF_PERIOD:.6e})")
+    lines += held_sources(code_levels(codes, enables), corner.vdd)
+    lines += [f"vdivrst div_rst_src 0 {enables['div_preset'] * corner.vdd:.4f}",
+              "xdivrst div_rst div_rst_src vdd 0 sg13g2_buf_2"]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "pll_top_metered.sp").write_text(metered_top())
+    lines += [f'.include "{folder / "pll_top_metered.sp"}"']
+    lines += [".control", "save " + " ".join(f"i(vm_{name})" for name in list(GROUPS) + LEGS),
+              f"tran {STANDBY_STEP:.6e} {stop + 0.1e-9:.6e} 0 {STANDBY_STEP:.6e}",
+              *measure_lines(f"{start:.6e}", f"{stop:.6e}"), ".endc", ".end"]
+    log = ngspice(corner, folder, "\n".join(lines) + "\n")
+    return {"currents": currents(log, list(GROUPS) + LEGS, "current")}
+
+
+# BENCH
+
+def synthesis_area(folder):
+    found = re.search(r"Chip area for module '\\pll_control':\s*([\d.]+)", (folder / "cells.txt").read_text())
+    if not found:
+        raise BenchFailure("the synthesis report gives no area")
+    return float(found[1])
+
+
+def levels_at_start(window, order, names):
+    first = window["outputs"][0][1]
+    return {name: int(first[order.index(name)]) for name in names}
+
+
+def decision_changes(window, order):
+    """Changes of up and of the fine code through a logic window."""
+    ups = [bits[INPUTS.index("up")] for _, bits in window["inputs"]]
+    fine = [tuple(bits[order.index(f"fine{bit}")] for bit in range(8)) for _, bits in window["outputs"]]
+    return (sum(a != b for a, b in zip(ups[:-1], ups[1:])), sum(a != b for a, b in zip(fine[:-1], fine[1:])))
+
+
+def contributions(analog, logic, vdd):
+    """Milliwatts by contributor, the analog currents taken at the supply."""
+    table = {group: analog[group] * vdd * 1e3 for group in GROUPS}
+    table["logic"] = logic * 1e3
+    return table
+
+
+def table_lines(locked, standby):
+    lines = ["| contributor | locked (mW) | standby (mW) |", "|---|---|---|"]
+    for name in CONTRIBUTORS:
+        lines.append(f"| {name} | {locked[name]:.4f} | {standby[name]:.4f} |")
+    lines.append(f"| total | {sum(locked.values()):.4f} | {sum(standby.values()):.4f} |")
+    return lines
+
+
+def power(corner):
+    started = time.time()
+    folder = corner.folder
+
+    # LOGIC: NETLIST, GATE-LEVEL RUN, CELL ENERGIES
+    netlist_json, verilog = synthesise(folder / "synth", ROOT / "rtl")
+    netlist = Netlist(netlist_json)
+    windows, order = gate_run(folder, netlist, verilog)
+    trees = netlist.buffer_trees()
+    wires = wire_load(LIBERTY, synthesis_area(folder / "synth"))
+    cells = liberty_cells(LIBERTY, sorted({cell["type"] for cell in netlist.cells.values()}))
+    # Only the chosen tail code is read, so the search holds it for a nanosecond.
+    search, energies = parallel([
+        (tail_search, (corner, "tail_search", START_COARSE, START_FINE, TAIL_START, None, TAIL_DWELL, 1e-9)),
+        (cell_energies, (corner, folder / "cells", cells, kit_pins())),
+    ], workers=2)
+    logic = {name: logic_power(netlist, windows[name], cells, energies, wires, corner.vdd) for name in windows}
+    search_minutes = usage()[0]
+
+    # ANALOG
+    names = ["bias_en", "tail_en", "amp_en", "sel_low", "sel_acq", "div_preset"]
+    enables = {name: levels_at_start(windows[name], order, names) for name in windows}
+    coarse, fine, _ = windows["locked"]["codes"]
+    codes = (coarse, fine, search["code"])
+    if enables["locked"]["sel_low"] != 1 or enables["locked"]["tail_en"] != 1:
+        raise BenchFailure(f"the logic is not in low gear with the tail on in its locked window: {enables['locked']}")
+    locked, standby = parallel([
+        (analog_locked, (corner, folder / "locked", codes, enables["locked"])),
+        (analog_standby, (corner, folder / "standby", codes, enables["standby"])),
+    ], workers=2)
+    analog_minutes = usage()[0] - search_minutes
+    if not 147e6 <= locked["reference_hz"] <= 153e6:
+        raise BenchFailure(f"the locked codes put the reference at {locked['reference_hz'] / 1e6:.3f} MHz")
+
+    # FIGURES
+    table = {"locked": contributions(locked["currents"], logic["locked"]["total"], corner.vdd),
+             "standby": contributions(standby["currents"], logic["standby"]["total"], corner.vdd)}
+    ups, fines = decision_changes(windows["locked"], order)
+    print(f"locked_mw = {sum(table['locked'].values()):.4f}")
+    print(f"standby_mw = {sum(table['standby'].values()):.4f}")
+    for state in ("locked", "standby"):
+        for name in CONTRIBUTORS:
+            print(f"{state}_{name}_mw = {table[state][name]:.4f}")
+        for part in ("clock", "switching", "leakage"):
+            print(f"{state}_logic_{part}_mw = {logic[state][part] * 1e3:.4f}")
+        currents = (locked if state == "locked" else standby)["currents"]
+        for leg in LEGS:
+            print(f"{state}_{leg}_ua = {currents[leg] * 1e6:.3f}")
+    print(f"tail_code = {codes[2]}")
+    print(f"coarse_code = {codes[0]}")
+    print(f"fine_code = {codes[1]}")
+    print(f"reference_mhz = {locked['reference_hz'] / 1e6:.4f}")
+    print(f"analog_decision_changes = {sum(a != b for a, b in zip(locked['decisions'][:-1], locked['decisions'][1:]))}")
+    print(f"logic_window_cycles = {WINDOW_CYCLES}")
+    print(f"logic_up_changes = {ups}")
+    print(f"logic_fine_changes = {fines}")
+    print(f"logic_cells = {len(netlist.cells) - trees}")
+    print(f"tree_buffers = {trees}")
+    print(f"search_and_cells_cpu_minutes = {search_minutes:.2f}")
+    print(f"analog_decks_cpu_minutes = {analog_minutes:.2f}")
+    for line in table_lines(table["locked"], table["standby"]):
+        print(line)
+    record = {"corner": corner.name, "codes": codes, "table_mw": table, "logic": logic, "energies": energies,
+              "wire_load": wires[0], "analog_locked": locked, "analog_standby": standby, "enables": enables,
+              "tail_search_reads": search["reads"]}
+    (folder / "power.json").write_text(json.dumps(record, indent=1))
+    (folder / "power_table.md").write_text("\n".join(table_lines(table["locked"], table["standby"])) + "\n")
+    print(f"run_minutes = {(time.time() - started) / 60:.2f}")

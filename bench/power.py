@@ -45,6 +45,7 @@ CONTRIBUTORS = ["bias", "core", "banks", "buffer", "dividers", "detector", "amp_
 
 def synthesise(folder, rtl):
     """The make target's netlist of pll_control on the kit's cells, in folder."""
+    folder = Path(folder).resolve()
     done = subprocess.run(["make", "-s", "synth", f"RTL_DIR={rtl}", f"SYNTH_DIR={folder}"], cwd=ROOT,
                           capture_output=True, text=True)
     if done.returncode != 0:
@@ -111,6 +112,12 @@ class Netlist:
                 label = port if len(bits) == 1 else f"{port}{index}"
                 self.labels[label] = bit
                 self.names.setdefault(bit, label)
+        self.public = dict(self.names)
+        for name, net in sorted(module.get("netnames", {}).items()):
+            if not net.get("hide_name"):
+                for index, bit in enumerate(net["bits"]):
+                    self.public.setdefault(bit, name if len(net["bits"]) == 1 else f"{name}[{index}]")
+        self.roots = {}
 
     def node(self, bit):
         if bit in ("0", "x", "z"):
@@ -127,6 +134,12 @@ class Netlist:
                 if cell["directions"][pin] == "input":
                     found.setdefault(bit, []).append((name, pin))
         return found
+
+    def root(self, bit):
+        """The synthesised net that a tree buffer's output stands for."""
+        while bit in self.roots:
+            bit = self.roots[bit]
+        return bit
 
     def flops(self):
         """Cells that hold state, by name."""
@@ -149,6 +162,7 @@ class Netlist:
                         self.cells[cell]["pins"][pin] = next_bit
                     self.cells[name] = {"type": TREE_BUFFER, "pins": {"A": bit, "X": next_bit},
                                         "directions": {"A": "input", "X": "output"}}
+                    self.roots[next_bit] = bit
                     upper.append((name, "A"))
                     next_bit += 1
                 level = upper
@@ -241,10 +255,9 @@ module tb_power;
         return {2'b00, 6'(coarse), 8'($rtoi(fine_code + 0.5))};
     endfunction
 
-    // A window starts a quarter reference period after a falling edge of clk_logic, where the reference and
-    // the logic clocks are all low.
+    // A window starts on the reference's own edges, which keep running when the logic's clocks stop.
     task automatic window(input string name, input int cycles);
-        @(negedge clk_logic);
+        @(negedge ref_clk);
         #(0.25e12 / ref_hz);
         $fdisplay(handle, "window %s %0.3f", name, $realtime);
         $fdisplay(handle, "in %0.3f %b", $realtime, {@INPUTS@});
@@ -372,6 +385,7 @@ def parse_record(text, outputs):
 
 def gate_run(folder, netlist, verilog, cycles=WINDOW_CYCLES):
     """pll_control's netlist in Icarus around the phase-domain model, from enable to lock and into standby."""
+    folder = Path(folder).resolve()
     text, order = testbench(netlist, cycles)
     source = folder / "tb_power.sv"
     source.write_text(text)
@@ -586,18 +600,28 @@ def logic_power(netlist, window, cells, energies, wires, vdd):
     outputs = {bit for direction, bits in netlist.ports.values() if direction == "output" for bit in bits}
     leakage = sum(energies[cell["type"]]["leakage"] for cell in netlist.cells.values()) * vdd
     clock = switching = 0.0
+    clock_roots = {netlist.root(cell["pins"][cells[cell["type"]]["clock"]]) for cell in netlist.cells.values()
+                   if cells[cell["type"]]["clock"]}
+    domains = dict.fromkeys(clock_roots, 0.0)
     for name, cell in netlist.cells.items():
         kind = cell["type"]
         info = cells[kind]
         if info["clock"]:
-            clock += toggles[cell["pins"][info["clock"]]] / 2 * energies[kind]["clock"]
+            energy = toggles[cell["pins"][info["clock"]]] / 2 * energies[kind]["clock"]
+            clock += energy
+            domains[netlist.root(cell["pins"][info["clock"]])] += energy
         output = next(iter(info["outputs"]))
         bit = cell["pins"][output]
         load = wire_capacitance(wires, len(sinks.get(bit, [])) + (bit in outputs))
         load += sum(cells[netlist.cells[sink]["type"]]["inputs"][pin] for sink, pin in sinks.get(bit, []))
-        switching += toggles.get(bit, 0) * (energies[kind]["toggle"] + load * vdd ** 2 / 2)
+        energy = toggles.get(bit, 0) * (energies[kind]["toggle"] + load * vdd ** 2 / 2)
+        switching += energy
+        if netlist.root(bit) in domains:
+            domains[netlist.root(bit)] += energy
+    # Each clock's share: its flops' clock pins, and the toggles of its net and of its tree's buffers
+    named = {netlist.public.get(bit, f"n{bit}"): energy / span for bit, energy in domains.items()}
     return {"leakage": leakage, "clock": clock / span, "switching": switching / span,
-            "total": leakage + (clock + switching) / span}
+            "total": leakage + (clock + switching) / span, "clocks": named}
 
 
 # ANALOG TOP WITH A SUPPLY A CONTRIBUTOR
@@ -655,7 +679,7 @@ def metered_instance(name="xdut"):
 
 LEAD = 12e-9                      # from the kick to the dividers' release, as in the loop bench's transistor runs
 COUNTED_PERIODS = 1
-MEASURED_PERIODS = 4
+MEASURED_PERIODS = 2               # one period of div64, the slowest node that switches
 MARGIN = 0.2e-9
 STANDBY_LEAD = 2 * REF_PERIOD
 STANDBY_STEP = 20e-12             # no oscillator runs in standby, so the step follows the reference's edges
@@ -890,6 +914,11 @@ def power(corner):
             print(f"{state}_{name}_mw = {table[state][name]:.4f}")
         for part in ("clock", "switching", "leakage"):
             print(f"{state}_logic_{part}_mw = {logic[state][part] * 1e3:.4f}")
+        # Clocks that draw nothing in either state are left out.
+        for net in sorted(logic[state]["clocks"]):
+            if max(logic[other]["clocks"][net] for other in logic) >= 0.05e-6:
+                label = re.sub(r"\W+", "_", net).strip("_")
+                print(f"{state}_logic_tree_{label}_mw = {logic[state]['clocks'][net] * 1e3:.4f}")
         currents = (locked if state == "locked" else standby)["currents"]
         for leg in LEGS:
             print(f"{state}_{leg}_ua = {currents[leg] * 1e6:.3f}")

@@ -158,6 +158,21 @@ def test_logic_power_adds_leakage_clock_and_loads():
               + 1 * (20e-15 + loads[7] * vdd ** 2 / 2) + 2 * 3e-15 + 3 * 2e-15)
     assert found["switching"] == pytest.approx(energy / span)
     assert found["total"] == pytest.approx(found["leakage"] + found["clock"] + found["switching"])
+    assert found["clocks"] == {"ref_clk": pytest.approx(found["clock"])}
+
+
+def test_clock_share_takes_its_tree():
+    cells = netlist()
+    cells.buffer_trees(limit=2)
+    window = power.parse_record(record(), ORDER + ["spare"])["locked"]
+    library = power.liberty_cells(CASES / "power_cells.lib",
+                                  ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_dfrbpq_1", "sg13g2_buf_2"])
+    energies = ENERGIES | {"sg13g2_buf_2": {"leakage": 0.0, "toggle": 4e-15, "clock": 0.0}}
+    zero = ("none", 0.0, [(1, 0.0), (20, 0.0)], 0.0)
+    found = power.logic_power(cells, window, library, energies, zero, 1.2)
+    span = window["end"] - window["start"]
+    trees = 3 * (2 * 4e-15 + (2 * 3e-15 + 2e-15) * 1.2 ** 2 / 2)
+    assert found["clocks"]["ref_clk"] == pytest.approx(found["clock"] + trees / span)
 
 
 def test_missing_toggle_count_fails():

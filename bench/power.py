@@ -119,13 +119,6 @@ class Netlist:
                     self.public.setdefault(bit, name if len(net["bits"]) == 1 else f"{name}[{index}]")
         self.roots = {}
 
-    def node(self, bit):
-        if bit in ("0", "x", "z"):
-            return "0"
-        if bit == "1":
-            return "vdd_logic"
-        return self.names.get(bit, f"n{bit}")
-
     def sinks(self):
         """Input pins on each net, as (cell, pin)."""
         found = {}
@@ -141,14 +134,12 @@ class Netlist:
             bit = self.roots[bit]
         return bit
 
-    def flops(self):
-        """Cells that hold state, by name."""
-        return sorted(name for name, cell in self.cells.items() if "CLK" in cell["pins"] or "GATE" in cell["pins"])
-
     def buffer_trees(self, limit=MAX_FANOUT):
         """Split every net with more than limit input pins into a tree of buffers, each driving at most limit pins."""
         added = 0
-        next_bit = 1 + max(bit for cell in self.cells.values() for bit in cell["pins"].values() if isinstance(bit, int))
+        used = [bit for cell in self.cells.values() for bit in cell["pins"].values()]
+        used += [bit for _, bits in self.ports.values() for bit in bits]
+        next_bit = 1 + max(bit for bit in used if isinstance(bit, int))
         for bit, pins in sorted(self.sinks().items(), key=lambda item: str(item[0])):
             if bit in ("0", "1") or len(pins) <= limit:
                 continue
@@ -455,7 +446,7 @@ def sensitising(function, pins, pin):
     return None
 
 
-def toggle_source(name, period, delay, stop, vdd):
+def toggle_source(name, period, delay, vdd):
     """A square wave with real edges, its first edge a rise at delay."""
     return (f"v{name} {name} 0 pulse(0 {vdd:.4f} {delay:.6e} {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.6e} "
             f"{period:.6e})")
@@ -466,10 +457,14 @@ def characterisation_deck(corner, cells, pins):
     buffers from shared square waves. Flops get a clock-only instance (D held at Q) and one whose Q toggles
     every cycle."""
     stop = COUNTED[1] + 0.5 * CLOCK_HALF
-    lines = deck_head(corner, "* switching energy and leakage of the logic's kit cells")
+    # The blocks' netlist holds only the kit cells that the blocks use, so the kit's own file is read instead.
+    netlist = f'.include "{corner.netlist}"'
+    kit = f'.include "{KIT_CELLS / "spice" / "sg13g2_stdcell.spice"}"'
+    lines = [kit if line == netlist else line
+             for line in deck_head(corner, "* switching energy and leakage of the logic's kit cells")]
     lines += ["vtestbench vdd_tb 0 {vdd}",
-              toggle_source("src_clock", 2 * CLOCK_HALF, SETTLE, stop, corner.vdd),
-              toggle_source("src_data", 4 * CLOCK_HALF, SETTLE + 0.5 * CLOCK_HALF, stop, corner.vdd)]
+              toggle_source("src_clock", 2 * CLOCK_HALF, SETTLE, corner.vdd),
+              toggle_source("src_data", 4 * CLOCK_HALF, SETTLE + 0.5 * CLOCK_HALF, corner.vdd)]
     tests = []
     for kind, cell in sorted(cells.items()):
         order = pins[kind]

@@ -64,10 +64,9 @@ def test_record_without_end_fails():
 
 def test_netlist_ports_share_a_net():
     cells = netlist()
-    assert cells.node(7) == "fine1"
-    assert cells.labels["lock"] == 7
-    assert cells.node("1") == "vdd_logic"
-    assert cells.flops() == ["cell_1", "cell_2"]
+    assert cells.names[7] == "fine1"
+    assert cells.labels["lock"] == cells.labels["fine1"] == 7
+    assert cells.public[3] == "up"
 
 
 def test_buffer_trees_keep_fanout_and_depth():

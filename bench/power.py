@@ -895,7 +895,9 @@ def power(corner):
         (analog_standby, (corner, folder / "standby", codes, enables["standby"])),
     ], workers=2)
     analog_minutes = usage()[0] - search_minutes
-    if not 147e6 <= locked["reference_hz"] <= 153e6:
+    # The coarse and fine codes come from the logic's model, whose tables were taken at tt, so only there must
+    # they put the reference inside its range. Elsewhere the figures are those of the same codes.
+    if corner.name == "tt" and not 147e6 <= locked["reference_hz"] <= 153e6:
         raise BenchFailure(f"the locked codes put the reference at {locked['reference_hz'] / 1e6:.3f} MHz")
 
     # FIGURES

@@ -96,7 +96,7 @@ Figures from `python3 bench/pll_bench.py power --corner tt` on commit ecfd72e (s
 | logic | 2.3479 | 0.6372 |
 | total | 23.1763 | 0.8051 |
 
-Locked power is 23.2 mW against 36 mW. Standby is 0.805 mW against 0.3 mW, and the logic's free-running logic clock takes 0.61 mW of it (design note "Standby power over its limit while the registers run on the free-running clock"). The run chose tail code 2, locked at coarse 26 and fine 168, and placed the reference at 149.64 MHz. The detector held one decision through the two measured periods, so the proportional halves did not switch in the analog deck. In the logic's locked window the detector's input changed 188 times and the fine code 50 times. The amplitude detector's bias leg carries 10.4 µA in lock with the detector off (design note "Amplitude detector's bias leg stays on in lock").
+`signoff sim signoff/pll.toml power --corner tt` on commit c8e600c gave the same figures, with locked_power met and standby_power missed. Locked power is 23.2 mW against 36 mW. Standby is 0.805 mW against 0.3 mW, and the logic's free-running logic clock takes 0.61 mW of it (design note "Standby power over its limit while the registers run on the free-running clock"). The run chose tail code 2, locked at coarse 26 and fine 168, and placed the reference at 149.64 MHz. The detector held one decision through the two measured periods, so the proportional halves did not switch in the analog deck. In the logic's locked window the detector's input changed 188 times and the fine code 50 times. The amplitude detector's bias leg carries 10.4 µA in lock with the detector off (design note "Amplitude detector's bias leg stays on in lock").
 
 The bench took 9.9 CPU-minutes at tt, about twice its budget of 5. The tail search takes about 4.6 of them and the locked deck about 4.3, while synthesis, the gate-level run and the cell deck take under a minute together. The logic's figure leaves out glitches, since the gate-level run has no delays.
 

@@ -1,6 +1,6 @@
 # Logic power: the whole netlist on transistors was not kept
 
-The power bench first ran the synthesised `pll_control` as one ngspice deck of kit cells at tt: 5,526 cells from Yosys with the typical Liberty (646 of them `sg13g2_dfrbpq_1`), 608 buffers added so that no net drives more than the Liberty's default fanout of 8, about 50,000 transistors in all. Every flop's two latches were loaded with `.ic` from the gate-level run of the same netlist, and the inputs were replayed through kit buffers from that run's record.
+The power bench first ran the synthesised `pll_control` as one ngspice deck of kit cells at tt: 5,526 cells from Yosys with the typical Liberty (646 of them `sg13g2_dfrbpq_1`), 608 buffers added so that no net drives more than the Liberty's default fanout of 8, about 54,000 transistors in all. Every flop's two latches were loaded with `.ic` from the gate-level run of the same netlist, and the inputs were replayed through kit buffers from that run's record.
 
 The deck did not get far. With KLU the operating point found its first matrix singular and was still in dynamic gmin stepping after 10 CPU-minutes, holding 4.3 GB. With `uic` instead, the transient had covered 5 ps after 2 CPU-minutes. A window of a few hundred nanoseconds of lock would have taken hours, against a budget of about 5 CPU-minutes for the whole bench.
 

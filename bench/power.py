@@ -505,10 +505,8 @@ def characterisation_deck(corner, cells, pins):
     lines += [".control", "save " + " ".join(f"i(vsupply_{test})" for _, _, test in tests),
               f"tran 2p {stop:.6e} 0 20p"]
     for _, _, test in tests:
-        lines += [f"let leak_{test} = 0", f"let charge_{test} = 0",
-                  f"meas tran leak_{test} avg i(vsupply_{test}) from={SETTLE / 2:.6e} to={SETTLE - 0.1e-9:.6e}",
-                  f"meas tran charge_{test} integ i(vsupply_{test}) from={COUNTED[0]:.6e} to={COUNTED[1]:.6e}",
-                  f"echo cell {test} $&leak_{test} $&charge_{test}"]
+        lines += [f"meas tran leak_{test} avg i(vsupply_{test}) from={SETTLE / 2:.6e} to={SETTLE - 0.1e-9:.6e}",
+                  f"meas tran charge_{test} integ i(vsupply_{test}) from={COUNTED[0]:.6e} to={COUNTED[1]:.6e}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", tests
 
@@ -519,12 +517,9 @@ def cell_energies(corner, folder, cells, pins):
     deck, tests = characterisation_deck(corner, cells, pins)
     span = COUNTED[1] - COUNTED[0]
     log = ngspice(corner, folder, deck)
-    read = {}
-    for test, leak, charge in re.findall(r"^cell (\S+) (\S+) (\S+)\s*$", log, re.M):
-        read[test] = (float(leak), float(charge))
-    missing = [test for _, _, test in tests if test not in read]
-    if missing:
-        raise BenchFailure(f"the characterisation deck measured no current for {missing}")
+    names = [test for _, _, test in tests]
+    leaks, charges = measured(log, names, "leak_"), measured(log, names, "charge_")
+    read = {test: (leaks[test], charges[test]) for test in names}
     vdd = corner.vdd
     edges = TOGGLES
     load = CELL_LOAD * vdd ** 2 / 2
@@ -703,24 +698,22 @@ def code_levels(codes, enables):
         "sel_acq": enables["sel_acq"]}
 
 
-def currents(log, names, prefix):
+def measured(log, names, prefix):
+    """Values of ngspice's own lines for measures named prefix_NAME. A measure that fails keeps its old value
+    and prints no such line, so each must appear exactly once."""
     found = {}
     for name in names:
-        values = re.findall(rf"^{prefix}_{name} = (\S+)\s*$", log, re.M)
+        values = re.findall(rf"^{re.escape(prefix + name)}\s*=\s*(\S+)\s+from=", log, re.M)
         if len(values) != 1:
-            raise BenchFailure(f"the deck printed {prefix}_{name} {len(values)} times")
+            raise BenchFailure(f"the measure {prefix}{name} ran {len(values)} times")
         found[name] = float(values[0])
         if not math.isfinite(found[name]):
-            raise BenchFailure(f"{prefix}_{name} is not a finite number")
+            raise BenchFailure(f"the measure {prefix}{name} is not a finite number")
     return found
 
 
 def measure_lines(start, stop):
-    lines = []
-    for name in list(GROUPS) + LEGS:
-        lines += [f"let i_{name} = 0", f"meas tran i_{name} avg i(vm_{name}) from={start} to={stop}",
-                  f"echo current_{name} = $&i_{name}"]
-    return lines
+    return [f"meas tran i_{name} avg i(vm_{name}) from={start} to={stop}" for name in list(GROUPS) + LEGS]
 
 
 def low_gear_step(path=TABLES):
@@ -802,7 +795,7 @@ def analog_locked(corner, folder, codes, enables, step=TMAX):
     ref_edges = measure.crossings(time_, ref, half, "rise")
     ref_edges = ref_edges[(ref_edges > target - 0.1e-9) & (ref_edges < target + (MEASURED_PERIODS + 0.4) * period)]
     decisions = np.interp(ref_edges + 0.8 * period, time_, up) > half
-    return {"currents": currents(log, list(GROUPS) + LEGS, "current"), "reference_hz": 1 / period,
+    return {"currents": measured(log, list(GROUPS) + LEGS, "i_"), "reference_hz": 1 / period,
             "decisions": decisions.astype(int).tolist(), "span_s": MEASURED_PERIODS * period}
 
 
@@ -825,7 +818,7 @@ def analog_standby(corner, folder, codes, enables):
               f"tran {STANDBY_STEP:.6e} {stop + 0.1e-9:.6e} 0 {STANDBY_STEP:.6e}",
               *measure_lines(f"{start:.6e}", f"{stop:.6e}"), ".endc", ".end"]
     log = ngspice(corner, folder, "\n".join(lines) + "\n")
-    return {"currents": currents(log, list(GROUPS) + LEGS, "current")}
+    return {"currents": measured(log, list(GROUPS) + LEGS, "i_")}
 
 
 # BENCH
@@ -865,6 +858,8 @@ def table_lines(locked, standby):
 
 
 def power(corner):
+    """Locked and standby power by contributor. The analog top and the logic run in decks of their own whose
+    powers add, because the logic's whole netlist on transistors takes hours in one deck."""
     started = time.time()
     folder = corner.folder
 

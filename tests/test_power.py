@@ -226,10 +226,13 @@ def test_metered_top_rejects_unknown_block_on_vdd():
         power.metered_top(text)
 
 
-def test_currents_each_printed_once():
-    log = "current_bias = 4.5e-05\ncurrent_core = 0.0091\n"
-    assert power.currents(log, ["bias", "core"], "current") == {"bias": 4.5e-05, "core": 0.0091}
-    with pytest.raises(BenchFailure, match="current_core"):
-        power.currents(log + "current_core = 0.0092\n", ["bias", "core"], "current")
-    with pytest.raises(BenchFailure, match="current_buffer"):
-        power.currents(log, ["buffer"], "current")
+def test_measures_each_ran_once():
+    log = ("i_bias              =  3.980804e-04 from=  3.939770e-08 to=  5.276598e-08\n"
+           "leak_sg13g2_a21o_1_a1=  -1.243933e-10 from=  1.000000e-09 to=  1.900480e-09\n"
+           "i_core              =  9.475825e-03 from=  3.939770e-08 to=  5.276598e-08\n")
+    assert power.measured(log, ["bias", "core"], "i_") == {"bias": 3.980804e-04, "core": 9.475825e-03}
+    assert power.measured(log, ["sg13g2_a21o_1_a1"], "leak_") == {"sg13g2_a21o_1_a1": -1.243933e-10}
+    with pytest.raises(BenchFailure, match="i_core ran 2 times"):
+        power.measured(log + "i_core = 1e-3 from= 0 to= 1e-9\n", ["core"], "i_")
+    with pytest.raises(BenchFailure, match="i_buffer ran 0 times"):
+        power.measured(log + "i_buffer = 0\n", ["buffer"], "i_")

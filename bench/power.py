@@ -454,8 +454,8 @@ def toggle_source(name, period, delay, vdd):
 
 def characterisation_deck(corner, cells, pins):
     """One deck with a test instance of every cell type and input pin, each on its own supply, driven by kit
-    buffers from shared square waves. Flops get a clock-only instance (D held at Q) and one whose Q toggles
-    every cycle."""
+    buffers from shared square waves. Flops get two clock-only instances (D held low and high) and one whose Q
+    toggles every cycle."""
     stop = COUNTED[1] + 0.5 * CLOCK_HALF
     # The blocks' netlist holds only the kit cells that the blocks use, so the kit's own file is read instead.
     netlist = f'.include "{corner.netlist}"'
@@ -470,8 +470,9 @@ def characterisation_deck(corner, cells, pins):
         order = pins[kind]
         output, function = next(iter(cell["outputs"].items()))
         if cell["clock"]:
-            cases = {"clock": {"CLK": "clock", "D": 0, "RESET_B": 1}, "data": {"CLK": "clock", "D": "data",
-                                                                               "RESET_B": 1}}
+            cases = {"clock_low": {"CLK": "clock", "D": 0, "RESET_B": 1},
+                     "clock_high": {"CLK": "clock", "D": 1, "RESET_B": 1},
+                     "data": {"CLK": "clock", "D": "data", "RESET_B": 1}}
             if set(cell["inputs"]) != {"CLK", "D", "RESET_B"}:
                 raise BenchFailure(f"flop {kind} has pins {sorted(cell['inputs'])}, which the bench does not drive")
         elif not cell["inputs"]:
@@ -531,9 +532,9 @@ def cell_energies(corner, folder, cells, pins):
         leakage = float(np.mean([-leak for leak, _ in own.values()]))
         if cells[kind]["clock"]:
             cycles = edges / 2
-            clock = drawn["clock"] / cycles
+            clock = (drawn["clock_low"] + drawn["clock_high"]) / 2 / cycles
             # D changes once a clock cycle, so Q toggles on every rising edge
-            toggle = (drawn["data"] - drawn["clock"]) / cycles - load
+            toggle = drawn["data"] / cycles - clock - load
             energies[kind] = {"leakage": leakage, "toggle": toggle, "clock": clock}
         elif "static" in own:
             energies[kind] = {"leakage": leakage, "toggle": 0.0, "clock": 0.0}

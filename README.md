@@ -81,7 +81,7 @@ The power bench (`bench/pll_bench.py power`, bench `power`) gives the rows locke
 - The analog decks run every block's schematic on transistors from a copy of `spice/pll_top.sp` in which each contributor has a supply of its own and each bias leg runs through a meter. The bias's share includes iref (20 µA from vdd). In lock the tail code comes from the tail search against the transistor amplitude detector at the START codes, the coarse and fine codes from the logic's lock, and the reference is started at the divider's own counted period and aligned with its edge. The currents are averaged over two reference periods. In standby the enables, div_preset and the codes are the logic's own in STANDBY, and the reference keeps running into the detector.
 - The logic is `pll_control` mapped by Yosys onto the kit's cells with the typical Liberty (`make synth`, into `build/synth/`). A gate-level run of that netlist in Icarus, around the logic bench's model at tt, takes it from enable through lock and into standby, and counts every cell's output toggles over 256 reference cycles in each state (clocks at 150 and 75 MHz, low-gear decisions, fine code moving). One ngspice deck measures every kit cell type that the netlist uses on its own transistor netlist (energy per output toggle, a flop's energy per clock cycle, leakage), and the bench adds them over the toggles, with each net's load from the Liberty's pin capacitances and wire-load model. Buffer trees keep every net to the Liberty's default fanout of 8, standing in for the flow's clock tree and fanout repair until its netlist replaces this one.
 
-Figures from `python3 bench/pll_bench.py power --corner tt` on commit ecfd72e (schematic analog, logic from its synthesised netlist by cell energies):
+Figures from `python3 bench/pll_bench.py power --corner tt` on commit 674462a (schematic analog, logic from its synthesised netlist by cell energies), as the bench writes them:
 
 | contributor | locked (mW) | standby (mW) |
 |---|---|---|
@@ -93,12 +93,12 @@ Figures from `python3 bench/pll_bench.py power --corner tt` on commit ecfd72e (s
 | detector | 0.0687 | 0.0344 |
 | amp_det | 0.0000 | 0.0000 |
 | decap | 0.0000 | 0.0000 |
-| logic | 2.3479 | 0.6372 |
-| total | 23.1763 | 0.8051 |
+| logic | 2.3530 | 0.6390 |
+| total | 23.1814 | 0.8069 |
 
-`signoff sim signoff/pll.toml power --corner tt` on commit c8e600c gave the same figures, with locked_power met and standby_power missed. Locked power is 23.2 mW against 36 mW. Standby is 0.805 mW against 0.3 mW, and the logic's free-running logic clock takes 0.61 mW of it (design note "Standby power over its limit while the registers run on the free-running clock"). The run chose tail code 2, locked at coarse 26 and fine 168, and placed the reference at 149.64 MHz. The detector held one decision through the two measured periods, so the proportional halves did not switch in the analog deck. In the logic's locked window the detector's input changed 188 times and the fine code 50 times. The amplitude detector's bias leg carries 10.4 µA in lock with the detector off (design note "Amplitude detector's bias leg stays on in lock").
+`signoff sim signoff/pll.toml power --corner tt` on commit c8e600c, whose only difference is the flops' clock energy taken with D held low alone, gave 23.1763 and 0.8051 mW, with locked_power met and standby_power missed. Locked power is 23.2 mW against 36 mW. Standby is 0.807 mW against 0.3 mW, over by 0.507 mW, and the logic's free-running logic clock takes 0.61 mW of it (design note "Standby power over its limit while the registers run on the free-running clock"). The run chose tail code 2, locked at coarse 26 and fine 168, and placed the reference at 149.64 MHz. The detector held one decision through the two measured periods, so the proportional halves did not switch in the analog deck. In the logic's locked window the detector's input changed 188 times and the fine code 50 times. The amplitude detector's bias leg carries 10.4 µA in lock with the detector off (design note "Amplitude detector's bias leg stays on in lock").
 
-The bench took 9.9 CPU-minutes at tt, about twice its budget of 5. The tail search takes about 4.6 of them and the locked deck about 4.3, while synthesis, the gate-level run and the cell deck take under a minute together. The logic's figure leaves out glitches, since the gate-level run has no delays.
+The bench took 8.9 CPU-minutes at tt, well over its budget of 5. The tail search takes about 4.2 of them and the locked deck about 3.9, while synthesis, the gate-level run and the cell deck take under a minute together. The logic's figure leaves out glitches, since the gate-level run has no delays.
 
 ## Tools
 

@@ -725,14 +725,14 @@ def low_gear_step(path=TABLES):
     return float(found[0])
 
 
-def analog_locked(corner, folder, codes, enables, step=TMAX):
+def analog_locked(corner, folder, codes, enables):
     """Every analog block on transistors at the locked codes, the reference started at the divider's own counted
-    period and aligned with its edge, so the detector decides around zero phase and the proportional halves
-    follow it. Each contributor's and each bias leg's mean current over MEASURED_PERIODS reference cycles."""
+    period and aligned with its edge, so the detector decides near zero phase. Each contributor's and each bias
+    leg's mean current over MEASURED_PERIODS reference cycles."""
     # The count runs with the detector holding one decision, so the reference is moved by half a low-gear step
     # to the middle of the two frequencies that the decisions give, where the loop's limit cycle sits.
     shift = low_gear_step() / 2 / (F_REF * DIVIDE)
-    period_guess = DIVIDE / (F_REF * DIVIDE)
+    period_guess = REF_PERIOD
     release = LEAD
     count_from = release + 1.5 * period_guess
     first_stop = release + (COUNTED_PERIODS + 2.6) * period_guess
@@ -749,7 +749,7 @@ def analog_locked(corner, folder, codes, enables, step=TMAX):
         "set wr_singlescale",
         "save ref div32 up " + " ".join(f"i(vm_{name})" for name in list(GROUPS) + LEGS),
         f"stop when time = {first_stop:.6e}",
-        f"tran {step:.6e} {first_stop + (MEASURED_PERIODS + 3) * period_guess:.6e} 0 {step:.6e}",
+        f"tran {TMAX:.6e} {first_stop + (MEASURED_PERIODS + 3) * period_guess:.6e} 0 {TMAX:.6e}",
         # COUNT AND PLACEMENT
         f"let tnext = {count_from:.6e}",
         f"let edges = vector({COUNTED_PERIODS + 1})",

@@ -96,7 +96,7 @@ Figures from `python3 bench/pll_bench.py power --corner tt` on commit 674462a (s
 | logic | 2.3530 | 0.6390 |
 | total | 23.1814 | 0.8069 |
 
-`signoff sim signoff/pll.toml power --corner tt` on commit c8e600c, whose only difference is the flops' clock energy taken with D held low alone, gave 23.1763 and 0.8051 mW, with locked_power met and standby_power missed. Locked power is 23.2 mW against 36 mW. Standby is 0.807 mW against 0.3 mW, over by 0.507 mW, and the logic's free-running logic clock takes 0.61 mW of it (design note "Standby power over its limit while the registers run on the free-running clock"). The run chose tail code 2, locked at coarse 26 and fine 168, and placed the reference at 149.64 MHz. The detector held one decision through the two measured periods, so the proportional halves did not switch in the analog deck. In the logic's locked window the detector's input changed 188 times and the fine code 50 times. The amplitude detector's bias leg carries 10.4 µA in lock with the detector off (design note "Amplitude detector's bias leg stays on in lock").
+`signoff sim signoff/pll.toml power --corner tt` on commit c8e600c, whose only difference is the flops' clock energy taken with D held low alone, gave 23.1763 and 0.8051 mW, with locked_power met and standby_power missed. Locked power is 23.2 mW against 36 mW. Standby is 0.807 mW against 0.3 mW, over by 0.507 mW, and the logic's free-running logic clock takes 0.61 mW of it (design note "Standby power over its limit while the registers run on the free-running clock"). The bench's logic part (synthesis, gate-level run and cell deck at tt), run by hand on a copy of the RTL with the SPI port and the registers on spi_sclk and the reference gated in standby, gave 0.006 mW of logic in standby and 1.86 mW in lock, which with the same analog would bring standby to about 0.174 mW. The run chose tail code 2, locked at coarse 26 and fine 168, and placed the reference at 149.64 MHz. The detector held one decision through the two measured periods, so the proportional halves did not switch in the analog deck. In the logic's locked window the detector's input changed 188 times and the fine code 50 times. The amplitude detector's bias leg carries 10.4 µA in lock with the detector off (design note "Amplitude detector's bias leg stays on in lock").
 
 The bench took 8.9 CPU-minutes at tt, well over its budget of 5. The tail search takes about 4.2 of them and the locked deck about 3.9, while synthesis, the gate-level run and the cell deck take under a minute together. The logic's figure leaves out glitches, since the gate-level run has no delays.
 

@@ -8,8 +8,9 @@ from decks import BenchFailure, Corner, usage  # noqa: E402
 from loop import loop  # noqa: E402
 from noise import noise  # noqa: E402
 from oscillator import model  # noqa: E402
+from stress import stress  # noqa: E402
 
-BENCHES = {"model": model, "loop": loop, "noise": noise}
+BENCHES = {"model": model, "loop": loop, "noise": noise, "stress": stress}
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()

@@ -16,7 +16,7 @@ EDGE = 30e-12                     # control edges of the testbench sources
 WORKERS = int(os.environ.get("PLL_BENCH_WORKERS", max(1, (os.cpu_count() or 2) // 4)))
 
 CELLS = ["bias", "vco_core", "amp_det", "coarse_bank", "fine_bank", "prop_bank", "bbpd", "cml_div2", "cml_to_cmos",
-         "tspc_div2", "cml_buf", "decap"]
+         "tspc_div2", "cml_buf", "clock_rail", "decap"]
 FINE_BITS = [f"f{bit}" for bit in range(8)]
 THERM = [f"th{index}" for index in range(1, 16)]
 PROP = ["pla", "plb", "paa", "pab"]

@@ -6,18 +6,22 @@ Divider chain and LO buffer from a 4.8 GHz differential source
 .include spice/tspc_div2.sp
 .include spice/cml_buf.sp
 .include spice/decap.sp
+.include spice/clock_rail.sp
 
 .option method=trap
-.param fin=4.8e9 amp=0.5 trst=3.03n
+.param fin=4.8e9 amp=0.5 trst=3.03n twake=0.2n asleep=0
 
 * SUPPLIES, ONE A BLOCK
+* The TSPC stages draw from the clock rail through sensing sources.
 Vdiv vdd_div 0 {vdd}
+Vrail vdd_rail 0 {vdd}
+Xrail en rail vdd_rail 0 clock_rail
 Vc2c vdd_c2c 0 {vdd}
-Vt1 vdd_t1 0 {vdd}
-Vt2 vdd_t2 0 {vdd}
-Vt3 vdd_t3 0 {vdd}
-Vt4 vdd_t4 0 {vdd}
-Vt5 vdd_t5 0 {vdd}
+Vt1 rail vdd_t1 0
+Vt2 rail vdd_t2 0
+Vt3 rail vdd_t3 0
+Vt4 rail vdd_t4 0
+Vt5 rail vdd_t5 0
 Vbuf vdd_buf 0 {vdd}
 Vbias vdd_bias 0 {vdd}
 Vdec vdd_dec 0 pwl(0 0 1n {vdd})
@@ -28,10 +32,17 @@ Vsn src_n 0 sin({vdd} {-amp} {fin})
 Rsp src_p tank_p 50
 Rsn src_n tank_n 50
 
+* ENABLE AND WAKE
+* en comes through two kit inverters, as from the logic, and the bias legs of
+* the dividers switch on with it. Only the wake case starts asleep.
+Ven en_src 0 pwl(0 {vdd*(1-asleep)} {twake} {vdd*(1-asleep)} {twake+50p} {vdd})
+Xen1 en_b en_src vdd_bias 0 sg13g2_inv_1
+Xen2 en en_b vdd_bias 0 sg13g2_inv_1
+
 * BIAS CURRENTS
-Idiv vdd_bias bias_div 25u
+Idiv vdd_bias bias_div pwl(0 {25u*(1-asleep)} {twake} {25u*(1-asleep)} {twake+0.5n} 25u)
 Rdiv bias_div ib_div 2k
-Ic2c vdd_bias bias_c2c 25u
+Ic2c vdd_bias bias_c2c pwl(0 {25u*(1-asleep)} {twake} {25u*(1-asleep)} {twake+0.5n} 25u)
 Rc2c bias_c2c ib_c2c 2k
 Ibuf vdd_bias bias_buf 25u
 Rbuf bias_buf ib_buf 2k
@@ -75,25 +86,39 @@ let vdd_v = @vdiv[dc]
 let tper = 1/4.8e9
 let tmax = tper/50
 
-set fins = ( 4.8e9 4.8e9 4.4e9 5.2e9 4.4e9 5.2e9 4.4e9 5.2e9 )
-set amps = ( 0.5 0.5 0.5 0.5 0.35 0.35 0.62 0.62 )
-set trsts = ( 3.03e-9 3.13e-9 3.03e-9 3.03e-9 3.03e-9 3.03e-9 3.03e-9 3.03e-9 )
-set tags = ( nom late f4400 f5200 f4400_a350 f5200_a350 f4400_a620 f5200_a620 )
-let runs = 8
+set fins = ( 4.8e9 4.8e9 4.4e9 5.2e9 4.4e9 5.2e9 4.4e9 5.2e9 4.8e9 4.8e9 )
+set amps = ( 0.5 0.5 0.5 0.5 0.35 0.35 0.62 0.62 0.48 0.48 )
+set trsts = ( 3.03e-9 3.13e-9 3.03e-9 3.03e-9 3.03e-9 3.03e-9 3.03e-9 3.03e-9 3.03e-9 25.03e-9 )
+set twakes = ( 0.2e-9 0.2e-9 0.2e-9 0.2e-9 0.2e-9 0.2e-9 0.2e-9 0.2e-9 0.2e-9 10e-9 )
+set asleeps = ( 0 0 0 0 0 0 0 0 0 1 )
+set stops = ( 42e-9 42e-9 42e-9 42e-9 42e-9 42e-9 42e-9 42e-9 42e-9 68e-9 )
+set tags = ( nom late f4400 f5200 f4400_a350 f5200_a350 f4400_a620 f5200_a620 a480 wake )
+let runs = 10
 let k = 1
 while k <= runs
   set fin = $fins[$&k]
   set amp = $amps[$&k]
   set tag = $tags[$&k]
   set trst = $trsts[$&k]
+  set twake = $twakes[$&k]
+  set stop = $stops[$&k]
   alterparam fin = $fin
   alterparam amp = $amp
   alterparam trst = $trst
+  alterparam twake = $twake
+  set asleep = $asleeps[$&k]
+  alterparam asleep = $asleep
   reset
-  tran $&tmax 42n 0 $&tmax
+  tran $&tmax $stop 0 $&tmax
   let fin_v = $fin
   let trst_v = $trst
-  let vh = vdd_v/2
+  let twake_v = $twake
+  let stop_v = $stop
+
+  * rail level while the chain runs, and the switching threshold from it
+  meas tran rail_v avg v(rail) from=$&trst_v to=$&stop_v > /dev/null
+  echo "rail_v_$tag = $&rail_v"
+  let vh = rail_v/2
 
   * frequency over an even count of periods, away from the restart
   meas tran t32a when v(div32)=$&vh rise=2 > /dev/null
@@ -148,8 +173,8 @@ while k <= runs
   echo "div32_max_v_$tag = $&v_d32max"
 
   * div32 rise time, 10 to 90 percent
-  let v10 = 0.1*vdd_v
-  let v90 = 0.9*vdd_v
+  let v10 = 0.1*rail_v
+  let v90 = 0.9*rail_v
   meas tran tr32 trig v(div32) val=$&v10 rise=3 targ v(div32) val=$&v90 rise=3 > /dev/null
   let tr32_ps = tr32*1e12
   echo "div32_rise_ps_$tag = $&tr32_ps"
@@ -165,11 +190,14 @@ while k <= runs
   meas tran i_buf avg i(vbuf) from=$&t64a to=$&t64b > /dev/null
   let i_div_ma = -i_div*1e3
   let i_c2c_ma = -i_c2c*1e3
-  let i_t1_ma = -i_t1*1e3
-  let i_t2_ma = -i_t2*1e3
-  let i_t3_ma = -i_t3*1e3
-  let i_t4_ma = -i_t4*1e3
-  let i_t5_ma = -i_t5*1e3
+  let i_t1_ma = i_t1*1e3
+  let i_t2_ma = i_t2*1e3
+  let i_t3_ma = i_t3*1e3
+  let i_t4_ma = i_t4*1e3
+  let i_t5_ma = i_t5*1e3
+  meas tran i_rail avg i(vrail) from=$&t64a to=$&t64b > /dev/null
+  let i_bleed_ma = -i_rail*1e3 - i_t1_ma - i_t2_ma - i_t3_ma - i_t4_ma - i_t5_ma
+  echo "rail_bleed_ma_$tag = $&i_bleed_ma"
   let i_buf_ma = -i_buf*1e3
   echo "cml_div2_ma_$tag = $&i_div_ma"
   echo "cml_to_cmos_ma_$tag = $&i_c2c_ma"
@@ -184,6 +212,46 @@ while k <= runs
   meas tran q_dec integ i(vdec) from=0 to=1.5n > /dev/null
   let c_dec_pf = -q_dec/vdd_v*1e12
   echo "decap_pf_$tag = $&c_dec_pf"
+
+  * standby draw and the converter's settling after en rises
+  if $asleep = 1
+    let t_sb = twake_v - 1n
+    meas tran i_div_sb avg i(vdiv) from=2n to=$&t_sb > /dev/null
+    meas tran i_c2c_sb avg i(vc2c) from=2n to=$&t_sb > /dev/null
+    meas tran i_rail_sb avg i(vrail) from=2n to=$&t_sb > /dev/null
+    let i_div_sb_ua = -i_div_sb*1e6
+    let i_c2c_sb_ua = -i_c2c_sb*1e6
+    let i_rail_sb_ua = -i_rail_sb*1e6
+    echo "standby_cml_div2_ua = $&i_div_sb_ua"
+    echo "standby_cml_to_cmos_ua = $&i_c2c_sb_ua"
+    echo "standby_rail_ua = $&i_rail_sb_ua"
+    * the last converter period more than 2% off 2/fin, counted from en
+    let tnom = 2/fin_v
+    let tlast = twake_v
+    let tedge = twake_v
+    meas tran tprev when v(clk2g4)=$&vh rise=1 td=$&tedge > /dev/null
+    let tend = trst_v - 1n
+    while tprev < tend
+      let tnext_from = tprev + 0.25*tnom
+      let tnext = 0
+      meas tran tnext when v(clk2g4)=$&vh rise=1 td=$&tnext_from > /dev/null
+      if tnext <= tprev
+        echo "converter stopped after wake"
+        let tlast = stop_v
+        break
+      end
+      if abs(tnext - tprev - tnom) > 0.02*tnom
+        let tlast = tnext
+      end
+      let tprev = tnext
+    end
+    let settle_ns = (tlast - twake_v)*1e9
+    echo "wake_settle_ns = $&settle_ns"
+    let rail_near = rail_v + 5m
+    meas tran rail_wake when v(rail)=$&rail_near td=$&twake_v fall=1 > /dev/null
+    let rail_ns = (rail_wake - twake_v)*1e9
+    echo "rail_wake_ns = $&rail_ns"
+  end
 
   let k = k + 1
 end

@@ -1,0 +1,17 @@
+# clock_rail: level of the rail for the divider stages and the detector
+
+At the fast corner the supply is itself the thin-oxide limit, so any full-swing node that crosses a rail counts against it. We measured a lone kit inverter first (`inverter_tb.sp`, fast, schematic). Driven through two kit inverters from a 2.4 GHz clock, its output reached 1.313 V and −45 mV with a fan-out of four and 2 fF, and 1.374 V and −89 mV with a fan-out of one. The largest spread across its own devices was 1.377 V. The input overshoots as well, so the gate and the drain go past opposite rails at the same moment.
+
+The same deck with the three inverters on a supply 0.1 V below vdd still gave 1.281 V across the devices (1.219 V at tt). A kit cell needs its supply about 0.15 V below vdd at the fast corner, not 0.1 V.
+
+## First cuts
+
+We first put every divider block on a supply 0.15 V below vdd (copy of the divider testbench with ideal supplies, slow). At 0.35 V of swing a side the converter output stopped switching (it stayed between 0.25 and 0.63 V), and with only cml_div2 lowered the latches stopped dividing at the same swing. The CML blocks need vdd for headroom, so only the full-swing stages moved.
+
+The converter was then put on the shared rail as a whole. Its amplifier's 0.5 mA pulled the rail to 0.997 V at slow (divider testbench), and the TSPC chain no longer divided. The converter now keeps vdd for its amplifier and has its own rail instance for the squaring inverter and the output.
+
+A bleed through a resistor gives a drop that follows vdd only. The bleed is now a saturated NMOS, whose current is largest at ff, cold and 1.26 V, so the drop is about 0.18 V at fast and 0.13 V at slow (divider testbench, schematic), and the rail sits at 1.077, 1.076 and 1.01 V at fast, tt and slow.
+
+## Standby
+
+With its bleed off, the first rail returned to vdd in standby. The reference keeps clocking the detector in standby, and there its latch gate's stack node reached 1.409 V again (stress bench, fast, 45 ns, schematic). The rail's resistor now has a PMOS header, and a PMOS diode holds the rail about a threshold below vdd while the header is off. en reaches the header's inverter through about 5 ns of RC, since a 30 ps edge kicked that inverter's output 2 mV past vdd.

@@ -1,0 +1,11 @@
+# cml_to_cmos: off in standby, and its output on a rail of its own
+
+The self-biased squaring inverter draws 50 to 80 uA whenever the block has a supply, standby included. The block has no enable pin, and its ports are kept because the tank decks instantiate it as it is. Its bias leg in the bias block is switched by en, so ib flows only while en is high. A half-size copy of the ib diode pulls a weak PMOS load low while ib flows, and that node, inverted, enables the block. In standby a footer under the squaring NMOS is off and a small PMOS holds sq and g high, so the block draws leakage only.
+
+## Attempts
+
+- The first enable cut the squaring inverter with a header and held sq and g at ground. At wake the amplifier output falls from near vdd to its operating level and pulled g through the coupling capacitor to −0.49 V, 1.70 V from the rail on XM8 (stress bench, fast, 1.8 ns after wake, schematic). g is now held at the rail in standby, where that edge leaves it well inside the rails.
+- The converter was first put on the shared clock rail as a whole. Its amplifier's 0.5 mA pulled that rail to 0.997 V at slow and the TSPC chain stopped dividing (divider testbench, slow, schematic). The amplifier now keeps vdd, and only the squaring inverter and the output run from the block's own clock_rail instance.
+- The enable node first switched with a fast edge and reached 1.271 V on the enable inverter at wake (stress bench, fast). 25 fF on onb slows it.
+
+The input pair still sees the divider's outputs, which rise to 1.34 V at fast (see the note on the divider's clock gates).

@@ -49,12 +49,8 @@ XCW4 late_n vss cparasitic c=1f                              $ output wire
 * previous decision. Here it moves 0.9 ps.
 XBE early early_n vdd vss sg13g2_inv_1                      $ same load on both outputs
 XBL late late_n vdd vss sg13g2_inv_1                        $ same load on both outputs
-* The latch gates are drawn here, not taken from the kit, so that the node
-* between the series PMOS has a capacitor. In the kit's nor2 that node floats
-* while both inputs are high and a rising input kicked it 0.25 V above the
-* supply at the fast corner.
-XLS decision_n late decision vdd vss bbpd_nor                $ set when the divider edge is late
-XLR decision early decision_n vdd vss bbpd_nor               $ reset when the divider edge is early
+XLS decision_n late decision vdd vss sg13g2_nor2_1          $ set when the divider edge is late
+XLR decision early decision_n vdd vss sg13g2_nor2_1         $ reset when the divider edge is early
 
 * RETIMING
 * The flop clock follows the reference by about 0.5 ns, so a sense amplifier
@@ -77,11 +73,3 @@ XGAA paa sel_acq_i held_n vdd vss sg13g2_nand2_1            $ up when selected, 
 XGAB pab sel_acq_n held_n vdd vss sg13g2_nor2_1             $ up when selected, else low
 
 .ends bbpd
-
-.subckt bbpd_nor y a b vdd vss
-XN0 y a vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1            $ as the kit's nor2_1
-XN1 y b vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1            $ as the kit's nor2_1
-XP0 mid a vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1          $ as the kit's nor2_1
-XP1 y b mid vdd sg13_lv_pmos w=1.12u l=0.13u ng=1            $ as the kit's nor2_1
-XCM mid vss cap_cmim w=1.7u l=1.7u                           $ about 4 fF, four times the node's own
-.ends bbpd_nor

@@ -14,7 +14,7 @@ texpintankpll is a 4.8 GHz integer-N bang-bang digital PLL, the transmit LO of a
 
 ## Status
 
-The loop locks at the typical, slow and fast corners. The oscillator is fed from a PTAT-free mirror of iref, its 4-bit tail trim is driven from a buffered copy of the replica node, and the sequencer's tail search against the amplitude detector (`amp_det`) chooses the tail code in START, so the swing settles within about 12 ns and stays in the detector's window at each corner's temperature and 40 °C away. In every corner's loop bench the settling run (model oscillator and dividers with the transistor detector and the RTL) settles from a 30 ps offset, and the transistor runs (every analog block on transistors with the RTL) correct a +10 ps and a −10 ps offset with the right count and sign in every cycle. The logic (`pll_control`) closes its loops around a model of the oscillator in the logic bench (`doc/logic.md`, `doc/logic-bench.md`). The loop benches run the open-loop wrapper `pll_loop`, which shares the integral path with `pll_control`. The model runs of the model bench (cold lock, relock, the noisy low-gear run), the pinning, stress, spur and power benches, the layout of the coarse bank and the flow for the logic are not built yet. `signoff/pending` lists every row and part that is open, each with its reason.
+The loop locks at the typical, slow and fast corners. The oscillator is fed from a PTAT-free mirror of iref, its 4-bit tail trim is driven from a buffered copy of the replica node, and the sequencer's tail search against the amplitude detector (`amp_det`) chooses the tail code in START, so the swing settles within about 12 ns and stays in the detector's window at each corner's temperature and 40 °C away. In every corner's loop bench the settling run (model oscillator and dividers with the transistor detector and the RTL) settles from a 30 ps offset, and the transistor runs (every analog block on transistors with the RTL) correct a +10 ps and a −10 ps offset with the right count and sign in every cycle. The logic (`pll_control`) closes its loops around a model of the oscillator in the logic bench (`doc/logic.md`, `doc/logic-bench.md`). The loop benches run the open-loop wrapper `pll_loop`, which shares the integral path with `pll_control`. The model runs of the model bench (cold lock, relock, the noisy low-gear run), the pinning, spur and power benches, the layout of the coarse bank and the flow for the logic are not built yet. `signoff/pending` lists every row and part that is open, each with its reason.
 
 ## Results
 
@@ -73,6 +73,32 @@ Block figures from the block testbenches (`tools/run_deck bench/NAME_tb.sp CORNE
 | bbpd | offset, hysteresis, power at 150 MHz | −0.23 ps, −0.86 ps, 0.075 mW at tt | `bbpd_tb.sp` |
 
 The bank restore testbench now shows its floating node dipping to −58.5 mV at tt, below the −50 mV of the floating-node rows, which the pinning bench (not built yet) will judge at every corner. The crossings of the specification's ranges have not been run yet.
+
+## Thin-oxide stress
+
+The stress bench (`python3 bench/pll_bench.py stress`, in `bench/stress.py`) runs the analog top on transistors at tail code 15, the largest the logic can load, and judges every thin-oxide device in it. These are the `sg13_lv_nmos` and `sg13_lv_pmos` devices of every analog block, the MOS varactors of the fine and proportional banks, and the devices inside the kit cells that the blocks use (found by flattening the blocks and the kit's cell netlist). Thick-oxide devices, resistors and capacitors are not judged. The logic's own cells are not on transistors in this bench. Its outputs are sources from 0 to vdd with 30 ps edges, and the logic inputs on div32, div64 and up are kit inverters that are not judged. For each device the bench takes the largest voltage between any two of its gate, drain, source and bulk over the whole run, saved from every node it judges into a binary raw file. It prints the worst device in each block, `thin_oxide_max_v`, `devices_above_limit` (above 1.26 V) and the worst device's name and terminals. The deck has no random source.
+
+| time (ns) | event |
+|---|---|
+| 0 | standby: en, tail_en and amp_en low, dividers held in reset, coarse 32, fine 128 |
+| 1 | wake: en, tail_en and amp_en rise, a 1 mA kick starts the tank |
+| 14 | dividers released |
+| 15 | reference starts at 150 MHz, the detector toggles the low-gear halves |
+| 16 | amp_en falls |
+| 20, 33 | fine code 128 to 127 and back, all eight lines switch |
+| 24, 28, 36 | coarse code 32 to 35 to 36 and back to 32 |
+| 30 | the acquisition halves follow the detector |
+| 40 | standby entry: en and tail_en fall, dividers reset; the run ends at 46 |
+
+Before and after the mends on the dividers (bench stress, schematic):
+
+| corner | before: largest, device | above 1.26 V | after: largest, device | above 1.26 V |
+|---|---|---|---|---|
+| tt | 1.644 V, cml_buf input device, gate below ground at wake | 245 | 1.644 V, same device | 170 |
+| slow | 1.403 V, TSPC stage 4 preset device | 27 | 1.343 V, detector latch gate, stack node | 19 |
+| fast | 1.748 V, cml_buf input device, gate below ground at wake | 472 | 1.748 V, same device | 412 |
+
+The TSPC stages now run from `clock_rail`, about 0.15 V below vdd, and their floating nodes are held (`doc/notes/tspc_div2-floating-nodes.md`), so their worst device fell from 1.55 to 1.265 V at fast. The converter is off in standby and drives from its own rail. Still above the limit are the coupled input gates of cml_buf and cml_div2 (below ground at wake, and above 1.26 V in the settled cycle at tail code 15), the detector's kit cells on vdd, the TSPC reset inverters by up to 5 mV because rst arrives at vdd, and the kit cells of the blocks that run from vdd (banks, core, bias and amplitude detector). The design notes on each block give the causes. At slow every device above the limit is in the detector. The bench took 3.8, 3.1 and 3.9 CPU-minutes at tt, slow and fast.
 
 ## Tools
 

@@ -10,8 +10,10 @@ We first put every divider block on a supply 0.15 V below vdd (copy of the divid
 
 The converter was then put on the shared rail as a whole. Its amplifier's 0.5 mA pulled the rail to 0.997 V at slow (divider testbench), and the TSPC chain no longer divided. The converter now keeps vdd for its amplifier and has its own rail instance for the squaring inverter and the output.
 
-A bleed through a resistor gives a drop that follows vdd only. The bleed is now a saturated NMOS, whose current is largest at ff, cold and 1.26 V, so the drop is about 0.18 V at fast and 0.13 V at slow (divider testbench, schematic), and the rail sits at 1.077, 1.076 and 1.01 V at fast, tt and slow.
+A bleed through a resistor gives a drop that follows vdd only. The bleed is a saturated NMOS, whose current is largest at ff, cold and 1.26 V, so the drop is largest at the fast corner, where the edges overshoot most, and smallest at the slow corner, where stage 1 needs the headroom.
 
 ## Standby
 
-With its bleed off, the first rail returned to vdd in standby. The reference keeps clocking the detector in standby, and there its latch gate's stack node reached 1.409 V again (stress bench, fast, 45 ns, schematic). The rail's resistor now has a PMOS header, and a PMOS diode holds the rail about a threshold below vdd while the header is off. en reaches the header's inverter through about 5 ns of RC, since a 30 ps edge kicked that inverter's output 2 mV past vdd.
+With its bleed off, the first rail returned to vdd in standby, when the detector still ran from it. The reference keeps clocking the detector in standby, and there its latch gate's stack node reached 1.409 V again (stress bench, fast, 45 ns, schematic). The rail's resistor now has a PMOS header, and a PMOS diode holds the rail about a threshold below vdd while the header is off. en reaches the header's inverter through about 5 ns of RC, since a 30 ps edge kicked that inverter's output 2 mV past vdd.
+
+The bleed's gate first followed the slowed enable while its current depended on that gate, so the rail crept down for some 30 ns after wake. A triode switch with a 2.4 kohm resistor removed the creep, but its drop no longer fell at the slow corner. The rail sat at 0.969 V there and stage 1 divided by three (divider testbench, slow, schematic), so the saturated bleed came back. The logic releases the dividers about 0.1 us after wake, well after the rail has settled.

@@ -10,14 +10,14 @@ xmenn enb ens vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives only the header 
 xmenp enb ens vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives only the header gate
 
 * DROP
-* The rail sits about 0.18 V below vdd at the fast corner and about 0.1 V at
+* The rail sits about 0.25 V below vdd at the fast corner and about 0.14 V at
 * the slow one. The bleed is a saturated NMOS, whose current grows with supply,
 * mobility at cold and the ff process, so the drop is largest where the kit
 * cells' own edges overshoot most. A resistor bleed gave the same drop at every
 * corner and left too little rail for stage 1 at slow.
 xmhead top enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 $ header, under 10 mV at 0.6 mA
 xrdrop top rail vss rppd w=4u l=3.2u $ about 250 ohm
-xmbleed rail ens vss vss sg13_lv_nmos w=3.5u l=1u ng=2 $ about 0.4 mA at tt, follows ens so it turns off with the header
+xmbleed rail ens vss vss sg13_lv_nmos w=3.5u l=1u ng=2 $ about 0.5 mA at tt, follows ens so it turns off with the header
 
 * STANDBY LEVEL
 * With the header off, a PMOS diode holds the rail a threshold below vdd, so

@@ -1,4 +1,4 @@
-# clock_rail: level of the rail for the divider stages and the detector
+# clock_rail: a rail below vdd for the TSPC stages and the converter output
 
 At the fast corner the supply is itself the thin-oxide limit, so any full-swing node that crosses a rail counts against it. We measured a lone kit inverter first (`inverter_tb.sp`, fast, schematic). Driven through two kit inverters from a 2.4 GHz clock, its output reached 1.313 V and −45 mV with a fan-out of four and 2 fF, and 1.374 V and −89 mV with a fan-out of one. The largest spread across its own devices was 1.377 V. The input overshoots as well, so the gate and the drain go past opposite rails at the same moment.
 
@@ -14,6 +14,10 @@ A bleed through a resistor gives a drop that follows vdd only. The bleed is a sa
 
 ## Standby
 
-With its bleed off, the first rail returned to vdd in standby, when the detector still ran from it. The reference keeps clocking the detector in standby, and there its latch gate's stack node reached 1.409 V again (stress bench, fast, 45 ns, schematic). The rail's resistor now has a PMOS header, and a PMOS diode holds the rail about a threshold below vdd while the header is off. en reaches the header's inverter through about 5 ns of RC, since a 30 ps edge kicked that inverter's output 2 mV past vdd.
+With its bleed off, the first rail returned to vdd in standby, while the detector still ran from it. The reference keeps clocking the detector in standby, and there its latch gate's stack node reached 1.409 V again (stress bench, fast, 45 ns, schematic). The rail's resistor now has a PMOS header, and a PMOS diode holds the rail about a threshold below vdd while the header is off. en reaches the header's inverter through about 8 ns of RC, since with 1.7 ns a 30 ps edge on en still kicked that inverter's output 2 mV past vdd (stress bench, fast).
 
-The bleed's gate first followed the slowed enable while its current depended on that gate, so the rail crept down for some 30 ns after wake. A triode switch with a 2.4 kohm resistor removed the creep, but its drop no longer fell at the slow corner. The rail sat at 0.969 V there and stage 1 divided by three (divider testbench, slow, schematic), so the saturated bleed came back. The logic releases the dividers about 0.1 us after wake, well after the rail has settled.
+The bleed's gate first followed the slowed enable while its current depended on that gate, so the rail crept down for some 30 ns after wake. A triode switch with a 2.4 kohm resistor removed the creep, but its drop no longer fell at the slow corner. The rail sat at 0.969 V there and the chain miscounted, div64 spanning 96 input cycles (divider testbench, slow, schematic), so the saturated bleed came back. The logic releases the dividers about 0.1 us after wake, well after the rail has settled.
+
+## Result
+
+The shared rail sits at 1.004 V at tt, 0.996 V at slow and 1.014 V at fast, with a bleed of 0.49, 0.26 and 0.77 mA (divider testbench, schematic). Each of the two instances therefore adds about 0.6 mW at tt. It draws 0.002 uA in standby. After wake it is within 5 mV of its level after 6.2 ns at tt, 30 ns at slow and 27 ns at fast.

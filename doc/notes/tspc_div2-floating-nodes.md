@@ -14,6 +14,10 @@ On the rail at the slow corner (about 1.0 V) stage 1 divided by three at 0.42 V 
 
 The stress bench then showed the rest. s2 dipped to −0.25 V (1.32 V on XM6), so s2 and s1 have 2 fF each. Reset starting pulled x to −0.125 V through XM4's channel, so x has a second dummy, driven by the stage's own copy of rst. A dummy driven by rst itself put rst's 1.26 V on its gate against x at −0.05 V (1.31 V), so it was moved to rst_r.
 
+## Result
+
+With the rail and these changes the stages' worst device is 1.255 V at tt, 1.213 V at slow and 1.265 V at fast (stress bench, schematic), against 1.47, 1.40 and 1.55 V before. The chain divides by 32 and 64 in every case of the divider testbench at tt and fast. At slow it divides at 4.4 and 4.8 GHz, 0.48 V a side included, but no longer at 5.2 GHz (div64 counted 96), above the 4.96 GHz that the banks reach at slow. The first div32 edge after release comes 5.0 input cycles after rst falls at tt, against 3.6 before, since the stages are slower on the rail (divider testbench, schematic).
+
 ## What is left
 
 rst arrives from the logic at vdd. While the clock runs in reset, x couples into rst_b through XM4 and XM11 and dips it by 4 to 6 mV, so the reset inverter's NMOS reads 1.264 to 1.266 V gate to drain at fast. 10 fF on rst_b did not remove it. A kit inv_4 in its place cut the dip to 2 mV but delayed rst_r so much that the dummy no longer cancelled XM4's charge (x at −0.114 V, 1.324 V on XM2), so it was not kept. The cure is a reset that arrives at the rail's level.

@@ -67,8 +67,11 @@ Block figures from the block testbenches (`tools/run_deck bench/NAME_tb.sp CORNE
 | coarse_bank | settled step 27 to 28, restore to 0.1 MHz, lowest floating node | 12.5 MHz, 11.6 ns, −58.5 mV at tt | `bank_restore_tb.sp` |
 | fine_bank | bias back within 1 mV after the worst code change (128 to 0) | 10.6 ns at tt, 11.4 ns at slow, 9.8 ns at fast | `varactor_tb.sp` (not rerun) |
 | prop_bank | bias back within 1 mV after the worst change | 6.3 ns at tt, 6.6 ns at slow, 5.9 ns at fast | `varactor_tb.sp` (not rerun) |
-| dividers | div32 and div64 with 0.35 to 0.62 V a side | exactly 32 and 64 input cycles at tt (slow and fast from an earlier run) | `divider_tb.sp` |
-| cml_div2, cml_to_cmos, cml_buf | supply current | 1.56, 0.53 and 4.24 mA at tt | `divider_tb.sp` |
+| dividers | div32 and div64, 4.4 to 5.2 GHz, 0.35 to 0.62 V a side | 32 and 64 input cycles in every case at tt and fast; at slow at 4.4 and 4.8 GHz (0.48 V a side included) but not at 5.2 GHz | `divider_tb.sp`, every corner |
+| cml_div2, cml_to_cmos, cml_buf | supply current | 1.56, 1.01 (with its own rail) and 4.24 mA at tt | `divider_tb.sp` |
+| clock_rail | level and bleed | 1.004 V and 0.49 mA at tt, 0.996 V and 0.26 mA at slow, 1.014 V and 0.77 mA at fast | `divider_tb.sp` |
+| cml_div2, cml_to_cmos | standby current | 0.97 and 0.006 µA at tt, 1.81 and 0.11 µA at slow | `divider_tb.sp`, wake case |
+| dividers | converter output right again after en rises | 14.2 ns at tt, 17.4 ns at slow, 11.9 ns at fast | `divider_tb.sp`, wake case |
 | cml_buf | LO swing into 100 fF a side, differential peak to peak | 0.94 V (0.83 V at 0.35 V input) at tt | `divider_tb.sp` |
 | bbpd | offset, hysteresis, power at 150 MHz | −0.23 ps, −0.86 ps, 0.075 mW at tt | `bbpd_tb.sp` |
 

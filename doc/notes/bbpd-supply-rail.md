@@ -9,3 +9,5 @@ The kit's nor2 has a node between its two series PMOS that floats while both inp
 - The same with the kit cell's junction areas and 2 fF. The hysteresis was still −1.02 ps (detector testbench, tt). Not kept.
 
 The detector is unchanged. The remedy we see is the rail with the aperture trim re-centred on it, which needs the threshold deck of the loop bench to run the detector from the same rail.
+
+The detector testbench on the unchanged detector gives −0.23 ps of offset and −0.86 ps of hysteresis at tt, and −5.55 and −1.02 ps at slow. At slow two of its measures of the latch's settling time (`tdec`) find no crossing, so the deck ends in error and its retime margin at slow (237 ps as printed) is not established. This was not looked into further.

@@ -97,11 +97,11 @@ Before and after the mends on the dividers (bench stress, schematic):
 
 | corner | before: largest, device | above 1.26 V | after: largest, device | above 1.26 V |
 |---|---|---|---|---|
-| tt | 1.644 V, cml_buf input device, gate below ground at wake | 245 | 1.644 V, same device | 170 |
+| tt | 1.644 V, cml_buf input device, gate below ground at wake | 245 | 1.426 V, detector latch gate, stack node | 168 |
 | slow | 1.403 V, TSPC stage 4 preset device | 27 | 1.343 V, detector latch gate, stack node | 19 |
-| fast | 1.748 V, cml_buf input device, gate below ground at wake | 472 | 1.748 V, same device | 412 |
+| fast | 1.748 V, cml_buf input device, gate below ground at wake | 472 | 1.509 V, detector latch gate, stack node | 417 |
 
-The TSPC stages now run from `clock_rail`, about 0.15 V below vdd, and their floating nodes are held (`doc/notes/tspc_div2-floating-nodes.md`), so their worst device fell from 1.55 to 1.265 V at fast. The converter is off in standby and drives from its own rail. Still above the limit are the coupled input gates of cml_buf and cml_div2 (below ground at wake, and above 1.26 V in the settled cycle at tail code 15), the detector's kit cells on vdd, the TSPC reset inverters by up to 5 mV because rst arrives at vdd, and the kit cells of the blocks that run from vdd (banks, core, bias and amplitude detector). The design notes on each block give the causes. At slow every device above the limit is in the detector. The bench took 3.8, 3.1 and 3.9 CPU-minutes at tt, slow and fast.
+The TSPC stages now run from `clock_rail`, about 0.15 V below vdd, and their floating nodes are held (`doc/notes/tspc_div2-floating-nodes.md`), so their worst device fell from 1.55 to 1.265 V at fast. The converter is off in standby and drives from its own rail, and cml_buf holds its input bias in standby, so its gates no longer go below ground at wake. Still above the limit are the coupled input gates of cml_buf and cml_div2 (up to 1.37 V in the settled cycle at tail code 15), the detector's kit cells on vdd, the TSPC reset inverters by up to 5 mV because rst arrives at vdd, and the kit cells of the blocks that run from vdd (banks, core, bias and amplitude detector). The design notes on each block give the causes. At slow every device above the limit is in the detector. The bench took 3.2, 2.7 and 3.0 CPU-minutes at tt, slow and fast.
 
 ## Tools
 

@@ -12,7 +12,7 @@ Divider chain and LO buffer from a 4.8 GHz differential source
 .param fin=4.8e9 amp=0.5 trst=3.03n twake=0.2n asleep=0
 
 * SUPPLIES, ONE A BLOCK
-* The TSPC stages draw from the clock rail through sensing sources.
+* The first three TSPC stages draw from the clock rail through sensing sources.
 Vdiv vdd_div 0 {vdd}
 Vrail vdd_rail 0 {vdd}
 Xrail en rail vdd_rail 0 clock_rail
@@ -20,8 +20,8 @@ Vc2c vdd_c2c 0 {vdd}
 Vt1 rail vdd_t1 0
 Vt2 rail vdd_t2 0
 Vt3 rail vdd_t3 0
-Vt4 rail vdd_t4 0
-Vt5 rail vdd_t5 0
+Vt4 vdd_t4 0 {vdd}
+Vt5 vdd_t5 0 {vdd}
 Vbuf vdd_buf 0 {vdd}
 Vbias vdd_bias 0 {vdd}
 Vdec vdd_dec 0 pwl(0 0 1n {vdd})
@@ -193,10 +193,10 @@ while k <= runs
   let i_t1_ma = i_t1*1e3
   let i_t2_ma = i_t2*1e3
   let i_t3_ma = i_t3*1e3
-  let i_t4_ma = i_t4*1e3
-  let i_t5_ma = i_t5*1e3
+  let i_t4_ma = -i_t4*1e3
+  let i_t5_ma = -i_t5*1e3
   meas tran i_rail avg i(vrail) from=$&t64a to=$&t64b > /dev/null
-  let i_bleed_ma = -i_rail*1e3 - i_t1_ma - i_t2_ma - i_t3_ma - i_t4_ma - i_t5_ma
+  let i_bleed_ma = -i_rail*1e3 - i_t1_ma - i_t2_ma - i_t3_ma
   echo "rail_bleed_ma_$tag = $&i_bleed_ma"
   let i_buf_ma = -i_buf*1e3
   echo "cml_div2_ma_$tag = $&i_div_ma"

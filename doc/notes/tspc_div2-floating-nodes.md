@@ -8,11 +8,15 @@ Node x floats low while the clock is high once qb has fallen. At the fast corner
 - XM3 moved below the reset device, and 2 or 3 fF on x. The dip became −0.12 and −0.10 V (same deck).
 - A half-size dummy NMOS on x driven by out, which rises as qb falls, with 2 fF. The dip became −0.04 V (same deck).
 
-These fixes alone still leave about 1.37 V across the stage on vdd, since the clock and y overshoot like any kit cell (see the note on the clock rail). The stages now run from the clock rail, about 0.15 V below vdd.
+These fixes alone still leave about 1.37 V across the stage on vdd, since the clock and y overshoot like any kit cell (see the note on the clock rail). The stages were moved to the clock rail, about 0.15 V below vdd.
 
 On the rail at the slow corner (about 1.0 V) stage 1 divided by three at 0.42 V of tank swing a side, since the pull-up stack could not charge x and its capacitor within half a cycle. XM1 and XM2 are now 2 um wide, and stage 1 divides by two at 0.48 V a side (copy of the divider testbench, slow, schematic).
 
 The stress bench then showed the rest. s2 dipped to −0.25 V (1.32 V on XM6), so s2 and s1 have 2 fF each. Reset starting pulled x to −0.125 V through XM4's channel, so x has a second dummy, driven by the stage's own copy of rst. A dummy driven by rst itself put rst's 1.26 V on its gate against x at −0.05 V (1.31 V), so it was moved to rst_r.
+
+## Stages on the rail and the detector
+
+With all five stages on the rail, the detector's flip point against the div32 edge moved from −24.1 ps to −48.6 ps at tt (the loop bench's threshold deck run by hand, once as it is and once with its two TSPC stages on a clock rail, schematic). The threshold deck places its stages on vdd, and the loop bench's transistor runs step ±10 ps about the threshold it finds, so a top with the div32 stage on the rail would be judged against the wrong threshold. Stages 4 and 5, which make div32 and div64, are back on vdd, as in that deck. Only stages 1 to 3 run from the rail.
 
 ## Result
 

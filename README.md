@@ -69,9 +69,9 @@ Block figures from the block testbenches (`tools/run_deck bench/NAME_tb.sp CORNE
 | prop_bank | bias back within 1 mV after the worst change | 6.3 ns at tt, 6.6 ns at slow, 5.9 ns at fast | `varactor_tb.sp` (not rerun) |
 | dividers | div32 and div64, 4.4 to 5.2 GHz, 0.35 to 0.62 V a side | 32 and 64 input cycles in every case at tt and fast; at slow at 4.4 and 4.8 GHz (0.48 V a side included) but not at 5.2 GHz | `divider_tb.sp`, every corner |
 | cml_div2, cml_to_cmos, cml_buf | supply current | 1.56, 1.01 (with its own rail) and 4.24 mA at tt | `divider_tb.sp` |
-| clock_rail | level and bleed | 1.004 V and 0.49 mA at tt, 0.996 V and 0.26 mA at slow, 1.014 V and 0.77 mA at fast | `divider_tb.sp` |
+| clock_rail | level and bleed | 1.007 V and 0.49 mA at tt, 1.001 V and 0.27 mA at slow, 1.017 V and 0.77 mA at fast | `divider_tb.sp` |
 | cml_div2, cml_to_cmos | standby current | 0.97 and 0.006 µA at tt, 1.81 and 0.11 µA at slow | `divider_tb.sp`, wake case |
-| dividers | converter output right again after en rises | 14.2 ns at tt, 17.4 ns at slow, 11.9 ns at fast | `divider_tb.sp`, wake case |
+| dividers | converter output right again after en rises | 14.2 ns at tt, 17.4 ns at slow, 12.1 ns at fast | `divider_tb.sp`, wake case |
 | cml_buf | LO swing into 100 fF a side, differential peak to peak | 0.94 V (0.83 V at 0.35 V input) at tt | `divider_tb.sp` |
 | bbpd | offset, hysteresis, power at 150 MHz | −0.23 ps, −0.86 ps, 0.075 mW at tt | `bbpd_tb.sp` |
 
@@ -97,11 +97,11 @@ Before and after the mends on the dividers (bench stress, schematic):
 
 | corner | before: largest, device | above 1.26 V | after: largest, device | above 1.26 V |
 |---|---|---|---|---|
-| tt | 1.644 V, cml_buf input device, gate below ground at wake | 245 | 1.426 V, detector latch gate, stack node | 168 |
-| slow | 1.403 V, TSPC stage 4 preset device | 27 | 1.343 V, detector latch gate, stack node | 19 |
-| fast | 1.748 V, cml_buf input device, gate below ground at wake | 472 | 1.509 V, detector latch gate, stack node | 417 |
+| tt | 1.644 V, cml_buf input device, gate below ground at wake | 245 | 1.426 V, detector latch gate, stack node | 196 |
+| slow | 1.403 V, TSPC stage 4 preset device | 27 | 1.343 V, detector latch gate, stack node | 21 |
+| fast | 1.748 V, cml_buf input device, gate below ground at wake | 472 | 1.509 V, detector latch gate, stack node | 454 |
 
-The TSPC stages now run from `clock_rail`, about 0.15 V below vdd, and their floating nodes are held (`doc/notes/tspc_div2-floating-nodes.md`), so their worst device fell from 1.55 to 1.265 V at fast. The converter is off in standby and drives from its own rail, and cml_buf holds its input bias in standby, so its gates no longer go below ground at wake. Still above the limit are the coupled input gates of cml_buf and cml_div2 (up to 1.37 V in the settled cycle at tail code 15), the detector's kit cells on vdd, the TSPC reset inverters by up to 5 mV because rst arrives at vdd, and the kit cells of the blocks that run from vdd (banks, core, bias and amplitude detector). The design notes on each block give the causes. At slow every device above the limit is in the detector. The bench took 3.2, 2.7 and 3.0 CPU-minutes at tt, slow and fast.
+The first three TSPC stages now run from `clock_rail`, about 0.2 V below vdd, and the floating nodes of every stage are held (`doc/notes/tspc_div2-floating-nodes.md`). The div32 and div64 stages stay on vdd, as in the loop bench's threshold deck, so div32 still peaks at 1.30 V at fast. The worst device of stages 1 to 3 fell from 1.55 to 1.27 V at fast, and that of stages 4 and 5 to 1.43 V. The converter is off in standby and drives from its own rail, and cml_buf holds its input bias in standby, so its gates no longer go below ground at wake. Still above the limit are the coupled input gates of cml_buf and cml_div2 (up to 1.37 V in the settled cycle at tail code 15), the detector's kit cells on vdd, the TSPC stages on vdd, the reset inverters of those on the rail by up to 5 mV because rst arrives at vdd, and the kit cells of the blocks that run from vdd (banks, core, bias and amplitude detector). The design notes on each block give the causes. At slow only the detector and the div32 and div64 stages exceed the limit. The bench took 3.1, 2.8 and 3.3 CPU-minutes at tt, slow and fast.
 
 ## Tools
 

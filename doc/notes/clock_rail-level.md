@@ -1,4 +1,4 @@
-# clock_rail: a rail below vdd for the TSPC stages and the converter output
+# clock_rail: a rail below vdd for the first TSPC stages and the converter output
 
 At the fast corner the supply is itself the thin-oxide limit, so any full-swing node that crosses a rail counts against it. We measured a lone kit inverter first (`inverter_tb.sp`, fast, schematic). Driven through two kit inverters from a 2.4 GHz clock, its output reached 1.313 V and −45 mV with a fan-out of four and 2 fF, and 1.374 V and −89 mV with a fan-out of one. The largest spread across its own devices was 1.377 V. The input overshoots as well, so the gate and the drain go past opposite rails at the same moment.
 
@@ -20,4 +20,4 @@ The bleed's gate first followed the slowed enable while its current depended on 
 
 ## Result
 
-The shared rail sits at 1.004 V at tt, 0.996 V at slow and 1.014 V at fast, with a bleed of 0.49, 0.26 and 0.77 mA (divider testbench, schematic). Each of the two instances therefore adds about 0.6 mW at tt. It draws 0.002 uA in standby. After wake it is within 5 mV of its level after 6.2 ns at tt, 30 ns at slow and 27 ns at fast.
+The shared rail, now feeding TSPC stages 1 to 3, sits at 1.007 V at tt, 1.001 V at slow and 1.017 V at fast, with a bleed of 0.49, 0.27 and 0.77 mA (divider testbench, schematic). Each of the two instances therefore adds about 0.6 mW at tt. It draws 0.002 uA in standby. After wake it is within 5 mV of its level after 7.1 ns at tt, 30 ns at slow and 27 ns at fast.

@@ -8,6 +8,6 @@ The self-biased squaring inverter draws 50 to 80 uA whenever the block has a sup
 - The converter was first put on the shared clock rail as a whole. Its amplifier's 0.5 mA pulled that rail to 0.997 V at slow and the TSPC chain stopped dividing (divider testbench, slow, schematic). The amplifier now keeps vdd, and only the squaring inverter and the output run from the block's own clock_rail instance.
 - The enable node first switched with a fast edge and reached 1.271 V on the enable inverter at wake (stress bench, fast). 25 fF on onb slows it.
 
-In standby the block draws 0.006 uA at tt, 0.11 uA at slow and under 0.01 uA at fast (divider testbench, wake case, schematic). After en rises, the converter's output periods are within 2% of two input periods for good after 14.2 ns at tt, 17.4 ns at slow and 11.9 ns at fast, so the worst corner is slow. The settling is set by the bias legs and the divider's clock bias, not by the rails. While running, the block with its own rail draws 1.01 mA at tt and 1.37 mA at fast, against 0.53 mA before, most of the rise being the rail's bleed.
+In standby the block draws 0.006 uA at tt, 0.11 uA at slow and under 0.01 uA at fast (divider testbench, wake case, schematic). After en rises, the converter's output periods are within 2% of two input periods for good after 14.2 ns at tt, 17.4 ns at slow and 12.1 ns at fast, so the worst corner is slow. The settling is set by the bias legs and the divider's clock bias, not by the rails. While running, the block with its own rail draws 1.01 mA at tt and 1.37 mA at fast, against 0.53 mA before, most of the rise being the rail's bleed.
 
 The input pair still sees the divider's outputs, which rise to 1.34 V at fast (see the note on the divider's clock gates).

@@ -20,7 +20,7 @@ With all five stages on the rail, the detector's flip point against the div32 ed
 
 ## Result
 
-With the rail and these changes the stages' worst device is 1.255 V at tt, 1.213 V at slow and 1.265 V at fast (stress bench, schematic), against 1.47, 1.40 and 1.55 V before. The chain divides by 32 and 64 in every case of the divider testbench at tt and fast. At slow it divides at 4.4 and 4.8 GHz, 0.48 V a side included, but no longer at 5.2 GHz (div64 counted 96), above the 4.96 GHz that the banks reach at slow. The first div32 edge after release comes 5.0 input cycles after rst falls at tt, against 3.6 before, since the stages are slower on the rail (divider testbench, schematic).
+With these changes the worst device of stages 1 to 3, on the rail, is 1.260 V at tt, 1.212 V at slow and 1.271 V at fast, and that of stages 4 and 5, on vdd, is 1.358, 1.275 and 1.431 V (stress bench, schematic), against 1.47, 1.40 and 1.55 V before. On vdd s1 still rises about 0.17 V above the supply at fast. The chain divides by 32 and 64 in every case of the divider testbench at tt and fast. At slow it divides at 4.4 and 4.8 GHz, 0.48 V a side included, but no longer at 5.2 GHz (div64 counted 96), above the 4.96 GHz that the banks reach at slow. The first div32 edge after release comes 4.9 input cycles after rst falls at tt, against 3.6 before, since the first stages are slower on the rail (divider testbench, schematic).
 
 ## What is left
 

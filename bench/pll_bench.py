@@ -9,8 +9,9 @@ from loop import loop  # noqa: E402
 from noise import noise  # noqa: E402
 from oscillator import model  # noqa: E402
 from power import power  # noqa: E402
+from stress import stress  # noqa: E402
 
-BENCHES = {"model": model, "loop": loop, "noise": noise, "power": power}
+BENCHES = {"model": model, "loop": loop, "noise": noise, "power": power, "stress": stress}
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()

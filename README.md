@@ -14,7 +14,7 @@ texpintankpll is a 4.8 GHz integer-N bang-bang digital PLL, the transmit LO of a
 
 ## Status
 
-The loop locks at the typical, slow and fast corners. The oscillator is fed from a PTAT-free mirror of iref, its 4-bit tail trim is driven from a buffered copy of the replica node, and the sequencer's tail search against the amplitude detector (`amp_det`) chooses the tail code in START, so the swing settles within about 12 ns and stays in the detector's window at each corner's temperature and 40 °C away. In every corner's loop bench the settling run (model oscillator and dividers with the transistor detector and the RTL) settles from a 30 ps offset, and the transistor runs (every analog block on transistors with the RTL) correct a +10 ps and a −10 ps offset with the right count and sign in every cycle. The logic (`pll_control`) closes its loops around a model of the oscillator in the logic bench (`doc/logic.md`, `doc/logic-bench.md`). The loop benches run the open-loop wrapper `pll_loop`, which shares the integral path with `pll_control`. The model runs of the model bench (cold lock, relock, the noisy low-gear run), the pinning, stress, spur and power benches, the layout of the coarse bank and the flow for the logic are not built yet. `signoff/pending` lists every row and part that is open, each with its reason.
+The loop locks at the typical, slow and fast corners. The oscillator is fed from a PTAT-free mirror of iref, its 4-bit tail trim is driven from a buffered copy of the replica node, and the sequencer's tail search against the amplitude detector (`amp_det`) chooses the tail code in START, so the swing settles within about 12 ns and stays in the detector's window at each corner's temperature and 40 °C away. In every corner's loop bench the settling run (model oscillator and dividers with the transistor detector and the RTL) settles from a 30 ps offset, and the transistor runs (every analog block on transistors with the RTL) correct a +10 ps and a −10 ps offset with the right count and sign in every cycle. The logic (`pll_control`) closes its loops around a model of the oscillator in the logic bench (`doc/logic.md`, `doc/logic-bench.md`). The loop benches run the open-loop wrapper `pll_loop`, which shares the integral path with `pll_control`. The model runs of the model bench (cold lock, relock, the noisy low-gear run), the pinning, spur and power benches, the layout of the coarse bank and the flow for the logic are not built yet. `signoff/pending` lists every row and part that is open, each with its reason.
 
 ## Results
 
@@ -67,8 +67,11 @@ Block figures from the block testbenches (`tools/run_deck bench/NAME_tb.sp CORNE
 | coarse_bank | settled step 27 to 28, restore to 0.1 MHz, lowest floating node | 12.5 MHz, 11.6 ns, −58.5 mV at tt | `bank_restore_tb.sp` |
 | fine_bank | bias back within 1 mV after the worst code change (128 to 0) | 10.6 ns at tt, 11.4 ns at slow, 9.8 ns at fast | `varactor_tb.sp` (not rerun) |
 | prop_bank | bias back within 1 mV after the worst change | 6.3 ns at tt, 6.6 ns at slow, 5.9 ns at fast | `varactor_tb.sp` (not rerun) |
-| dividers | div32 and div64 with 0.35 to 0.62 V a side | exactly 32 and 64 input cycles at tt (slow and fast from an earlier run) | `divider_tb.sp` |
-| cml_div2, cml_to_cmos, cml_buf | supply current | 1.56, 0.53 and 4.24 mA at tt | `divider_tb.sp` |
+| dividers | div32 and div64, 4.4 to 5.2 GHz, 0.35 to 0.62 V a side | 32 and 64 input cycles in every case at tt and fast; at slow at 4.4 and 4.8 GHz (0.48 V a side included) but not at 5.2 GHz | `divider_tb.sp`, every corner |
+| cml_div2, cml_to_cmos, cml_buf | supply current | 1.56, 1.01 (with its own rail) and 4.24 mA at tt | `divider_tb.sp` |
+| clock_rail | level and bleed | 1.007 V and 0.49 mA at tt, 1.001 V and 0.27 mA at slow, 1.017 V and 0.77 mA at fast | `divider_tb.sp` |
+| cml_div2, cml_to_cmos | standby current | 0.97 and 0.006 µA at tt, 1.81 and 0.11 µA at slow | `divider_tb.sp`, wake case |
+| dividers | converter output right again after en rises | 14.2 ns at tt, 17.4 ns at slow, 12.1 ns at fast | `divider_tb.sp`, wake case |
 | cml_buf | LO swing into 100 fF a side, differential peak to peak | 0.94 V (0.83 V at 0.35 V input) at tt | `divider_tb.sp` |
 | bbpd | offset, hysteresis, power at 150 MHz | −0.23 ps, −0.86 ps, 0.075 mW at tt | `bbpd_tb.sp` |
 
@@ -99,6 +102,32 @@ Figures from `python3 bench/pll_bench.py power --corner tt` on commit 674462a (s
 `signoff sim signoff/pll.toml power --corner tt` on commit c8e600c, whose only difference is the flops' clock energy taken with D held low alone, gave 23.1763 and 0.8051 mW, with locked_power met and standby_power missed. Locked power is 23.2 mW against 36 mW. Standby is 0.807 mW against 0.3 mW, over by 0.507 mW, and the logic's free-running logic clock takes 0.61 mW of it (design note "Standby power over its limit while the registers run on the free-running clock"). The bench's logic part (synthesis, gate-level run and cell deck at tt), run by hand on a copy of the RTL with the SPI port and the registers on spi_sclk and the reference gated in standby, gave 0.006 mW of logic in standby and 1.86 mW in lock, which with the same analog would bring standby to about 0.174 mW. The run chose tail code 2, locked at coarse 26 and fine 168, and placed the reference at 149.64 MHz. The detector held one decision through the two measured periods, so the proportional halves did not switch in the analog deck. In the logic's locked window the detector's input changed 188 times and the fine code 50 times. The amplitude detector's bias leg carries 10.4 µA in lock with the detector off (design note "Amplitude detector's bias leg stays on in lock").
 
 The bench took 8.9 CPU-minutes at tt, well over its budget of 5. The tail search takes about 4.2 of them and the locked deck about 3.9, while synthesis, the gate-level run and the cell deck take under a minute together. The logic's figure leaves out glitches, since the gate-level run has no delays.
+
+## Thin-oxide stress
+
+The stress bench (`python3 bench/pll_bench.py stress`, in `bench/stress.py`) runs the analog top on transistors at tail code 15, the largest the logic can load, and judges every thin-oxide device in it. These are the `sg13_lv_nmos` and `sg13_lv_pmos` devices of every analog block, the MOS varactors of the fine and proportional banks, and the devices inside the kit cells that the blocks use (found by flattening the blocks and the kit's cell netlist). Thick-oxide devices, resistors and capacitors are not judged. The logic's own cells are not on transistors in this bench. Its outputs are sources from 0 to vdd with 30 ps edges, and the logic inputs on div32, div64 and up are kit inverters that are not judged. For each device the bench takes the largest voltage between any two of its gate, drain, source and bulk over the whole run, saved from every node it judges into a binary raw file. It prints the worst device in each block, `thin_oxide_max_v`, `devices_above_limit` (above 1.26 V) and the worst device's name and terminals. The deck has no random source.
+
+| time (ns) | event |
+|---|---|
+| 0 | standby: en, tail_en and amp_en low, dividers held in reset, coarse 32, fine 128 |
+| 1 | wake: en, tail_en and amp_en rise, a 1 mA kick starts the tank |
+| 14 | dividers released |
+| 15 | reference starts at 150 MHz, the detector toggles the low-gear halves |
+| 16 | amp_en falls |
+| 20, 33 | fine code 128 to 127 and back, all eight lines switch |
+| 24, 28, 36 | coarse code 32 to 35 to 36 and back to 32 |
+| 30 | the acquisition halves follow the detector |
+| 40 | standby entry: en and tail_en fall, dividers reset; the run ends at 46 |
+
+Before and after the mends on the dividers (bench stress, schematic):
+
+| corner | before: largest, device | above 1.26 V | after: largest, device | above 1.26 V |
+|---|---|---|---|---|
+| tt | 1.644 V, cml_buf input device, gate below ground at wake | 245 | 1.426 V, detector latch gate, stack node | 196 |
+| slow | 1.403 V, TSPC stage 4 preset device | 27 | 1.343 V, detector latch gate, stack node | 21 |
+| fast | 1.748 V, cml_buf input device, gate below ground at wake | 472 | 1.509 V, detector latch gate, stack node | 454 |
+
+The first three TSPC stages now run from `clock_rail`, about 0.2 V below vdd, and the floating nodes of every stage are held (`doc/notes/tspc_div2-floating-nodes.md`). The div32 and div64 stages stay on vdd, as in the loop bench's threshold deck, so div32 still peaks at 1.30 V at fast. The worst device of stages 1 to 3 fell from 1.55 to 1.27 V at fast, and that of stages 4 and 5 to 1.43 V. The converter is off in standby and drives from its own rail, and cml_buf holds its input bias in standby, so its gates no longer go below ground at wake. Still above the limit are the coupled input gates of cml_buf and cml_div2 (up to 1.37 V in the settled cycle at tail code 15), the detector's kit cells on vdd, the TSPC stages on vdd, the reset inverters of those on the rail by up to 5 mV because rst arrives at vdd, and the kit cells of the blocks that run from vdd (banks, core, bias and amplitude detector). The design notes on each block give the causes. At slow only the detector and the div32 and div64 stages exceed the limit. The bench took 3.1, 2.8 and 3.3 CPU-minutes at tt, slow and fast.
 
 ## Tools
 

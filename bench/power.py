@@ -32,7 +32,7 @@ GROUPS = {
     "core": ["xcoil", "xcore"],
     "banks": ["xcoarse", "xfine", "xprop"],
     "buffer": ["xbuf"],
-    "dividers": ["xdiv", "xconv", "xt1", "xt2", "xt3", "xt4", "xt5"],
+    "dividers": ["xrail", "xdiv", "xconv", "xt1", "xt2", "xt3", "xt4", "xt5"],
     "detector": ["xpd"],
     "amp_det": ["xamp"],
     "decap": ["xdecap"],
@@ -637,17 +637,18 @@ def metered_top(text=None):
         if words[0].lower() == ".ends":
             break
         name = words[0].lower()
+        seen.add(name)
+        # Stages on the clock rail draw through xrail, which is metered with them
         if name.startswith("x") and "vdd" in words[1:]:
             if name not in group_of:
                 raise BenchFailure(f"pll_top instance {name} on vdd belongs to no contributor")
             words = [words[0]] + [f"vdd_{group_of[name]}" if word == "vdd" else word for word in words[1:]]
-            seen.add(name)
         if name.startswith("x") and name != "xbias":
             words = [words[0]] + [f"{word}_in" if word in LEGS else word for word in words[1:]]
         body.append(" ".join(words))
     missing = set(group_of) - seen
     if missing:
-        raise BenchFailure(f"pll_top has no instance {sorted(missing)} on vdd")
+        raise BenchFailure(f"pll_top has no instance {sorted(missing)}")
     supplies = [f"vdd_{group}" for group in GROUPS]
     legs = [f"{leg} {leg}_in" for leg in LEGS]
     return "\n".join([f".subckt pll_top_metered {' '.join(port for port in ports if port != 'vdd')} "

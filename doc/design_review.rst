@@ -249,13 +249,14 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - Dividers and detector put up to 1.55 V across thin-oxide devices at the fast corner.
      - breaks oxide stress
      - Dynamic nodes inside the rails, overshoot mended in the circuit.
-     - pending (``stress_bench``, row ``oxide_stress``)
+     - bench ``stress`` at every corner (``thin_oxide_max_v``, worst device by name); the row stays pending
+       (``oxide_stress``, ``stress_bench``) with the detector's latch at 1.51 V at fast
    * - R27
      - Standby exceeds 0.3 mW with the registers on a free-running clock, and cml_to_cmos has no enable.
      - breaks standby power
      - No clock in standby, SPI and registers on spi_sclk, cml_to_cmos off in standby.
-     - standby testbench in the logic bench (``standby_clock_edges``); the rest pending (``power_bench``,
-       ``standby``)
+     - standby testbench in the logic bench (``standby_clock_edges``); bench ``power`` at tt (``standby_mw``,
+       ``locked_mw``); divider testbench wake case for the converter's enable
    * - R28
      - CI grows past its budget as the benches land.
      - CI time
@@ -288,7 +289,8 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - The stress limit equals the fast corner's supply, and a lone kit inverter peaks at 1.305 V there.
      - oxide stress at fast
      - Analog blocks' kit cells on a rail about 0.1 V below vdd; the amplitude detector's cells already are.
-     - pending (``stress_bench``)
+     - ``bench/inverter_tb.sp`` at fast (1.313 V with a fan-out of four, 1.281 V on a rail 0.1 V low); TSPC
+       stages 1 to 3 on ``clock_rail`` about 0.2 V low; bench ``stress``; pending (``stress_bench``)
    * - R34
      - A stby pulse shorter than the entry into STANDBY leaves the clock stopped.
      - hangs the IP

@@ -14,7 +14,7 @@ texpintankpll is a 4.8 GHz integer-N bang-bang digital PLL, the transmit LO of a
 
 ## Status
 
-The loop locks at the typical, slow and fast corners. The oscillator is fed from a PTAT-free mirror of iref, its 4-bit tail trim is driven from a buffered copy of the replica node, and the sequencer's tail search against the amplitude detector (`amp_det`) chooses the tail code in START, so the swing settles within about 12 ns and stays in the detector's window at each corner's temperature and 40 °C away. In every corner's loop bench the settling run (model oscillator and dividers with the transistor detector and the RTL) settles from a 30 ps offset, and the transistor runs (every analog block on transistors with the RTL) correct a +10 ps and a −10 ps offset with the right count and sign in every cycle. The logic (`pll_control`) closes its loops around a model of the oscillator in the logic bench (`doc/logic.md`, `doc/logic-bench.md`). The loop benches run the open-loop wrapper `pll_loop`, which shares the integral path with `pll_control`. The model runs of the model bench (cold lock, relock, the noisy low-gear run), the pinning, spur and power benches, the layout of the coarse bank and the flow for the logic are not built yet. `signoff/pending` lists every row and part that is open, each with its reason.
+The loop locks at the typical, slow and fast corners. The oscillator is fed from a PTAT-free mirror of iref, its 4-bit tail trim is driven from a buffered copy of the replica node, and the sequencer's tail search against the amplitude detector (`amp_det`) chooses the tail code in START, so the swing settles within about 12 ns and stays in the detector's window at each corner's temperature and 40 °C away. In every corner's loop bench the settling run (model oscillator and dividers with the transistor detector and the RTL) settles from a 20 ps offset, and one transistor run (every analog block on transistors with the RTL) corrects a +10 ps and then a −10 ps offset with the right count and sign in every cycle. The logic (`pll_control`) closes its loops around a model of the oscillator in the logic bench (`doc/logic.md`, `doc/logic-bench.md`): coarse and fine codes change on one edge with a learned step for each kind of transition, the wake applies a drift table's predicted shift, and no clock runs in the logic in standby, where the SPI port and the registers run on spi_sclk. The loop benches run the open-loop wrapper `pll_loop`, which shares the integral path with `pll_control`. The stress bench judges every thin-oxide device of the analog top at every corner and still finds devices above 1.26 V, and the power bench meets both power rows at tt. The model runs of the model bench (cold lock, relock, the noisy low-gear run), the pinning and spur benches, the layout of the coarse bank and the flow for the logic are not built yet. `signoff/pending` lists every row and part that is open, each with its reason.
 
 ## Results
 
@@ -84,24 +84,22 @@ The power bench (`bench/pll_bench.py power`, bench `power`) gives the rows locke
 - The analog decks run every block's schematic on transistors from a copy of `spice/pll_top.sp` in which each contributor has a supply of its own and each bias leg runs through a meter. The bias's share includes iref (20 µA from vdd). In lock the tail code comes from the tail search against the transistor amplitude detector at the START codes, the coarse and fine codes from the logic's lock, and the reference is started at the divider's own counted period and aligned with its edge. The currents are averaged over two reference periods. In standby the enables, div_preset and the codes are the logic's own in STANDBY, and the reference keeps running into the detector.
 - The logic is `pll_control` mapped by Yosys onto the kit's cells with the typical Liberty (`make synth`, into `build/synth/`). A gate-level run of that netlist in Icarus, around the logic bench's model at tt, takes it from enable through lock and into standby, and counts every cell's output toggles over 256 reference cycles in each state (clocks at 150 and 75 MHz, low-gear decisions, fine code moving). One ngspice deck measures every kit cell type that the netlist uses on its own transistor netlist (energy per output toggle, a flop's energy per clock cycle, leakage), and the bench adds them over the toggles, with each net's load from the Liberty's pin capacitances and wire-load model. Buffer trees keep every net to the Liberty's default fanout of 8, standing in for the flow's clock tree and fanout repair until its netlist replaces this one.
 
-Figures from `python3 bench/pll_bench.py power --corner tt` on commit 674462a (schematic analog, logic from its synthesised netlist by cell energies), as the bench writes them:
+Figures from `signoff sim signoff/pll.toml power` at tt on the present design (schematic analog, logic from its synthesised netlist by cell energies), as the bench writes them:
 
 | contributor | locked (mW) | standby (mW) |
 |---|---|---|
 | bias | 0.4777 | 0.0473 |
-| core | 11.3710 | 0.0068 |
-| banks | 0.8830 | 0.0179 |
-| buffer | 5.2968 | 0.0001 |
-| dividers | 2.7313 | 0.0615 |
-| detector | 0.0687 | 0.0344 |
+| core | 11.3667 | 0.0068 |
+| banks | 0.8677 | 0.0179 |
+| buffer | 5.2993 | 0.0068 |
+| dividers, with the clock rails | 3.9019 | 0.0000 |
+| detector | 0.0688 | 0.0344 |
 | amp_det | 0.0000 | 0.0000 |
 | decap | 0.0000 | 0.0000 |
-| logic | 2.3530 | 0.6390 |
-| total | 23.1814 | 0.8069 |
+| logic | 4.2893 | 0.0098 |
+| total | 26.2713 | 0.1230 |
 
-`signoff sim signoff/pll.toml power --corner tt` on commit c8e600c, whose only difference is the flops' clock energy taken with D held low alone, gave 23.1763 and 0.8051 mW, with locked_power met and standby_power missed. Locked power is 23.2 mW against 36 mW. Standby is 0.807 mW against 0.3 mW, over by 0.507 mW, and the logic's free-running logic clock takes 0.61 mW of it (design note "Standby power over its limit while the registers run on the free-running clock"). The bench's logic part (synthesis, gate-level run and cell deck at tt), run by hand on a copy of the RTL with the SPI port and the registers on spi_sclk and the reference gated in standby, gave 0.006 mW of logic in standby and 1.86 mW in lock, which with the same analog would bring standby to about 0.174 mW. The run chose tail code 2, locked at coarse 26 and fine 168, and placed the reference at 149.64 MHz. The detector held one decision through the two measured periods, so the proportional halves did not switch in the analog deck. In the logic's locked window the detector's input changed 188 times and the fine code 50 times. The amplitude detector's bias leg carries 10.4 µA in lock with the detector off (design note "Amplitude detector's bias leg stays on in lock").
-
-The bench took 8.9 CPU-minutes at tt, well over its budget of 5. The tail search takes about 4.2 of them and the locked deck about 3.9, while synthesis, the gate-level run and the cell deck take under a minute together. The logic's figure leaves out glitches, since the gate-level run has no delays.
+Locked power is 26.3 mW against 36 mW and standby 0.123 mW against 0.3 mW, both met. In standby the logic's clocks are stopped, so the logic draws leakage only, and the largest shares are the bias's keep-alive (0.047 mW, iref included) and the reference still clocking the detector (0.034 mW). The run chose tail code 2 and locked at the logic's codes, with the reference placed at the divider's own counted period. The detector held one decision through the two measured periods, so the proportional halves did not switch in the analog deck. The amplitude detector's bias leg carries 10.4 µA in lock with the detector off (design note "Amplitude detector's bias leg stays on in lock"). The bench runs at tt alone, since both rows are set there, and took 10.8 CPU-minutes, over its budget of 5: the tail search and the cell deck take 6.3 of them and the analog decks 4.5. The logic's figure leaves out glitches, since the gate-level run has no delays.
 
 ## Thin-oxide stress
 

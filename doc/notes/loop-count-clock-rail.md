@@ -1,0 +1,7 @@
+# Transistor run drifted after the first TSPC stages moved onto the clock rail
+
+With TSPC stages 1 to 3 on `clock_rail`, the loop bench at tt (coarse 24, fine 97, tail code 2, schematic) read one bad cycle. Both steps ran the same way: the +10 ps step corrected from 10.95 to −0.38 ps in ten cycles, and the −10 ps step ran away from −9.08 to −17.42 ps, with every count right. The count of tank edges inside the two counted divider periods gave 4799.43 MHz, but the divider edges themselves spanned 64 cycles at 4798.95 MHz, so `deck_agreement_mhz` read 0.506 against 0.017 before.
+
+The divider edges drifted against the tank by about 0.7 ps a period during the count. The dividers were released at the end of the 12 ns lead, and only then did the first stages start to draw their switching current from the rail, whose 250 Ω and 15 pF settle with about 4 ns. The count started 10 ns after the release, while the rail was still moving and with it the stages' delay. The reference was placed at the counted period, so once the rail had settled the divider ran 0.5 MHz faster than the reference and both steps drifted by about 1 ps a cycle.
+
+The transistor deck now releases the dividers 1 ns after the kick, so that the stages run, and the rail settles on their current, while the tank starts. The count still starts after the 12 ns lead, one period later than before (2.5 periods after it), which adds about 7 ns to the deck.

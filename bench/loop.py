@@ -232,8 +232,8 @@ def settling(corner, parameters, preset, threshold, edge, period):
 # EVERY ANALOG BLOCK ON TRANSISTORS
 
 CLOSED_CYCLES = 10
-LEAD_TRANSISTORS = 12e-9          # from the kick to the count's first period; swing and pinning node settle within it
-RELEASE_DIVIDERS = 1e-9           # the first TSPC stages' clock rail settles on their load while the tank starts
+LEAD_TRANSISTORS = 12e-9          # from the kick to the dividers' release; swing and pinning node settle within it
+RAIL_PERIODS = 3.5                # divider periods from release to the count, while the clock rail settles
 STEP = 10e-12
 RELEASE_LOGIC = 1e-9
 COUNTED = 2                       # free-running divider periods counted
@@ -251,12 +251,11 @@ def transistor_deck(corner, folder, coarse, fine, tail, threshold, period_guess,
     so that the detector sees the divider offset by the first step (positive: divider late). After the closed
     cycles it stops again while the reference is low and moves the reference's phase so that the next divider
     edge meets it offset by the second step."""
-    # The dividers run from the start, so that the clock rail has settled on the stages' current before the
-    # count. Released with the lead, the rail still moved the first stages' delay by 0.7 ps a period during
-    # the count, and the reference placed from it drifted 1 ps a cycle from the divider at tt.
-    release = RELEASE_DIVIDERS
-    count_from = LEAD_TRANSISTORS + 2.5 * period_guess
-    first_stop = LEAD_TRANSISTORS + (COUNTED + 3.6) * period_guess
+    # The first stages' clock rail settles on their switching current after the release, with about 4 ns, so
+    # the count waits for it. Counted at once, the rail moved their delay by 0.7 ps a period during the count.
+    release = LEAD_TRANSISTORS
+    count_from = release + RAIL_PERIODS * period_guess
+    first_stop = release + (RAIL_PERIODS + COUNTED + 1.1) * period_guess
     moving = [FINE_BITS[bit] for bit in moving_bits(fine)]
     # Lines that do not move are held by sources at their codes, since every dac bridge adds time steps.
     tail_lines_on = tail_lines(tail)
@@ -356,7 +355,7 @@ def transistor_run(corner, name, coarse, fine, tail, threshold, period_guess):
     # Free-running count and its drift
     counted = div_edges[div_edges >= count_from][:COUNTED + 1]
     if counted.size < COUNTED + 1:
-        raise BenchFailure(f"{name}: the count saw {counted.size} divider edges after the lead, {COUNTED + 1} needed")
+        raise BenchFailure(f"{name}: the count saw {counted.size} divider edges after release, {COUNTED + 1} needed")
     periods = []
     for begin, end in zip(counted[:-1], counted[1:]):
         inside = tank_edges[(tank_edges >= begin) & (tank_edges < end)]

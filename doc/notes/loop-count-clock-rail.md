@@ -4,4 +4,4 @@ With TSPC stages 1 to 3 on `clock_rail`, the loop bench at tt (coarse 24, fine 9
 
 The divider edges drifted against the tank by about 0.7 ps a period during the count. The dividers were released at the end of the 12 ns lead, and only then did the first stages start to draw their switching current from the rail, whose 250 Ω and 15 pF settle with about 4 ns. The count started 10 ns after the release, while the rail was still moving and with it the stages' delay. The reference was placed at the counted period, so once the rail had settled the divider ran 0.5 MHz faster than the reference and both steps drifted by about 1 ps a cycle.
 
-The transistor deck now releases the dividers 1 ns after the kick, so that the stages run, and the rail settles on their current, while the tank starts. The count still starts after the 12 ns lead, one period later than before (2.5 periods after it), which adds about 7 ns to the deck.
+We first released the dividers 1 ns after the kick, so that the rail would settle while the tank started. At tt that cleared the bad cycle (deck agreement 0.070 MHz, no bad cycle), but at slow a stage fell into dividing by three while the tank's swing was still building, and the count read a 100.08 MHz reference (CI run of bd241b0, bench loop, slow, schematic). The logic never releases the dividers before the swing has settled, so that start was not kept. The dividers are again released after the 12 ns lead, and the count now starts 3.5 periods after the release instead of 1.5, about six of the rail's time constants, which adds two periods (13 ns) to the deck.

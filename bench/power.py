@@ -32,7 +32,7 @@ GROUPS = {
     "core": ["xcoil", "xcore"],
     "banks": ["xcoarse", "xfine", "xprop"],
     "buffer": ["xbuf"],
-    "dividers": ["xrail", "xdiv", "xconv", "xt1", "xt2", "xt3", "xt4", "xt5"],
+    "dividers": ["xdiv", "xconv", "xt1", "xt2", "xt3", "xt4", "xt5"],
     "detector": ["xpd"],
     "amp_det": ["xamp"],
     "decap": ["xdecap"],
@@ -638,7 +638,6 @@ def metered_top(text=None):
             break
         name = words[0].lower()
         seen.add(name)
-        # Stages on the clock rail draw through xrail, which is metered with them
         if name.startswith("x") and "vdd" in words[1:]:
             if name not in group_of:
                 raise BenchFailure(f"pll_top instance {name} on vdd belongs to no contributor")

@@ -256,7 +256,7 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - breaks standby power
      - No clock in standby, SPI and registers on spi_sclk, cml_to_cmos off in standby.
      - standby testbench in the logic bench (``standby_clock_edges``); bench ``power`` at tt (``standby_mw``,
-       ``locked_mw``); divider testbench wake case for the converter's enable
+       ``locked_mw``); cml_to_cmos's enable pending (``standby``)
    * - R28
      - CI grows past its budget as the benches land.
      - CI time
@@ -289,8 +289,8 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - The stress limit equals the fast corner's supply, and a lone kit inverter peaks at 1.305 V there.
      - oxide stress at fast
      - Analog blocks' kit cells on a rail about 0.1 V below vdd; the amplitude detector's cells already are.
-     - ``bench/inverter_tb.sp`` at fast (1.313 V with a fan-out of four, 1.281 V on a rail 0.1 V low); TSPC
-       stages 1 to 3 on ``clock_rail`` about 0.2 V low; bench ``stress``; pending (``stress_bench``)
+     - ``bench/inverter_tb.sp`` at fast (1.313 V with a fan-out of four, 1.281 V on a rail 0.1 V low);
+       ``clock_rail`` built and taken out of the top again; bench ``stress``; pending (``stress_bench``)
    * - R34
      - A stby pulse shorter than the entry into STANDBY leaves the clock stopped.
      - hangs the IP

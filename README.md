@@ -18,7 +18,7 @@ The loop locks at the typical, slow and fast corners. The oscillator is fed from
 
 ## Results
 
-The benches `model` and `loop` are `bench/pll_bench.py`, which signoff runs at every corner, and `logic` is `bench/logic.py`, which runs at no corner. The figures below come from the `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit 9e92597, whose spec check ended OPEN with every failure on the pending list. Schematic means the blocks' SPICE netlists with kit devices and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The settling run has the behavioural oscillator and dividers (model) with the transistor detector and the RTL. The transistor runs have every analog block on transistors with the RTL. The logic bench runs `pll_control` in Icarus against a phase-domain model whose tables come from an earlier tuning run at tt (`doc/logic-bench.md`).
+The benches `model`, `loop` and `stress` are `bench/pll_bench.py`, which signoff runs at every corner, `power` runs at tt alone, and `logic` is `bench/logic.py`, which runs at no corner. The figures below come from the `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit 8900500, whose spec check ended OPEN with every failure on the pending list. Schematic means the blocks' SPICE netlists with kit devices and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The settling run has the behavioural oscillator and dividers (model) with the transistor detector and the RTL. The transistor run has every analog block on transistors with the RTL. The logic bench runs `pll_control` in Icarus against a phase-domain model whose tables come from the model bench's records at tt (`doc/logic-bench.md`).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -26,26 +26,29 @@ The benches `model` and `loop` are `bench/pll_bench.py`, which signoff runs at e
 | bank_high, highest frequency (GHz) | at least 4.92 | 5.109 | 4.956 | 5.234 | bench model (tuning part), schematic |
 | fine_span, smallest fine range in local coarse steps | at least 2 | 2.90 | 2.56 | 3.31 | bench model (tuning part), schematic |
 | coarse step, smallest and largest (MHz) | | 7.7 to 14.9 | 7.9 to 15.8 | 7.3 to 13.7 | bench model (tuning part), schematic |
-| restore after the worst coarse step (ns) | | 13.0 | 14.2 | 6.1 | bench model (tuning part), schematic |
+| restore after the worst coarse step (ns) | | 12.3 | 13.5 | 6.3 | bench model (tuning part), schematic |
 | tail code chosen at coarse 32, fine 128 (corner's temperature, 40 °C inward) | | 2, 2 | 5, 5 | 1, 1 | bench model, tail search against the transistor amp_det, schematic |
 | swing a side at that code (V) | 0.4 to 0.62 | 0.551, 0.542 | 0.482, 0.556 | 0.561, 0.552 | bench model, schematic |
 | swing settled to 1% (ns) | under 20 | 5.8 | 12.1 | 3.5 | bench model, schematic |
 | drift at the START codes for 40 °C (MHz) | | −23.4 | −14.0 | −19.1 | bench model, schematic |
-| lock_typical, lock: wander over 32 cycles after the crossing (ps) | at most 20 | 0.451 | 0.634 | 0.407 | bench loop, settling run, model and schematic detector |
-| lock_typical_transistors, lock_transistors: bad cycles | 0 | 0 | 0 | 0 | bench loop, transistor runs, schematic |
-| model_agreement: correction rate, transistors against model (%) | at most 20 | 0.41 | 4.16 | 1.69 | bench loop, schematic and model |
-| fit residual against 10% of the smallest step (kHz) | | 4.12 | 2.55 | 3.55 | bench loop, schematic |
-| count against the tank deck at the same codes (MHz) | 0.1 | 0.0011 | 0.0218 | 0.0058 | bench loop, schematic |
-| logic_bench: failed cases of 41 | 0 | 0 | | | bench logic, RTL and model |
+| lock_typical, lock: wander over 32 cycles after the crossing (ps) | at most 20 | 0.496 | 0.568 | 0.666 | bench loop, settling run, model and schematic detector |
+| lock_typical_transistors, lock_transistors: bad cycles | 0 | 0 | 0 | 0 | bench loop, transistor run, schematic |
+| model_agreement: correction rate, transistors against model (%) | at most 20 | 1.68 | 2.13 | 0.67 | bench loop, schematic and model |
+| fit residual against 10% of the smallest step (kHz) | | 1.28 | 5.31 | 1.64 | bench loop, schematic |
+| count against the tank deck at the same codes (MHz) | | 0.016 | 0.035 | 0.000 | bench loop, schematic |
+| oxide_stress: largest voltage across a thin-oxide device (V) | at most 1.26 | 1.476 | 1.439 | 1.550 | bench stress, schematic, pending |
+| locked_power (mW) | at most 36 | 25.10 | | | bench power, schematic and synthesised logic |
+| standby_power (mW) | at most 0.3 | 0.185 | | | bench power, schematic and synthesised logic |
+| logic_bench: failed cases (listed misses apart) | 0 | 0 (8 listed) | | | bench logic, RTL and model |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | bench logic, RTL in Icarus |
 | out_of_range: cases without the error flag or with lock | 0 | 0 | | | bench logic, RTL and model |
 | out_of_range_cases | at least 4 | 6 | | | bench logic |
 
-In the loop bench the tail search chose codes 2, 5 and 1 at tt, slow and fast, the scan chose coarse 24, 10 and 40 with fine codes 97, 125 and 153, and the transistor runs took references of 149.982, 150.123 and 149.994 MHz from their own counts. The settling runs crossed zero after 146, 157 and 122 cycles and the detector reversed 9, 8 and 9 times in the 32 judged cycles. The transistor runs corrected at 0.165, 0.147 and 0.188 ps a cycle, against 0.164, 0.153 and 0.185 ps a cycle for the model at the same codes.
+In the loop bench the tail search chose codes 2, 5 and 1 at tt, slow and fast, the scan chose coarse 24, 10 and 40 with fine codes 97, 125 and 153, and the transistor run took references of 149.982, 150.123 and 149.994 MHz from its own count. The settling runs, from a 20 ps offset, crossed zero after 101, 114 and 94 cycles and the detector reversed 14, 11 and 13 times in the 32 judged cycles. The transistor run corrected at 0.166, 0.148 and 0.187 ps a cycle, against 0.169, 0.145 and 0.186 ps a cycle for the model at the same codes.
 
-In the logic bench the worst cold lock took 65.5 µs (147 MHz at −40 °C) and the worst wake to the lock flag 6.53 µs after 40 °C of warming, on the first schematic's drift of 30 MHz for 40 °C, which its tables still assume (`doc/notes/logic-tables-measured-drift.md`). The relock row itself waits for the model bench's model runs.
+In the logic bench the worst cold lock took 64.8 µs and the worst wake to the lock flag 1.71 µs on the measured straight drift (−23.4 MHz for 40 °C at tt), over the wake and restart-phase cases; the relock row itself waits for the model bench's model runs. On an assumed curved drift the first wakes at a new temperature take up to 5.55 µs; those eight cases are listed misses (`tests/cases/logic_misses.txt`, pending `relock_curve`). The worst phase excursion of a coarse step from lock is 0.7 ps, the longest entry into STANDBY 56.6 ns, and no clock edge runs in the logic while it sleeps.
 
-Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In that run the model bench took 23.9, 19.6 and 24.9 CPU-minutes at tt, slow and fast and the loop bench 49.4, 45.0 and 49.0, and the spec check took 2204 s of wall time. The faults check took 1679 s after it, with the detector fault's rerun of the loop bench at 45.2 CPU-minutes, so the whole run took 3944 s and 257.4 CPU-minutes, with at most 88 MB a bench. That is over the 200 CPU-minutes and the 30 minutes that CI aims at (`signoff/pending`, `ci_budget`). Both planted faults were caught in that run (detector inputs swapped at the detector, `tests/faults/detector_inputs_swapped.patch`; the code window's fast bound inverted, `tests/faults/window_fast_bound_inverted.patch`).
+Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In that run the model bench took 20.1, 17.3 and 21.1 CPU-minutes at tt, slow and fast, the loop bench 27.8, 25.1 and 27.6, the stress bench 3.0, 2.7 and 3.1, the power bench 9.5 at tt and the logic bench 0.6. The spec check took 1507 s of wall time and the faults check 922 s after it, with the detector fault's rerun of the loop bench at 24.7 CPU-minutes. The benches took 183.1 CPU-minutes in all, within the 200 that CI aims at, but the whole run took 2521 s, over its 30 minutes (`signoff/pending`, `ci_budget`). Both planted faults were caught (detector inputs swapped at the detector, `tests/faults/detector_inputs_swapped.patch`; the code window's fast bound inverted, `tests/faults/window_fast_bound_inverted.patch`). The cuts that brought the CPU down from 257 minutes are in the design note "Loop and model benches cut towards the CI budget".
 
 ![tuning](doc/tuning.png)
 
@@ -67,13 +70,11 @@ Block figures from the block testbenches (`tools/run_deck bench/NAME_tb.sp CORNE
 | coarse_bank | settled step 27 to 28, restore to 0.1 MHz, lowest floating node | 12.5 MHz, 11.6 ns, −58.5 mV at tt | `bank_restore_tb.sp` |
 | fine_bank | bias back within 1 mV after the worst code change (128 to 0) | 10.6 ns at tt, 11.4 ns at slow, 9.8 ns at fast | `varactor_tb.sp` (not rerun) |
 | prop_bank | bias back within 1 mV after the worst change | 6.3 ns at tt, 6.6 ns at slow, 5.9 ns at fast | `varactor_tb.sp` (not rerun) |
-| dividers | div32 and div64, 4.4 to 5.2 GHz, 0.35 to 0.62 V a side | 32 and 64 input cycles in every case at tt and fast; at slow at 4.4 and 4.8 GHz (0.48 V a side included) but not at 5.2 GHz | `divider_tb.sp`, every corner |
-| cml_div2, cml_to_cmos, cml_buf | supply current | 1.56, 1.01 (with its own rail) and 4.24 mA at tt | `divider_tb.sp` |
-| clock_rail | level and bleed | 1.007 V and 0.49 mA at tt, 1.001 V and 0.27 mA at slow, 1.017 V and 0.77 mA at fast | `divider_tb.sp` |
-| cml_div2, cml_to_cmos | standby current | 0.97 and 0.006 µA at tt, 1.81 and 0.11 µA at slow | `divider_tb.sp`, wake case |
-| dividers | converter output right again after en rises | 14.2 ns at tt, 17.4 ns at slow, 12.1 ns at fast | `divider_tb.sp`, wake case |
+| dividers | div32 and div64 with 0.35 to 0.62 V a side | exactly 32 and 64 input cycles at tt (slow and fast from an earlier run) | `divider_tb.sp` |
+| cml_div2, cml_to_cmos, cml_buf | supply current | 1.56, 0.53 and 4.24 mA at tt | `divider_tb.sp` |
 | cml_buf | LO swing into 100 fF a side, differential peak to peak | 0.94 V (0.83 V at 0.35 V input) at tt | `divider_tb.sp` |
 | bbpd | offset, hysteresis, power at 150 MHz | −0.23 ps, −0.86 ps, 0.075 mW at tt | `bbpd_tb.sp` |
+| tank | coarse step of each kind with the fine code moved on the same edge (28 to 25 and back, fine by the table's step) | phase excursion at most 1.66 ps, frequency at most 18.9 MHz off for under a nanosecond, settled frequency within 0.30 MHz of the one before, at tt | `make coarse-step` (`bench/coarse_step.py`, schematic tank, 9.4 CPU-minutes) |
 
 The bank restore testbench now shows its floating node dipping to −58.5 mV at tt, below the −50 mV of the floating-node rows, which the pinning bench (not built yet) will judge at every corner. The crossings of the specification's ranges have not been run yet.
 
@@ -84,22 +85,22 @@ The power bench (`bench/pll_bench.py power`, bench `power`) gives the rows locke
 - The analog decks run every block's schematic on transistors from a copy of `spice/pll_top.sp` in which each contributor has a supply of its own and each bias leg runs through a meter. The bias's share includes iref (20 µA from vdd). In lock the tail code comes from the tail search against the transistor amplitude detector at the START codes, the coarse and fine codes from the logic's lock, and the reference is started at the divider's own counted period and aligned with its edge. The currents are averaged over two reference periods. In standby the enables, div_preset and the codes are the logic's own in STANDBY, and the reference keeps running into the detector.
 - The logic is `pll_control` mapped by Yosys onto the kit's cells with the typical Liberty (`make synth`, into `build/synth/`). A gate-level run of that netlist in Icarus, around the logic bench's model at tt, takes it from enable through lock and into standby, and counts every cell's output toggles over 256 reference cycles in each state (clocks at 150 and 75 MHz, low-gear decisions, fine code moving). One ngspice deck measures every kit cell type that the netlist uses on its own transistor netlist (energy per output toggle, a flop's energy per clock cycle, leakage), and the bench adds them over the toggles, with each net's load from the Liberty's pin capacitances and wire-load model. Buffer trees keep every net to the Liberty's default fanout of 8, standing in for the flow's clock tree and fanout repair until its netlist replaces this one.
 
-Figures from `signoff sim signoff/pll.toml power` at tt on the present design (schematic analog, logic from its synthesised netlist by cell energies), as the bench writes them:
+Figures from the power bench in the CI run of 8900500 (schematic analog, logic from its synthesised netlist by cell energies), as the bench writes them:
 
 | contributor | locked (mW) | standby (mW) |
 |---|---|---|
 | bias | 0.4777 | 0.0473 |
-| core | 11.3667 | 0.0068 |
+| core | 11.3685 | 0.0068 |
 | banks | 0.8677 | 0.0179 |
-| buffer | 5.2993 | 0.0068 |
-| dividers, with the clock rails | 3.9019 | 0.0000 |
-| detector | 0.0688 | 0.0344 |
+| buffer | 5.2995 | 0.0068 |
+| dividers | 2.7321 | 0.0615 |
+| detector | 0.0689 | 0.0345 |
 | amp_det | 0.0000 | 0.0000 |
 | decap | 0.0000 | 0.0000 |
 | logic | 4.2893 | 0.0098 |
-| total | 26.2713 | 0.1230 |
+| total | 25.1036 | 0.1845 |
 
-Locked power is 26.3 mW against 36 mW and standby 0.123 mW against 0.3 mW, both met. In standby the logic's clocks are stopped, so the logic draws leakage only, and the largest shares are the bias's keep-alive (0.047 mW, iref included) and the reference still clocking the detector (0.034 mW). The run chose tail code 2 and locked at the logic's codes, with the reference placed at the divider's own counted period. The detector held one decision through the two measured periods, so the proportional halves did not switch in the analog deck. The amplitude detector's bias leg carries 10.4 µA in lock with the detector off (design note "Amplitude detector's bias leg stays on in lock"). The bench runs at tt alone, since both rows are set there, and took 10.8 CPU-minutes, over its budget of 5: the tail search and the cell deck take 6.3 of them and the analog decks 4.5. The logic's figure leaves out glitches, since the gate-level run has no delays.
+Locked power is 25.1 mW against 36 mW and standby 0.185 mW against 0.3 mW, both met. In standby the logic's clocks are stopped, so the logic draws leakage only. The largest standby shares are the converter's self-biased inverter in the dividers (0.062 mW, it has no enable), the bias's keep-alive (0.047 mW, iref included) and the reference still clocking the detector (0.034 mW). The run chose tail code 2 and locked at the logic's codes, with the reference placed at the divider's own counted period. The detector held one decision through the two measured periods, so the proportional halves did not switch in the analog deck. The amplitude detector's bias leg carries 10.4 µA in lock with the detector off (design note "Amplitude detector's bias leg stays on in lock"). The bench runs at tt alone, since both rows are set there, and took 9.5 CPU-minutes, over its budget of 5: the tail search and the cell deck take 5.3 of them and the analog decks 4.2. The logic's figure leaves out glitches, since the gate-level run has no delays.
 
 ## Thin-oxide stress
 
@@ -117,15 +118,17 @@ The stress bench (`python3 bench/pll_bench.py stress`, in `bench/stress.py`) run
 | 30 | the acquisition halves follow the detector |
 | 40 | standby entry: en and tail_en fall, dividers reset; the run ends at 46 |
 
-Before and after the mends on the dividers (bench stress, schematic):
+The mends tried on the dividers, measured with the stress bench by hand (schematic):
 
-| corner | before: largest, device | above 1.26 V | after: largest, device | above 1.26 V |
+| corner | before: largest, device | above 1.26 V | with the mends: largest, device | above 1.26 V |
 |---|---|---|---|---|
 | tt | 1.644 V, cml_buf input device, gate below ground at wake | 245 | 1.426 V, detector latch gate, stack node | 196 |
 | slow | 1.403 V, TSPC stage 4 preset device | 27 | 1.343 V, detector latch gate, stack node | 21 |
 | fast | 1.748 V, cml_buf input device, gate below ground at wake | 472 | 1.509 V, detector latch gate, stack node | 454 |
 
-The first three TSPC stages now run from `clock_rail`, about 0.2 V below vdd, and the floating nodes of every stage are held (`doc/notes/tspc_div2-floating-nodes.md`). The div32 and div64 stages stay on vdd, as in the loop bench's threshold deck, so div32 still peaks at 1.30 V at fast. The worst device of stages 1 to 3 fell from 1.55 to 1.27 V at fast, and that of stages 4 and 5 to 1.43 V. The converter is off in standby and drives from its own rail, and cml_buf holds its input bias in standby, so its gates no longer go below ground at wake. Still above the limit are the coupled input gates of cml_buf and cml_div2 (up to 1.37 V in the settled cycle at tail code 15), the detector's kit cells on vdd, the TSPC stages on vdd, the reset inverters of those on the rail by up to 5 mV because rst arrives at vdd, and the kit cells of the blocks that run from vdd (banks, core, bias and amplitude detector). The design notes on each block give the causes. At slow only the detector and the div32 and div64 stages exceed the limit. The bench took 3.1, 2.8 and 3.3 CPU-minutes at tt, slow and fast.
+With the mends, the first three TSPC stages ran from `clock_rail`, about 0.2 V below vdd, with their floating nodes held, and the converter was off in standby with its output on a rail of its own. That brought the worst TSPC device from 1.55 to 1.27 V at fast, but in the whole top at slow the chain on the rail divided by 24 in the loop bench's transistor run, though its testbench at slow counts right (design note "Transistor run drifted after the first TSPC stages moved onto the clock rail"). The TSPC stages, the converter and the top are therefore back as they were, and the rail block stays in `spice/` unwired. What is kept is the cml_buf's input bias in standby, so its gates no longer go below ground at wake. The present design's figures are those of the CI run below. Above the limit are the TSPC stages' floating nodes, the coupled input gates of cml_buf and cml_div2 (up to 1.37 V in the settled cycle at tail code 15), the detector's kit cells on vdd, and the kit cells of the blocks that run from vdd (banks, core, bias and amplitude detector). The design notes on each block give the causes.
+
+In the CI run of 8900500 the stress bench read 1.476 V at tt (245 devices above 1.26 V of 714 judged), 1.439 V at slow (38) and 1.550 V at fast (477). The worst devices are the TSPC stages' floating-node devices (`xdut.xt1.xm2` at fast, 1.26 V bulk to −0.29 V drain, and `xdut.xt3.xm11` at slow), as the design review measured. The bench took 3.0, 2.7 and 3.1 CPU-minutes at tt, slow and fast.
 
 ## Tools
 

@@ -11,3 +11,7 @@ The self-biased squaring inverter draws 50 to 80 uA whenever the block has a sup
 In standby the block draws 0.006 uA at tt, 0.11 uA at slow and under 0.01 uA at fast (divider testbench, wake case, schematic). After en rises, the converter's output periods are within 2% of two input periods for good after 14.2 ns at tt, 17.4 ns at slow and 12.1 ns at fast, so the worst corner is slow. The settling is set by the bias legs and the divider's clock bias, not by the rails. While running, the block with its own rail draws 1.01 mA at tt and 1.37 mA at fast, against 0.53 mA before, most of the rise being the rail's bleed.
 
 The input pair still sees the divider's outputs, which rise to 1.34 V at fast (see the note on the divider's clock gates).
+
+## Not kept in the top
+
+These mends were taken out of the present design again, because with them the divider chain divided by 24 in the loop bench's transistor run at slow (CI run of a821e92, schematic), although the divider testbench at slow counted right. The block files are back as they were before the clock rail, and `clock_rail.sp` stays in `spice/` unwired (design note "Transistor run drifted after the first TSPC stages moved onto the clock rail").

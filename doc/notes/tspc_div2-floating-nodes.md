@@ -25,3 +25,7 @@ With these changes the worst device of stages 1 to 3, on the rail, is 1.260 V at
 ## What is left
 
 rst arrives from the logic at vdd. While the clock runs in reset, x couples into rst_b through XM4 and XM11 and dips it by 4 to 6 mV, so the reset inverter's NMOS reads 1.264 to 1.266 V gate to drain at fast. 10 fF on rst_b did not remove it. A kit inv_4 in its place cut the dip to 2 mV but delayed rst_r so much that the dummy no longer cancelled XM4's charge (x at −0.114 V, 1.324 V on XM2), so it was not kept. The cure is a reset that arrives at the rail's level.
+
+## Not kept in the top
+
+These mends were taken out of the present design again, because with them the divider chain divided by 24 in the loop bench's transistor run at slow (CI run of a821e92, schematic), although the divider testbench at slow counted right. The block files are back as they were before the clock rail, and `clock_rail.sp` stays in `spice/` unwired (design note "Transistor run drifted after the first TSPC stages moved onto the clock rail").

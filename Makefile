@@ -4,7 +4,7 @@ BUILD := build
 OSDI := $(BUILD)/model/vco_div32.osdi
 export PDK ?= ihp-sg13g2
 
-.PHONY: all build model rtl synth test loop model-bench logic coarse-step model-tables signoff decks tables plots clean
+.PHONY: all build model rtl synth test loop loop-codes model-bench logic coarse-step model-tables signoff decks tables plots clean
 
 all: build loop
 
@@ -48,6 +48,10 @@ test: build
 
 loop: build
 	$(PYTHON) bench/pll_bench.py loop --corner $(CORNER)
+
+# The loop bench's preset codes at every corner, from the tail search and a coarse scan
+loop-codes:
+	$(PYTHON) bench/loop_codes.py
 
 model-bench:
 	$(PYTHON) bench/pll_bench.py model --corner $(CORNER)

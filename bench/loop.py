@@ -34,6 +34,8 @@ RECROSSINGS = 3                   # detector reversals the settling run must sho
 
 # OSCILLATOR AT THE CORNER
 
+CODES = ROOT / "bench" / "corners" / "loop_codes.json"
+
 def find_code(corner):
     """The tail code of the logic's search at the START codes, then a scan of coarse codes at that tail code,
     in one deck. Returns the coarse code that puts the target near the middle of the fine range, the fine code
@@ -56,6 +58,26 @@ def find_code(corner):
     # only those two fine lines.
     fine = min(max(4 * int(round((128 + (F_LO - near) / LSB_GUESS - 1) / 4)) + 1, 17), 237)
     return coarse, fine, dict(zip(scan, found)), near + (fine - 128) * LSB_GUESS, search
+
+
+def preset_codes(corner):
+    """The corner's preset codes from the table that find_code writes (make loop-codes)."""
+    try:
+        codes = json.loads(CODES.read_text())[corner.name]
+        return int(codes["tail"]), int(codes["coarse"]), int(codes["fine"]), float(codes["aim_hz"])
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        raise BenchFailure(f"no preset codes for corner {corner.name} in {CODES.name}: {error}") from None
+
+
+def check_tail(corner, tail):
+    """One read of the amplitude detector at the START codes with the preset tail code, as WAKE reads it. The
+    preset code must read inside the window, or the table is stale for the present oscillator."""
+    search = tail_search(corner, "tail_check", START_COARSE, START_FINE, tail, hold=1e-9, single=True)
+    _, code, low, high = search["reads"][0]
+    if code != tail or low or high:
+        raise BenchFailure(f"the preset tail code {tail} reads {'low' if low else 'high' if high else 'inside'} "
+                           f"at the START codes; make loop-codes renews the table")
+    return search["reads"]
 
 
 def interleaved_rises(reads):
@@ -244,12 +266,10 @@ def moving_bits(code):
     return [bit for bit in range(8) if len({((code + shift) >> bit) & 1 for shift in (-1, 0, 1)}) > 1]
 
 
-def transistor_deck(corner, folder, coarse, fine, tail, threshold, period_guess, offsets):
-    """The count and both steps in one deck. The reference is held low while the oscillator settles and the count
-    runs; then the deck stops, measures its own divider edges and starts the reference, at the counted period,
-    so that the detector sees the divider offset by the first step (positive: divider late). After the closed
-    cycles it stops again while the reference is low and moves the reference's phase so that the next divider
-    edge meets it offset by the second step."""
+def transistor_deck(corner, folder, coarse, fine, tail, threshold, period_guess, offset):
+    """The count and one step. The reference is held low while the oscillator settles and the count runs; then
+    the deck stops, measures its own divider edges and starts the reference, at the counted period, so that the
+    detector sees the divider offset by the step (positive: divider late)."""
     release = LEAD_TRANSISTORS
     count_from = release + 1.5 * period_guess           # the first period after release holds 33 cycles
     first_stop = release + (COUNTED + 2.6) * period_guess
@@ -287,7 +307,7 @@ def transistor_deck(corner, folder, coarse, fine, tail, threshold, period_guess,
         XTRTOL,
         "save ref div32 up xdut.pla xdut.plb xdut.tankp xdut.tankn",
         f"stop when time = {first_stop:.6e}",
-        f"tran {TMAX:.6e} {first_stop + 2 * (CLOSED_CYCLES + 3) * period_guess:.6e} 0 {TMAX:.6e}",
+        f"tran {TMAX:.6e} {first_stop + (CLOSED_CYCLES + 3) * period_guess:.6e} 0 {TMAX:.6e}",
         # COUNT AND PLACEMENT
         f"let tnext = {count_from:.6e}",
         f"let edges = vector({COUNTED + 1})",
@@ -299,7 +319,7 @@ def transistor_deck(corner, folder, coarse, fine, tail, threshold, period_guess,
         "  let k = k + 1",
         "end",
         f"let per = (edges[{COUNTED}] - edges[0]) / {COUNTED}",
-        f"let target = edges[{COUNTED}] - {threshold + offsets[0]:.6e}",
+        f"let target = edges[{COUNTED}] - {threshold + offset:.6e}",
         f"while target < {first_stop + MARGIN:.6e}",
         "  let target = target + per",
         "end",
@@ -307,20 +327,6 @@ def transistor_deck(corner, folder, coarse, fine, tail, threshold, period_guess,
         "let width = per / 2 - 50p",
         f"alter @vrefsrc[pulse] = [ 0 {corner.vdd} $&delay 50p 50p $&width $&per ]",
         # The last cycle's decision is read 0.8 of a period after its edge.
-        f"let last = target + {CLOSED_CYCLES - 1 + 0.95} * per",
-        "stop when time = $&last",
-        "echo placed $&target $&per",
-        "resume",
-        # SECOND STEP
-        # The next divider edges are taken a counted period apart; the halves move them by a few tenths of a
-        # picosecond a cycle, and the run reads its own start from the saved edges.
-        f"meas tran latest when v(div32)={half:.4f} rise=last",
-        f"let target = latest - {threshold + offsets[1]:.6e}",
-        f"while target < last + {MARGIN:.6e}",
-        "  let target = target + per",
-        "end",
-        "let delay = target - 25p",
-        f"alter @vrefsrc[pulse] = [ 0 {corner.vdd} $&delay 50p 50p $&width $&per ]",
         f"let last = target + {CLOSED_CYCLES - 1 + 0.95} * per",
         "stop when time = $&last",
         "echo placed $&target $&per",
@@ -334,17 +340,17 @@ def transistor_deck(corner, folder, coarse, fine, tail, threshold, period_guess,
     if printed != held:
         raise BenchFailure(f"the logic's held lines {printed} differ from the deck's sources {held}")
     found = [[float(value) for value in line.split()[1:]] for line in log.splitlines() if line.startswith("placed ")]
-    if len(found) != 2 or found[0][1] != found[1][1]:
-        raise BenchFailure(f"the deck in {folder} did not place its reference twice at one period")
+    if len(found) != 1:
+        raise BenchFailure(f"the deck in {folder} placed its reference {len(found)} times, once expected")
     data = measure.read_wrdata(folder / "run.txt", 6, repeated="last")
-    return data, [target for target, _ in found], found[0][1], count_from
+    return data, found[0][0], found[0][1], count_from
 
 
-def transistor_run(corner, name, coarse, fine, tail, threshold, period_guess):
-    """The free-running count, then the closed cycles after the +STEP and the -STEP placements."""
+def transistor_run(corner, name, coarse, fine, tail, threshold, period_guess, offset):
+    """The free-running count, then the closed cycles after the step's placement."""
     folder = corner.folder / name
-    (time_, ref, div, up, pla, plb, tank), targets, period, count_from = transistor_deck(
-        corner, folder, coarse, fine, tail, threshold, period_guess, (STEP, -STEP))
+    (time_, ref, div, up, pla, plb, tank), target, period, count_from = transistor_deck(
+        corner, folder, coarse, fine, tail, threshold, period_guess, offset)
     half = corner.vdd / 2
     tank_edges = measure.crossings(time_, tank, 0.0, "rise")
     div_edges = measure.crossings(time_, div, half, "rise")
@@ -367,19 +373,17 @@ def transistor_run(corner, name, coarse, fine, tail, threshold, period_guess):
         raise BenchFailure(f"{name}: the deck placed its reference at a period of {period * 1e9:.4f} ns, but its "
                            f"divider edges give {counted_period * 1e9:.4f} ns")
 
-    # Closed cycles after each placement
-    steps = []
-    for target in targets:
-        ref_edges, offsets, decisions = pin_offsets(time_, ref, div, up, corner.vdd, start=target - 0.2e-9)
-        keep = ref_edges < target + (CLOSED_CYCLES - 0.5) * period
-        ref_edges, offsets, decisions = ref_edges[keep], offsets[keep], decisions[keep]
-        after = ref_edges + 0.8 * period
-        steps.append({"offsets": offsets, "decisions": decisions, "error": offsets - threshold,
-                      "pla": np.interp(after, time_, pla) > half, "plb": np.interp(after, time_, plb) > half,
-                      "counts": [count_between(tank_edges, div_edges, edge) for edge in ref_edges]})
+    # Closed cycles after the placement
+    ref_edges, offsets, decisions = pin_offsets(time_, ref, div, up, corner.vdd, start=target - 0.2e-9)
+    keep = ref_edges < target + (CLOSED_CYCLES - 0.5) * period
+    ref_edges, offsets, decisions = ref_edges[keep], offsets[keep], decisions[keep]
+    after = ref_edges + 0.8 * period
+    step_run = {"offsets": offsets, "decisions": decisions, "error": offsets - threshold,
+                "pla": np.interp(after, time_, pla) > half, "plb": np.interp(after, time_, plb) > half,
+                "counts": [count_between(tank_edges, div_edges, edge) for edge in ref_edges]}
     count = {"count_hz": count_hz, "count_periods_hz": periods, "count_drift_hz": abs(periods[-1] - periods[0]),
              "count_halves": halves, "reference_hz": 1 / period}
-    return count, steps[0], steps[1]
+    return count, step_run
 
 
 def count_between(tank_edges, div_edges, reference_edge):
@@ -436,15 +440,28 @@ def model_runs(corner, coarse, fine, tail):
             "threshold": threshold, "model_rate": 0.5 * (minus - plus), "settling_reference": target / DIVIDE}
 
 
+def transistor_runs(corner, coarse, fine, tail, guess):
+    """The detector's threshold, then the +STEP and the -STEP decks side by side."""
+    threshold = detector_threshold(corner)
+    (count, plus), (count_minus, minus) = parallel([
+        (transistor_run, (corner, "transistors_plus", coarse, fine, tail, threshold, DIVIDE / guess, STEP)),
+        (transistor_run, (corner, "transistors_minus", coarse, fine, tail, threshold, DIVIDE / guess, -STEP)),
+    ], workers=2)
+    # Both decks are the same circuit with the same sources until the reference starts.
+    if abs(count["count_hz"] - count_minus["count_hz"]) > 1e3:
+        raise BenchFailure(f"the two transistor decks count {count['count_hz'] / 1e9:.6f} and "
+                           f"{count_minus['count_hz'] / 1e9:.6f} GHz before their steps")
+    return threshold, count, plus, minus
+
+
 def loop(corner):
     started = time.time()
-    (coarse, fine, scan, guess, search), threshold = parallel([(find_code, (corner,)),
-                                                              (detector_threshold, (corner,))], workers=2)
-    tail = search["code"]
-    model, (count, plus, minus) = parallel([
+    tail, coarse, fine, guess = preset_codes(corner)
+    (threshold, count, plus, minus), model, tail_reads = parallel([
+        (transistor_runs, (corner, coarse, fine, tail, guess)),
         (model_runs, (corner, coarse, fine, tail)),
-        (transistor_run, (corner, "transistors", coarse, fine, tail, threshold, DIVIDE / guess)),
-    ], workers=2)
+        (check_tail, (corner, tail)),
+    ], workers=3)
     parameters, operating, settle = model["parameters"], model["operating"], model["settling"]
     print(f"tail_code = {tail}")
     print(f"coarse_code = {coarse}")
@@ -494,7 +511,8 @@ def loop(corner):
     print(f"model_correction_ps_per_cycle = {model['model_rate']:.4f}")
     print(f"step_mismatch_pct = {abs(rate - model['model_rate']) / abs(model['model_rate']) * 100:.2f}")
 
-    record = {"corner": corner.name, "tail": tail, "coarse": coarse, "fine": fine, "scan_hz": scan, "fit": model["fit"],
+    record = {"corner": corner.name, "tail": tail, "coarse": coarse, "fine": fine, "tail_reads": tail_reads,
+              "fit": model["fit"],
               "parameters": parameters, "threshold_s": threshold, "settling": settle, "preset": model["preset"],
               "count_periods_hz": count["count_periods_hz"],
               "plus_ps": (plus["error"] * 1e12).tolist(), "minus_ps": (minus["error"] * 1e12).tolist(),

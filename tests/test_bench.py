@@ -1,3 +1,4 @@
+import json
 import math
 import re
 import sys
@@ -169,3 +170,33 @@ def test_tail_search_deck_alters_every_tail_line():
     assert "amp_low" in deck and "gt 0.5700" in deck
     with pytest.raises(ValueError):
         tank.tail_search_deck(Corner(), 32, 128, 16)
+
+
+# PRESET CODES
+
+class NamedCorner:
+    def __init__(self, name):
+        self.name = name
+
+
+def test_preset_codes_read(tmp_path, monkeypatch):
+    table = tmp_path / "codes.json"
+    table.write_text(json.dumps({"generator": "test", "slow": {"tail": 5, "coarse": 10, "fine": 137,
+                                                               "aim_hz": 4.8021e9}}))
+    monkeypatch.setattr(loop, "CODES", table)
+    assert loop.preset_codes(NamedCorner("slow")) == (5, 10, 137, 4.8021e9)
+
+
+@pytest.mark.parametrize("text", ['{"generator": "test"}', '{"tt": {"tail": 2, "coarse": 24}}', "{tt", ""])
+def test_preset_codes_missing_or_garbled(tmp_path, monkeypatch, text):
+    table = tmp_path / "codes.json"
+    table.write_text(text)
+    monkeypatch.setattr(loop, "CODES", table)
+    with pytest.raises(BenchFailure):
+        loop.preset_codes(NamedCorner("tt"))
+
+
+def test_preset_codes_no_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "CODES", tmp_path / "absent.json")
+    with pytest.raises(BenchFailure):
+        loop.preset_codes(NamedCorner("tt"))

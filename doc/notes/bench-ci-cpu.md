@@ -15,6 +15,15 @@ The whole CI run of 9e92597 spent 257 CPU-minutes, of which the loop bench took 
 - **A time step of T/40.** The tank deck took 10% fewer time points (223 against 248 a nanosecond at slow), not the 20% the step suggests, since the truncation rule still shortens steps around code changes. With a 30 ns lead the residual at slow rose to 24.6 kHz (11.8 kHz at T/50), and a 50 ns lead gave 3.5 kHz. The trapezoidal frequency error also grows from 5.5 to 8.6 MHz low (tt, 20 ns of tank, schematic). The decks stay at T/50.
 - **Fit steps from an AC run.** An AC sweep of the tank at tt (coarse 24, fine 97, tail code 2) put the resonance at 4.579 GHz against 4.7996 GHz in the transient, and read 0.143 MHz for fine bit 0 and 0.125 MHz for a low-gear half, against 0.128 and 0.120 MHz from the transient fit. Scaled by the cube of the frequency ratio, the AC steps are 0.78 (fine bit) and 0.84 (half) of the transient ones, so a single calibration factor does not serve both kinds, and each would need its own transient read at the corner. The deck agreement that the count is compared with also needs a transient read at the operating codes. Not kept.
 
+## Preset codes and the steps in two decks
+
+The loop bench's tail search and coarse scan ran before every other deck, and the transistor deck with the count and both steps after them, so the bench's wall time was the sum of the two (15.9 minutes at tt by hand, 24.5 CPU-minutes, with three other benches sharing the machine). The faults check reruns this bench at tt alone after the spec check, so its wall time counts twice in the CI run.
+
+- The search and the scan now run once a corner in `make loop-codes` (`bench/loop_codes.py`), which writes the tail, coarse and fine codes and the frequency aimed at to `bench/corners/loop_codes.json`. The loop bench starts every deck at those codes at once. It still reads the amplitude detector at the START codes with the preset tail code, as WAKE reads it, and fails if the code does not read inside the window, so a table left stale by a change to the oscillator stops the bench.
+- The +10 ps and the −10 ps steps run in two decks side by side again. Both count the divider before their step, and the bench fails if their counts differ by more than 1 kHz, since the two decks are the same until the reference starts.
+
+At tt the bench then took 7.9 minutes of wall time and 23.5 CPU-minutes, with the same codes and the same figures as before except the steps (start −9.56 ps instead of −10.03 ps for the −10 ps step, correction 0.1638 against 0.1650 ps a cycle, step mismatch 2.98 % against 2.27 %), run by hand on a shared machine, schematic. Each step deck took 382 to 384 CPU-seconds against 616 for the deck with both steps, and the single detector read 102 against 284 for the search with the scan.
+
 ## Where the cost is now
 
 At fast the loop bench took 30.2 CPU-minutes and 20.2 minutes of wall time by hand: the tail search with the coarse scan 428 s (three tail steps), the detector sweep 99 s, the fit 289 s, the transistor deck 779 s, the settling run 156 s and the model's own runs 61 s. The tail search and the transistor deck are most of it. The search follows the logic's steps and reads, and the transistor deck holds the count and twenty closed cycles on every analog block, so neither has been shortened further.

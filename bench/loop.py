@@ -233,6 +233,7 @@ def settling(corner, parameters, preset, threshold, edge, period):
 
 CLOSED_CYCLES = 10
 LEAD_TRANSISTORS = 12e-9          # from the kick to the dividers' release; swing and pinning node settle within it
+RAIL_PERIODS = 3.5                # divider periods from release to the count, while the clock rail settles
 STEP = 10e-12
 RELEASE_LOGIC = 1e-9
 COUNTED = 2                       # free-running divider periods counted
@@ -250,9 +251,11 @@ def transistor_deck(corner, folder, coarse, fine, tail, threshold, period_guess,
     so that the detector sees the divider offset by the first step (positive: divider late). After the closed
     cycles it stops again while the reference is low and moves the reference's phase so that the next divider
     edge meets it offset by the second step."""
+    # The first stages' clock rail settles on their switching current after the release, with about 4 ns, so
+    # the count waits for it. Counted at once, the rail moved their delay by 0.7 ps a period during the count.
     release = LEAD_TRANSISTORS
-    count_from = release + 1.5 * period_guess           # the first period after release holds 33 cycles
-    first_stop = release + (COUNTED + 2.6) * period_guess
+    count_from = release + RAIL_PERIODS * period_guess
+    first_stop = release + (RAIL_PERIODS + COUNTED + 1.1) * period_guess
     moving = [FINE_BITS[bit] for bit in moving_bits(fine)]
     # Lines that do not move are held by sources at their codes, since every dac bridge adds time steps.
     tail_lines_on = tail_lines(tail)

@@ -18,12 +18,20 @@ xprop tankp tankn pla plb paa pab en vdd vss prop_bank
 * LO BUFFER
 xbuf tankp tankn ib_buf lo_p lo_n vdd vss cml_buf
 
+* CLOCK RAIL
+* The first three TSPC stages run below vdd, so that their edges' overshoot
+* stays within the thin-oxide limit at the fast corner. The converter's output
+* has a rail of its own. The div32 and div64 stages stay on vdd, as in the
+* loop bench's threshold deck, since the detector's flip point follows the
+* shape of the div32 edge.
+xrail en rail vdd vss clock_rail
+
 * DIVIDERS
 xdiv tankp tankn ib_div d2p d2n vdd vss cml_div2
 xconv d2p d2n ib_c2c d2 vdd vss cml_to_cmos
-xt1 d2 div_rst d4 vdd vss tspc_div2
-xt2 d4 div_rst d8 vdd vss tspc_div2
-xt3 d8 div_rst d16 vdd vss tspc_div2
+xt1 d2 div_rst d4 rail vss tspc_div2
+xt2 d4 div_rst d8 rail vss tspc_div2
+xt3 d8 div_rst d16 rail vss tspc_div2
 xt4 d16 div_rst div32 vdd vss tspc_div2
 xt5 div32 div_rst div64 vdd vss tspc_div2
 

@@ -14,7 +14,7 @@ texpintankpll is a 4.8 GHz integer-N bang-bang digital PLL, the transmit LO of a
 
 ## Status
 
-The loop locks at the typical, slow and fast corners. The oscillator is fed from a PTAT-free mirror of iref, its 4-bit tail trim is driven from a buffered copy of the replica node, and the sequencer's tail search against the amplitude detector (`amp_det`) chooses the tail code in START, so the swing settles within about 12 ns and stays in the detector's window at each corner's temperature and 40 °C away. In every corner's loop bench the settling run (model oscillator and dividers with the transistor detector and the RTL) settles from a 20 ps offset, and one transistor run (every analog block on transistors with the RTL) corrects a +10 ps and then a −10 ps offset with the right count and sign in every cycle. The logic (`pll_control`) closes its loops around a model of the oscillator in the logic bench (`doc/logic.md`, `doc/logic-bench.md`): coarse and fine codes change on one edge with a learned step for each kind of transition, the wake applies a drift table's predicted shift, and no clock runs in the logic in standby, where the SPI port and the registers run on spi_sclk. The loop benches run the open-loop wrapper `pll_loop`, which shares the integral path with `pll_control`. The stress bench judges every thin-oxide device of the analog top at every corner and still finds devices above 1.26 V, and the power bench meets both power rows at tt. The model runs of the model bench (cold lock, relock, the noisy low-gear run), the pinning and spur benches, the layout of the coarse bank and the flow for the logic are not built yet. `signoff/pending` lists every row and part that is open, each with its reason.
+The loop locks at the typical, slow and fast corners. The oscillator is fed from a PTAT-free mirror of iref, its 4-bit tail trim is driven from a buffered copy of the replica node, and the sequencer's tail search against the amplitude detector (`amp_det`) chooses the tail code in START, so the swing settles within about 12 ns and stays in the detector's window at each corner's temperature and 40 °C away. In every corner's loop bench the settling run (model oscillator and dividers with the transistor detector and the RTL) settles from a 20 ps offset, and one transistor run (every analog block on transistors with the RTL) corrects a +10 ps and then a −10 ps offset with the right count and sign in every cycle. The logic (`pll_control`) closes its loops around a model of the oscillator in the logic bench (`doc/logic.md`, `doc/logic-bench.md`): coarse and fine codes change on one edge with a learned step for each kind of transition, the wake applies a drift table's predicted shift, and no clock runs in the logic in standby, where the SPI port and the registers run on spi_sclk. The loop benches run the open-loop wrapper `pll_loop`, which shares the integral path with `pll_control`. The stress bench judges every thin-oxide device of the analog top at every corner and still finds devices above 1.26 V, the largest in the detector's latch, and the power bench meets both power rows at tt. The model runs of the model bench (cold lock, relock, the noisy low-gear run), the pinning and spur benches, the layout of the coarse bank and the flow for the logic are not built yet. `signoff/pending` lists every row and part that is open, each with its reason.
 
 ## Results
 
@@ -126,9 +126,17 @@ The mends tried on the dividers, measured with the stress bench by hand (schemat
 | slow | 1.403 V, TSPC stage 4 preset device | 27 | 1.343 V, detector latch gate, stack node | 21 |
 | fast | 1.748 V, cml_buf input device, gate below ground at wake | 472 | 1.509 V, detector latch gate, stack node | 454 |
 
-With the mends, the first three TSPC stages ran from `clock_rail`, about 0.2 V below vdd, with their floating nodes held, and the converter was off in standby with its output on a rail of its own. That brought the worst TSPC device from 1.55 to 1.27 V at fast, but in the whole top at slow the chain on the rail divided by 24 in the loop bench's transistor run, though its testbench at slow counts right (design note "Transistor run drifted after the first TSPC stages moved onto the clock rail"). The TSPC stages, the converter and the top are therefore back as they were, and the rail block stays in `spice/` unwired. What is kept is the cml_buf's input bias in standby, so its gates no longer go below ground at wake. The present design's figures are those of the CI run below. Above the limit are the TSPC stages' floating nodes, the coupled input gates of cml_buf and cml_div2 (up to 1.37 V in the settled cycle at tail code 15), the detector's kit cells on vdd, and the kit cells of the blocks that run from vdd (banks, core, bias and amplitude detector). The design notes on each block give the causes.
+With the mends, the first three TSPC stages run from `clock_rail`, about 0.15 V below vdd at slow and 0.25 V at fast, with their floating nodes held, and the converter's squaring inverter and output run on a rail of their own. These mends were taken out once because the chain on the rail miscounted in the loop bench's transistor run at slow. The cause was the converter's squaring inverter, which with a standby footer in series was too weak on its rail at slow, so stage 1 divided by three (design note "cml_to_cmos: output on its own rail too weak for stage 1 at slow"). The squaring inverter is now twice as wide and has no footer, and the mends are back. The cml_buf's input bias in standby is kept as well, so its gates no longer go below ground at wake. Above the limit are the detector's kit cells on vdd, TSPC stages 4 and 5 on vdd, the coupled input gates of cml_buf and cml_div2 (up to 1.37 V in the settled cycle at tail code 15), and the kit cells of the blocks that run from vdd (banks, core, bias and amplitude detector). Stages 1 to 3 reach 1.264 V at fast only on their reset inverter, whose input comes from the logic at vdd. The design notes on each block give the causes.
 
-In the CI run of 8900500 the stress bench read 1.476 V at tt (245 devices above 1.26 V of 714 judged), 1.439 V at slow (38) and 1.550 V at fast (477). The worst devices are the TSPC stages' floating-node devices (`xdut.xt1.xm2` at fast, 1.26 V bulk to −0.29 V drain, and `xdut.xt3.xm11` at slow), as the design review measured. The bench took 3.0, 2.7 and 3.1 CPU-minutes at tt, slow and fast.
+In the CI run of 8900500, before the mends came back, the stress bench read 1.476 V at tt (245 devices above 1.26 V of 714 judged), 1.439 V at slow (38) and 1.550 V at fast (477), with the TSPC stages' floating-node devices worst (`xdut.xt1.xm2` at fast, 1.26 V bulk to −0.29 V drain). The bench took 3.0, 2.7 and 3.1 CPU-minutes at tt, slow and fast. Run by hand on 35557c1, with the mends back, it reads:
+
+| corner | largest (V) | device | above 1.26 V, of 748 | worst of TSPC stages 1 to 3 (V) | worst of stages 4 and 5 (V) | CPU-minutes |
+|---|---|---|---|---|---|---|
+| tt | 1.433 | `xdut.xpd.xlr.xp1`, detector latch, stack node | 196 | 1.256 | 1.358 | 2.5 |
+| slow | 1.343 | `xdut.xpd.xlr.xp1` | 21 | 1.154 | 1.275 | 2.2 |
+| fast | 1.509 | `xdut.xpd.xlr.xp1` | 450 | 1.264 | 1.431 | 2.7 |
+
+With these mends the divider testbench divides by 32 and 64 in all ten of its cases at slow and at fast, and the loop bench at slow (run by hand on 35557c1, schematic) counts 32 cycles in every period with no bad cycle. Its count read 0.166 MHz from the tank deck, against 0.035 MHz before, since the shared rail is still settling when the count starts (design note "Transistor run drifted after the first TSPC stages moved onto the clock rail").
 
 ## Tools
 

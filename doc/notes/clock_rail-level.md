@@ -22,6 +22,8 @@ The bleed's gate first followed the slowed enable while its current depended on 
 
 The shared rail, now feeding TSPC stages 1 to 3, sits at 1.007 V at tt, 1.001 V at slow and 1.017 V at fast, with a bleed of 0.49, 0.27 and 0.77 mA (divider testbench, schematic). Each of the two instances therefore adds about 0.6 mW at tt. It draws 0.002 uA in standby. After wake it is within 5 mV of its level after 7.1 ns at tt, 30 ns at slow and 27 ns at fast.
 
-## Not kept in the top
+## Back in the top
 
-These mends were taken out of the present design again, because with them the divider chain divided by 24 in the loop bench's transistor run at slow (CI run of a821e92, schematic), although the divider testbench at slow counted right. The block files are back as they were before the clock rail, and `clock_rail.sp` stays in `spice/` unwired (design note "Transistor run drifted after the first TSPC stages moved onto the clock rail").
+The rail was taken out of the top once, because the chain on it divided wrongly in the loop bench's transistor run at slow (CI run of a821e92, schematic). The cause was the converter's squaring inverter on its own rail (design note "cml_to_cmos: output on its own rail too weak for stage 1 at slow"), not the rail's level or bleed, so both instances are back. In the short top deck at slow the shared rail sat between 0.996 and 1.025 V after the release and the converter's rail at 1.009 V.
+
+The enable inverter of the rail (xmenn, xmenp) and the header are on vdd and read 1.260 V at fast, at the limit, since their gate or drain sits at vdd itself (stress bench, fast, schematic).

@@ -14,4 +14,4 @@ The input pair still sees the divider's outputs, which rise to 1.34 V at fast (s
 
 ## Not kept in the top
 
-These mends were taken out of the present design again, because with them the divider chain divided by 24 in the loop bench's transistor run at slow (CI run of a821e92, schematic), although the divider testbench at slow counted right. The block files are back as they were before the clock rail, and `clock_rail.sp` stays in `spice/` unwired (design note "Transistor run drifted after the first TSPC stages moved onto the clock rail").
+The footer and the hold of sq were taken out with the clock rail (CI run of a821e92) and did not come back with it. The footer weakened the squaring inverter on its rail so much that stage 1 divided by three at slow (design note "cml_to_cmos: output on its own rail too weak for stage 1 at slow"). The output rail and the `on` node that enables it are back, so the converter draws from the rail's PMOS diode in standby, a few uA, but has no enable of its own.

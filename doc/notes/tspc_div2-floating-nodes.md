@@ -26,6 +26,6 @@ With these changes the worst device of stages 1 to 3, on the rail, is 1.260 V at
 
 rst arrives from the logic at vdd. While the clock runs in reset, x couples into rst_b through XM4 and XM11 and dips it by 4 to 6 mV, so the reset inverter's NMOS reads 1.264 to 1.266 V gate to drain at fast. 10 fF on rst_b did not remove it. A kit inv_4 in its place cut the dip to 2 mV but delayed rst_r so much that the dummy no longer cancelled XM4's charge (x at −0.114 V, 1.324 V on XM2), so it was not kept. The cure is a reset that arrives at the rail's level.
 
-## Not kept in the top
+## Back in the top
 
-These mends were taken out of the present design again, because with them the divider chain divided by 24 in the loop bench's transistor run at slow (CI run of a821e92, schematic), although the divider testbench at slow counted right. The block files are back as they were before the clock rail, and `clock_rail.sp` stays in `spice/` unwired (design note "Transistor run drifted after the first TSPC stages moved onto the clock rail").
+These mends were taken out once, because with them the chain divided wrongly in the loop bench's transistor run at slow (CI run of a821e92, schematic). The cause was the converter's output stage, not these stages (design note "cml_to_cmos: output on its own rail too weak for stage 1 at slow"), so stages 1 to 3 are on the rail again with the mends above. With the mended converter their worst device is 1.256 V at tt (XM6 of stage 1, s2 at −0.214 V), 1.154 V at slow and 1.264 V at fast, where it is the reset inverter of stages 1 and 3 as described above. Stages 4 and 5 on vdd read 1.358, 1.275 and 1.431 V (stress bench at each corner by hand on 35557c1, schematic).

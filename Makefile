@@ -4,7 +4,7 @@ BUILD := build
 OSDI := $(BUILD)/model/vco_div32.osdi
 export PDK ?= ihp-sg13g2
 
-.PHONY: all build model rtl synth test loop model-bench logic coarse-step model-tables signoff decks tables plots clean
+.PHONY: all build model rtl synth test loop model-bench logic coarse-step drift-curve model-tables signoff decks tables plots clean
 
 all: build loop
 
@@ -58,6 +58,10 @@ logic:
 # Coarse steps of each kind with the fine code moved on the same edge, on the schematic tank
 coarse-step:
 	$(PYTHON) bench/coarse_step.py --corner $(CORNER)
+
+# Oscillator frequency against temperature at the START codes, for the logic bench's drift curve
+drift-curve:
+	$(PYTHON) bench/drift_curve.py --corner tt
 
 # The logic bench's model tables, from the model bench's records at tt
 model-tables:

@@ -130,14 +130,14 @@ def ac_impedances(corner, name, codes, tail, start, stop, points):
 # TAIL SEARCH
 
 def tail_search_deck(corner, coarse, fine, start, temp=None, dwell=TAIL_DWELL, hold=TAIL_HOLD, then=(),
-                     single=False):
+                     single=False, options=()):
     """The tank at fixed codes, with its tail code stepped as the logic's tail search steps it: one code a
     dwell, up while the amplitude detector reads low, down while it reads high, until it reads inside its
     window; a reversal or an end code ends the search as a failure. A single search is WAKE's nudge: one
     read and at most one step, which an end code skips. The deck then turns the detector off, as
     the logic does after START, holds the code, and goes on through the (line levels, duration) segments of
     then at the chosen tail code."""
-    lines = deck_head(corner, "* tail search against the amplitude detector")
+    lines = deck_head(corner, "* tail search against the amplitude detector") + list(options)
     if temp is not None:
         lines.append(f".temp {temp:g}")
     lines += tank_instances()
@@ -160,7 +160,14 @@ def tail_search_deck(corner, coarse, fine, start, temp=None, dwell=TAIL_DWELL, h
         f"let tnext = {TAIL_FIRST:.6e}",
         "stop when time = $&tnext",
         f"tran {TMAX:.6e} {TAIL_FIRST + dwell * 17 + hold + sum(duration for _, duration in then):.6e} 0 {TMAX:.6e}",
+        "let reads = 0",
         "while status eq 0",
+        # A transient that failed leaves no vectors to read, so the loop is bounded by the reads a search can take
+        "  let reads = reads + 1",
+        "  if reads gt 17",
+        "    let status = 3",
+        "    break",
+        "  end",
         "  let count = length(time)",
         "  let lowline = v(amp_low)",
         "  let highline = v(amp_high)",
@@ -201,7 +208,8 @@ def tail_search_deck(corner, coarse, fine, start, temp=None, dwell=TAIL_DWELL, h
         "stop when time = $&tnext",
         "resume",
     ]
-    previous = dict(levels) | {"amp_en": 0}
+    # The search has moved the tail lines, so a segment that names one always sets it
+    previous = {name: level for name, level in levels.items() if not name.startswith("tail")} | {"amp_en": 0}
     for index, (segment, duration) in enumerate(then):
         changed = {name: level for name, level in segment.items() if previous.get(name) != level}
         unknown = set(segment) - set(levels)
@@ -220,12 +228,13 @@ def tail_search_deck(corner, coarse, fine, start, temp=None, dwell=TAIL_DWELL, h
 
 
 def tail_search(corner, name, coarse, fine, start=TAIL_START, temp=None, dwell=TAIL_DWELL, hold=TAIL_HOLD,
-                then=(), single=False):
+                then=(), single=False, options=()):
     """The tail code the logic's search would choose, the detector's reads on the way, the tank's time and
     differential voltage, the time of the last code change (0 when the start code was kept), the end of the
     hold, and each later segment's start and end."""
     folder = corner.folder / name
-    log = ngspice(corner, folder, tail_search_deck(corner, coarse, fine, start, temp, dwell, hold, then, single))
+    log = ngspice(corner, folder, tail_search_deck(corner, coarse, fine, start, temp, dwell, hold, then, single,
+                                                      options))
     reads = [(float(t), int(float(code)), int(float(low)), int(float(high)))
              for t, code, low, high in re.findall(r"^tailread (\S+) (\S+) (\S+) (\S+)\s*$", log, re.M)]
     chosen = re.findall(r"^tailchosen (\S+) (\S+) (\S+)\s*$", log, re.M)

@@ -23,7 +23,7 @@ module drift_table (
 );
 
     localparam int Entries = 10;                    // -40 to 140 C
-    localparam logic signed [17:0] FineRange = 18'sd255;
+    localparam logic signed [17:0] ShiftLimit = 18'sd510;    // two fine ranges
     localparam logic signed [17:0] LearnLimit = 18'sd510;
     localparam logic signed [17:0] EntryLimit = 18'sd65535;
 
@@ -96,8 +96,8 @@ module drift_table (
     logic signed [17:0] shift_full;
 
     assign shift_full      = point_value - sleep_value;
-    assign predicted_shift = (shift_full > FineRange) ? 10'sd255
-                           : (shift_full < -FineRange) ? -10'sd255 : 10'(shift_full);
+    assign predicted_shift = (shift_full > ShiftLimit) ? 10'sd510
+                           : (shift_full < -ShiftLimit) ? -10'sd510 : 10'(shift_full);
     assign shift_valid     = table_ready && !busy && sleep_known && temperature_written;
 
     // STRAIGHT LINE THROUGH THE TRIMS

@@ -59,7 +59,7 @@ module sequencer (
 
     // DRIFT PREDICTION
     input  logic        shift_valid,
-    input  logic signed [9:0] predicted_shift,   // fine LSB, within one fine range
+    input  logic signed [9:0] predicted_shift,   // fine LSB, within two fine ranges
     output logic        sleep_entered,
     output logic        lock_learn,
     output logic        codes_valid,
@@ -114,7 +114,7 @@ module sequencer (
     logic        carrying;          // predicted shift still moving the coarse code
     logic        phase_hold;        // after a wake, integral held while the restart phase is pulled in
     logic        hold_end;
-    logic signed [17:0] wake_integral;
+    logic signed [18:0] wake_integral;
 
     assign entered    = (state != state_previous);
     assign state_code = state;
@@ -201,18 +201,18 @@ module sequencer (
     assign saturation_kind = at_top ? top_kind : bottom_kind;
 
     // PREDICTED SHIFT ON WAKE
-    logic signed [17:0] carry_next;
+    logic signed [18:0] carry_next;
     logic               carry_top;
     logic               carry_bottom;
     logic [15:0]        carry_clamped;
 
-    assign carry_top    = (wake_integral > 18'sh0FFFF) && coarse != 6'd0;
-    assign carry_bottom = (wake_integral < 18'sd0) && coarse != 6'd63;
-    assign carry_next   = carry_top    ? wake_integral - $signed({2'b00, top_step, 8'd0})
-                        : carry_bottom ? wake_integral + $signed({2'b00, bottom_step, 8'd0})
+    assign carry_top    = (wake_integral > 19'sh0FFFF) && coarse != 6'd0;
+    assign carry_bottom = (wake_integral < 19'sd0) && coarse != 6'd63;
+    assign carry_next   = carry_top    ? wake_integral - $signed({3'b000, top_step, 8'd0})
+                        : carry_bottom ? wake_integral + $signed({3'b000, bottom_step, 8'd0})
                         : wake_integral;
-    assign carry_clamped = (carry_next < 18'sd0) ? 16'h0000
-                         : (carry_next > 18'sh0FFFF) ? 16'hFFFF : carry_next[15:0];
+    assign carry_clamped = (carry_next < 19'sd0) ? 16'h0000
+                         : (carry_next > 19'sh0FFFF) ? 16'hFFFF : carry_next[15:0];
 
     // A check started in this cycle still shows the previous answer.
     logic window_answer;
@@ -559,7 +559,7 @@ module sequencer (
                         timer           <= 11'(WakeCycles);
                         refresh_pending <= 1'b0;
                         carrying        <= codes_valid && shift_valid;
-                        wake_integral   <= $signed({2'b00, accumulator}) + (18'(predicted_shift) <<< 8);
+                        wake_integral   <= $signed({3'b000, accumulator}) + (19'(predicted_shift) <<< 8);
                     end else begin
                         if (carrying) begin
                             integral_load  <= 1'b1;

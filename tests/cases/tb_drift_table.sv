@@ -80,8 +80,13 @@ module tb_drift_table;
         expect_shift(8'sd65, 194, 1, "40 C of warming on the line");
         expect_shift(-8'sd15, -194, 1, "40 C of cooling on the line");
         expect_shift(8'sd25, 0, 0, "no change");
-        expect_shift(8'sd125, 255, 0, "clamped to one fine range");
-        expect_shift(-8'sd90, -255, 0, "below -40 C, clamped");
+        expect_shift(8'sd125, 485, 1, "100 C of warming within two fine ranges");
+        expect_shift(-8'sd90, -315, 1, "below -40 C, the -40 C entry");
+        sleep_at(-8'sd40);
+        expect_shift(8'sd125, 510, 0, "clamped to two fine ranges");
+        sleep_at(8'sd125);
+        expect_shift(-8'sd40, -510, 0, "clamped to two fine ranges, cooling");
+        expect_shift(8'sd30, -460, 1, "95 C of cooling within two fine ranges");
 
         // A LOCK NEAR THE LINE MOVES ITS SEGMENT
         // At 65 C the lock sits 30 LSB above the line, (25, 0) plus 224

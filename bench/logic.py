@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 TABLES = CASES / "model_tables_tt.txt"
 MISSES = CASES / "logic_misses.txt"
-CURVE = CASES / "drift_curve_assumed_tt.txt"
+CURVE = CASES / "drift_curve_tt.txt"
+ASSUMED_CURVE = CASES / "drift_curve_assumed_tt.txt"
 
 CASE = re.compile(r"^case (\S+) (pass|fail)(?: (.*))?$")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -21,7 +22,7 @@ FATAL = re.compile(r"FATAL|VVP ERROR|^ERROR|error:|Error:|watchdog", re.M)
 
 LOGIC_FIGURES = {"failures": int, "out_of_range_misses": int, "out_of_range_cases": int,
                  "cold_lock_worst_us": float, "relock_decisions_worst": int, "relock_worst_us": float,
-                 "relock_curve_worst_us": float, "relock_any_worst_us": float,
+                 "relock_measured_worst_us": float, "relock_curve_worst_us": float, "relock_any_worst_us": float,
                  "coarse_step_excursion_worst_ps": float}
 RESET_FIGURES = {"reset_unknowns": int, "checks": int}
 STANDBY_FIGURES = {"failures": int, "stby_pulses": int, "standby_entry_ns": float, "standby_clock_edges": int,
@@ -155,7 +156,7 @@ def logic():
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
     if not any(path.name == "pll_control.sv" for path in rtl):
         raise BenchFailure("rtl/pll_control.sv is missing")
-    for needed in (TABLES, CURVE):
+    for needed in (TABLES, CURVE, ASSUMED_CURVE):
         if not needed.exists():
             raise BenchFailure(f"the model input {needed.name} is missing")
 
@@ -166,7 +167,7 @@ def logic():
 
     reset = reset_figures(simulate(folder, "tb_control_reset", [CASES / "tb_control_reset.sv", *rtl]))
     text = simulate(folder, "tb_logic", [CASES / "tb_logic.sv", CASES / "pll_model.sv", *rtl],
-                    [f"+tables={TABLES}", f"+curve={CURVE}"])
+                    [f"+tables={TABLES}", f"+curve={CURVE}", f"+assumed_curve={ASSUMED_CURVE}"])
     found, cases = logic_figures(text)
     standby, standby_cases = standby_figures(simulate(folder, "tb_standby", [CASES / "tb_standby.sv",
                                                       CASES / "pll_model.sv", *rtl], [f"+tables={TABLES}"]))
@@ -189,6 +190,7 @@ def logic():
     print(f"cold_lock_worst_us = {found['cold_lock_worst_us']:.2f}")
     print(f"relock_decisions_worst = {found['relock_decisions_worst']}")
     print(f"relock_worst_us = {found['relock_worst_us']:.2f}")
+    print(f"relock_measured_worst_us = {found['relock_measured_worst_us']:.2f}")
     print(f"relock_curve_worst_us = {found['relock_curve_worst_us']:.2f}")
     print(f"relock_any_worst_us = {found['relock_any_worst_us']:.2f}")
     print(f"coarse_step_excursion_worst_ps = {found['coarse_step_excursion_worst_ps']:.1f}")

@@ -43,7 +43,8 @@ module tb_logic;
     localparam real SpiHalf = 80e3;         // ps, six logic cycles
 
     int unsigned seed = 32'd20261222;
-    string suffix = "";          // names the cases of the curved drift run
+    string suffix = "";          // names the cases of the curved drift runs
+    bit    assumed_curve = 1'b0;  // the curve is assumed, not measured
     bit    window_on = 1'b1;     // code window check in the cold locks
 
     // REFERENCE
@@ -121,6 +122,7 @@ module tb_logic;
     real   cold_lock_worst_us = 0.0;
     int    relock_decisions_worst = 0;
     real   relock_worst_us = 0.0;
+    real   relock_measured_worst_us = 0.0;  // on the measured drift curve
     real   relock_curve_worst_us = 0.0;   // on the assumed curved drift
     real   relock_any_worst_us = 0.0;     // also the wakes outside the relock conditions
     string only = "";
@@ -304,6 +306,26 @@ module tb_logic;
         return $rtoi(model.divider_restart_s * 32.0 * reference + 0.5);
     endfunction
 
+    // Window margin as test would write it: the reset value's 16 LSB for the trims, plus the largest departure
+    // of the drift from the straight line through the trim temperatures, in the smallest fine LSB of the bank
+    function automatic logic [15:0] window_margin();
+        real line;
+        real departure;
+        real worst;
+        real lsb;
+        worst = 0.0;
+        lsb = model.fine_lsb_hz;
+        for (int k = 0; k < 64; k++)
+            if (model.fine_lsb_hz * model.fine_scale[k] < lsb) lsb = model.fine_lsb_hz * model.fine_scale[k];
+        for (int celsius = -40; celsius <= 125; celsius++) begin
+            line = model.drift_at(-40.0) + (model.drift_at(125.0) - model.drift_at(-40.0)) * (celsius + 40) / 165.0;
+            departure = model.drift_at(real'(celsius)) - line;
+            if (departure < 0.0) departure = -departure;
+            if (departure > worst) worst = departure;
+        end
+        return 16'(16 + $rtoi(worst / lsb + 0.999));
+    endfunction
+
     // Without registers the reset values stand (25 C, no code window), so no SPI frame runs during BIAS
     task automatic power_up(input real reference, input real celsius, input bit window, input bit registers = 1);
         logic [15:0] control;
@@ -322,6 +344,7 @@ module tb_logic;
         spi_write(7'h0D, window_code(153e6, -40.0));
         spi_write(7'h0E, window_code(147e6, 125.0));
         spi_write(7'h0F, window_code(153e6, 125.0));
+        spi_write(7'h10, window_margin());
         if (window) begin
             spi_read(7'h03, control);
             spi_write(7'h03, control | 16'd1);
@@ -417,11 +440,13 @@ module tb_logic;
                                         relock_us, state_name(state)));
             return;
         end
-        if (model.drift_points > 0) begin
+        if (assumed_curve) begin
             if (counted && relock_us > relock_curve_worst_us) relock_curve_worst_us = relock_us;
         end else begin
             if (counted && decisions > relock_decisions_worst) relock_decisions_worst = decisions;
             if (counted && relock_us > relock_worst_us) relock_worst_us = relock_us;
+            if (counted && model.drift_points > 0 && relock_us > relock_measured_worst_us)
+                relock_measured_worst_us = relock_us;
         end
         if (relock_us > relock_any_worst_us) relock_any_worst_us = relock_us;
         judge_lock(held, detail);
@@ -1168,16 +1193,22 @@ module tb_logic;
             end
         end
 
-        // The same wakes on an assumed curved drift, without the code window, whose straight interpolation the
-        // curve would leave
+        // The same wakes on the drift curve measured on the schematic, with the code window, and on an assumed
+        // curve of the first schematic's shape without it, since its straight interpolation that curve would leave
         if (selected("curve")) begin
-            if (!$value$plusargs("curve=%s", curve_path)) curve_path = "drift_curve_assumed_tt.txt";
+            if (!$value$plusargs("curve=%s", curve_path)) curve_path = "drift_curve_tt.txt";
+            model.read_drift_curve(curve_path);
+            suffix = "_measured";
+            ends_of_range();
+            if (!$value$plusargs("assumed_curve=%s", curve_path)) curve_path = "drift_curve_assumed_tt.txt";
             model.read_drift_curve(curve_path);
             suffix = "_curve";
+            assumed_curve = 1'b1;
             window_on = 1'b0;
             ends_of_range();
             model.drift_points = 0;
             suffix = "";
+            assumed_curve = 1'b0;
             window_on = 1'b1;
         end
 
@@ -1207,6 +1238,7 @@ module tb_logic;
         $display("cold_lock_worst_us = %.2f", cold_lock_worst_us);
         $display("relock_decisions_worst = %0d", relock_decisions_worst);
         $display("relock_worst_us = %.2f", relock_worst_us);
+        $display("relock_measured_worst_us = %.2f", relock_measured_worst_us);
         $display("relock_curve_worst_us = %.2f", relock_curve_worst_us);
         $display("relock_any_worst_us = %.2f", relock_any_worst_us);
         $display("coarse_step_excursion_worst_ps = %.1f", step_excursion_worst_ps);

@@ -272,8 +272,9 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - breaks relock at the ends
      - A drift table every 20 °C refreshed by each lock.
      - drift per 40 °C printed by bench ``model`` at each corner and written into the model tables; drift table
-       tests in ``tests/cases/tb_drift_table.sv``; logic bench wakes with the table straight and learned, on the
-       measured slope and on an assumed curve (listed misses, pending ``relock_curve``)
+       tests in ``tests/cases/tb_drift_table.sv``; ``make drift-curve``, the drift every 20 °C from −40 to 140 °C
+       at tt on the schematic; logic bench wakes with the table straight and learned, on the measured slope, the
+       measured curve and an assumed curve (listed misses, pending ``relock`` and ``relock_curve``)
    * - R31
      - CI's budget is about 233 CPU-minutes.
      - CI time

@@ -14,11 +14,11 @@ The model (`tests/cases/pll_model.sv`) reads the table file `tests/cases/model_t
 - The tank runs 30 ns after bias_en and tail_en are both high, and stops at once without them.
 - The amplitude detector reads a swing table over the tail code with a slope in temperature, 50 ns after a change.
 
-The proportional units (0.254 and 8.38 MHz) come from the varactor testbench at tt. The straight drift of −0.586 MHz/°C is measured: the model bench at tt (schematic) moved −23.4 MHz from 25 to 65 °C at the START codes with the tail code the logic chose. The curvature of the mended oscillator's drift over the whole range is not measured, so the curve is assumed. It has the shape the first schematic showed (design review, R23: +0.5 MHz/°C near −40 °C and −1.3 MHz/°C near 125 °C), a parabola whose mean slope from 25 to 65 °C is the measured one. On it, 40 °C of warming from −40 °C moves +4.9 MHz and 40 °C of cooling from 125 °C moves +49.6 MHz, against −23.4 and +23.4 MHz on the straight slope. The divider restart delay of 0.5 ns is the release path's estimate from its gates until it is measured on transistors. The swing table is assumed.
+The proportional units (0.254 and 8.38 MHz) come from the varactor testbench at tt. The straight drift of −0.586 MHz/°C is measured: the model bench at tt (schematic) moved −23.4 MHz from 25 to 65 °C at the START codes with the tail code the logic chose. The measured drift curve `tests/cases/drift_curve_tt.txt` comes from `make drift-curve` (`bench/drift_curve.py`), which runs the model bench's tail search at the START codes every 20 °C from −40 to 140 °C on the schematic and keeps the frequency at the tail code chosen at each temperature (design note "Oscillator drift from −40 to 140 °C at tt"). It falls 120.5 MHz over the range, steeper where the chosen tail code changes (1 at −40 °C, 2 from −20 to 80 °C, 3 at 100 °C, 4 from 120 °C). The assumed curve `tests/cases/drift_curve_assumed_tt.txt` has the shape the first schematic showed (design review, R23: +0.5 MHz/°C near −40 °C and −1.3 MHz/°C near 125 °C), a parabola whose mean slope from 25 to 65 °C is the measured one. The mended oscillator does not show that shape at tt, but the drift at slow and fast is not measured over the range, so its wakes stay in the bench. The model has no term for the tail code's effect on the frequency, which the schematic shows at 5 to 18 MHz a code at the START codes. The divider restart delay of 0.5 ns is the release path's estimate from its gates until it is measured on transistors. The swing table is assumed.
 
 ## Cases
 
-Every case checks its outcome and prints one line, `case NAME pass|fail detail`. A case also fails on an unknown output, lock and error together, a coarse jump of more than one code with the loop closed, a lock flag less than 32 decisions after entering LOCKED, or a running tank with the bank supply off. Lock is judged over 512 reference cycles: the flag held, one div32 edge for each reference edge within one, and the phase within 50 ps. Every power-up with registers writes the temperature, the divider preset state for the table's restart delay at the lock frequency (2 across the reference range), and the code-window trims at −40 and 125 °C, and the cold locks set window_enable.
+Every case checks its outcome and prints one line, `case NAME pass|fail detail`. A case also fails on an unknown output, lock and error together, a coarse jump of more than one code with the loop closed, a lock flag less than 32 decisions after entering LOCKED, or a running tank with the bank supply off. Lock is judged over 512 reference cycles: the flag held, one div32 edge for each reference edge within one, and the phase within 50 ps. Every power-up with registers writes the temperature, the divider preset state for the table's restart delay at the lock frequency (2 across the reference range), the code-window trims at −40 and 125 °C, and the window margin as test would set it (16 LSB plus the largest departure of the model's drift from the straight line through the trim temperatures, 16 on the straight drift and 81 on the measured curve), and the cold locks set window_enable.
 
 | group | cases | pass when |
 |---|---|---|
@@ -27,7 +27,7 @@ Every case checks its outcome and prints one line, `case NAME pass|fail detail`.
 | wake | no drift, 40 °C of warming from −40 °C and of cooling from 125 °C at 147, 150 and 153 MHz, at 150 MHz the return and a second wake with the table learned, the fine code near either end and mid at sleep (30 to 40 °C asleep, carried into the coarse code), stby again in the first cycle of WAKE and during a coarse carry | relock within 2 µs without a search, tail moved by at most one code |
 | restart phase | eight wakes without drift, the restart phase from −0.5 to +0.375 of an oscillator cycle | every relock within 2 µs |
 | wake outside the relock conditions | dividers restarting 0.1 of a divided cycle early or late (as a preset state three cycles off would), a temperature register never written with 10 °C asleep | relock without a search, and no shift on wake for the unwritten register |
-| curved drift | the 40 °C wakes at both ends again on the assumed curve, without the code window | as for wake |
+| curved drift | the 40 °C wakes at both ends again on the measured curve with the code window, and on the assumed curve without it | as for wake |
 | coarse steps | from lock at 147.5 MHz and 25 °C, eight coarse steps down forced by the reference, which serve every kind twice, and eight back up | phase excursion within 1500 cycles of each step at most 20 ps, the first step of each kind and the later ones reported apart |
 | reference steps | 147 to 153 MHz in lock and in standby | lock at the new frequency, no error |
 | out of range | below and above the bank's reach, 140 and 160 MHz, 146 MHz at −40 °C and 154 MHz at 125 °C with the window set | error flag, lock never reported |
@@ -48,7 +48,8 @@ Every wake case steps the oscillator's restart phase on by three eighths of a cy
 | out_of_range_misses | out-of-range cases without the error flag, or with lock |
 | out_of_range_cases | out-of-range cases run |
 | cold_lock_worst_us | longest cold lock |
-| relock_decisions_worst, relock_worst_us | longest wake to lock flag on the measured straight drift, over the wake and restart-phase cases |
+| relock_decisions_worst, relock_worst_us | longest wake to lock flag on the measured drift, straight and curved, over the wake and restart-phase cases |
+| relock_measured_worst_us | the same on the measured curve alone |
 | relock_curve_worst_us | the same on the assumed curved drift |
 | relock_any_worst_us | longest over every wake, the cases outside the relock conditions included |
 | coarse_step_excursion_worst_ps | largest phase excursion of a coarse step from lock |
@@ -61,18 +62,19 @@ The bench fails, with none of these figures, when a simulation does not compile,
 
 ## Results
 
-The logic bench at tt (model, tables from the schematic records of commit 9e92597) gave these figures:
+The logic bench at tt (model, tables from the schematic records of commit 9e92597, measured curve from `make drift-curve`) gave these figures:
 
 | figure | value |
 |---|---|
-| relock_worst_us | 1.71 (limit 2) |
-| relock_decisions_worst | 229 |
-| relock_curve_worst_us | 5.55 |
-| relock_any_worst_us | 5.55 |
+| relock_worst_us | 2.09 (limit 2) |
+| relock_measured_worst_us | 2.09 |
+| relock_decisions_worst | 281 |
+| relock_curve_worst_us | 5.90 |
+| relock_any_worst_us | 5.90 |
 | coarse_step_excursion_worst_ps | 0.7 (limit 20) |
 | cold_lock_worst_us | 64.81 (limit 80) |
 | failures | 0 |
-| listed_misses | 8 |
+| listed_misses | 7 |
 | standby_entry_ns, standby_clock_edges, standby_hangs | 56.6, 0, 0 (197 pulses) |
 
-The eight listed misses are all on the assumed curve. The six first wakes at a new temperature take 3.80 to 5.55 µs, because the straight line through the trims predicts the wrong way or short by about 28 MHz there. At the hot end the two learned wakes take 2.24 and 2.39 µs, because 40 °C moves the curve by about 350 fine LSB, and the shift is clamped to one fine range. At the cold end the learned wakes relock in about 1.5 µs. On the measured slope every wake relocks in 1.23 to 1.71 µs with the code-window check beside the middle gear, and in 1.33 to 1.99 µs with the check before the ACQUIRE exit (a copy of the same RTL). The stretch of 1 µs is not met.
+On the straight slope every wake relocks in 1.17 to 1.71 µs. On the measured curve the wakes take 1.42 to 2.09 µs, and one is a listed miss: the first wake from 125 to 85 °C at 147 MHz, at the worst restart phase, where the straight line through the trims predicts about 5 MHz short, the fine code lands at 35 and its end forces a coarse step in ACQUIRE (2.09 µs). The other first wakes at a new temperature on the measured curve take 1.42 to 1.81 µs, and the learned ones 1.44 to 1.92 µs. The six first wakes on the assumed curve take 4.27 to 5.90 µs, because the prediction is about 28 MHz off there, and they stay listed. Its learned wakes at the hot end relock in 1.28 and 1.65 µs since the shift is clamped to two fine ranges instead of one (2.24 and 2.39 µs before). The stretch of 1 µs is not met.

@@ -79,7 +79,7 @@ The oscillator restarts from rest, so its first edge can fall anywhere within on
 
 ### Drift prediction
 
-The drift table holds the settled code, on the code line of the code window, at every 20 °C from −40 to 140 °C (10 entries of 18 bits). A temperature between entries reads the straight line between them, and one below −40 °C reads the −40 °C entry. The predicted shift is the table at the wake temperature less the table at the stored sleep temperature, clamped to ±255 fine LSB. There is no shift when the temperature register was never written since enable, when it was not written before the loop went to sleep, when the table is not yet filled, or while the table is being updated.
+The drift table holds the settled code, on the code line of the code window, at every 20 °C from −40 to 140 °C (10 entries of 18 bits). A temperature between entries reads the straight line between them, and one below −40 °C reads the −40 °C entry. The predicted shift is the table at the wake temperature less the table at the stored sleep temperature, clamped to ±510 fine LSB (two fine ranges). The steepest 40 °C of the drift measured at tt moves 35 MHz (80 to 120 °C), up to about 270 LSB at the low end of the band, so one fine range would cut it short. There is no shift when the temperature register was never written since enable, when it was not written before the loop went to sleep, when the table is not yet filled, or while the table is being updated.
 
 At the first lock after enable the table is filled with the straight line through the code-window trims, at the mean of the 147 and 153 MHz codes at T1 and at T2, with the slope per degree from one serial division (25 cycles). Every rise of the lock flag with a written temperature then refreshes the table from the settled mean of that window:
 
@@ -122,6 +122,8 @@ A 24-bit frame meets both at any sclk up to 100 MHz. The port's own paths are le
 | 0x12 | learned coarse steps of the b1 and cell kinds (read only) | [7:0] b1, [15:8] cell | 77, 77 |
 
 The divider preset state (`div_preset_state`) is the count of oscillator cycles the dividers stand at while preset, so that their first div32 edge after the release comes that many cycles early and cancels the release path's restart delay. It is trimmed to the delay times the oscillator frequency, rounded, which leaves the first edge within half an oscillator cycle of its reference edge. The reset value of 2 fits the present estimate of 0.5 ns at 4.8 GHz. A write to the temperature register (0x09) also marks the temperature as known for the drift prediction until enable falls.
+
+The window margin must cover the drift curve's departure from the straight line through T1 and T2 as well as the trims' own error. At tt the measured curve leaves that line by up to 7.4 MHz at −20 °C, 64 LSB in the bank's smallest LSB, so the reset value of 16 LSB is too small there and a valid 147 or 153 MHz reference away from the trim temperatures ends in ERROR. Test must write the departure on top of the trims' own 16 LSB (81 at tt), and the margin is also the blind zone of the range check.
 
 The default count window of 512 cycles makes a search step about 7.1 µs with its settling, so the search takes about 43 µs, and a coarse step moves the count by about 1.2. With 1024 cycles the search and the confirming count alone take about 100 µs, more than the cold-lock budget. The count and its target use the length of the window that was measured, so a CONTROL write during a search cannot mismatch them.
 

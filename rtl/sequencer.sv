@@ -112,7 +112,7 @@ module sequencer (
     logic        refresh_pending;   // a step in lock waits for its settled window
     logic [1:0]  refresh_kind;
     logic        carrying;          // predicted shift still moving the coarse code
-    logic        phase_hold;        // after a wake, integral held while the restart phase is pulled in
+    logic        phase_hold;        // integral held while a phase step is pulled in
     logic        hold_end;
     logic signed [18:0] wake_integral;
 
@@ -497,7 +497,11 @@ module sequencer (
 
                 // MIDDLE AND LOW GEAR
                 MIDDLE, LOCKED: begin
+                    timer <= timer + 11'd1;
+                    if (entered)       phase_hold <= (state == MIDDLE && state_previous == ACQUIRE);
+                    else if (hold_end) phase_hold <= 1'b0;
                     if (entered) begin
+                        timer         <= '0;
                         good_window   <= 1'b0;
                         shift_pending <= 1'b0;
                         codes_valid   <= 1'b1;
@@ -615,12 +619,17 @@ module sequencer (
 
     // The oscillator restarts from rest with up to half a cycle of phase.
     // The proportional unit alone pulls that in, until the first reversal
-    // or 8 cycles, so the integral does not wind up on it.
+    // or 8 cycles, so the integral does not wind up on it. MIDDLE inherits
+    // up to one acquisition step of phase (about 6 ps), which its small unit
+    // takes up to 17 decisions to pull in, so it holds the integral too,
+    // until a reversal from its third cycle on (the first ones still show
+    // the handover) or 16 cycles.
     localparam int unsigned HoldCycles = 8;
 
-    assign hold_end      = phase_hold && state == ACQUIRE && !entered
-                           && (reversal || timer >= 11'(HoldCycles));
-    assign integral_hold = !closed || (phase_hold && state == ACQUIRE);
+    assign hold_end      = phase_hold && !entered
+                           && ((state == ACQUIRE && (reversal || timer >= 11'(HoldCycles)))
+                               || (state == MIDDLE && ((reversal && timer >= 11'd2) || timer >= 11'(2 * HoldCycles))));
+    assign integral_hold = !closed || (phase_hold && (state == ACQUIRE || state == MIDDLE));
 
     // The clock stops only after the first STANDBY cycle has turned the
     // blocks off and preset the dividers.

@@ -85,6 +85,22 @@ module tb_logic;
         previous_state = state;
     end
 
+    // Decisions spent in MIDDLE on the way from ACQUIRE to LOCKED
+    int middle_entry = -1;
+    int middle_worst = 0;
+    logic [3:0] middle_previous = 4'd0;
+
+    always @(posedge ref_clk) begin
+        if (state == Middle && middle_previous == Acquire) begin
+            middle_entry = model.detector_decisions;
+        end else if (state == Locked && middle_previous == Middle && middle_entry >= 0) begin
+            if (model.detector_decisions - middle_entry > middle_worst)
+                middle_worst = model.detector_decisions - middle_entry;
+            middle_entry = -1;
+        end
+        middle_previous = state;
+    end
+
     always @(posedge lock) begin
         lock_rises++;
         if (state != Locked || reference_cycles - locked_since < 32) early_locks++;
@@ -1162,6 +1178,10 @@ module tb_logic;
                 case_end("register_write_in_standby", 0, "no lock to start from");
             end
             ends_of_range();
+            // MIDDLE holds its integral while it pulls in the phase it inherits, so it leaves within three of
+            // its windows
+            case_end("middle_gear_span", middle_worst > 0 && middle_worst <= 96,
+                     $sformatf("worst %0d decisions from ACQUIRE to LOCKED", middle_worst));
             suffix = "_before_ref_step";
             cold_lock(147e6, -40.0, locked);
             suffix = "";

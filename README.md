@@ -46,7 +46,7 @@ The benches `model`, `loop` and `stress` are `bench/pll_bench.py`, which signoff
 
 In the loop bench the tail search chose codes 2, 5 and 1 at tt, slow and fast, the scan chose coarse 24, 10 and 40 with fine codes 97, 125 and 153, and the transistor run took references of 149.982, 150.123 and 149.994 MHz from its own count. The settling runs, from a 20 ps offset, crossed zero after 101, 114 and 94 cycles and the detector reversed 14, 11 and 13 times in the 32 judged cycles. The transistor run corrected at 0.166, 0.148 and 0.187 ps a cycle, against 0.169, 0.145 and 0.186 ps a cycle for the model at the same codes.
 
-In the logic bench the worst cold lock took 64.8 µs and the worst wake to the lock flag 1.71 µs on the measured straight drift (−23.4 MHz for 40 °C at tt) in the CI run. The oscillator's drift from −40 to 140 °C has since been measured at tt (`make drift-curve`, schematic, 51.1 CPU-minutes): at the tail code the search chooses at each temperature it falls 120.5 MHz and leaves the straight line through the trims at −40 and 125 °C by up to 7.4 MHz, and one tail code moves the frequency by 5 to 18 MHz. On that curve the logic bench's wakes relock in 1.42 to 2.09 µs, and the one over 2 µs is a listed miss (`tests/cases/logic_misses.txt`, pending `relock`). The first wakes at a new temperature on an assumed curve of the first schematic's shape take up to 5.90 µs and stay listed (pending `relock_curve`). These figures come from `python3 bench/logic.py` on this branch, where the wake's shift is clamped to two fine ranges and the window margin is written from the curve. The worst phase excursion of a coarse step from lock is 0.7 ps, the longest entry into STANDBY 56.6 ns, and no clock edge runs in the logic while it sleeps.
+In the logic bench the worst cold lock took 64.8 µs and the worst wake to the lock flag 1.71 µs on the measured straight drift (−23.4 MHz for 40 °C at tt) in the CI run. The oscillator's drift from −40 to 140 °C has since been measured at tt (`make drift-curve`, schematic, 51.1 CPU-minutes): at the tail code the search chooses at each temperature it falls 120.5 MHz and leaves the straight line through the trims at −40 and 125 °C by up to 7.4 MHz, and one tail code moves the frequency by 5 to 18 MHz. On that curve the logic bench's wakes relock in 1.28 to 1.86 µs, and on the straight drift in 1.24 to 1.57 µs. The first wakes at a new temperature on an assumed curve of the first schematic's shape take up to 5.81 µs and stay listed (`tests/cases/logic_misses.txt`, pending `relock_curve`). These figures come from `python3 bench/logic.py` on commit 30c4e44, where the wake's shift is clamped to two fine ranges, MIDDLE holds its integral while it pulls in the phase it inherits, and the window margin is written from the curve. The worst phase excursion of a coarse step from lock is 0.8 ps, the longest entry into STANDBY 56.6 ns, and no clock edge runs in the logic while it sleeps.
 
 Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In that run the model bench took 20.1, 17.3 and 21.1 CPU-minutes at tt, slow and fast, the loop bench 27.8, 25.1 and 27.6, the stress bench 3.0, 2.7 and 3.1, the power bench 9.5 at tt and the logic bench 0.6. The spec check took 1507 s of wall time and the faults check 922 s after it, with the detector fault's rerun of the loop bench at 24.7 CPU-minutes. The benches took 183.1 CPU-minutes in all, within the 200 that CI aims at, but the whole run took 2521 s, over its 30 minutes (`signoff/pending`, `ci_budget`). Both planted faults were caught (detector inputs swapped at the detector, `tests/faults/detector_inputs_swapped.patch`; the code window's fast bound inverted, `tests/faults/window_fast_bound_inverted.patch`). The cuts that brought the CPU down from 257 minutes are in the design note "Loop and model benches cut towards the CI budget".
 

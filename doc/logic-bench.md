@@ -28,6 +28,7 @@ Every case checks its outcome and prints one line, `case NAME pass|fail detail`.
 | restart phase | eight wakes without drift, the restart phase from −0.5 to +0.375 of an oscillator cycle | every relock within 2 µs |
 | wake outside the relock conditions | dividers restarting 0.1 of a divided cycle early or late (as a preset state three cycles off would), a temperature register never written with 10 °C asleep | relock without a search, and no shift on wake for the unwritten register |
 | curved drift | the 40 °C wakes at both ends again on the measured curve with the code window, and on the assumed curve without it | as for wake |
+| middle gear | every passage from ACQUIRE through MIDDLE to LOCKED in the cold locks and wakes on the straight drift (`middle_gear_span`) | at most 96 decisions in MIDDLE |
 | coarse steps | from lock at 147.5 MHz and 25 °C, eight coarse steps down forced by the reference, which serve every kind twice, and eight back up | phase excursion within 1500 cycles of each step at most 20 ps, the first step of each kind and the later ones reported apart |
 | reference steps | 147 to 153 MHz in lock and in standby | lock at the new frequency, no error |
 | out of range | below and above the bank's reach, 140 and 160 MHz, 146 MHz at −40 °C and 154 MHz at 125 °C with the window set | error flag, lock never reported |
@@ -66,15 +67,15 @@ The logic bench at tt (model, tables from the schematic records of commit 9e9259
 
 | figure | value |
 |---|---|
-| relock_worst_us | 2.09 (limit 2) |
-| relock_measured_worst_us | 2.09 |
-| relock_decisions_worst | 281 |
-| relock_curve_worst_us | 5.90 |
-| relock_any_worst_us | 5.90 |
-| coarse_step_excursion_worst_ps | 0.7 (limit 20) |
-| cold_lock_worst_us | 64.81 (limit 80) |
+| relock_worst_us | 1.86 (limit 2) |
+| relock_measured_worst_us | 1.86 |
+| relock_decisions_worst | 247 |
+| relock_curve_worst_us | 5.81 |
+| relock_any_worst_us | 5.81 |
+| coarse_step_excursion_worst_ps | 0.8 (limit 20) |
+| cold_lock_worst_us | 64.66 (limit 80) |
 | failures | 0 |
-| listed_misses | 7 |
+| listed_misses | 6 |
 | standby_entry_ns, standby_clock_edges, standby_hangs | 56.6, 0, 0 (197 pulses) |
 
-On the straight slope every wake relocks in 1.17 to 1.71 µs. On the measured curve the wakes take 1.42 to 2.09 µs, and one is a listed miss: the first wake from 125 to 85 °C at 147 MHz, at the worst restart phase, where the straight line through the trims predicts about 5 MHz short, the fine code lands at 35 and its end forces a coarse step in ACQUIRE (2.09 µs). The other first wakes at a new temperature on the measured curve take 1.42 to 1.81 µs, and the learned ones 1.44 to 1.92 µs. The six first wakes on the assumed curve take 4.27 to 5.90 µs, because the prediction is about 28 MHz off there, and they stay listed. Its learned wakes at the hot end relock in 1.28 and 1.65 µs since the shift is clamped to two fine ranges instead of one (2.24 and 2.39 µs before). The stretch of 1 µs is not met.
+On the straight slope every wake relocks in 1.24 to 1.57 µs, and on the measured curve in 1.28 to 1.86 µs. The slowest are the first wakes at a new temperature from −40 °C, where the trims' straight line predicts about 5 to 8 MHz short (1.75 and 1.86 µs at 150 and 147 MHz). The six first wakes on the assumed curve take 4.29 to 5.81 µs, because the prediction is about 28 MHz off there, and they stay listed. Its learned wakes relock in 1.32 to 1.35 µs since the shift is clamped to two fine ranges instead of one (2.24 and 2.39 µs at the hot end before). The hold of the integral in MIDDLE took the worst relock on the measured curve from 2.09 to 1.86 µs and on the straight slope from 1.71 to 1.57 µs. The stretch of 1 µs is not met.

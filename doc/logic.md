@@ -38,7 +38,7 @@ Both proportional units are parked during SEARCH (sel_acq and sel_low low), so e
 
 ## Loop
 
-The integral steps come from the step registers in 1/256 fine LSB per decision. Every gear leaves only on a settled window of 32 decisions, with the imbalance within its limit (8 in ACQUIRE and MIDDLE) and no run of more than 8 equal decisions, and a run that began in the window before counts in full. ACQUIRE asks for two such windows in a row, MIDDLE for one. The shift is taken on the next decision reversal, with the integral loaded with the mean of the last window. In LOCKED the lock flag rises after one window with an imbalance of at most 12 and no long run, counted from entering LOCKED. The flag falls on loss of lock, on standby and on a coarse step from LOCKED, which passes through MIDDLE. The 4096-decision limit of ACQUIRE starts again when the second learning code is applied.
+The integral steps come from the step registers in 1/256 fine LSB per decision. Every gear leaves only on a settled window of 32 decisions, with the imbalance within its limit (8 in ACQUIRE and MIDDLE) and no run of more than 8 equal decisions, and a run that began in the window before counts in full. ACQUIRE asks for two such windows in a row, MIDDLE for one. The shift is taken on the next decision reversal, with the integral loaded with the mean of the last window. MIDDLE entered from ACQUIRE inherits up to one acquisition step of phase (about 6 ps), which its small proportional unit takes up to 17 decisions to pull in. Its integral is therefore held until a decision reversal from its third cycle on, or 16 cycles, and its windows start when the hold ends. Without the hold the integral wound up on that phase, and the first one or two windows of MIDDLE failed the run bound (up to 102 decisions from ACQUIRE to LOCKED in the logic bench, 80 with the hold). In LOCKED the lock flag rises after one window with an imbalance of at most 12 and no long run, counted from entering LOCKED. The flag falls on loss of lock, on standby and on a coarse step from LOCKED, which passes through MIDDLE. The 4096-decision limit of ACQUIRE starts again when the second learning code is applied.
 
 The run bound is what tells a locked loop from one that slips cycles, because the imbalance alone cannot:
 

@@ -1,4 +1,5 @@
 import concurrent.futures
+import json
 import os
 import re
 import resource
@@ -160,3 +161,19 @@ def tail_lines(code):
 
 def step(coarse, fine, prop=None):
     return coarse_lines(coarse) | fine_lines(fine) | (prop or PARKED)
+
+
+# PRESET CODES
+
+CODES = ROOT / "bench" / "corners" / "loop_codes.json"
+
+
+def preset_codes(corner):
+    """The corner's preset codes from the table that find_code writes (make loop-codes). The model bench's tail
+    search at the START codes fails when its code differs from the table's, so a table left stale by a change to
+    the oscillator stops the CI run."""
+    try:
+        codes = json.loads(CODES.read_text())[corner.name]
+        return int(codes["tail"]), int(codes["coarse"]), int(codes["fine"]), float(codes["aim_hz"])
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        raise BenchFailure(f"no preset codes for corner {corner.name} in {CODES.name}: {error}") from None

@@ -8,7 +8,7 @@ import cosim
 import measure
 import model_fit
 from decks import (DIVIDE, EDGE, F_LO, F_REF, FINE_BITS, PARKED, PROP, ROOT, THERM, TMAX, BenchFailure,
-                   coarse_lines, deck_head, fine_lines, ngspice, parallel, step, tail_lines)
+                   coarse_lines, deck_head, fine_lines, ngspice, parallel, preset_codes, step, tail_lines)
 from detector import detector_threshold, pin_offsets, threshold_from
 from oscillator import START_COARSE, START_FINE
 from tank import TAIL_START, tail_search, tank_frequencies
@@ -34,7 +34,6 @@ RECROSSINGS = 3                   # detector reversals the settling run must sho
 
 # OSCILLATOR AT THE CORNER
 
-CODES = ROOT / "bench" / "corners" / "loop_codes.json"
 
 def find_code(corner):
     """The tail code of the logic's search at the START codes, then a scan of coarse codes at that tail code,
@@ -58,26 +57,6 @@ def find_code(corner):
     # only those two fine lines.
     fine = min(max(4 * int(round((128 + (F_LO - near) / LSB_GUESS - 1) / 4)) + 1, 17), 237)
     return coarse, fine, dict(zip(scan, found)), near + (fine - 128) * LSB_GUESS, search
-
-
-def preset_codes(corner):
-    """The corner's preset codes from the table that find_code writes (make loop-codes)."""
-    try:
-        codes = json.loads(CODES.read_text())[corner.name]
-        return int(codes["tail"]), int(codes["coarse"]), int(codes["fine"]), float(codes["aim_hz"])
-    except (OSError, KeyError, TypeError, ValueError) as error:
-        raise BenchFailure(f"no preset codes for corner {corner.name} in {CODES.name}: {error}") from None
-
-
-def check_tail(corner, tail):
-    """One read of the amplitude detector at the START codes with the preset tail code, as WAKE reads it. The
-    preset code must read inside the window, or the table is stale for the present oscillator."""
-    search = tail_search(corner, "tail_check", START_COARSE, START_FINE, tail, hold=1e-9, single=True)
-    _, code, low, high = search["reads"][0]
-    if code != tail or low or high:
-        raise BenchFailure(f"the preset tail code {tail} reads {'low' if low else 'high' if high else 'inside'} "
-                           f"at the START codes; make loop-codes renews the table")
-    return search["reads"]
 
 
 def interleaved_rises(reads):
@@ -460,11 +439,10 @@ def transistor_runs(corner, coarse, fine, tail, guess):
 def loop(corner):
     started = time.time()
     tail, coarse, fine, guess = preset_codes(corner)
-    (threshold, count, plus, minus), model, tail_reads = parallel([
+    (threshold, count, plus, minus), model = parallel([
         (transistor_runs, (corner, coarse, fine, tail, guess)),
         (model_runs, (corner, coarse, fine, tail)),
-        (check_tail, (corner, tail)),
-    ], workers=3)
+    ], workers=2)
     parameters, operating, settle = model["parameters"], model["operating"], model["settling"]
     print(f"tail_code = {tail}")
     print(f"coarse_code = {coarse}")
@@ -514,8 +492,7 @@ def loop(corner):
     print(f"model_correction_ps_per_cycle = {model['model_rate']:.4f}")
     print(f"step_mismatch_pct = {abs(rate - model['model_rate']) / abs(model['model_rate']) * 100:.2f}")
 
-    record = {"corner": corner.name, "tail": tail, "coarse": coarse, "fine": fine, "tail_reads": tail_reads,
-              "fit": model["fit"],
+    record = {"corner": corner.name, "tail": tail, "coarse": coarse, "fine": fine, "fit": model["fit"],
               "parameters": parameters, "threshold_s": threshold, "settling": settle, "preset": model["preset"],
               "count_periods_hz": count["count_periods_hz"],
               "plus_ps": (plus["error"] * 1e12).tolist(), "minus_ps": (minus["error"] * 1e12).tolist(),

@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from decks import BenchFailure, Corner, parallel  # noqa: E402
-from loop import CODES, find_code  # noqa: E402
+from decks import CODES, BenchFailure, Corner, parallel  # noqa: E402
+from loop import find_code  # noqa: E402
 
 
 def codes_at(name):

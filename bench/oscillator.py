@@ -4,7 +4,7 @@ from functools import partial
 import numpy as np
 
 import measure
-from decks import BenchFailure, parallel
+from decks import BenchFailure, parallel, preset_codes
 from tank import TAIL_DWELL, TAIL_START, tail_search
 from tuning import tuning
 
@@ -58,6 +58,11 @@ def model(corner):
     tuning at the chosen code."""
     away_temperature = other_temperature(corner.temp)
     here = swing_figures(tail_search(corner, "tail_search", START_COARSE, START_FINE, TAIL_START))
+    # The loop bench starts at preset codes, whose tail code must be the one this search chooses
+    preset = preset_codes(corner)[0]
+    if preset != here["code"]:
+        raise BenchFailure(f"the loop bench's preset tail code {preset} differs from the search's {here['code']}; "
+                           "make loop-codes renews the table")
     search_away, _ = parallel([
         (partial(tail_search, single=True),
          (corner, "tail_search_away", START_COARSE, START_FINE, here["code"], away_temperature)),

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 
 import cosim  # noqa: E402
+import decks  # noqa: E402
 import loop  # noqa: E402
 import model_fit  # noqa: E402
 import tank  # noqa: E402
@@ -183,20 +184,20 @@ def test_preset_codes_read(tmp_path, monkeypatch):
     table = tmp_path / "codes.json"
     table.write_text(json.dumps({"generator": "test", "slow": {"tail": 5, "coarse": 10, "fine": 137,
                                                                "aim_hz": 4.8021e9}}))
-    monkeypatch.setattr(loop, "CODES", table)
-    assert loop.preset_codes(NamedCorner("slow")) == (5, 10, 137, 4.8021e9)
+    monkeypatch.setattr(decks, "CODES", table)
+    assert decks.preset_codes(NamedCorner("slow")) == (5, 10, 137, 4.8021e9)
 
 
 @pytest.mark.parametrize("text", ['{"generator": "test"}', '{"tt": {"tail": 2, "coarse": 24}}', "{tt", ""])
 def test_preset_codes_missing_or_garbled(tmp_path, monkeypatch, text):
     table = tmp_path / "codes.json"
     table.write_text(text)
-    monkeypatch.setattr(loop, "CODES", table)
+    monkeypatch.setattr(decks, "CODES", table)
     with pytest.raises(BenchFailure):
-        loop.preset_codes(NamedCorner("tt"))
+        decks.preset_codes(NamedCorner("tt"))
 
 
 def test_preset_codes_no_file(tmp_path, monkeypatch):
-    monkeypatch.setattr(loop, "CODES", tmp_path / "absent.json")
+    monkeypatch.setattr(decks, "CODES", tmp_path / "absent.json")
     with pytest.raises(BenchFailure):
-        loop.preset_codes(NamedCorner("tt"))
+        decks.preset_codes(NamedCorner("tt"))

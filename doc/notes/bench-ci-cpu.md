@@ -19,10 +19,10 @@ The whole CI run of 9e92597 spent 257 CPU-minutes, of which the loop bench took 
 
 The loop bench's tail search and coarse scan ran before every other deck, and the transistor deck with the count and both steps after them, so the bench's wall time was the sum of the two (15.9 minutes at tt by hand, 24.5 CPU-minutes, with three other benches sharing the machine). The faults check reruns this bench at tt alone after the spec check, so its wall time counts twice in the CI run.
 
-- The search and the scan now run once a corner in `make loop-codes` (`bench/loop_codes.py`), which writes the tail, coarse and fine codes and the frequency aimed at to `bench/corners/loop_codes.json`. The loop bench starts every deck at those codes at once. It still reads the amplitude detector at the START codes with the preset tail code, as WAKE reads it, and fails if the code does not read inside the window, so a table left stale by a change to the oscillator stops the bench.
+- The search and the scan now run once a corner in `make loop-codes` (`bench/loop_codes.py`), which writes the tail, coarse and fine codes and the frequency aimed at to `bench/corners/loop_codes.json`. The loop bench starts every deck at those codes at once. The model bench runs the same tail search at the START codes at every corner and fails when its code differs from the table's, so a table left stale by a change to the oscillator stops the CI run. A single read of the detector at the preset code inside the loop bench was tried first (102 to 123 CPU-seconds a corner) and dropped for that.
 - The +10 ps and the −10 ps steps run in two decks side by side again. Both count the divider before their step, and the bench fails if their counts differ by more than 1 kHz, since the two decks are the same until the reference starts.
 
-At tt the bench then took 7.9 minutes of wall time and 23.5 CPU-minutes, with the same codes and the same figures as before except the steps (start −9.56 ps instead of −10.03 ps for the −10 ps step, correction 0.1638 against 0.1650 ps a cycle, step mismatch 2.98 % against 2.27 %), run by hand on a shared machine, schematic. Each step deck took 382 to 384 CPU-seconds against 616 for the deck with both steps, and the single detector read 102 against 284 for the search with the scan.
+At tt the bench then took 7.9 minutes of wall time and 23.5 CPU-minutes, with the same codes and the same figures as before except the steps (start −9.56 ps instead of −10.03 ps for the −10 ps step, correction 0.1638 against 0.1650 ps a cycle, step mismatch 2.98 % against 2.27 %), run by hand on a shared machine, schematic. Each step deck took 382 to 384 CPU-seconds against 616 for the deck with both steps, and the search with the scan (284 CPU-seconds) no longer runs in the bench.
 
 ## Where the cost is now
 

@@ -2,6 +2,7 @@ amp_det testbench
 
 .include corner.inc
 .include spice/amp_det.sp
+.include spice/bias.sp
 
 .option method=trap klu
 .param fin=4.8e9 toff=2170n ton=2370n
@@ -23,13 +24,20 @@ Vinp srcp srcq dc 0 ac 1 $ input admittance probe
 Rtp srcq outp 100 $ tank impedance at resonance
 Rtn srcn outn 100
 
-* BIAS LEG AND ENABLE
-* The bias leg switches with amp_en, as in standby.
-Iib vdd_log ibsrc pwl(0 10u {toff} 10u {toff+1n} 0 {ton} 0 {ton+1n} 10u)
-Rib ibsrc ib 2k
+* BIAS AND ENABLE
+* ib comes from the bias block's own leg, switched by amp_en. en and amp_en
+* fall and rise together, as at the entry into STANDBY and in WAKE, where the
+* detector must read within eight logic cycles. Diodes stand for the other legs' blocks.
 Ven ensrc 0 pwl(0 {vdd} {toff} {vdd} {toff+0.2n} 0 {ton} 0 {ton+0.2n} {vdd})
 Ren ensrc en 1k
 XCWE en vss cparasitic c=5f
+Iref vdd_log iref 20u
+Xbias iref en en ib_vco ib_div ib_c2c ib_buf ib vpin vdd_log vss bias
+XMvco ib_vco ib_vco vss vss sg13_lv_nmos w=8u l=0.5u ng=2 $ oscillator replica
+XMdiv ib_div ib_div vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ input diode of cml_div2
+XMc2c ib_c2c ib_c2c vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ input diode of cml_to_cmos
+XMbuf ib_buf ib_buf vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ input diode of cml_buf
+XCWP vpin vss cparasitic c=5f
 
 * DEVICE UNDER TEST
 Xdut outp outn ib en amp_low amp_high vdd vss amp_det

@@ -18,7 +18,7 @@ vsupply vdd 0 {vdd}
 vtap vdd ct 0
 iref vdd iref 20u
 ven en 0 {vdd}
-xbias iref en ib_vco ib_div ib_c2c ib_buf ib_amp vpin vdd 0 bias
+xbias iref en en ib_vco ib_div ib_c2c ib_buf ib_amp vpin vdd 0 bias
 xampload ib_amp ib_amp 0 0 sg13_lv_nmos w=2u l=1u ng=1 $ stands for the amplitude detector's input diode
 
 * TANK

@@ -20,7 +20,7 @@ def tank_instances():
         "vvdd vdd 0 {vdd}",
         "iiref vdd iref 20u",
         "ven en 0 {vdd}",
-        "xbias iref en ib_vco ib_div ib_c2c ib_buf ib_amp vpin vdd 0 bias",
+        "xbias iref en amp_en ib_vco ib_div ib_c2c ib_buf ib_amp vpin vdd 0 bias",
         "xcoil tankp tankn vdd coil_pi",
         "xcore tankp tankn ib_vco tail0 tail1 tail2 tail3 tail_en vdd 0 vco_core",
         "xamp tankp tankn ib_amp amp_en amp_low amp_high vdd 0 amp_det",

@@ -30,7 +30,7 @@ xwen en 0 cparasitic c=5f
 xwtail tail_en 0 cparasitic c=5f
 
 * BIAS
-xbias iref en ib_vco ib_div ib_c2c ib_buf ib_amp vpin vddbias 0 bias
+xbias iref en en ib_vco ib_div ib_c2c ib_buf ib_amp vpin vddbias 0 bias
 xmdiv ib_div ib_div 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 $ input diode of cml_div2
 xmc2c ib_c2c ib_c2c 0 0 sg13_lv_nmos w=1u l=0.5u ng=1 $ input diode of cml_to_cmos
 xmbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 $ input diode of cml_buf

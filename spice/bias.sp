@@ -1,4 +1,4 @@
-.subckt bias iref en ib_vco ib_div ib_c2c ib_buf ib_amp vpin vdd vss
+.subckt bias iref en amp_en ib_vco ib_div ib_c2c ib_buf ib_amp vpin vdd vss
 
 * ENABLE
 xen enb en vdd vss sg13g2_inv_1 $ drives only the leg switches
@@ -47,6 +47,14 @@ xsc2c ib_c2c enb dc2c vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as xsdiv
 xmpbuf dbuf pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=5 $ 25 uA
 xsbuf ib_buf enb dbuf vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as xsdiv
 xmpamp damp pgate vdd vdd sg13_lv_pmos w=4u l=1u ng=2 $ 10 uA into the amplitude detector
-xsamp ib_amp enb damp vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as xsdiv
+xsamp ib_amp ampb damp vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as xsdiv
+
+* AMPLITUDE DETECTOR LEG ENABLE
+* The detector runs only while the tail is trimmed, so its leg follows amp_en
+* and not en. A kit inverter with this light a load rings above vdd at the
+* fast corner, so the inverter is built here and its output slowed by a cap.
+xmampn ampb amp_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives one switch gate
+xmampp ampb amp_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives one switch gate
+xcampb ampb vss cap_cmim w=4u l=4u $ about 24 fF, edges near 0.3 ns
 
 .ends bias

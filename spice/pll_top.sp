@@ -5,7 +5,7 @@
 + tail0 tail1 tail2 tail3 tail_en amp_en amp_low amp_high div32 div64 vdd vss
 
 * BIAS
-xbias iref en ib_vco ib_div ib_c2c ib_buf ib_amp vpin vdd vss bias
+xbias iref en amp_en ib_vco ib_div ib_c2c ib_buf ib_amp vpin vdd vss bias
 
 * TANK
 xcoil tankp tankn vdd coil_pi

@@ -200,7 +200,7 @@ def test_metered_top_moves_supplies_and_legs():
     assert "vdd" not in header and "div64" in header and "vdd_dividers" in header
     assert " vdd " not in text
     assert "xcoil tankp tankn vdd_core coil_pi" in text
-    assert "xbias iref en ib_vco ib_div ib_c2c ib_buf ib_amp vpin vdd_bias vss bias" in text
+    assert "xbias iref en amp_en ib_vco ib_div ib_c2c ib_buf ib_amp vpin vdd_bias vss bias" in text
     assert "xdiv tankp tankn ib_div_in d2p d2n vdd_dividers vss cml_div2" in text
     assert power.metered_instance().split()[-1] == "pll_top_metered"
 

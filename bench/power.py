@@ -10,9 +10,7 @@ import numpy as np
 
 import measure
 from decks import (DIVIDE, EDGE, F_REF, ROOT, TMAX, BenchFailure, coarse_lines, deck_head, fine_lines, ngspice,
-                   parallel, tail_lines, usage)
-from oscillator import START_COARSE, START_FINE
-from tank import TAIL_DWELL, TAIL_START, tail_search
+                   parallel, preset_codes, tail_lines, usage)
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
 LIBERTY = KIT_CELLS / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -872,26 +870,24 @@ def power(corner):
     trees = netlist.buffer_trees()
     wires = wire_load(LIBERTY, synthesis_area(folder / "synth"))
     cells = liberty_cells(LIBERTY, sorted({cell["type"] for cell in netlist.cells.values()}))
-    # Only the chosen tail code is read, so the search holds it for a nanosecond.
-    search, energies = parallel([
-        (tail_search, (corner, "tail_search", START_COARSE, START_FINE, TAIL_START, None, TAIL_DWELL, 1e-9)),
-        (cell_energies, (corner, folder / "cells", cells, kit_pins())),
-    ], workers=2)
+    # The tail code is the loop bench's preset, which the model bench's tail search checks at every corner
+    tail = preset_codes(corner)[0]
+    energies = cell_energies(corner, folder / "cells", cells, kit_pins())
     logic = {name: logic_power(netlist, windows[name], cells, energies, wires, corner.vdd) for name in windows}
-    search_minutes = usage()[0]
+    cells_minutes = usage()[0]
 
     # ANALOG
     names = ["bias_en", "tail_en", "amp_en", "sel_low", "sel_acq", "div_preset"]
     enables = {name: levels_at_start(windows[name], order, names) for name in windows}
     coarse, fine, _ = windows["locked"]["codes"]
-    codes = (coarse, fine, search["code"])
+    codes = (coarse, fine, tail)
     if enables["locked"]["sel_low"] != 1 or enables["locked"]["tail_en"] != 1:
         raise BenchFailure(f"the logic is not in low gear with the tail on in its locked window: {enables['locked']}")
     locked, standby = parallel([
         (analog_locked, (corner, folder / "locked", codes, enables["locked"])),
         (analog_standby, (corner, folder / "standby", codes, enables["standby"])),
     ], workers=2)
-    analog_minutes = usage()[0] - search_minutes
+    analog_minutes = usage()[0] - cells_minutes
     # The coarse and fine codes come from the logic's model, whose tables were taken at tt, so only there must
     # they put the reference inside its range. Elsewhere the figures are those of the same codes.
     if corner.name == "tt" and not 147e6 <= locked["reference_hz"] <= 153e6:
@@ -926,13 +922,13 @@ def power(corner):
     print(f"logic_fine_changes = {fines}")
     print(f"logic_cells = {len(netlist.cells) - trees}")
     print(f"tree_buffers = {trees}")
-    print(f"search_and_cells_cpu_minutes = {search_minutes:.2f}")
+    print(f"cells_cpu_minutes = {cells_minutes:.2f}")
     print(f"analog_decks_cpu_minutes = {analog_minutes:.2f}")
     for line in table_lines(table["locked"], table["standby"]):
         print(line)
     record = {"corner": corner.name, "codes": codes, "table_mw": table, "logic": logic, "energies": energies,
               "wire_load": wires[0], "analog_locked": locked, "analog_standby": standby, "enables": enables,
-              "tail_search_reads": search["reads"]}
+              "tail_code": tail}
     (folder / "power.json").write_text(json.dumps(record, indent=1))
     (folder / "power_table.md").write_text("\n".join(table_lines(table["locked"], table["standby"])) + "\n")
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")

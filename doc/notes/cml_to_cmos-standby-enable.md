@@ -15,3 +15,9 @@ The input pair still sees the divider's outputs, which rise to 1.34 V at fast (s
 ## Not kept in the top
 
 The footer and the hold of sq were taken out with the clock rail (CI run of a821e92) and did not come back with it. The footer weakened the squaring inverter on its rail so much that stage 1 divided by three at slow (design note "cml_to_cmos: output on its own rail too weak for stage 1 at slow"). The output rail and the `on` node that enables it are back, so the converter draws from the rail's PMOS diode in standby, a few uA, but has no enable of its own.
+
+## An enable on vdd, not kept
+
+A later enable kept the whole converter on vdd. A footer under the squaring NMOS and small PMOS holds on sq and amp switched from a copy of en delayed by about 5.5 ns, and g followed sq through the bias resistor, so the output sat low in standby. The delay let the 0.4 V rise of amp at the entry reach g while g still sat near its trip point. Holding g from en directly took it to 1.458 V at fast (stress bench, schematic). On the divider testbench at tt the converter drew 1.1 nA in standby and 0.53 mA running, its periods settled within 2% 14.2 ns after en, and the chain divided by 32 and 64 after the wake. The power bench at tt read 0.0000 mW for the dividers in standby and 0.123 mW for the whole IP (schematic). The enable's own devices still read 1.2601 to 1.2656 V at fast (stress bench, schematic).
+
+It was built on the converter as it stood before its output moved onto its own rail again, and it was not merged with that version, whose squaring inverter has no footer so that stage 1 keeps enough clock swing at slow (design note "cml_to_cmos: output on its own rail too weak for stage 1 at slow"). A footer on the rail version needs the squaring stage twice as wide, checked in the whole top at slow.

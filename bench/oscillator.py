@@ -21,8 +21,8 @@ def other_temperature(temperature):
 
 
 def swing_figures(search):
-    """Swing a side and frequency at the chosen code, and the swing's settling to 1 % after the start-up kick
-    and after the last code change."""
+    """Swing a side and frequency at the chosen code, and the swing's settling to 1 % after the start-up kick,
+    the last code change and the detector's turn-off."""
     time, difference = search["time"], search["difference"]
     middles, amplitudes = measure.cycle_amplitudes(time, difference)
     swing = amplitudes / 2
@@ -32,19 +32,21 @@ def swing_figures(search):
         raise BenchFailure("fewer than ten oscillator cycles in the swing window")
     final = float(np.mean(swing[late]))
     frequency = measure.window_frequency(time, difference, end - SWING_WINDOW, end)
-    settles = {}
+    # The swing moves at the kick, at the last code change and when the detector and its bias leg turn off
+    # after the last read, so each is settled on its own: the start code up to the first read, the last code up
+    # to the last read, and the held code against the hold's mean.
     change = search["change_s"]
-    held = middles <= end
+    off = search["reads"][-1][0]
+    segments = [("startup", KICK_TIME, search["reads"][0][0])]
+    if 0 < change < off:
+        segments.append(("code_step", change, off))
+    segments.append(("code_step" if change == off else "amp_off", off, end))
+    settles = {}
     try:
-        if change > 0:
-            # the start code's own segment, read up to the first change
-            first = middles < search["reads"][0][0]
-            settles["startup"] = measure.settling_time(middles[first], swing[first], KICK_TIME, SETTLE_TOLERANCE)
-            settles["code_step"] = measure.settling_time(middles[held], swing[held], change, SETTLE_TOLERANCE,
-                                                         final=final)
-        else:
-            settles["startup"] = measure.settling_time(middles[held], swing[held], KICK_TIME, SETTLE_TOLERANCE,
-                                                       final=final)
+        for name, begin, stop in segments:
+            inside = (middles >= begin) & (middles <= stop)
+            settles[name] = measure.settling_time(middles[inside], swing[inside], begin, SETTLE_TOLERANCE,
+                                                  final=final if stop == end else None)
     except ValueError:
         # still moving at the end of a segment: not settled within it
         settles = {"unsettled": TAIL_DWELL}

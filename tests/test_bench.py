@@ -14,6 +14,7 @@ import cosim  # noqa: E402
 import decks  # noqa: E402
 import loop  # noqa: E402
 import model_fit  # noqa: E402
+import oscillator  # noqa: E402
 import tank  # noqa: E402
 from decks import BenchFailure, PARKED, fine_lines, log_errors  # noqa: E402
 
@@ -201,3 +202,26 @@ def test_preset_codes_no_file(tmp_path, monkeypatch):
     monkeypatch.setattr(decks, "CODES", tmp_path / "absent.json")
     with pytest.raises(BenchFailure):
         decks.preset_codes(NamedCorner("tt"))
+
+
+# SWING SETTLING
+
+def synthetic_search(amplitude, end=60e-9, reads=((40e-9, 2, 0, 0),), change=0.0):
+    time = np.arange(0.0, end, 2e-12)
+    return {"code": 2, "reads": list(reads), "change_s": change, "end_s": end, "segments": [], "time": time,
+            "difference": amplitude(time) * np.sin(2 * np.pi * 4.8e9 * time)}
+
+
+def test_swing_settles_after_the_detector_turns_off():
+    # 10 % drop at the detector's turn-off with a 1 ns time constant: within 1 % after about 2.3 ns
+    def amplitude(time):
+        return np.where(time < 40e-9, 1.1, 1.0 + 0.1 * np.exp(-np.clip(time - 40e-9, 0, None) / 1e-9))
+    settles = oscillator.swing_figures(synthetic_search(amplitude))["settle_s"]
+    assert settles["startup"] < 0.5e-9
+    assert 1.8e-9 < settles["amp_off"] < 3.2e-9
+
+
+def test_swing_still_moving_at_a_read_is_unsettled():
+    def amplitude(time):
+        return 1.0 + 0.2 * time / 60e-9
+    assert "unsettled" in oscillator.swing_figures(synthetic_search(amplitude))["settle_s"]

@@ -82,25 +82,25 @@ The bank restore testbench now shows its floating node dipping to −58.5 mV at 
 
 The power bench (`bench/pll_bench.py power`, bench `power`) gives the rows locked_power and standby_power at tt. It runs the analog top and the logic in separate decks whose powers add, because the logic's netlist on transistors is far too slow in one deck (design note "Logic power: the whole netlist on transistors was not kept").
 
-- The analog decks run every block's schematic on transistors from a copy of `spice/pll_top.sp` in which each contributor has a supply of its own and each bias leg runs through a meter. The bias's share includes iref (20 µA from vdd). In lock the tail code comes from the tail search against the transistor amplitude detector at the START codes, the coarse and fine codes from the logic's lock, and the reference is started at the divider's own counted period and aligned with its edge. The currents are averaged over two reference periods. In standby the enables, div_preset and the codes are the logic's own in STANDBY, and the reference keeps running into the detector.
+- The analog decks run every block's schematic on transistors from a copy of `spice/pll_top.sp` in which each contributor has a supply of its own and each bias leg runs through a meter. The bias's share includes iref (20 µA from vdd). In lock the tail code is the loop bench's preset (`make loop-codes`), which the model bench's tail search against the transistor amplitude detector at the START codes checks at tt, the coarse and fine codes come from the logic's lock, and the reference is started at the divider's own counted period and aligned with its edge. The currents are averaged over two reference periods. In standby the enables, div_preset and the codes are the logic's own in STANDBY, and the reference keeps running into the detector.
 - The logic is `pll_control` mapped by Yosys onto the kit's cells with the typical Liberty (`make synth`, into `build/synth/`). A gate-level run of that netlist in Icarus, around the logic bench's model at tt, takes it from enable through lock and into standby, and counts every cell's output toggles over 256 reference cycles in each state (clocks at 150 and 75 MHz, low-gear decisions, fine code moving). One ngspice deck measures every kit cell type that the netlist uses on its own transistor netlist (energy per output toggle, a flop's energy per clock cycle, leakage), and the bench adds them over the toggles, with each net's load from the Liberty's pin capacitances and wire-load model. Buffer trees keep every net to the Liberty's default fanout of 8, standing in for the flow's clock tree and fanout repair until its netlist replaces this one.
 
-Figures from the power bench in the CI run of 8900500 (schematic analog, logic from its synthesised netlist by cell energies), as the bench writes them:
+Figures from the power bench run by hand at tt on 64a8334, with the clock rail back in the top and the amplitude detector's bias leg on amp_en (schematic analog, logic from its synthesised netlist by cell energies), as the bench writes them:
 
 | contributor | locked (mW) | standby (mW) |
 |---|---|---|
-| bias | 0.4777 | 0.0473 |
-| core | 11.3685 | 0.0068 |
+| bias | 0.4652 | 0.0473 |
+| core | 11.3688 | 0.0068 |
 | banks | 0.8677 | 0.0179 |
-| buffer | 5.2995 | 0.0068 |
-| dividers | 2.7321 | 0.0615 |
-| detector | 0.0689 | 0.0345 |
+| buffer | 5.2993 | 0.0068 |
+| dividers | 3.9188 | 0.0036 |
+| detector | 0.0671 | 0.0345 |
 | amp_det | 0.0000 | 0.0000 |
 | decap | 0.0000 | 0.0000 |
-| logic | 4.2893 | 0.0098 |
-| total | 25.1036 | 0.1845 |
+| logic | 4.5478 | 0.0098 |
+| total | 26.5346 | 0.1266 |
 
-Locked power is 25.1 mW against 36 mW and standby 0.185 mW against 0.3 mW, both met. In standby the logic's clocks are stopped, so the logic draws leakage only. The largest standby shares are the converter's self-biased inverter in the dividers (0.062 mW, it has no enable), the bias's keep-alive (0.047 mW, iref included) and the reference still clocking the detector (0.034 mW). The run chose tail code 2 and locked at the logic's codes, with the reference placed at the divider's own counted period. The detector held one decision through the two measured periods, so the proportional halves did not switch in the analog deck. The amplitude detector's bias leg carries 10.4 µA in lock with the detector off (design note "Amplitude detector's bias leg stays on in lock"). The bench runs at tt alone, since both rows are set there, and took 9.5 CPU-minutes, over its budget of 5: the tail search and the cell deck take 5.3 of them and the analog decks 4.2. The logic's figure leaves out glitches, since the gate-level run has no delays.
+Locked power is 26.5 mW against 36 mW and standby 0.127 mW against 0.3 mW, both met. In standby the logic's clocks are stopped, so the logic draws leakage only. The largest standby shares are the bias's keep-alive (0.047 mW, iref included) and the reference still clocking the detector (0.035 mW). The converter's squaring inverter and output now run on a rail of their own that falls to a diode level in standby, so the dividers draw 0.004 mW there, against 0.062 mW in the CI run of 8900500. In lock the two clock rails add about 1.2 mW to the dividers. The amplitude detector's bias leg follows amp_en, so it carries nothing in lock (design note "Amplitude detector's bias leg switched by amp_en"). The detector held one decision through the two measured periods, so the proportional halves did not switch in the analog deck. The bench runs at tt alone, since both rows are set there, and took 4.6 CPU-minutes: the cell deck 0.9 and the analog decks 3.8 (design note "Power bench over its CPU budget"). The logic's figure leaves out glitches, since the gate-level run has no delays.
 
 ## Thin-oxide stress
 

@@ -256,12 +256,15 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - breaks standby power
      - No clock in standby, SPI and registers on spi_sclk, cml_to_cmos off in standby.
      - standby testbench in the logic bench (``standby_clock_edges``); bench ``power`` at tt (``standby_mw``,
-       ``locked_mw``); cml_to_cmos's enable pending (``standby``)
+       ``locked_mw``); the amplitude detector's bias leg on amp_en (design note "Amplitude detector's bias leg
+       switched by amp_en"); cml_to_cmos's enable pending (``standby``)
    * - R28
      - CI grows past its budget as the benches land.
      - CI time
      - Tuning folded into the model bench, budgets a bench and corner.
-     - ``.ci/run``'s CPU table; pending (``ci_budget``)
+     - ``.ci/run``'s CPU table (CI run of 28cab77, 192.0 CPU-minutes, 1957 s); loop bench at preset codes from
+       ``make loop-codes`` with its steps in two decks; power bench at the preset tail code; pending
+       (``ci_budget``)
    * - R29
      - The restart phase and a two-window lock flag leave relock at 2.07 to 2.12 µs.
      - breaks relock

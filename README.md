@@ -18,7 +18,7 @@ The loop locks at the typical, slow and fast corners. The oscillator is fed from
 
 ## Results
 
-The benches `model`, `loop` and `stress` are `bench/pll_bench.py`, which signoff runs at every corner, `power` runs at tt alone, and `logic` is `bench/logic.py`, which runs at no corner. The figures below come from the `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit 8900500, whose spec check ended OPEN with every failure on the pending list. Schematic means the blocks' SPICE netlists with kit devices and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The settling run has the behavioural oscillator and dividers (model) with the transistor detector and the RTL. The transistor run has every analog block on transistors with the RTL. The logic bench runs `pll_control` in Icarus against a phase-domain model whose tables come from the model bench's records at tt (`doc/logic-bench.md`).
+The benches `model`, `loop` and `stress` are `bench/pll_bench.py`, which signoff runs at every corner, `power` runs at tt alone, and `logic` is `bench/logic.py`, which runs at no corner. The figures below come from the `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit 28cab77, whose spec check ended OPEN with every failure on the pending list. Schematic means the blocks' SPICE netlists with kit devices and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The settling run has the behavioural oscillator and dividers (model) with the transistor detector and the RTL. The transistor run has every analog block on transistors with the RTL. The logic bench runs `pll_control` in Icarus against a phase-domain model whose tables come from the model bench's records at tt (`doc/logic-bench.md`).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -26,29 +26,31 @@ The benches `model`, `loop` and `stress` are `bench/pll_bench.py`, which signoff
 | bank_high, highest frequency (GHz) | at least 4.92 | 5.109 | 4.956 | 5.234 | bench model (tuning part), schematic |
 | fine_span, smallest fine range in local coarse steps | at least 2 | 2.90 | 2.56 | 3.31 | bench model (tuning part), schematic |
 | coarse step, smallest and largest (MHz) | | 7.7 to 14.9 | 7.9 to 15.8 | 7.3 to 13.7 | bench model (tuning part), schematic |
-| restore after the worst coarse step (ns) | | 12.3 | 13.5 | 6.3 | bench model (tuning part), schematic |
+| restore after the worst coarse step (ns) | | 12.6 | 13.7 | 6.1 | bench model (tuning part), schematic |
 | tail code chosen at coarse 32, fine 128 (corner's temperature, 40 °C inward) | | 2, 2 | 5, 5 | 1, 1 | bench model, tail search against the transistor amp_det, schematic |
-| swing a side at that code (V) | 0.4 to 0.62 | 0.551, 0.542 | 0.482, 0.556 | 0.561, 0.552 | bench model, schematic |
-| swing settled to 1% (ns) | under 20 | 5.8 | 12.1 | 3.5 | bench model, schematic |
+| swing a side at that code (V) | 0.4 to 0.62 | 0.550, 0.542 | 0.482, 0.556 | 0.561, 0.552 | bench model, schematic |
+| swing settled to 1% after the kick, the last code change and the detector's turn-off (ns) | under 20 | 5.8 | 12.1 | 3.5 | bench model, schematic, recomputed from the run's own decks (see below) |
 | drift at the START codes for 40 °C (MHz) | | −23.4 | −14.0 | −19.1 | bench model, schematic |
-| lock_typical, lock: wander over 32 cycles after the crossing (ps) | at most 20 | 0.496 | 0.568 | 0.666 | bench loop, settling run, model and schematic detector |
+| lock_typical, lock: wander over 32 cycles after the crossing (ps) | at most 20 | 0.644 | 0.443 | 0.702 | bench loop, settling run, model and schematic detector |
 | lock_typical_transistors, lock_transistors: bad cycles | 0 | 0 | 0 | 0 | bench loop, transistor run, schematic |
-| model_agreement: correction rate, transistors against model (%) | at most 20 | 1.68 | 2.13 | 0.67 | bench loop, schematic and model |
-| fit residual against 10% of the smallest step (kHz) | | 1.28 | 5.31 | 1.64 | bench loop, schematic |
-| count against the tank deck at the same codes (MHz) | | 0.016 | 0.035 | 0.000 | bench loop, schematic |
-| oxide_stress: largest voltage across a thin-oxide device (V) | at most 1.26 | 1.476 | 1.439 | 1.550 | bench stress, schematic, pending |
-| locked_power (mW) | at most 36 | 25.10 | | | bench power, schematic and synthesised logic |
-| standby_power (mW) | at most 0.3 | 0.185 | | | bench power, schematic and synthesised logic |
-| logic_bench: failed cases (listed misses apart) | 0 | 0 (8 listed) | | | bench logic, RTL and model |
+| model_agreement: correction rate, transistors against model (%) | at most 20 | 1.04 | 3.95 | 0.72 | bench loop, schematic and model |
+| fit residual against 10% of the smallest step (kHz) | | 4.02 | 3.96 | 3.27 | bench loop, schematic |
+| count against the tank deck at the same codes (MHz) | | 0.052 | 0.157 | 0.015 | bench loop, schematic |
+| oxide_stress: largest voltage across a thin-oxide device (V) | at most 1.26 | 1.426 | 1.343 | 1.509 | bench stress, schematic, pending |
+| locked_power (mW) | at most 36 | 26.53 | | | bench power, schematic and synthesised logic |
+| standby_power (mW) | at most 0.3 | 0.127 | | | bench power, schematic and synthesised logic |
+| logic_bench: failed cases (listed misses apart) | 0 | 0 (6 listed) | | | bench logic, RTL and model |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | bench logic, RTL in Icarus |
 | out_of_range: cases without the error flag or with lock | 0 | 0 | | | bench logic, RTL and model |
 | out_of_range_cases | at least 4 | 6 | | | bench logic |
 
-In the loop bench the tail search chose codes 2, 5 and 1 at tt, slow and fast, the scan chose coarse 24, 10 and 40 with fine codes 97, 125 and 153, and the transistor run took references of 149.982, 150.123 and 149.994 MHz from its own count. The settling runs, from a 20 ps offset, crossed zero after 101, 114 and 94 cycles and the detector reversed 14, 11 and 13 times in the 32 judged cycles. The transistor run corrected at 0.166, 0.148 and 0.187 ps a cycle, against 0.169, 0.145 and 0.186 ps a cycle for the model at the same codes.
+The loop bench starts at the preset codes of `make loop-codes` (`bench/corners/loop_codes.json`): tail codes 2, 5 and 1 at tt, slow and fast from the logic's tail search at the START codes, and coarse 24, 10 and 40 with fine codes 89, 121 and 149 from a coarse scan at that tail code. The model bench's tail search fails when its code differs from the table's, and it chose the same codes in the run. The transistor runs took references of 149.945, 150.104 and 149.977 MHz from their own count. The settling runs, from a 20 ps offset, crossed zero after 103, 135 and 92 cycles and the detector reversed 11, 11 and 14 times in the 32 judged cycles. The transistor runs corrected at 0.167, 0.156 and 0.192 ps a cycle, against 0.169, 0.150 and 0.190 ps a cycle for the model at the same codes. With TSPC stages 1 to 3 on the clock rail the count at slow still reads 0.157 MHz from the tank deck, since the rail settles during the count (`signoff/pending`, `count_rail_settling`).
 
-In the logic bench the worst cold lock took 64.8 µs and the worst wake to the lock flag 1.71 µs on the measured straight drift (−23.4 MHz for 40 °C at tt) in the CI run. The oscillator's drift from −40 to 140 °C has since been measured at tt (`make drift-curve`, schematic, 51.1 CPU-minutes): at the tail code the search chooses at each temperature it falls 120.5 MHz and leaves the straight line through the trims at −40 and 125 °C by up to 7.4 MHz, and one tail code moves the frequency by 5 to 18 MHz. On that curve the logic bench's wakes relock in 1.28 to 1.86 µs, and on the straight drift in 1.24 to 1.57 µs. The first wakes at a new temperature on an assumed curve of the first schematic's shape take up to 5.81 µs and stay listed (`tests/cases/logic_misses.txt`, pending `relock_curve`). These figures come from `python3 bench/logic.py` on commit 30c4e44, where the wake's shift is clamped to two fine ranges, MIDDLE holds its integral while it pulls in the phase it inherits, and the window margin is written from the curve. The worst phase excursion of a coarse step from lock is 0.8 ps, the longest entry into STANDBY 56.6 ns, and no clock edge runs in the logic while it sleeps.
+The run printed a swing settling of 44.3 ns at tt, where the detector's bias leg now turns off with amp_en after the last read and moves the swing by more than 1% for about 4 ns. The bench then judged the swing from the last code change to the end of the hold. It now settles each event on its own, and on the run's own tail search decks (read back from the run's folders) this gives 4.9, 1.2 and 3.9 ns for the kick, the last code change and the turn-off at tt, 5.8 and 4.5 ns for the kick and the turn-off 40 °C away, at most 12.1 ns at slow and 3.5 ns at fast; the table carries these.
 
-Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In that run the model bench took 20.1, 17.3 and 21.1 CPU-minutes at tt, slow and fast, the loop bench 27.8, 25.1 and 27.6, the stress bench 3.0, 2.7 and 3.1, the power bench 9.5 at tt and the logic bench 0.6. The spec check took 1507 s of wall time and the faults check 922 s after it, with the detector fault's rerun of the loop bench at 24.7 CPU-minutes. The benches took 183.1 CPU-minutes in all, within the 200 that CI aims at, but the whole run took 2521 s, over its 30 minutes (`signoff/pending`, `ci_budget`). Both planted faults were caught (detector inputs swapped at the detector, `tests/faults/detector_inputs_swapped.patch`; the code window's fast bound inverted, `tests/faults/window_fast_bound_inverted.patch`). The cuts that brought the CPU down from 257 minutes are in the design note "Loop and model benches cut towards the CI budget".
+In the logic bench of the CI run of 28cab77 the worst cold lock took 64.66 µs and the worst wake to the lock flag 1.86 µs, with no failed case and six listed misses. The oscillator's drift from −40 to 140 °C has since been measured at tt (`make drift-curve`, schematic, 51.1 CPU-minutes): at the tail code the search chooses at each temperature it falls 120.5 MHz and leaves the straight line through the trims at −40 and 125 °C by up to 7.4 MHz, and one tail code moves the frequency by 5 to 18 MHz. On that curve the logic bench's wakes relock in 1.28 to 1.86 µs, and on the straight drift in 1.24 to 1.57 µs. The first wakes at a new temperature on an assumed curve of the first schematic's shape take up to 5.81 µs and stay listed (`tests/cases/logic_misses.txt`, pending `relock_curve`). The logic there is that of commit 30c4e44, where the wake's shift is clamped to two fine ranges, MIDDLE holds its integral while it pulls in the phase it inherits, and the window margin is written from the curve. The worst phase excursion of a coarse step from lock is 0.8 ps, the longest entry into STANDBY 56.6 ns, and no clock edge runs in the logic while it sleeps.
+
+Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In the CI run of 28cab77 the model bench took 21.9, 18.3 and 23.3 CPU-minutes at tt, slow and fast, the loop bench 29.6, 29.1 and 29.0, the stress bench 3.1, 2.7 and 3.1, the power bench 5.2 at tt and the logic bench 0.6. The build and the tests took 93 s, the spec check 1293 s and the faults check 570 s after it, with the detector fault's rerun of the loop bench at 25.4 CPU-minutes. The benches took 192.0 CPU-minutes in all, within the 200 that CI aims at, but the whole run took 1957 s, over its 30 minutes (`signoff/pending`, `ci_budget`). Both planted faults were caught: with the detector's inputs swapped the transistor run at tt read 20 bad cycles (`tests/faults/detector_inputs_swapped.patch`), and the code window's fast bound inverted failed the logic bench (`tests/faults/window_fast_bound_inverted.patch`). The cuts made and tried are in the design notes "Loop and model benches cut towards the CI budget" and "Power bench over its CPU budget".
 
 ![tuning](doc/tuning.png)
 

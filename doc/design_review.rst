@@ -262,7 +262,7 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - CI grows past its budget as the benches land.
      - CI time
      - Tuning folded into the model bench, budgets a bench and corner.
-     - ``.ci/run``'s CPU table (CI run of 28cab77, 192.0 CPU-minutes, 1957 s); loop bench at preset codes from
+     - ``.ci/run``'s CPU table (CI run of 21554c2, 178.2 CPU-minutes, 1776 s); loop bench at preset codes from
        ``make loop-codes`` with its steps in two decks; power bench at the preset tail code; pending
        (``ci_budget``)
    * - R29

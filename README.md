@@ -18,7 +18,7 @@ The loop locks at the typical, slow and fast corners. The oscillator is fed from
 
 ## Results
 
-The benches `model`, `loop` and `stress` are `bench/pll_bench.py`, which signoff runs at every corner, `power` runs at tt alone, and `logic` is `bench/logic.py`, which runs at no corner. The figures below come from the `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit 28cab77, whose spec check ended OPEN with every failure on the pending list. Schematic means the blocks' SPICE netlists with kit devices and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The settling run has the behavioural oscillator and dividers (model) with the transistor detector and the RTL. The transistor run has every analog block on transistors with the RTL. The logic bench runs `pll_control` in Icarus against a phase-domain model whose tables come from the model bench's records at tt (`doc/logic-bench.md`).
+The benches `model`, `loop` and `stress` are `bench/pll_bench.py`, which signoff runs at every corner, `power` runs at tt alone, and `logic` is `bench/logic.py`, which runs at no corner. The figures below come from the `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit 21554c2, whose spec check ended OPEN with every failure on the pending list. Schematic means the blocks' SPICE netlists with kit devices and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The settling run has the behavioural oscillator and dividers (model) with the transistor detector and the RTL. The transistor run has every analog block on transistors with the RTL. The logic bench runs `pll_control` in Icarus against a phase-domain model whose tables come from the model bench's records at tt (`doc/logic-bench.md`).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -29,7 +29,7 @@ The benches `model`, `loop` and `stress` are `bench/pll_bench.py`, which signoff
 | restore after the worst coarse step (ns) | | 12.6 | 13.7 | 6.1 | bench model (tuning part), schematic |
 | tail code chosen at coarse 32, fine 128 (corner's temperature, 40 °C inward) | | 2, 2 | 5, 5 | 1, 1 | bench model, tail search against the transistor amp_det, schematic |
 | swing a side at that code (V) | 0.4 to 0.62 | 0.550, 0.542 | 0.482, 0.556 | 0.561, 0.552 | bench model, schematic |
-| swing settled to 1% after the kick, the last code change and the detector's turn-off (ns) | under 20 | 5.8 | 12.1 | 3.5 | bench model, schematic, recomputed from the run's own decks (see below) |
+| swing settled to 1% after the kick, the last code change and the detector's turn-off (ns) | under 20 | 5.8 | 12.1 | 3.5 | bench model, schematic |
 | drift at the START codes for 40 °C (MHz) | | −23.4 | −14.0 | −19.1 | bench model, schematic |
 | lock_typical, lock: wander over 32 cycles after the crossing (ps) | at most 20 | 0.644 | 0.443 | 0.702 | bench loop, settling run, model and schematic detector |
 | lock_typical_transistors, lock_transistors: bad cycles | 0 | 0 | 0 | 0 | bench loop, transistor run, schematic |
@@ -46,11 +46,11 @@ The benches `model`, `loop` and `stress` are `bench/pll_bench.py`, which signoff
 
 The loop bench starts at the preset codes of `make loop-codes` (`bench/corners/loop_codes.json`): tail codes 2, 5 and 1 at tt, slow and fast from the logic's tail search at the START codes, and coarse 24, 10 and 40 with fine codes 89, 121 and 149 from a coarse scan at that tail code. The model bench's tail search fails when its code differs from the table's, and it chose the same codes in the run. The transistor runs took references of 149.945, 150.104 and 149.977 MHz from their own count. The settling runs, from a 20 ps offset, crossed zero after 103, 135 and 92 cycles and the detector reversed 11, 11 and 14 times in the 32 judged cycles. The transistor runs corrected at 0.167, 0.156 and 0.192 ps a cycle, against 0.169, 0.150 and 0.190 ps a cycle for the model at the same codes. With TSPC stages 1 to 3 on the clock rail the count at slow still reads 0.157 MHz from the tank deck, since the rail settles during the count (`signoff/pending`, `count_rail_settling`).
 
-The run printed a swing settling of 44.3 ns at tt, where the detector's bias leg now turns off with amp_en after the last read and moves the swing by more than 1% for about 4 ns. The bench then judged the swing from the last code change to the end of the hold. It now settles each event on its own, and on the run's own tail search decks (read back from the run's folders) this gives 4.9, 1.2 and 3.9 ns for the kick, the last code change and the turn-off at tt, 5.8 and 4.5 ns for the kick and the turn-off 40 °C away, at most 12.1 ns at slow and 3.5 ns at fast; the table carries these.
+The CI run of 28cab77, with the same design, printed a swing settling of 44.3 ns at tt, where the detector's bias leg now turns off with amp_en after the last read and moves the swing by more than 1% for about 4 ns. The bench then judged the swing from the last code change to the end of the hold. It now settles each event on its own, and in the CI run of 21554c2 the kick, the last code change and the turn-off settle in 4.9, 1.2 and 3.9 ns at tt (5.8 and 4.5 ns for the kick and the turn-off 40 °C away), within 12.1 ns at slow and 3.5 ns at fast. Every other figure of the two runs is the same.
 
-In the logic bench of the CI run of 28cab77 the worst cold lock took 64.66 µs and the worst wake to the lock flag 1.86 µs, with no failed case and six listed misses. The oscillator's drift from −40 to 140 °C has since been measured at tt (`make drift-curve`, schematic, 51.1 CPU-minutes): at the tail code the search chooses at each temperature it falls 120.5 MHz and leaves the straight line through the trims at −40 and 125 °C by up to 7.4 MHz, and one tail code moves the frequency by 5 to 18 MHz. On that curve the logic bench's wakes relock in 1.28 to 1.86 µs, and on the straight drift in 1.24 to 1.57 µs. The first wakes at a new temperature on an assumed curve of the first schematic's shape take up to 5.81 µs and stay listed (`tests/cases/logic_misses.txt`, pending `relock_curve`). The logic there is that of commit 30c4e44, where the wake's shift is clamped to two fine ranges, MIDDLE holds its integral while it pulls in the phase it inherits, and the window margin is written from the curve. The worst phase excursion of a coarse step from lock is 0.8 ps, the longest entry into STANDBY 56.6 ns, and no clock edge runs in the logic while it sleeps.
+In the logic bench of the CI run of 21554c2 the worst cold lock took 64.66 µs and the worst wake to the lock flag 1.86 µs, with no failed case and six listed misses. The oscillator's drift from −40 to 140 °C has since been measured at tt (`make drift-curve`, schematic, 51.1 CPU-minutes): at the tail code the search chooses at each temperature it falls 120.5 MHz and leaves the straight line through the trims at −40 and 125 °C by up to 7.4 MHz, and one tail code moves the frequency by 5 to 18 MHz. On that curve the logic bench's wakes relock in 1.28 to 1.86 µs, and on the straight drift in 1.24 to 1.57 µs. The first wakes at a new temperature on an assumed curve of the first schematic's shape take up to 5.81 µs and stay listed (`tests/cases/logic_misses.txt`, pending `relock_curve`). The logic there is that of commit 30c4e44, where the wake's shift is clamped to two fine ranges, MIDDLE holds its integral while it pulls in the phase it inherits, and the window margin is written from the curve. The worst phase excursion of a coarse step from lock is 0.8 ps, the longest entry into STANDBY 56.6 ns, and no clock edge runs in the logic while it sleeps.
 
-Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In the CI run of 28cab77 the model bench took 21.9, 18.3 and 23.3 CPU-minutes at tt, slow and fast, the loop bench 29.6, 29.1 and 29.0, the stress bench 3.1, 2.7 and 3.1, the power bench 5.2 at tt and the logic bench 0.6. The build and the tests took 93 s, the spec check 1293 s and the faults check 570 s after it, with the detector fault's rerun of the loop bench at 25.4 CPU-minutes. The benches took 192.0 CPU-minutes in all, within the 200 that CI aims at, but the whole run took 1957 s, over its 30 minutes (`signoff/pending`, `ci_budget`). Both planted faults were caught: with the detector's inputs swapped the transistor run at tt read 20 bad cycles (`tests/faults/detector_inputs_swapped.patch`), and the code window's fast bound inverted failed the logic bench (`tests/faults/window_fast_bound_inverted.patch`). The cuts made and tried are in the design notes "Loop and model benches cut towards the CI budget" and "Power bench over its CPU budget".
+Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In the CI run of 21554c2 the model bench took 20.2, 17.4 and 20.9 CPU-minutes at tt, slow and fast, the loop bench 27.7, 26.4 and 26.1, the stress bench 3.0, 2.6 and 3.1, the power bench 5.1 at tt and the logic bench 0.6. The spec check took 1204 s and the faults check 546 s after it, with the detector fault's rerun of the loop bench at 24.5 CPU-minutes, and the tests ran beside them. The benches took 178.2 CPU-minutes and the whole run 1776 s, within the 200 CPU-minutes and the 30 minutes that CI aims at, with 24 s to spare. The run of 28cab77, with the tests before signoff, took 1957 s and 192.0 CPU-minutes (`signoff/pending`, `ci_budget`). Both planted faults were caught: with the detector's inputs swapped the transistor run at tt read 20 bad cycles (`tests/faults/detector_inputs_swapped.patch`), and the code window's fast bound inverted failed the logic bench (`tests/faults/window_fast_bound_inverted.patch`). The cuts made and tried are in the design notes "Loop and model benches cut towards the CI budget" and "Power bench over its CPU budget".
 
 ![tuning](doc/tuning.png)
 
@@ -151,7 +151,7 @@ pip install -r requirements.txt && make
 pip install -r requirements.txt && python3 -m pytest -q tests
 ```
 
-`.ci/run` builds everything from source, runs the tests and then `signoff run` on each configuration in `signoff/`.
+`.ci/run` builds everything from source, then runs the tests beside `signoff run` on each configuration in `signoff/` and reports both.
 
 ## Layout of the repository
 

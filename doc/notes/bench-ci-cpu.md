@@ -27,3 +27,7 @@ At tt the bench then took 7.9 minutes of wall time and 23.5 CPU-minutes, with th
 ## Where the cost is now
 
 At fast the loop bench took 30.2 CPU-minutes and 20.2 minutes of wall time by hand: the tail search with the coarse scan 428 s (three tail steps), the detector sweep 99 s, the fit 289 s, the transistor deck 779 s, the settling run 156 s and the model's own runs 61 s. The tail search and the transistor deck are most of it. The search follows the logic's steps and reads, and the transistor deck holds the count and twenty closed cycles on every analog block, so neither has been shortened further.
+
+## CI after the preset codes
+
+With the clock rail back in the top, each step deck takes 464 to 499 CPU-seconds, so the loop bench took 26.1 to 27.7 CPU-minutes a corner in the CI run of 21554c2, still over its 20. The spec check took 1204 s for about 150 CPU-minutes of benches, close to what 8 cores allow, and the faults check 546 s, which is the loop bench's chain at tt (detector threshold, then a step deck). With the tests run beside signoff the whole run took 1776 s and 178.2 CPU-minutes. The run of 28cab77, with the same benches and the tests before signoff, took 1957 s and 192.0 CPU-minutes on the same machine, so the 30 minutes are met with little to spare.

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from decks import ROOT, BenchFailure, Corner, step, usage  # noqa: E402
+from decks import ROOT, BenchFailure, Corner, run_bench, step  # noqa: E402
 from tank import scheduled_run  # noqa: E402
 
 TABLES = ROOT / "tests" / "cases" / "model_tables_tt.txt"
@@ -102,12 +102,4 @@ if __name__ == "__main__":
     parser.add_argument("--tail", type=int, default=2)
     parser.add_argument("--fine", type=int, default=236)
     arguments = parser.parse_args()
-    try:
-        coarse_step(Corner(arguments.corner), arguments.tail, arguments.fine)
-    except (BenchFailure, ValueError) as failure:
-        print(f"bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
-    finally:
-        minutes, megabytes = usage()
-        print(f"cpu_minutes = {minutes:.2f}")
-        print(f"peak_memory_mb = {megabytes:.0f}")
+    run_bench(lambda: coarse_step(Corner(arguments.corner), arguments.tail, arguments.fine))

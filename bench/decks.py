@@ -5,6 +5,7 @@ import re
 import resource
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -116,6 +117,20 @@ def parallel(jobs, workers=WORKERS):
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         futures = [pool.submit(function, *arguments) for function, arguments in jobs]
         return [future.result() for future in futures]
+
+
+def run_bench(bench):
+    """A bench run from the command line: a failure is printed and ends it with exit 1, and its CPU minutes and
+    peak memory are printed either way."""
+    try:
+        bench()
+    except (BenchFailure, ValueError) as failure:
+        print(f"bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
+    finally:
+        minutes, megabytes = usage()
+        print(f"cpu_minutes = {minutes:.2f}")
+        print(f"peak_memory_mb = {megabytes:.0f}")
 
 
 def usage():

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from decks import ROOT, WORKERS, BenchFailure, Corner, parallel, tail_lines, usage  # noqa: E402
+from decks import ROOT, WORKERS, Corner, parallel, run_bench, tail_lines  # noqa: E402
 from oscillator import START_COARSE, START_FINE, SWING_WINDOW, swing_figures  # noqa: E402
 from tank import TAIL_HOLD, TAIL_START, tail_search  # noqa: E402
 
@@ -93,12 +93,4 @@ if __name__ == "__main__":
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--output", default=str(OUTPUT))
     arguments = parser.parse_args()
-    try:
-        drift_curve(Corner(arguments.corner), Path(arguments.output))
-    except (BenchFailure, ValueError) as failure:
-        print(f"bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
-    finally:
-        minutes, megabytes = usage()
-        print(f"cpu_minutes = {minutes:.2f}")
-        print(f"peak_memory_mb = {megabytes:.0f}")
+    run_bench(lambda: drift_curve(Corner(arguments.corner), Path(arguments.output)))

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from decks import BenchFailure, Corner, usage  # noqa: E402
+from decks import Corner, run_bench  # noqa: E402
 from loop import loop  # noqa: E402
 from noise import noise  # noqa: E402
 from oscillator import model  # noqa: E402
@@ -18,12 +18,4 @@ if __name__ == "__main__":
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--corner", default=None)
     arguments = parser.parse_args()
-    try:
-        BENCHES[arguments.bench](Corner(arguments.corner))
-    except (BenchFailure, ValueError) as failure:
-        print(f"bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
-    finally:
-        minutes, megabytes = usage()
-        print(f"cpu_minutes = {minutes:.2f}")
-        print(f"peak_memory_mb = {megabytes:.0f}")
+    run_bench(lambda: BENCHES[arguments.bench](Corner(arguments.corner)))

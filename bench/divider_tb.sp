@@ -15,7 +15,7 @@ Divider chain and LO buffer from a 4.8 GHz differential source
 * The first three TSPC stages draw from the clock rail through sensing sources.
 Vdiv vdd_div 0 {vdd}
 Vrail vdd_rail 0 {vdd}
-Xrail en rail vdd_rail 0 clock_rail
+Xrail en rst rail vdd_rail 0 clock_rail
 Vc2c vdd_c2c 0 {vdd}
 Vt1 rail vdd_t1 0
 Vt2 rail vdd_t2 0

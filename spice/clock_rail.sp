@@ -1,4 +1,4 @@
-.subckt clock_rail en rail vdd vss
+.subckt clock_rail en hold rail vdd vss
 
 * ENABLE
 * en is slowed to several nanoseconds before it reaches a gate on vdd. A 30 ps
@@ -18,6 +18,13 @@ xmenp enb ens vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives only the header ga
 xmhead top enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 $ header, under 10 mV at 0.6 mA
 xrdrop top rail vss rppd w=4u l=3.2u $ about 250 ohm
 xmbleed rail ens vss vss sg13_lv_nmos w=3.5u l=1u ng=2 $ about 0.5 mA at tt, follows ens so it turns off with the header
+
+* RESET LOAD
+* While the stages are held in reset the rail carries a dummy of their running
+* current, so its level and the stages' delay do not move at the release.
+xrhold rail hl vss rppd w=1u l=42u $ about 10 kohm, with the switches about 80 uA at the rail's level
+xmhold hl hold hs vss sg13_lv_nmos w=2u l=0.13u ng=1 $ off once the stages run
+xmhen hs ens vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ off in standby
 
 * STANDBY LEVEL
 * With the header off, a PMOS diode holds the rail a threshold below vdd, so

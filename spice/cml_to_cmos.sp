@@ -19,7 +19,7 @@ XM10 onb vss vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 $ a few uA, holds onb at vdd
 XCON onb vss cap_cmim w=4u l=4u $ about 25 fF, slows onb so its edges stay inside the rails
 XM11 on onb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives only the rail's enable
 XM12 on onb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives only the rail's enable
-Xrail on crail vdd vss clock_rail
+Xrail on vss crail vdd vss clock_rail $ its load does not change at the release
 
 * SQUARING
 * The amplifier output is AC-coupled into an inverter biased at its own trip

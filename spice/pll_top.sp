@@ -24,7 +24,7 @@ xbuf tankp tankn ib_buf lo_p lo_n vdd vss cml_buf
 * has a rail of its own. The div32 and div64 stages stay on vdd, as in the
 * loop bench's threshold deck, since the detector's flip point follows the
 * shape of the div32 edge.
-xrail en rail vdd vss clock_rail
+xrail en div_rst rail vdd vss clock_rail
 
 * DIVIDERS
 xdiv tankp tankn ib_div d2p d2n vdd vss cml_div2

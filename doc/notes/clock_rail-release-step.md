@@ -29,3 +29,7 @@ The remaining 2.8 ps alternation follows the div64 stage's state and was there b
 With the dummy, the loop bench at slow (bench loop by hand on the working tree after 46348bb, schematic) counted 4.803480 GHz against 4.803595 GHz for the tank deck at the same codes with the count's halves, a deck agreement of 0.0042 MHz against 0.157 MHz in the CI run of 21554c2. The count's first and last periods differed by 0.008 MHz. It read no bad cycle, a correction of 0.1563 ps a cycle against 0.1468 for the model (6.4% apart) and a settling wander of 0.661 ps, and took 25.9 CPU-minutes. The count still starts 3.5 periods after the release, so the bench costs no more.
 
 The divider testbench at slow (by hand on 78dfc19, schematic) divides by 32 and 64 in all ten cases with the dummy. In its wake case the rail comes within 5 mV of its running level 37.3 ns after wake, against 30 ns before. The rail's bleed and the dummy both follow the slowed enable, whose 8 ns time constant has not run out when the case releases the dividers 15 ns after wake. The logic releases them about 0.1 µs after wake.
+
+## Count 1.5 periods after the release, not kept
+
+With the rail steady through the release we tried starting the count 1.5 divider periods after it instead of 3.5, which would shorten each transistor deck by about 13 ns. The loop bench at fast (by hand, schematic) then read a deck agreement of 0.0474 MHz against 0.015 in the CI run of 21554c2, a correction of 0.1961 against 0.1819 ps a cycle for the model (7.8% apart, 0.7% in that CI run) and steps that started at 11.07 and −8.94 ps, both about 1 ps late. At fast the dummy draws about 20% more than the stages, so the rail rises 4.7 mV at the release and is within 1 mV only 7.4 ns later. The stages' delay moves about 1 ps a millivolt of rail, so the count must wait for the rail's last millivolt. The resistor dummy's spread over the corners (about 20%, from rppd and the switches) cannot be trimmed out, and the count starts 3.5 periods after the release again.

@@ -158,9 +158,11 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
        divider edges by stopping, altering the source and resuming. The +10 ps and −10 ps steps are two such
        decks run side by side rather than one deck, so that the loop bench fits the CI's 30 minutes. The
        varactor bias dividers are about 100 times stiffer and gated by ``en``, and the pinning diode runs at
-       16 µA so that vpin settles within about 50 ns.
+       16 µA so that vpin settles within about 50 ns. The clock rail carries a dummy of the first TSPC stages'
+       current while the dividers are held in reset, so the rail and the divider's delay hold through the release.
      - bench ``loop`` prints the count's drift (fails above 0.1 MHz) and ``deck_agreement_*_mhz``;
-       ``bench/varactor_tb.sp`` settling figures; ``doc/notes/bias-pinning-impedance.md``
+       ``bench/varactor_tb.sp`` settling figures; ``doc/notes/bias-pinning-impedance.md``;
+       ``doc/notes/clock_rail-release-step.md``
    * - R14
      - The oscillator current comes from a β-multiplier, not the PTAT-free mirror from iref.
      - breaks the bias plan

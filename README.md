@@ -44,7 +44,7 @@ The benches `model`, `loop` and `stress` are `bench/pll_bench.py`, which signoff
 | out_of_range: cases without the error flag or with lock | 0 | 0 | | | bench logic, RTL and model |
 | out_of_range_cases | at least 4 | 6 | | | bench logic |
 
-The loop bench starts at the preset codes of `make loop-codes` (`bench/corners/loop_codes.json`): tail codes 2, 5 and 1 at tt, slow and fast from the logic's tail search at the START codes, and coarse 24, 10 and 40 with fine codes 89, 121 and 149 from a coarse scan at that tail code. The model bench's tail search fails when its code differs from the table's, and it chose the same codes in the run. The transistor runs took references of 149.945, 150.104 and 149.977 MHz from their own count. The settling runs, from a 20 ps offset, crossed zero after 103, 135 and 92 cycles and the detector reversed 11, 11 and 14 times in the 32 judged cycles. The transistor runs corrected at 0.167, 0.156 and 0.192 ps a cycle, against 0.169, 0.150 and 0.190 ps a cycle for the model at the same codes. With TSPC stages 1 to 3 on the clock rail the count at slow still reads 0.157 MHz from the tank deck, since the rail settles during the count (`signoff/pending`, `count_rail_settling`).
+The loop bench starts at the preset codes of `make loop-codes` (`bench/corners/loop_codes.json`): tail codes 2, 5 and 1 at tt, slow and fast from the logic's tail search at the START codes, and coarse 24, 10 and 40 with fine codes 89, 121 and 149 from a coarse scan at that tail code. The model bench's tail search fails when its code differs from the table's, and it chose the same codes in the run. The transistor runs took references of 149.945, 150.104 and 149.977 MHz from their own count. The settling runs, from a 20 ps offset, crossed zero after 103, 135 and 92 cycles and the detector reversed 11, 11 and 14 times in the 32 judged cycles. The transistor runs corrected at 0.167, 0.156 and 0.192 ps a cycle, against 0.169, 0.150 and 0.190 ps a cycle for the model at the same codes. In that run the count at slow read 0.157 MHz from the tank deck, since the clock rail of TSPC stages 1 to 3 was still settling after the release. The rail now carries a dummy of the stages' current while they are held in reset, and the loop bench at slow, run by hand on 78dfc19, counted within 0.0042 MHz of the tank deck (design note "clock_rail: the rail stepped at the dividers' release").
 
 The CI run of 28cab77, with the same design, printed a swing settling of 44.3 ns at tt, where the detector's bias leg now turns off with amp_en after the last read and moves the swing by more than 1% for about 4 ns. The bench then judged the swing from the last code change to the end of the hold. It now settles each event on its own, and in the CI run of 21554c2 the kick, the last code change and the turn-off settle in 4.9, 1.2 and 3.9 ns at tt (5.8 and 4.5 ns for the kick and the turn-off 40 °C away), within 12.1 ns at slow and 3.5 ns at fast. Every other figure of the two runs is the same.
 
@@ -138,7 +138,7 @@ In the CI run of 8900500, before the mends came back, the stress bench read 1.47
 | slow | 1.343 | `xdut.xpd.xlr.xp1` | 21 | 1.154 | 1.275 | 2.2 |
 | fast | 1.509 | `xdut.xpd.xlr.xp1` | 450 | 1.264 | 1.431 | 2.7 |
 
-With these mends the divider testbench divides by 32 and 64 in all ten of its cases at slow and at fast, and the loop bench at slow (run by hand on 35557c1, schematic) counts 32 cycles in every period with no bad cycle. Its count read 0.166 MHz from the tank deck, against 0.035 MHz before, since the shared rail is still settling when the count starts (design note "Transistor run drifted after the first TSPC stages moved onto the clock rail").
+With these mends the divider testbench divides by 32 and 64 in all ten of its cases at slow and at fast, and the loop bench at slow (run by hand on 35557c1, schematic) counts 32 cycles in every period with no bad cycle. Its count read 0.166 MHz from the tank deck, against 0.035 MHz before, since the shared rail is still settling when the count starts (design note "Transistor run drifted after the first TSPC stages moved onto the clock rail"). The rail now holds its level through the release (see above).
 
 ## Tools
 

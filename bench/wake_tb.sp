@@ -147,5 +147,17 @@ echo "wake_vpin_v = $&pinend"
 echo "wake_settle_ns = $&settle"
 echo "wake_vpin_peak_mv = $&pinpeak"
 echo "wake_vpin_settle_ns = $&pinsettle"
+
+* STANDBY DRAW AT THE TEMPERATURE ENDS
+* The always-on limit holds over temperature, so the bias's draw is also read at
+* -40 and 125 C. These run last, because the wake must run at the corner's own temperature.
+option temp=-40
+op
+let ibiascold = i(vbiassup) * 1e6
+echo "standby_bias_cold_ua = $&ibiascold"
+option temp=125
+op
+let ibiashot = i(vbiassup) * 1e6
+echo "standby_bias_hot_ua = $&ibiashot"
 .endc
 .end

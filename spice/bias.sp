@@ -4,20 +4,20 @@
 xen enb en vdd vss sg13g2_inv_1 $ drives only the leg switches
 
 * ALWAYS-ON CORE
-* Standby draw at tt: iref 20, fold 10, pinning keep-alive 4, replica keep-alive 4 (uA).
-xmref iref iref vss vss sg13_lv_nmos w=4u l=1u ng=2 $ 20 uA at about 0.25 V overdrive
-xmfold pgate iref vss vss sg13_lv_nmos w=2u l=1u ng=1 $ half of the reference, 10 uA
-xmpd pgate pgate vdd vdd sg13_lv_pmos w=4u l=1u ng=2 $ PMOS diode, 2.5 uA/um
+* Standby draw at tt: iref 20, fold 5, pinning keep-alive 4, replica keep-alive 4 (uA).
+xmref iref iref vss vss sg13_lv_nmos w=4u l=1u ng=4 $ 20 uA at about 0.25 V overdrive, 1 um fingers like the folds
+xmfold pgate iref vss vss sg13_lv_nmos w=1u l=1u ng=1 $ a quarter of the reference, 5 uA
+xmpd pgate pgate vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ PMOS diode, 2.5 uA/um
 xmpkeep vpin pgate vdd vdd sg13_lv_pmos w=1.6u l=1u ng=1 $ 4 uA keep-alive into two pinning fingers
 xmvkeep ib_vco pgate vdd vdd sg13_lv_pmos w=1.6u l=1u ng=1 $ 4 uA keeps the oscillator replica biased in standby
 
 * PGATE BOOST
 * The legs' drains fall from vdd when en rises and pull pgate down through their
-* gates. While en is high a switched fold and a matching diode half carry five
-* times the standby current, so pgate recovers within a few nanoseconds.
-xmfoldon dfold iref vss vss sg13_lv_nmos w=8u l=1u ng=4 $ 40 uA
-xsfoldon pgate en dfold vss sg13_lv_nmos w=2u l=0.13u ng=1 $ drain switch
-xmpdon dpdon pgate vdd vdd sg13_lv_pmos w=16u l=1u ng=8 $ diode half at the same 2.5 uA/um
+* gates. While en is high a switched fold and a matching diode half carry nine
+* times the standby current, so pgate recovers with a time constant near 3 ns.
+xmfoldon dfold iref vss vss sg13_lv_nmos w=9u l=1u ng=9 $ 45 uA, 50 uA with the standby fold
+xsfoldon pgate en dfold vss sg13_lv_nmos w=3u l=0.13u ng=2 $ drain switch, sized with the fold because its drop sets the on current
+xmpdon dpdon pgate vdd vdd sg13_lv_pmos w=18u l=1u ng=9 $ diode half at the same 2.5 uA/um
 xspdon pgate enb dpdon vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ drain switch
 
 * PINNING MIRROR

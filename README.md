@@ -65,8 +65,10 @@ Block figures from the block testbenches (`tools/run_deck bench/NAME_tb.sp CORNE
 | vco_core | swing a side at coarse 32, tail codes 0, 2, 4 | 0.438, 0.555, 0.640 V (7.2, 9.3, 11.2 mA) at tt | `tank_tb.sp` |
 | vco_core | swing a side at coarse 0 and 63 | 0.460 V (code 0) to 0.865 V (code 15) at coarse 0; 0.416 V (code 0) to 0.735 V (code 8) at coarse 63, tt | `tank_tb.sp` |
 | vco_core | swing settled to 1% after the kick | 4.8 to 5.9 ns at tt | `tank_tb.sp` |
-| bias and vco_core | tail current within 1% after wake, coarse 25, tail code 2 | 15.9 ns at tt, 22.7 ns at slow, 13.6 ns at fast | `wake_tb.sp` |
-| bias, vco_core, coarse_bank | standby current | 59.0 µA at tt (bias 39.4, of which iref 20), 57.8 at slow, 61.9 at fast | `wake_tb.sp` |
+| bias and vco_core | tail current within 1% after wake, coarse 25, tail code 2 | 15.9 ns at tt, 22.7 ns at slow, 14.6 ns at fast | `wake_tb.sp` |
+| bias and vco_core | vpin within 0.5 mV after wake, largest excursion | 16.9, 33.0 and 14.6 ns; 89, 109 and 74 mV at tt, slow and fast | `wake_tb.sp` |
+| bias, vco_core, coarse_bank | standby current | 53.6 µA at tt (bias 34.1, of which iref 20), 52.6 at slow, 56.2 at fast | `wake_tb.sp` |
+| bias | standby current at −40 and 125 °C | 34.0 and 34.2 µA at tt, 33.2 and 33.5 at slow, 34.9 and 35.2 at fast | `wake_tb.sp` |
 | amp_det | low and high thresholds, swing a side, A rising | 0.465 and 0.578 V at tt; 0.475 and 0.595 V at slow; 0.458 and 0.567 V at fast | `amp_det_tb.sp` |
 | amp_det | response to a 0.1 V step of the swing, power | 10 to 26 ns; 0.053 to 0.059 mW | `amp_det_tb.sp`, every corner |
 | coarse_bank | settled step 27 to 28, restore to 0.1 MHz, lowest floating node | 12.5 MHz, 11.6 ns, −58.5 mV at tt | `bank_restore_tb.sp` |

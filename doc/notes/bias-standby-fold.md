@@ -20,3 +20,5 @@ The wake testbench now also reads the standby draw at −40 and 125 °C after th
 | before (ns) | 15.9 | 22.7 | 14.6 |
 
 The largest draw, 35.2 µA at fast and 125 °C, leaves 4.8 µA under the limit. The oscillator core and the coarse bank draw another 5.6 to 6.2 µA and 12.8 to 15.5 µA in standby, which are not part of the bias core.
+
+The model bench at tt (schematic) gives the same tail codes (2 and 2), swings (0.550 and 0.542 V), swing settling (5.75 ns) and band (4.4185 to 5.1087 GHz) as on the design before the change. The START frequency moved by 20 kHz (4.720099 against 4.720079 GHz), the drift over 40 °C by 0.03 MHz (−23.46 against −23.43 MHz) and the restore after the worst coarse step from 12.56 to 12.34 ns.

@@ -18,7 +18,7 @@ xctail tail vss cap_cmim w=26u l=26u $ about 1 pF, shorts the 2f ripple at the t
 * carries ib at the tail node's own voltage. The copy's gates take the tank like
 * the pair's, because the tail node rises with the swing and a copy with its gates
 * at vdd let the tail current grow with the swing.
-xmrepa ib outn rtail vss sg13_hv_nmos w=1.35u l=0.45u ng=1 $ 1/142 of xm1, pair density near tail code 6
+xmrepa ib outn rtail vss sg13_hv_nmos w=1.35u l=0.45u ng=1 $ 1/142 of xm1, pair density near tail code 7
 xmrepb ib outp rtail vss sg13_hv_nmos w=1.35u l=0.45u ng=1 $ as xmrepa
 xmrunit rtail ib vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ one tail unit at the 84 uA of ib_vco
 xcrtail rtail vss cap_cmim w=2.2u l=2.2u $ xctail scaled by the same 1/142
@@ -49,7 +49,7 @@ xoff2 goff2 gon2 vdd vss sg13g2_inv_1
 xon3 gon3 tail3 tail_en vdd vss sg13g2_and2_1
 xoff3 goff3 gon3 vdd vss sg13g2_inv_1
 
-xtnb line gonb gateb vss sg13_lv_nmos w=4u l=0.13u ng=2 $ about 0.5 pF of gate behind it
+xtnb line gonb gateb vss sg13_lv_nmos w=4u l=0.13u ng=2 $ about 0.17 pF of gate behind it
 xtpb line goffb gateb vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ as xtnb
 xpdb gateb goffb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xtn0 line gon0 gate0 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ scaled with the leg
@@ -58,23 +58,23 @@ xpd0 gate0 goff0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xtn1 line gon1 gate1 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ scaled with the leg
 xtp1 line goff1 gate1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as xtn1
 xpd1 gate1 goff1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xtn2 line gon2 gate2 vss sg13_lv_nmos w=3u l=0.13u ng=2 $ scaled with the leg
-xtp2 line goff2 gate2 vdd sg13_lv_pmos w=6u l=0.13u ng=3 $ as xtn2
+xtn2 line gon2 gate2 vss sg13_lv_nmos w=4u l=0.13u ng=2 $ scaled with the leg
+xtp2 line goff2 gate2 vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ as xtn2
 xpd2 gate2 goff2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xtn3 line gon3 gate3 vss sg13_lv_nmos w=6u l=0.13u ng=3 $ scaled with the leg
-xtp3 line goff3 gate3 vdd sg13_lv_pmos w=12u l=0.13u ng=6 $ as xtn3
+xtn3 line gon3 gate3 vss sg13_lv_nmos w=8u l=0.13u ng=4 $ scaled with the leg
+xtp3 line goff3 gate3 vdd sg13_lv_pmos w=16u l=0.13u ng=8 $ as xtn3
 xpd3 gate3 goff3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * TAIL UNITS
-* Code 0 is 72 units, about 7 mA, and each code adds 14 units, 3.9 times code 0
-* at code 15. The tail current spans less, because the pair's own gate-source
-* voltage takes the tail node down as the current grows. Code 0 is bounded by the
-* fast corner's swing at -40 C, which must sit clearly inside the detector's window
-* there. START turns the tail on at its start code, which starts the slow corner.
-xmbase tail gateb vss vss sg13_lv_nmos w=144u l=0.13u ng=72 $ 72 units
-xmleg0 tail gate0 vss vss sg13_lv_nmos w=28u l=0.13u ng=14 $ 14 units
-xmleg1 tail gate1 vss vss sg13_lv_nmos w=56u l=0.13u ng=28 $ 28 units
-xmleg2 tail gate2 vss vss sg13_lv_nmos w=112u l=0.13u ng=56 $ 56 units
-xmleg3 tail gate3 vss vss sg13_lv_nmos w=224u l=0.13u ng=112 $ 112 units
+* Code 0 is 24 units and each code adds 17, so code 4, the start code, is 92 units
+* (about 9 mA) and code 15 is 279. At slow the pair's gate-source voltage leaves the
+* tail node near 0.05 V, the units run in deep triode and code 15 stops near 12 mA,
+* so the span there comes from a small code 0. Codes 0 to 2 are below what any
+* corner chooses, and code 0 alone does not keep the tank running at slow.
+xmbase tail gateb vss vss sg13_lv_nmos w=48u l=0.13u ng=24 $ 24 units
+xmleg0 tail gate0 vss vss sg13_lv_nmos w=34u l=0.13u ng=17 $ 17 units
+xmleg1 tail gate1 vss vss sg13_lv_nmos w=68u l=0.13u ng=34 $ 34 units
+xmleg2 tail gate2 vss vss sg13_lv_nmos w=136u l=0.13u ng=68 $ 68 units
+xmleg3 tail gate3 vss vss sg13_lv_nmos w=272u l=0.13u ng=136 $ 136 units
 
 .ends vco_core

@@ -4,7 +4,7 @@ With 72 base units and 14-unit steps, code 15 drew 1.48 times the current of cod
 
 ## Why the legs add little at slow
 
-At slow the sg13_hv pair needs about 1.1 V gate to source at 6 mA a device, which leaves the tail node at 0.040 V (coarse 63) to 0.055 V (coarse 0) at code 15. The tail units are then deep in triode, where each carries a current in proportion to the tail node's voltage. The replica sets the line for one unit at the replica's own tail node, which sits at the pair's density near the middle codes. A leg added above that density pulls the tail node down and lowers the current of every unit already on, so the extra units (3.9 times as many at code 15 as at code 0) return only 1.5 times the current. The ceiling, about 12 mA at 1.14 V, is set by the pair, not by the width of the tail. A wider or stronger tail, or another replica ratio, moves every code by the same factor in triode, so the ratio stays where it is. A span of 2.7 at slow therefore needs code 0 at or below about 4.4 mA there.
+At slow the sg13_hv pair needs about 1.1 V gate to source at 6 mA a device, which leaves the tail node at 0.040 V (coarse 63) to 0.055 V (coarse 0) at code 15. The tail units are then deep in triode, where each carries a current in proportion to the tail node's voltage. The replica sets the line for one unit at the replica's own tail node, which sits at the pair's density near the middle codes. A leg added above that density pulls the tail node down and lowers the current of every unit already on, so the extra units (3.9 times as many at code 15 as at code 0) return only 1.5 times the current. The ceiling, about 12 mA at 1.14 V, is set by the pair, not by the width of the tail. A wider or stronger tail, or another replica ratio, would move every code by about the same factor in triode and leave the ratio where it is. A span of 2.7 at slow therefore needs code 0 at or below about 4.4 mA there.
 
 ## Swing over the codes that can lock
 
@@ -28,6 +28,7 @@ The base group was cut from 72 to 24 units and the step raised from 14 to 17 uni
 | corner | code 0 | code 4 | code 15 | code 15 over code 0 | swing at code 15 |
 |---|---|---|---|---|---|
 | slow, 125 °C | 4.06 mA | 9.15 mA | 12.34 mA | 3.04 | 0.638 V |
+| tt, 25 °C | 3.00 mA | 8.69 mA | 17.83 mA | 5.9 | 0.864 V |
 | fast, −40 °C | 2.65 mA | 9.40 mA | 22.84 mA | 8.6 | 0.966 V |
 
 The search deck at every corner, as above, gives:

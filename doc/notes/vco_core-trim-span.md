@@ -45,6 +45,8 @@ The search deck at every corner, as above, gives:
 
 The swing stays between 0.4 and 0.62 V at every code that can lock, at each corner's temperature and 40 °C away, so no second amplitude read after the band search is needed. The tt and fast corners now choose code 4 at both temperatures.
 
+The model bench at slow (`bench/pll_bench.py model`, schematic, 20.2 CPU-minutes) with the renewed loop codes chose tail code 7 at 125 °C and kept it 40 °C away, with 0.483 and 0.557 V a side, the swing settled within 12.1 ns, a drift of −14.0 MHz for 40 °C, a band of 4.242 to 4.956 GHz, a smallest fine range of 2.56 local coarse steps and a restore of 13.3 ns. The loop codes (`make loop-codes`) are now tail code 4 at tt and fast and 7 at slow, with coarse 25, 10 and 38.
+
 What the change costs:
 
 - Codes 0 to 2 are below what any corner chooses, and code 0 does not keep the tank running at slow (the swing fell to 0.04 V within 12 ns at coarse 0). The search never reaches them from the start code, since a code that reads high at code 4 or above is followed by one at most 18% lower.

@@ -8,6 +8,7 @@ Tank testbench: coil, oscillator core, banks, divider and buffer loads, bias
 .include spice/fine_bank.sp
 .include spice/prop_bank.sp
 .include spice/cml_div2.sp
+.include spice/clock_rail.sp
 .include spice/cml_to_cmos.sp
 .include spice/cml_buf.sp
 

@@ -9,6 +9,7 @@ Coarse bank restore testbench: tank with its real loads, coarse code 27 to 28
 .include spice/prop_bank.sp
 .include spice/cml_div2.sp
 .include spice/cml_to_cmos.sp
+.include spice/clock_rail.sp
 .include spice/cml_buf.sp
 
 .param tstep=30n tedge=50p
@@ -220,8 +221,34 @@ end
 if restore > tstop - tstep - 5n
   echo "Error: not restored before the settling window"
 end
+
+* LONG WINDOWS
+* Two adjacent windows make one of 24 periods, whose solver noise (about
+* 0.04 MHz rms) is well under the criterion. Its restore reads about 1.2 ns
+* later than a noiseless twelve-period one would, since each stamp is the
+* middle of a longer window.
+let restore_long = -1
+let k = first
+while k + window <= final
+  if abs((offset[k] + offset[k + window]) / 2 - settled) > 0.1
+    let restore_long = stamp[k + window / 2] - tstep
+  end
+  let k = k + 1
+end
+
+* OVERSHOOT
+* Largest offset beyond the settled step, in the step's direction
+let overshoot_mhz = 0
+let k = first
+while k <= final
+  let overshoot_mhz = max(overshoot_mhz, (offset[k] - settled) * settled / abs(settled))
+  let k = k + 1
+end
+
 let step_mhz = -settled
 let restore_ns = restore * 1e9
+let restore_long_ns = restore_long * 1e9
+print stamp offset > restore_offset.txt
 
 * START-UP DRIFT
 * Drift of the reference run over the 5 ns before the step
@@ -252,6 +279,8 @@ end
 
 echo "step_mhz = $&step_mhz"
 echo "restore_ns = $&restore_ns"
+echo "restore_long_ns = $&restore_long_ns"
+echo "overshoot_mhz = $&overshoot_mhz"
 echo "reference_drift_mhz = $&drift_mhz"
 echo "node_min_v = $&lowest"
 echo "node_max_v = $&highest"

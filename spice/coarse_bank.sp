@@ -3,9 +3,16 @@
 * GATE RAIL
 * The switch and pull-down gates run about 0.1 V below vdd. At 1.26 V a full-vdd
 * gate over a source that swings below ground would exceed 1.26 V gate to source.
-xrrail vdd rail vss rppd w=0.5u l=15u $ about 8 kohm, 0.1 V at the sink current
-xmrail rail vpin vss vss sg13_lv_nmos w=10u l=2u ng=5 $ five pinning-diode fingers, about 12 uA with the drain high
-xcrail rail vss cap_cmim w=40u l=40u $ about 2.4 pF, holds the rail within about 20 mV while a gate ramp draws from it
+* A divider of about 390 ohm source impedance feeds the rail, so it recovers in
+* about a nanosecond from the charge a switch gate draws. On 8 kohm it took about
+* 20 ns, and the on switches' resistance held the frequency 0.3 MHz off meanwhile.
+* In standby the divider is off and the rail rises to within about 5 mV of vdd,
+* which is safe because the cells' nodes then sit at ground with no swing.
+xrrail vdd rail vss rppd w=2u l=3u $ about 420 ohm
+xrdiv rail divfoot vss rppd w=1u l=16.5u $ about 4.3 kohm, rail near 0.91 vdd, about 0.25 mA
+xmdiv divfoot en vss vss sg13_lv_nmos w=10u l=0.13u ng=5 $ off in standby
+xmrail rail vpin vss vss sg13_lv_nmos w=10u l=2u ng=5 $ five pinning-diode fingers, about 12 uA, the only load in standby
+xcrail rail vss cap_cmim w=40u l=40u $ about 2.4 pF, holds the rail within about 10 mV while a gate ramp draws from it
 
 * FOLLOWER SUPPLY
 * A threshold below vdd, so an off cell's follower never sees 1.26 V drain to

@@ -69,7 +69,7 @@ Block figures from the block testbenches (`tools/run_deck bench/NAME_tb.sp CORNE
 | bias, vco_core, coarse_bank | standby current | 59.0 µA at tt (bias 39.4, of which iref 20), 57.8 at slow, 61.9 at fast | `wake_tb.sp` |
 | amp_det | low and high thresholds, swing a side, A rising | 0.465 and 0.578 V at tt; 0.475 and 0.595 V at slow; 0.458 and 0.567 V at fast | `amp_det_tb.sp` |
 | amp_det | response to a 0.1 V step of the swing, power | 10 to 26 ns; 0.053 to 0.059 mW | `amp_det_tb.sp`, every corner |
-| coarse_bank | settled step 27 to 28, restore to 0.1 MHz, lowest floating node | 12.5 MHz, 11.6 ns, −58.5 mV at tt | `bank_restore_tb.sp` |
+| coarse_bank | settled step 27 to 28, restore to 0.1 MHz in 24-period windows, lowest floating node | 12.5 MHz, 6.6 ns, −58.9 mV at tt; 12.9 MHz, 13.4 ns, −37.4 mV at slow; 11.4 MHz, 7.0 ns, −67.9 mV at fast | `bank_restore_tb.sp` |
 | fine_bank | bias back within 1 mV after the worst code change (128 to 0) | 10.6 ns at tt, 11.4 ns at slow, 9.8 ns at fast | `varactor_tb.sp` (not rerun) |
 | prop_bank | bias back within 1 mV after the worst change | 6.3 ns at tt, 6.6 ns at slow, 5.9 ns at fast | `varactor_tb.sp` (not rerun) |
 | dividers | div32 and div64 with 0.35 to 0.62 V a side | exactly 32 and 64 input cycles at tt (slow and fast from an earlier run) | `divider_tb.sp` |
@@ -78,7 +78,7 @@ Block figures from the block testbenches (`tools/run_deck bench/NAME_tb.sp CORNE
 | bbpd | offset, hysteresis, power at 150 MHz | −0.23 ps, −0.86 ps, 0.075 mW at tt | `bbpd_tb.sp` |
 | tank | coarse step of each kind with the fine code moved on the same edge (28 to 25 and back, fine by the table's step) | phase excursion at most 1.66 ps, frequency at most 18.9 MHz off for under a nanosecond, settled frequency within 0.30 MHz of the one before, at tt | `make coarse-step` (`bench/coarse_step.py`, schematic tank, 9.4 CPU-minutes) |
 
-The bank restore testbench now shows its floating node dipping to −58.5 mV at tt, below the −50 mV of the floating-node rows, which the pinning bench (not built yet) will judge at every corner. The crossings of the specification's ranges have not been run yet.
+The bank restore testbench shows the nodes of the cells that turn off dipping to −58.9 mV at tt and −67.9 mV at fast, below the −50 mV of the floating-node rows, which the pinning bench (not built yet) will judge at every corner. The crossings of the specification's ranges have not been run yet.
 
 ## Power
 

@@ -7,9 +7,11 @@ A cell that turns off starts with both floating nodes at ground, and they must r
 - Followers are 8 µm / 0.5 µm a unit (about 15 µA at a 0 V source) and bleeds 1 µm / 2 µm a unit (about 1 µA). The off-cell trough settles near 75 mV at tt.
 - The followers stay connected in every state, and the pull-downs are weak (0.15 µm / 1 µm), so an on cell's nodes sit where the followers balance the pull-downs (about 90 mV at tt) and the followers hold the trough while a switch opens or closes.
 - Each switch gate is fed through rhigh from its driver (about 15 kΩ for a 4-unit cell, scaled by 1/units), so the switch opens over about 1 ns and the followers lift the nodes as fast as their swing grows.
-- The gate rail has 2.4 pF of cap_cmim and about 8 kΩ from vdd. It no longer feeds the followers, so its only load is the rail sink and the drivers.
+- The gate rail has 2.4 pF of cap_cmim and is fed by a divider of about 420 Ω and 4.3 kΩ of rppd, about 390 Ω of source impedance and 0.25 mA in lock. The lower leg has an NMOS footer on `en`, so in standby only the rail sink loads the rail and it sits about 5 mV below vdd.
 
 ## Results
+
+The table below is the first form of the cell with the 8 kΩ rail, at tail code 4. The present figures are under "Gate rail and the slow tail".
 
 Restore testbench (`bench/bank_restore_tb.sp`), coarse code 27 to 28 at 30 ns, tail code 4, fine code 128, schematic. The restore time is the last 12-period window (stamped at its middle) more than 0.1 MHz from the settled step.
 
@@ -23,11 +25,51 @@ The tt and fast runs ended at 45 ns. At slow a 45 ns run read 11.3 ns, which ran
 
 Over the corners the off-cell trough settles at 56 to 103 mV, and k (node swing over tank swing) is 0.56 to 0.60, so at the largest swing the logic allows (A = 0.62 V) the node peak comes to about 0.75 to 0.85 V. That is an estimate from these runs at tail code 4, not a run at tail code 7. In standby (`en` low, tt, operating point) the bank draws 14.7 µA from vdd (the rail resistor and its sink), `fol` falls to 0 V and the on-cell gates hold at 1.086 V.
 
-These restore times are upper bounds set partly by the measurement. Twelve-period windows carry about 0.1 MHz rms of solver noise (see below), the same as the criterion, so a single late window can set the figure. The slow corner's two runs (11.3 and 14.8 ns) differ mainly in that way. Twenty-four-period windows (about 0.04 MHz rms) or a smaller tmax would resolve it, and the offset trace should be printed when the testbench is next changed.
+These restore times are upper bounds set partly by the measurement. Twelve-period windows carry about 0.1 MHz rms of solver noise (see below), the same as the criterion, so a single late window can set the figure. The slow corner's two runs (11.3 and 14.8 ns) differ mainly in that way. The testbench now also reads 24-period windows (about 0.04 MHz rms) and writes the offset trace to `restore_offset.txt` in its run folder.
 
 The aim of 3 ns is not met. What remains after the nodes have settled is the tank amplitude. The switching cells pass through a lossy middle resistance while their gates ramp, and the differential swing dips by 35 mV at tt, 50 mV at slow and 29 mV at fast. It comes back with a time constant of about 2 ns, and the frequency follows it (at slow, −1.1 MHz at −10.6 mV and −0.3 MHz at −2.2 mV). The fine and prop bank bias nodes moved by at most 1.5 mV over the step, ripple included, with no slow recovery, so the loads' bias is not the cause.
 
+## Gate rail and the slow tail
+
+The restore testbench did not run on the design of 46348bb, because `cml_to_cmos` now instantiates `clock_rail` and the testbench did not include it. With the include added, the code 27 to 28 step at tail code 1 read a settled step of 12.53 MHz, 14.5 ns to 0.1 MHz and a lowest node of −58.4 mV (tt, schematic). A second run that also wrote the rail, `fol`, `vpin` and the switch gates showed the cause of the tail. The rail, then 8 kΩ into 2.4 pF, drooped 19 mV while th7's gate charged and had recovered only half of it 18 ns later. The frequency stayed 0.3 to 0.4 MHz below the value of the same step with an ideal rail for the whole of that time. `fol` and `vpin` moved by less than 6 mV and 1 mV.
+
+Runs of the same step at tt with the rail replaced (schematic, same deck with the traces written):
+
+| rail | droop | restore, 12 periods | restore, 24 periods | overshoot | lowest node |
+|---|---|---|---|---|---|
+| 8 kΩ from vdd, 12 µA sink (before) | 19 mV, τ about 20 ns | over 15 ns | 8.5 ns | 4.75 MHz | −59.6 mV |
+| ideal source at 1.075 V | none | 12.7 ns | 6.2 ns | 5.01 MHz | |
+| divider 830 Ω and 8.8 kΩ (0.13 mA) | 11 mV, τ about 3 ns | 14.8 ns | 12.9 ns | 5.15 MHz | −59.1 mV |
+| divider 420 Ω and 4.3 kΩ (0.25 mA, kept) | 8 mV, τ about 1 ns | 13.1 ns | 6.6 ns | 4.89 MHz | −58.9 mV |
+
+The kept divider brings the step within 0.05 MHz of its settled value about 6.6 ns after the code change in every twelve-period window, the same as the ideal rail. The twelve-period figure is then set by solver noise alone: windows scattered by up to ±0.09 MHz around the settled value out to the end of the run, so the testbench now also reads the restore from 24-period windows (two adjacent windows averaged, stamped at their common middle). The overshoot is the largest offset beyond the settled step in twelve-period windows. It stays within 0.3 MHz of the old rail's, so the make-before-break is no worse. The divider costs about 0.3 mW in lock.
+
+Restore testbench with the kept divider, code 27 to 28, tail code 1, fine code 128, schematic:
+
+| corner | settled step | restore, 12 periods | restore, 24 periods | overshoot | lowest node | highest node |
+|---|---|---|---|---|---|---|
+| tt | 12.46 MHz | 13.1 ns | 6.6 ns | 4.89 MHz | −58.9 mV | 0.687 V |
+| slow | 12.88 MHz | 14.3 ns | 13.4 ns | 3.61 MHz | −37.4 mV | 0.615 V |
+| fast | 11.41 MHz | 13.5 ns | 7.0 ns | 1.89 MHz | −67.9 mV | 0.721 V |
+
+The tt row is the traced run, whose deck differed from the testbench only in the vectors it wrote. At slow the rail recovers as at tt, but the offset then approaches its settled value with a time constant of about 3 ns (1.3 MHz off 6 ns after the step, 0.2 MHz after 10 ns), which sets the figure. Its cause was not traced.
+
+What remains after the rail is the amplitude dip of the switching cells (about 50 mV differential at tail code 1, back within 2 mV 3 ns after the step) together with the make-before-break overshoot, about 3.5 ns in all, which a 24-period window (5 ns) can only resolve about 6 ns after the step.
+
 ## Failures met
+
+### Weaker bleeds raise the trough but slow the restore
+
+The turn-off trough at tail code 1 is on the b0 and b1 nodes within the first nanosecond, where the swing grows faster than the followers lift the nodes. Longer bleeds raise the pin level and the on-state level of the nodes (rail divider kept, tt, schematic):
+
+| bleed | lowest node | restore, 24 periods | overshoot |
+|---|---|---|---|
+| 1 µm / 2 µm (kept) | −58.9 mV | 6.6 ns | 4.89 MHz |
+| 1 µm / 4 µm | −53.1 mV | 15.2 ns | 4.97 MHz |
+| 1 µm / 8 µm | −40.5 mV | 11.2 ns | 5.98 MHz |
+
+The nodes of the cells that turn off then settle more slowly, and the overshoot grows, so the bleeds stay at 1 µm / 2 µm and the trough stays open at −58.9 mV (tt, tail code 1).
+
 
 ### Trough set by the switch edge, not by the followers
 
@@ -52,7 +94,7 @@ With about 50 kΩ (a 2.7 ns gate time constant) the thermometer cell's switch cl
 
 ### Gate rail droop
 
-Each ramp draws its gate charge from the rail. With the first 0.6 pF the rail dropped 44 mV and the on switches lost gate drive, which deepened the amplitude dip (32 mV against 29 mV) and slowed its recovery. With 2.4 pF it drops 20 mV at tt, 17 mV at slow and 23 mV at fast.
+Each ramp draws its gate charge from the rail. With the first 0.6 pF the rail dropped 44 mV and the on switches lost gate drive, which deepened the amplitude dip (32 mV against 29 mV) and slowed its recovery. With 2.4 pF it drops 20 mV at tt, 17 mV at slow and 23 mV at fast. On 8 kΩ it then took about 20 ns to recover, which set the tail of the restore until the rail moved onto the divider.
 
 ### Solver noise and start-up drift in the measurement
 

@@ -168,7 +168,8 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - breaks the bias plan
      - Replica tail fed from the iref mirror with a wider trim.
      - ``spice/bias.sp`` (iref mirror, 84 µA into the replica); ``bench/tank_tb.sp`` swing against tail code at
-       every corner; the trim's current span is pending (``tail_trim_span``)
+       every corner; a trim of 24 always-on units and 17-unit steps spans 3.04 times at slow, 5.9 at tt and 8.6
+       at fast (``doc/notes/vco_core-trim-span.md``)
    * - R15
      - The tail gate is 5 to 6 pF fed by tens of microamps, so wake takes 0.1 µs at tt and 0.5 µs at slow.
      - breaks relock
@@ -205,8 +206,8 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - breaks floating node high and oxide stress
      - Amplitude detector with two comparators read in START and WAKE, a tail trim of at least 2.7 times.
      - ``bench/amp_det_tb.sp`` thresholds at every corner and 40 °C away; bench ``model`` and bench ``loop`` run
-       the logic's tail search against the transistor detector; the trim's current span is pending
-       (``tail_trim_span``)
+       the logic's tail search against the transistor detector; the swing over every coarse code that can lock
+       at each corner and 40 °C away (``doc/notes/vco_core-trim-span.md``)
    * - R20
      - The benches as planned need about 220 CPU-minutes before any settling or model run.
      - CI time
@@ -313,10 +314,11 @@ unit carries the replica current at the tail node's own voltage. The replica cop
 the tank, because a copy with its gate at vdd set the units for a tank at rest and the tail then grew with the
 swing. The replica current comes from the iref mirror, as the plan has it.
 
-The trim's current span falls short of the 2.7 times that R19 asks for: code 15 over code 0 is 2.71 at fast,
-2.26 at tt and about 1.4 at slow, where the pair's headroom limits the tail to about 12 mA. At every corner and
-temperature run a code still puts the swing inside the detector's window, so this stands in
-``signoff/pending`` as ``tail_trim_span`` rather than as a broken function.
+The trim's current span first fell short of the 2.7 times that R19 asks for: code 15 over code 0 was 2.71 at
+fast, 2.26 at tt and about 1.4 at slow, where the pair's headroom limits the tail to about 12 mA. Since the
+ceiling is set by the pair, the span is widened from below: the always-on group went from 72 to 24 units and
+each code adds 17 units, so code 15 still draws about what it did and code 0 draws about 4 mA at slow. The span
+is now 3.04 at slow, and the swing stays in its window over every coarse code that can lock.
 
 The amplitude detector is read only while the tail is trimmed, and the sequencer enables it only in START and
 WAKE, because its trough hold node moved the locked oscillator's frequency by about 0.4 MHz as it settled.

@@ -71,7 +71,9 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - breaks standby power
      - Always-on core of 40 µA at most, switched legs that keep their gate nodes, CML, buffer and detector bias
        off, reference gated after its input buffer, budget counted branch by branch.
-     - pending: power bench (``power_bench``)
+     - bench ``power`` (``standby_power``, branch by branch); ``bench/wake_tb.sp`` always-on bias core 34.1,
+       33.5 and 34.9 µA at tt, slow and fast and at most 35.2 µA at −40 and 125 °C
+       (``doc/notes/bias-standby-fold.md``)
    * - R8
      - The bank reaches 139 to 162 MHz of reference at tt, so 145 MHz locks and reports lock, 161.8 MHz hangs in
        acquisition, and 153 MHz at the slow corner with the fine code mid can be flagged falsely.
@@ -174,7 +176,8 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - The tail gate is 5 to 6 pF fed by tens of microamps, so wake takes 0.1 µs at tt and 0.5 µs at slow.
      - breaks relock
      - Tail-gate buffer from the replica node, replica biased in standby, base units through leg inverters.
-     - ``bench/wake_tb.sp``: tail current within 1% 15.0, 21.7 and 12.7 ns after wake at tt, slow and fast
+     - ``bench/wake_tb.sp``: tail current within 1% 15.9, 22.7 and 14.6 ns after wake at tt, slow and fast
+       (run by hand with the halved standby fold, before the tail trim was widened)
    * - R16
      - CI took 51 minutes and 221 CPU-minutes with the loop bench stopping early, and a tuning deck holding
        1.6 GB was killed for memory.

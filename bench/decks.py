@@ -192,3 +192,12 @@ def preset_codes(corner):
         return int(codes["tail"]), int(codes["coarse"]), int(codes["fine"]), float(codes["aim_hz"])
     except (OSError, KeyError, TypeError, ValueError) as error:
         raise BenchFailure(f"no preset codes for corner {corner.name} in {CODES.name}: {error}") from None
+
+
+def preset_threshold(corner):
+    """The detector's flip point at the corner from the same table, in seconds. The transistor decks place their
+    steps from it while the bench measures the flip point beside them."""
+    try:
+        return float(json.loads(CODES.read_text())[corner.name]["threshold_ps"]) * 1e-12
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        raise BenchFailure(f"no detector threshold for corner {corner.name} in {CODES.name}: {error}") from None

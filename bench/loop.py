@@ -8,7 +8,8 @@ import cosim
 import measure
 import model_fit
 from decks import (DIVIDE, EDGE, F_LO, F_REF, FINE_BITS, PARKED, PROP, ROOT, THERM, TMAX, BenchFailure,
-                   coarse_lines, deck_head, fine_lines, ngspice, parallel, preset_codes, step, tail_lines)
+                   coarse_lines, deck_head, fine_lines, ngspice, parallel, preset_codes, preset_threshold, step,
+                   tail_lines)
 from detector import detector_threshold, pin_offsets, threshold_from
 from oscillator import START_COARSE, START_FINE
 from tank import TAIL_START, tail_search, tank_frequencies
@@ -360,7 +361,7 @@ def transistor_run(corner, name, coarse, fine, tail, threshold, period_guess, of
     keep = ref_edges < target + (CLOSED_CYCLES - 0.5) * period
     ref_edges, offsets, decisions = ref_edges[keep], offsets[keep], decisions[keep]
     after = ref_edges + 0.8 * period
-    step_run = {"offsets": offsets, "decisions": decisions, "error": offsets - threshold,
+    step_run = {"offsets": offsets, "decisions": decisions,
                 "pla": np.interp(after, time_, pla) > half, "plb": np.interp(after, time_, plb) > half,
                 "counts": [count_between(tank_edges, div_edges, edge) for edge in ref_edges]}
     count = {"count_hz": count_hz, "count_periods_hz": periods, "count_drift_hz": abs(periods[-1] - periods[0]),
@@ -423,23 +424,28 @@ def model_runs(corner, coarse, fine, tail):
 
 
 def transistor_runs(corner, coarse, fine, tail, guess):
-    """The detector's threshold, then the +STEP and the -STEP decks side by side."""
-    threshold = detector_threshold(corner)
-    (count, plus), (count_minus, minus) = parallel([
-        (transistor_run, (corner, "transistors_plus", coarse, fine, tail, threshold, DIVIDE / guess, STEP)),
-        (transistor_run, (corner, "transistors_minus", coarse, fine, tail, threshold, DIVIDE / guess, -STEP)),
-    ], workers=2)
+    """The detector's threshold beside the +STEP and the -STEP decks. The decks place their steps from the table's
+    threshold, and the measured one judges them, so a stale table moves both steps the same way. A step that
+    lands within the 10 cycles' correction of the threshold shows up as bad cycles."""
+    placed = preset_threshold(corner)
+    threshold, (count, plus), (count_minus, minus) = parallel([
+        (detector_threshold, (corner,)),
+        (transistor_run, (corner, "transistors_plus", coarse, fine, tail, placed, DIVIDE / guess, STEP)),
+        (transistor_run, (corner, "transistors_minus", coarse, fine, tail, placed, DIVIDE / guess, -STEP)),
+    ], workers=3)
     # Both decks are the same circuit with the same sources until the reference starts.
     if abs(count["count_hz"] - count_minus["count_hz"]) > 1e3:
         raise BenchFailure(f"the two transistor decks count {count['count_hz'] / 1e9:.6f} and "
                            f"{count_minus['count_hz'] / 1e9:.6f} GHz before their steps")
-    return threshold, count, plus, minus
+    for run in (plus, minus):
+        run["error"] = run["offsets"] - threshold
+    return threshold, placed, count, plus, minus
 
 
 def loop(corner):
     started = time.time()
     tail, coarse, fine, guess = preset_codes(corner)
-    (threshold, count, plus, minus), model = parallel([
+    (threshold, placed, count, plus, minus), model = parallel([
         (transistor_runs, (corner, coarse, fine, tail, guess)),
         (model_runs, (corner, coarse, fine, tail)),
     ], workers=2)
@@ -452,6 +458,7 @@ def loop(corner):
     print(f"low_gear_half_mhz = {min(parameters['k_pla'], parameters['k_plb']) / 1e6:.5f}")
     print(f"fit_residual_khz = {model['fit']['residual_hz'] / 1e3:.2f}")
     print(f"detector_threshold_ps = {threshold * 1e12:.3f}")
+    print(f"detector_placed_ps = {placed * 1e12:.3f}")
     print(f"model_detector_threshold_ps = {model['threshold'] * 1e12:.3f}")
 
     # Free-running count

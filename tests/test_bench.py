@@ -204,6 +204,24 @@ def test_preset_codes_no_file(tmp_path, monkeypatch):
         decks.preset_codes(NamedCorner("tt"))
 
 
+
+def test_preset_threshold_read(tmp_path, monkeypatch):
+    table = tmp_path / "codes.json"
+    table.write_text(json.dumps({"fast": {"tail": 4, "coarse": 38, "fine": 97, "aim_hz": 4.8e9,
+                                          "threshold_ps": -21.5}}))
+    monkeypatch.setattr(decks, "CODES", table)
+    assert decks.preset_threshold(NamedCorner("fast")) == pytest.approx(-21.5e-12)
+
+
+@pytest.mark.parametrize("text", ['{"tt": {"tail": 4, "coarse": 25, "fine": 133, "aim_hz": 4.8e9}}',
+                                  '{"tt": {"threshold_ps": "none"}}', "{tt"])
+def test_preset_threshold_missing_or_garbled(tmp_path, monkeypatch, text):
+    table = tmp_path / "codes.json"
+    table.write_text(text)
+    monkeypatch.setattr(decks, "CODES", table)
+    with pytest.raises(BenchFailure):
+        decks.preset_threshold(NamedCorner("tt"))
+
 # SWING SETTLING
 
 def synthetic_search(amplitude, end=60e-9, reads=((40e-9, 2, 0, 0),), change=0.0):

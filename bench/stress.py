@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from decks import (CELLS, EDGE, F_REF, FINE_BITS, PROP, ROOT, THERM, TMAX, BenchFailure, coarse_lines, deck_head,
+from decks import (CELLS, F_REF, FINE_BITS, ROOT, THERM, TMAX, BenchFailure, coarse_lines, deck_head,
                    fine_lines, ngspice, pwl, tail_lines)
 from oscillator import START_COARSE, START_FINE
 

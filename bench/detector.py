@@ -5,25 +5,35 @@ from decks import F_REF, PROP, BenchFailure, deck_head, ngspice
 
 SWEEP = (10e-12, -60e-12)         # the divider edge walks through this span around the reference edge
 WALK = 2e-12                      # per reference cycle, so the flip point is known to 1 ps
+CENTRED_SPAN = 16e-12             # either side of a known flip point, for the hysteresis and the table's age
 CLOCK_TO_OUTPUT = 114e-12         # from the clock source to the stage output at the detector pin
 
 
-def detector_threshold(corner):
+def detector_threshold(corner, centre=None):
     """Sweep the divider edge through the reference edge at 2 ps a cycle and find where the decision flips. The
     divider edge comes from a TSPC stage with the loads it has in the loop (the div64 stage and the wire), and the
     reference through the loop's 100 ohm source, so that the edges have their own shapes. The stage's delay moves
-    by tens of picoseconds across the corners, so a short first run measures it and the sweep is aligned to it."""
-    _, offsets, _ = sweep_edges(corner, "threshold_align", 3, 0.0)
-    shift = offsets[-1] - (SWEEP[0] - (offsets.size - 1) * WALK)
-    return threshold_from(sweep_edges(corner, "threshold", int(round((SWEEP[0] - SWEEP[1]) / WALK)) + 1, shift))
+    by tens of picoseconds across the corners, so a short first run measures it and the sweep is aligned to it.
+    With a centre (the flip point of the loop-codes table) the sweep spans only CENTRED_SPAN either side of it."""
+    sweep = SWEEP if centre is None else (centre + CENTRED_SPAN, centre - CENTRED_SPAN)
+    _, offsets, _ = sweep_edges(corner, "threshold_align", 3, 0.0, sweep)
+    shift = offsets[-1] - (sweep[0] - (offsets.size - 1) * WALK)
+    edges = sweep_edges(corner, "threshold", int(round((sweep[0] - sweep[1]) / WALK)) + 1, shift, sweep)
+    try:
+        return threshold_from(edges)
+    except BenchFailure as failure:
+        if centre is None:
+            raise
+        raise BenchFailure(f"{failure} within {CENTRED_SPAN * 1e12:.0f} ps of the table's {centre * 1e12:.2f} ps; "
+                           "make loop-codes renews the table") from None
 
 
-def sweep_edges(corner, name, cycles, shift):
+def sweep_edges(corner, name, cycles, shift, sweep=SWEEP):
     """Reference edges, divider offsets and decisions of a sweep whose divider runs shift later than planned."""
     period = 1 / F_REF
     delay = 2e-9 + period
     clock = (period - WALK) / 2
-    first_clock = delay - 2 * clock + SWEEP[0] - CLOCK_TO_OUTPUT - shift
+    first_clock = delay - 2 * clock + sweep[0] - CLOCK_TO_OUTPUT - shift
     lines = deck_head(corner, "* detector threshold sweep")
     lines += [
         "vvdd vdd 0 {vdd}",

@@ -429,7 +429,7 @@ def transistor_runs(corner, coarse, fine, tail, guess):
     lands within the 10 cycles' correction of the threshold shows up as bad cycles."""
     placed = preset_threshold(corner)
     threshold, (count, plus), (count_minus, minus) = parallel([
-        (detector_threshold, (corner,)),
+        (detector_threshold, (corner, placed)),
         (transistor_run, (corner, "transistors_plus", coarse, fine, tail, placed, DIVIDE / guess, STEP)),
         (transistor_run, (corner, "transistors_minus", coarse, fine, tail, placed, DIVIDE / guess, -STEP)),
     ], workers=3)

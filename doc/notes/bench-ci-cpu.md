@@ -45,3 +45,5 @@ The step decks placed their reference from the detector's flip point, so the thr
 ## Settling run at a longer maximum step, not kept
 
 The settling run steps at most 10 ps. At 20 ps it took 145 against 214 CPU-seconds at tt and kept its wander (0.500 against 0.504 ps), but the threshold that its own decisions place moved from 0.19 to 0.79 ps and the crossing from cycle 106 to 108. At 40 ps it took 96 CPU-seconds, the threshold read 0.95 ps and the wander 0.96 ps. The edge times lose about half a picosecond, which is more than the limit cycle's own size, so the run stays at 10 ps.
+
+The sweep itself now spans 16 ps either side of the table's flip point instead of the 70 ps that `make loop-codes` sweeps to find it, 17 cycles instead of 36. At tt it read −24.17 ps against −24.09 ps for the whole sweep, which lies on the other grid of the 2 ps walk, and took 63.5 against 99 to 112 CPU-seconds (by hand, schematic). A flip point outside the span fails the bench with a request to renew the table.

@@ -247,10 +247,12 @@ def moving_bits(code):
     return [bit for bit in range(8) if len({((code + shift) >> bit) & 1 for shift in (-1, 0, 1)}) > 1]
 
 
-def transistor_deck(corner, folder, coarse, fine, tail, threshold, period_guess, offset):
-    """The count and one step. The reference is held low while the oscillator settles and the count runs; then
-    the deck stops, measures its own divider edges and starts the reference, at the counted period, so that the
-    detector sees the divider offset by the step (positive: divider late)."""
+def transistor_deck(corner, folder, coarse, fine, tail, threshold, period_guess, offsets):
+    """The count and the steps, one after the other. The reference is held low while the oscillator settles and
+    the count runs; then the deck stops, measures its own divider edges and starts the reference, at the counted
+    period, so that the detector sees the divider offset by the first step (positive: divider late). After
+    CLOSED_CYCLES it stops again while the reference is low and moves the reference's phase so that the next
+    divider edge meets it offset by the next step."""
     # The first stages' clock rail settles on their switching current after the release, with about 4 ns, so
     # the count waits for it. Counted at once, the rail moved their delay by 0.7 ps a period during the count.
     release = LEAD_TRANSISTORS
@@ -266,6 +268,7 @@ def transistor_deck(corner, folder, coarse, fine, tail, threshold, period_guess,
                                 coarse_preset=coarse, tail_preset=tail, gear=2, hold=0, close_after=0,
                                 held=cosim.held_mask(held), bridged=moving)
     half = corner.vdd / 2
+    stop = first_stop + (len(offsets) * (CLOSED_CYCLES + 1) + 2) * period_guess
     lines = deck_head(corner, "* every analog block on transistors with the RTL")
     lines += [
         "vvdd vdd 0 {vdd}",
@@ -290,8 +293,8 @@ def transistor_deck(corner, folder, coarse, fine, tail, threshold, period_guess,
         XTRTOL,
         "save ref div32 up xdut.pla xdut.plb xdut.tankp xdut.tankn",
         f"stop when time = {first_stop:.6e}",
-        f"tran {TMAX:.6e} {first_stop + (CLOSED_CYCLES + 3) * period_guess:.6e} 0 {TMAX:.6e}",
-        # COUNT AND PLACEMENT
+        f"tran {TMAX:.6e} {stop:.6e} 0 {TMAX:.6e}",
+        # COUNT
         f"let tnext = {count_from:.6e}",
         f"let edges = vector({COUNTED + 1})",
         "let k = 0",
@@ -302,18 +305,32 @@ def transistor_deck(corner, folder, coarse, fine, tail, threshold, period_guess,
         "  let k = k + 1",
         "end",
         f"let per = (edges[{COUNTED}] - edges[0]) / {COUNTED}",
-        f"let target = edges[{COUNTED}] - {threshold + offset:.6e}",
-        f"while target < {first_stop + MARGIN:.6e}",
-        "  let target = target + per",
-        "end",
-        "let delay = target - 25p",
-        "let width = per / 2 - 50p",
-        f"alter @vrefsrc[pulse] = [ 0 {corner.vdd} $&delay 50p 50p $&width $&per ]",
-        # The last cycle's decision is read 0.8 of a period after its edge.
-        f"let last = target + {CLOSED_CYCLES - 1 + 0.95} * per",
-        "stop when time = $&last",
-        "echo placed $&target $&per",
-        "resume",
+        f"let latest = edges[{COUNTED}]",
+        f"let now = {first_stop:.6e}",
+    ]
+    for index, offset in enumerate(offsets):
+        if index:
+            # The divider edge that met the last judged reference edge, found a little before it
+            lines += [f"let tnext = target + {CLOSED_CYCLES - 1} * per - 2n",
+                      f"meas tran edge when v(div32)={half:.4f} rise=1 td=$&tnext",
+                      "let latest = edge",
+                      "let now = last"]
+        lines += [
+            # PLACEMENT
+            f"let target = latest - {threshold + offset:.6e}",
+            f"while target < now + {MARGIN:.6e}",
+            "  let target = target + per",
+            "end",
+            "let delay = target - 25p",
+            "let width = per / 2 - 50p",
+            f"alter @vrefsrc[pulse] = [ 0 {corner.vdd} $&delay 50p 50p $&width $&per ]",
+            # The last cycle's decision is read 0.8 of a period after its edge.
+            f"let last = target + {CLOSED_CYCLES - 1 + 0.95} * per",
+            "stop when time = $&last",
+            "echo placed $&target $&per",
+            "resume",
+        ]
+    lines += [
         "wrdata run.txt v(ref) v(div32) v(up) v(xdut.pla) v(xdut.plb) v(xdut.tankp)-v(xdut.tankn)",
         ".endc",
         ".end",
@@ -323,17 +340,17 @@ def transistor_deck(corner, folder, coarse, fine, tail, threshold, period_guess,
     if printed != held:
         raise BenchFailure(f"the logic's held lines {printed} differ from the deck's sources {held}")
     found = [[float(value) for value in line.split()[1:]] for line in log.splitlines() if line.startswith("placed ")]
-    if len(found) != 1:
-        raise BenchFailure(f"the deck in {folder} placed its reference {len(found)} times, once expected")
+    if len(found) != len(offsets):
+        raise BenchFailure(f"the deck in {folder} placed its reference {len(found)} times, {len(offsets)} expected")
     data = measure.read_wrdata(folder / "run.txt", 6, repeated="last")
-    return data, found[0][0], found[0][1], count_from
+    return data, [target for target, _ in found], found[0][1], count_from
 
 
-def transistor_run(corner, name, coarse, fine, tail, threshold, period_guess, offset):
-    """The free-running count, then the closed cycles after the step's placement."""
+def transistor_run(corner, name, coarse, fine, tail, threshold, period_guess, offsets):
+    """The free-running count, then the closed cycles after each step's placement."""
     folder = corner.folder / name
-    (time_, ref, div, up, pla, plb, tank), target, period, count_from = transistor_deck(
-        corner, folder, coarse, fine, tail, threshold, period_guess, offset)
+    (time_, ref, div, up, pla, plb, tank), targets, period, count_from = transistor_deck(
+        corner, folder, coarse, fine, tail, threshold, period_guess, offsets)
     half = corner.vdd / 2
     tank_edges = measure.crossings(time_, tank, 0.0, "rise")
     div_edges = measure.crossings(time_, div, half, "rise")
@@ -356,17 +373,19 @@ def transistor_run(corner, name, coarse, fine, tail, threshold, period_guess, of
         raise BenchFailure(f"{name}: the deck placed its reference at a period of {period * 1e9:.4f} ns, but its "
                            f"divider edges give {counted_period * 1e9:.4f} ns")
 
-    # Closed cycles after the placement
-    ref_edges, offsets, decisions = pin_offsets(time_, ref, div, up, corner.vdd, start=target - 0.2e-9)
-    keep = ref_edges < target + (CLOSED_CYCLES - 0.5) * period
-    ref_edges, offsets, decisions = ref_edges[keep], offsets[keep], decisions[keep]
-    after = ref_edges + 0.8 * period
-    step_run = {"offsets": offsets, "decisions": decisions,
-                "pla": np.interp(after, time_, pla) > half, "plb": np.interp(after, time_, plb) > half,
-                "counts": [count_between(tank_edges, div_edges, edge) for edge in ref_edges]}
+    # Closed cycles after each placement
+    steps = []
+    for target in targets:
+        ref_edges, offsets_, decisions = pin_offsets(time_, ref, div, up, corner.vdd, start=target - 0.2e-9)
+        keep = ref_edges < target + (CLOSED_CYCLES - 0.5) * period
+        ref_edges, offsets_, decisions = ref_edges[keep], offsets_[keep], decisions[keep]
+        after = ref_edges + 0.8 * period
+        steps.append({"offsets": offsets_, "decisions": decisions,
+                      "pla": np.interp(after, time_, pla) > half, "plb": np.interp(after, time_, plb) > half,
+                      "counts": [count_between(tank_edges, div_edges, edge) for edge in ref_edges]})
     count = {"count_hz": count_hz, "count_periods_hz": periods, "count_drift_hz": abs(periods[-1] - periods[0]),
              "count_halves": halves, "reference_hz": 1 / period}
-    return count, step_run
+    return count, steps
 
 
 def count_between(tank_edges, div_edges, reference_edge):
@@ -424,19 +443,14 @@ def model_runs(corner, coarse, fine, tail):
 
 
 def transistor_runs(corner, coarse, fine, tail, guess):
-    """The detector's threshold beside the +STEP and the -STEP decks. The decks place their steps from the table's
-    threshold, and the measured one judges them, so a stale table moves both steps the same way. A step that
-    lands within the 10 cycles' correction of the threshold shows up as bad cycles."""
+    """The detector's threshold beside the deck with the +STEP and then the -STEP. The deck places its steps from
+    the table's threshold, and the measured one judges them, so a stale table moves both steps the same way. A
+    step that lands within the 10 cycles' correction of the threshold shows up as bad cycles."""
     placed = preset_threshold(corner)
-    threshold, (count, plus), (count_minus, minus) = parallel([
+    threshold, (count, (plus, minus)) = parallel([
         (detector_threshold, (corner, placed)),
-        (transistor_run, (corner, "transistors_plus", coarse, fine, tail, placed, DIVIDE / guess, STEP)),
-        (transistor_run, (corner, "transistors_minus", coarse, fine, tail, placed, DIVIDE / guess, -STEP)),
-    ], workers=3)
-    # Both decks are the same circuit with the same sources until the reference starts.
-    if abs(count["count_hz"] - count_minus["count_hz"]) > 1e3:
-        raise BenchFailure(f"the two transistor decks count {count['count_hz'] / 1e9:.6f} and "
-                           f"{count_minus['count_hz'] / 1e9:.6f} GHz before their steps")
+        (transistor_run, (corner, "transistors", coarse, fine, tail, placed, DIVIDE / guess, (STEP, -STEP))),
+    ], workers=2)
     for run in (plus, minus):
         run["error"] = run["offsets"] - threshold
     return threshold, placed, count, plus, minus

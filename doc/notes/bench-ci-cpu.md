@@ -47,3 +47,7 @@ The step decks placed their reference from the detector's flip point, so the thr
 The settling run steps at most 10 ps. At 20 ps it took 145 against 214 CPU-seconds at tt and kept its wander (0.500 against 0.504 ps), but the threshold that its own decisions place moved from 0.19 to 0.79 ps and the crossing from cycle 106 to 108. At 40 ps it took 96 CPU-seconds, the threshold read 0.95 ps and the wander 0.96 ps. The edge times lose about half a picosecond, which is more than the limit cycle's own size, so the run stays at 10 ps.
 
 The sweep itself now spans 16 ps either side of the table's flip point instead of the 70 ps that `make loop-codes` sweeps to find it, 17 cycles instead of 36. At tt it read −24.17 ps against −24.09 ps for the whole sweep, which lies on the other grid of the 2 ps walk, and took 63.5 against 99 to 112 CPU-seconds (by hand, schematic). A flip point outside the span fails the bench with a request to renew the table.
+
+## Both steps in one transistor deck
+
+The +10 ps and the −10 ps steps ran in two decks side by side, each with its own lead, release, rail wait and count, about 56 ns of 135 before the reference started. They share one deck again: after the count the reference is placed for the +10 ps step, and after its ten cycles the deck stops while the reference is low, finds the divider edge that met the tenth reference edge and moves the reference's phase so that the next divider edge meets it 10 ps early. The loop has then run ten low-gear cycles, whose integral moves the frequency by about 5 kHz. At tt (by hand, schematic) the deck took 876 CPU-seconds against 1166 for the two, the −10 ps step started at −8.90 ps against −8.45, the correction read 0.1661 against 0.1650 ps a cycle, and no cycle was bad. The loop bench took 25.7 CPU-minutes against 31.5. Its transistor path is now one deck long, about 880 CPU-seconds against the model path's 560, which is what the faults check waits for.

@@ -247,8 +247,9 @@ while k <= runs
     end
     let settle_ns = (tlast - twake_v)*1e9
     echo "wake_settle_ns = $&settle_ns"
-    let rail_near = rail_v + 5m
-    meas tran rail_wake when v(rail)=$&rail_near td=$&twake_v fall=1 > /dev/null
+    * last time before the release that the rail is more than 5 mV from its level, from either side
+    let rail_out = (abs(v(rail) - rail_v) gt 5m) * (time lt trst_v)
+    let rail_wake = vecmax(rail_out*time)
     let rail_ns = (rail_wake - twake_v)*1e9
     echo "rail_wake_ns = $&rail_ns"
   end

@@ -9,22 +9,35 @@ xcen ens vss cap_cmim w=6u l=6u $ about 55 fF
 xmenn enb ens vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives only the header gate
 xmenp enb ens vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives only the header gate
 
+* The bleed and the loads take a full-swing copy of the enable. On the slowed
+* enable itself the bleed's current crept for some 80 ns after wake.
+xmonn on enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ bleed and dummy gates only
+xmonp on enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ bleed and dummy gates only
+
 * DROP
 * The rail sits about 0.25 V below vdd at the fast corner and about 0.14 V at
 * the slow one. The bleed is a saturated NMOS, whose current grows with supply,
 * mobility at cold and the ff process, so the drop is largest where the kit
 * cells' own edges overshoot most. A resistor bleed gave the same drop at every
 * corner and left too little rail for stage 1 at slow.
-xmhead top enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 $ header, under 10 mV at 0.6 mA
-xrdrop top rail vss rppd w=4u l=3.2u $ about 250 ohm
-xmbleed rail ens vss vss sg13_lv_nmos w=3.5u l=1u ng=2 $ about 0.5 mA at tt, follows ens so it turns off with the header
+* The resistor is kept low so that the rail settles within about 2 ns of a
+* load step. The bleed is doubled to keep the drop, and the fixed load keeps
+* the stages' own share of it.
+xmhead top enb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20 $ header, under 10 mV at 1.2 mA
+xrdrop top rail vss rppd w=8u l=3.2u $ about 125 ohm
+xmbleed rail on vss vss sg13_lv_nmos w=7u l=1u ng=4 $ about 1 mA at tt
+xrfix rail hf vss rhigh w=1u l=6u $ about 0.11 mA, the stages' running current
+xmfix hf on vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ off in standby
 
 * RESET LOAD
 * While the stages are held in reset the rail carries a dummy of their running
 * current, so its level and the stages' delay do not move at the release.
-xrhold rail hl vss rppd w=1u l=42u $ about 10 kohm, with the switches about 80 uA at the rail's level
-xmhold hl hold hs vss sg13_lv_nmos w=2u l=0.13u ng=1 $ off once the stages run
-xmhen hs ens vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ off in standby
+* The dummy is rhigh because its negative temperature coefficient offsets its
+* process spread between slow (125 C) and fast (-40 C). An rppd dummy drew
+* 33% more at fast than at slow, against 5% more for the stages.
+xrhold rail hl vss rhigh w=1u l=8.8u $ about 13 kohm, 73 to 85 uA
+xmhold hl hold hs vss sg13_lv_nmos w=4u l=0.13u ng=2 $ off once the stages run, wide to keep its spread out of the dummy
+xmhen hs on vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ off in standby
 
 * STANDBY LEVEL
 * With the header off, a PMOS diode holds the rail a threshold below vdd, so
@@ -35,5 +48,5 @@ xmdiode rail rail vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ off while the header 
 xc1 rail vss cap_cmim w=50u l=50u $ 3.75 pF
 xc2 rail vss cap_cmim w=50u l=50u $ 3.75 pF
 xc3 rail vss cap_cmim w=50u l=50u $ 3.75 pF
-xc4 rail vss cap_cmim w=50u l=50u $ 3.75 pF, with the others 15 pF and about 4 ns at wake
+xc4 rail vss cap_cmim w=50u l=50u $ 3.75 pF, with the others 15 pF, which holds the dip at the release to about 2.5 mV
 .ends clock_rail

@@ -5,14 +5,14 @@
 * edge kicks the inverter's output past the rails, and at the fast corner vdd
 * is itself the thin-oxide limit.
 xren en ens vss rppd w=0.5u l=190u $ about 100 kohm, with xcen and the gates about 8 ns
-xcen ens vss cap_cmim w=6u l=6u $ about 55 fF
+xcen ens vss cap_cmim w=8.5u l=8.5u $ about 110 fF, in place of the bleed's gate that was on ens
 xmenn enb ens vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives only the header gate
 xmenp enb ens vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives only the header gate
 
-* The bleed and the loads take a full-swing copy of the enable. On the slowed
-* enable itself the bleed's current crept for some 80 ns after wake.
-xmonn on enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ bleed and dummy gates only
-xmonp on enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ bleed and dummy gates only
+* The bleed and the fixed load take a full-swing copy of the enable. On the
+* slowed enable itself the bleed's current crept for some 80 ns after wake.
+xmonn on enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ bleed and fixed load gates only
+xmonp on enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ bleed and fixed load gates only
 
 * DROP
 * The rail sits about 0.25 V below vdd at the fast corner and about 0.14 V at
@@ -34,10 +34,12 @@ xmfix hf on vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ off in standby
 * current, so its level and the stages' delay do not move at the release.
 * The dummy is rhigh because its negative temperature coefficient offsets its
 * process spread between slow (125 C) and fast (-40 C). An rppd dummy drew
-* 33% more at fast than at slow, against 5% more for the stages.
+* 33% more at fast than at slow, against 5% more for the stages. xmhen keeps
+* its gate on ens. hold's 30 ps edge pulls hs below ground, and with the gate
+* on the full-swing enable the stress bench read 1.287 V across xmhen.
 xrhold rail hl vss rhigh w=1u l=8.8u $ about 13 kohm, 73 to 85 uA
-xmhold hl hold hs vss sg13_lv_nmos w=4u l=0.13u ng=2 $ off once the stages run, wide to keep its spread out of the dummy
-xmhen hs on vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ off in standby
+xmhold hl hold hs vss sg13_lv_nmos w=2u l=0.13u ng=1 $ off once the stages run
+xmhen hs ens vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ off in standby, in triode, so the slow ens barely moves the dummy
 
 * STANDBY LEVEL
 * With the header off, a PMOS diode holds the rail a threshold below vdd, so

@@ -6,8 +6,8 @@
 * is itself the thin-oxide limit.
 xren en ens vss rppd w=0.5u l=190u $ about 100 kohm, with xcen and the gates about 8 ns
 xcen ens vss cap_cmim w=8.5u l=8.5u $ about 110 fF, in place of the bleed's gate that was on ens
-xmenn enb ens vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives only the header gate
-xmenp enb ens vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives only the header gate
+xmenn enb ens vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives the header gate and the copy inverter
+xmenp enb ens vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives the header gate and the copy inverter
 
 * The bleed and the fixed load take a full-swing copy of the enable. On the
 * slowed enable itself the bleed's current crept for some 80 ns after wake.

@@ -62,6 +62,6 @@ The converter's rail is the same cell with hold tied low. Its own load of about 
 
 In the stress bench at fast (schematic) the worst device and the stages on the rail read as on bf1605b. The enable copy's edges cross vdd and ground by up to 0.5 mV, so its inverter, the bleed and the fixed load's switch read 1.2602 to 1.2605 V in both instances, as the enable inverter and the header already did (design note "clock_rail: the rail crept for 85 ns after wake"). These eight devices are new above 1.26 V. A kit inverter in the coarse bank's drivers also read 1.2641 V against 1.2599 V, although that bank did not change.
 
-The divider testbench divides by 32 and 64 in all ten cases at slow, tt and fast (by hand on the working tree, schematic, with the rail before its enable's capacitor and the dummy's switches were set back). The running rail there is the same. Its wake measure looked for the rail falling through 5 mV above its level, which a rail that settles from below never does, so it now takes the last time before the release that the rail is more than 5 mV away on either side.
+The divider testbench divides by 32 and 64 in all ten cases at slow and fast with the rail as now, and at tt with the rail before its enable's capacitor and the dummy's switches were set back, whose running rail is the same (by hand on the working tree, schematic). Its wake measure looked for the rail falling through 5 mV above its level, which a rail that settles from below never does, so it now takes the last time before the release that the rail is more than 5 mV away on either side. It reads 15.0 ns at slow and 14.4 ns at fast, which is the release itself, since that case releases the dividers 15 ns after wake.
 
 With this rail the loop bench's transistor decks can start the count 1.5 periods after the release instead of 3.5. That has not been run yet.

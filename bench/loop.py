@@ -235,7 +235,7 @@ def settling(corner, parameters, preset, threshold, edge, period):
 
 CLOSED_CYCLES = 10
 LEAD_TRANSISTORS = 12e-9          # from the kick to the dividers' release; swing and pinning node settle within it
-RAIL_PERIODS = 3.5                # divider periods from release to the count, while the clock rail settles
+RAIL_PERIODS = 1.5                # divider periods from release to the count; the clock rail is within 0.2 mV in 6 ns
 STEP = 10e-12
 RELEASE_LOGIC = 1e-9
 COUNTED = 2                       # free-running divider periods counted
@@ -253,8 +253,8 @@ def transistor_deck(corner, folder, coarse, fine, tail, threshold, period_guess,
     period, so that the detector sees the divider offset by the first step (positive: divider late). After
     CLOSED_CYCLES it stops again while the reference is low and moves the reference's phase so that the next
     divider edge meets it offset by the next step."""
-    # The first stages' clock rail settles on their switching current after the release, with about 4 ns, so
-    # the count waits for it. Counted at once, the rail moved their delay by 0.7 ps a period during the count.
+    # The first stages' clock rail settles on their switching current after the release within about 6 ns, so
+    # the count waits for it. The stages' delay moves about 1 ps a millivolt of rail.
     release = LEAD_TRANSISTORS
     count_from = release + RAIL_PERIODS * period_guess
     first_stop = release + (RAIL_PERIODS + COUNTED + 1.1) * period_guess

@@ -1,6 +1,7 @@
 Coarse bank restore testbench: tank with its real loads, coarse code 27 to 28
 
 .include corner.inc
+.include codes.inc
 .include spice/models/coil_pi.sp
 .include spice/bias.sp
 .include spice/vco_core.sp
@@ -13,6 +14,8 @@ Coarse bank restore testbench: tank with its real loads, coarse code 27 to 28
 .include spice/cml_buf.sp
 
 .param tstep=30n tedge=50p
+.param t0={loop_tail-2*floor(loop_tail/2)} t1={floor(loop_tail/2)-2*floor(loop_tail/4)}
+.param t2={floor(loop_tail/4)-2*floor(loop_tail/8)} t3={floor(loop_tail/8)}
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
@@ -42,12 +45,13 @@ xwtn outn 0 cparasitic c=15f
 ikick outp outn pulse(0 1m 0.3n 20p 20p 100p 1)
 
 * STATIC CODES
-* Tail code 1 and fine code 128. Coarse code 27 is six thermometer cells with
-* b1 and b0, and the operating point already holds every line.
-vtail0 tail0 0 {vdd}
-vtail1 tail1 0 0
-vtail2 tail2 0 0
-vtail3 tail3 0 0
+* The corner's own tail code from the logic and fine code 128. Coarse code 27 is
+* six thermometer cells with b1 and b0, and the operating point already holds
+* every line.
+vtail0 tail0 0 {t0*vdd}
+vtail1 tail1 0 {t1*vdd}
+vtail2 tail2 0 {t2*vdd}
+vtail3 tail3 0 {t3*vdd}
 vpla pla 0 {vdd}
 vplb plb 0 0
 vpaa paa 0 {vdd}
@@ -92,11 +96,12 @@ xrth7 th7s th7 0 rppd w=0.5u l=1.8u $ as xrb0
 .save v(outp) v(outn)
 + v(xbank.xcellb0.a) v(xbank.xcellb0.b) v(xbank.xcellb1.a) v(xbank.xcellb1.b)
 + v(xbank.xcell7.a) v(xbank.xcell7.b) v(xbank.xcell8.a) v(xbank.xcell8.b)
++ v(xbank.rail) v(xbank.fol) v(xbank.sink) v(vpin)
 
 .control
 let tstop = 50n
 let tstep = 30n
-let window = 12
+let window = 24
 let tmax = 1 / (4.8e9 * 50)
 
 * RUNS
@@ -152,11 +157,14 @@ if last < 100
 end
 
 * STEP RESPONSE
-* Frequency over each run of twelve periods, stamped at its middle. The
-* reference run's frequencies after the step are replaced by a straight-line
-* fit, because its solver noise (about 0.1 MHz rms over twelve periods) would
-* otherwise add to the step run's. The settled step is the mean offset over the
-* last 5 ns; the restore time is the last stamp more than 0.1 MHz from it.
+* Frequency over each run of 24 periods (about 5 ns), stamped at its middle.
+* Shorter runs carry solver noise near the criterion (about 0.1 MHz rms over
+* twelve periods, 0.04 MHz over 24). The reference run's frequencies after the
+* step are replaced by a straight-line fit, so its noise does not add to the
+* step run's. The settled step is the mean offset of the runs inside the last
+* 10 ns, and the restore time is the last stamp more than 0.1 MHz from it. A
+* step with no transient at all reads 2.5 ns, since a run that holds the code
+* change is off by more than 0.1 MHz until its middle is half a run past it.
 let f_step = vector(last + 1)
 let f_ref = vector(last + 1)
 let stamp = vector(last + 1)
@@ -179,7 +187,7 @@ while k + window <= last
     end
   end
   if settle_from < 0
-    if crossing[k] > tstop - 5n
+    if crossing[k] > tstop - 10n
       let settle_from = k
     end
   end
@@ -218,22 +226,8 @@ end
 if restore < 0
   echo "Error: the step never moved the frequency by 0.1 MHz"
 end
-if restore > tstop - tstep - 5n
-  echo "Error: not restored before the settling window"
-end
-
-* LONG WINDOWS
-* Two adjacent windows make one of 24 periods, whose solver noise (about
-* 0.04 MHz rms) is well under the criterion. Its restore reads about 1.2 ns
-* later than a noiseless twelve-period one would, since each stamp is the
-* middle of a longer window.
-let restore_long = -1
-let k = first
-while k + window <= final
-  if abs((offset[k] + offset[k + window]) / 2 - settled) > 0.1
-    let restore_long = stamp[k + window / 2] - tstep
-  end
-  let k = k + 1
+if restore > stamp[settle_from] - tstep
+  echo "Error: not restored before the settling runs"
 end
 
 * OVERSHOOT
@@ -247,14 +241,14 @@ end
 
 let step_mhz = -settled
 let restore_ns = restore * 1e9
-let restore_long_ns = restore_long * 1e9
 print stamp offset > restore_offset.txt
+wrdata restore_nodes.txt v(xbank.rail) v(xbank.fol) v(xbank.sink) v(vpin) v(xbank.xcellb0.a) v(xbank.xcell7.a) v(xbank.xcell8.a)
 
 * START-UP DRIFT
 * Drift of the reference run over the 5 ns before the step
 let k = before_last
 let drift_mhz = window / (reference[k + window] - reference[k])
-let k = first
+let k = before_last - window
 let drift_mhz = (drift_mhz - window / (reference[k + window] - reference[k])) / 1e6
 
 * FLOATING NODES
@@ -279,7 +273,6 @@ end
 
 echo "step_mhz = $&step_mhz"
 echo "restore_ns = $&restore_ns"
-echo "restore_long_ns = $&restore_long_ns"
 echo "overshoot_mhz = $&overshoot_mhz"
 echo "reference_drift_mhz = $&drift_mhz"
 echo "node_min_v = $&lowest"

@@ -66,12 +66,12 @@ Block figures from the block testbenches (`tools/run_deck bench/NAME_tb.sp CORNE
 | vco_core | swing a side at coarse 0 and 63 | 0.460 V (code 0) to 0.865 V (code 15) at coarse 0; 0.416 V (code 0) to 0.735 V (code 8) at coarse 63, tt | `tank_tb.sp`, before the trim was widened |
 | vco_core | swing settled to 1% after the kick | 4.8 to 5.9 ns at tt | `tank_tb.sp`, before the trim was widened |
 | bias and vco_core | tail current within 1% after wake, coarse 25, tail code 2 | 15.9 ns at tt, 22.7 ns at slow, 14.6 ns at fast | `wake_tb.sp`, before the trim was widened |
-| bias and vco_core | vpin within 0.5 mV after wake, largest excursion | 16.9, 33.0 and 14.6 ns; 89, 109 and 74 mV at tt, slow and fast | `wake_tb.sp` |
+| bias and vco_core | vpin within 0.5 mV after wake, largest excursion | 16.9, 40.2 and 14.6 ns; 89, 107 and 74 mV at tt, slow and fast (slow rerun on bf1605b) | `wake_tb.sp` |
 | bias, vco_core, coarse_bank | standby current | 53.6 µA at tt (bias 34.1, of which iref 20), 52.6 at slow, 56.2 at fast | `wake_tb.sp` |
 | bias | standby current at −40 and 125 °C | 34.0 and 34.2 µA at tt, 33.2 and 33.5 at slow, 34.9 and 35.2 at fast | `wake_tb.sp` |
 | amp_det | low and high thresholds, swing a side, A rising | 0.483 and 0.600 V at tt with the bias leg on amp_en (0.465 and 0.578 V before it); 0.475 and 0.595 V at slow and 0.458 and 0.567 V at fast before it | `amp_det_tb.sp` |
 | amp_det | response to a 0.1 V step of the swing, power | 10 to 26 ns; 0.053 to 0.059 mW | `amp_det_tb.sp`, every corner |
-| coarse_bank | settled step 27 to 28, restore to 0.1 MHz in 24-period windows, lowest floating node | 12.5 MHz, 6.6 ns, −58.9 mV at tt; 12.9 MHz, 13.4 ns, −37.4 mV at slow; 11.4 MHz, 7.0 ns, −67.9 mV at fast, tail code 1 | `bank_restore_tb.sp` |
+| coarse_bank | settled step 27 to 28, restore to 0.1 MHz in 24-period windows, overshoot, lowest floating node, at the logic's tail codes (4, 7, 4) | 12.32 MHz, 6.84 ns, 2.38 MHz, −63.6 mV at tt; 12.82 MHz, 11.05 ns, 2.29 MHz, −53.7 mV at slow; 11.49 MHz, 5.25 ns, 0.73 MHz, −70.4 mV at fast | `bank_restore_tb.sp` |
 | fine_bank | bias back within 1 mV after the worst code change (128 to 0) | 10.6 ns at tt, 11.4 ns at slow, 9.8 ns at fast | `varactor_tb.sp` (not rerun) |
 | prop_bank | bias back within 1 mV after the worst change | 6.3 ns at tt, 6.6 ns at slow, 5.9 ns at fast | `varactor_tb.sp` (not rerun) |
 | dividers | div32 and div64 with 0.35 to 0.62 V a side | exactly 32 and 64 input cycles at tt (slow and fast from an earlier run) | `divider_tb.sp` |
@@ -80,7 +80,7 @@ Block figures from the block testbenches (`tools/run_deck bench/NAME_tb.sp CORNE
 | bbpd | offset, hysteresis, power at 150 MHz | −0.23 ps, −0.86 ps, 0.075 mW at tt | `bbpd_tb.sp` |
 | tank | coarse step of each kind with the fine code moved on the same edge (28 to 25 and back, fine by the table's step) | phase excursion at most 1.66 ps, frequency at most 18.9 MHz off for under a nanosecond, settled frequency within 0.30 MHz of the one before, at tt | `make coarse-step` (`bench/coarse_step.py`, schematic tank, 9.4 CPU-minutes) |
 
-The bank restore testbench shows the nodes of the cells that turn off dipping to −58.9 mV at tt and −67.9 mV at fast, below the −50 mV of the floating-node rows, which the pinning bench (not built yet) will judge at every corner. The crossings of the specification's ranges have not been run yet.
+The bank restore testbench shows the nodes of the cells that turn off dipping to −63.6 mV at tt, −53.7 mV at slow and −70.4 mV at fast at the logic's tail codes, below the −50 mV of the floating-node rows, which the pinning bench (not built yet) will judge at every corner. The crossings of the specification's ranges have not been run yet.
 
 ## Power
 

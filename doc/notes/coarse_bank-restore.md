@@ -11,7 +11,7 @@ A cell that turns off starts with both floating nodes at ground, and they must r
 
 ## Results
 
-The table below is the first form of the cell with the 8 kΩ rail, at tail code 4. The present figures are under "Gate rail and the slow tail".
+The table below is the first form of the cell with the 8 kΩ rail, at tail code 4. The present figures are under "Restore at the logic's tail codes".
 
 Restore testbench (`bench/bank_restore_tb.sp`), coarse code 27 to 28 at 30 ns, tail code 4, fine code 128, schematic. The restore time is the last 12-period window (stamped at its middle) more than 0.1 MHz from the settled step.
 
@@ -56,7 +56,53 @@ The tt row is the traced run, whose deck differed from the testbench only in the
 
 What remains after the rail is the amplitude dip of the switching cells (about 50 mV differential at tail code 1, back within 2 mV 3 ns after the step) together with the make-before-break overshoot, about 3.5 ns in all, which a 24-period window (5 ns) can only resolve about 6 ns after the step.
 
+## Restore at the logic's tail codes
+
+The restore testbench now runs at the tail code the logic chooses at each corner (`bench/corners/loop_codes.json`: 4, 7 and 4 at tt, slow and fast) and reads one restore figure from 24-period windows, whose solver noise is well under the criterion. The settled step is the mean of the windows inside the last 10 ns. A window is stamped at its middle, so even a step with no transient reads about 2.5 ns.
+
+Code 27 to 28, fine code 128, schematic. The "present" rows are the design as it stands. The "fast close" rows are a change that was not kept: each line buffered and inverted on the rail, a PMOS pull-up (1 µm a unit) from the inverted line straight into the switch gate and an NMOS pull-down (0.5 µm a unit) through the same rhigh, so a switch closes in about 0.1 ns and opens over about 0.7 ns, and pull-downs of 0.15 µm / 0.5 µm with feet (0.5 µm / 0.13 µm a unit) switched by the buffered line.
+
+| corner | tail code | design | settled step | restore | overshoot | lowest node | highest node |
+|---|---|---|---|---|---|---|---|
+| tt | 4 | present | 12.32 MHz | 6.84 ns | 2.38 MHz | −63.6 mV | 0.714 V |
+| tt | 4 | fast close | 12.42 MHz | 6.43 ns | 7.24 MHz | −48.8 mV | 0.697 V |
+| slow | 7 | present | 12.82 MHz | 11.05 ns | 2.29 MHz | −53.7 mV | 0.723 V |
+| slow | 7 | fast close | 12.80 MHz | 10.62 ns | 6.31 MHz | −28.2 mV | 0.704 V |
+| fast | 4 | present | 11.49 MHz | 5.25 ns | 0.73 MHz | −70.4 mV | 0.745 V |
+| fast | 4 | fast close | 11.41 MHz | 7.90 ns | 6.42 MHz | −63.6 mV | 0.713 V |
+
+The lowest node is on b0 and b1 within about 2 ns of the step, as they open. With the fast close the closing cell's nodes came within 2 mV of their on level 1.6 ns after the step at tt and 2.4 ns at slow, against 5.3 ns at tt in the present design. The other nodes the step moves settle as follows at slow, the worst corner (testbench traces, one-period averages):
+
+| node | present, peak | present, within 1 mV | fast close, peak | fast close, within 1 mV |
+|---|---|---|---|---|
+| gate rail | 7.8 mV | 5.7 ns | 17.8 mV | 4.9 ns |
+| `fol` | 6.5 mV | 4.8 ns | 5.4 mV | 6.0 ns |
+| vpin | 1.0 mV | 4.7 ns | 1.5 mV | 3.5 ns |
+| `sink` | 0.3 mV | never outside | 0.4 mV | never outside |
+
+With the fast close the opening cells' nodes came within 2 mV of their off level (2 ns averages) 9.1 ns after the step at tt. At slow they read 17.9 ns, the same as th8's nodes, which do not switch, because the off level still follows the swing's start-up drift there.
+
+The aim of a few nanoseconds is not met, and the fast close was not kept. It cut the restore by 0.4 ns at tt and slow and lifted the trough above −50 mV there, but it lengthened the restore at fast from 5.25 to 7.90 ns, left the trough at fast at −63.6 mV, and raised the overshoot at every corner. It removed the closing cell's share of the amplitude dip and its slow return, but two things remain. With the fast close the closing switch shorts its cell about a nanosecond before b0 and b1 have opened, so the frequency falls by four more units meanwhile and the overshoot grew to 6 to 7 MHz. b0 and b1 still pass their lossy middle while they open, and the swing they take away returns over about 4 ns at slow, where the frequency moves about 0.1 MHz per millivolt of swing. The next step is to delay the closing edge until the opening gates have fallen below threshold, so the two cells never short the tank together, and to read how much of the remaining tail then belongs to the opening ramp.
+
 ## Failures met
+
+The runs in the first four subsections used a shortened copy of the restore testbench: one run of 42 ns with the step at 30 ns, read in twelve- and 24-period windows against a straight line fitted to the 10 ns before the step (slow, tail code 7, schematic). Its figures compare designs with each other and are not restore figures. It read 8.23 ns in 24-period windows on the unchanged design, against 11.05 ns in the testbench.
+
+### The closing switch makes the amplitude dip
+
+On the unchanged design the differential swing fell from 1989 to 1836 mV peak to peak 1.9 ns after the step and came back over about 5 ns, and the frequency followed it (2.4 MHz low at 3 ns in twelve-period windows). With b0 and b1 held on, so that th7 only closed, the swing fell to 1827 mV at the same time. The closing cell makes the dip. Its nodes sit at the off level (0.39 V) while the gate rises through rhigh, so the switch first conducts only at the troughs and then, fully on, still sees about a third of its gate overdrive until the pull-downs bring the nodes down. The fast close in "Restore at the logic's tail codes" was aimed at it.
+
+### Wider pull-downs alone do not speed the restore
+
+Pull-downs of 0.45 µm / 1 µm brought the closing cell's nodes within 122 mV of their on level 2.5 ns after the step instead of 195 mV, but the restore stayed at 8.24 ns in 24-period windows and the swing still fell to 1868 mV, because the slow gate ramp still held the switch in its lossy middle. The wider drain also adds junction on the floating nodes, so the fast close kept their width and shortened them to 0.5 µm instead.
+
+### Stronger followers and bleeds move the step
+
+Followers of 16 µm and bleeds of 2 µm a unit, with xmfol and the sink doubled, `fol` on 42 µm by 42 µm of cap_cmim and the pull-down feet on the line, raised the lowest node from −53 to +22 mV and cut the dip to 106 mV, but the restore stayed at 8.19 ns and the step fell from 13.4 to 10.8 MHz. The followers' source junctions add to the floating nodes' capacitance to ground, which lowers the node swing and raises the off capacitance of every cell, so the bank's range would move. The change was not kept.
+
+### Pull-down strength against the trough at fast
+
+With the fast pull-up and pull-downs of 0.45 µm / 1 µm the on level at fast fell to 39 mV, and b0's and b1's nodes reached −63 mV when they opened (shortened testbench at fast, tail code 4). The feet on the line raised that to −52 mV. A cell that opens from a lower on level starts its swing lower, so the fast close set them to twice the old current (0.15 µm / 0.5 µm) rather than three times. The testbench then still read −63.6 mV at fast. With the feet, a 0.5 ns opening ramp (rhigh of 3.5 µm for a 4-unit cell) read 8.04 ns at slow, the same as the 0.7 ns ramp without them, so the fast close kept 0.7 ns for its trough margin.
 
 ### Weaker bleeds raise the trough but slow the restore
 

@@ -35,9 +35,9 @@ xmpdiode pb pb vdd vdd sg13_lv_pmos w=5u l=2u ng=1 $ 1 uA/um, Vsd near the strin
 * current is the reference's own, made across rppd, so each drop is a fixed
 * fraction of the reference's 1.2 V and no longer follows the sheet resistance.
 xref nb ensl enb vg vdd vss amp_det_ref
-xmstring gbias vg vdd vdd sg13_lv_pmos w=10u l=2u ng=2 $ twice a reference branch
-xrlow gbias glow vss rppd w=0.5u l=75.2u $ about 40 kohm, 0.44 V: low threshold at the gates
-xrhigh glow ghigh vss rppd w=0.5u l=17.3u $ about 10 kohm, 0.1 V: high over low
+xmstring gbias vg vdd vdd sg13_lv_pmos w=10u l=2u ng=2 $ twice a reference branch, about 11 uA
+xrlow gbias glow vss rppd w=0.5u l=75.2u $ about 40 kohm, 0.43 V: low threshold at the gates
+xrhigh glow ghigh vss rppd w=0.5u l=17.3u $ about 9 kohm, 0.1 V: high over low
 xrfoot ghigh vss vss rppd w=0.5u l=6u $ about 3 kohm, lifts ghigh off ground
 xcgbias gbias vss cap_cmim w=10u l=10u $ quiet bias for the coupled gates
 
@@ -109,7 +109,7 @@ xcout outb vss cap_cmim w=4u l=4u $ about 24 fF, keeps feedthrough from enb off 
 * Both branches carry the same current while the amplifier holds va at vb, so
 * the two pnp run at equal current and R2 carries their VBE difference. Each
 * branch current is VBE/R1 plus that PTAT part, both across rppd.
-xmcorea va vg vdd vdd sg13_lv_pmos w=5u l=2u ng=1 $ about 5 uA, 1 uA/um as the pb diode
+xmcorea va vg vdd vdd sg13_lv_pmos w=5u l=2u ng=1 $ about 5.5 uA, near the pb diode's 1 uA/um
 xmcoreb vb vg vdd vdd sg13_lv_pmos w=5u l=2u ng=1 $ as xmcorea
 xr1a va vss vss rppd w=0.5u l=488u $ about 254 kohm, sets the CTAT part
 xr1b vb vss vss rppd w=0.5u l=488u $ as xr1a
@@ -135,13 +135,13 @@ xmmir mir mir vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ 4 uA, core density
 xmmirout vg mir vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ as xmmir
 
 * START-UP
-* The switches gated by enb draw through xrsw, so an undershoot of enb while
-* they conduct stays within vdd of their sources.
 * While the core carries less than half its current, y is low and x is high,
 * and the start-up switch ties vg to a diode that ib biases at the core's own
 * density. The core has no state without current, and the start brings it to
 * within the resistor's spread of its final current before the amplifier takes
 * over. A plain pull-down of vg overshot, because va lags the core current.
+* The switches gated by enb draw through xrsw, so an undershoot of enb while
+* they conduct stays within vdd of their sources.
 xrsw vdd vsw vss rppd w=0.5u l=20u $ about 10 kohm, drops about 0.1 V once the switches below conduct
 xmsupp xr enb vsw vsw sg13_lv_pmos w=0.5u l=0.13u ng=1 $ switch, off in standby
 xrsup xr x vss rhigh w=0.5u l=75u $ about 200 kohm, 6 uA into xmsense while running

@@ -1,0 +1,19 @@
+# amp_det: thresholds at the first read in WAKE
+
+In WAKE the sequencer sets amp_en on the first cycle, counts 8 cycles and then raises the nudge, and the tail trim reads the output of the two-flop synchroniser one cycle later. The pin is therefore sampled 8 logic cycles after amp_en rises, 104.6 ns at 76.5 MHz, and the wake testbench checks the thresholds 100 ns after en. We aimed for the string drops and the comparator inputs to be within 1% of their final values by then, and for both outputs to read low there with A inside the window (0.52 V). In START the first read comes after the 64-cycle settle of the tail trim, so it is not at risk.
+
+The target is not met. The wake testbench (schematic, A at 0.52 V through the wake) gives these figures 100 ns after en:
+
+| corner | string drops | comparator inputs, low and high | amp_high at the read |
+|---|---|---|---|
+| tt, 25 °C | −4.5% | −25% and −20% | high (1.07 V) |
+| tt, 25 °C, first design | −5.1% | −28% and −23% | high (1.07 V) |
+| tt with bcs resistor and capacitor, 25 °C | −1.0% | −7.1% and −5.6% | low |
+| tt with wcs resistor and capacitor, 25 °C | −10.5% | −60% and −49% | high (1.05 V) |
+| tt with wcs resistor and capacitor, 65 °C | −11.4% | −58% and −47% | high (1.05 V) |
+
+The comparator inputs are given as the shift of the trough against each replica, in parts of the string drop. A negative figure means that the trough still sits low, so the detector reads A as too large, and except with the bcs resistor amp_high is still high at the read. The tail nudge would then step the code down once when it should hold.
+
+Three delays add up. nb settles to 1% of its step 66 to 127 ns after en, because the bias leg that feeds the detector comes up with amp_en. The reference gate line vg is released by ensl and reaches 1% of its step 72 to 88 ns after en. Then the string, with 150 fF on gbias and the two coupled gates charging through 160 kΩ each, settles with a time constant near 15 ns, and the trough hold node has to be recharged from its standby level by the 2 µA pull-up, which moves it by about 13 mV/ns. gbias settles 100 to 184 ns and the hold node 112 to 197 ns after en over the corners above. The last two delays are not new: the string and the hold node hung from pb before, and pb is released by the same ensl. The first design, with the string on pb, read the same way at tt in the same testbench (second row), so the miss is not new.
+
+No remedy has been tried yet. The coupled gates could be tied to gbias and the hold node pulled up through switches that open once the reference has handed over, and the string could run at four times the current across a quarter of the resistance. The simplest change is a longer WAKE before the nudge in the sequencer, which the logic owns. 16 cycles (209 ns) would only just cover the 197 ns measured here with the wcs resistor, and the slow corner has still to be read.

@@ -9,13 +9,14 @@ The target is not met. The wake testbench (schematic, A at 0.52 V through the wa
 | tt, 25 °C | −4.5% | −25% and −20% | high (1.07 V) |
 | tt, 25 °C, first design | −5.1% | −28% and −23% | high (1.07 V) |
 | tt with bcs resistor and capacitor, 25 °C | −1.0% | −7.1% and −5.6% | low |
+| fast, −40 °C | −0.9% | −8.2% and −6.6% | low |
 | tt with wcs resistor and capacitor, 25 °C | −10.5% | −60% and −49% | high (1.05 V) |
 | tt with wcs resistor and capacitor, 65 °C | −11.4% | −58% and −47% | high (1.05 V) |
 | tt with wcs resistor and bcs capacitor, 25 °C | −5.7% | −28% and −23% | high (1.06 V) |
 | slow, 125 °C | −8.1% | −52% and −42% | high (1.00 V) |
 | slow, 85 °C | −7.6% | −55% and −44% | high (1.00 V) |
 
-The comparator inputs are given as the shift of the trough against each replica, in parts of the string drop. A negative figure means that the trough still sits low, so the detector reads A as too large, and except with the bcs resistor amp_high is still high at the read. The tail nudge would then step the code down once when it should hold.
+The comparator inputs are given as the shift of the trough against each replica, in parts of the string drop. A negative figure means that the trough still sits low, so the detector reads A as too large, and except at the fast corner and with the bcs resistor amp_high is still high at the read. The tail nudge would then step the code down once when it should hold.
 
 Three delays add up. nb settles to 1% of its step 66 to 127 ns after en, because the bias leg that feeds the detector comes up with amp_en. The reference gate line vg is released by ensl and reaches 1% of its step 72 to 88 ns after en. Then the string, with 150 fF on gbias and the two coupled gates charging through 160 kΩ each, settles with a time constant near 15 ns, and the trough hold node has to be recharged from its standby level by the 2 µA pull-up, which moves it by about 13 mV/ns. gbias settles 100 to 184 ns and the hold node 112 to 197 ns after en over the corners above. The last two delays are not new: the string and the hold node hung from pb before, and pb is released by the same ensl. The first design, with the string on pb, read the same way at tt in the same testbench (second row), so the miss is not new.
 

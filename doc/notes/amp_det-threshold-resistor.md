@@ -13,7 +13,7 @@ The table gives each threshold as A a side, with A rising and falling through th
 | corner | temperature | low, rising | low, falling | high, rising | high, falling | testbench |
 |---|---|---|---|---|---|---|
 | tt | 25 °C | 0.456 | 0.445 | 0.582 | 0.571 | amplitude detector testbench |
-| tt | 65 °C | 0.454 | – | 0.583 | – | wake testbench |
+| tt | 65 °C | 0.454 | 0.442 | 0.583 | 0.572 | amplitude detector testbench |
 | slow | 125 °C | 0.445 | 0.430 | 0.573 | 0.560 | amplitude detector testbench |
 | slow | 85 °C | 0.451 | 0.436 | 0.573 | 0.560 | amplitude detector testbench |
 | fast | −40 °C | 0.465 | 0.455 | 0.590 | 0.581 | amplitude detector testbench |
@@ -25,5 +25,6 @@ The table gives each threshold as A a side, with A rising and falling through th
 | tt, wcs resistor, bcs capacitor | 25 °C | 0.463 | – | 0.591 | – | wake testbench |
 | tt, wcs resistor, bcs capacitor | 65 °C | 0.461 | – | 0.592 | – | wake testbench |
 | tt, bcs resistor, wcs capacitor | 25 °C | 0.449 | – | 0.574 | – | wake testbench |
+| tt, bcs resistor, wcs capacitor | 65 °C | 0.447 | – | 0.574 | – | wake testbench |
 
 At typical transistors and 25 °C the resistor and capacitor corners move the low threshold between 0.449 and 0.463 V and the high one between 0.574 and 0.591 V, about 3% each, against 24% and 20% before. What remains comes mostly from the capacitor models, which move the coupling ratio of the input caps (0.453 and 0.463 V for the low threshold with the wcs resistor and either capacitor). Every figure is inside its window. The slow corner sits lowest, with the high threshold falling through 0.560 V at 125 °C, 3 mV above the window, because the followers' process shift is no longer offset by the resistor. The gap between rising and falling A is lag of the comparators, as described in "amp_det: comparator lag read as hysteresis", so the static thresholds lie between the two figures.

@@ -69,9 +69,8 @@ Block figures from the block testbenches (`tools/run_deck bench/NAME_tb.sp CORNE
 | bias and vco_core | vpin within 0.5 mV after wake, largest excursion | 16.9, 40.2 and 14.6 ns; 89, 107 and 74 mV at tt, slow and fast (slow rerun on bf1605b) | `wake_tb.sp` |
 | bias, vco_core, coarse_bank | standby current | 53.6 µA at tt (bias 34.1, of which iref 20), 52.6 at slow, 56.2 at fast | `wake_tb.sp` |
 | bias | standby current at −40 and 125 °C | 34.0 and 34.2 µA at tt, 33.2 and 33.5 at slow, 34.9 and 35.2 at fast | `wake_tb.sp` |
-| amp_det | low and high thresholds, swing a side, A rising | 0.456 and 0.582 V at tt, 0.445 and 0.573 V at slow (125 °C), 0.465 and 0.590 V at fast (−40 °C); 0.449 to 0.463 V and 0.574 to 0.591 V at tt with the wcs and bcs resistor and capacitor models and their crossings | `amp_det_tb.sp`, `amp_det_wake_tb.sp` (`make amp-det-corners`) |
-| amp_det | string and trough hold node within 1% after amp_en | 146 and 153 ns at tt, 158 and 174 ns at slow, 181 and 197 ns at tt with the wcs resistor; amp_high still reads high at the first WAKE read (104.6 ns) at tt and slow | `amp_det_wake_tb.sp` |
-| amp_det | response to a 0.1 V step of the swing, power | 10 to 26 ns; 0.053 to 0.059 mW with the first string (0.141 mW at tt with the reference, on only in START and WAKE) | `amp_det_tb.sp`, every corner |
+| amp_det | low and high thresholds, swing a side, A rising | 0.483 and 0.600 V at tt with the bias leg on amp_en (0.465 and 0.578 V before it); 0.475 and 0.595 V at slow and 0.458 and 0.567 V at fast before it | `amp_det_tb.sp` |
+| amp_det | response to a 0.1 V step of the swing, power | 10 to 26 ns; 0.053 to 0.059 mW | `amp_det_tb.sp`, every corner |
 | coarse_bank | settled step 27 to 28, restore to 0.1 MHz in 24-period windows, overshoot, lowest floating node, at the logic's tail codes (4, 7, 4) | 12.32 MHz, 6.84 ns, 2.38 MHz, −63.6 mV at tt; 12.82 MHz, 11.05 ns, 2.29 MHz, −53.7 mV at slow; 11.49 MHz, 5.25 ns, 0.73 MHz, −70.4 mV at fast | `bank_restore_tb.sp` |
 | fine_bank | bias back within 1 mV after the worst code change (128 to 0) | 10.6 ns at tt, 11.4 ns at slow, 9.8 ns at fast | `varactor_tb.sp` (not rerun) |
 | prop_bank | bias back within 1 mV after the worst change | 6.3 ns at tt, 6.6 ns at slow, 5.9 ns at fast | `varactor_tb.sp` (not rerun) |

@@ -4,7 +4,7 @@ BUILD := build
 OSDI := $(BUILD)/model/vco_div32.osdi
 export PDK ?= ihp-sg13g2
 
-.PHONY: all build model rtl synth test loop loop-codes model-bench logic coarse-step drift-curve model-tables signoff decks amp-det-corners tables plots clean
+.PHONY: all build model rtl synth test loop loop-codes model-bench logic coarse-step drift-curve model-tables signoff decks tables plots clean
 
 all: build loop
 
@@ -79,12 +79,6 @@ signoff: build
 DECKS := $(wildcard bench/*_tb.sp)
 decks:
 	@for deck in $(DECKS); do echo "== $$deck $(CORNER)"; tools/run_deck $$deck $(CORNER) || exit 1; done
-
-# The detector's wake and rising thresholds at the three corners and at typical
-# transistors with each resistor and capacitor corner, which the corner set does not pair
-AMP_DET_CORNERS := tt slow fast tt_res_wcs tt_res_bcs tt_res_wcs_cap_bcs tt_res_bcs_cap_wcs
-amp-det-corners:
-	@for corner in $(AMP_DET_CORNERS); do echo "== $$corner"; tools/run_deck bench/amp_det_wake_tb.sp $$corner || exit 1; done
 
 tables:
 	$(PYTHON) tools/gmid.py

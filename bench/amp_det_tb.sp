@@ -17,7 +17,7 @@ Vlog vdd_log 0 {vdd}
 Vamp actl 0 pwl(
 + 0 0.40 200n 0.40 200.5n 0.50 300n 0.50 300.5n 0.62 400n 0.62 400.5n 0.52
 + 480n 0.52 480.5n 0.40 560n 0.40 960n 0.50 960.5n 0.53 1360n 0.63
-+ 1760n 0.53 1760.5n 0.50 2160n 0.40 2170n 0.40 2170.5n 0.52 2600n 0.52)
++ 1760n 0.53 1760.5n 0.50 2160n 0.40 2170n 0.40 2170.5n 0.52 2450n 0.52)
 Bsrcp srcp 0 V = {vdd} + v(actl)*sin(2*pi*fin*time)
 Bsrcn srcn 0 V = {vdd} - v(actl)*sin(2*pi*fin*time)
 Vinp srcp srcq dc 0 ac 1 $ input admittance probe
@@ -51,7 +51,7 @@ Vclk clk 0 0
 
 .control
 set num_threads=1
-save actl i(vsup) i(vinp) outp amp_high amp_low en ib vdd vss xdut.enb xdut.ens xdut.ensl xdut.enslr xdut.gbias xdut.highb xdut.lowb xdut.nb xdut.pb xdut.peak xdut.rail xdut.rephigh xdut.replow xdut.xcmphigh.amp xdut.xcmphigh.mir xdut.xcmphigh.tail xdut.xcmplow.amp xdut.xcmplow.mir xdut.xcmplow.tail xdut.xnorhigh.net1 xdut.xnorlow.net1 xdut.vg xdut.xref.va xdut.xref.vb xdut.xref.tail xdut.xref.mir xdut.xref.x xdut.xref.xr xdut.xref.y xdut.xref.vgd xdut.xref.pra xdut.xref.prb xdut.xref.pren xdut.xref.vsw
+save actl i(vsup) i(vinp) outp amp_high amp_low en ib vdd vss xdut.enb xdut.ens xdut.ensl xdut.enslr xdut.gbias xdut.highb xdut.lowb xdut.nb xdut.pb xdut.peak xdut.rail xdut.rephigh xdut.replow xdut.xcmphigh.amp xdut.xcmphigh.mir xdut.xcmphigh.tail xdut.xcmplow.amp xdut.xcmplow.mir xdut.xcmplow.tail xdut.xnorhigh.net1 xdut.xnorlow.net1
 
 * THIN-OXIDE DEVICES OF THE BLOCK, NAME D G S B
 set devices = ( )
@@ -66,7 +66,7 @@ set devices = ( $devices xmenbp xdut.enb xdut.ens xdut.rail xdut.rail )
 set devices = ( $devices xmrail xdut.rail xdut.nb vss vss )
 set devices = ( $devices xmpfeed xdut.pb xdut.nb vss vss )
 set devices = ( $devices xmpdiode xdut.pb xdut.pb vdd vdd )
-set devices = ( $devices xmstring xdut.gbias xdut.vg vdd vdd )
+set devices = ( $devices xmstring xdut.gbias xdut.pb vdd vdd )
 set devices = ( $devices xmtload xdut.peak xdut.pb vdd vdd )
 set devices = ( $devices xmrlowload xdut.replow xdut.pb vdd vdd )
 set devices = ( $devices xmrhighload xdut.rephigh xdut.pb vdd vdd )
@@ -96,28 +96,8 @@ set devices = ( $devices xnorhigh.xn0 amp_high xdut.enb vss vss )
 set devices = ( $devices xnorhigh.xn1 amp_high xdut.highb vss vss )
 set devices = ( $devices xnorhigh.xp0 xdut.xnorhigh.net1 xdut.enb xdut.rail xdut.rail )
 set devices = ( $devices xnorhigh.xp1 amp_high xdut.highb xdut.xnorhigh.net1 xdut.rail )
-set devices = ( $devices xref.xmcorea xdut.xref.va xdut.vg vdd vdd )
-set devices = ( $devices xref.xmcoreb xdut.xref.vb xdut.vg vdd vdd )
-set devices = ( $devices xref.xmtail xdut.xref.tail xdut.nb vss vss )
-set devices = ( $devices xref.xmina xdut.xref.mir xdut.xref.vb xdut.xref.tail vss )
-set devices = ( $devices xref.xminb xdut.vg xdut.xref.va xdut.xref.tail vss )
-set devices = ( $devices xref.xmmir xdut.xref.mir xdut.xref.mir vdd vdd )
-set devices = ( $devices xref.xmmirout xdut.vg xdut.xref.mir vdd vdd )
-set devices = ( $devices xref.xmsupp xdut.xref.xr xdut.enb xdut.xref.vsw xdut.xref.vsw )
-set devices = ( $devices xref.xmsc xdut.xref.y xdut.vg vdd vdd )
-set devices = ( $devices xref.xmsy xdut.xref.y xdut.nb vss vss )
-set devices = ( $devices xref.xmsyoff xdut.xref.y xdut.enb vss vss )
-set devices = ( $devices xref.xmsense xdut.xref.x xdut.xref.y vss vss )
-set devices = ( $devices xref.xmsuoff xdut.xref.x xdut.enb vss vss )
-set devices = ( $devices xref.xmsu xdut.vg xdut.xref.x xdut.xref.vgd vss )
-set devices = ( $devices xref.xmsd xdut.xref.vgd xdut.xref.vgd vdd vdd )
-set devices = ( $devices xref.xmsink xdut.xref.vgd xdut.nb vss vss )
-set devices = ( $devices xref.xmvgoff xdut.vg xdut.ensl vdd vdd )
-set devices = ( $devices xref.xmpren xdut.xref.pren xdut.enb xdut.xref.vsw xdut.xref.vsw )
-set devices = ( $devices xref.xmpra xdut.xref.pra xdut.ensl xdut.xref.pren xdut.xref.vsw )
-set devices = ( $devices xref.xmprb xdut.xref.prb xdut.ensl xdut.xref.pren xdut.xref.vsw )
 
-let ndev = 61
+let ndev = 41
 let vdd_v = @vsup[dc]
 let corner_temp = $temp
 if corner_temp > 100
@@ -133,7 +113,7 @@ while pass <= 2
   set t = $temps[$&pass]
   set tag = $tags[$&pass]
   option temp=$t
-  tran 10p 2600n 0 10p
+  tran 10p 2450n 0 10p
   let vh = 0.45*vdd_v
   echo "temperature_c_$tag = $t"
 

@@ -1,7 +1,7 @@
 .subckt amp_det outp outn ib en amp_low amp_high vdd vss
 
 * ENABLE
-* Every mirror line is switched at the gate, so no switch sits in a branch.
+* Both mirror lines are switched at the gate, so no switch sits in a branch.
 * The nodes pinned to vdd in standby are released by ensl, which rises over about
 * 50 ns and falls at once, so they stay held until ib has charged the mirror gates.
 xmdiode ib ib vss vss sg13_lv_nmos w=10u l=2u ng=2 $ takes ib, long for DIBL matching with the string sink
@@ -30,14 +30,15 @@ xmpfeed pb nb vss vss sg13_lv_nmos w=5u l=2u ng=1 $ 5 uA
 xmpdiode pb pb vdd vdd sg13_lv_pmos w=5u l=2u ng=1 $ 1 uA/um, Vsd near the string source's own
 
 * THRESHOLD STRING
-* The thresholds are drops below gbias, compared through followers of the same
-* kind as the detector's, so vdd and the followers' own drop cancel. The string
-* current is the reference's own, made across rppd, so each drop is a fixed
-* fraction of the reference's 1.2 V and no longer follows the sheet resistance.
-xref nb ensl enb vg vdd vss amp_det_ref
-xmstring gbias vg vdd vdd sg13_lv_pmos w=10u l=2u ng=2 $ twice a reference branch, about 11 uA
-xrlow gbias glow vss rppd w=0.5u l=75.2u $ about 40 kohm, 0.43 V: low threshold at the gates
-xrhigh glow ghigh vss rppd w=0.5u l=17.3u $ about 9 kohm, 0.1 V: high over low
+* The thresholds are drops of a copy of ib across rppd below gbias, compared
+* through followers of the same kind as the detector's, so vdd and the followers'
+* own drop cancel. They track rppd's sheet resistance, which its corners move by
+* 10%. At the combined slow and fast corners the followers' process shift takes
+* back most of that, but nominal devices with a corner resistor move both
+* thresholds by 10%.
+xmstring gbias pb vdd vdd sg13_lv_pmos w=10u l=2u ng=2 $ 10 uA, twice the diode
+xrlow gbias glow vss rppd w=0.5u l=75.2u $ about 40 kohm, 0.44 V: low threshold at the gates
+xrhigh glow ghigh vss rppd w=0.5u l=15.7u $ about 8 kohm, 0.09 V: high over low
 xrfoot ghigh vss vss rppd w=0.5u l=6u $ about 3 kohm, lifts ghigh off ground
 xcgbias gbias vss cap_cmim w=10u l=10u $ quiet bias for the coupled gates
 
@@ -102,71 +103,3 @@ xmampoff amp ensl vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ holds xmgain off
 xmoutoff outb enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ defined level in standby
 xcout outb vss cap_cmim w=4u l=4u $ about 24 fF, keeps feedthrough from enb off the rails
 .ends amp_det_cmp
-
-.subckt amp_det_ref nb ensl enb vg vdd vss
-
-* CORE
-* Both branches carry the same current while the amplifier holds va at vb, so
-* the two pnp run at equal current and R2 carries their VBE difference. Each
-* branch current is VBE/R1 plus that PTAT part, both across rppd.
-xmcorea va vg vdd vdd sg13_lv_pmos w=5u l=2u ng=1 $ about 5.5 uA, near the pb diode's 1 uA/um
-xmcoreb vb vg vdd vdd sg13_lv_pmos w=5u l=2u ng=1 $ as xmcorea
-xr1a va vss vss rppd w=0.5u l=488u $ about 254 kohm, sets the CTAT part
-xr1b vb vss vss rppd w=0.5u l=488u $ as xr1a
-xr2 vb ve2 vss rppd w=0.5u l=42.1u $ about 22 kohm, sets the PTAT part
-xq1 vss vss va pnpMPA a=2p p=6u $ unit
-xcva va vss cap_cmim w=4u l=4u $ about 24 fF, matches the pnp array behind vb so both nodes rise together
-xq2a vss vss ve2 pnpMPA a=2p p=6u $ eight units, one to eight with xq1
-xq2b vss vss ve2 pnpMPA a=2p p=6u
-xq2c vss vss ve2 pnpMPA a=2p p=6u
-xq2d vss vss ve2 pnpMPA a=2p p=6u
-xq2e vss vss ve2 pnpMPA a=2p p=6u
-xq2f vss vss ve2 pnpMPA a=2p p=6u
-xq2g vss vss ve2 pnpMPA a=2p p=6u
-xq2h vss vss ve2 pnpMPA a=2p p=6u
-
-* AMPLIFIER
-* vg rises when vb is above va. The load diode runs at the core's density, so
-* its drain sits near vg and the systematic offset stays small.
-xmtail tail nb vss vss sg13_lv_nmos w=8u l=2u ng=2 $ 8 uA, 1 uA/um as the ib diode
-xmina mir vb tail vss sg13_lv_nmos w=4u l=1u ng=2 $ weak inversion, low offset
-xminb vg va tail vss sg13_lv_nmos w=4u l=1u ng=2 $ as xmina
-xmmir mir mir vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ 4 uA, core density
-xmmirout vg mir vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ as xmmir
-
-* START-UP
-* While the core carries less than half its current, y is low and x is high,
-* and the start-up switch ties vg to a diode that ib biases at the core's own
-* density. The core has no state without current, and the start brings it to
-* within the resistor's spread of its final current before the amplifier takes
-* over. A plain pull-down of vg overshot, because va lags the core current.
-* The switches gated by enb draw through xrsw, so an undershoot of enb while
-* they conduct stays within vdd of their sources.
-xrsw vdd vsw vss rppd w=0.5u l=20u $ about 10 kohm, drops about 0.1 V once the switches below conduct
-xmsupp xr enb vsw vsw sg13_lv_pmos w=0.5u l=0.13u ng=1 $ switch, off in standby
-xrsup xr x vss rhigh w=0.5u l=75u $ about 200 kohm, 6 uA into xmsense while running
-xmsc y vg vdd vdd sg13_lv_pmos w=1u l=2u ng=1 $ copy of a branch, 1 uA when running
-xmsy y nb vss vss sg13_lv_nmos w=0.5u l=2u ng=1 $ 0.5 uA
-xcy y vss cap_cmim w=6u l=6u $ about 54 fF, keeps the clamp about 15 ns past half current, until va and vb have risen
-xmsyoff y enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ y low in standby
-xmsense x y vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 $ holds x low while y is high, narrow so the rise of y does not lift x past vdd
-xmsuoff x enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ x low in standby
-xcx x vss cap_cmim w=4u l=4u $ about 24 fF, slows x so its rise does not lift vg past vdd
-xmsu vg x vgd vss sg13_lv_nmos w=4u l=0.13u ng=2 $ start-up switch
-xmsd vgd vgd vdd vdd sg13_lv_pmos w=40u l=2u ng=8 $ 1 uA/um, as the core
-xmsink vgd nb vss vss sg13_lv_nmos w=40u l=2u ng=8 $ 40 uA, discharges vg in about 10 ns
-
-* PRECHARGE
-* As vg falls, its coupling through the core and amplifier gates would pull va
-* and vb below ground, and the core devices' drains would then sit more than vdd
-* from their sources. A small current lifts both nodes from en until ensl
-* releases vg, and R1 has taken it back out before the read.
-xmpren pren enb vsw vsw sg13_lv_pmos w=0.5u l=0.13u ng=1 $ off in standby
-xmpra pra ensl pren vsw sg13_lv_pmos w=0.5u l=0.13u ng=1 $ off once ensl is up, as xmvgoff
-xrpra pra va vss rhigh w=0.5u l=300u $ about 0.8 Mohm, about 1 uA
-xmprb prb ensl pren vsw sg13_lv_pmos w=0.5u l=0.13u ng=1 $ as xmpra
-xrprb prb vb vss rhigh w=0.5u l=300u $ as xrpra
-
-* STANDBY
-xmvgoff vg ensl vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ core off in standby, released with the other PMOS lines
-.ends amp_det_ref

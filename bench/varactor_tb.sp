@@ -111,7 +111,7 @@ let cprop = 0*unitvec(runs)
 let stress = 0*unitvec(runs)
 let failed = 0
 
-save v(outp) v(outn) v(xfine.vbias) v(xprop.vbias) i(vsfp) i(vsfn) i(vspp) i(vspn) v(xfine.ctrl0) v(xfine.xb0.gp) v(xfine.xb0.gn) v(xfine.ctrl7) v(xfine.xb7.gp) v(xfine.xb7.gn) v(xprop.ctrla) v(xprop.xla.gp) v(xprop.xla.gn) v(xprop.ctrlaa) v(xprop.xaa.gp) v(xprop.xaa.gn)
+save v(outp) v(outn) v(xfine.vbias) v(xprop.vbias) i(vsfp) i(vsfn) i(vspp) i(vspn) v(xfine.ctrl0) v(xfine.xb0_0.gp) v(xfine.xb0_0.gn) v(xfine.ctrl7) v(xfine.xb7_0.gp) v(xfine.xb7_0.gn) v(xprop.ctrla) v(xprop.xla.gp) v(xprop.xla.gn) v(xprop.ctrlaa) v(xprop.xaa0.gp) v(xprop.xaa0.gn)
 
 let run = 0
 while run < runs
@@ -167,18 +167,18 @@ while run < runs
 
   * THIN-OXIDE STRESS
   let worst = 0
-  let worst = max(worst, vecmax(abs(v(xfine.xb0.gp) - v(xfine.ctrl0))*win))
-  let worst = max(worst, vecmax(abs(v(xfine.xb0.gn) - v(xfine.ctrl0))*win))
-  let worst = max(worst, vecmax(abs(v(xfine.xb7.gp) - v(xfine.ctrl7))*win))
-  let worst = max(worst, vecmax(abs(v(xfine.xb7.gn) - v(xfine.ctrl7))*win))
+  let worst = max(worst, vecmax(abs(v(xfine.xb0_0.gp) - v(xfine.ctrl0))*win))
+  let worst = max(worst, vecmax(abs(v(xfine.xb0_0.gn) - v(xfine.ctrl0))*win))
+  let worst = max(worst, vecmax(abs(v(xfine.xb7_0.gp) - v(xfine.ctrl7))*win))
+  let worst = max(worst, vecmax(abs(v(xfine.xb7_0.gn) - v(xfine.ctrl7))*win))
   let worst = max(worst, vecmax(abs(v(xprop.xla.gp) - v(xprop.ctrla))*win))
   let worst = max(worst, vecmax(abs(v(xprop.xla.gn) - v(xprop.ctrla))*win))
-  let worst = max(worst, vecmax(abs(v(xprop.xaa.gp) - v(xprop.ctrlaa))*win))
-  let worst = max(worst, vecmax(abs(v(xprop.xaa.gn) - v(xprop.ctrlaa))*win))
-  let worst = max(worst, vecmax(v(xfine.xb0.gp)*win))
-  let worst = max(worst, vecmax(v(xfine.xb7.gp)*win))
+  let worst = max(worst, vecmax(abs(v(xprop.xaa0.gp) - v(xprop.ctrlaa))*win))
+  let worst = max(worst, vecmax(abs(v(xprop.xaa0.gn) - v(xprop.ctrlaa))*win))
+  let worst = max(worst, vecmax(v(xfine.xb0_0.gp)*win))
+  let worst = max(worst, vecmax(v(xfine.xb7_0.gp)*win))
   let worst = max(worst, vecmax(v(xprop.xla.gp)*win))
-  let worst = max(worst, vecmax(v(xprop.xaa.gp)*win))
+  let worst = max(worst, vecmax(v(xprop.xaa0.gp)*win))
   set worst = $&worst
 
   setplot const
@@ -297,19 +297,19 @@ meas tran tlast when vd=0 rise=60 td=10n
 let period = (tlast - tfirst)/40
 let stress_toggle = 0
 let late = (time ge events[0])
-let stress_toggle = max(stress_toggle, vecmax(abs(v(xfine.xb0.gp) - v(xfine.ctrl0))*late))
-let stress_toggle = max(stress_toggle, vecmax(abs(v(xfine.xb0.gn) - v(xfine.ctrl0))*late))
-let stress_toggle = max(stress_toggle, vecmax(abs(v(xfine.xb7.gp) - v(xfine.ctrl7))*late))
-let stress_toggle = max(stress_toggle, vecmax(abs(v(xfine.xb7.gn) - v(xfine.ctrl7))*late))
+let stress_toggle = max(stress_toggle, vecmax(abs(v(xfine.xb0_0.gp) - v(xfine.ctrl0))*late))
+let stress_toggle = max(stress_toggle, vecmax(abs(v(xfine.xb0_0.gn) - v(xfine.ctrl0))*late))
+let stress_toggle = max(stress_toggle, vecmax(abs(v(xfine.xb7_0.gp) - v(xfine.ctrl7))*late))
+let stress_toggle = max(stress_toggle, vecmax(abs(v(xfine.xb7_0.gn) - v(xfine.ctrl7))*late))
 let stress_toggle = max(stress_toggle, vecmax(abs(v(xprop.xla.gp) - v(xprop.ctrla))*late))
 let stress_toggle = max(stress_toggle, vecmax(abs(v(xprop.xla.gn) - v(xprop.ctrla))*late))
-let stress_toggle = max(stress_toggle, vecmax(abs(v(xprop.xaa.gp) - v(xprop.ctrlaa))*late))
-let stress_toggle = max(stress_toggle, vecmax(abs(v(xprop.xaa.gn) - v(xprop.ctrlaa))*late))
+let stress_toggle = max(stress_toggle, vecmax(abs(v(xprop.xaa0.gp) - v(xprop.ctrlaa))*late))
+let stress_toggle = max(stress_toggle, vecmax(abs(v(xprop.xaa0.gn) - v(xprop.ctrlaa))*late))
 let gate_max = 0
-let gate_max = max(gate_max, vecmax(v(xfine.xb0.gp)*late))
-let gate_max = max(gate_max, vecmax(v(xfine.xb7.gp)*late))
+let gate_max = max(gate_max, vecmax(v(xfine.xb0_0.gp)*late))
+let gate_max = max(gate_max, vecmax(v(xfine.xb7_0.gp)*late))
 let gate_max = max(gate_max, vecmax(v(xprop.xla.gp)*late))
-let gate_max = max(gate_max, vecmax(v(xprop.xaa.gp)*late))
+let gate_max = max(gate_max, vecmax(v(xprop.xaa0.gp)*late))
 set period = $&period
 let swing = vecmax(vd*(time ge events[3]))/2
 set swing = $&swing

@@ -46,18 +46,46 @@ xcs7 ctrl7 vss cap_cmim w=8.16u l=8.16u $ 100 fF, dominates the varactor load
 
 * BITS 0 TO 2
 * Three binary weights of the minimum cell, repeated to track its parasitics.
-* Each bit's copies share every node, so one instance with m stands for them and
-* the transient carries half the equations.
-xb0 outp outn ctrl0 vbias vss fine_bank_cell1 m=1
-xb1 outp outn ctrl1 vbias vss fine_bank_cell1 m=2
-xb2 outp outn ctrl2 vbias vss fine_bank_cell1 m=4
+xb0_0 outp outn ctrl0 vbias vss fine_bank_cell1
+xb1_0 outp outn ctrl1 vbias vss fine_bank_cell1
+xb1_1 outp outn ctrl1 vbias vss fine_bank_cell1
+xb2_0 outp outn ctrl2 vbias vss fine_bank_cell1
+xb2_1 outp outn ctrl2 vbias vss fine_bank_cell1
+xb2_2 outp outn ctrl2 vbias vss fine_bank_cell1
+xb2_3 outp outn ctrl2 vbias vss fine_bank_cell1
 
 * BITS 3 TO 7
-xb3 outp outn ctrl3 vbias vss fine_bank_cell8 m=1
-xb4 outp outn ctrl4 vbias vss fine_bank_cell8 m=2
-xb5 outp outn ctrl5 vbias vss fine_bank_cell8 m=4
-xb6 outp outn ctrl6 vbias vss fine_bank_cell8 m=8
-xb7 outp outn ctrl7 vbias vss fine_bank_cell8 m=16
+xb3_0 outp outn ctrl3 vbias vss fine_bank_cell8
+xb4_0 outp outn ctrl4 vbias vss fine_bank_cell8
+xb4_1 outp outn ctrl4 vbias vss fine_bank_cell8
+xb5_0 outp outn ctrl5 vbias vss fine_bank_cell8
+xb5_1 outp outn ctrl5 vbias vss fine_bank_cell8
+xb5_2 outp outn ctrl5 vbias vss fine_bank_cell8
+xb5_3 outp outn ctrl5 vbias vss fine_bank_cell8
+xb6_0 outp outn ctrl6 vbias vss fine_bank_cell8
+xb6_1 outp outn ctrl6 vbias vss fine_bank_cell8
+xb6_2 outp outn ctrl6 vbias vss fine_bank_cell8
+xb6_3 outp outn ctrl6 vbias vss fine_bank_cell8
+xb6_4 outp outn ctrl6 vbias vss fine_bank_cell8
+xb6_5 outp outn ctrl6 vbias vss fine_bank_cell8
+xb6_6 outp outn ctrl6 vbias vss fine_bank_cell8
+xb6_7 outp outn ctrl6 vbias vss fine_bank_cell8
+xb7_0 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_1 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_2 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_3 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_4 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_5 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_6 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_7 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_8 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_9 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_10 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_11 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_12 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_13 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_14 outp outn ctrl7 vbias vss fine_bank_cell8
+xb7_15 outp outn ctrl7 vbias vss fine_bank_cell8
 
 .ends fine_bank
 

@@ -38,8 +38,14 @@ xla outp outn ctrla vbias vss prop_bank_low
 xlb outp outn ctrlb vbias vss prop_bank_low
 
 * ACQUISITION
-xaa outp outn ctrlaa vbias vss prop_bank_acq m=4 $ four copies, one instance
-xab outp outn ctrlab vbias vss prop_bank_acq m=4 $ as xaa
+xaa0 outp outn ctrlaa vbias vss prop_bank_acq
+xaa1 outp outn ctrlaa vbias vss prop_bank_acq
+xaa2 outp outn ctrlaa vbias vss prop_bank_acq
+xaa3 outp outn ctrlaa vbias vss prop_bank_acq
+xab0 outp outn ctrlab vbias vss prop_bank_acq
+xab1 outp outn ctrlab vbias vss prop_bank_acq
+xab2 outp outn ctrlab vbias vss prop_bank_acq
+xab3 outp outn ctrlab vbias vss prop_bank_acq
 
 .ends prop_bank
 

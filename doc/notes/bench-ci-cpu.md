@@ -32,11 +32,13 @@ At fast the loop bench took 30.2 CPU-minutes and 20.2 minutes of wall time by ha
 
 With the clock rail back in the top, each step deck takes 464 to 499 CPU-seconds, so the loop bench took 26.1 to 27.7 CPU-minutes a corner in the CI run of 21554c2, still over its 20. The spec check took 1204 s for about 150 CPU-minutes of benches, close to what 8 cores allow, and the faults check 546 s, which is the loop bench's chain at tt (detector threshold, then a step deck). With the tests run beside signoff the whole run took 1776 s and 178.2 CPU-minutes. The run of 28cab77, with the same benches and the tests before signoff, took 1957 s and 192.0 CPU-minutes on the same machine, so the 30 minutes are met with little to spare.
 
-## Parallel copies as one instance
+## Parallel copies as one instance, not kept
 
 A tank deck spends about 85% of its time loading the matrix, and every deck that feeds another steps at T/50, so its cost follows the device count and not the truncation rule. The fine bank held 38 cells (7 LSB cells and 31 eight-LSB cells, each with two NQS varactors) and the proportional bank eight acquisition cells, each bit's copies wired to the same nodes. They are now one instance a bit with m. An AC run of both banks at 4.8 GHz (tt, schematic) gives the same differential capacitance to seven digits, 61.415 fF at fine code 0 and 44.487 fF at 255, before and after.
 
 A 20 ns tank deck at tt (coarse 25, fine 133, tail code 4, schematic) dropped from 6961 to 3361 equations and from 83.3 to 66.5 CPU-seconds, run side by side on a loaded machine. Its frequency read 4.800788 and 4.800778 GHz. The loop bench at tt then took 31.5 CPU-minutes against 33.0, with the step decks at 576 to 590 against 620 to 633 CPU-seconds, on a machine that ran the detector threshold deck about 10% slower (by hand, schematic). The reads of the fit moved by a few kHz with the new matrix, which is the fit's precision: the low-gear half read 0.1075 MHz against 0.1148 and the step mismatch 7.1% against 2.2%, with the fit residual at 2.2 kHz.
+
+The change was taken back. signoff writes its own netlist of the cells, and in it the copies' m was lost: an AC run of the fine bank from signoff's netlist gave 12.58 fF at fine code 0 against 50.91 fF from the bench's own, at tt. In the CI run of d826756 the loop bench's count then put the reference at 152.73 MHz at tt against 150.02 MHz, the power bench's locked codes put it at 153.04 MHz, outside its range, and the model bench's tail search at slow chose code 6 against the table's 7. The copies are written out again, one instance each, until the cells can carry their count as a parameter of their own devices.
 
 ## Detector threshold beside the step decks
 

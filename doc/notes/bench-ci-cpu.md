@@ -38,7 +38,7 @@ A tank deck spends about 85% of its time loading the matrix, and every deck that
 
 A 20 ns tank deck at tt (coarse 25, fine 133, tail code 4, schematic) dropped from 6961 to 3361 equations and from 83.3 to 66.5 CPU-seconds, run side by side on a loaded machine. Its frequency read 4.800788 and 4.800778 GHz. The loop bench at tt then took 31.5 CPU-minutes against 33.0, with the step decks at 576 to 590 against 620 to 633 CPU-seconds, on a machine that ran the detector threshold deck about 10% slower (by hand, schematic). The reads of the fit moved by a few kHz with the new matrix, which is the fit's precision: the low-gear half read 0.1075 MHz against 0.1148 and the step mismatch 7.1% against 2.2%, with the fit residual at 2.2 kHz.
 
-The change was taken back. signoff writes its own netlist of the cells, and in it the copies' m was lost: an AC run of the fine bank from signoff's netlist gave 12.58 fF at fine code 0 against 50.91 fF from the bench's own, at tt. In the CI run of d826756 the loop bench's count then put the reference at 152.73 MHz at tt against 150.02 MHz, the power bench's locked codes put it at 153.04 MHz, outside its range, and the model bench's tail search at slow chose code 6 against the table's 7. The copies are written out again, one instance each, until the cells can carry their count as a parameter of their own devices.
+The change was taken back. signoff writes its own netlist of the cells, and in it the copies' m was lost: an AC run of the fine bank from signoff's netlist gave 12.58 fF at fine code 0 against 50.91 fF from the bench's own, at tt. In the CI run of d826756 the loop bench's count then put the reference at 152.73 MHz at tt against 150.02 MHz, the power bench's locked codes put it at 153.04 MHz, outside its range, and the model bench's tail search at slow chose code 6 against the table's 7. The cause is an ngspice trap. The m of an X line reached the devices inside only when the called subcircuit was defined after its caller: signoff's netlist puts fine_bank_cell1 and fine_bank_cell8 ahead of fine_bank, and the same AC run on that netlist with the two definitions moved after fine_bank read 50.91 fF again (ngspice 45, tt, schematic). The copies are written out again, one instance each, until the cells can carry their count as a parameter of their own devices.
 
 ## Detector threshold beside the step decks
 

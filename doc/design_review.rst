@@ -288,8 +288,9 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - CI's budget is about 233 CPU-minutes.
      - CI time
      - Loop fit from an AC run, pinning, stress and spurs at 7 CPU-minutes a corner.
-     - the AC fit was tried and not kept (design note "Loop and model benches cut towards the CI budget");
-       ``.ci/run``'s CPU table; pending (``ci_budget``)
+     - the AC fit was tried and not kept, and both steps share one transistor deck (design note "Loop and model
+       benches cut towards the CI budget"); ``.ci/run``'s CPU table, 213.9 CPU-minutes and 2583 s in the run of
+       5a46db2; pending (``ci_budget``)
    * - R32
      - One learned coarse step for every code leaves 33 to 47 ps in lock.
      - lock through a coarse step

@@ -18,7 +18,7 @@ The loop locks at the typical, slow and fast corners. The oscillator is fed from
 
 ## Results
 
-The benches `model`, `loop` and `stress` are `bench/pll_bench.py`, which signoff runs at every corner, `power` runs at tt alone, and `logic` is `bench/logic.py`, which runs at no corner. The figures below come from the `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit fdead17, whose spec check ended OPEN with every failure on the pending list. Schematic means the blocks' SPICE netlists with kit devices and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The settling run has the behavioural oscillator and dividers (model) with the transistor detector and the RTL. The transistor run has every analog block on transistors with the RTL. The logic bench runs `pll_control` in Icarus against a phase-domain model whose tables come from the model bench's records at tt (`doc/logic-bench.md`).
+The benches `model`, `loop` and `stress` are `bench/pll_bench.py`, which signoff runs at every corner, `power` runs at tt alone, and `logic` is `bench/logic.py`, which runs at no corner. The figures below come from the `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit 5a46db2, whose spec check ended OPEN with every failure on the pending list. Schematic means the blocks' SPICE netlists with kit devices and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The settling run has the behavioural oscillator and dividers (model) with the transistor detector and the RTL. The transistor run has every analog block on transistors with the RTL. The logic bench runs `pll_control` in Icarus against a phase-domain model whose tables come from the model bench's records at tt (`doc/logic-bench.md`).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -26,31 +26,31 @@ The benches `model`, `loop` and `stress` are `bench/pll_bench.py`, which signoff
 | bank_high, highest frequency (GHz) | at least 4.92 | 5.117 | 4.956 | 5.220 | bench model (tuning part), schematic |
 | fine_span, smallest fine range in local coarse steps | at least 2 | 2.92 | 2.58 | 3.31 | bench model (tuning part), schematic |
 | coarse step, smallest and largest (MHz) | | 7.7 to 15.0 | 7.9 to 15.7 | 7.2 to 13.6 | bench model (tuning part), schematic |
-| restore after the worst coarse step (ns) | | 8.7 | 12.4 | 6.3 | bench model (tuning part), schematic |
+| restore after the worst coarse step (ns) | | 7.9 | 12.0 | 6.3 | bench model (tuning part), schematic |
 | tail code chosen at coarse 32, fine 128 (corner's temperature, 40 °C inward) | | 4, 4 | 7, 7 | 4, 4 | bench model, tail search against the transistor amp_det, schematic |
 | swing a side at that code (V) | 0.4 to 0.62 | 0.521, 0.515 | 0.483, 0.557 | 0.583, 0.575 | bench model, schematic |
 | swing settled to 1% after the kick, the last code change and the detector's turn-off (ns) | under 20 | 5.8 | 12.1 | 3.3 | bench model, schematic |
 | drift at the START codes for 40 °C (MHz) | | −24.6 | −13.9 | −17.7 | bench model, schematic |
-| lock_typical, lock: wander over 32 cycles after the crossing (ps) | at most 20 | 0.714 | 0.569 | 0.627 | bench loop, settling run, model and schematic detector |
+| lock_typical, lock: wander over 32 cycles after the crossing (ps) | at most 20 | 0.683 | 0.573 | 0.854 | bench loop, settling run, model and schematic detector |
 | lock_typical_transistors, lock_transistors: bad cycles | 0 | 0 | 0 | 0 | bench loop, transistor run, schematic |
-| model_agreement: correction rate, transistors against model (%) | at most 20 | 2.07 | 4.86 | 0.96 | bench loop, schematic and model |
-| fit residual against 10% of the smallest step (kHz) | | 4.70 | 8.93 | 4.19 | bench loop, schematic |
-| count against the tank deck at the same codes (MHz) | | 0.014 | 0.002 | 0.010 | bench loop, schematic |
+| model_agreement: correction rate, transistors against model (%) | at most 20 | 7.38 | 9.14 | 4.02 | bench loop, schematic and model |
+| fit residual against 10% of the smallest step (kHz) | | 3.95 | 1.18 | 3.53 | bench loop, schematic |
+| count against the tank deck at the same codes (MHz) | | 0.022 | 0.024 | 0.013 | bench loop, schematic |
 | oxide_stress: largest voltage across a thin-oxide device (V) | at most 1.26 | 1.426 | 1.343 | 1.509 | bench stress, schematic, pending |
-| locked_power (mW) | at most 36 | 26.11 | | | bench power, schematic and synthesised logic |
+| locked_power (mW) | at most 36 | 27.54 | | | bench power, schematic and synthesised logic |
 | standby_power (mW) | at most 0.3 | 0.121 | | | bench power, schematic and synthesised logic |
 | logic_bench: failed cases (listed misses apart) | 0 | 0 (6 listed) | | | bench logic, RTL and model |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | bench logic, RTL in Icarus |
 | out_of_range: cases without the error flag or with lock | 0 | 0 | | | bench logic, RTL and model |
 | out_of_range_cases | at least 4 | 6 | | | bench logic |
 
-The loop bench starts at the preset codes of `make loop-codes` (`bench/corners/loop_codes.json`): tail codes 4, 7 and 4 at tt, slow and fast from the logic's tail search at the START codes, and coarse 25, 10 and 38 with fine codes 133, 133 and 97 from a coarse scan at that tail code. The model bench's tail search fails when its code differs from the table's, and it chose the same codes in the run. The transistor runs took references of 150.024, 150.156 and 149.997 MHz from their own count, which agreed with the tank deck at the same codes within 0.014, 0.002 and 0.010 MHz. The settling runs, from a 20 ps offset, crossed zero after 106, 107 and 85 cycles and the detector reversed 12, 10 and 10 times in the 32 judged cycles. The transistor runs corrected at 0.166, 0.153 and 0.196 ps a cycle, against 0.163, 0.161 and 0.195 ps a cycle for the model at the same codes. In the CI run of 21554c2 the count at slow read 0.157 MHz from the tank deck, since the clock rail of TSPC stages 1 to 3 was still settling after the release. The rail now carries a dummy of the stages' current while they are held in reset (design note "clock_rail: the rail stepped at the dividers' release").
+The loop bench starts at the preset codes of `make loop-codes` (`bench/corners/loop_codes.json`): tail codes 4, 7 and 4 at tt, slow and fast from the logic's tail search at the START codes, coarse 25, 10 and 38 with fine codes 133, 133 and 97 from a coarse scan at that tail code, and the detector's flip point (−24.09, −42.39 and −15.85 ps), from which the transistor run places its steps while the bench measures the flip point again beside it (−24.17, −42.77 and −17.68 ps in the run). The model bench's tail search fails when its code differs from the table's, and it chose the same codes in the run. The transistor runs took references of 150.024, 150.156 and 149.997 MHz from their own count, 1.5 divider periods after the release, which agreed with the tank deck at the same codes within 0.022, 0.024 and 0.013 MHz. The settling runs, from a 20 ps offset, crossed zero after 106, 118 and 85 cycles and the detector reversed 10, 8 and 8 times in the 32 judged cycles. Each transistor run corrects a +10 ps step and then, in the same deck, a −10 ps step, at 0.168, 0.156 and 0.194 ps a cycle against 0.156, 0.143 and 0.203 ps a cycle for the model at the same codes. The clock rail of TSPC stages 1 to 3 now settles within 0.2 mV 5 to 6 ns after the release (design note "clock_rail: the rail stepped at the dividers' release").
 
 The model bench settles the swing after each event on its own (the kick, the last code change and the detector's turn-off), since the detector's bias leg turns off with amp_en after the last read and moves the swing by more than 1% for about 4 ns (design note "Swing settling read across the detector's turn-off"). The tail trim now has 24 always-on units and 17-unit steps, so code 15 draws 3.04 times code 0 at slow, 5.9 times at tt and 8.6 times at fast, and the swing stays in its window over every coarse code that can lock at each corner and 40 °C away (design note "Tail trim short of 2.7 times at slow").
 
 In the logic bench of the CI run of fdead17 the worst cold lock took 64.66 µs and the worst wake to the lock flag 1.86 µs, with no failed case and six listed misses. The oscillator's drift from −40 to 140 °C has since been measured at tt (`make drift-curve`, schematic, 51.1 CPU-minutes): at the tail code the search chooses at each temperature it falls 120.5 MHz and leaves the straight line through the trims at −40 and 125 °C by up to 7.4 MHz, and one tail code moves the frequency by 5 to 18 MHz. On that curve the logic bench's wakes relock in 1.28 to 1.86 µs, and on the straight drift in 1.24 to 1.57 µs. The first wakes at a new temperature on an assumed curve of the first schematic's shape take up to 5.81 µs and stay listed (`tests/cases/logic_misses.txt`, pending `relock_curve`). The logic there is that of commit 30c4e44, where the wake's shift is clamped to two fine ranges, MIDDLE holds its integral while it pulls in the phase it inherits, and the window margin is written from the curve. The worst phase excursion of a coarse step from lock is 0.8 ps, the longest entry into STANDBY 56.6 ns, and no clock edge runs in the logic while it sleeps. The logic bench's tables and the drift curve were taken before the tail trim was widened, at tail code 2 at tt with −23.4 MHz for 40 °C; the model bench now chooses tail code 4 there and measures −24.6 MHz, and the tables have not been taken again.
 
-Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In the CI run of fdead17 the model bench took 25.9, 28.0 and 26.8 CPU-minutes at tt, slow and fast, the loop bench 38.5, 37.1 and 36.9, the stress bench 4.2, 3.7 and 4.3, the power bench 7.1 at tt and the logic bench 0.9. The spec check took 1712 s and the faults check 811 s after it, with the detector fault's rerun of the loop bench at 35.6 CPU-minutes, and the tests ran beside them. The benches took 250.0 CPU-minutes and the whole run 2558 s, over the 200 CPU-minutes and the 30 minutes that CI aims at (`signoff/pending`, `ci_budget`). The same decks of unchanged blocks took 30 to 45% more CPU than in the run of 21554c2 (1776 s, 178.2 CPU-minutes): the behavioural settling deck 197 to 228 s against about 156 s, and the detector's threshold decks 149 s in the faults check against 109 s when run again by hand on the idle machine after it. Both planted faults were caught: with the detector's inputs swapped the transistor run at tt read 20 bad cycles (`tests/faults/detector_inputs_swapped.patch`), and the code window's fast bound inverted failed the logic bench (`tests/faults/window_fast_bound_inverted.patch`). The cuts made and tried are in the design notes "Loop and model benches cut towards the CI budget" and "Power bench over its CPU budget".
+Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In the CI run of 5a46db2 the model bench took 25.9, 28.2 and 26.6 CPU-minutes at tt, slow and fast, the loop bench 29.5, 28.8 and 28.6, the stress bench 4.1, 3.5 and 4.2, the power bench 7.1 at tt and the logic bench 0.8. The spec check took 1665 s and the faults check 885 s after it, with the detector fault's rerun of the loop bench at 26.1 CPU-minutes, and the tests ran beside them. The benches took 213.9 CPU-minutes and the whole run 2583 s, against 250.0 and 2558 s for fdead17, still over the 200 CPU-minutes and the 30 minutes that CI aims at (`signoff/pending`, `ci_budget`). The loop bench's transistor run is now one deck with both steps, which saves CPU but is the chain that the faults check waits for. Both planted faults were caught: with the detector's inputs swapped the transistor run at tt read 20 bad cycles (`tests/faults/detector_inputs_swapped.patch`), and the code window's fast bound inverted failed the logic bench (`tests/faults/window_fast_bound_inverted.patch`). The cuts made and tried are in the design notes "Loop and model benches cut towards the CI budget" and "Power bench over its CPU budget".
 
 ![tuning](doc/tuning.png)
 
@@ -89,22 +89,22 @@ The power bench (`bench/pll_bench.py power`, bench `power`) gives the rows locke
 - The analog decks run every block's schematic on transistors from a copy of `spice/pll_top.sp` in which each contributor has a supply of its own and each bias leg runs through a meter. The bias's share includes iref (20 µA from vdd). In lock the tail code is the loop bench's preset (`make loop-codes`), which the model bench's tail search against the transistor amplitude detector at the START codes checks at tt, the coarse and fine codes come from the logic's lock, and the reference is started at the divider's own counted period and aligned with its edge. The currents are averaged over two reference periods. In standby the enables, div_preset and the codes are the logic's own in STANDBY, and the reference keeps running into the detector.
 - The logic is `pll_control` mapped by Yosys onto the kit's cells with the typical Liberty (`make synth`, into `build/synth/`). A gate-level run of that netlist in Icarus, around the logic bench's model at tt, takes it from enable through lock and into standby, and counts every cell's output toggles over 256 reference cycles in each state (clocks at 150 and 75 MHz, low-gear decisions, fine code moving). One ngspice deck measures every kit cell type that the netlist uses on its own transistor netlist (energy per output toggle, a flop's energy per clock cycle, leakage), and the bench adds them over the toggles, with each net's load from the Liberty's pin capacitances and wire-load model. Buffer trees keep every net to the Liberty's default fanout of 8, standing in for the flow's clock tree and fanout repair until its netlist replaces this one.
 
-Figures from the power bench in the CI run of fdead17 at tt (schematic analog, logic from its synthesised netlist by cell energies), as the bench writes them:
+Figures from the power bench in the CI run of 5a46db2 at tt (schematic analog, logic from its synthesised netlist by cell energies), as the bench writes them:
 
 | contributor | locked (mW) | standby (mW) |
 |---|---|---|
 | bias | 0.4650 | 0.0409 |
-| core | 10.6772 | 0.0068 |
+| core | 10.6775 | 0.0068 |
 | banks | 1.1647 | 0.0182 |
-| buffer | 5.2740 | 0.0068 |
-| dividers | 3.9139 | 0.0036 |
-| detector | 0.0672 | 0.0345 |
+| buffer | 5.2739 | 0.0068 |
+| dividers | 5.3457 | 0.0036 |
+| detector | 0.0689 | 0.0345 |
 | amp_det | 0.0000 | 0.0000 |
 | decap | 0.0000 | 0.0000 |
 | logic | 4.5478 | 0.0098 |
-| total | 26.1098 | 0.1205 |
+| total | 27.5435 | 0.1205 |
 
-Locked power is 26.1 mW against 36 mW and standby 0.121 mW against 0.3 mW, both met. The banks draw 0.3 mW more in lock than before, for the coarse bank's gate rail divider (design note "Coarse bank restore after a cell turns off"), and the core less at tail code 4 of the widened trim. In standby the logic's clocks are stopped, so the logic draws leakage only. The largest standby shares are the bias's keep-alive (0.041 mW, iref included, with the standby fold halved to 5 µA) and the reference still clocking the detector (0.035 mW). The converter's squaring inverter and output now run on a rail of their own that falls to a diode level in standby, so the dividers draw 0.004 mW there, against 0.062 mW in the CI run of 8900500. In lock the two clock rails add about 1.2 mW to the dividers. The amplitude detector's bias leg follows amp_en, so it carries nothing in lock (design note "Amplitude detector's bias leg switched by amp_en"). The detector held one decision through the two measured periods, so the proportional halves did not switch in the analog deck. The bench runs at tt alone, since both rows are set there, and took 7.1 CPU-minutes in that run: the cell deck 1.1 and the analog decks 5.9 (design note "Power bench over its CPU budget"). The logic's figure leaves out glitches, since the gate-level run has no delays.
+Locked power is 27.5 mW against 36 mW and standby 0.121 mW against 0.3 mW, both met. The banks draw 0.3 mW more in lock than before, for the coarse bank's gate rail divider (design note "Coarse bank restore after a cell turns off"), and the core less at tail code 4 of the widened trim. In standby the logic's clocks are stopped, so the logic draws leakage only. The largest standby shares are the bias's keep-alive (0.041 mW, iref included, with the standby fold halved to 5 µA) and the reference still clocking the detector (0.035 mW). The converter's squaring inverter and output now run on a rail of their own that falls to a diode level in standby, so the dividers draw 0.004 mW there, against 0.062 mW in the CI run of 8900500. In lock the two clock rails add about 2.6 mW to the dividers, 1.4 mW of it since their drop resistor was halved so that they settle within 6 ns of the dividers' release. The amplitude detector's bias leg follows amp_en, so it carries nothing in lock (design note "Amplitude detector's bias leg switched by amp_en"). The detector held one decision through the two measured periods, so the proportional halves did not switch in the analog deck. The bench runs at tt alone, since both rows are set there, and took 7.1 CPU-minutes in that run: the cell deck 1.1 and the analog decks 5.9 (design note "Power bench over its CPU budget"). The logic's figure leaves out glitches, since the gate-level run has no delays.
 
 ## Thin-oxide stress
 

@@ -447,12 +447,11 @@ def transistor_runs(corner, coarse, fine, tail, guess):
     the table's threshold, and the measured one judges them, so a stale table moves both steps the same way. A
     step that lands within the 10 cycles' correction of the threshold shows up as bad cycles."""
     placed = preset_threshold(corner)
-    threshold, (count, (plus, minus)) = parallel([
+    threshold, (count, steps) = parallel([
         (detector_threshold, (corner, placed)),
         (transistor_run, (corner, "transistors", coarse, fine, tail, placed, DIVIDE / guess, (STEP, -STEP))),
     ], workers=2)
-    for run in (plus, minus):
-        run["error"] = run["offsets"] - threshold
+    plus, minus = ({**run, "error": run["offsets"] - threshold} for run in steps)
     return threshold, placed, count, plus, minus
 
 

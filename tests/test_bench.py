@@ -181,46 +181,45 @@ class NamedCorner:
         self.name = name
 
 
-def test_preset_codes_read(tmp_path, monkeypatch):
+def codes_table(tmp_path, monkeypatch, text):
     table = tmp_path / "codes.json"
-    table.write_text(json.dumps({"generator": "test", "slow": {"tail": 5, "coarse": 10, "fine": 137,
-                                                               "aim_hz": 4.8021e9}}))
+    table.write_text(text)
     monkeypatch.setattr(decks, "CODES", table)
+
+
+def test_preset_codes_read(tmp_path, monkeypatch):
+    codes_table(tmp_path, monkeypatch, json.dumps({"generator": "test", "slow": {"tail": 5, "coarse": 10, "fine": 137,
+                                                                                 "aim_hz": 4.8021e9}}))
     assert decks.preset_codes(NamedCorner("slow")) == (5, 10, 137, 4.8021e9)
 
 
-@pytest.mark.parametrize("text", ['{"generator": "test"}', '{"tt": {"tail": 2, "coarse": 24}}', "{tt", ""])
-def test_preset_codes_missing_or_garbled(tmp_path, monkeypatch, text):
-    table = tmp_path / "codes.json"
-    table.write_text(text)
-    monkeypatch.setattr(decks, "CODES", table)
-    with pytest.raises(BenchFailure):
-        decks.preset_codes(NamedCorner("tt"))
-
-
-def test_preset_codes_no_file(tmp_path, monkeypatch):
-    monkeypatch.setattr(decks, "CODES", tmp_path / "absent.json")
-    with pytest.raises(BenchFailure):
-        decks.preset_codes(NamedCorner("tt"))
-
-
-
 def test_preset_threshold_read(tmp_path, monkeypatch):
-    table = tmp_path / "codes.json"
-    table.write_text(json.dumps({"fast": {"tail": 4, "coarse": 38, "fine": 97, "aim_hz": 4.8e9,
-                                          "threshold_ps": -21.5}}))
-    monkeypatch.setattr(decks, "CODES", table)
+    codes_table(tmp_path, monkeypatch, json.dumps({"fast": {"tail": 4, "coarse": 38, "fine": 97, "aim_hz": 4.8e9,
+                                                            "threshold_ps": -21.5}}))
     assert decks.preset_threshold(NamedCorner("fast")) == pytest.approx(-21.5e-12)
 
 
-@pytest.mark.parametrize("text", ['{"tt": {"tail": 4, "coarse": 25, "fine": 133, "aim_hz": 4.8e9}}',
-                                  '{"tt": {"threshold_ps": "none"}}', "{tt"])
-def test_preset_threshold_missing_or_garbled(tmp_path, monkeypatch, text):
-    table = tmp_path / "codes.json"
-    table.write_text(text)
-    monkeypatch.setattr(decks, "CODES", table)
+@pytest.mark.parametrize("reader, text", [
+    ("preset_codes", '{"generator": "test"}'),
+    ("preset_codes", '{"tt": {"tail": 2, "coarse": 24}}'),
+    ("preset_codes", "{tt"),
+    ("preset_codes", ""),
+    ("preset_threshold", '{"tt": {"tail": 4, "coarse": 25, "fine": 133, "aim_hz": 4.8e9}}'),
+    ("preset_threshold", '{"tt": {"threshold_ps": "none"}}'),
+    ("preset_threshold", "{tt"),
+])
+def test_preset_table_missing_or_garbled(tmp_path, monkeypatch, reader, text):
+    codes_table(tmp_path, monkeypatch, text)
     with pytest.raises(BenchFailure):
-        decks.preset_threshold(NamedCorner("tt"))
+        getattr(decks, reader)(NamedCorner("tt"))
+
+
+@pytest.mark.parametrize("reader", ["preset_codes", "preset_threshold"])
+def test_preset_table_no_file(tmp_path, monkeypatch, reader):
+    monkeypatch.setattr(decks, "CODES", tmp_path / "absent.json")
+    with pytest.raises(BenchFailure):
+        getattr(decks, reader)(NamedCorner("tt"))
+
 
 # SWING SETTLING
 

@@ -7,6 +7,7 @@ module band_search (
     input  logic [10:0] target,         // length of the counted window, the count at lock
     input  logic        count_ready,
     input  logic        count_done,
+    input  logic        count_discarded,   // the reference stopped in the window
     input  logic [11:0] count,
     output logic        count_start,
     output logic [5:0]  coarse,
@@ -67,7 +68,9 @@ module band_search (
                         if (count_ready) phase <= ANSWER;
                     end
                     ANSWER: begin
-                        if (count_done) begin
+                        if (count_discarded) begin
+                            phase <= MEASURE;
+                        end else if (count_done) begin
                             if (!too_fast) coarse[bit_index] <= 1'b0;
                             timer <= 5'(SettleCycles);
                             if (bit_index != '0) begin
@@ -98,7 +101,9 @@ module band_search (
                         if (count_ready) phase <= REACH_ANSWER;
                     end
                     default: begin
-                        if (count_done) begin
+                        if (count_discarded) begin
+                            phase <= REACH_MEASURE;
+                        end else if (count_done) begin
                             phase <= IDLE;
                             if ((fine == 8'd0 && too_fast) || (fine == 8'd255 && too_slow)) begin
                                 fail <= 1'b1;

@@ -92,6 +92,41 @@ module pll_control (
         else            div_preset <= preset_request;
     end
 
+    // REFERENCE WATCHDOG
+    // The lock output is gated in the div64 domain, because a stopped reference
+    // also stops every flop of the logic.
+    logic reference_lost;
+    logic stop_toggle;
+    logic stop_toggle_synced;
+    logic stop_acknowledge;
+    logic stop_seen;
+    logic lock_flag;
+
+    reference_watchdog watchdog (
+        .ref_clk      (ref_core),
+        .ref_rst_n    (ref_rst_n),
+        .div64        (div64),
+        .rst_n        (enable),
+        .acknowledge  (stop_acknowledge),
+        .lost         (reference_lost),
+        .event_toggle (stop_toggle)
+    );
+
+    synchroniser stop_sync (
+        .clk   (clk_core),
+        .rst_n (logic_rst_n),
+        .in    (stop_toggle),
+        .out   (stop_toggle_synced)
+    );
+
+    always_ff @(posedge clk_core or negedge logic_rst_n) begin
+        if (!logic_rst_n) stop_acknowledge <= 1'b0;
+        else              stop_acknowledge <= stop_toggle_synced;
+    end
+
+    assign stop_seen = (stop_toggle_synced != stop_acknowledge);
+    assign lock      = lock_flag && !reference_lost;
+
     // INPUT SYNCHRONISERS
     logic amp_low_synced;
     logic amp_high_synced;
@@ -131,6 +166,7 @@ module pll_control (
     logic [7:0]         step_b1;
     logic [7:0]         step_cell;
     logic               temperature_written;
+    logic [2:0]         error_cause;
 
     spi_port spi (
         .rst_n      (enable),
@@ -155,8 +191,9 @@ module pll_control (
         .clk           (clk_core),
         .rst_n         (logic_rst_n),
         .state         (state_code),
-        .lock          (lock),
+        .lock          (lock_flag),
         .error         (error),
+        .error_cause   (error_cause),
         .codes_valid   (codes_valid),
         .coarse        (coarse),
         .fine          (accumulator[15:8]),
@@ -187,6 +224,9 @@ module pll_control (
     logic        count_start;
     logic        count_ready;
     logic        count_done;
+    logic        count_discarded;
+    logic        count_short;
+    logic        count_abort;
     logic [11:0] count;
     logic [10:0] count_length;
     logic        count_request;
@@ -195,16 +235,19 @@ module pll_control (
     logic        search_count_start;
     logic        monitor_start;
 
-    assign window_length = 11'd128 << window_select;
+    // The short window confirms a return to ACQUIRE within the relock time.
+    assign window_length = count_short ? 11'd64 : (11'd128 << window_select);
     assign count_start   = search_count_start || monitor_start;
 
     count_window window (
         .clk          (clk_core),
         .rst_n        (logic_rst_n),
         .start        (count_start),
+        .spoil        (stop_seen || count_abort),
         .length       (window_length),
         .ready        (count_ready),
         .done         (count_done),
+        .discarded    (count_discarded),
         .count        (count),
         .count_length (count_length),
         .request      (count_request),
@@ -255,6 +298,7 @@ module pll_control (
         .target      (count_length),
         .count_ready (count_ready),
         .count_done  (count_done),
+        .count_discarded (count_discarded),
         .count       (count),
         .count_start (search_count_start),
         .coarse      (search_coarse),
@@ -380,6 +424,7 @@ module pll_control (
         .clk             (clk_core),
         .rst_n           (logic_rst_n),
         .stby            (stby_synced),
+        .stop_seen       (stop_seen),
         .tail_start      (tail_start),
         .tail_nudge      (tail_nudge),
         .tail_done       (tail_done),
@@ -391,6 +436,8 @@ module pll_control (
         .search_coarse   (search_coarse),
         .search_fine     (search_fine),
         .monitor_start   (monitor_start),
+        .count_short     (count_short),
+        .count_abort     (count_abort),
         .count_ready     (count_ready),
         .count_done      (count_done),
         .count           (count),
@@ -424,8 +471,9 @@ module pll_control (
         .sleep_entered   (sleep_entered),
         .lock_learn      (lock_learn),
         .codes_valid     (codes_valid),
-        .lock            (lock),
+        .lock            (lock_flag),
         .error           (error),
+        .error_cause     (error_cause),
         .preset_request  (preset_request),
         .sleeping        (sleeping),
         .bias_en         (bias_en),

@@ -17,6 +17,7 @@ module register_file (
     input  logic [3:0]         state,
     input  logic               lock,
     input  logic               error,
+    input  logic [2:0]         error_cause,
     input  logic               codes_valid,
     input  logic [5:0]         coarse,
     input  logic [7:0]         fine,
@@ -47,7 +48,7 @@ module register_file (
 );
 
     localparam int SettingBits = 139;
-    localparam int StatusBits  = 45;
+    localparam int StatusBits  = 48;
 
     localparam logic [13:0] BandBottom = {6'd63, 8'd0};
     localparam logic [13:0] BandTop    = {6'd0, 8'd255};
@@ -177,11 +178,12 @@ module register_file (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)          status <= '0;
-        else if (csn_synced) status <= {codes_valid, error, lock, state, coarse, fine, learned_step, step_b1,
+        else if (csn_synced) status <= {error_cause, codes_valid, error, lock, state, coarse, fine, learned_step, step_b1,
                                         step_cell};
     end
 
     // READS
+    logic [2:0]  error_cause_held;
     logic        codes_valid_held;
     logic        error_held;
     logic        lock_held;
@@ -192,12 +194,12 @@ module register_file (
     logic [7:0]  step_b1_held;
     logic [7:0]  step_cell_held;
 
-    assign {codes_valid_held, error_held, lock_held, state_held, coarse_held, fine_held,
+    assign {error_cause_held, codes_valid_held, error_held, lock_held, state_held, coarse_held, fine_held,
             learned_step_held, step_b1_held, step_cell_held} = status;
 
     always_comb begin
         case (address)
-            7'h00:   read_data = {9'd0, codes_valid_held, error_held, lock_held, state_held};
+            7'h00:   read_data = {6'd0, error_cause_held, codes_valid_held, error_held, lock_held, state_held};
             7'h01:   read_data = {2'd0, coarse_held, fine_held};
             7'h02:   read_data = {8'd0, learned_step_held};
             7'h03:   read_data = {13'd0, window_select_spi, window_enable_spi};

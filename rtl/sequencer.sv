@@ -3,6 +3,7 @@ module sequencer (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        stby,              // synchronised
+    input  logic        stop_seen,         // the watchdog saw the reference stop
 
     // TAIL TRIM
     output logic        tail_start,
@@ -20,6 +21,8 @@ module sequencer (
 
     // COUNT IN LOCK
     output logic        monitor_start,
+    output logic        count_short,       // the short window that confirms a return to ACQUIRE
+    output logic        count_abort,       // the window under way spans a sleep or a divider preset
     input  logic        count_ready,
     input  logic        count_done,
     input  logic [11:0] count,
@@ -65,6 +68,7 @@ module sequencer (
     output logic        codes_valid,
     output logic        lock,
     output logic        error,
+    output logic [2:0]  error_cause,
     output logic        preset_request,
     output logic        sleeping,          // stops the clock while stby stays high
     output logic        bias_en,
@@ -80,6 +84,15 @@ module sequencer (
     localparam int unsigned ReleaseCycles = 2;
     localparam int unsigned WakeCycles    = 8;      // 0.1 us for bias legs and tail
     localparam int unsigned AcquireLimit  = 2047;   // 4096 decisions
+    localparam int unsigned StopLimit     = 4;      // stops without a judged window
+    localparam logic [11:0] ConfirmTolerance = 12'd2;
+
+    // ERROR CAUSES
+    localparam logic [2:0] CauseSearch    = 3'd1;
+    localparam logic [2:0] CauseEndCode   = 3'd2;
+    localparam logic [2:0] CauseWindow    = 3'd3;
+    localparam logic [2:0] CauseTail      = 3'd4;
+    localparam logic [2:0] CauseReference = 3'd5;
 
     typedef enum logic [3:0] {
         RESET   = 4'd0,
@@ -91,7 +104,8 @@ module sequencer (
         LOCKED  = 4'd6,
         STANDBY = 4'd7,
         WAKE    = 4'd8,
-        ERROR   = 4'd9
+        ERROR   = 4'd9,
+        RETURN  = 4'd10
     } state_t;
 
     state_t      state;
@@ -115,6 +129,13 @@ module sequencer (
     logic        phase_hold;        // integral held while a phase step is pulled in
     logic        hold_end;
     logic signed [18:0] wake_integral;
+    logic        stop_pending;      // a stop not yet acted on
+    logic [2:0]  stops;             // stops since the last judged window
+    logic        count_missed;      // one window off its length, so the next miss searches
+    logic        count_confirmed;   // a count in range since entering ACQUIRE
+    logic        confirm_pending;   // the short count since entering ACQUIRE is still to come
+    logic        confirm_window;    // the window under way is a short one
+    logic        confirm_clean;     // and it began after the loop last closed
 
     assign entered    = (state != state_previous);
     assign state_code = state;
@@ -150,9 +171,16 @@ module sequencer (
     assign settle_window = (short_imbalance <= 6'd8) && !short_long_run;
     assign lock_window   = (short_imbalance <= 6'd12) && !short_long_run;
 
-    assign count_error = (count > {1'b0, target}) ? count - {1'b0, target} : {1'b0, target} - count;
-    assign count_off   = count_done && monitor_clean && (count_error >= 12'd2);
-    assign count_good  = count_done && monitor_clean && (count_error <= 12'd1);
+    logic confirm_off;
+    logic confirm_good;
+    logic stopped_out;
+
+    assign count_error  = (count > {1'b0, target}) ? count - {1'b0, target} : {1'b0, target} - count;
+    assign count_off    = count_done && monitor_clean && !confirm_window && (count_error >= 12'd2);
+    assign count_good   = count_done && monitor_clean && !confirm_window && (count_error <= 12'd1);
+    assign confirm_off  = count_done && confirm_clean && confirm_window && (count_error > ConfirmTolerance);
+    assign confirm_good = count_done && confirm_clean && confirm_window && (count_error <= ConfirmTolerance);
+    assign stopped_out  = (stops >= 3'(StopLimit));
 
     // STEP FOR EACH KIND OF TRANSITION
     // The lower code of a pair names its kind: b0 turning on (4n and 4n+2),
@@ -325,6 +353,14 @@ module sequencer (
             integral_load  <= 1'b0;
             integral_value <= 16'h8000;
             window_start   <= 1'b0;
+            stop_pending   <= 1'b0;
+            stops          <= '0;
+            count_missed   <= 1'b0;
+            count_confirmed <= 1'b0;
+            confirm_pending <= 1'b0;
+            confirm_window <= 1'b0;
+            confirm_clean  <= 1'b0;
+            error_cause    <= '0;
         end else begin
             state_previous <= state;
             coarse_line    <= coarse;
@@ -336,6 +372,23 @@ module sequencer (
                 monitor_clean <= 1'b1;
             else if (!(state == ACQUIRE || state == MIDDLE || state == LOCKED))
                 monitor_clean <= 1'b0;
+            // A coarse step does not void the short window, whose tolerance is far wider.
+            if (monitor_start) begin
+                confirm_window <= count_short;
+                confirm_clean  <= count_short;
+            end else if (!closed) begin
+                confirm_clean <= 1'b0;
+            end
+
+            // STOPS AND COUNTS
+            // Only the closed states and RETURN act on a stop, so one seen elsewhere is dropped.
+            if (stop_seen)                      stop_pending <= 1'b1;
+            else if (!(closed || state == RETURN)) stop_pending <= 1'b0;
+            if (count_done)                      stops <= '0;
+            else if (stop_seen && !stopped_out)  stops <= stops + 3'd1;
+            if (count_good || confirm_good) count_confirmed <= 1'b1;
+            if (count_good || confirm_good) confirm_pending <= 1'b0;
+            if (count_good)                 count_missed    <= 1'b0;
 
             case (state)
                 RESET: state <= BIAS;
@@ -355,7 +408,8 @@ module sequencer (
                         integral_value <= 16'h8000;
                     end else if (phase == 2'd0) begin
                         if (tail_fail) begin
-                            state <= ERROR;
+                            state       <= ERROR;
+                            error_cause <= CauseTail;
                         end else if (tail_done) begin
                             preset_request <= 1'b0;
                             timer          <= 11'(ReleaseCycles);
@@ -379,11 +433,18 @@ module sequencer (
                         learned_valid   <= 1'b0;
                         lock            <= 1'b0;
                         refresh_pending <= 1'b0;
+                        stops           <= '0;
+                        count_missed    <= 1'b0;
+                        count_confirmed <= 1'b0;
                     end else if (stby) begin
                         state <= STANDBY;
+                    end else if (stopped_out) begin
+                        state       <= ERROR;
+                        error_cause <= CauseReference;
                     end else if (phase == 2'd0) begin
                         if (search_fail) begin
-                            state <= ERROR;
+                            state       <= ERROR;
+                            error_cause <= CauseSearch;
                         end else if (search_done) begin
                             preset_request <= 1'b1;
                             timer          <= 11'(PresetCycles);
@@ -403,29 +464,47 @@ module sequencer (
                 // ACQUISITION GEAR AND STEP LEARNING
                 ACQUIRE: begin
                     timer <= timer + 11'd1;
-                    if (entered)       phase_hold <= (state_previous == WAKE);
+                    if (entered)       phase_hold <= (state_previous == WAKE || state_previous == RETURN);
                     else if (hold_end) phase_hold <= 1'b0;
                     if (entered) begin
-                        timer         <= '0;
-                        good_window   <= 1'b0;
-                        shift_pending <= 1'b0;
-                        learn_phase   <= learned_valid ? 2'd0 : 2'd1;
-                        count_pending <= !learned_valid;
-                        monitor_clean <= 1'b0;
+                        timer           <= '0;
+                        good_window     <= 1'b0;
+                        shift_pending   <= 1'b0;
+                        learn_phase     <= learned_valid ? 2'd0 : 2'd1;
+                        count_pending   <= !learned_valid;
+                        confirm_pending <= learned_valid;
+                        count_confirmed <= 1'b0;
+                        monitor_clean   <= 1'b0;
+                        confirm_clean   <= 1'b0;
                     end else if (stby) begin
                         state <= STANDBY;
+                    end else if (stopped_out) begin
+                        state       <= ERROR;
+                        error_cause <= CauseReference;
+                    end else if (stop_pending) begin
+                        state <= RETURN;
                     end else if (timer == 11'(AcquireLimit)) begin
                         retried <= 1'b1;
-                        if (retried) state <= ERROR;
-                        else         state <= SEARCH;
+                        if (retried) begin
+                            state       <= ERROR;
+                            error_cause <= CauseSearch;
+                        end else begin
+                            state <= SEARCH;
+                        end
                     end else if (shift_pending && window_enable && window_answer && !in_window) begin
-                        state <= ERROR;
+                        state       <= ERROR;
+                        error_cause <= CauseWindow;
+                    end else if (confirm_off || (count_off && count_missed)) begin
+                        // A second miss means the reference is not the one the codes were found for
+                        if (count_missed) state <= SEARCH;
+                        count_missed <= 1'b1;
                     end else if (short_done && (mean_top || mean_bottom) && learn_phase == 2'd1) begin
                         // The search ended more than a fine range away, so the code
                         // steps on the nominal step. A whole window at the end is
                         // asked for, because the first swing of the loop can touch it.
                         if ((mean_top && coarse == 6'd0) || (mean_bottom && coarse == 6'd63)) begin
-                            state <= ERROR;
+                            state       <= ERROR;
+                            error_cause <= CauseEndCode;
                         end else begin
                             coarse          <= mean_top ? coarse - 6'd1 : coarse + 6'd1;
                             integral_load   <= 1'b1;
@@ -446,7 +525,8 @@ module sequencer (
                         good_window    <= 1'b0;
                     end else if (saturated && learn_phase == 2'd0) begin
                         if (step_blocked) begin
-                            state <= ERROR;
+                            state       <= ERROR;
+                            error_cause <= CauseEndCode;
                         end else begin
                             coarse          <= coarse_stepped;
                             integral_load   <= 1'b1;
@@ -508,15 +588,26 @@ module sequencer (
                     end else if (stby) begin
                         state <= STANDBY;
                         lock  <= 1'b0;
-                    end else if (count_off) begin
-                        state <= SEARCH;
+                    end else if (stopped_out) begin
+                        state       <= ERROR;
+                        error_cause <= CauseReference;
+                    end else if (stop_pending) begin
+                        state <= RETURN;
                         lock  <= 1'b0;
+                    end else if (count_off || confirm_off) begin
+                        // The first miss may be a stop too short for the watchdog, so the
+                        // loop realigns the dividers and only a second miss searches.
+                        if (count_missed) state <= SEARCH;
+                        else              state <= RETURN;
+                        count_missed <= 1'b1;
+                        lock         <= 1'b0;
                     end else if (long_done && long_imbalance > 8'd96) begin
-                        state <= ACQUIRE;
+                        state <= RETURN;
                         lock  <= 1'b0;
                     end else if (saturated) begin
                         if (step_blocked) begin
-                            state <= ERROR;
+                            state       <= ERROR;
+                            error_cause <= CauseEndCode;
                         end else begin
                             coarse          <= coarse_stepped;
                             integral_load   <= 1'b1;
@@ -531,7 +622,8 @@ module sequencer (
                             refresh_pending <= 1'b1;
                         end
                     end else if (state == MIDDLE && window_enable && window_answer && !in_window) begin
-                        state <= ERROR;
+                        state       <= ERROR;
+                        error_cause <= CauseWindow;
                     end else if (state == MIDDLE) begin
                         if (shift_pending && reversal && (window_answer || !window_enable)) begin
                             state           <= LOCKED;
@@ -542,10 +634,36 @@ module sequencer (
                         end else if (short_done && settle_window) begin
                             shift_pending <= 1'b1;
                         end
-                    end else if (short_done && !lock && lock_window) begin
+                    end else if (short_done && !lock && lock_window && count_confirmed && !count_missed) begin
                         lock       <= 1'b1;
                         lock_learn <= 1'b1;
                         retried    <= 1'b0;
+                    end
+                end
+
+                // RETURN OF THE REFERENCE
+                // The dividers are preset and released on a reference edge, so the
+                // loop re-enters ACQUIRE from its held codes in phase, as after a wake.
+                RETURN: begin
+                    if (entered || stop_pending) begin
+                        phase          <= 2'd0;
+                        timer          <= 11'(PresetCycles);
+                        preset_request <= 1'b1;
+                        stop_pending   <= 1'b0;
+                        lock           <= 1'b0;
+                    end else if (stby) begin
+                        state <= STANDBY;
+                    end else if (stopped_out) begin
+                        state       <= ERROR;
+                        error_cause <= CauseReference;
+                    end else if (timer != '0) begin
+                        timer <= timer - 11'd1;
+                    end else if (phase == 2'd0) begin
+                        preset_request <= 1'b0;
+                        timer          <= 11'(ReleaseCycles);
+                        phase          <= 2'd1;
+                    end else begin
+                        state <= ACQUIRE;
                     end
                 end
 
@@ -562,6 +680,8 @@ module sequencer (
                         phase           <= 2'd0;
                         timer           <= 11'(WakeCycles);
                         refresh_pending <= 1'b0;
+                        stops           <= '0;
+                        count_missed    <= 1'b0;
                         carrying        <= codes_valid && shift_valid;
                         wake_integral   <= $signed({3'b000, accumulator}) + (19'(predicted_shift) <<< 8);
                     end else begin
@@ -603,9 +723,12 @@ module sequencer (
     assign sleep_entered   = entered && state == STANDBY;
     assign search_start    = entered && state == SEARCH;
     assign search_run      = (state == SEARCH);
+    // After a miss the fresh window is a full one, so it judges to within one count.
+    assign count_short     = closed && confirm_pending && !count_missed;
+    assign count_abort     = entered && (state == WAKE || state == RETURN);
     assign monitor_start   = count_ready && !entered
                              && (state == MIDDLE || state == LOCKED
-                                 || (state == ACQUIRE && count_pending && shift_pending));
+                                 || (state == ACQUIRE && (confirm_pending || (count_pending && shift_pending))));
     assign windows_restart = entered || integral_load || hold_end;
 
     // GEAR
@@ -639,7 +762,7 @@ module sequencer (
     // Registered, so a state change that flips several bits cannot glitch them.
     logic running;
 
-    assign running = closed || state == START || state == SEARCH || state == WAKE;
+    assign running = closed || state == START || state == SEARCH || state == WAKE || state == RETURN;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

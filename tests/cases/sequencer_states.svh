@@ -9,6 +9,7 @@ localparam logic [3:0] Locked  = 4'd6;
 localparam logic [3:0] Standby = 4'd7;
 localparam logic [3:0] Wake    = 4'd8;
 localparam logic [3:0] Error   = 4'd9;
+localparam logic [3:0] Return  = 4'd10;
 
 logic [3:0] state;
 assign state = dut.state_code;
@@ -25,6 +26,7 @@ function automatic string state_name(input logic [3:0] code);
         Standby: return "STANDBY";
         Wake:    return "WAKE";
         Error:   return "ERROR";
+        Return:  return "RETURN";
         default: return $sformatf("state%0d", code);
     endcase
 endfunction

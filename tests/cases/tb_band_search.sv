@@ -1,4 +1,4 @@
-// Band search against a div64 whose rate follows the codes, inside the band, at both ends and out of reach.
+// Band search against a div64 whose rate follows the codes, inside the band, at both ends, out of reach and with stops.
 `timescale 1ps / 1ps
 
 module tb_band_search;
@@ -15,6 +15,8 @@ module tb_band_search;
     logic [10:0] length = 11'd512;
     logic        count_ready;
     logic        count_done;
+    logic        count_discarded;
+    logic        spoil = 1'b0;
     logic [11:0] count;
     logic [10:0] count_length;
     logic        count_start;
@@ -29,6 +31,9 @@ module tb_band_search;
     logic        running = 1'b1;
 
     int errors = 0;
+    int discards = 0;
+
+    always @(posedge count_discarded) discards++;
 
     always #(LogicPeriod / 2) clk = ~clk;
 
@@ -44,9 +49,11 @@ module tb_band_search;
         .clk          (clk),
         .rst_n        (rst_n),
         .start        (count_start),
+        .spoil        (spoil),
         .length       (length),
         .ready        (count_ready),
         .done         (count_done),
+        .discarded    (count_discarded),
         .count        (count),
         .count_length (count_length),
         .request      (request),
@@ -70,6 +77,7 @@ module tb_band_search;
         .target      (count_length),
         .count_ready (count_ready),
         .count_done  (count_done),
+        .count_discarded (count_discarded),
         .count       (count),
         .count_start (count_start),
         .coarse      (coarse),
@@ -122,6 +130,22 @@ module tb_band_search;
         // END CODES WITHIN REACH OF THE FINE CODE
         search_at(63.8, 1'b0, 63, "below code 63");
         search_at(-0.8, 1'b0, 0, "above code 0");
+
+        // WINDOWS SPOILED BY STOPS
+        // A stop every 1500 cycles spoils about one window in three, which is measured again.
+        fork : stops
+            forever begin
+                repeat (1500) @(negedge clk);
+                spoil = 1'b1;
+                @(negedge clk) spoil = 1'b0;
+            end
+            begin
+                search_at(20.5, 1'b0, 20, "between 20 and 21 with stops");
+                disable stops;
+            end
+        join
+        spoil = 1'b0;
+        if (discards == 0) report("no window was discarded");
 
         // OUT OF REACH
         search_at(66.0, 1'b1, 0, "far below the band");

@@ -149,7 +149,7 @@ module tb_control_spi;
         spi_half = SpiFast;
         write_register(7'h05, 16'd991);
         expect_register(7'h05, 16'd991);
-        expect_register(7'h00, {9'd0, dut.codes_valid, error, lock, dut.state_code});
+        expect_register(7'h00, {6'd0, dut.error_cause, dut.codes_valid, error, lock, dut.state_code});
         #(8 * RefPeriod);
         expect_copy("middle step", 16'd991, 16'(dut.step_middle));
         spi_half = SpiSlow;

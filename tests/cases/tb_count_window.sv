@@ -1,4 +1,4 @@
-// The div64 count over a window, at lock rate, 1% fast, 5% slow and with div64 stopped.
+// The div64 count over a window, at lock rate, 1% fast, 5% slow, with div64 stopped and spoiled by a stop.
 `timescale 1ps / 1ps
 
 module tb_count_window;
@@ -9,6 +9,8 @@ module tb_count_window;
     logic        div64 = 1'b0;
     logic        rst_n;
     logic        start = 1'b0;
+    logic        spoil = 1'b0;
+    logic        discarded;
     logic [10:0] length;
     logic        ready;
     logic        done;
@@ -81,6 +83,36 @@ module tb_count_window;
         div_running = 1'b1;
         div_period  = LogicPeriod;
         measure(256, 255, 257, "restarted");
+
+        // SPOILED BY A STOP
+        // The window closes early and reports discarded, never done.
+        length = 11'd512;
+        wait (ready);
+        @(negedge clk) start = 1'b1;
+        @(negedge clk) start = 1'b0;
+        repeat (100) @(negedge clk);
+        spoil = 1'b1;
+        @(negedge clk) spoil = 1'b0;
+        fork : spoiled
+            begin
+                @(posedge done);
+                fail("spoiled window gave done");
+                disable spoiled;
+            end
+            begin
+                @(posedge discarded);
+                disable spoiled;
+            end
+            begin
+                repeat (300) @(negedge clk);
+                fail("spoiled window never ended");
+                disable spoiled;
+            end
+        join
+        // ready returns after the guard of 4 cycles with the request low
+        repeat (5) @(negedge clk);
+        if (!ready || request) fail("not ready after the discarded window");
+        measure(512, 511, 513, "512 after a discarded window");
 
         if (errors == 0) $display("PASS");
         else             $display("FAIL: %0d errors", errors);

@@ -48,11 +48,21 @@ module tb_logic;
     bit    window_on = 1'b1;     // code window check in the cold locks
 
     // REFERENCE
+    // A pause lengthens the next low phase, so the reference stops with its rising edges missing.
     real ref_hz = 150e6;
     real next_edge = 0.0;
+    real pause_ps = 0.0;
+    real pause_start = 0.0;     // when the first missing rising edge was due
+    real pause_drop = 0.0;      // first fall of the lock flag after it
 
     initial forever begin
         next_edge += 0.5e12 / ref_hz;
+        if (!ref_clk && pause_ps > 0.0) begin
+            pause_start = next_edge;
+            pause_drop = 0.0;
+            next_edge += pause_ps;
+            pause_ps = 0.0;
+        end
         #(next_edge - $realtime) ref_clk = ~ref_clk;
     end
 
@@ -106,6 +116,14 @@ module tb_logic;
         if (state != Locked || reference_cycles - locked_since < 32) early_locks++;
     end
     always @(posedge error) error_rises++;
+
+    real lock_fall_time = 0.0;
+    real lock_rise_time = 0.0;
+    always @(negedge lock) begin
+        lock_fall_time = $realtime;
+        if (pause_drop == 0.0 && $realtime > pause_start) pause_drop = $realtime;
+    end
+    always @(posedge lock) lock_rise_time = $realtime;
     always @(posedge div32) div32_rises++;
 
     always @(posedge ref_clk) begin
@@ -223,6 +241,31 @@ module tb_logic;
 
     task automatic spi_read(input logic [6:0] address, output logic [15:0] data);
         spi_frame(1'b0, address, 16'd0, data);
+    endtask
+
+    // ERROR CAUSES IN STATUS
+    localparam int CauseSearch = 1;
+    localparam int CauseEndCode = 2;
+    localparam int CauseWindow = 3;
+    localparam int CauseTail = 4;
+    localparam int CauseReference = 5;
+
+    function automatic string cause_name(input int cause);
+        case (cause)
+            0:              return "none";
+            CauseSearch:    return "search";
+            CauseEndCode:   return "end_code";
+            CauseWindow:    return "code_window";
+            CauseTail:      return "tail_window";
+            CauseReference: return "reference";
+            default:        return $sformatf("cause%0d", cause);
+        endcase
+    endfunction
+
+    task automatic read_cause(output int cause);
+        logic [15:0] status;
+        spi_read(7'h00, status);
+        cause = status[9:7];
     endtask
 
     // CODES AND FREQUENCIES
@@ -705,9 +748,12 @@ module tb_logic;
 
     // OUT OF RANGE
     // The error flag must rise and lock must never be reported, and both must hold
-    task automatic out_of_range(input string name, input real reference, input bit window, input real celsius = 25.0);
+    // The cause in STATUS must be the expected one, or the second where either can stop the loop
+    task automatic out_of_range(input string name, input real reference, input bit window, input real celsius = 25.0,
+                                input int expected = CauseSearch, input int other = CauseSearch);
         int  outcome;
         int  spent;
+        int  cause = 0;
         bit  pass;
         bit  stayed = 1;
         case_begin();
@@ -719,13 +765,178 @@ module tb_logic;
                 @(posedge ref_clk);
                 if (error !== 1'b1 || lock !== 1'b0) stayed = 0;
             end
+            read_cause(cause);
         end
         pass = outcome == 2 && stayed && lock_rises == mark_lock_rises;
         if (!pass) out_of_range_misses++;
-        case_end(name, pass, $sformatf("reference_mhz=%.2f window=%0d outcome=%s after %0d cycles lock_rises=%0d",
-                                       reference / 1e6, window,
-                                       outcome_name(outcome), spent,
-                                       lock_rises - mark_lock_rises));
+        case_end(name, pass && (cause == expected || cause == other),
+                 $sformatf("reference_mhz=%.2f window=%0d outcome=%s after %0d cycles lock_rises=%0d cause=%s",
+                           reference / 1e6, window, outcome_name(outcome), spent, lock_rises - mark_lock_rises,
+                           cause_name(cause)));
+    endtask
+
+    // STOPPED REFERENCE
+    // The reference stops for a whole number of its periods (in phase) or half a period more, from lock or in
+    // SEARCH. A stop the watchdog sees must drop the lock flag within DropLimitNs of the first missing edge, and
+    // no stop may cost a search or raise the error flag.
+    localparam real DropLimitNs = 150.0;
+    localparam real SeenStopNs = 400.0;      // stops at least this long are always seen
+    localparam int  StopSettle = 1500;       // reference cycles after the return before lock is judged
+
+    function automatic string stop_name(input string where, input real stop_ns, input bit half);
+        return $sformatf("stop_%s_%0dns%s", where, $rtoi(stop_ns), pick(half, "_half", ""));
+    endfunction
+
+    // Returns when the reference runs again
+    task automatic stop_reference(input real stop_ns, input bit half, input real resume_hz = 0.0);
+        real period;
+        real length;
+        period = 1e12 / ref_hz;
+        length = ($rtoi(stop_ns * 1e3 / period + 0.5) + (half ? 0.5 : 0.0)) * period;
+        pause_ps = length;
+        wait (pause_ps == 0.0);
+        if (resume_hz > 0.0) ref_hz = resume_hz;
+        #(pause_start + length - $realtime);
+    endtask
+
+    task automatic stop_in_lock(input real stop_ns, input bit half);
+        int    outcome;
+        int    spent;
+        bit    held;
+        bit    dropped;
+        real   drop_ns = 0.0;
+        real   resumed;
+        real   relock_us = 0.0;
+        string detail;
+        string name;
+        name = stop_name("lock", stop_ns, half);
+        case_begin();
+        if (lock !== 1'b1) begin
+            case_end(name, 0, "no lock to start from");
+            return;
+        end
+        stop_reference(stop_ns, half);
+        resumed = $realtime;
+        cycles(StopSettle);
+        dropped = pause_drop > 0.0;
+        if (dropped) drop_ns = (pause_drop - pause_start) * 1e-3;
+        wait_outcome(RelockLimit, outcome, spent);
+        if (outcome != 1) begin
+            case_end(name, 0, $sformatf("no relock: %s, state %s", outcome_name(outcome), state_name(state)));
+            return;
+        end
+        if (lock_rise_time > resumed) relock_us = (lock_rise_time - resumed) * 1e-6;
+        judge_lock(held, detail);
+        case_end(name, held && search_cycles == mark_search && error_rises == mark_error_rises
+                 && (stop_ns < SeenStopNs || (dropped && drop_ns <= DropLimitNs)),
+                 $sformatf("flag %s relock_us=%.2f %s%s", pick(dropped, $sformatf("dropped after %.1f ns", drop_ns),
+                           "kept"), relock_us, detail, pick(search_cycles == mark_search, "", " searched again")));
+    endtask
+
+    task automatic stop_in_search(input real stop_ns, input bit half);
+        int    outcome;
+        int    spent;
+        bit    held;
+        bit    reached;
+        real   lock_us;
+        string detail;
+        string name;
+        name = stop_name("search", stop_ns, half);
+        case_begin();
+        power_up(150e6, 25.0, window_on);
+        wait_state(Search, ColdLimit, reached);
+        if (!reached) begin
+            case_end(name, 0, $sformatf("SEARCH never reached, state %s", state_name(state)));
+            return;
+        end
+        cycles(1000 + $urandom(seed) % 2000);
+        stop_reference(stop_ns, half);
+        wait_outcome(ColdLimit, outcome, spent);
+        lock_us = ($realtime - power_up_time) * 1e-6;
+        if (outcome != 1) begin
+            case_end(name, 0, $sformatf("no lock: %s after %.1f us, state %s", outcome_name(outcome), lock_us,
+                                        state_name(state)));
+            return;
+        end
+        judge_lock(held, detail);
+        case_end(name, held && lock_us <= ColdLockLimitUs && error_rises == mark_error_rises,
+                 $sformatf("lock_us=%.2f %s", lock_us, detail));
+    endtask
+
+    // A reference that returns at half or two thirds of its rate gives balanced decisions with div32 at a
+    // multiple of it, so only the counts can refuse it
+    task automatic return_at(input real resume_hz);
+        int    outcome;
+        int    spent;
+        int    cause = 0;
+        bit    low = 1;
+        string name;
+        name = $sformatf("return_at_%0d", $rtoi(resume_hz / 1e6 + 0.5));
+        case_begin();
+        if (lock !== 1'b1) begin
+            case_end(name, 0, "no lock to start from");
+            return;
+        end
+        stop_reference(500.0, 1'b0, resume_hz);
+        wait_outcome(RangeLimit, outcome, spent);
+        if (outcome == 2) begin
+            repeat (ErrorHold) begin
+                @(posedge ref_clk);
+                if (error !== 1'b1 || lock !== 1'b0) low = 0;
+            end
+            read_cause(cause);
+        end
+        case_end(name, outcome == 2 && low && lock_rises == mark_lock_rises && lock_fall_time > pause_start
+                 && cause == CauseSearch,
+                 $sformatf("outcome=%s after %0d cycles lock_rises=%0d cause=%s", outcome_name(outcome), spent,
+                           lock_rises - mark_lock_rises, cause_name(cause)));
+        ref_hz = 150e6;
+    endtask
+
+    // Edges 100 ns apart trip the watchdog every few edges, so every window is discarded
+    task automatic slow_reference();
+        int  outcome;
+        int  spent;
+        int  cause = 0;
+        bit  low = 1;
+        case_begin();
+        out_of_range_cases++;
+        power_up(10e6, 25.0, 1'b0, 1'b0);
+        wait_outcome(RangeLimit, outcome, spent);
+        if (outcome == 2) begin
+            repeat (ErrorHold / 10) begin
+                @(posedge ref_clk);
+                if (error !== 1'b1 || lock !== 1'b0) low = 0;
+            end
+            read_cause(cause);
+        end
+        if (!(outcome == 2 && low && lock_rises == mark_lock_rises)) out_of_range_misses++;
+        case_end("reference_10", outcome == 2 && low && lock_rises == mark_lock_rises && cause == CauseReference,
+                 $sformatf("outcome=%s after %.1f us lock_rises=%0d cause=%s", outcome_name(outcome),
+                           ($realtime - power_up_time) * 1e-6, lock_rises - mark_lock_rises, cause_name(cause)));
+        ref_hz = 150e6;
+    endtask
+
+    task automatic stopped_reference();
+        bit  locked;
+        real stops [0:4] = '{15.0, 30.0, 56.0, 100.0, 500.0};
+        suffix = "_before_stops";
+        cold_lock(150e6, 25.0, locked);
+        suffix = "";
+        foreach (stops[k]) begin
+            stop_in_lock(stops[k], 1'b0);
+            stop_in_lock(stops[k], 1'b1);
+        end
+        return_at(75e6);
+        suffix = "_before_return";
+        cold_lock(150e6, 25.0, locked);
+        suffix = "";
+        return_at(100e6);
+        foreach (stops[k]) begin
+            stop_in_search(stops[k], 1'b0);
+            stop_in_search(stops[k], 1'b1);
+        end
+        slow_reference();
     endtask
 
     task automatic stby_in_error();
@@ -752,6 +963,7 @@ module tb_logic;
     task automatic start_no_tail_code();
         bit  seen;
         int  spent;
+        int  cause = 0;
         bit  stayed = 1;
         case_begin();
         model.set_swing_scale(0.5);
@@ -762,11 +974,12 @@ module tb_logic;
                 @(posedge ref_clk);
                 if (error !== 1'b1 || lock !== 1'b0) stayed = 0;
             end
+            read_cause(cause);
         end
         model.set_swing_scale(1.0);
-        case_end("start_no_tail_code", seen && stayed && lock_rises == mark_lock_rises,
-                 $sformatf("%s after %0d cycles, tail %0d, lock_rises=%0d", pick(seen, "error", "no error"), spent,
-                           tail, lock_rises - mark_lock_rises));
+        case_end("start_no_tail_code", seen && stayed && lock_rises == mark_lock_rises && cause == CauseTail,
+                 $sformatf("%s after %0d cycles, tail %0d, lock_rises=%0d cause=%s", pick(seen, "error", "no error"),
+                           spent, tail, lock_rises - mark_lock_rises, cause_name(cause)));
     endtask
 
     // STANDBY PULSES IN EVERY STATE
@@ -888,6 +1101,7 @@ module tb_logic;
         real   reference;
         real   push;
         int    locked_code;
+        int    cause;
         bit    pass;
         case_begin();
         reference = model.frequency_of(end_code, fine_code, 25.0) / 32.0;
@@ -907,15 +1121,18 @@ module tb_logic;
             ramp_temperature(25.0 + push, 100);
             wait_error(RangeLimit, pass, spent);
         join
+        cause = 0;
         if (pass) begin
             repeat (ErrorHold) begin
                 @(posedge ref_clk);
                 if (error !== 1'b1 || lock !== 1'b0) pass = 0;
             end
+            read_cause(cause);
         end
-        case_end(name, pass, $sformatf("reference_mhz=%.3f locked at coarse %0d, pushed %.1f C: %s, coarse %0d",
-                                       reference / 1e6, locked_code, push, pick(error === 1'b1, "error", "no error"),
-                                       model.coarse_code()));
+        case_end(name, pass && cause == CauseEndCode,
+                 $sformatf("reference_mhz=%.3f locked at coarse %0d, pushed %.1f C: %s, coarse %0d cause=%s",
+                           reference / 1e6, locked_code, push, pick(error === 1'b1, "error", "no error"),
+                           model.coarse_code(), cause_name(cause)));
     endtask
 
     // LEARNED COARSE STEP
@@ -1238,12 +1455,14 @@ module tb_logic;
             out_of_range("below_reach", 0.97 * bottom_reach_hz / 32.0, 1'b0);
             stby_in_error();
             out_of_range("above_reach", 1.03 * top_reach_hz / 32.0, 1'b0);
-            out_of_range("window_140", 140e6, 1'b1);
-            out_of_range("window_160", 160e6, 1'b1);
-            out_of_range("window_146_m40", 146e6, 1'b1, -40.0);
-            out_of_range("window_154_125", 154e6, 1'b1, 125.0);
+            out_of_range("window_140", 140e6, 1'b1, 25.0, CauseWindow, CauseSearch);
+            out_of_range("window_160", 160e6, 1'b1, 25.0, CauseWindow, CauseSearch);
+            out_of_range("window_146_m40", 146e6, 1'b1, -40.0, CauseWindow);
+            out_of_range("window_154_125", 154e6, 1'b1, 125.0, CauseWindow);
             start_no_tail_code();
         end
+
+        if (selected("reference")) stopped_reference();
 
         if (selected("ends")) begin
             saturation("saturation_coarse_0", 0, 220.0);

@@ -31,10 +31,13 @@ Every case checks its outcome and prints one line, `case NAME pass|fail detail`.
 | middle gear | every passage from ACQUIRE through MIDDLE to LOCKED in the cold locks and wakes on the straight drift (`middle_gear_span`) | at most 96 decisions in MIDDLE |
 | coarse steps | from lock at 147.5 MHz and 25 °C, eight coarse steps down forced by the reference, which serve every kind twice, and eight back up | phase excursion within 1500 cycles of each step at most 20 ps, the first step of each kind and the later ones reported apart |
 | reference steps | 147 to 153 MHz in lock and in standby | lock at the new frequency, no error |
-| out of range | below and above the bank's reach, 140 and 160 MHz, 146 MHz at −40 °C and 154 MHz at 125 °C with the window set | error flag, lock never reported |
-| end codes | lock at coarse 0 and 63, then drift beyond the fine range | error flag without a coarse wrap |
+| out of range | below and above the bank's reach, 140 and 160 MHz, 146 MHz at −40 °C and 154 MHz at 125 °C with the window set | error flag, lock never reported, the cause in STATUS (search failed, or the code window where the bank reaches) |
+| stopped reference | from lock at 150 MHz and 25 °C, and at a seeded point of SEARCH, the reference stopped for 15, 30, 56, 100 and 500 ns, resuming in phase (a whole number of periods) and half a period off | no search and no error, lock judged after 1500 reference cycles, and for the stops of 500 ns the lock flag down within 150 ns of the first missing edge (in SEARCH, lock within 80 µs of enable) |
+| reference returning elsewhere | from lock at 150 MHz, a stop of 500 ns and the reference back at 75 MHz and at 100 MHz | the lock flag down, never raised again, error flag with the cause "search failed" |
+| slow reference | enable with a 10 MHz reference and the reset values | error flag with the cause "reference", lock never reported |
+| end codes | lock at coarse 0 and 63, then drift beyond the fine range | error flag with the cause "end code reached", without a coarse wrap |
 | learned step | nominal step register 5 LSB above the larger neighbouring step | learned within 2 LSB, then as many coarse steps in lock as the warming needs, without a search |
-| start | no tail code inside the amplitude window | error flag, no lock |
+| start | no tail code inside the amplitude window | error flag with the cause "tail window", no lock |
 | registers | temperature written in standby | value kept after wake |
 
 Every wake case steps the oscillator's restart phase on by three eighths of a cycle from the one before, so the wakes together cover the whole cycle. The fine code is brought near an end by warming or cooling in lock with the low-gear step raised to the middle gear's, and the temperature register follows, as the radio would write it. A wake prints the coarse and fine codes its shift moved (`shift=coarse/fine`) and the restart phase.
@@ -47,7 +50,7 @@ Every wake case steps the oscillator's restart phase on by three eighths of a cy
 | listed_misses | cases on the miss list that failed |
 | reset_unknowns | unknown output bits in the reset test |
 | out_of_range_misses | out-of-range cases without the error flag, or with lock |
-| out_of_range_cases | out-of-range cases run |
+| out_of_range_cases | out-of-range cases run, the 10 MHz reference included |
 | cold_lock_worst_us | longest cold lock |
 | relock_decisions_worst, relock_worst_us | longest wake to lock flag on the measured drift, straight and curved, over the wake and restart-phase cases |
 | relock_measured_worst_us | the same on the measured curve alone |

@@ -8,6 +8,7 @@ The logic top is `pll_control` in `rtl/`. It runs from the reference divided by 
 | `drift_table` | settled code against temperature, learned at every lock, and the predicted shift between two temperatures |
 | `band_search` | binary search of the coarse code and the reach check at the end codes |
 | `count_window`, `div64_counter` | div64 count over a window, crossed by a request and acknowledge handshake |
+| `reference_watchdog` | reference-loss watchdog in the div64 domain |
 | `integral_path` | integrator with 8 fraction bits and the first-order sigma-delta onto the fine code |
 | `decision_windows` | imbalance over 32 and 128 decisions and the mean integral of each 32-decision window |
 | `tail_trim` | tail code search against the amplitude detector, and the single step on wake |
@@ -27,10 +28,11 @@ The enable pin is the reset. It clears every flop at once and is released throug
 | SEARCH | 3 | fine and proportional units parked | 6 steps and the reach check, then preset, release and ACQUIRE; ERROR if out of reach; STANDBY on stby |
 | ACQUIRE | 4 | sel_acq, acquisition step | gear criterion (after a search also a count within 1 of its window), then MIDDLE on a reversal; SEARCH after 4096 decisions, ERROR the second time |
 | MIDDLE | 5 | sel_low, middle step, codes valid | gear criterion and, with window_enable, a code inside the window, then LOCKED on a reversal (ERROR on a code outside) |
-| LOCKED | 6 | sel_low, low step, lock flag after its criterion | loss of lock, fine saturation (to MIDDLE), stby |
+| LOCKED | 6 | sel_low, low step, lock flag after its criterion | loss of lock (to RETURN), fine saturation (to MIDDLE), stby |
 | STANDBY | 7 | all off, dividers preset, codes held, temperature stored, clock stopped | stby low |
 | WAKE | 8 | bias, tail, detector and bank on, predicted shift applied | amplitude read, dividers released, then ACQUIRE (START if the codes are invalid) |
-| ERROR | 9 | all off, error flag | enable low |
+| ERROR | 9 | all off, error flag, cause in STATUS | enable low |
+| RETURN | 10 | blocks on, codes held, dividers preset for 4 cycles | release on a reference edge, then ACQUIRE |
 
 In START the tail code begins at the TAIL_START register and moves one step every 64 cycles, up while amp_low is high and down while amp_high is high, until both are low. A change of direction means that one code reads low and the next reads high, so the sequence stops in ERROR, as it does at either end of the code range.
 
@@ -59,9 +61,21 @@ Once the steps are known, a fine code at either end steps the coarse code by one
 
 ### Counts and the code window
 
-After a search, the settle that ends ACQUIRE is also confirmed by one div64 count, which must be within 1 of its window length. A bang-bang detector that slips cycles fast enough gives balanced windows, so without this count a wrong code could pass the gear criterion and raise the lock flag until the first count in MIDDLE or LOCKED. A count off by more sends the loop back to settle again. The count costs one window (about 7 µs) on a cold start and nothing on a wake, where the relock budget leaves no room for it and the run bound above keeps a slipping loop in ACQUIRE. In MIDDLE and LOCKED the div64 count runs continuously, and a window off its length by 2 or more goes to SEARCH. A window that spans a coarse step, or that began before the loop last left MIDDLE and LOCKED, is discarded.
+After a search, the settle that ends ACQUIRE is also confirmed by one div64 count, which must be within 1 of its window length. A bang-bang detector that slips cycles fast enough gives balanced windows, so without this count a wrong code could pass the gear criterion and raise the lock flag until the first count in MIDDLE or LOCKED. A count off by more sends the loop back to settle again. The count costs one window (about 7 µs) on a cold start and nothing on a wake, where the relock budget leaves no room for it and the run bound above keeps a slipping loop in ACQUIRE. In MIDDLE and LOCKED the div64 count runs continuously. A window that spans a coarse step, or that began before the loop last left MIDDLE and LOCKED, is discarded. A window off its length by 2 or more is a miss. The first miss sends the loop to RETURN, because a reference stop too short for the watchdog (below) puts the count up to 4 off while the codes are still right. The fresh window after a miss is a full one, and a second miss goes to SEARCH. Only a full window within 1 of its length clears the miss. A loss of lock by the imbalance over 128 decisions also goes to RETURN, since a reference that resumes out of phase shows up there first.
+
+Every path into LOCKED passes one count in range, so a reference at a sub-multiple of the right one cannot raise the lock flag. With the reference at 75 MHz and the held codes, div32 runs at twice the reference and the decisions are balanced, so the gear criteria alone would pass it. After a search that count is the one that confirms the settle. On every other entry into ACQUIRE (a wake, RETURN) a short window of 64 logic cycles starts at once and must come within 2 of its length, which refuses a reference more than about 3% off. It ends about 1 µs after the release, inside the relock time. The lock flag rises only once such a count has passed and no miss is outstanding.
 
 With window_enable set, the settled code of every ACQUIRE exit is checked against the code window. The check starts with the first settled window and runs beside the middle gear, and MIDDLE does not shift to LOCKED before its answer. A code outside goes to ERROR, so the lock flag never rises. The codes are placed on one line in fine LSB, the distance from coarse 63 and fine 0 summed over the transitions with the step of each kind. The limits for 147 and 153 MHz are interpolated linearly in the present temperature between T1 and T2, and each is widened by the margin. The check takes nine cycles on one multiplier.
+
+## Stopped reference
+
+The logic runs from the reference, so a stopped reference stops every logic flop while the oscillator and div64 run on. The watchdog therefore sits in the div64 domain. It watches a marker that toggles every 4 reference edges (bit 2 of a counter on `ref_core`), so div64 samples each level at least twice from 69 to 85 MHz. A flop toggling on every edge would be a 75 MHz square wave, which div64 samples at one level in lock, and a toggle on the logic clock aliases whenever the two edges swap order. After 8 div64 periods without a change of the synchronised marker the watchdog raises `reference_lost` and flips its event toggle. The lock output is the sequencer's flag gated by `reference_lost`, so the flag falls within about 107 to 133 ns of the first missing edge while the logic clock is stopped. The codes are held, because nothing in the logic is clocked.
+
+When the reference returns, the event toggle reaches the logic through a two-flop synchroniser, and the logic acknowledges it on the next edge. The watchdog keeps `reference_lost` high until the acknowledge has come back and the marker has moved again, so the gated output cannot rise before the sequencer has dropped its own flag. The stop then takes the loop from ACQUIRE, MIDDLE or LOCKED to RETURN. RETURN presets the dividers for 4 cycles and releases them on a reference edge, as a wake does, and the loop re-enters ACQUIRE from its held codes with the integral held until the first reversal. A stop in SEARCH leaves the codes alone. The count window under way is void in either case (`count_window` closes it at once and reports `discarded` instead of `done`), and the band search measures its step again.
+
+A stop with fewer than about 12 edges missing is not seen by the watchdog. In phase it puts the count 2 to 4 off, which the first-miss rule above absorbs. Half a reference period off, it leaves the loop out of phase, and the lock flag stays high until the imbalance over 128 decisions sends the loop to RETURN (0.9 to 1.5 µs in the logic bench).
+
+Four stops without a judged window between them go to ERROR with the cause "reference". A reference at 10 MHz, for example, trips the watchdog at every marker period once the dividers run, so no search window is ever judged.
 
 ## Standby and wake
 
@@ -102,7 +116,7 @@ A 24-bit frame meets both at any sclk up to 100 MHz. The port's own paths are le
 
 | address | register | bits | reset |
 |---|---|---|---|
-| 0x00 | STATUS (read only) | [3:0] state, [4] lock, [5] error, [6] codes_valid | |
+| 0x00 | STATUS (read only) | [3:0] state, [4] lock, [5] error, [6] codes_valid, [9:7] error cause | |
 | 0x01 | CODES (read only) | [13:8] coarse, [7:0] integer part of the integral | |
 | 0x02 | learned coarse step of the b0 kind (read only) | [7:0] fine LSB | 77 |
 | 0x03 | CONTROL | [0] window_enable, [2:1] count window 128 × 2^n cycles | 0, n = 2 |
@@ -121,7 +135,20 @@ A 24-bit frame meets both at any sclk up to 100 MHz. The port's own paths are le
 | 0x11 | divider preset state | [4:0] oscillator cycles | 2 |
 | 0x12 | learned coarse steps of the b1 and cell kinds (read only) | [7:0] b1, [15:8] cell | 77, 77 |
 
+The error cause in STATUS is written with the error flag and kept until enable falls.
+
+| cause | number | set by |
+|---|---|---|
+| none | 0 | no error |
+| search failed | 1 | the band search out of reach, or ACQUIRE at its limit after a second search |
+| end code reached | 2 | a coarse step past code 0 or 63 |
+| code window | 3 | a settled code outside the code window |
+| tail window | 4 | no tail code inside the amplitude window in START |
+| reference | 5 | four reference stops without a judged count window |
+
 The divider preset state (`div_preset_state`) is the count of oscillator cycles the dividers stand at while preset, so that their first div32 edge after the release comes that many cycles early and cancels the release path's restart delay. It is trimmed to the delay times the oscillator frequency, rounded, which leaves the first edge within half an oscillator cycle of its reference edge. The reset value of 2 fits the present estimate of 0.5 ns at 4.8 GHz. A write to the temperature register (0x09) also marks the temperature as known for the drift prediction until enable falls.
+
+With the code-window registers at their reset values the window spans the whole band, so a reference between the specification's range and the bank's reach (about 138 to 147 and 153 to 160 MHz on the logic bench's tt tables) locks and the error flag stays low. The flag for such a reference needs the window trims, and they are taken at test. The part is locked at each trim temperature (T1 and T2) to a 147 MHz and to a 153 MHz reference, and CODES (0x01) is read once the lock flag is up. The four codes are stored with the radio, which writes them to 0x0C to 0x0F, with the margin and window_enable, after every enable, since the registers reset while enable is low.
 
 The window margin must cover the drift curve's departure from the straight line through T1 and T2 as well as the trims' own error. At tt the measured curve leaves that line by up to 7.4 MHz at −20 °C, 64 LSB in the bank's smallest LSB, so the reset value of 16 LSB is too small there and a valid 147 or 153 MHz reference away from the trim temperatures ends in ERROR. Test must write the departure on top of the trims' own 16 LSB (81 at tt), and the margin is also the blind zone of the range check.
 

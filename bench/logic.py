@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 TABLES = CASES / "model_tables_tt.txt"
 MISSES = CASES / "logic_misses.txt"
-CURVE = CASES / "drift_curve_tt.txt"
+CURVE = CASES / "drift_curve_code2_tt.txt"
 ASSUMED_CURVE = CASES / "drift_curve_assumed_tt.txt"
 
 CASE = re.compile(r"^case (\S+) (pass|fail)(?: (.*))?$")

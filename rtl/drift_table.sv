@@ -18,8 +18,15 @@ module drift_table (
     input  logic              relevel,              // a search, so the next lock moves the whole table
     input  logic [5:0]        coarse,
     input  logic [7:0]        fine,                 // settled mean
+    input  logic [3:0]        tail,                 // present tail code
+    input  logic [3:0]        tail_low,             // tail code chosen at T1
+    input  logic [3:0]        tail_high,            // and at T2
+    input  logic              tail_trims_written,
+    input  logic [7:0]        tail_step,            // fine LSB a tail code
     output logic              shift_valid,
-    output logic signed [9:0] predicted_shift       // fine LSB
+    output logic signed [9:0] predicted_shift,      // fine LSB
+    output logic [3:0]        wake_tail,            // tail code of the entry nearest the present temperature
+    output logic              wake_tail_learned     // and that entry was learned at a lock, not filled
 );
 
     localparam int Entries = 10;                    // -40 to 140 C
@@ -45,6 +52,8 @@ module drift_table (
     endfunction
 
     logic signed [17:0] entries [0:Entries-1];
+    logic [3:0]         entry_tails [0:Entries-1];   // tail code each entry was learned or filled at
+    logic [Entries-1:0] entry_learned;
 
     // INTERPOLATION
     // Segment index and remainder of a temperature on the 20 C grid, clamped
@@ -88,6 +97,11 @@ module drift_table (
     assign sleep_segment   = segment_of(sleep_temperature);
     assign sleep_remainder = remainder_of(sleep_temperature, sleep_segment);
     assign point_value     = between(entries[point_segment], entries[point_segment + 4'd1], point_remainder);
+    logic [3:0] nearest;
+
+    assign nearest           = point_segment + {3'd0, point_remainder >= 5'd10};
+    assign wake_tail         = entry_tails[nearest];
+    assign wake_tail_learned = entry_learned[nearest];
     assign sleep_value     = between(entries[sleep_segment], entries[sleep_segment + 4'd1], sleep_remainder);
 
     // PREDICTION
@@ -115,7 +129,19 @@ module drift_table (
                     + position(fast_low[13:8], fast_low[7:0], step_b0, step_b1, step_cell);
     assign sum_high = position(slow_high[13:8], slow_high[7:0], step_b0, step_b1, step_cell)
                     + position(fast_high[13:8], fast_high[7:0], step_b0, step_b1, step_cell);
-    assign sum_rise = sum_high - sum_low;
+    function automatic logic signed [17:0] stair(input logic [7:0] step, input logic [3:0] code,
+                                                 input logic [3:0] base);
+        logic signed [17:0] codes;
+        codes = 18'($signed({1'b0, code})) - 18'($signed({1'b0, base}));
+        return 18'($signed({10'd0, step})) * codes;
+    endfunction
+
+    // With tail trims the line is a staircase: the fixed-code slope between the trims,
+    // and one tail step up at each code the interpolated tail code rises by.
+    logic signed [17:0] tail_rise;
+
+    assign tail_rise = tail_trims_written ? stair(tail_step, tail_high, tail_low) : '0;
+    assign sum_rise = sum_high - sum_low - (tail_rise <<< 1);
     assign span     = 10'(trim_high) - 10'(trim_low);
     assign dividend = {(sum_rise < 0) ? 17'(-sum_rise) : 17'(sum_rise), 8'd0};
     assign divisor  = (span < 0) ? 10'(-span) << 1 : 10'(span) << 1;
@@ -136,7 +162,38 @@ module drift_table (
     assign subtract     = partial_next >= divisor;
     assign fill_offset  = 10'sd20 * $signed({6'd0, fill_index}) - 10'sd40 - 10'(trim_low);
     assign fill_rise    = 38'(slope) * 38'(fill_offset);
-    assign fill_value   = 38'(sum_low >>> 1) + (fill_rise >>> 8);
+    logic signed [17:0] fill_stair;
+
+    assign fill_value   = 38'(sum_low >>> 1) + (fill_rise >>> 8) + 38'(fill_stair);
+
+    // TAIL CODES OF THE FILL
+    // The trims' line holds the codes at the tail code the search chose at T1 and T2, so each entry takes the
+    // tail code interpolated between those two, rounded, and the end code beyond them. Without tail trims every
+    // entry takes the present code.
+    function automatic logic [3:0] tail_between(input logic [3:0] first, input logic [3:0] last,
+                                                input logic signed [9:0] offset, input logic signed [9:0] width);
+        logic signed [9:0]  place;
+        logic [9:0]         span_size;
+        logic [3:0]         rise_size;
+        logic [14:0]        product;
+        logic [3:0]         count;
+        if (width == '0) return first;
+        place     = (width > 0) ? offset : -offset;
+        span_size = (width > 0) ? 10'(width) : 10'(-width);
+        if (place <= 0) return first;
+        if (place >= $signed(span_size)) return last;
+        rise_size = (last >= first) ? last - first : first - last;
+        product   = 15'(rise_size) * 15'(place);
+        count     = '0;
+        for (int step = 1; step < 16; step++)
+            if ({product, 1'b0} >= 16'(2 * step - 1) * 16'(span_size)) count = 4'(step);
+        return (last >= first) ? first + count : first - count;
+    endfunction
+
+    logic [3:0] fill_tail;
+
+    assign fill_tail  = tail_trims_written ? tail_between(tail_low, tail_high, fill_offset, span) : tail;
+    assign fill_stair = tail_trims_written ? stair(tail_step, fill_tail, tail_low) : '0;
 
     // LEARNING
     // A lock refreshes the entries around its temperature. The first lock
@@ -147,6 +204,7 @@ module drift_table (
     logic               learn_pending;
     logic signed [17:0] learn_position;
     logic signed [7:0]  learn_temperature;
+    logic [3:0]         learn_tail;
     logic signed [17:0] learn_error;
     logic               learn_whole;
 
@@ -161,7 +219,11 @@ module drift_table (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            for (int k = 0; k < Entries; k++) entries[k] <= '0;
+            for (int k = 0; k < Entries; k++) begin
+                entries[k]     <= '0;
+                entry_tails[k] <= '0;
+            end
+            entry_learned <= '0;
             table_ready       <= 1'b0;
             sleep_temperature <= '0;
             sleep_known       <= 1'b0;
@@ -169,6 +231,7 @@ module drift_table (
             level_pending     <= 1'b1;
             learn_position    <= '0;
             learn_temperature <= '0;
+            learn_tail        <= '0;
             phase             <= IDLE;
             divide_count      <= '0;
             quotient          <= '0;
@@ -188,6 +251,7 @@ module drift_table (
                         learn_pending     <= 1'b1;
                         learn_position    <= position(coarse, fine, step_b0, step_b1, step_cell);
                         learn_temperature <= temperature;
+                        learn_tail        <= tail;
                         if (table_ready) begin
                             phase <= REFRESH;
                         end else begin
@@ -218,6 +282,8 @@ module drift_table (
                 FILL: begin
                     entries[fill_index] <= (fill_value > 38'(EntryLimit)) ? EntryLimit
                                          : (fill_value < -38'(EntryLimit)) ? -EntryLimit : 18'(fill_value);
+                    entry_tails[fill_index]   <= fill_tail;
+                    entry_learned[fill_index] <= 1'b0;
                     if (fill_index == 4'(Entries - 1)) begin
                         table_ready <= 1'b1;
                         phase       <= REFRESH;
@@ -232,6 +298,10 @@ module drift_table (
                             || 4'(k) == point_segment
                             || (4'(k) == point_segment + 4'd1 && point_remainder != '0))
                             entries[k] <= entries[k] + learn_error;
+                        if (4'(k) == point_segment || (4'(k) == point_segment + 4'd1 && point_remainder != '0)) begin
+                            entry_tails[k]   <= learn_tail;
+                            entry_learned[k] <= 1'b1;
+                        end
                     end
                     learn_pending <= 1'b0;
                     level_pending <= relevel;

@@ -167,6 +167,10 @@ module pll_control (
     logic [7:0]         step_cell;
     logic               temperature_written;
     logic [2:0]         error_cause;
+    logic [3:0]         tail_low;
+    logic [3:0]         tail_high;
+    logic               tail_trims_written;
+    logic [7:0]         tail_step;
 
     spi_port spi (
         .rst_n      (enable),
@@ -200,6 +204,7 @@ module pll_control (
         .learned_step  (step_b0),
         .step_b1       (step_b1),
         .step_cell     (step_cell),
+        .tail          (tail),
         .window_enable (window_enable),
         .window_select (window_select),
         .step_acq      (step_acq),
@@ -215,6 +220,10 @@ module pll_control (
         .slow_high     (slow_high),
         .fast_high     (fast_high),
         .margin        (margin),
+        .tail_low      (tail_low),
+        .tail_high     (tail_high),
+        .tail_trims_written (tail_trims_written),
+        .tail_step     (tail_step),
         .temperature_written (temperature_written),
         .divider_preset      (div_preset_state)
     );
@@ -266,18 +275,27 @@ module pll_control (
     // TAIL TRIM
     logic tail_start;
     logic tail_nudge;
+    logic tail_restore;
+    logic tail_step_up;
+    logic tail_step_down;
     logic tail_done;
     logic tail_fail;
+    logic [3:0] wake_tail;
+    logic       wake_tail_learned;
 
     tail_trim trim (
         .clk        (clk_core),
         .rst_n      (logic_rst_n),
         .start      (tail_start),
         .nudge      (tail_nudge),
+        .restore    (tail_restore),
+        .restore_code (wake_tail),
         .start_code (tail_start_code),
         .amp_low    (amp_low_synced),
         .amp_high   (amp_high_synced),
         .tail       (tail),
+        .step_up    (tail_step_up),
+        .step_down  (tail_step_down),
         .done       (tail_done),
         .fail       (tail_fail)
     );
@@ -415,8 +433,15 @@ module pll_control (
         .relevel             (search_start),
         .coarse              (coarse),
         .fine                (mean_rounded[8] ? 8'd255 : mean_rounded[7:0]),
+        .tail                (tail),
+        .tail_low            (tail_low),
+        .tail_high           (tail_high),
+        .tail_trims_written  (tail_trims_written),
+        .tail_step           (tail_step),
         .shift_valid         (shift_valid),
-        .predicted_shift     (predicted_shift)
+        .predicted_shift     (predicted_shift),
+        .wake_tail           (wake_tail),
+        .wake_tail_learned   (wake_tail_learned)
     );
 
     // SEQUENCER
@@ -427,6 +452,11 @@ module pll_control (
         .stop_seen       (stop_seen),
         .tail_start      (tail_start),
         .tail_nudge      (tail_nudge),
+        .tail_restore    (tail_restore),
+        .tail_step_up    (tail_step_up),
+        .tail_step_down  (tail_step_down),
+        .wake_tail_learned (wake_tail_learned),
+        .tail_trims_written (tail_trims_written),
         .tail_done       (tail_done),
         .tail_fail       (tail_fail),
         .search_start    (search_start),
@@ -456,6 +486,7 @@ module pll_control (
         .long_done       (long_done),
         .long_imbalance  (long_imbalance),
         .nominal_step    (nominal_step),
+        .tail_step       (tail_step),
         .window_enable   (window_enable),
         .window_start    (window_start),
         .window_checked  (window_checked),

@@ -24,6 +24,7 @@ module register_file (
     input  logic [7:0]         learned_step,
     input  logic [7:0]         step_b1,
     input  logic [7:0]         step_cell,
+    input  logic [3:0]         tail,
 
     // CONTROL AND TRIMS
     output logic               window_enable,
@@ -41,21 +42,25 @@ module register_file (
     output logic [13:0]        slow_high,
     output logic [13:0]        fast_high,
     output logic [7:0]         margin,
+    output logic [3:0]         tail_low,        // tail code chosen at T1
+    output logic [3:0]         tail_high,       // and at T2
+    output logic               tail_trims_written,
+    output logic [7:0]         tail_step,       // fine LSB a tail code
 
     // WAKE
     output logic               temperature_written,
     output logic [4:0]         divider_preset   // oscillator cycles
 );
 
-    localparam int SettingBits = 139;
-    localparam int StatusBits  = 48;
+    localparam int SettingBits = 156;
+    localparam int StatusBits  = 52;
 
     localparam logic [13:0] BandBottom = {6'd63, 8'd0};
     localparam logic [13:0] BandTop    = {6'd0, 8'd255};
 
     localparam logic [SettingBits-1:0] Defaults = {
         2'd2, 1'b0, 10'd512, 10'd32, 10'd1, 8'd77, 4'd4, 8'sd25, -8'sd40, 8'sd125,
-        BandBottom, BandTop, BandBottom, BandTop, 8'd16, 1'b0, 5'd2
+        BandBottom, BandTop, BandBottom, BandTop, 8'd16, 1'b0, 5'd2, 4'd4, 4'd4, 1'b0, 8'd72
     };
 
     // REGISTERS ON SCLK
@@ -76,6 +81,10 @@ module register_file (
     logic [7:0]         margin_spi;
     logic               temperature_written_spi;   // no prediction until the radio writes a temperature
     logic [4:0]         divider_preset_spi;
+    logic [3:0]         tail_low_spi;
+    logic [3:0]         tail_high_spi;
+    logic               tail_trims_written_spi;
+    logic [7:0]         tail_step_spi;
     logic               written;          // differs from written_seen until the logic has copied
     logic               written_seen;
     logic               unused_bits;
@@ -87,7 +96,8 @@ module register_file (
             {window_select_spi, window_enable_spi, step_acq_spi, step_middle_spi, step_low_spi,
              nominal_step_spi, tail_start_spi, temperature_spi, trim_low_spi, trim_high_spi,
              slow_low_spi, fast_low_spi, slow_high_spi, fast_high_spi, margin_spi,
-             temperature_written_spi, divider_preset_spi} <= Defaults;
+             temperature_written_spi, divider_preset_spi, tail_low_spi, tail_high_spi, tail_trims_written_spi,
+             tail_step_spi} <= Defaults;
             written <= 1'b0;
         end else if (write) begin
             written <= !written_seen;
@@ -110,6 +120,11 @@ module register_file (
                 7'h0F: fast_high_spi    <= write_data[13:0];
                 7'h10: margin_spi       <= write_data[7:0];
                 7'h11: divider_preset_spi <= write_data[4:0];
+                7'h13: begin
+                    {tail_high_spi, tail_low_spi} <= write_data[7:0];
+                    tail_trims_written_spi        <= 1'b1;
+                end
+                7'h14: tail_step_spi <= write_data[7:0];
                 default: ;
             endcase
         end
@@ -150,15 +165,18 @@ module register_file (
         if (!rst_n) begin
             {window_select, window_enable, step_acq, step_middle, step_low, nominal_step,
              tail_start, temperature, trim_low, trim_high, slow_low, fast_low, slow_high,
-             fast_high, margin, temperature_written, divider_preset} <= Defaults;
+             fast_high, margin, temperature_written, divider_preset, tail_low, tail_high, tail_trims_written,
+             tail_step} <= Defaults;
         end else begin
             {window_select, window_enable, step_acq, step_middle, step_low, nominal_step,
              tail_start, temperature, trim_low, trim_high, slow_low, fast_low, slow_high,
-             fast_high, margin, temperature_written, divider_preset}
+             fast_high, margin, temperature_written, divider_preset, tail_low, tail_high, tail_trims_written,
+             tail_step}
                 <= {window_select_spi, window_enable_spi, step_acq_spi, step_middle_spi,
                     step_low_spi, nominal_step_spi, tail_start_spi, temperature_spi,
                     trim_low_spi, trim_high_spi, slow_low_spi, fast_low_spi, slow_high_spi,
-                    fast_high_spi, margin_spi, temperature_written_spi, divider_preset_spi};
+                    fast_high_spi, margin_spi, temperature_written_spi, divider_preset_spi,
+                    tail_low_spi, tail_high_spi, tail_trims_written_spi, tail_step_spi};
         end
     end
 
@@ -178,11 +196,12 @@ module register_file (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)          status <= '0;
-        else if (csn_synced) status <= {error_cause, codes_valid, error, lock, state, coarse, fine, learned_step, step_b1,
+        else if (csn_synced) status <= {tail, error_cause, codes_valid, error, lock, state, coarse, fine, learned_step, step_b1,
                                         step_cell};
     end
 
     // READS
+    logic [3:0]  tail_held;
     logic [2:0]  error_cause_held;
     logic        codes_valid_held;
     logic        error_held;
@@ -194,12 +213,12 @@ module register_file (
     logic [7:0]  step_b1_held;
     logic [7:0]  step_cell_held;
 
-    assign {error_cause_held, codes_valid_held, error_held, lock_held, state_held, coarse_held, fine_held,
+    assign {tail_held, error_cause_held, codes_valid_held, error_held, lock_held, state_held, coarse_held, fine_held,
             learned_step_held, step_b1_held, step_cell_held} = status;
 
     always_comb begin
         case (address)
-            7'h00:   read_data = {6'd0, error_cause_held, codes_valid_held, error_held, lock_held, state_held};
+            7'h00:   read_data = {2'd0, tail_held, error_cause_held, codes_valid_held, error_held, lock_held, state_held};
             7'h01:   read_data = {2'd0, coarse_held, fine_held};
             7'h02:   read_data = {8'd0, learned_step_held};
             7'h03:   read_data = {13'd0, window_select_spi, window_enable_spi};
@@ -218,6 +237,8 @@ module register_file (
             7'h10:   read_data = {8'd0, margin_spi};
             7'h11:   read_data = {11'd0, divider_preset_spi};
             7'h12:   read_data = {step_cell_held, step_b1_held};
+            7'h13:   read_data = {8'd0, tail_high_spi, tail_low_spi};
+            7'h14:   read_data = {8'd0, tail_step_spi};
             default: read_data = '0;
         endcase
     end

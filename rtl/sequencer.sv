@@ -8,6 +8,11 @@ module sequencer (
     // TAIL TRIM
     output logic        tail_start,
     output logic        tail_nudge,
+    output logic        tail_restore,      // the tail code of the drift table's entry, on entering WAKE
+    input  logic        tail_step_up,      // with tail_nudge, the tail code moves on this edge
+    input  logic        tail_step_down,
+    input  logic        wake_tail_learned, // the restored tail code was learned at a lock
+    input  logic        tail_trims_written,
     input  logic        tail_done,
     input  logic        tail_fail,
 
@@ -47,6 +52,7 @@ module sequencer (
 
     // REGISTERS
     input  logic [7:0]  nominal_step,
+    input  logic [7:0]  tail_step,         // fine LSB a tail code, trimmed at test
     input  logic        window_enable,
     output logic        window_start,
     input  logic        window_checked,
@@ -82,7 +88,10 @@ module sequencer (
     localparam int unsigned BiasCycles    = 383;    // 5 us at 76.5 MHz
     localparam int unsigned PresetCycles  = 4;
     localparam int unsigned ReleaseCycles = 2;
-    localparam int unsigned WakeCycles    = 8;      // 0.1 us for bias legs and tail
+    // The amplitude detector is read through its synchroniser 16 cycles after amp_en
+    // (209 ns at 76.5 MHz), past its settling of 153 to 197 ns at slow and at the wcs
+    // resistor corner.
+    localparam int unsigned WakeCycles    = 17;
     localparam int unsigned AcquireLimit  = 2047;   // 4096 decisions
     localparam int unsigned StopLimit     = 4;      // stops without a judged window
     localparam logic [11:0] ConfirmTolerance = 12'd2;
@@ -129,6 +138,7 @@ module sequencer (
     logic        phase_hold;        // integral held while a phase step is pulled in
     logic        hold_end;
     logic signed [18:0] wake_integral;
+    logic        tail_served;       // a move from the restored code is served by the tail step
     logic        stop_pending;      // a stop not yet acted on
     logic [2:0]  stops;             // stops since the last judged window
     logic        count_missed;      // one window off its length, so the next miss searches
@@ -241,6 +251,22 @@ module sequencer (
                         : wake_integral;
     assign carry_clamped = (carry_next < 19'sd0) ? 16'h0000
                          : (carry_next > 19'sh0FFFF) ? 16'hFFFF : carry_next[15:0];
+
+    // TAIL MOVE ON WAKE
+    // A higher tail code lowers the frequency, so the integral moves up with it. A move
+    // from an entry learned at a lock, or filled as the staircase of the tail trims, is
+    // served by the tail step. Without tail trims a filled entry holds the trims' line,
+    // which stands for the code the search would choose there, so a move from its code
+    // towards the window needs no integral move.
+    logic signed [18:0] tail_moved;
+    logic               tail_out;
+    logic [15:0]        tail_clamped;
+
+    assign tail_moved   = tail_step_up ? $signed({3'b000, accumulator}) + $signed({3'b000, tail_step, 8'd0})
+                                       : $signed({3'b000, accumulator}) - $signed({3'b000, tail_step, 8'd0});
+    assign tail_out     = (tail_moved > 19'sh0FFFF) || (tail_moved < 19'sd0);
+    assign tail_clamped = (tail_moved < 19'sd0) ? 16'h0000
+                        : (tail_moved > 19'sh0FFFF) ? 16'hFFFF : tail_moved[15:0];
 
     // A check started in this cycle still shows the previous answer.
     logic window_answer;
@@ -361,6 +387,7 @@ module sequencer (
             confirm_window <= 1'b0;
             confirm_clean  <= 1'b0;
             error_cause    <= '0;
+            tail_served    <= 1'b0;
         end else begin
             state_previous <= state;
             coarse_line    <= coarse;
@@ -511,7 +538,7 @@ module sequencer (
                             integral_value  <= mean_top ? accumulator - nominal_shift : accumulator + nominal_shift;
                             good_window     <= 1'b0;
                             refresh_pending <= 1'b0;
-                        end
+                            end
                     end else if (saturated && learn_phase == 2'd2) begin
                         // the second code is out of the fine range, so fall back
                         coarse         <= learn_coarse;
@@ -535,7 +562,7 @@ module sequencer (
                             shift_pending   <= 1'b0;
                             monitor_clean   <= 1'b0;
                             refresh_pending <= 1'b0;
-                        end
+                            end
                     end else if (count_good) begin
                         count_pending <= 1'b0;
                     end else if (count_off) begin
@@ -683,6 +710,7 @@ module sequencer (
                         stops           <= '0;
                         count_missed    <= 1'b0;
                         carrying        <= codes_valid && shift_valid;
+                        tail_served     <= codes_valid && shift_valid && (wake_tail_learned || tail_trims_written);
                         wake_integral   <= $signed({3'b000, accumulator}) + (19'(predicted_shift) <<< 8);
                     end else begin
                         if (carrying) begin
@@ -693,17 +721,45 @@ module sequencer (
                             else if (carry_bottom) coarse   <= coarse + 6'd1;
                             else                   carrying <= 1'b0;
                         end
-                        if (phase == 2'd0) begin
-                            if (timer != '0)    timer <= timer - 11'd1;
-                            else if (!carrying) begin
-                                preset_request <= 1'b0;
-                                phase          <= 2'd1;
+                        case (phase)
+                            // SETTLED AMPLITUDE READ
+                            // tail_nudge is high once the timer and the carry have ended, so the
+                            // tail code, the integral and the divider release all change on one edge.
+                            2'd0: begin
+                                if (timer != '0) begin
+                                    timer <= timer - 11'd1;
+                                end else if (!carrying) begin
+                                    if (tail_served && (tail_step_up || tail_step_down)) begin
+                                        integral_load        <= 1'b1;
+                                        integral_value       <= tail_clamped;
+                                        wake_integral        <= tail_moved;
+                                        carrying             <= tail_out;
+                                    end
+                                    if (tail_served && (tail_step_up || tail_step_down) && tail_out) begin
+                                        phase <= 2'd2;
+                                    end else begin
+                                        preset_request <= 1'b0;
+                                        timer          <= 11'(ReleaseCycles - 1);
+                                        phase          <= 2'd1;
+                                    end
+                                end
                             end
-                        end
-                    end
-                    if (!entered && phase != 2'd0 && tail_done) begin
-                        if (codes_valid) state <= ACQUIRE;
-                        else             state <= START;
+
+                            // a tail move that left the fine range is carried first
+                            2'd2: begin
+                                if (!carrying) begin
+                                    preset_request <= 1'b0;
+                                    timer          <= 11'(ReleaseCycles - 1);
+                                    phase          <= 2'd1;
+                                end
+                            end
+
+                            default: begin
+                                if (timer != '0)      timer <= timer - 11'd1;
+                                else if (codes_valid) state <= ACQUIRE;
+                                else                  state <= START;
+                            end
+                        endcase
                     end
                 end
 
@@ -720,6 +776,7 @@ module sequencer (
     // START PULSES
     assign tail_start      = entered && state == START;
     assign tail_nudge      = !entered && state == WAKE && phase == 2'd0 && timer == '0 && !carrying;
+    assign tail_restore    = entered && state == WAKE && codes_valid && shift_valid;
     assign sleep_entered   = entered && state == STANDBY;
     assign search_start    = entered && state == SEARCH;
     assign search_run      = (state == SEARCH);

@@ -306,3 +306,16 @@ def test_simulation_output_is_returned(tmp_path):
     source = tmp_path / "tb_stub.sv"
     source.write_text('module tb_stub; initial begin $display("reset_unknowns = 0"); $finish; end endmodule\n')
     assert "reset_unknowns = 0" in logic.simulate(tmp_path, "tb_stub", [source])
+
+
+def test_fixed_code_curve_is_the_notes_code_2_column():
+    points = [line.split() for line in (CASES / "drift_curve_code2_tt.txt").read_text().splitlines()
+              if line.startswith("drift_point ")]
+    celsius = [int(point[1]) for point in points]
+    offsets = [float(point[2]) for point in points]
+    assert celsius == list(range(-40, 141, 20))
+    assert offsets[celsius.index(20)] == 0.0
+    assert all(later < earlier for earlier, later in zip(offsets, offsets[1:]))
+    # 4.752771 GHz at -40 C and 4.654398 GHz at 140 C against 4.722752 GHz at 20 C
+    assert offsets[0] == pytest.approx(30.019e6, abs=1.0)
+    assert offsets[-1] == pytest.approx(-68.354e6, abs=1.0)

@@ -15,13 +15,15 @@ PROP_ACQ_HZ = 8.38e6
 PROP_LOW_HZ = 0.254e6
 
 
-# Single-ended swing at 25 C for each tail code, and its change per degree. No amplitude detector or swing sweep
-# exists yet, so this is an assumed trim line of 0.042 V a code with a 0.3% per degree slope, wide enough that
-# the detector's window (0.45 to 0.58 V) holds two or more codes from -40 to 125 C.
+# Single-ended swing at 25 C for each tail code, and its change per degree. No swing sweep exists yet, so this is
+# an assumed trim line of 0.042 V a code, wide enough that the detector's window (0.45 to 0.58 V) holds two or
+# more codes from -40 to 125 C. The slope of -0.13% per degree makes the search choose one code more at about
+# -20, 40 and 110 C, as the schematic's search chose codes 1 to 4 from -40 to 120 C (design note "Oscillator
+# drift from -40 to 140 C at tt").
 SWING_BASE_V = 0.5
 SWING_CODE_OFFSET = 4
 SWING_CODE_SPAN = 12
-SWING_PER_C = 0.003
+SWING_PER_C = -0.0013
 
 # The dividers' restart delay from the release edge to their first count. This is the release path's estimate
 # from its gates; it stands until the divider chain's restart is measured on transistors.

@@ -177,9 +177,96 @@ module pll_model (
         return curve_at(celsius) - curve_at(25.0);
     endfunction
 
+    // TAIL CODE
+    // Steps in Hz between neighbouring tail codes at the START codes (coarse 32, fine 128), every 20 C from -40 to
+    // 140 C, from the table of the design note "Oscillator drift from -40 to 140 C at tt" (make drift-curve,
+    // schematic): tail codes 1 to 2, 2 to 3 and 3 to 4 there. Code 3 was not held at 120 and 140 C, so half the
+    // step from 2 to 4 stands for both. A higher code lowers the frequency.
+    // The model's code 7, which its own search chooses at 25 C, stands for the schematic's code 2, at which the
+    // tables and the straight drift were taken. Steps beyond the measured codes repeat the nearest one, and the
+    // steps scale with the fine range at each code as the fine LSB does.
+    localparam int TailReference = 7;
+    int  tail_start = 4;                      // TAIL_START, as the testbench writes it
+    real tail_step_low [0:9] = '{12.122e6, 11.442e6, 10.560e6, 9.643e6, 8.723e6, 7.807e6, 6.925e6, 6.176e6,
+                                 5.633e6, 5.104e6};
+    real tail_step_mid [0:9] = '{16.075e6, 14.991e6, 13.787e6, 12.498e6, 11.148e6, 9.732e6, 8.379e6, 7.084e6,
+                                 5.961e6, 5.001e6};
+    real tail_step_high [0:9] = '{17.613e6, 16.430e6, 15.124e6, 13.712e6, 12.198e6, 10.611e6, 9.007e6, 7.442e6,
+                                  5.961e6, 5.001e6};
+    bit  tail_effect = 1'b1;                  // a testbench may turn the tail term off
+
+    // Step from code lower to lower + 1 at the START codes
+    function automatic real tail_step(input int lower, input real celsius);
+        int  pair;
+        int  index;
+        real place;
+        real first;
+        real second;
+        pair = lower - TailReference + 1;
+        place = (celsius + 40.0) / 20.0;
+        if (place < 0.0) place = 0.0;
+        if (place > 9.0) place = 9.0;
+        index = $rtoi(place);
+        if (index > 8) index = 8;
+        if (pair <= 0) begin
+            first = tail_step_low[index];
+            second = tail_step_low[index + 1];
+        end else if (pair == 1) begin
+            first = tail_step_mid[index];
+            second = tail_step_mid[index + 1];
+        end else begin
+            first = tail_step_high[index];
+            second = tail_step_high[index + 1];
+        end
+        return first + (second - first) * (place - index);
+    endfunction
+
+    // Frequency of a tail code less that of the reference code, at the START codes
+    function automatic real tail_offset(input int code, input real celsius);
+        real offset = 0.0;
+        if (!tail_effect) return 0.0;
+        for (int k = TailReference; k < code; k++) offset -= tail_step(k, celsius);
+        for (int k = code; k < TailReference; k++) offset += tail_step(k, celsius);
+        return offset;
+    endfunction
+
+    // The code the START search settles on from TAIL_START, or where it gives up
+    function automatic int tail_chosen(input real celsius);
+        int  code = tail_start;
+        real swing;
+        bit  moved_up = 0;
+        bit  moved = 0;
+        for (int step = 0; step < 16; step++) begin
+            swing = swing_scale * swing_v[code] * (1.0 + swing_per_c * (celsius - 25.0));
+            if (swing > WindowHigh && code > 0 && !(moved && moved_up)) begin
+                code--;
+                moved = 1;
+                moved_up = 0;
+            end else if (swing < WindowLow && code < 15 && !(moved && !moved_up)) begin
+                code++;
+                moved = 1;
+                moved_up = 1;
+            end else begin
+                break;
+            end
+        end
+        return code;
+    endfunction
+
     // FREQUENCY
+    // At a given tail code, and at the code the search would choose at that temperature
+    function automatic real frequency_at(input int code, input real fine_code, input real celsius, input int tail_code);
+        return coarse_hz[code] + fine_lsb_hz * fine_scale[code] * (fine_code - 128.0) + drift_at(celsius)
+               + tail_offset(tail_code, celsius) * fine_scale[code] / fine_scale[32];
+    endfunction
+
     function automatic real frequency_of(input int code, input real fine_code, input real celsius);
-        return coarse_hz[code] + fine_lsb_hz * fine_scale[code] * (fine_code - 128.0) + drift_at(celsius);
+        return frequency_at(code, fine_code, celsius, tail_chosen(celsius));
+    endfunction
+
+    // Drift at the START codes with the tail code chosen at each temperature, from 25 C
+    function automatic real settled_drift(input real celsius);
+        return drift_at(celsius) + tail_offset(tail_chosen(celsius), celsius) - tail_offset(tail_chosen(25.0), 25.0);
     endfunction
 
     function automatic real lsb_at(input int code);
@@ -196,7 +283,7 @@ module pll_model (
         int  code;
         real frequency;
         code = coarse_code();
-        frequency = frequency_of(code, real'(fine), temperature);
+        frequency = frequency_at(code, real'(fine), temperature, int'(tail));
 
         // A selected unit follows up with both halves, an unselected one holds one half on
         if (sel_acq) frequency += (up ? 0.5 : -0.5) * prop_acq_hz * fine_scale[code];
@@ -243,12 +330,12 @@ module pll_model (
         phase = phase_now();
         last_time = $realtime;
         // A reduction stands in for $isunknown, which gave 1 on known lines in this task under Icarus 13
-        if ((^{fine, therm, bin, sel_acq, sel_low, up}) === 1'bx && running) unknown_codes++;
+        if ((^{fine, therm, bin, sel_acq, sel_low, up, tail}) === 1'bx && running) unknown_codes++;
         else if (running) frequency = present_frequency();
         schedule_edge();
     endtask
 
-    always @(fine or therm or bin or sel_acq or sel_low or up) retune();
+    always @(fine or therm or bin or sel_acq or sel_low or up or tail) retune();
 
     always @(edge_token) begin
         // The phase is integrated, never snapped to the edge, so the femtosecond rounding of each edge time

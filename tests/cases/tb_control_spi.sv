@@ -98,6 +98,9 @@ module tb_control_spi;
         expect_register(7'h10, 16'd16);
         expect_register(7'h11, 16'd2);
         expect_register(7'h12, {8'd77, 8'd77});
+        expect_register(7'h13, 16'h0044);
+        expect_register(7'h14, 16'd72);
+        if (dut.tail_trims_written !== 1'b0) fail("tail trims marked written at reset");
 
         // WRITE AND READ BACK
         write_register(7'h04, 16'd700);
@@ -105,11 +108,15 @@ module tb_control_spi;
         write_register(7'h0D, {2'b00, 6'd21, 8'd170});
         write_register(7'h10, 16'd85);
         write_register(7'h11, 16'd7);
+        write_register(7'h13, 16'h0096);
+        write_register(7'h14, 16'd90);
         expect_register(7'h04, 16'd700);
         expect_register(7'h09, -16'sd17);
         expect_register(7'h0D, {2'b00, 6'd21, 8'd170});
         expect_register(7'h10, 16'd85);
         expect_register(7'h11, 16'd7);
+        expect_register(7'h13, 16'h0096);
+        expect_register(7'h14, 16'd90);
 
         // READ-ONLY AND UNUSED ADDRESSES
         write_register(7'h02, 16'd5);
@@ -125,6 +132,9 @@ module tb_control_spi;
         expect_copy("temperature", -16'sd17, 16'(dut.temperature));
         expect_copy("fast bound at T1", {2'b00, 6'd21, 8'd170}, 16'(dut.fast_low));
         expect_copy("margin", 16'd85, 16'(dut.margin));
+        expect_copy("tail trims", 16'h0096, {8'd0, dut.tail_high, dut.tail_low});
+        expect_copy("tail step", 16'd90, 16'(dut.tail_step));
+        if (dut.tail_trims_written !== 1'b1) fail("tail trims not marked written");
 
         // A SHORT FRAME WRITES NOTHING
         frame_of(23, 1'b1, 7'h04, 16'd300, reply);
@@ -149,7 +159,7 @@ module tb_control_spi;
         spi_half = SpiFast;
         write_register(7'h05, 16'd991);
         expect_register(7'h05, 16'd991);
-        expect_register(7'h00, {6'd0, dut.error_cause, dut.codes_valid, error, lock, dut.state_code});
+        expect_register(7'h00, {2'd0, tail, dut.error_cause, dut.codes_valid, error, lock, dut.state_code});
         #(8 * RefPeriod);
         expect_copy("middle step", 16'd991, 16'(dut.step_middle));
         spi_half = SpiSlow;

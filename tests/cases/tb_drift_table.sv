@@ -1,4 +1,4 @@
-// Drift table filled from trims, moved by locks and read for the shift at hand-computed points.
+// Drift table filled from trims, moved by locks and read for the shift and the tail code at hand-computed points.
 `timescale 1ns / 1ps
 
 module tb_drift_table;
@@ -21,8 +21,15 @@ module tb_drift_table;
     logic              relevel = 1'b0;
     logic [5:0]        coarse = 6'd25;
     logic [7:0]        fine = 8'd0;
+    logic [3:0]        tail = 4'd7;
+    logic [3:0]        tail_low = 4'd4;
+    logic [3:0]        tail_high = 4'd4;
+    logic              tail_trims_written = 1'b0;
+    logic [7:0]        tail_step = 8'd70;
     logic              shift_valid;
     logic signed [9:0] predicted_shift;
+    logic [3:0]        wake_tail;
+    logic              wake_tail_learned;
 
     int errors = 0;
 
@@ -47,6 +54,15 @@ module tb_drift_table;
         temperature = celsius;
         @(negedge clk) sleep = 1'b1;
         @(negedge clk) sleep = 1'b0;
+    endtask
+
+    task automatic expect_tail(input logic signed [7:0] celsius, input int code, input bit learned,
+                               input string label);
+        temperature = celsius;
+        #1;
+        if (wake_tail !== 4'(code) || wake_tail_learned !== learned)
+            fail($sformatf("%s: tail code %0d (learned %0d), expected %0d (%0d)", label, wake_tail,
+                           wake_tail_learned, code, learned));
     endtask
 
     task automatic expect_shift(input logic signed [7:0] celsius, input int expected, input int tolerance,
@@ -122,6 +138,33 @@ module tb_drift_table;
         pulse_learn(6'd39, 8'd0);
         sleep_at(8'sd20);
         expect_shift(8'sd40, 90, 1, "a cell step learned over 20 C");
+        expect_tail(8'sd25, 7, 1'b1, "without tail trims, learned at 20 C");
+        expect_tail(-8'sd40, 7, 1'b0, "without tail trims, filled with the present code");
+
+        // STAIRCASE OF THE TAIL TRIMS
+        // Tail codes 6 at -40 C and 9 at 125 C fill 6, 6, 7, 7, 7, 8, 8, 9, 9, 9 from -40 to 140 C. Three tail steps
+        // of 70 leave 800 - 210 = 590 LSB to the fixed-code slope, 3.576 LSB a degree.
+        step_b0   = 8'd80;
+        step_b1   = 8'd80;
+        step_cell = 8'd80;
+        tail_low  = 4'd6;
+        tail_high = 4'd9;
+        tail_trims_written = 1'b1;
+        #1 rst_n = 1'b0;
+        #20 rst_n = 1'b1;
+        temperature = 8'sd25;
+        pulse_learn(6'd25, 8'd0);
+        sleep_at(8'sd25);
+        expect_shift(8'sd65, 213, 1, "40 C of warming with a tail step");
+        expect_shift(8'sd0, -89, 1, "25 C of cooling without one");
+        expect_tail(8'sd0, 7, 1'b0, "filled at 0 C");
+        expect_tail(-8'sd25, 6, 1'b0, "nearest entry -20 C");
+        expect_tail(8'sd95, 9, 1'b0, "nearest entry 100 C");
+        expect_tail(8'sd30, 7, 1'b1, "learned at 25 C");
+        tail = 4'd8;
+        temperature = 8'sd65;
+        pulse_learn(6'd25, 8'd0);
+        expect_tail(8'sd70, 8, 1'b1, "learned at 65 C with code 8");
 
         if (errors == 0) $display("PASS");
         else             $display("FAIL: %0d errors", errors);

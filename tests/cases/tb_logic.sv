@@ -285,7 +285,11 @@ module tb_logic;
         return best;
     endfunction
 
-    function automatic real fine_for(input real target_hz, input real celsius, input int coarse);
+    // At the tail code the search would choose there, or at a given one
+    function automatic real fine_for(input real target_hz, input real celsius, input int coarse,
+                                     input int tail_code = -1);
+        if (tail_code >= 0)
+            return 128.0 + (target_hz - model.frequency_at(coarse, 128.0, celsius, tail_code)) / model.lsb_at(coarse);
         return 128.0 + (target_hz - model.frequency_of(coarse, 128.0, celsius)) / model.lsb_at(coarse);
     endfunction
 
@@ -358,6 +362,7 @@ module tb_logic;
     endtask
 
     real power_up_time;
+    bit  tail_trims = 1'b1;    // the tail codes chosen at T1 and T2, as test reads them from STATUS
 
     // Divider preset state in oscillator cycles that cancels the restart delay at the lock frequency, as the
     // trim at test would set it
@@ -366,7 +371,8 @@ module tb_logic;
     endfunction
 
     // Window margin as test would write it: the reset value's 16 LSB for the trims, plus the largest departure
-    // of the drift from the straight line through the trim temperatures, in the smallest fine LSB of the bank
+    // of the drift at the tail code the search chooses from the straight line through the trim temperatures, in
+    // the smallest fine LSB of the bank
     function automatic logic [15:0] window_margin();
         real line;
         real departure;
@@ -377,8 +383,9 @@ module tb_logic;
         for (int k = 0; k < 64; k++)
             if (model.fine_lsb_hz * model.fine_scale[k] < lsb) lsb = model.fine_lsb_hz * model.fine_scale[k];
         for (int celsius = -40; celsius <= 125; celsius++) begin
-            line = model.drift_at(-40.0) + (model.drift_at(125.0) - model.drift_at(-40.0)) * (celsius + 40) / 165.0;
-            departure = model.drift_at(real'(celsius)) - line;
+            line = model.settled_drift(-40.0) + (model.settled_drift(125.0) - model.settled_drift(-40.0))
+                   * (celsius + 40) / 165.0;
+            departure = model.settled_drift(real'(celsius)) - line;
             if (departure < 0.0) departure = -departure;
             if (departure > worst) worst = departure;
         end
@@ -397,6 +404,8 @@ module tb_logic;
         power_up_time = $realtime;
         cycles(8);
         if (!registers) return;
+        // TAIL_START goes first, since the tail search begins after BIAS
+        if (model.tail_start != 4) spi_write(7'h08, 16'(model.tail_start));
         spi_write(7'h09, 16'($rtoi(celsius)));
         spi_write(7'h11, 16'(preset_cycles(reference)));
         spi_write(7'h0C, window_code(147e6, -40.0));
@@ -404,6 +413,7 @@ module tb_logic;
         spi_write(7'h0E, window_code(147e6, 125.0));
         spi_write(7'h0F, window_code(153e6, 125.0));
         spi_write(7'h10, window_margin());
+        if (tail_trims) spi_write(7'h13, 16'({4'(model.tail_chosen(125.0)), 4'(model.tail_chosen(-40.0))}));
         if (window) begin
             spi_read(7'h03, control);
             spi_write(7'h03, control | 16'd1);
@@ -456,6 +466,7 @@ module tb_logic;
     int  shift_coarse = 0;       // coarse code moved by the last wake's shift
     int  shift_fine = 0;         // fine code moved by the last wake's shift
     bit  expect_no_shift = 0;
+    bit  expect_tail_move = 0;
 
     function automatic real next_restart_phase();
         real value;
@@ -465,9 +476,17 @@ module tb_logic;
     endfunction
 
     // Codes before sleep and once WAKE has applied its shift
+    // The tail code is taken once WAKE has restored it from the drift table and again after the amplitude read
+    int  tail_restored = 0;
+    int  tail_read = 0;
+
     task automatic watch_shift(input int coarse_before, input int fine_before);
         bit reached;
+        wait_state(Wake, 400, reached);
+        repeat (4) @(posedge clk_logic);
+        tail_restored = tail;
         wait_state(Acquire, 400, reached);
+        tail_read = tail;
         shift_coarse = model.coarse_code() - coarse_before;
         shift_fine = fine - fine_before;
     endtask
@@ -509,12 +528,14 @@ module tb_logic;
         end
         if (relock_us > relock_any_worst_us) relock_any_worst_us = relock_us;
         judge_lock(held, detail);
-        tail_moved = tail - tail_before;
+        tail_moved = tail_read - tail_restored;
         case_end(name, held && search_cycles == mark_search && error_rises == mark_error_rises
-                 && tail_moved * tail_moved <= 1 && (!counted || relock_us <= RelockLimitUs)
+                 && tail_moved * tail_moved <= 1 && tail == tail_read && (!counted || relock_us <= RelockLimitUs)
+                 && (!expect_tail_move || tail_moved != 0)
                  && (!expect_no_shift || (shift_coarse == 0 && shift_fine * shift_fine <= 1)),
-                 $sformatf("%sdecisions=%0d relock_us=%.2f restart=%.3f shift=%0d/%0d tail %0d to %0d %s%s", prefix,
-                           decisions, relock_us, restart, shift_coarse, shift_fine, tail_before, tail, detail,
+                 $sformatf("%sdecisions=%0d relock_us=%.2f restart=%.3f shift=%0d/%0d tail %0d to %0d (restored %0d) %s%s",
+                           prefix, decisions, relock_us, restart, shift_coarse, shift_fine, tail_before, tail,
+                           tail_restored, detail,
                            pick(search_cycles == mark_search, "", " searched again")));
     endtask
 
@@ -682,6 +703,34 @@ module tb_logic;
         end else begin
             wake(name, model.temperature + degrees);
         end
+    endtask
+
+    // TAIL MOVES ON WAKE
+    // Without tail trims every filled drift-table entry holds the code of the cold lock. From TAIL_START at 4 the
+    // search stops at the lowest code inside the amplitude window, which reads low once warmed, and from 12 at the
+    // highest, which reads high once cooled. A wake near the lock's own temperature restores a learned entry, so
+    // its move is served by the tail step. A wake about 40 C away restores a filled entry and moves towards the code
+    // the trims' line stands for, with no integral move. Without the tail trims that wake is outside the relock
+    // conditions, since the line and the kept code part by up to a tail step.
+    task automatic tail_moves(input string name, input int start_code, input real from, input real near,
+                              input real far);
+        bit locked;
+        tail_trims = 1'b0;
+        model.tail_start = start_code;
+        suffix = {"_before_", name};
+        cold_lock(150e6, from, locked);
+        suffix = "";
+        if (locked) begin
+            expect_tail_move = 1'b1;
+            wake({name, "_learned_entry"}, near);
+            wake({name, "_filled_entry"}, far, 0.0, 1'b0);
+            expect_tail_move = 1'b0;
+        end else begin
+            case_end({name, "_learned_entry"}, 0, "no lock to start from");
+            case_end({name, "_filled_entry"}, 0, "no lock to start from");
+        end
+        tail_trims = 1'b1;
+        model.tail_start = 4;
     endtask
 
     // REFERENCE STEPS
@@ -1184,7 +1233,7 @@ module tb_logic;
         warmed = 25.0 + 170.0 * model.lsb_at(code) / -model.drift_hz_per_c;
         ramp_temperature(warmed, 60);
         expected_code = first_code;
-        while (expected_code > 0 && fine_for(32.0 * reference, $rtoi(warmed), expected_code) > 255.0)
+        while (expected_code > 0 && fine_for(32.0 * reference, $rtoi(warmed), expected_code, tail) > 255.0)
             expected_code--;
         wait_outcome(RelockLimit, outcome, spent);
         if (outcome == 1) judge_lock(held, detail);
@@ -1395,6 +1444,8 @@ module tb_logic;
                 case_end("register_write_in_standby", 0, "no lock to start from");
             end
             ends_of_range();
+            tail_moves("wake_tail_warmed", 4, -40.0, -32.0, 0.0);
+            tail_moves("wake_tail_cooled", 12, 90.0, 78.0, 45.0);
             // MIDDLE holds its integral while it pulls in the phase it inherits, so it leaves within three of
             // its windows
             case_end("middle_gear_span", middle_worst > 0 && middle_worst <= 96,
@@ -1433,7 +1484,7 @@ module tb_logic;
         // The same wakes on the drift curve measured on the schematic, with the code window, and on an assumed
         // curve of the first schematic's shape without it, since its straight interpolation that curve would leave
         if (selected("curve")) begin
-            if (!$value$plusargs("curve=%s", curve_path)) curve_path = "drift_curve_tt.txt";
+            if (!$value$plusargs("curve=%s", curve_path)) curve_path = "drift_curve_code2_tt.txt";
             model.read_drift_curve(curve_path);
             suffix = "_measured";
             ends_of_range();

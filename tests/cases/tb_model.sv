@@ -7,7 +7,7 @@ module tb_model;
     logic [7:0]  fine = 8'd128;
     logic [14:0] therm = 15'h007F;       // coarse 29 with bin 01
     logic [1:0]  bin = 2'b01;
-    logic [3:0]  tail = 4'd8;
+    logic [3:0]  tail = 4'd7;           // the code chosen at 25 C
     logic        sel_low = 1'b0;
     logic        sel_acq = 1'b0;
     logic        div_preset = 1'b1;
@@ -68,12 +68,12 @@ module tb_model;
         tail_en = 1'b1;
         #200e3;
         near("frequency", model.frequency, base, 1.0);
-        if (amp_low !== 1'b0 || amp_high !== 1'b0) fail("tail code 8 at 25 C is outside the window");
+        if (amp_low !== 1'b0 || amp_high !== 1'b0) fail("tail code 7 at 25 C is outside the window");
         tail = 4'd2;
         #100e3 if (amp_low !== 1'b1 || amp_high !== 1'b0) fail("tail code 2 does not read low");
         tail = 4'd14;
         #100e3 if (amp_low !== 1'b0 || amp_high !== 1'b1) fail("tail code 14 does not read high");
-        tail = 4'd8;
+        tail = 4'd7;
         if (div32_rises != 0) fail("div32 moved while the dividers were preset");
 
         // RELEASE ON A REFERENCE EDGE: the first rising edge a whole divided cycle later. The restart delay is
@@ -130,6 +130,19 @@ module tb_model;
         #1 near("coarse 30", model.frequency, model.coarse_hz[30], 1.0);
         if (model.coarse_hz[30] >= model.coarse_hz[29]) fail("coarse code up does not lower the frequency");
         bin = 2'b01;
+
+        // TAIL CODE: the search's choice, and one code up at 25 C, a quarter of the way from the 20 C step of
+        // 12.498 MHz to the 40 C one of 11.148 MHz
+        if (model.tail_chosen(25.0) != 7 || model.tail_chosen(-40.0) != 6 || model.tail_chosen(125.0) != 9)
+            fail($sformatf("tail codes chosen %0d, %0d and %0d at 25, -40 and 125 C", model.tail_chosen(25.0),
+                           model.tail_chosen(-40.0), model.tail_chosen(125.0)));
+        tail = 4'd8;
+        #1 near("tail code 8", base - model.frequency, 12.1605e6 * model.fine_scale[29] / model.fine_scale[32], 1.0);
+        tail = 4'd7;
+        #1 near("tail code 7", model.frequency, base, 1.0);
+        near("tail codes 5 against 7 at -40 C", model.tail_offset(5, -40.0), 24.244e6, 1.0);
+        near("tail code chosen at -40 C", model.frequency_of(29, 128.0, -40.0) - model.frequency_at(29, 128.0, -40.0, 7),
+             12.122e6 * model.fine_scale[29] / model.fine_scale[32], 1.0);
 
         // DRIFT
         model.set_temperature(65.0);

@@ -280,7 +280,7 @@ module tb_standby;
                 if (lock !== 1'b1) lock_drops++;
             end
         join
-        pass = status == {9'd0, 1'b1, 1'b0, 1'b1, Locked}
+        pass = status == {2'd0, tail, 3'd0, 1'b1, 1'b0, 1'b1, Locked}
                && codes[13:8] == 6'(model.coarse_code())
                && (int'(codes[7:0]) - live_fine) ** 2 <= 9
                && learned == {8'd0, dut.step_b0}
@@ -299,6 +299,7 @@ module tb_standby;
         logic [15:0] temperature_read;
         logic [15:0] margin_read;
         logic [15:0] held_codes;
+        logic [3:0]  held_tail;
         int          edges;
         bit          asleep;
         bit          awake;
@@ -306,6 +307,7 @@ module tb_standby;
         case_begin();
         sleep(asleep);
         held_codes = {2'd0, dut.coarse, dut.accumulator[15:8]};
+        held_tail = tail;
         edges = core_edges();
         spi_read(7'h00, status);
         spi_read(7'h01, codes);
@@ -320,7 +322,7 @@ module tb_standby;
         wake_up(awake);
         wait_lock(RelockLimit, locked);
         case_end("spi_in_standby",
-                 asleep && edges == 0 && status == {9'd0, 1'b1, 1'b0, 1'b0, Standby} && codes == held_codes
+                 asleep && edges == 0 && status == {2'd0, held_tail, 3'd0, 1'b1, 1'b0, 1'b0, Standby} && codes == held_codes
                  && temperature_read == 16'd33 && margin_read == 16'd20 && wake_temperature == 8'sd33
                  && dut.margin == 8'd20 && awake && locked,
                  $sformatf({"asleep=%0d edges=%0d status=0x%04h codes=0x%04h held 0x%04h temperature read %0d, ",
@@ -334,10 +336,12 @@ module tb_standby;
     // A read that starts asleep and ends awake returns the state at sleep in one piece
     task automatic frame_across_wake();
         logic [15:0] status;
+        logic [3:0]  held_tail;
         bit          asleep;
         bit          locked;
         case_begin();
         sleep(asleep);
+        held_tail = tail;
         fork
             spi_read(7'h00, status);
             begin
@@ -346,7 +350,7 @@ module tb_standby;
             end
         join
         wait_lock(RelockLimit, locked);
-        case_end("read_across_wake", asleep && status == {9'd0, 1'b1, 1'b0, 1'b0, Standby} && locked,
+        case_end("read_across_wake", asleep && status == {2'd0, held_tail, 3'd0, 1'b1, 1'b0, 1'b0, Standby} && locked,
                  $sformatf("asleep=%0d status=0x%04h, then %s", asleep, status, pick(locked, "lock", "no lock")));
     endtask
 

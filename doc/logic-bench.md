@@ -1,30 +1,42 @@
 # Logic bench
 
-The logic bench closes the loops of `pll_control` around a phase-domain model of the oscillator, the dividers, the detector and the amplitude detector, in Icarus. It is the command bench `logic` (`python3 bench/logic.py`, or `make logic`) and runs at no corner. It runs the model's known answers (`tests/cases/tb_model.sv`), the reset test (`tests/cases/tb_control_reset.sv`), the closed-loop testbench (`tests/cases/tb_logic.sv`) and the standby testbench (`tests/cases/tb_standby.sv`, described in the logic notes), in about 0.6 CPU-minutes with the compiles.
+The logic bench closes the loops of `pll_control` around a phase-domain model of the oscillator, the dividers, the detector and the amplitude detector, in Icarus. It is the command bench `logic` (`python3 bench/logic.py`, or `make logic`) and runs at no corner. It runs the model's known answers (`tests/cases/tb_model.sv`), the reset test (`tests/cases/tb_control_reset.sv`), the closed-loop testbench (`tests/cases/tb_logic.sv`) and the standby testbench (`tests/cases/tb_standby.sv`, described in the logic notes), in about 1.2 CPU-minutes with the compiles.
 
 ## Model
 
 The model (`tests/cases/pll_model.sv`) reads the table file `tests/cases/model_tables_tt.txt`, which `tools/model_tables.py` writes from the model bench's tuning and oscillator records at tt (`make model-tables`). The committed file was made from the records of the CI run of commit 9e92597 (schematic). The same run of the tool writes the assumed drift curve `tests/cases/drift_curve_assumed_tt.txt`.
 
-- The oscillator frequency is the table's frequency at the coarse code, plus the fine code times the LSB at that code, plus the proportional units, plus the drift at the present temperature less the drift at 25 °C. The LSB and the units scale with the fine range measured at each code, as f cubed. The table's frequencies at the 64 codes carry the bank's own steps, about 68, 73 and 86 fine LSB for the three kinds of transition.
-- The drift is a straight slope from the table, or a curve of points with straight lines between them when a testbench loads one.
+- The oscillator frequency is the table's frequency at the coarse code, plus the fine code times the LSB at that code, plus the proportional units, plus the drift at the present temperature less the drift at 25 °C, plus the tail code's own offset. The LSB, the units and the tail offset scale with the fine range measured at each code, as f cubed. The table's frequencies at the 64 codes carry the bank's own steps, about 68, 73 and 86 fine LSB for the three kinds of transition.
+- The drift is a fixed-code drift: a straight slope from the table, or a curve of points with straight lines between them when a testbench loads one.
+- The tail offset counts the steps between the present tail code and code 7, which the model's own search chooses at 25 °C and which stands for the schematic's code 2, at which the tables and the straight drift were taken. A higher code lowers the frequency.
 - A selected proportional unit moves half its step up or down with the decision. An unselected unit holds one half on and one off and adds nothing.
 - The divided phase is integrated exactly between changes of the codes, and the div32 and div64 edges are scheduled from it. While div_preset is high the dividers hold their preset state. The first div32 edge then comes one divided cycle after the release, less the preset state (`div_preset_state`, in oscillator cycles), plus the dividers' restart delay from the table and the oscillator's restart phase, less an offset of the preset that a case can set.
 - The decision at each reference rising edge is up when the divided phase has not reached its next whole cycle, and it changes 150 ps after the edge.
 - The tank runs 30 ns after bias_en and tail_en are both high, and stops at once without them.
 - The amplitude detector reads a swing table over the tail code with a slope in temperature, 50 ns after a change.
 
-The proportional units (0.254 and 8.38 MHz) come from the varactor testbench at tt. The straight drift of −0.586 MHz/°C is measured: the model bench at tt (schematic) moved −23.4 MHz from 25 to 65 °C at the START codes with the tail code the logic chose. The measured drift curve `tests/cases/drift_curve_tt.txt` comes from `make drift-curve` (`bench/drift_curve.py`), which runs the model bench's tail search at the START codes every 20 °C from −40 to 140 °C on the schematic and keeps the frequency at the tail code chosen at each temperature (design note "Oscillator drift from −40 to 140 °C at tt"). It falls 120.5 MHz over the range, steeper where the chosen tail code changes (1 at −40 °C, 2 from −20 to 80 °C, 3 at 100 °C, 4 from 120 °C). The assumed curve `tests/cases/drift_curve_assumed_tt.txt` has the shape the first schematic showed (design review, R23: +0.5 MHz/°C near −40 °C and −1.3 MHz/°C near 125 °C), a parabola whose mean slope from 25 to 65 °C is the measured one. The mended oscillator does not show that shape at tt, but the drift at slow and fast is not measured over the range, so its wakes stay in the bench. The model has no term for the tail code's effect on the frequency, which the schematic shows at 5 to 18 MHz a code at the START codes. The divider restart delay of 0.5 ns is the release path's estimate from its gates until it is measured on transistors. The swing table is assumed.
+The tail steps come from the table of the design note "Oscillator drift from −40 to 140 °C at tt" (`make drift-curve`, schematic, tt, coarse 32 and fine 128): the frequency differences between tail codes 1 and 2, 2 and 3, and 3 and 4 every 20 °C from −40 to 140 °C, read between those points.
+
+| °C | −40 | −20 | 0 | 20 | 40 | 60 | 80 | 100 | 120 | 140 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| model codes 6 to 7 (schematic 1 to 2), MHz | 12.12 | 11.44 | 10.56 | 9.64 | 8.72 | 7.81 | 6.93 | 6.18 | 5.63 | 5.10 |
+| model codes 7 to 8 (schematic 2 to 3), MHz | 16.08 | 14.99 | 13.79 | 12.50 | 11.15 | 9.73 | 8.38 | 7.08 | 5.96 | 5.00 |
+| model codes 8 to 9 (schematic 3 to 4), MHz | 17.61 | 16.43 | 15.12 | 13.71 | 12.20 | 10.61 | 9.01 | 7.44 | 5.96 | 5.00 |
+
+Code 3 was not held at 120 and 140 °C, so half the step from code 2 to code 4 stands for both steps there. Steps below model code 6 repeat the first row and steps above code 9 the last. The swing table's slope of −0.13% a degree (`tools/model_tables.py`) makes the model's search choose code 6 at −40 °C, 7 from about −30 to 30 °C, 8 to about 110 °C and 9 above, as the schematic's search chose codes 1 to 4 from −40 to 120 °C. The swing at each code remains assumed.
+
+The proportional units (0.254 and 8.38 MHz) come from the varactor testbench at tt. The straight drift of −0.586 MHz/°C is measured: the model bench at tt (schematic) moved −23.4 MHz from 25 to 65 °C at the START codes with the tail code the logic chose. The measured drift curve of the bench is `tests/cases/drift_curve_code2_tt.txt`, the frequency at tail code 2 copied from the same note's table, since the model adds the tail steps itself. It falls 98.4 MHz from −40 to 140 °C. The curve at the tail code chosen at each temperature, `tests/cases/drift_curve_tt.txt` from `make drift-curve`, falls 120.5 MHz because it also holds the schematic's own tail steps, and the bench no longer reads it. The assumed curve `tests/cases/drift_curve_assumed_tt.txt` has the shape the first schematic showed (design review, R23: +0.5 MHz/°C near −40 °C and −1.3 MHz/°C near 125 °C), a parabola whose mean slope from 25 to 65 °C is the measured one. The mended oscillator does not show that shape at tt, but the drift at slow and fast is not measured over the range, so its wakes stay in the bench. The divider restart delay of 0.5 ns is the release path's estimate from its gates until it is measured on transistors. The swing table is assumed.
 
 ## Cases
 
-Every case checks its outcome and prints one line, `case NAME pass|fail detail`. A case also fails on an unknown output, lock and error together, a coarse jump of more than one code with the loop closed, a lock flag less than 32 decisions after entering LOCKED, or a running tank with the bank supply off. Lock is judged over 512 reference cycles: the flag held, one div32 edge for each reference edge within one, and the phase within 50 ps. Every power-up with registers writes the temperature, the divider preset state for the table's restart delay at the lock frequency (2 across the reference range), the code-window trims at −40 and 125 °C, and the window margin as test would set it (16 LSB plus the largest departure of the model's drift from the straight line through the trim temperatures, 16 on the straight drift and 81 on the measured curve), and the cold locks set window_enable.
+Every case checks its outcome and prints one line, `case NAME pass|fail detail`. A case also fails on an unknown output, lock and error together, a coarse jump of more than one code with the loop closed, a lock flag less than 32 decisions after entering LOCKED, or a running tank with the bank supply off. Lock is judged over 512 reference cycles: the flag held, one div32 edge for each reference edge within one, and the phase within 50 ps. Every power-up with registers writes the temperature, the divider preset state for the table's restart delay at the lock frequency (2 across the reference range), the code-window trims at −40 and 125 °C, the window margin as test would set it (16 LSB plus the largest departure from the straight line through the trim temperatures of the model's drift at the tail code its search chooses), and the tail codes its search chooses at −40 and 125 °C, and the cold locks set window_enable.
 
 | group | cases | pass when |
 |---|---|---|
 | cold lock | 147, 150 and 153 MHz at −40, 25 and 125 °C, code window set | lock within 80 µs, no error |
 | standby pulses | a pulse at a seeded offset in each state, RESET to WAKE, and in ERROR | the next state reached, lock at the end, ERROR kept |
-| wake | no drift, 40 °C of warming from −40 °C and of cooling from 125 °C at 147, 150 and 153 MHz, at 150 MHz the return and a second wake with the table learned, the fine code near either end and mid at sleep (30 to 40 °C asleep, carried into the coarse code), stby again in the first cycle of WAKE and during a coarse carry | relock within 2 µs without a search, tail moved by at most one code |
+| wake | no drift, 40 °C of warming from −40 °C and of cooling from 125 °C at 147, 150 and 153 MHz, at 150 MHz the return and a second wake with the table learned, the fine code near either end and mid at sleep (30 to 40 °C asleep, carried into the coarse code), stby again in the first cycle of WAKE and during a coarse carry | relock within 2 µs without a search, the amplitude read moving the restored tail code by at most one code |
+| tail moves on wake | without tail trims: from a lock at −40 °C with TAIL_START 4, wakes at −32 °C (a learned entry) and at 0 °C (a filled one), and from a lock at 90 °C with TAIL_START 12, wakes at 78 °C and at 45 °C | the tail code moved by the read, relock within 2 µs for the learned entries without a search; the wakes from filled entries are outside the relock conditions |
 | restart phase | eight wakes without drift, the restart phase from −0.5 to +0.375 of an oscillator cycle | every relock within 2 µs |
 | wake outside the relock conditions | dividers restarting 0.1 of a divided cycle early or late (as a preset state three cycles off would), a temperature register never written with 10 °C asleep | relock without a search, and no shift on wake for the unwritten register |
 | curved drift | the 40 °C wakes at both ends again on the measured curve with the code window, and on the assumed curve without it | as for wake |
@@ -66,19 +78,20 @@ The bench fails, with none of these figures, when a simulation does not compile,
 
 ## Results
 
-The logic bench at tt (model, tables from the schematic records of commit 9e92597, measured curve from `make drift-curve`) gave these figures:
+The logic bench at commit 24d66d2 (model, tables from the schematic records of commit 9e92597 with the swing slope of −0.13% a degree, fixed-code curve from the drift-curve note) gave these figures:
 
 | figure | value |
 |---|---|
-| relock_worst_us | 1.86 (limit 2) |
-| relock_measured_worst_us | 1.86 |
+| relock_worst_us | 1.92 (limit 2) |
+| relock_measured_worst_us | 1.91 |
 | relock_decisions_worst | 247 |
-| relock_curve_worst_us | 5.81 |
-| relock_any_worst_us | 5.81 |
-| coarse_step_excursion_worst_ps | 0.8 (limit 20) |
-| cold_lock_worst_us | 64.66 (limit 80) |
+| relock_curve_worst_us | 5.46 |
+| relock_any_worst_us | 5.46 |
+| coarse_step_excursion_worst_ps | 0.6 (limit 20) |
+| cold_lock_worst_us | 63.57 (limit 80) |
 | failures | 0 |
 | listed_misses | 6 |
+| out_of_range_misses, out_of_range_cases | 0, 7 |
 | standby_entry_ns, standby_clock_edges, standby_hangs | 56.6, 0, 0 (197 pulses) |
 
-On the straight slope every wake relocks in 1.24 to 1.57 µs, and on the measured curve in 1.28 to 1.86 µs. The slowest are the first wakes at a new temperature from −40 °C, where the trims' straight line predicts about 5 to 8 MHz short (1.75 and 1.86 µs at 150 and 147 MHz). The six first wakes on the assumed curve take 4.29 to 5.81 µs, because the prediction is about 28 MHz off there, and they stay listed. Its learned wakes relock in 1.32 to 1.35 µs since the shift is clamped to two fine ranges instead of one (2.24 and 2.39 µs at the hot end before). The hold of the integral in MIDDLE took the worst relock on the measured curve from 2.09 to 1.86 µs and on the straight slope from 1.71 to 1.57 µs. The stretch of 1 µs is not met.
+The run took 1.16 CPU-minutes. On the straight slope the counted wakes relock in 1.40 to 1.92 µs, and on the measured curve in 1.36 to 1.91 µs. The slowest are the first wakes at a new temperature from −40 °C, where the staircase of the trims leaves a few MHz of prediction error, and every wake now spends about 0.12 µs more in WAKE for the settled amplitude read. The six first wakes on the assumed curve take 3.41 to 5.46 µs and stay listed, while its returns and learned wakes relock in 1.43 to 1.55 µs. The two wakes from entries filled without tail trims take 2.03 and 2.12 µs and are not counted. Every stop of the reference relocked without a search (design note "Stopped reference and the count that confirms a return"). The stretch of 1 µs is not met.

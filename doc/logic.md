@@ -30,7 +30,7 @@ The enable pin is the reset. It clears every flop at once and is released throug
 | MIDDLE | 5 | sel_low, middle step, codes valid | gear criterion and, with window_enable, a code inside the window, then LOCKED on a reversal (ERROR on a code outside) |
 | LOCKED | 6 | sel_low, low step, lock flag after its criterion | loss of lock (to RETURN), fine saturation (to MIDDLE), stby |
 | STANDBY | 7 | all off, dividers preset, codes held, temperature stored, clock stopped | stby low |
-| WAKE | 8 | bias, tail, detector and bank on, predicted shift applied | amplitude read, dividers released, then ACQUIRE (START if the codes are invalid) |
+| WAKE | 8 | bias, tail, detector and bank on, tail code of the drift table restored, predicted shift applied | settled amplitude read after 17 cycles, dividers released, then ACQUIRE (START if the codes are invalid) |
 | ERROR | 9 | all off, error flag, cause in STATUS | enable low |
 | RETURN | 10 | blocks on, codes held, dividers preset for 4 cycles | release on a reference edge, then ACQUIRE |
 
@@ -83,23 +83,39 @@ STANDBY turns off bias_en, tail_en, amp_en and bank_en and presets the dividers,
 
 The wake is level-sensitive. The gate's enable is `!(sleeping && stby)` with the stby pin itself, so the reference runs whenever stby is low, whatever the sequencer has seen. A stby pulse that ends before the gate closes leaves it open, and the synchroniser then takes STANDBY to WAKE. A pulse that ends just after it reopens the gate on the next falling reference edge. The gate's flop samples an asynchronous pin, so it is the one flop with a metastability hazard on the wake path. It has half a reference period (3.3 ns) to settle before the reference rises and the AND gate passes a pulse, and a late decision costs one reference period of wake time. The restart adds up to two reference periods (13 ns) before the first `clk_logic` edge.
 
-In standby no clock net of the logic toggles. The SPI flops see spi_sclk only while the radio clocks it. After Yosys's generic synthesis `pll_control` has 449 flops on `clk_core`, 133 on the copy clock (one edge per write), 6 on `ref_core`, 18 on div64, 186 on spi_sclk, one on the rise of spi_csn and the gate's flop on `ref_clk`. On a free-running `clk_logic` the port and the registers would be 212 flops, about 0.4 to 0.56 mW by the kit Liberty's clock energy. While the loop runs, 455 flops are clocked every cycle, against 628 with the registers on `clk_logic`.
+In standby no clock net of the logic toggles. The SPI flops see spi_sclk only while the radio clocks it. After Yosys's generic synthesis, flattened, `pll_control` has 877 flops on `clk_core`, 156 on the copy clock (one edge per write), 9 on `ref_core`, 29 on div64, 209 on spi_sclk, one on the rise of spi_csn and the gate's flop on `ref_clk`, 1282 in all. On a free-running `clk_logic` the port and the registers would be 210 more flops clocked every cycle, about 0.4 to 0.56 mW by the kit Liberty's clock energy.
 
 The registers can be read and written in standby, so the radio can write the present temperature while the loop sleeps. Writes made while asleep reach the logic's copy on the third logic edge after the restart. The stby synchroniser has the same depth on the same clock and the sequencer acts on it one edge later, so the copy is loaded one cycle before the first WAKE cycle and the wake and the code-window check use the new temperature. STATUS and CODES come from a snapshot that stops with the clock, so a read in standby returns STANDBY and the held codes.
 
-When stby falls, the clock restarts and WAKE turns the blocks on, the amplitude detector only for the length of WAKE. In its first cycle WAKE adds the predicted shift (below) to the integral. Whatever leaves the fine range is carried into the coarse code by the step of each transition's kind, one coarse step a cycle, with the coarse and fine codes changing on the same edge. A carry stops at coarse 0 or 63 with the fine code at its end. After 8 cycles (0.1 µs), and once the carry has ended, the dividers are released on a reference edge from their preset state and the amplitude detector is read once, moving the tail code by at most one step. A stby during WAKE is taken in ACQUIRE, so the loop sleeps again with the shifted codes and the wake temperature stored. A stby during SEARCH aborts the search, and the wake then goes through START, since the codes are invalid. In BIAS and START the stby pin is not looked at.
+When stby falls, the clock restarts and WAKE turns the blocks on, the amplitude detector only for the length of WAKE. In its first cycle WAKE restores the tail code that the drift table holds for the present temperature and adds the predicted shift (below) to the integral. Whatever leaves the fine range is carried into the coarse code by the step of each transition's kind, one coarse step a cycle, with the coarse and fine codes changing on the same edge. A carry stops at coarse 0 or 63 with the fine code at its end.
+
+The amplitude detector is read once, through its synchroniser, 16 cycles after amp_en rises (209 ns at 76.5 MHz). Its trough hold needs 153 to 197 ns at slow and at the wcs resistor corner, and at tt amp_high still reads high 100 ns after the enable, so the earlier read at 104.6 ns could step the tail code down when it should hold. WAKE therefore lasts 17 cycles before the read, against 8 before. A read inside the window leaves the tail code alone. A read outside moves it by one code, and on the same edge the integral moves by the tail step (register 0x14) and the dividers are released on a reference edge from their preset state. A higher tail code lowers the frequency, so the integral moves up with it. If that move leaves the fine range, it is carried first and the release follows. The 9 extra cycles add about 0.12 µs to every relock.
+
+A stby during WAKE is taken in ACQUIRE, so the loop sleeps again with the shifted codes and the wake temperature stored. A stby during SEARCH aborts the search, and the wake then goes through START, since the codes are invalid. In BIAS and START the stby pin is not looked at.
 
 The oscillator restarts from rest, so its first edge can fall anywhere within one oscillator cycle (±104 ps at 4.8 GHz) whatever the preset state. In the first cycles of ACQUIRE after a wake the integral is held and the proportional unit alone pulls that phase in, until the first decision reversal or 8 cycles, and the decision windows start when the hold ends. Without the hold the integral winds up on the restart phase and the first two windows fail.
+
+### Tail code on wake
+
+One tail code moves the oscillator by 5 to 18 MHz at the START codes on the schematic, 12 to 18 MHz at −40 °C and 5 to 6 MHz from 120 °C (design note "Oscillator drift from −40 to 140 °C at tt"). The detector's window holds two or three codes, so a wake after 40 °C can read outside and move the code. The drift table, learned at another tail code, does not hold that step. Every entry therefore keeps the tail code it was learned or filled at, and WAKE restores the code of the entry nearest the present temperature before it reads the detector.
+
+The search chooses a different code at different temperatures, so the code-window trims at T1 and T2 are settled codes at two different tail codes. Test reads the tail code at each trim from STATUS and writes both to register 0x13. With those tail trims the fill is a staircase rather than the straight line: each entry takes the tail code interpolated between the two trims, rounded, and the line between the trims keeps only the fixed-code slope, with one tail step added at every code the interpolated tail code rises by. Without tail trims every entry takes the present tail code and the straight line, which then stands for the code the search would choose at each temperature.
+
+A move from the restored code is served by the tail step when the entry was learned at a lock or filled as the staircase, because its position holds that very code. A move from an entry filled without tail trims is not served, since the position already stands for the code the search would choose, which is the one the move goes to. Without the tail trims a first wake at a new temperature therefore keeps up to a tail step of prediction error.
+
+The tail step is a register trimmed at test, not learned. We tried learning it from the settled mean of the first ACQUIRE window after a served move, starting from the register and kept within a factor of two of it. The settled mean also carries the wake's own prediction error, which is of the same size as a tail step, and the two served moves of the logic bench measured 28 and 36 LSB against a model step of about 70 LSB (design note "Tail code on wake"). A learned step would have been worse than the register. The step varies with temperature as well (about 87 to 127 LSB at −40 °C and 36 to 43 LSB from 120 °C at coarse 32), so test should trim it at the middle of the temperature range, and the served moves keep an error of up to half a step at the ends.
 
 ### Drift prediction
 
 The drift table holds the settled code, on the code line of the code window, at every 20 °C from −40 to 140 °C (10 entries of 18 bits). A temperature between entries reads the straight line between them, and one below −40 °C reads the −40 °C entry. The predicted shift is the table at the wake temperature less the table at the stored sleep temperature, clamped to ±510 fine LSB (two fine ranges). The steepest 40 °C of the drift measured at tt moves 35 MHz (80 to 120 °C), up to about 270 LSB at the low end of the band, so one fine range would cut it short. There is no shift when the temperature register was never written since enable, when it was not written before the loop went to sleep, when the table is not yet filled, or while the table is being updated.
 
-At the first lock after enable the table is filled with the straight line through the code-window trims, at the mean of the 147 and 153 MHz codes at T1 and at T2, with the slope per degree from one serial division (25 cycles). Every rise of the lock flag with a written temperature then refreshes the table from the settled mean of that window:
+At the first lock after enable the table is filled with the straight line through the code-window trims, at the mean of the 147 and 153 MHz codes at T1 and at T2, with the slope per degree from one serial division (25 cycles), or with the staircase of the tail trims. Every rise of the lock flag with a written temperature then refreshes the table from the settled mean of that window:
 
 - The first lock after enable or after a search moves the whole table, keeping its shape, because the reference or the codes may have moved.
 - A lock more than two fine ranges off the table does the same.
 - Otherwise the entries on either side of the temperature move by the difference, so the table reads the settled code exactly there (at a grid temperature only that entry moves). The loop so learns the curve of its own drift where it has locked.
+
+The entries that a lock refreshes also take its tail code and are marked learned.
 
 The entries are positions on the code line with the steps learned at the time, so a refreshed step shifts the older entries by at most a few LSB.
 
@@ -116,7 +132,7 @@ A 24-bit frame meets both at any sclk up to 100 MHz. The port's own paths are le
 
 | address | register | bits | reset |
 |---|---|---|---|
-| 0x00 | STATUS (read only) | [3:0] state, [4] lock, [5] error, [6] codes_valid, [9:7] error cause | |
+| 0x00 | STATUS (read only) | [3:0] state, [4] lock, [5] error, [6] codes_valid, [9:7] error cause, [13:10] tail code | |
 | 0x01 | CODES (read only) | [13:8] coarse, [7:0] integer part of the integral | |
 | 0x02 | learned coarse step of the b0 kind (read only) | [7:0] fine LSB | 77 |
 | 0x03 | CONTROL | [0] window_enable, [2:1] count window 128 × 2^n cycles | 0, n = 2 |
@@ -134,6 +150,8 @@ A 24-bit frame meets both at any sclk up to 100 MHz. The port's own paths are le
 | 0x10 | window margin | [7:0] fine LSB | 16 |
 | 0x11 | divider preset state | [4:0] oscillator cycles | 2 |
 | 0x12 | learned coarse steps of the b1 and cell kinds (read only) | [7:0] b1, [15:8] cell | 77, 77 |
+| 0x13 | tail codes chosen at T1 and T2 | [3:0] at T1, [7:4] at T2 | 4, 4 (unused until written) |
+| 0x14 | tail step | [7:0] fine LSB a tail code | 72 |
 
 The error cause in STATUS is written with the error flag and kept until enable falls.
 
@@ -170,6 +188,10 @@ The status words go the other way through a snapshot on the logic clock. It foll
 | control and trim registers | spi_sclk | `clk_core` (`copy_clk`) | held, copied on one gated edge after the flag is synchronised |
 | written_seen | `clk_core` | spi_sclk | read only at the end of a write frame, and it changes only within four logic cycles of the previous one |
 | spi_csn | pin | `clk_core` | two-flop synchroniser, stops the status snapshot |
+| reference marker | `ref_core` | div64 | two-flop synchroniser, toggles every 4 reference edges |
+| stop event | div64 | `clk_core` | toggle through a two-flop synchroniser, acknowledged on the next edge |
+| stop acknowledge | `clk_core` | div64 | two-flop synchroniser, clears `reference_lost` at the next marker change |
+| `reference_lost` | div64 | lock output | gates the sequencer's lock flag, which falls before it does |
 | STATUS, CODES, learned step | `clk_core` | spi_sclk falling edge | snapshot held while csn is low and while the clock is stopped |
 | end of frame (`ended`) | rise of spi_csn | spi_sclk | set by the SPI timing, csn high before the next first edge |
 | first edge seen (`started`) | spi_sclk | rise of spi_csn | set by the SPI timing, csn rises after the last falling edge |
@@ -186,7 +208,7 @@ spi_sclk is a clock on both edges, and the rise of spi_csn clocks one flop. The 
 
 The asynchronous resets are edge-sensitive in simulation. A testbench must drive enable from unknown to 0 after time zero (for example `#1 enable = 0`), otherwise the flops of the gated domain never see their reset, because `clk_logic` is held low by the reference-domain reset.
 
-The tests (`tests/test_rtl.py`) build `pll_control` in Icarus, lint it with `verilator --lint-only -Wall` and synthesise it with Yosys (`read_slang`, `synth`, `check -assert`, no latches). The reset test `tests/cases/tb_control_reset.sv` holds enable low, then runs 2600 reference cycles after enable with the decisions, div64, three SPI frames and a standby request driven (the second frame spans the entry into standby and the third the wake), drops enable again, and counts the output bits that are unknown. The same test runs on the netlist that Yosys synthesises, simulated on its own cell models. A copy of the RTL with `amp_en` left undriven must make that count nonzero. Short benches check the registers through the SPI port (reset values, write and read back, the copies in the logic, short and long frames, sclk edges for another device, 20 MHz frames, a frame under way as enable rises), the code-window limits at hand-computed points (margin, swapped trims, extrapolation, equal trims, steps of each kind), the drift table's shift at hand-computed points (the straight line through the trims, clamping, a refreshed segment, whole moves after a search and after a far lock, steps of each kind), the div64 count at lock, 1% fast, 5% slow and with div64 stopped, and the band search against a div64 whose rate follows the codes (inside the band, at both end codes, out of reach and with div64 stopped). The run bound is checked on the decision windows alone, with runs of 8 passing and runs of 9 and more flagged, a run that crosses a window edge counted in full, and a restart ending a run. The closed-loop behaviour is checked by the logic bench around the model.
+The tests (`tests/test_rtl.py`) build `pll_control` in Icarus, lint it with `verilator --lint-only -Wall` and synthesise it with Yosys (`read_slang`, `synth`, `check -assert`, no latches). The reset test `tests/cases/tb_control_reset.sv` holds enable low, then runs 2600 reference cycles after enable with the decisions, div64, three SPI frames and a standby request driven (the second frame spans the entry into standby and the third the wake), drops enable again, and counts the output bits that are unknown. The same test runs on the netlist that Yosys synthesises, simulated on its own cell models. A copy of the RTL with `amp_en` left undriven must make that count nonzero. Short benches check the registers through the SPI port (reset values, write and read back, the copies in the logic, short and long frames, sclk edges for another device, 20 MHz frames, a frame under way as enable rises), the code-window limits at hand-computed points (margin, swapped trims, extrapolation, equal trims, steps of each kind), the drift table's shift and tail codes at hand-computed points (the straight line through the trims, clamping, a refreshed segment, whole moves after a search and after a far lock, steps of each kind, the staircase of the tail trims and the learned entries), the div64 count at lock, 1% fast, 5% slow, with div64 stopped and with a window spoiled by a stop, and the band search against a div64 whose rate follows the codes (inside the band, at both end codes, out of reach, with div64 stopped and with stops that spoil about one window in three). The run bound is checked on the decision windows alone, with runs of 8 passing and runs of 9 and more flagged, a run that crosses a window edge counted in full, and a restart ending a run. The closed-loop behaviour is checked by the logic bench around the model.
 
 The standby testbench `tests/cases/tb_standby.sv` runs `pll_control` around the same model and is part of both the tests and the logic bench. Its cases are below. Every case also fails on a hang (stby low with enable high and no `clk_logic` edge for 8 reference cycles) or an unknown output. A copy of the RTL whose reference gate takes the synchronised stby must hang in it, and a copy whose write flag toggles must fail `spi_in_standby`.
 

@@ -538,7 +538,7 @@ module sequencer (
                             integral_value  <= mean_top ? accumulator - nominal_shift : accumulator + nominal_shift;
                             good_window     <= 1'b0;
                             refresh_pending <= 1'b0;
-                            end
+                        end
                     end else if (saturated && learn_phase == 2'd2) begin
                         // the second code is out of the fine range, so fall back
                         coarse         <= learn_coarse;
@@ -562,7 +562,7 @@ module sequencer (
                             shift_pending   <= 1'b0;
                             monitor_clean   <= 1'b0;
                             refresh_pending <= 1'b0;
-                            end
+                        end
                     end else if (count_good) begin
                         count_pending <= 1'b0;
                     end else if (count_off) begin
@@ -730,10 +730,10 @@ module sequencer (
                                     timer <= timer - 11'd1;
                                 end else if (!carrying) begin
                                     if (tail_served && (tail_step_up || tail_step_down)) begin
-                                        integral_load        <= 1'b1;
-                                        integral_value       <= tail_clamped;
-                                        wake_integral        <= tail_moved;
-                                        carrying             <= tail_out;
+                                        integral_load  <= 1'b1;
+                                        integral_value <= tail_clamped;
+                                        wake_integral  <= tail_moved;
+                                        carrying       <= tail_out;
                                     end
                                     if (tail_served && (tail_step_up || tail_step_down) && tail_out) begin
                                         phase <= 2'd2;

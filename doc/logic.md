@@ -26,9 +26,9 @@ The enable pin is the reset. It clears every flop at once and is released throug
 | BIAS | 1 | bias_en | 383 cycles (at least 5 µs) |
 | START | 2 | bias, tail, amplitude detector and bank on, fine at 128; the detector goes off on leaving START | tail code found, dividers released, then SEARCH; ERROR if no code fits |
 | SEARCH | 3 | fine and proportional units parked | 6 steps and the reach check, then preset, release and ACQUIRE; ERROR if out of reach; STANDBY on stby |
-| ACQUIRE | 4 | sel_acq, acquisition step | gear criterion (after a search also a count within 1 of its window), then MIDDLE on a reversal; SEARCH after 4096 decisions, ERROR the second time |
-| MIDDLE | 5 | sel_low, middle step, codes valid | gear criterion and, with window_enable, a code inside the window, then LOCKED on a reversal (ERROR on a code outside) |
-| LOCKED | 6 | sel_low, low step, lock flag after its criterion | loss of lock (to RETURN), fine saturation (to MIDDLE), stby |
+| ACQUIRE | 4 | sel_acq, acquisition step | gear criterion (after a search also a count within 1 of its window), then MIDDLE on a reversal; SEARCH after 4096 decisions, ERROR the second time; RETURN on a stopped reference |
+| MIDDLE | 5 | sel_low, middle step, codes valid | gear criterion and, with window_enable, a code inside the window, then LOCKED on a reversal (ERROR on a code outside); RETURN or SEARCH as LOCKED |
+| LOCKED | 6 | sel_low, low step, lock flag after its criterion and a count in range | a stopped reference, a first count miss or the imbalance over 128 decisions (to RETURN), a second count miss (to SEARCH), fine saturation (to MIDDLE), stby |
 | STANDBY | 7 | all off, dividers preset, codes held, temperature stored, clock stopped | stby low |
 | WAKE | 8 | bias, tail, detector and bank on, tail code of the drift table restored, predicted shift applied | settled amplitude read after 17 cycles, dividers released, then ACQUIRE (START if the codes are invalid) |
 | ERROR | 9 | all off, error flag, cause in STATUS | enable low |
@@ -40,7 +40,7 @@ Both proportional units are parked during SEARCH (sel_acq and sel_low low), so e
 
 ## Loop
 
-The integral steps come from the step registers in 1/256 fine LSB per decision. Every gear leaves only on a settled window of 32 decisions, with the imbalance within its limit (8 in ACQUIRE and MIDDLE) and no run of more than 8 equal decisions, and a run that began in the window before counts in full. ACQUIRE asks for two such windows in a row, MIDDLE for one. The shift is taken on the next decision reversal, with the integral loaded with the mean of the last window. MIDDLE entered from ACQUIRE inherits up to one acquisition step of phase (about 6 ps), which its small proportional unit takes up to 17 decisions to pull in. Its integral is therefore held until a decision reversal from its third cycle on, or 16 cycles, and its windows start when the hold ends. Without the hold the integral wound up on that phase, and the first one or two windows of MIDDLE failed the run bound (up to 102 decisions from ACQUIRE to LOCKED in the logic bench, 80 with the hold). In LOCKED the lock flag rises after one window with an imbalance of at most 12 and no long run, counted from entering LOCKED. The flag falls on loss of lock, on standby and on a coarse step from LOCKED, which passes through MIDDLE. The 4096-decision limit of ACQUIRE starts again when the second learning code is applied.
+The integral steps come from the step registers in 1/256 fine LSB per decision. Every gear leaves only on a settled window of 32 decisions, with the imbalance within its limit (8 in ACQUIRE and MIDDLE) and no run of more than 8 equal decisions, and a run that began in the window before counts in full. ACQUIRE asks for two such windows in a row, MIDDLE for one. The shift is taken on the next decision reversal, with the integral loaded with the mean of the last window. MIDDLE entered from ACQUIRE inherits up to one acquisition step of phase (about 6 ps), which its small proportional unit takes up to 17 decisions to pull in. Its integral is therefore held until a decision reversal from its third cycle on, or 16 cycles, and its windows start when the hold ends. Without the hold the integral wound up on that phase, and the first one or two windows of MIDDLE failed the run bound (up to 102 decisions from ACQUIRE to LOCKED in the logic bench, 80 with the hold). In LOCKED the lock flag rises after one window with an imbalance of at most 12 and no long run, counted from entering LOCKED. The flag falls on loss of lock, on standby, on a stopped reference and on a coarse step from LOCKED, which passes through MIDDLE. The 4096-decision limit of ACQUIRE starts again when the second learning code is applied.
 
 The run bound is what tells a locked loop from one that slips cycles, because the imbalance alone cannot:
 
@@ -61,9 +61,9 @@ Once the steps are known, a fine code at either end steps the coarse code by one
 
 ### Counts and the code window
 
-After a search, the settle that ends ACQUIRE is also confirmed by one div64 count, which must be within 1 of its window length. A bang-bang detector that slips cycles fast enough gives balanced windows, so without this count a wrong code could pass the gear criterion and raise the lock flag until the first count in MIDDLE or LOCKED. A count off by more sends the loop back to settle again. The count costs one window (about 7 µs) on a cold start and nothing on a wake, where the relock budget leaves no room for it and the run bound above keeps a slipping loop in ACQUIRE. In MIDDLE and LOCKED the div64 count runs continuously. A window that spans a coarse step, or that began before the loop last left MIDDLE and LOCKED, is discarded. A window off its length by 2 or more is a miss. The first miss sends the loop to RETURN, because a reference stop too short for the watchdog (below) puts the count up to 4 off while the codes are still right. The fresh window after a miss is a full one, and a second miss goes to SEARCH. Only a full window within 1 of its length clears the miss. A loss of lock by the imbalance over 128 decisions also goes to RETURN, since a reference that resumes out of phase shows up there first.
+After a search, the settle that ends ACQUIRE is also confirmed by one div64 count, which must be within 1 of its window length. A bang-bang detector that slips cycles fast enough gives balanced windows, so without this count a wrong code could pass the gear criterion and raise the lock flag until the first count in MIDDLE or LOCKED. A count off by more sends the loop back to settle again. The count costs one window (about 7 µs) on a cold start. A wake has no room for it in the relock budget, so it is confirmed by the short window below, and the run bound above keeps a slipping loop in ACQUIRE. In MIDDLE and LOCKED the div64 count runs continuously. A window that spans a coarse step, or that began before the loop last left MIDDLE and LOCKED, is discarded. A window off its length by 2 or more is a miss. The first miss sends the loop to RETURN, because a reference stop too short for the watchdog (below) puts the count up to 4 off while the codes are still right. The fresh window after a miss is a full one, and a second miss goes to SEARCH. Only a full window within 1 of its length clears the miss. A loss of lock by the imbalance over 128 decisions also goes to RETURN, since a reference that resumes out of phase shows up there first.
 
-Every path into LOCKED passes one count in range, so a reference at a sub-multiple of the right one cannot raise the lock flag. With the reference at 75 MHz and the held codes, div32 runs at twice the reference and the decisions are balanced, so the gear criteria alone would pass it. After a search that count is the one that confirms the settle. On every other entry into ACQUIRE (a wake, RETURN) a short window of 64 logic cycles starts at once and must come within 2 of its length, which refuses a reference more than about 3% off. It ends about 1 µs after the release, inside the relock time. The lock flag rises only once such a count has passed and no miss is outstanding.
+Every path into LOCKED passes one count in range, so a reference at 75 or 100 MHz cannot raise the lock flag. With the reference at 75 MHz and the held codes, div32 runs at twice the reference and the decisions are balanced, so the gear criteria alone would pass it. After a search that count is the one that confirms the settle. On every other entry into ACQUIRE (a wake, RETURN) a short window of 64 logic cycles starts at once and must come within 2 of its length, which always refuses a reference more than 5% off. It ends about 1 µs after the release, inside the relock time. The lock flag rises only once such a count has passed and no miss is outstanding.
 
 With window_enable set, the settled code of every ACQUIRE exit is checked against the code window. The check starts with the first settled window and runs beside the middle gear, and MIDDLE does not shift to LOCKED before its answer. A code outside goes to ERROR, so the lock flag never rises. The codes are placed on one line in fine LSB, the distance from coarse 63 and fine 0 summed over the transitions with the step of each kind. The limits for 147 and 153 MHz are interpolated linearly in the present temperature between T1 and T2, and each is widened by the margin. The check takes nine cycles on one multiplier.
 

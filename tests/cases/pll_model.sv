@@ -25,6 +25,9 @@ module pll_model (
     localparam real StartDelay = 30e3;     // ps from tail_en to a steady tank
     localparam real RetimeDelay = 150.0;   // ps from the reference edge to a new decision
     localparam real AmplitudeDelay = 50e3; // ps for the amplitude detector to follow a change
+    // The detector's trough hold after amp_en at slow and at the wcs resistor corner (design review, R39),
+    // during which amp_high reads high, as it does for 100 ns at tt
+    localparam real EnableDelay = 197e3;
     localparam real WindowLow = 0.45;
     localparam real WindowHigh = 0.58;
 
@@ -432,12 +435,25 @@ module pll_model (
         amplitude_changed();
     endtask
 
+    real enable_ready = 0.0;   // ps, when the trough hold has settled
+
     task automatic amplitude_changed();
+        real wait_ps;
         amplitude_generation++;
-        amplitude_token <= #(AmplitudeDelay) amplitude_generation;
+        wait_ps = enable_ready - $realtime;
+        if (wait_ps < AmplitudeDelay) wait_ps = AmplitudeDelay;
+        amplitude_token <= #(wait_ps) amplitude_generation;
     endtask
 
     always @(tail or running or amp_en) amplitude_changed();
+
+    // Called after the change above as well, so the settle holds whichever block runs first
+    always @(posedge amp_en) begin
+        enable_ready = $realtime + EnableDelay;
+        amp_low = 1'b0;
+        amp_high = 1'b1;
+        amplitude_changed();
+    end
 
     always @(amplitude_token) begin
         if (amplitude_token == amplitude_generation) begin

@@ -69,10 +69,18 @@ module tb_model;
         #200e3;
         near("frequency", model.frequency, base, 1.0);
         if (amp_low !== 1'b0 || amp_high !== 1'b0) fail("tail code 7 at 25 C is outside the window");
+
         tail = 4'd2;
         #100e3 if (amp_low !== 1'b1 || amp_high !== 1'b0) fail("tail code 2 does not read low");
         tail = 4'd14;
         #100e3 if (amp_low !== 1'b0 || amp_high !== 1'b1) fail("tail code 14 does not read high");
+
+        // After amp_en rises amp_high reads high until the trough hold settles, 197 ns later
+        tail = 4'd7;
+        amp_en = 1'b0;
+        #100e3 amp_en = 1'b1;
+        #150e3 if (amp_high !== 1'b1) fail("amp_high low 150 ns after amp_en");
+        #100e3 if (amp_low !== 1'b0 || amp_high !== 1'b0) fail("tail code 7 outside the window 250 ns after amp_en");
         tail = 4'd7;
         if (div32_rises != 0) fail("div32 moved while the dividers were preset");
 

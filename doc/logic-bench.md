@@ -13,7 +13,7 @@ The model (`tests/cases/pll_model.sv`) reads the table file `tests/cases/model_t
 - The divided phase is integrated exactly between changes of the codes, and the div32 and div64 edges are scheduled from it. While div_preset is high the dividers hold their preset state. The first div32 edge then comes one divided cycle after the release, less the preset state (`div_preset_state`, in oscillator cycles), plus the dividers' restart delay from the table and the oscillator's restart phase, less an offset of the preset that a case can set.
 - The decision at each reference rising edge is up when the divided phase has not reached its next whole cycle, and it changes 150 ps after the edge.
 - The tank runs 30 ns after bias_en and tail_en are both high, and stops at once without them.
-- The amplitude detector reads a swing table over the tail code with a slope in temperature, 50 ns after a change.
+- The amplitude detector reads a swing table over the tail code with a slope in temperature, 50 ns after a change. After amp_en rises, amp_high reads high until the trough hold settles 197 ns later, the detector's settling at slow and at the wcs resistor corner (design review, R39).
 
 The tail steps come from the table of the design note "Oscillator drift from −40 to 140 °C at tt" (`make drift-curve`, schematic, tt, coarse 32 and fine 128): the frequency differences between tail codes 1 and 2, 2 and 3, and 3 and 4 every 20 °C from −40 to 140 °C, read between those points.
 

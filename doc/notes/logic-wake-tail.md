@@ -14,6 +14,7 @@ All runs are `python3 bench/logic.py` (model, tt tables of commit 9e92597) on th
 - With tail trims and a straight-line fill, the restored code was right but the line still left the model's settled curve by about 6.6 MHz at 0 °C, and the first wakes from −40 °C relocked in 2.14 and 2.03 µs. The staircase fill brought them to 1.78 and 1.92 µs.
 - A tail step learned from the settled mean after a served move measured 28 and 36 LSB in the two served moves that reached the settled exit (wake_stby_in_carry and the wake from a learned entry at 78 °C), against about 70 LSB in the model. The settled mean carries the wake's own prediction error, so the step is a register trimmed at test and no learning was kept.
 - The read at 16 cycles costs about 0.12 µs of relock. The same wakes read at 8 cycles relocked in 1.36 µs without drift against 1.48 µs now.
+- The model's detector first followed every change within 50 ns, so an early read could not show. It now reads amp_high for 197 ns after amp_en. With the read put back at 8 cycles (about 100 ns after amp_en) on the logic of commit 8626815, the wakes stepped the tail code down when it should hold, down to code 0 over a series of wakes, and 6 of the 40 wake and cold-lock cases of the cold group (`+only=cold`) failed, two relocks at 2.05 µs and one at 13.04 µs among them. With the read at 16 cycles none fails.
 
 ## Figures
 

@@ -1,6 +1,6 @@
 # Logic bench
 
-The logic bench closes the loops of `pll_control` around a phase-domain model of the oscillator, the dividers, the detector and the amplitude detector, in Icarus. It is the command bench `logic` (`python3 bench/logic.py`, or `make logic`) and runs at no corner. It runs the model's known answers (`tests/cases/tb_model.sv`), the reset test (`tests/cases/tb_control_reset.sv`), the closed-loop testbench (`tests/cases/tb_logic.sv`) and the standby testbench (`tests/cases/tb_standby.sv`, described in the logic notes), in about 1.2 CPU-minutes with the compiles.
+The logic bench closes the loops of `pll_control` around a phase-domain model of the oscillator, the dividers, the detector and the amplitude detector, in Icarus. It is the command bench `logic` (`python3 bench/logic.py`, or `make logic`) and runs at no corner. It runs the model's known answers (`tests/cases/tb_model.sv`), the reset test (`tests/cases/tb_control_reset.sv`), the closed-loop testbench (`tests/cases/tb_logic.sv`) and the standby testbench (`tests/cases/tb_standby.sv`, described in the logic notes), in about 1.3 CPU-minutes with the compiles.
 
 ## Model
 
@@ -78,7 +78,7 @@ The bench fails, with none of these figures, when a simulation does not compile,
 
 ## Results
 
-The logic bench at commit 24d66d2 (model, tables from the schematic records of commit 9e92597 with the swing slope of −0.13% a degree, fixed-code curve from the drift-curve note) gave these figures:
+The logic bench at commit dd633cb (model, tables from the schematic records of commit 9e92597 with the swing slope of −0.13% a degree, fixed-code curve from the drift-curve note) gave these figures:
 
 | figure | value |
 |---|---|
@@ -94,4 +94,4 @@ The logic bench at commit 24d66d2 (model, tables from the schematic records of c
 | out_of_range_misses, out_of_range_cases | 0, 7 |
 | standby_entry_ns, standby_clock_edges, standby_hangs | 56.6, 0, 0 (197 pulses) |
 
-The run took 1.16 CPU-minutes. On the straight slope the counted wakes relock in 1.40 to 1.92 µs, and on the measured curve in 1.36 to 1.91 µs. The slowest are the first wakes at a new temperature from −40 °C, where the staircase of the trims leaves a few MHz of prediction error, and every wake now spends about 0.12 µs more in WAKE for the settled amplitude read. The six first wakes on the assumed curve take 3.41 to 5.46 µs and stay listed, while its returns and learned wakes relock in 1.43 to 1.55 µs. The two wakes from entries filled without tail trims take 2.03 and 2.12 µs and are not counted. Every stop of the reference relocked without a search (design note "Stopped reference and the count that confirms a return"). The stretch of 1 µs is not met.
+The run took 1.29 CPU-minutes. On the straight slope the counted wakes relock in 1.40 to 1.92 µs, and on the measured curve in 1.36 to 1.91 µs. The slowest are the first wakes at a new temperature from −40 °C, where the staircase of the trims leaves a few MHz of prediction error, and every wake now spends about 0.12 µs more in WAKE for the settled amplitude read. The six first wakes on the assumed curve take 3.41 to 5.46 µs and stay listed, while its returns and learned wakes relock in 1.43 to 1.55 µs. The two wakes from entries filled without tail trims take 2.03 and 2.12 µs and are not counted. Every stop of the reference relocked without a search (design note "Stopped reference and the count that confirms a return"). The stretch of 1 µs is not met.

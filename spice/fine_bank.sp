@@ -44,70 +44,113 @@ xdrv7 drv7 f7 vdd vss sg13g2_buf_1
 xrs7 drv7 ctrl7 vss rppd w=1u l=3.8u $ about 1 kohm with the line's own load
 xcs7 ctrl7 vss cap_cmim w=8.16u l=8.16u $ 100 fF, dominates the varactor load
 
-* BITS 0 TO 2
-* Three binary weights of the minimum cell, repeated to track its parasitics.
-xb0_0 outp outn ctrl0 vbias vss fine_bank_cell1
-xb1_0 outp outn ctrl1 vbias vss fine_bank_cell1
-xb1_1 outp outn ctrl1 vbias vss fine_bank_cell1
-xb2_0 outp outn ctrl2 vbias vss fine_bank_cell1
-xb2_1 outp outn ctrl2 vbias vss fine_bank_cell1
-xb2_2 outp outn ctrl2 vbias vss fine_bank_cell1
-xb2_3 outp outn ctrl2 vbias vss fine_bank_cell1
-
-* BITS 3 TO 7
-xb3_0 outp outn ctrl3 vbias vss fine_bank_cell8
-xb4_0 outp outn ctrl4 vbias vss fine_bank_cell8
-xb4_1 outp outn ctrl4 vbias vss fine_bank_cell8
-xb5_0 outp outn ctrl5 vbias vss fine_bank_cell8
-xb5_1 outp outn ctrl5 vbias vss fine_bank_cell8
-xb5_2 outp outn ctrl5 vbias vss fine_bank_cell8
-xb5_3 outp outn ctrl5 vbias vss fine_bank_cell8
-xb6_0 outp outn ctrl6 vbias vss fine_bank_cell8
-xb6_1 outp outn ctrl6 vbias vss fine_bank_cell8
-xb6_2 outp outn ctrl6 vbias vss fine_bank_cell8
-xb6_3 outp outn ctrl6 vbias vss fine_bank_cell8
-xb6_4 outp outn ctrl6 vbias vss fine_bank_cell8
-xb6_5 outp outn ctrl6 vbias vss fine_bank_cell8
-xb6_6 outp outn ctrl6 vbias vss fine_bank_cell8
-xb6_7 outp outn ctrl6 vbias vss fine_bank_cell8
-xb7_0 outp outn ctrl7 vbias vss fine_bank_cell8
-xb7_1 outp outn ctrl7 vbias vss fine_bank_cell8
-xb7_2 outp outn ctrl7 vbias vss fine_bank_cell8
-xb7_3 outp outn ctrl7 vbias vss fine_bank_cell8
-xb7_4 outp outn ctrl7 vbias vss fine_bank_cell8
-xb7_5 outp outn ctrl7 vbias vss fine_bank_cell8
-xb7_6 outp outn ctrl7 vbias vss fine_bank_cell8
-xb7_7 outp outn ctrl7 vbias vss fine_bank_cell8
-xb7_8 outp outn ctrl7 vbias vss fine_bank_cell8
-xb7_9 outp outn ctrl7 vbias vss fine_bank_cell8
-xb7_10 outp outn ctrl7 vbias vss fine_bank_cell8
-xb7_11 outp outn ctrl7 vbias vss fine_bank_cell8
-xb7_12 outp outn ctrl7 vbias vss fine_bank_cell8
-xb7_13 outp outn ctrl7 vbias vss fine_bank_cell8
-xb7_14 outp outn ctrl7 vbias vss fine_bank_cell8
-xb7_15 outp outn ctrl7 vbias vss fine_bank_cell8
+* BITS
+* Each bit's units share one gate node a side, so its varactor pair is one kit
+* device whose own multiplier carries the unit count. Fingers would not do:
+* the RF model card scales its fringe and charge length with ng.
+xb0_0 outp outn ctrl0 vbias vss fine_bank_bit0
+xb1_0 outp outn ctrl1 vbias vss fine_bank_bit1
+xb2_0 outp outn ctrl2 vbias vss fine_bank_bit2
+xb3_0 outp outn ctrl3 vbias vss fine_bank_bit3
+xb4_0 outp outn ctrl4 vbias vss fine_bank_bit4
+xb5_0 outp outn ctrl5 vbias vss fine_bank_bit5
+xb6_0 outp outn ctrl6 vbias vss fine_bank_bit6
+xb7_0 outp outn ctrl7 vbias vss fine_bank_bit7
 
 .ends fine_bank
 
-* LSB CELL
+* LSB UNIT
 * The bias resistor's own capacitance is part of the gate node, so its length
 * also sets the step. About 0.13 fF a side at 0.53 V tank amplitude.
-.subckt fine_bank_cell1 outp outn ctrl vbias vss
+.subckt fine_bank_unit1 outp outn gp gn vbias vss
 xcp outp gp cap_cmim w=1.14u l=1.14u $ minimum MIM, 2.1 fF
 xcn outn gn cap_cmim w=1.14u l=1.14u $ minimum MIM, 2.1 fF
 xrp gp vbias vss rhigh w=0.5u l=20u $ about 60 kohm, 0.2 ns gate time constant
 xrn gn vbias vss rhigh w=0.5u l=20u $ about 60 kohm, 0.2 ns gate time constant
-xmp ctrl gp ctrl vss sg13_lv_nmos w=0.15u l=0.13u ng=1 rfmode=1 $ minimum device, 0.5 fF swing
-xmn ctrl gn ctrl vss sg13_lv_nmos w=0.15u l=0.13u ng=1 rfmode=1 $ minimum device, 0.5 fF swing
-.ends fine_bank_cell1
+.ends fine_bank_unit1
 
-* EIGHT-LSB CELL
-* Long channel for a better on/off ratio. Coupling ratio about 0.62 in the off state.
-.subckt fine_bank_cell8 outp outn ctrl vbias vss
+* EIGHT-LSB UNIT
+.subckt fine_bank_unit8 outp outn gp gn vbias vss
 xcp outp gp cap_cmim w=1.8u l=1.8u $ 5.1 fF, sized with the varactor for 8 LSB
 xcn outn gn cap_cmim w=1.8u l=1.8u $ 5.1 fF, sized with the varactor for 8 LSB
 xrp gp vbias vss rhigh w=0.5u l=40u $ about 120 kohm, keeps the tank loss small
 xrn gn vbias vss rhigh w=0.5u l=40u $ about 120 kohm, keeps the tank loss small
-xmp ctrl gp ctrl vss sg13_lv_nmos w=0.42u l=0.5u ng=1 rfmode=1 $ 8 x the LSB step
-xmn ctrl gn ctrl vss sg13_lv_nmos w=0.42u l=0.5u ng=1 rfmode=1 $ 8 x the LSB step
-.ends fine_bank_cell8
+.ends fine_bank_unit8
+
+.subckt fine_bank_bit0 outp outn ctrl vbias vss
+xu0 outp outn gp gn vbias vss fine_bank_unit1
+xmp ctrl gp ctrl vss sg13_lv_nmos w=0.15u l=0.13u ng=1 rfmode=1 $ minimum device, 0.5 fF swing a unit
+xmn ctrl gn ctrl vss sg13_lv_nmos w=0.15u l=0.13u ng=1 rfmode=1 $ minimum device, 0.5 fF swing a unit
+.ends fine_bank_bit0
+
+.subckt fine_bank_bit1 outp outn ctrl vbias vss
+xu0 outp outn gp gn vbias vss fine_bank_unit1
+xu1 outp outn gp gn vbias vss fine_bank_unit1
+xmp ctrl gp ctrl vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 rfmode=1
+xmn ctrl gn ctrl vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2 rfmode=1
+.ends fine_bank_bit1
+
+.subckt fine_bank_bit2 outp outn ctrl vbias vss
+xu0 outp outn gp gn vbias vss fine_bank_unit1
+xu1 outp outn gp gn vbias vss fine_bank_unit1
+xu2 outp outn gp gn vbias vss fine_bank_unit1
+xu3 outp outn gp gn vbias vss fine_bank_unit1
+xmp ctrl gp ctrl vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 rfmode=1
+xmn ctrl gn ctrl vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4 rfmode=1
+.ends fine_bank_bit2
+
+.subckt fine_bank_bit3 outp outn ctrl vbias vss
+xu0 outp outn gp gn vbias vss fine_bank_unit8
+xmp ctrl gp ctrl vss sg13_lv_nmos w=0.42u l=0.5u ng=1 rfmode=1 $ long channel for the on/off ratio, coupling ratio about 0.62 off
+xmn ctrl gn ctrl vss sg13_lv_nmos w=0.42u l=0.5u ng=1 rfmode=1 $ long channel for the on/off ratio, coupling ratio about 0.62 off
+.ends fine_bank_bit3
+
+.subckt fine_bank_bit4 outp outn ctrl vbias vss
+xu0 outp outn gp gn vbias vss fine_bank_unit8
+xu1 outp outn gp gn vbias vss fine_bank_unit8
+xmp ctrl gp ctrl vss sg13_lv_nmos w=0.42u l=0.5u ng=1 m=2 rfmode=1
+xmn ctrl gn ctrl vss sg13_lv_nmos w=0.42u l=0.5u ng=1 m=2 rfmode=1
+.ends fine_bank_bit4
+
+.subckt fine_bank_bit5 outp outn ctrl vbias vss
+xu0 outp outn gp gn vbias vss fine_bank_unit8
+xu1 outp outn gp gn vbias vss fine_bank_unit8
+xu2 outp outn gp gn vbias vss fine_bank_unit8
+xu3 outp outn gp gn vbias vss fine_bank_unit8
+xmp ctrl gp ctrl vss sg13_lv_nmos w=0.42u l=0.5u ng=1 m=4 rfmode=1
+xmn ctrl gn ctrl vss sg13_lv_nmos w=0.42u l=0.5u ng=1 m=4 rfmode=1
+.ends fine_bank_bit5
+
+.subckt fine_bank_bit6 outp outn ctrl vbias vss
+xu0 outp outn gp gn vbias vss fine_bank_unit8
+xu1 outp outn gp gn vbias vss fine_bank_unit8
+xu2 outp outn gp gn vbias vss fine_bank_unit8
+xu3 outp outn gp gn vbias vss fine_bank_unit8
+xu4 outp outn gp gn vbias vss fine_bank_unit8
+xu5 outp outn gp gn vbias vss fine_bank_unit8
+xu6 outp outn gp gn vbias vss fine_bank_unit8
+xu7 outp outn gp gn vbias vss fine_bank_unit8
+xmp ctrl gp ctrl vss sg13_lv_nmos w=0.42u l=0.5u ng=1 m=8 rfmode=1
+xmn ctrl gn ctrl vss sg13_lv_nmos w=0.42u l=0.5u ng=1 m=8 rfmode=1
+.ends fine_bank_bit6
+
+.subckt fine_bank_bit7 outp outn ctrl vbias vss
+xu0 outp outn gp gn vbias vss fine_bank_unit8
+xu1 outp outn gp gn vbias vss fine_bank_unit8
+xu2 outp outn gp gn vbias vss fine_bank_unit8
+xu3 outp outn gp gn vbias vss fine_bank_unit8
+xu4 outp outn gp gn vbias vss fine_bank_unit8
+xu5 outp outn gp gn vbias vss fine_bank_unit8
+xu6 outp outn gp gn vbias vss fine_bank_unit8
+xu7 outp outn gp gn vbias vss fine_bank_unit8
+xu8 outp outn gp gn vbias vss fine_bank_unit8
+xu9 outp outn gp gn vbias vss fine_bank_unit8
+xu10 outp outn gp gn vbias vss fine_bank_unit8
+xu11 outp outn gp gn vbias vss fine_bank_unit8
+xu12 outp outn gp gn vbias vss fine_bank_unit8
+xu13 outp outn gp gn vbias vss fine_bank_unit8
+xu14 outp outn gp gn vbias vss fine_bank_unit8
+xu15 outp outn gp gn vbias vss fine_bank_unit8
+xmp ctrl gp ctrl vss sg13_lv_nmos w=0.42u l=0.5u ng=1 m=16 rfmode=1
+xmn ctrl gn ctrl vss sg13_lv_nmos w=0.42u l=0.5u ng=1 m=16 rfmode=1
+.ends fine_bank_bit7

@@ -39,13 +39,7 @@ xlb outp outn ctrlb vbias vss prop_bank_low
 
 * ACQUISITION
 xaa0 outp outn ctrlaa vbias vss prop_bank_acq
-xaa1 outp outn ctrlaa vbias vss prop_bank_acq
-xaa2 outp outn ctrlaa vbias vss prop_bank_acq
-xaa3 outp outn ctrlaa vbias vss prop_bank_acq
 xab0 outp outn ctrlab vbias vss prop_bank_acq
-xab1 outp outn ctrlab vbias vss prop_bank_acq
-xab2 outp outn ctrlab vbias vss prop_bank_acq
-xab3 outp outn ctrlab vbias vss prop_bank_acq
 
 .ends prop_bank
 
@@ -61,13 +55,23 @@ xmp ctrl gp ctrl vss sg13_lv_nmos w=0.15u l=0.13u ng=1 rfmode=1 $ minimum device
 xmn ctrl gn ctrl vss sg13_lv_nmos w=0.15u l=0.13u ng=1 rfmode=1 $ minimum device
 .ends prop_bank_low
 
-* ACQUISITION QUARTER
-* Four of these make one 4 MHz half. Coupling ratio about 0.59 in the off state.
+* ACQUISITION HALF
+* Four quarters share one gate node a side, so the varactor pair is one kit
+* device carrying the count in its own multiplier. Coupling ratio about 0.59
+* in the off state.
 .subckt prop_bank_acq outp outn ctrl vbias vss
+xu0 outp outn gp gn vbias vss prop_bank_acq_quarter
+xu1 outp outn gp gn vbias vss prop_bank_acq_quarter
+xu2 outp outn gp gn vbias vss prop_bank_acq_quarter
+xu3 outp outn gp gn vbias vss prop_bank_acq_quarter
+xmp ctrl gp ctrl vss sg13_lv_nmos w=0.4u l=0.5u ng=1 m=4 rfmode=1 $ long channel for the on/off ratio
+xmn ctrl gn ctrl vss sg13_lv_nmos w=0.4u l=0.5u ng=1 m=4 rfmode=1 $ long channel for the on/off ratio
+.ends prop_bank_acq
+
+* ACQUISITION QUARTER
+.subckt prop_bank_acq_quarter outp outn gp gn vbias vss
 xcp outp gp cap_cmim w=1.7u l=1.7u $ 4.6 fF, sized with the varactor for 1 MHz
 xcn outn gn cap_cmim w=1.7u l=1.7u $ 4.6 fF, sized with the varactor for 1 MHz
 xrp gp vbias vss rhigh w=0.5u l=40u $ about 120 kohm, keeps the tank loss small
 xrn gn vbias vss rhigh w=0.5u l=40u $ about 120 kohm, keeps the tank loss small
-xmp ctrl gp ctrl vss sg13_lv_nmos w=0.4u l=0.5u ng=1 rfmode=1 $ long channel for the on/off ratio
-xmn ctrl gn ctrl vss sg13_lv_nmos w=0.4u l=0.5u ng=1 rfmode=1 $ long channel for the on/off ratio
-.ends prop_bank_acq
+.ends prop_bank_acq_quarter

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -10,45 +11,180 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import measure  # noqa: E402
 import noise  # noqa: E402
+from decks import F_LO, F_REF, BenchFailure  # noqa: E402
+
+PERIOD = 1 / 4.8e9
 
 
-def synthetic_tank(kicks, steps, period=1 / 4.8e9, drift=2e-4, stop=40e-9):
-    """Differential tank voltage whose phase steps by the given radians at each kick, with a slow drift."""
-    time = np.arange(0, stop, period / 50)
-    phase = 2 * np.pi * time / period * (1 + drift * time / stop)
-    for kick, value in zip(kicks, steps):
-        phase += value * (time > kick)
-    return time, np.sin(phase)
+def synthetic_tank(kicks, steps, transients=None, decay=1.5e-9, lines=(), drift=2e-4, stop=None):
+    """Differential tank voltage whose phase steps by the given radians at each kick, with a decaying part that
+    vanishes as it settles, a slow drift and, for each (start, volts, gain) line, a step of volts at start that
+    moves the frequency by gain Hz/V. Returns time, voltage and each line's voltage."""
+    stop = stop or kicks[-1] + noise.ISF_TAIL
+    time = np.arange(0, stop, PERIOD / 50)
+    phase = 2 * np.pi * time / PERIOD * (1 + drift * time / stop)
+    transients = transients if transients is not None else np.zeros(len(kicks))
+    for kick, value, extra in zip(kicks, steps, transients):
+        after = time > kick
+        phase += after * (value + extra * np.exp(-(time - kick) / decay))
+    voltages = []
+    for start, volts, gain in lines:
+        level = 0.5 + volts * (time >= start)
+        phase += 2 * np.pi * gain * volts * np.clip(time - start, 0, None)
+        voltages.append(level)
+    return time, np.sin(phase), voltages
 
 
-def test_phase_steps_recovers_known_steps():
-    period = 1 / 4.8e9
-    kicks = noise.kick_times(period)
-    steps = 0.02 * np.sin(np.arange(len(kicks)))
-    time, difference = synthetic_tank(kicks, steps, period, stop=kicks[-1] + 6 * period)
-    phases, found, measured, residual = noise.phase_steps(time, difference, kicks)
-    assert found == pytest.approx(steps, abs=1e-3)
-    assert measured == pytest.approx(period, rel=1e-3)
-    # The synthetic phase at each kick, before its own step
-    chirp = 2 * np.pi * np.array(kicks) / period * (1 + 2e-4 * np.array(kicks) / time[-1])
-    expected = chirp + np.r_[0, np.cumsum(steps)[:-1]]
-    assert np.allclose(np.angle(np.exp(1j * (phases - expected))), 0, atol=0.05)
+# PHASE FIT
+
+def test_phase_fit_reads_settled_steps_and_line_gains():
+    kicks = noise.kick_times(PERIOD)
+    steps = 0.02 * np.sin(np.arange(len(kicks))) + 0.005
+    transients = 0.004 * np.cos(np.arange(len(kicks)))
+    line_steps = list(noise.step_times(PERIOD).values())[:2]
+    lines = [(line_steps[0], 3e-3, -1.3e8), (line_steps[1], 2e-3, 4e7)]
+    time, difference, voltages = synthetic_tank(kicks, steps, transients, lines=lines)
+    fit = noise.phase_fit(time, difference, kicks, {"first": (lines[0][0], voltages[0]),
+                                                    "second": (lines[1][0], voltages[1])})
+    assert fit["steps"] == pytest.approx(steps, abs=5e-4)
+    assert fit["decay_s"] == pytest.approx(1.5e-9, rel=0.15)
+    assert fit["gains"]["first"] == pytest.approx(-1.3e8, rel=0.02)
+    assert fit["gains"]["second"] == pytest.approx(4e7, rel=0.05)
+    assert fit["period"] == pytest.approx(PERIOD, rel=1e-3)
+    # The phase read at each kick, before its own step
+    chirp = 2 * np.pi * np.array(kicks) / PERIOD * (1 + 2e-4 * np.array(kicks) / time[-1])
+    assert np.allclose(np.angle(np.exp(1j * (fit["phases"] - chirp))), 0, atol=0.15)
 
 
-def test_phase_steps_sign_of_advance():
-    period = 1 / 4.8e9
-    kicks = noise.kick_times(period)
-    time, difference = synthetic_tank(kicks, [0.03] * len(kicks), period, stop=kicks[-1] + 6 * period)
-    _, found, _, _ = noise.phase_steps(time, difference, kicks)
-    assert np.all(found > 0.025)
+def test_phase_fit_sign_of_advance():
+    kicks = noise.kick_times(PERIOD)
+    time, difference, _ = synthetic_tank(kicks, [0.03] * len(kicks))
+    fit = noise.phase_fit(time, difference, kicks)
+    assert np.all(fit["steps"] > 0.028)
+    time, difference, _ = synthetic_tank(kicks, [-0.03] * len(kicks))
+    assert np.all(noise.phase_fit(time, difference, kicks)["steps"] < -0.028)
+
+
+def test_phase_fit_without_enough_cycles_fails():
+    kicks = noise.kick_times(PERIOD)
+    time, difference, _ = synthetic_tank(kicks, [0.01] * len(kicks))
+    late = time > kicks[0] - 1e-9
+    with pytest.raises(BenchFailure):
+        noise.phase_fit(time[late], difference[late], kicks)
+
+
+def test_settled_share_of_a_slow_transient():
+    fit = {"transients": np.array([0.002, -0.004]), "steps": np.array([0.02, 0.01]), "decay_s": 1e-9}
+    assert noise.settled_share(fit, 2e-9) == pytest.approx(0.4 * math.exp(-2), rel=1e-9)
+
+
+def test_line_integral_known_area_and_missing_baseline():
+    time = np.linspace(0, 10e-9, 10001)
+    values = 0.3 + 2e-3 * (time >= 5e-9)
+    integral, deviation = noise.line_integral(time, values, 5e-9, PERIOD)
+    assert integral[-1] == pytest.approx(2e-3 * 5e-9, rel=1e-3)
+    assert deviation[-1] == pytest.approx(2e-3)
+    with pytest.raises(BenchFailure):
+        noise.line_integral(time[time > 4.99e-9], values[time > 4.99e-9], 5e-9, PERIOD)
+
+
+def test_moment_phases_quarter_cycle():
+    time = np.arange(0, 5e-9, PERIOD / 100)
+    difference = np.sin(2 * np.pi * time / PERIOD)
+    phases = noise.moment_phases(time, difference, [2 * PERIOD + PERIOD / 4, 3 * PERIOD + 3 * PERIOD / 4])
+    assert phases == pytest.approx([math.pi / 2, 3 * math.pi / 2], abs=0.01)
+    with pytest.raises(BenchFailure):
+        noise.moment_phases(time, difference, [time[-1]])
 
 
 def test_fourier_fit_round_trip():
-    phases = np.linspace(0, 2 * np.pi, 24, endpoint=False) + 0.1
+    phases = np.linspace(0, 2 * np.pi, 8, endpoint=False) + 0.1
     values = 1.0 + 2.0 * np.cos(phases) - 0.5 * np.sin(3 * phases)
     coefficients = noise.fourier_fit(phases, values)
     assert noise.fourier_value(coefficients, [0.0, 1.0]) == pytest.approx([3.0, 1 + 2 * np.cos(1) - 0.5 * np.sin(3)])
 
+
+# NETLIST AND DECK OUTPUT
+
+NETLIST = """
+.subckt inner a b vss
+xr a mid vss rppd w=1u l=2u $ mid is internal
+xc mid b cap_cmim w=1u l=1u
+.ends inner
+.subckt outer p n vdd vss
+xi p node vss inner
+xm node n vdd vdd sg13_lv_pmos w=1u l=1u
+.ends outer
+"""
+
+
+def test_held_nodes_walks_the_hierarchy():
+    nodes = noise.held_nodes(NETLIST, ["vvdd vdd 0 1.2", "xtop tankp free vdd 0 outer"], {"tankp", "vdd", "0"})
+    assert nodes == ["free", "xtop.node", "xtop.xi.mid"]
+    with pytest.raises(BenchFailure):
+        noise.held_nodes(NETLIST, ["xother a b unknown_cell"], set())
+
+
+def test_read_held_orders_and_fails_on_a_missing_measure():
+    log = "hold_1_0 = 2.0\nhold_0_1 =  3.5e-01\nhold_0_0 = 1.0\nhold_1_1 = 4.0\n"
+    assert noise.read_held(log, 2, 2).tolist() == [[1.0, 0.35], [2.0, 4.0]]
+    with pytest.raises(BenchFailure):
+        noise.read_held(log.replace("hold_1_1 = 4.0\n", ""), 2, 2)
+
+
+def test_measured_missing_fails():
+    assert noise.measured("edge_slope          =  8.2e+09\n", "edge_slope") == 8.2e9
+    with pytest.raises(BenchFailure):
+        noise.measured("edge_slope failed!\n", "edge_slope")
+
+
+def test_read_spectrum_squares_and_checks_the_grid(tmp_path):
+    path = tmp_path / "low0.txt"
+    grid = np.array([1e3, 1e4, 1e5])
+    path.write_text("".join(f" {f:.8e}  {2e-9:.8e} \n" for f in grid))
+    _, density = noise.read_spectrum(path, grid)
+    assert density == pytest.approx([4e-18] * 3)
+    with pytest.raises(BenchFailure):
+        noise.read_spectrum(path, np.array([1e3, 1e4]))
+    with pytest.raises(ValueError):
+        noise.read_spectrum(tmp_path / "missing.txt")
+
+
+# FLICKER AND DENSITIES
+
+def test_flicker_fm_coherent_over_the_cycle():
+    grid = np.array([1e3, 1e4])
+    carrier = np.array([1e-22, 1e-22])
+    low = carrier[:, None] + np.array([[4e-20, 4e-21], [1e-20, 1e-21]])
+    weights = np.array([1e12, 3e12])
+    found = noise.flicker_fm(grid, low, carrier, weights)
+    expected = ((1e12 * 2e-10 + 3e12 * 1e-10) / 2) ** 2 / (2 * math.pi) ** 2
+    assert found[0] == pytest.approx(expected, rel=1e-9)
+    assert found[1] == pytest.approx(expected / 10, rel=1e-9)
+    # Opposite signs over the cycle cancel, as a DC term does
+    assert noise.flicker_fm(grid, low, carrier, np.array([1e12, -2e12]))[0] == pytest.approx(0.0, abs=1e-30)
+
+
+def test_one_over_f_and_white_fit():
+    grid = noise.low_frequencies()
+    assert noise.one_over_f(grid, 5e8 / grid) == pytest.approx(5e8, rel=1e-9)
+    with pytest.raises(ValueError):
+        noise.one_over_f(grid, 5e8 / grid, band=(2e3, 2.1e3))
+    white, flicker, corner = noise.white_and_flicker(grid, 2e3 + 4e8 / grid)
+    assert white == pytest.approx(2e3, rel=1e-3)
+    assert flicker == pytest.approx(4e8, rel=1e-3)
+    assert corner == pytest.approx(2e5, rel=2e-3)
+
+
+def test_aperture_variance_of_white_noise():
+    frequency = np.logspace(3, 13, 4001)
+    variance = noise.aperture_variance(frequency, np.full_like(frequency, 1e-16), 15e-12)
+    assert variance == pytest.approx(1e-16 / (2 * 15e-12), rel=0.02)
+    assert noise.aperture_variance(frequency, np.full_like(frequency, 1e-16), 30e-12) == pytest.approx(variance / 2,
+                                                                                                     rel=0.03)
+
+
+# REFERENCE, SEQUENCES AND SIGMA-DELTA
 
 def test_sigma_delta_flat_below_rate():
     lsb = 0.14e6
@@ -62,7 +198,6 @@ def test_reference_profile_points():
     offsets, levels = noise.reference_profile()
     assert np.interp(4, np.log10(offsets), levels) == pytest.approx(-125)
     assert levels[-1] == -150
-    # 1/f^2 between 10 kHz and the floor
     assert (levels[2] - levels[1]) / math.log10(offsets[2] / offsets[1]) == pytest.approx(-20, abs=0.01)
 
 
@@ -70,15 +205,105 @@ def test_reference_sequence_seeded_and_sized():
     first = noise.reference_phase_sequence(1 << 15)
     assert np.array_equal(first, noise.reference_phase_sequence(1 << 15))
     assert not np.array_equal(first, noise.reference_phase_sequence(1 << 15, seed=3))
-    found = measure.jitter_from_time_error(first, noise.F_REF, 10e3, 40e6)
+    found = measure.jitter_from_time_error(first, F_REF, 10e3, 40e6)
     offsets, levels = noise.reference_profile()
-    expected = measure.jitter_from_phase_noise(offsets, levels, noise.F_REF, 10e3, 40e6)
+    expected = measure.jitter_from_phase_noise(offsets, levels, F_REF, 10e3, 40e6)
     assert found == pytest.approx(expected, rel=0.15)
 
 
-def test_budget_total_is_sum_of_sources():
-    sources = {"vco_white_fm_hz2_per_hz": 2e3, "detector_noise_s": 20e-15, "fine_lsb_hz": 0.14e6}
-    _, levels, jitter = noise.budget(sources)
-    parts = ["oscillator in the loop", "reference", "detector", "sigma-delta"]
-    assert jitter["total"] ** 2 == pytest.approx(sum(jitter[name] ** 2 for name in parts), rel=1e-3)
-    assert jitter["oscillator, free"] > jitter["oscillator in the loop"]
+def test_shaped_sequence_white_variance():
+    sequence = noise.shaped_sequence(1 << 16, 1e6, lambda f: np.full_like(f, 2e-6), 5)
+    assert np.var(sequence) == pytest.approx(2e-6 * 1e6 / 2, rel=0.05)
+
+
+# LOOP
+
+def test_bang_bang_loop_tracks_a_reference_step():
+    count = 200
+    reference = np.full(count, 5e-12)
+    quiet = np.zeros(count)
+    output, error = noise.bang_bang_loop(reference, quiet, quiet, quiet, 0.2e-12, 0.0)
+    assert output[10] == pytest.approx(2e-12)
+    assert abs(np.mean(output[100:]) - 5e-12) < 0.2e-12
+    assert np.max(np.abs(error[100:])) <= 0.2e-12 + 1e-18
+    falling, _ = noise.bang_bang_loop(-reference, quiet, quiet, quiet, 0.2e-12, 0.0)
+    assert falling[10] == pytest.approx(-2e-12)
+
+
+def test_bang_bang_integral_waits_its_latency():
+    count = 20
+    reference = np.full(count, 1e-9)
+    quiet = np.zeros(count)
+    output, _ = noise.bang_bang_loop(reference, quiet, quiet, quiet, 0.0, 1e-15, latency=3)
+    assert output[3] == 0.0
+    assert output[4] == pytest.approx(1e-15)
+    assert output[5] == pytest.approx(3e-15)
+
+
+def test_loop_bandwidth_of_the_proportional_path():
+    offsets = np.logspace(4, 7.8, 400)
+    gain, proportional = 1.5e12, 0.05e-12
+    opened = noise.loop_transfer(offsets, gain, proportional, 0.0)
+    found = noise.bandwidth(offsets, np.abs(opened / (1 + opened)) ** 2)
+    # A first-order loop correcting a share g of its error a cycle falls through -3 dB near g F_REF / 2 pi.
+    share = gain * proportional
+    assert found == pytest.approx(share * F_REF / (2 * math.pi), rel=0.1)
+    doubled = noise.loop_transfer(offsets, 2 * gain, proportional, 0.0)
+    assert noise.bandwidth(offsets, np.abs(doubled / (1 + doubled)) ** 2) > 1.8 * found
+
+
+def sources(**changes):
+    grid = noise.low_frequencies()
+    base = {
+        "corner": "slow",
+        "vco_white_fm_hz2_per_hz": 2e3,
+        "vco_flicker_fm_hz3_per_hz": 2e3 * 100e3,
+        "line_grid_hz": grid.tolist(),
+        "line_fm_hz2_per_hz": {"vpin": (1e3 + 1e8 / grid).tolist(), "tail_gate": (10 + 0 * grid).tolist()},
+        "detector_noise_s": 120e-15,
+        "fine_lsb_hz": 0.14e6,
+        "prop_half_hz": 0.112e6,
+    }
+    return base | changes
+
+
+def test_oscillator_fm_parts():
+    parts = noise.oscillator_fm(sources(), [1e4, 1e6])
+    assert parts["tank, white"] == pytest.approx([2e3, 2e3])
+    assert parts["tank, flicker"] == pytest.approx([2e4, 2e2])
+    assert parts["vpin"] == pytest.approx([1e3 + 1e4, 1e3 + 1e2], rel=0.02)
+
+
+def test_loop_steps_from_the_measured_steps():
+    proportional, integral = noise.loop_steps(sources())
+    assert proportional == pytest.approx(0.112e6 / F_LO / F_REF)
+    assert proportional == pytest.approx(0.1556e-12, rel=1e-3)
+    assert integral == pytest.approx(0.14e6 / 256 / F_LO / F_REF)
+
+
+def test_budget_sum_and_shares():
+    offsets, levels, jitter = noise.budget(sources())
+    parts = [name for name in levels if name not in ("oscillator, free", "sum")]
+    assert jitter["sum"] ** 2 == pytest.approx(sum(jitter[name] ** 2 for name in parts), rel=1e-2)
+    free = measure.jitter_from_phase_noise(offsets, levels["oscillator, free"], F_LO, *noise.BAND)
+    assert free > jitter["oscillator vpin"]
+    assert 0 < jitter["limit cycle"] < 1e-12
+    louder, _, more = noise.budget(sources(detector_noise_s=240e-15))[0], None, noise.budget(sources(
+        detector_noise_s=240e-15))[2]
+    assert more["detector"] > 1.5 * jitter["detector"]
+
+
+def test_budget_without_a_source_fails():
+    broken = sources()
+    del broken["prop_half_hz"]
+    with pytest.raises(KeyError):
+        noise.budget(broken)
+
+
+def test_budget_lines_are_figures():
+    lines, _ = noise.budget_lines(sources())
+    assert lines[0].startswith("# ")
+    for line in lines[1:]:
+        assert re.fullmatch(r"[a-z0-9_]+ = -?[0-9.]+(e[+-]?[0-9]+)?|[a-z0-9_]+ = nan", line), line
+    assert any(line.startswith("budget_reference_ps = ") for line in lines)
+    assert any(line.startswith("budget_limit_cycle_ps = ") for line in lines)

@@ -42,13 +42,40 @@ def settling(record, path):
            f"Bench loop at {record['corner']}, settling run (model oscillator, transistor detector)", path)
 
 
+def phase_noise(record, path):
+    figure, axes = plt.subplots(figsize=(5.6, 3.8), dpi=110)
+    offsets = record["offsets_hz"]
+    for name, level in record["levels_dbc"].items():
+        if name == "sum":
+            style = {"color": "0.1", "lw": 1.6}
+        elif name == "oscillator, free":
+            style = {"color": "0.5", "ls": "--", "lw": 0.8}
+        else:
+            style = {"lw": 0.9}
+        axes.semilogx(offsets, level, label=name, **style)
+    axes.set_ylim(-190, -60)
+    axes.set_xlabel("offset from the carrier (Hz)")
+    axes.set_ylabel("L(f) at the LO (dBc/Hz)")
+    axes.set_title(f"Bench noise at {record['corner']}: phase noise by source, schematic tank, linearised loop",
+                   fontsize=8)
+    axes.legend(fontsize=6, ncol=2)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--signoff", action="store_true", help="read the records of the last signoff run")
+    parser.add_argument("--only", choices=("tuning", "settling", "phase_noise"), help="draw this picture alone")
     arguments = parser.parse_args()
-    for bench, name, draw, picture in (("model", "tuning", tuning, "tuning.png"),
-                                       ("loop", "loop", settling, "settling.png")):
+    pictures = (("model", "tuning", tuning, "tuning.png"), ("loop", "loop", settling, "settling.png"),
+                ("noise", "noise", phase_noise, "phase_noise.png"))
+    # The noise bench runs at slow alone, so its picture is drawn only when asked for.
+    for bench, name, draw, picture in pictures:
+        if picture != f"{arguments.only}.png" and (arguments.only or bench == "noise"):
+            continue
         if arguments.signoff:
             source = ROOT / "build" / "signoff" / "pll" / "spec" / bench / arguments.corner / f"{name}.json"
         else:

@@ -14,14 +14,13 @@ BOLTZMANN = 1.380649e-23
 
 # IMPULSE SENSITIVITY
 ISF_LEAD = 20e-9                  # at slow the frequency still rises 0.4 MHz from 20 to 25 ns and 0.1 MHz a 10 ns after
-ISF_KICKS = 8
-ISF_SPACING = 28.375              # cycles between kicks, near three recovery time constants at slow; the 3/8 places
-                                  # the eight kicks at eight even phases
+ISF_KICKS = 6
+ISF_SPACING = 29 + 5 / 6          # cycles between kicks, near three recovery time constants at slow; the fraction
+                                  # places the six kicks at six even phases
 ISF_CURRENT = 2.5e-3              # 8 ps flat plus 2 ps edges gives 20 fC, about 2% of the tank charge
 ISF_CHARGE = ISF_CURRENT * 8e-12
 ISF_SKIP = 1.0                    # cycles after a kick left out of the fit
-ISF_HARMONICS = 3
-ISF_TAIL = 4e-9                   # after the last kick, for its amplitude recovery
+ISF_HARMONICS = 2                 # five coefficients from six kicks
 DRIFT_ORDER = 4
 LATE_SHARE = 0.3                  # of each interval, for the check that a read phase has settled
 # A kick leaves a phase transient through the amplitude's recovery (about 1.5 ns at slow). Each kick gets its own
@@ -29,18 +28,21 @@ LATE_SHARE = 0.3                  # of each interval, for the check that a read 
 DECAYS = np.linspace(0.4e-9, 4e-9, 37)
 
 # CONTROL LINES AND CODE STEPS
-# Each line takes a current step between two kicks and keeps it, so the frequency it moves adds a ramp to the
-# phase. The fit regresses the phase on the integral of each line's own measured deviation, so a line that
-# settles slowly (vpin, about 5 ns) still reads its settled gain.
+# After the last kick has settled each line takes a current step and keeps it, so the frequency it moves adds a
+# ramp to the phase. The fit regresses the phase on the integral of each line's own measured deviation, so a line
+# that settles slowly (vpin, about 5 ns) still reads its settled gain. Steps between kicks were tried first, and
+# the kicks' recovery terms then traded with the ramps.
 LINES = {                         # name: node, step current (A), about 10 mV on each line at slow
     "vpin": ("vpin", 20e-6),
-    "tail_gate": ("xcore.line", 40e-6),
+    "tail_gate": ("xcore.line", 20e-6),
     "fine_vbias": ("xfine.vbias", 7.5e-6),
     "prop_vbias": ("xprop.vbias", 7.5e-6),
 }
 CODE_LINES = {"fine_bit2": "xfine.ctrl2", "prop_half": "xprop.ctrla"}   # bit 2 and the low half pla, stepped
 FINE_STEP_BIT = 2                 # four minimum cells, so its step is four LSBs
 BASELINE_CYCLES = 5               # a line's level before its step
+LINE_SPACING = 3e-9
+CODE_SPACING = 3.5e-9             # a code step also kicks its bank's vbias
 
 # DEVICE NOISE
 PHASES = 12                       # bias points over one running cycle
@@ -130,11 +132,11 @@ def kick_times(period):
 
 
 def step_times(period):
-    """Line and code steps, one midway between each pair of kicks, in the order of LINES then CODE_LINES."""
-    names = list(LINES) + list(CODE_LINES)
-    if len(names) > ISF_KICKS - 1:
-        raise ValueError(f"{len(names)} steps need more than {ISF_KICKS} kicks")
-    return {name: ISF_LEAD + (index + 0.5) * ISF_SPACING * period for index, name in enumerate(names)}
+    """Line steps and then code steps, from one kick spacing after the last kick."""
+    start = kick_times(period)[-1] + ISF_SPACING * period
+    times = {name: start + index * LINE_SPACING for index, name in enumerate(LINES)}
+    start += len(LINES) * LINE_SPACING
+    return times | {name: start + index * CODE_SPACING for index, name in enumerate(CODE_LINES)}
 
 
 def bias_moments(period):
@@ -145,7 +147,7 @@ def bias_moments(period):
 
 def isf_deck(corner, coarse, fine, tail, period, held):
     kicks, steps, moments = kick_times(period), step_times(period), bias_moments(period)
-    stop = kicks[-1] + ISF_TAIL
+    stop = max(steps.values()) + CODE_SPACING
     schedule = [(0.0, step(coarse, fine)),
                 (steps["fine_bit2"], step(coarse, fine ^ (1 << FINE_STEP_BIT))),
                 (steps["prop_half"], step(coarse, fine ^ (1 << FINE_STEP_BIT), PARKED | {"pla": 1 - PARKED["pla"]}))]
@@ -213,8 +215,11 @@ def phase_fit(time, difference, kicks, lines=None, decays=DECAYS, skip=ISF_SKIP)
     for kick in kicks:
         keep &= ~((crossings > kick - 6e-12) & (crossings < kick + skip * period))
     crossings, falling, count = crossings[keep], falling[keep], count[keep]
-    if crossings.size < 4 * len(kicks) + 2 * len(lines) + DRIFT_ORDER + 8:
-        raise BenchFailure(f"{crossings.size} zero crossings are too few for {len(kicks)} kicks")
+    for index, kick in enumerate(kicks):
+        following = kicks[index + 1] if index + 1 < len(kicks) else math.inf
+        inside = int(np.sum((crossings > kick) & (crossings < following)))
+        if inside < 6:
+            raise BenchFailure(f"kick {index} has {inside} zero crossings in the fit before the next event")
     scaled = (count - count[0]) / (count[-1] - count[0])
     columns = [scaled ** power for power in range(DRIFT_ORDER + 1)] + [falling]
     columns += [(crossings > kick).astype(float) for kick in kicks]
@@ -225,7 +230,7 @@ def phase_fit(time, difference, kicks, lines=None, decays=DECAYS, skip=ISF_SKIP)
 
     best = None
     for decay in decays:
-        transients = np.array([np.where(crossings > kick, np.exp(-(crossings - kick) / decay), 0.0)
+        transients = np.array([np.where(crossings > kick, np.exp(-np.clip(crossings - kick, 0, None) / decay), 0.0)
                                for kick in kicks]).T
         matrix = np.c_[fixed, transients]
         # The line integrals are near 1e-10 V s, so every column is scaled to a peak of one before the solve.

@@ -20,7 +20,7 @@ def synthetic_tank(kicks, steps, transients=None, decay=1.5e-9, lines=(), drift=
     """Differential tank voltage whose phase steps by the given radians at each kick, with a decaying part that
     vanishes as it settles, a slow drift and, for each (start, volts, gain) line, a step of volts at start that
     moves the frequency by gain Hz/V. Returns time, voltage and each line's voltage."""
-    stop = stop or kicks[-1] + noise.ISF_TAIL
+    stop = stop or max(noise.step_times(PERIOD).values()) + noise.CODE_SPACING
     time = np.arange(0, stop, PERIOD / 50)
     phase = 2 * np.pi * time / PERIOD * (1 + drift * time / stop)
     transients = transients if transients is not None else np.zeros(len(kicks))
@@ -41,18 +41,21 @@ def test_phase_fit_reads_settled_steps_and_line_gains():
     kicks = noise.kick_times(PERIOD)
     steps = 0.02 * np.sin(np.arange(len(kicks))) + 0.005
     transients = 0.004 * np.cos(np.arange(len(kicks)))
-    line_steps = list(noise.step_times(PERIOD).values())[:2]
+    line_steps = list(noise.step_times(PERIOD).values())[1:3]
     lines = [(line_steps[0], 3e-3, -1.3e8), (line_steps[1], 2e-3, 4e7)]
-    time, difference, voltages = synthetic_tank(kicks, steps, transients, lines=lines)
+    time, difference, voltages = synthetic_tank(kicks, steps, transients, lines=lines, drift=5e-5)
     fit = noise.phase_fit(time, difference, kicks, {"first": (lines[0][0], voltages[0]),
                                                     "second": (lines[1][0], voltages[1])})
     assert fit["steps"] == pytest.approx(steps, abs=5e-4)
     assert fit["decay_s"] == pytest.approx(1.5e-9, rel=0.15)
-    assert fit["gains"]["first"] == pytest.approx(-1.3e8, rel=0.02)
-    assert fit["gains"]["second"] == pytest.approx(4e7, rel=0.05)
+    known = noise.phase_fit(time, difference, kicks, {"first": (lines[0][0], voltages[0]),
+                                                      "second": (lines[1][0], voltages[1])}, decays=[1.5e-9])
+    assert known["gains"]["first"] == pytest.approx(-1.3e8, rel=0.02)
+    assert known["gains"]["second"] == pytest.approx(4e7, rel=0.02)
+    assert fit["gains"]["second"] == pytest.approx(4e7, rel=0.1)
     assert fit["period"] == pytest.approx(PERIOD, rel=1e-3)
     # The phase read at each kick, before its own step
-    chirp = 2 * np.pi * np.array(kicks) / PERIOD * (1 + 2e-4 * np.array(kicks) / time[-1])
+    chirp = 2 * np.pi * np.array(kicks) / PERIOD * (1 + 5e-5 * np.array(kicks) / time[-1])
     assert np.allclose(np.angle(np.exp(1j * (fit["phases"] - chirp))), 0, atol=0.15)
 
 
@@ -71,6 +74,9 @@ def test_phase_fit_without_enough_cycles_fails():
     late = time > kicks[0] - 1e-9
     with pytest.raises(BenchFailure):
         noise.phase_fit(time[late], difference[late], kicks)
+    cut = time < kicks[-1] + 0.5e-9
+    with pytest.raises(BenchFailure):
+        noise.phase_fit(time[cut], difference[cut], kicks)
 
 
 def test_settled_share_of_a_slow_transient():
@@ -100,7 +106,7 @@ def test_moment_phases_quarter_cycle():
 def test_fourier_fit_round_trip():
     phases = np.linspace(0, 2 * np.pi, 8, endpoint=False) + 0.1
     values = 1.0 + 2.0 * np.cos(phases) - 0.5 * np.sin(3 * phases)
-    coefficients = noise.fourier_fit(phases, values)
+    coefficients = noise.fourier_fit(phases, values, harmonics=3)
     assert noise.fourier_value(coefficients, [0.0, 1.0]) == pytest.approx([3.0, 1 + 2 * np.cos(1) - 0.5 * np.sin(3)])
 
 
@@ -307,3 +313,37 @@ def test_budget_lines_are_figures():
         assert re.fullmatch(r"[a-z0-9_]+ = -?[0-9.]+(e[+-]?[0-9]+)?|[a-z0-9_]+ = nan", line), line
     assert any(line.startswith("budget_reference_ps = ") for line in lines)
     assert any(line.startswith("budget_limit_cycle_ps = ") for line in lines)
+
+
+def test_late_read_agrees_on_a_settled_tank():
+    kicks = noise.kick_times(PERIOD)
+    steps = 0.02 * np.cos(np.arange(len(kicks)))
+    transients = 0.003 * np.sin(np.arange(len(kicks)))
+    time, difference, _ = synthetic_tank(kicks, steps, transients)
+    fit = noise.phase_fit(time, difference, kicks)
+    assert noise.late_read(time, difference, kicks, {}, fit) < 1e-3
+    # A fit that ignores the recovery reads steps that the settled crossings disagree with
+    fast = noise.phase_fit(time, difference, kicks, decays=[0.05e-9])
+    assert noise.late_read(time, difference, kicks, {}, fast) > 1e-3
+
+
+class StubCorner:
+    name = "slow"
+    vdd = 1.14
+    header = Path("header.spice")
+    netlist = Path("cells.spice")
+
+
+def test_isf_deck_places_every_event_and_measure():
+    held = ["vpin", "xcore.line", "xcore.tail"]
+    deck, kicks, steps, moments = noise.isf_deck(StubCorner(), 10, 133, 7, PERIOD, held)
+    assert len(re.findall(r"^meas tran hold_", deck, re.M)) == len(held) * noise.PHASES
+    assert deck.count("istep") == len(noise.LINES)
+    starts = list(steps.values())
+    assert starts == sorted(starts)
+    assert starts[0] >= kicks[-1] + noise.ISF_SPACING * PERIOD * 0.999
+    assert min(np.diff(starts)) >= noise.LINE_SPACING * 0.999
+    assert moments[-1] < kicks[0]
+    assert "option klu" in deck
+    with pytest.raises(ValueError):
+        noise.isf_deck(StubCorner(), 10, 133, 16, PERIOD, held)

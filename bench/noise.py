@@ -27,11 +27,12 @@ LATE_SHARE = 0.3                  # of each interval, for the check that a read 
 # decaying term with one time constant for all, chosen from this grid by the fit's residual.
 DECAYS = np.linspace(0.4e-9, 4e-9, 37)
 
-# CONTROL LINES AND CODE STEPS
-# After the last kick has settled each line takes a current step and keeps it, so the frequency it moves adds a
-# ramp to the phase. The fit regresses the phase on the integral of each line's own measured deviation, so a line
-# that settles slowly (vpin, about 5 ns) still reads its settled gain. Steps between kicks were tried first, and
-# the kicks' recovery terms then traded with the ramps.
+# CONTROL LINES AND CODE PULSES
+# After the last kick has settled each line takes a current pulse in turn, and then fine bit 2 and the low half
+# pla are toggled and restored. A pulse moves the phase by the gain times the area of the line's deviation, so the
+# fit regresses the phase on the integral of each line's measured deviation, and a line that settles slowly (vpin,
+# about 5 ns) still reads its DC gain. Held steps between kicks were tried first, and the kicks' recovery terms
+# and the drift polynomial then traded with the ramps.
 LINES = {                         # name: node, step current (A), about 10 mV on each line at slow
     "vpin": ("vpin", 20e-6),
     "tail_gate": ("xcore.line", 20e-6),
@@ -42,7 +43,11 @@ CODE_LINES = {"fine_bit2": "xfine.ctrl2", "prop_half": "xprop.ctrla"}   # bit 2 
 FINE_STEP_BIT = 2                 # four minimum cells, so its step is four LSBs
 BASELINE_CYCLES = 5               # a line's level before its step
 LINE_SPACING = 3e-9
-CODE_SPACING = 3.5e-9             # a code step also kicks its bank's vbias
+LINE_PULSE = 2e-9
+CODE_SPACING = 3.5e-9             # a code toggle also kicks its bank's vbias
+CODE_PULSE = 2.5e-9
+LINE_TAIL = 3e-9                  # after the last pulse
+LINE_DRIFT_ORDER = 3
 
 # DEVICE NOISE
 PHASES = 12                       # bias points over one running cycle
@@ -67,6 +72,9 @@ BAND = (10e3, 40e6)
 INTEGRAL_SHARE = 1 / 256          # the low-gear integral moves the fine code by this share of an LSB a decision
 INTEGRAL_LATENCY = 6              # reference cycles from a decision to its integral step
 LOOP_CYCLES = 1 << 16
+# The detector testbench's gap between the flip points after a down and after an up decision, at tt. A source
+# dict's detector_hysteresis_s, measured at its corner, takes its place.
+DETECTOR_HYSTERESIS = 0.9e-12
 LOOP_SEED = 23
 
 
@@ -132,11 +140,13 @@ def kick_times(period):
 
 
 def step_times(period):
-    """Line steps and then code steps, from one kick spacing after the last kick."""
+    """Start and end of every line pulse and then every code toggle, from one kick spacing after the last kick."""
     start = kick_times(period)[-1] + ISF_SPACING * period
-    times = {name: start + index * LINE_SPACING for index, name in enumerate(LINES)}
+    times = {name: (start + index * LINE_SPACING, start + index * LINE_SPACING + LINE_PULSE)
+             for index, name in enumerate(LINES)}
     start += len(LINES) * LINE_SPACING
-    return times | {name: start + index * CODE_SPACING for index, name in enumerate(CODE_LINES)}
+    return times | {name: (start + index * CODE_SPACING, start + index * CODE_SPACING + CODE_PULSE)
+                    for index, name in enumerate(CODE_LINES)}
 
 
 def bias_moments(period):
@@ -147,15 +157,19 @@ def bias_moments(period):
 
 def isf_deck(corner, coarse, fine, tail, period, held):
     kicks, steps, moments = kick_times(period), step_times(period), bias_moments(period)
-    stop = max(steps.values()) + CODE_SPACING
-    schedule = [(0.0, step(coarse, fine)),
-                (steps["fine_bit2"], step(coarse, fine ^ (1 << FINE_STEP_BIT))),
-                (steps["prop_half"], step(coarse, fine ^ (1 << FINE_STEP_BIT), PARKED | {"pla": 1 - PARKED["pla"]}))]
+    stop = max(end for _, end in steps.values()) + LINE_TAIL
+    operating = step(coarse, fine)
+    schedule = [(0.0, operating),
+                (steps["fine_bit2"][0], step(coarse, fine ^ (1 << FINE_STEP_BIT))), (steps["fine_bit2"][1], operating),
+                (steps["prop_half"][0], step(coarse, fine, PARKED | {"pla": 1 - PARKED["pla"]})),
+                (steps["prop_half"][1], operating)]
     lines = deck_head(corner, "* tank with charge kicks and control-line steps") + tank_instances()
     lines += control_sources(corner, schedule, tail)
     lines += [f"ikick tankp tankn pulse(0 {KICK:.4g} 0.1n 20p 20p 100p 1)", kick_source(kicks)]
     for index, (name, (node, current)) in enumerate(LINES.items()):
-        lines.append(f"istep{index} 0 {node} pwl(0 0 {steps[name]:.6e} 0 {steps[name] + EDGE:.6e} {current:.4g})")
+        start, end = steps[name]
+        lines.append(f"istep{index} 0 {node} pwl(0 0 {start:.6e} 0 {start + EDGE:.6e} {current:.4g} {end:.6e} "
+                     f"{current:.4g} {end + EDGE:.6e} 0)")
     watched = [node for node, _ in LINES.values()] + list(CODE_LINES.values())
     lines += [
         ".control",
@@ -184,6 +198,78 @@ def read_held(log, count, phases):
 
 # PHASE FIT
 
+def zero_crossings(time, difference):
+    """Every zero crossing of the differential tank voltage, whether it falls, its count, and the rises alone."""
+    rises = measure.crossings(time, difference, 0.0, "rise")
+    falls = measure.crossings(time, difference, 0.0, "fall")
+    crossings = np.sort(np.r_[rises, falls])
+    return crossings, np.isin(crossings, falls).astype(float), np.arange(crossings.size, dtype=float), rises
+
+
+def solve(columns, crossings):
+    """Least squares of the crossing times on the columns. The line integrals are near 1e-10 V s, so every column
+    is scaled to a peak of one before the solve."""
+    matrix = np.array(columns).T
+    scale = np.max(np.abs(matrix), axis=0)
+    scale[scale == 0] = 1.0
+    solution, *_ = np.linalg.lstsq(matrix / scale, crossings, rcond=None)
+    solution = solution / scale
+    residual = crossings - matrix @ solution
+    return solution, residual
+
+
+def drift_columns(count, order):
+    scaled = (count - count[0]) / (count[-1] - count[0])
+    return [scaled ** power for power in range(order + 1)]
+
+
+def phase_fit(time, difference, kicks, decays=DECAYS, skip=ISF_SKIP, end=None):
+    """Settled phase step of every kick (rad, positive advanced). The zero crossings of the differential tank
+    voltage from shortly before the first kick to end are fitted with a polynomial drift, one step and one
+    decaying term a kick (one time constant for all, from the grid by the smallest residual). skip is the cycles
+    after each kick left out."""
+    crossings, falling, count, rises = zero_crossings(time, difference)
+    early = rises[rises < kicks[0]]
+    if early.size < 12:
+        raise BenchFailure(f"{early.size} oscillator cycles before the first kick")
+    period = float(np.median(np.diff(early[-10:])))
+    keep = (crossings >= kicks[0] - 8 * period) & (crossings < (math.inf if end is None else end))
+    for kick in kicks:
+        keep &= ~((crossings > kick - 6e-12) & (crossings < kick + skip * period))
+    crossings, falling, count = crossings[keep], falling[keep], count[keep]
+    for index, kick in enumerate(kicks):
+        following = kicks[index + 1] if index + 1 < len(kicks) else math.inf
+        inside = int(np.sum((crossings > kick) & (crossings < following)))
+        if inside < 6:
+            raise BenchFailure(f"kick {index} has {inside} zero crossings in the fit before the next kick")
+    fixed = drift_columns(count, DRIFT_ORDER) + [falling] + [(crossings > kick).astype(float) for kick in kicks]
+
+    best = None
+    for decay in decays:
+        transients = [np.where(crossings > kick, np.exp(-np.clip(crossings - kick, 0, None) / decay), 0.0)
+                      for kick in kicks]
+        solution, residual = solve(fixed + transients, crossings)
+        error = float(np.sqrt(np.mean(residual ** 2)))
+        if best is None or error < best[0]:
+            best = (error, decay, solution, residual)
+    error, decay, solution, residual = best
+    base = DRIFT_ORDER + 2
+    phases = []
+    for kick in kicks:
+        before = rises[rises < kick - 6e-12]
+        phases.append(2 * math.pi * ((kick - before[-1]) / period % 1.0))
+    return {
+        "phases": np.array(phases),
+        "steps": -2 * math.pi * solution[base:base + len(kicks)] / period,
+        "transients": -2 * math.pi * solution[base + len(kicks):] / period,
+        "decay_s": decay,
+        "period": period,
+        "residual_s": error,
+        "crossings": crossings,
+        "residuals": residual,
+    }
+
+
 def line_integral(time, values, start, period):
     """Integral from start (V s) of a line's deviation from its mean over the BASELINE_CYCLES before start."""
     before = (time >= start - BASELINE_CYCLES * period) & (time < start)
@@ -194,80 +280,30 @@ def line_integral(time, values, start, period):
     return integral, deviation
 
 
-def phase_fit(time, difference, kicks, lines=None, decays=DECAYS, skip=ISF_SKIP):
-    """Settled phase step of every kick (rad, positive advanced) and the frequency gain of every stepped line
-    (Hz/V). The zero crossings of the differential tank voltage are fitted with a polynomial drift, one step and
-    one decaying term a kick (one time constant for all, from the grid by the smallest residual), and the integral
-    of each line's deviation from its level before its step. lines maps a name to (start, values on time), and
-    skip is the cycles after each kick left out."""
-    lines = lines or {}
-    rises = measure.crossings(time, difference, 0.0, "rise")
-    falls = measure.crossings(time, difference, 0.0, "fall")
-    early = rises[rises < kicks[0]]
-    if early.size < 12:
-        raise BenchFailure(f"{early.size} oscillator cycles before the first kick")
-    period = float(np.median(np.diff(early[-10:])))
-    begin = kicks[0] - 8 * period
-    crossings = np.sort(np.r_[rises, falls])
-    falling = np.isin(crossings, falls).astype(float)
-    count = np.arange(crossings.size, dtype=float)
+def line_fit(time, difference, lines, begin, period, leftover=None):
+    """Frequency gain (Hz/V) of every pulsed line. The zero crossings from begin are fitted with a polynomial
+    drift and the integral of each line's deviation from its level before its pulse. lines maps a name to (start,
+    values on time). leftover, a (time, decay) pair, adds the decaying term of the last kick."""
+    crossings, falling, count, _ = zero_crossings(time, difference)
     keep = crossings >= begin
-    for kick in kicks:
-        keep &= ~((crossings > kick - 6e-12) & (crossings < kick + skip * period))
     crossings, falling, count = crossings[keep], falling[keep], count[keep]
-    for index, kick in enumerate(kicks):
-        following = kicks[index + 1] if index + 1 < len(kicks) else math.inf
-        inside = int(np.sum((crossings > kick) & (crossings < following)))
-        if inside < 6:
-            raise BenchFailure(f"kick {index} has {inside} zero crossings in the fit before the next event")
-    scaled = (count - count[0]) / (count[-1] - count[0])
-    columns = [scaled ** power for power in range(DRIFT_ORDER + 1)] + [falling]
-    columns += [(crossings > kick).astype(float) for kick in kicks]
+    if crossings.size < 10 * (len(lines) + LINE_DRIFT_ORDER + 2):
+        raise BenchFailure(f"{crossings.size} zero crossings are too few for {len(lines)} lines")
+    columns = drift_columns(count, LINE_DRIFT_ORDER) + [falling]
     for start, values in lines.values():
         integral, _ = line_integral(time, values, start, period)
         columns.append(np.interp(crossings, time, integral))
-    fixed = np.array(columns).T
-
-    best = None
-    for decay in decays:
-        transients = np.array([np.where(crossings > kick, np.exp(-np.clip(crossings - kick, 0, None) / decay), 0.0)
-                               for kick in kicks]).T
-        matrix = np.c_[fixed, transients]
-        # The line integrals are near 1e-10 V s, so every column is scaled to a peak of one before the solve.
-        scale = np.max(np.abs(matrix), axis=0)
-        scale[scale == 0] = 1.0
-        solution, *_ = np.linalg.lstsq(matrix / scale, crossings, rcond=None)
-        solution = solution / scale
-        residual = crossings - matrix @ solution
-        error = float(np.sqrt(np.mean(residual ** 2)))
-        if best is None or error < best[0]:
-            best = (error, decay, solution, residual)
-    error, decay, solution, residual = best
-    base = DRIFT_ORDER + 2
-    shifts = solution[base:base + len(kicks)]
-    gains = -solution[base + len(kicks):base + len(kicks) + len(lines)] / period
-    transient = -2 * math.pi * solution[base + len(kicks) + len(lines):] / period
-    phases = []
-    for kick in kicks:
-        before = rises[rises < kick - 6e-12]
-        phases.append(2 * math.pi * ((kick - before[-1]) / period % 1.0))
-    return {
-        "phases": np.array(phases),
-        "steps": -2 * math.pi * shifts / period,
-        "transients": transient,
-        "decay_s": decay,
-        "gains": dict(zip(lines, gains.tolist())),
-        "period": period,
-        "residual_s": error,
-        "crossings": crossings,
-        "residuals": residual,
-    }
+    if leftover:
+        columns.append(np.exp(-(crossings - leftover[0]) / leftover[1]))
+    solution, residual = solve(columns, crossings)
+    gains = -solution[LINE_DRIFT_ORDER + 2:LINE_DRIFT_ORDER + 2 + len(lines)] / period
+    return dict(zip(lines, gains.tolist())), float(np.sqrt(np.mean(residual ** 2)))
 
 
-def late_read(time, difference, kicks, lines, fit):
+def late_read(time, difference, kicks, fit, end=None):
     """Largest difference (rad) between each kick's step and the step read again from the last LATE_SHARE of every
     interval between kicks alone, where the waveform's phase has settled."""
-    late = phase_fit(time, difference, kicks, lines, decays=[fit["decay_s"]], skip=(1 - LATE_SHARE) * ISF_SPACING)
+    late = phase_fit(time, difference, kicks, decays=[fit["decay_s"]], skip=(1 - LATE_SHARE) * ISF_SPACING, end=end)
     return float(np.max(np.abs(late["steps"] - fit["steps"])))
 
 
@@ -567,17 +603,19 @@ def loop_steps(sources):
     return proportional, integral
 
 
-def bang_bang_loop(reference, oscillator, detector, sigma_delta, proportional, integral, latency=INTEGRAL_LATENCY):
+def bang_bang_loop(reference, oscillator, detector, sigma_delta, proportional, integral, latency=INTEGRAL_LATENCY,
+                   hysteresis=0.0):
     """Divider time error and detector input error, one a reference cycle, of the low-gear loop with a sign
-    detector: each decision moves the next edge by the proportional step and, latency cycles later, adds the
-    integral step to the frequency. oscillator and sigma_delta are the free oscillator's time increments a cycle
-    and reference and detector the time errors at the detector."""
+    detector whose flip point sits hysteresis / 2 towards its previous decision: each decision moves the next edge
+    by the proportional step and, latency cycles later, adds the integral step to the frequency. oscillator and
+    sigma_delta are the free oscillator's time increments a cycle and reference and detector the time errors at
+    the detector."""
     count = reference.size
     output, error = np.zeros(count), np.zeros(count)
-    drift, history = 0.0, [0.0] * latency
+    drift, history, sign = 0.0, [0.0] * latency, 1.0
     for index in range(count - 1):
         error[index] = reference[index] - output[index] + detector[index]
-        sign = 1.0 if error[index] > 0 else -1.0
+        sign = 1.0 if error[index] + 0.5 * hysteresis * sign > 0 else -1.0
         history.append(sign * integral)
         drift += history.pop(0)
         output[index + 1] = output[index] + sign * proportional + drift + oscillator[index] + sigma_delta[index]
@@ -607,11 +645,13 @@ def behavioural_jitter(sources, count=LOOP_CYCLES, seed=LOOP_SEED):
     """Jitter (s) of the bang-bang loop with every source, with none but the detector's (the limit cycle), and
     the detector input's rms error with every source."""
     proportional, integral = loop_steps(sources)
+    hysteresis = sources.get("detector_hysteresis_s", DETECTOR_HYSTERESIS)
     sequences = loop_sequences(sources, count, seed)
     output, error = bang_bang_loop(sequences["reference"], sequences["oscillator"], sequences["detector"],
-                                   sequences["sigma-delta"], proportional, integral)
+                                   sequences["sigma-delta"], proportional, integral, hysteresis=hysteresis)
     quiet = np.zeros(count)
-    limit, _ = bang_bang_loop(quiet, quiet, sequences["detector"], quiet, proportional, integral)
+    limit, _ = bang_bang_loop(quiet, quiet, sequences["detector"], quiet, proportional, integral,
+                              hysteresis=hysteresis)
     settled = slice(count // 8, None)
     return {"total": measure.jitter_from_time_error(output[settled], F_REF, *BAND),
             "limit cycle": measure.jitter_from_time_error(limit[settled], F_REF, *BAND),
@@ -721,8 +761,8 @@ def noise_sources(corner, folder, tail=None, codes=None, lsb_hz=None):
     free_white_fm_hz2_per_hz, free_flicker_corner_hz, free_phase_noise_1mhz_dbc
                              the same for the free oscillator with its control lines, a white plus 1/f fit from
                              10 kHz to 10 MHz: the figures for a noisy model run with one oscillator source
-    line_gains_hz_per_v      frequency gain of each control line (LINES) and of the stepped code lines, from the
-                             steps in the kick deck
+    line_gains_hz_per_v      frequency gain of each control line (LINES) and of the toggled code lines, from the
+                             pulses in the kick deck; line_swings_v each pulse's deviation at its end
     line_grid_hz, line_noise_v2_per_hz, line_fm_hz2_per_hz
                              each control line's voltage noise from .noise (mean over LINE_PHASES) and its frequency
                              noise through its gain, on the grid
@@ -741,6 +781,8 @@ def noise_sources(corner, folder, tail=None, codes=None, lsb_hz=None):
     fine_lsb_hz, sigma_delta_rate_hz  the fine LSB (given, or measured here) and the modulator rate;
                              fine_lsb_measured_hz the kick deck's own, from bit 2
     prop_half_hz             frequency step of one low-gear proportional half, from the kick deck
+    detector_hysteresis_s    not returned: a caller that has measured it at the corner may add it, and the
+                             behavioural loop then uses it in place of DETECTOR_HYSTERESIS
     decks                    the decks that made the figures, with their folders
     """
     folder.mkdir(parents=True, exist_ok=True)
@@ -764,24 +806,29 @@ def noise_sources(corner, folder, tail=None, codes=None, lsb_hz=None):
                                                            repeated="last")
     values = read_held(log, len(held), PHASES)
 
-    # Settled kicks and line gains
+    # Settled kicks on their own stretch, then the line and code pulses on theirs
     names = list(LINES) + list(CODE_LINES)
-    lines = {name: (steps[name], level) for name, level in zip(names, levels)}
-    fit = phase_fit(time, positive - negative, kicks, lines)
+    first = min(start for start, _ in steps.values())
+    difference = positive - negative
+    fit = phase_fit(time, difference, kicks, end=first)
     period = fit["period"]
     sensitivity = fit["steps"] / ISF_CHARGE
     coefficients = fourier_fit(fit["phases"], sensitivity)
     fitted_rms = float(np.sqrt(np.mean((sensitivity - fourier_value(coefficients, fit["phases"])) ** 2)))
     settled = settled_share(fit, ISF_SPACING * period)
-    late = late_read(time, positive - negative, kicks, lines, fit)
-    finals = {}
+    late = late_read(time, difference, kicks, fit, end=first)
+    lines = {name: (steps[name][0], level) for name, level in zip(names, levels)}
+    gains, line_residual = line_fit(time, difference, lines, first - BASELINE_CYCLES * period, period,
+                                    (kicks[-1], fit["decay_s"]))
+    swings = {}
     for name, level in zip(names, levels):
-        _, deviation = line_integral(time, level, steps[name], period)
-        finals[name] = float(np.mean(deviation[time > time[-1] - BASELINE_CYCLES * period]))
-    code_steps = {name: fit["gains"][name] * finals[name] for name in CODE_LINES}
+        start, end = steps[name]
+        _, deviation = line_integral(time, level, start, period)
+        swings[name] = float(np.mean(deviation[(time > end - BASELINE_CYCLES * period) & (time < end)]))
+    code_steps = {name: gains[name] * swings[name] for name in CODE_LINES}
 
     # Device noise at the running cycle
-    bias_phases = moment_phases(time, positive - negative, moments)
+    bias_phases = moment_phases(time, difference, moments)
     high, low = np.interp(moments, time, positive), np.interp(moments, time, negative)
     carrier, low_band, line_noise = tank_noise(corner, folder / "tank_noise", (coarse, fine), tail, high, low, held,
                                                values, 1 / period)
@@ -789,7 +836,7 @@ def noise_sources(corner, folder, tail=None, codes=None, lsb_hz=None):
     weights = fourier_value(coefficients, bias_phases)
     white_fm = float(np.mean(weights ** 2 * carrier)) / (2 * math.pi) ** 2
     flicker = one_over_f(grid, flicker_fm(grid, low_band, carrier, weights))
-    line_fm = {name: (fit["gains"][name] ** 2 * density).tolist() for name, density in line_noise.items()}
+    line_fm = {name: (gains[name] ** 2 * density).tolist() for name, density in line_noise.items()}
     total = white_fm + flicker / grid + sum(np.array(density) for density in line_fm.values())
     free_white, free_flicker, free_corner = white_and_flicker(grid, total)
 
@@ -812,8 +859,9 @@ def noise_sources(corner, folder, tail=None, codes=None, lsb_hz=None):
         "free_flicker_fm_hz3_per_hz": free_flicker,
         "free_flicker_corner_hz": free_corner,
         "free_phase_noise_1mhz_dbc": level_1mhz(float(np.interp(6.0, np.log10(grid), total))),
-        "line_gains_hz_per_v": fit["gains"],
-        "line_steps_v": finals,
+        "line_gains_hz_per_v": gains,
+        "line_swings_v": swings,
+        "line_fit_residual_s": line_residual,
         "line_grid_hz": grid.tolist(),
         "line_noise_v2_per_hz": {name: density.tolist() for name, density in line_noise.items()},
         "line_fm_hz2_per_hz": line_fm,

@@ -18,9 +18,9 @@ PERIOD = 1 / 4.8e9
 
 def synthetic_tank(kicks, steps, transients=None, decay=1.5e-9, lines=(), drift=2e-4, stop=None):
     """Differential tank voltage whose phase steps by the given radians at each kick, with a decaying part that
-    vanishes as it settles, a slow drift and, for each (start, volts, gain) line, a step of volts at start that
-    moves the frequency by gain Hz/V. Returns time, voltage and each line's voltage."""
-    stop = stop or max(noise.step_times(PERIOD).values()) + noise.CODE_SPACING
+    vanishes as it settles, a slow drift and, for each (start, end, volts, gain) line, a pulse of volts from start
+    to end that moves the frequency by gain Hz/V. Returns time, voltage and each line's voltage."""
+    stop = stop or max(end for _, end in noise.step_times(PERIOD).values()) + noise.LINE_TAIL
     time = np.arange(0, stop, PERIOD / 50)
     phase = 2 * np.pi * time / PERIOD * (1 + drift * time / stop)
     transients = transients if transients is not None else np.zeros(len(kicks))
@@ -28,35 +28,46 @@ def synthetic_tank(kicks, steps, transients=None, decay=1.5e-9, lines=(), drift=
         after = time > kick
         phase += after * (value + extra * np.exp(-(time - kick) / decay))
     voltages = []
-    for start, volts, gain in lines:
-        level = 0.5 + volts * (time >= start)
-        phase += 2 * np.pi * gain * volts * np.clip(time - start, 0, None)
+    for start, end, volts, gain in lines:
+        level = 0.5 + volts * ((time >= start) & (time < end))
+        phase += 2 * np.pi * gain * volts * (np.clip(time, start, end) - start)
         voltages.append(level)
     return time, np.sin(phase), voltages
 
 
 # PHASE FIT
 
-def test_phase_fit_reads_settled_steps_and_line_gains():
+def test_phase_fit_reads_settled_steps():
     kicks = noise.kick_times(PERIOD)
     steps = 0.02 * np.sin(np.arange(len(kicks))) + 0.005
     transients = 0.004 * np.cos(np.arange(len(kicks)))
-    line_steps = list(noise.step_times(PERIOD).values())[1:3]
-    lines = [(line_steps[0], 3e-3, -1.3e8), (line_steps[1], 2e-3, 4e7)]
-    time, difference, voltages = synthetic_tank(kicks, steps, transients, lines=lines, drift=5e-5)
-    fit = noise.phase_fit(time, difference, kicks, {"first": (lines[0][0], voltages[0]),
-                                                    "second": (lines[1][0], voltages[1])})
+    time, difference, _ = synthetic_tank(kicks, steps, transients)
+    first = min(start for start, _ in noise.step_times(PERIOD).values())
+    fit = noise.phase_fit(time, difference, kicks, end=first)
     assert fit["steps"] == pytest.approx(steps, abs=5e-4)
+    assert fit["transients"] == pytest.approx(transients, abs=1e-3)
     assert fit["decay_s"] == pytest.approx(1.5e-9, rel=0.15)
-    known = noise.phase_fit(time, difference, kicks, {"first": (lines[0][0], voltages[0]),
-                                                      "second": (lines[1][0], voltages[1])}, decays=[1.5e-9])
-    assert known["gains"]["first"] == pytest.approx(-1.3e8, rel=0.02)
-    assert known["gains"]["second"] == pytest.approx(4e7, rel=0.02)
-    assert fit["gains"]["second"] == pytest.approx(4e7, rel=0.1)
     assert fit["period"] == pytest.approx(PERIOD, rel=1e-3)
     # The phase read at each kick, before its own step
-    chirp = 2 * np.pi * np.array(kicks) / PERIOD * (1 + 5e-5 * np.array(kicks) / time[-1])
+    chirp = 2 * np.pi * np.array(kicks) / PERIOD * (1 + 2e-4 * np.array(kicks) / time[-1])
     assert np.allclose(np.angle(np.exp(1j * (fit["phases"] - chirp))), 0, atol=0.15)
+
+
+def test_line_fit_reads_pulse_gains():
+    kicks = noise.kick_times(PERIOD)
+    pulses = noise.step_times(PERIOD)
+    known = {"vpin": -1.3e8, "tail_gate": -1.5e8, "fine_vbias": 1e7, "prop_vbias": -1.2e7, "fine_bit2": 5e5,
+             "prop_half": 1e5}
+    lines = [(*pulses[name], -1.14 if name in noise.CODE_LINES else 0.01, gain) for name, gain in known.items()]
+    time, difference, voltages = synthetic_tank(kicks, [0.01] * len(kicks), lines=lines, drift=5e-5)
+    first = min(start for start, _ in pulses.values())
+    gains, residual = noise.line_fit(time, difference, {name: (pulses[name][0], level) for name, level in
+                                                        zip(known, voltages)}, first - 1e-9, PERIOD)
+    for name, gain in known.items():
+        assert gains[name] == pytest.approx(gain, rel=0.02), name
+    assert residual < 1e-15
+    with pytest.raises(BenchFailure):
+        noise.line_fit(time, difference, {"vpin": (pulses["vpin"][0], voltages[0])}, time[-1] - 1e-9, PERIOD)
 
 
 def test_phase_fit_sign_of_advance():
@@ -64,6 +75,7 @@ def test_phase_fit_sign_of_advance():
     time, difference, _ = synthetic_tank(kicks, [0.03] * len(kicks))
     fit = noise.phase_fit(time, difference, kicks)
     assert np.all(fit["steps"] > 0.028)
+    assert noise.phase_fit(time, difference, kicks)["steps"] == pytest.approx([0.03] * len(kicks), abs=1e-3)
     time, difference, _ = synthetic_tank(kicks, [-0.03] * len(kicks))
     assert np.all(noise.phase_fit(time, difference, kicks)["steps"] < -0.028)
 
@@ -74,9 +86,8 @@ def test_phase_fit_without_enough_cycles_fails():
     late = time > kicks[0] - 1e-9
     with pytest.raises(BenchFailure):
         noise.phase_fit(time[late], difference[late], kicks)
-    cut = time < kicks[-1] + 0.5e-9
     with pytest.raises(BenchFailure):
-        noise.phase_fit(time[cut], difference[cut], kicks)
+        noise.phase_fit(time, difference, kicks, end=kicks[-1] + 0.5e-9)
 
 
 def test_settled_share_of_a_slow_transient():
@@ -318,13 +329,14 @@ def test_budget_lines_are_figures():
 def test_late_read_agrees_on_a_settled_tank():
     kicks = noise.kick_times(PERIOD)
     steps = 0.02 * np.cos(np.arange(len(kicks)))
-    transients = 0.003 * np.sin(np.arange(len(kicks)))
+    transients = 0.006 * np.sin(np.arange(len(kicks)) + 0.5)
     time, difference, _ = synthetic_tank(kicks, steps, transients)
-    fit = noise.phase_fit(time, difference, kicks)
-    assert noise.late_read(time, difference, kicks, {}, fit) < 1e-3
+    first = min(start for start, _ in noise.step_times(PERIOD).values())
+    fit = noise.phase_fit(time, difference, kicks, end=first)
+    assert noise.late_read(time, difference, kicks, fit, end=first) < 1e-3
     # A fit that ignores the recovery reads steps that the settled crossings disagree with
-    fast = noise.phase_fit(time, difference, kicks, decays=[0.05e-9])
-    assert noise.late_read(time, difference, kicks, {}, fast) > 1e-3
+    fast = noise.phase_fit(time, difference, kicks, decays=[0.05e-9], end=first)
+    assert noise.late_read(time, difference, kicks, fast, end=first) > 2e-3
 
 
 class StubCorner:
@@ -339,11 +351,23 @@ def test_isf_deck_places_every_event_and_measure():
     deck, kicks, steps, moments = noise.isf_deck(StubCorner(), 10, 133, 7, PERIOD, held)
     assert len(re.findall(r"^meas tran hold_", deck, re.M)) == len(held) * noise.PHASES
     assert deck.count("istep") == len(noise.LINES)
-    starts = list(steps.values())
+    starts = [start for start, _ in steps.values()]
     assert starts == sorted(starts)
     assert starts[0] >= kicks[-1] + noise.ISF_SPACING * PERIOD * 0.999
-    assert min(np.diff(starts)) >= noise.LINE_SPACING * 0.999
+    assert all(end < later for (_, end), later in zip(steps.values(), starts[1:]))
+    pulses = re.findall(r"^istep\d+ 0 \S+ pwl\(((?:\S+ \S+ ?){5})\)$", deck, re.M)
+    assert len(pulses) == len(noise.LINES)
     assert moments[-1] < kicks[0]
     assert "option klu" in deck
     with pytest.raises(ValueError):
         noise.isf_deck(StubCorner(), 10, 133, 16, PERIOD, held)
+
+
+def test_bang_bang_hysteresis_holds_the_previous_decision():
+    reference = np.array([0.0, 0.3e-12, -0.3e-12, -0.3e-12, 0.0])
+    quiet = np.zeros(reference.size)
+    plain, _ = noise.bang_bang_loop(reference, quiet, quiet, quiet, 1e-15, 0.0)
+    sticky, _ = noise.bang_bang_loop(reference, quiet, quiet, quiet, 1e-15, 0.0, hysteresis=1e-12)
+    # Without hysteresis the decisions follow the sign (down, up, down, down); with it the first up holds.
+    assert np.sign(np.diff(plain)).tolist() == [-1, 1, -1, -1]
+    assert np.sign(np.diff(sticky)).tolist() == [1, 1, 1, 1]

@@ -15,7 +15,7 @@ BOLTZMANN = 1.380649e-23
 # IMPULSE SENSITIVITY
 ISF_LEAD = 20e-9                  # at slow the frequency still rises 0.4 MHz from 20 to 25 ns and 0.1 MHz a 10 ns after
 ISF_KICKS = 6
-ISF_SPACING = 29 + 5 / 6          # cycles between kicks, near three recovery time constants at slow; the fraction
+ISF_SPACING = 25 + 5 / 6          # cycles between kicks, near 2.5 recovery time constants at slow; the fraction
                                   # places the six kicks at six even phases
 ISF_CURRENT = 2.5e-3              # 8 ps flat plus 2 ps edges gives 20 fC, about 2% of the tank charge
 ISF_CHARGE = ISF_CURRENT * 8e-12
@@ -28,17 +28,18 @@ LATE_SHARE = 0.3                  # of each interval, for the check that a read 
 DECAYS = np.linspace(0.4e-9, 4e-9, 37)
 
 # CONTROL LINES AND CODE PULSES
-# After the last kick has settled each line takes a current pulse in turn, and then fine bit 2 and the low half
-# pla are toggled and restored. A pulse moves the phase by the gain times the area of the line's deviation, so the
-# fit regresses the phase on the integral of each line's measured deviation, and a line that settles slowly (vpin,
-# about 5 ns) still reads its DC gain. Held steps between kicks were tried first, and the kicks' recovery terms
-# and the drift polynomial then traded with the ramps.
-LINES = {                         # name: node, step current (A), about 10 mV on each line at slow
-    "vpin": ("vpin", 20e-6),
+# After the last kick has settled each fast line takes a current pulse in turn, and then fine bit 2 and the low
+# half pla are toggled and restored. A pulse moves the phase by the gain times the area of the line's deviation,
+# so the fit regresses the phase on the integral of each line's measured deviation. vpin relaxes over several
+# nanoseconds and its pulse traded with the drift polynomial, so it takes a held step last, fitted on its own
+# stretch. Held steps between kicks were tried first, and the kicks' recovery terms then traded with the ramps.
+LINES = {                         # name: node, step current (A), 5 to 10 mV on each line at slow
     "tail_gate": ("xcore.line", 20e-6),
     "fine_vbias": ("xfine.vbias", 7.5e-6),
     "prop_vbias": ("xprop.vbias", 7.5e-6),
+    "vpin": ("vpin", 20e-6),
 }
+HELD_LINE = "vpin"
 CODE_LINES = {"fine_bit2": "xfine.ctrl2", "prop_half": "xprop.ctrla"}   # bit 2 and the low half pla, stepped
 FINE_STEP_BIT = 2                 # four minimum cells, so its step is four LSBs
 BASELINE_CYCLES = 5               # a line's level before its step
@@ -46,8 +47,10 @@ LINE_SPACING = 3e-9
 LINE_PULSE = 2e-9
 CODE_SPACING = 3.5e-9             # a code toggle also kicks its bank's vbias
 CODE_PULSE = 2.5e-9
-LINE_TAIL = 3e-9                  # after the last pulse
+HELD_SPACING = 1e-9               # from the end of the last code toggle to the held step
+HELD_TAIL = 10e-9
 LINE_DRIFT_ORDER = 3
+HELD_DRIFT_ORDER = 2
 
 # DEVICE NOISE
 PHASES = 12                       # bias points over one running cycle
@@ -140,13 +143,17 @@ def kick_times(period):
 
 
 def step_times(period):
-    """Start and end of every line pulse and then every code toggle, from one kick spacing after the last kick."""
+    """Start and end of every line pulse, then every code toggle, from one kick spacing after the last kick, and
+    last the held line's step, which ends with the deck."""
     start = kick_times(period)[-1] + ISF_SPACING * period
+    pulsed = [name for name in LINES if name != HELD_LINE]
     times = {name: (start + index * LINE_SPACING, start + index * LINE_SPACING + LINE_PULSE)
-             for index, name in enumerate(LINES)}
-    start += len(LINES) * LINE_SPACING
-    return times | {name: (start + index * CODE_SPACING, start + index * CODE_SPACING + CODE_PULSE)
-                    for index, name in enumerate(CODE_LINES)}
+             for index, name in enumerate(pulsed)}
+    start += len(pulsed) * LINE_SPACING
+    times |= {name: (start + index * CODE_SPACING, start + index * CODE_SPACING + CODE_PULSE)
+              for index, name in enumerate(CODE_LINES)}
+    start = max(end for _, end in times.values()) + HELD_SPACING
+    return times | {HELD_LINE: (start, start + HELD_TAIL)}
 
 
 def bias_moments(period):
@@ -157,7 +164,7 @@ def bias_moments(period):
 
 def isf_deck(corner, coarse, fine, tail, period, held):
     kicks, steps, moments = kick_times(period), step_times(period), bias_moments(period)
-    stop = max(end for _, end in steps.values()) + LINE_TAIL
+    stop = steps[HELD_LINE][1]
     operating = step(coarse, fine)
     schedule = [(0.0, operating),
                 (steps["fine_bit2"][0], step(coarse, fine ^ (1 << FINE_STEP_BIT))), (steps["fine_bit2"][1], operating),
@@ -168,8 +175,8 @@ def isf_deck(corner, coarse, fine, tail, period, held):
     lines += [f"ikick tankp tankn pulse(0 {KICK:.4g} 0.1n 20p 20p 100p 1)", kick_source(kicks)]
     for index, (name, (node, current)) in enumerate(LINES.items()):
         start, end = steps[name]
-        lines.append(f"istep{index} 0 {node} pwl(0 0 {start:.6e} 0 {start + EDGE:.6e} {current:.4g} {end:.6e} "
-                     f"{current:.4g} {end + EDGE:.6e} 0)")
+        tail = "" if name == HELD_LINE else f" {end:.6e} {current:.4g} {end + EDGE:.6e} 0"
+        lines.append(f"istep{index} 0 {node} pwl(0 0 {start:.6e} 0 {start + EDGE:.6e} {current:.4g}{tail})")
     watched = [node for node, _ in LINES.values()] + list(CODE_LINES.values())
     lines += [
         ".control",
@@ -280,23 +287,23 @@ def line_integral(time, values, start, period):
     return integral, deviation
 
 
-def line_fit(time, difference, lines, begin, period, leftover=None):
-    """Frequency gain (Hz/V) of every pulsed line. The zero crossings from begin are fitted with a polynomial
-    drift and the integral of each line's deviation from its level before its pulse. lines maps a name to (start,
-    values on time). leftover, a (time, decay) pair, adds the decaying term of the last kick."""
+def line_fit(time, difference, lines, begin, period, leftover=None, end=math.inf, order=LINE_DRIFT_ORDER):
+    """Frequency gain (Hz/V) of every pulsed or stepped line. The zero crossings from begin to end are fitted with
+    a polynomial drift and the integral of each line's deviation from its level before its pulse. lines maps a
+    name to (start, values on time). leftover, a (time, decay) pair, adds the decaying term of the last kick."""
     crossings, falling, count, _ = zero_crossings(time, difference)
-    keep = crossings >= begin
+    keep = (crossings >= begin) & (crossings < end)
     crossings, falling, count = crossings[keep], falling[keep], count[keep]
-    if crossings.size < 10 * (len(lines) + LINE_DRIFT_ORDER + 2):
+    if crossings.size < 10 * (len(lines) + order + 2):
         raise BenchFailure(f"{crossings.size} zero crossings are too few for {len(lines)} lines")
-    columns = drift_columns(count, LINE_DRIFT_ORDER) + [falling]
+    columns = drift_columns(count, order) + [falling]
     for start, values in lines.values():
         integral, _ = line_integral(time, values, start, period)
         columns.append(np.interp(crossings, time, integral))
     if leftover:
         columns.append(np.exp(-(crossings - leftover[0]) / leftover[1]))
     solution, residual = solve(columns, crossings)
-    gains = -solution[LINE_DRIFT_ORDER + 2:LINE_DRIFT_ORDER + 2 + len(lines)] / period
+    gains = -solution[order + 2:order + 2 + len(lines)] / period
     return dict(zip(lines, gains.tolist())), float(np.sqrt(np.mean(residual ** 2)))
 
 
@@ -721,11 +728,14 @@ def key(name):
 
 
 def budget_lines(sources, offsets=None):
-    """The budget as printed figures: each source's L(1 MHz) and jitter share, and the loop it was shaped by."""
+    """The budget as printed figures: each oscillator source's free-running L(1 MHz), each source's L(1 MHz) in
+    the loop and its jitter share, and the loop it was shaped by."""
     offsets, levels, jitter = budget(sources, offsets)
     _, _, figures = linear_loop(sources, offsets)
     lines = ["# noise budget by source: estimates from device noise and simulated sensitivities (schematic, "
              f"corner {sources['corner']}), shaped by the linearised low-gear loop"]
+    for name, density in oscillator_fm(sources, [1e6]).items():
+        lines.append(f"free_{key(name)}_1mhz_dbc = {10 * math.log10(float(density[0]) / (2 * 1e6 ** 2)):.2f}")
     for name, level in levels.items():
         lines.append(f"budget_{key(name)}_1mhz_dbc = {float(np.interp(6.0, np.log10(offsets), level)):.2f}")
     for name, value in jitter.items():
@@ -818,8 +828,13 @@ def noise_sources(corner, folder, tail=None, codes=None, lsb_hz=None):
     settled = settled_share(fit, ISF_SPACING * period)
     late = late_read(time, difference, kicks, fit, end=first)
     lines = {name: (steps[name][0], level) for name, level in zip(names, levels)}
-    gains, line_residual = line_fit(time, difference, lines, first - BASELINE_CYCLES * period, period,
-                                    (kicks[-1], fit["decay_s"]))
+    held_start = steps[HELD_LINE][0]
+    pulsed = {name: line for name, line in lines.items() if name != HELD_LINE}
+    gains, line_residual = line_fit(time, difference, pulsed, first - BASELINE_CYCLES * period, period,
+                                    (kicks[-1], fit["decay_s"]), end=held_start)
+    held_gain, held_residual = line_fit(time, difference, {HELD_LINE: lines[HELD_LINE]},
+                                        held_start - BASELINE_CYCLES * period, period, order=HELD_DRIFT_ORDER)
+    gains |= held_gain
     swings = {}
     for name, level in zip(names, levels):
         start, end = steps[name]
@@ -861,7 +876,7 @@ def noise_sources(corner, folder, tail=None, codes=None, lsb_hz=None):
         "free_phase_noise_1mhz_dbc": level_1mhz(float(np.interp(6.0, np.log10(grid), total))),
         "line_gains_hz_per_v": gains,
         "line_swings_v": swings,
-        "line_fit_residual_s": line_residual,
+        "line_fit_residual_s": max(line_residual, held_residual),
         "line_grid_hz": grid.tolist(),
         "line_noise_v2_per_hz": {name: density.tolist() for name, density in line_noise.items()},
         "line_fm_hz2_per_hz": line_fm,

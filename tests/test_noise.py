@@ -20,7 +20,7 @@ def synthetic_tank(kicks, steps, transients=None, decay=1.5e-9, lines=(), drift=
     """Differential tank voltage whose phase steps by the given radians at each kick, with a decaying part that
     vanishes as it settles, a slow drift and, for each (start, end, volts, gain) line, a pulse of volts from start
     to end that moves the frequency by gain Hz/V. Returns time, voltage and each line's voltage."""
-    stop = stop or max(end for _, end in noise.step_times(PERIOD).values()) + noise.LINE_TAIL
+    stop = stop or max(end for _, end in noise.step_times(PERIOD).values())
     time = np.arange(0, stop, PERIOD / 50)
     phase = 2 * np.pi * time / PERIOD * (1 + drift * time / stop)
     transients = transients if transients is not None else np.zeros(len(kicks))
@@ -356,7 +356,9 @@ def test_isf_deck_places_every_event_and_measure():
     assert starts[0] >= kicks[-1] + noise.ISF_SPACING * PERIOD * 0.999
     assert all(end < later for (_, end), later in zip(steps.values(), starts[1:]))
     pulses = re.findall(r"^istep\d+ 0 \S+ pwl\(((?:\S+ \S+ ?){5})\)$", deck, re.M)
-    assert len(pulses) == len(noise.LINES)
+    stepped = re.findall(r"^istep\d+ 0 vpin pwl\(((?:\S+ \S+ ?){3})\)$", deck, re.M)
+    assert (len(pulses), len(stepped)) == (len(noise.LINES) - 1, 1)
+    assert re.search(r"^tran \S+ (\S+)", deck, re.M)[1] == f"{steps[noise.HELD_LINE][1]:.6e}"
     assert moments[-1] < kicks[0]
     assert "option klu" in deck
     with pytest.raises(ValueError):

@@ -13,7 +13,7 @@ from tank import KICK, control_sources, tank_instances
 BOLTZMANN = 1.380649e-23
 
 # IMPULSE SENSITIVITY
-ISF_LEAD = 20e-9                  # at slow the frequency still rises 0.4 MHz from 20 to 25 ns and 0.1 MHz a 10 ns after
+ISF_LEAD = 16e-9                  # at slow the frequency still rises 0.4 MHz from 16 to 25 ns, which the drift takes
 ISF_KICKS = 6
 ISF_SPACING = 25 + 5 / 6          # cycles between kicks, near 2.5 recovery time constants at slow; the fraction
                                   # places the six kicks at six even phases
@@ -28,8 +28,8 @@ LATE_SHARE = 0.3                  # of each interval, for the check that a read 
 DECAYS = np.linspace(0.4e-9, 4e-9, 37)
 
 # CONTROL LINES AND CODE PULSES
-# After the last kick has settled each fast line takes a current pulse in turn, and then fine bit 2 and the low
-# half pla are toggled and restored. A pulse moves the phase by the gain times the area of the line's deviation,
+# After the last kick has settled, fine bit 2 and the low half pla are toggled and restored, and then each fast
+# line takes a current pulse in turn. A pulse moves the phase by the gain times the area of the line's deviation,
 # so the fit regresses the phase on the integral of each line's measured deviation. vpin relaxes over several
 # nanoseconds and its pulse traded with the drift polynomial, so it takes a held step last, fitted on its own
 # stretch. Held steps between kicks were tried first, and the kicks' recovery terms then traded with the ramps.
@@ -47,8 +47,8 @@ LINE_SPACING = 3e-9
 LINE_PULSE = 2e-9
 CODE_SPACING = 3.5e-9             # a code toggle also kicks its bank's vbias
 CODE_PULSE = 2.5e-9
-HELD_SPACING = 1e-9               # from the end of the last code toggle to the held step
-HELD_TAIL = 10e-9
+HELD_SPACING = 1e-9               # from the end of the last pulse to the held step
+HELD_TAIL = 8e-9
 LINE_DRIFT_ORDER = 3
 HELD_DRIFT_ORDER = 2
 
@@ -143,15 +143,15 @@ def kick_times(period):
 
 
 def step_times(period):
-    """Start and end of every line pulse, then every code toggle, from one kick spacing after the last kick, and
-    last the held line's step, which ends with the deck."""
+    """Start and end of every code toggle and then every line pulse, from one kick spacing after the last kick,
+    and last the held line's step, which ends with the deck."""
     start = kick_times(period)[-1] + ISF_SPACING * period
+    times = {name: (start + index * CODE_SPACING, start + index * CODE_SPACING + CODE_PULSE)
+             for index, name in enumerate(CODE_LINES)}
+    start += len(CODE_LINES) * CODE_SPACING
     pulsed = [name for name in LINES if name != HELD_LINE]
-    times = {name: (start + index * LINE_SPACING, start + index * LINE_SPACING + LINE_PULSE)
-             for index, name in enumerate(pulsed)}
-    start += len(pulsed) * LINE_SPACING
-    times |= {name: (start + index * CODE_SPACING, start + index * CODE_SPACING + CODE_PULSE)
-              for index, name in enumerate(CODE_LINES)}
+    times |= {name: (start + index * LINE_SPACING, start + index * LINE_SPACING + LINE_PULSE)
+              for index, name in enumerate(pulsed)}
     start = max(end for _, end in times.values()) + HELD_SPACING
     return times | {HELD_LINE: (start, start + HELD_TAIL)}
 
@@ -315,9 +315,9 @@ def late_read(time, difference, kicks, fit, end=None):
 
 
 def settled_share(fit, spacing):
-    """Largest share of a kick's settled step that its decaying term still holds when the next kick comes."""
+    """Largest decaying term left when the next kick comes, as a share of the steps' rms."""
     left = np.abs(fit["transients"]) * math.exp(-spacing / fit["decay_s"])
-    return float(np.max(left / np.abs(fit["steps"])))
+    return float(np.max(left) / np.sqrt(np.mean(fit["steps"] ** 2)))
 
 
 def fourier_fit(phases, values, harmonics=ISF_HARMONICS):

@@ -92,7 +92,7 @@ def test_phase_fit_without_enough_cycles_fails():
 
 def test_settled_share_of_a_slow_transient():
     fit = {"transients": np.array([0.002, -0.004]), "steps": np.array([0.02, 0.01]), "decay_s": 1e-9}
-    assert noise.settled_share(fit, 2e-9) == pytest.approx(0.4 * math.exp(-2), rel=1e-9)
+    assert noise.settled_share(fit, 2e-9) == pytest.approx(0.004 * math.exp(-2) / math.sqrt(2.5e-4), rel=1e-9)
 
 
 def test_line_integral_known_area_and_missing_baseline():

@@ -13,9 +13,9 @@ from tank import KICK, control_sources, tank_instances
 BOLTZMANN = 1.380649e-23
 
 # IMPULSE SENSITIVITY
-ISF_LEAD = 16e-9                  # at slow the frequency still rises 0.4 MHz from 16 to 25 ns, which the drift takes
+ISF_LEAD = 20e-9                  # at slow the frequency still rises 0.4 MHz from 20 to 25 ns, which the drift takes
 ISF_KICKS = 6
-ISF_SPACING = 25 + 5 / 6          # cycles between kicks, near 2.5 recovery time constants at slow; the fraction
+ISF_SPACING = 21 + 5 / 6          # cycles between kicks, about two recovery time constants at slow; the fraction
                                   # places the six kicks at six even phases
 ISF_CURRENT = 2.5e-3              # 8 ps flat plus 2 ps edges gives 20 fC, about 2% of the tank charge
 ISF_CHARGE = ISF_CURRENT * 8e-12
@@ -27,30 +27,23 @@ LATE_SHARE = 0.3                  # of each interval, for the check that a read 
 # decaying term with one time constant for all, chosen from this grid by the fit's residual.
 DECAYS = np.linspace(0.4e-9, 4e-9, 37)
 
-# CONTROL LINES AND CODE PULSES
-# After the last kick has settled, fine bit 2 and the low half pla are toggled and restored, and then each fast
-# line takes a current pulse in turn. A pulse moves the phase by the gain times the area of the line's deviation,
-# so the fit regresses the phase on the integral of each line's measured deviation. vpin relaxes over several
-# nanoseconds and its pulse traded with the drift polynomial, so it takes a held step last, fitted on its own
-# stretch. Held steps between kicks were tried first, and the kicks' recovery terms then traded with the ramps.
+# CONTROL LINES AND CODE STEPS
+# After the last kick has settled, each change below is held for one segment between two segments of the
+# operating state, and the frequency is read in the last part of every segment, so a linear drift cancels. Fine
+# bit 2 and the low half pla are toggled, and each line takes a current step. Pulses on every line with a fit of the
+# phase to each line's integrated deviation were tried first: vpin's slow relaxation and the code toggles' vbias
+# kicks traded with the drift polynomial, and the gains moved by a factor of two between runs.
 LINES = {                         # name: node, step current (A), 5 to 10 mV on each line at slow
     "tail_gate": ("xcore.line", 20e-6),
     "fine_vbias": ("xfine.vbias", 7.5e-6),
     "prop_vbias": ("xprop.vbias", 7.5e-6),
     "vpin": ("vpin", 20e-6),
 }
-HELD_LINE = "vpin"
-CODE_LINES = {"fine_bit2": "xfine.ctrl2", "prop_half": "xprop.ctrla"}   # bit 2 and the low half pla, stepped
+CODE_LINES = {"fine_bit2": "xfine.ctrl2", "prop_half": "xprop.ctrla"}   # bit 2 and the low half pla
 FINE_STEP_BIT = 2                 # four minimum cells, so its step is four LSBs
-BASELINE_CYCLES = 5               # a line's level before its step
-LINE_SPACING = 3e-9
-LINE_PULSE = 2e-9
-CODE_SPACING = 3.5e-9             # a code toggle also kicks its bank's vbias
-CODE_PULSE = 2.5e-9
-HELD_SPACING = 1e-9               # from the end of the last pulse to the held step
-HELD_TAIL = 8e-9
-LINE_DRIFT_ORDER = 3
-HELD_DRIFT_ORDER = 2
+SETTLE = 1e-9                     # the tail line settles in 0.2 ns, a vbias step in about 1 ns
+SETTLE_SLOW = {"fine_bit2": 1.5e-9, "prop_half": 1.5e-9, "vpin": 4e-9}   # the code's vbias kick; vpin's relaxation
+WINDOW = 1e-9
 
 # DEVICE NOISE
 PHASES = 12                       # bias points over one running cycle
@@ -142,18 +135,20 @@ def kick_times(period):
     return [ISF_LEAD + index * ISF_SPACING * period for index in range(ISF_KICKS)]
 
 
-def step_times(period):
-    """Start and end of every code toggle and then every line pulse, from one kick spacing after the last kick,
-    and last the held line's step, which ends with the deck."""
+def segments(period):
+    """(change, start, window open, end) of every segment from one kick spacing after the last kick: the operating
+    state (change None) and each change of CODE_LINES and LINES in turn, with the operating state between them."""
     start = kick_times(period)[-1] + ISF_SPACING * period
-    times = {name: (start + index * CODE_SPACING, start + index * CODE_SPACING + CODE_PULSE)
-             for index, name in enumerate(CODE_LINES)}
-    start += len(CODE_LINES) * CODE_SPACING
-    pulsed = [name for name in LINES if name != HELD_LINE]
-    times |= {name: (start + index * LINE_SPACING, start + index * LINE_SPACING + LINE_PULSE)
-              for index, name in enumerate(pulsed)}
-    start = max(end for _, end in times.values()) + HELD_SPACING
-    return times | {HELD_LINE: (start, start + HELD_TAIL)}
+    changes = [None]
+    for name in list(CODE_LINES) + list(LINES):
+        changes += [name, None]
+    found = []
+    for index, name in enumerate(changes):
+        before = changes[index - 1] if index else None
+        settle = max(SETTLE_SLOW.get(name, SETTLE), SETTLE_SLOW.get(before, SETTLE))
+        found.append((name, start, start + settle, start + settle + WINDOW))
+        start += settle + WINDOW
+    return found
 
 
 def bias_moments(period):
@@ -163,20 +158,22 @@ def bias_moments(period):
 
 
 def isf_deck(corner, coarse, fine, tail, period, held):
-    kicks, steps, moments = kick_times(period), step_times(period), bias_moments(period)
-    stop = steps[HELD_LINE][1]
+    kicks, plan, moments = kick_times(period), segments(period), bias_moments(period)
+    stop = plan[-1][3]
     operating = step(coarse, fine)
-    schedule = [(0.0, operating),
-                (steps["fine_bit2"][0], step(coarse, fine ^ (1 << FINE_STEP_BIT))), (steps["fine_bit2"][1], operating),
-                (steps["prop_half"][0], step(coarse, fine, PARKED | {"pla": 1 - PARKED["pla"]})),
-                (steps["prop_half"][1], operating)]
+    toggled = {"fine_bit2": step(coarse, fine ^ (1 << FINE_STEP_BIT)),
+               "prop_half": step(coarse, fine, PARKED | {"pla": 1 - PARKED["pla"]})}
+    schedule = [(0.0, operating)]
+    for name, start, _, end in plan:
+        if name in CODE_LINES:
+            schedule += [(start, toggled[name]), (end, operating)]
     lines = deck_head(corner, "* tank with charge kicks and control-line steps") + tank_instances()
     lines += control_sources(corner, schedule, tail)
     lines += [f"ikick tankp tankn pulse(0 {KICK:.4g} 0.1n 20p 20p 100p 1)", kick_source(kicks)]
     for index, (name, (node, current)) in enumerate(LINES.items()):
-        start, end = steps[name]
-        tail = "" if name == HELD_LINE else f" {end:.6e} {current:.4g} {end + EDGE:.6e} 0"
-        lines.append(f"istep{index} 0 {node} pwl(0 0 {start:.6e} 0 {start + EDGE:.6e} {current:.4g}{tail})")
+        _, start, _, end = next(segment for segment in plan if segment[0] == name)
+        lines.append(f"istep{index} 0 {node} pwl(0 0 {start:.6e} 0 {start + EDGE:.6e} {current:.4g} {end:.6e} "
+                     f"{current:.4g} {end + EDGE:.6e} 0)")
     watched = [node for node, _ in LINES.values()] + list(CODE_LINES.values())
     lines += [
         ".control",
@@ -189,7 +186,7 @@ def isf_deck(corner, coarse, fine, tail, period, held):
     for index, moment in enumerate(moments):
         lines += [f"meas tran hold_{index}_{number} find v({node}) at={moment:.6e}" for number, node in enumerate(held)]
     lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", kicks, steps, moments
+    return "\n".join(lines) + "\n", kicks, plan, moments
 
 
 def read_held(log, count, phases):
@@ -277,34 +274,39 @@ def phase_fit(time, difference, kicks, decays=DECAYS, skip=ISF_SKIP, end=None):
     }
 
 
-def line_integral(time, values, start, period):
-    """Integral from start (V s) of a line's deviation from its mean over the BASELINE_CYCLES before start."""
-    before = (time >= start - BASELINE_CYCLES * period) & (time < start)
-    if before.sum() < 10:
-        raise BenchFailure(f"a line has {before.sum()} samples before its step at {start * 1e9:.3f} ns")
-    deviation = np.where(time >= start, values - np.mean(values[before]), 0.0)
-    integral = np.r_[0.0, np.cumsum(0.5 * (deviation[1:] + deviation[:-1]) * np.diff(time))]
-    return integral, deviation
-
-
-def line_fit(time, difference, lines, begin, period, leftover=None, end=math.inf, order=LINE_DRIFT_ORDER):
-    """Frequency gain (Hz/V) of every pulsed or stepped line. The zero crossings from begin to end are fitted with
-    a polynomial drift and the integral of each line's deviation from its level before its pulse. lines maps a
-    name to (start, values on time). leftover, a (time, decay) pair, adds the decaying term of the last kick."""
+def window_frequency(time, difference, begin, end):
+    """Frequency from a straight line through every zero crossing in the window, with the falling crossings'
+    offset fitted."""
     crossings, falling, count, _ = zero_crossings(time, difference)
-    keep = (crossings >= begin) & (crossings < end)
-    crossings, falling, count = crossings[keep], falling[keep], count[keep]
-    if crossings.size < 10 * (len(lines) + order + 2):
-        raise BenchFailure(f"{crossings.size} zero crossings are too few for {len(lines)} lines")
-    columns = drift_columns(count, order) + [falling]
-    for start, values in lines.values():
-        integral, _ = line_integral(time, values, start, period)
-        columns.append(np.interp(crossings, time, integral))
-    if leftover:
-        columns.append(np.exp(-(crossings - leftover[0]) / leftover[1]))
-    solution, residual = solve(columns, crossings)
-    gains = -solution[order + 2:order + 2 + len(lines)] / period
-    return dict(zip(lines, gains.tolist())), float(np.sqrt(np.mean(residual ** 2)))
+    inside = (crossings >= begin) & (crossings < end)
+    if inside.sum() < 6:
+        raise BenchFailure(f"{inside.sum()} zero crossings in the window at {begin * 1e9:.3f} ns")
+    solution, _ = solve([np.ones(inside.sum()), count[inside] - count[inside][0], falling[inside]], crossings[inside])
+    return 0.5 / solution[1]
+
+
+def window_mean(time, values, begin, end):
+    inside = (time >= begin) & (time < end)
+    if inside.sum() < 10:
+        raise BenchFailure(f"{inside.sum()} samples in the window at {begin * 1e9:.3f} ns")
+    return float(np.mean(values[inside]))
+
+
+def segment_steps(time, difference, plan, lines):
+    """Frequency step (Hz) of every change against the mean of the operating segments on either side, and each
+    watched line's step (V) the same way. lines maps a name to its values on time."""
+    frequency = [window_frequency(time, difference, opened, end) for _, _, opened, end in plan]
+    steps, swings = {}, {}
+    for index, (name, _, opened, end) in enumerate(plan):
+        if name is None:
+            continue
+        if index == 0 or index + 1 >= len(plan) or plan[index - 1][0] or plan[index + 1][0]:
+            raise BenchFailure(f"the change {name} has no operating segment on each side")
+        steps[name] = frequency[index] - 0.5 * (frequency[index - 1] + frequency[index + 1])
+        level = lines[name]
+        around = [window_mean(time, level, *plan[side][2:]) for side in (index - 1, index + 1)]
+        swings[name] = window_mean(time, level, opened, end) - 0.5 * sum(around)
+    return steps, swings
 
 
 def late_read(time, difference, kicks, fit, end=None):
@@ -771,8 +773,8 @@ def noise_sources(corner, folder, tail=None, codes=None, lsb_hz=None):
     free_white_fm_hz2_per_hz, free_flicker_corner_hz, free_phase_noise_1mhz_dbc
                              the same for the free oscillator with its control lines, a white plus 1/f fit from
                              10 kHz to 10 MHz: the figures for a noisy model run with one oscillator source
-    line_gains_hz_per_v      frequency gain of each control line (LINES) and of the toggled code lines, from the
-                             pulses in the kick deck; line_swings_v each pulse's deviation at its end
+    line_gains_hz_per_v      frequency gain of each control line (LINES), from its step in the kick deck;
+                             line_swings_v each step's size on its line (code lines too)
     line_grid_hz, line_noise_v2_per_hz, line_fm_hz2_per_hz
                              each control line's voltage noise from .noise (mean over LINE_PHASES) and its frequency
                              noise through its gain, on the grid
@@ -808,7 +810,7 @@ def noise_sources(corner, folder, tail=None, codes=None, lsb_hz=None):
     # Kick deck and detector side by side
     driven = set(step(coarse, fine)) | set(tail_lines(tail)) | {"amp_en", "vdd", "en", "tankp", "tankn", "0"}
     held = held_nodes(corner.netlist.read_text(), tank_instances(), driven)
-    deck, kicks, steps, moments = isf_deck(corner, coarse, fine, tail, 1 / F_LO, held)
+    deck, kicks, plan, moments = isf_deck(corner, coarse, fine, tail, 1 / F_LO, held)
     log, detector = parallel([(ngspice, (corner, folder / "isf", deck)),
                               (detector_noise, (corner, folder / "detector"))])
     watched = [node for node, _ in LINES.values()] + list(CODE_LINES.values())
@@ -816,9 +818,9 @@ def noise_sources(corner, folder, tail=None, codes=None, lsb_hz=None):
                                                            repeated="last")
     values = read_held(log, len(held), PHASES)
 
-    # Settled kicks on their own stretch, then the line and code pulses on theirs
+    # Settled kicks on their own stretch, then the code and line steps
     names = list(LINES) + list(CODE_LINES)
-    first = min(start for start, _ in steps.values())
+    first = plan[0][1]
     difference = positive - negative
     fit = phase_fit(time, difference, kicks, end=first)
     period = fit["period"]
@@ -827,20 +829,9 @@ def noise_sources(corner, folder, tail=None, codes=None, lsb_hz=None):
     fitted_rms = float(np.sqrt(np.mean((sensitivity - fourier_value(coefficients, fit["phases"])) ** 2)))
     settled = settled_share(fit, ISF_SPACING * period)
     late = late_read(time, difference, kicks, fit, end=first)
-    lines = {name: (steps[name][0], level) for name, level in zip(names, levels)}
-    held_start = steps[HELD_LINE][0]
-    pulsed = {name: line for name, line in lines.items() if name != HELD_LINE}
-    gains, line_residual = line_fit(time, difference, pulsed, first - BASELINE_CYCLES * period, period,
-                                    (kicks[-1], fit["decay_s"]), end=held_start)
-    held_gain, held_residual = line_fit(time, difference, {HELD_LINE: lines[HELD_LINE]},
-                                        held_start - BASELINE_CYCLES * period, period, order=HELD_DRIFT_ORDER)
-    gains |= held_gain
-    swings = {}
-    for name, level in zip(names, levels):
-        start, end = steps[name]
-        _, deviation = line_integral(time, level, start, period)
-        swings[name] = float(np.mean(deviation[(time > end - BASELINE_CYCLES * period) & (time < end)]))
-    code_steps = {name: gains[name] * swings[name] for name in CODE_LINES}
+    frequency_steps, swings = segment_steps(time, difference, plan, dict(zip(names, levels)))
+    gains = {name: frequency_steps[name] / swings[name] for name in LINES}
+    code_steps = {name: frequency_steps[name] for name in CODE_LINES}
 
     # Device noise at the running cycle
     bias_phases = moment_phases(time, difference, moments)
@@ -876,7 +867,6 @@ def noise_sources(corner, folder, tail=None, codes=None, lsb_hz=None):
         "free_phase_noise_1mhz_dbc": level_1mhz(float(np.interp(6.0, np.log10(grid), total))),
         "line_gains_hz_per_v": gains,
         "line_swings_v": swings,
-        "line_fit_residual_s": max(line_residual, held_residual),
         "line_grid_hz": grid.tolist(),
         "line_noise_v2_per_hz": {name: density.tolist() for name, density in line_noise.items()},
         "line_fm_hz2_per_hz": line_fm,

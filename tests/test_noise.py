@@ -20,7 +20,7 @@ def synthetic_tank(kicks, steps, transients=None, decay=1.5e-9, lines=(), drift=
     """Differential tank voltage whose phase steps by the given radians at each kick, with a decaying part that
     vanishes as it settles, a slow drift and, for each (start, end, volts, gain) line, a pulse of volts from start
     to end that moves the frequency by gain Hz/V. Returns time, voltage and each line's voltage."""
-    stop = stop or max(end for _, end in noise.step_times(PERIOD).values())
+    stop = stop or noise.segments(PERIOD)[0][1]
     time = np.arange(0, stop, PERIOD / 50)
     phase = 2 * np.pi * time / PERIOD * (1 + drift * time / stop)
     transients = transients if transients is not None else np.zeros(len(kicks))
@@ -42,7 +42,7 @@ def test_phase_fit_reads_settled_steps():
     steps = 0.02 * np.sin(np.arange(len(kicks))) + 0.005
     transients = 0.004 * np.cos(np.arange(len(kicks)))
     time, difference, _ = synthetic_tank(kicks, steps, transients)
-    first = min(start for start, _ in noise.step_times(PERIOD).values())
+    first = noise.segments(PERIOD)[0][1]
     fit = noise.phase_fit(time, difference, kicks, end=first)
     assert fit["steps"] == pytest.approx(steps, abs=5e-4)
     assert fit["transients"] == pytest.approx(transients, abs=1e-3)
@@ -53,21 +53,34 @@ def test_phase_fit_reads_settled_steps():
     assert np.allclose(np.angle(np.exp(1j * (fit["phases"] - chirp))), 0, atol=0.15)
 
 
-def test_line_fit_reads_pulse_gains():
-    kicks = noise.kick_times(PERIOD)
-    pulses = noise.step_times(PERIOD)
-    known = {"vpin": -1.3e8, "tail_gate": -1.5e8, "fine_vbias": 1e7, "prop_vbias": -1.2e7, "fine_bit2": 5e5,
-             "prop_half": 1e5}
-    lines = [(*pulses[name], -1.14 if name in noise.CODE_LINES else 0.01, gain) for name, gain in known.items()]
-    time, difference, voltages = synthetic_tank(kicks, [0.01] * len(kicks), lines=lines, drift=5e-5)
-    first = min(start for start, _ in pulses.values())
-    gains, residual = noise.line_fit(time, difference, {name: (pulses[name][0], level) for name, level in
-                                                        zip(known, voltages)}, first - 1e-9, PERIOD)
-    for name, gain in known.items():
-        assert gains[name] == pytest.approx(gain, rel=0.02), name
-    assert residual < 1e-15
+def test_segment_steps_cancel_a_linear_drift():
+    plan = noise.segments(PERIOD)
+    changes = {"fine_bit2": -0.6e6, "prop_half": -0.11e6, "tail_gate": -0.8e6, "fine_vbias": 0.1e6,
+               "prop_vbias": -0.05e6, "vpin": -0.7e6}
+    time = np.arange(plan[0][1] - 1e-9, plan[-1][3], PERIOD / 50)
+    frequency = 4.8e9 + 2e12 * (time - time[0])
+    levels = {name: np.full_like(time, 0.5) for name in changes}
+    for name, begin, _, end in plan:
+        if name:
+            inside = (time >= begin) & (time < end)
+            frequency[inside] += changes[name]
+            levels[name][inside] += 0.01 if name in noise.LINES else -1.14
+    phase = 2 * np.pi * np.r_[0.0, np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time))]
+    steps, swings = noise.segment_steps(time, np.sin(phase), plan, levels)
+    for name, change in changes.items():
+        assert steps[name] == pytest.approx(change, abs=5e3), name
+    assert swings["tail_gate"] == pytest.approx(0.01, rel=1e-6)
+    assert swings["prop_half"] == pytest.approx(-1.14, rel=1e-6)
     with pytest.raises(BenchFailure):
-        noise.line_fit(time, difference, {"vpin": (pulses["vpin"][0], voltages[0])}, time[-1] - 1e-9, PERIOD)
+        noise.segment_steps(time, np.sin(phase), plan[:2], levels)
+
+
+def test_window_frequency_needs_crossings():
+    time = np.arange(0, 5e-9, PERIOD / 50)
+    difference = np.sin(2 * np.pi * 4.9e9 * time)
+    assert noise.window_frequency(time, difference, 1e-9, 3e-9) == pytest.approx(4.9e9, rel=1e-6)
+    with pytest.raises(BenchFailure):
+        noise.window_frequency(time, difference, 1e-9, 1.3e-9)
 
 
 def test_phase_fit_sign_of_advance():
@@ -93,16 +106,6 @@ def test_phase_fit_without_enough_cycles_fails():
 def test_settled_share_of_a_slow_transient():
     fit = {"transients": np.array([0.002, -0.004]), "steps": np.array([0.02, 0.01]), "decay_s": 1e-9}
     assert noise.settled_share(fit, 2e-9) == pytest.approx(0.004 * math.exp(-2) / math.sqrt(2.5e-4), rel=1e-9)
-
-
-def test_line_integral_known_area_and_missing_baseline():
-    time = np.linspace(0, 10e-9, 10001)
-    values = 0.3 + 2e-3 * (time >= 5e-9)
-    integral, deviation = noise.line_integral(time, values, 5e-9, PERIOD)
-    assert integral[-1] == pytest.approx(2e-3 * 5e-9, rel=1e-3)
-    assert deviation[-1] == pytest.approx(2e-3)
-    with pytest.raises(BenchFailure):
-        noise.line_integral(time[time > 4.99e-9], values[time > 4.99e-9], 5e-9, PERIOD)
 
 
 def test_moment_phases_quarter_cycle():
@@ -331,7 +334,7 @@ def test_late_read_agrees_on_a_settled_tank():
     steps = 0.02 * np.cos(np.arange(len(kicks)))
     transients = 0.006 * np.sin(np.arange(len(kicks)) + 0.5)
     time, difference, _ = synthetic_tank(kicks, steps, transients)
-    first = min(start for start, _ in noise.step_times(PERIOD).values())
+    first = noise.segments(PERIOD)[0][1]
     fit = noise.phase_fit(time, difference, kicks, end=first)
     assert noise.late_read(time, difference, kicks, fit, end=first) < 1e-3
     # A fit that ignores the recovery reads steps that the settled crossings disagree with
@@ -348,17 +351,17 @@ class StubCorner:
 
 def test_isf_deck_places_every_event_and_measure():
     held = ["vpin", "xcore.line", "xcore.tail"]
-    deck, kicks, steps, moments = noise.isf_deck(StubCorner(), 10, 133, 7, PERIOD, held)
+    deck, kicks, plan, moments = noise.isf_deck(StubCorner(), 10, 133, 7, PERIOD, held)
     assert len(re.findall(r"^meas tran hold_", deck, re.M)) == len(held) * noise.PHASES
     assert deck.count("istep") == len(noise.LINES)
-    starts = [start for start, _ in steps.values()]
-    assert starts == sorted(starts)
+    starts = [start for _, start, _, _ in plan]
     assert starts[0] >= kicks[-1] + noise.ISF_SPACING * PERIOD * 0.999
-    assert all(end < later for (_, end), later in zip(steps.values(), starts[1:]))
+    assert [end for _, _, _, end in plan[:-1]] == pytest.approx(starts[1:], abs=1e-15)
+    assert [name for name, _, _, _ in plan[1::2]] == list(noise.CODE_LINES) + list(noise.LINES)
+    assert all(name is None for name, _, _, _ in plan[::2])
     pulses = re.findall(r"^istep\d+ 0 \S+ pwl\(((?:\S+ \S+ ?){5})\)$", deck, re.M)
-    stepped = re.findall(r"^istep\d+ 0 vpin pwl\(((?:\S+ \S+ ?){3})\)$", deck, re.M)
-    assert (len(pulses), len(stepped)) == (len(noise.LINES) - 1, 1)
-    assert re.search(r"^tran \S+ (\S+)", deck, re.M)[1] == f"{steps[noise.HELD_LINE][1]:.6e}"
+    assert len(pulses) == len(noise.LINES)
+    assert re.search(r"^tran \S+ (\S+)", deck, re.M)[1] == f"{plan[-1][3]:.6e}"
     assert moments[-1] < kicks[0]
     assert "option klu" in deck
     with pytest.raises(ValueError):

@@ -7,10 +7,7 @@ import numpy as np
 import measure
 from decks import CODES, DIVIDE, EDGE, F_LO, F_REF, PARKED, TMAX, BenchFailure, deck_head, ngspice, parallel, preset_codes, \
     step, tail_lines
-from loop import LSB_GUESS
 from tank import KICK, control_sources, tank_instances
-
-BOLTZMANN = 1.380649e-23
 
 # IMPULSE SENSITIVITY
 ISF_LEAD = 20e-9                  # at slow the frequency still rises 0.4 MHz from 20 to 25 ns, which the drift takes
@@ -23,16 +20,15 @@ ISF_SKIP = 1.0                    # cycles after a kick left out of the fit
 ISF_HARMONICS = 2                 # five coefficients from six kicks
 DRIFT_ORDER = 4
 LATE_SHARE = 0.3                  # of each interval, for the check that a read phase has settled
-# A kick leaves a phase transient through the amplitude's recovery (about 1.5 ns at slow). Each kick gets its own
+# A kick leaves a phase transient through the amplitude's recovery (about 2 ns at slow). Each kick gets its own
 # decaying term with one time constant for all, chosen from this grid by the fit's residual.
 DECAYS = np.linspace(0.4e-9, 4e-9, 37)
 
 # CONTROL LINES AND CODE STEPS
-# After the last kick has settled, each change below is held for one segment between two segments of the
-# operating state, and the frequency is read in the last part of every segment, so a linear drift cancels. Fine
-# bit 2 and the low half pla are toggled, and each line takes a current step. Pulses on every line with a fit of the
-# phase to each line's integrated deviation were tried first: vpin's slow relaxation and the code toggles' vbias
-# kicks traded with the drift polynomial, and the gains moved by a factor of two between runs.
+# After the last kick has settled, each change is held for one segment between two segments of the operating
+# state, and the frequency is read at the end of every segment, so a linear drift cancels. A fit of the phase to
+# pulses on the lines was tried first and its gains moved by a factor of two between runs, because vpin's slow
+# relaxation traded with the drift polynomial.
 LINES = {                         # name: node, step current (A), 5 to 10 mV on each line at slow
     "tail_gate": ("xcore.line", 20e-6),
     "fine_vbias": ("xfine.vbias", 7.5e-6),
@@ -42,7 +38,7 @@ LINES = {                         # name: node, step current (A), 5 to 10 mV on 
 CODE_LINES = {"fine_bit2": "xfine.ctrl2", "prop_half": "xprop.ctrla"}   # bit 2 and the low half pla
 FINE_STEP_BIT = 2                 # four minimum cells, so its step is four LSBs
 SETTLE = 1e-9                     # the tail line settles in 0.2 ns, a vbias step in about 1 ns
-SETTLE_SLOW = {"fine_bit2": 1.5e-9, "prop_half": 1.5e-9, "vpin": 4e-9}   # the code's vbias kick; vpin's relaxation
+SETTLE_SLOW = {"fine_bit2": 1.5e-9, "prop_half": 1.5e-9, "vpin": 4e-9}   # a code change kicks vbias; vpin relaxes
 WINDOW = 1e-9
 
 # DEVICE NOISE
@@ -54,7 +50,7 @@ FLICKER_FIT = (1e3, 100e3)        # offsets where the tank current's excess over
 
 # DETECTOR
 DETECTOR_APERTURE = 15e-12        # integration window of the sense amplifier (bbpd aperture trim)
-DETECTOR_BAND = (1e6, 1e12, 4)      # the aperture's sinc reaches its first zero at 67 GHz
+DETECTOR_BAND = (1e6, 1e12, 4)    # the aperture's sinc reaches its first zero at 67 GHz
 DETECTOR_STOP = 2e-9
 DECISION_SHARE = 0.75             # of vdd on the sense amplifier's input drains, for its decision point
 
@@ -770,7 +766,7 @@ def noise_sources(corner, folder, tail=None, codes=None, lsb_hz=None):
                              their white FM
     vco_flicker_fm_hz3_per_hz  that flicker FM as K in K/f (Hz^2/Hz at f)
     vco_phase_noise_1mhz_dbc L(1 MHz) of the tank devices alone, white and flicker (dBc/Hz)
-    free_white_fm_hz2_per_hz, free_flicker_corner_hz, free_phase_noise_1mhz_dbc
+    free_white_fm_hz2_per_hz, free_flicker_fm_hz3_per_hz, free_flicker_corner_hz, free_phase_noise_1mhz_dbc
                              the same for the free oscillator with its control lines, a white plus 1/f fit from
                              10 kHz to 10 MHz: the figures for a noisy model run with one oscillator source
     line_gains_hz_per_v      frequency gain of each control line (LINES), from its step in the kick deck;
@@ -795,7 +791,8 @@ def noise_sources(corner, folder, tail=None, codes=None, lsb_hz=None):
     prop_half_hz             frequency step of one low-gear proportional half, from the kick deck
     detector_hysteresis_s    not returned: a caller that has measured it at the corner may add it, and the
                              behavioural loop then uses it in place of DETECTOR_HYSTERESIS
-    decks                    the decks that made the figures, with their folders
+    decks                    the decks that made the figures, with their folders (scan is None: the codes come
+                             from the preset table of make loop-codes)
     """
     folder.mkdir(parents=True, exist_ok=True)
     if codes is None:

@@ -43,7 +43,7 @@ def settling(record, path):
 
 
 def phase_noise(record, path):
-    figure, axes = plt.subplots(figsize=(5.6, 3.8), dpi=110)
+    figure, axes = plt.subplots(figsize=(5.6, 3.8), dpi=100)
     offsets = record["offsets_hz"]
     for name, level in record["levels_dbc"].items():
         if name == "sum":
@@ -53,7 +53,8 @@ def phase_noise(record, path):
         else:
             style = {"lw": 0.9}
         axes.semilogx(offsets, level, label=name, **style)
-    axes.set_ylim(-190, -60)
+    axes.set_xlim(offsets[0], 40e6)
+    axes.set_ylim(-180, -70)
     axes.set_xlabel("offset from the carrier (Hz)")
     axes.set_ylabel("L(f) at the LO (dBc/Hz)")
     axes.set_title(f"Bench noise at {record['corner']}: phase noise by source, schematic tank, linearised loop",

@@ -38,7 +38,9 @@ LINES = {                         # name: node, step current (A), 5 to 10 mV on 
 CODE_LINES = {"fine_bit2": "xfine.ctrl2", "prop_half": "xprop.ctrla"}   # bit 2 and the low half pla
 FINE_STEP_BIT = 2                 # four minimum cells, so its step is four LSBs
 SETTLE = 1e-9                     # the tail line settles in 0.2 ns, a vbias step in about 1 ns
-SETTLE_SLOW = {"fine_bit2": 1.5e-9, "prop_half": 1.5e-9, "vpin": 4e-9}   # a code change kicks vbias; vpin relaxes
+# A code change moves the frequency through its varactors' gate resistors with about 1 to 2.6 ns at slow, and
+# overshoots by about half its step when it is restored, so it and the segment after it wait longer.
+SETTLE_SLOW = {"fine_bit2": 4e-9, "prop_half": 4e-9, "vpin": 3e-9}
 WINDOW = 1e-9
 
 # DEVICE NOISE

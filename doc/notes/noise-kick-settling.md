@@ -15,8 +15,8 @@ Two checks are printed. The settled share is the largest decaying term left when
 | 60c7c74 | 6, 29 5/6, 20 ns | 2.1 | 0.719, 0.022 | 0.81 |
 | e626897 | 6, 25 5/6, 20 ns | 2.1 | 0.713, 0.020 | 0.92 |
 | 528b99a | 6, 25 5/6, 16 ns | 2.9 | 0.744, 0.064 | 5.12 |
-| 713bf5b | 6, 21 5/6, 20 ns | 2.3 | 0.720, 0.021 | 1.04 |
+| 713bf5b and f191faf | 6, 21 5/6, 20 ns | 2.3 | 0.720, 0.021 | 1.04 |
 
-The steps are about 14 mrad rms, so the kept layout (713bf5b) reads each settled step to about 1 mrad, and its largest decaying term left at the next kick was 0.098 of the steps' rms. The 16 ns lead was not kept, because the frequency still drifts by about 0.1 MHz a nanosecond there and the fit then traded the decaying terms with the drift. Six kicks carry a Fourier fit with two harmonics, whose error at the kicks was 0.014 rad/pC in the kept run.
+The steps are about 14 mrad rms, so the kept layout reads each settled step to about 1 mrad, and its largest decaying term left at the next kick was 0.098 of the steps' rms. The 16 ns lead was not kept, because the frequency still drifts by about 0.1 MHz a nanosecond there and the fit then traded the decaying terms with the drift. Six kicks carry a Fourier fit with two harmonics, whose error at the kicks was 0.014 rad/pC in the kept run.
 
-Held steps of the control lines between the kicks were tried first (53e617a). The kicks' decaying terms then traded with the lines' frequency ramps, and the late read moved by 9.5 mrad, so the lines now come after the last kick.
+Held steps of the control lines fitted together with the kicks were tried first (53e617a). The kicks' decaying terms then traded with the lines' frequency ramps and the late read moved by 9.5 mrad, so the kicks are now fitted on their own stretch, which ends where the line steps begin.

@@ -5,13 +5,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from decks import Corner, run_bench  # noqa: E402
+from detector_bench import detector  # noqa: E402
 from loop import loop  # noqa: E402
 from noise import noise  # noqa: E402
 from oscillator import model  # noqa: E402
 from power import power  # noqa: E402
 from stress import stress  # noqa: E402
 
-BENCHES = {"model": model, "loop": loop, "noise": noise, "power": power, "stress": stress}
+BENCHES = {"model": model, "detector": detector, "loop": loop, "noise": noise, "power": power, "stress": stress}
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()

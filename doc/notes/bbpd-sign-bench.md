@@ -7,19 +7,19 @@ The planted fault that swaps the detector's inputs in the analog top was caught 
 The bench takes the detector's instance line from the analog top, so it drives the pins as the top wires them, and places it in a deck of its own:
 
 - the reference and the divider come from PWL sources with 40 ps edges through a kit inverter each, as in the detector testbench;
-- each gear line carries its 4 fF wire and one inverter (the varactor driver's input), and `up` its 3 fF wire and one logic input;
+- each gear line carries its 4 fF wire and one inverter, and `up` its 3 fF wire and one logic input (the inverter stands for the varactor driver's `sg13g2_buf_1`, which signoff's netlist does not hold, since it holds only the kit cells that the listed blocks use);
 - div32 carries its 5 fF wire.
 
 Each run is two reference cycles: the first presets a decision and the second is read after its retiming. We first read both ends of a span of ±64 ps about the loop-codes table's flip point, which gives the polarity and proves that the detector resolves. A bisection of 8 runs then finds the flip point after an early preset and after a late one, and their mean is the flip point. The divider edge is then placed 2 ps late for three cycles, 2 ps early for three, and alternately late and early for four more, and each decision is judged against its own offset at the pins. A divider edge later than the flip point must read up. The bench prints `wrong_sign_decisions` and fails if a read is missing or if the placed edges reach the pins more than 0.5 ps off their plan.
 
-| figure (tt, schematic) | clean | inputs swapped |
-|---|---|---|
-| wrong_sign_decisions (of 10) | 0 | 10 |
-| flip point at the pins | −33.37 ps | −32.37 ps |
-| hysteresis | −1.00 ps | −1.00 ps |
-| CPU-minutes | 1.53 | 1.44 |
+| figure (schematic) | tt | tt, inputs swapped | slow | fast |
+|---|---|---|---|---|
+| wrong_sign_decisions (of 10) | 0 | 10 | 0 | 0 |
+| flip point at the pins | −33.37 ps | −32.37 ps | −62.15 ps | −27.95 ps |
+| hysteresis | −1.0 ps | −1.0 ps | −1.0 ps | −0.5 ps |
+| CPU-minutes | 1.53 | 1.43 | 1.46 | 1.60 |
 
-The clean figures come from `signoff sim signoff/pll.toml detector --corner tt` and the swapped ones from the same bench run by hand on a copy of the tree with the fault's patch applied, both on the working tree above 8875507. In the swapped run the gear lines still carried `sg13g2_buf_1` loads, which were then changed to inverters because signoff's netlist holds only the kit cells that the listed blocks use. The flip point differs from the table's −24.1 ps because the divider edge comes from an inverter here and from a TSPC stage in the loop decks. The row runs at tt alone, since the bench takes about 1.5 CPU-minutes a corner and the detector testbench and the loop bench already judge the decisions at every corner.
+Every column comes from `signoff sim signoff/pll.toml detector --corner CORNER` on 41f33a0 or 3d0a199, which hold the same bench, the swapped one on a copy of the tree with the fault's patch applied. The hysteresis is resolved to the bisection's 0.5 ps. The flip point differs from the loop-codes table's (−24.1 ps at tt) because the divider edge comes from an inverter here and from a TSPC stage in the loop decks. The row runs at tt alone, since the bench takes about 1.5 CPU-minutes a corner and the detector testbench and the loop bench already judge the decisions at every corner.
 
 ## What was changed on the way
 

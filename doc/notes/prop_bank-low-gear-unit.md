@@ -50,3 +50,5 @@ The settling run of the varactor testbench (en at 5 ns, then the lines la lb aa 
 | largest excursion | 62.3 mV | 62.0 mV | 57.4 mV | 57.1 mV | 53.8 mV | 53.5 mV |
 
 The longer resistors add less than 0.1 ns, since the settling is set by the acquisition cells, and vbias is back within 1 mV 7.6 ns after the worst change at slow. With either resistor, 1111 to 0000 now takes 0.5 to 1 ns longer than the 5.9 to 6.6 ns recorded in the note on the banks' bias settling, which came from an earlier state of the banks.
+
+The whole varactor testbench at tt on 3d0a199 (`tools/run_deck bench/varactor_tb.sp tt`, schematic, 17 CPU-minutes) ran with no failed measure and no unsettled window. It read the same low-gear and settling figures as the runs above (prop_low_mhz 0.1616, prop 1111 to 0000 in 7.02 ns), with the fine LSB at 0.1375 MHz, the fine range at 37.6 MHz and the acquisition half at 4.19 MHz.

@@ -50,4 +50,4 @@ Joining the gate nodes while keeping one varactor a copy is exact, but it remove
 
 ## Decision
 
-The banks stay written out as copies. The count can be carried exactly only by the device multiplier, which the kit's `sg13_lv_nmos` takes as its own `m` and which no cell of this design may use. Merging the copies would instead need new fingered cells sized for the same steps, and every bank figure would then have to be measured again.
+Fingered cells were not kept. The count is carried instead by the kit device's own multiplier, which is not ngspice's subcircuit multiplier and keeps the device exactly (design note "Fine and proportional banks: each bit's varactors as one kit device with its multiplier").

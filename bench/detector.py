@@ -11,9 +11,10 @@ CLOCK_TO_OUTPUT = 114e-12         # from the clock source to the stage output at
 
 def detector_threshold(corner, centre=None):
     """Sweep the divider edge through the reference edge at 2 ps a cycle and find where the decision flips. The
-    divider edge comes from a TSPC stage with the loads it has in the loop (the div64 stage and the wire), and the
-    reference through the loop's 100 ohm source, so that the edges have their own shapes. The stage's delay moves
-    by tens of picoseconds across the corners, so a short first run measures it and the sweep is aligned to it.
+    divider edge comes from a TSPC stage with the loads it has in the loop (the div64 stage's buffer, the capacitor
+    and the wire), and the reference through the loop's 100 ohm source, so that the edges have their own shapes.
+    The stage's delay moves by tens of picoseconds across the corners, so a short first run measures it and the
+    sweep is aligned to it.
     With a centre (the flip point of the loop-codes table) the sweep spans only CENTRED_SPAN either side of it."""
     sweep = SWEEP if centre is None else (centre + CENTRED_SPAN, centre - CENTRED_SPAN)
     _, offsets, _ = sweep_edges(corner, "threshold_align", 3, 0.0, sweep)
@@ -46,8 +47,11 @@ def sweep_edges(corner, name, cycles, shift, sweep=SWEEP):
         "xclk clk clksrc vdd 0 sg13g2_inv_2",
         f"vrst rst 0 pwl(0 {{vdd}} {first_clock - 0.3 * clock:.6e} {{vdd}} {first_clock - 0.3 * clock + 30e-12:.6e} 0)",
         "xstage clk rst div vdd 0 tspc_div2",
-        "xnext div rst div64 vdd 0 tspc_div2",
+        "xclk64 clk64 div vdd 0 sg13g2_buf_1",
+        "xnext clk64 rst div64 vdd 0 tspc_div2",
+        "xcd32 div 0 cap_cmim w=1.7u l=1.7u",
         "xwire div 0 cparasitic c=5f",
+        "xwclk64 clk64 0 cparasitic c=1f",
         "xpd ref div sel_low sel_acq up pla plb paa pab vdd 0 bbpd",
         "vsl sel_low 0 {vdd}",
         "vsa sel_acq 0 0",

@@ -58,12 +58,15 @@ Xt1 clk2g4 rst q1 vdd_t1 0 tspc_div2
 Xt2 q1 rst q2 vdd_t2 0 tspc_div2
 Xt3 q2 rst q3 vdd_t3 0 tspc_div2
 Xt4 q3 rst div32 vdd_t4 0 tspc_div2
-Xt5 div32 rst div64 vdd_t5 0 tspc_div2
+Xclk64 clk64 div32 vdd_t5 0 sg13g2_buf_1
+Xt5 clk64 rst div64 vdd_t5 0 tspc_div2
+Xcd32 div32 0 cap_cmim w=1.7u l=1.7u
 XCW1 q1 0 cparasitic c=5f
 XCW2 q2 0 cparasitic c=5f
 XCW3 q3 0 cparasitic c=5f
 XCW4 div32 0 cparasitic c=5f
 XCW5 div64 0 cparasitic c=5f
+XCW6 clk64 0 cparasitic c=1f
 
 * DETECTOR AND COUNTER INPUT STAND-INS
 Xload32 div32_load div32 vdd_bias 0 sg13g2_inv_1
@@ -94,6 +97,7 @@ set asleeps = ( 0 0 0 0 0 0 0 0 0 1 )
 set stops = ( 42e-9 42e-9 42e-9 42e-9 42e-9 42e-9 42e-9 42e-9 42e-9 68e-9 )
 set tags = ( nom late f4400 f5200 f4400_a350 f5200_a350 f4400_a620 f5200_a620 a480 wake )
 let runs = 10
+let alternation_max = 0
 let k = 1
 while k <= runs
   set fin = $fins[$&k]
@@ -135,6 +139,24 @@ while k <= runs
   let ratio64 = fin_v/f64
   echo "div32_ratio_$tag = $&ratio32"
   echo "div64_ratio_$tag = $&ratio64"
+
+  * period alternation, the mean step between consecutive div32 periods
+  meas tran t32c when v(div32)=$&vh rise=3 > /dev/null
+  meas tran t32d when v(div32)=$&vh rise=4 > /dev/null
+  meas tran t32e when v(div32)=$&vh rise=5 > /dev/null
+  let p32 = vector(4)
+  let p32[0] = t32c - t32a
+  let p32[1] = t32d - t32c
+  let p32[2] = t32e - t32d
+  let p32[3] = t32b - t32e
+  if vecmin(p32) <= 0
+    echo "Error: div32 rises out of order in run $tag"
+  end
+  let alternation_ps = mean(abs(p32[1,3] - p32[0,2]))*1e12
+  echo "div32_alternation_ps_$tag = $&alternation_ps"
+  if alternation_ps > alternation_max
+    let alternation_max = alternation_ps
+  end
 
   * first div32 edge after reset, in input cycles
   meas tran t32first when v(div32)=$&vh rise=1 td=$&trst_v > /dev/null
@@ -256,6 +278,7 @@ while k <= runs
 
   let k = k + 1
 end
+echo "div32_alternation_ps = $&alternation_max"
 .endc
 
 .end

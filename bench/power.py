@@ -30,7 +30,7 @@ GROUPS = {
     "core": ["xcoil", "xcore"],
     "banks": ["xcoarse", "xfine", "xprop"],
     "buffer": ["xbuf"],
-    "dividers": ["xrail", "xdiv", "xconv", "xt1", "xt2", "xt3", "xt4", "xt5"],
+    "dividers": ["xrail", "xdiv", "xconv", "xt1", "xt2", "xt3", "xt4", "xclk64", "xt5"],
     "detector": ["xpd"],
     "amp_det": ["xamp"],
     "decap": ["xdecap"],

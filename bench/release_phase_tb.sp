@@ -49,12 +49,15 @@ Xt1 clk2g4 rst q1 vdd_t1 0 tspc_div2
 Xt2 q1 rst q2 vdd_t2 0 tspc_div2
 Xt3 q2 rst q3 vdd_t3 0 tspc_div2
 Xt4 q3 rst div32 vdd_t4 0 tspc_div2
-Xt5 div32 rst div64 vdd_t5 0 tspc_div2
+Xclk64 clk64 div32 vdd_t5 0 sg13g2_buf_1
+Xt5 clk64 rst div64 vdd_t5 0 tspc_div2
+Xcd32 div32 0 cap_cmim w=1.7u l=1.7u
 XCW1 q1 0 cparasitic c=5f
 XCW2 q2 0 cparasitic c=5f
 XCW3 q3 0 cparasitic c=5f
 XCW4 div32 0 cparasitic c=5f
 XCW5 div64 0 cparasitic c=5f
+XCW6 clk64 0 cparasitic c=1f
 
 * DETECTOR AND COUNTER INPUT STAND-INS
 Xload32 div32_load div32 vdd_bias 0 sg13g2_inv_1

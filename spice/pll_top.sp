@@ -33,7 +33,13 @@ xt1 d2 div_rst d4 rail vss tspc_div2
 xt2 d4 div_rst d8 rail vss tspc_div2
 xt3 d8 div_rst d16 rail vss tspc_div2
 xt4 d16 div_rst div32 vdd vss tspc_div2
-xt5 div32 div_rst div64 vdd vss tspc_div2
+* The div64 stage's clock input draws more charge from div32 when div64 falls
+* than when it rises, which made consecutive div32 periods alternate by 4.6 ps
+* at tt. The stage is clocked through a kit buffer, and a capacitor on div32
+* puts back the load the buffer took off, so the detector's flip point stays.
+xclk64 clk64 div32 vdd vss sg13g2_buf_1 $ smallest kit buffer, its input load does not depend on div64
+xt5 clk64 div_rst div64 vdd vss tspc_div2
+xcd32 div32 vss cap_cmim w=1.7u l=1.7u $ about 4.3 fF, keeps the mean div32 delay within 0.1 ps
 
 * DETECTOR
 xpd ref div32 sel_low sel_acq up pla plb paa pab vdd vss bbpd
@@ -52,6 +58,7 @@ xwd4 d4 vss cparasitic c=2f
 xwd8 d8 vss cparasitic c=2f
 xwd16 d16 vss cparasitic c=2f
 xwd32 div32 vss cparasitic c=5f
+xwclk64 clk64 vss cparasitic c=1f
 xwd64 div64 vss cparasitic c=5f
 xwpla pla vss cparasitic c=4f
 xwplb plb vss cparasitic c=4f

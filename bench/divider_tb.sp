@@ -154,8 +154,11 @@ while k <= runs
   end
   let alternation_ps = mean(abs(p32[1,3] - p32[0,2]))*1e12
   echo "div32_alternation_ps_$tag = $&alternation_ps"
-  if alternation_ps > alternation_max
-    let alternation_max = alternation_ps
+  * The wake case is left out of the worst, since its first periods still follow the rail's settling.
+  if $asleep = 0
+    if alternation_ps > alternation_max
+      let alternation_max = alternation_ps
+    end
   end
 
   * first div32 edge after reset, in input cycles

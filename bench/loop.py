@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import time
 
 import numpy as np
@@ -235,10 +236,15 @@ def settling(corner, parameters, preset, threshold, edge, period):
 
 CLOSED_CYCLES = 10
 LEAD_TRANSISTORS = 12e-9          # from the kick to the dividers' release; swing and pinning node settle within it
-RAIL_PERIODS = 1.5                # divider periods from release to the count; the clock rail is within 0.2 mV in 6 ns
+COUNT_CYCLES = 32                 # tank cycles a count, one divider period, over which the dividers' pattern averages
+COUNT_START = 19e-9               # from the kick; at tt the tank is then within about 2 kHz of its slow creep
+COUNT_LEVELS = (1, 0, 1)          # the detector's held decision in each count: late, early, late
+SETTLE_COUNT = SETTLE_HALVES["pla"]
+# A lone reference edge decides early while div32 is high and late while it is low. It is placed in these
+# parts of the divider period after a div32 rise, over 300 ps clear of both div32 edges.
+PHASES = {0: (0.05, 0.45), 1: (0.55, 0.95)}
 STEP = 10e-12
 RELEASE_LOGIC = 1e-9
-COUNTED = 2                       # free-running divider periods counted
 MARGIN = 0.2e-9
 
 
@@ -247,17 +253,104 @@ def moving_bits(code):
     return [bit for bit in range(8) if len({((code + shift) >> bit) & 1 for shift in (-1, 0, 1)}) > 1]
 
 
+def centre_of(counts):
+    """Centre frequency and half-step from counts taken with the halves at A, B and A. The first and last A counts
+    are drawn in a line to the B count's time, so a linear drift drops out. counts holds (frequency, time) pairs."""
+    if len(counts) != 3:
+        raise ValueError(f"{len(counts)} counts, three needed (A, B, A)")
+    (first, first_at), (middle, middle_at), (last, last_at) = [(float(f), float(t)) for f, t in counts]
+    if not all(math.isfinite(value) and value > 0 for value in (first, middle, last)):
+        raise ValueError("a count is not a positive frequency")
+    if not first_at < middle_at < last_at:
+        raise ValueError("the counts are not in the order A, B, A")
+    level = first + (last - first) * (middle_at - first_at) / (last_at - first_at)
+    return 0.5 * (level + middle), 0.5 * (level - middle)
+
+
+def period_alternation(*segments):
+    """Mean absolute difference of consecutive periods, over runs of rising edges each taken on its own."""
+    steps = []
+    for edges in segments:
+        edges = np.asarray(edges, dtype=float)
+        if edges.ndim != 1 or edges.size < 4 or not np.all(np.isfinite(edges)):
+            raise ValueError("each run needs at least four finite edges, three periods")
+        periods = np.diff(edges)
+        if np.any(periods <= 0):
+            raise ValueError("edges are not increasing")
+        steps.append(np.abs(np.diff(periods)))
+    if not steps:
+        raise ValueError("no edges")
+    return float(np.mean(np.concatenate(steps)))
+
+
+def count_lines(name, begin):
+    """A count of COUNT_CYCLES tank periods from the first rising crossing after begin. meas rounds its result to
+    seven digits, so the span is measured as one interval (0.15 ppm) rather than as two crossing times."""
+    return ["let tank = v(xdut.tankp) - v(xdut.tankn)",
+            f"meas tran {name}_span trig tank val=0 rise=1 td={begin} targ tank val=0 rise={COUNT_CYCLES + 1} "
+            f"td={begin}",
+            f"meas tran {name}_first when tank=0 rise=1 td={begin}",
+            f"let {name}_hz = {COUNT_CYCLES} / {name}_span",
+            f"let {name}_at = {name}_first + 0.5 * {name}_span"]
+
+
+def decision_lines(level, half, vdd):
+    """One reference edge that sets the detector's held decision to level, at the first time after now that lies
+    in that level's part of the divider period, then a stop after the next count."""
+    low, high = PHASES[level]
+    return [
+        f"meas tran latest when v(div32)={half:.4f} rise=last",
+        f"let earliest = now + {MARGIN:.6e}",
+        f"let base = latest + per * floor((earliest - latest - {low} * per) / per)",
+        "let fire = earliest",
+        f"if earliest - base > {high} * per",
+        f"  let fire = base + per + {low} * per",
+        "end",
+        "let delay = fire - 25p",
+        f"alter @vrefsrc[pulse] = [ 0 {vdd} $&delay 50p 50p 1.5n 1 ]",
+        f"let begin = fire + {SETTLE_COUNT:.6e}",
+        f"let now = begin + {COUNT_CYCLES + 1.5} / a1_hz",
+        "stop when time = $&now",
+        "print fire",
+        "resume",
+    ]
+
+
+def count_control(begin, first_stop, half, vdd):
+    """The deck's control from its first stop, after the first count, to the reference's centre period (per) and
+    the latest divider edge."""
+    return [
+        # COUNTS
+        "set numdgt=15",
+        *count_lines("a1", f"{begin:.6e}"),
+        f"let per = {DIVIDE} / a1_hz",
+        f"let now = {first_stop:.6e}",
+        *decision_lines(COUNT_LEVELS[1], half, vdd),
+        *count_lines("b", "$&begin"),
+        *decision_lines(COUNT_LEVELS[2], half, vdd),
+        *count_lines("a2", "$&begin"),
+        "let level_a = a1_hz + (a2_hz - a1_hz) * (b_at - a1_at) / (a2_at - a1_at)",
+        "let centre = 0.5 * (level_a + b_hz)",
+        f"let per = {DIVIDE} / centre",
+        "print a1_hz a1_at b_hz b_at a2_hz a2_at per",
+        f"meas tran latest when v(div32)={half:.4f} rise=last",
+    ]
+
+
 def transistor_deck(corner, folder, coarse, fine, tail, threshold, period_guess, offsets):
-    """The count and the steps, one after the other. The reference is held low while the oscillator settles and
-    the count runs; then the deck stops, measures its own divider edges and starts the reference, at the counted
-    period, so that the detector sees the divider offset by the first step (positive: divider late). After
-    CLOSED_CYCLES it stops again while the reference is low and moves the reference's phase so that the next
-    divider edge meets it offset by the next step."""
-    # The first stages' clock rail settles on their switching current after the release within about 6 ns, so
-    # the count waits for it. The stages' delay moves about 1 ps a millivolt of rail.
+    """The counts and the steps, one after the other. The reference is held low while the oscillator settles.
+    Lone reference edges set the detector's decision, and with it both low-gear halves, to late, early and late
+    for three counts of the tank, and the reference then starts at the centre of the A and B counts. The first
+    edge comes while the dividers are still held, with div32 low. The deck stops before each later edge, places it
+    from its own divider edges and resumes. After the counts it places the reference so that the detector sees the
+    divider offset by the first step (positive: divider late). After CLOSED_CYCLES it stops again while the
+    reference is low and moves the reference's phase so that the next divider edge meets it offset by the next step."""
     release = LEAD_TRANSISTORS
-    count_from = release + RAIL_PERIODS * period_guess
-    first_stop = release + (RAIL_PERIODS + COUNTED + 1.1) * period_guess
+    begin = COUNT_START
+    first = release - 1e-9
+    if begin - first < SETTLE_COUNT:
+        raise BenchFailure("the first count would start before the halves settle")
+    first_stop = begin + (COUNT_CYCLES + 1.5) * period_guess / DIVIDE
     moving = [FINE_BITS[bit] for bit in moving_bits(fine)]
     # Lines that do not move are held by sources at their codes, since every dac bridge adds time steps.
     tail_lines_on = tail_lines(tail)
@@ -268,14 +361,14 @@ def transistor_deck(corner, folder, coarse, fine, tail, threshold, period_guess,
                                 coarse_preset=coarse, tail_preset=tail, gear=2, hold=0, close_after=0,
                                 held=cosim.held_mask(held), bridged=moving)
     half = corner.vdd / 2
-    stop = first_stop + (len(offsets) * (CLOSED_CYCLES + 1) + 2) * period_guess
+    stop = first_stop + (3 + len(offsets) * (CLOSED_CYCLES + 1) + 2) * period_guess
     lines = deck_head(corner, "* every analog block on transistors with the RTL")
     lines += [
         "vvdd vdd 0 {vdd}",
         "iiref vdd iref 20u",
         "ven en 0 {vdd}",
         "vtail_en tail_en 0 {vdd}",
-        "vrefsrc refsrc 0 pulse(0 {vdd} 1 50p 50p 1n 2n)",
+        f"vrefsrc refsrc 0 pulse(0 {{vdd}} {first - 25e-12:.6e} 50p 50p 1.5n 1)",
         "rref refsrc ref 100",
         f"vrst rst_n 0 pwl(0 0 {RELEASE_LOGIC:.6e} 0 {RELEASE_LOGIC + EDGE:.6e} {{vdd}})",
         f"vdivrst div_rst_src 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + EDGE:.6e} 0)",
@@ -294,19 +387,7 @@ def transistor_deck(corner, folder, coarse, fine, tail, threshold, period_guess,
         "save ref div32 up xdut.pla xdut.plb xdut.tankp xdut.tankn",
         f"stop when time = {first_stop:.6e}",
         f"tran {TMAX:.6e} {stop:.6e} 0 {TMAX:.6e}",
-        # COUNT
-        f"let tnext = {count_from:.6e}",
-        f"let edges = vector({COUNTED + 1})",
-        "let k = 0",
-        f"while k < {COUNTED + 1}",
-        f"  meas tran edge when v(div32)={half:.4f} rise=1 td=$&tnext",
-        "  let edges[k] = edge",
-        "  let tnext = edge + 1n",
-        "  let k = k + 1",
-        "end",
-        f"let per = (edges[{COUNTED}] - edges[0]) / {COUNTED}",
-        f"let latest = edges[{COUNTED}]",
-        f"let now = {first_stop:.6e}",
+        *count_control(begin, first_stop, half, corner.vdd),
     ]
     for index, offset in enumerate(offsets):
         if index:
@@ -342,36 +423,56 @@ def transistor_deck(corner, folder, coarse, fine, tail, threshold, period_guess,
     found = [[float(value) for value in line.split()[1:]] for line in log.splitlines() if line.startswith("placed ")]
     if len(found) != len(offsets):
         raise BenchFailure(f"the deck in {folder} placed its reference {len(found)} times, {len(offsets)} expected")
+    values = {name: printed_values(log, name) for name in ("a1_hz", "a1_at", "b_hz", "b_at", "a2_hz", "a2_at", "per")}
+    if any(len(found_values) != 1 for found_values in values.values()):
+        raise BenchFailure(f"the deck in {folder} did not print its three counts and its period once")
+    decided = printed_values(log, "fire")
+    if len(decided) != 2:
+        raise BenchFailure(f"the deck in {folder} placed {len(decided)} decision edges, 2 expected")
     data = measure.read_wrdata(folder / "run.txt", 6, repeated="last")
-    return data, [target for target, _ in found], found[0][1], count_from
+    counts = [(values[f"{name}_hz"][0], values[f"{name}_at"][0]) for name in ("a1", "b", "a2")]
+    return data, counts, [first] + decided, [target for target, _ in found], values["per"][0]
+
+
+def printed_values(log, name):
+    """Every value that the deck's print wrote for a scalar of that name."""
+    return [float(value) for value in re.findall(rf"^{re.escape(name)} = (\S+)$", log, re.M)]
 
 
 def transistor_run(corner, name, coarse, fine, tail, threshold, period_guess, offsets):
-    """The free-running count, then the closed cycles after each step's placement."""
+    """The counts at A, B and A, then the closed cycles after each step's placement."""
     folder = corner.folder / name
-    (time_, ref, div, up, pla, plb, tank), targets, period, count_from = transistor_deck(
+    (time_, ref, div, up, pla, plb, tank), deck_counts, decided, targets, period = transistor_deck(
         corner, folder, coarse, fine, tail, threshold, period_guess, offsets)
     half = corner.vdd / 2
     tank_edges = measure.crossings(time_, tank, 0.0, "rise")
     div_edges = measure.crossings(time_, div, half, "rise")
 
-    # Free-running count and its drift
-    counted = div_edges[div_edges >= count_from][:COUNTED + 1]
-    if counted.size < COUNTED + 1:
-        raise BenchFailure(f"{name}: the count saw {counted.size} divider edges after release, {COUNTED + 1} needed")
-    periods = []
-    for begin, end in zip(counted[:-1], counted[1:]):
-        inside = tank_edges[(tank_edges >= begin) & (tank_edges < end)]
-        periods.append((inside.size - 1) / (inside[-1] - inside[0]))
-    count_hz = np.count_nonzero((tank_edges >= counted[0]) & (tank_edges < counted[-1])) / (counted[-1] - counted[0])
-    middle = 0.5 * (counted[0] + counted[-1])
-    halves = {"pla": int(np.interp(middle, time_, pla) > half), "plb": int(np.interp(middle, time_, plb) > half)}
+    # Counts, read again from the saved tank, with the halves checked over each
+    counts = []
+    for index, ((deck_hz, deck_at), level) in enumerate(zip(deck_counts, COUNT_LEVELS)):
+        start = int(np.argmin(np.abs(tank_edges - (deck_at - 0.5 * COUNT_CYCLES / deck_hz))))
+        if start + COUNT_CYCLES >= tank_edges.size:
+            raise BenchFailure(f"{name}: count {index} runs past the saved tank")
+        span = tank_edges[[start, start + COUNT_CYCLES]]
+        hz = COUNT_CYCLES / (span[1] - span[0])
+        if abs(hz - deck_hz) > 1e-6 * deck_hz or abs(span.mean() - deck_at) > 1e-13:
+            raise BenchFailure(f"{name}: count {index} reads {hz / 1e6:.4f} MHz from the saved tank against "
+                               f"{deck_hz / 1e6:.4f} MHz in the deck")
+        levels = {(int(np.interp(at, time_, pla) > half), int(np.interp(at, time_, plb) > half)) for at in span}
+        if levels != {(level, level)}:
+            raise BenchFailure(f"{name}: the low-gear halves read {sorted(levels)} over count {index}, both at "
+                               f"{level} expected")
+        if decided[index] >= span[0] - SETTLE_COUNT + 1e-12:
+            raise BenchFailure(f"{name}: count {index} starts less than {SETTLE_COUNT * 1e9:.0f} ns after its "
+                               "decision edge")
+        counts.append((deck_hz, deck_at))
+    centre, half_step = centre_of(counts)
 
     # A measure that finds nothing keeps its old value in ngspice, so the deck's own period is checked here.
-    counted_period = (counted[-1] - counted[0]) / COUNTED
-    if abs(period - counted_period) > 1e-3 * counted_period:
-        raise BenchFailure(f"{name}: the deck placed its reference at a period of {period * 1e9:.4f} ns, but its "
-                           f"divider edges give {counted_period * 1e9:.4f} ns")
+    if abs(period - DIVIDE / centre) > 1e-6 * period:
+        raise BenchFailure(f"{name}: the deck placed its reference at a period of {period * 1e9:.5f} ns, but its "
+                           f"counts give {DIVIDE / centre * 1e9:.5f} ns")
 
     # Closed cycles after each placement
     steps = []
@@ -380,11 +481,14 @@ def transistor_run(corner, name, coarse, fine, tail, threshold, period_guess, of
         keep = ref_edges < target + (CLOSED_CYCLES - 0.5) * period
         ref_edges, offsets_, decisions = ref_edges[keep], offsets_[keep], decisions[keep]
         after = ref_edges + 0.8 * period
+        inside = (div_edges > ref_edges[0] - 0.5 * period) & (div_edges < ref_edges[-1] + 0.5 * period)
         steps.append({"offsets": offsets_, "decisions": decisions,
                       "pla": np.interp(after, time_, pla) > half, "plb": np.interp(after, time_, plb) > half,
-                      "counts": [count_between(tank_edges, div_edges, edge) for edge in ref_edges]})
-    count = {"count_hz": count_hz, "count_periods_hz": periods, "count_drift_hz": abs(periods[-1] - periods[0]),
-             "count_halves": halves, "reference_hz": 1 / period}
+                      "counts": [count_between(tank_edges, div_edges, edge) for edge in ref_edges],
+                      "div_edges": div_edges[inside]})
+    count = {"counts_hz": [hz for hz, _ in counts], "counts_at_s": [at for _, at in counts], "centre_hz": centre,
+             "half_step_hz": half_step, "count_drift_hz": abs(counts[2][0] - counts[0][0]),
+             "reference_hz": 1 / period}
     return count, steps
 
 
@@ -397,7 +501,8 @@ def count_between(tank_edges, div_edges, reference_edge):
 
 
 def judge(segment, expected_sign):
-    """Cycles with a wrong divider count, a decision of the wrong sign, or proportional halves not following it."""
+    """Cycles with a wrong divider count, a decision of the wrong sign, proportional halves not following it, or
+    an offset that moved away from the threshold since the cycle before."""
     bad = 0
     for index in range(CLOSED_CYCLES):
         if index >= len(segment["error"]):
@@ -407,8 +512,29 @@ def judge(segment, expected_sign):
         wrong_count = segment["counts"][index] != DIVIDE
         wrong_sign = bool(segment["decisions"][index]) != (error > 0) or np.sign(error) != expected_sign
         wrong_prop = not (segment["pla"][index] == segment["plb"][index] == segment["decisions"][index])
-        bad += bool(wrong_count or wrong_sign or wrong_prop)
+        away = index > 0 and (error - segment["error"][index - 1]) * np.sign(segment["error"][index - 1]) > 0
+        bad += bool(wrong_count or wrong_sign or wrong_prop or away)
     return bad
+
+
+def step_rates(plus_offsets, minus_offsets):
+    """Correction rates of the +STEP and the -STEP in ps a cycle, each positive when the offset falls towards
+    the threshold."""
+    return (-measure.correction_rate(plus_offsets[:CLOSED_CYCLES]),
+            measure.correction_rate(minus_offsets[:CLOSED_CYCLES]))
+
+
+def mismatch_pct(rates, model_rates):
+    """Each step's rate against the model's, in percent, and the worse of the two."""
+    each = [abs(rate - model) / abs(model) * 100 for rate, model in zip(rates, model_rates)]
+    return each, max(each)
+
+
+def held_centre(parameters, fine):
+    """The model's frequency midway between the detector's two held decisions, and its half-step."""
+    late, early = (model_fit.frequency(parameters, fine_lines(fine) | PARKED | {"pla": level, "plb": level})
+                   for level in (1, 0))
+    return 0.5 * (late + early), 0.5 * (late - early)
 
 
 # BENCH
@@ -417,7 +543,7 @@ def model_step(corner, name, parameters, preset, offset, threshold, edge, period
     folder = corner.folder / name
     _, offsets, _ = model_deck(corner, folder, parameters, preset, offset, CLOSED_CYCLES + 1, 1, threshold, edge,
                                period)
-    return measure.correction_rate(offsets[:CLOSED_CYCLES])
+    return offsets
 
 
 def model_runs(corner, coarse, fine, tail):
@@ -432,14 +558,16 @@ def model_runs(corner, coarse, fine, tail):
     if not 147e6 <= target / DIVIDE <= 153e6:
         raise BenchFailure(f"the model at fine code {fine} asks for a {target / DIVIDE / 1e6:.3f} MHz reference")
     preset = model_preset(parameters, target)
-    held_period = DIVIDE / model_fit.frequency(parameters, fine_lines(fine) | PARKED)
+    # The model's steps start in lock as the transistor run's do, with the reference midway between the
+    # frequencies of the two held decisions.
+    centre, _ = held_centre(parameters, fine)
     settle, plus, minus = parallel([
         (settling, (corner, parameters, preset, threshold, edge, DIVIDE / target)),
-        (model_step, (corner, "model_plus", parameters, (fine, 0), STEP, threshold, edge, held_period)),
-        (model_step, (corner, "model_minus", parameters, (fine, 0), -STEP, threshold, edge, held_period)),
+        (model_step, (corner, "model_plus", parameters, (fine, 0), STEP, threshold, edge, DIVIDE / centre)),
+        (model_step, (corner, "model_minus", parameters, (fine, 0), -STEP, threshold, edge, DIVIDE / centre)),
     ], workers=3)
     return {"parameters": parameters, "operating": operating, "fit": fitted, "preset": preset, "settling": settle,
-            "threshold": threshold, "model_rate": 0.5 * (minus - plus), "settling_reference": target / DIVIDE}
+            "threshold": threshold, "model_rates": step_rates(plus, minus), "settling_reference": target / DIVIDE}
 
 
 def transistor_runs(corner, coarse, fine, tail, guess):
@@ -474,19 +602,25 @@ def loop(corner):
     print(f"detector_placed_ps = {placed * 1e12:.3f}")
     print(f"model_detector_threshold_ps = {model['threshold'] * 1e12:.3f}")
 
-    # Free-running count
-    # The detector's flop holds one decision while the reference is off, so the count runs with both low-gear
-    # halves at that level; the tank deck's figure at the same codes takes the same halves.
-    expected = operating + sum(parameters[f"k_{half}"] * (level - PARKED[half])
-                               for half, level in count["count_halves"].items())
-    print(f"count_ghz = {count['count_hz'] / 1e9:.6f}")
+    # Counts at A, B and A
+    model_centre, model_half = held_centre(parameters, fine)
+    print(f"count_a_ghz = {count['counts_hz'][0] / 1e9:.6f}")
+    print(f"count_b_ghz = {count['counts_hz'][1] / 1e9:.6f}")
+    print(f"count_a_again_ghz = {count['counts_hz'][2] / 1e9:.6f}")
     print(f"count_drift_mhz = {count['count_drift_hz'] / 1e6:.4f}")
-    print(f"deck_agreement_mhz = {abs(count['count_hz'] - expected) / 1e6:.4f}")
+    print(f"centre_ghz = {count['centre_hz'] / 1e9:.6f}")
+    print(f"half_step_mhz = {count['half_step_hz'] / 1e6:.5f}")
+    print(f"model_half_step_mhz = {model_half / 1e6:.5f}")
+    print(f"deck_agreement_mhz = {abs(count['centre_hz'] - model_centre) / 1e6:.4f}")
     if count["count_drift_hz"] > 0.1e6:
-        raise BenchFailure(f"the count's first and last periods differ by {count['count_drift_hz'] / 1e6:.3f} MHz")
+        raise BenchFailure(f"the first and last counts differ by {count['count_drift_hz'] / 1e6:.3f} MHz")
+    if count["half_step_hz"] <= 0:
+        raise BenchFailure(f"the late decision's count is not above the early one's: half-step "
+                           f"{count['half_step_hz'] / 1e6:.4f} MHz")
     if not 147e6 <= count["reference_hz"] <= 153e6:
         raise BenchFailure(f"the counted reference {count['reference_hz'] / 1e6:.3f} MHz is outside 147 to 153 MHz")
     print(f"reference_mhz = {count['reference_hz'] / 1e6:.4f}")
+    print(f"div32_alternation_ps = {period_alternation(plus['div_edges'], minus['div_edges']) * 1e12:.3f}")
 
     # Settling run
     if settle["reversal_cycles"] is None or settle["reversal_cycles"] > REVERSAL_LIMIT:
@@ -503,18 +637,25 @@ def loop(corner):
 
     # Steps on transistors against the model
     bad = judge(plus, 1) + judge(minus, -1)
-    slopes = [measure.correction_rate(run["offsets"][:CLOSED_CYCLES]) for run in (plus, minus)]
-    rate = 0.5 * (slopes[1] - slopes[0])
+    rates = step_rates(plus["offsets"], minus["offsets"])
+    model_rates = model["model_rates"]
+    each, worst = mismatch_pct(rates, model_rates)
     print(f"start_plus_ps = {plus['error'][0] * 1e12:.3f}")
     print(f"start_minus_ps = {minus['error'][0] * 1e12:.3f}")
     print(f"bad_cycles = {bad}")
-    print(f"correction_ps_per_cycle = {rate:.4f}")
-    print(f"model_correction_ps_per_cycle = {model['model_rate']:.4f}")
-    print(f"step_mismatch_pct = {abs(rate - model['model_rate']) / abs(model['model_rate']) * 100:.2f}")
+    print(f"rate_plus_ps = {rates[0]:.4f}")
+    print(f"rate_minus_ps = {rates[1]:.4f}")
+    print(f"model_rate_plus_ps = {model_rates[0]:.4f}")
+    print(f"model_rate_minus_ps = {model_rates[1]:.4f}")
+    print(f"start_offset_rate_ps = {0.5 * (rates[0] - rates[1]):.4f}")
+    print(f"model_start_offset_rate_ps = {0.5 * (model_rates[0] - model_rates[1]):.4f}")
+    print(f"step_mismatch_plus_pct = {each[0]:.2f}")
+    print(f"step_mismatch_minus_pct = {each[1]:.2f}")
+    print(f"step_mismatch_pct = {worst:.2f}")
 
     record = {"corner": corner.name, "tail": tail, "coarse": coarse, "fine": fine, "fit": model["fit"],
               "parameters": parameters, "threshold_s": threshold, "settling": settle, "preset": model["preset"],
-              "count_periods_hz": count["count_periods_hz"],
+              "counts_hz": count["counts_hz"], "counts_at_s": count["counts_at_s"],
               "plus_ps": (plus["error"] * 1e12).tolist(), "minus_ps": (minus["error"] * 1e12).tolist(),
               "plus_decisions": plus["decisions"].astype(int).tolist(),
               "minus_decisions": minus["decisions"].astype(int).tolist(),

@@ -1,6 +1,8 @@
 import json
 import math
 import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -242,3 +244,186 @@ def test_swing_still_moving_at_a_read_is_unsettled():
     def amplitude(time):
         return 1.0 + 0.2 * time / 60e-9
     assert "unsettled" in oscillator.swing_figures(synthetic_search(amplitude))["settle_s"]
+
+
+# COUNTS AT A, B AND A
+
+def test_centre_drops_linear_drift():
+    # Late level 4.8 GHz + 0.12 MHz, early 4.8 GHz - 0.12 MHz, drifting 2 MHz a microsecond, counts unevenly spaced
+    drift = 2e6 / 1e-6
+    times = [20e-9, 31e-9, 45e-9]
+    counts = [(4.8e9 + 0.12e6 + drift * times[0], times[0]), (4.8e9 - 0.12e6 + drift * times[1], times[1]),
+              (4.8e9 + 0.12e6 + drift * times[2], times[2])]
+    centre, half_step = loop.centre_of(counts)
+    assert centre == pytest.approx(4.8e9 + drift * times[1], abs=1.0)
+    assert half_step == pytest.approx(0.12e6, abs=1.0)
+
+
+def test_centre_half_step_sign_follows_the_levels():
+    centre, half_step = loop.centre_of([(4.79e9, 1e-9), (4.8e9, 2e-9), (4.79e9, 3e-9)])
+    assert centre == pytest.approx(4.795e9)
+    assert half_step == pytest.approx(-5e6)
+
+
+@pytest.mark.parametrize("counts", [
+    [(4.8e9, 1e-9), (4.8e9, 2e-9)],
+    [(4.8e9, 1e-9), (4.8e9, 3e-9), (4.8e9, 2e-9)],
+    [(4.8e9, 1e-9), (4.8e9, 1e-9), (4.8e9, 2e-9)],
+    [(4.8e9, 1e-9), (float("nan"), 2e-9), (4.8e9, 3e-9)],
+    [(4.8e9, 1e-9), (-4.8e9, 2e-9), (4.8e9, 3e-9)],
+])
+def test_centre_bad_counts(counts):
+    with pytest.raises(ValueError):
+        loop.centre_of(counts)
+
+
+# DIVIDER PERIOD ALTERNATION
+
+def test_alternation_known_pattern():
+    # Periods alternate 6663.0 and 6667.6 ps, as div32 did with the div64 stage on it
+    periods = np.tile([6663.0e-12, 6667.6e-12], 5)
+    edges = 20e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+    assert loop.period_alternation(edges) == pytest.approx(4.6e-12, rel=1e-6)
+
+
+def test_alternation_steady_is_zero_and_runs_average():
+    steady = 20e-9 + 6.666e-9 * np.arange(11)
+    assert loop.period_alternation(steady) == pytest.approx(0.0, abs=1e-18)
+    periods = np.tile([6663.0e-12, 6667.6e-12], 5)
+    alternating = 100e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+    # Nine steps of 4.6 ps and nine of none
+    assert loop.period_alternation(alternating, steady) == pytest.approx(2.3e-12, rel=1e-6)
+    assert loop.period_alternation(steady, alternating) == pytest.approx(2.3e-12, rel=1e-6)
+
+
+def test_alternation_slow_drift_is_small():
+    periods = 6.666e-9 + 0.01e-12 * np.arange(10)
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    assert loop.period_alternation(edges) == pytest.approx(0.01e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("edges", [[], [1e-9, 2e-9, 3e-9], [1e-9, 2e-9, float("nan"), 4e-9],
+                                   [1e-9, 3e-9, 2e-9, 4e-9], [[1e-9, 2e-9], [3e-9, 4e-9]]])
+def test_alternation_bad_input(edges):
+    with pytest.raises(ValueError):
+        loop.period_alternation(edges)
+
+
+def test_alternation_no_runs_fails():
+    with pytest.raises(ValueError):
+        loop.period_alternation()
+
+
+# STEP JUDGEMENT AND RATES
+
+def segment(errors_ps, decision):
+    errors = np.array(errors_ps) * 1e-12
+    levels = np.full(errors.size, bool(decision))
+    return {"error": errors, "offsets": errors, "decisions": levels, "pla": levels, "plb": levels,
+            "counts": [32] * errors.size}
+
+
+def test_judge_clean_steps():
+    assert loop.judge(segment(10 - 0.17 * np.arange(10), 1), 1) == 0
+    assert loop.judge(segment(-10 + 0.15 * np.arange(10), 0), -1) == 0
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_judge_offset_moving_away(sign):
+    errors = list(10 - 0.17 * np.arange(10))
+    errors[4] = errors[3] + 0.05
+    assert loop.judge(segment(sign * np.array(errors), sign > 0), sign) == 1
+
+
+def test_judge_offset_standing_still_is_not_away():
+    errors = [10.0, 10.0] + list(9.8 - 0.17 * np.arange(8))
+    assert loop.judge(segment(errors, 1), 1) == 0
+
+
+def test_judge_wrong_count_sign_and_short_run():
+    run = segment(10 - 0.17 * np.arange(10), 1)
+    run["counts"][2] = 33
+    assert loop.judge(run, 1) == 1
+    assert loop.judge(segment(10 - 0.17 * np.arange(10), 1), -1) == 10
+    assert loop.judge(segment(10 - 0.17 * np.arange(8), 1), 1) == 2
+
+
+def test_step_rates_each_towards_threshold():
+    plus = (10 - 0.17 * np.arange(10)) * 1e-12
+    minus = (-10 + 0.15 * np.arange(10)) * 1e-12
+    assert loop.step_rates(plus, minus) == pytest.approx((0.17, 0.15))
+    assert loop.step_rates(-minus, -plus) == pytest.approx((0.15, 0.17))
+
+
+def test_mismatch_worse_of_two_in_either_order():
+    each, worst = loop.mismatch_pct((0.18, 0.15), (0.16, 0.16))
+    assert each == pytest.approx([12.5, 6.25])
+    assert worst == pytest.approx(12.5)
+    _, worst = loop.mismatch_pct((0.15, 0.18), (0.16, 0.16))
+    assert worst == pytest.approx(12.5)
+    _, worst = loop.mismatch_pct((0.32, 0.01), (0.16, 0.16))
+    assert worst == pytest.approx(100.0)
+
+
+def test_held_centre_midway_between_decisions():
+    parameters = table()
+    centre, half = loop.held_centre(parameters, 133)
+    late = model_fit.frequency(parameters, fine_lines(133) | {"pla": 1, "plb": 1, "paa": 1, "pab": 0})
+    early = model_fit.frequency(parameters, fine_lines(133) | {"pla": 0, "plb": 0, "paa": 1, "pab": 0})
+    assert centre == pytest.approx(0.5 * (late + early))
+    assert half == pytest.approx(0.125e6)
+    assert late - early == pytest.approx(0.25e6)
+
+
+def test_count_control_in_ngspice(tmp_path):
+    # Ideal stand-ins: a 4.8 GHz tank, div32 at a 150 MHz rate from a 1 ns start, the reference source held low
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    period = 1 / 150e6
+    begin, first_stop = 14e-9, 14e-9 + 33.5 / 4.8e9
+    lines = ["* count control",
+             ".subckt tank_standin out",
+             "vp tankp 0 sin(0.6 0.5 4.8e9)",
+             "vn tankn 0 sin(0.6 -0.5 4.8e9)",
+             "r1 out tankp 1k",
+             ".ends",
+             "xdut out tank_standin",
+             "rout out 0 1k",
+             f"vdiv div32 0 pulse(0 1.2 1n 30p 30p {period / 2 - 30e-12:.6e} {period:.9e})",
+             "vrefsrc refsrc 0 pulse(0 1.2 1 50p 50p 1.5n 1)",
+             "rref refsrc ref 100",
+             "cref ref 0 10f",
+             ".control",
+             "save div32 ref xdut.tankp xdut.tankn",
+             f"stop when time = {first_stop:.6e}",
+             f"tran 2p {first_stop + 6 * period:.6e} 0 2p",
+             *loop.count_control(begin, first_stop, 0.6, 1.2),
+             "meas tran ref_first when v(ref)=0.6 rise=1",
+             "meas tran ref_second when v(ref)=0.6 rise=2",
+             "echo refs $&ref_first $&ref_second",
+             ".endc",
+             ".end"]
+    (tmp_path / "deck.sp").write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log[-2000:]
+    assert not re.search(r"^\s*error|failed", log, re.I | re.M), log[-2000:]
+    counted = [loop.printed_values(log, name) for name in ("a1_hz", "a1_at", "b_hz", "b_at", "a2_hz", "a2_at", "per")]
+    assert all(len(values) == 1 for values in counted)
+    counted = [values[0] for values in counted]
+    assert counted[0:6:2] == pytest.approx([4.8e9] * 3, rel=2e-7)
+    assert counted[1] < counted[3] < counted[5]
+    assert counted[6] == pytest.approx(32 / 4.8e9, rel=2e-7)
+    fires = loop.printed_values(log, "fire")
+    refs = [float(value) for value in re.search(r"^refs (.*)$", log, re.M)[1].split()]
+    assert len(fires) == 2
+    for level, fire, ref in zip(loop.COUNT_LEVELS[1:], fires, refs):
+        # div32 crosses 0.6 V 15 ps after each pulse start
+        phase = ((fire - 1e-9 - 15e-12) % period) / period
+        low, high = loop.PHASES[level]
+        assert low - 1e-6 <= phase <= high + 1e-6
+        # The 100 ohm and 10 fF move the 50 % point by about a picosecond
+        assert ref == pytest.approx(fire, abs=3e-12)
+    # Each count begins a settling time after its edge
+    for fire, (frequency, middle) in zip(fires, [counted[2:4], counted[4:6]]):
+        first = middle - 16 / frequency
+        assert fire + loop.SETTLE_COUNT <= first < fire + loop.SETTLE_COUNT + 1 / 4.8e9 + 1e-15

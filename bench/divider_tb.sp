@@ -140,7 +140,7 @@ while k <= runs
   echo "div32_ratio_$tag = $&ratio32"
   echo "div64_ratio_$tag = $&ratio64"
 
-  * period alternation, the mean step between consecutive div32 periods
+  * period alternation, each div32 period against the mean of its neighbours
   meas tran t32c when v(div32)=$&vh rise=3 > /dev/null
   meas tran t32d when v(div32)=$&vh rise=4 > /dev/null
   meas tran t32e when v(div32)=$&vh rise=5 > /dev/null
@@ -152,7 +152,7 @@ while k <= runs
   if vecmin(p32) <= 0
     echo "Error: div32 rises out of order in run $tag"
   end
-  let alternation_ps = mean(abs(p32[1,3] - p32[0,2]))*1e12
+  let alternation_ps = mean(abs(p32[1,2] - 0.5*(p32[0,1] + p32[2,3])))*1e12
   echo "div32_alternation_ps_$tag = $&alternation_ps"
   * The wake case is left out of the worst, since its first periods still follow the rail's settling.
   if $asleep = 0

@@ -268,7 +268,9 @@ def centre_of(counts):
 
 
 def period_alternation(*segments):
-    """Mean absolute difference of consecutive periods, over runs of rising edges each taken on its own."""
+    """Mean absolute difference between each period and the mean of its two neighbours, over runs of rising edges
+    each taken on its own. For periods that alternate it is the difference of consecutive periods, and a steady
+    drift of the period drops out."""
     steps = []
     for edges in segments:
         edges = np.asarray(edges, dtype=float)
@@ -277,7 +279,7 @@ def period_alternation(*segments):
         periods = np.diff(edges)
         if np.any(periods <= 0):
             raise ValueError("edges are not increasing")
-        steps.append(np.abs(np.diff(periods)))
+        steps.append(np.abs(periods[1:-1] - 0.5 * (periods[:-2] + periods[2:])))
     if not steps:
         raise ValueError("no edges")
     return float(np.mean(np.concatenate(steps)))

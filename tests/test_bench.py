@@ -291,15 +291,26 @@ def test_alternation_steady_is_zero_and_runs_average():
     assert loop.period_alternation(steady) == pytest.approx(0.0, abs=1e-18)
     periods = np.tile([6663.0e-12, 6667.6e-12], 5)
     alternating = 100e-9 + np.concatenate([[0.0], np.cumsum(periods)])
-    # Nine steps of 4.6 ps and nine of none
+    # Eight values of 4.6 ps and eight of none
     assert loop.period_alternation(alternating, steady) == pytest.approx(2.3e-12, rel=1e-6)
     assert loop.period_alternation(steady, alternating) == pytest.approx(2.3e-12, rel=1e-6)
 
 
-def test_alternation_slow_drift_is_small():
-    periods = 6.666e-9 + 0.01e-12 * np.arange(10)
+def test_alternation_drift_drops_out():
+    drifting = 6.666e-9 + 0.05e-12 * np.arange(10)
+    edges = np.concatenate([[0.0], np.cumsum(drifting)])
+    assert loop.period_alternation(edges) == pytest.approx(0.0, abs=1e-16)
+    # A 0.4 ps alternation on the same drift reads as 0.4 ps
+    edges = np.concatenate([[0.0], np.cumsum(drifting + np.tile([0.0, 0.4e-12], 5))])
+    assert loop.period_alternation(edges) == pytest.approx(0.4e-12, rel=1e-3)
+
+
+def test_alternation_one_short_period():
+    # One period 1 ps short among steady ones: 1 ps once and 0.5 ps either side, over eight values
+    periods = np.full(10, 6.666e-9)
+    periods[5] -= 1e-12
     edges = np.concatenate([[0.0], np.cumsum(periods)])
-    assert loop.period_alternation(edges) == pytest.approx(0.01e-12, rel=1e-6)
+    assert loop.period_alternation(edges) == pytest.approx(2e-12 / 8, rel=1e-3)
 
 
 @pytest.mark.parametrize("edges", [[], [1e-9, 2e-9, 3e-9], [1e-9, 2e-9, float("nan"), 4e-9],

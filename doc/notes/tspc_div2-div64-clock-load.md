@@ -6,7 +6,7 @@ Consecutive div32 periods alternated in every transistor run. In the loop bench'
 
 The div64 stage is now clocked through a kit `sg13g2_buf_1` (`xclk64` in the analog top), whose input load does not depend on the state of div64. The buffer's input is smaller than the stage's clock input, so a `cap_cmim` of 1.7 by 1.7 µm (`xcd32`, about 4.3 fF) on div32 puts back the difference, to keep the div32 edge, and with it the detector's flip point, where they were. The testbenches that copy the divider chain carry the same buffer and capacitor, and so does the detector's threshold deck.
 
-We read the alternation as the mean absolute difference of consecutive div32 periods (`div32_alternation_ps`). The divider testbench takes it over rises 2 to 6 of each run, and the loop bench over the closed cycles of each step of its transistor run.
+We read the alternation (`div32_alternation_ps`) as the mean absolute difference between each div32 period and the mean of its two neighbours. For periods that alternate this is the difference of consecutive periods, and a steady drift of the period, such as the clock rail's settling after the release, drops out. The divider testbench takes it over rises 2 to 6 of each run, and the loop bench over the closed cycles of each step of its transistor run.
 
 ## Results
 

@@ -124,3 +124,53 @@ def loop_instance(folder, nodes=None, vdd=1.2, name="pll_loop", bridged=None, **
 
 if __name__ == "__main__":
     print("\n".join(loop_instance(os.getcwd())))
+
+
+# PLL_CONTROL IN D_COSIM
+
+CONTROL_WRAPPER = ROOT / "bench" / "cosim" / "pll_control_cosim.sv"
+CONTROL_INPUTS = ("ref", "enable", "stby", "up", "div64", "amp_low", "amp_high", "spi_sclk", "spi_csn", "spi_mosi")
+
+# Same order as d_out in the wrapper, MSB first.
+CONTROL_OUTPUTS = (
+    ("state3", "state2", "state1", "state0", "lock", "amp_en", "div_preset")
+    + tuple(f"s{k}" for k in range(4, -1, -1))
+    + ("sel_acq", "sel_low")
+    + tuple(f"t{k}" for k in range(3, -1, -1))
+    + tuple(f"c{k}" for k in range(5, -1, -1))
+    + tuple(f"f{k}" for k in range(7, -1, -1))
+)
+
+
+def compile_control(folder, name="pll_control"):
+    """Compile the pll_control wrapper into folder/name.vvp."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = folder / f"{name}.vvp"
+    command = ["iverilog", "-g2012", "-s", "pll_control_cosim", "-o", str(vvp), str(CONTROL_WRAPPER)]
+    command += sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or result.stderr.strip():
+        raise RuntimeError("iverilog failed:\n" + result.stdout + result.stderr)
+    return vvp
+
+
+def control_lines(vvp, nodes=None, name="pll_control"):
+    """The d_cosim line and its model card for pll_control, on digital nodes only.
+
+    nodes maps an input or output name to the caller's digital node; a name left out gets the node
+    name_signal. The deck bridges what it needs, and must run in the folder that holds the compiled file.
+    """
+    nodes = dict(nodes or {})
+    unknown = set(nodes) - set(CONTROL_INPUTS) - set(CONTROL_OUTPUTS)
+    if unknown:
+        raise KeyError(f"unknown control signals: {sorted(unknown)}")
+
+    def node(signal):
+        return nodes.get(signal, f"{name}_{signal}")
+
+    return [
+        f"a{name} [{' '.join(node(s) for s in CONTROL_INPUTS)}] [{' '.join(node(s) for s in CONTROL_OUTPUTS)}]"
+        f" {name}_logic",
+        f'.model {name}_logic d_cosim simulation="ivlng" sim_args=["{Path(vvp).name}"] delay=1e-12',
+    ]

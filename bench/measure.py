@@ -366,3 +366,82 @@ def jitter_from_time_error(errors, rate, low=10e3, high=40e6):
     frequency, density = time_error_spectrum(errors, rate)
     inside = (frequency >= low) & (frequency <= high)
     return math.sqrt(float(np.sum(density[inside])) * rate / errors.size)
+
+
+# MODEL RUNS
+
+def lock_time(t, flag, start, limit):
+    """Time from start to the first rise of a lock flag (booleans at the times t), within limit seconds. A flag
+    already high at start, or one that never rises in time, is an error."""
+    t = _increasing(t, "t", 2)
+    flag = np.asarray(flag)
+    if flag.shape != t.shape or flag.dtype != bool:
+        raise ValueError("flag must be booleans, one for each time")
+    after = np.nonzero(t >= start)[0]
+    if after.size == 0:
+        raise ValueError(f"the run ends before {start:.4g} s")
+    if flag[after[0]]:
+        raise ValueError(f"the lock flag is already high at {start:.4g} s")
+    rises = after[1:][flag[after[1:]] & ~flag[after[1:] - 1]]
+    if rises.size == 0 or t[rises[0]] - start > limit:
+        raise ValueError(f"no lock within {limit * 1e6:.3g} us of {start:.4g} s")
+    return float(t[rises[0]] - start)
+
+
+def sample_at(t, values, times):
+    """Values at the given times, read on straight lines between time points. Every time must fall inside the run."""
+    t = _increasing(t, "t", 2)
+    values = _vector(values, "values", 2)
+    times = _vector(times, "times", 1)
+    if values.size != t.size:
+        raise ValueError("t and values differ in length")
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise ValueError("a sample time falls outside the run")
+    return np.interp(times, t, values)
+
+
+def phase_transfer(source, output, rate, segment):
+    """Transfer from a phase (time error) sequence to another, sampled together at rate: the cross spectrum over
+    the source's own spectrum, averaged over Hann segments of segment samples that overlap by half, without the
+    DC bin. Returns the frequencies and the complex transfer."""
+    source = _vector(source, "source", 16)
+    output = _vector(output, "output", 16)
+    if source.size != output.size:
+        raise ValueError("source and output differ in length")
+    if not (isinstance(rate, numbers.Real) and math.isfinite(rate) and rate > 0):
+        raise ValueError("rate must be a positive finite number")
+    if int(segment) != segment or segment < 16 or 2 * segment > source.size:
+        raise ValueError(f"a segment of {segment} needs a record of at least two segments, not {source.size}")
+    segment = int(segment)
+    window = np.hanning(segment)
+    cross = np.zeros(segment // 2 + 1, dtype=complex)
+    power = np.zeros(segment // 2 + 1)
+    for begin in range(0, source.size - segment + 1, segment // 2):
+        a = source[begin:begin + segment]
+        b = output[begin:begin + segment]
+        spectrum_a = np.fft.rfft((a - a.mean()) * window)
+        spectrum_b = np.fft.rfft((b - b.mean()) * window)
+        cross += np.conj(spectrum_a) * spectrum_b
+        power += np.abs(spectrum_a) ** 2
+    if np.any(power[1:] <= 0):
+        raise ValueError("the source has no power in some band")
+    frequency = np.fft.rfftfreq(segment, 1 / rate)
+    return frequency[1:], cross[1:] / power[1:]
+
+
+def bandwidth_3db(frequency, transfer):
+    """Highest frequency at which a transfer's magnitude is above -3 dB, interpolated in dB between the last point
+    above and the next. The transfer must start above -3 dB and end below it."""
+    frequency = _increasing(frequency, "frequency", 2)
+    magnitude = np.abs(np.asarray(transfer))
+    if magnitude.shape != frequency.shape or not np.all(np.isfinite(magnitude)):
+        raise ValueError("the transfer needs one finite value for each frequency")
+    level = 20 * np.log10(np.maximum(magnitude, 1e-30))
+    above = np.nonzero(level > -3.0)[0]
+    if above.size == 0 or above[0] != 0:
+        raise ValueError("the transfer is not above -3 dB at its lowest frequency")
+    last = above[-1]
+    if last == frequency.size - 1:
+        raise ValueError("the transfer is still above -3 dB at its highest frequency")
+    share = (level[last] + 3.0) / (level[last] - level[last + 1])
+    return float(frequency[last] + share * (frequency[last + 1] - frequency[last]))

@@ -1,0 +1,158 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+
+import measure  # noqa: E402
+import model_runs  # noqa: E402
+
+RATE = 150e6
+
+
+def low_pass(source, corner):
+    """A one-pole filter on a sequence sampled at RATE, and its own transfer at a frequency."""
+    pole = math.exp(-2 * math.pi * corner / RATE)
+    output = np.zeros_like(source)
+    for index in range(1, source.size):
+        output[index] = pole * output[index - 1] + (1 - pole) * source[index]
+
+    def transfer(frequency):
+        return (1 - pole) / (1 - pole * np.exp(-2j * math.pi * frequency / RATE))
+    return output, transfer
+
+
+# LOCK TIME
+
+def test_lock_time_from_start_to_first_rise():
+    t = np.linspace(0, 10e-6, 1001)
+    flag = (t >= 3e-6) & (t < 5e-6) | (t >= 7e-6)
+    assert measure.lock_time(t, flag, 1e-6, 5e-6) == pytest.approx(2e-6, abs=1e-12)
+    assert measure.lock_time(t, flag, 6e-6, 5e-6) == pytest.approx(1e-6, abs=1e-12)
+
+
+def test_lock_time_fails_on_a_flag_high_at_start_late_or_garbled():
+    t = np.linspace(0, 10e-6, 1001)
+    flag = t >= 3e-6
+    with pytest.raises(ValueError, match="already high"):
+        measure.lock_time(t, flag, 4e-6, 5e-6)
+    with pytest.raises(ValueError, match="no lock"):
+        measure.lock_time(t, flag, 0.0, 2e-6)
+    with pytest.raises(ValueError, match="booleans"):
+        measure.lock_time(t, flag.astype(float), 0.0, 5e-6)
+    with pytest.raises(ValueError):
+        measure.lock_time(t[::-1], flag, 0.0, 5e-6)
+
+
+# SAMPLES
+
+def test_sample_at_reads_straight_lines_and_refuses_outside():
+    t = np.array([0.0, 1.0, 3.0])
+    values = np.array([0.0, 2.0, -2.0])
+    assert measure.sample_at(t, values, [0.5, 2.0]) == pytest.approx([1.0, 0.0])
+    with pytest.raises(ValueError, match="outside"):
+        measure.sample_at(t, values, [3.5])
+
+
+# TRANSFER AND BANDWIDTH
+
+def test_transfer_of_a_gain_keeps_its_size_and_sign():
+    source = np.random.default_rng(1).normal(size=8192)
+    frequency, transfer = measure.phase_transfer(source, -2 * source, RATE, 1024)
+    assert np.allclose(transfer, -2.0)
+    assert frequency[0] == pytest.approx(RATE / 1024)
+
+
+def test_bandwidth_of_a_one_pole_filter():
+    source = np.random.default_rng(2).normal(size=65536)
+    output, transfer = low_pass(source, 10e6)
+    frequency, measured = measure.phase_transfer(source, output, RATE, 2048)
+    expected = np.abs(transfer(frequency))
+    assert np.abs(measured) == pytest.approx(expected, rel=0.05)
+    fine = np.linspace(1e5, 70e6, 200000)
+    exact = fine[np.nonzero(np.abs(transfer(fine)) > 1 / math.sqrt(2))[0][-1]]
+    assert measure.bandwidth_3db(frequency, measured) == pytest.approx(exact, rel=0.03)
+    # halving the corner halves the figure
+    output, _ = low_pass(source, 5e6)
+    half = measure.bandwidth_3db(*measure.phase_transfer(source, output, RATE, 2048))
+    assert half == pytest.approx(0.5 * exact, rel=0.05)
+
+
+def test_bandwidth_takes_the_highest_crossing_of_a_peaked_transfer():
+    frequency = np.linspace(1e5, 60e6, 600)
+    magnitude = np.where(frequency < 10e6, 1.0, np.where(frequency < 14e6, 0.6, np.where(frequency < 20e6, 1.2, 0.1)))
+    assert 19.9e6 <= measure.bandwidth_3db(frequency, magnitude) < 20e6
+
+
+def test_bandwidth_fails_on_a_transfer_that_never_crosses_or_is_garbled():
+    frequency = np.linspace(1e5, 60e6, 600)
+    with pytest.raises(ValueError, match="lowest"):
+        measure.bandwidth_3db(frequency, np.full(600, 0.1))
+    with pytest.raises(ValueError, match="highest"):
+        measure.bandwidth_3db(frequency, np.ones(600))
+    with pytest.raises(ValueError, match="finite"):
+        measure.bandwidth_3db(frequency, np.r_[np.ones(599), np.nan])
+    with pytest.raises(ValueError, match="two segments"):
+        measure.phase_transfer(np.ones(100), np.ones(100), RATE, 64)
+    with pytest.raises(ValueError, match="length"):
+        measure.phase_transfer(np.ones(4096), np.ones(4095), RATE, 1024)
+
+
+# REGISTER WRITES AND PINS
+
+def test_spi_frame_sends_the_word_msb_first_on_rising_edges():
+    events, end = model_runs.spi_frame(1e-6, 0x11, 0xA5C3)
+    rises = [when for when, pin, level in events if pin == "spi_sclk" and level == 1]
+    assert len(rises) == 24
+    levels = {"spi_mosi": 0}
+    bits = []
+    for when, pin, level in sorted(events):
+        if pin == "spi_sclk" and level == 1:
+            bits.append(levels["spi_mosi"])
+        levels[pin] = level
+    word = int("".join(str(bit) for bit in bits), 2)
+    assert word == (1 << 23) | (0x11 << 16) | 0xA5C3
+    assert events[0] == (1e-6, "spi_csn", 0) and events[-1][1:] == ("spi_csn", 1)
+    assert end == pytest.approx(1e-6 + 24.5 * model_runs.SPI_PERIOD)
+    with pytest.raises(ValueError):
+        model_runs.spi_frame(0.0, 0x80, 0)
+
+
+def test_pin_table_holds_every_pin_and_refuses_bad_events():
+    text = model_runs.pin_table([(1e-6, "enable", 1), (2e-6, "stby", 1), (2e-6, "spi_csn", 0)])
+    rows = [line.split() for line in text.splitlines()]
+    assert rows[0] == ["0.000000000000e+00", "0s", "0s", "0s", "1s", "0s"]
+    assert rows[-1][1:] == ["1s", "1s", "0s", "0s", "0s"]
+    assert len(rows) == 3
+    with pytest.raises(ValueError):
+        model_runs.pin_table([(1e-6, "enable", 2)])
+
+
+def tables():
+    low = np.array([5.1e9 - 11e6 * code for code in range(64)])
+    parameters = {"fr_fit": 38e6, "k_pla": 0.1e6, "k_plb": 0.1e6, "k_paa": 4e6, "k_pab": 4e6, "tc": -0.6e6,
+                  "t_fit": 25.0, "k_tail": 10e6, "tail_fit": 4}
+    for code in range(64):
+        parameters[f"fc{code}"] = float(low[code])
+        parameters[f"fr{code}"] = 38e6
+    return parameters
+
+
+def test_code_for_lands_on_the_target_and_follows_the_drift():
+    parameters = tables()
+    coarse, fine = model_runs.code_for(parameters, 4.8e9, 25.0)
+    assert abs(model_runs.frequency(parameters, coarse, fine, temperature=25.0) - 4.8e9) < 38e6 / 255
+    assert abs(fine - 127.5) < 11e6 / (38e6 / 255)
+    # 40 C warmer the oscillator runs 24 MHz slow, so the code moves up in frequency
+    warm = model_runs.code_for(parameters, 4.8e9, 65.0)
+    assert model_runs.frequency(parameters, *warm) > model_runs.frequency(parameters, coarse, fine) + 20e6
+    with pytest.raises(model_runs.BenchFailure):
+        model_runs.code_for(parameters, 6e9, 25.0)
+
+
+def test_nominal_step_in_fine_lsb():
+    assert model_runs.nominal_step(tables()) == round(11e6 / (38e6 / 255))

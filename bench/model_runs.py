@@ -184,29 +184,28 @@ def pin_table(events):
 
 # REFERENCE AND NOISE SOURCES
 
-def reference_source(period, start, stop, errors=None, view=None):
-    """The reference through its source resistance: a pulse, or with edge time errors (s, one a rising edge) a PWL
-    whose falling edges keep the duty cycle, and the time errors that the model's detector sees (view, the edge
-    errors unless given) on refph in ps. Returns the lines and the first edge's mid-crossing time."""
+def reference_source(period, start, stop, errors=None):
+    """The reference through its source resistance, and with time errors (s, one a reference edge) the file
+    source of refph that carries them to the model's detector in ps. Returns the lines, the refph file's text
+    and the first edge's mid-crossing time.
+
+    The errors reach only the detector: a PWL reference with them on its edges costs a search through every
+    point at every time step (16 CPU-minutes for 214 us), and the logic and the retiming flop then run on the
+    ideal edges, which moves the proportional step by the reference's own error, a few ps at most."""
     first = start + REFERENCE_EDGE / 2
+    lines = [f"vrefsrc refsrc 0 pulse(0 {{vdd}} {start:.9e} {REFERENCE_EDGE:.3e} {REFERENCE_EDGE:.3e}"
+             f" {period / 2 - REFERENCE_EDGE:.9e} {period:.12e})", f"rref refsrc ref {SOURCE_OHMS}"]
     if errors is None:
-        return [f"vrefsrc refsrc 0 pulse(0 {{vdd}} {start:.9e} {REFERENCE_EDGE:.3e} {REFERENCE_EDGE:.3e}"
-                f" {period / 2 - REFERENCE_EDGE:.9e} {period:.12e})",
-                f"rref refsrc ref {SOURCE_OHMS}"], first
+        return lines + ["vrefph refph 0 0"], None, first
     count = int(math.ceil((stop - start) / period)) + 1
     errors = np.asarray(errors, dtype=float)
     if errors.size < count:
         raise ValueError(f"{errors.size} edge errors for {count} reference cycles")
-    points = ["0 0"]
-    for index in range(count):
-        edge = first + index * period + errors[index]
-        points += [f"{edge - REFERENCE_EDGE / 2:.12e} 0", f"{edge + REFERENCE_EDGE / 2:.12e} {{vdd}}",
-                   f"{edge + period / 2 - REFERENCE_EDGE / 2:.12e} {{vdd}}",
-                   f"{edge + period / 2 + REFERENCE_EDGE / 2:.12e} 0"]
-    view = errors if view is None else np.asarray(view, dtype=float)
-    phase = ["0 0"] + [f"{first + index * period:.12e} {view[index] * 1e12:.6f}" for index in range(count)]
-    return (continued("vrefsrc refsrc 0 pwl(", points, ")") + [f"rref refsrc ref {SOURCE_OHMS}"]
-            + continued("vrefph refph 0 pwl(", phase, ")")), first
+    text = "0 0\n" + "".join(f"{first + index * period:.12e} {errors[index] * 1e12:.6f}\n" for index in range(count))
+    lines += ["arefph [refph] refnoise",
+              '.model refnoise filesource (file="refph.txt" amploffset=[0] amplscale=[1] timeoffset=0'
+              " timescale=1 timerelative=false amplstep=false)"]
+    return lines, text, first
 
 
 def continued(head, items, tail, per_line=8):
@@ -241,13 +240,15 @@ def run_deck(corner, folder, parameters, setup):
     period = 1 / setup["reference_hz"]
     stop = setup["stop_s"]
     (folder / "pins.txt").write_text(pin_table(setup["events"]))
-    source, first_edge = reference_source(period, 2e-9, stop, setup.get("edge_errors_s"), setup.get("detector_errors_s"))
+    source, phase_file, first_edge = reference_source(period, 2e-9, stop, setup.get("detector_errors_s"))
+    if phase_file:
+        (folder / "refph.txt").write_text(phase_file)
     vdd = corner.vdd
     model = dict(parameters, f_ref=setup["reference_hz"], t_ref0=first_edge)
     instance = ("nvco " + " ".join(["f0", "f1", "f2", "f3", "f4", "f5", "f6", "f7", "pla", "plb", "paa", "pab",
                                     "div", "vdd", "0", "c0", "c1", "c2", "c3", "c4", "c5", "t0", "t1", "t2", "t3",
                                     "s0", "s1", "s2", "s3", "s4", "preset", "decision", "amp_en", "temp", "rph",
-                                    "refph" if setup.get("edge_errors_s") is not None else "refph_idle",
+                                    "refph",
                                     "fnoise", "late", "div64", "amp_low", "amp_high", "tout"]) + " vco")
     values = [f"{name}={value:.12g}" for name, value in model.items()]
     dac = ANALOG_LINES + ("pla", "plb", "paa", "pab", "decision", "preset") + RECORDED
@@ -263,7 +264,6 @@ def run_deck(corner, folder, parameters, setup):
         f".param vdd={vdd}",
         "vvdd vdd 0 {vdd}",
         *source,
-        "vrefph_idle refph_idle 0 0",
         pwl_steps("temp", "temp", setup["temperatures"]),
         pwl_steps("rph", "rph", setup["restart_phases"]),
         (f"vfnoise fnoise 0 dc 0 trrandom(2 {noise[1]:.6e} 0 {noise[0]:.6e} 0)" if noise else "vfnoise fnoise 0 0"),
@@ -380,7 +380,7 @@ RELOCK_WAIT = 10e-6
 REFERENCES = (147e6, 150e6, 153e6)
 NOISE_SEED = 7
 JITTER_BAND = (10e3, 40e6)
-TRANSFER_SEGMENT = 2048
+TRANSFER_SEGMENT = 512
 
 
 def measured_figures(corner, record):

@@ -4,7 +4,9 @@ from functools import partial
 import numpy as np
 
 import measure
-from decks import BenchFailure, parallel, preset_codes
+import model_runs
+from decks import PARKED, BenchFailure, parallel, preset_codes
+from model_runs import detector_figures
 from tank import TAIL_DWELL, TAIL_START, tail_search
 from tuning import tuning
 
@@ -14,6 +16,11 @@ AWAY = 40.0                       # the second temperature, inward from the corn
 SETTLE_TOLERANCE = 0.01
 SWING_WINDOW = 5e-9               # the swing and the frequency are read over the hold's last 5 ns
 KICK_TIME = 0.2e-9
+# Reads after WAKE's nudge at the away temperature: the tail code either side of the search's, then each parked
+# half moved between reads of the held state. The tail settles within 10 ns and a half within 4 ns.
+SIDE_TAIL = 10e-9
+SIDE_HALF = 5e-9
+SIDE_WINDOW = 2e-9
 
 
 def other_temperature(temperature):
@@ -54,6 +61,47 @@ def swing_figures(search):
             "settle_s": settles, "swing_min_v": float(swing[late].min()), "swing_max_v": float(swing[late].max())}
 
 
+def side_segments(code):
+    """Segments of the away deck: the search's tail code, one code up, one down, the code again, then the low and
+    the acquisition half each moved off its parked level between reads."""
+    codes = [code, min(code + 1, 15), max(code - 1, 0), code]
+    segments = [({f"tail{bit}": (value >> bit) & 1 for bit in range(4)}, SIDE_TAIL) for value in codes]
+    for half in ("pla", "paa"):
+        segments += [(PARKED | {half: 0}, SIDE_HALF), (dict(PARKED), SIDE_HALF)]
+    return codes, segments
+
+
+def side_reads(search, codes):
+    """Frequency and swing at the end of each side segment, the tail step (Hz a code), the swing ratio a code,
+    and the rise of each half (Hz) from the mean of the reads either side of it."""
+    time, difference = search["time"], search["difference"]
+    middles, amplitudes = measure.cycle_amplitudes(time, difference)
+    reads = []
+    for begin, end in search["segments"]:
+        inside = (middles >= end - SIDE_WINDOW) & (middles <= end)
+        if np.count_nonzero(inside) < 5:
+            raise BenchFailure("fewer than five oscillator cycles in a side read's window")
+        reads.append((measure.window_frequency(time, difference, end - SIDE_WINDOW, end),
+                      float(np.mean(amplitudes[inside])) / 2))
+    frequencies = [read[0] for read in reads]
+    swings = [read[1] for read in reads]
+    span = codes[1] - codes[2]
+    if span <= 0:
+        raise BenchFailure("the tail code has no neighbour to read")
+    held = 0.5 * (frequencies[0] + frequencies[3])
+    tail_step = (frequencies[1] - frequencies[2]) / span
+    swing_ratio = (swings[1] / swings[2]) ** (1 / span)
+    # Each half is on when parked, so its rise is the held reads less the read with it off
+    low = 0.5 * (frequencies[3] + frequencies[5]) - frequencies[4]
+    acquisition = 0.5 * (frequencies[5] + frequencies[7]) - frequencies[6]
+    if low <= 0 or acquisition <= 0 or tail_step <= 0 or swing_ratio <= 1:
+        raise BenchFailure(f"a side read moved the wrong way: halves {low / 1e6:.4f} and {acquisition / 1e6:.4f} MHz, "
+                           f"tail {tail_step / 1e6:.3f} MHz and swing {swing_ratio:.4f} a code")
+    return {"codes": codes, "frequency_hz": frequencies, "swing_v": swings, "held_hz": held,
+            "held_swing_v": 0.5 * (swings[0] + swings[3]), "tail_step_hz": tail_step, "swing_ratio": swing_ratio,
+            "low_half_hz": low, "acquisition_half_hz": acquisition}
+
+
 def model(corner):
     """The model bench: the tail code that the logic's search chooses at the START codes, its swing, settling and
     frequency; WAKE's one-step nudge from that code 40 C inward, and the drift between the two; the banks'
@@ -65,15 +113,19 @@ def model(corner):
     if preset != here["code"]:
         raise BenchFailure(f"the loop bench's preset tail code {preset} differs from the search's {here['code']}; "
                            "make loop-codes renews the table")
-    search_away, _ = parallel([
-        (partial(tail_search, single=True),
+    codes, segments = side_segments(here["code"])
+    search_away, _, detector = parallel([
+        (partial(tail_search, single=True, then=segments),
          (corner, "tail_search_away", START_COARSE, START_FINE, here["code"], away_temperature)),
         (tuning, (corner, here["code"])),
+        (detector_figures, (corner,)),
     ], workers=2)
     away = swing_figures(search_away)
+    side = side_reads(search_away, codes)
     drift = (away["frequency_hz"] - here["frequency_hz"]) / (away_temperature - corner.temp)
     record = {"corner": corner.name, "start_codes": [START_COARSE, START_FINE], "drift_hz_per_c": drift,
-              "temperatures": {str(corner.temp): here, str(away_temperature): away}}
+              "temperatures": {str(corner.temp): here, str(away_temperature): away}, "side": side,
+              "detector": detector}
     (corner.folder / "oscillator.json").write_text(json.dumps(record, indent=1))
     settle = max(max(value["settle_s"].values()) for value in (here, away))
     print(f"tail_code = {here['code']}")
@@ -84,3 +136,11 @@ def model(corner):
     print(f"start_ghz = {here['frequency_hz'] / 1e9:.6f}")
     print(f"start_away_ghz = {away['frequency_hz'] / 1e9:.6f}")
     print(f"drift_mhz_per_40c = {drift * AWAY / 1e6:.3f}")
+    print(f"tail_step_mhz = {side['tail_step_hz'] / 1e6:.3f}")
+    print(f"swing_ratio_per_code = {side['swing_ratio']:.4f}")
+    print(f"low_half_mhz = {side['low_half_hz'] / 1e6:.4f}")
+    print(f"acquisition_half_mhz = {side['acquisition_half_hz'] / 1e6:.4f}")
+    print(f"detector_offset_ps = {detector['offset_s'] * 1e12:.3f}")
+    print(f"detector_hysteresis_ps = {detector['hysteresis_s'] * 1e12:.3f}")
+    print(f"retime_delay_ns = {detector['retime_s'] * 1e9:.3f}")
+    model_runs.model_bench_runs(corner, json.loads((corner.folder / "tuning.json").read_text()), record)

@@ -228,7 +228,7 @@ def pwl_steps(name, node, steps):
 
 ANALOG_LINES = (tuple(f"f{k}" for k in range(8)) + tuple(f"c{k}" for k in range(6)) + tuple(f"t{k}" for k in range(4))
                 + tuple(f"s{k}" for k in range(5)) + ("amp_en",))
-RECORDED = ("lock", "state3", "state2", "state1", "state0", "stby")
+RECORDED = ("lock", "state3", "state2", "state1", "state0", "stby", "t3", "t2", "t1", "t0")
 
 
 def run_deck(corner, folder, parameters, setup):
@@ -251,13 +251,15 @@ def run_deck(corner, folder, parameters, setup):
                                     "refph",
                                     "fnoise", "late", "div64", "amp_low", "amp_high", "tout"]) + " vco")
     values = [f"{name}={value:.12g}" for name, value in model.items()]
-    dac = ANALOG_LINES + ("pla", "plb", "paa", "pab", "decision", "preset") + RECORDED
+    dac = ANALOG_LINES + ("pla", "plb", "paa", "pab", "decision", "preset")
+    dac += tuple(name for name in RECORDED if name not in dac)
     digital = {name: f"{name}_d" for name in cosim.CONTROL_OUTPUTS}
     digital |= {"ref": "ref_d", "up": "decision_d", "div64": "div64_d", "amp_low": "amp_low_d", "amp_high": "amp_high_d",
                 "enable": "enable_d", "stby": "stby_d", "spi_sclk": "spi_sclk_d", "spi_csn": "spi_csn_d",
                 "spi_mosi": "spi_mosi_d"}
     noise = setup.get("frequency_noise")
     extra = tuple(setup.get("saved", ()))
+    points = setup.get("points_per_cycle", POINTS_PER_CYCLE)
     lines = [
         "* model run through pll_control",
         ".option method=trap",
@@ -301,7 +303,7 @@ def run_deck(corner, folder, parameters, setup):
         "set wr_singlescale",
         f"save tout {' '.join(RECORDED + extra)}",
         *(f"stop when v(lock) > {vdd / 2:.4g}" for _ in range(1) if setup.get("stop_at_lock")),
-        f"tran {period / POINTS_PER_CYCLE:.6e} {stop:.6e} 0 {period / POINTS_PER_CYCLE:.6e}",
+        f"tran {period / points:.6e} {stop:.6e} 0 {period / points:.6e}",
         "rusage time totiter traniter tranpoints accept rejected",
         f"wrdata run.txt tout {' '.join(RECORDED + extra)}",
         ".endc",
@@ -316,6 +318,7 @@ def run_deck(corner, folder, parameters, setup):
     for name, values in zip(extra, columns[2 + len(RECORDED):]):
         record[name] = values
     record["state"] = sum(record[f"state{bit}"].astype(int) << bit for bit in range(4))
+    record["tail"] = sum(record[f"t{bit}"].astype(int) << bit for bit in range(4))
     record["first_edge_s"] = first_edge
     record["period_s"] = period
     cpu = float(re.search(r"cpu_seconds = (\S+)", (folder / "cpu.txt").read_text())[1])
@@ -487,9 +490,16 @@ def chained_run(corner, parameters, measured, noise):
     cold = lock_from(record, ENABLE_AT, LOCK_LIMIT, "chained cold lock")
     if cold > RECORD_START:
         raise BenchFailure(f"the chained run locked {cold * 1e6:.2f} us after enable, after its record began")
-    relocks = []
+    # A wake that does not lock is kept as a failure, so the record's figures still print
+    relocks, failures = [], []
     for sleep, wake, temperature, _ in setup["sleeps"]:
-        relocks.append((lock_from(record, wake, RELOCK_WAIT, f"relock at {temperature:g} C"), temperature))
+        try:
+            value = lock_from(record, wake, RELOCK_WAIT, f"relock waking at {temperature:g} C")
+        except BenchFailure as failure:
+            failures.append(str(failure))
+            continue
+        tails = [int(np.interp(when, record["time"], record["tail"])) for when in (sleep, wake + value)]
+        relocks.append((value, temperature, tails))
 
     # Record: one sample a reference edge, at the ideal edge times
     period = record["period_s"]
@@ -504,7 +514,7 @@ def chained_run(corner, parameters, measured, noise):
     jitter = measure.jitter_from_time_error(output, 1 / period, *JITTER_BAND)
     frequencies, transfer = measure.phase_transfer(detector_view, output, 1 / period, TRANSFER_SEGMENT)
     bandwidth = measure.bandwidth_3db(frequencies, transfer)
-    return {"cold_s": cold, "relocks": relocks, "jitter_s": jitter, "bandwidth_hz": bandwidth,
+    return {"cold_s": cold, "relocks": relocks, "failures": failures, "jitter_s": jitter, "bandwidth_hz": bandwidth,
             "transfer": (frequencies, transfer), "cpu_s": record["cpu_s"], "states": states_seen(record)}
 
 
@@ -531,16 +541,17 @@ def model_bench_runs(corner, tuning, record):
     chained, *colds = parallel(jobs)
 
     cold = max([chained["cold_s"]] + [run["lock_s"] for run in colds])
-    relock = max(value for value, _ in chained["relocks"])
     cpu = chained["cpu_s"] + sum(run["cpu_s"] for run in colds)
     print("# model runs: pll_control in d_cosim around the behavioural oscillator and detector")
     for run in colds:
         print(f"# {run['name']}: lock {run['lock_s'] * 1e6:.2f} us")
-    for value, temperature in chained["relocks"]:
-        print(f"# relock waking at {temperature:g} C: {value * 1e6:.3f} us")
+    for value, temperature, tails in chained["relocks"]:
+        print(f"# relock waking at {temperature:g} C: {value * 1e6:.3f} us, tail code {tails[0]} asleep and "
+              f"{tails[1]} at lock")
     print(f"# states of the chained run: {' '.join(chained['states'])}")
     print(f"cold_lock_us = {cold * 1e6:.2f}")
-    print(f"relock_us = {relock * 1e6:.3f}")
+    if not chained["failures"]:
+        print(f"relock_us = {max(value for value, _, _ in chained['relocks']) * 1e6:.3f}")
     if "vco_white_fm_hz2_per_hz" not in noise:
         print("# the noisy run at this corner carries no oscillator noise: the noise budget runs only at slow")
     print("# flicker and control-line noise are not in the noisy run")
@@ -554,7 +565,9 @@ def model_bench_runs(corner, tuning, record):
             key = name.replace(",", "").replace("-", "_").replace(" ", "_")
             print(f"budget_{key}_ps = {value * 1e12:.4f}")
     print(f"model_runs_cpu_minutes = {cpu / 60:.2f}")
-    return {"cold_s": cold, "relock_s": relock, "chained": chained, "colds": colds}
+    if chained["failures"]:
+        raise BenchFailure("; ".join(chained["failures"]))
+    return {"cold_s": cold, "chained": chained, "colds": colds}
 
 
 def restart_sweep(corner, tuning, record, steps=8):

@@ -1,0 +1,53 @@
+# Behavioural model of the loop
+
+The model runs the logic itself, `pll_control`, in d_cosim around one OpenVAF block, `model/vco_div32.va`, that stands for the oscillator, the dividers, the phase detector and the amplitude detector. Every figure in the block comes from the model bench's own reads at the corner, so the runs are the corner's loop and not a generic one.
+
+## Oscillator and dividers
+
+The block integrates the divided phase on an internal node. Between the logic's code edges the frequency is constant, so the trapezoidal rule integrates it exactly and the deck steps at the reference rather than at the oscillator (four points a reference cycle, with breakpoints at every reference and code edge). With `tables = 1` the frequency is
+
+f = fc[c] + (fr[c] / fr_fit) · (fine part + halves) + k_tail · (tail − tail_fit) + tc · (T − t_fit) + fnoise
+
+| term | source at the corner |
+|---|---|
+| fc, fr (all 64 coarse codes) | the tuning record (fine 0 and fine 255), less the parked halves |
+| fine part | fr_fit · code / 255, scaled by the code's own fine range |
+| halves (pla, plb, paa, pab) | one low half and one acquisition half moved off their parked levels at the START codes, read in the away deck |
+| k_tail | the START codes at the chosen tail code and one code either side, read in the away deck |
+| tc | the bench's drift between the corner's temperature and 40 °C inward |
+| T | the temp node, so a run can change the temperature while the loop sleeps |
+
+The coarse code arrives as six binary lines that the wrapper forms from the bank lines, and the table is read on a straight line between codes, so a code edge ramps the frequency over the 30 ps of the bridge. div64 is the divided phase at half rate, delayed by one TSPC stage (114 ps, the detector bench's clock-to-output figure). While div_preset is high the phase stops and relaxes to the preset state plus the restart phase (node rph, in oscillator cycles) with a 2 ns time constant, which trap follows without ringing at the deck's steps. The logic's div_preset reaches the block through a buffer with the dividers' restart delay, so the first div32 edge after a release comes after 32 less the preset state oscillator cycles, plus that delay.
+
+## Detectors
+
+The phase detector is a level, not an edge. The block outputs `late` high while the divided phase trails the reference phase by more than the flip point, where the reference phase is the ideal edge train plus the time error on refph. A kit-free XSPICE flop samples `late` on the reference edge and holds the decision with the measured retiming delay, which then drives the gear gates (the detector's own NAND and NOR) and the logic's `up` input. Because `late` changes only as the phase error crosses the flip point, the flop sees no time-step error. The previous decision moves the flip point by half the hysteresis towards repeating itself.
+
+The amplitude detector holds a level that relaxes to the swing of the present tail code (the chosen code's swing times the measured ratio a code, and its change with temperature) while amp_en is high, and to 1 V while it is low. amp_low and amp_high compare that level with 0.45 and 0.58 V. The time constant is 39 ns, a fifth of the 197 ns that the trough hold needs at slow and at the wcs resistor corner (amplitude detector notes). That settling is not measured by this bench.
+
+## Runs
+
+Each run is one ngspice deck with `set xtrtol=7`. The pins enable, stby and the SPI port come from a d_source table, and the registers are written as a user would after enable, MSB first at 20 MHz:
+
+| register | value written |
+|---|---|
+| 0x11 divider preset state | restart delay times the oscillator frequency, rounded |
+| 0x09 temperature | the corner's, and the wake temperature while asleep |
+| 0x07 nominal coarse step | the table's mean step in fine LSB |
+| 0x0A, 0x0B T1, T2 | the corner's temperature and 40 °C inward, lower first |
+| 0x0C to 0x0F | the codes that reach 147 and 153 MHz at T1 and T2 from the table |
+| 0x10 window margin | 16 fine LSB |
+| 0x03 CONTROL | window_enable with the 512-cycle count window |
+
+The bench makes six runs a corner, two at a time:
+
+- Cold locks from enable at 147, 150 and 153 MHz with restart phases of 0 and 0.5 oscillator cycles. Each stops at the lock flag, and `cold_lock_us` is the worst time from enable.
+- One chained run at 150 MHz: the cold lock, the noisy record from 80 µs to 185 µs, then a sleep of 4 µs with the temperature moved 40 °C and written to 0x09, a wake, and the same back. The first wake finds the drift table still the straight line of the trims, and the second finds it learned at the other temperature. Both wakes use the worst restart phase. `relock_us` is the worst time from stby low to the lock flag.
+
+The noisy record carries the reference profile as a seeded time-error sequence (`noise.reference_phase_sequence`) and the detector's input noise on refph, and at slow the oscillator's white FM noise from the noise budget as seeded trrandom, sampled twice a reference cycle. `jitter_ps` is integrated from 10 kHz to 40 MHz over the output's time error sampled at every ideal reference edge. `bandwidth_mhz` is the highest frequency at which the transfer from the detector's view of the reference to the output, averaged over Hann segments of 512 samples, is above −3 dB.
+
+A run that does not reach the lock flag, or any measure that cannot run, fails the bench.
+
+## Results
+
+Results are filled in from the model bench's runs below.

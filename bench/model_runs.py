@@ -477,11 +477,15 @@ def lock_from(record, start, limit, what):
 
 
 def cold_lock(corner, parameters, measured, reference, phase):
+    """One cold lock. A run that does not lock returns its failure, so the other runs still report."""
     name = f"cold_{reference / 1e6:.0f}_{phase:g}".replace(".", "p")
     record = run_deck(corner, corner.folder / "model_runs" / name, parameters,
                       cold_setup(parameters, measured, reference, phase))
-    return {"name": name, "lock_s": lock_from(record, ENABLE_AT, LOCK_LIMIT, name), "cpu_s": record["cpu_s"],
-            "states": states_seen(record)}
+    try:
+        lock = lock_from(record, ENABLE_AT, LOCK_LIMIT, name)
+    except BenchFailure as failure:
+        return {"name": name, "failure": str(failure), "cpu_s": record["cpu_s"]}
+    return {"name": name, "lock_s": lock, "cpu_s": record["cpu_s"], "states": states_seen(record)}
 
 
 def chained_run(corner, parameters, measured, noise):
@@ -540,16 +544,19 @@ def model_bench_runs(corner, tuning, record):
              for reference in REFERENCES for phase in DIVIDER_PHASES if (reference, phase) != (150e6, 0.0)]
     chained, *colds = parallel(jobs)
 
-    cold = max([chained["cold_s"]] + [run["lock_s"] for run in colds])
+    failures = chained["failures"] + [run["failure"] for run in colds if "failure" in run]
     cpu = chained["cpu_s"] + sum(run["cpu_s"] for run in colds)
     print("# model runs: pll_control in d_cosim around the behavioural oscillator and detector")
     for run in colds:
-        print(f"# {run['name']}: lock {run['lock_s'] * 1e6:.2f} us")
+        if "lock_s" in run:
+            print(f"# {run['name']}: lock {run['lock_s'] * 1e6:.2f} us")
     for value, temperature, tails in chained["relocks"]:
         print(f"# relock waking at {temperature:g} C: {value * 1e6:.3f} us, tail code {tails[0]} asleep and "
               f"{tails[1]} at lock")
     print(f"# states of the chained run: {' '.join(chained['states'])}")
-    print(f"cold_lock_us = {cold * 1e6:.2f}")
+    print(f"# chained: lock {chained['cold_s'] * 1e6:.2f} us")
+    if all("lock_s" in run for run in colds):
+        print(f"cold_lock_us = {max([chained['cold_s']] + [run['lock_s'] for run in colds]) * 1e6:.2f}")
     if not chained["failures"]:
         print(f"relock_us = {max(value for value, _, _ in chained['relocks']) * 1e6:.3f}")
     if "vco_white_fm_hz2_per_hz" not in noise:
@@ -565,9 +572,9 @@ def model_bench_runs(corner, tuning, record):
             key = name.replace(",", "").replace("-", "_").replace(" ", "_")
             print(f"budget_{key}_ps = {value * 1e12:.4f}")
     print(f"model_runs_cpu_minutes = {cpu / 60:.2f}")
-    if chained["failures"]:
-        raise BenchFailure("; ".join(chained["failures"]))
-    return {"cold_s": cold, "chained": chained, "colds": colds}
+    if failures:
+        raise BenchFailure("; ".join(failures))
+    return {"chained": chained, "colds": colds}
 
 
 def restart_sweep(corner, tuning, record, steps=8):

@@ -6,7 +6,7 @@ import numpy as np
 
 import cosim
 import measure
-from decks import DIVIDE, EDGE, ROOT, BenchFailure, ngspice
+from decks import DIVIDE, EDGE, ROOT, BenchFailure, log_errors, ngspice
 
 CODES = 64
 FIT_COARSE = 32                   # the START codes, where the halves, the tail step and the swing are read
@@ -352,14 +352,26 @@ def detector_figures(corner):
     if ".include corner.inc\n" not in text or ".include spice/bbpd.sp\n" not in text:
         raise BenchFailure(f"{DETECTOR_DECK.name} no longer includes corner.inc and spice/bbpd.sp")
     text = text.replace(".include corner.inc\n", "\n".join(head) + "\n").replace(".include spice/bbpd.sp\n", "")
-    log = ngspice(corner, corner.folder / "detector", text)
+    # The testbench's tdec measure times the sense latch alone (its resolve figure), which the model does not
+    # use, and it has no crossing where a fixed-delay case keeps its decision (two cases at slow). Those failures
+    # are accepted, and any other error line fails the bench.
+    folder = corner.folder / "detector"
+    try:
+        log = ngspice(corner, folder, text)
+        resolve_failures = 0
+    except BenchFailure:
+        log = (folder / "ngspice.log").read_text(errors="replace")
+        errors = log_errors(log)
+        if not errors or not all(re.match(r"Error: measure\s+tdec\s+when", line.strip()) for line in errors):
+            raise
+        resolve_failures = len(errors)
     found = {}
     for name in DETECTOR_FIGURES:
         values = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
         if len(values) != 1:
             raise BenchFailure(f"the detector testbench printed {name} {len(values)} times")
         found[name] = float(values[0])
-    if found["measure_failures"] != 0:
+    if found["measure_failures"] != resolve_failures:
         raise BenchFailure(f"{found['measure_failures']:g} measures failed in the detector testbench")
     if not abs(found["hysteresis_ps"]) < 10 or not 200 < found["up_settle_ps"] < 2000:
         raise BenchFailure(f"detector figures out of reach: {found}")
@@ -578,23 +590,33 @@ def model_bench_runs(corner, tuning, record):
 
 
 def restart_sweep(corner, tuning, record, steps=8):
-    """Relocks warming and cooling at restart phases over one oscillator cycle, in one noiseless run."""
+    """Relocks warming and cooling at restart phases over one oscillator cycle, in one run."""
     measured = measured_figures(corner, record)
     parameters = corner_parameters(tuning, record, measured)
     phases = [-0.5 + index / steps for index in range(steps)]
+    # The reference and the detector carry their noise as in the chained run, without the oscillator's
+    import noise as budget
     setup = chained_setup(parameters, measured, {}, phases=phases, record=False)
+    setup |= noise_setup(setup["stop_s"], {"detector_noise_s": budget.detector_noise(corner.temp)[0]})
     run = run_deck(corner, corner.folder / "model_runs" / "restart_sweep", parameters, setup)
     lock_from(run, ENABLE_AT, LOCK_LIMIT, "the sweep's cold lock")
     print(f"# restart-phase sweep at {corner.name}, relock in us waking at {measured['away']:g} and "
           f"{measured['temperature']:g} C")
-    worst = 0.0
+    worst, missed = 0.0, 0
     for sleep, wake, temperature, phase in setup["sleeps"]:
-        value = lock_from(run, wake, RELOCK_WAIT, f"relock at {temperature:g} C, phase {phase:g}")
+        name = f"relock_{'warm' if temperature > measured['temperature'] else 'cool'}_phase_{phase:+.3f}_us"
+        try:
+            value = lock_from(run, wake, RELOCK_WAIT, name)
+        except BenchFailure as failure:
+            print(f"# {name}: {failure}")
+            missed += 1
+            continue
         worst = max(worst, value)
-        print(f"relock_{'warm' if temperature > measured['temperature'] else 'cool'}_phase_{phase:+.3f}_us = "
-              f"{value * 1e6:.3f}")
-    print(f"relock_sweep_worst_us = {worst * 1e6:.3f}")
+        print(f"{name} = {value * 1e6:.3f}")
     print(f"sweep_cpu_minutes = {run['cpu_s'] / 60:.2f}")
+    if missed:
+        raise BenchFailure(f"{missed} of {len(setup['sleeps'])} relocks did not lock")
+    print(f"relock_sweep_worst_us = {worst * 1e6:.3f}")
 
 
 if __name__ == "__main__":

@@ -50,4 +50,27 @@ A run that does not reach the lock flag, or any measure that cannot run, fails t
 
 ## Results
 
-Results are filled in from the model bench's runs below.
+The bench's measurements ran in full at tt and slow (model bench at f4b8a04 for tt and at 8f2ec9f for slow, schematic blocks). Each stopped before its model runs, at tt on a sign check of the tail step and at slow on a failed latch-timing measure in the detector testbench, both since mended. The model runs below were then run by hand on those benches' own decks and records with the present code (96a8228 at tt, 62d79c3 at slow). The fast corner was not run.
+
+| figure | tt | slow |
+|---|---|---|
+| detector hysteresis, offset | 0.86 ps, −0.23 ps | 1.02 ps, −5.55 ps |
+| retiming delay to up | 0.775 ns | 1.044 ns |
+| low-gear half, acquisition half | 0.100 MHz, 3.89 MHz | 0.129 MHz, 3.50 MHz |
+| tail step, swing ratio a code | −8.70 MHz, 1.124 | −3.18 MHz, 1.034 |
+| drift over 40 °C | −24.64 MHz | −13.94 MHz |
+| cold lock, chained run (150 MHz, with noise) | 59.19 µs | 59.79 µs |
+| noiseless cold locks (147, 150, 153 MHz) | none locks, stalls in MIDDLE | not finished |
+| relock waking 40 °C away | 1.76 µs | 1.372 µs |
+| relock waking back | no lock within 10 µs | 1.399 µs |
+| jitter, 10 kHz to 40 MHz | 0.331 ps | 0.423 ps |
+| bandwidth (peaking) | 15.17 MHz (1.9 dB) | 17.71 MHz (5.4 dB) |
+
+The jitter at tt carries no oscillator noise, because the noise budget runs only at slow. At slow the run carries the budget's white FM noise but no flicker and no control-line noise, so both jitter figures are estimates from device noise and simulated sensitivities that leave those sources out. The tail code did not move on any wake.
+
+Known gaps of the model:
+
+- The dividers' restart delay is the logic's estimate of 0.5 ns, and div64's delay is one TSPC stage from the detector bench. Neither is measured on the divider chain at the corner.
+- The amplitude detector's swing is the chosen code's swing extended by the ratio measured one code either side. At slow the transistor search climbed from code 4 to 7, but the model's extension reads code 5 inside the window, so the model's START stops at 5 and runs 6.4 MHz from the table's tail code.
+- The settling time of the amplitude detector comes from its design notes.
+- The worst restart phase of the relocks is taken as half an oscillator cycle. The restart-phase sweep (`make restart-sweep`) was not run.

@@ -50,23 +50,24 @@ A run that does not reach the lock flag, or any measure that cannot run, fails t
 
 ## Results
 
-The bench's measurements ran in full at tt and slow (model bench at f4b8a04 for tt and at 8f2ec9f for slow, schematic blocks). Each stopped before its model runs, at tt on a sign check of the tail step and at slow on a failed latch-timing measure in the detector testbench, both since mended. The model runs below were then run by hand on those benches' own decks and records with the present code (96a8228 at tt, 62d79c3 at slow). The fast corner was not run.
+The bench's measurements ran in full at every corner (model bench at f4b8a04 for tt, 8f2ec9f for slow and 62d79c3 for fast, schematic blocks). At tt and slow the bench stopped before its model runs, at tt on a sign check of the tail step and at slow on a failed latch-timing measure in the detector testbench, both since mended, and the model runs there were run by hand on those benches' own decks and records (code of 96a8228 at tt and 62d79c3 at slow). At fast the bench ran its model runs and failed because the chained run locked after its record began.
 
-| figure | tt | slow |
-|---|---|---|
-| detector hysteresis, offset | 0.86 ps, −0.23 ps | 1.02 ps, −5.55 ps |
-| retiming delay to up | 0.775 ns | 1.044 ns |
-| low-gear half, acquisition half | 0.100 MHz, 3.89 MHz | 0.129 MHz, 3.50 MHz |
-| tail step, swing ratio a code | −8.70 MHz, 1.124 | −3.18 MHz, 1.034 |
-| drift over 40 °C | −24.64 MHz | −13.94 MHz |
-| cold lock, chained run (150 MHz, with noise) | 59.19 µs | 59.79 µs |
-| noiseless cold locks (147, 150, 153 MHz) | none locks, stalls in MIDDLE | not finished |
-| relock waking 40 °C away | 1.76 µs | 1.372 µs |
-| relock waking back | no lock within 10 µs | 1.399 µs |
-| jitter, 10 kHz to 40 MHz | 0.331 ps | 0.423 ps |
-| bandwidth (peaking) | 15.17 MHz (1.9 dB) | 17.71 MHz (5.4 dB) |
+| figure | tt | slow | fast |
+|---|---|---|---|
+| detector hysteresis, offset | 0.86 ps, −0.23 ps | 1.02 ps, −5.55 ps | 0.39 ps, −3.83 ps |
+| retiming delay to up | 0.775 ns | 1.044 ns | 0.530 ns |
+| low-gear half, acquisition half | 0.100 MHz, 3.89 MHz | 0.129 MHz, 3.50 MHz | 0.095 MHz, 4.05 MHz |
+| tail step, swing ratio a code | −8.70 MHz, 1.124 | −3.18 MHz, 1.034 | −28.2 MHz, 1.125 |
+| drift over 40 °C | −24.64 MHz | −13.94 MHz | −17.73 MHz |
+| cold lock, chained run (150 MHz, with noise) | 59.19 µs | 59.79 µs | 95.09 µs |
+| noiseless cold locks at 147 MHz | stall in MIDDLE | not finished | ERROR at 52.6 and 52.8 µs |
+| noiseless cold locks at 150 and 153 MHz | stall in MIDDLE | not finished | 57.26 to 59.28 µs |
+| relock waking 40 °C away | 1.76 µs | 1.372 µs | not measured |
+| relock waking back | no lock within 10 µs | 1.399 µs | not measured |
+| jitter, 10 kHz to 40 MHz | 0.331 ps | 0.423 ps | not measured |
+| bandwidth (peaking) | 15.17 MHz (1.9 dB) | 17.71 MHz (5.4 dB) | not measured |
 
-The jitter at tt carries no oscillator noise, because the noise budget runs only at slow. At slow the run carries the budget's white FM noise but no flicker and no control-line noise, so both jitter figures are estimates from device noise and simulated sensitivities that leave those sources out. The tail code did not move on any wake.
+The jitter at tt carries no oscillator noise, because the noise budget runs only at slow. At slow the run carries the budget's white FM noise but no flicker and no control-line noise, so both jitter figures are estimates from device noise and simulated sensitivities that leave those sources out. The tail code did not move on any wake. At fast the noiseless cold locks at 147 MHz end in ERROR in ACQUIRE, about 1.5 µs after SEARCH, which we have not traced.
 
 Known gaps of the model:
 

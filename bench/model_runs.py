@@ -474,9 +474,11 @@ def noise_setup(stop, noise):
     generator = np.random.default_rng(NOISE_SEED + 1)
     detector = generator.normal(0.0, noise["detector_noise_s"], count)
     setup = {"edge_errors_s": reference, "detector_errors_s": reference + detector}
-    if noise.get("vco_white_fm_hz2_per_hz"):
+    # The free oscillator's white FM carries the tank and its control lines together
+    white = noise.get("free_white_fm_hz2_per_hz") or noise.get("vco_white_fm_hz2_per_hz")
+    if white:
         sample = period / NOISE_SAMPLES_PER_CYCLE
-        setup["frequency_noise"] = (math.sqrt(noise["vco_white_fm_hz2_per_hz"] / (2 * sample)), sample, NOISE_SEED)
+        setup["frequency_noise"] = (math.sqrt(white / (2 * sample)), sample, NOISE_SEED)
     return setup
 
 
@@ -539,7 +541,8 @@ def noise_figures(corner, parameters):
     alone, since the budget's decks do not fit the bench's line there."""
     import noise as budget
     if corner.name != "slow":
-        return {"detector_noise_s": budget.detector_noise(corner.temp)[0]}
+        detector = budget.detector_noise(corner, corner.folder / "noise" / "detector")
+        return {"detector_noise_s": detector["detector_noise_s"]}
     coarse, fine = code_for(parameters, 150e6 * DIVIDE, corner.temp)
     return budget.noise_sources(corner, corner.folder / "noise", tail=int(parameters["tail_fit"]),
                                 codes=(coarse, fine), lsb_hz=parameters[f"fr{coarse}"] / 255)
@@ -573,7 +576,11 @@ def model_bench_runs(corner, tuning, record):
         print(f"relock_us = {max(value for value, _, _ in chained['relocks']) * 1e6:.3f}")
     if "vco_white_fm_hz2_per_hz" not in noise:
         print("# the noisy run at this corner carries no oscillator noise: the noise budget runs only at slow")
-    print("# flicker and control-line noise are not in the noisy run")
+    if "free_white_fm_hz2_per_hz" in noise:
+        print("# the noisy run carries the free oscillator's white FM with vpin, the tail-gate and the vbias lines; "
+              "flicker is not in it")
+    else:
+        print("# flicker and control-line noise are not in the noisy run")
     print("# jitter is an estimate from device noise and simulated sensitivities")
     print(f"jitter_ps = {chained['jitter_s'] * 1e12:.4f}")
     print(f"bandwidth_mhz = {chained['bandwidth_hz'] / 1e6:.3f}")
@@ -597,7 +604,8 @@ def restart_sweep(corner, tuning, record, steps=8):
     # The reference and the detector carry their noise as in the chained run, without the oscillator's
     import noise as budget
     setup = chained_setup(parameters, measured, {}, phases=phases, record=False)
-    setup |= noise_setup(setup["stop_s"], {"detector_noise_s": budget.detector_noise(corner.temp)[0]})
+    detector = budget.detector_noise(corner, corner.folder / "noise" / "detector")["detector_noise_s"]
+    setup |= noise_setup(setup["stop_s"], {"detector_noise_s": detector})
     run = run_deck(corner, corner.folder / "model_runs" / "restart_sweep", parameters, setup)
     lock_from(run, ENABLE_AT, LOCK_LIMIT, "the sweep's cold lock")
     print(f"# restart-phase sweep at {corner.name}, relock in us waking at {measured['away']:g} and "

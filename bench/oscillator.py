@@ -144,4 +144,9 @@ def model(corner):
     print(f"detector_offset_ps = {detector['offset_s'] * 1e12:.3f}")
     print(f"detector_hysteresis_ps = {detector['hysteresis_s'] * 1e12:.3f}")
     print(f"retime_delay_ns = {detector['retime_s'] * 1e9:.3f}")
-    model_runs.model_bench_runs(corner, json.loads((corner.folder / "tuning.json").read_text()), record)
+    # A model run that fails leaves its rows without a figure, so they fail on their own, and the bank rows that
+    # the tuning above has printed still stand
+    try:
+        model_runs.model_bench_runs(corner, json.loads((corner.folder / "tuning.json").read_text()), record)
+    except BenchFailure as failure:
+        print(f"# model runs failed: {failure}")

@@ -94,7 +94,7 @@ set amps = ( 0.5 0.5 0.5 0.5 0.35 0.35 0.62 0.62 0.48 0.48 )
 set trsts = ( 3.03e-9 3.13e-9 3.03e-9 3.03e-9 3.03e-9 3.03e-9 3.03e-9 3.03e-9 3.03e-9 25.03e-9 )
 set twakes = ( 0.2e-9 0.2e-9 0.2e-9 0.2e-9 0.2e-9 0.2e-9 0.2e-9 0.2e-9 0.2e-9 10e-9 )
 set asleeps = ( 0 0 0 0 0 0 0 0 0 1 )
-set stops = ( 42e-9 42e-9 42e-9 42e-9 42e-9 42e-9 42e-9 42e-9 42e-9 68e-9 )
+set stops = ( 58e-9 58e-9 58e-9 58e-9 58e-9 58e-9 58e-9 58e-9 58e-9 86e-9 )
 set tags = ( nom late f4400 f5200 f4400_a350 f5200_a350 f4400_a620 f5200_a620 a480 wake )
 let runs = 10
 let alternation_max = 0
@@ -141,24 +141,27 @@ while k <= runs
   echo "div64_ratio_$tag = $&ratio64"
 
   * period alternation, each div32 period against the mean of its neighbours
+  * The periods from rise 3 on are taken, since the first ones still follow the clock rail's settling.
   meas tran t32c when v(div32)=$&vh rise=3 > /dev/null
   meas tran t32d when v(div32)=$&vh rise=4 > /dev/null
   meas tran t32e when v(div32)=$&vh rise=5 > /dev/null
-  let p32 = vector(4)
-  let p32[0] = t32c - t32a
-  let p32[1] = t32d - t32c
-  let p32[2] = t32e - t32d
-  let p32[3] = t32b - t32e
+  let r32 = vector(6)
+  let r32[0] = t32c
+  let r32[1] = t32d
+  let r32[2] = t32e
+  let r32[3] = t32b
+  meas tran t32f when v(div32)=$&vh rise=7 > /dev/null
+  meas tran t32g when v(div32)=$&vh rise=8 > /dev/null
+  let r32[4] = t32f
+  let r32[5] = t32g
+  let p32 = r32[1,5] - r32[0,4]
   if vecmin(p32) <= 0
     echo "Error: div32 rises out of order in run $tag"
   end
-  let alternation_ps = mean(abs(p32[1,2] - 0.5*(p32[0,1] + p32[2,3])))*1e12
+  let alternation_ps = mean(abs(p32[1,3] - 0.5*(p32[0,2] + p32[2,4])))*1e12
   echo "div32_alternation_ps_$tag = $&alternation_ps"
-  * The wake case is left out of the worst, since its first periods still follow the rail's settling.
-  if $asleep = 0
-    if alternation_ps > alternation_max
-      let alternation_max = alternation_ps
-    end
+  if alternation_ps > alternation_max
+    let alternation_max = alternation_ps
   end
 
   * first div32 edge after reset, in input cycles

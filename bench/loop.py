@@ -237,7 +237,7 @@ def settling(corner, parameters, preset, threshold, edge, period):
 CLOSED_CYCLES = 10
 LEAD_TRANSISTORS = 12e-9          # from the kick to the dividers' release; swing and pinning node settle within it
 COUNT_CYCLES = 32                 # tank cycles a count, one divider period, over which the dividers' pattern averages
-COUNT_START = 19e-9               # from the kick; at tt the tank is then within about 2 kHz of its slow creep
+COUNT_START = 19e-9               # from the kick; at tt the fast part of the tank's start-up has settled by then
 COUNT_LEVELS = (1, 0, 1)          # the detector's held decision in each count: late, early, late
 SETTLE_COUNT = SETTLE_HALVES["pla"]
 # A lone reference edge decides early while div32 is high and late while it is low. It is placed in these

@@ -18,9 +18,9 @@ Schematic throughout. The loop bench figure before the fix is read with the same
 | loop bench, transistor run (commit 53168d5) | 0.008 | 0.011 | 0.011 |
 | divider testbench, case `nom`, before | 4.13 | | |
 | divider testbench, case `nom` | 0.003 | 0.018 | 0.008 |
-| divider testbench, worst of the ten cases | 0.033 (wake) | 0.077 (wake) | 0.037 (4.4 GHz, 0.35 V) |
+| divider testbench, worst of the ten cases | 0.028 (wake) | 0.077 (wake) | 0.037 (4.4 GHz, 0.35 V) |
 
-The divider testbench ran with `tools/run_deck bench/divider_tb.sp CORNER` on the final deck at slow and fast. At tt the figures come from the same deck with the wake case's run 8 ns shorter, which does not change its rises 3 to 8. In the old chain's copy at tt the mean div32 delay after the input's zero crossing, over rises 2 to 5, read 102.07 ps, and 102.19 ps with the buffer and the capacitor.
+The divider testbench ran with `tools/run_deck bench/divider_tb.sp CORNER` on commit ff6aaa4 at tt and slow. At fast it ran with the wake case's run 8 ns shorter, which does not change its rises 3 to 8. In the old chain's copy at tt the mean div32 delay after the input's zero crossing, over rises 2 to 5, read 102.07 ps, and 102.19 ps with the buffer and the capacitor.
 
 The flip point that the detector's threshold deck measures with the new loads is now −23.02, −43.00 and −15.01 ps at tt, slow and fast (`make loop-codes`, whose decks are those of commit 56c5a0a, schematic), against −24.09, −42.39 and −15.85 ps before. The deck walks the divider edge in 2 ps steps and takes the midpoint of the last early and the first late decision, so these moves of 0.6 to 1.1 ps are within its resolution. The loop bench's own sweep, on the other grid, read −24.03 ps at tt against the table's −23.02. With a 2.2 µm capacitor the same deck read −26.99 ps at tt and with 1.85 µm −25.01 ps, so the flip point moves by roughly 1.4 ps for each femtofarad on div32.
 

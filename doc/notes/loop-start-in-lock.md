@@ -41,3 +41,5 @@ Against the CI run of 05e1190, where one step ran at 0.32 to 0.37 ps a cycle and
 The run did start in lock. At tt, read over 16 tank cycles from the saved tank, the B level had settled within about 1.5 ns of its decision edge, and the centre from the counts agrees with those reads within about 2 kHz. The remaining asymmetry comes from the tank itself, which keeps moving after the counts. Over the +10 ps step (54 to 120 ns) the tank ran 990.6 kHz above 4.8 GHz on average, 117.6 kHz above the centre, and over the −10 ps step (121 to 186 ns) 744.4 kHz, 128.6 kHz below it, falling from 759 to 738 kHz. The ratio of those offsets (0.914) matches the ratio of the two rates (0.898). The two A counts had risen by 8.6 kHz between 22 and 45 ns at tt and by 31.7 kHz at slow, so the tank's start-up settling is neither finished nor linear in the first 190 ns of the deck. A deck that starts from a settled tank, or counts taken again between the steps, would take this out. Neither was tried.
 
 The transistor deck now runs to 185.9 ns at tt against 179.2 ns, with 44,840 time points against 43,211 (3.8% more). In a run of 05e1190 by hand at tt on the same machine the deck took 969 CPU-seconds and the bench 29.32 CPU-minutes, so the bench's figures above lie within the spread of runs on a shared machine, and the bench stays over its 18 CPU-minutes a corner.
+
+After the low-gear unit was made smaller (merge 2414504, loop-codes table not renewed), the bench at tt read a half-step of 0.0841 MHz against 0.0862 MHz from the fit, step rates of 0.1272 and 0.1183 ps a cycle against the model's 0.1185 and 0.1196, `start_offset_rate_ps` 0.0045, `step_mismatch_pct` 7.36, no bad cycle, a wander of 0.200 ps and 26.18 CPU-minutes. Slow and fast were not run on that commit.

@@ -4,7 +4,7 @@ BUILD := build
 OSDI := $(BUILD)/model/vco_div32.osdi
 export PDK ?= ihp-sg13g2
 
-.PHONY: all build model rtl synth test loop loop-codes model-bench restart-sweep logic coarse-step drift-curve model-tables signoff decks tables plots clean
+.PHONY: all build model rtl synth test loop loop-codes model-bench model-runs restart-sweep logic coarse-step drift-curve model-tables signoff decks tables plots clean
 
 all: build loop
 
@@ -55,6 +55,10 @@ loop-codes:
 
 model-bench:
 	$(PYTHON) bench/pll_bench.py model --corner $(CORNER)
+
+# The model bench and then the model's own runs (cold locks, the chained noisy run and relocks) at CORNER
+model-runs: build
+	$(PYTHON) bench/pll_bench.py model-runs --corner $(CORNER)
 
 # Relock over a whole oscillator cycle of restart phase, on the records of a finished model bench at CORNER
 restart-sweep: build

@@ -144,8 +144,13 @@ def model(corner):
     print(f"detector_offset_ps = {detector['offset_s'] * 1e12:.3f}")
     print(f"detector_hysteresis_ps = {detector['hysteresis_s'] * 1e12:.3f}")
     print(f"retime_delay_ns = {detector['retime_s'] * 1e9:.3f}")
-    # A model run that fails leaves its rows without a figure, so they fail on their own, and the bank rows that
-    # the tuning above has printed still stand
+    return record
+
+
+def model_with_runs(corner):
+    """The model bench followed by the model's own runs at the corner (make model-runs). A model run that fails
+    leaves its rows without a figure, and the bank rows that the tuning has printed still stand."""
+    record = model(corner)
     try:
         model_runs.model_bench_runs(corner, json.loads((corner.folder / "tuning.json").read_text()), record)
     except BenchFailure as failure:

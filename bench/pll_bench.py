@@ -8,11 +8,12 @@ from decks import Corner, run_bench  # noqa: E402
 from detector_bench import detector  # noqa: E402
 from loop import loop  # noqa: E402
 from noise import noise  # noqa: E402
-from oscillator import model  # noqa: E402
+from oscillator import model, model_with_runs  # noqa: E402
 from power import power  # noqa: E402
 from stress import stress  # noqa: E402
 
-BENCHES = {"model": model, "detector": detector, "loop": loop, "noise": noise, "power": power, "stress": stress}
+BENCHES = {"model": model, "model-runs": model_with_runs, "detector": detector, "loop": loop, "noise": noise,
+           "power": power, "stress": stress}
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()

@@ -5,9 +5,9 @@ The plan was broken against concrete cases worked by hand and with small phase-d
 stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run. No circuit
 was simulated for the review itself. Each fault below came with a failing case, and the plan was fixed before
 design work. A second pass over the plan added cases C1 to C5. A second round on the first transistor blocks, with
-measured cases, added R11 to R21, and a third round on the loop locked at typical added R22 to R34. Where the
-test or run that covers a case is not
-built yet, the case stands in ``signoff/pending`` under the part that will carry it.
+measured cases, added R11 to R21, a third round on the loop locked at typical added R22 to R34, and a fourth round
+on the loop locked at every corner added R35 to R47. Where the test or run that covers a case is not built yet, the
+case stands in ``signoff/pending`` under the part that will carry it.
 
 .. list-table::
    :header-rows: 1
@@ -307,6 +307,79 @@ built yet, the case stands in ``signoff/pending`` under the part that will carry
      - hangs the IP
      - Level-sensitive wake.
      - standby testbench stby pulses in every state (``standby_hangs``)
+   * - R35
+     - The transistor run's reference sits half a low-gear step from the loop's centre, so the −10 ps step is
+       hardly corrected and the bench's averaged slope hides it.
+     - lock_transistors and model_agreement
+     - Reference at the centre from counts with the low-gear halves at A, B and A; each step's rate against the
+       model's on its own; a cycle whose offset moves away from the threshold is bad.
+     - bench loop at every corner (``start_offset_rate_ps``, ``step_mismatch_pct``, ``bad_cycles``), RUN
+   * - R36
+     - Consecutive div32 periods alternate by 4.6 ps at tt, since the div64 stage's clock input draws a charge that
+       depends on its state.
+     - limit cycle, bandwidth, 75 MHz spur, model agreement
+     - The div64 stage is clocked through a kit buffer, and a small cap_cmim on div32 puts back the load it took.
+     - ``bench/divider_tb.sp`` and bench loop (``div32_alternation_ps``), RUN
+   * - R37
+     - A stopped reference adds div64 counts, sends the loop to SEARCH and leaves the lock flag high.
+     - loss of lock false and slow
+     - Watchdog in the div64 domain, a window spanning a stop discarded, RETURN from the held codes, the cause in
+       STATUS.
+     - logic bench stop cases in lock and in SEARCH (``stop_lock_*``, ``stop_search_*``)
+   * - R38
+     - A cell that turns off at tail code 15 dips to −100 mV.
+     - floating_node_low
+     - Followers hold the trough through the switch's opening.
+     - pending (``pinning_bench``)
+   * - R39
+     - WAKE reads the amplitude detector 104.6 ns after amp_en, before it settles at slow and wcs.
+     - relock
+     - The read waits 16 logic cycles.
+     - logic bench wake cases; bench model relock with the tail read
+   * - R40
+     - The jitter budget leaves out the limit cycle and types the loop bandwidth.
+     - jitter and low_gear_bandwidth
+     - Settled kick reads, running-cycle bias points, flicker through Γ_dc, control lines through measured gains,
+       the detector's own .noise, a derived loop; the rows from the noisy model run.
+     - bench model at slow (noise budget by source beside the noisy run), design note "Noise budget"
+   * - R41
+     - 189 CPU-minutes with 14 of 28 rows built.
+     - the 120-minute limit on 2 cores
+     - Each bit's varactors as one kit device with its own multiplier, the detector fault on a short bench.
+     - ``tests/test_bank_copies.py``; bench detector; ``.ci/run``'s CPU table
+   * - R42
+     - The band's high end at slow keeps 36 MHz.
+     - bank_high after extraction
+     - Re-centre with the fixed tank capacitor once the drawn bank is known.
+     - pending (``layout_coarse_bank``)
+   * - R43
+     - A watchdog on a signal toggling every edge trips in lock, short stops still search, and a reference at 75
+       or 100 MHz could raise the flag.
+     - false loss of lock, false lock
+     - Signal toggling every 4 reference edges, a count miss confirmed by a second window, every path into LOCKED
+       through an in-range count.
+     - logic bench ``stop_lock_15ns`` to ``stop_lock_100ns``, ``return_at_75``, ``return_at_100``,
+       ``reference_10``
+   * - R44
+     - A centre from the fit leaves one step 22% off at slow.
+     - model_agreement
+     - The transistor deck finds its own centre.
+     - bench loop (``start_offset_rate_ps``)
+   * - R45
+     - The bandwidth follows the proportional step, so fast would read near 19 MHz.
+     - low_gear_bandwidth
+     - The low-gear half is about 30% smaller.
+     - bench model ``bandwidth_mhz`` at every corner; design note on the low-gear unit
+   * - R46
+     - A tail move on wake is a 5 to 18 MHz step that nothing predicts.
+     - relock
+     - The tail code is stored with each drift-table entry and a move is served by the tail step on the same edge.
+     - logic bench ``wake_tail_*``; bench model relock
+   * - R47
+     - The CI table under-costs the faults and the model runs.
+     - the 120-minute limit on 2 cores
+     - One chained model run a corner, faults on short benches, the restart-phase sweep a make target.
+     - ``.ci/run``'s CPU table
 
 Changes since the review
 ------------------------

@@ -45,13 +45,12 @@ xab0 outp outn ctrlab vbias vss prop_bank_acq
 
 * LOW-GEAR HALF
 * The fine LSB cell with a longer bias resistor, whose extra capacitance
-* pads the gate node. At 48 um the half step is 0.69 of what the 27 um
-* resistor gave, to keep the low-gear bandwidth under its limit at fast.
+* pads the gate node and trims the step to 0.125 MHz.
 .subckt prop_bank_low outp outn ctrl vbias vss
 xcp outp gp cap_cmim w=1.14u l=1.14u $ minimum MIM, 2.1 fF
 xcn outn gn cap_cmim w=1.14u l=1.14u $ minimum MIM, 2.1 fF
-xrp gp vbias vss rhigh w=0.5u l=48u $ about 140 kohm, sets the half step
-xrn gn vbias vss rhigh w=0.5u l=48u $ about 140 kohm, sets the half step
+xrp gp vbias vss rhigh w=0.5u l=27u $ about 80 kohm, sets the half step
+xrn gn vbias vss rhigh w=0.5u l=27u $ about 80 kohm, sets the half step
 xmp ctrl gp ctrl vss sg13_lv_nmos w=0.15u l=0.13u ng=1 rfmode=1 $ minimum device
 xmn ctrl gn ctrl vss sg13_lv_nmos w=0.15u l=0.13u ng=1 rfmode=1 $ minimum device
 .ends prop_bank_low

@@ -52,3 +52,9 @@ The settling run of the varactor testbench (en at 5 ns, then the lines la lb aa 
 The longer resistors add less than 0.1 ns, since the settling is set by the acquisition cells, and vbias is back within 1 mV 7.6 ns after the worst change at slow. With either resistor, 1111 to 0000 now takes 0.5 to 1 ns longer than the 5.9 to 6.6 ns recorded in the note on the banks' bias settling, which came from an earlier state of the banks.
 
 The whole varactor testbench at tt on 3d0a199 (`tools/run_deck bench/varactor_tb.sp tt`, schematic, 17 CPU-minutes) ran with no failed measure and no unsettled window. It read the same low-gear and settling figures as the runs above (prop_low_mhz 0.1616, prop 1111 to 0000 in 7.02 ns), with the fine LSB at 0.1375 MHz, the fine range at 37.6 MHz and the acquisition half at 4.19 MHz.
+
+## Taken back
+
+The loop bench on the merged design with the 48 um resistor (run by hand at d049257, schematic, every corner) met its rows at tt and fast but judged one bad cycle at slow. In the first cycle of the −10 ps step the divider-to-reference offset moved 1.8 fs away from the threshold (−9.7302 to −9.7320 ps), and every later cycle corrected by 0.107 to 0.117 ps. The first cycle after a decision reversal carries the halves' old state for the retiming delay (about 1 ns at slow) and the kick of both halves on the bank's vbias, which settles over about 7.6 ns at slow. With the smaller half these take the whole first correction. The same bench with the 27 um resistor judged no bad cycle at any corner (0.1586 and 0.1468 ps a cycle at slow, loop bench at 53168d5).
+
+So the low-gear unit is back at 27 um, and the loop-codes table is the one made for it (at 1174d9d). A smaller unit needs the first cycle after a reversal to keep its correction, for example a vbias that the halves' kick does not move, before the bandwidth can be bought this way. The bandwidth at fast has not been measured by the model yet.

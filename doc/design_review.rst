@@ -313,13 +313,13 @@ case stands in ``signoff/pending`` under the part that will carry it.
      - lock_transistors and model_agreement
      - Reference at the centre from counts with the low-gear halves at A, B and A; each step's rate against the
        model's on its own; a cycle whose offset moves away from the threshold is bad.
-     - bench loop at every corner (``start_offset_rate_ps``, ``step_mismatch_pct``, ``bad_cycles``), RUN
+     - bench loop at every corner (``start_offset_rate_ps``, ``step_mismatch_pct``, ``bad_cycles``), CI run of aa94318
    * - R36
      - Consecutive div32 periods alternate by 4.6 ps at tt, since the div64 stage's clock input draws a charge that
        depends on its state.
      - limit cycle, bandwidth, 75 MHz spur, model agreement
      - The div64 stage is clocked through a kit buffer, and a small cap_cmim on div32 puts back the load it took.
-     - ``bench/divider_tb.sp`` and bench loop (``div32_alternation_ps``), RUN
+     - ``bench/divider_tb.sp`` and bench loop (``div32_alternation_ps``), CI run of aa94318
    * - R37
      - A stopped reference adds div64 counts, sends the loop to SEARCH and leaves the lock flag high.
      - loss of lock false and slow
@@ -335,18 +335,20 @@ case stands in ``signoff/pending`` under the part that will carry it.
      - WAKE reads the amplitude detector 104.6 ns after amp_en, before it settles at slow and wcs.
      - relock
      - The read waits 16 logic cycles.
-     - logic bench wake cases; bench model relock with the tail read
+     - logic bench wake cases; the model's relocks (``make model-runs``) are pending (``relock``)
    * - R40
      - The jitter budget leaves out the limit cycle and types the loop bandwidth.
      - jitter and low_gear_bandwidth
      - Settled kick reads, running-cycle bias points, flicker through Γ_dc, control lines through measured gains,
        the detector's own .noise, a derived loop; the rows from the noisy model run.
-     - bench model at slow (noise budget by source beside the noisy run), design note "Noise budget"
+     - bench noise at slow (budget by source), design note "Noise budget at slow"; the noisy model run
+       (``make model-runs``) is pending (``jitter``, ``low_gear_bandwidth``)
    * - R41
      - 189 CPU-minutes with 14 of 28 rows built.
      - the 120-minute limit on 2 cores
      - Each bit's varactors as one kit device with its own multiplier, the detector fault on a short bench.
-     - ``tests/test_bank_copies.py``; bench detector; ``.ci/run``'s CPU table
+     - ``tests/test_bank_copies.py``; bench detector; ``.ci/run``'s CPU table, 140.7 CPU-minutes and 1348 s in the
+       CI run of aa94318 with the model's runs outside it
    * - R42
      - The band's high end at slow keeps 36 MHz.
      - bank_high after extraction
@@ -368,18 +370,19 @@ case stands in ``signoff/pending`` under the part that will carry it.
    * - R45
      - The bandwidth follows the proportional step, so fast would read near 19 MHz.
      - low_gear_bandwidth
-     - The low-gear half is about 30% smaller.
-     - bench model ``bandwidth_mhz`` at every corner; design note on the low-gear unit
+     - A low-gear half about 30% smaller was tried and taken back, because the first cycle after a reversal at
+       slow then moved away from the threshold in the loop bench.
+     - pending (``low_gear_bandwidth``); design note "Proportional bank: a smaller low-gear unit"
    * - R46
      - A tail move on wake is a 5 to 18 MHz step that nothing predicts.
      - relock
      - The tail code is stored with each drift-table entry and a move is served by the tail step on the same edge.
-     - logic bench ``wake_tail_*``; bench model relock
+     - logic bench ``wake_tail_*``; model relock with a tail move pending (``relock``)
    * - R47
      - The CI table under-costs the faults and the model runs.
      - the 120-minute limit on 2 cores
      - One chained model run a corner, faults on short benches, the restart-phase sweep a make target.
-     - ``.ci/run``'s CPU table
+     - the model's runs are built and run outside CI until they lock (``model_bench``); ``.ci/run``'s CPU table
 
 Changes since the review
 ------------------------

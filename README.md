@@ -14,43 +14,56 @@ texpintankpll is a 4.8 GHz integer-N bang-bang digital PLL, the transmit LO of a
 
 ## Status
 
-The loop locks at the typical, slow and fast corners. The oscillator is fed from a PTAT-free mirror of iref, its 4-bit tail trim is driven from a buffered copy of the replica node, and the sequencer's tail search against the amplitude detector (`amp_det`) chooses the tail code in START, so the swing settles within about 12 ns and stays in the detector's window at each corner's temperature and 40 °C away. In every corner's loop bench the settling run (model oscillator and dividers with the transistor detector and the RTL) settles from a 20 ps offset, and one transistor run (every analog block on transistors with the RTL) corrects a +10 ps and then a −10 ps offset with the right count and sign in every cycle. The logic (`pll_control`) closes its loops around a model of the oscillator in the logic bench (`doc/logic.md`, `doc/logic-bench.md`): coarse and fine codes change on one edge with a learned step for each kind of transition, the wake applies a drift table's predicted shift, and no clock runs in the logic in standby, where the SPI port and the registers run on spi_sclk. The loop benches run the open-loop wrapper `pll_loop`, which shares the integral path with `pll_control`. The stress bench judges every thin-oxide device of the analog top at every corner and still finds devices above 1.26 V, the largest in the detector's latch, and the power bench meets both power rows at tt. The model runs of the model bench (cold lock, relock, the noisy low-gear run), the pinning and spur benches, the layout of the coarse bank and the flow for the logic are not built yet. `signoff/pending` lists every row and part that is open, each with its reason.
+The loop locks at the typical, slow and fast corners. The oscillator is fed from a PTAT-free mirror of iref, its 4-bit tail trim is driven from a buffered copy of the replica node, and the sequencer's tail search against the amplitude detector (`amp_det`) chooses the tail code in START. In every corner's loop bench the settling run (model oscillator and dividers with the transistor detector and the RTL) settles from a 20 ps offset, and one transistor run (every analog block on transistors with the RTL) starts at the loop's centre, found in the same deck from counts with the low-gear halves at each level in turn, and corrects a +10 ps and then a −10 ps offset with the right count, the right sign and an offset that moves towards the threshold in every cycle. The div64 stage is clocked through a kit buffer, so the div32 periods no longer alternate. Each bit of the fine and proportional banks is one varactor pair whose kit device carries the unit count in its own multiplier, which halves the tank decks' device count and is held to the separate copies at every code by a test.
+
+The logic (`pll_control`) closes its loops around a model of the oscillator in the logic bench (`doc/logic.md`, `doc/logic-bench.md`). A reference-loss watchdog in the div64 domain drops the lock flag within about 100 ns of a stopped reference, and the loop returns from its held codes. WAKE reads the amplitude detector after 16 logic cycles and restores the tail code stored with the drift table's entry. STATUS carries the cause of an error. With the code-window registers at their reset values a reference between the specification's range and the bank's reach locks, so the error flag for such a reference needs the window trims, which are taken at test (`doc/logic.md`).
+
+The model's own runs are built: `pll_control` in d_cosim around an OpenVAF oscillator, dividers and detector fitted at the corner by the model bench (`doc/model.md`). They run outside CI (`make model-runs CORNER=...`) because with the reset middle step the middle gear does not settle against the detector's measured hysteresis, so the cold lock stalls at tt and fast. The rows cold_lock, relock, low_gear_bandwidth and jitter stay pending with the runs' figures. The noise budget at slow (`python3 bench/pll_bench.py noise --corner slow`) gives every source on its own. The stress bench still finds thin-oxide devices above 1.26 V. The pinning and spur benches, the layout of the coarse bank and the flow for the logic are not built yet. `signoff/pending` lists every row and part that is open, each with its reason.
 
 ## Results
 
-The benches `model`, `loop` and `stress` are `bench/pll_bench.py`, which signoff runs at every corner, `power` runs at tt alone, and `logic` is `bench/logic.py`, which runs at no corner. The figures below come from the `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit 5a46db2, whose spec check ended OPEN with every failure on the pending list. Schematic means the blocks' SPICE netlists with kit devices and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The settling run has the behavioural oscillator and dividers (model) with the transistor detector and the RTL. The transistor run has every analog block on transistors with the RTL. The logic bench runs `pll_control` in Icarus against a phase-domain model whose tables come from the model bench's records at tt (`doc/logic-bench.md`).
+The benches `model`, `loop` and `stress` are `bench/pll_bench.py`, which signoff runs at every corner, `power` and `detector` run at tt alone, and `logic` is `bench/logic.py`, which runs at no corner. The figures below come from the `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit aa94318, whose spec check ended OPEN with every failure on the pending list. Schematic means the blocks' SPICE netlists with kit devices and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The settling run has the behavioural oscillator and dividers (model) with the transistor detector and the RTL. The transistor run has every analog block on transistors with the RTL. The logic bench runs `pll_control` in Icarus against a phase-domain model whose tables come from the model bench's records at tt (`doc/logic-bench.md`).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | bank_low, lowest frequency of coarse and fine banks (GHz) | at most 4.68 | 4.423 | 4.242 | 4.576 | bench model (tuning part), schematic |
 | bank_high, highest frequency (GHz) | at least 4.92 | 5.117 | 4.956 | 5.220 | bench model (tuning part), schematic |
 | fine_span, smallest fine range in local coarse steps | at least 2 | 2.92 | 2.58 | 3.31 | bench model (tuning part), schematic |
-| coarse step, smallest and largest (MHz) | | 7.7 to 15.0 | 7.9 to 15.7 | 7.2 to 13.6 | bench model (tuning part), schematic |
-| restore after the worst coarse step (ns) | | 7.9 | 12.0 | 6.3 | bench model (tuning part), schematic |
+| coarse step, smallest and largest (MHz) | | 7.7 to 15.0 | 7.9 to 15.6 | 7.2 to 13.6 | bench model (tuning part), schematic |
+| restore after the worst coarse step (ns) | | 8.3 | 11.8 | 6.3 | bench model (tuning part), schematic |
 | tail code chosen at coarse 32, fine 128 (corner's temperature, 40 °C inward) | | 4, 4 | 7, 7 | 4, 4 | bench model, tail search against the transistor amp_det, schematic |
 | swing a side at that code (V) | 0.4 to 0.62 | 0.521, 0.515 | 0.483, 0.557 | 0.583, 0.575 | bench model, schematic |
 | swing settled to 1% after the kick, the last code change and the detector's turn-off (ns) | under 20 | 5.8 | 12.1 | 3.3 | bench model, schematic |
 | drift at the START codes for 40 °C (MHz) | | −24.6 | −13.9 | −17.7 | bench model, schematic |
-| lock_typical, lock: wander over 32 cycles after the crossing (ps) | at most 20 | 0.683 | 0.573 | 0.854 | bench loop, settling run, model and schematic detector |
+| frequency step of one tail code at the START codes (MHz) | | −8.7 | −3.2 | −28.2 | bench model, schematic |
+| low-gear and acquisition half at the START codes (MHz) | | 0.110, 3.90 | 0.133, 3.51 | 0.094, 4.06 | bench model, schematic |
+| detector offset, hysteresis (ps), retiming delay (ns) | | −0.23, 0.86, 0.78 | −5.55, 1.02, 1.04 | −3.83, 0.39, 0.53 | bench model, detector testbench, schematic |
+| lock_typical, lock: wander over 32 cycles after the crossing (ps) | at most 20 | 0.643 | 0.570 | 0.504 | bench loop, settling run, model and schematic detector |
 | lock_typical_transistors, lock_transistors: bad cycles | 0 | 0 | 0 | 0 | bench loop, transistor run, schematic |
-| model_agreement: correction rate, transistors against model (%) | at most 20 | 7.38 | 9.14 | 4.02 | bench loop, schematic and model |
-| fit residual against 10% of the smallest step (kHz) | | 3.95 | 1.18 | 3.53 | bench loop, schematic |
-| count against the tank deck at the same codes (MHz) | | 0.022 | 0.024 | 0.013 | bench loop, schematic |
+| model_agreement: worse step's rate, transistors against model (%) | at most 20 | 0.98 | 8.82 | 5.75 | bench loop, schematic and model |
+| +10 and −10 ps steps' rates, transistors (model) (ps a cycle) | | 0.169, 0.167 (0.167, 0.168) | 0.158, 0.150 (0.145, 0.147) | 0.185, 0.199 (0.197, 0.198) | bench loop, schematic and model |
+| start-in-lock check, half-difference of the two rates (ps a cycle) | | 0.0008 | 0.0040 | −0.0068 | bench loop, schematic |
+| half-step from the A, B, A counts (MHz) | | 0.120 | 0.107 | 0.138 | bench loop, schematic |
+| count against the tank deck at the same codes (MHz) | | 0.027 | 0.020 | 0.001 | bench loop, schematic |
+| div32 period alternation (ps) | under 0.2 | 0.010 | 0.009 | 0.009 | bench loop, transistor run, schematic |
+| detector_sign: wrong decisions 2 ps either side of the flip point | 0 | 0 | | | bench detector, schematic |
 | oxide_stress: largest voltage across a thin-oxide device (V) | at most 1.26 | 1.426 | 1.343 | 1.509 | bench stress, schematic, pending |
-| locked_power (mW) | at most 36 | 27.54 | | | bench power, schematic and synthesised logic |
+| locked_power (mW) | at most 36 | 27.83 | | | bench power, schematic and synthesised logic |
 | standby_power (mW) | at most 0.3 | 0.121 | | | bench power, schematic and synthesised logic |
 | logic_bench: failed cases (listed misses apart) | 0 | 0 (6 listed) | | | bench logic, RTL and model |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | bench logic, RTL in Icarus |
 | out_of_range: cases without the error flag or with lock | 0 | 0 | | | bench logic, RTL and model |
-| out_of_range_cases | at least 4 | 6 | | | bench logic |
+| out_of_range_cases | at least 4 | 7 | | | bench logic |
 
-The loop bench starts at the preset codes of `make loop-codes` (`bench/corners/loop_codes.json`): tail codes 4, 7 and 4 at tt, slow and fast from the logic's tail search at the START codes, coarse 25, 10 and 38 with fine codes 133, 133 and 97 from a coarse scan at that tail code, and the detector's flip point (−24.09, −42.39 and −15.85 ps), from which the transistor run places its steps while the bench measures the flip point again beside it (−24.17, −42.77 and −17.68 ps in the run). The model bench's tail search fails when its code differs from the table's, and it chose the same codes in the run. The transistor runs took references of 150.024, 150.156 and 149.997 MHz from their own count, 1.5 divider periods after the release, which agreed with the tank deck at the same codes within 0.022, 0.024 and 0.013 MHz. The settling runs, from a 20 ps offset, crossed zero after 106, 118 and 85 cycles and the detector reversed 10, 8 and 8 times in the 32 judged cycles. Each transistor run corrects a +10 ps step and then, in the same deck, a −10 ps step, at 0.168, 0.156 and 0.194 ps a cycle against 0.156, 0.143 and 0.203 ps a cycle for the model at the same codes. The clock rail of TSPC stages 1 to 3 now settles within 0.2 mV 5 to 6 ns after the release (design note "clock_rail: the rail stepped at the dividers' release").
+The rows cold_lock, relock, low_gear_bandwidth and jitter have no figure in CI, since the model's runs are outside it (see Model runs), and stay pending with the spur, pinning and flow rows.
 
-The model bench settles the swing after each event on its own (the kick, the last code change and the detector's turn-off), since the detector's bias leg turns off with amp_en after the last read and moves the swing by more than 1% for about 4 ns (design note "Swing settling read across the detector's turn-off"). The tail trim now has 24 always-on units and 17-unit steps, so code 15 draws 3.04 times code 0 at slow, 5.9 times at tt and 8.6 times at fast, and the swing stays in its window over every coarse code that can lock at each corner and 40 °C away (design note "Tail trim short of 2.7 times at slow").
+The loop bench starts at the preset codes of `make loop-codes` (`bench/corners/loop_codes.json`, made at 1174d9d with the div64 stage's buffer): tail codes 4, 7 and 4 at tt, slow and fast, coarse 25, 10 and 38 with fine codes 133, 133 and 97, and the detector's flip point (−23.02, −43.00 and −15.01 ps). The transistor run counts the tank with the low-gear halves at A, B and A, places the reference at the centre (150.027, 150.159 and 150.001 MHz) and then corrects a +10 ps and a −10 ps step in the same deck. Each step's rate is compared with the model's on its own, and a cycle is bad when its count or decision is wrong or its offset moves away from the threshold (design note "Transistor run not started in lock"). The div64 stage is now clocked through an `sg13g2_buf_1` with a cap_cmim of 1.7 µm by 1.7 µm on div32 for the load it took, and the alternation of the div32 periods fell from 4.6 ps to 0.01 ps (design note "tspc_div2: div32 periods alternating with the div64 stage's state").
 
-In the logic bench of the CI run of fdead17 the worst cold lock took 64.66 µs and the worst wake to the lock flag 1.86 µs, with no failed case and six listed misses. The oscillator's drift from −40 to 140 °C has since been measured at tt (`make drift-curve`, schematic, 51.1 CPU-minutes): at the tail code the search chooses at each temperature it falls 120.5 MHz and leaves the straight line through the trims at −40 and 125 °C by up to 7.4 MHz, and one tail code moves the frequency by 5 to 18 MHz. On that curve the logic bench's wakes relock in 1.28 to 1.86 µs, and on the straight drift in 1.24 to 1.57 µs. The first wakes at a new temperature on an assumed curve of the first schematic's shape take up to 5.81 µs and stay listed (`tests/cases/logic_misses.txt`, pending `relock_curve`). The logic there is that of commit 30c4e44, where the wake's shift is clamped to two fine ranges, MIDDLE holds its integral while it pulls in the phase it inherits, and the window margin is written from the curve. The worst phase excursion of a coarse step from lock is 0.8 ps, the longest entry into STANDBY 56.6 ns, and no clock edge runs in the logic while it sleeps. The logic bench's tables and the drift curve were taken before the tail trim was widened, at tail code 2 at tt with −23.4 MHz for 40 °C; the model bench now chooses tail code 4 there and measures −24.6 MHz, and the tables have not been taken again.
+The model bench settles the swing after each event on its own (the kick, the last code change and the detector's turn-off), since the detector's bias leg turns off with amp_en after the last read and moves the swing by more than 1% for about 4 ns (design note "Swing settling read across the detector's turn-off"). It also reads the tail code's own step, the proportional halves and the transistor detector's offset, hysteresis and retiming delay, which the model's runs take.
 
-Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In the CI run of 5a46db2 the model bench took 25.9, 28.2 and 26.6 CPU-minutes at tt, slow and fast, the loop bench 29.5, 28.8 and 28.6, the stress bench 4.1, 3.5 and 4.2, the power bench 7.1 at tt and the logic bench 0.8. The spec check took 1665 s and the faults check 885 s after it, with the detector fault's rerun of the loop bench at 26.1 CPU-minutes, and the tests ran beside them. The benches took 213.9 CPU-minutes and the whole run 2583 s, against 250.0 and 2558 s for fdead17, still over the 200 CPU-minutes and the 30 minutes that CI aims at (`signoff/pending`, `ci_budget`). The loop bench's transistor run is now one deck with both steps, which saves CPU but is the chain that the faults check waits for. Both planted faults were caught: with the detector's inputs swapped the transistor run at tt read 20 bad cycles (`tests/faults/detector_inputs_swapped.patch`), and the code window's fast bound inverted failed the logic bench (`tests/faults/window_fast_bound_inverted.patch`). The cuts made and tried are in the design notes "Loop and model benches cut towards the CI budget" and "Power bench over its CPU budget".
+In the logic bench of the CI run of aa94318 the worst cold lock took 63.57 µs and the worst wake to the lock flag 1.92 µs (relock_worst_us, set by a first wake 40 °C warmer at 150 MHz), with no failed case and six listed misses. The first wakes at a new temperature on the assumed curve of the first schematic's shape take 3.41 to 5.46 µs and stay listed (`tests/cases/logic_misses.txt`, pending `relock_curve`). A stopped reference drops the lock flag within 107 to 133 ns for stops of 100 ns and 0.5 µs, and the loop relocks from its held codes in about 1.35 µs; shorter stops are not seen by the watchdog and are listed in pending (`reference_stop_short`). A reference returning at 75 or 100 MHz never raises the flag, and a 10 MHz reference goes to ERROR with the cause "reference". The wakes with a tail move relock in 1.55 and 1.88 µs with the tail trims written. The logic grew from 18643 to 21281 kit cells with the watchdog and the tail storage, and its share of the locked power from 4.55 to 4.83 mW.
+
+Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In the CI run of aa94318 the model bench took 22.1, 23.3 and 22.6 CPU-minutes at tt, slow and fast, the loop bench 19.0, 18.9 and 18.6, the stress bench 2.6, 2.2 and 2.7, the power bench 4.7, the detector bench 1.3 and the logic bench 0.9 at tt, and the faults' reruns 1.2 and 0.7. The benches took 140.7 CPU-minutes and the whole run 1348 s (the spec check 1238 s, the faults check 74 s), against 213.9 CPU-minutes and 2583 s in the CI run of 5a46db2. Each bit's varactor pair as one kit device with the unit count in its own multiplier took about a quarter off every tank deck (design note "Fine and proportional banks: each bit's varactors as one kit device with its multiplier"), and the detector fault now reruns the short detector bench instead of the loop bench. The model's runs (about 4 to 6 CPU-minutes a corner when they lock) and the pinning, spur and flow benches are not in this figure. Both planted faults were caught: with the detector's inputs swapped the detector bench failed detector_sign (10 wrong decisions of 10 in a run by hand, `tests/faults/detector_inputs_swapped.patch`), and the code window's fast bound inverted failed the logic bench (`tests/faults/window_fast_bound_inverted.patch`). The run was not repeated pinned to two cores.
 
 ![tuning](doc/tuning.png)
 
@@ -78,9 +91,44 @@ Block figures from the block testbenches (`tools/run_deck bench/NAME_tb.sp CORNE
 | cml_div2, cml_to_cmos, cml_buf | supply current | 1.56, 0.53 and 4.24 mA at tt | `divider_tb.sp` |
 | cml_buf | LO swing into 100 fF a side, differential peak to peak | 0.94 V (0.83 V at 0.35 V input) at tt | `divider_tb.sp` |
 | bbpd | offset, hysteresis, power at 150 MHz | −0.23 ps, −0.86 ps, 0.075 mW at tt | `bbpd_tb.sp` |
+| dividers | div32 period alternation, worst of ten cases | 0.028 ps at tt, 0.077 ps at slow, 0.037 ps at fast (4.13 ps at tt before the div64 stage's buffer) | `divider_tb.sp` |
 | tank | coarse step of each kind with the fine code moved on the same edge (28 to 25 and back, fine by the table's step) | phase excursion at most 1.66 ps, frequency at most 18.9 MHz off for under a nanosecond, settled frequency within 0.30 MHz of the one before, at tt | `make coarse-step` (`bench/coarse_step.py`, schematic tank, 9.4 CPU-minutes) |
 
 A rerun of the tank testbench at tt on 72961b9 read 0.386 and 0.530 V a side at coarse 25 with tail codes 2 and 4, and stopped at tail code 0, which no longer oscillates at tt with the widened trim; its code list predates the trim (`signoff/pending`, `tank_testbench`). The bank restore testbench shows the nodes of the cells that turn off dipping to −63.6 mV at tt, −53.7 mV at slow and −70.4 mV at fast at the logic's tail codes, below the −50 mV of the floating-node rows, which the pinning bench (not built yet) will judge at every corner. The crossings of the specification's ranges have not been run yet.
+
+## Model runs
+
+`make model-runs CORNER=...` runs the model bench and then the model's own runs at that corner: cold locks from enable at 147, 150 and 153 MHz from two restart phases, and one chained run at 150 MHz with the reference profile and the detector's input noise (and the oscillator's frequency noise at slow), which locks, records 105 µs of low gear for the jitter and the bandwidth, sleeps while the temperature moves 40 °C and wakes, twice. The registers are written through the SPI pins as a user would. The runs are not in CI, and the four model rows stay pending (`signoff/pending`). Figures of runs by hand (model, with the model bench's tables from the schematic at the corner):
+
+| figure | tt | slow | fast | run |
+|---|---|---|---|---|
+| detector hysteresis, offset (ps) | 0.86, −0.23 | 1.02, −5.55 | 0.39 | model bench, transistor detector testbench |
+| chained cold lock at 150 MHz (µs) | 59.19 | 59.79 | 95.09 | model runs at 96a8228, 62d79c3 and 62d79c3, before the reference watchdog |
+| relock waking 40 °C away and back (µs) | 1.76, no lock within 10 µs | 1.372, 1.399 | not reached | same runs |
+| jitter 10 kHz to 40 MHz (ps rms) | 0.331, no oscillator noise | 0.423, tank white FM | not reached | same runs |
+| low-gear bandwidth (MHz), peaking | 15.17, 1.9 dB | 17.71, 5.4 dB | not reached | same runs |
+| chained cold lock with the watchdog | no lock within 100 µs | not finished | no lock within 100 µs | `make model-runs` at d049257, with a low-gear half since taken back |
+
+Without noise every cold lock at tt stalls in MIDDLE, and with the middle step register written to 16 the same deck locks at 58.83 µs (design note "model: the middle gear does not settle with the detector's measured hysteresis"). With the watchdog the stall runs through RETURN, since MIDDLE leaves on a long imbalance. At fast the 147 MHz cold locks went to ERROR, most likely on the code window written with the reset margin of 16 LSB. The bandwidth estimate moves from 14.4 to 20.1 MHz at tt with the transfer's segment length, so it is not yet a figure to design against. A low-gear unit about 30% smaller was built for the bandwidth at fast and taken back, because the first cycle after a decision reversal at slow then moved away from the threshold in the loop bench (design note "Proportional bank: a smaller low-gear unit").
+
+## Noise budget
+
+`python3 bench/pll_bench.py noise --corner slow` (schematic, 6.04 CPU-minutes, commit f191faf) reads the oscillator's impulse sensitivity from six settled charge kicks, takes `.noise` at bias points of the running cycle, adds flicker through the sensitivity's DC term, the control lines through gains measured at the corner and the detector's own `.noise`, and shapes each source with a loop derived from the measured steps (design note "Noise budget at slow"). These are estimates from device noise and simulated sensitivities.
+
+| source | L(1 MHz) free-running (dBc/Hz) | in the loop (dBc/Hz) | jitter (ps) |
+|---|---|---|---|
+| tank devices, white | −115.7 | −129.9 | 0.043 |
+| tank devices, flicker | −129.5 | −143.7 | 0.006 |
+| tail-gate line | −102.3 | −116.6 | 0.169 |
+| vpin | −124.2 | −138.5 | 0.014 |
+| fine bank vbias | −147.8 | −162.0 | 0.001 |
+| reference | | −119.9 | 0.161 |
+| detector | | −130.1 | 0.043 |
+| sigma-delta | | −144.3 | 0.079 |
+| sum of the above | | | 0.254 |
+| behavioural loop with the limit cycle (0.320 ps) | | | 0.374 |
+
+![phase noise by source at slow](doc/phase_noise.png)
 
 ## Power
 

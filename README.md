@@ -61,7 +61,7 @@ The loop bench starts at the preset codes of `make loop-codes` (`bench/corners/l
 
 The model bench settles the swing after each event on its own (the kick, the last code change and the detector's turn-off), since the detector's bias leg turns off with amp_en after the last read and moves the swing by more than 1% for about 4 ns (design note "Swing settling read across the detector's turn-off"). It also reads the tail code's own step, the proportional halves and the transistor detector's offset, hysteresis and retiming delay, which the model's runs take.
 
-In the logic bench of the CI run of aa94318 the worst cold lock took 63.57 µs and the worst wake to the lock flag 1.92 µs (relock_worst_us, set by a first wake 40 °C warmer at 150 MHz), with no failed case and six listed misses. The first wakes at a new temperature on the assumed curve of the first schematic's shape take 3.41 to 5.46 µs and stay listed (`tests/cases/logic_misses.txt`, pending `relock_curve`). A stopped reference drops the lock flag within 107 to 133 ns for stops of 100 ns and 0.5 µs, and the loop relocks from its held codes in about 1.35 µs; shorter stops are not seen by the watchdog and are listed in pending (`reference_stop_short`). A reference returning at 75 or 100 MHz never raises the flag, and a 10 MHz reference goes to ERROR with the cause "reference". The wakes with a tail move relock in 1.55 and 1.88 µs with the tail trims written. The logic grew from 18643 to 21281 kit cells with the watchdog and the tail storage, and its share of the locked power from 4.55 to 4.83 mW.
+In the logic bench of the CI run of aa94318 the worst cold lock took 63.57 µs and the worst wake to the lock flag 1.92 µs (relock_worst_us, set by a first wake 40 °C warmer at 150 MHz, with the dividers' preset state acting, which the circuit does not yet do), with no failed case and six listed misses. The first wakes at a new temperature on the assumed curve of the first schematic's shape take 3.41 to 5.46 µs and stay listed (`tests/cases/logic_misses.txt`, pending `relock_curve`). A stopped reference drops the lock flag within 107 to 133 ns for stops of 100 ns and 0.5 µs, and the loop relocks from its held codes in about 1.35 µs; shorter stops are not seen by the watchdog and are listed in pending (`reference_stop_short`). A reference returning at 75 or 100 MHz never raises the flag, and a 10 MHz reference goes to ERROR with the cause "reference". The wakes with a tail move relock in 1.55 and 1.88 µs with the tail trims written, with the dividers' preset state acting, which the circuit does not yet do. The logic grew from 18643 to 21281 kit cells with the watchdog and the tail storage, and its share of the locked power from 4.55 to 4.83 mW.
 
 Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In the CI run of aa94318 the model bench took 22.1, 23.3 and 22.6 CPU-minutes at tt, slow and fast, the loop bench 19.0, 18.9 and 18.6, the stress bench 2.6, 2.2 and 2.7, the power bench 4.7, the detector bench 1.3 and the logic bench 0.9 at tt, and the faults' reruns 1.2 and 0.7. The benches took 140.7 CPU-minutes and the whole run 1348 s (the spec check 1238 s, the faults check 74 s), against 213.9 CPU-minutes and 2583 s in the CI run of 5a46db2. Each bit's varactor pair as one kit device with the unit count in its own multiplier took about a quarter off every tank deck (design note "Fine and proportional banks: each bit's varactors as one kit device with its multiplier"), and the detector fault now reruns the short detector bench instead of the loop bench. The model's runs (about 4 to 6 CPU-minutes a corner when they lock) and the pinning, spur and flow benches are not in this figure. Both planted faults were caught: with the detector's inputs swapped the detector bench failed detector_sign (10 wrong decisions of 10 in a run by hand, `tests/faults/detector_inputs_swapped.patch`), and the code window's fast bound inverted failed the logic bench (`tests/faults/window_fast_bound_inverted.patch`). The run was not repeated pinned to two cores.
 
@@ -94,7 +94,7 @@ Block figures from the block testbenches (`tools/run_deck bench/NAME_tb.sp CORNE
 | dividers | div32 period alternation, worst of ten cases | 0.028 ps at tt, 0.077 ps at slow, 0.037 ps at fast (4.13 ps at tt before the div64 stage's buffer) | `divider_tb.sp` |
 | tank | coarse step of each kind with the fine code moved on the same edge (28 to 25 and back, fine by the table's step) | phase excursion at most 1.66 ps, frequency at most 18.9 MHz off for under a nanosecond, settled frequency within 0.30 MHz of the one before, at tt | `make coarse-step` (`bench/coarse_step.py`, schematic tank, 9.4 CPU-minutes) |
 
-A rerun of the tank testbench at tt on 72961b9 read 0.386 and 0.530 V a side at coarse 25 with tail codes 2 and 4, and stopped at tail code 0, which no longer oscillates at tt with the widened trim; its code list predates the trim (`signoff/pending`, `tank_testbench`). The bank restore testbench shows the nodes of the cells that turn off dipping to −63.6 mV at tt, −53.7 mV at slow and −70.4 mV at fast at the logic's tail codes, below the −50 mV of the floating-node rows, which the pinning bench (not built yet) will judge at every corner. The crossings of the specification's ranges have not been run yet.
+A rerun of the tank testbench at tt on 72961b9 read 0.386 and 0.530 V a side at coarse 25 with tail codes 2 and 4, and stopped at tail code 0, which no longer oscillates at tt with the widened trim; its code list predates the trim (`signoff/pending`, `tank_testbench`). The bank restore testbench shows the nodes of the cells that turn off dipping to −63.6 mV at tt, −53.7 mV at slow and −70.4 mV at fast at the logic's tail codes, below the −50 mV of the floating-node rows, which the pinning bench (not built yet) will judge at every corner. With slow transistors at 1.14 V, at −40 °C and at 0 °C, the first TSPC stage misses clock edges and the dividers do not divide by 32. The other crossings have not been run.
 
 ## Model runs
 

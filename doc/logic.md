@@ -148,7 +148,7 @@ A 24-bit frame meets both at any sclk up to 100 MHz. The port's own paths are le
 | 0x0E | code reaching 147 MHz at T2 | | 63, 0 |
 | 0x0F | code reaching 153 MHz at T2 | | 0, 255 |
 | 0x10 | window margin | [7:0] fine LSB | 16 |
-| 0x11 | divider preset state | [4:0] oscillator cycles | 2 |
+| 0x11 | divider preset state, not yet received by the dividers | [4:0] oscillator cycles | 2 |
 | 0x12 | learned coarse steps of the b1 and cell kinds (read only) | [7:0] b1, [15:8] cell | 77, 77 |
 | 0x13 | tail codes chosen at T1 and T2 | [3:0] at T1, [7:4] at T2 | 4, 4 (unused until written) |
 | 0x14 | tail step | [7:0] fine LSB a tail code | 72 |
@@ -164,7 +164,7 @@ The error cause in STATUS is written with the error flag and kept until enable f
 | tail window | 4 | no tail code inside the amplitude window in START |
 | reference | 5 | four reference stops without a judged count window |
 
-The divider preset state (`div_preset_state`) is the count of oscillator cycles the dividers stand at while preset, so that their first div32 edge after the release comes that many cycles early and cancels the release path's restart delay. It is trimmed to the delay times the oscillator frequency, rounded, which leaves the first edge within half an oscillator cycle of its reference edge. The reset value of 2 fits the present estimate of 0.5 ns at 4.8 GHz. A write to the temperature register (0x09) also marks the temperature as known for the drift prediction until enable falls.
+The divider preset state (`div_preset_state`) is the count of oscillator cycles the dividers stand at while preset, so that their first div32 edge after the release comes that many cycles early and cancels the release path's restart delay. It is trimmed to the delay times the oscillator frequency, rounded, so that the first edge would fall within half an oscillator cycle of its reference edge. The reset value of 2 fits the present estimate of 0.5 ns at 4.8 GHz. The dividers do not receive this register yet. They restart from one state whatever it holds, and the first div32 edge follows the release by the chain's ripple delay. A write to the temperature register (0x09) also marks the temperature as known for the drift prediction until enable falls.
 
 With the code-window registers at their reset values the window spans the whole band, so a reference between the specification's range and the bank's reach (about 138 to 147 and 153 to 160 MHz on the logic bench's tt tables) locks and the error flag stays low. The flag for such a reference needs the window trims, and they are taken at test. The part is locked at each trim temperature (T1 and T2) to a 147 MHz and to a 153 MHz reference, and CODES (0x01) is read once the lock flag is up. The four codes are stored with the radio, which writes them to 0x0C to 0x0F, with the margin and window_enable, after every enable, since the registers reset while enable is low.
 

@@ -4,7 +4,7 @@ BUILD := build
 OSDI := $(BUILD)/model/vco_div32.osdi
 export PDK ?= ihp-sg13g2
 
-.PHONY: all build model rtl synth test loop loop-codes model-bench model-runs restart-sweep logic coarse-step drift-curve model-tables signoff decks tables plots clean
+.PHONY: all build model rtl synth test loop loop-codes model-bench model-runs restart-sweep logic coarse-step drift-curve model-tables divider-crossings signoff decks tables plots clean
 
 all: build loop
 
@@ -79,6 +79,11 @@ drift-curve:
 model-tables:
 	$(PYTHON) bench/pll_bench.py model --corner tt
 	$(PYTHON) tools/model_tables.py build/bench/tt/tuning.json build/bench/tt/oscillator.json
+
+# The divider chain on transistors, counted in tank cycles at both band ends, at every crossing of tt, slow and fast
+# transistors with -40, 0 and 125 C and 1.14 and 1.26 V; about 5 CPU-minutes a crossing, table in build/crossings
+divider-crossings:
+	$(PYTHON) bench/crossings.py
 
 signoff: build
 	signoff run signoff/pll.toml

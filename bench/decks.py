@@ -34,9 +34,11 @@ class BenchFailure(Exception):
 class Corner:
     """The corner's header, netlist and folder, from signoff's environment or made here for a run by hand."""
 
-    def __init__(self, name=None):
+    def __init__(self, name=None, temp=None, vdd=None):
         self.name = os.environ.get("SIGNOFF_CORNER") or name or "tt"
-        self.folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "bench" / self.name).resolve()
+        self.crossing = (temp, vdd)
+        own = self.name + "".join(f"_{value:g}{unit}" for value, unit in zip(self.crossing, "CV") if value is not None)
+        self.folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "bench" / own).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         if os.environ.get("SIGNOFF_HEADER"):
             self.vdd = float(os.environ["SIGNOFF_VDD"])
@@ -50,6 +52,12 @@ class Corner:
     def _own_files(self):
         text = (ROOT / "bench" / "corners" / f"{self.name}.inc").read_text()
         text = text.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+        # A crossing of the ranges keeps the corner's process and passives
+        temp, vdd = self.crossing
+        if temp is not None:
+            text = re.sub(r"^\.temp \S+", f".temp {temp:g}", text, flags=re.M)
+        if vdd is not None:
+            text = re.sub(r"^\.param vdd=\S+", f".param vdd={vdd:g}", text, flags=re.M)
         self.vdd = float(re.search(r"\.param vdd=(\S+)", text)[1])
         self.temp = float(re.search(r"\.temp (\S+)", text)[1])
         self.header = self.folder / "header.spice"
@@ -75,9 +83,11 @@ ERRORS = re.compile(
     r"Unable to open|doAnalyses: .*(aborted|failed)|singular matrix|has already run and can not be reused|"
     r"stepping failed")
 # KLU finds the first operating-point matrix of these decks singular, and dynamic gmin stepping then
-# converges. That sequence alone is accepted; a singular matrix anywhere else fails the run. An OSDI model's
-# own warning can stand on the same line before it, since the models print without a line end.
+# converges, at some corners through further singular matrices of its own steps. That sequence alone is
+# accepted, once, and only when the stepping completes; a singular matrix anywhere else fails the run. An OSDI
+# model's own warning can stand on the same line before it, since the models print without a line end.
 RECOVERED = re.compile(r"Warning: singular matrix:[^\n]*\n\s*\nNote: Starting dynamic gmin stepping\n"
+                       r"(?:Warning: singular matrix:[^\n]*\n\s*\n)*"
                        r"Note: Dynamic gmin stepping completed\n")
 
 

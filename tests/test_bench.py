@@ -135,6 +135,25 @@ def test_log_errors_after_the_operating_point_fail(tail):
     assert log_errors(RECOVERED_OP + "Circuit: * deck\n" + tail)
 
 
+STEPPED_OP = ("Warning: singular matrix:  check node xdut.plb\n\n"
+              "Note: Starting dynamic gmin stepping\n"
+              "Warning: singular matrix:  check node n.xdut.xprop.xab0.xmn.nsg13_lv_nmos#implicit_equation_2\n\n"
+              "Note: Dynamic gmin stepping completed\n\n")
+
+
+def test_log_singular_steps_of_a_completed_stepping_pass():
+    assert log_errors(STEPPED_OP + "Circuit: * deck\nNo. of Data Rows : 1478\n") == []
+
+
+@pytest.mark.parametrize("ending", [
+    "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n",
+    "Circuit: * deck\n",
+])
+def test_log_singular_steps_without_completion_fail(ending):
+    text = STEPPED_OP.split("Note: Dynamic gmin stepping completed")[0] + ending
+    assert log_errors(text)
+
+
 def test_log_second_singular_operating_point_fails():
     assert log_errors(RECOVERED_OP + RECOVERED_OP)
 

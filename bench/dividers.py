@@ -1,0 +1,132 @@
+import numpy as np
+
+import measure
+from decks import (FINE_BITS, ROOT, THERM, TMAX, BenchFailure, deck_head, coarse_lines, fine_lines, ngspice,
+                   parallel, preset_codes, tail_lines)
+
+BAND_ENDS = {"low": (63, 0), "high": (0, 255)}
+STAGES = [("d2", "xdut.d2", 2), ("d4", "xdut.d4", 4), ("d8", "xdut.d8", 8), ("d16", "xdut.d16", 16),
+          ("div32", "div32", 32), ("div64", "div64", 64)]
+RELEASE = 2e-9                    # from the tank's start to div_rst falling; the swing holds within 2 ns
+FIRST_EDGE = 1.5e-9               # the release to the first div64 edge, ripple through every stage at slow and cold
+PERIODS = 2                       # whole div64 periods after the first edge, which follows the release and is not judged
+# Below each band end's frequency at every corner and temperature, for the run's length
+LOWEST_HZ = {"low": 4.15e9, "high": 4.8e9}
+
+
+# DECK
+
+def deck(corner, coarse, fine, tail, stop):
+    """pll_top with the tank started from a small imbalance, every logic input at its level, the dividers held
+    and then released through a kit buffer, the reference held low, and the real loads on every output."""
+    tails = tail_lines(tail)
+    levels = coarse_lines(coarse) | fine_lines(fine) | tails | {"pla": 1, "plb": 0, "paa": 1, "pab": 0}
+    held = {name: levels[name] for name in THERM + ["b0", "b1"] + FINE_BITS + list(tails)}
+    held |= {"en": 1, "amp_en": 0, "sel_low": 0, "sel_acq": 0}
+    # KLU found this deck's operating point singular at 125 C with tt and ff transistors, through gmin stepping too.
+    lines = deck_head(corner, "* divider chain counted in tank cycles, every analog block on transistors", klu=False)
+    lines += [
+        "vvdd vdd 0 {vdd}",
+        "iiref vdd iref 20u",
+        "vrefsrc refsrc 0 0",
+        "rref refsrc ref 100",
+        f"vdivrst div_rst_src 0 pwl(0 {{vdd}} {RELEASE:.6e} {{vdd}} {RELEASE + 50e-12:.6e} 0)",
+        "xdivrst div_rst div_rst_src vdd 0 sg13g2_buf_2",
+    ]
+    lines += [f"v{name} {name} 0 {level * corner.vdd:.4f}" for name, level in held.items()]
+    lines += [
+        "xdut ref iref en div_rst lo_p lo_n up sel_low sel_acq " + " ".join(FINE_BITS) + " " + " ".join(THERM)
+        + " b0 b1 tail0 tail1 tail2 tail3 tail_en amp_en amp_low amp_high div32 div64 vdd 0 pll_top",
+        "xlop lo_p 0 cap_cmim w=8.16u l=8.16u",
+        "xlon lo_n 0 cap_cmim w=8.16u l=8.16u",
+        *[f"xl{name} {name}_load {name} vdd 0 sg13g2_inv_1" for name in ("up", "amp_low", "amp_high", "div32", "div64")],
+        f'.include "{ROOT / "spice" / "pll_top.sp"}"',
+        ".ic v(xdut.tankp)={vdd+0.3} v(xdut.tankn)={vdd-0.3}",
+        # The detector's flop has no reset here, so its state is set for the operating point.
+        ".ic v(xdut.xpd.held)=0 v(xdut.xpd.held_n)={vdd}",
+        ".control",
+        "set wr_singlescale",
+        "save xdut.tankp xdut.tankn xdut.rail " + " ".join(node for _, node, _ in STAGES),
+        f"tran {TMAX:.6e} {stop:.6e} 0 {TMAX:.6e}",
+        "wrdata run.txt v(xdut.tankp)-v(xdut.tankn) v(xdut.rail) " + " ".join(f"v({node})" for _, node, _ in STAGES),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def stop_time(end):
+    return RELEASE + FIRST_EDGE + (PERIODS + 0.1) * 64 / LOWEST_HZ[end]
+
+
+# MEASUREMENT
+
+def stage_periods(tank_edges, rises, nominal):
+    """Tank cycles in each period between a stage's rising edges, and whether the last entry is a lower bound.
+    Each edge is placed on the tank's cycle count, interpolated between the tank's rising edges, and a period is the
+    rounded difference, so an edge that sits a few picoseconds either side of a tank edge does not read one cycle
+    long and the next one short. The first period starts at the release, whose edge can come up to a cycle early or
+    late, so it counts only when it is off by more than that. Where no edge has come for more than a period plus a
+    cycle at the end of the run, those cycles stand as a lower bound. A run with no period to judge fails."""
+    rises = rises[(rises >= tank_edges[0]) & (rises <= tank_edges[-1])]
+    cycle = np.interp(rises, tank_edges, np.arange(tank_edges.size))
+    counts = [int(count) for count in np.rint(np.diff(cycle))]
+    judged = counts[1:]
+    periods = judged + [count for count in counts[:1] if abs(count - nominal) > 1]
+    overdue = int(tank_edges.size - 1 - (cycle[-1] if rises.size else 0))
+    late = overdue > nominal + 1
+    if late:
+        periods.append(overdue)
+    if not judged and not periods:
+        raise BenchFailure(f"no whole period of a stage of {nominal} after the release; the run is too short")
+    return periods, late
+
+
+def count_stages(time, tank, stages, begin):
+    """Each stage's periods in tank cycles after begin (stage_periods), its edges taken at the midpoint of the
+    node's own swing there."""
+    tank_edges = measure.crossings(time, tank, 0.0, "rise")
+    tank_edges = tank_edges[tank_edges >= begin]
+    if tank_edges.size < 10:
+        raise BenchFailure(f"{tank_edges.size} tank cycles after the release; the tank does not run")
+    after = time >= begin
+    found = {}
+    for (name, nominal), node in stages:
+        level = 0.5 * (node[after].max() + node[after].min())
+        rises = measure.crossings(time, node, level, "rise")
+        found[name] = stage_periods(tank_edges, rises, nominal)
+    return found, tank_edges
+
+
+def worst_count(periods, nominal):
+    """The period farthest from the nominal count; the later one where two are equally far."""
+    return max(reversed(periods), key=lambda count: abs(count - nominal))
+
+
+# BENCH
+
+def band_end(corner, name, coarse, fine, tail):
+    folder = corner.folder / "dividers" / name
+    ngspice(corner, folder, deck(corner, coarse, fine, tail, stop_time(name)))
+    time, tank, rail, *nodes = measure.read_wrdata(folder / "run.txt", 2 + len(STAGES))
+    found, tank_edges = count_stages(time, tank, [((stage, nominal), node) for (stage, _, nominal), node
+                                                  in zip(STAGES, nodes)], RELEASE)
+    window = (tank_edges[-1] - tank_edges[0]) / (tank_edges.size - 1)
+    rail_v = float(np.mean(rail[time >= RELEASE]))
+    return found, 1 / window, rail_v
+
+
+def dividers(corner):
+    tail = preset_codes(corner)[0]
+    results = parallel([(band_end, (corner, name, coarse, fine, tail)) for name, (coarse, fine) in BAND_ENDS.items()])
+    print(f"tail code {tail}, corner {corner.name} at {corner.vdd} V and {corner.temp:g} C")
+    for (name, (coarse, fine)), (found, hz, rail_v) in zip(BAND_ENDS.items(), results):
+        print(f"band end {name}: coarse {coarse}, fine {fine}, {hz / 1e9:.4f} GHz, clock rail {rail_v:.3f} V")
+        for stage, _, nominal in STAGES:
+            periods, late = found[stage]
+            shown = " ".join(str(count) for count in (periods[:-1] if late else periods))
+            shown += f" no edge within the last {periods[-1]}" if late else ""
+            print(f"  {stage} periods in tank cycles: {shown}")
+        print(f"rail_v = {rail_v:.4f}")
+        for stage, _, nominal in STAGES:
+            print(f"{stage}_cycles = {worst_count(found[stage][0], nominal)}")

@@ -15,31 +15,17 @@ xmonn on enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ bleed and fixed load gat
 xmonp on enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ bleed and fixed load gates only
 
 * DROP
-* The bleed's gate sits a little above threshold, at about a third of vdd,
-* so its current grows steeply with the supply and the ff process and falls
-* slightly in the cold. The rail sits near 1.06 V with slow transistors at
-* 1.14 V and -40 C, and near 1.04 V at the fast corner, where the kit cells'
-* edges overshoot most. With the gate at vdd the bleed grew in the cold, the
-* rail fell to 0.94 V at ss, 1.14 V and -40 C, and stage 1 divided by three.
-* A resistor bleed gave the same drop at every corner and left too little
-* rail for stage 1 at slow.
+* The rail sits about 0.25 V below vdd at the fast corner and about 0.14 V at
+* the slow one. The bleed is a saturated NMOS, whose current grows with supply,
+* mobility at cold and the ff process, so the drop is largest where the kit
+* cells' own edges overshoot most. A resistor bleed gave the same drop at every
+* corner and left too little rail for stage 1 at slow.
 * The resistor is kept low so that the rail settles within about 2 ns of a
-* load step, and the fixed load keeps the stages' own share of the drop.
+* load step. The bleed is doubled to keep the drop, and the fixed load keeps
+* the stages' own share of it.
 xmhead top enb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20 $ header, under 10 mV at 1.2 mA
 xrdrop top rail vss rppd w=8u l=3.2u $ about 125 ohm
-xmbleed rail bg vss vss sg13_lv_nmos w=85u l=1u ng=10 $ about 0.9 mA at tt
-
-* BLEED GATE
-* Five equal rppd units below a small PMOS. The units fix the ratio whatever
-* their end resistance. The PMOS drops about 0.13 V at 0.1 mA, more with slow
-* transistors and when hot, which lowers the bleed there and keeps the rail
-* up with slow transistors at 125 C.
-xmbgsw bgtop enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ part of the divider, not a bare switch
-xrbg1 bgtop bg1 vss rppd w=1u l=7u $ about 2 kohm a unit
-xrbg2 bg1 bg2 vss rppd w=1u l=7u
-xrbg3 bg2 bg vss rppd w=1u l=7u
-xrbg4 bg bg4 vss rppd w=1u l=7u
-xrbg5 bg4 vss vss rppd w=1u l=7u $ with the bleed's gate about 2 ns, so the rail overshoots under 40 mV at wake
+xmbleed rail on vss vss sg13_lv_nmos w=7u l=1u ng=4 $ about 1 mA at tt
 xrfix rail hf vss rhigh w=1u l=6u $ about 0.11 mA, the stages' running current
 xmfix hf on vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ off in standby
 

@@ -16,9 +16,21 @@ LOWEST_HZ = {"low": 4.15e9, "high": 4.8e9}
 
 # DECK
 
-def deck(corner, coarse, fine, tail, stop):
+def reset_source(releases, hold):
+    """div_rst from the logic: high from the start, falling at each release and high again hold later, with 50 ps
+    edges."""
+    points = [(0.0, "{vdd}")]
+    for index, release in enumerate(releases):
+        points += [(release, "{vdd}"), (release + 50e-12, "0")]
+        if index + 1 < len(releases):
+            points += [(release + hold, "0"), (release + hold + 50e-12, "{vdd}")]
+    return "vdivrst div_rst_src 0 pwl(" + " ".join(f"{time:.6e} {level}" for time, level in points) + ")"
+
+
+def deck(corner, coarse, fine, tail, stop, releases=(RELEASE,), hold=0.0):
     """pll_top with the tank started from a small imbalance, every logic input at its level, the dividers held
-    and then released through a kit buffer, the reference held low, and the real loads on every output."""
+    and then released through a kit buffer (at each release, held again hold after it), the reference held low,
+    and the real loads on every output."""
     tails = tail_lines(tail)
     levels = coarse_lines(coarse) | fine_lines(fine) | tails | {"pla": 1, "plb": 0, "paa": 1, "pab": 0}
     held = {name: levels[name] for name in THERM + ["b0", "b1"] + FINE_BITS + list(tails)}
@@ -30,7 +42,7 @@ def deck(corner, coarse, fine, tail, stop):
         "iiref vdd iref 20u",
         "vrefsrc refsrc 0 0",
         "rref refsrc ref 100",
-        f"vdivrst div_rst_src 0 pwl(0 {{vdd}} {RELEASE:.6e} {{vdd}} {RELEASE + 50e-12:.6e} 0)",
+        reset_source(releases, hold),
         "xdivrst div_rst div_rst_src vdd 0 sg13g2_buf_2",
     ]
     lines += [f"v{name} {name} 0 {level * corner.vdd:.4f}" for name, level in held.items()]
@@ -46,9 +58,10 @@ def deck(corner, coarse, fine, tail, stop):
         ".ic v(xdut.xpd.held)=0 v(xdut.xpd.held_n)={vdd}",
         ".control",
         "set wr_singlescale",
-        "save xdut.tankp xdut.tankn xdut.rail " + " ".join(node for _, node, _ in STAGES),
+        "save xdut.tankp xdut.tankn xdut.rail div_rst " + " ".join(node for _, node, _ in STAGES),
         f"tran {TMAX:.6e} {stop:.6e} 0 {TMAX:.6e}",
-        "wrdata run.txt v(xdut.tankp)-v(xdut.tankn) v(xdut.rail) " + " ".join(f"v({node})" for _, node, _ in STAGES),
+        "wrdata run.txt v(xdut.tankp)-v(xdut.tankn) v(xdut.rail) v(div_rst) "
+        + " ".join(f"v({node})" for _, node, _ in STAGES),
         ".endc",
         ".end",
     ]
@@ -108,7 +121,7 @@ def worst_count(periods, nominal):
 def band_end(corner, name, coarse, fine, tail):
     folder = corner.folder / "dividers" / name
     ngspice(corner, folder, deck(corner, coarse, fine, tail, stop_time(name)))
-    time, tank, rail, *nodes = measure.read_wrdata(folder / "run.txt", 2 + len(STAGES))
+    time, tank, rail, _, *nodes = measure.read_wrdata(folder / "run.txt", 3 + len(STAGES))
     found, tank_edges = count_stages(time, tank, [((stage, nominal), node) for (stage, _, nominal), node
                                                   in zip(STAGES, nodes)], RELEASE)
     window = (tank_edges[-1] - tank_edges[0]) / (tank_edges.size - 1)
@@ -130,3 +143,55 @@ def dividers(corner):
         print(f"rail_v = {rail_v:.4f}")
         for stage, _, nominal in STAGES:
             print(f"{stage}_cycles = {worst_count(found[stage][0], nominal)}")
+
+
+# RESTART
+
+RESTART_FIRST = 2e-9              # the first release, after the tank's start
+RESTART_SPACING = 4e-9            # between releases: the first div32 edge, then 2 ns of reset before the next
+RESTART_PHASES = 4                # releases half an oscillator cycle apart over one d2 period
+PRESET_STATE = 2                  # div_preset_state's reset value, oscillator cycles
+DIVIDE = 32
+
+
+def first_edges(time, tank, reset, div32, vdd):
+    """For each release (div_rst falling through vdd/2): the release time and the oscillator cycles from it to the
+    first div32 rising edge before div_rst rises again, on the tank's interpolated cycle count."""
+    tank_edges = measure.crossings(time, tank, 0.0, "rise")
+    releases = measure.crossings(time, reset, vdd / 2, "fall")
+    holds = measure.crossings(time, reset, vdd / 2, "rise")
+    rises = measure.crossings(time, div32, vdd / 2, "rise")
+    if tank_edges.size < 10 or releases.size == 0:
+        raise BenchFailure("the tank does not run or div_rst never falls")
+    found = []
+    for release in releases:
+        later = holds[holds > release]
+        end = later[0] if later.size else time[-1]
+        inside = rises[(rises > release) & (rises < end)]
+        if inside.size == 0:
+            raise BenchFailure(f"no div32 edge between the release at {release * 1e9:.3f} ns and {end * 1e9:.3f} ns")
+        if not tank_edges[0] <= release <= tank_edges[-1]:
+            raise BenchFailure(f"the release at {release * 1e9:.3f} ns is outside the tank's run")
+        cycles = np.interp([release, inside[0]], tank_edges, np.arange(tank_edges.size))
+        found.append((float(release), float(cycles[1] - cycles[0])))
+    return found
+
+
+def restart(corner):
+    """The first div32 edge after each release against the reference edge that the logic's preset state aims it at,
+    a whole divided cycle after the release."""
+    tail, coarse, fine, aim_hz = preset_codes(corner)
+    releases = [RESTART_FIRST + index * (RESTART_SPACING + 0.5 / aim_hz) for index in range(RESTART_PHASES)]
+    folder = corner.folder / "restart"
+    ngspice(corner, folder, deck(corner, coarse, fine, tail, releases[-1] + RESTART_SPACING, releases,
+                                 RESTART_SPACING / 2))
+    time, tank, _, reset, *nodes = measure.read_wrdata(folder / "run.txt", 3 + len(STAGES))
+    found = first_edges(time, tank, reset, nodes[[name for name, _, _ in STAGES].index("div32")], corner.vdd)
+    if len(found) != RESTART_PHASES:
+        raise BenchFailure(f"{len(found)} releases seen, {RESTART_PHASES} in the deck")
+    print(f"codes: coarse {coarse}, fine {fine}, tail {tail}; preset state {PRESET_STATE} oscillator cycles, "
+          "which the dividers do not receive")
+    for release, cycles in found:
+        print(f"release at {release * 1e9:.3f} ns: first div32 edge {cycles:.2f} oscillator cycles later")
+        print(f"first_edge_cycles = {cycles:.3f}")
+        print(f"first_edge_error_cycles = {cycles - DIVIDE:.3f}")

@@ -111,3 +111,38 @@ def test_stopped_tank_fails():
                                             ([32, 31, 33], 33), ([32, 33, 31], 31), ([32], 32)])
 def test_worst_count_either_order(periods, worst):
     assert dividers.worst_count(periods, 32) == worst
+
+
+# FIRST EDGE AFTER A RELEASE
+
+def restart_signals(delays, releases, stop=30e-9, step=2e-12):
+    """A sine tank, div_rst falling at each release and rising 2 ns later, and div32 rising delays[k] tank cycles
+    after release k."""
+    time = np.arange(0.0, stop, step)
+    tank = np.sin(2 * np.pi * time / PERIOD)
+    reset = np.ones_like(time)
+    for release in releases:
+        reset[(time >= release) & (time < release + 2e-9)] = 0.0
+    div32 = square(time, [release + delay * PERIOD for release, delay in zip(releases, delays)], 0.5e-9)
+    return time, tank, reset, div32
+
+
+@pytest.mark.parametrize("delays", [[4.3, 4.55], [9.6, 2.2], [4.55, 4.3]])
+def test_first_edges_known_delays(delays):
+    releases = [3.05e-9, 9.15e-9]
+    found = dividers.first_edges(*restart_signals(delays, releases), vdd=1.0)
+    assert [release for release, _ in found] == pytest.approx(releases, abs=3e-12)
+    assert [cycles for _, cycles in found] == pytest.approx(delays, abs=0.02)
+
+
+def test_first_edges_edge_after_the_hold_fails():
+    time, tank, reset, _ = restart_signals([4.0], [3.05e-9])
+    div32 = square(time, [3.05e-9 + 2.5e-9], 0.5e-9)
+    with pytest.raises(BenchFailure):
+        dividers.first_edges(time, tank, reset, div32, vdd=1.0)
+
+
+def test_first_edges_no_release_fails():
+    time, tank, _, div32 = restart_signals([4.0], [3.05e-9])
+    with pytest.raises(BenchFailure):
+        dividers.first_edges(time, tank, np.ones_like(time), div32, vdd=1.0)

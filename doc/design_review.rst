@@ -6,7 +6,8 @@ stability and start-up at the worst corner, the logic's sequences, and the CPU t
 was simulated for the review itself. Each fault below came with a failing case, and the plan was fixed before
 design work. A second pass over the plan added cases C1 to C5. A second round on the first transistor blocks, with
 measured cases, added R11 to R21, a third round on the loop locked at typical added R22 to R34, and a fourth round
-on the loop locked at every corner added R35 to R47. Where the test or run that covers a case is not built yet, the
+on the loop locked at every corner added R35 to R47. R48 came from the dividers' runs at the crossings of the
+specification's ranges. Where the test or run that covers a case is not built yet, the
 case stands in ``signoff/pending`` under the part that will carry it.
 
 .. list-table::
@@ -383,6 +384,11 @@ case stands in ``signoff/pending`` under the part that will carry it.
      - the 120-minute limit on 2 cores
      - One chained model run a corner, faults on short benches, the restart-phase sweep a make target.
      - the model's runs are built and run outside CI until they lock (``model_bench``); ``.ci/run``'s CPU table
+   * - R48
+     - ss, 1.14 V, −40 °C: the clock rail falls to 0.94 V and TSPC stage 1 divides by three.
+     - breaks the count
+     - A bleed gate on a divider mends it; taken back until the first cycle after a reversal corrects.
+     - pending (``divider_div32_cold``, ``divider_div64_cold``); ``make divider-crossings``
 
 Changes since the review
 ------------------------

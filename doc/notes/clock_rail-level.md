@@ -27,3 +27,5 @@ The shared rail, now feeding TSPC stages 1 to 3, sits at 1.007 V at tt, 1.001 V 
 The rail was taken out of the top once, because the chain on it divided wrongly in the loop bench's transistor run at slow (CI run of a821e92, schematic). The cause was the converter's squaring inverter on its own rail (design note "cml_to_cmos: output on its own rail too weak for stage 1 at slow"), not the rail's level or bleed, so both instances are back. In the short top deck at slow the shared rail sat between 0.996 and 1.025 V after the release and the converter's rail at 1.009 V.
 
 The enable inverter of the rail (xmenn, xmenp) and the header are on vdd and read 1.260 V at fast, at the limit, since their gate or drain sits at vdd itself (stress bench, fast, schematic).
+
+With slow transistors at 1.14 V in the cold this rail falls to 0.94 V and stage 1 divides by three. A bleed gate on a divider a little above threshold mended that and was taken back (design note "clock_rail: stage 1 divides by three with slow transistors at 1.14 V in the cold").

@@ -63,7 +63,7 @@ The model bench settles the swing after each event on its own (the kick, the las
 
 In the logic bench of the CI run of aa94318 the worst cold lock took 63.57 µs and the worst wake to the lock flag 1.92 µs (relock_worst_us, set by a first wake 40 °C warmer at 150 MHz, with the dividers' preset state acting, which the circuit does not yet do), with no failed case and six listed misses. The first wakes at a new temperature on the assumed curve of the first schematic's shape take 3.41 to 5.46 µs and stay listed (`tests/cases/logic_misses.txt`, pending `relock_curve`). A stopped reference drops the lock flag within 107 to 133 ns for stops of 100 ns and 0.5 µs, and the loop relocks from its held codes in about 1.35 µs; shorter stops are not seen by the watchdog and are listed in pending (`reference_stop_short`). A reference returning at 75 or 100 MHz never raises the flag, and a 10 MHz reference goes to ERROR with the cause "reference". The wakes with a tail move relock in 1.55 and 1.88 µs with the tail trims written, with the dividers' preset state acting, which the circuit does not yet do. The logic grew from 18643 to 21281 kit cells with the watchdog and the tail storage, and its share of the locked power from 4.55 to 4.83 mW.
 
-Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In the CI run of aa94318 the model bench took 22.1, 23.3 and 22.6 CPU-minutes at tt, slow and fast, the loop bench 19.0, 18.9 and 18.6, the stress bench 2.6, 2.2 and 2.7, the power bench 4.7, the detector bench 1.3 and the logic bench 0.9 at tt, and the faults' reruns 1.2 and 0.7. The benches took 140.7 CPU-minutes and the whole run 1348 s (the spec check 1238 s, the faults check 74 s), against 213.9 CPU-minutes and 2583 s in the CI run of 5a46db2. Each bit's varactor pair as one kit device with the unit count in its own multiplier took about a quarter off every tank deck (design note "Fine and proportional banks: each bit's varactors as one kit device with its multiplier"), and the detector fault now reruns the short detector bench instead of the loop bench. The model's runs (about 4 to 6 CPU-minutes a corner when they lock) and the pinning, spur and flow benches are not in this figure. Both planted faults were caught: with the detector's inputs swapped the detector bench failed detector_sign (10 wrong decisions of 10 in a run by hand, `tests/faults/detector_inputs_swapped.patch`), and the code window's fast bound inverted failed the logic bench (`tests/faults/window_fast_bound_inverted.patch`). The run was not repeated pinned to two cores.
+Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In the CI run of aa94318 the model bench took 22.1, 23.3 and 22.6 CPU-minutes at tt, slow and fast, the loop bench 19.0, 18.9 and 18.6, the stress bench 2.6, 2.2 and 2.7, the power bench 4.7, the detector bench 1.3 and the logic bench 0.9 at tt, and the faults' reruns 1.2 and 0.7. The benches took 140.7 CPU-minutes and the whole run 1348 s (the spec check 1238 s, the faults check 74 s), against 213.9 CPU-minutes and 2583 s in the CI run of 5a46db2. Each bit's varactor pair as one kit device with the unit count in its own multiplier took about a quarter off every tank deck (design note "Fine and proportional banks: each bit's varactors as one kit device with its multiplier"), and the detector fault now reruns the short detector bench instead of the loop bench. The model's runs (about 4 to 6 CPU-minutes a corner when they lock) and the pinning, spur and flow benches are not in this figure. Both planted faults were caught: with the detector's inputs swapped the detector bench failed detector_sign (10 wrong decisions of 10 in a run by hand, `tests/faults/detector_inputs_swapped.patch`), and the code window's fast bound inverted failed the logic bench (`tests/faults/window_fast_bound_inverted.patch`). The run was not repeated pinned to two cores. In the CI run of 311938f, with the same circuits and the same figures and the dividers and restart benches added, the benches took 218.7 CPU-minutes and the whole run 1989 s, over the 200 CPU-minutes and the 30 minutes (pending `ci_budget`). The new benches took 6.5 and 6.4 (dividers) and 2.1, 2.0 and 1.9 (restart) CPU-minutes, and the model and loop benches read 31 to 33 and 26 to 28 with more benches running side by side.
 
 ![tuning](doc/tuning.png)
 

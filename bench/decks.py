@@ -83,11 +83,9 @@ ERRORS = re.compile(
     r"Unable to open|doAnalyses: .*(aborted|failed)|singular matrix|has already run and can not be reused|"
     r"stepping failed")
 # KLU finds the first operating-point matrix of these decks singular, and dynamic gmin stepping then
-# converges, at some corners through further singular matrices of its own steps. That sequence alone is
-# accepted, once, and only when the stepping completes; a singular matrix anywhere else fails the run. An OSDI
-# model's own warning can stand on the same line before it, since the models print without a line end.
+# converges. That sequence alone is accepted; a singular matrix anywhere else fails the run. An OSDI model's
+# own warning can stand on the same line before it, since the models print without a line end.
 RECOVERED = re.compile(r"Warning: singular matrix:[^\n]*\n\s*\nNote: Starting dynamic gmin stepping\n"
-                       r"(?:Warning: singular matrix:[^\n]*\n\s*\n)*"
                        r"Note: Dynamic gmin stepping completed\n")
 
 

@@ -32,9 +32,7 @@ def deck(corner, coarse, fine, tail, stop, releases=(RELEASE,), hold=0.0):
     and then released through a kit buffer (at each release, held again hold after it), the reference held low,
     and the real loads on every output."""
     tails = tail_lines(tail)
-    levels = coarse_lines(coarse) | fine_lines(fine) | tails | {"pla": 1, "plb": 0, "paa": 1, "pab": 0}
-    held = {name: levels[name] for name in THERM + ["b0", "b1"] + FINE_BITS + list(tails)}
-    held |= {"en": 1, "amp_en": 0, "sel_low": 0, "sel_acq": 0}
+    held = coarse_lines(coarse) | fine_lines(fine) | tails | {"en": 1, "amp_en": 0, "sel_low": 0, "sel_acq": 0}
     # KLU found this deck's operating point singular at 125 C with tt and ff transistors, through gmin stepping too.
     lines = deck_head(corner, "* divider chain counted in tank cycles, every analog block on transistors", klu=False)
     lines += [

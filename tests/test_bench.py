@@ -141,8 +141,8 @@ STEPPED_OP = ("Warning: singular matrix:  check node xdut.plb\n\n"
               "Note: Dynamic gmin stepping completed\n\n")
 
 
-def test_log_singular_steps_of_a_completed_stepping_pass():
-    assert log_errors(STEPPED_OP + "Circuit: * deck\nNo. of Data Rows : 1478\n") == []
+def test_log_singular_steps_inside_the_stepping_fail():
+    assert log_errors(STEPPED_OP + "Circuit: * deck\nNo. of Data Rows : 1478\n")
 
 
 @pytest.mark.parametrize("ending", [

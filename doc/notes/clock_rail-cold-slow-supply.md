@@ -76,7 +76,7 @@ The stress bench by hand (schematic), on the present rail (c1f35d0) and with the
 | fast, present | 1.509 | 420 | 1.264 V, reset inverter |
 | fast, mend | 1.509 | 420 | 1.265 V, reset inverter |
 
-The largest figure at each corner stays the detector's latch. With the mend stage 1's evaluate device at tt read 2 mV above the limit, since y swings from a rail about 40 mV higher while s2 still dips below ground, and the rail's new PMOS read 1.262 V at fast, with its source at vdd while its drain dipped 2 mV below ground. With 20 kohm in the divider the rail's overshoot at wake had put stage 1 at 1.286 V at tt and stage 2 at 1.265 V at fast.
+The stress deck at slow with the mend went through a second singular matrix inside the operating point's gmin stepping, which the bench's log filter rejects, so its figures above were read with that filter widened by hand. The filter was not kept widened. The largest figure at each corner stays the detector's latch. With the mend stage 1's evaluate device at tt read 2 mV above the limit, since y swings from a rail about 40 mV higher while s2 still dips below ground, and the rail's new PMOS read 1.262 V at fast, with its source at vdd while its drain dipped 2 mV below ground. With 20 kohm in the divider the rail's overshoot at wake had put stage 1 at 1.286 V at tt and stage 2 at 1.265 V at fast.
 
 ## Taken back
 

@@ -4,7 +4,7 @@ BUILD := build
 OSDI := $(BUILD)/model/vco_div32.osdi
 export PDK ?= ihp-sg13g2
 
-.PHONY: all build model rtl synth test loop loop-codes model-bench model-runs restart-sweep logic coarse-step drift-curve model-tables divider-crossings signoff decks tables plots clean
+.PHONY: all build model rtl synth test loop loop-codes model-bench model-runs restart-sweep logic coarse-step drift-curve model-tables restart-table divider-crossings signoff decks tables plots clean
 
 all: build loop
 
@@ -56,11 +56,12 @@ loop-codes:
 model-bench:
 	$(PYTHON) bench/pll_bench.py model --corner $(CORNER)
 
-# The model bench and then the model's own runs (cold locks, the chained noisy run and relocks) at CORNER
+# The model bench, the restart bench and then the model's own runs (cold locks, the chained noisy run and
+# relocks) at CORNER
 model-runs: build
 	$(PYTHON) bench/pll_bench.py model-runs --corner $(CORNER)
 
-# Relock over a whole oscillator cycle of restart phase, on the records of a finished model bench at CORNER
+# Relock over a d2 period of restart phase, on the records of a finished model-runs at CORNER
 restart-sweep: build
 	$(PYTHON) bench/model_runs.py --corner $(CORNER)
 
@@ -78,7 +79,13 @@ drift-curve:
 # The logic bench's model tables, from the model bench's records at tt
 model-tables:
 	$(PYTHON) bench/pll_bench.py model --corner tt
-	$(PYTHON) tools/model_tables.py build/bench/tt/tuning.json build/bench/tt/oscillator.json
+	$(PYTHON) bench/pll_bench.py restart --corner tt
+	$(PYTHON) tools/model_tables.py build/bench/tt/tuning.json build/bench/tt/oscillator.json --restart build/bench/tt/restart/restart.json
+
+# The dividers' restart alone renewed in the logic bench's tables, from the restart bench at tt
+restart-table:
+	$(PYTHON) bench/pll_bench.py restart --corner tt
+	$(PYTHON) tools/model_tables.py --restart-only --restart build/bench/tt/restart/restart.json
 
 # The divider chain on transistors, counted in tank cycles at both band ends, at every crossing of tt, slow and fast
 # transistors with -40, 0 and 125 C and 1.14 and 1.26 V; about 5 CPU-minutes a crossing, table in build/crossings

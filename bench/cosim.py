@@ -133,9 +133,7 @@ CONTROL_INPUTS = ("ref", "enable", "stby", "up", "div64", "amp_low", "amp_high",
 
 # Same order as d_out in the wrapper, MSB first.
 CONTROL_OUTPUTS = (
-    ("state3", "state2", "state1", "state0", "lock", "amp_en", "div_preset")
-    + tuple(f"s{k}" for k in range(4, -1, -1))
-    + ("sel_acq", "sel_low")
+    ("state3", "state2", "state1", "state0", "lock", "amp_en", "div_preset", "sel_acq", "sel_low")
     + tuple(f"t{k}" for k in range(3, -1, -1))
     + tuple(f"c{k}" for k in range(5, -1, -1))
     + tuple(f"f{k}" for k in range(7, -1, -1))

@@ -1,3 +1,5 @@
+import json
+
 import numpy as np
 
 import measure
@@ -146,18 +148,19 @@ def dividers(corner):
 # RESTART
 
 RESTART_FIRST = 2e-9              # the first release, after the tank's start
-RESTART_SPACING = 4e-9            # between releases: the first div32 edge, then 2 ns of reset before the next
-RESTART_PHASES = 4                # releases half an oscillator cycle apart over one d2 period
-PRESET_STATE = 2                  # div_preset_state's reset value, oscillator cycles
-DIVIDE = 32
+RESTART_SPACING = 3.2e-9          # between releases: the first div32 edge, then reset again before the next
+RESTART_HOLD = 2e-9               # from a release to div_rst high again, after the latest first edge at slow
+RESTART_PHASES = 8                # releases a quarter oscillator cycle apart over one d2 period
 
 
-def first_edges(time, tank, reset, div32, vdd):
-    """For each release (div_rst falling through vdd/2): the release time and the oscillator cycles from it to the
-    first div32 rising edge before div_rst rises again, on the tank's interpolated cycle count."""
+def first_edges(time, tank, reset, d2, div32, vdd):
+    """For each release (div_rst falling through vdd/2): the release time, the oscillator cycles from it to the
+    next rising d2 edge and to the first div32 rising edge before div_rst rises again, on the tank's interpolated
+    cycle count."""
     tank_edges = measure.crossings(time, tank, 0.0, "rise")
     releases = measure.crossings(time, reset, vdd / 2, "fall")
     holds = measure.crossings(time, reset, vdd / 2, "rise")
+    halves = measure.crossings(time, d2, vdd / 2, "rise")
     rises = measure.crossings(time, div32, vdd / 2, "rise")
     if tank_edges.size < 10 or releases.size == 0:
         raise BenchFailure("the tank does not run or div_rst never falls")
@@ -166,30 +169,60 @@ def first_edges(time, tank, reset, div32, vdd):
         later = holds[holds > release]
         end = later[0] if later.size else time[-1]
         inside = rises[(rises > release) & (rises < end)]
+        following = halves[halves > release]
         if inside.size == 0:
             raise BenchFailure(f"no div32 edge between the release at {release * 1e9:.3f} ns and {end * 1e9:.3f} ns")
-        if not tank_edges[0] <= release <= tank_edges[-1]:
+        if following.size == 0:
+            raise BenchFailure(f"no d2 edge after the release at {release * 1e9:.3f} ns")
+        if not (tank_edges[0] <= release and max(inside[0], following[0]) <= tank_edges[-1]):
             raise BenchFailure(f"the release at {release * 1e9:.3f} ns is outside the tank's run")
-        cycles = np.interp([release, inside[0]], tank_edges, np.arange(tank_edges.size))
-        found.append((float(release), float(cycles[1] - cycles[0])))
+        cycles = np.interp([release, following[0], inside[0]], tank_edges, np.arange(tank_edges.size))
+        found.append((float(release), float(cycles[1] - cycles[0]), float(cycles[2] - cycles[0])))
     return found
 
 
+def restart_fit(found):
+    """The model's restart: the first div32 edge comes restart + phase oscillator cycles after the release, where
+    phase (0 to 2) is the release's place in the d2 period counted from the release that the chain takes at its
+    earliest, setup cycles before a d2 edge. Only the releases on either side of the setup tell it, so it is tried
+    halfway between each neighbouring pair, and the one that leaves the smallest worst error is kept."""
+    to_d2 = np.array([edge for _, edge, _ in found])
+    first = np.array([cycles for _, _, cycles in found])
+    ordered = np.sort(np.mod(to_d2, 2.0))
+    gaps = np.diff(np.r_[ordered, ordered[0] + 2.0])
+    best = None
+    for setup in np.mod(ordered + gaps / 2, 2.0):
+        phase = np.mod(to_d2 - setup, 2.0)
+        restart = float(np.mean(first - phase))
+        error = first - restart - phase
+        if best is None or np.max(np.abs(error)) < np.max(np.abs(best[3])) - 1e-9:
+            best = (restart, float(setup), phase, error)
+    return best
+
+
 def restart(corner):
-    """The first div32 edge after each release against the reference edge that the logic's preset state aims it at,
-    a whole divided cycle after the release."""
+    """The first div32 edge after each release, and the model's restart fitted to the releases over a d2 period,
+    with its error at each release."""
     tail, coarse, fine, aim_hz = preset_codes(corner)
-    releases = [RESTART_FIRST + index * (RESTART_SPACING + 0.5 / aim_hz) for index in range(RESTART_PHASES)]
+    spacing = (2 * round(RESTART_SPACING * aim_hz / 2) + 2.0 / RESTART_PHASES) / aim_hz
+    releases = [RESTART_FIRST + index * spacing for index in range(RESTART_PHASES)]
     folder = corner.folder / "restart"
     ngspice(corner, folder, deck(corner, coarse, fine, tail, releases[-1] + RESTART_SPACING, releases,
-                                 RESTART_SPACING / 2))
+                                 RESTART_HOLD))
     time, tank, _, reset, *nodes = measure.read_wrdata(folder / "run.txt", 3 + len(STAGES))
-    found = first_edges(time, tank, reset, nodes[[name for name, _, _ in STAGES].index("div32")], corner.vdd)
+    names = [name for name, _, _ in STAGES]
+    found = first_edges(time, tank, reset, nodes[names.index("d2")], nodes[names.index("div32")], corner.vdd)
     if len(found) != RESTART_PHASES:
         raise BenchFailure(f"{len(found)} releases seen, {RESTART_PHASES} in the deck")
-    print(f"codes: coarse {coarse}, fine {fine}, tail {tail}; preset state {PRESET_STATE} oscillator cycles, "
-          "which the dividers do not receive")
-    for release, cycles in found:
-        print(f"release at {release * 1e9:.3f} ns: first div32 edge {cycles:.2f} oscillator cycles later")
+    restart_cycles, setup, phases, errors = restart_fit(found)
+    (folder / "restart.json").write_text(json.dumps({"corner": corner.name, "restart_cycles": restart_cycles,
+                                                     "setup_cycles": setup, "releases": found}, indent=1))
+    print(f"codes: coarse {coarse}, fine {fine}, tail {tail}")
+    for (release, to_d2, cycles), phase, error in zip(found, phases, errors):
+        print(f"release at {release * 1e9:.3f} ns, {to_d2:.2f} cycles before a d2 edge: first div32 edge "
+              f"{cycles:.2f} oscillator cycles later, model {restart_cycles + phase:.2f}")
         print(f"first_edge_cycles = {cycles:.3f}")
-        print(f"first_edge_error_cycles = {cycles - DIVIDE:.3f}")
+        print(f"first_edge_error_cycles = {error:.3f}")
+    print(f"setup_cycles = {setup:.3f}")
+    print(f"restart_cycles = {restart_cycles:.3f}")
+    return {"restart_cycles": restart_cycles, "setup_cycles": setup}

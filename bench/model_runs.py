@@ -27,7 +27,7 @@ MARGIN_LSB = 16
 STATES = ("RESET", "BIAS", "START", "SEARCH", "ACQUIRE", "MIDDLE", "LOCKED", "STANDBY", "WAKE", "ERROR")
 
 REGISTER = {"control": 0x03, "nominal_step": 0x07, "temperature": 0x09, "t1": 0x0A, "t2": 0x0B,
-            "low_t1": 0x0C, "high_t1": 0x0D, "low_t2": 0x0E, "high_t2": 0x0F, "margin": 0x10, "preset": 0x11}
+            "low_t1": 0x0C, "high_t1": 0x0D, "low_t2": 0x0E, "high_t2": 0x0F, "margin": 0x10}
 
 
 # TABLES
@@ -59,7 +59,7 @@ def model_table(tuning, oscillator, measured):
                   "swing_fit": swing, "swing_ratio": float(measured["swing_ratio"]),
                   "swing_tc": float(measured["swing_tc"]),
                   "flip": float(measured["flip_s"]), "hysteresis": float(measured["hysteresis_s"]),
-                  "div64_delay": float(measured["div64_delay_s"])}
+                  "div64_delay": float(measured["div64_delay_s"]), "restart": float(measured["restart_cycles"])}
     for code in range(CODES):
         # The tuning decks hold the halves parked, so the table stands for fine 0 with them on
         parameters[f"fc{code}"] = float(low[code] - parked * scale[code])
@@ -113,11 +113,11 @@ def nominal_step(parameters):
     return int(round(float(np.mean(steps))))
 
 
-def register_writes(parameters, temperature, away, preset_state, margin=MARGIN_LSB, low_hz=147e6, high_hz=153e6):
-    """The register writes of a user's start-up: preset state, temperature, nominal step, the code window's trims
+def register_writes(parameters, temperature, away, margin=MARGIN_LSB, low_hz=147e6, high_hz=153e6):
+    """The register writes of a user's start-up: temperature, nominal step, the code window's trims
     at the bench's two temperatures, margin and CONTROL, as (address, data)."""
     first, second = sorted((temperature, away))
-    writes = [(REGISTER["preset"], preset_state), (REGISTER["temperature"], signed_byte(temperature)),
+    writes = [(REGISTER["temperature"], signed_byte(temperature)),
               (REGISTER["nominal_step"], nominal_step(parameters)),
               (REGISTER["t1"], signed_byte(first)), (REGISTER["t2"], signed_byte(second))]
     for name, reference, celsius in (("low_t1", low_hz, first), ("high_t1", high_hz, first),
@@ -227,13 +227,13 @@ def pwl_steps(name, node, steps):
 # DECK
 
 ANALOG_LINES = (tuple(f"f{k}" for k in range(8)) + tuple(f"c{k}" for k in range(6)) + tuple(f"t{k}" for k in range(4))
-                + tuple(f"s{k}" for k in range(5)) + ("amp_en",))
+                + ("amp_en",))
 RECORDED = ("lock", "state3", "state2", "state1", "state0", "stby", "t3", "t2", "t1", "t0")
 
 
 def run_deck(corner, folder, parameters, setup):
     """One model run through pll_control. setup holds: reference_hz, stop_s, events (pin events), temperatures
-    and restart_phases ((time, value) steps), retime_s, restart_s, optional edge_errors_s (one a reference
+    and restart_phases ((time, value) steps), retime_s, optional edge_errors_s (one a reference
     cycle) and frequency_noise (sigma Hz, sample s, seed). Returns the record and the run's CPU seconds."""
     folder.mkdir(parents=True, exist_ok=True)
     vvp = cosim.compile_control(folder)
@@ -247,7 +247,7 @@ def run_deck(corner, folder, parameters, setup):
     model = dict(parameters, f_ref=setup["reference_hz"], t_ref0=first_edge)
     instance = ("nvco " + " ".join(["f0", "f1", "f2", "f3", "f4", "f5", "f6", "f7", "pla", "plb", "paa", "pab",
                                     "div", "vdd", "0", "c0", "c1", "c2", "c3", "c4", "c5", "t0", "t1", "t2", "t3",
-                                    "s0", "s1", "s2", "s3", "s4", "preset", "decision", "amp_en", "temp", "rph",
+                                    "preset", "decision", "amp_en", "temp", "rph",
                                     "refph",
                                     "fnoise", "late", "div64", "amp_low", "amp_high", "tout"]) + " vco")
     values = [f"{name}={value:.12g}" for name, value in model.items()]
@@ -287,14 +287,11 @@ def run_deck(corner, folder, parameters, setup):
         "aglb [sel_low_n_d decision_n_d] plb_d gate_nor",
         "agab [sel_acq_n_d decision_n_d] pab_d gate_nor",
         ".model gate_nor d_nor rise_delay=1e-12 fall_delay=1e-12",
-        # The dividers count from the release after their restart delay
-        "arestart div_preset_d preset_d restart",
-        f".model restart d_buffer rise_delay={setup['restart_s']:.4e} fall_delay={setup['restart_s']:.4e}",
         # LOGIC AND PINS
         *cosim.control_lines(vvp, digital),
         "apins [enable_d stby_d spi_sclk_d spi_csn_d spi_mosi_d] pins",
         '.model pins d_source input_file="pins.txt"',
-        f"aout [{' '.join(name + '_d' if name != 'preset' else 'preset_d' for name in dac)}] [{' '.join(dac)}] lines",
+        f"aout [{' '.join(name + '_d' if name != 'preset' else 'div_preset_d' for name in dac)}] [{' '.join(dac)}] lines",
         f".model lines dac_bridge out_low=0 out_high={vdd:.4g} out_undef=0 t_rise={EDGE:.3g} t_fall={EDGE:.3g}",
         ".control",
         f"pre_osdi {ROOT / 'build' / 'model' / 'vco_div32.osdi'}",
@@ -381,12 +378,11 @@ def detector_figures(corner):
 
 # RUNS AT THE CORNER
 
-DIVIDER_RESTART = 0.5e-9          # the logic's estimate of the release path, not yet measured on transistors
 DIV64_DELAY = 114e-12             # one TSPC stage from its clock, the detector bench's clock-to-output figure
 AMP_SETTLE = 197e-9               # the amplitude detector's trough hold at slow and the wcs resistor corner
 AMP_IDLE = 1.0                    # the held swing reads high until the hold node has recharged
-DIVIDER_PHASES = (0.0, 0.5)       # oscillator cycles of the restart phase, for the cold locks
-RESTART_WORST = 0.5               # the restart phase of the relocks
+DIVIDER_PHASES = (0.0, 1.0)       # oscillator cycles of the restart phase, for the cold locks
+RESTART_WORST = 1.75              # the restart phase of the relocks, the latest of eight over a d2 period
 ENABLE_AT = 0.1e-6
 RECORD_START = 80e-6              # the cold-lock limit: the record needs the lock flag from here on
 RECORD = 105e-6                   # at least 100 us, so the record resolves 10 kHz
@@ -409,7 +405,8 @@ def measured_figures(corner, record):
                           "paa": side["acquisition_half_hz"], "pab": side["acquisition_half_hz"]},
             "tail_step_hz": side["tail_step_hz"], "swing_ratio": side["swing_ratio"], "swing_tc": swing_tc,
             "flip_s": detector["offset_s"], "hysteresis_s": detector["hysteresis_s"],
-            "retime_s": detector["retime_s"], "div64_delay_s": DIV64_DELAY, "restart_s": DIVIDER_RESTART}
+            "retime_s": detector["retime_s"], "div64_delay_s": DIV64_DELAY,
+            "restart_cycles": record["restart"]["restart_cycles"]}
 
 
 def corner_parameters(tuning, record, measured):
@@ -418,13 +415,8 @@ def corner_parameters(tuning, record, measured):
     return parameters
 
 
-def preset_state(parameters, measured):
-    return int(round(measured["restart_s"] * frequency(parameters, FIT_COARSE, FIT_FINE)))
-
-
 def start_events(parameters, measured):
-    writes = register_writes(parameters, measured["temperature"], measured["away"],
-                             preset_state(parameters, measured))
+    writes = register_writes(parameters, measured["temperature"], measured["away"])
     events, end = write_events(ENABLE_AT + WRITES_FROM, writes)
     return [(ENABLE_AT, "enable", 1)] + events, end
 
@@ -433,7 +425,7 @@ def cold_setup(parameters, measured, reference, phase):
     events, _ = start_events(parameters, measured)
     return {"reference_hz": reference, "stop_s": ENABLE_AT + LOCK_LIMIT, "events": events,
             "temperatures": [(0.0, measured["temperature"])], "restart_phases": [(0.0, phase)],
-            "retime_s": measured["retime_s"], "restart_s": measured["restart_s"], "stop_at_lock": True}
+            "retime_s": measured["retime_s"], "stop_at_lock": True}
 
 
 def chained_setup(parameters, measured, noise, phases=(RESTART_WORST,), record=True):
@@ -459,7 +451,7 @@ def chained_setup(parameters, measured, noise, phases=(RESTART_WORST,), record=T
             sleeps.append((sleep, wake, wake_temperature, phase))
             start = wake + RELOCK_WAIT
     setup = {"reference_hz": 150e6, "stop_s": start, "events": events, "temperatures": temperatures,
-             "restart_phases": restarts, "retime_s": measured["retime_s"], "restart_s": measured["restart_s"],
+             "restart_phases": restarts, "retime_s": measured["retime_s"],
              "sleeps": sleeps}
     return setup | noise_setup(start, noise) if record else setup
 
@@ -597,10 +589,10 @@ def model_bench_runs(corner, tuning, record):
 
 
 def restart_sweep(corner, tuning, record, steps=8):
-    """Relocks warming and cooling at restart phases over one oscillator cycle, in one run."""
+    """Relocks warming and cooling at restart phases over a d2 period, in one run."""
     measured = measured_figures(corner, record)
     parameters = corner_parameters(tuning, record, measured)
-    phases = [-0.5 + index / steps for index in range(steps)]
+    phases = [2.0 * index / steps for index in range(steps)]
     # The reference and the detector carry their noise as in the chained run, without the oscillator's
     import noise as budget
     setup = chained_setup(parameters, measured, {}, phases=phases, record=False)
@@ -637,8 +629,9 @@ if __name__ == "__main__":
     arguments = parser.parse_args()
     corner = Corner(arguments.corner)
     try:
-        restart_sweep(corner, json.loads((corner.folder / "tuning.json").read_text()),
-                      json.loads((corner.folder / "oscillator.json").read_text()))
+        record = json.loads((corner.folder / "oscillator.json").read_text())
+        record["restart"] = json.loads((corner.folder / "restart" / "restart.json").read_text())
+        restart_sweep(corner, json.loads((corner.folder / "tuning.json").read_text()), record)
     except (OSError, KeyError, BenchFailure, ValueError) as failure:
         print(f"sweep failed: {failure}")
         raise SystemExit(1)

@@ -6,6 +6,7 @@ import numpy as np
 import measure
 import model_runs
 from decks import PARKED, BenchFailure, parallel, preset_codes
+from dividers import restart
 from model_runs import detector_figures
 from tank import TAIL_DWELL, TAIL_START, tail_search
 from tuning import tuning
@@ -148,9 +149,11 @@ def model(corner):
 
 
 def model_with_runs(corner):
-    """The model bench followed by the model's own runs at the corner (make model-runs). A model run that fails
-    leaves its rows without a figure, and the bank rows that the tuning has printed still stand."""
+    """The model bench and the restart bench, followed by the model's own runs at the corner (make model-runs),
+    whose dividers restart as that bench fits them. A model run that fails leaves its rows without a figure, and
+    the bank rows that the tuning has printed still stand."""
     record = model(corner)
+    record["restart"] = restart(corner)
     try:
         model_runs.model_bench_runs(corner, json.loads((corner.folder / "tuning.json").read_text()), record)
     except BenchFailure as failure:

@@ -6,8 +6,8 @@ stability and start-up at the worst corner, the logic's sequences, and the CPU t
 was simulated for the review itself. Each fault below came with a failing case, and the plan was fixed before
 design work. A second pass over the plan added cases C1 to C5. A second round on the first transistor blocks, with
 measured cases, added R11 to R21, a third round on the loop locked at typical added R22 to R34, and a fourth round
-on the loop locked at every corner added R35 to R47. R48 came from the dividers' runs at the crossings of the
-specification's ranges. Where the test or run that covers a case is not built yet, the
+on the loop locked at every corner added R35 to R47. R48 and R49 came from the dividers' runs at the crossings of
+the specification's ranges and at their release. Where the test or run that covers a case is not built yet, the
 case stands in ``signoff/pending`` under the part that will carry it.
 
 .. list-table::
@@ -23,8 +23,8 @@ case stands in ``signoff/pending`` under the part that will carry it.
      - Wake with no drift needs 2×64 decisions to leave acquisition and 4×64 to the lock flag, 2.6 µs at 147 MHz,
        and 3 to 4.8 µs with 10 MHz of drift and a divider restart offset, against 2 µs.
      - breaks relock
-     - Own wake path: bias gate nodes held, tail back in 0.1 µs, dividers released with their preset state so the
-       first div32 edge meets the reference, 32-decision windows, acquisition then middle then low gear, lock flag
+     - Own wake path: bias gate nodes held, tail back in 0.1 µs, dividers released on a reference edge (their
+       preset state withdrawn by R49), 32-decision windows, acquisition then middle then low gear, lock flag
        after 2×32 decisions. Drift over 40 °C measured at each corner and budgeted at 10 MHz.
      - pending: model relock runs and the logic bench count from wake to flag (``standby``, ``model_bench``)
    * - R2
@@ -389,6 +389,11 @@ case stands in ``signoff/pending`` under the part that will carry it.
      - breaks the count
      - A bleed gate on a divider mends it; taken back until the first cycle after a reversal corrects.
      - pending (``divider_div32_cold``, ``divider_div64_cold``); ``make divider-crossings``
+   * - R49
+     - The first div32 edge follows the release by 3 to 7 cycles whatever register 0x11 holds.
+     - relock
+     - 0x11 withdrawn; the model and the logic bench restart as the chain does.
+     - bench restart (``divider_restart``)
 
 Changes since the review
 ------------------------

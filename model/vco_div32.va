@@ -2,13 +2,13 @@
 `include "disciplines.vams"
 
 module vco_div32(f0, f1, f2, f3, f4, f5, f6, f7, pla, plb, paa, pab, div, vdd, vss,
-                 c0, c1, c2, c3, c4, c5, t0, t1, t2, t3, s0, s1, s2, s3, s4, preset, dec, amp_en,
+                 c0, c1, c2, c3, c4, c5, t0, t1, t2, t3, preset, dec, amp_en,
                  temp, rph, refph, fnoise, late, div64, amp_low, amp_high, tout);
     inout f0, f1, f2, f3, f4, f5, f6, f7, pla, plb, paa, pab, div, vdd, vss;
-    inout c0, c1, c2, c3, c4, c5, t0, t1, t2, t3, s0, s1, s2, s3, s4, preset, dec, amp_en;
+    inout c0, c1, c2, c3, c4, c5, t0, t1, t2, t3, preset, dec, amp_en;
     inout temp, rph, refph, fnoise, late, div64, amp_low, amp_high, tout;
     electrical f0, f1, f2, f3, f4, f5, f6, f7, pla, plb, paa, pab, div, vdd, vss;
-    electrical c0, c1, c2, c3, c4, c5, t0, t1, t2, t3, s0, s1, s2, s3, s4, preset, dec, amp_en;
+    electrical c0, c1, c2, c3, c4, c5, t0, t1, t2, t3, preset, dec, amp_en;
     electrical temp, rph, refph, fnoise, late, div64, amp_low, amp_high, tout;
     electrical ph;                                      // divided phase advance, cycles
     electrical det;                                     // amplitude detector's held swing, V
@@ -58,6 +58,7 @@ module vco_div32(f0, f1, f2, f3, f4, f5, f6, f7, pla, plb, paa, pab, div, vdd, v
     // DIVIDERS
     parameter real t_edge = 40e-12 from (0:inf);        // div 10-90 % rise time
     (* type = "instance" *) parameter real ph0 = 0;     // divided phase at t = 0, cycles
+    parameter real restart = 4 from [0:32);             // release to the first div32 edge at restart phase 0, cycles
     parameter real t_preset = 2e-9 from (0:inf);        // phase relaxation while preset
     parameter real div64_delay = 0;                     // div64 edge after its div32 edge, s
 
@@ -77,7 +78,7 @@ module vco_div32(f0, f1, f2, f3, f4, f5, f6, f7, pla, plb, paa, pab, div, vdd, v
     parameter real amp_low_v = 0.45;
     parameter real amp_high_v = 0.58;
 
-    real supply, freq, fdiv, slope, code, fine0, range, scale, fine_code, tail_code, state, celsius;
+    real supply, freq, fdiv, slope, code, fine0, range, scale, fine_code, tail_code, celsius;
     real offset, error, threshold, swing, held, g_in;
 
     analog function real level;
@@ -111,11 +112,6 @@ module vco_div32(f0, f1, f2, f3, f4, f5, f6, f7, pla, plb, paa, pab, div, vdd, v
         I(t1, vss) <+ g_in * V(t1, vss);
         I(t2, vss) <+ g_in * V(t2, vss);
         I(t3, vss) <+ g_in * V(t3, vss);
-        I(s0, vss) <+ g_in * V(s0, vss);
-        I(s1, vss) <+ g_in * V(s1, vss);
-        I(s2, vss) <+ g_in * V(s2, vss);
-        I(s3, vss) <+ g_in * V(s3, vss);
-        I(s4, vss) <+ g_in * V(s4, vss);
         I(preset, vss) <+ g_in * V(preset, vss);
         I(dec, vss) <+ g_in * V(dec, vss);
         I(amp_en, vss) <+ g_in * V(amp_en, vss);
@@ -129,8 +125,6 @@ module vco_div32(f0, f1, f2, f3, f4, f5, f6, f7, pla, plb, paa, pab, div, vdd, v
             + 4 * level(V(c2, vss), supply) + 2 * level(V(c1, vss), supply) + level(V(c0, vss), supply);
         tail_code = 8 * level(V(t3, vss), supply) + 4 * level(V(t2, vss), supply)
             + 2 * level(V(t1, vss), supply) + level(V(t0, vss), supply);
-        state = 16 * level(V(s4, vss), supply) + 8 * level(V(s3, vss), supply) + 4 * level(V(s2, vss), supply)
-            + 2 * level(V(s1, vss), supply) + level(V(s0, vss), supply);
         celsius = temp_input ? V(temp, vss) : $temperature - `P_CELSIUS0;
 
         // FREQUENCY
@@ -181,18 +175,19 @@ module vco_div32(f0, f1, f2, f3, f4, f5, f6, f7, pla, plb, paa, pab, div, vdd, v
         fdiv = freq / 32;
 
         // PHASE
-        // A node driven only through ddt has no DC solution, so the operating point holds the phase at the
-        // preset state. In the transient trap integrates fdiv exactly while it is constant or linear across a
-        // step. While div_preset is high the phase stops and relaxes to the preset state (state cycles of the
-        // oscillator, plus the restart phase on rph) with t_preset, which trap follows without ringing at
-        // steps up to about 2 t_preset.
+        // A node driven only through ddt has no DC solution, so the operating point holds the phase where the
+        // dividers restart. In the transient trap integrates fdiv exactly while it is constant or linear across a
+        // step. While div_preset is high the phase stops and relaxes with t_preset, which trap follows without
+        // ringing at steps up to about 2 t_preset, to restart plus the restart phase on rph (the release's place
+        // in the d2 period, 0 to 2 cycles) before the first div32 edge, as the transistor chain ripples from the
+        // first d2 edge that it takes.
         held = level(V(preset, vss), supply);
         I(ph) <+ ddt(V(ph));
         if ($abstime > 0) begin
             I(ph) <+ -fdiv * (1 - held);
-            I(ph) <+ held * (V(ph) - (state + V(rph, vss)) / 32) / t_preset;
+            I(ph) <+ held * (V(ph) + (restart + V(rph, vss)) / 32) / t_preset;
         end else
-            I(ph) <+ V(ph) - held * (state + V(rph, vss)) / 32;
+            I(ph) <+ V(ph) + held * (restart + V(rph, vss)) / 32;
 
         // Clipped sine: the edge is linear within a few ppm around mid-supply, so a consumer interpolating
         // between time points sees the exact crossing (a tanh edge gave 0.03 ps of period spread at a 4.2 ps step).

@@ -19,7 +19,6 @@ module pll_control (
     output logic        sel_low,
     output logic        sel_acq,
     output logic        div_preset,
-    output logic [4:0]  div_preset_state,   // oscillator cycles
     output logic        bias_en,
     output logic        tail_en,
     output logic        bank_en,
@@ -86,7 +85,7 @@ module pll_control (
         .decision_late  (decision_late)
     );
 
-    // The dividers leave their preset state on a reference rising edge.
+    // The dividers are released on a reference rising edge.
     always_ff @(posedge ref_core or negedge ref_rst_n) begin
         if (!ref_rst_n) div_preset <= 1'b1;
         else            div_preset <= preset_request;
@@ -224,8 +223,7 @@ module pll_control (
         .tail_high     (tail_high),
         .tail_trims_written (tail_trims_written),
         .tail_step     (tail_step),
-        .temperature_written (temperature_written),
-        .divider_preset      (div_preset_state)
+        .temperature_written (temperature_written)
     );
 
     // DIV64 COUNT

@@ -48,11 +48,10 @@ module register_file (
     output logic [7:0]         tail_step,       // fine LSB a tail code
 
     // WAKE
-    output logic               temperature_written,
-    output logic [4:0]         divider_preset   // oscillator cycles
+    output logic               temperature_written
 );
 
-    localparam int SettingBits = 156;
+    localparam int SettingBits = 151;
     localparam int StatusBits  = 52;
 
     localparam logic [13:0] BandBottom = {6'd63, 8'd0};
@@ -60,7 +59,7 @@ module register_file (
 
     localparam logic [SettingBits-1:0] Defaults = {
         2'd2, 1'b0, 10'd512, 10'd32, 10'd1, 8'd77, 4'd4, 8'sd25, -8'sd40, 8'sd125,
-        BandBottom, BandTop, BandBottom, BandTop, 8'd16, 1'b0, 5'd2, 4'd4, 4'd4, 1'b0, 8'd72
+        BandBottom, BandTop, BandBottom, BandTop, 8'd16, 1'b0, 4'd4, 4'd4, 1'b0, 8'd72
     };
 
     // REGISTERS ON SCLK
@@ -80,7 +79,6 @@ module register_file (
     logic [13:0]        fast_high_spi;
     logic [7:0]         margin_spi;
     logic               temperature_written_spi;   // no prediction until the radio writes a temperature
-    logic [4:0]         divider_preset_spi;
     logic [3:0]         tail_low_spi;
     logic [3:0]         tail_high_spi;
     logic               tail_trims_written_spi;
@@ -96,7 +94,7 @@ module register_file (
             {window_select_spi, window_enable_spi, step_acq_spi, step_middle_spi, step_low_spi,
              nominal_step_spi, tail_start_spi, temperature_spi, trim_low_spi, trim_high_spi,
              slow_low_spi, fast_low_spi, slow_high_spi, fast_high_spi, margin_spi,
-             temperature_written_spi, divider_preset_spi, tail_low_spi, tail_high_spi, tail_trims_written_spi,
+             temperature_written_spi, tail_low_spi, tail_high_spi, tail_trims_written_spi,
              tail_step_spi} <= Defaults;
             written <= 1'b0;
         end else if (write) begin
@@ -119,7 +117,6 @@ module register_file (
                 7'h0E: slow_high_spi    <= write_data[13:0];
                 7'h0F: fast_high_spi    <= write_data[13:0];
                 7'h10: margin_spi       <= write_data[7:0];
-                7'h11: divider_preset_spi <= write_data[4:0];
                 7'h13: begin
                     {tail_high_spi, tail_low_spi} <= write_data[7:0];
                     tail_trims_written_spi        <= 1'b1;
@@ -165,18 +162,18 @@ module register_file (
         if (!rst_n) begin
             {window_select, window_enable, step_acq, step_middle, step_low, nominal_step,
              tail_start, temperature, trim_low, trim_high, slow_low, fast_low, slow_high,
-             fast_high, margin, temperature_written, divider_preset, tail_low, tail_high, tail_trims_written,
+             fast_high, margin, temperature_written, tail_low, tail_high, tail_trims_written,
              tail_step} <= Defaults;
         end else begin
             {window_select, window_enable, step_acq, step_middle, step_low, nominal_step,
              tail_start, temperature, trim_low, trim_high, slow_low, fast_low, slow_high,
-             fast_high, margin, temperature_written, divider_preset, tail_low, tail_high, tail_trims_written,
+             fast_high, margin, temperature_written, tail_low, tail_high, tail_trims_written,
              tail_step}
                 <= {window_select_spi, window_enable_spi, step_acq_spi, step_middle_spi,
                     step_low_spi, nominal_step_spi, tail_start_spi, temperature_spi,
                     trim_low_spi, trim_high_spi, slow_low_spi, fast_low_spi, slow_high_spi,
-                    fast_high_spi, margin_spi, temperature_written_spi, divider_preset_spi,
-                    tail_low_spi, tail_high_spi, tail_trims_written_spi, tail_step_spi};
+                    fast_high_spi, margin_spi, temperature_written_spi, tail_low_spi, tail_high_spi,
+                    tail_trims_written_spi, tail_step_spi};
         end
     end
 
@@ -235,7 +232,6 @@ module register_file (
             7'h0E:   read_data = {2'd0, slow_high_spi};
             7'h0F:   read_data = {2'd0, fast_high_spi};
             7'h10:   read_data = {8'd0, margin_spi};
-            7'h11:   read_data = {11'd0, divider_preset_spi};
             7'h12:   read_data = {step_cell_held, step_b1_held};
             7'h13:   read_data = {8'd0, tail_high_spi, tail_low_spi};
             7'h14:   read_data = {8'd0, tail_step_spi};

@@ -115,34 +115,72 @@ def test_worst_count_either_order(periods, worst):
 
 # FIRST EDGE AFTER A RELEASE
 
+D2_FIRST = 0.13e-9                # a d2 rising edge, every two tank cycles from here
+
+
 def restart_signals(delays, releases, stop=30e-9, step=2e-12):
-    """A sine tank, div_rst falling at each release and rising 2 ns later, and div32 rising delays[k] tank cycles
-    after release k."""
+    """A sine tank, d2 rising every two tank cycles, div_rst falling at each release and rising 2 ns later, and
+    div32 rising delays[k] tank cycles after release k."""
     time = np.arange(0.0, stop, step)
     tank = np.sin(2 * np.pi * time / PERIOD)
+    d2 = square(time, np.arange(D2_FIRST, stop, 2 * PERIOD), PERIOD)
     reset = np.ones_like(time)
     for release in releases:
         reset[(time >= release) & (time < release + 2e-9)] = 0.0
     div32 = square(time, [release + delay * PERIOD for release, delay in zip(releases, delays)], 0.5e-9)
-    return time, tank, reset, div32
+    return time, tank, reset, d2, div32
+
+
+def to_next_d2(release):
+    return ((D2_FIRST - release) / PERIOD) % 2
 
 
 @pytest.mark.parametrize("delays", [[4.3, 4.55], [9.6, 2.2], [4.55, 4.3]])
 def test_first_edges_known_delays(delays):
     releases = [3.05e-9, 9.15e-9]
     found = dividers.first_edges(*restart_signals(delays, releases), vdd=1.0)
-    assert [release for release, _ in found] == pytest.approx(releases, abs=3e-12)
-    assert [cycles for _, cycles in found] == pytest.approx(delays, abs=0.02)
+    assert [release for release, _, _ in found] == pytest.approx(releases, abs=3e-12)
+    assert [edge for _, edge, _ in found] == pytest.approx([to_next_d2(release) for release in releases], abs=0.02)
+    assert [cycles for _, _, cycles in found] == pytest.approx(delays, abs=0.02)
 
 
 def test_first_edges_edge_after_the_hold_fails():
-    time, tank, reset, _ = restart_signals([4.0], [3.05e-9])
+    time, tank, reset, d2, _ = restart_signals([4.0], [3.05e-9])
     div32 = square(time, [3.05e-9 + 2.5e-9], 0.5e-9)
     with pytest.raises(BenchFailure):
-        dividers.first_edges(time, tank, reset, div32, vdd=1.0)
+        dividers.first_edges(time, tank, reset, d2, div32, vdd=1.0)
 
 
 def test_first_edges_no_release_fails():
-    time, tank, _, div32 = restart_signals([4.0], [3.05e-9])
+    time, tank, _, d2, div32 = restart_signals([4.0], [3.05e-9])
     with pytest.raises(BenchFailure):
-        dividers.first_edges(time, tank, np.ones_like(time), div32, vdd=1.0)
+        dividers.first_edges(time, tank, np.ones_like(time), d2, div32, vdd=1.0)
+
+
+def test_first_edges_no_d2_fails():
+    time, tank, reset, _, div32 = restart_signals([4.0], [3.05e-9])
+    with pytest.raises(BenchFailure):
+        dividers.first_edges(time, tank, reset, np.zeros_like(time), div32, vdd=1.0)
+
+
+# THE MODEL'S RESTART
+
+def chain(to_d2, setup, ripple):
+    """A chain that takes the first d2 edge at least setup cycles after the release and then ripples."""
+    return to_d2 + (2.0 if to_d2 < setup else 0.0) + ripple
+
+
+@pytest.mark.parametrize("setup", [0.0, 0.3, 1.1, 1.9])
+def test_restart_fit_recovers_a_chain(setup):
+    found = [(0.0, to_d2, chain(to_d2, setup, 3.4)) for to_d2 in np.arange(8) * 0.25 + 0.05]
+    restart, fitted, phases, errors = dividers.restart_fit(found)
+    assert restart == pytest.approx(3.4 + setup, abs=0.13)
+    assert np.max(np.abs(errors)) < 0.02
+    assert np.all((phases >= 0) & (phases < 2))
+
+
+def test_restart_fit_shows_a_slow_release():
+    found = [(0.0, to_d2, chain(to_d2, 0.6, 3.4)) for to_d2 in np.arange(8) * 0.25 + 0.05]
+    found[3] = (0.0, found[3][1], found[3][2] + 1.3)
+    _, _, _, errors = dividers.restart_fit(found)
+    assert np.max(np.abs(errors)) > 0.5

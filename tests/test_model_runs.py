@@ -163,19 +163,22 @@ def test_nominal_step_in_fine_lsb():
 from test_model import prepare_folder  # noqa: E402
 
 
-def table_deck(parameters, levels, preset=0.0, phase=0.0, stop=1e-6):
+def table_deck(parameters, levels, preset=0.0, phase=0.0, stop=1e-6, release=None, step=1e-9):
     nodes = ["f0", "f1", "f2", "f3", "f4", "f5", "f6", "f7", "pla", "plb", "paa", "pab", "div", "vdd", "0",
-             "c0", "c1", "c2", "c3", "c4", "c5", "t0", "t1", "t2", "t3", "s0", "s1", "s2", "s3", "s4", "preset",
+             "c0", "c1", "c2", "c3", "c4", "c5", "t0", "t1", "t2", "t3", "preset",
              "decision", "amp_en", "temp", "rph", "refph", "fnoise", "late", "div64", "amp_low", "amp_high", "tout"]
     sources = {name: 0.0 for name in nodes[:-6] if name not in ("div", "vdd", "0")}
     sources |= {name: 1.2 * value for name, value in levels.items()}
     sources |= {"preset": 1.2 * preset, "rph": phase}
     lines = ["* table mode", ".option method=trap", "vvdd vdd 0 1.2"]
-    lines += [f"v{name} {name} 0 {value:.6g}" for name, value in sources.items()]
+    lines += [f"v{name} {name} 0 {value:.6g}" for name, value in sources.items()
+              if not (name == "preset" and release is not None)]
+    if release is not None:
+        lines.append(f"vpreset preset 0 pwl(0 1.2 {release:.6e} 1.2 {release + 1e-12:.6e} 0)")
     lines += ["nvco " + " ".join(nodes) + " vco", ".model vco vco_div32 "
               + " ".join(f"{name}={value:.12g}" for name, value in parameters.items())]
-    lines += [".control", "pre_osdi vco_div32.osdi", "save tout late div64", f"tran 1n {stop:g} 0 1n",
-              "wrdata table.txt tout late div64", ".endc", ".end"]
+    lines += [".control", "pre_osdi vco_div32.osdi", "save tout late div64 div", f"tran {step:g} {stop:g} 0 {step:g}",
+              "wrdata table.txt tout late div64 div", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -184,7 +187,7 @@ def run_table(folder, parameters, levels, **options):
     (folder / "table.sp").write_text(table_deck(parameters, levels, **options))
     result = subprocess.run(["ngspice", "-b", "table.sp"], cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    return measure.read_wrdata(folder / "table.txt", 3, repeated="last")
+    return measure.read_wrdata(folder / "table.txt", 4, repeated="last")
 
 
 @pytest.fixture(scope="module")
@@ -213,27 +216,40 @@ def test_table_mode_frequency_follows_every_term(table_folder):
                 + 10e6 - 0.6e6 * 10)
     levels = {"c0": 1, "c2": 1, "f7": 1, "pla": 1, "paa": 1, "t0": 1, "t2": 1, "temp": 35 / 1.2}
     parameters["f_ref"] = expected / 32
-    time, tout, _, _ = run_table(table_folder, parameters, levels)
+    time, tout, _, _, _ = run_table(table_folder, parameters, levels)
     late = time > 0.1e-6
     slope = np.polyfit(time[late], tout[late], 1)[0]
     # Against a reference at the expected divided frequency the time error moves under 1 ps a millisecond
     # (slopes in ps a second), where 1 kHz off at the oscillator would move it 0.2 ps a microsecond
     assert abs(slope) < 1e3
     parameters["f_ref"] = expected / 32 * (1 + 1e-4)
-    time, tout, _, _ = run_table(table_folder, parameters, levels)
+    time, tout, _, _, _ = run_table(table_folder, parameters, levels)
     slope = np.polyfit(time[late], tout[late], 1)[0]
     assert slope == pytest.approx(1e12 * 1e-4 / (1 + 1e-4), rel=0.01)
 
 
 def test_table_mode_preset_and_decision(table_folder):
-    parameters = table_parameters() | {"f_ref": 150e6, "t_ref0": 0.0}
-    # Held in preset at state 0 with a restart phase of 0.25 oscillator cycles, the divided phase stands a quarter
-    # of an oscillator cycle ahead of zero, so against a reference edge at t = k / f_ref the divider is late by
-    # t - 0.25 / 32 cycles, and the decision is late wherever that passes the flip point less half the hysteresis.
-    time, tout, late, _ = run_table(table_folder, parameters, {}, preset=1.0, phase=0.25, stop=0.2e-6)
+    parameters = table_parameters() | {"f_ref": 150e6, "t_ref0": 0.0, "restart": 1.5}
+    # Held with a restart of 1.5 and a restart phase of 0.25 oscillator cycles, the divided phase stands 1.75
+    # oscillator cycles short of its next edge, so against a reference edge at t = k / f_ref the divider is late by
+    # t + 1.75 / 32 cycles, and the decision is late wherever that passes the flip point less half the hysteresis.
+    time, tout, late, _, _ = run_table(table_folder, parameters, {}, preset=1.0, phase=0.25, stop=0.2e-6)
     ahead = (time > 50e-9)
     offset_ps = tout[ahead]
-    expected = 1e12 * ((150e6 * time[ahead] - 0.25 / 32) - np.floor(150e6 * time[ahead] - 0.25 / 32 + 0.5)) / 150e6
+    expected = 1e12 * ((150e6 * time[ahead] + 1.75 / 32) - np.floor(150e6 * time[ahead] + 1.75 / 32 + 0.5)) / 150e6
     assert offset_ps == pytest.approx(expected, abs=0.01)
     decided = late[ahead] > 0.6
     assert np.array_equal(decided, expected > 2.5) or np.mean(decided == (expected > 2.5)) > 0.99
+
+
+@pytest.mark.parametrize("restart, phase", [(4.3, 0.0), (4.3, 1.5), (6.1, 0.75)])
+def test_table_mode_first_edge_after_the_release(table_folder, restart, phase):
+    parameters = table_parameters() | {"f_ref": 150e6, "restart": restart, "t_edge": 5e-12}
+    levels = {"c0": 1, "c2": 1, "f7": 1, "t2": 1, "temp": 25 / 1.2}
+    frequency = parameters["fc5"] + parameters["fr5"] / 38e6 * 38e6 * 128 / 255
+    release = 100e-9
+    time, _, _, _, div = run_table(table_folder, parameters, levels, phase=phase, stop=0.13e-6, release=release,
+                                 step=2e-12)
+    rises = measure.crossings(time, div, 0.6, "rise")
+    assert not np.any(div[(time > 90e-9) & (time < release)] > 0.6)
+    assert (rises[rises > release][0] - release) * frequency == pytest.approx(restart + phase, abs=0.02)

@@ -3,7 +3,7 @@
 
 module pll_control_cosim (
     input  logic [9:0]  d_in,   // ref_clk enable stby up div64 amp_low amp_high spi_sclk spi_csn spi_mosi
-    output logic [31:0] d_out   // see the packing below
+    output logic [26:0] d_out   // see the packing below
 );
 
     logic        clk_logic;
@@ -14,7 +14,6 @@ module pll_control_cosim (
     logic        sel_low;
     logic        sel_acq;
     logic        div_preset;
-    logic [4:0]  div_preset_state;
     logic        bias_en;
     logic        tail_en;
     logic        bank_en;
@@ -51,7 +50,6 @@ module pll_control_cosim (
         .sel_low          (sel_low),
         .sel_acq          (sel_acq),
         .div_preset       (div_preset),
-        .div_preset_state (div_preset_state),
         .bias_en          (bias_en),
         .tail_en          (tail_en),
         .bank_en          (bank_en),
@@ -68,10 +66,9 @@ module pll_control_cosim (
     end
 
     // OUTPUT PACKING
-    // A d_cosim port list takes the bus MSB first, so the deck lists state3..0 lock amp_en div_preset s4..s0
+    // A d_cosim port list takes the bus MSB first, so the deck lists state3..0 lock amp_en div_preset
     // sel_acq sel_low t3..t0 c5..c0 f7..f0. The state is read from inside for the record, and ERROR shows
-    // there. Icarus hung inside ngspice with a 34-bit d_out, so the vector stays at 32 bits.
-    assign d_out = {control.state_code, lock, amp_en, div_preset, div_preset_state,
-                    sel_acq, sel_low, tail, coarse, fine};
+    // there. Icarus hung inside ngspice with a 34-bit d_out, so the vector must stay within 32 bits.
+    assign d_out = {control.state_code, lock, amp_en, div_preset, sel_acq, sel_low, tail, coarse, fine};
 
 endmodule

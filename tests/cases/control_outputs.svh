@@ -7,7 +7,6 @@
     logic        sel_low;
     logic        sel_acq;
     logic        div_preset;
-    logic [4:0]  div_preset_state;
     logic        bias_en;
     logic        tail_en;
     logic        bank_en;

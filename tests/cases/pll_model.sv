@@ -10,7 +10,6 @@ module pll_model (
     input  logic        sel_low,
     input  logic        sel_acq,
     input  logic        div_preset,
-    input  logic [4:0]  div_preset_state,   // oscillator cycles counted at the release
     input  logic        bias_en,
     input  logic        tail_en,
     input  logic        bank_en,
@@ -38,15 +37,15 @@ module pll_model (
     real   prop_acq_hz;
     real   prop_low_hz;
     real   drift_hz_per_c;
-    real   divider_restart_s;
+    real   divider_restart_cycles;      // earliest first div32 edge after the release, oscillator cycles
     real   swing_v [0:15];
     real   swing_per_c;
     string corner;
 
     real temperature = 25.0;
     real swing_scale = 1.0;    // set by a testbench to leave no tail code inside the detector's window
-    real release_phase = 0.0;  // div32 cycles the preset state stands ahead of the ideal one
-    real restart_phase = 0.0;  // oscillator cycles, where the tank restarting from rest puts its first edge
+    real release_phase = 0.0;  // div32 cycles by which a case moves the first edge early
+    real restart_phase = 0.0;  // oscillator cycles, 0 to 2, where the release falls in the d2 period
 
     // Drift curve as points of frequency offset against temperature, used instead of the straight slope when
     // a testbench loads one
@@ -112,7 +111,7 @@ module pll_model (
                 else if (key == "prop_acq_hz") prop_acq_hz = value;
                 else if (key == "prop_low_hz") prop_low_hz = value;
                 else if (key == "drift_hz_per_c") drift_hz_per_c = value;
-                else if (key == "divider_restart_s") divider_restart_s = value;
+                else if (key == "divider_restart_cycles") divider_restart_cycles = value;
                 else if (key == "swing_per_c") swing_per_c = value;
                 else $fatal(1, "model tables: unknown key in %s", line);
                 keys++;
@@ -295,11 +294,11 @@ module pll_model (
     endfunction
 
     // PHASE
-    // The divided phase counts div32 cycles since the dividers left their preset state. Its rising edges fall on
-    // whole cycles and its falling edges on half cycles, and every edge is scheduled from the phase and retimed
-    // whenever the frequency changes.
+    // The divided phase counts div32 cycles from the first rising edge after the release. Its rising edges fall
+    // on whole cycles and its falling edges on half cycles, and every edge is scheduled from the phase and
+    // retimed whenever the frequency changes.
     logic running = 1'b0;       // tank oscillating
-    logic held = 1'b1;          // dividers in their preset state
+    logic held = 1'b1;          // dividers held with every stage low
     real  frequency = 0.0;      // Hz while running
     real  phase = 0.0;          // div32 cycles
     real  target = 0.5;         // next edge of div32
@@ -358,13 +357,15 @@ module pll_model (
         end
     end
 
-    // Dividers held in their preset state. The first rising edge of div32 comes a whole divided cycle after
-    // the release, less the preset state and release_phase, plus the restart delay and the restart phase.
+    // DIVIDER HOLD AND RELEASE
+    // Every stage is low while held, and the chain ripples on the first d2 edge after the release. The first
+    // rising edge of div32 comes divider_restart_cycles plus restart_phase oscillator cycles after the release,
+    // less release_phase divided cycles. The phase starts below zero, so the first target is the next half cycle
+    // above it rather than a fixed one.
     always @(div_preset) begin
         held = div_preset !== 1'b0;
-        phase = release_phase + (real'(div_preset_state) - restart_phase) / 32.0
-                - divider_restart_s * frequency / 32.0;
-        target = 0.5;
+        phase = release_phase - (divider_restart_cycles + restart_phase) / 32.0;
+        target = ($floor(2.0 * phase) + 1.0) / 2.0;
         div32 = 1'b0;
         div64 = 1'b0;
         last_time = $realtime;

@@ -30,11 +30,11 @@ module tb_control_reset;
     pll_control dut (.*);
 
     task automatic check_outputs();
-        logic [44:0] outputs;
-        outputs = {spi_miso, clk_logic, fine, therm, bin, tail, sel_low, sel_acq, div_preset, div_preset_state,
+        logic [39:0] outputs;
+        outputs = {spi_miso, clk_logic, fine, therm, bin, tail, sel_low, sel_acq, div_preset,
                    bias_en, tail_en, bank_en, amp_en, lock, error};
         checks++;
-        for (int k = 0; k < 45; k++)
+        for (int k = 0; k < 40; k++)
             if ($isunknown(outputs[k])) unknowns++;
     endtask
 

@@ -21,7 +21,7 @@ module tb_logic;
     pll_control dut (
         .ref_clk, .enable, .stby, .up, .div64, .amp_low, .amp_high,
         .spi_sclk, .spi_csn, .spi_mosi, .spi_miso, .clk_logic,
-        .fine, .therm, .bin, .tail, .sel_low, .sel_acq, .div_preset, .div_preset_state,
+        .fine, .therm, .bin, .tail, .sel_low, .sel_acq, .div_preset,
         .bias_en, .tail_en, .bank_en, .amp_en, .lock, .error
     );
 
@@ -364,12 +364,6 @@ module tb_logic;
     real power_up_time;
     bit  tail_trims = 1'b1;    // the tail codes chosen at T1 and T2, as test reads them from STATUS
 
-    // Divider preset state in oscillator cycles that cancels the restart delay at the lock frequency, as the
-    // trim at test would set it
-    function automatic int preset_cycles(input real reference);
-        return $rtoi(model.divider_restart_s * 32.0 * reference + 0.5);
-    endfunction
-
     // Window margin as test would write it: the reset value's 16 LSB for the trims, plus the largest departure
     // of the drift at the tail code the search chooses from the straight line through the trim temperatures, in
     // the smallest fine LSB of the bank
@@ -407,7 +401,6 @@ module tb_logic;
         // TAIL_START goes first, since the tail search begins after BIAS
         if (model.tail_start != 4) spi_write(7'h08, 16'(model.tail_start));
         spi_write(7'h09, 16'($rtoi(celsius)));
-        spi_write(7'h11, 16'(preset_cycles(reference)));
         spi_write(7'h0C, window_code(147e6, -40.0));
         spi_write(7'h0D, window_code(153e6, -40.0));
         spi_write(7'h0E, window_code(147e6, 125.0));
@@ -459,8 +452,8 @@ module tb_logic;
 
     // WAKE
     // Standby for a while, the temperature moved while asleep and written by the radio, then wake. The decisions
-    // and the time from wake to the lock flag are counted. The oscillator's restart phase steps through a whole
-    // cycle from one wake to the next.
+    // and the time from wake to the lock flag are counted. The dividers' restart phase steps through the d2
+    // period, two oscillator cycles, from one wake to the next.
     localparam int RestartPhases = 8;
     int  restart_index = 0;
     int  shift_coarse = 0;       // coarse code moved by the last wake's shift
@@ -470,7 +463,7 @@ module tb_logic;
 
     function automatic real next_restart_phase();
         real value;
-        value = real'((restart_index * 3) % RestartPhases) / RestartPhases - 0.5;
+        value = 2.0 * real'((restart_index * 3) % RestartPhases) / RestartPhases;
         restart_index++;
         return value;
     endfunction
@@ -611,7 +604,7 @@ module tb_logic;
         relock_from_wake(name, 1'b1, restart, tail_asleep, model.coarse_code(), fine, prefix);
     endtask
 
-    // Restart phase over a whole oscillator cycle, on wakes without drift
+    // Restart phase over the d2 period, on wakes without drift
     task automatic restart_sweep(input string name);
         bit    reached;
         int    outcome;
@@ -624,7 +617,7 @@ module tb_logic;
         bit    pass = 1;
         case_begin();
         for (int k = 0; k < RestartPhases; k++) begin
-            phase = real'(k) / RestartPhases - 0.5;
+            phase = 2.0 * real'(k) / RestartPhases;
             stby = 1'b1;
             wait_state(Standby, 200, reached);
             cycles(200);
@@ -1398,8 +1391,7 @@ module tb_logic;
         end_wakes(150e6, 125.0, 85.0, "wake_cooled_40", 1'b1);
         end_wakes(153e6, 125.0, 85.0, "wake_cooled_40_153", 1'b0);
 
-        // Dividers that restart 0.1 of a divided cycle (about 0.65 ns) off the reference edge, as a preset state
-        // three oscillator cycles off would
+        // Dividers released 0.1 of a divided cycle (about 0.65 ns, three oscillator cycles) early and late
         wake({"wake_release_early", suffix}, 85.0, 0.1, 1'b0);
         wake({"wake_release_late", suffix}, 85.0, -0.1, 1'b0);
     endtask

@@ -11,7 +11,6 @@ module tb_model;
     logic        sel_low = 1'b0;
     logic        sel_acq = 1'b0;
     logic        div_preset = 1'b1;
-    logic [4:0]  div_preset_state = 5'd0;
     logic        bias_en = 1'b0;
     logic        tail_en = 1'b0;
     logic        bank_en = 1'b1;
@@ -52,7 +51,7 @@ module tb_model;
 
     real base;
     real released;
-    real restart_s;
+    real restart_cycles;
 
     initial begin
         #1;
@@ -82,12 +81,13 @@ module tb_model;
         #150e3 if (amp_high !== 1'b1) fail("amp_high low 150 ns after amp_en");
         #100e3 if (amp_low !== 1'b0 || amp_high !== 1'b0) fail("tail code 7 outside the window 250 ns after amp_en");
         tail = 4'd7;
-        if (div32_rises != 0) fail("div32 moved while the dividers were preset");
+        if (div32_rises != 0) fail("div32 moved while the dividers were held");
+        if (div32 !== 1'b0 || div64 !== 1'b0) fail("dividers not low while held");
 
-        // RELEASE ON A REFERENCE EDGE: the first rising edge a whole divided cycle later. The restart delay is
-        // left out until its own check, so the edges meet the reference.
-        restart_s = model.divider_restart_s;
-        model.divider_restart_s = 0.0;
+        // RELEASE ON A REFERENCE EDGE: the restart is set to a whole divided cycle until its own check, so the
+        // first rising edge and every later one meet the reference.
+        restart_cycles = model.divider_restart_cycles;
+        model.divider_restart_cycles = 32.0;
         @(posedge ref_clk);
         div_preset = 1'b0;
         released = $realtime;
@@ -157,7 +157,7 @@ module tb_model;
         #1 near("drift over 40 C", model.frequency - base, 40.0 * model.drift_hz_per_c, 1.0);
         model.set_temperature(25.0);
 
-        // PRESET STATE AHEAD BY 0.1 OF A DIVIDED CYCLE
+        // RELEASE SHIFTED 0.1 OF A DIVIDED CYCLE EARLY
         model.release_phase = 0.1;
         div_preset = 1'b1;
         repeat (4) @(posedge ref_clk);
@@ -168,19 +168,26 @@ module tb_model;
              0.01);
         model.release_phase = 0.0;
 
-        // PRESET STATE OF TWO OSCILLATOR CYCLES, THE RESTART DELAY AND A RESTART PHASE A QUARTER CYCLE LATE
-        model.divider_restart_s = restart_s;
-        if (restart_s <= 0.0 || restart_s > 2e-9) fail($sformatf("divider restart delay of %g s", restart_s));
-        div_preset_state = 5'd2;
-        model.restart_phase = 0.25;
+        // RESTART FROM THE TABLES, RELEASE 1.25 OSCILLATOR CYCLES INTO THE D2 PERIOD
+        model.divider_restart_cycles = restart_cycles;
+        if (restart_cycles <= 0.0 || restart_cycles > 10.0)
+            fail($sformatf("divider restart of %g oscillator cycles", restart_cycles));
+        model.restart_phase = 1.25;
         div_preset = 1'b1;
         repeat (4) @(posedge ref_clk);
+        if (div32 !== 1'b0 || div64 !== 1'b0) fail("dividers not low while held");
         div_preset = 1'b0;
         released = $realtime;
+        div32_rises = 0;
+        div64_rises = 0;
         @(posedge div32);
-        near("first div32 edge with a preset state (ps)", $realtime - released,
-             (30.25 / model.frequency + model.divider_restart_s) * 1e12, 0.01);
-        div_preset_state = 5'd0;
+        near("first div32 edge with the restart of the tables (ps)", $realtime - released,
+             (restart_cycles + 1.25) / model.frequency * 1e12, 0.01);
+        #1 if (div64 !== 1'b1 || div64_rises != 1) fail("div64 does not rise with the first div32 edge");
+        @(posedge div32);
+        near("second div32 edge after the release (ps)", $realtime - released,
+             (restart_cycles + 33.25) / model.frequency * 1e12, 0.01);
+        #1 if (div32_rises != 2) fail($sformatf("%0d div32 edges after the release, expected 2", div32_rises));
         model.restart_phase = 0.0;
 
         // DRIFT CURVE: two points, read between them and held beyond them

@@ -94,7 +94,7 @@ Block figures from the block testbenches (`tools/run_deck bench/NAME_tb.sp CORNE
 | dividers | div32 period alternation, worst of ten cases | 0.028 ps at tt, 0.077 ps at slow, 0.037 ps at fast (4.13 ps at tt before the div64 stage's buffer) | `divider_tb.sp` |
 | tank | coarse step of each kind with the fine code moved on the same edge (28 to 25 and back, fine by the table's step) | phase excursion at most 1.66 ps, frequency at most 18.9 MHz off for under a nanosecond, settled frequency within 0.30 MHz of the one before, at tt | `make coarse-step` (`bench/coarse_step.py`, schematic tank, 9.4 CPU-minutes) |
 
-A rerun of the tank testbench at tt on 72961b9 read 0.386 and 0.530 V a side at coarse 25 with tail codes 2 and 4, and stopped at tail code 0, which no longer oscillates at tt with the widened trim; its code list predates the trim (`signoff/pending`, `tank_testbench`). The bank restore testbench shows the nodes of the cells that turn off dipping to −63.6 mV at tt, −53.7 mV at slow and −70.4 mV at fast at the logic's tail codes, below the −50 mV of the floating-node rows, which the pinning bench (not built yet) will judge at every corner. The dividers bench drives the divider chain from the oscillator of `pll_top` on transistors at both ends of the band and counts every stage's periods in tank cycles. With slow transistors at 1.14 V, at −40 °C and at 0 °C, the first TSPC stage misses clock edges and the dividers do not divide by 32 (div32 periods up to 54 and div64 up to 97 tank cycles in the CI run of 311938f, schematic, rows `divider_div32_cold` and `divider_div64_cold`, pending). A clock rail whose bleed gate sits on a divider a little above threshold counted exactly 32 and 64 at all 18 crossings of tt, slow and fast with −40, 0 and 125 °C and 1.14 and 1.26 V (`make divider-crossings` on 82a1fae, schematic), but was taken back, because the loop bench at slow then judged one bad cycle (design note "clock_rail: stage 1 divides by three with slow transistors at 1.14 V in the cold"). The other crossings have not been run on the present rail. The restart bench shows the first div32 edge 3.2 to 6.7 oscillator cycles after div_rst falls at tt, slow and fast (CI run of 311938f, schematic), since the dividers receive no preset state, against the edge a whole divided cycle after the release that register 0x11 aims it at (row `divider_restart`, pending, design note "tspc_div2: the dividers restart from one state whatever the preset register holds").
+A rerun of the tank testbench at tt on 72961b9 read 0.386 and 0.530 V a side at coarse 25 with tail codes 2 and 4, and stopped at tail code 0, which no longer oscillates at tt with the widened trim; its code list predates the trim (`signoff/pending`, `tank_testbench`). The bank restore testbench shows the nodes of the cells that turn off dipping to −63.6 mV at tt, −53.7 mV at slow and −70.4 mV at fast at the logic's tail codes, below the −50 mV of the floating-node rows, which the pinning bench (not built yet) will judge at every corner. The dividers bench drives the divider chain from the oscillator of `pll_top` on transistors at both ends of the band and counts every stage's periods in tank cycles. With slow transistors at 1.14 V, at −40 °C and at 0 °C, the first TSPC stage misses clock edges and the dividers do not divide by 32 (div32 periods up to 54 and div64 up to 97 tank cycles in the CI run of 311938f, schematic, rows `divider_div32_cold` and `divider_div64_cold`, pending). A clock rail whose bleed gate sits on a divider a little above threshold counted exactly 32 and 64 at all 18 crossings of tt, slow and fast with −40, 0 and 125 °C and 1.14 and 1.26 V (`make divider-crossings` on 82a1fae, schematic), but was taken back, because the loop bench at slow then judged one bad cycle (design note "clock_rail: stage 1 divides by three with slow transistors at 1.14 V in the cold"). The other crossings have not been run on the present rail. The restart bench releases the dividers of `pll_top` on transistors eight times, a quarter oscillator cycle apart over a d2 period. Every stage restarts from out low and the chain ripples from the first d2 edge that it takes, so the first div32 edge follows div_rst's fall by 4.06 to 5.55 oscillator cycles at tt, 5.33 to 6.65 at slow and 3.13 to 4.70 at fast (bench restart by hand on RESTART_RUN, schematic). The model and the logic bench restart the dividers the same way, from the earliest restart fitted at the corner (3.72, 5.00 and 2.86 cycles) plus the release's place in the d2 period (0 to 2 cycles), and the fit is within 0.24, 0.33 and 0.15 cycles of every release (row `divider_restart`, design note "tspc_div2: the dividers restart a few cycles after the release, and the model restarts with them").
 
 ## Model runs
 

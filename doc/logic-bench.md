@@ -10,7 +10,7 @@ The model (`tests/cases/pll_model.sv`) reads the table file `tests/cases/model_t
 - The drift is a fixed-code drift: a straight slope from the table, or a curve of points with straight lines between them when a testbench loads one.
 - The tail offset counts the steps between the present tail code and code 7, which the model's own search chooses at 25 °C and which stands for the schematic's code 2, at which the tables and the straight drift were taken. A higher code lowers the frequency.
 - A selected proportional unit moves half its step up or down with the decision. An unselected unit holds one half on and one off and adds nothing.
-- The divided phase is integrated exactly between changes of the codes, and the div32 and div64 edges are scheduled from it. While div_preset is high the dividers hold their preset state. The first div32 edge then comes one divided cycle after the release, less the preset state (`div_preset_state`, in oscillator cycles), plus the dividers' restart delay from the table and the oscillator's restart phase, less an offset of the preset that a case can set.
+- The divided phase is integrated exactly between changes of the codes, and the div32 and div64 edges are scheduled from it. While div_preset is high div32 and div64 are low. The first div32 edge comes the table's restart (`divider_restart_cycles`) plus the restart phase oscillator cycles after div_preset falls, and div64 rises with it. The restart phase is where the release falls in the d2 period, 0 to 2 oscillator cycles, which the wake cases set and every other release leaves at 0. A case can also move the release by part of a divided cycle.
 - The decision at each reference rising edge is up when the divided phase has not reached its next whole cycle, and it changes 150 ps after the edge.
 - The tank runs 30 ns after bias_en and tail_en are both high, and stops at once without them.
 - The amplitude detector reads a swing table over the tail code with a slope in temperature, 50 ns after a change. After amp_en rises, amp_high reads high until the trough hold settles 197 ns later, the detector's settling at slow and at the wcs resistor corner (design review, R39).
@@ -25,11 +25,11 @@ The tail steps come from the table of the design note "Oscillator drift from −
 
 Code 3 was not held at 120 and 140 °C, so half the step from code 2 to code 4 stands for both steps there. Steps below model code 6 repeat the first row and steps above code 9 the last. The swing table's slope of −0.13% a degree (`tools/model_tables.py`) makes the model's search choose code 6 at −40 °C, 7 from about −30 to 30 °C, 8 to about 110 °C and 9 above, as the schematic's search chose codes 1 to 4 from −40 to 120 °C. The swing at each code remains assumed.
 
-The proportional units (0.254 and 8.38 MHz) come from the varactor testbench at tt. The straight drift of −0.586 MHz/°C is measured: the model bench at tt (schematic) moved −23.4 MHz from 25 to 65 °C at the START codes with the tail code the logic chose. The measured drift curve of the bench is `tests/cases/drift_curve_code2_tt.txt`, the frequency at tail code 2 copied from the same note's table, since the model adds the tail steps itself. It falls 98.4 MHz from −40 to 140 °C. The curve at the tail code chosen at each temperature, `tests/cases/drift_curve_tt.txt` from `make drift-curve`, falls 120.5 MHz because it also holds the schematic's own tail steps, and the bench no longer reads it. The assumed curve `tests/cases/drift_curve_assumed_tt.txt` has the shape the first schematic showed (design review, R23: +0.5 MHz/°C near −40 °C and −1.3 MHz/°C near 125 °C), a parabola whose mean slope from 25 to 65 °C is the measured one. The mended oscillator does not show that shape at tt, but the drift at slow and fast is not measured over the range, so its wakes stay in the bench. The divider restart delay of 0.5 ns is the release path's estimate from its gates until it is measured on transistors. The swing table is assumed.
+The proportional units (0.254 and 8.38 MHz) come from the varactor testbench at tt. The straight drift of −0.586 MHz/°C is measured: the model bench at tt (schematic) moved −23.4 MHz from 25 to 65 °C at the START codes with the tail code the logic chose. The measured drift curve of the bench is `tests/cases/drift_curve_code2_tt.txt`, the frequency at tail code 2 copied from the same note's table, since the model adds the tail steps itself. It falls 98.4 MHz from −40 to 140 °C. The curve at the tail code chosen at each temperature, `tests/cases/drift_curve_tt.txt` from `make drift-curve`, falls 120.5 MHz because it also holds the schematic's own tail steps, and the bench no longer reads it. The assumed curve `tests/cases/drift_curve_assumed_tt.txt` has the shape the first schematic showed (design review, R23: +0.5 MHz/°C near −40 °C and −1.3 MHz/°C near 125 °C), a parabola whose mean slope from 25 to 65 °C is the measured one. The mended oscillator does not show that shape at tt, but the drift at slow and fast is not measured over the range, so its wakes stay in the bench. The restart of 3.72 oscillator cycles is the earliest first div32 edge after the release that the restart bench fits on `pll_top` at tt (schematic), and `make restart-table` writes it into the table. The swing table is assumed.
 
 ## Cases
 
-Every case checks its outcome and prints one line, `case NAME pass|fail detail`. A case also fails on an unknown output, lock and error together, a coarse jump of more than one code with the loop closed, a lock flag less than 32 decisions after entering LOCKED, or a running tank with the bank supply off. Lock is judged over 512 reference cycles: the flag held, one div32 edge for each reference edge within one, and the phase within 50 ps. Every power-up with registers writes the temperature, the divider preset state for the table's restart delay at the lock frequency (2 across the reference range), the code-window trims at −40 and 125 °C, the window margin as test would set it (16 LSB plus the largest departure from the straight line through the trim temperatures of the model's drift at the tail code its search chooses), and the tail codes its search chooses at −40 and 125 °C, and the cold locks set window_enable.
+Every case checks its outcome and prints one line, `case NAME pass|fail detail`. A case also fails on an unknown output, lock and error together, a coarse jump of more than one code with the loop closed, a lock flag less than 32 decisions after entering LOCKED, or a running tank with the bank supply off. Lock is judged over 512 reference cycles: the flag held, one div32 edge for each reference edge within one, and the phase within 50 ps. Every power-up with registers writes the temperature, the code-window trims at −40 and 125 °C, the window margin as test would set it (16 LSB plus the largest departure from the straight line through the trim temperatures of the model's drift at the tail code its search chooses), and the tail codes its search chooses at −40 and 125 °C, and the cold locks set window_enable.
 
 | group | cases | pass when |
 |---|---|---|
@@ -37,8 +37,8 @@ Every case checks its outcome and prints one line, `case NAME pass|fail detail`.
 | standby pulses | a pulse at a seeded offset in each state, RESET to WAKE, and in ERROR | the next state reached, lock at the end, ERROR kept |
 | wake | no drift, 40 °C of warming from −40 °C and of cooling from 125 °C at 147, 150 and 153 MHz, at 150 MHz the return and a second wake with the table learned, the fine code near either end and mid at sleep (30 to 40 °C asleep, carried into the coarse code), stby again in the first cycle of WAKE and during a coarse carry | relock within 2 µs without a search, the amplitude read moving the restored tail code by at most one code |
 | tail moves on wake | without tail trims: from a lock at −40 °C with TAIL_START 4, wakes at −32 °C (a learned entry) and at 0 °C (a filled one), and from a lock at 90 °C with TAIL_START 12, wakes at 78 °C and at 45 °C | the tail code moved by the read, relock within 2 µs for the learned entries without a search; the wakes from filled entries are outside the relock conditions |
-| restart phase | eight wakes without drift, the restart phase from −0.5 to +0.375 of an oscillator cycle | every relock within 2 µs |
-| wake outside the relock conditions | dividers restarting 0.1 of a divided cycle early or late (as a preset state three cycles off would), a temperature register never written with 10 °C asleep | relock without a search, and no shift on wake for the unwritten register |
+| restart phase | eight wakes without drift, the restart phase from 0 to 1.75 oscillator cycles a quarter cycle apart | every relock within 2 µs |
+| wake outside the relock conditions | dividers released 0.1 of a divided cycle (about three oscillator cycles) early or late, a temperature register never written with 10 °C asleep | relock without a search, and no shift on wake for the unwritten register |
 | curved drift | the 40 °C wakes at both ends again on the measured curve with the code window, and on the assumed curve without it | as for wake |
 | middle gear | every passage from ACQUIRE through MIDDLE to LOCKED in the cold locks and wakes on the straight drift (`middle_gear_span`) | at most 96 decisions in MIDDLE |
 | coarse steps | from lock at 147.5 MHz and 25 °C, eight coarse steps down forced by the reference, which serve every kind twice, and eight back up | phase excursion within 1500 cycles of each step at most 20 ps, the first step of each kind and the later ones reported apart |
@@ -52,7 +52,7 @@ Every case checks its outcome and prints one line, `case NAME pass|fail detail`.
 | start | no tail code inside the amplitude window | error flag with the cause "tail window", no lock |
 | registers | temperature written in standby | value kept after wake |
 
-Every wake case steps the oscillator's restart phase on by three eighths of a cycle from the one before, so the wakes together cover the whole cycle. The fine code is brought near an end by warming or cooling in lock with the low-gear step raised to the middle gear's, and the temperature register follows, as the radio would write it. A wake prints the coarse and fine codes its shift moved (`shift=coarse/fine`) and the restart phase.
+Every wake case steps the restart phase on by three eighths of the d2 period (0.75 oscillator cycles) from the one before, so the wakes together cover the whole period. The fine code is brought near an end by warming or cooling in lock with the low-gear step raised to the middle gear's, and the temperature register follows, as the radio would write it. A wake prints the coarse and fine codes its shift moved (`shift=coarse/fine`) and the restart phase.
 
 ## Figures
 

@@ -83,17 +83,17 @@ STANDBY turns off bias_en, tail_en, amp_en and bank_en and presets the dividers,
 
 The wake is level-sensitive. The gate's enable is `!(sleeping && stby)` with the stby pin itself, so the reference runs whenever stby is low, whatever the sequencer has seen. A stby pulse that ends before the gate closes leaves it open, and the synchroniser then takes STANDBY to WAKE. A pulse that ends just after it reopens the gate on the next falling reference edge. The gate's flop samples an asynchronous pin, so it is the one flop with a metastability hazard on the wake path. It has half a reference period (3.3 ns) to settle before the reference rises and the AND gate passes a pulse, and a late decision costs one reference period of wake time. The restart adds up to two reference periods (13 ns) before the first `clk_logic` edge.
 
-In standby no clock net of the logic toggles. The SPI flops see spi_sclk only while the radio clocks it. After Yosys's generic synthesis, flattened, `pll_control` has 877 flops on `clk_core`, 156 on the copy clock (one edge per write), 9 on `ref_core`, 29 on div64, 209 on spi_sclk, one on the rise of spi_csn and the gate's flop on `ref_clk`, 1282 in all. On a free-running `clk_logic` the port and the registers would be 210 more flops clocked every cycle, about 0.4 to 0.56 mW by the kit Liberty's clock energy.
+In standby no clock net of the logic toggles. The SPI flops see spi_sclk only while the radio clocks it. After Yosys's generic synthesis, flattened, `pll_control` has 873 flops on `clk_core`, 151 on the copy clock (one edge per write), 9 on `ref_core`, 29 on div64, 204 on spi_sclk, one on the rise of spi_csn and the gate's flop on `ref_clk`, 1268 in all. On a free-running `clk_logic` the port and the registers would be 205 more flops clocked every cycle, about 0.39 to 0.55 mW by the kit Liberty's clock energy.
 
 The registers can be read and written in standby, so the radio can write the present temperature while the loop sleeps. Writes made while asleep reach the logic's copy on the third logic edge after the restart. The stby synchroniser has the same depth on the same clock and the sequencer acts on it one edge later, so the copy is loaded one cycle before the first WAKE cycle and the wake and the code-window check use the new temperature. STATUS and CODES come from a snapshot that stops with the clock, so a read in standby returns STANDBY and the held codes.
 
 When stby falls, the clock restarts and WAKE turns the blocks on, the amplitude detector only for the length of WAKE. In its first cycle WAKE restores the tail code that the drift table holds for the present temperature and adds the predicted shift (below) to the integral. Whatever leaves the fine range is carried into the coarse code by the step of each transition's kind, one coarse step a cycle, with the coarse and fine codes changing on the same edge. A carry stops at coarse 0 or 63 with the fine code at its end.
 
-The amplitude detector is read once, through its synchroniser, 16 cycles after amp_en rises (209 ns at 76.5 MHz). Its trough hold needs 153 to 197 ns at slow and at the wcs resistor corner, and at tt amp_high still reads high 100 ns after the enable, so the earlier read at 104.6 ns could step the tail code down when it should hold. WAKE therefore lasts 17 cycles before the read, against 8 before. A read inside the window leaves the tail code alone. A read outside moves it by one code, and on the same edge the integral moves by the tail step (register 0x14) and the dividers are released on a reference edge from their preset state. A higher tail code lowers the frequency, so the integral moves up with it. If that move leaves the fine range, it is carried first and the release follows. The 9 extra cycles add about 0.12 µs to every relock.
+The amplitude detector is read once, through its synchroniser, 16 cycles after amp_en rises (209 ns at 76.5 MHz). Its trough hold needs 153 to 197 ns at slow and at the wcs resistor corner, and at tt amp_high still reads high 100 ns after the enable, so the earlier read at 104.6 ns could step the tail code down when it should hold. WAKE therefore lasts 17 cycles before the read, against 8 before. A read inside the window leaves the tail code alone. A read outside moves it by one code, and on the same edge the integral moves by the tail step (register 0x14) and the dividers are released on a reference edge. A higher tail code lowers the frequency, so the integral moves up with it. If that move leaves the fine range, it is carried first and the release follows. The 9 extra cycles add about 0.12 µs to every relock.
 
 A stby during WAKE is taken in ACQUIRE, so the loop sleeps again with the shifted codes and the wake temperature stored. A stby during SEARCH aborts the search, and the wake then goes through START, since the codes are invalid. In BIAS and START the stby pin is not looked at.
 
-The oscillator restarts from rest, so its first edge can fall anywhere within one oscillator cycle (±104 ps at 4.8 GHz) whatever the preset state. In the first cycles of ACQUIRE after a wake the integral is held and the proportional unit alone pulls that phase in, until the first decision reversal or 8 cycles, and the decision windows start when the hold ends. Without the hold the integral winds up on the restart phase and the first two windows fail.
+While the dividers are preset every TSPC stage is held with its output low, and d2 runs free from the oscillator, so the chain ripples on the first d2 edge it takes after the release. The first div32 edge therefore comes a few oscillator cycles after the reference edge that released it, and where the release falls in the d2 period spreads it over two oscillator cycles. On the schematic that is 3 to 7 oscillator cycles over the corners (restart bench), about 0.6 to 1.5 ns, which ACQUIRE must pull in after every release. In the first cycles of ACQUIRE after a wake the integral is held and the proportional unit alone pulls that phase in, until the first decision reversal or 8 cycles, and the decision windows start when the hold ends. Without the hold the integral winds up on the restart phase and the first two windows fail.
 
 ### Tail code on wake
 
@@ -148,7 +148,7 @@ A 24-bit frame meets both at any sclk up to 100 MHz. The port's own paths are le
 | 0x0E | code reaching 147 MHz at T2 | | 63, 0 |
 | 0x0F | code reaching 153 MHz at T2 | | 0, 255 |
 | 0x10 | window margin | [7:0] fine LSB | 16 |
-| 0x11 | divider preset state, not yet received by the dividers | [4:0] oscillator cycles | 2 |
+| 0x11 | none (reads 0, and a write changes nothing) | | |
 | 0x12 | learned coarse steps of the b1 and cell kinds (read only) | [7:0] b1, [15:8] cell | 77, 77 |
 | 0x13 | tail codes chosen at T1 and T2 | [3:0] at T1, [7:4] at T2 | 4, 4 (unused until written) |
 | 0x14 | tail step | [7:0] fine LSB a tail code | 72 |
@@ -164,7 +164,7 @@ The error cause in STATUS is written with the error flag and kept until enable f
 | tail window | 4 | no tail code inside the amplitude window in START |
 | reference | 5 | four reference stops without a judged count window |
 
-The divider preset state (`div_preset_state`) is the count of oscillator cycles the dividers stand at while preset, so that their first div32 edge after the release comes that many cycles early and cancels the release path's restart delay. It is trimmed to the delay times the oscillator frequency, rounded, so that the first edge would fall within half an oscillator cycle of its reference edge. The reset value of 2 fits the present estimate of 0.5 ns at 4.8 GHz. The dividers do not receive this register yet. They restart from one state whatever it holds, and the first div32 edge follows the release by the chain's ripple delay. A write to the temperature register (0x09) also marks the temperature as known for the drift prediction until enable falls.
+A write to the temperature register (0x09) marks the temperature as known for the drift prediction until enable falls.
 
 With the code-window registers at their reset values the window spans the whole band, so a reference between the specification's range and the bank's reach (about 138 to 147 and 153 to 160 MHz on the logic bench's tt tables) locks and the error flag stays low. The flag for such a reference needs the window trims, and they are taken at test. The part is locked at each trim temperature (T1 and T2) to a 147 MHz and to a 153 MHz reference, and CODES (0x01) is read once the lock flag is up. The four codes are stored with the radio, which writes them to 0x0C to 0x0F, with the margin and window_enable, after every enable, since the registers reset while enable is low.
 

@@ -17,7 +17,7 @@ f = fc[c] + (fr[c] / fr_fit) · (fine part + halves) + k_tail · (tail − tail_
 | tc | the bench's drift between the corner's temperature and 40 °C inward |
 | T | the temp node, so a run can change the temperature while the loop sleeps |
 
-The coarse code arrives as six binary lines that the wrapper forms from the bank lines, and the table is read on a straight line between codes, so a code edge ramps the frequency over the 30 ps of the bridge. div64 is the divided phase at half rate, delayed by one TSPC stage (114 ps, the detector bench's clock-to-output figure). While div_preset is high the phase stops and relaxes to the preset state plus the restart phase (node rph, in oscillator cycles) with a 2 ns time constant, which trap follows without ringing at the deck's steps. The logic's div_preset reaches the block through a buffer with the dividers' restart delay, so the first div32 edge after a release comes after 32 less the preset state oscillator cycles, plus that delay.
+The coarse code arrives as six binary lines that the wrapper forms from the bank lines, and the table is read on a straight line between codes, so a code edge ramps the frequency over the 30 ps of the bridge. div64 is the divided phase at half rate, delayed by one TSPC stage (114 ps, the detector bench's clock-to-output figure). While div_preset is high the phase stops, with div32 and div64 low, and relaxes with a 2 ns time constant, which trap follows without ringing at the deck's steps, to where the dividers restart. The first div32 edge after the release then comes `restart` plus the restart phase (node rph) oscillator cycles after it, as the transistor chain ripples from the first d2 edge that it takes. The restart phase is the release's place in the free-running d2 period, 0 to 2 cycles, which the logic cannot choose. `restart` is fitted at the corner by the restart bench, which releases `pll_top` on transistors eight times a quarter cycle apart over a d2 period and fits the earliest restart and the setup before a d2 edge (row `divider_restart` holds the fit's error at each release within half a cycle).
 
 ## Detectors
 
@@ -31,7 +31,6 @@ Each run is one ngspice deck with `set xtrtol=7`. The pins enable, stby and the 
 
 | register | value written |
 |---|---|
-| 0x11 divider preset state | restart delay times the oscillator frequency, rounded |
 | 0x09 temperature | the corner's, and the wake temperature while asleep |
 | 0x07 nominal coarse step | the table's mean step in fine LSB |
 | 0x0A, 0x0B T1, T2 | the corner's temperature and 40 °C inward, lower first |
@@ -41,8 +40,8 @@ Each run is one ngspice deck with `set xtrtol=7`. The pins enable, stby and the 
 
 The bench makes six runs a corner, two at a time:
 
-- Cold locks from enable at 147, 150 and 153 MHz with restart phases of 0 and 0.5 oscillator cycles. Each stops at the lock flag, and `cold_lock_us` is the worst time from enable.
-- One chained run at 150 MHz: the cold lock, the noisy record from 80 µs to 185 µs, then a sleep of 4 µs with the temperature moved 40 °C and written to 0x09, a wake, and the same back. The first wake finds the drift table still the straight line of the trims, and the second finds it learned at the other temperature. Both wakes use the worst restart phase. `relock_us` is the worst time from stby low to the lock flag.
+- Cold locks from enable at 147, 150 and 153 MHz with restart phases of 0 and 1 oscillator cycle. Each stops at the lock flag, and `cold_lock_us` is the worst time from enable.
+- One chained run at 150 MHz: the cold lock, the noisy record from 80 µs to 185 µs, then a sleep of 4 µs with the temperature moved 40 °C and written to 0x09, a wake, and the same back. The first wake finds the drift table still the straight line of the trims, and the second finds it learned at the other temperature. Both wakes use a restart phase of 1.75 cycles, the latest of eight over the d2 period. `relock_us` is the worst time from stby low to the lock flag.
 
 The noisy record carries the reference profile as a seeded time-error sequence (`noise.reference_phase_sequence`) and the detector's input noise on refph, and at slow the oscillator's white FM noise from the noise budget as seeded trrandom, sampled twice a reference cycle. `jitter_ps` is integrated from 10 kHz to 40 MHz over the output's time error sampled at every ideal reference edge. `bandwidth_mhz` is the highest frequency at which the transfer from the detector's view of the reference to the output, averaged over Hann segments of 512 samples, is above −3 dB.
 
@@ -67,11 +66,11 @@ The bench's measurements ran in full at every corner (model bench at f4b8a04 for
 | jitter, 10 kHz to 40 MHz | 0.331 ps | 0.423 ps | not measured |
 | bandwidth (peaking) | 15.17 MHz (1.9 dB) | 17.71 MHz (5.4 dB) | not measured |
 
-The jitter at tt carries no oscillator noise, because the noise budget runs only at slow. At slow the run carries the budget's white FM noise but no flicker and no control-line noise, so both jitter figures are estimates from device noise and simulated sensitivities that leave those sources out. The tail code did not move on any wake. At fast the noiseless cold locks at 147 MHz end in ERROR in ACQUIRE, about 1.5 µs after SEARCH, which we have not traced.
+These runs stood the dividers at a preset state from register 0x11 with a 0.5 ns restart estimate, so their first div32 edge after a release came near a whole divided cycle after it. The present model restarts as the restart bench measures, a few oscillator cycles after the release, and its runs have not been made, so the relock figures above are not those of the present model. The jitter at tt carries no oscillator noise, because the noise budget runs only at slow. At slow the run carries the budget's white FM noise but no flicker and no control-line noise, so both jitter figures are estimates from device noise and simulated sensitivities that leave those sources out. The tail code did not move on any wake. At fast the noiseless cold locks at 147 MHz end in ERROR in ACQUIRE, about 1.5 µs after SEARCH, which we have not traced.
 
 Known gaps of the model:
 
-- The dividers' restart delay is the logic's estimate of 0.5 ns, and div64's delay is one TSPC stage from the detector bench. Neither is measured on the divider chain at the corner.
+- div64's delay is one TSPC stage from the detector bench, not measured on the divider chain at the corner.
 - The amplitude detector's swing is the chosen code's swing extended by the ratio measured one code either side. At slow the transistor search climbed from code 4 to 7, but the model's extension reads code 5 inside the window, so the model's START stops at 5 and runs 6.4 MHz from the table's tail code.
 - The settling time of the amplitude detector comes from its design notes.
-- The worst restart phase of the relocks is taken as half an oscillator cycle. The restart-phase sweep (`make restart-sweep`) was not run.
+- The relocks take the latest restart phase, since it leaves acquisition the most to pull in, but no run has shown it to be the worst. The restart-phase sweep over the d2 period (`make restart-sweep`) was not run.

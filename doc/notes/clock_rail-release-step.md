@@ -10,7 +10,7 @@ We ran the divider chain from a 4.8 GHz source with the reset released at 20 ns,
 | tt | 1.0290 V | 1.0035 V | 15.5 ns | 26 to 32 ps early |
 | fast | 1.0364 V | 1.0148 V | 10.9 ns | 23 to 25 ps early |
 
-The first divided edge after a wake is the one that the preset state aims at the reference, so a 30 to 43 ps error there also costs the relock.
+Acquisition starts from the first divided edge after a wake, so a 30 to 43 ps error there also costs the relock.
 
 ## Fix
 

@@ -1,15 +1,19 @@
-# tspc_div2: the dividers restart from one state whatever the preset register holds
+# tspc_div2: the dividers restart a few cycles after the release, and the model restarts with them
 
-The logic drives `div_preset_state` (register 0x11, reset value 2) so that the first div32 edge after a release would come that many oscillator cycles early and cancel the release path's restart delay, landing within half an oscillator cycle of the reference edge a whole divided cycle after the release. `pll_top` has no pin for it. Its only divider control is div_rst, and every `tspc_div2` stage resets to out low, so the first rising d2 edge after the release ripples through every stage at once and div32 rises a few cycles after the release.
+The logic used to write a divider preset state (register 0x11, reset value 2) so that the first div32 edge after a release would land within half an oscillator cycle of the reference edge a whole divided cycle later. No circuit received it. `pll_top` has only div_rst, and every `tspc_div2` stage resets to out low, so the first rising d2 edge that the chain takes after the release ripples through every stage at once and div32 rises a few cycles after the release. The OpenVAF model and the logic bench stood the divided phase at the preset state with a fixed 0.5 ns restart, so their relocks started about 4 cycles (0.9 ns) from where the transistors start.
 
-The restart bench (`python3 bench/pll_bench.py restart`, schematic, run by hand on the circuits of 48baf26) measures it on `pll_top` at the corner's preset codes. The tank starts from a small imbalance, and div_rst is released through a kit `sg13g2_buf_2` four times, half an oscillator cycle further into the d2 period each time, with 2 ns of reset between releases. Each first div32 edge is placed on the tank's interpolated cycle count.
+The first edge also depends on where the release falls in the d2 period. d2 runs free from cml_div2, so the chain restarts on d2's grid and the first edge spreads over two oscillator cycles. No preset of the TSPC stages could hold it within half a cycle of a reference edge at every release, and the corners add another 2.5 cycles between them.
 
-| corner | first div32 edge after the release (oscillator cycles), four phases | against the aimed edge (cycles) | CPU-minutes |
-|---|---|---|---|
-| tt | 4.06, 4.19, 4.43, 4.69 | −27.9 to −27.3 | 1.48 |
-| slow | 6.65, 5.28, 5.44, 5.65 | −26.7 to −25.4 | 1.47 |
-| fast | 4.16, 4.50, 4.77, 3.15 | −28.9 to −27.2 | 1.43 |
+## Fix
 
-The row `divider_restart` holds the error within half a cycle at every corner and is listed in `signoff/pending`. The OpenVAF model and the logic bench stand the divided phase at the preset state with a fixed 0.5 ns restart estimate while div_preset is high, so their first edge lands near the aimed reference edge, a whole divided cycle after the release, where the transistors' comes about 0.9 ns after the release, 25 to 29 cycles early. Every release after a search, a wake or a RETURN therefore starts that far from where the model and the logic bench put it.
+Register 0x11 is withdrawn, and the model and the logic bench restart the dividers as the transistors do. The first div32 edge comes `restart` plus the restart phase oscillator cycles after the release, where the restart phase (0 to 2 cycles) is the release's place in the d2 period counted from the latest release that the chain still takes at its earliest. The restart bench (`python3 bench/pll_bench.py restart`) releases `pll_top` on transistors eight times, a quarter cycle further into the d2 period each time, places each first edge and the next d2 edge on the tank's interpolated cycle count, and fits the restart and the setup before a d2 edge. `make restart-table` writes the tt fit into the logic bench's tables, and `make model-runs` fits it at its corner for the OpenVAF model.
 
-A preset carried into the chain would need a preset level on each TSPC stage from the logic (held either way with the clock stopped in standby), and the d2 phase at the release still spreads the first edge over two oscillator cycles unless cml_div2 is held too. The other mend has the model and the logic bench restart the dividers as this bench measures at each corner, and withdraws register 0x11. Neither is built yet.
+| corner | first div32 edge after the release (cycles) | restart | setup before a d2 edge | worst error of the fit |
+|---|---|---|---|---|
+| tt | 4.06 to 5.55 | 3.72 | 0.66 | 0.24 |
+| slow | 5.33 to 6.65 | 5.00 | 1.10 | 0.33 |
+| fast | 3.13 to 4.70 | 2.86 | 0.45 | 0.15 |
+
+(bench restart by hand, schematic, 3.0, 2.4 and 2.4 CPU-minutes.) The worst errors sit at the release nearest the setup, where stage 1 resolves its first clock more slowly, as in the design note "tspc_div2: the first edge after the release depends on the release's phase". The row `divider_restart` holds every release's error within half a cycle.
+
+The first edge now lands 3 to 7 cycles after the reference edge that releases the chain, and acquisition pulls that in on every wake. The logic bench's relocks with this restart are in the README.

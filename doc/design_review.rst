@@ -387,8 +387,8 @@ case stands in ``signoff/pending`` under the part that will carry it.
    * - R48
      - ss, 1.14 V, −40 °C: the clock rail falls to 0.94 V and TSPC stage 1 divides by three.
      - breaks the count
-     - A bleed gate on a divider mends it; taken back until the first cycle after a reversal corrects.
-     - pending (``divider_div32_cold``, ``divider_div64_cold``); ``make divider-crossings``
+     - A second bleed with its gate near threshold lifts the rail there to 1.04 V and keeps tt, slow and fast.
+     - bench dividers (``divider_div32_cold``, ``divider_div64_cold``); ``make divider-crossings``
    * - R49
      - The first div32 edge follows the release by 3 to 7 cycles whatever register 0x11 holds.
      - relock

@@ -16,18 +16,43 @@ xmonp on enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ bleed and fixed load gates
 
 * DROP
 * The rail sits about 0.25 V below vdd at the fast corner and about 0.14 V at
-* the slow one. The bleed is a saturated NMOS, whose current grows with supply,
-* mobility at cold and the ff process, so the drop is largest where the kit
-* cells' own edges overshoot most. A resistor bleed gave the same drop at every
-* corner and left too little rail for stage 1 at slow.
+* the slow one, so the drop is largest where the kit cells' own edges overshoot
+* most. Two bleeds share it. A saturated NMOS with its gate at vdd grows with
+* mobility in the cold, and alone it left the rail at 0.94 V with slow
+* transistors at 1.14 V and -40 C, where stage 1 divided by three. The larger
+* bleed's gate sits a little above threshold, so its current falls with slow
+* transistors, low supply and cold together, and the rail stays above 1.03 V
+* there while the three corners keep their levels within about 20 mV.
+* A resistor bleed gave the same drop at every corner and left too little
+* rail for stage 1 at slow.
 * The resistor is kept low so that the rail settles within about 2 ns of a
-* load step. The bleed is doubled to keep the drop, and the fixed load keeps
-* the stages' own share of it.
+* load step, and the fixed load keeps the stages' own share of the drop.
 xmhead top enb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20 $ header, under 10 mV at 1.2 mA
 xrdrop top rail vss rppd w=8u l=3.2u $ about 125 ohm
-xmbleed rail on vss vss sg13_lv_nmos w=7u l=1u ng=4 $ about 1 mA at tt
+xmbleed rail on vss vss sg13_lv_nmos w=1u l=1u ng=4 $ the part that follows the supply at every corner
+xmbleedlow rail bg vss vss sg13_lv_nmos w=110u l=1u ng=10 $ near threshold, most of the drop
 xrfix rail hf vss rhigh w=1u l=6u $ about 0.11 mA, the stages' running current
 xmfix hf on vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ off in standby
+
+* BLEED GATE
+* Eleven equal rppd units below a small PMOS, the gate at the fourth from the
+* bottom, about 0.36 of vdd. The units fix the ratio whatever their end
+* resistance. The PMOS drops more with slow transistors and when hot, which
+* lowers the bleed there and keeps the rail up with slow transistors at 125 C.
+* The units are about 1 kohm, so the gate follows the header within about
+* 2 ns at wake and the rail does not overshoot.
+xmbgsw bgtop enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ part of the divider, not a bare switch
+xrbg0 bgtop u1 vss rppd w=1u l=3.5u $ about 1 kohm a unit
+xrbg1 u1 u2 vss rppd w=1u l=3.5u
+xrbg2 u2 u3 vss rppd w=1u l=3.5u
+xrbg3 u3 u4 vss rppd w=1u l=3.5u
+xrbg4 u4 u5 vss rppd w=1u l=3.5u
+xrbg5 u5 u6 vss rppd w=1u l=3.5u
+xrbg6 u6 bg vss rppd w=1u l=3.5u
+xrbg7 bg d1 vss rppd w=1u l=3.5u
+xrbg8 d1 d2 vss rppd w=1u l=3.5u
+xrbg9 d2 d3 vss rppd w=1u l=3.5u
+xrbg10 d3 vss vss rppd w=1u l=3.5u
 
 * RESET LOAD
 * While the stages are held in reset the rail carries a dummy of their running

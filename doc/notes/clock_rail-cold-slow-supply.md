@@ -1,6 +1,6 @@
 # clock_rail: stage 1 divides by three with slow transistors at 1.14 V in the cold
 
-With slow transistors at 1.14 V the divider chain miscounted in the cold. The dividers bench (`python3 bench/pll_bench.py dividers --corner slow --temp -40 --vdd 1.14`, schematic, on c1f35d0's circuits) drives the chain from the oscillator of `pll_top` at both ends of the band and counts each stage's periods in tank cycles. At −40 °C stage 1 gave d4 every 6 tank cycles at the high end and every 4 to 8 at the low end, and the div32 periods read 43 to 54 and div64 96 to 98 tank cycles (counted between tank edges, as the bench first did). At 0 °C the chain counted 32 at the low end and 48 at the high end (div64 95). The clock rail sat at 0.944 V at −40 °C and 0.958 V at 0 °C. At the slow corner itself (125 °C) it sits near 1.0 V and the chain counts right.
+With slow transistors at 1.14 V the divider chain miscounted in the cold on a rail whose only bleed had its gate at vdd. The dividers bench (`python3 bench/pll_bench.py dividers --corner slow --temp -40 --vdd 1.14`, schematic, on c1f35d0's circuits) drives the chain from the oscillator of `pll_top` at both ends of the band and counts each stage's periods in tank cycles. At −40 °C stage 1 gave d4 every 6 tank cycles at the high end and every 4 to 8 at the low end, and the div32 periods read 43 to 54 and div64 96 to 98 tank cycles (counted between tank edges, as the bench first did). At 0 °C the chain counted 32 at the low end and 48 at the high end (div64 95). The clock rail sat at 0.944 V at −40 °C and 0.958 V at 0 °C. At the slow corner itself (125 °C) it sits near 1.0 V and the chain counts right.
 
 ## Cause
 
@@ -20,69 +20,69 @@ Each was the short top deck above for 12 ns, with stage 1's copy of `tspc_div2` 
 
 Stage 1 at that rail is too slow as a whole, not on one node. With the bleed made narrower the same deck counted d4 every 4 cycles at rails of 0.990, 1.027, 1.062 and 1.085 V, so the rail itself had to move, with margin above 1 V.
 
-## Mend, built and taken back
+## First mend, taken back
 
-The rail must stay near 1.05 V with slow transistors at 1.14 V, while at the fast corner (ff, 1.26 V, −40 °C) it must not rise much above its 1.02 V, since there the kit cells' own edges overshoot. An operating-point deck of the rail with a 0.08 mA stand-in for the stages, fitted to the top deck's levels, swept the bleed's gate voltage and width over tt, ss and ff, −40 to 125 °C and 1.14 to 1.26 V. With the gate at vdd the rail follows the supply and the temperature and hardly the process, since rppd's resistor corner cancels the NMOS corner in the drop. A gate a little above threshold makes the current steep in the supply and the process and turns its temperature slope over. A gate lower still turns the slope too far, and the rail falls when hot (0.85 V with ff transistors at 1.14 V and 125 °C in one such sweep).
+The rail must stay near 1.05 V with slow transistors at 1.14 V, while at the fast corner (ff, 1.26 V, −40 °C) it must not rise much above its 1.02 V, since there the kit cells' own edges overshoot. An operating-point deck of the rail with a 0.08 mA stand-in for the stages, fitted to the top deck's levels, swept the bleed's gate voltage and width over tt, ss and ff, −40 to 125 °C and 1.14 to 1.26 V. With the gate at vdd the rail follows the supply and the temperature and hardly the process, since rppd's resistor corner cancels the NMOS corner in the drop. A gate a little above threshold makes the current steep in the supply and the process and turns its temperature slope over.
 
-In the mend (82a1fae) the bleed's gate comes from five equal rppd units below a small PMOS, at about 0.36 of vdd, and the bleed is 85 µm by 1 µm. The PMOS's own drop, larger with slow transistors and when hot, keeps the rail up with slow transistors at 125 °C. A divider first taken from the enable inverter's output pulled that inverter 0.1 to 0.2 V below vdd, so the divider has its own switch. With 20 kohm in the units the bleed's gate lagged the header at wake and the rail overshot by 80 mV at fast, so the units were made 2 kohm each.
+In the first mend (82a1fae) the only bleed, 85 µm by 1 µm, had its gate at about 0.36 of vdd from five 2 kohm rppd units below a small PMOS. The dividers bench counted exactly 32 and 64 at all 18 crossings (`make divider-crossings` on 82a1fae), and the stress bench read 1.426, 1.338 and 1.509 V at tt, slow and fast (200, 19 and 420 devices above 1.26 V). But it also raised the rail at the three corners by 42, 20 and 26 mV, and the loop bench at slow (by hand, schematic) then judged one bad cycle, which fails lock_transistors. In the first cycle after the reversal to the −10 ps step the offset moved 21 fs away from the threshold (−9.407 to −9.428 ps), where the present rail moved it 9 fs towards it. The tank's counts and the half step were the same within 4 kHz, but the divider edge fell 65 ps after a tank edge against 103 ps, and with it moved the phase of the retimed proportional switching. That first cycle keeps almost none of the roughly 0.1 ps that the half step gives a cycle, so its sign follows the switching phase (design note "Proportional bank: a smaller low-gear unit"). The loop bench at tt read step_mismatch 16.4% against 0.96%.
 
-| rail (V), operating-point deck | 1.14 V | 1.20 V | 1.26 V |
+## Mend: two bleeds
+
+The rail now keeps its level at tt, slow and fast and rises only where slow transistors, low supply and cold come together. Two bleeds share the drop. A small NMOS (1 µm by 1 µm) keeps its gate at vdd, and a wide one (110 µm by 1 µm) has its gate at about 0.36 of vdd, from eleven 1 kohm rppd units below a 2 µm PMOS. Near threshold the wide bleed's current falls steeply with slow transistors, low supply and cold together. The operating-point deck above swept both widths and the divider ratio, and the chosen point left the rail at the three corners within 20 mV of the old one while raising it from 0.94 to 1.05 V with slow transistors at 1.14 V and −40 °C. With 1 kohm units the bleed's gate follows the header within about 2 ns at wake, as in the first mend.
+
+The rail alone at wake (a transient of `clock_rail` with the 0.08 mA stand-in, en stepped at 5 ns, scratch deck, schematic):
+
+| corner | rail before, after (V) | within 5 mV of its level after en, before, after (ns) | overshoot after (mV) |
 |---|---|---|---|
-| ss, −40 °C, before and after | 0.941, 1.061 | 0.984, 1.100 | 1.027, 1.136 |
-| ss, 125 °C | 0.999, 1.019 | 1.048, 1.063 | 1.097, 1.106 |
-| tt, 25 °C | 0.964, 1.013 | 1.009, 1.051 | 1.054, 1.087 |
-| ff, −40 °C | 0.933, 0.986 | 0.976, 1.017 | 1.018, 1.044 |
-| ff, 125 °C | 1.000, 0.973 | 1.049, 1.014 | 1.098, 1.055 |
+| tt | 0.998, 1.017 | 22.8, 20.9 | none |
+| slow | 0.986, 0.985 | 29.8, 29.5 | none |
+| fast | 1.007, 1.006 | 17.0, 19.9 | 20 |
+| ss, 1.14 V, −40 °C | 0.933, 1.037 | 30.4, 31.0 | none |
 
-The bleed drew 0.95 mA at tt against 0.49 mA, 0.64 mA at slow and 1.63 mA at fast (divider testbench on 82a1fae), about 0.55 mW more at tt for each of the two rail instances. After wake the rail was within 5 mV of its level 16 ns after en at tt and 19 ns at fast with an overshoot of 40 mV there, against 20 ns at tt on the present rail (wake case of the divider testbench, saved by hand).
-
-## Results of the mend
-
-The dividers bench at every crossing of tt, slow and fast transistors with −40, 0 and 125 °C and 1.14 and 1.26 V (`make divider-crossings`, schematic) counted exactly 32 and 64 tank cycles in every judged period at both ends of the band (table below). The rows `divider_div32_cold` and `divider_div64_cold` hold ss at 1.14 V at −40 and 0 °C in CI. On the present rail they read div32 up to 54 and div64 up to 97 (`signoff sim signoff/pll.toml dividers --corner slow --at temp=-40,0`, read again with the bench's interpolated count), and with the mend 32 and 64. The divider testbench on 82a1fae divided by 32.00 and 64.00 in all ten of its cases at tt, slow and fast.
-
-`make divider-crossings` on 82a1fae (schematic; clock rail at the low and the high band end):
+`make divider-crossings` on the mend (schematic; clock rail at the low and the high band end) counted exactly 32 and 64 tank cycles in every judged period at both ends of the band:
 
 | corner | temp (C) | vdd (V) | clock rail (V) | div32 (cycles) | div64 (cycles) | verdict | CPU-minutes |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 1.14 | 1.0228, 1.0208 | 32, 32 | 64, 64 | exact | 6.15 |
-| tt | -40 | 1.26 | 1.0871, 1.0848 | 32, 32 | 64, 64 | exact | 6.28 |
-| tt | 0 | 1.14 | 1.0147, 1.0126 | 32, 32 | 64, 64 | exact | 6 |
-| tt | 0 | 1.26 | 1.0841, 1.0818 | 32, 32 | 64, 64 | exact | 5.36 |
-| tt | 125 | 1.14 | 0.9918, 0.9897 | 32, 32 | 64, 64 | exact | 5.27 |
-| tt | 125 | 1.26 | 1.0743, 1.072 | 32, 32 | 64, 64 | exact | 5.03 |
-| slow | -40 | 1.14 | 1.0574, 1.0553 | 32, 32 | 64, 64 | exact | 5.62 |
-| slow | -40 | 1.26 | 1.1315, 1.1291 | 32, 32 | 64, 64 | exact | 5.51 |
-| slow | 0 | 1.14 | 1.0471, 1.045 | 32, 32 | 64, 64 | exact | 5.53 |
-| slow | 0 | 1.26 | 1.1238, 1.1214 | 32, 32 | 64, 64 | exact | 5.66 |
-| slow | 125 | 1.14 | 1.0162, 1.0142 | 32, 32 | 64, 64 | exact | 5.06 |
-| slow | 125 | 1.26 | 1.1014, 1.0989 | 32, 32 | 64, 64 | exact | 5.27 |
-| fast | -40 | 1.14 | 0.9832, 0.9815 | 32, 32 | 64, 64 | exact | 6.37 |
-| fast | -40 | 1.26 | 1.0397, 1.0379 | 32, 32 | 64, 64 | exact | 6.59 |
-| fast | 0 | 1.14 | 0.9797, 0.978 | 32, 32 | 64, 64 | exact | 6.54 |
-| fast | 0 | 1.26 | 1.0437, 1.0418 | 32, 32 | 64, 64 | exact | 7.1 |
-| fast | 125 | 1.14 | 0.9693, 0.9676 | 32, 32 | 64, 64 | exact | 7.1 |
-| fast | 125 | 1.26 | 1.0503, 1.0483 | 32, 32 | 64, 64 | exact | 7.05 |
+| tt | -40 | 1.14 | 1.0052, 1.0033 | 32, 32 | 64, 64 | exact | 6.68 |
+| tt | -40 | 1.26 | 1.0661, 1.0639 | 32, 32 | 64, 64 | exact | 6.65 |
+| tt | 0 | 1.14 | 0.9953, 0.9933 | 32, 32 | 64, 64 | exact | 6.34 |
+| tt | 0 | 1.26 | 1.0604, 1.0582 | 32, 32 | 64, 64 | exact | 5.91 |
+| tt | 125 | 1.14 | 0.9678, 0.9659 | 32, 32 | 64, 64 | exact | 5.76 |
+| tt | 125 | 1.26 | 1.0454, 1.0433 | 32, 32 | 64, 64 | exact | 6.14 |
+| slow | -40 | 1.14 | 1.0436, 1.0415 | 32, 32 | 64, 64 | exact | 6.74 |
+| slow | -40 | 1.26 | 1.1161, 1.1138 | 32, 32 | 64, 64 | exact | 6.75 |
+| slow | 0 | 1.14 | 1.032, 1.03 | 32, 32 | 64, 64 | exact | 6.74 |
+| slow | 0 | 1.26 | 1.106, 1.1036 | 32, 32 | 64, 64 | exact | 6.54 |
+| slow | 125 | 1.14 | 0.9965, 0.9947 | 32, 32 | 64, 64 | exact | 5.85 |
+| slow | 125 | 1.26 | 1.0775, 1.075 | 32, 32 | 64, 64 | exact | 5.86 |
+| fast | -40 | 1.14 | 0.9614, 0.9598 | 32, 32 | 64, 64 | exact | 5.5 |
+| fast | -40 | 1.26 | 1.013, 1.0112 | 32, 32 | 64, 64 | exact | 5.63 |
+| fast | 0 | 1.14 | 0.956, 0.9544 | 32, 32 | 64, 64 | exact | 5.7 |
+| fast | 0 | 1.26 | 1.0146, 1.0128 | 32, 32 | 64, 64 | exact | 5.09 |
+| fast | 125 | 1.14 | 0.942, 0.9403 | 32, 32 | 64, 64 | exact | 4.59 |
+| fast | 125 | 1.26 | 1.0178, 1.016 | 32, 32 | 64, 64 | exact | 4.95 |
 
-## Oxide stress
+The loop bench by hand on the mend (schematic) judged no bad cycle at any corner. At slow the first cycle after the reversal to the −10 ps step moved 8.1 fs towards the threshold (−9.6165 to −9.6084 ps), against 9 fs on the old rail, so it keeps as little margin as before.
 
-The stress bench by hand (schematic), on the present rail (c1f35d0) and with the mend (82a1fae):
-
-| corner | largest (V) | above 1.26 V, of 695 | stages 1 to 3, worst |
+| loop bench | tt | slow | fast |
 |---|---|---|---|
-| tt, present | 1.426 | 198 | 1.218 V, `xt1.xm6` |
-| tt, mend | 1.426 | 200 | 1.262 V, `xt1.xm6` (y at 1.048 V, s2 below ground) |
-| slow, present | 1.343 | 21 | 1.144 V, reset inverter |
-| slow, mend | 1.338 | 19 | 1.154 V, `xt1.xm6` |
-| fast, present | 1.509 | 420 | 1.264 V, reset inverter |
-| fast, mend | 1.509 | 420 | 1.265 V, reset inverter |
+| wander (ps), old rail in the CI run of 311938f | 0.643 | 0.570 | 0.504 |
+| wander (ps), mend | 0.612 | 0.635 | 0.678 |
+| step_mismatch, old rail | 0.98% | 8.82% | 5.75% |
+| step_mismatch, mend | 6.76% | 11.52% | 5.88% |
+| bad cycles, mend | 0 | 0 | 0 |
 
-The stress deck at slow with the mend went through a second singular matrix inside the operating point's gmin stepping, which the bench's log filter rejects, so its figures above were read with that filter widened by hand. The filter was not kept widened. The largest figure at each corner stays the detector's latch. With the mend stage 1's evaluate device at tt read 2 mV above the limit, since y swings from a rail about 40 mV higher while s2 still dips below ground, and the rail's new PMOS read 1.262 V at fast, with its source at vdd while its drain dipped 2 mV below ground. With 20 kohm in the divider the rail's overshoot at wake had put stage 1 at 1.286 V at tt and stage 2 at 1.265 V at fast.
+The stress bench by hand (schematic), old rail on c1f35d0 and the mend:
 
-## Taken back
+| corner | largest (V), old, mend | above 1.26 V, old, mend | stages 1 to 3, worst, mend |
+|---|---|---|---|
+| tt | 1.426, 1.426 | 198, 198 | 1.247 V, `xt1.xm6` (1.218 V before) |
+| slow | 1.343, 1.338 | 21, 19 | 1.143 V, reset inverter |
+| fast | 1.509, 1.509 | 420, 422 | 1.264 V, reset inverter |
 
-The loop bench at slow with the mend (by hand, schematic) judged one bad cycle, which fails lock_transistors, a row met at slow. In the first cycle after the reversal to the −10 ps step the offset moved 21 fs away from the threshold (−9.407 to −9.428 ps). On the present rail the same cycle moved 9 fs towards it (−9.465 to −9.456 ps, as in CI). The tank's counts in the two runs agree within 4 kHz, the half step read from them is 0.1068 against 0.1066 MHz, and the div32 delay holds within 0.05 ps through each run. What moved is the tank phase at which the divider edge falls, 65 ps after a tank edge with the mend against 103 ps, and with it the phase of the retimed proportional switching. In both runs that first cycle kept almost none of the roughly 0.1 ps that the half step over the rest of the cycle would give, so its sign follows the switching phase. The same cycle stopped the smaller low-gear unit (design note "Proportional bank: a smaller low-gear unit"): it carries the halves' old state for the retiming delay and the kick of both halves on the bank's vbias. The loop bench at tt read 0 bad cycles with the mend, with step_mismatch 16.4% against 0.96% on the present rail, and at fast 0 bad cycles and 7.3%.
+The largest figure at each corner stays the detector's latch. At fast the bleed gate's PMOS reads 1.262 V, with its source at vdd while its drain dips 2 mV below ground.
 
-The mend comes back once the first cycle after a reversal corrects with margin at every switching phase. Until then the rows stay pending with their figures on the present rail.
+The divider edge moves a little at tt, so the dividers' restart there moved from 3.719 to 3.562 oscillator cycles (bench restart, schematic), and the logic bench's tables were renewed from it (`make restart-table`).
 
 ## Bench
 

@@ -61,7 +61,7 @@ The loop bench starts at the preset codes of `make loop-codes` (`bench/corners/l
 
 The model bench settles the swing after each event on its own (the kick, the last code change and the detector's turn-off), since the detector's bias leg turns off with amp_en after the last read and moves the swing by more than 1% for about 4 ns (design note "Swing settling read across the detector's turn-off"). It also reads the tail code's own step, the proportional halves and the transistor detector's offset, hysteresis and retiming delay, which the model's runs take.
 
-In the logic bench by hand on 1c1feea, with the dividers restarting as the restart bench fits them at tt, the worst cold lock took 64.94 µs and the worst wake to the lock flag 3.69 µs (relock_worst_us, set by a first wake 40 °C warmer at 147 MHz on the measured curve), with no failed case and 41 listed misses. Every counted wake now takes 2.60 to 3.69 µs, because acquisition pulls in the 3.7 to 5.7 cycles by which the first div32 edge follows the releasing reference edge, and the two saturation cases at the end codes go to ERROR while that pull-in carries the fine code past its end. The first wakes at a new temperature on the assumed curve of the first schematic's shape take 3.75 to 4.72 µs and stay listed (`tests/cases/logic_misses.txt`, pending `relock_curve`). A stopped reference drops the lock flag within 107 to 133 ns for stops of 100 ns and 0.5 µs, and the loop relocks from its held codes in about 2.67 µs; shorter stops are not seen by the watchdog and are listed in pending (`reference_stop_short`). A reference returning at 75 or 100 MHz never raises the flag, and a 10 MHz reference goes to ERROR with the cause "reference". The wakes with a tail move relock in 3.37 and 3.32 µs with the tail trims written. The logic grew from 18643 to 21281 kit cells with the watchdog and the tail storage, and its share of the locked power from 4.55 to 4.83 mW.
+In the logic bench by hand on c8a256c, with the dividers restarting as the restart bench fits them at tt, the worst cold lock took 64.78 µs and the worst wake to the lock flag 3.49 µs (relock_worst_us, set by a wake whose stby pin rises again two cycles into WAKE), with no failed case and 42 listed misses. Every counted wake now takes 2.67 to 3.49 µs, because acquisition pulls in the 3.7 to 5.7 cycles by which the first div32 edge follows the releasing reference edge, and the two saturation cases at the end codes go to ERROR while that pull-in carries the fine code past its end. learned_step is listed too, since its cold lock learns a step 1 LSB smaller with this restart and warming then carries the coarse code one step past the expected one. The first wakes at a new temperature on the assumed curve of the first schematic's shape take 3.69 to 4.71 µs and stay listed (`tests/cases/logic_misses.txt`, pending `relock_curve`). A stopped reference drops the lock flag within 107 to 133 ns for stops of 100 ns and 0.5 µs, and the loop relocks from its held codes in 2.60 to 2.67 µs; shorter stops are not seen by the watchdog and are listed in pending (`reference_stop_short`). A reference returning at 75 or 100 MHz never raises the flag, and a 10 MHz reference goes to ERROR with the cause "reference". The wakes with a tail move relock in 3.11 and 3.09 µs with the tail trims written. The logic grew from 18643 to 21281 kit cells with the watchdog and the tail storage, and its share of the locked power from 4.55 to 4.83 mW.
 
 Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In the CI run of aa94318 the model bench took 22.1, 23.3 and 22.6 CPU-minutes at tt, slow and fast, the loop bench 19.0, 18.9 and 18.6, the stress bench 2.6, 2.2 and 2.7, the power bench 4.7, the detector bench 1.3 and the logic bench 0.9 at tt, and the faults' reruns 1.2 and 0.7. The benches took 140.7 CPU-minutes and the whole run 1348 s (the spec check 1238 s, the faults check 74 s), against 213.9 CPU-minutes and 2583 s in the CI run of 5a46db2. Each bit's varactor pair as one kit device with the unit count in its own multiplier took about a quarter off every tank deck (design note "Fine and proportional banks: each bit's varactors as one kit device with its multiplier"), and the detector fault now reruns the short detector bench instead of the loop bench. The model's runs (about 4 to 6 CPU-minutes a corner when they lock) and the pinning, spur and flow benches are not in this figure. Both planted faults were caught: with the detector's inputs swapped the detector bench failed detector_sign (10 wrong decisions of 10 in a run by hand, `tests/faults/detector_inputs_swapped.patch`), and the code window's fast bound inverted failed the logic bench (`tests/faults/window_fast_bound_inverted.patch`). The run was not repeated pinned to two cores. In the CI run of 311938f, with the same circuits and the same figures and the dividers and restart benches added, the benches took 218.7 CPU-minutes and the whole run 1989 s, over the 200 CPU-minutes and the 30 minutes (pending `ci_budget`). The new benches took 6.5 and 6.4 (dividers) and 2.1, 2.0 and 1.9 (restart) CPU-minutes, and the model and loop benches read 31 to 33 and 26 to 28 with more benches running side by side.
 
@@ -94,7 +94,7 @@ Block figures from the block testbenches (`tools/run_deck bench/NAME_tb.sp CORNE
 | dividers | div32 period alternation, worst of ten cases | 0.028 ps at tt, 0.077 ps at slow, 0.037 ps at fast (4.13 ps at tt before the div64 stage's buffer) | `divider_tb.sp` |
 | tank | coarse step of each kind with the fine code moved on the same edge (28 to 25 and back, fine by the table's step) | phase excursion at most 1.66 ps, frequency at most 18.9 MHz off for under a nanosecond, settled frequency within 0.30 MHz of the one before, at tt | `make coarse-step` (`bench/coarse_step.py`, schematic tank, 9.4 CPU-minutes) |
 
-A rerun of the tank testbench at tt on 72961b9 read 0.386 and 0.530 V a side at coarse 25 with tail codes 2 and 4, and stopped at tail code 0, which no longer oscillates at tt with the widened trim; its code list predates the trim (`signoff/pending`, `tank_testbench`). The bank restore testbench shows the nodes of the cells that turn off dipping to −63.6 mV at tt, −53.7 mV at slow and −70.4 mV at fast at the logic's tail codes, below the −50 mV of the floating-node rows, which the pinning bench (not built yet) will judge at every corner. The dividers bench drives the divider chain from the oscillator of `pll_top` on transistors at both ends of the band and counts every stage's periods in tank cycles. With slow transistors at 1.14 V, at −40 °C and at 0 °C, the first TSPC stage misses clock edges and the dividers do not divide by 32 (div32 periods up to 54 and div64 up to 97 tank cycles in the CI run of 311938f, schematic, rows `divider_div32_cold` and `divider_div64_cold`, pending). A clock rail whose bleed gate sits on a divider a little above threshold counted exactly 32 and 64 at all 18 crossings of tt, slow and fast with −40, 0 and 125 °C and 1.14 and 1.26 V (`make divider-crossings` on 82a1fae, schematic), but was taken back, because the loop bench at slow then judged one bad cycle (design note "clock_rail: stage 1 divides by three with slow transistors at 1.14 V in the cold"). The other crossings have not been run on the present rail. The restart bench releases the dividers of `pll_top` on transistors eight times, a quarter oscillator cycle apart over a d2 period. Every stage restarts from out low and the chain ripples from the first d2 edge that it takes, so the first div32 edge follows div_rst's fall by 4.06 to 5.55 oscillator cycles at tt, 5.33 to 6.65 at slow and 3.13 to 4.70 at fast (bench restart by hand on 1c1feea, schematic). The model and the logic bench restart the dividers the same way, from the earliest restart fitted at the corner (3.72, 5.00 and 2.86 cycles) plus the release's place in the d2 period (0 to 2 cycles), and the fit is within 0.24, 0.33 and 0.15 cycles of every release (row `divider_restart`, design note "tspc_div2: the dividers restart a few cycles after the release, and the model restarts with them").
+A rerun of the tank testbench at tt on 72961b9 read 0.386 and 0.530 V a side at coarse 25 with tail codes 2 and 4, and stopped at tail code 0, which no longer oscillates at tt with the widened trim; its code list predates the trim (`signoff/pending`, `tank_testbench`). The bank restore testbench shows the nodes of the cells that turn off dipping to −63.6 mV at tt, −53.7 mV at slow and −70.4 mV at fast at the logic's tail codes, below the −50 mV of the floating-node rows, which the pinning bench (not built yet) will judge at every corner. The dividers bench drives the divider chain from the oscillator of `pll_top` on transistors at both ends of the band and counts every stage's periods in tank cycles. The clock rail of the first three TSPC stages has two bleeds, one with its gate near threshold, so it stays above 1.03 V with slow transistors at 1.14 V in the cold, where a rail of 0.94 V once left stage 1 dividing by three, while its level at tt, slow and fast stays within 20 mV of the old rail's (design note "clock_rail: stage 1 divides by three with slow transistors at 1.14 V in the cold"). The dividers count exactly 32 and 64 tank cycles at both ends of the band with slow transistors at 1.14 V at −40 and 0 °C (rows `divider_div32_cold` and `divider_div64_cold`, rail 1.044 and 1.032 V, bench dividers by hand on c8a256c, schematic) and at all 18 crossings of tt, slow and fast with −40, 0 and 125 °C and 1.14 and 1.26 V (`make divider-crossings` on c8a256c, schematic). The restart bench releases the dividers of `pll_top` on transistors eight times, a quarter oscillator cycle apart over a d2 period. Every stage restarts from out low and the chain ripples from the first d2 edge that it takes, so the first div32 edge follows div_rst's fall by 3.83 to 5.41 oscillator cycles at tt, 5.34 to 6.65 at slow and 3.14 to 4.71 at fast (bench restart by hand on c8a256c, schematic). The model and the logic bench restart the dividers the same way, from the earliest restart fitted at the corner (3.56, 5.01 and 2.87 cycles) plus the release's place in the d2 period (0 to 2 cycles), and the fit is within 0.15, 0.33 and 0.15 cycles of every release (row `divider_restart`, design note "tspc_div2: the dividers restart a few cycles after the release, and the model restarts with them").
 
 ## Model runs
 

@@ -78,20 +78,20 @@ The bench fails, with none of these figures, when a simulation does not compile,
 
 ## Results
 
-The logic bench at commit 1c1feea (model, tables from the schematic records of commit 9e92597 with the swing slope of −0.13% a degree and the dividers' restart of 3.719 cycles from the restart bench at tt, fixed-code curve from the drift-curve note) gave these figures:
+The logic bench at commit c8a256c (model, tables from the schematic records of commit 9e92597 with the swing slope of −0.13% a degree and the dividers' restart of 3.562 cycles from the restart bench at tt, fixed-code curve from the drift-curve note) gave these figures:
 
 | figure | value |
 |---|---|
-| relock_worst_us | 3.69 (limit 2) |
-| relock_measured_worst_us | 3.69 |
-| relock_decisions_worst | 497 |
-| relock_curve_worst_us | 4.72 |
-| relock_any_worst_us | 4.72 |
-| coarse_step_excursion_worst_ps | 0.7 (limit 20) |
-| cold_lock_worst_us | 64.94 (limit 80) |
+| relock_worst_us | 3.49 (limit 2) |
+| relock_measured_worst_us | 3.43 |
+| relock_decisions_worst | 479 |
+| relock_curve_worst_us | 4.71 |
+| relock_any_worst_us | 4.71 |
+| coarse_step_excursion_worst_ps | 0.8 (limit 20) |
+| cold_lock_worst_us | 64.78 (limit 80) |
 | failures | 0 |
-| listed_misses | 41 |
+| listed_misses | 42 |
 | out_of_range_misses, out_of_range_cases | 0, 7 |
 | standby_entry_ns, standby_clock_edges, standby_hangs | 56.6, 0, 0 (197 pulses) |
 
-The run took 1.13 CPU-minutes. Every counted wake takes 2.60 to 3.69 µs and is a listed miss, because the first div32 edge after the release follows the releasing reference edge by 3.7 to 5.7 oscillator cycles and acquisition pulls that phase in after every release. A release moved 0.1 of a divided cycle early (`wake_release_early`) relocks in 1.45 µs. The six first wakes on the assumed curve take 3.75 to 4.72 µs. The two saturation cases at the end codes go to ERROR, since the pull-in after the search carries the fine code past its end before the coarse code can step. Every stop of the reference relocked without a search, in about 2.67 µs after a long stop (design note "Stopped reference and the count that confirms a return"). The stretch of 1 µs is not met.
+The run took 1.13 CPU-minutes. Every counted wake takes 2.67 to 3.49 µs and is a listed miss, because the first div32 edge after the release follows the releasing reference edge by 3.6 to 5.6 oscillator cycles and acquisition pulls that phase in after every release. A release moved 0.1 of a divided cycle early (`wake_release_early`) relocks in 1.46 µs. The six first wakes on the assumed curve take 3.69 to 4.71 µs. The two saturation cases at the end codes go to ERROR, since the pull-in after the search carries the fine code past its end before the coarse code can step. In `learned_step` the cold lock learns a step 1 LSB smaller than with the earlier restart of 3.719 cycles, and warming then carries the coarse code one step past the expected one. Every stop of the reference relocked without a search, in 2.60 to 2.67 µs after a long stop (design note "Stopped reference and the count that confirms a return"). The stretch of 1 µs is not met.

@@ -10,10 +10,10 @@ Register 0x11 is withdrawn, and the model and the logic bench restart the divide
 
 | corner | first div32 edge after the release (cycles) | restart | setup before a d2 edge | worst error of the fit |
 |---|---|---|---|---|
-| tt | 4.06 to 5.55 | 3.72 | 0.66 | 0.24 |
-| slow | 5.33 to 6.65 | 5.00 | 1.10 | 0.33 |
-| fast | 3.13 to 4.70 | 2.86 | 0.45 | 0.15 |
+| tt | 3.83 to 5.41 | 3.56 | 0.64 | 0.15 |
+| slow | 5.34 to 6.65 | 5.01 | 1.10 | 0.33 |
+| fast | 3.14 to 4.71 | 2.87 | 0.46 | 0.15 |
 
-(bench restart by hand, schematic, 3.0, 2.4 and 2.4 CPU-minutes.) The worst errors sit at the release nearest the setup, where stage 1 resolves its first clock more slowly, as in the design note "tspc_div2: the first edge after the release depends on the release's phase". The row `divider_restart` holds every release's error within half a cycle.
+(bench restart by hand on c8a256c, schematic, 2.6, 2.7 and 2.8 CPU-minutes.) The worst errors sit at the release nearest the setup, where stage 1 resolves its first clock more slowly, as in the design note "tspc_div2: the first edge after the release depends on the release's phase". The row `divider_restart` holds every release's error within half a cycle.
 
-The first edge now lands 3 to 7 cycles after the reference edge that releases the chain, and acquisition pulls that in on every wake. The logic bench's relocks with this restart are in the README.
+The first edge lands 3 to 7 cycles after the reference edge that releases the chain, and acquisition pulls that in on every wake. The logic bench's relocks with this restart are in the README.

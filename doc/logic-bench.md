@@ -25,7 +25,7 @@ The tail steps come from the table of the design note "Oscillator drift from −
 
 Code 3 was not held at 120 and 140 °C, so half the step from code 2 to code 4 stands for both steps there. Steps below model code 6 repeat the first row and steps above code 9 the last. The swing table's slope of −0.13% a degree (`tools/model_tables.py`) makes the model's search choose code 6 at −40 °C, 7 from about −30 to 30 °C, 8 to about 110 °C and 9 above, as the schematic's search chose codes 1 to 4 from −40 to 120 °C. The swing at each code remains assumed.
 
-The proportional units (0.254 and 8.38 MHz) come from the varactor testbench at tt. The straight drift of −0.586 MHz/°C is measured: the model bench at tt (schematic) moved −23.4 MHz from 25 to 65 °C at the START codes with the tail code the logic chose. The measured drift curve of the bench is `tests/cases/drift_curve_code2_tt.txt`, the frequency at tail code 2 copied from the same note's table, since the model adds the tail steps itself. It falls 98.4 MHz from −40 to 140 °C. The curve at the tail code chosen at each temperature, `tests/cases/drift_curve_tt.txt` from `make drift-curve`, falls 120.5 MHz because it also holds the schematic's own tail steps, and the bench no longer reads it. The assumed curve `tests/cases/drift_curve_assumed_tt.txt` has the shape the first schematic showed (design review, R23: +0.5 MHz/°C near −40 °C and −1.3 MHz/°C near 125 °C), a parabola whose mean slope from 25 to 65 °C is the measured one. The mended oscillator does not show that shape at tt, but the drift at slow and fast is not measured over the range, so its wakes stay in the bench. The restart of 3.72 oscillator cycles is the earliest first div32 edge after the release that the restart bench fits on `pll_top` at tt (schematic), and `make restart-table` writes it into the table. The swing table is assumed.
+The proportional units (0.254 and 8.38 MHz) come from the varactor testbench at tt. The straight drift of −0.586 MHz/°C is measured: the model bench at tt (schematic) moved −23.4 MHz from 25 to 65 °C at the START codes with the tail code the logic chose. The measured drift curve of the bench is `tests/cases/drift_curve_code2_tt.txt`, the frequency at tail code 2 copied from the same note's table, since the model adds the tail steps itself. It falls 98.4 MHz from −40 to 140 °C. The curve at the tail code chosen at each temperature, `tests/cases/drift_curve_tt.txt` from `make drift-curve`, falls 120.5 MHz because it also holds the schematic's own tail steps, and the bench no longer reads it. The assumed curve `tests/cases/drift_curve_assumed_tt.txt` has the shape the first schematic showed (design review, R23: +0.5 MHz/°C near −40 °C and −1.3 MHz/°C near 125 °C), a parabola whose mean slope from 25 to 65 °C is the measured one. The mended oscillator does not show that shape at tt, but the drift at slow and fast is not measured over the range, so its wakes stay in the bench. The restart of 3.562 oscillator cycles is the earliest first div32 edge after the release that the restart bench fits on `pll_top` at tt (schematic, by hand on c8a256c), and `make restart-table` writes it into the table. The swing table is assumed.
 
 ## Cases
 

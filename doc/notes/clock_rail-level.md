@@ -28,4 +28,4 @@ The rail was taken out of the top once, because the chain on it divided wrongly 
 
 The enable inverter of the rail (xmenn, xmenp) and the header are on vdd and read 1.260 V at fast, at the limit, since their gate or drain sits at vdd itself (stress bench, fast, schematic).
 
-With slow transistors at 1.14 V in the cold this rail falls to 0.94 V and stage 1 divides by three. A bleed gate on a divider a little above threshold mended that and was taken back (design note "clock_rail: stage 1 divides by three with slow transistors at 1.14 V in the cold").
+With slow transistors at 1.14 V in the cold this rail fell to 0.94 V and stage 1 divided by three. A second bleed with its gate on a divider a little above threshold now carries most of the drop and keeps the rail above 1.03 V there (design note "clock_rail: stage 1 divides by three with slow transistors at 1.14 V in the cold").

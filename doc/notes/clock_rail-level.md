@@ -10,7 +10,7 @@ We first put every divider block on a supply 0.15 V below vdd (copy of the divid
 
 The converter was then put on the shared rail as a whole. Its amplifier's 0.5 mA pulled the rail to 0.997 V at slow (divider testbench), and the TSPC chain no longer divided. The converter now keeps vdd for its amplifier and has its own rail instance for the squaring inverter and the output.
 
-A bleed through a resistor gives a drop that follows vdd only. The bleed is a saturated NMOS, whose current is largest at ff, cold and 1.26 V, so the drop is largest at the fast corner, where the edges overshoot most, and smallest at the slow corner, where stage 1 needs the headroom.
+A bleed through a resistor gives a drop that follows vdd only. The bleed was first a saturated NMOS alone, whose current is largest at ff, cold and 1.26 V, so the drop is largest at the fast corner, where the edges overshoot most, and smallest at the slow corner, where stage 1 needs the headroom.
 
 ## Standby
 
@@ -20,7 +20,7 @@ The bleed's gate first followed the slowed enable while its current depended on 
 
 ## Result
 
-The shared rail, now feeding TSPC stages 1 to 3, sits at 1.007 V at tt, 1.001 V at slow and 1.017 V at fast, with a bleed of 0.49, 0.27 and 0.77 mA (divider testbench, schematic). Each of the two instances therefore adds about 0.6 mW at tt. It draws 0.002 uA in standby. After wake it is within 5 mV of its level after 7.1 ns at tt, 30 ns at slow and 27 ns at fast.
+The shared rail, now feeding TSPC stages 1 to 3, sat at 1.007 V at tt, 1.001 V at slow and 1.017 V at fast with that bleed, which drew 0.49, 0.27 and 0.77 mA (divider testbench, schematic). Each of the two instances therefore adds about 0.6 mW at tt. It draws 0.002 uA in standby. After wake it is within 5 mV of its level after 7.1 ns at tt, 30 ns at slow and 27 ns at fast.
 
 ## Back in the top
 

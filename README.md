@@ -22,7 +22,7 @@ The model's own runs are built: `pll_control` in d_cosim around an OpenVAF oscil
 
 ## Results
 
-The benches `model`, `loop`, `stress` and `restart` are `bench/pll_bench.py`, which signoff runs at every corner, `power` and `detector` run at tt alone, `dividers` runs with slow transistors at 1.14 V at −40 and 0 °C, and `logic` is `bench/logic.py`, which runs at no corner. The figures below come from the `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit aa94318, whose spec check ended OPEN with every failure on the pending list. Schematic means the blocks' SPICE netlists with kit devices and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The settling run has the behavioural oscillator and dividers (model) with the transistor detector and the RTL. The transistor run has every analog block on transistors with the RTL. The logic bench runs `pll_control` in Icarus against a phase-domain model whose tables come from the model bench's records at tt (`doc/logic-bench.md`).
+The benches `model`, `loop`, `stress` and `restart` are `bench/pll_bench.py`, which signoff runs at every corner, `power` and `detector` run at tt alone, `dividers` runs with slow transistors at 1.14 V at −40 and 0 °C, and `logic` is `bench/logic.py`, which runs at no corner. The figures below come from the `signoff run signoff/pll.toml` inside `.ci/run` on a clean clone of commit c75fb04, whose spec check ended OPEN with every failure on the pending list. Schematic means the blocks' SPICE netlists with kit devices and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. The settling run has the behavioural oscillator and dividers (model) with the transistor detector and the RTL. The transistor run has every analog block on transistors with the RTL. The logic bench runs `pll_control` in Icarus against a phase-domain model whose tables come from the model bench's records at tt (`doc/logic-bench.md`).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -30,27 +30,27 @@ The benches `model`, `loop`, `stress` and `restart` are `bench/pll_bench.py`, wh
 | bank_high, highest frequency (GHz) | at least 4.92 | 5.117 | 4.956 | 5.220 | bench model (tuning part), schematic |
 | fine_span, smallest fine range in local coarse steps | at least 2 | 2.92 | 2.58 | 3.31 | bench model (tuning part), schematic |
 | coarse step, smallest and largest (MHz) | | 7.7 to 15.0 | 7.9 to 15.6 | 7.2 to 13.6 | bench model (tuning part), schematic |
-| restore after the worst coarse step (ns) | | 8.3 | 11.8 | 6.3 | bench model (tuning part), schematic |
+| restore after the worst coarse step (ns) | | 7.9 | 11.4 | 6.3 | bench model (tuning part), schematic |
 | tail code chosen at coarse 32, fine 128 (corner's temperature, 40 °C inward) | | 4, 4 | 7, 7 | 4, 4 | bench model, tail search against the transistor amp_det, schematic |
 | swing a side at that code (V) | 0.4 to 0.62 | 0.521, 0.515 | 0.483, 0.557 | 0.583, 0.575 | bench model, schematic |
 | swing settled to 1% after the kick, the last code change and the detector's turn-off (ns) | under 20 | 5.8 | 12.1 | 3.3 | bench model, schematic |
 | drift at the START codes for 40 °C (MHz) | | −24.6 | −13.9 | −17.7 | bench model, schematic |
 | frequency step of one tail code at the START codes (MHz) | | −8.7 | −3.2 | −28.2 | bench model, schematic |
-| low-gear and acquisition half at the START codes (MHz) | | 0.110, 3.90 | 0.133, 3.51 | 0.094, 4.06 | bench model, schematic |
+| low-gear and acquisition half at the START codes (MHz) | | 0.106, 3.90 | 0.133, 3.51 | 0.101, 4.06 | bench model, schematic |
 | detector offset, hysteresis (ps), retiming delay (ns) | | −0.23, 0.86, 0.78 | −5.55, 1.02, 1.04 | −3.83, 0.39, 0.53 | bench model, detector testbench, schematic |
-| lock_typical, lock: wander over 32 cycles after the crossing (ps) | at most 20 | 0.643 | 0.570 | 0.504 | bench loop, settling run, model and schematic detector |
+| lock_typical, lock: wander over 32 cycles after the crossing (ps) | at most 20 | 0.541 | 0.616 | 0.681 | bench loop, settling run, model and schematic detector |
 | lock_typical_transistors, lock_transistors: bad cycles | 0 | 0 | 0 | 0 | bench loop, transistor run, schematic |
-| model_agreement: worse step's rate, transistors against model (%) | at most 20 | 0.98 | 8.82 | 5.75 | bench loop, schematic and model |
-| +10 and −10 ps steps' rates, transistors (model) (ps a cycle) | | 0.169, 0.167 (0.167, 0.168) | 0.158, 0.150 (0.145, 0.147) | 0.185, 0.199 (0.197, 0.198) | bench loop, schematic and model |
-| start-in-lock check, half-difference of the two rates (ps a cycle) | | 0.0008 | 0.0040 | −0.0068 | bench loop, schematic |
-| half-step from the A, B, A counts (MHz) | | 0.120 | 0.107 | 0.138 | bench loop, schematic |
-| count against the tank deck at the same codes (MHz) | | 0.027 | 0.020 | 0.001 | bench loop, schematic |
-| div32 period alternation (ps) | under 0.2 | 0.010 | 0.009 | 0.009 | bench loop, transistor run, schematic |
+| model_agreement: worse step's rate, transistors against model (%) | at most 20 | 6.81 | 11.59 | 5.91 | bench loop, schematic and model |
+| +10 and −10 ps steps' rates, transistors (model) (ps a cycle) | | 0.159, 0.171 (0.158, 0.160) | 0.157, 0.150 (0.141, 0.143) | 0.199, 0.196 (0.188, 0.189) | bench loop, schematic and model |
+| start-in-lock check, half-difference of the two rates (ps a cycle) | | −0.0060 | 0.0037 | 0.0017 | bench loop, schematic |
+| half-step from the A, B, A counts (MHz) | | 0.116 | 0.108 | 0.138 | bench loop, schematic |
+| count against the tank deck at the same codes (MHz) | | 0.030 | 0.023 | 0.012 | bench loop, schematic |
+| div32 period alternation (ps) | under 0.2 | 0.008 | 0.010 | 0.010 | bench loop, transistor run, schematic |
 | detector_sign: wrong decisions 2 ps either side of the flip point | 0 | 0 | | | bench detector, schematic |
-| oxide_stress: largest voltage across a thin-oxide device (V) | at most 1.26 | 1.426 | 1.343 | 1.509 | bench stress, schematic, pending |
-| locked_power (mW) | at most 36 | 27.83 | | | bench power, schematic and synthesised logic |
+| oxide_stress: largest voltage across a thin-oxide device (V) | at most 1.26 | 1.426 | 1.338 | 1.509 | bench stress, schematic, pending |
+| locked_power (mW) | at most 36 | 27.86 | | | bench power, schematic and synthesised logic |
 | standby_power (mW) | at most 0.3 | 0.121 | | | bench power, schematic and synthesised logic |
-| logic_bench: failed cases (listed misses apart) | 0 | 0 (6 listed) | | | bench logic, RTL and model |
+| logic_bench: failed cases (listed misses apart) | 0 | 0 (42 listed) | | | bench logic, RTL and model |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | bench logic, RTL in Icarus |
 | out_of_range: cases without the error flag or with lock | 0 | 0 | | | bench logic, RTL and model |
 | out_of_range_cases | at least 4 | 7 | | | bench logic |
@@ -61,9 +61,9 @@ The loop bench starts at the preset codes of `make loop-codes` (`bench/corners/l
 
 The model bench settles the swing after each event on its own (the kick, the last code change and the detector's turn-off), since the detector's bias leg turns off with amp_en after the last read and moves the swing by more than 1% for about 4 ns (design note "Swing settling read across the detector's turn-off"). It also reads the tail code's own step, the proportional halves and the transistor detector's offset, hysteresis and retiming delay, which the model's runs take.
 
-In the logic bench by hand on c8a256c, with the dividers restarting as the restart bench fits them at tt, the worst cold lock took 64.78 µs and the worst wake to the lock flag 3.49 µs (relock_worst_us, set by a wake whose stby pin rises again two cycles into WAKE), with no failed case and 42 listed misses. Every counted wake now takes 2.67 to 3.49 µs, because acquisition pulls in the 3.7 to 5.7 cycles by which the first div32 edge follows the releasing reference edge, and the two saturation cases at the end codes go to ERROR while that pull-in carries the fine code past its end. learned_step is listed too, since its cold lock learns a step 1 LSB smaller with this restart and warming then carries the coarse code one step past the expected one. The first wakes at a new temperature on the assumed curve of the first schematic's shape take 3.69 to 4.71 µs and stay listed (`tests/cases/logic_misses.txt`, pending `relock_curve`). A stopped reference drops the lock flag within 107 to 133 ns for stops of 100 ns and 0.5 µs, and the loop relocks from its held codes in 2.60 to 2.67 µs; shorter stops are not seen by the watchdog and are listed in pending (`reference_stop_short`). A reference returning at 75 or 100 MHz never raises the flag, and a 10 MHz reference goes to ERROR with the cause "reference". The wakes with a tail move relock in 3.11 and 3.09 µs with the tail trims written. The logic grew from 18643 to 21281 kit cells with the watchdog and the tail storage, and its share of the locked power from 4.55 to 4.83 mW.
+In the logic bench by hand on c8a256c and in the CI run of c75fb04, with the dividers restarting as the restart bench fits them at tt, the worst cold lock took 64.78 µs and the worst wake to the lock flag 3.49 µs (relock_worst_us, set by a wake whose stby pin rises again two cycles into WAKE), with no failed case and 42 listed misses. Every counted wake now takes 2.67 to 3.49 µs, because acquisition pulls in the 3.7 to 5.7 cycles by which the first div32 edge follows the releasing reference edge, and the two saturation cases at the end codes go to ERROR while that pull-in carries the fine code past its end. learned_step is listed too, since its cold lock learns a step 1 LSB smaller with this restart and warming then carries the coarse code one step past the expected one. The first wakes at a new temperature on the assumed curve of the first schematic's shape take 3.69 to 4.71 µs and stay listed (`tests/cases/logic_misses.txt`, pending `relock_curve`). A stopped reference drops the lock flag within 107 to 133 ns for stops of 100 ns and 0.5 µs, and the loop relocks from its held codes in 2.60 to 2.67 µs; shorter stops are not seen by the watchdog and are listed in pending (`reference_stop_short`). A reference returning at 75 or 100 MHz never raises the flag, and a 10 MHz reference goes to ERROR with the cause "reference". The wakes with a tail move relock in 3.11 and 3.09 µs with the tail trims written. The logic grew from 18643 to 21281 kit cells with the watchdog and the tail storage, and its share of the locked power from 4.55 to 4.83 mW.
 
-Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In the CI run of aa94318 the model bench took 22.1, 23.3 and 22.6 CPU-minutes at tt, slow and fast, the loop bench 19.0, 18.9 and 18.6, the stress bench 2.6, 2.2 and 2.7, the power bench 4.7, the detector bench 1.3 and the logic bench 0.9 at tt, and the faults' reruns 1.2 and 0.7. The benches took 140.7 CPU-minutes and the whole run 1348 s (the spec check 1238 s, the faults check 74 s), against 213.9 CPU-minutes and 2583 s in the CI run of 5a46db2. Each bit's varactor pair as one kit device with the unit count in its own multiplier took about a quarter off every tank deck (design note "Fine and proportional banks: each bit's varactors as one kit device with its multiplier"), and the detector fault now reruns the short detector bench instead of the loop bench. The model's runs (about 4 to 6 CPU-minutes a corner when they lock) and the pinning, spur and flow benches are not in this figure. Both planted faults were caught: with the detector's inputs swapped the detector bench failed detector_sign (10 wrong decisions of 10 in a run by hand, `tests/faults/detector_inputs_swapped.patch`), and the code window's fast bound inverted failed the logic bench (`tests/faults/window_fast_bound_inverted.patch`). The run was not repeated pinned to two cores. In the CI run of 311938f, with the same circuits and the same figures and the dividers and restart benches added, the benches took 218.7 CPU-minutes and the whole run 1989 s, over the 200 CPU-minutes and the 30 minutes (pending `ci_budget`). The new benches took 6.5 and 6.4 (dividers) and 2.1, 2.0 and 1.9 (restart) CPU-minutes, and the model and loop benches read 31 to 33 and 26 to 28 with more benches running side by side.
+Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In the CI run of c75fb04 the model bench took 26.7, 28.9 and 27.6 CPU-minutes at tt, slow and fast, the loop bench 23.9, 23.1 and 22.4, the stress bench 3.3, 2.8 and 3.3, the restart bench 2.4, 2.2 and 1.9, the dividers bench 6.6 and 6.5 at slow, −40 and 0 °C, the power bench 5.8, the detector bench 1.5 and the logic bench 1.1 at tt, and the faults' reruns 1.2 and 0.7. The benches took 192.1 CPU-minutes and the whole run 1770 s, within the 200 CPU-minutes and the 30 minutes but with little room, against 218.7 CPU-minutes and 1989 s in the CI run of 311938f and 140.7 CPU-minutes and 1348 s in that of aa94318, before the dividers and restart benches. Each bit's varactor pair as one kit device with the unit count in its own multiplier took about a quarter off every tank deck (design note "Fine and proportional banks: each bit's varactors as one kit device with its multiplier"), and the detector fault now reruns the short detector bench instead of the loop bench. Both planted faults were caught: with the detector's inputs swapped the detector bench failed detector_sign (10 wrong decisions of 10 in a run by hand, `tests/faults/detector_inputs_swapped.patch`), and the code window's fast bound inverted failed the logic bench (`tests/faults/window_fast_bound_inverted.patch`). The run was not repeated pinned to two cores. The model's runs, the noise budget at slow, and the pinning, spur and flow benches are still to come into this figure (pending `ci_budget`).
 
 ![tuning](doc/tuning.png)
 
@@ -94,7 +94,7 @@ Block figures from the block testbenches (`tools/run_deck bench/NAME_tb.sp CORNE
 | dividers | div32 period alternation, worst of ten cases | 0.028 ps at tt, 0.077 ps at slow, 0.037 ps at fast (4.13 ps at tt before the div64 stage's buffer) | `divider_tb.sp` |
 | tank | coarse step of each kind with the fine code moved on the same edge (28 to 25 and back, fine by the table's step) | phase excursion at most 1.66 ps, frequency at most 18.9 MHz off for under a nanosecond, settled frequency within 0.30 MHz of the one before, at tt | `make coarse-step` (`bench/coarse_step.py`, schematic tank, 9.4 CPU-minutes) |
 
-A rerun of the tank testbench at tt on 72961b9 read 0.386 and 0.530 V a side at coarse 25 with tail codes 2 and 4, and stopped at tail code 0, which no longer oscillates at tt with the widened trim; its code list predates the trim (`signoff/pending`, `tank_testbench`). The bank restore testbench shows the nodes of the cells that turn off dipping to −63.6 mV at tt, −53.7 mV at slow and −70.4 mV at fast at the logic's tail codes, below the −50 mV of the floating-node rows, which the pinning bench (not built yet) will judge at every corner. The dividers bench drives the divider chain from the oscillator of `pll_top` on transistors at both ends of the band and counts every stage's periods in tank cycles. The clock rail of the first three TSPC stages has two bleeds, one with its gate near threshold, so it stays above 1.03 V with slow transistors at 1.14 V in the cold, where a rail of 0.94 V once left stage 1 dividing by three, while its level at tt, slow and fast stays within 20 mV of the old rail's (design note "clock_rail: stage 1 divides by three with slow transistors at 1.14 V in the cold"). The dividers count exactly 32 and 64 tank cycles at both ends of the band with slow transistors at 1.14 V at −40 and 0 °C (rows `divider_div32_cold` and `divider_div64_cold`, rail 1.044 and 1.032 V, bench dividers by hand on c8a256c, schematic) and at all 18 crossings of tt, slow and fast with −40, 0 and 125 °C and 1.14 and 1.26 V (`make divider-crossings` on c8a256c, schematic). The restart bench releases the dividers of `pll_top` on transistors eight times, a quarter oscillator cycle apart over a d2 period. Every stage restarts from out low and the chain ripples from the first d2 edge that it takes, so the first div32 edge follows div_rst's fall by 3.83 to 5.41 oscillator cycles at tt, 5.34 to 6.65 at slow and 3.14 to 4.71 at fast (bench restart by hand on c8a256c, schematic). The model and the logic bench restart the dividers the same way, from the earliest restart fitted at the corner (3.56, 5.01 and 2.87 cycles) plus the release's place in the d2 period (0 to 2 cycles), and the fit is within 0.15, 0.33 and 0.15 cycles of every release (row `divider_restart`, design note "tspc_div2: the dividers restart a few cycles after the release, and the model restarts with them").
+A rerun of the tank testbench at tt on 72961b9 read 0.386 and 0.530 V a side at coarse 25 with tail codes 2 and 4, and stopped at tail code 0, which no longer oscillates at tt with the widened trim; its code list predates the trim (`signoff/pending`, `tank_testbench`). The bank restore testbench shows the nodes of the cells that turn off dipping to −63.6 mV at tt, −53.7 mV at slow and −70.4 mV at fast at the logic's tail codes, below the −50 mV of the floating-node rows, which the pinning bench (not built yet) will judge at every corner. The dividers bench drives the divider chain from the oscillator of `pll_top` on transistors at both ends of the band and counts every stage's periods in tank cycles. The clock rail of the first three TSPC stages has two bleeds, one with its gate near threshold, so it stays above 1.03 V with slow transistors at 1.14 V in the cold, where a rail of 0.94 V once left stage 1 dividing by three, while its level at tt, slow and fast stays within 20 mV of the old rail's (design note "clock_rail: stage 1 divides by three with slow transistors at 1.14 V in the cold"). The dividers count exactly 32 and 64 tank cycles at both ends of the band with slow transistors at 1.14 V at −40 and 0 °C (rows `divider_div32_cold` and `divider_div64_cold`, rail 1.044 and 1.032 V, bench dividers by hand on c8a256c and in the CI run of c75fb04, schematic) and at all 18 crossings of tt, slow and fast with −40, 0 and 125 °C and 1.14 and 1.26 V (`make divider-crossings` on c8a256c, schematic). The restart bench releases the dividers of `pll_top` on transistors eight times, a quarter oscillator cycle apart over a d2 period. Every stage restarts from out low and the chain ripples from the first d2 edge that it takes, so the first div32 edge follows div_rst's fall by 3.83 to 5.41 oscillator cycles at tt, 5.34 to 6.65 at slow and 3.14 to 4.71 at fast (bench restart by hand on c8a256c and in the CI run of c75fb04, schematic). The model and the logic bench restart the dividers the same way, from the earliest restart fitted at the corner (3.56, 5.01 and 2.87 cycles) plus the release's place in the d2 period (0 to 2 cycles), and the fit is within 0.15, 0.33 and 0.15 cycles of every release (row `divider_restart`, design note "tspc_div2: the dividers restart a few cycles after the release, and the model restarts with them").
 
 ## Model runs
 
@@ -137,22 +137,22 @@ The power bench (`bench/pll_bench.py power`, bench `power`) gives the rows locke
 - The analog decks run every block's schematic on transistors from a copy of `spice/pll_top.sp` in which each contributor has a supply of its own and each bias leg runs through a meter. The bias's share includes iref (20 µA from vdd). In lock the tail code is the loop bench's preset (`make loop-codes`), which the model bench's tail search against the transistor amplitude detector at the START codes checks at tt, the coarse and fine codes come from the logic's lock, and the reference is started at the divider's own counted period and aligned with its edge. The currents are averaged over two reference periods. In standby the enables, div_preset and the codes are the logic's own in STANDBY, and the reference keeps running into the detector.
 - The logic is `pll_control` mapped by Yosys onto the kit's cells with the typical Liberty (`make synth`, into `build/synth/`). A gate-level run of that netlist in Icarus, around the logic bench's model at tt, takes it from enable through lock and into standby, and counts every cell's output toggles over 256 reference cycles in each state (clocks at 150 and 75 MHz, low-gear decisions, fine code moving). One ngspice deck measures every kit cell type that the netlist uses on its own transistor netlist (energy per output toggle, a flop's energy per clock cycle, leakage), and the bench adds them over the toggles, with each net's load from the Liberty's pin capacitances and wire-load model. Buffer trees keep every net to the Liberty's default fanout of 8, standing in for the flow's clock tree and fanout repair until its netlist replaces this one.
 
-Figures from the power bench in the CI run of 5a46db2 at tt (schematic analog, logic from its synthesised netlist by cell energies), as the bench writes them:
+Figures from the power bench in the CI run of c75fb04 at tt (schematic analog, logic from its synthesised netlist by cell energies), as the bench writes them:
 
 | contributor | locked (mW) | standby (mW) |
 |---|---|---|
 | bias | 0.4650 | 0.0409 |
-| core | 10.6775 | 0.0068 |
-| banks | 1.1647 | 0.0182 |
-| buffer | 5.2739 | 0.0068 |
-| dividers | 5.3457 | 0.0036 |
-| detector | 0.0689 | 0.0345 |
+| core | 10.6768 | 0.0068 |
+| banks | 1.1723 | 0.0182 |
+| buffer | 5.2736 | 0.0068 |
+| dividers | 5.3263 | 0.0037 |
+| detector | 0.0690 | 0.0345 |
 | amp_det | 0.0000 | 0.0000 |
 | decap | 0.0000 | 0.0000 |
-| logic | 4.5478 | 0.0098 |
-| total | 27.5435 | 0.1205 |
+| logic | 4.8730 | 0.0101 |
+| total | 27.8559 | 0.1209 |
 
-Locked power is 27.5 mW against 36 mW and standby 0.121 mW against 0.3 mW, both met. The banks draw 0.3 mW more in lock than before, for the coarse bank's gate rail divider (design note "Coarse bank restore after a cell turns off"), and the core less at tail code 4 of the widened trim. In standby the logic's clocks are stopped, so the logic draws leakage only. The largest standby shares are the bias's keep-alive (0.041 mW, iref included, with the standby fold halved to 5 µA) and the reference still clocking the detector (0.035 mW). The converter's squaring inverter and output now run on a rail of their own that falls to a diode level in standby, so the dividers draw 0.004 mW there, against 0.062 mW in the CI run of 8900500. In lock the two clock rails add about 2.6 mW to the dividers, 1.4 mW of it since their drop resistor was halved so that they settle within 6 ns of the dividers' release. The amplitude detector's bias leg follows amp_en, so it carries nothing in lock (design note "Amplitude detector's bias leg switched by amp_en"). The detector held one decision through the two measured periods, so the proportional halves did not switch in the analog deck. The bench runs at tt alone, since both rows are set there, and took 7.1 CPU-minutes in that run: the cell deck 1.1 and the analog decks 5.9 (design note "Power bench over its CPU budget"). The logic's figure leaves out glitches, since the gate-level run has no delays.
+Locked power is 27.9 mW against 36 mW and standby 0.121 mW against 0.3 mW, both met. The clock rail's second bleed left the dividers' share within 0.02 mW of the 5.35 mW of the CI run of 5a46db2. The banks draw 0.3 mW more in lock than before, for the coarse bank's gate rail divider (design note "Coarse bank restore after a cell turns off"), and the core less at tail code 4 of the widened trim. In standby the logic's clocks are stopped, so the logic draws leakage only. The largest standby shares are the bias's keep-alive (0.041 mW, iref included, with the standby fold halved to 5 µA) and the reference still clocking the detector (0.035 mW). The converter's squaring inverter and output now run on a rail of their own that falls to a diode level in standby, so the dividers draw 0.004 mW there, against 0.062 mW in the CI run of 8900500. In lock the two clock rails add about 2.6 mW to the dividers, 1.4 mW of it since their drop resistor was halved so that they settle within 6 ns of the dividers' release. The amplitude detector's bias leg follows amp_en, so it carries nothing in lock (design note "Amplitude detector's bias leg switched by amp_en"). The detector held one decision through the two measured periods, so the proportional halves did not switch in the analog deck. The bench runs at tt alone, since both rows are set there, and took 7.1 CPU-minutes in that run: the cell deck 1.1 and the analog decks 5.9 (design note "Power bench over its CPU budget"). The logic's figure leaves out glitches, since the gate-level run has no delays.
 
 ## Thin-oxide stress
 

@@ -15,7 +15,7 @@ xmonn on enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ bleed and fixed load gat
 xmonp on enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ bleed and fixed load gates only
 
 * DROP
-* The rail sits about 0.25 V below vdd at the fast corner and about 0.14 V at
+* The rail sits about 0.25 V below vdd at the fast corner and about 0.15 V at
 * the slow one, so the drop is largest where the kit cells' own edges overshoot
 * most. Two bleeds share it. A saturated NMOS with its gate at vdd grows with
 * mobility in the cold, and alone it left the rail at 0.94 V with slow

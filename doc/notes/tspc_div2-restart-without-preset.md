@@ -16,4 +16,10 @@ Register 0x11 is withdrawn, and the model and the logic bench restart the divide
 
 (bench restart by hand on c8a256c, schematic, 2.6, 2.7 and 2.8 CPU-minutes.) The worst errors sit at the release nearest the setup, where stage 1 resolves its first clock more slowly, as in the design note "tspc_div2: the first edge after the release depends on the release's phase". The row `divider_restart` holds every release's error within half a cycle.
 
-The first edge lands 3 to 7 cycles after the reference edge that releases the chain, and acquisition pulls that in on every wake. The logic bench's relocks with this restart are in the README.
+## Consequence for the relock
+
+The first edge lands 3 to 7 cycles after the reference edge that releases the chain, and acquisition pulls that in on every wake. In the logic bench (RTL and model, tables at tt, restart 3.562 cycles, by hand on c8a256c) every counted wake then takes 2.67 to 3.49 µs against 1.92 µs with the preset state the circuit never had, and stays a listed miss; a release moved a tenth of a divided cycle early relocks in 1.46 µs. The two saturation cases at the end codes go to ERROR, because the pull-in after the search carries the fine code past its end before the coarse code can step. The relock row stays pending. A release placed to cancel the restart, or a chain that restarts from a state chosen by the logic with cml_div2 held too, would recover it; neither is built.
+
+## Bench
+
+The restart bench first released the chain four times, 4 ns plus half an oscillator cycle apart. 4 ns is not a whole number of d2 periods, so the releases stepped back about 0.3 cycles each and covered only 0.9 of the two-cycle d2 period, not the whole period its description claimed. The releases are now spaced by a whole number of d2 periods at the corner's frequency plus a quarter cycle, and the bench measures each release's place against the next d2 edge rather than trusting the spacing.

@@ -63,7 +63,7 @@ The model bench settles the swing after each event on its own (the kick, the las
 
 In the logic bench (RTL in Icarus against the model's tables) by hand on c8a256c and in the CI run of c75fb04, with the dividers restarting as the restart bench fits them at tt, the worst cold lock took 64.78 µs and the worst wake to the lock flag 3.49 µs (relock_worst_us, set by a wake whose stby pin rises again two cycles into WAKE), with no failed case and 42 listed misses. Every counted wake now takes 2.67 to 3.49 µs, because acquisition pulls in the 3.7 to 5.7 cycles by which the first div32 edge follows the releasing reference edge, and the two saturation cases at the end codes go to ERROR while that pull-in carries the fine code past its end. learned_step is listed too, since its cold lock learns a step 1 LSB smaller with this restart and warming then carries the coarse code one step past the expected one. The first wakes at a new temperature on the assumed curve of the first schematic's shape take 3.69 to 4.71 µs and stay listed (`tests/cases/logic_misses.txt`, pending `relock_curve`). A stopped reference drops the lock flag within 107 to 133 ns for stops of 100 ns and 0.5 µs, and the loop relocks from its held codes in 2.60 to 2.67 µs; shorter stops are not seen by the watchdog and are listed in pending (`reference_stop_short`). A reference returning at 75 or 100 MHz never raises the flag, and a 10 MHz reference goes to ERROR with the cause "reference". The wakes with a tail move relock in 3.11 and 3.09 µs with the tail trims written. The logic grew from 18643 to 21281 kit cells with the watchdog and the tail storage, and its share of the locked power from 4.55 to 4.83 mW.
 
-Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In the CI run of c75fb04 the model bench took 26.7, 28.9 and 27.6 CPU-minutes at tt, slow and fast, the loop bench 23.9, 23.1 and 22.4, the stress bench 3.3, 2.8 and 3.3, the restart bench 2.4, 2.2 and 1.9, the dividers bench 6.6 and 6.5 at slow, −40 and 0 °C, the power bench 5.8, the detector bench 1.5 and the logic bench 1.1 at tt, and the faults' reruns 1.2 and 0.7. The benches took 192.1 CPU-minutes and the whole run 1770 s, within the 200 CPU-minutes and the 30 minutes but with little room, against 218.7 CPU-minutes and 1989 s in the CI run of 311938f and 140.7 CPU-minutes and 1348 s in that of aa94318, before the dividers and restart benches. Each bit's varactor pair as one kit device with the unit count in its own multiplier took about a quarter off every tank deck (design note "Fine and proportional banks: each bit's varactors as one kit device with its multiplier"), and the detector fault now reruns the short detector bench instead of the loop bench. Both planted faults were caught: with the detector's inputs swapped the detector bench failed detector_sign (10 wrong decisions of 10 in a run by hand, `tests/faults/detector_inputs_swapped.patch`), and the code window's fast bound inverted failed the logic bench (`tests/faults/window_fast_bound_inverted.patch`). The run was not repeated pinned to two cores. The model's runs, the noise budget at slow, and the pinning, spur and flow benches are not in this figure yet (pending `model_bench`, `noise_budget`, `pinning_bench`, `spur_bench`, `flow`), and the run was not repeated pinned to two cores.
+Each bench prints its own CPU minutes and peak memory, and `.ci/run` prints them by bench and corner. In the CI run of c75fb04 the model bench took 26.7, 28.9 and 27.6 CPU-minutes at tt, slow and fast, the loop bench 23.9, 23.1 and 22.4, the stress bench 3.3, 2.8 and 3.3, the restart bench 2.4, 2.2 and 1.9, the dividers bench 6.6 and 6.5 at slow, −40 and 0 °C, the power bench 5.8, the detector bench 1.5 and the logic bench 1.1 at tt, and the faults' reruns 1.2 and 0.7. The benches took 192.1 CPU-minutes and the whole run 1770 s, within the 200 CPU-minutes and the 30 minutes but with little room, and the CI run of 8be02bc, with the same circuits, read 216.8 CPU-minutes and 1934 s, every bench 10 to 15% higher, so the budget is not held (pending `ci_budget`), against 218.7 CPU-minutes and 1989 s in the CI run of 311938f and 140.7 CPU-minutes and 1348 s in that of aa94318, before the dividers and restart benches. Each bit's varactor pair as one kit device with the unit count in its own multiplier took about a quarter off every tank deck (design note "Fine and proportional banks: each bit's varactors as one kit device with its multiplier"), and the detector fault now reruns the short detector bench instead of the loop bench. Both planted faults were caught: with the detector's inputs swapped the detector bench failed detector_sign (10 wrong decisions of 10 in a run by hand, `tests/faults/detector_inputs_swapped.patch`), and the code window's fast bound inverted failed the logic bench (`tests/faults/window_fast_bound_inverted.patch`). The run was not repeated pinned to two cores. The model's runs, the noise budget at slow, and the pinning, spur and flow benches are not in this figure yet (pending `model_bench`, `noise_budget`, `pinning_bench`, `spur_bench`, `flow`), and the run was not repeated pinned to two cores.
 
 ![tuning](doc/tuning.png)
 
